@@ -1,0 +1,85 @@
+# -----------------------------------------------------------------------------
+# spice.py    ngspice runs for the command benches
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"unable to open input file|no such command|undefined parameter|"
+                   r"too (few|many) parameters for subcircuit", re.I | re.M)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed", re.I | re.M)
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)", re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, or a figure that it did not give."""
+
+
+# ---- Corner ------------------------------------------------------------------
+
+def corner():
+    """The corner that signoff gives a command bench, from its environment."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vcc": float(os.environ["SIGNOFF_VCC"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+# ---- Runs --------------------------------------------------------------------
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in its own folder and return the log text. Any error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or ERROR.search(text):
+        line = ERROR.search(text)
+        raise SimulationError(f"{name}: ngspice failed ({line[0].strip() if line else f'exit {done.returncode}'}); see {log}")
+    return text
+
+
+def values(text, names):
+    """The last printed value of each name. A failed or absent measure raises."""
+    failed = {next(filter(None, match.groups())).lower() for match in FAILED.finditer(text)}
+    found = {}
+    for match in VALUE.finditer(text):
+        found[match[1].lower()] = float(match[2])
+    result = {}
+    for name in names:
+        key = name.lower()
+        if key in failed or key not in found or not math.isfinite(found[key]):
+            raise SimulationError(f"measure {name} failed or was not printed")
+        result[name] = found[key]
+    return result
+
+
+def cpu_seconds(text):
+    """The analysis time that ngspice reports with 'rusage'."""
+    match = re.search(rf"Total analysis time \(seconds\)\s*=\s*({NUMBER})", text)
+    if not match:
+        raise SimulationError("no 'Total analysis time' in the log: add 'rusage all' to the control block")
+    return float(match[1])
