@@ -1,0 +1,46 @@
+# -----------------------------------------------------------------------------
+# Makefile    build, tests and sign-off of KHORIS
+# -----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= tt
+BUILD   := build
+RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
+
+.PHONY: setup build rtl test lock signoff clean
+
+# ---- Set-up ------------------------------------------------------------------
+
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@for tool in ngspice iverilog vvp yosys signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	touch $@
+
+# ---- Build -------------------------------------------------------------------
+
+build: setup rtl
+
+rtl: $(BUILD)/rtl/khoris_cosim.vvp
+
+$(BUILD)/rtl/khoris_cosim.vvp: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $(RTL)
+	yosys -q -p "read_slang rtl/khoris_ctrl.sv; synth -top khoris_ctrl; stat" > $(BUILD)/rtl/synth.log
+
+# ---- Tests and runs ----------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+lock: build
+	signoff sim signoff/khoris.toml loop --corner $(CORNER)
+
+signoff: build
+	signoff run signoff/khoris.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,90 @@
+// -----------------------------------------------------------------------------
+// tb_khoris_cosim.sv    Icarus testbench of the d_cosim wrapper
+// -----------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_khoris_cosim;
+
+    localparam longint PERIOD     = 10000;
+    localparam int     EDGES      = 40;
+    localparam int     ALIGN_EDGE = 10;
+
+    // bbpd pattern, one bit per rising edge from edge 1
+    localparam logic [EDGES:1] PATTERN = 40'b0110_1110_0101_1000_0111_1010_0011_0100_1100_0000;
+
+    logic        ref_clk = 1'b0;
+    logic        reset_n;
+    logic        bbpd_q  = 1'b0;
+    logic        early   = 1'b0;
+    logic        late    = 1'b0;
+    logic        div     = 1'b0;
+    wire  [26:0] codes;
+    wire  [6:0]  control;
+    int          failures = 0;
+    int          edge_count = 0;
+    int          expected_fine;
+
+    khoris_cosim #(
+        .FINE_PRESET      (300),
+        .BAND_PRESET      (5),
+        .COARSE_PRESET    (11),
+        .TRIM_FINE_PRESET (45),
+        .GAIN_SHIFT       (0),
+        .RESET_CYCLES     (4)
+    ) wrapper (
+        .sense            ({ref_clk, reset_n, bbpd_q, early, late, div}),
+        .codes            (codes),
+        .control          (control)
+    );
+
+    always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+    // detector and window-miss bits 2 ns after each rising edge
+    always @(posedge ref_clk) begin
+        edge_count = edge_count + 1;
+        #2000;
+        if (edge_count <= EDGES) begin
+            bbpd_q = PATTERN[edge_count];
+            early  = (edge_count % 7 == 0);
+            late   = (edge_count % 5 == 0);
+        end
+    end
+
+    task automatic expect_field(input string what, input int got, input int want);
+        if (got != want) begin
+            failures = failures + 1;
+            $display("FAIL %s is %0d, expected %0d", what, got, want);
+        end
+    endtask
+
+    initial begin
+        #1;
+        reset_n = 1'b0;
+        #42299;
+        reset_n = 1'b1;
+        wait (edge_count == EDGES);
+        #7000;
+
+        // codes and control in the documented bit order
+        expect_field("band",    codes[17:14], 5);
+        expect_field("coarse",  codes[13:10], 11);
+        expect_field("dtc_b",   codes[9:7],   5);
+        expect_field("dtc_u",   codes[6:0],   7'b001_1111);
+        expect_field("inj_en",  control[6],   1);
+        expect_field("hold",    control[5],   0);
+        expect_field("div_rst", control[4],   0);
+        expect_field("state",   control[3:0], 5);
+
+        // The decision of edge k is applied at edge k + 1 when edge k - 1 was
+        // injected, so the first is that of edge ALIGN_EDGE + 2.
+        expected_fine = 300;
+        for (int k = ALIGN_EDGE + 2; k < EDGES; k++)
+            expected_fine = expected_fine + (PATTERN[k] ? -1 : 1);
+        expect_field("fine",    codes[26:18], expected_fine);
+        $display("fine %0d", codes[26:18]);
+        $display("RESULT cosim %s", (failures == 0) ? "PASS" : "FAIL");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,115 @@
+# -----------------------------------------------------------------------------
+# test_cosim.py    khoris_ctrl in ngspice through d_cosim
+# -----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from khoris import spice  # noqa: E402
+
+DECK    = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+CONTROL = ROOT / "rtl" / "khoris_ctrl.sv"
+WRAPPER = ROOT / "rtl" / "khoris_cosim.sv"
+BRIDGE  = [Path("/usr/local/lib/ngspice/ivlng.so"), Path("/usr/local/lib/ngspice/ivlng.vpi")]
+OSDI    = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")
+
+PRESETS = {"FINE_PRESET": 300, "BAND_PRESET": 5, "COARSE_PRESET": 11,
+           "TRIM_FINE_PRESET": 45, "GAIN_SHIFT": 0, "RESET_CYCLES": 4}
+HEADER  = "# time_ps state m1 q fine inj_en early late"
+
+# Reset is released after the fourth rising reference edge, so ALIGN starts
+# at edge 10 and the first decision is applied at edge 13. The detector is
+# held slow, and fine rises by one LSB per edge from there.
+ALIGN_EDGE = 10
+LAST_EDGE  = 25
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+@pytest.fixture(scope="module")
+def smoke(tmp_path_factory):
+    missing = [str(path) for path in BRIDGE + [OSDI / "psp103.osdi", OSDI / "psp103_nqs.osdi"] if not path.exists()]
+    deck = DECK.read_text()
+    missing += [path for path in re.findall(r"^\.(?:lib|include)\s+(\S+)", deck, re.M | re.I) if not Path(path).exists()]
+    if missing:
+        pytest.fail(f"missing for the d_cosim run: {', '.join(missing)}")
+
+    folder = tmp_path_factory.mktemp("cosim_smoke")
+    command = [tool("iverilog"), "-g2012", "-o", str(folder / "khoris_cosim.vvp")]
+    command += [f"-Pkhoris_cosim.{name}={value}" for name, value in PRESETS.items()]
+    done = subprocess.run(command + [str(WRAPPER), str(CONTROL)], capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{done.stdout}{done.stderr}")
+
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        f"osdi {OSDI / 'psp103.osdi'}\n"
+        f"osdi {OSDI / 'psp103_nqs.osdi'}\n")
+    tool("ngspice")
+    text = spice.run(deck, folder, "cosim_smoke", minutes=10)
+    return folder, text
+
+
+def test_codes_appear(smoke):
+    _, text = smoke
+    found = spice.values(text, ["fine_reset", "fine_preset", "fine_end", "band_end", "coarse_end",
+                                "dtc_b_end", "dtc_u_end", "state_align", "state_end", "inj_en_end"])
+    assert found["fine_reset"] == 256
+    assert found["fine_preset"] == 300
+    assert found["fine_end"] == 300 + (LAST_EDGE - ALIGN_EDGE - 2)
+    assert found["band_end"] == 5
+    assert found["coarse_end"] == 11
+    assert found["dtc_b_end"] == 5
+    assert found["dtc_u_end"] == 0b001_1111
+    assert found["state_align"] == 4
+    assert found["state_end"] == 5
+    assert found["inj_en_end"] > 0.95 * 1.2
+
+
+def test_start_timing(smoke):
+    _, text = smoke
+    t = spice.values(text, ["ref_edge10", "ref_edge11", "ref_fall10", "hold_rise", "hold_fall",
+                            "div_rst_rise", "div_rst_fall", "inj_en_rise"])
+    assert 0 < t["hold_rise"] - t["ref_edge10"] < 0.5e-9
+    assert abs(t["div_rst_rise"] - t["hold_rise"]) < 5e-12
+    assert 0 < t["div_rst_fall"] - t["ref_fall10"] < 0.5e-9
+    assert 0 < t["hold_fall"] - t["ref_edge11"] < 0.5e-9
+
+    # inj_en passes the kit buffer, hold only the bridge
+    assert 10e-12 < t["inj_en_rise"] - t["hold_fall"] < 300e-12
+
+
+def test_edge_log(smoke):
+    folder, text = smoke
+    edges = spice.values(text, ["ref_edge10"])
+    lines = (folder / "smoke_ctrl.log").read_text().splitlines()
+    assert lines[0] == HEADER
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        assert len(fields) == 8 and all(field.isdigit() for field in fields), f"garbled log line: {line!r}"
+        rows.append([int(field) for field in fields])
+    assert len(rows) == LAST_EDGE
+
+    # the bridge adds 10 ps and up to one 20 ps time step
+    assert 0 <= rows[ALIGN_EDGE - 1][0] * 1e-12 - edges["ref_edge10"] <= 31e-12
+    for edge, (_, state, m1, q, fine, inj_en, early, late) in enumerate(rows, start=1):
+        assert state == (0 if edge < ALIGN_EDGE else 4 if edge == ALIGN_EDGE else 5), edge
+        assert m1 == (edge >= ALIGN_EDGE + 3), edge
+        assert inj_en == (edge > ALIGN_EDGE), edge
+        assert (q, early, late) == (0, 0, 0), edge
+        assert fine == (256 if edge < 7 else 300 + max(0, edge - ALIGN_EDGE - 2)), edge

@@ -1,0 +1,82 @@
+# -----------------------------------------------------------------------------
+# test_lock.py    known-answer tests of the loop's lock judgement
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from khoris.lock import Cycle, judge
+from khoris.waveform import WaveformError
+
+RATIO, REF_PERIOD, LSB = 32, 10e-9, 2.5e-12
+
+
+def loop_run(decisions, codes, errors, out_count=None):
+    """Cycles, edges at the multiplexer and output edges of a run of len(decisions) cycles."""
+    cycles = [Cycle(k * REF_PERIOD, 3, True, decision, code) for k, (decision, code) in enumerate(zip(decisions, codes))]
+    references = np.arange(len(decisions)) * REF_PERIOD + 1e-12
+    ring = references + np.array(errors)
+    out = np.arange(-RATIO, (len(decisions) + 1) * RATIO) * REF_PERIOD / RATIO + 0.1e-12
+    extra = (out_count if out_count is not None else len(decisions) * RATIO) - len(decisions) * RATIO
+    middle = RATIO * (len(decisions) // 2 + 1)
+    if extra < 0:
+        out = np.delete(out, range(middle, middle - extra))
+    elif extra > 0:
+        out = np.sort(np.concatenate((out, out[middle:middle + extra] + REF_PERIOD / RATIO / 3)))
+    return cycles, references, ring, out
+
+
+def verdict(decisions, codes, errors, out_count=None, start=100, lock_point=104):
+    cycles, references, ring, out = loop_run(decisions, codes, errors, out_count)
+    window = (0.0, len(decisions) * REF_PERIOD)
+    return judge(cycles, references, ring, out, RATIO, REF_PERIOD, window, start, lock_point, LSB)
+
+
+def test_a_dithering_loop_is_locked():
+    result = verdict([1, 0] * 4, [104, 103] * 4, [2e-12, -2e-12] * 4)
+    assert result.locked == 1
+    assert result.density_pct == 50
+    assert result.out_edges == result.out_edges_expected == 8 * RATIO
+
+
+def test_one_sided_decisions_are_not_locked():
+    result = verdict([1] * 8, [104] * 8, [0.0] * 8)
+    assert result.locked == 0 and result.density_pct == 100
+
+
+def test_a_drifting_fine_code_is_not_locked():
+    result = verdict([1, 0] * 4, list(range(100, 108)), [0.0] * 8)
+    assert result.locked == 0 and result.fine_span_lsb == 7
+
+
+@pytest.mark.parametrize("count", [8 * RATIO - 1, 8 * RATIO + 1, 4 * RATIO])
+def test_a_wrong_output_count_is_not_locked(count):
+    assert verdict([1, 0] * 4, [104] * 8, [0.0] * 8, out_count=count).locked == 0
+
+
+def test_an_unsettled_error_is_not_locked():
+    result = verdict([1, 0] * 4, [104] * 8, [0, 0, 0, 0, 0, 0, 0, 30e-12])
+    assert result.locked == 0 and result.error_spread_ps == pytest.approx(30)
+
+
+def test_the_error_keeps_its_sign():
+    result = verdict([1, 0] * 4, [104] * 8, [5e-12] * 8)
+    assert result.error_ps[0] == pytest.approx(5)
+
+
+@pytest.mark.parametrize("start, lock_point", [(100, 104), (108, 104)])
+def test_a_code_that_moved_the_wrong_way_is_not_locked(start, lock_point):
+    away = 2 * start - lock_point
+    result = verdict([1, 0] * 4, [away] * 8, [0.0] * 8, start=start, lock_point=lock_point)
+    assert result.right_sign == 0 and result.locked == 0
+
+
+@pytest.mark.parametrize("start, lock_point", [(100, 104), (108, 104)])
+def test_a_code_that_reached_the_lock_point_has_the_right_sign(start, lock_point):
+    result = verdict([1, 0] * 4, [lock_point] * 8, [0.0] * 8, start=start, lock_point=lock_point)
+    assert result.right_sign == 1 and result.locked == 1
+
+
+def test_too_few_decisions_raise():
+    with pytest.raises(WaveformError):
+        verdict([1, 0], [104, 104], [0.0, 0.0])

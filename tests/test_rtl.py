@@ -1,0 +1,208 @@
+# -----------------------------------------------------------------------------
+# test_rtl.py    Icarus, Yosys and Verilator runs of khoris_ctrl
+# -----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parent.parent
+CONTROL = ROOT / "rtl" / "khoris_ctrl.sv"
+WRAPPER = ROOT / "rtl" / "khoris_cosim.sv"
+BENCH   = ROOT / "tests" / "rtl" / "tb_khoris_ctrl.sv"
+COSIM   = ROOT / "tests" / "rtl" / "tb_khoris_cosim.sv"
+
+TESTS = ["reset", "align", "sign", "gain", "sigma", "saturation", "capture"]
+
+# bbpd pattern of the wrapper bench, edge 40 first
+PATTERN    = "0110111001011000011110100011010011000000"
+HEADER     = "# time_ps state m1 q fine inj_en early late"
+ALIGN_EDGE = 10
+
+
+# ---- Helpers -----------------------------------------------------------------
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run(command, cwd, minutes=5):
+    # The benches stop themselves by edge count. The time-out only guards
+    # against a hung tool, and it fails the test.
+    try:
+        return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{Path(command[0]).name} ran past {minutes} minutes")
+
+
+def build(folder, sources, parameters=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "bench.vvp"
+    command = [tool("iverilog"), "-g2012", "-Wall", "-o", str(image)]
+    command += [f"-P{name}={value}" for name, value in parameters]
+    done = run(command + [str(source) for source in sources], folder)
+    if done.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def simulate(image, *arguments):
+    done = run([tool("vvp"), "-n", str(image), *arguments], image.parent)
+    return done.returncode, done.stdout + done.stderr
+
+
+def verdict(output, name):
+    return re.findall(rf"^RESULT {re.escape(name)} (\w+)\s*$", output, re.M)
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    built = {}
+
+    def bench(reset_cycles):
+        if reset_cycles not in built:
+            folder = tmp_path_factory.mktemp(f"ctrl_reset{reset_cycles}")
+            built[reset_cycles] = build(folder, [BENCH, CONTROL],
+                                        [("tb_khoris_ctrl.RESET_CYCLES", reset_cycles)])
+        return built[reset_cycles]
+
+    return bench
+
+
+# ---- Control bench -----------------------------------------------------------
+
+@pytest.mark.parametrize("name", TESTS)
+def test_control(benches, name):
+    status, output = simulate(benches(4), f"+test+{name}")
+    assert status == 0, output
+    assert verdict(output, name) == ["PASS"], output[-3000:]
+    assert "FAIL" not in output, output[-3000:]
+
+
+@pytest.mark.parametrize("reset_cycles", [1, 9])
+def test_align_reset_cycles(benches, reset_cycles):
+    status, output = simulate(benches(reset_cycles), "+test+align")
+    assert status == 0, output
+    assert verdict(output, "align") == ["PASS"], output[-3000:]
+
+
+@pytest.mark.parametrize("arguments", [["+test+missing"], []])
+def test_bench_rejects_unknown_test(benches, arguments):
+    name = arguments[0].split("+")[-1] if arguments else "none"
+    _, output = simulate(benches(4), *arguments)
+    assert verdict(output, name) == ["FAIL"], output
+
+
+def test_reset_cycles_zero_rejected(tmp_path):
+    command = [tool("iverilog"), "-g2012", "-o", str(tmp_path / "zero.vvp"),
+               "-Pkhoris_ctrl.RESET_CYCLES=0", str(CONTROL)]
+    done = run(command, tmp_path)
+    assert done.returncode != 0
+    assert "RESET_CYCLES must be at least 1" in done.stdout + done.stderr
+
+
+# ---- Wrapper and its log -----------------------------------------------------
+
+def pattern(edge):
+    return int(PATTERN[len(PATTERN) - edge])
+
+
+def read_log(path):
+    lines = path.read_text().splitlines()
+    assert lines and lines[0] == HEADER, f"log header missing in {path}"
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        assert len(fields) == 8 and all(field.isdigit() for field in fields), f"garbled log line: {line!r}"
+        rows.append([int(field) for field in fields])
+    return rows
+
+
+@pytest.fixture(scope="module")
+def wrapper_image(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("cosim"), [COSIM, WRAPPER, CONTROL])
+
+
+def test_wrapper_vectors_and_log(wrapper_image):
+    log = wrapper_image.parent / "khoris_ctrl.log"
+    log.unlink(missing_ok=True)
+    status, output = simulate(wrapper_image)
+    assert status == 0, output
+    assert verdict(output, "cosim") == ["PASS"], output
+
+    rows = read_log(log)
+    assert len(rows) == len(PATTERN)
+    fine = 256
+    for edge, (time, state, m1, q, code, inj_en, early, late) in enumerate(rows, start=1):
+        assert time == 5000 + 10000 * (edge - 1)
+        assert state == (0 if edge < ALIGN_EDGE else 4 if edge == ALIGN_EDGE else 5), edge
+        assert inj_en == (edge > ALIGN_EDGE), edge
+
+        # the sample applied at an edge describes the edge before it
+        assert m1 == (edge >= ALIGN_EDGE + 3), edge
+        if edge >= 7:
+            assert q == pattern(edge - 1), edge
+            assert early == ((edge - 1) % 7 == 0), edge
+            assert late == ((edge - 1) % 5 == 0), edge
+        else:
+            assert (q, early, late) == (0, 0, 0), edge
+
+        if edge == 7:
+            fine = 300
+        elif m1:
+            fine += -1 if q else 1
+        assert code == fine, edge
+
+    expected = 300 + sum(-1 if pattern(edge - 1) else 1 for edge in range(ALIGN_EDGE + 3, len(PATTERN) + 1))
+    assert fine == expected
+    assert f"fine {expected}" in output
+
+
+def test_wrapper_log_path_plusarg(wrapper_image):
+    default = wrapper_image.parent / "khoris_ctrl.log"
+    default.unlink(missing_ok=True)
+    status, output = simulate(wrapper_image, "+ctrl_log+edges/run.log")
+    assert status != 0 and "cannot open" in output, output
+    (wrapper_image.parent / "edges").mkdir(exist_ok=True)
+    status, output = simulate(wrapper_image, "+ctrl_log+edges/run.log")
+    assert status == 0, output
+    assert len(read_log(wrapper_image.parent / "edges" / "run.log")) == len(PATTERN)
+    assert not default.exists()
+
+
+def test_log_reader_rejects_garbled_lines(tmp_path):
+    log = tmp_path / "garbled.log"
+    log.write_text(HEADER + "\n5000 0 0 x 256 0 0 0\n")
+    with pytest.raises(AssertionError):
+        read_log(log)
+    log.write_text("5000 0 0 0 256 0 0 0\n")
+    with pytest.raises(AssertionError):
+        read_log(log)
+
+
+# ---- Synthesis and lint ------------------------------------------------------
+
+def test_yosys_synthesis(tmp_path):
+    script = f"read_slang {CONTROL}; synth -top khoris_ctrl; stat"
+    done = run([tool("yosys"), "-p", script], tmp_path)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text[-3000:]
+    assert not re.search(r"^ERROR", text, re.M), text[-3000:]
+    assert "Found and reported 0 problems" in text
+    assert not re.search(r"\$_DLATCH", text), "latch inferred"
+    cells = re.findall(r"^\s+(\d+)\s+cells\s*$", text, re.M)
+    assert cells and int(cells[-1]) > 0, "no cell count in the statistics"
+    print(f"khoris_ctrl: {cells[-1]} cells")
+
+
+def test_verilator_lint(tmp_path):
+    # UNUSEDSIGNAL is waived: div and the window-miss samples wait for the
+    # band search and the lock detector, which do not read them yet.
+    done = run([tool("verilator"), "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", str(CONTROL)], tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr

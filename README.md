@@ -1,0 +1,65 @@
+# KHORIS
+
+KHORIS is an integer-N multiplying DLL (MDLL) on IHP SG13G2 that clocks the
+transmitter of a multi-rate serial link. It multiplies a 100 MHz reference by
+N = 16 to 32, giving 1.6 to 3.2 GHz in 100 MHz steps for the clock input of a
+half-rate serializer. Once per reference cycle the multiplexer of a CML ring
+replaces one ring edge with the clean reference edge, so ring noise
+accumulates over one reference period only. A bang-bang detector compares the
+free-running ring edge with a replica of the injected reference edge, and a
+digital integrator tunes the ring through a current DAC. A background loop in
+half-rate mode cancels the remaining time offset with coarse and fine delays
+in the reference path.
+
+```
+                      injection branch
+ ref_in --> refbuf --+--> dcdl --> dtc --> cmos2cml ---------------> [ref]  mring --+--> outbuf --> serializer clock
+                     |                                                       | tap  |
+                     |    detector branch (replica at mid codes)             v      +--> div23_cml --> cml2cmos --> div23_cmos x4
+                     +--> dcdl --> dtc --> cmos2cml --> cml2cmos --> clk   cml2cmos        | mod (CML)            | div (1.2 V)
+                     |                                                |      | data        v                      v
+                     |                                               bbpd <--+          pulser --> sel, window miss
+                     |                                                |                    ^
+                     +------------> khoris_ctrl (reference clock) <---+--------------------+ inj_en, hold, divider reset
+                                         | band, fine, trim codes
+                                         v
+                                  level_up --> tune_dac (+ RC) --> mring tails;  bias feeds every 2.5 V block
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project runs on a machine with ngspice 45 (with d_cosim and its Icarus
+bridge), Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 kit under
+`PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine,
+which judges every bench against the locked limits. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`.
+
+## Use
+
+On a fresh machine, each of these commands does all the set-up it needs.
+
+```
+make lock     # the whole transistor loop at the typical corner
+make test     # the project's own tests
+```
+
+`make signoff` runs `signoff run signoff/khoris.toml` over every corner, as CI
+does. `CORNER=slow make lock` runs the loop at another corner.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, the divider chain and the top level |
+| rtl/ | khoris_ctrl and its d_cosim wrapper |
+| benches/ | ngspice decks and command benches |
+| khoris/ | bench drivers and measurements |
+| tb/ | behavioural stand-ins, a development model that no signed-off deck uses |
+| tests/ | unit tests, test cases and planted faults |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | block interfaces, design review and design failures |
