@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                      # noqa: E402
-from khoris.loopbench import START_OFFSET_LSB, run_loop   # noqa: E402
+from khoris.loopbench import START_OFFSET_LSB, dac_voltage, run_loop   # noqa: E402
 from khoris.ring import RING_START, lock_point, pick_band  # noqa: E402
 from khoris.spice import corner                  # noqa: E402
 
@@ -32,7 +32,8 @@ def main():
     # whole deck
     setup = loopdeck.Setup(where["vdd"], where["vcc"], code - START_OFFSET_LSB, band)
     cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
-    result, reasons = run_loop(folder / "loop", setup, cells, RING_START, code, delta_per_lsb,
+    start = [*RING_START, ("xtop.vtune", dac_voltage(where, setup.fine_start, folder / "dac"))]
+    result, reasons = run_loop(folder / "loop", setup, cells, start, code, delta_per_lsb,
                                f"KHORIS loop at {where['name']}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

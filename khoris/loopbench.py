@@ -9,7 +9,7 @@ import numpy as np
 
 from . import loopdeck
 from .lock import Cycle, judge
-from .spice import ROOT, SimulationError, cpu_seconds, run
+from .spice import ROOT, SimulationError, cpu_seconds, run, values
 from .waveform import WaveformError, crossings, mean_power, read_table
 
 START_OFFSET_LSB = 4
@@ -48,6 +48,28 @@ def read_log(path):
     if not cycles:
         raise WaveformError(f"{path}: no reference edge logged")
     return cycles
+
+
+# ---- Preset voltages ---------------------------------------------------------
+
+def dac_voltage(where, code, folder):
+    """vtune of tune_dac at a fine code, from an operating point of bias and the DAC.
+
+    The whole deck starts with its filter capacitor at this voltage, since the
+    logic's outputs are unknown in the operating point and the filter would
+    otherwise take several reference periods to settle from a wrong code.
+    """
+    bits = " ".join(f"f{bit}" for bit in range(9))
+    deck = "\n".join([
+        f"* tune_dac at code {code}",
+        f'.include "{where["header"]}"',
+        f'.include "{where["netlist"]}"',
+        f"Vcc vcc 0 {where['vcc']}",
+        *[f"Vf{bit} f{bit} 0 {where['vcc'] if code >> bit & 1 else 0}" for bit in range(9)],
+        "Xbias nbias vcc 0 bias",
+        f"Xdac vtune {bits} nbias vcc 0 tune_dac",
+        ".control", "op", "let vtune_volts = v(vtune)", "print vtune_volts", ".endc", ".end", ""])
+    return values(run(deck, folder, "dac"), ["vtune_volts"])["vtune_volts"]
 
 
 # ---- Figures -----------------------------------------------------------------

@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -42,10 +43,22 @@ def corner():
 
 # ---- Runs --------------------------------------------------------------------
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in its own folder and return the log text. Any error raises."""
+def prepare(folder):
+    """Run folder with an ngspice start-up file: one thread and the kit's compiled models."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    models = [OSDI / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    missing = [str(path) for path in models if not path.is_file()]
+    if missing:
+        raise SimulationError(f"compiled models missing: {', '.join(missing)}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in models]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in its own folder and return the log text. Any error raises."""
+    folder = prepare(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

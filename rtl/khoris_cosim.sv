@@ -42,8 +42,14 @@ module khoris_cosim #(
     assign codes   = {fine, band, coarse, dtc_b, dtc_u};
     assign control = {inj_en, hold, div_rst, state};
 
+    // The presets are also the reset values, so the codes hold them from the
+    // first instant of a run and the DAC filter starts where the bench put it.
     khoris_ctrl #(
-        .RESET_CYCLES     (RESET_CYCLES)
+        .RESET_CYCLES     (RESET_CYCLES),
+        .FINE_RESET       (9'(FINE_PRESET)),
+        .BAND_RESET       (4'(BAND_PRESET)),
+        .COARSE_RESET     (4'(COARSE_PRESET)),
+        .TRIM_RESET       (6'(TRIM_FINE_PRESET))
     ) ctrl (
         .ref_clk          (ref_clk),
         .reset_n          (reset_n),

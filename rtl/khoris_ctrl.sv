@@ -5,7 +5,11 @@
 `timescale 1ps / 1ps
 
 module khoris_ctrl #(
-    parameter int unsigned RESET_CYCLES = 4
+    parameter int unsigned RESET_CYCLES = 4,
+    parameter logic [8:0]  FINE_RESET   = 9'd256,
+    parameter logic [3:0]  BAND_RESET   = 4'd8,
+    parameter logic [3:0]  COARSE_RESET = 4'd8,
+    parameter logic [5:0]  TRIM_RESET   = 6'd32
 ) (
     input  logic       ref_clk,
     input  logic       reset_n,
@@ -47,10 +51,6 @@ module khoris_ctrl #(
     localparam int COUNT_WIDTH = $clog2(RESET_CYCLES + 1);
 
     localparam logic [INTEG_WIDTH-1:0] INTEG_MAX  = INTEG_WIDTH'(511) << FRACTION;
-    localparam logic [8:0]             FINE_MID   = 9'd256;
-    localparam logic [3:0]             BAND_MID   = 4'd8;
-    localparam logic [3:0]             COARSE_MID = 4'd8;
-    localparam logic [5:0]             TRIM_MID   = 6'd32;
 
     if (RESET_CYCLES < 1) begin : reset_cycles_check
         $error("RESET_CYCLES must be at least 1");
@@ -197,9 +197,9 @@ module khoris_ctrl #(
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            integ <= {FINE_MID, FRACTION'(0)};
+            integ <= {FINE_RESET, FRACTION'(0)};
             sigma <= '0;
-            fine  <= FINE_MID;
+            fine  <= FINE_RESET;
         end else begin
             integ <= integ_next;
             sigma <= (sequence_state == RESET) ? '0 : sigma_sum[FRACTION-1:0];
@@ -214,9 +214,9 @@ module khoris_ctrl #(
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            band        <= BAND_MID;
-            trim_coarse <= COARSE_MID;
-            trim_fine   <= TRIM_MID;
+            band        <= BAND_RESET;
+            trim_coarse <= COARSE_RESET;
+            trim_fine   <= TRIM_RESET;
         end else if (sequence_state == RESET) begin
             band        <= band_preset;
             trim_coarse <= coarse_preset;
@@ -225,6 +225,8 @@ module khoris_ctrl #(
     end
 
     // delay-line codes on the falling edge
+    localparam logic [6:0] THERMOMETER_RESET = 7'((8'd1 << TRIM_RESET[5:3]) - 8'd1);
+
     logic [6:0] thermometer;
 
     for (genvar i = 0; i < 7; i++) begin : thermometer_bits
@@ -233,9 +235,9 @@ module khoris_ctrl #(
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            coarse <= COARSE_MID;
-            dtc_b  <= TRIM_MID[2:0];
-            dtc_u  <= 7'b000_1111;
+            coarse <= COARSE_RESET;
+            dtc_b  <= TRIM_RESET[2:0];
+            dtc_u  <= THERMOMETER_RESET;
         end else begin
             coarse <= trim_coarse;
             dtc_b  <= trim_fine[2:0];

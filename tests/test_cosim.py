@@ -68,7 +68,8 @@ def test_codes_appear(smoke):
     _, text = smoke
     found = spice.values(text, ["fine_reset", "fine_preset", "fine_end", "band_end", "coarse_end",
                                 "dtc_b_end", "dtc_u_end", "state_align", "state_end", "inj_en_end"])
-    assert found["fine_reset"] == 256
+    # the wrapper's presets are also its reset values
+    assert found["fine_reset"] == 300
     assert found["fine_preset"] == 300
     assert found["fine_end"] == 300 + (LAST_EDGE - ALIGN_EDGE - 2)
     assert found["band_end"] == 5
@@ -112,4 +113,4 @@ def test_edge_log(smoke):
         assert m1 == (edge >= ALIGN_EDGE + 3), edge
         assert inj_en == (edge > ALIGN_EDGE), edge
         assert (q, early, late) == (0, 0, 0), edge
-        assert fine == (256 if edge < 7 else 300 + max(0, edge - ALIGN_EDGE - 2)), edge
+        assert fine == 300 + max(0, edge - ALIGN_EDGE - 2), edge

@@ -138,7 +138,7 @@ def test_wrapper_vectors_and_log(wrapper_image):
 
     rows = read_log(log)
     assert len(rows) == len(PATTERN)
-    fine = 256
+    fine = 300
     for edge, (time, state, m1, q, code, inj_en, early, late) in enumerate(rows, start=1):
         assert time == 5000 + 10000 * (edge - 1)
         assert state == (0 if edge < ALIGN_EDGE else 4 if edge == ALIGN_EDGE else 5), edge
@@ -153,9 +153,7 @@ def test_wrapper_vectors_and_log(wrapper_image):
         else:
             assert (q, early, late) == (0, 0, 0), edge
 
-        if edge == 7:
-            fine = 300
-        elif m1:
+        if m1:
             fine += -1 if q else 1
         assert code == fine, edge
 

@@ -1,0 +1,47 @@
+KHORIS cmos2cml stand-in smoke run
+* -----------------------------------------------------------------------------
+* cmos2cml.sp    smoke run of the behavioural CMOS to CML converter
+* -----------------------------------------------------------------------------
+
+.include ../../../tb/behavioural/cmos2cml.sp
+
+Vdd   vdd   0 1.2
+Vcc   vcc   0 2.5
+Vbias nbias 0 1.1
+Vin   in    0 PULSE(0 1.2 1n 30p 30p 4.97n 10n)
+Xconvert in out_p out_n nbias vdd vcc 0 cmos2cml
+
+.options method=trap
+.tran 1p 22n 0 2p
+
+.control
+run
+let out = v(out_p) - v(out_n)
+let in_rise = -1
+let in_fall = -1
+let out_rise = -1
+let out_fall = -1
+let low_cross = -1
+let high_cross = -1
+meas tran in_rise when v(in)=0.6 rise=2
+meas tran in_fall when v(in)=0.6 fall=2
+meas tran out_rise when out=0 rise=2
+meas tran out_fall when out=0 fall=2
+meas tran low_cross when out=-0.32 rise=2
+meas tran high_cross when out=0.32 rise=2
+meas tran high_level find v(out_p) at=15n
+meas tran low_level find v(out_n) at=15n
+if out_rise < 0 or out_fall < 0 or low_cross < 0 or high_cross < 0
+  echo "error: no output edges"
+  quit 1
+end
+let rise_delay = (out_rise - in_rise)*1e12
+let fall_delay = (out_fall - in_fall)*1e12
+let edge = (high_cross - low_cross)*1e12
+echo "delay_rise = $&rise_delay ps"
+echo "delay_fall = $&fall_delay ps"
+echo "edge_10_90 = $&edge ps"
+echo "cml_high = $&high_level V"
+echo "cml_low = $&low_level V"
+.endc
+.end
