@@ -3,6 +3,7 @@
 # ring.py    ring coverage, power, tap delay and drift at one corner
 # -----------------------------------------------------------------------------
 
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,6 +30,7 @@ def main():
         sweeps = list(pool.map(lambda band: measure_codes(where, band, CODES, folder / f"band{band}"),
                                range(BANDS)))
     table = {band: {row["code"]: row["frequency"] for row in rows} for band, rows in enumerate(sweeps)}
+    (folder / "table.json").write_text(json.dumps({"corner": where["name"], "table": table}, indent=1))
     runs = [(band, row) for band, rows in enumerate(sweeps) for row in rows]
     band, nearest = min(runs, key=lambda pair: abs(pair[1]["frequency"] - TARGET))
     code = nearest["code"]

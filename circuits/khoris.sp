@@ -64,7 +64,10 @@ Xdac     vtune fine0_h fine1_h fine2_h fine3_h fine4_h fine5_h fine6_h fine7_h f
 Xout     ring_p ring_n out_p out_n nbias vcc vss outbuf
 XCw_op   ring_p vss cparasitic c=10f
 XCw_on   ring_n vss cparasitic c=10f
-* est. wire, ring tap to divider, output buffer and tap converter
+* est. wire, ring tap to output buffer and tap converter
+XCw_pp   ph_p vss cparasitic c=6f
+XCw_pn   ph_n vss cparasitic c=6f
+* est. wire, ring phase to divider and pulser
 
 * ---- Tap and detector --------------------------------------------------------
 
@@ -77,7 +80,9 @@ XCw_clk  det_clk vss cparasitic c=4f
 
 * ---- Divider and pulser ------------------------------------------------------
 
-Xdiv     ring_p ring_n mod_p mod_n div p0 n1 n2 n3 n4 n5 rst rst_h nbias vdd vcc vss divider
+* The divider is clocked from ph, a quarter period ahead of the ring tap, so
+* that mod changes well away from the tap edges that the pulser times.
+Xdiv     ph_p ph_n mod_p mod_n div p0 n1 n2 n3 n4 n5 rst rst_h nbias vdd vcc vss divider
 Xpulser  sel_p sel_n early late mod_p mod_n ph_p ph_n ring_p ring_n ref_p ref_n inj_h hold_h nbias vdd vcc vss pulser
 Xdivin   l_div div vdd vss sg13g2_inv_1
 Xearlyin l_early early vdd vss sg13g2_inv_1

@@ -105,3 +105,82 @@ covers each fix, or says which part of the work will cover it.
      - minor
      - Lock over 256 m = 1 decisions, the model's density over 1,024.
      - Pending (model bench).
+
+2. Findings of the second review
+===============================================================================
+
+A second reading of the plan and the specification raised six more cases,
+shown by arithmetic on the plan's own figures. Each was held against the
+blocks as built, and the table gives what was found and what covers it.
+Figures name their run, and all of them come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A carry from the fine into the coarse trim code re-centres the fine
+       code and makes the injected edge jump. With the delay lines as built
+       (coarse step 27.4 to 28.4 ps, fine range 40 ps at tt, bench delay),
+       the jump is about 8 ps, which the tracking gain of 0.08 ps a decision
+       needs about 100 decisions of one sign to follow, so the density check
+       flags a healthy part.
+     - major
+     - On a carry the fine code moves back by the coarse step's equivalent
+       in fine LSB, measured at start-up, not to mid scale.
+     - Pending. The trim accumulator is not built yet, and the logic bench
+       will carry in both directions while locked.
+   * - S2
+     - Calibration compares an m = 1 sample taken with sel closed against an
+       m = 2 sample taken with sel open, and the tapped stage sees a
+       different load in each. The tap delay was measured in both states
+       (bench ring): 50.96 and 50.21 ps at tt, 52.01 and 51.20 ps at slow,
+       44.99 and 44.40 ps at fast. The resulting error in Delta is
+       2 (d1 - d2), 1.2 to 1.6 ps, against the 4 ps limit.
+     - major
+     - The model applies each tap delay to its own samples, and the
+       multiplexer's input loading is balanced if the offset row needs it.
+     - Measurement done. The model part is pending (model bench).
+   * - S3
+     - The loop bench passed with the detector's sign reversed, since an
+       injected edge realigns the ring after a phase step in one cycle.
+     - major
+     - The loop bench runs the integrator at its acquisition gain of 1 LSB
+       a decision from a fine code 4 LSB off the ring's own lock point. Lock
+       needs the code to have moved toward that point and to stay within
+       2 LSB over the last eight cycles, which a reversed loop cannot do.
+     - Loop bench, and the lock tests of the measurement code. The
+       comparison with the model is pending (model bench).
+   * - S4
+     - Bands 9% apart and a fine range of 12.5% leave 1.75% for drift after
+       lock.
+     - major
+     - The ring's fine range covers the band spacing and the drift: it is
+       24 to 34% against a largest band spacing of 14 to 16% (bench ring),
+       and the drift at a fixed band and code over -40 to 125 C and vcc
+       ±5% is 4.4% at tt. The price is a DAC step of 0.059 to 0.079% of
+       f_out against the 0.025% budget.
+     - Ring bench. The DAC step stays open, to be closed with a tenth DAC
+       bit.
+   * - S5
+     - Lock time left out the fine search, and lock could be declared before
+       the density was established.
+     - major
+     - Time from the end of BAND to the locked flag, a binary search on the
+       pulser's early and late bits after ALIGN, and a shorter first density
+       window.
+     - Pending. The sequencer beyond ALIGN and ACQUIRE is not built yet.
+   * - S6
+     - An offset beyond the trim range causes endless relocking and never
+       sets cal_fail.
+     - major
+     - cal_fail is also set, the trim held and retries stopped when two
+       attempts in a row end in window misses or a lock time-out before
+       calibration converges.
+     - Pending. The offset loop is not built yet, and the logic bench will
+       run offsets of 150 and 40 ps.

@@ -57,34 +57,35 @@ class Verdict:
         }
 
 
-def judge(cycles, ref_edges, ring_edges, out_edges, ratio, ref_period, window, fine_start, fine_lock_point, delta_per_lsb):
-    """Decide lock over the window (start, stop) of whole reference cycles.
+def judge(decisions, codes, ref_edges, ring_edges, out_edges, ratio, ref_period, fine_start, fine_lock_point, delta_per_lsb):
+    """Decide lock over the last cycles of a run.
 
-    ref_edges and ring_edges are rising edges at the multiplexer's two inputs,
-    out_edges the output buffer's rising edges. delta_per_lsb is the change of
-    N * T_O for one fine LSB, from the ring alone.
+    decisions are the m = 1 detector decisions about the window's reference
+    edges, codes the fine codes in force over its cycles. ref_edges are the
+    window's injected edges at the multiplexer, ring_edges the free-running
+    ring edges at its other input, out_edges the output buffer's rising edges.
+    delta_per_lsb is the change of N * T_O for one fine LSB, from the ring alone.
     """
-    start, stop = window
-    if stop <= start or ratio < 1 or ref_period <= 0 or delta_per_lsb <= 0:
-        raise ValueError("window, ratio or ring gain out of range")
-    inside = [cycle for cycle in cycles if start <= cycle.time < stop]
-    decisions = [cycle.decision for cycle in inside if cycle.m1]
-    if len(decisions) < 4:
-        raise WaveformError(f"{len(decisions)} m = 1 decisions in the window, too few to judge")
+    if ratio < 1 or ref_period <= 0 or delta_per_lsb <= 0:
+        raise ValueError("ratio, reference period or ring gain out of range")
+    if len(decisions) < SETTLE_CYCLES or len(codes) < SETTLE_CYCLES or len(ref_edges) < SETTLE_CYCLES:
+        raise WaveformError(f"{len(decisions)} decisions, {len(codes)} codes and {len(ref_edges)} injected edges are too few to judge")
     density = 100.0 * sum(decisions) / len(decisions)
-    codes = [cycle.fine for cycle in inside]
     span = max(codes) - min(codes)
 
-    # Count over the window moved by half a ring period, away from any edge
+    # Count whole reference cycles, with both ends half a ring period from the output edges
     period = ref_period / ratio
-    expected = round((stop - start) / ref_period) * ratio
-    counted = count_between(out_edges, start + period / 2, stop + period / 2)
+    first, cycles = ref_edges[0], len(ref_edges)
+    offsets = [(np.asarray(out_edges)[np.asarray(out_edges) >= edge][0] - edge) % period
+               for edge in ref_edges if np.any(np.asarray(out_edges) >= edge)]
+    if not offsets:
+        raise WaveformError("no output edge after the injected edges")
+    boundary = first + float(np.median(offsets)) + period / 2
+    counted = count_between(out_edges, boundary, boundary + cycles * ref_period)
+    expected = cycles * ratio
 
     # Injected-edge error at the multiplexer
-    references = [edge for edge in ref_edges if start <= edge < stop]
-    if len(references) < SETTLE_CYCLES:
-        raise WaveformError(f"{len(references)} injected edges in the window, too few to judge")
-    errors = nearest_offsets(references, ring_edges, reach=period / 2)
+    errors = nearest_offsets(ref_edges, ring_edges, reach=period / 2)
     last = errors[-SETTLE_CYCLES:]
     spread = float(np.max(last) - np.min(last))
     limit = 2 * FINE_SPAN_LSB * delta_per_lsb

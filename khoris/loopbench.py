@@ -2,6 +2,8 @@
 # loopbench.py    whole transistor loop run and its figures
 # -----------------------------------------------------------------------------
 
+import dataclasses
+import resource
 import subprocess
 from pathlib import Path
 
@@ -9,8 +11,8 @@ import numpy as np
 
 from . import loopdeck
 from .lock import Cycle, judge
-from .spice import ROOT, SimulationError, cpu_seconds, run, values
-from .waveform import WaveformError, crossings, mean_power, read_table
+from .spice import ROOT, SimulationError, run
+from .waveform import WaveformError, crossings, mean_period, mean_power, read_table
 
 START_OFFSET_LSB = 4
 RTL = [ROOT / "rtl/khoris_cosim.sv", ROOT / "rtl/khoris_ctrl.sv"]
@@ -50,26 +52,43 @@ def read_log(path):
     return cycles
 
 
-# ---- Preset voltages ---------------------------------------------------------
+# ---- Lock point with the loop's own loads ------------------------------------
 
-def dac_voltage(where, code, folder):
-    """vtune of tune_dac at a fine code, from an operating point of bias and the DAC.
+def free_frequency(setup, cells, code, folder, top=loopdeck.ROOT / "circuits/khoris.sp"):
+    """Free-running ring frequency of the whole circuit at one fine code."""
+    trial = dataclasses.replace(setup, fine_start=code)
+    run(loopdeck.free_running_deck(trial, cells, f"free-running ring at fine {code}", top), folder, "free")
+    time, columns = read_table(folder / "ring.txt", ["ring"])
+    edges = crossings(time, columns["ring"])
+    return 1 / mean_period(edges[edges > loopdeck.FREE_SKIP])
 
-    The whole deck starts with its filter capacitor at this voltage, since the
-    logic's outputs are unknown in the operating point and the filter would
-    otherwise take several reference periods to settle from a wrong code.
-    """
-    bits = " ".join(f"f{bit}" for bit in range(9))
-    deck = "\n".join([
-        f"* tune_dac at code {code}",
-        f'.include "{where["header"]}"',
-        f'.include "{where["netlist"]}"',
-        f"Vcc vcc 0 {where['vcc']}",
-        *[f"Vf{bit} f{bit} 0 {where['vcc'] if code >> bit & 1 else 0}" for bit in range(9)],
-        "Xbias nbias vcc 0 bias",
-        f"Xdac vtune {bits} nbias vcc 0 tune_dac",
-        ".control", "op", "let vtune_volts = v(vtune)", "print vtune_volts", ".endc", ".end", ""])
-    return values(run(deck, folder, "dac"), ["vtune_volts"])["vtune_volts"]
+
+def loop_lock_point(setup, cells, guess, target, folder, top=loopdeck.ROOT / "circuits/khoris.sp", runs=4):
+    """Fine code whose free-running frequency is nearest the target, with the
+    ring gain in Hz per LSB, from the whole circuit: the ring alone with the
+    blocks that load it in the loop. Secant steps from the guess."""
+    seen = {}
+
+    def at(code):
+        code = min(max(int(code), 0), 511)
+        if code not in seen:
+            seen[code] = free_frequency(setup, cells, code, folder / f"fine{code}", top)
+        return code, seen[code]
+
+    first, second = at(guess), at(guess - 32 if guess >= 32 else guess + 32)
+    for _ in range(runs - 2):
+        (low, f_low), (high, f_high) = sorted([first, second])
+        gain = (f_high - f_low) / (high - low)
+        if gain <= 0:
+            raise SimulationError(f"the ring does not speed up with the fine code ({low}: {f_low:.6g} Hz, {high}: {f_high:.6g} Hz)")
+        step = at(round(second[0] + (target - second[1]) / gain))
+        if step[0] in (first[0], second[0]):
+            break
+        first, second = second, step
+    codes = sorted(seen)
+    gain = (seen[codes[-1]] - seen[codes[0]]) / (codes[-1] - codes[0])
+    best = min(seen, key=lambda code: abs(seen[code] - target))
+    return best, gain, seen
 
 
 # ---- Figures -----------------------------------------------------------------
@@ -97,6 +116,18 @@ def offset_terms(time, columns, vdd, ref_edges, ring_edges, window):
     }
 
 
+def by_edge(cycles, edges, delay=2e-9):
+    """The logged cycle of each source edge. The logic sees an edge through the
+    reference buffer, well within the delay allowed here."""
+    found = []
+    for edge in edges:
+        near = [cycle for cycle in cycles if edge <= cycle.time < edge + delay]
+        if len(near) != 1:
+            raise WaveformError(f"{len(near)} logged edges within {delay * 1e9:g} ns after the source edge at {edge * 1e9:.3f} ns")
+        found.append(near[0])
+    return found
+
+
 def figures(folder, setup, lock_point, delta_per_lsb, cpu):
     time, columns = read_table(folder / "waves.txt", loopdeck.COLUMNS)
     cycles = read_log(folder / "khoris_ctrl.log")
@@ -104,9 +135,19 @@ def figures(folder, setup, lock_point, delta_per_lsb, cpu):
     ring_edges = crossings(time, columns["ring"])
     out_edges = crossings(time, columns["out"])
     edges = loopdeck.edge_times()
-    window = (edges[loopdeck.STEP_CYCLE] - 1e-9, edges[-1] + loopdeck.REF_PERIOD - 1e-9)
-    verdict = judge(cycles, ref_edges, ring_edges, out_edges, loopdeck.RATIO, loopdeck.REF_PERIOD, window,
+    first = loopdeck.CYCLES - loopdeck.WINDOW
+
+    # Codes in force over the window's cycles, and the decisions about its
+    # edges, which the log gives one edge later
+    logged = by_edge(cycles, edges[first:])
+    codes = [cycle.fine for cycle in logged[:-1]]
+    decisions = [cycle.decision for cycle in logged[1:] if cycle.m1]
+    injected = np.array([edge for edge in ref_edges if edges[first] <= edge < edges[-1]])
+    if len(injected) != loopdeck.WINDOW:
+        raise WaveformError(f"{len(injected)} injected edges in the last {loopdeck.WINDOW} cycles")
+    verdict = judge(decisions, codes, injected, ring_edges, out_edges, loopdeck.RATIO, loopdeck.REF_PERIOD,
                     setup.fine_start, lock_point, delta_per_lsb)
+    window = (edges[first], edges[-1])
     result = verdict.figures()
     result["error_mean_ps"] = float(np.mean(verdict.error_ps))
     result |= offset_terms(time, columns, setup.vdd, ref_edges, ring_edges, window)
@@ -114,20 +155,26 @@ def figures(folder, setup, lock_point, delta_per_lsb, cpu):
     vcc_power = mean_power(time, columns["ivcc"], setup.vcc, *window)
     vdd_power = mean_power(time, columns["ivdd"], setup.vdd, *window)
     result |= {"power_mw": (vcc_power + vdd_power) * 1e3, "power_vcc_mw": vcc_power * 1e3, "power_vdd_mw": vdd_power * 1e3}
-    result["cpu_s_per_cycle"] = cpu / (loopdeck.stop_time() / loopdeck.REF_PERIOD)
+    result["cpu_s_per_cycle"] = cpu / loopdeck.CYCLES
     result["cpu_s"] = cpu
     return result, verdict.reasons
 
 
 # ---- Run ---------------------------------------------------------------------
 
-def run_loop(folder, setup, cells, start, lock_point, delta_per_lsb, title, top=loopdeck.ROOT / "circuits/khoris.sp", minutes=90):
+def run_loop(folder, setup, cells, lock_point, delta_per_lsb, title, top=loopdeck.ROOT / "circuits/khoris.sp", minutes=90):
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(folder, setup)
-    text = loopdeck.deck(setup, cells, loopdeck.logic(setup.vdd, image.name, "khoris_ctrl.log"), start, title, top)
-    log = run(text, folder, "loop", minutes=minutes)
-    try:
-        cpu = cpu_seconds(log)
-    except SimulationError:
-        cpu = float("nan")
-    return figures(folder, setup, lock_point, delta_per_lsb, cpu)
+    before = child_cpu()
+    run(loopdeck.preset_deck(setup, cells, f"{title}, preset state", top), folder, "preset")
+    if not (folder / "preset.ic").is_file():
+        raise SimulationError("the operating point wrote no preset state")
+    logic = loopdeck.logic(setup.vdd, image.name, "khoris_ctrl.log")
+    run(loopdeck.deck(setup, cells, logic, folder / "preset.ic", title, top), folder, "loop", minutes=minutes)
+    return figures(folder, setup, lock_point, delta_per_lsb, child_cpu() - before)
+
+
+def child_cpu():
+    """CPU seconds of the finished child processes, parse and set-up included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -13,9 +13,10 @@ REF_EDGE     = 250e-12      # 0 to 100 %, so 200 ps from 10 to 90 %
 RATIO        = 32
 CYCLES       = 16
 FIRST_EDGE   = 4e-9         # the ring runs free this long before the reference starts
-STEP_CYCLE   = 8            # the phase step lands on this edge, the first of the last eight
+STEP_CYCLE   = 8            # the phase step lands on this edge, which opens the last eight cycles
+WINDOW       = 8
 PHASE_STEP   = 50e-12
-MAX_STEP     = 2e-12
+MAX_STEP     = 5e-12      # 60 steps a ring cycle; edges get finer steps from the error control
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -43,8 +44,10 @@ class Setup:
 
 
 def edge_times():
-    """Rising reference edges at the source, with the phase step."""
-    return [FIRST_EDGE + cycle * REF_PERIOD + PHASE_STEP * (cycle >= STEP_CYCLE) for cycle in range(CYCLES)]
+    """Rising reference edges at the source, with the phase step. The edge after
+    the last cycle lets the logic log its decision on the last edge; the run
+    stops before that edge reaches the ring."""
+    return [FIRST_EDGE + cycle * REF_PERIOD + PHASE_STEP * (cycle >= STEP_CYCLE) for cycle in range(CYCLES + 1)]
 
 
 def stop_time():
@@ -60,13 +63,11 @@ def reference_source(vdd):
     return "Vsource source 0 PWL(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
 
 
-def deck(setup, cells, logic, start, title, top=ROOT / "circuits/khoris.sp"):
-    """The whole deck. cells holds the .include lines of the models and the blocks; logic the cosimulation lines."""
+def circuit(setup, cells, top):
+    """Models, blocks, supplies, the reference source, the top level and its load."""
     ratio_pins = "0 0 0 0 0 vdd"   # N = 32: p0 and n1..n4 low, n5 high
     pins = " ".join(LOGIC_INPUTS + LOGIC_OUTPUTS)
-    saves = " ".join(f"v({node})" for node in PROBES)
-    lines = [
-        f"* {title}",
+    return [
         *cells,
         f'.include "{top}"',
         f'.include "{STDCELLS}"',
@@ -94,11 +95,73 @@ def deck(setup, cells, logic, start, title, top=ROOT / "circuits/khoris.sp"):
         "XCload1 far_p 0 cap_cmim w=6.3u l=6.3u",
         "XCload2 far_n 0 cap_cmim w=6.3u l=6.3u",
         "",
+    ]
+
+
+def preset_levels(setup):
+    """The logic's pins for the preset state. The top level's kit inverters
+    invert every code, so a pin is low for a set bit. hold and the divider
+    reset are set, so that sel is open, the ring stands still with the
+    reference low and every divider latch has a known state: without that the
+    operating point does not converge."""
+    bits = {"fine": (setup.fine_start, 9), "band": (setup.band, 4), "coarse": (setup.coarse, 4),
+            "b": (setup.trim_fine & 7, 3), "u": ((1 << (setup.trim_fine >> 3)) - 1, 7)}
+    levels = {f"l_{name}{bit}": not value >> bit & 1 for name, (value, width) in bits.items() for bit in range(width)}
+    levels |= {"l_inj": True, "l_hold": False, "l_rst": False}
+    return {pin: setup.vdd * high for pin, high in levels.items()}
+
+
+def preset_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
+    """Operating point at the preset codes, written out as the transient's initial state.
+
+    Ideal sources hold the logic's pins here and nowhere else: the operating
+    point stands for the state that the logic's reset holds, and the
+    transient starts from it with the logic itself in place of the sources.
+    """
+    sources = [f"V{pin} {pin} 0 {volts:g}" for pin, volts in preset_levels(setup).items()]
+    return "\n".join([
+        f"* {title}", *circuit(setup, cells, top), "* the logic's pins at reset", *sources,
+        ".control", "op", "wrnodev preset.ic", ".endc", ".end", ""])
+
+
+FREE_RUN = 4e-9
+FREE_SKIP = 1.5e-9
+
+
+def free_running_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
+    """The whole circuit with the ring running free at the setup's codes.
+
+    The logic's pins are held as in the preset state, and hold and the divider
+    reset are let go at 0.1 ns, so the ring starts from rest with every load
+    that it has in the loop.
+    """
+    sources = []
+    for pin, volts in preset_levels(setup).items():
+        if pin in ("l_hold", "l_rst"):
+            sources.append(f"V{pin} {pin} 0 PWL(0 0 100p 0 150p {setup.vdd:g})")
+        else:
+            sources.append(f"V{pin} {pin} 0 {volts:g}")
+    return "\n".join([
+        f"* {title}", *circuit(setup, cells, top), "* the logic's pins, released from hold", *sources,
+        ".options method=gear reltol=1e-3",
+        f".tran {MAX_STEP:.3g} {FREE_RUN:.3g} 0 {MAX_STEP:.3g}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "wrdata ring.txt ring", ".endc", ".end", ""])
+
+
+def deck(setup, cells, logic, preset, title, top=ROOT / "circuits/khoris.sp"):
+    """The whole transient from the preset state. logic holds the cosimulation lines."""
+    saves = " ".join(f"v({node})" for node in PROBES)
+    lines = [
+        f"* {title}",
+        *circuit(setup, cells, top),
         *logic,
         "",
-        ".ic " + " ".join(f"v({node})={volts:g}" for node, volts in start) if start else "",
+        "* the preset state clamps every node for the operating point, then lets go",
+        f'.include "{preset}"',
         f".save {saves} i(vvcc) i(vvdd)",
-        ".options method=trap reltol=1e-3",
+        "* gear, because trapezoidal steps collapsed where the pulser's flag stage switches",
+        ".options method=gear reltol=1e-3",
         f".tran {MAX_STEP:.3g} {stop_time():.6e} 0 {MAX_STEP:.3g}",
         ".control",
         "run",

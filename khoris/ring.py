@@ -27,10 +27,6 @@ SWING           = 0.35         # CML swing of the bench's ref and sel sources
 REF_START       = 0.1e-9
 REF_EDGE        = 30e-12
 
-# Initial conditions that kick the ring off its balanced point in the whole-loop
-# deck, where mring is Xring inside the top level Xtop.
-RING_START = (("xtop.xring.q_p", 2.3), ("xtop.xring.q_n", 1.95))
-
 # Period of the typical corner against band and fine code, used only to size
 # time steps and run lengths: a quadratic in the bands below the top, each
 # term with a part that grows toward fine code 0. Each measurement is checked

@@ -11,8 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                # noqa: E402
-from khoris.loopbench import dac_voltage, run_loop   # noqa: E402
-from khoris.ring import RING_START          # noqa: E402
+from khoris.loopbench import run_loop      # noqa: E402
 from khoris.spice import ROOT              # noqa: E402
 
 BLOCKS = ["bias", "mring", "tune_dac", "level_up", "pulser", "cmos2cml", "cml2cmos", "refbuf",
@@ -47,7 +46,6 @@ def main():
     parser.add_argument("--fine", type=int, default=256)
     parser.add_argument("--lock-point", type=int, default=256)
     parser.add_argument("--delta-per-lsb", type=float, default=2.5e-12)
-    parser.add_argument("--start", default="", help="node=volts pairs, with commas")
     args = parser.parse_args()
 
     folder = args.folder.resolve()
@@ -69,17 +67,7 @@ def main():
     (folder / "khoris_top.sp").write_text(top)
 
     setup = loopdeck.Setup(vdd, vcc, args.fine, args.band)
-    start = [(node, float(volts)) for node, volts in (pair.split("=") for pair in args.start.split(",") if pair)]
-    if "mring" in transistor:
-        start += list(RING_START)
-    if "tune_dac" in transistor:
-        netlist = folder / "dac_cells.sp"
-        netlist.write_text("".join(f'.include "{ROOT / "circuits" / name}.sp"\n' for name in ("bias", "tune_dac")))
-        where = {"header": folder / "header.spice", "netlist": netlist, "vcc": vcc}
-        start.append(("xtop.vtune", dac_voltage(where, args.fine, folder / "dac")))
-    else:
-        start.append(("xtop.vtune", 1.03 - 0.23 * args.fine / 511))
-    result, reasons = run_loop(folder, setup, cells, start, args.lock_point, args.delta_per_lsb,
+    result, reasons = run_loop(folder, setup, cells, args.lock_point, args.delta_per_lsb,
                                f"KHORIS loop with stand-ins at {args.corner}", folder / "khoris_top.sp")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -5,31 +5,30 @@
 import numpy as np
 import pytest
 
-from khoris.lock import Cycle, judge
+from khoris.lock import judge
 from khoris.waveform import WaveformError
 
 RATIO, REF_PERIOD, LSB = 32, 10e-9, 2.5e-12
+OUT_DELAY = 40e-12
 
 
-def loop_run(decisions, codes, errors, out_count=None):
-    """Cycles, edges at the multiplexer and output edges of a run of len(decisions) cycles."""
-    cycles = [Cycle(k * REF_PERIOD, 3, True, decision, code) for k, (decision, code) in enumerate(zip(decisions, codes))]
-    references = np.arange(len(decisions)) * REF_PERIOD + 1e-12
+def edges(cycles, errors, out_count=None):
+    """Injected edges, ring edges at the multiplexer and output edges of a locked run."""
+    references = np.arange(cycles) * REF_PERIOD + 1e-9
     ring = references + np.array(errors)
-    out = np.arange(-RATIO, (len(decisions) + 1) * RATIO) * REF_PERIOD / RATIO + 0.1e-12
-    extra = (out_count if out_count is not None else len(decisions) * RATIO) - len(decisions) * RATIO
-    middle = RATIO * (len(decisions) // 2 + 1)
+    out = np.arange(-RATIO, (cycles + 1) * RATIO) * REF_PERIOD / RATIO + 1e-9 + OUT_DELAY
+    extra = (out_count if out_count is not None else cycles * RATIO) - cycles * RATIO
+    middle = RATIO * (cycles // 2 + 1)
     if extra < 0:
         out = np.delete(out, range(middle, middle - extra))
     elif extra > 0:
         out = np.sort(np.concatenate((out, out[middle:middle + extra] + REF_PERIOD / RATIO / 3)))
-    return cycles, references, ring, out
+    return references, ring, out
 
 
 def verdict(decisions, codes, errors, out_count=None, start=100, lock_point=104):
-    cycles, references, ring, out = loop_run(decisions, codes, errors, out_count)
-    window = (0.0, len(decisions) * REF_PERIOD)
-    return judge(cycles, references, ring, out, RATIO, REF_PERIOD, window, start, lock_point, LSB)
+    references, ring, out = edges(len(errors), errors, out_count)
+    return judge(decisions, codes, references, ring, out, RATIO, REF_PERIOD, start, lock_point, LSB)
 
 
 def test_a_dithering_loop_is_locked():
@@ -54,14 +53,21 @@ def test_a_wrong_output_count_is_not_locked(count):
     assert verdict([1, 0] * 4, [104] * 8, [0.0] * 8, out_count=count).locked == 0
 
 
+def test_the_count_ignores_where_the_output_edges_sit():
+    references, ring, out = edges(8, [0.0] * 8)
+    for shift in (0.0, 150e-12, 300e-12):
+        result = judge([1, 0] * 4, [104] * 8, references, ring, out + shift, RATIO, REF_PERIOD, 100, 104, LSB)
+        assert result.out_edges == 8 * RATIO
+
+
 def test_an_unsettled_error_is_not_locked():
     result = verdict([1, 0] * 4, [104] * 8, [0, 0, 0, 0, 0, 0, 0, 30e-12])
     assert result.locked == 0 and result.error_spread_ps == pytest.approx(30)
 
 
 def test_the_error_keeps_its_sign():
-    result = verdict([1, 0] * 4, [104] * 8, [5e-12] * 8)
-    assert result.error_ps[0] == pytest.approx(5)
+    assert verdict([1, 0] * 4, [104] * 8, [5e-12] * 8).error_ps[0] == pytest.approx(5)
+    assert verdict([1, 0] * 4, [104] * 8, [-5e-12] * 8).error_ps[0] == pytest.approx(-5)
 
 
 @pytest.mark.parametrize("start, lock_point", [(100, 104), (108, 104)])
@@ -80,3 +86,8 @@ def test_a_code_that_reached_the_lock_point_has_the_right_sign(start, lock_point
 def test_too_few_decisions_raise():
     with pytest.raises(WaveformError):
         verdict([1, 0], [104, 104], [0.0, 0.0])
+
+
+def test_a_ring_edge_out_of_reach_raises():
+    with pytest.raises(WaveformError):
+        verdict([1, 0] * 4, [104] * 8, [0.0] * 7 + [200e-12])

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# divider.py    divider chain for N = 16 to 32 at 4.0 GHz
+# -----------------------------------------------------------------------------
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from khoris.divider import (WaveformError, check_ratio, delay_after, read_wrdata,  # noqa: E402
+                            rising_edges, worst_current)
+from khoris.spice import ROOT, corner, cpu_seconds, run, values  # noqa: E402
+
+RATIOS = range(16, 33)
+INPUT_PERIOD = 250e-12       # 4.0 GHz
+RESET = 0.5e-9
+PERIODS = 2                  # whole output periods checked after the first output edge
+STEP = 5e-12                 # 50 steps an input period
+PARALLEL = 2
+WAVES = ["vin", "vmod", "div"]
+
+
+# ---- Deck --------------------------------------------------------------------
+
+def bits(ratio):
+    return [(ratio >> index) & 1 for index in range(6)]
+
+
+def deck(ratio, where):
+    """One chain with its ratio bits tied to the rails."""
+    b = bits(ratio)
+    p0 = "vcc" if b[0] else "0"
+    n = ["vdd" if bit else "0" for bit in b[1:]]
+    stop = RESET + (PERIODS + 1.4) * ratio * INPUT_PERIOD + 0.6e-9
+    start = RESET + 1.2 * ratio * INPUT_PERIOD
+    half = INPUT_PERIOD / 2
+    return f"""KHORIS divider chain, N = {ratio}
+.include "{where['header']}"
+.include "{where['netlist']}"
+.include "{ROOT / 'circuits' / 'divider.sp'}"
+
+* ---- Supplies ----------------------------------------------------------------
+* The chain has supplies of its own so that its current is measured alone.
+Vdd    vdd    0  {{vdd}}
+Vcc    vcc    0  {{vcc}}
+Vddb   vddb   0  {{vdd}}
+Vccb   vccb   0  {{vcc}}
+
+* ---- Bias and ring-like CML source -------------------------------------------
+Xbias  nbias  vccb  0  bias
+Vsp    sp     0  pulse({{vcc-0.5}} {{vcc-0.05}} {half} 30p 30p {half - 30e-12:.6g} {INPUT_PERIOD:.6g})
+Vsn    sn     0  pulse({{vcc-0.05}} {{vcc-0.5}} {half} 30p 30p {half - 30e-12:.6g} {INPUT_PERIOD:.6g})
+XRsp   sp     bp    0  rppd w=1u l=2u
+XRsn   sn     bn    0  rppd w=1u l=2u
+XQs1   in_n   bp    es 0  npn13G2 Nx=1
+XQs2   in_p   bn    es 0  npn13G2 Nx=1
+XRl1   vccb   in_p  0  rppd w=2u l=4.44u
+XRl2   vccb   in_n  0  rppd w=2u l=4.44u
+XMs    es     nbias 0  0  sg13_hv_nmos w=60u l=1u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u
+
+* ---- Reset, released between input edges ------------------------------------
+Vr     rs     0  pwl(0 {{vdd}} {RESET:.6g} {{vdd}} {RESET + 50e-12:.6g} 0)
+Vrh    rsh    0  pwl(0 {{vcc}} {RESET:.6g} {{vcc}} {RESET + 50e-12:.6g} 0)
+XRr    rs     rst    0  rppd w=0.5u l=2u
+XRrh   rsh    rst_hv 0  rppd w=0.5u l=2u
+
+* ---- Chain -------------------------------------------------------------------
+Xdut   in_p in_n mod_p mod_n div {p0} {' '.join(n)} rst rst_hv nbias vdd vcc 0 divider
+
+* ---- Loads: a logic input on div, a pulser base on mod_n ---------------------
+XMl1   dl     div    vddb  vddb sg13_lv_pmos w=1.12u l=0.13u ad=0.381p as=0.381p pd=2.92u ps=2.92u
+XMl2   dl     div    0     0    sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p pd=2.16u ps=2.16u
+XQl    vccb   mod_n  el    0  npn13G2 Nx=1
+XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+.options method=trap
+.tran 1p {stop:.6g} 0 {STEP:.6g}
+
+.control
+run
+let vin = v(in_p) - v(in_n)
+let vmod = v(mod_p) - v(mod_n)
+wrdata wave.txt vin vmod v(div)
+meas tran ivdd avg i(vdd) from={start:.6g} to={stop:.6g}
+meas tran ivcc avg i(vcc) from={start:.6g} to={stop:.6g}
+rusage all
+.endc
+.end
+"""
+
+
+# ---- Judgement ---------------------------------------------------------------
+
+def judge(ratio, folder, text, vdd):
+    """Ratio check of div and of mod, supply currents and delays."""
+    waves = read_wrdata(folder / "wave.txt", WAVES)
+    time = waves["time"]
+    inputs = rising_edges(time, waves["vin"], -0.1, 0.1)
+    mods = rising_edges(time, waves["vmod"], -0.1, 0.1)
+    divs = rising_edges(time, waves["div"], 0.3 * vdd, 0.7 * vdd)
+    result = {"ratio": ratio, "notes": []}
+    correct = True
+    for name, outputs in (("div", divs), ("mod", mods)):
+        try:
+            check = check_ratio(inputs, outputs, ratio, PERIODS, skip=0)
+        except WaveformError as error:
+            result["notes"].append(f"N = {ratio}: {name} {error}")
+            correct = False
+            continue
+        if not check.correct:
+            result["notes"].append(f"N = {ratio}: {name} counted {check.counts}")
+            correct = False
+        result[f"delay_{name}"] = delay_after(inputs, outputs[-1])
+        result[f"first_{name}"] = int((inputs < outputs[0]).sum() - (inputs < RESET).sum())
+    result["correct"] = correct
+    current = values(text, ["ivdd", "ivcc"])
+    result["ivdd"], result["ivcc"] = current["ivdd"], current["ivcc"]
+    result["cpu"] = cpu_seconds(text)
+    return result
+
+
+def simulate(ratio, where):
+    folder = where["folder"] / "divider" / f"n{ratio}"
+    text = run(deck(ratio, where), folder, "chain", minutes=20)
+    return judge(ratio, folder, text, where["vdd"])
+
+
+# ---- Main --------------------------------------------------------------------
+
+def main():
+    where = corner()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(lambda ratio: simulate(ratio, where), RATIOS))
+
+    for result in results:
+        for note in result["notes"]:
+            print(f"# {note}")
+    print(f"wrong_ratios = {sum(not result['correct'] for result in results)}")
+    print(f"ivdd_worst_ma = {worst_current([r['ivdd'] for r in results]) * 1e3:.4g}")
+    print(f"ivcc_worst_ma = {worst_current([r['ivcc'] for r in results]) * 1e3:.4g}")
+
+    top = results[-1]
+    for name in ("div", "mod"):
+        if f"delay_{name}" in top:
+            print(f"delay_{name}_ps = {top[f'delay_{name}'] * 1e12:.4g}")
+            print(f"first_{name}_edges = {top[f'first_{name}']}")
+    print(f"cpu_s = {sum(result['cpu'] for result in results):.4g}")
+
+
+if __name__ == "__main__":
+    main()

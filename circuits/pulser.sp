@@ -1,0 +1,119 @@
+* -----------------------------------------------------------------------------
+* pulser.sp    injection select pulse and window-miss latches
+* -----------------------------------------------------------------------------
+
+.subckt pulser sel_p sel_n early late mod_p mod_n ph_p ph_n out_p out_n ref_p ref_n
++ inj_en hold nbias vdd vcc vss
+
+* ---- Ring edge delay ----------------------------------------------------------
+* Two stages with rhigh loads, whose negative temperature coefficient offsets
+* the slower transistors at the hot corner. The smaller n-side loads open sel
+* sooner after out falls than they close it after out rises, so the window is
+* about 30 ps wider than half a period. That keeps +-62 ps inside it at the slow
+* and fast corners, where the delay moves by about a fifth. The second stage
+* sits 0.12 V below vcc, so mod_n, with its larger swing, can be compared
+* against it directly.
+XQd1   d1_n   out_p  td1    vss    npn13G2 Nx=1
+XQd2   d1_p   out_n  td1    vss    npn13G2 Nx=1
+XRd1   vcc    d1_p   vss    rhigh w=0.5u l=1.3u  $ 0.19 V at 50 uA
+XRd2   vcc    d1_n   vss    rhigh w=0.5u l=0.7u  $ 0.11 V
+XMtd1  td1    nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
+XQd3   od_n   d1_p   td2    vss    npn13G2 Nx=1
+XQd4   od_p   d1_n   td2    vss    npn13G2 Nx=1
+XRdc   vcc    vd     vss    rppd w=0.5u l=2.1u  $ 0.12 V common-mode drop
+XRd3   vd     od_p   vss    rhigh w=0.5u l=0.75u  $ 0.24 V at 0.1 mA
+XRd4   vd     od_n   vss    rhigh w=0.5u l=0.5u  $ 0.17 V
+XMtd2  td2    nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
+XCw1   od_p   vss    cparasitic c=3f
+XCw2   od_n   vss    cparasitic c=3f
+* estimated wire capacitance
+
+* ---- Select gate --------------------------------------------------------------
+* hold above vdd steers the tail to the reference pair, which holds sel open
+* while ref is low. Otherwise sel opens while mod is high and the delayed ring
+* edge is low. The pmos closes sel while inj_en is low. mod must come from a
+* divider cell clocked by ph, so its edges fall a quarter period away from the
+* delayed out edges. ph itself is not needed here.
+XMsa   ea     vdd    ts     vss    sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
+XMsb   eb     hold   ts     vss    sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
+XQs1   sel_p  mod_n  ea     vss    npn13G2 Nx=1
+XQs2   sel_p  od_p   ea     vss    npn13G2 Nx=1
+XQs3   sel_n  od_n   ea     vss    npn13G2 Nx=1
+XMsi   ea     inj_en sel_p  vcc    sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQs4   sel_p  ref_p  eb     vss    npn13G2 Nx=1
+XQs5   sel_n  ref_n  eb     vss    npn13G2 Nx=1
+XRs1   vcc    sel_p  vss    rppd w=0.5u l=2u  $ 0.35 V at 0.3 mA
+XRs2   vcc    sel_n  vss    rppd w=0.5u l=2u
+XMts   ts     nbias  vss    vss    sg13_hv_nmos w=24u l=1u ng=3 ad=5.44p as=5.44p pd=33.4u ps=33.4u  $ 0.3 mA
+XCw3   sel_p  vss    cparasitic c=10f
+XCw4   sel_n  vss    cparasitic c=10f
+* estimated wire capacitance, sel to the multiplexer
+
+* ---- sel level shift for the latch clocks -------------------------------------
+* The base resistors delay the latch clocks by about the multiplexer's own sel
+* path, so a flag marks an edge that the multiplexer clips or misses.
+XRw1   sel_p  wb_p   vss    rppd w=0.5u l=4.5u  $ 2.5 kohm
+XRw2   sel_n  wb_n   vss    rppd w=0.5u l=4.5u
+XCd1   wb_p   vss    cap_cmim w=1.8u l=1.8u  $ 5 fF, about 12 ps with the base
+XCd2   wb_n   vss    cap_cmim w=1.8u l=1.8u
+XQe1   vcc    wb_p   w_p    vss    npn13G2 Nx=1
+XQe2   vcc    wb_n   w_n    vss    npn13G2 Nx=1
+XMe1   w_p    nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
+XMe2   w_n    nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+
+* ---- Early master, open while sel is closed -----------------------------------
+XQa1   aa     w_n    ta     vss    npn13G2 Nx=1
+XQa2   ha     w_p    ta     vss    npn13G2 Nx=1
+XQa3   em_n   ref_p  aa     vss    npn13G2 Nx=1
+XQa4   em_p   ref_n  aa     vss    npn13G2 Nx=1
+XQa5   em_n   em_p   ha     vss    npn13G2 Nx=1
+XQa6   em_p   em_n   ha     vss    npn13G2 Nx=1
+XRa1   vcc    em_p   vss    rppd w=0.5u l=3u  $ 0.34 V at 0.2 mA
+XRa2   vcc    em_n   vss    rppd w=0.5u l=3u
+XMta   ta     nbias  vss    vss    sg13_hv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u  $ 0.2 mA, for a short setup time
+
+* ---- Early slave, open while sel is open --------------------------------------
+XQb1   ab     w_p    tb     vss    npn13G2 Nx=1
+XQb2   hb     w_n    tb     vss    npn13G2 Nx=1
+XQb3   e_n    em_p   ab     vss    npn13G2 Nx=1
+XQb4   e_p    em_n   ab     vss    npn13G2 Nx=1
+XQb5   e_n    e_p    hb     vss    npn13G2 Nx=1
+XQb6   e_p    e_n    hb     vss    npn13G2 Nx=1
+XRb1   vcc    e_p    vss    rppd w=0.5u l=6u
+XRb2   vcc    e_n    vss    rppd w=0.5u l=6u
+XMtb   tb     nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
+
+* ---- Late latch, open while sel is open ---------------------------------------
+XQc1   ac     w_p    tc     vss    npn13G2 Nx=1
+XQc2   hc     w_n    tc     vss    npn13G2 Nx=1
+XQc3   l_p    ref_p  ac     vss    npn13G2 Nx=1
+XQc4   l_n    ref_n  ac     vss    npn13G2 Nx=1
+XQc5   l_p    l_n    hc     vss    npn13G2 Nx=1
+XQc6   l_n    l_p    hc     vss    npn13G2 Nx=1
+XRc1   vcc    l_p    vss    rppd w=0.5u l=3u
+XRc2   vcc    l_n    vss    rppd w=0.5u l=3u
+XMtc   tc     nbias  vss    vss    sg13_hv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u  $ 0.2 mA
+
+* ---- Flags to 1.2 V ----------------------------------------------------------
+* The mirrored current lifts xe or xl to vcc against a small sink. An hv
+* inverter on vdd takes the full 2.5 V swing at its gate and drives the 1.2 V
+* flag.
+XQo1   ce     e_n    to1    vss    npn13G2 Nx=1
+XQo2   vcc    e_p    to1    vss    npn13G2 Nx=1
+XMo1   to1    nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
+XMo2   ce     ce     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u  $ wide, so ce stays above the npn emitters
+XMo3   xe     ce     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
+XMo4   xe     nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA sink, flag settles within 2 ns
+XMo5   early  xe     vss    vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMo6   early  xe     vdd    vdd    sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+XQo3   cl     l_n    to2    vss    npn13G2 Nx=1
+XQo4   vcc    l_p    to2    vss    npn13G2 Nx=1
+XMo7   to2    nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
+XMo8   cl     cl     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
+XMo9   xl     cl     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
+XMo10  xl     nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA sink
+XMo11  late   xl     vss    vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMo12  late   xl     vdd    vdd    sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+.ends pulser

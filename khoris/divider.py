@@ -1,0 +1,135 @@
+# -----------------------------------------------------------------------------
+# divider.py    divider edge counting and ratio check
+# -----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform that is missing, garbled or too short to judge."""
+
+
+@dataclass
+class RatioCheck:
+    ratio: int
+    counts: list
+    correct: bool
+
+
+# ---- Waveform files ----------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, one (time, value) pair per name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 3:
+        raise WaveformError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise WaveformError(f"{path}: column {name} has its own time axis")
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+# ---- Edges -------------------------------------------------------------------
+
+def rising_edges(time, value, low, high):
+    """Times at which value rises through the middle of low and high.
+
+    An edge counts only once the signal has been below low and then passes
+    high, so ringing near the threshold is never counted twice."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise WaveformError("time and value must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError("waveform holds values that are not finite")
+    if not low < high:
+        raise WaveformError(f"low threshold {low} is not below high threshold {high}")
+    middle = 0.5 * (low + high)
+    edges = []
+    armed = value[0] < low
+    for index in range(1, len(value)):
+        if value[index] < low:
+            armed = True
+        elif armed and value[index] > high:
+            armed = False
+            cross = index
+            while cross > 0 and value[cross - 1] >= middle:
+                cross -= 1
+            if cross == 0:
+                edges.append(time[0])
+                continue
+            before, after = value[cross - 1], value[cross]
+            fraction = (middle - before) / (after - before)
+            edges.append(time[cross - 1] + fraction * (time[cross] - time[cross - 1]))
+    return np.array(edges)
+
+
+def counts_between(input_edges, output_edges):
+    """Input edges in each interval (previous output edge, next output edge]."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if np.any(np.diff(input_edges) <= 0) or np.any(np.diff(output_edges) <= 0):
+        raise WaveformError("edge times must increase")
+    return [int(np.count_nonzero((input_edges > start) & (input_edges <= stop)))
+            for start, stop in zip(output_edges[:-1], output_edges[1:])]
+
+
+def check_ratio(input_edges, output_edges, ratio, periods, skip=1):
+    """Whether the output divides the input by ratio over the given periods.
+
+    The first skip output periods after reset are left out. Fewer complete
+    periods than asked for is an error, not a pass."""
+    if ratio < 1 or periods < 1 or skip < 0:
+        raise ValueError("ratio and periods must be positive and skip not negative")
+    counts = counts_between(input_edges, output_edges)[skip:]
+    if len(counts) < periods:
+        raise WaveformError(f"only {len(counts)} output periods after the first {skip}, {periods} needed")
+    counts = counts[:periods]
+    return RatioCheck(ratio, counts, all(count == ratio for count in counts))
+
+
+# ---- Delay -------------------------------------------------------------------
+
+def delay_after(input_edges, output_edge):
+    """Time from the latest input edge at or before output_edge to output_edge."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    earlier = input_edges[input_edges <= output_edge]
+    if not len(earlier) or not math.isfinite(output_edge):
+        raise WaveformError("no input edge before the output edge")
+    return float(output_edge - earlier[-1])
+
+
+# ---- Supply current ----------------------------------------------------------
+
+def worst_current(currents):
+    """The largest supply current in magnitude. ngspice gives a supply that
+    delivers current as a negative branch current."""
+    currents = [float(current) for current in currents]
+    if not currents or not all(math.isfinite(current) for current in currents):
+        raise ValueError("no supply currents, or one that is not finite")
+    return max(abs(current) for current in currents)
