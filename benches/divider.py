@@ -75,7 +75,9 @@ XMl2   dl     div    0     0    sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p
 XQl    vccb   mod_n  el    0  npn13G2 Nx=1
 XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-.options method=trap
+* The clocked nodes of the true single-phase cells float at DC. A 1 Tohm
+* shunt gives them a path, without which the operating point failed at -40 C.
+.options method=trap rshunt=1e12
 .tran 1p {stop:.6g} 0 {STEP:.6g}
 
 .control

@@ -120,9 +120,14 @@ def preset_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
     """
     sources = [f"V{pin} {pin} 0 {volts:g}" for pin, volts in preset_levels(setup).items()]
     return "\n".join([
-        f"* {title}", *circuit(setup, cells, top), "* the logic's pins at reset", *sources,
+        f"* {title}", *circuit(setup, cells, top), "* the logic's pins at reset", *sources, OPTIONS,
         ".control", "op", "wrnodev preset.ic", ".endc", ".end", ""])
 
+
+# rshunt puts 100 Mohm from every node to ground. It is a numerical aid: without
+# it the operating point of the whole circuit does not converge with the divider
+# chain's latches, and it adds at most 25 nA to any node.
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8"
 
 FREE_RUN = 4e-9
 FREE_SKIP = 1.5e-9
@@ -143,7 +148,7 @@ def free_running_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
             sources.append(f"V{pin} {pin} 0 {volts:g}")
     return "\n".join([
         f"* {title}", *circuit(setup, cells, top), "* the logic's pins, released from hold", *sources,
-        ".options method=gear reltol=1e-3",
+        OPTIONS,
         f".tran {MAX_STEP:.3g} {FREE_RUN:.3g} 0 {MAX_STEP:.3g}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "wrdata ring.txt ring", ".endc", ".end", ""])
@@ -161,7 +166,7 @@ def deck(setup, cells, logic, preset, title, top=ROOT / "circuits/khoris.sp"):
         f'.include "{preset}"',
         f".save {saves} i(vvcc) i(vvdd)",
         "* gear, because trapezoidal steps collapsed where the pulser's flag stage switches",
-        ".options method=gear reltol=1e-3",
+        OPTIONS,
         f".tran {MAX_STEP:.3g} {stop_time():.6e} 0 {MAX_STEP:.3g}",
         ".control",
         "run",

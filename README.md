@@ -28,7 +28,26 @@ in the reference path.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and
+names the bench that made it. The corners are those of the specification: tt
+(1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C) and fast (ff, 1.26 V,
+2.625 V, -40 C). Rows not yet met or not yet built are listed, with their
+reasons, in `signoff/pending`.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 | at most 1.6 GHz | 1.056 | 0.877 | 1.233 | ring |
+| highest frequency, band 15 | at least 3.2 GHz | 5.667 | 4.369 | 7.169 | ring |
+| smallest band overlap | at least 2% | 10.64 | 9.98 | 15.54 | ring |
+| largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay |
+| largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | | | delay |
+| fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay |
+| trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay |
+| trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay |
+LOOP_ROWS
+
+The phase-domain model, the logic bench, the flow and the drawn ring are
+later work, so the rows that rest on them are not measured yet.
 
 ## Tools
 
