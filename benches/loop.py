@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                      # noqa: E402
-from khoris.loopbench import START_OFFSET_LSB, loop_lock_point, run_loop   # noqa: E402
+from khoris.loopbench import START_OFFSET_LSB, loop_lock_point, report, run_loop   # noqa: E402
 from khoris.ring import lock_point, pick_band    # noqa: E402
 from khoris.spice import corner                  # noqa: E402
 
@@ -46,10 +46,7 @@ def main():
     setup = loopdeck.Setup(where["vdd"], where["vcc"], code - START_OFFSET_LSB, band)
     result, reasons = run_loop(folder / "loop", setup, cells, code, delta_per_lsb,
                                f"KHORIS loop at {where['name']}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    for reason in reasons:
-        print(f"# not locked: {reason}")
+    report(result, reasons)
 
 
 if __name__ == "__main__":

@@ -31,7 +31,74 @@ Inline comments broke the netlist reader
    An inline ``*`` comment in a circuit file was read as part of the device
    line. Inline comments use ``$``.
 
-2. Logic
+Ring tuning by tail current alone
+   Tuning the tail current of the delay stages gave about 5% of range,
+   because the stage delay is set by RC. Each stage now tunes with a
+   cross-coupled pair whose tail the DAC sets, and that current is fed back
+   into the switching pair's tail so that the swing stays constant.
+
+DAC steps of 2 LSB at the major carries
+   Supply-side switches degenerated the DAC cells and mixed finger widths
+   left a 2 LSB step at each carry. The DAC uses sinks with drain-side
+   switches and 0.5 um fingers in every unit.
+
+dcdl steps from 9 to 65 ps
+   Shared code inverters starved the loads. The code inverters are scaled
+   with their load count and every bit sits on every node.
+
+dtc spread over corners
+   The dtc moved 2.5 times between slow and fast against 1.74 for the dcdl,
+   giving a 1.24 ps step at slow. A poly resistor in the pull-up evens them.
+
+cmos2cml with a 1.2 V drive on hv devices
+   An hv pair needs about 1.1 V of gate drive, which left the tail no
+   headroom. The injector uses lv switches with npn cascodes and an hv tail.
+
+Divider mod racing the tap edges
+   Clocked from the ring tap, the first divider cell's modulus output moved
+   at the same instant as the tap edges that the pulser times, and sel
+   glitched. The divider is clocked from ph, a quarter period earlier.
+
+Pulser flags slower than the multiplexer
+   The flag latches sampled about 15 ps before the multiplexer switched, so
+   a flagged edge could still be injected. The latch clocks are delayed with
+   a resistor and a 5 fF MIM capacitor.
+
+2. Whole loop
+===============================================================================
+
+The DAC filter started from a wrong code
+   In the operating point the logic's outputs are unknown, so the DAC saw a
+   mid-rail code and its 7 MHz filter took several reference periods to
+   recover. The logic's presets are now also its reset values, and the loop
+   starts from an operating point taken at the preset codes.
+
+A forced start on the ring broke the operating point
+   Initial conditions on two ring nodes, meant to kick the ring off its
+   balance, made gmin and source stepping fail. The ring needs no kick: it
+   stands still with sel held open in the preset state and starts when the
+   logic lets go of hold.
+
+The whole circuit's operating point did not converge
+   With every block on transistors, gmin and source stepping failed, first
+   with the ring balanced and later with the divider chain's latches. The
+   preset state holds sel open and the divider in reset, and every deck of
+   the loop bench puts 100 Mohm from each node to ground as a numerical aid.
+   A supply ramp was tried and dropped: the bias start-up takes far longer
+   than a reference period with the bias line's load.
+
+Trapezoidal steps collapsed in the pulser
+   At the first injection after ALIGN the time step fell to 1e-23 s at the
+   npn of the pulser's flag stage. The loop decks use gear integration.
+
+The ring bench's loads put the lock point 45 LSB off
+   The ring alone with dummy input pairs as loads ran 2.3% slower than the
+   ring inside the loop, so the fine code from the ring bench was about
+   45 LSB (227 ps of N times the period) from lock. The loop bench now takes
+   the band from the ring bench and the lock point from the whole circuit
+   running free.
+
+3. Logic
 ===============================================================================
 
 A 34-bit cosimulation port garbled its upper bits

@@ -178,3 +178,11 @@ def child_cpu():
     """CPU seconds of the finished child processes, parse and set-up included."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def report(result, reasons):
+    """Figures as 'name = number' lines, then the reasons a run is not locked."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    for reason in reasons:
+        print(f"# not locked: {reason}")

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                # noqa: E402
-from khoris.loopbench import run_loop      # noqa: E402
+from khoris.loopbench import report, run_loop   # noqa: E402
 from khoris.spice import ROOT              # noqa: E402
 
 BLOCKS = ["bias", "mring", "tune_dac", "level_up", "pulser", "cmos2cml", "cml2cmos", "refbuf",
@@ -69,10 +69,7 @@ def main():
     setup = loopdeck.Setup(vdd, vcc, args.fine, args.band)
     result, reasons = run_loop(folder, setup, cells, args.lock_point, args.delta_per_lsb,
                                f"KHORIS loop with stand-ins at {args.corner}", folder / "khoris_top.sp")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    for reason in reasons:
-        print(f"not locked: {reason}")
+    report(result, reasons)
 
 
 if __name__ == "__main__":
