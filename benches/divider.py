@@ -3,6 +3,7 @@
 # divider.py    divider chain for N = 16 to 32 at 4.0 GHz
 # -----------------------------------------------------------------------------
 
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris.divider import (WaveformError, check_ratio, delay_after, read_wrdata,  # noqa: E402
                             rising_edges, worst_current)
-from khoris.spice import ROOT, corner, cpu_seconds, run, values  # noqa: E402
+from khoris.spice import ROOT, SimulationError, corner, cpu_seconds, run, values  # noqa: E402
 
 RATIOS = range(16, 33)
 INPUT_PERIOD = 250e-12       # 4.0 GHz
@@ -28,7 +29,29 @@ def bits(ratio):
     return [(ratio >> index) & 1 for index in range(6)]
 
 
-def deck(ratio, where):
+def bias_point(where):
+    """Node sets from the bias cell alone. Without them the operating point of
+    some chain decks failed at -40 C, with the solver stuck in the bias core."""
+    deck = f"""KHORIS bias operating point
+.include "{where['header']}"
+.include "{where['netlist']}"
+Vccb   vccb   0  {{vcc}}
+Xbias  nbias  vccb  0  bias
+.op
+.control
+run
+print all
+.endc
+.end
+"""
+    text = run(deck, where["folder"] / "divider" / "bias", "bias", minutes=2)
+    found = re.findall(r"^(nbias|xbias\.\w+) = (\S+)\s*$", text, re.M)
+    if not any(name == "nbias" for name, _ in found):
+        raise SimulationError("bias operating point: nbias not printed")
+    return " ".join(f"v({name})={float(value):.6g}" for name, value in found)
+
+
+def deck(ratio, where, nodeset):
     """One chain with its ratio bits tied to the rails."""
     b = bits(ratio)
     p0 = "vcc" if b[0] else "0"
@@ -75,9 +98,8 @@ XMl2   dl     div    0     0    sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p
 XQl    vccb   mod_n  el    0  npn13G2 Nx=1
 XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* The clocked nodes of the true single-phase cells float at DC. A 1 Tohm
-* shunt gives them a path, without which the operating point failed at -40 C.
-.options method=trap rshunt=1e12
+.nodeset {nodeset}
+.options method=trap
 .tran 1p {stop:.6g} 0 {STEP:.6g}
 
 .control
@@ -123,9 +145,9 @@ def judge(ratio, folder, text, vdd):
     return result
 
 
-def simulate(ratio, where):
+def simulate(ratio, where, nodeset):
     folder = where["folder"] / "divider" / f"n{ratio}"
-    text = run(deck(ratio, where), folder, "chain", minutes=20)
+    text = run(deck(ratio, where, nodeset), folder, "chain", minutes=20)
     return judge(ratio, folder, text, where["vdd"])
 
 
@@ -133,8 +155,9 @@ def simulate(ratio, where):
 
 def main():
     where = corner()
+    nodeset = bias_point(where)
     with ThreadPoolExecutor(PARALLEL) as pool:
-        results = list(pool.map(lambda ratio: simulate(ratio, where), RATIOS))
+        results = list(pool.map(lambda ratio: simulate(ratio, where, nodeset), RATIOS))
 
     for result in results:
         for note in result["notes"]:

@@ -45,7 +45,7 @@ def main():
     # whole deck, from a fine code off the lock point
     setup = loopdeck.Setup(where["vdd"], where["vcc"], code - START_OFFSET_LSB, band)
     result, reasons = run_loop(folder / "loop", setup, cells, code, delta_per_lsb,
-                               f"KHORIS loop at {where['name']}")
+                               f"KHORIS loop at {where['name']}", hint=folder / "free" / f"fine{guess}" / "start.ic")
     report(result, reasons)
 
 

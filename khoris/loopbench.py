@@ -54,10 +54,11 @@ def read_log(path):
 
 # ---- Lock point with the loop's own loads ------------------------------------
 
-def free_frequency(setup, cells, code, folder, top=loopdeck.ROOT / "circuits/khoris.sp"):
-    """Free-running ring frequency of the whole circuit at one fine code."""
+def free_frequency(setup, cells, code, folder, top=loopdeck.ROOT / "circuits/khoris.sp", hint=None):
+    """Free-running ring frequency of the whole circuit at one fine code. The
+    operating point is written to start.ic, as a hint for the next code's."""
     trial = dataclasses.replace(setup, fine_start=code)
-    run(loopdeck.free_running_deck(trial, cells, f"free-running ring at fine {code}", top), folder, "free")
+    run(loopdeck.free_running_deck(trial, cells, f"free-running ring at fine {code}", top, hint), folder, "free")
     time, columns = read_table(folder / "ring.txt", ["ring"])
     edges = crossings(time, columns["ring"])
     return 1 / mean_period(edges[edges > loopdeck.FREE_SKIP])
@@ -72,7 +73,8 @@ def loop_lock_point(setup, cells, guess, target, folder, top=loopdeck.ROOT / "ci
     def at(code):
         code = min(max(int(code), 0), 511)
         if code not in seen:
-            seen[code] = free_frequency(setup, cells, code, folder / f"fine{code}", top)
+            hint = folder / f"fine{guess}" / "start.ic" if seen else None
+            seen[code] = free_frequency(setup, cells, code, folder / f"fine{code}", top, hint)
         return code, seen[code]
 
     first, second = at(guess), at(guess - 32 if guess >= 32 else guess + 32)
@@ -162,11 +164,12 @@ def figures(folder, setup, lock_point, delta_per_lsb, cpu):
 
 # ---- Run ---------------------------------------------------------------------
 
-def run_loop(folder, setup, cells, lock_point, delta_per_lsb, title, top=loopdeck.ROOT / "circuits/khoris.sp", minutes=90):
+def run_loop(folder, setup, cells, lock_point, delta_per_lsb, title, top=loopdeck.ROOT / "circuits/khoris.sp",
+             minutes=90, hint=None):
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(folder, setup)
     before = child_cpu()
-    run(loopdeck.preset_deck(setup, cells, f"{title}, preset state", top), folder, "preset")
+    run(loopdeck.preset_deck(setup, cells, f"{title}, preset state", top, hint), folder, "preset")
     if not (folder / "preset.ic").is_file():
         raise SimulationError("the operating point wrote no preset state")
     logic = loopdeck.logic(setup.vdd, image.name, "khoris_ctrl.log")

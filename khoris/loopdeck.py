@@ -114,7 +114,7 @@ def preset_levels(setup):
     return {pin: setup.vdd * high for pin, high in levels.items()}
 
 
-def preset_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
+def preset_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp", hint=None):
     """Operating point at the preset codes, written out as the transient's initial state.
 
     Ideal sources hold the logic's pins here and nowhere else: the operating
@@ -123,7 +123,7 @@ def preset_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
     """
     sources = [f"V{pin} {pin} 0 {volts:g}" for pin, volts in preset_levels(setup).items()]
     return "\n".join([
-        f"* {title}", *circuit(setup, cells, top), "* the logic's pins at reset", *sources, OPTIONS,
+        f"* {title}", *circuit(setup, cells, top), "* the logic's pins at reset", *sources, *hint_lines(hint), OPTIONS,
         ".control", "op", "wrnodev preset.ic", ".endc", ".end", ""])
 
 
@@ -136,7 +136,14 @@ FREE_RUN = 4e-9
 FREE_SKIP = 1.5e-9
 
 
-def free_running_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
+def hint_lines(hint):
+    """An earlier operating point as .nodeset lines, a start for Newton's method."""
+    if hint is None:
+        return []
+    return [line.replace(".ic ", ".nodeset ", 1) for line in hint.read_text().split("\n") if line.startswith(".ic ")]
+
+
+def free_running_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp", hint=None):
     """The whole circuit with the ring running free at the setup's codes.
 
     The logic's pins are held as in the preset state, and hold and the divider
@@ -151,9 +158,10 @@ def free_running_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp"):
             sources.append(f"V{pin} {pin} 0 {volts:g}")
     return "\n".join([
         f"* {title}", *circuit(setup, cells, top), "* the logic's pins, released from hold", *sources,
+        *hint_lines(hint),
         OPTIONS,
-        f".tran {MAX_STEP:.3g} {FREE_RUN:.3g} 0 {MAX_STEP:.3g}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        ".control", "op", "wrnodev start.ic",
+        f"tran {MAX_STEP:.3g} {FREE_RUN:.3g} 0 {MAX_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
         "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "wrdata ring.txt ring", ".endc", ".end", ""])
 
 
