@@ -2,9 +2,9 @@
 * div23_cmos.sp    2/3 divider cell with true single-phase clocked latches
 * -----------------------------------------------------------------------------
 * Every clocked transistor sits next to the node that it isolates, so that a
-* stack's inner nodes cannot share charge onto a node that is holding. Placed
-* at the supply end, the clocked pmos of the first stage let x1 rise by 0.6 V
-* while in was high and the swallow was lost.
+* stack's inner nodes cannot share charge onto a node that is holding. At the
+* supply end, the clocked pmos of the first stage lets x1 rise by about 0.6 V
+* while in is high, and the swallow is lost.
 
 .subckt div23_cmos in out modin modout p rst vdd vss
 
@@ -21,7 +21,7 @@ XM7    na1     p       vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1 ad=0.170
 XM8    y1      in      vdd     vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1 ad=0.510p as=0.510p pd=3.68u ps=3.68u
 XM9    y1      x1      na2     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 XM10   na2     in      vss     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
-XM11   out     y1      vdd     vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=1 ad=2.040p as=2.040p pd=12.68u ps=12.68u  $ next cell clock, 30 fF, in the modulus loop
+XM11   out     y1      vdd     vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=1 ad=2.040p as=2.040p pd=12.68u ps=12.68u  $ next cell clock, in the modulus loop
 XM12   out     in      na3     vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1 ad=1.360p as=1.360p pd=8.68u ps=8.68u
 XM13   na3     y1      vss     vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1 ad=1.360p as=1.360p pd=8.68u ps=8.68u
 XM14   out     rst     vss     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u  $ holds only while in stands low

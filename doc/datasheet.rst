@@ -50,12 +50,47 @@ The table lists each leaf block with its device count and whether its
 architecture budget was met at the typical corner on the schematic. Block
 figures come from the block benches named, at tt unless a corner is given.
 
-BLOCK_TABLE
+==========  ==================  ======================================  =========
+block       MOS, HBT, R, C      figure at tt (bench)                    budget
+==========  ==================  ======================================  =========
+bias        7, 2, 2, 1          501 uA, 464 slow, 545 fast (bias)       met
+mring       38, 20, 8, 32       fine range 27%, bands up to 15.3%        partly
+                                apart, 11.3 mW with bias and DAC
+                                (ring)
+tune_dac    42, 0, 1, 1         monotonic, step 0.066% of f_out,        partly
+                                filter 7.0 MHz (dac, ring)
+level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met
+                                (levelup)
+pulser      23, 33, 15, 2       window -88 to +90 ps, 5.8 mW with       met
+                                div23_cml (pulser)
+cmos2cml    7, 2, 4, 1          28.1 ps edge, 2.8 mW a copy (injector)  partly
+cml2cmos    10, 2, 0, 0         no report yet                           open
+div23_cml   12, 29, 10, 0       divides by 2 and 3 at 4.0 GHz, all      met
+                                corners (divcml)
+div23_cmos  30, 0, 0, 0         no report yet                           open
+refbuf      8, 0, 0, 0          20 ps edge, 50.0% duty (refbuf),        partly
+                                noise not estimated
+dcdl        40, 0, 0, 0         steps 27.4 to 28.4 ps, span 416 ps      met
+                                (delay)
+dtc         18, 0, 1, 10        step at most 0.68 ps, 0.91 at slow,     met
+                                1.41 coarse steps (delay)
+bbpd        23, 0, 0, 0         resolves in 0.55 ns, offset +2.3 ps     partly
+                                (bbpd), noise not estimated
+outbuf      1, 2, 2, 0          606 mV p-p, 50.18% duty, 5.1 mW         met
+                                (outbuf)
+==========  ==================  ======================================  =========
+
+The counts leave out estimated wire capacitances. The dtc's 18 lines hold
+63 switch units and its 10 MIM lines 63 capacitor units. The cmos2cml copies
+draw more than their share of the converter power line, and the DAC step
+misses its budget because the fine range was widened to cover the band
+spacing and drift.
 
 4. Results
 ===============================================================================
 
-RESULTS_TABLE
+The table of results, with the run behind each figure, is in the README. All
+figures come from the schematic: no block is drawn yet.
 
 5. Verification
 ===============================================================================

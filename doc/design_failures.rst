@@ -98,6 +98,13 @@ The ring bench's loads put the lock point 45 LSB off
    the band from the ring bench and the lock point from the whole circuit
    running free.
 
+The operating point fails away from the ring bench's lock point
+   With the bias pointed at its working solution and 100 Mohm shunts, the
+   whole circuit converges at fine code 351 of band 11 but not at 319, even
+   from 351's solution as a start. The lock-point search and the preset
+   state both need such codes, so the whole-loop run at tt stops there. This
+   is open.
+
 3. Logic
 ===============================================================================
 

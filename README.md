@@ -44,7 +44,16 @@ reasons, in `signoff/pending`.
 | fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay |
 | trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay |
 | trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay |
-LOOP_ROWS
+| whole loop locked at tt | 1 | not measured | | | loop |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | not measured | | | loop |
+
+The whole-loop run at tt does not complete yet. Its deck (about 600 MOS
+devices, 96 npn13G2, 48 kit resistors and 60 MIM capacitors) converges to an
+operating point at the ring bench's lock point, but not at the fine codes that
+the lock-point search and the preset state need, so the bench stops before
+the closed-loop transient. A partial transient of the same deck at fine code
+347, run outside sign-off, drew 29.9 mW from both supplies between 36 and
+52 ns (schematic).
 
 The phase-domain model, the logic bench, the flow and the drawn ring are
 later work, so the rows that rest on them are not measured yet.
