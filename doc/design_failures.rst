@@ -64,6 +64,25 @@ Pulser flags slower than the multiplexer
    a flagged edge could still be injected. The latch clocks are delayed with
    a resistor and a 5 fF MIM capacitor.
 
+cml2cmos without headroom for a tail
+   A tail mirrored from nbias needs about 0.4 V, which a 1.14 V supply cannot
+   give. The pair has no tail and is biased by an nmos-diode level shift that
+   tracks its threshold.
+
+Charge sharing in div23_cmos
+   With the clocked pmos at the supply end, cell 3 lost its swallow and
+   N = 20 to 23 divided as 16 to 19. The clocked devices sit next to the held
+   nodes.
+
+Divider modulus handshake
+   The loop from the CML cell through the converter and the first CMOS cell
+   back to the CML cell's modin must settle within two input periods. At slow
+   it took 663 ps against 500 ps. Crossing the converter inputs, a single
+   clock inverter, a larger CMOS cell and a stronger modin driver left the
+   capture margin at +38 ps at 3.2 GHz and -31 ps at 3.6 GHz (slow), and at
+   tt mod pulses twice after a reset. This is open: the CML cell's modin
+   input must release faster or sample on the other phase.
+
 2. Whole loop
 ===============================================================================
 
