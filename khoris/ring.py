@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .spice import SimulationError, prepare, run, values
+from .waveform import WaveformError, crossings
 
 BANDS           = 16
 FINE_CODES      = 512
@@ -71,13 +72,10 @@ def read_waveform(path):
 
 def rising_crossings(time, value, level=0.0):
     """Times where value rises through level, by linear interpolation."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float) - level
-    if time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value differ in length, or hold under two points")
-    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    fraction = -value[index] / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    try:
+        return crossings(time, value, level, rising=True)
+    except WaveformError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def frequency(time, value, skip=0.0, min_periods=4):
