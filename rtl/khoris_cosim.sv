@@ -13,6 +13,7 @@ module khoris_cosim #(
     parameter int COARSE_PRESET    = 8,
     parameter int TRIM_FINE_PRESET = 32,
     parameter int GAIN_SHIFT       = 0,
+    parameter int GEAR_HITS        = 8,
     parameter int RESET_CYCLES     = 4
 ) (
     input  wire [5:0]  sense,
@@ -62,6 +63,7 @@ module khoris_cosim #(
         .coarse_preset    (4'(COARSE_PRESET)),
         .trim_fine_preset (6'(TRIM_FINE_PRESET)),
         .gain_shift       (3'(GAIN_SHIFT)),
+        .gear_hits        (4'(GEAR_HITS)),
         .fine             (fine),
         .band             (band),
         .coarse           (coarse),

@@ -24,6 +24,7 @@ module khoris_ctrl #(
     input  logic [3:0] coarse_preset,
     input  logic [5:0] trim_fine_preset,
     input  logic [2:0] gain_shift,
+    input  logic [3:0] gear_hits,
 
     output logic [8:0] fine,
     output logic [3:0] band,
@@ -43,7 +44,9 @@ module khoris_ctrl #(
     typedef enum logic [3:0] {
         RESET   = 4'd0,
         ALIGN   = 4'd4,
-        ACQUIRE = 4'd5
+        ACQUIRE = 4'd5,
+        GEAR    = 4'd6,
+        LOCKED  = 4'd7
     } state_t;
 
     localparam int FRACTION    = 6;
@@ -117,29 +120,59 @@ module khoris_ctrl #(
 
     // ---- Sequencer -----------------------------------------------------------
 
+    // A window hit is an m = 1 sample with neither miss latch set. ACQUIRE
+    // ends after gear_hits hits in a row, and GEAR halves the gain after
+    // every further gear_hits hits until it reaches gain_shift. A miss
+    // restarts the count.
     state_t                 sequence_state;
     logic [COUNT_WIDTH-1:0] reset_count;
+    logic [3:0]             hit_count;
+    logic [2:0]             shift;
+    logic [2:0]             tracking_shift;
+    logic                   hit;
+    logic                   miss;
+    logic                   hits_done;
+
+    // Codes above 6 act as 6, the smallest gain that the fraction holds.
+    assign tracking_shift = (gain_shift > 3'd6) ? 3'd6 : gain_shift;
+    assign miss           = capture_m1 & (capture_early | capture_late);
+    assign hit            = capture_m1 & ~capture_early & ~capture_late;
+    assign hits_done      = hit & (hit_count + 1'b1 >= gear_hits);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             sequence_state <= RESET;
             reset_count    <= '0;
-            hold           <= 1'b0;
+            hit_count      <= '0;
+            shift          <= '0;
+            hold           <= 1'b1;
             inj_en         <= 1'b0;
         end else begin
             case (sequence_state)
                 RESET: begin
-                    if (reset_count == COUNT_WIDTH'(RESET_CYCLES - 1)) begin
+                    if (reset_count == COUNT_WIDTH'(RESET_CYCLES - 1))
                         sequence_state <= ALIGN;
-                        hold           <= 1'b1;
-                    end else begin
+                    else
                         reset_count    <= reset_count + 1'b1;
-                    end
                 end
                 ALIGN: begin
                     sequence_state <= ACQUIRE;
                     hold           <= 1'b0;
                     inj_en         <= 1'b1;
+                end
+                ACQUIRE, GEAR: begin
+                    if (miss)
+                        hit_count <= '0;
+                    else if (hits_done) begin
+                        hit_count <= '0;
+                        if (shift >= tracking_shift)
+                            sequence_state <= LOCKED;
+                        else begin
+                            sequence_state <= GEAR;
+                            shift          <= shift + 1'b1;
+                        end
+                    end else if (hit)
+                        hit_count <= hit_count + 1'b1;
                 end
                 default: ;
             endcase
@@ -148,16 +181,18 @@ module khoris_ctrl #(
 
     assign state = sequence_state;
 
-    // div_rst is hold cut short at the falling edge. The two flops change on
-    // opposite clock edges, so the gate cannot glitch.
-    logic hold_late;
+    // The ring and the divider are held from reset until ALIGN ends. The
+    // divider is let go at the falling edge inside ALIGN, while the ring
+    // stands still, and both flops change on opposite clock edges, so the
+    // gate cannot glitch.
+    logic released;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) hold_late <= 1'b0;
-        else        hold_late <= hold;
+        if (!rst_n) released <= 1'b0;
+        else        released <= (sequence_state == ALIGN);
     end
 
-    assign div_rst = hold & ~hold_late;
+    assign div_rst = hold & ~released;
 
     // ---- Bang-bang integrator ------------------------------------------------
 
@@ -165,15 +200,12 @@ module khoris_ctrl #(
     logic [INTEG_WIDTH-1:0] integ_next;
     logic [FRACTION-1:0]    sigma;
     logic [FRACTION:0]      sigma_sum;
-    logic [2:0]             shift;
     logic [INTEG_WIDTH:0]   step;
     logic [INTEG_WIDTH:0]   integ_up;
     logic [INTEG_WIDTH:0]   integ_down;
     logic [INTEG_WIDTH-1:0] integ_slow;
     logic [INTEG_WIDTH-1:0] integ_fast;
 
-    // Codes above 6 act as 6, the smallest gain that the fraction holds.
-    assign shift      = (gain_shift > 3'd6) ? 3'd6 : gain_shift;
     assign step       = (INTEG_WIDTH + 1)'(1 << FRACTION) >> shift;
     assign integ_up   = {1'b0, integ} + step;
     assign integ_down = {1'b0, integ} - step;
@@ -188,7 +220,7 @@ module khoris_ctrl #(
         integ_next = integ;
         if (sequence_state == RESET)
             integ_next = {fine_preset, FRACTION'(0)};
-        else if (sequence_state == ACQUIRE && capture_m1)
+        else if ((sequence_state == ACQUIRE || sequence_state == GEAR || sequence_state == LOCKED) && capture_m1)
             integ_next = capture_q ? integ_fast : integ_slow;
     end
 
