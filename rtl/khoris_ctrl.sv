@@ -95,9 +95,12 @@ module khoris_ctrl #(
     // At a rising edge the falling-edge captures describe the edge before it,
     // and they form an m = 1 sample when the edge before that was injected
     // (bit 1 of the history, read before this edge updates it). The edge that
-    // restarts the ring after ALIGN counts as injected through hold.
+    // restarts the ring after ALIGN counts as injected through released. hold
+    // cannot mark it, because hold is also high on every edge of RESET and
+    // ALIGN while the ring stands still.
     logic [1:0] injected;
     logic       capture_m1;
+    logic       released;
 
     assign capture_m1 = injected[1];
 
@@ -112,7 +115,7 @@ module khoris_ctrl #(
             sample_early <= 1'b0;
             sample_late  <= 1'b0;
         end else begin
-            injected     <= {injected[0], inj_en | hold};
+            injected     <= {injected[0], inj_en | released};
             sample_early <= capture_early;
             sample_late  <= capture_late;
         end
@@ -185,8 +188,6 @@ module khoris_ctrl #(
     // divider is let go at the falling edge inside ALIGN, while the ring
     // stands still, and both flops change on opposite clock edges, so the
     // gate cannot glitch.
-    logic released;
-
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) released <= 1'b0;
         else        released <= (sequence_state == ALIGN);
