@@ -125,8 +125,8 @@ module khoris_ctrl #(
 
     // A window hit is an m = 1 sample with neither miss latch set. ACQUIRE
     // ends after gear_hits hits in a row, and GEAR halves the gain after
-    // every further gear_hits hits until it reaches gain_shift. A miss
-    // restarts the count.
+    // every further gear_hits hits. The halving that reaches gain_shift
+    // enters LOCKED at once. A miss restarts the count.
     state_t                 sequence_state;
     logic [COUNT_WIDTH-1:0] reset_count;
     logic [3:0]             hit_count;
@@ -168,12 +168,12 @@ module khoris_ctrl #(
                         hit_count <= '0;
                     else if (hits_done) begin
                         hit_count <= '0;
-                        if (shift >= tracking_shift)
+                        if (shift < tracking_shift)
+                            shift <= shift + 1'b1;
+                        if (shift + 1'b1 >= tracking_shift)
                             sequence_state <= LOCKED;
-                        else begin
+                        else
                             sequence_state <= GEAR;
-                            shift          <= shift + 1'b1;
-                        end
                     end else if (hit)
                         hit_count <= hit_count + 1'b1;
                 end
