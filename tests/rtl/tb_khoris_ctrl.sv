@@ -26,6 +26,8 @@ module tb_khoris_ctrl;
     localparam logic [3:0] S_RESET   = 4'd0;
     localparam logic [3:0] S_ALIGN   = 4'd4;
     localparam logic [3:0] S_ACQUIRE = 4'd5;
+    localparam logic [3:0] S_GEAR    = 4'd6;
+    localparam logic [3:0] S_LOCKED  = 4'd7;
 
     // ---- Device under test ---------------------------------------------------
 
@@ -40,6 +42,7 @@ module tb_khoris_ctrl;
     logic [3:0] coarse_preset;
     logic [5:0] trim_fine_preset;
     logic [2:0] gain_shift;
+    logic [3:0] gear_hits;
 
     wire  [8:0] fine;
     wire  [3:0] band;
@@ -65,6 +68,7 @@ module tb_khoris_ctrl;
         .coarse_preset    (coarse_preset),
         .trim_fine_preset (trim_fine_preset),
         .gain_shift       (gain_shift),
+        .gear_hits        (gear_hits),
         .fine             (fine),
         .band             (band),
         .coarse           (coarse),
@@ -171,6 +175,13 @@ module tb_khoris_ctrl;
             plan_q[k] = q ^ logic'((k - first) % 2);
     endtask
 
+    task automatic plan_window(input int first, input int count, input logic early_bit, input logic late_bit);
+        for (int k = first; k < first + count && k <= MAX_EDGES; k++) begin
+            plan_early[k] = early_bit;
+            plan_late[k]  = late_bit;
+        end
+    endtask
+
     // ---- Reset ---------------------------------------------------------------
 
     // release_edge is the first rising edge after reset_n rises, 0 while the
@@ -204,14 +215,18 @@ module tb_khoris_ctrl;
     // Integrator model in units of 1/64 LSB. The sample about edge k is
     // captured on the falling edge after it and applied at edge k + 1, when
     // edge k - 1 was injected. ALIGN makes edge align_edge + 1 the first
-    // injected edge.
-    int model_acc   = 0;
-    int model_sigma = 0;
-    int model_fine  = 0;
-    int model_step  = 64;
+    // injected edge, so the first decision lands at edge align_edge + 3.
+    // The gain starts at 1 LSB and halves after every gear_hits window hits
+    // in a row until it reaches the tracking gain.
+    int         model_acc   = 0;
+    int         model_sigma = 0;
+    int         model_fine  = 0;
+    int         model_shift = 0;
+    int         model_hits  = 0;
+    logic [3:0] model_state = S_RESET;
 
-    function automatic int step_of(input logic [2:0] shift);
-        return 64 >> ((shift > 3'd6) ? 6 : shift);
+    function automatic int tracking_of(input logic [2:0] shift);
+        return (shift > 3'd6) ? 6 : int'(shift);
     endfunction
 
     wire [33:0] all_outputs = {fine, band, coarse, dtc_b, dtc_u, inj_en, hold, div_rst, state};
@@ -223,8 +238,8 @@ module tb_khoris_ctrl;
         expect_equal({when, " dtc_b"},      dtc_b,          TRIM_MID[2:0],     !$isunknown(dtc_b));
         expect_equal({when, " dtc_u"},      dtc_u,          7'b000_1111,       !$isunknown(dtc_u));
         expect_equal({when, " inj_en"},     inj_en,         0,                 !$isunknown(inj_en));
-        expect_equal({when, " hold"},       hold,           0,                 !$isunknown(hold));
-        expect_equal({when, " div_rst"},    div_rst,        0,                 !$isunknown(div_rst));
+        expect_equal({when, " hold"},       hold,           1,                 !$isunknown(hold));
+        expect_equal({when, " div_rst"},    div_rst,        1,                 !$isunknown(div_rst));
         expect_equal({when, " state"},      state,          S_RESET,           !$isunknown(state));
         expect_equal({when, " capture q"},  dut.capture_q,  0,                 !$isunknown(dut.capture_q));
         expect_equal({when, " capture m1"}, dut.capture_m1, 0,                 !$isunknown(dut.capture_m1));
@@ -238,6 +253,36 @@ module tb_khoris_ctrl;
         return code;
     endfunction
 
+    task automatic model_reset();
+        model_acc   = int'(fine_preset) * 64;
+        model_sigma = 0;
+        model_shift = 0;
+        model_hits  = 0;
+    endtask
+
+    // one decision and its window bits, applied with the gain before the edge
+    task automatic model_decide(input int k);
+        int step;
+        step      = 64 >> model_shift;
+        model_acc = model_acc + (plan_q[k] ? -step : step);
+        if (model_acc < 0)        model_acc = 0;
+        if (model_acc > 511 * 64) model_acc = 511 * 64;
+
+        if (model_state == S_LOCKED)
+            return;
+        if (plan_early[k] || plan_late[k]) begin
+            model_hits = 0;
+        end else begin
+            model_hits = model_hits + 1;
+            if (model_hits >= gear_hits) begin
+                model_hits = 0;
+                if (model_shift < tracking_of(gain_shift))
+                    model_shift = model_shift + 1;
+                model_state = (model_shift == tracking_of(gain_shift)) ? S_LOCKED : S_GEAR;
+            end
+        end
+    endtask
+
     always @(edge_seen) begin : scoreboard
         int     n;
         int     total;
@@ -249,17 +294,17 @@ module tb_khoris_ctrl;
         rst = (release_edge == 0 || n < release_edge + 2);
 
         if (rst) begin
-            model_acc   = int'(fine_preset) * 64;
-            model_sigma = 0;
+            model_reset();
+            model_state = S_RESET;
             check_reset_values(at);
         end else begin
             if (n <= align_edge) begin
-                model_acc   = int'(fine_preset) * 64;
-                model_sigma = 0;
-            end else if (n - 2 >= align_edge + 1) begin
-                model_acc = model_acc + (plan_q[n - 1] ? -model_step : model_step);
-                if (model_acc < 0)        model_acc = 0;
-                if (model_acc > 511 * 64) model_acc = 511 * 64;
+                model_reset();
+                model_state = (n < align_edge) ? S_RESET : S_ALIGN;
+            end else if (n == align_edge + 1) begin
+                model_state = S_ACQUIRE;
+            end else if (n >= align_edge + 3) begin
+                model_decide(n - 1);
             end
             total       = model_sigma + model_acc % 64;
             model_fine  = model_acc / 64 + total / 64;
@@ -268,11 +313,10 @@ module tb_khoris_ctrl;
             expect_equal({at, " integrator"}, dut.integ, model_acc, !$isunknown(dut.integ));
             expect_equal({at, " fine"},       fine,      model_fine, !$isunknown(fine));
             expect_equal({at, " band"},       band,      band_preset, !$isunknown(band));
-            expect_equal({at, " state"},      state,
-                         (n < align_edge) ? S_RESET : (n == align_edge) ? S_ALIGN : S_ACQUIRE,
-                         !$isunknown(state));
-            expect_equal({at, " hold"},       hold,      n == align_edge, !$isunknown(hold));
-            expect_equal({at, " div_rst"},    div_rst,   n == align_edge, !$isunknown(div_rst));
+            expect_equal({at, " state"},      state,     model_state, !$isunknown(state));
+            expect_equal({at, " gain shift"}, dut.shift, model_shift, !$isunknown(dut.shift));
+            expect_equal({at, " hold"},       hold,      n <= align_edge, !$isunknown(hold));
+            expect_equal({at, " div_rst"},    div_rst,   n <= align_edge, !$isunknown(div_rst));
             expect_equal({at, " inj_en"},     inj_en,    n > align_edge,  !$isunknown(inj_en));
             expect_equal({at, " capture m1"}, dut.capture_m1, n >= align_edge + 2, !$isunknown(dut.capture_m1));
             expect_equal({at, " capture q"},  dut.capture_q,  plan_q[n - 1], !$isunknown(dut.capture_q));
@@ -283,7 +327,8 @@ module tb_khoris_ctrl;
         #(HALF);
         if (release_edge != 0 && n >= release_edge + 2) begin
             at = $sformatf("falling edge after edge %0d", n);
-            expect_equal({at, " div_rst"}, div_rst, 0, !$isunknown(div_rst));
+            expect_equal({at, " hold"},    hold,    n <= align_edge, !$isunknown(hold));
+            expect_equal({at, " div_rst"}, div_rst, n < align_edge,  !$isunknown(div_rst));
             expect_equal({at, " coarse"},  coarse,  coarse_preset, !$isunknown(coarse));
             expect_equal({at, " dtc_b"},   dtc_b,   trim_fine_preset[2:0], !$isunknown(dtc_b));
             expect_equal({at, " dtc_u"},   dtc_u,   thermometer(trim_fine_preset[5:3]), !$isunknown(dtc_u));
@@ -296,7 +341,8 @@ module tb_khoris_ctrl;
     // ---- Timing rules --------------------------------------------------------
 
     // Codes toward the ring change only at rising edges, delay-line codes
-    // only at falling edges, except when the reset is asserted.
+    // only at falling edges, except when the reset is asserted. The reset
+    // raises hold and div_rst asynchronously.
     logic monitor_on = 1'b0;
 
     always @(fine, band, inj_en, hold, state) begin
@@ -310,7 +356,7 @@ module tb_khoris_ctrl;
     end
 
     always @(posedge div_rst) begin
-        if (monitor_on && $time % PERIOD != HALF)
+        if (monitor_on && $time != reset_time && $time % PERIOD != HALF)
             fail("div_rst rose away from a rising edge");
     end
 
@@ -326,11 +372,11 @@ module tb_khoris_ctrl;
 
     // transitions of the start signals, for the ALIGN test
     int     hold_rises = 0, hold_falls = 0, div_rises = 0, div_falls = 0, inj_rises = 0, inj_falls = 0;
-    longint hold_rise_time, hold_fall_time, div_rise_time, div_fall_time, inj_rise_time;
+    longint hold_fall_time, div_fall_time, inj_rise_time;
 
-    always @(posedge hold)    if (monitor_on) begin hold_rises++; hold_rise_time = $time; end
+    always @(posedge hold)    if (monitor_on) hold_rises++;
     always @(negedge hold)    if (monitor_on) begin hold_falls++; hold_fall_time = $time; end
-    always @(posedge div_rst) if (monitor_on) begin div_rises++;  div_rise_time  = $time; end
+    always @(posedge div_rst) if (monitor_on) div_rises++;
     always @(negedge div_rst) if (monitor_on) begin div_falls++;  div_fall_time  = $time; end
     always @(posedge inj_en)  if (monitor_on) begin inj_rises++;  inj_rise_time  = $time; end
     always @(negedge inj_en)  if (monitor_on) inj_falls++;
@@ -346,25 +392,35 @@ module tb_khoris_ctrl;
     // ---- Tests ---------------------------------------------------------------
 
     task automatic set_presets(input int fine_code, input int band_code, input int coarse_code,
-                               input int trim_code, input int shift);
+                               input int trim_code, input int shift, input int hits);
         fine_preset      = 9'(fine_code);
         band_preset      = 4'(band_code);
         coarse_preset    = 4'(coarse_code);
         trim_fine_preset = 6'(trim_code);
         gain_shift       = 3'(shift);
-        model_step       = step_of(gain_shift);
+        gear_hits        = 4'(hits);
+    endtask
+
+    task automatic start_reset();
+        #1;
+        reset_n = 1'b0;
+        #1;
+        monitor_on = 1'b1;
+    endtask
+
+    task automatic restart_reset();
+        #(3300);
+        reset_n      = 1'b0;
+        release_edge = 0;
     endtask
 
     // Outputs known and at mid scale as soon as the reset is asserted, with
     // unknown detector inputs, and again on an asynchronous reset mid-cycle.
     task automatic test_reset();
-        set_presets(300, 3, 11, 45, 0);
+        set_presets(300, 3, 11, 45, 0, 8);
         unknown_inputs = 1'b1;
         plan_random(1, MAX_EDGES);
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
+        start_reset();
         check_reset_values("after reset assertion");
         reset_cycle(3);
         wait_edge(align_edge + 30);
@@ -377,27 +433,29 @@ module tb_khoris_ctrl;
         check_reset_values("after asynchronous reset");
         reset_cycle(2);
         wait_edge(align_edge + 30);
-        expect_equal("state after second release", state, S_ACQUIRE, !$isunknown(state));
+        checks = checks + 1;
+        if (state != S_ACQUIRE && state != S_LOCKED)
+            fail($sformatf("state %0d after the second release, expected ACQUIRE or LOCKED", state));
         min_checks = 500;
     endtask
 
     // hold and div_rst against the reference edges, then the first decision
     // that counts
     task automatic test_align();
-        set_presets(200, 5, 9, 21, 0);
+        set_presets(200, 5, 9, 21, 0, 8);
         plan_random(1, MAX_EDGES);
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
+        start_reset();
         reset_cycle(3);
+
+        // The samples up to the restart edge are slow and the rest fast, so
+        // a sample of the held ring taken as a decision shows in fine.
         plan_run(release_edge, align_edge + 2 - release_edge, 1'b0);
         plan_run(align_edge + 2, 60, 1'b1);
         wait_edge(align_edge + 60);
 
-        expect_once("hold rise",    hold_rises, hold_rise_time, edge_time[align_edge]);
+        expect_equal("hold rises after the reset", hold_rises, 0, 1'b1);
+        expect_equal("div_rst rises after the reset", div_rises, 0, 1'b1);
         expect_once("hold fall",    hold_falls, hold_fall_time, edge_time[align_edge + 1]);
-        expect_once("div_rst rise", div_rises,  div_rise_time,  edge_time[align_edge]);
         expect_once("div_rst fall", div_falls,  div_fall_time,  edge_time[align_edge] + HALF);
         expect_once("inj_en rise",  inj_rises,  inj_rise_time,  edge_time[align_edge + 1]);
         expect_equal("inj_en falls", inj_falls, 0, 1'b1);
@@ -409,12 +467,9 @@ module tb_khoris_ctrl;
 
     // a run of slow decisions raises fine by one LSB each, fast ones lower it
     task automatic test_sign();
-        set_presets(200, 8, 8, 32, 0);
+        set_presets(200, 8, 8, 32, 0, 8);
         plan_random(1, MAX_EDGES);
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
+        start_reset();
         reset_cycle(3);
         plan_run(align_edge + 2, 20, 1'b0);
         plan_run(align_edge + 22, 30, 1'b1);
@@ -426,28 +481,33 @@ module tb_khoris_ctrl;
         min_checks = 200;
     endtask
 
-    // 16 slow decisions at several gains, the code 7 acting as 6
+    // 16 slow decisions in LOCKED at several tracking gains, the code 7
+    // acting as 6
     task automatic test_gain();
         int shifts [4] = '{2, 5, 6, 7};
         int added;
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
+        start_reset();
         foreach (shifts[i]) begin
-            set_presets(200, 8, 8, 32, shifts[i]);
+            set_presets(200, 8, 8, 32, shifts[i], 2);
             plan_random(1, MAX_EDGES);
             reset_cycle(2);
-            plan_run(align_edge + 2, 16, 1'b0);
-            plan_alternate(align_edge + 18, 20, 1'b1);
-            wait_edge(align_edge + 18);
+
+            // Alternating decisions in pairs of equal gain leave the
+            // integrator at the preset when LOCKED is reached.
+            plan_window(release_edge, align_edge + 60 - release_edge, 1'b0, 1'b0);
+            plan_alternate(align_edge + 2, 20, 1'b1);
+            plan_run(align_edge + 22, 16, 1'b0);
+            plan_alternate(align_edge + 38, 10, 1'b1);
+            wait_edge(align_edge + 22);
+            expect_equal($sformatf("state at gain_shift %0d", shifts[i]), state, S_LOCKED, !$isunknown(state));
+            expect_equal($sformatf("integrator before the slow run at gain_shift %0d", shifts[i]),
+                         dut.integ, 200 * 64, !$isunknown(dut.integ));
+            wait_edge(align_edge + 38);
             added = 16 * (64 >> ((shifts[i] > 6) ? 6 : shifts[i]));
             expect_equal($sformatf("integrator at gain_shift %0d", shifts[i]), dut.integ,
                          200 * 64 + added, !$isunknown(dut.integ));
-            wait_edge(align_edge + 30);
-            #(3300);
-            reset_n      = 1'b0;
-            release_edge = 0;
+            wait_edge(align_edge + 45);
+            restart_reset();
         end
         min_checks = 400;
     endtask
@@ -457,22 +517,27 @@ module tb_khoris_ctrl;
         longint fine_sum;
         longint integ_sum;
         int     window;
-        set_presets(300, 8, 8, 32, 3);
+        set_presets(300, 8, 8, 32, 3, 2);
         plan_random(1, MAX_EDGES);
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
+        start_reset();
         reset_cycle(3);
-        plan_run(align_edge + 2, 5, 1'b0);
-        plan_alternate(align_edge + 7, 64, 1'b1);
-        plan_run(align_edge + 71, 64, 1'b0);
+
+        // Six hits gear down to 2^-3 with a net +32/64, and one more slow
+        // decision brings the integrator to 300.625.
+        plan_window(release_edge, align_edge + 140 - release_edge, 1'b0, 1'b0);
+        plan_alternate(align_edge + 2, 4, 1'b0);
+        plan_run(align_edge + 6, 3, 1'b0);
+        plan_alternate(align_edge + 9, 64, 1'b1);
+        plan_run(align_edge + 73, 64, 1'b0);
+        wait_edge(align_edge + 9);
+        expect_equal("state before the alternating window", state, S_LOCKED, !$isunknown(state));
+        expect_equal("integrator before the alternating window", dut.integ, 300 * 64 + 40, !$isunknown(dut.integ));
 
         // alternating decisions hold the integrator at 300.5 and 300.625
         for (window = 0; window < 2; window++) begin
             fine_sum  = 0;
             integ_sum = 0;
-            for (int n = align_edge + 8 + 64 * window; n < align_edge + 72 + 64 * window; n++) begin
+            for (int n = align_edge + 10 + 64 * window; n < align_edge + 74 + 64 * window; n++) begin
                 wait_edge(n);
                 fine_sum  = fine_sum + fine;
                 integ_sum = integ_sum + dut.integ;
@@ -497,12 +562,9 @@ module tb_khoris_ctrl;
     task automatic test_saturation();
         int highest;
         int lowest;
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
+        start_reset();
 
-        set_presets(505, 8, 8, 32, 0);
+        set_presets(505, 8, 8, 32, 0, 8);
         plan_random(1, MAX_EDGES);
         reset_cycle(2);
         plan_run(align_edge + 2, 20, 1'b0);
@@ -519,10 +581,8 @@ module tb_khoris_ctrl;
         expect_equal("fine one fast decision after saturation", fine, 510, !$isunknown(fine));
         wait_edge(align_edge + 30);
 
-        #(3300);
-        reset_n      = 1'b0;
-        release_edge = 0;
-        set_presets(5, 8, 8, 32, 0);
+        restart_reset();
+        set_presets(5, 8, 8, 32, 0, 8);
         reset_cycle(2);
         plan_run(align_edge + 2, 20, 1'b1);
         plan_run(align_edge + 22, 1, 1'b0);
@@ -539,11 +599,10 @@ module tb_khoris_ctrl;
         wait_edge(align_edge + 30);
 
         // the fraction must not carry fine past 511
-        #(3300);
-        reset_n      = 1'b0;
-        release_edge = 0;
-        set_presets(510, 8, 8, 32, 3);
+        restart_reset();
+        set_presets(510, 8, 8, 32, 3, 2);
         reset_cycle(2);
+        plan_window(release_edge, align_edge + 45 - release_edge, 1'b0, 1'b0);
         plan_run(align_edge + 2, 30, 1'b0);
         plan_run(align_edge + 32, 1, 1'b1);
         plan_run(align_edge + 33, 10, 1'b0);
@@ -551,26 +610,118 @@ module tb_khoris_ctrl;
             wait_edge(n);
             if (fine < 510) fail($sformatf("fine %0d after wrapping", fine));
         end
+        expect_equal("state at the end of the carry run", state, S_LOCKED, !$isunknown(state));
         min_checks = 600;
     endtask
 
-    // inputs that differ from the falling-edge value before and after it
+    // Inputs that differ from the falling-edge value before and after it.
+    // Two hits a step gear often, so the window bits steer the state too.
     task automatic test_capture();
-        set_presets(256, 8, 8, 32, 0);
+        set_presets(256, 8, 8, 32, 3, 2);
         plan_random(1, MAX_EDGES);
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
-        glitch     = 1'b1;
+        start_reset();
+        glitch = 1'b1;
         reset_cycle(3);
         wait_edge(align_edge + 120);
         min_checks = 1000;
     endtask
 
+    // All hits and slow decisions from the first one. Hit j is applied at
+    // edge align_edge + 2 + j, with the gain of the step that it falls in.
+    task automatic test_gear();
+        int         hits_per_step;
+        int         shift;
+        int         tracking;
+        int         lock_hit;
+        int         hits;
+        int         previous;
+        int         gear_edge;
+        int         lock_edge;
+        logic [3:0] want;
+
+        if (!$value$plusargs("gear_hits+%d", hits_per_step) || !$value$plusargs("gain_shift+%d", shift)) begin
+            fail("gear test needs +gear_hits+N and +gain_shift+N");
+            return;
+        end
+        set_presets(100, 8, 8, 32, shift, hits_per_step);
+        plan_random(1, MAX_EDGES);
+        start_reset();
+        reset_cycle(3);
+
+        // gear_hits 0 acts as 1 in the controller
+        if (hits_per_step == 0) hits_per_step = 1;
+        tracking = tracking_of(gain_shift);
+        lock_hit = hits_per_step * ((tracking == 0) ? 1 : tracking);
+        plan_window(release_edge, align_edge + lock_hit + 40 - release_edge, 1'b0, 1'b0);
+        plan_run(release_edge, align_edge + lock_hit + 40 - release_edge, 1'b0);
+
+        previous  = 100 * 64;
+        gear_edge = 0;
+        lock_edge = 0;
+        for (int n = align_edge + 1; n <= align_edge + 2 + lock_hit + 2 * hits_per_step + 2; n++) begin
+            wait_edge(n);
+            hits = (n > align_edge + 2) ? n - align_edge - 2 : 0;
+            if (hits >= lock_hit)           want = S_LOCKED;
+            else if (hits < hits_per_step)  want = S_ACQUIRE;
+            else                            want = S_GEAR;
+            expect_equal($sformatf("state at edge %0d after %0d hits", n, hits), state, want, !$isunknown(state));
+            if (hits > 0)
+                expect_equal($sformatf("step of hit %0d", hits), dut.integ - previous,
+                             64 >> (((hits - 1) / hits_per_step < tracking) ? (hits - 1) / hits_per_step : tracking),
+                             !$isunknown(dut.integ));
+            previous = dut.integ;
+            if (state == S_GEAR && gear_edge == 0)   gear_edge = n;
+            if (state == S_LOCKED && lock_edge == 0) lock_edge = n;
+        end
+        $display("gear_hits %0d gain_shift %0d: ALIGN at edge %0d, GEAR at %0d, LOCKED at %0d (0 is never)",
+                 gear_hits, gain_shift, align_edge, gear_edge, lock_edge);
+        expect_equal("LOCKED edge", lock_edge, align_edge + 2 + lock_hit, 1'b1);
+        expect_equal("GEAR edge", gear_edge, (tracking > 1) ? align_edge + 2 + hits_per_step : 0, 1'b1);
+        min_checks = 300;
+    endtask
+
+    // A window miss after gear_hits - 1 hits restarts the count, in ACQUIRE
+    // and again in GEAR. The missed sample's decision is still applied.
+    task automatic test_miss();
+        string      side;
+        int         misses [2] = '{8, 24};
+        int         hits;
+        logic [3:0] want;
+
+        if (!$value$plusargs("miss+%s", side) || (side != "early" && side != "late")) begin
+            fail("miss test needs +miss+early or +miss+late");
+            return;
+        end
+        set_presets(100, 8, 8, 32, 2, 8);
+        plan_random(1, MAX_EDGES);
+        start_reset();
+        reset_cycle(3);
+
+        // sample j is about edge align_edge + 1 + j and is applied one edge later
+        plan_window(release_edge, align_edge + 80 - release_edge, 1'b0, 1'b0);
+        plan_run(release_edge, align_edge + 80 - release_edge, 1'b0);
+        foreach (misses[i]) begin
+            if (side == "early") plan_early[align_edge + 1 + misses[i]] = 1'b1;
+            else                 plan_late[align_edge + 1 + misses[i]]  = 1'b1;
+        end
+
+        for (int n = align_edge + 3; n <= align_edge + 2 + 40; n++) begin
+            wait_edge(n);
+            hits = n - align_edge - 2;
+            if (hits >= 32)      want = S_LOCKED;
+            else if (hits >= 16) want = S_GEAR;
+            else                 want = S_ACQUIRE;
+            expect_equal($sformatf("state after sample %0d with a %s miss at 8 and 24", hits, side),
+                         state, want, !$isunknown(state));
+        end
+        expect_equal("integrator after 40 slow decisions", dut.integ,
+                     100 * 64 + 16 * 64 + 16 * 32 + 8 * 16, !$isunknown(dut.integ));
+        min_checks = 300;
+    endtask
+
     initial begin
         reset_n = 1'bx;
-        set_presets(256, 8, 8, 32, 0);
+        set_presets(256, 8, 8, 32, 0, 8);
         if (!$value$plusargs("test+%s", test_name))
             test_name = "none";
         if      (test_name == "reset")      test_reset();
@@ -580,6 +731,8 @@ module tb_khoris_ctrl;
         else if (test_name == "sigma")      test_sigma();
         else if (test_name == "saturation") test_saturation();
         else if (test_name == "capture")    test_capture();
+        else if (test_name == "gear")       test_gear();
+        else if (test_name == "miss")       test_miss();
         else                                fail({"unknown test ", test_name});
         if (checks < min_checks)
             fail($sformatf("only %0d checks ran, at least %0d expected", checks, min_checks));
