@@ -22,14 +22,30 @@ BRIDGE  = [Path("/usr/local/lib/ngspice/ivlng.so"), Path("/usr/local/lib/ngspice
 OSDI    = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")
 
 PRESETS = {"FINE_PRESET": 300, "BAND_PRESET": 5, "COARSE_PRESET": 11,
-           "TRIM_FINE_PRESET": 45, "GAIN_SHIFT": 0, "RESET_CYCLES": 4}
+           "TRIM_FINE_PRESET": 45, "GAIN_SHIFT": 2, "GEAR_HITS": 4, "RESET_CYCLES": 4}
 HEADER  = "# time_ps state m1 q fine inj_en early late"
 
 # Reset is released after the fourth rising reference edge, so ALIGN starts
 # at edge 10 and the first decision is applied at edge 13. The detector is
-# held slow, and fine rises by one LSB per edge from there.
+# held slow with no window miss, so every decision is a hit. Four hits at
+# 1 LSB end ACQUIRE at edge 16, four at 1/2 LSB end GEAR at edge 20, and
+# LOCKED steps by 1/4 LSB with the fraction dithered onto fine.
 ALIGN_EDGE = 10
+GEAR_EDGE  = 16
+LOCK_EDGE  = 20
 LAST_EDGE  = 25
+FINE       = [300] * 12 + [301, 302, 303, 304, 304, 305, 306, 306, 306, 306, 307, 307, 307]
+VDD        = 1.2
+
+
+def state_at(edge):
+    if edge < ALIGN_EDGE:
+        return 0
+    if edge == ALIGN_EDGE:
+        return 4
+    if edge < GEAR_EDGE:
+        return 5
+    return 6 if edge < LOCK_EDGE else 7
 
 
 def tool(name):
@@ -67,26 +83,40 @@ def smoke(tmp_path_factory):
 def test_codes_appear(smoke):
     _, text = smoke
     found = spice.values(text, ["fine_reset", "fine_preset", "fine_end", "band_end", "coarse_end",
-                                "dtc_b_end", "dtc_u_end", "state_align", "state_end", "inj_en_end"])
+                                "dtc_b_end", "dtc_u_end", "state_reset", "state_align", "state_gear",
+                                "state_end", "inj_en_end"])
     # the wrapper's presets are also its reset values
     assert found["fine_reset"] == 300
     assert found["fine_preset"] == 300
-    assert found["fine_end"] == 300 + (LAST_EDGE - ALIGN_EDGE - 2)
+    assert found["fine_end"] == FINE[-1]
     assert found["band_end"] == 5
     assert found["coarse_end"] == 11
     assert found["dtc_b_end"] == 5
     assert found["dtc_u_end"] == 0b001_1111
+    assert found["state_reset"] == 0
     assert found["state_align"] == 4
-    assert found["state_end"] == 5
-    assert found["inj_en_end"] > 0.95 * 1.2
+    assert found["state_gear"] == 6
+    assert found["state_end"] == 7
+    assert found["inj_en_end"] > 0.95 * VDD
+
+
+def test_held_from_reset(smoke):
+    _, text = smoke
+    v = spice.values(text, ["hold_start", "div_start", "hold_reset", "hold_count", "div_reset", "div_count",
+                            "inj_en_reset", "hold_low_min", "div_low_min"])
+
+    # The bridges drive 0 until the logic's first event, 100 ps in.
+    assert 0 < v["hold_start"] < 200e-12
+    assert 0 < v["div_start"] < 200e-12
+    for name in ["hold_reset", "hold_count", "div_reset", "div_count", "hold_low_min", "div_low_min"]:
+        assert v[name] > 0.95 * VDD, name
+    assert v["inj_en_reset"] < 0.05 * VDD
 
 
 def test_start_timing(smoke):
     _, text = smoke
-    t = spice.values(text, ["ref_edge10", "ref_edge11", "ref_fall10", "hold_rise", "hold_fall",
-                            "div_rst_rise", "div_rst_fall", "inj_en_rise"])
-    assert 0 < t["hold_rise"] - t["ref_edge10"] < 0.5e-9
-    assert abs(t["div_rst_rise"] - t["hold_rise"]) < 5e-12
+    t = spice.values(text, ["ref_edge11", "ref_fall10", "hold_fall", "div_rst_fall",
+                            "inj_en_rise"])
     assert 0 < t["div_rst_fall"] - t["ref_fall10"] < 0.5e-9
     assert 0 < t["hold_fall"] - t["ref_edge11"] < 0.5e-9
 
@@ -109,8 +139,8 @@ def test_edge_log(smoke):
     # the bridge adds 10 ps and up to one 20 ps time step
     assert 0 <= rows[ALIGN_EDGE - 1][0] * 1e-12 - edges["ref_edge10"] <= 31e-12
     for edge, (_, state, m1, q, fine, inj_en, early, late) in enumerate(rows, start=1):
-        assert state == (0 if edge < ALIGN_EDGE else 4 if edge == ALIGN_EDGE else 5), edge
+        assert state == state_at(edge), edge
         assert m1 == (edge >= ALIGN_EDGE + 3), edge
         assert inj_en == (edge > ALIGN_EDGE), edge
         assert (q, early, late) == (0, 0, 0), edge
-        assert fine == 300 + max(0, edge - ALIGN_EDGE - 2), edge
+        assert fine == FINE[edge - 1], edge

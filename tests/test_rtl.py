@@ -17,10 +17,26 @@ COSIM   = ROOT / "tests" / "rtl" / "tb_khoris_cosim.sv"
 
 TESTS = ["reset", "align", "sign", "gain", "sigma", "saturation", "capture"]
 
+# GEAR and LOCKED edges after ALIGN with a hit on every decision, by
+# gear_hits and gain_shift (None where GEAR is skipped). gear_hits 0 acts
+# as 1, and gain_shift 7 as 6.
+GEARS = {
+    (2, 0):  (None, 4),
+    (2, 2):  (4,    6),
+    (2, 7):  (4,    14),
+    (8, 0):  (None, 10),
+    (8, 2):  (10,   18),
+    (8, 7):  (10,   50),
+    (0, 2):  (3,    4),
+    (1, 2):  (3,    4),
+    (15, 2): (17,   32),
+}
+
 # bbpd pattern of the wrapper bench, edge 40 first
 PATTERN    = "0110111001011000011110100011010011000000"
 HEADER     = "# time_ps state m1 q fine inj_en early late"
 ALIGN_EDGE = 10
+LOCK_EDGE  = 19
 
 
 # ---- Helpers -----------------------------------------------------------------
@@ -92,9 +108,34 @@ def test_align_reset_cycles(benches, reset_cycles):
     assert verdict(output, "align") == ["PASS"], output[-3000:]
 
 
-@pytest.mark.parametrize("arguments", [["+test+missing"], []])
-def test_bench_rejects_unknown_test(benches, arguments):
-    name = arguments[0].split("+")[-1] if arguments else "none"
+@pytest.mark.parametrize("gear_hits, gain_shift", list(GEARS))
+def test_gear_schedule(benches, gear_hits, gain_shift):
+    status, output = simulate(benches(4), "+test+gear", f"+gear_hits+{gear_hits}", f"+gain_shift+{gain_shift}")
+    assert status == 0, output
+    assert verdict(output, "gear") == ["PASS"], output[-3000:]
+    found = re.search(r"ALIGN at edge (\d+), GEAR at (\d+), LOCKED at (\d+)", output)
+    assert found, output[-3000:]
+    align, gear, locked = (int(group) for group in found.groups())
+    gear_after, locked_after = GEARS[(gear_hits, gain_shift)]
+    assert gear == (0 if gear_after is None else align + gear_after)
+    assert locked == align + locked_after
+
+
+@pytest.mark.parametrize("side", ["early", "late"])
+def test_miss_restarts_hits(benches, side):
+    status, output = simulate(benches(4), "+test+miss", f"+miss+{side}")
+    assert status == 0, output
+    assert verdict(output, "miss") == ["PASS"], output[-3000:]
+    assert "FAIL" not in output, output[-3000:]
+
+
+@pytest.mark.parametrize("name, arguments", [
+    ("missing", ["+test+missing"]),
+    ("none",    []),
+    ("gear",    ["+test+gear", "+gain_shift+2"]),
+    ("miss",    ["+test+miss", "+miss+both"]),
+])
+def test_bench_rejects_bad_arguments(benches, name, arguments):
     _, output = simulate(benches(4), *arguments)
     assert verdict(output, name) == ["FAIL"], output
 
@@ -111,6 +152,14 @@ def test_reset_cycles_zero_rejected(tmp_path):
 
 def pattern(edge):
     return int(PATTERN[len(PATTERN) - edge])
+
+
+def wrapper_state(edge):
+    if edge < ALIGN_EDGE:
+        return 0
+    if edge == ALIGN_EDGE:
+        return 4
+    return 5 if edge < LOCK_EDGE else 7
 
 
 def read_log(path):
@@ -141,7 +190,7 @@ def test_wrapper_vectors_and_log(wrapper_image):
     fine = 300
     for edge, (time, state, m1, q, code, inj_en, early, late) in enumerate(rows, start=1):
         assert time == 5000 + 10000 * (edge - 1)
-        assert state == (0 if edge < ALIGN_EDGE else 4 if edge == ALIGN_EDGE else 5), edge
+        assert state == wrapper_state(edge), edge
         assert inj_en == (edge > ALIGN_EDGE), edge
 
         # the sample applied at an edge describes the edge before it

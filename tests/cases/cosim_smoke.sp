@@ -4,8 +4,8 @@
 * -----------------------------------------------------------------------------
 
 * The run folder must hold khoris_cosim.vvp, built with FINE_PRESET=300,
-* BAND_PRESET=5, COARSE_PRESET=11, TRIM_FINE_PRESET=45, GAIN_SHIFT=0 and
-* RESET_CYCLES=4.
+* BAND_PRESET=5, COARSE_PRESET=11, TRIM_FINE_PRESET=45, GAIN_SHIFT=2,
+* GEAR_HITS=4 and RESET_CYCLES=4.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -23,7 +23,7 @@ rref   ref_source ref_in 50
 xref   ref ref_in vdd 0 sg13g2_buf_1
 cref   ref 0 5f
 
-* reset released between reference edges, detector held slow
+* reset released between reference edges, detector held slow, no window miss
 vreset reset_n 0 pwl(0 0 42.3n 0 42.35n {vdd})
 vbbpd  bbpd_q  0 0
 vearly early   0 0
@@ -88,17 +88,26 @@ meas tran band_end     find band_code   at=249n
 meas tran coarse_end   find coarse_code at=249n
 meas tran dtc_b_end    find dtc_b_code  at=249n
 meas tran dtc_u_end    find dtc_u_code  at=249n
+meas tran state_reset  find state_code  at=30n
 meas tran state_align  find state_code  at=100n
+meas tran state_gear   find state_code  at=160n
 meas tran state_end    find state_code  at=249n
+meas tran hold_reset   find v(hold)     at=30n
+meas tran hold_count   find v(hold)     at=90n
+meas tran div_reset    find v(div_rst)  at=30n
+meas tran div_count    find v(div_rst)  at=90n
+meas tran inj_en_reset find v(inj_en_buffered) at=30n
 meas tran inj_en_end   find v(inj_en_buffered) at=249n
 meas tran ref_edge10   when v(ref)=0.6 rise=10
 meas tran ref_edge11   when v(ref)=0.6 rise=11
 meas tran ref_fall10   when v(ref)=0.6 fall=10
-meas tran hold_rise    when v(hold)=0.6 rise=1
 meas tran hold_fall    when v(hold)=0.6 fall=1
-meas tran div_rst_rise when v(div_rst)=0.6 rise=1
 meas tran div_rst_fall when v(div_rst)=0.6 fall=1
 meas tran inj_en_rise  when v(inj_en_buffered)=0.6 rise=1
+meas tran hold_start   when v(hold)=0.6 rise=1
+meas tran div_start    when v(div_rst)=0.6 rise=1
+meas tran hold_low_min min v(hold)      from=1n to=95n
+meas tran div_low_min  min v(div_rst)   from=1n to=95n
 .endc
 
 .end

@@ -9,6 +9,7 @@ module tb_khoris_cosim;
     localparam longint PERIOD     = 10000;
     localparam int     EDGES      = 40;
     localparam int     ALIGN_EDGE = 10;
+    localparam int     LOCK_EDGE  = 19;
 
     // bbpd pattern, one bit per rising edge from edge 1
     localparam logic [EDGES:1] PATTERN = 40'b0110_1110_0101_1000_0111_1010_0011_0100_1100_0000;
@@ -31,6 +32,7 @@ module tb_khoris_cosim;
         .COARSE_PRESET    (11),
         .TRIM_FINE_PRESET (45),
         .GAIN_SHIFT       (0),
+        .GEAR_HITS        (3),
         .RESET_CYCLES     (4)
     ) wrapper (
         .sense            ({ref_clk, reset_n, bbpd_q, early, late, div}),
@@ -61,8 +63,30 @@ module tb_khoris_cosim;
     initial begin
         #1;
         reset_n = 1'b0;
-        #42299;
+        #1;
+
+        // presets and a held ring from the reset
+        expect_field("fine at reset",    codes[26:18], 300);
+        expect_field("band at reset",    codes[17:14], 5);
+        expect_field("coarse at reset",  codes[13:10], 11);
+        expect_field("dtc_b at reset",   codes[9:7],   5);
+        expect_field("dtc_u at reset",   codes[6:0],   7'b001_1111);
+        expect_field("inj_en at reset",  control[6],   0);
+        expect_field("hold at reset",    control[5],   1);
+        expect_field("div_rst at reset", control[4],   1);
+        expect_field("state at reset",   control[3:0], 0);
+
+        #42298;
         reset_n = 1'b1;
+
+        // The window hits about edges 16 to 18 are the first three in a row,
+        // so GEAR_HITS = 3 with GAIN_SHIFT = 0 enters LOCKED at edge 19.
+        wait (edge_count == LOCK_EDGE - 1);
+        #1000;
+        expect_field("state before LOCK_EDGE", control[3:0], 5);
+        wait (edge_count == LOCK_EDGE);
+        #1000;
+        expect_field("state at LOCK_EDGE", control[3:0], 7);
         wait (edge_count == EDGES);
         #7000;
 
@@ -74,7 +98,7 @@ module tb_khoris_cosim;
         expect_field("inj_en",  control[6],   1);
         expect_field("hold",    control[5],   0);
         expect_field("div_rst", control[4],   0);
-        expect_field("state",   control[3:0], 5);
+        expect_field("state",   control[3:0], 7);
 
         // The decision of edge k is applied at edge k + 1 when edge k - 1 was
         // injected, so the first is that of edge ALIGN_EDGE + 2.
