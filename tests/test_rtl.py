@@ -22,6 +22,7 @@ TESTS = ["reset", "align", "sign", "gain", "sigma", "saturation", "capture"]
 # as 1, and gain_shift 7 as 6.
 GEARS = {
     (2, 0):  (None, 4),
+    (2, 1):  (None, 4),
     (2, 2):  (4,    6),
     (2, 7):  (4,    14),
     (8, 0):  (None, 10),
