@@ -49,7 +49,9 @@ reset
 op
 let i_high_ua = -i(vtail) * 1e6
 let supply_pct = max(abs($low - $ref), abs(i_high_ua - $ref)) / $ref * 100
-print i_high_ua supply_pct
+let i_min_ua = min(min($low, $ref), i_high_ua)
+let i_max_ua = max(max($low, $ref), i_high_ua)
+print i_high_ua supply_pct i_min_ua i_max_ua
 
 * start-up as the supply ramps from zero over 10 us
 alterparam scale=1
