@@ -16,7 +16,8 @@ Xbias nbias vcc 0 bias
 * Estimate. The top level ties 864 um2 of sg13_hv_nmos gate to nbias: the
 * ring 256, two cmos2cml 176, outbuf 160, divider 120, pulser 104, three
 * cml2cmos 48 and tune_dac 0.4. At the kit's 7.43 nm oxide, 4.65 fF/um2, that
-* is 4.0 pF, taken whole as a MIM although the saturated gates show less.
+* is 4.0 pF, taken whole as a MIM. The kit model gives the saturated gates
+* 2.5 pF at tt, so the estimate errs on the slow side.
 
 XCgate nbias 0 cap_cmim w=51.8u l=51.8u
 XCwire nbias 0 cparasitic c=20f
@@ -33,9 +34,17 @@ set failures = 0
 op
 let i_ref_ua = -i(vtail) * 1e6
 let p_bias_mw = -i(vcc) * v(vcc) * 1e3
-print i_ref_ua p_bias_mw
+let startup_mv = v(xbias.s) * 1e3
+print i_ref_ua p_bias_mw startup_mv
 set ref = "$&i_ref_ua"
 set nbias_final = "$&v(nbias)"
+
+* The start-up must be off once the core runs, so its node must sit near
+* vss, well below the threshold of the devices it drives.
+if startup_mv gt 100
+  echo "error: the start-up node stands at $&startup_mv mV with the core running"
+  set failures = 1
+end
 
 * supply 5 % low and 5 % high
 alterparam scale=0.95

@@ -87,17 +87,19 @@ The bias started after more than 100 ns
    The 2 um pmos of the output mirror put about 1.8 pF on the core's gate
    node, which the 20 uA core drives through about 73 uS, so the core
    settled with a time constant near 40 ns (small-signal run at the gate
-   node, tt). The start-up waited about 10 ns for its own node and then drove
-   the core far past its point. With the bias line's estimated 4.0 pF load
-   and a 2 ns supply ramp, nbias was still outside 1% of its final value at
-   120 ns at tt and slow and settled only at 113 ns at fast. The mirrors now
+   node, tt). The weak start-up moved the core only about 10 ns after the
+   supply and then drove it far past its point. With the bias line's
+   estimated 4.0 pF load and a 2 ns supply ramp, nbias was still outside 1%
+   of its final value at 120 ns at tt and slow and settled only at 113 ns at
+   fast. The mirrors now
    use 0.5 um channels, which bring the time constant to about 3 ns. The
    start-up node is lifted by a capacitor from the supply, an nmos follower
    charges the bias line directly, and the core is pulled on only weakly.
    nbias now settles 6.0, 11.3 and 8.3 ns after the supply reaches 95% at
-   tt, slow and fast (bias bench). The short channels raised the fast
-   corner's current by 2%, so the output mirror is 1.6% narrow and the rppd
-   part of the resistor is longer, which puts the corners at 469 and 538 uA.
+   tt, slow and fast (bias bench). The short channels raised the current by
+   1.6% at tt and 2.2% at fast, so the output mirror is 1.6% narrow and the
+   rppd part of the resistor is longer, which puts the corners at 469 and
+   538 uA.
 
 2. Whole loop
 ===============================================================================
