@@ -94,6 +94,7 @@ else
 end
 
 * ngspice CPU from /proc, model loading included
+* ngspice hands the command over in lower case, hence the upper().
 set cpu = `python3 -c "import os, operator; field = operator.itemgetter; shell = open('/proc/%d/stat' % os.getppid()).read().split(); spice = open('/proc/%s/stat' % field(3)(shell)).read().split(); print((int(field(13)(spice)) + int(field(14)(spice))) / os.sysconf('SC_CLK_TCK'.upper()))"`
 echo "cpu_s = $cpu"
 rusage all
