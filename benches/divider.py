@@ -4,23 +4,24 @@
 # -----------------------------------------------------------------------------
 
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from khoris.divider import (WaveformError, check_ratio, delay_after, read_wrdata,  # noqa: E402
-                            rising_edges, worst_current)
-from khoris.spice import ROOT, SimulationError, corner, cpu_seconds, run, values  # noqa: E402
+from khoris.divider import (WaveformError, allowance, check_ratio, delay_after,  # noqa: E402
+                            handshake_settling, read_wrdata, rising_edges, worst_current)
+from khoris.spice import ROOT, SimulationError, corner, run, values  # noqa: E402
 
 RATIOS = range(16, 33)
 INPUT_PERIOD = 250e-12       # 4.0 GHz
 RESET = 0.5e-9
 PERIODS = 2                  # whole output periods checked after the first output edge
-STEP = 5e-12                 # 50 steps an input period
-PARALLEL = 2
-WAVES = ["vin", "vmod", "div"]
+STEP = 10e-12                # 25 steps an input period, edges counted, not frequency
+PARALLEL = 2                 # ngspice runs at once
+WAVES = ["vin", "vmod", "div", "f0", "ck1", "mi_n"]
 
 
 # ---- Deck --------------------------------------------------------------------
@@ -51,13 +52,19 @@ print all
     return " ".join(f"v({name})={float(value):.6g}" for name, value in found)
 
 
+def first_edges(ratio):
+    """Input periods from reset to the first mod edge, with one to spare. The
+    fifth cell joins at 32 and puts the first edge one cycle of it later."""
+    return 16 if ratio < 32 else 32
+
+
 def deck(ratio, where, nodeset):
     """One chain with its ratio bits tied to the rails."""
     b = bits(ratio)
     p0 = "vcc" if b[0] else "0"
     n = ["vdd" if bit else "0" for bit in b[1:]]
-    stop = RESET + (PERIODS + 1.4) * ratio * INPUT_PERIOD + 0.6e-9
-    start = RESET + 1.2 * ratio * INPUT_PERIOD
+    stop = RESET + (first_edges(ratio) + PERIODS * ratio + 3) * INPUT_PERIOD
+    start = RESET + first_edges(ratio) * INPUT_PERIOD
     half = INPUT_PERIOD / 2
     return f"""KHORIS divider chain, N = {ratio}
 .include "{where['header']}"
@@ -106,7 +113,8 @@ XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u 
 run
 let vin = v(in_p) - v(in_n)
 let vmod = v(mod_p) - v(mod_n)
-wrdata wave.txt vin vmod v(div)
+let f0 = v(xdut.f0_p) - v(xdut.f0_n)
+wrdata wave.txt vin vmod v(div) f0 v(xdut.ck1) v(xdut.xcell0.mi_n)
 meas tran ivdd avg i(vdd) from={start:.6g} to={stop:.6g}
 meas tran ivcc avg i(vcc) from={start:.6g} to={stop:.6g}
 rusage all
@@ -117,10 +125,11 @@ rusage all
 
 # ---- Judgement ---------------------------------------------------------------
 
-def judge(ratio, folder, text, vdd):
-    """Ratio check of div and of mod, supply currents and delays."""
+def judge(ratio, folder, text, where):
+    """Ratio check of div and of mod, handshake settling, supply currents."""
     waves = read_wrdata(folder / "wave.txt", WAVES)
     time = waves["time"]
+    vdd, vcc = where["vdd"], where["vcc"]
     inputs = rising_edges(time, waves["vin"], -0.1, 0.1)
     mods = rising_edges(time, waves["vmod"], -0.1, 0.1)
     divs = rising_edges(time, waves["div"], 0.3 * vdd, 0.7 * vdd)
@@ -139,39 +148,62 @@ def judge(ratio, folder, text, vdd):
         result[f"delay_{name}"] = delay_after(inputs, outputs[-1])
         result[f"first_{name}"] = int((inputs < outputs[0]).sum() - (inputs < RESET).sum())
     result["correct"] = correct
+
+    # modin of cell 0 swings 0.4 V below vcc
+    after = time > RESET
+    launches = rising_edges(time[after], -waves["f0"][after], -0.1, 0.1)
+    clocks = rising_edges(time[after], -waves["ck1"][after], -0.7 * vdd, -0.3 * vdd)
+    falls = rising_edges(time[after], waves["mi_n"][after], vcc - 0.3, vcc - 0.1)
+    rises = rising_edges(time[after], -waves["mi_n"][after], 0.1 - vcc, 0.3 - vcc)
+    result["settling"] = max(handshake_settling(inputs, launches, clocks, rises, falls))
+    result["allowance"] = allowance(inputs)
+
     current = values(text, ["ivdd", "ivcc"])
     result["ivdd"], result["ivcc"] = current["ivdd"], current["ivcc"]
-    result["cpu"] = cpu_seconds(text)
+    result["power"] = abs(current["ivdd"]) * vdd + abs(current["ivcc"]) * vcc
     return result
 
 
 def simulate(ratio, where, nodeset):
     folder = where["folder"] / "divider" / f"n{ratio}"
     text = run(deck(ratio, where, nodeset), folder, "chain", minutes=20)
-    return judge(ratio, folder, text, where["vdd"])
+    return judge(ratio, folder, text, where)
 
 
 # ---- Main --------------------------------------------------------------------
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     where = corner()
+    before = child_cpu()
     nodeset = bias_point(where)
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lambda ratio: simulate(ratio, where, nodeset), RATIOS))
+    cpu = child_cpu() - before
 
     for result in results:
         for note in result["notes"]:
             print(f"# {note}")
+    settling = max(result["settling"] for result in results)
+    limit = min(result["allowance"] for result in results)
     print(f"wrong_ratios = {sum(not result['correct'] for result in results)}")
+    print(f"handshake_settling_ps = {settling * 1e12:.4g}")
+    print(f"handshake_allowance_ps = {limit * 1e12:.4g}")
+    print(f"handshake_margin_ps = {(limit - settling) * 1e12:.4g}")
     print(f"ivdd_worst_ma = {worst_current([r['ivdd'] for r in results]) * 1e3:.4g}")
     print(f"ivcc_worst_ma = {worst_current([r['ivcc'] for r in results]) * 1e3:.4g}")
+    print(f"power_worst_mw = {max(r['power'] for r in results) * 1e3:.4g}")
 
     top = results[-1]
     for name in ("div", "mod"):
         if f"delay_{name}" in top:
             print(f"delay_{name}_ps = {top[f'delay_{name}'] * 1e12:.4g}")
             print(f"first_{name}_edges = {top[f'first_{name}']}")
-    print(f"cpu_s = {sum(result['cpu'] for result in results):.4g}")
+    print(f"cpu_s = {cpu:.4g}")
 
 
 if __name__ == "__main__":

@@ -22,16 +22,16 @@ XM8    y1      in      vdd     vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1 ad=0.510
 XM9    y1      x1      na2     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 XM10   na2     in      vss     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 XM11   out     y1      vdd     vdd  sg13_lv_pmos  w=6u    l=0.13u  ng=1 ad=2.040p as=2.040p pd=12.68u ps=12.68u  $ next cell clock, in the modulus loop
-XM12   out     in      na3     vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1 ad=1.360p as=1.360p pd=8.68u ps=8.68u
-XM13   na3     y1      vss     vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1 ad=1.360p as=1.360p pd=8.68u ps=8.68u
+XM12   out     in      na3     vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u  $ light clock load for the converter
+XM13   na3     y1      vss     vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
 XM14   out     rst     vss     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u  $ holds only while in stands low
 
 * ---- Modulus latch, open while in is low --------------------------------------
 * modout is modin and out, settled before the rising edge of in that samples
 * it. The previous cell therefore reads it a whole period of in early.
-XM15   pb1     modin   vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
-XM16   pb1     out     vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
-XM17   x3      in      pb1     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XM15   pb1     modin   vdd     vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1 ad=0.850p as=0.850p pd=5.68u ps=5.68u  $ fast rise of x3, modout falls two stages after in
+XM16   pb1     out     vdd     vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1 ad=0.850p as=0.850p pd=5.68u ps=5.68u
+XM17   x3      in      pb1     vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1 ad=0.850p as=0.850p pd=5.68u ps=5.68u
 XM18   x3      modin   nb1     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u  $ fast fall once out rises
 XM19   nb1     out     vss     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 XM20   pb2     x3      vdd     vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1 ad=1.360p as=1.360p pd=8.68u ps=8.68u  $ two in series, modulus loop to cell 0

@@ -9,8 +9,12 @@
 .subckt divider in_p in_n mod_p mod_n div p0 n1 n2 n3 n4 n5 rst rst_hv nbias vdd vcc vss
 
 * ---- Cells --------------------------------------------------------------------
-Xcell0 in_p  in_n  f0_p  f0_n  mod_p mod_n mi0 p0 rst_hv nbias vdd vcc vss div23_cml
-Xconv  b0_n  b0_p  f0    nbias vdd   vcc   vss                             cml2cmos
+* The loop from cell 0 through the buffer, the converter and cell 1 back to the
+* modin of cell 0 must settle within two input periods less 20%. The converter
+* therefore drives the clock of cell 1 without an inverter, and mo1 reaches
+* the npn switch of cell 0 without a buffer.
+Xcell0 in_p  in_n  f0_p  f0_n  mod_p mod_n mo1 p0 rst_hv nbias vdd vcc vss div23_cml
+Xconv  b0_p  b0_n  ck1   nbias vdd   vcc   vss                             cml2cmos
 Xcell1 ck1   f1    mo2   mo1   n1    rst   vdd vss                         div23_cmos
 Xcell2 f1    f2    mo3   mo2   n2    rst   vdd vss                         div23_cmos
 Xcell3 f2    f3    mi3   mo3   n3    rst   vdd vss                         div23_cmos
@@ -21,16 +25,9 @@ Xcell4 f3    f4    vdd   mo4   n4    rst   vdd vss                         div23
 * it back to the level that the converter shares with the tap and replica copies.
 XQ1    b0_n    f0_p    eb      vss  npn13G2       Nx=1
 XQ2    b0_p    f0_n    eb      vss  npn13G2       Nx=1
-XR1    vcc     b0_p    vss          rppd          w=0.5u  l=3.2u   $ 1.75 kohm, 0.35 V swing
-XR2    vcc     b0_n    vss          rppd          w=0.5u  l=3.2u
-XM0    eb      nbias   vss     vss  sg13_hv_nmos  w=16u   l=1u     ng=2 ad=3.040p as=5.440p pd=16.76u ps=33.36u  $ 0.2 mA
-
-* ---- Clock inverter -----------------------------------------------------------
-* The converter takes the buffer output crossed, so one inverter restores the
-* clock of cell 1. Every stage here lies in the loop from cell 0 through cell 1
-* back to the modin of cell 0, which must settle within two input periods.
-XM15   ck1     f0      vdd     vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1 ad=1.360p as=1.360p pd=8.68u ps=8.68u  $ eight clock gates of cell 1
-XM16   ck1     f0      vss     vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+XR1    vcc     b0_p    vss          rppd          w=0.5u  l=2.13u  $ 1.17 kohm, 0.35 V swing
+XR2    vcc     b0_n    vss          rppd          w=0.5u  l=2.13u
+XM0    eb      nbias   vss     vss  sg13_hv_nmos  w=24u   l=1u     ng=2 ad=4.560p as=8.160p pd=24.76u ps=49.36u  $ 0.3 mA, 7 ps off the modulus loop at slow
 
 * ---- Range extension ----------------------------------------------------------
 * Cell 3 ends the chain while n5 is low, giving 16 to 31. The fifth cell joins
@@ -42,12 +39,6 @@ XM4    mi3     n5      vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 ad=0.340
 XM5    mi3     mo4b    ne1     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 XM6    ne1     n5      vss     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 
-* ---- Modulus to the CML cell --------------------------------------------------
-XM7    mo1b    mo1     vdd     vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
-XM8    mo1b    mo1     vss     vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1 ad=0.510p as=0.510p pd=3.68u ps=3.68u
-XM9    mi0     mo1b    vdd     vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=1 ad=2.720p as=2.720p pd=16.68u ps=16.68u  $ a 30 um hv gate in cell 0
-XM10   mi0     mo1b    vss     vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1 ad=1.360p as=1.360p pd=8.68u ps=8.68u
-
 * ---- Output -------------------------------------------------------------------
 XM11   mo3b    mo3     vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 XM12   mo3b    mo3     vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
@@ -57,9 +48,7 @@ XM14   div     mo3b    vss     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1 ad=0.340
 * ---- Estimated wire capacitance -----------------------------------------------
 XCw1   b0_p    vss     cparasitic    c=3f
 XCw2   b0_n    vss     cparasitic    c=3f
-XCw3   f0      vss     cparasitic    c=2f
 XCw4   ck1     vss     cparasitic    c=3f
-XCw5   mi0     vss     cparasitic    c=5f
 XCw6   div     vss     cparasitic    c=5f
 
 .ends divider

@@ -124,6 +124,50 @@ def delay_after(input_edges, output_edge):
     return float(output_edge - earlier[-1])
 
 
+# ---- Modulus handshake -------------------------------------------------------
+
+def latest_before(edges, moment):
+    """The latest edge at or before moment, or None."""
+    earlier = edges[edges <= moment]
+    return float(earlier[-1]) if len(earlier) else None
+
+
+def handshake_settling(input_edges, launch_edges, clock_falls, modin_rises, modin_falls):
+    """Settling time of each modin transition of the first cell.
+
+    A modin transition follows the falling clock edge of the second cell
+    before it. That edge follows the falling output edge of the first cell
+    before it, and that in turn the input edge before it. The settling time
+    runs from that input edge to the transition. Falling output edges of the
+    first cell come a whole output period apart, so the search holds for a
+    converter delay of up to two input periods."""
+    arrays = [np.asarray(edges, dtype=float)
+              for edges in (input_edges, launch_edges, clock_falls, modin_rises, modin_falls)]
+    for edges in arrays:
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise WaveformError("edge times must be finite and increase")
+    inputs, launches, clocks, rises, falls = arrays
+    if not len(rises) or not len(falls):
+        raise WaveformError(f"{len(rises)} rising and {len(falls)} falling modin transitions, one of each needed")
+    settling = []
+    for moment in np.sort(np.concatenate([rises, falls])):
+        clock = latest_before(clocks, moment)
+        launch = None if clock is None else latest_before(launches, clock)
+        start = None if launch is None else latest_before(inputs, launch)
+        if start is None:
+            raise WaveformError(f"no clock, output and input edge before the modin transition at {moment:.4g} s")
+        settling.append(moment - start)
+    return settling
+
+
+def allowance(input_edges, share=0.8):
+    """Two input periods less 20 %, from the median input period."""
+    periods = np.diff(np.asarray(input_edges, dtype=float))
+    if len(periods) < 2 or np.any(periods <= 0):
+        raise WaveformError("too few input edges, or edges out of order")
+    return 2 * share * float(np.median(periods))
+
+
 # ---- Supply current ----------------------------------------------------------
 
 def worst_current(currents):

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from khoris.divider import (WaveformError, check_ratio, counts_between, delay_after, read_wrdata,
-                            rising_edges, worst_current)
+from khoris.divider import (WaveformError, allowance, check_ratio, counts_between, delay_after,
+                            handshake_settling, read_wrdata, rising_edges, worst_current)
 
 PERIOD = 250e-12
 
@@ -147,6 +147,76 @@ def test_delay_known_answer(time):
 def test_delay_without_earlier_input_raises():
     with pytest.raises(WaveformError):
         delay_after([2.0, 3.0], 1.0)
+
+
+# ---- Modulus handshake -------------------------------------------------------
+
+def handshake(clock_delay=130e-12, rise_delay=60e-12, fall_delay=100e-12, cycles=4):
+    """Edges of a chain dividing by 16: the first cell's output falls 48 ps
+    after every second input edge, the second cell's clock follows, and
+    modin rises and falls after alternate falling clock edges."""
+    inputs = np.arange(16 * cycles + 4) * PERIOD
+    launches = inputs[1::2] + 48e-12
+    clocks = launches + clock_delay
+    rises = clocks[0::8] + rise_delay
+    falls = clocks[1::8] + fall_delay
+    return inputs, launches, clocks, rises, falls
+
+
+def test_handshake_known_answer():
+    settling = handshake_settling(*handshake())
+    assert len(settling) == 10
+    assert settling[0] == pytest.approx(238e-12, abs=0.01e-12)
+    assert settling[1] == pytest.approx(278e-12, abs=0.01e-12)
+    assert max(settling) == pytest.approx(278e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(60e-12, 100e-12, 278e-12), (100e-12, 60e-12, 278e-12)])
+def test_handshake_worst_in_both_orders(rise, fall, worst):
+    assert max(handshake_settling(*handshake(rise_delay=rise, fall_delay=fall))) == pytest.approx(worst, abs=0.01e-12)
+
+
+def test_handshake_counts_from_the_launching_input_edge():
+    # the clock of the second cell falls after the next input edge; counting
+    # from the input edge just before modin would read 138 ps, not 388 ps
+    settling = handshake_settling(*handshake(clock_delay=240e-12, rise_delay=100e-12, fall_delay=100e-12))
+    assert settling[0] == pytest.approx(388e-12, abs=0.01e-12)
+
+
+def test_handshake_missing_direction_raises():
+    inputs, launches, clocks, rises, falls = handshake()
+    with pytest.raises(WaveformError):
+        handshake_settling(inputs, launches, clocks, rises, [])
+    with pytest.raises(WaveformError):
+        handshake_settling(inputs, launches, clocks, [], falls)
+
+
+def test_handshake_without_earlier_clock_raises():
+    inputs, launches, clocks, rises, falls = handshake()
+    with pytest.raises(WaveformError):
+        handshake_settling(inputs, launches, clocks[2:], rises, falls)
+    with pytest.raises(WaveformError):
+        handshake_settling(inputs[40:], launches, clocks, rises, falls)
+
+
+def test_handshake_garbled_edges_raise():
+    inputs, launches, clocks, rises, falls = handshake()
+    with pytest.raises(WaveformError):
+        handshake_settling(inputs, launches, clocks[::-1], rises, falls)
+    with pytest.raises(WaveformError):
+        handshake_settling(inputs, launches, clocks, np.append(rises, np.nan), falls)
+
+
+def test_allowance_known_answer():
+    assert allowance(np.arange(20) * PERIOD) == pytest.approx(400e-12)
+    assert allowance(np.arange(20) * 312.5e-12) == pytest.approx(500e-12)
+
+
+def test_allowance_garbled_input_raises():
+    with pytest.raises(WaveformError):
+        allowance([0.0, 250e-12])
+    with pytest.raises(WaveformError):
+        allowance([0.0, 500e-12, 250e-12, 750e-12])
 
 
 # ---- Worst supply current ----------------------------------------------------
