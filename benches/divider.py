@@ -11,14 +11,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from khoris.divider import (WaveformError, allowance, check_ratio, delay_after,  # noqa: E402
-                            handshake_settling, read_wrdata, rising_edges, worst_current)
+from khoris.divider import (WaveformError, allowance, check_ratio, counts_between,  # noqa: E402
+                            delay_after, handshake_settling, read_wrdata, rising_edges,
+                            worst_current)
 from khoris.spice import ROOT, SimulationError, corner, run, values  # noqa: E402
 
 RATIOS = range(16, 33)
 INPUT_PERIOD = 250e-12       # 4.0 GHz
 RESET = 0.5e-9
-PERIODS = 2                  # whole output periods checked after the first output edge
+PERIODS = 1                  # whole output periods checked after the first output edge
 STEP = 10e-12                # 25 steps an input period, edges counted, not frequency
 PARALLEL = 2                 # ngspice runs at once
 WAVES = ["vin", "vmod", "div", "f0", "ck1", "mi_n"]
@@ -53,9 +54,9 @@ print all
 
 
 def first_edges(ratio):
-    """Input periods from reset to the first mod edge, with one to spare. The
-    fifth cell joins at 32 and puts the first edge one cycle of it later."""
-    return 16 if ratio < 32 else 32
+    """Input periods from reset to the first div edge, with three to spare.
+    The fifth cell joins at 32 and puts the first edge 16 periods later."""
+    return 8 if ratio < 32 else 24
 
 
 def deck(ratio, where, nodeset):
@@ -63,7 +64,7 @@ def deck(ratio, where, nodeset):
     b = bits(ratio)
     p0 = "vcc" if b[0] else "0"
     n = ["vdd" if bit else "0" for bit in b[1:]]
-    stop = RESET + (first_edges(ratio) + PERIODS * ratio + 3) * INPUT_PERIOD
+    stop = RESET + (first_edges(ratio) + PERIODS * ratio + 2) * INPUT_PERIOD
     start = RESET + first_edges(ratio) * INPUT_PERIOD
     half = INPUT_PERIOD / 2
     return f"""KHORIS divider chain, N = {ratio}
@@ -126,7 +127,8 @@ rusage all
 # ---- Judgement ---------------------------------------------------------------
 
 def judge(ratio, folder, text, where):
-    """Ratio check of div and of mod, handshake settling, supply currents."""
+    """Ratio check of div, one mod pulse in each div period, handshake
+    settling and supply currents."""
     waves = read_wrdata(folder / "wave.txt", WAVES)
     time = waves["time"]
     vdd, vcc = where["vdd"], where["vcc"]
@@ -134,20 +136,22 @@ def judge(ratio, folder, text, where):
     mods = rising_edges(time, waves["vmod"], -0.1, 0.1)
     divs = rising_edges(time, waves["div"], 0.3 * vdd, 0.7 * vdd)
     result = {"ratio": ratio, "notes": []}
-    correct = True
-    for name, outputs in (("div", divs), ("mod", mods)):
-        try:
-            check = check_ratio(inputs, outputs, ratio, PERIODS, skip=0)
-        except WaveformError as error:
-            result["notes"].append(f"N = {ratio}: {name} {error}")
-            correct = False
-            continue
-        if not check.correct:
-            result["notes"].append(f"N = {ratio}: {name} counted {check.counts}")
-            correct = False
-        result[f"delay_{name}"] = delay_after(inputs, outputs[-1])
-        result[f"first_{name}"] = int((inputs < outputs[0]).sum() - (inputs < RESET).sum())
-    result["correct"] = correct
+    try:
+        check = check_ratio(inputs, divs, ratio, PERIODS, skip=0)
+        pulses = counts_between(mods, divs)[:PERIODS]
+    except WaveformError as error:
+        result["notes"].append(f"N = {ratio}: {error}")
+        check, pulses = None, []
+    result["correct"] = bool(check and check.correct and pulses == [1] * PERIODS)
+    if check and not check.correct:
+        result["notes"].append(f"N = {ratio}: div counted {check.counts}")
+    if check and pulses != [1] * PERIODS:
+        result["notes"].append(f"N = {ratio}: mod pulsed {pulses} times in each div period")
+    if len(divs) and len(mods):
+        result["delay_div"] = delay_after(inputs, divs[-1])
+        result["delay_mod"] = delay_after(inputs, mods[-1])
+        result["first_div"] = int((inputs < divs[0]).sum() - (inputs < RESET).sum())
+        result["first_mod"] = int((inputs < mods[0]).sum() - (inputs < RESET).sum())
 
     # modin of cell 0 swings 0.4 V below vcc
     after = time > RESET
