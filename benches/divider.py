@@ -192,8 +192,10 @@ def main():
     for result in results:
         for note in result["notes"]:
             print(f"# {note}")
-    settling = max(result["settling"] for result in results)
+    slowest = max(results, key=lambda result: result["settling"])
+    settling = slowest["settling"]
     limit = min(result["allowance"] for result in results)
+    print(f"# slowest modulus handshake at N = {slowest['ratio']}")
     print(f"wrong_ratios = {sum(not result['correct'] for result in results)}")
     print(f"handshake_settling_ps = {settling * 1e12:.4g}")
     print(f"handshake_allowance_ps = {limit * 1e12:.4g}")

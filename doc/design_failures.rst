@@ -76,12 +76,35 @@ Charge sharing in div23_cmos
 
 Divider modulus handshake
    The loop from the CML cell through the converter and the first CMOS cell
-   back to the CML cell's modin must settle within two input periods. At slow
-   it took 663 ps against 500 ps. Crossing the converter inputs, a single
-   clock inverter, a larger CMOS cell and a stronger modin driver left the
-   capture margin at +38 ps at 3.2 GHz and -31 ps at 3.6 GHz (slow), and at
-   tt mod pulses twice after a reset. This is open: the CML cell's modin
-   input must release faster or sample on the other phase.
+   back to the CML cell's modin must settle within two input periods less
+   20%, 400 ps at 4.0 GHz. At tt modin fell 459 ps after the input edge that
+   launched it, after the CML cell's modulus latch had opened on the next
+   high phase of its output, so mod pulsed a second time two input periods
+   after the first. The count at div stayed right, and the nine even ratios,
+   where the first cell never swallows, failed on that second pulse. The time
+   went to a clock inverter behind the converter, two inverters between the
+   first CMOS cell's modout and modin, and that modout falling two stages
+   after its clock through 1 um pmos. The converter now drives the CMOS
+   cell's clock with its inputs uncrossed, modout drives the npn switch of
+   modin without a buffer, the first latch stage of modout has 2.5 um pmos,
+   the output nmos of the CMOS cell is 3 um to lighten the converter's load,
+   and the buffer runs at 0.3 mA. The slowest handshake now settles in 260,
+   360 and 204 ps at tt, slow and fast, and every ratio from 16 to 32 divides
+   with one mod pulse a period (divider bench, schematic).
+
+A stale cell netlist hid a change
+   The chain deck includes the cell files after the netlist that sign-off
+   gives, and ngspice keeps the first definition of a subcircuit, so a
+   scratch run with an old netlist simulated the old CMOS cell. Scratch runs
+   of the chain take the cells from the circuit files or from a fresh
+   netlist.
+
+The divider bench took 9 to 22 CPU minutes a corner
+   Each ratio ran 3.4 output periods with a 5 ps step. The bench now judges
+   the first whole div period after reset, counting the mod pulses in it, and
+   caps the step at 10 ps, since it counts edges and times a loop of hundreds
+   of ps. It takes 180 CPU s at tt and slow and 273 at fast, where the solver
+   needs about 5.5 iterations a time point against 4 at tt.
 
 2. Whole loop
 ===============================================================================
