@@ -103,8 +103,11 @@ The divider bench took 9 to 22 CPU minutes a corner
    Each ratio ran 3.4 output periods with a 5 ps step. The bench now judges
    the first whole div period after reset, counting the mod pulses in it, and
    caps the step at 10 ps, since it counts edges and times a loop of hundreds
-   of ps. It takes 180 CPU s at tt and slow and 273 at fast, where the solver
-   needs about 5.5 iterations a time point against 4 at tt.
+   of ps. A scratch run at slow over three periods gave the same ratios and
+   handshake. The bench took 180 to 263 CPU s at tt, 182 to 310 at slow and
+   273 to 401 at fast, with the same solver iterations in each pair of runs.
+   The higher figures come from a machine busy with other runs. At fast the
+   solver needs about 5.5 iterations a time point against 4 at tt.
 
 2. Whole loop
 ===============================================================================
