@@ -9,15 +9,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                      # noqa: E402
-from khoris.loopbench import START_OFFSET_LSB, loop_lock_point, report, run_loop   # noqa: E402
+from khoris.loopbench import (START_OFFSET_LSB, TRACKING_SHIFT, child_cpu,   # noqa: E402
+                              loop_lock_point, report, run_loop)
 from khoris.ring import lock_point, pick_band    # noqa: E402
 from khoris.spice import corner                  # noqa: E402
 
 TARGET = loopdeck.RATIO / loopdeck.REF_PERIOD
 
-
-# The whole deck takes about 40 CPU minutes a corner. Only the typical corner
-# runs for now, and the other corners stay on the pending list.
+# The whole deck takes about 25 CPU minutes a corner, and the split run for
+# the other corners is not built yet.
 CORNERS = ("tt",)
 
 
@@ -27,25 +27,32 @@ def main():
     if where["name"] not in CORNERS:
         sys.exit(f"the whole-loop run is not set up at corner {where['name']} yet; it runs at {', '.join(CORNERS)}")
 
-    # ring alone for the band, then the whole circuit running free for the lock
-    # point, since the ring bench's loads leave its frequency a few % off
+    # band and first guess from the ring alone
     band = pick_band(TARGET, where, folder / "ring")
     guess, _ = lock_point(band, TARGET, where, folder / "ring")
-    cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
-    setup = loopdeck.Setup(where["vdd"], where["vcc"], guess, band)
-    code, gain, seen = loop_lock_point(setup, cells, guess, TARGET, folder / "free")
-    delta_per_lsb = loopdeck.RATIO * gain / TARGET ** 2
-    print(f"band = {band}")
-    print(f"fine_lock_point_ring_bench = {guess}")
-    print(f"fine_lock_point = {code}")
-    print(f"free_running_ghz = {seen[code] / 1e9:.6g}")
-    print(f"ring_gain_mhz_per_lsb = {gain / 1e6:.6g}")
-    print(f"delta_per_lsb_ps = {delta_per_lsb * 1e12:.6g}")
 
-    # whole deck, from a fine code off the lock point
-    setup = loopdeck.Setup(where["vdd"], where["vcc"], code - START_OFFSET_LSB, band)
+    # lock point of the whole circuit running free from power-up
+    cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+    top = loopdeck.top_level(folder)
+    setup = loopdeck.Setup(where["vdd"], where["vcc"], guess, band, gain_shift=TRACKING_SHIFT)
+    code, gain, seen = loop_lock_point(setup, cells, guess, TARGET, folder / "free", top)
+    delta_per_lsb = loopdeck.RATIO * gain / TARGET ** 2
+
+    # whole loop, from a fine code off the lock point
+    setup = loopdeck.Setup(where["vdd"], where["vcc"], code - START_OFFSET_LSB, band, gain_shift=TRACKING_SHIFT)
+    before = child_cpu()
     result, reasons = run_loop(folder / "loop", setup, cells, code, delta_per_lsb,
-                               f"KHORIS loop at {where['name']}", hint=folder / "free" / f"fine{guess}" / "start.ic")
+                               f"KHORIS loop at {where['name']}", top)
+    result |= {
+        "band":                       band,
+        "fine_lock_point_ring_bench": guess,
+        "free_running_low_ghz":       min(seen.values()) / 1e9,
+        "free_running_high_ghz":      max(seen.values()) / 1e9,
+        "ring_gain_mhz_per_lsb":      gain / 1e6,
+        "delta_per_lsb_ps":           delta_per_lsb * 1e12,
+        "cpu_s_loop_run":             child_cpu() - before,
+    }
+    result["cpu_s"] = child_cpu()
     report(result, reasons)
 
 

@@ -75,7 +75,10 @@ XM3 snl nbias vss vss sg13_hv_nmos w=8u l=1u
 * Band capacitor bank
 * -----------------------------------------------------------------------------
 * One switch between the two bottom plates halves the on-resistance that each
-* side sees. The bottom plates rest near vss through the switch junctions.
+* side sees. Small pull-downs on the same gate hold the bottom plates at vss
+* while a bit is on. Without them the plates float up with the ring's common
+* mode at power-up, so every switch starts off and the ring runs near twice
+* its band's frequency until junction leakage brings them down.
 
 .subckt mring_bank p n s0 s1 s2 s3 vss
 
@@ -84,24 +87,32 @@ XC1 p xp0 cap_cmim w=2.85u l=2.85u                  $ 12.6 fF unit
 XC2 n xn0 cap_cmim w=2.85u l=2.85u
 XM1 xp0 s0 xn0 vss sg13_hv_nmos w=2u l=0.45u         $ 2 um per unit
 +   ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMD1p xp0 s0 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ about 10 kohm, plates settle within 1 ns
+XMD1n xn0 s0 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * bit 1
 XC3 p xp1 cap_cmim w=5.7u l=2.85u
 XC4 n xn1 cap_cmim w=5.7u l=2.85u
 XM2 xp1 s1 xn1 vss sg13_hv_nmos w=4u l=0.45u
 +   ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMD2p xp1 s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMD2n xn1 s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * bit 2
 XC5 p xp2 cap_cmim w=5.7u l=5.7u
 XC6 n xn2 cap_cmim w=5.7u l=5.7u
 XM3 xp2 s2 xn2 vss sg13_hv_nmos w=8u l=0.45u
 +   ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMD3p xp2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMD3n xn2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * bit 3
 XC7 p xp3 cap_cmim w=11.4u l=5.7u
 XC8 n xn3 cap_cmim w=11.4u l=5.7u
 XM4 xp3 s3 xn3 vss sg13_hv_nmos w=16u l=0.45u ng=2
 +   ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMD4p xp3 s3 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMD4n xn3 s3 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends mring_bank
 

@@ -165,8 +165,31 @@ The operating point fails away from the ring bench's lock point
    With the bias pointed at its working solution and 100 Mohm shunts, the
    whole circuit converges at fine code 351 of band 11 but not at 319, even
    from 351's solution as a start. The lock-point search and the preset
-   state both need such codes, so the whole-loop run at tt stops there. This
-   is open.
+   state both need such codes, so the whole-loop run at tt stopped there.
+   Every loop deck now starts at power-up, with no operating point at ideal
+   pin levels and no ``.nodeset``, and the bias and DAC voltages are preset.
+
+Preset gate nodes collapsed under uic
+   A power-up transient with ``uic`` and ``.ic`` on the bias line and the DAC
+   filter lost every preset within picoseconds. The kit's cap_cmim hides its
+   plate behind a 55 mohm internal node, and the compiled MOS models start
+   their gate charge from zero. Bench sources held through ideal switches kept
+   the voltages, but once let go the DAC's mirror gate (about 16 pF) fell from
+   0.689 V to 0.60 V and recovered over about 500 ns, because the internal
+   bulk nodes of its 10 um devices had been kicked by the preset step and
+   relax through kilohms. vtune moved by 26 mV, about 54 fine LSB. The run
+   now starts from the solution at zero supply with the preset sources
+   connected, which puts every internal node where the preset gates need it,
+   and lets go at 6 ns. The DAC then stays within 1 mV of its operating point
+   from 40 ns on (schematic, DAC and bias alone at tt, fine 305).
+
+The band switches started open at power-up
+   The whole circuit running free from power-up at band 11, fine 305 ran at
+   5.8 GHz, against 3.12 GHz for the ring bench. The bottom plates of the
+   band capacitors had no DC path, so the supply ramp lifted them with the
+   ring's common mode and every switch stayed off. A 0.5 um pull-down on each
+   bottom plate, gated with its switch, holds the plates at vss while a bit
+   is on. The same run then gave 3.27 GHz.
 
 3. Logic
 ===============================================================================

@@ -3,8 +3,10 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
+import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,7 @@ from .spice import ROOT, SimulationError, run
 from .waveform import WaveformError, crossings, mean_period, mean_power, read_table
 
 START_OFFSET_LSB = 4
+TRACKING_SHIFT   = 2            # 1/4 LSB a decision once geared down
 RTL = [ROOT / "rtl/khoris_cosim.sv", ROOT / "rtl/khoris_ctrl.sv"]
 
 
@@ -23,7 +26,8 @@ RTL = [ROOT / "rtl/khoris_cosim.sv", ROOT / "rtl/khoris_ctrl.sv"]
 def build_logic(folder, setup):
     """The cosimulation image with this run's presets."""
     presets = {"FINE_PRESET": setup.fine_start, "BAND_PRESET": setup.band, "COARSE_PRESET": setup.coarse,
-               "TRIM_FINE_PRESET": setup.trim_fine, "GAIN_SHIFT": setup.gain_shift, "RESET_CYCLES": 1}
+               "TRIM_FINE_PRESET": setup.trim_fine, "GAIN_SHIFT": setup.gain_shift,
+               "GEAR_HITS": loopdeck.GEAR_HITS, "RESET_CYCLES": loopdeck.RESET_CYCLES}
     image = folder / "khoris_cosim.vvp"
     command = ["iverilog", "-g2012", "-o", str(image)] + [f"-Pkhoris_cosim.{name}={value}" for name, value in presets.items()]
     done = subprocess.run(command + [str(path) for path in RTL], capture_output=True, text=True)
@@ -52,45 +56,75 @@ def read_log(path):
     return cycles
 
 
+# ---- Preset voltages ---------------------------------------------------------
+
+PRESET_VALUE = re.compile(r"^v\((\S+)\)\s*=\s*(\S+)\s*$", re.M)
+
+
+def preset_values(text):
+    """Node voltages that the bias and DAC deck printed. A missing or
+    unreadable node raises."""
+    found = {}
+    for name, value in PRESET_VALUE.findall(text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise SimulationError(f"preset {name} reads {value!r}") from None
+    missing = [name for name in loopdeck.PRESET_NODES.values() if name not in found]
+    if missing:
+        raise SimulationError(f"the bias and DAC deck gave no value for {', '.join(missing)}")
+    return found
+
+
+def presets(setup, cells, folder):
+    text = run(loopdeck.preset_deck(setup, cells, f"bias and DAC at fine {setup.fine_start}"), folder, "preset", minutes=5)
+    return loopdeck.preset_sources(preset_values(text))
+
+
 # ---- Lock point with the loop's own loads ------------------------------------
 
-def free_frequency(setup, cells, code, folder, top=loopdeck.ROOT / "circuits/khoris.sp", hint=None):
-    """Free-running ring frequency of the whole circuit at one fine code. The
-    operating point is written to start.ic, as a hint for the next code's."""
+def free_frequency(setup, cells, code, folder, top):
+    """Free-running ring frequency of the whole circuit at one fine code, from power-up."""
     trial = dataclasses.replace(setup, fine_start=code)
-    run(loopdeck.free_running_deck(trial, cells, f"free-running ring at fine {code}", top, hint), folder, "free")
+    sources = presets(trial, cells, folder / "preset")
+    run(loopdeck.free_running_deck(trial, cells, sources, f"free-running ring at fine {code}", top), folder, "free")
     time, columns = read_table(folder / "ring.txt", ["ring"])
     edges = crossings(time, columns["ring"])
     return 1 / mean_period(edges[edges > loopdeck.FREE_SKIP])
 
 
-def loop_lock_point(setup, cells, guess, target, folder, top=loopdeck.ROOT / "circuits/khoris.sp", runs=4):
+def loop_lock_point(setup, cells, guess, target, folder, top, span=16):
     """Fine code whose free-running frequency is nearest the target, with the
-    ring gain in Hz per LSB, from the whole circuit: the ring alone with the
-    blocks that load it in the loop. Secant steps from the guess."""
+    ring gain in Hz per LSB, from the whole circuit: the ring with every block
+    that loads it in the loop. Two runs span the guess, side by side. Where the
+    line through them points farther than span from both, one more run at
+    that code replaces the farther of the two."""
     seen = {}
 
-    def at(code):
-        code = min(max(int(code), 0), 511)
-        if code not in seen:
-            hint = folder / f"fine{guess}" / "start.ic" if seen else None
-            seen[code] = free_frequency(setup, cells, code, folder / f"fine{code}", top, hint)
-        return code, seen[code]
+    def measure(codes):
+        codes = [min(max(code, 0), 511) for code in codes if code not in seen]
+        with ThreadPoolExecutor(max(1, len(codes))) as pool:
+            found = pool.map(lambda code: free_frequency(setup, cells, code, folder / f"fine{code}", top), codes)
+            seen.update(zip(codes, found))
 
-    first, second = at(guess), at(guess - 32 if guess >= 32 else guess + 32)
-    for _ in range(runs - 2):
-        (low, f_low), (high, f_high) = sorted([first, second])
-        gain = (f_high - f_low) / (high - low)
+    def line(low, high):
+        gain = (seen[high] - seen[low]) / (high - low)
         if gain <= 0:
-            raise SimulationError(f"the ring does not speed up with the fine code ({low}: {f_low:.6g} Hz, {high}: {f_high:.6g} Hz)")
-        step = at(round(second[0] + (target - second[1]) / gain))
-        if step[0] in (first[0], second[0]):
-            break
-        first, second = second, step
-    codes = sorted(seen)
-    gain = (seen[codes[-1]] - seen[codes[0]]) / (codes[-1] - codes[0])
-    best = min(seen, key=lambda code: abs(seen[code] - target))
-    return best, gain, seen
+            raise SimulationError(f"the ring does not speed up with the fine code ({low}: {seen[low]:.6g} Hz, "
+                                  f"{high}: {seen[high]:.6g} Hz)")
+        return round(low + (target - seen[low]) / gain), gain
+
+    measure([guess - span, guess + span])
+    low, high = sorted(seen)
+    code, gain = line(low, high)
+    if min(abs(code - low), abs(code - high)) > span and 0 <= code <= 511:
+        measure([code])
+        nearest = sorted(seen, key=lambda known: abs(known - code))[:2]
+        if len(nearest) == 2:
+            code, gain = line(*sorted(nearest))
+    if not 0 <= code <= 511:
+        raise SimulationError(f"the lock point, fine code {code}, lies outside the fine range")
+    return code, gain, seen
 
 
 # ---- Figures -----------------------------------------------------------------
@@ -164,16 +198,13 @@ def figures(folder, setup, lock_point, delta_per_lsb, cpu):
 
 # ---- Run ---------------------------------------------------------------------
 
-def run_loop(folder, setup, cells, lock_point, delta_per_lsb, title, top=loopdeck.ROOT / "circuits/khoris.sp",
-             minutes=90, hint=None):
+def run_loop(folder, setup, cells, lock_point, delta_per_lsb, title, top, minutes=90):
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(folder, setup)
     before = child_cpu()
-    run(loopdeck.preset_deck(setup, cells, f"{title}, preset state", top, hint), folder, "preset")
-    if not (folder / "preset.ic").is_file():
-        raise SimulationError("the operating point wrote no preset state")
+    sources = presets(setup, cells, folder / "preset")
     logic = loopdeck.logic(setup.vdd, image.name, "khoris_ctrl.log")
-    run(loopdeck.deck(setup, cells, logic, folder / "preset.ic", title, top), folder, "loop", minutes=minutes)
+    run(loopdeck.deck(setup, cells, logic, sources, title, top), folder, "loop", minutes=minutes)
     return figures(folder, setup, lock_point, delta_per_lsb, child_cpu() - before)
 
 

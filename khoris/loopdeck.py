@@ -11,12 +11,15 @@ from .spice import ROOT
 REF_PERIOD   = 10e-9
 REF_EDGE     = 250e-12      # 0 to 100 %, so 200 ps from 10 to 90 %
 RATIO        = 32
-CYCLES       = 16
-FIRST_EDGE   = 4e-9         # the ring runs free this long before the reference starts
-STEP_CYCLE   = 8            # the phase step lands on this edge, which opens the last eight cycles
+RAMP         = 2e-9         # supplies from zero
+FIRST_EDGE   = 4e-9
+RESET_CYCLES = 1
+CYCLES       = 18           # reference edges after the first
+STEP_CYCLE   = CYCLES - 8   # the phase step lands on this edge, which opens the last eight cycles
 WINDOW       = 8
 PHASE_STEP   = 50e-12
-MAX_STEP     = 5e-12      # 60 steps a ring cycle; edges get finer steps from the error control
+MAX_STEP     = 5e-12        # 60 steps a ring cycle; edges get finer steps from the error control
+GEAR_HITS    = 2
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -63,8 +66,21 @@ def reference_source(vdd):
     return "Vsource source 0 PWL(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
 
 
+def top_level(folder):
+    """The divider chain and the top level with their .include lines taken out,
+    so that the leaf cells are those of the run's own netlist."""
+    text = "".join(strip_includes((ROOT / "circuits" / name).read_text()) for name in ("divider.sp", "khoris.sp"))
+    path = Path(folder) / "khoris_top.sp"
+    path.write_text(text)
+    return path
+
+
+def strip_includes(text):
+    return "".join(line for line in text.splitlines(keepends=True) if not line.lower().startswith(".include"))
+
+
 def circuit(setup, cells, top):
-    """Models, blocks, supplies, the reference source, the top level and its load."""
+    """Models, blocks, supplies ramped from zero, the reference source, the top level and its load."""
     ratio_pins = "0 0 0 0 0 vdd"   # N = 32: p0 and n1..n4 low, n5 high
     pins = " ".join(LOGIC_INPUTS + LOGIC_OUTPUTS)
     return [
@@ -72,9 +88,9 @@ def circuit(setup, cells, top):
         f'.include "{top}"',
         f'.include "{STDCELLS}"',
         "",
-        "* supplies",
-        f"Vvcc vcc 0 {setup.vcc}",
-        f"Vvdd vdd 0 {setup.vdd}",
+        "* supplies, ramped from zero",
+        f"Vvcc vcc 0 PWL(0 0 {RAMP:.3e} {setup.vcc})",
+        f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {setup.vdd})",
         "",
         "* reference oscillator, 50 ohm, pad and ESD diodes",
         reference_source(setup.vdd),
@@ -84,9 +100,6 @@ def circuit(setup, cells, top):
         "Xesd_down vdd pad 0 diodevss_2kv",
         "",
         f"Xtop pad out_p out_n {pins} {ratio_pins} vdd vcc 0 khoris",
-        "* The bias also has a zero-current solution, so the operating point is",
-        "* pointed at its working one.",
-        ".nodeset v(xtop.nbias)=1.105 v(xtop.xbias.d)=1.32 v(xtop.xbias.g)=0.745",
         "",
         "* serializer clock input, 60 fF a side, behind 200 um of wire (0.2 fF/um estimated, 30 ohm)",
         "XCwire1 out_p 0 cparasitic c=20f",
@@ -102,11 +115,10 @@ def circuit(setup, cells, top):
 
 
 def preset_levels(setup):
-    """The logic's pins for the preset state. The top level's kit inverters
-    invert every code, so a pin is low for a set bit. hold and the divider
-    reset are set, so that sel is open, the ring stands still with the
-    reference low and every divider latch has a known state: without that the
-    operating point does not converge."""
+    """The logic's pins in reset. The top level's kit inverters invert every
+    code, so a pin is low for a set bit. hold and the divider reset are set,
+    so that sel is open, the ring stands still and every divider latch has a
+    known state."""
     bits = {"fine": (setup.fine_start, 9), "band": (setup.band, 4), "coarse": (setup.coarse, 4),
             "b": (setup.trim_fine & 7, 3), "u": ((1 << (setup.trim_fine >> 3)) - 1, 7)}
     levels = {f"l_{name}{bit}": not value >> bit & 1 for name, (value, width) in bits.items() for bit in range(width)}
@@ -114,69 +126,98 @@ def preset_levels(setup):
     return {pin: setup.vdd * high for pin, high in levels.items()}
 
 
-def preset_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp", hint=None):
-    """Operating point at the preset codes, written out as the transient's initial state.
+# ---- Preset voltages ---------------------------------------------------------
 
-    Ideal sources hold the logic's pins here and nowhere else: the operating
-    point stands for the state that the logic's reset holds, and the
-    transient starts from it with the logic itself in place of the sources.
-    """
-    sources = [f"V{pin} {pin} 0 {volts:g}" for pin, volts in preset_levels(setup).items()]
+# Nodes preset at power-up, as top-level names and as names in the bias and
+# DAC deck below. Only the bias line and the DAC's large gate and filter
+# capacitances are preset, because they take microseconds to charge from
+# their own currents.
+PRESET_NODES = {
+    "xtop.nbias":      "nbias",
+    "xtop.xbias.d":    "xbias.d",
+    "xtop.xbias.g":    "xbias.g",
+    "xtop.xdac.pr":    "xdac.pr",
+    "xtop.xdac.nr":    "xdac.nr",
+    "xtop.xdac.vraw":  "xdac.vraw",
+    "xtop.vtune":      "vtune",
+}
+
+
+def preset_deck(setup, cells, title):
+    """Operating point of the bias and the DAC alone at the preset fine code."""
+    codes = " ".join(f"{setup.vcc:g}" if setup.fine_start >> bit & 1 else "0" for bit in range(9))
+    prints = " ".join(f"v({node})" for node in PRESET_NODES.values())
     return "\n".join([
-        f"* {title}", *circuit(setup, cells, top), "* the logic's pins at reset", *sources, *hint_lines(hint), OPTIONS,
-        ".control", "op", "wrnodev preset.ic", ".endc", ".end", ""])
+        f"* {title}", *cells,
+        f"Vvcc vcc 0 {setup.vcc}",
+        "Xbias nbias vcc 0 bias",
+        *[f"Vf{bit} f{bit} 0 {level}" for bit, level in enumerate(codes.split())],
+        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(9)) + " nbias vcc 0 tune_dac",
+        ".control", "op", f"print {prints}", ".endc", ".end", ""])
 
 
-# rshunt puts 100 Mohm from every node to ground. It is a numerical aid: without
-# it the operating point of the whole circuit does not converge with the divider
-# chain's latches, and it adds at most 25 nA to any node.
-OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8"
-
-FREE_RUN = 4e-9
-FREE_SKIP = 1.5e-9
+PRESET_RELEASE = 6e-9
 
 
-def hint_lines(hint):
-    """An earlier operating point as .nodeset lines, a start for Newton's method."""
-    if hint is None:
-        return []
-    return [line.replace(".ic ", ".nodeset ", 1) for line in hint.read_text().split("\n") if line.startswith(".ic ")]
+def preset_sources(values):
+    """Bench sources that hold the preset nodes through the supply ramp and let
+    go at PRESET_RELEASE. values maps the bias and DAC deck's node names to
+    volts.
+
+    The run starts from the solution at zero supply with these nodes held,
+    not from uic. Under uic the kit's compiled MOS models start their internal
+    bulk and gate nodes from zero, and the large DAC mirror gates then relax
+    over about 100 ns, moving the fine code's frequency by tens of LSB.
+    """
+    lines = [f"Vpreset_release preset_release 0 PWL(0 1 {PRESET_RELEASE:.3e} 1 {PRESET_RELEASE + 50e-12:.3e} 0)",
+             ".model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)"]
+    for index, (node, name) in enumerate(PRESET_NODES.items()):
+        lines += [f"Vpreset{index} preset{index} 0 {values[name]:.6g}",
+                  f"Spreset{index} {node} preset{index} preset_release 0 preset_switch"]
+    return lines
 
 
-def free_running_deck(setup, cells, title, top=ROOT / "circuits/khoris.sp", hint=None):
-    """The whole circuit with the ring running free at the setup's codes.
+# gear, because trapezoidal steps collapsed where the pulser's flag stage switches
+OPTIONS = ".options method=gear reltol=1e-3"
 
-    The logic's pins are held as in the preset state, and hold and the divider
-    reset are let go at 0.1 ns, so the ring starts from rest with every load
-    that it has in the loop.
+FREE_RELEASE = 12e-9
+FREE_STOP    = 24e-9
+FREE_SKIP    = 18e-9        # npn self-heating settles over a few ns after the ring starts
+
+
+def free_running_deck(setup, cells, presets, title, top):
+    """The whole circuit from power-up with the ring running free at the setup's codes.
+
+    Ideal sources hold the logic's pins as the logic's reset does, and let go
+    of hold and the divider reset at FREE_RELEASE, so the ring starts from
+    rest with every load that it has in the loop.
     """
     sources = []
     for pin, volts in preset_levels(setup).items():
         if pin in ("l_hold", "l_rst"):
-            sources.append(f"V{pin} {pin} 0 PWL(0 0 100p 0 150p {setup.vdd:g})")
+            sources.append(f"V{pin} {pin} 0 PWL(0 0 {FREE_RELEASE:.3e} 0 {FREE_RELEASE + 50e-12:.3e} {setup.vdd:g})")
         else:
             sources.append(f"V{pin} {pin} 0 {volts:g}")
     return "\n".join([
         f"* {title}", *circuit(setup, cells, top), "* the logic's pins, released from hold", *sources,
-        *hint_lines(hint),
+        "* preset voltages of the bias line and the DAC", *presets,
         OPTIONS,
-        ".control", "op", "wrnodev start.ic",
-        f"tran {MAX_STEP:.3g} {FREE_RUN:.3g} 0 {MAX_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
-        "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "wrdata ring.txt ring", ".endc", ".end", ""])
+        ".control",
+        f"tran {MAX_STEP:.3g} {FREE_STOP:.3g} 0 {MAX_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
+        "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "wrdata ring.txt ring", "rusage all", ".endc", ".end", ""])
 
 
-def deck(setup, cells, logic, preset, title, top=ROOT / "circuits/khoris.sp"):
-    """The whole transient from the preset state. logic holds the cosimulation lines."""
+def deck(setup, cells, logic, presets, title, top):
+    """The whole transient from power-up. logic holds the cosimulation lines."""
     saves = " ".join(f"v({node})" for node in PROBES)
     lines = [
         f"* {title}",
         *circuit(setup, cells, top),
         *logic,
         "",
-        "* the preset state clamps every node for the operating point, then lets go",
-        f'.include "{preset}"',
+        "* preset voltages of the bias line and the DAC",
+        *presets,
         f".save {saves} i(vvcc) i(vvdd)",
-        "* gear, because trapezoidal steps collapsed where the pulser's flag stage switches",
         OPTIONS,
         f".tran {MAX_STEP:.3g} {stop_time():.6e} 0 {MAX_STEP:.3g}",
         ".control",

@@ -51,7 +51,7 @@ def prepare(folder):
     missing = [str(path) for path in models if not path.is_file()]
     if missing:
         raise SimulationError(f"compiled models missing: {', '.join(missing)}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in models]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {path}" for path in models]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
 

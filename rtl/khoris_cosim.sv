@@ -101,6 +101,8 @@ module khoris_cosim #(
     // updates anything, so they form the sample that the integrator applies
     // at this edge. The line is written 1 ps later, once fine, state and
     // inj_en hold their new values.
+    // The inverting bridges can raise ref_clk at the first instant of a run,
+    // before the reset has reached the captures. That edge is not logged.
     always @(posedge ref_clk) begin
         edge_time     = $time;
         applied_m1    = ctrl.capture_m1;
@@ -108,8 +110,9 @@ module khoris_cosim #(
         applied_early = ctrl.capture_early;
         applied_late  = ctrl.capture_late;
         #1;
-        $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d", edge_time, state, applied_m1,
-                  applied_q, fine, inj_en, applied_early, applied_late);
+        if (edge_time > 0)
+            $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d", edge_time, state, applied_m1,
+                      applied_q, fine, inj_en, applied_early, applied_late);
         $fflush(log_file);
     end
 
