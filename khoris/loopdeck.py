@@ -31,8 +31,8 @@ LOGIC_OUTPUTS = ([f"l_fine{bit}" for bit in range(9)] + [f"l_band{bit}" for bit 
 
 # Nets that the bench reads back
 PROBES = ["xtop.ref_p", "xtop.ref_n", "xtop.ring_p", "xtop.ring_n", "out_p", "out_n",
-          "xtop.det_clk", "xtop.tap", "xtop.ref_buf"]
-COLUMNS = ["ref", "ring", "out", "det_clk", "tap", "ref_buf", "ivcc", "ivdd"]
+          "xtop.det_clk", "xtop.tap", "xtop.ref_buf", "xtop.sel_p", "xtop.sel_n", "xtop.mod_p", "xtop.mod_n"]
+COLUMNS = ["ref", "ring", "out", "det_clk", "tap", "ref_buf", "sel", "mod", "ivcc", "ivdd"]
 
 
 @dataclasses.dataclass
@@ -230,6 +230,8 @@ def deck(setup, cells, logic, presets, title, top):
         "let det_clk = v(xtop.det_clk)",
         "let tap = v(xtop.tap)",
         "let ref_buf = v(xtop.ref_buf)",
+        "let sel = v(xtop.sel_p) - v(xtop.sel_n)",
+        "let mod = v(xtop.mod_p) - v(xtop.mod_n)",
         "let ivcc = i(vvcc)",
         "let ivdd = i(vvdd)",
         "wrdata waves.txt " + " ".join(COLUMNS),
