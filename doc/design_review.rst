@@ -184,3 +184,120 @@ Figures name their run, and all of them come from the schematic.
        calibration converges.
      - Pending. The offset loop is not built yet, and the logic bench will
        run offsets of 150 and 40 ps.
+
+3. Findings on the first loop
+===============================================================================
+
+The first loop was read as a design review once every block was on
+transistors: the netlists, the benches, the pending list and a CI run at tt.
+Each finding below names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The whole deck's operating point at ideal pin levels converged only
+       at some fine codes, so the loop never ran.
+     - blocker
+     - Every loop deck starts at power-up from zero, with no operating point
+       at ideal pin levels and no ``.nodeset``. Only the bias line and the
+       DAC's gate and filter nodes are preset, by bench sources that let go
+       at 6 ns.
+     - Loop bench at tt. The other corners are pending with the split run.
+   * - V2
+     - The bias came within 1% of its final value only 35 ns after the
+       start, and at slow had not started by 40 ns.
+     - major
+     - Short-channel core mirror and a start-up that charges nbias directly
+       on a fast supply edge.
+     - Bias bench row ``bias_start`` (at most 20 ns) at every corner.
+   * - V3
+     - The divider chain gave a second mod pulse after a reset, so 9 of 17
+       ratios were wrong at tt.
+     - blocker
+     - Converter straight into cell 1's clock, cell 1's modout straight into
+       cell 0's modin.
+     - Divider bench in CI at every corner (``divider_ratios``) and its own
+       row ``divider_handshake``.
+   * - V4
+     - The ring bench's loads left its lock point 45 LSB from the loop's.
+     - major
+     - The ring bench loads the ring with the top level's next stages.
+     - Ring bench prints its lock-point estimate, and the loop bench prints
+       it beside the whole circuit's.
+   * - V5
+     - A start 4 LSB off proves little about the correction's sign.
+     - major
+     - Start at least 8 LSB off and require travel the right way with the
+       injected-edge error shrinking.
+     - Pending. The loop bench starts 4 LSB off and checks the direction;
+       the reversed-detector case is in the lock tests.
+   * - V6
+     - The window-miss flags failed at the extremes.
+     - major
+     - Early flag clocked from ph, late flag from an RC delay off out.
+     - Pulser bench rows at every corner.
+   * - V7
+     - Block benches took several times their CPU.
+     - major
+     - Shorter runs, each bench printing ``cpu_s``.
+     - CPU of every bench and corner in the run report.
+   * - V8
+     - The tuning LSB is 0.059 to 0.079% of f_out against 0.025%.
+     - major
+     - A 10-bit DAC with a fast-settle switch.
+     - Pending (DAC, level_up, top level and logic).
+   * - V9
+     - Lock on 256 decisions cannot fit 3 us from the end of BAND.
+     - major
+     - 64 decisions declare lock, 256 watch drift.
+     - Pending (logic and model).
+
+4. Findings on the revised sequence
+===============================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A divider count cannot steer FINE.
+     - blocker
+     - FINE as a successive approximation from ALIGN.
+     - Pending (logic and model).
+   * - W2
+     - Successive approximation with injection on reads clipped samples.
+     - blocker
+     - ACQUIRE at 1 LSB a decision after FINE, loss-of-lock rules armed only
+       in LOCKED.
+     - ACQUIRE and GEAR are built and run in the loop bench. The logic bench
+       cases are pending.
+   * - W3
+     - The lock budget left out capture latency and the DAC filter.
+     - major
+     - Filter bypass during FINE, every trial budgeted with latency and
+       settling.
+     - Pending (DAC and model).
+   * - W4
+     - Full transistor acquisition does not fit 30 minutes a corner.
+     - major
+     - The specification's split at every corner, full acquisition at tt as
+       a make target.
+     - Pending. The loop bench runs the whole deck at tt only.
+   * - W5
+     - The open and closed tap delays leave an offset that calibration
+       cannot see.
+     - major
+     - A dummy pair keeps the tapped node's load equal in both sel states.
+     - Ring bench row on the difference at every corner.

@@ -148,7 +148,6 @@ module khoris_ctrl #(
             reset_count    <= '0;
             hit_count      <= '0;
             shift          <= '0;
-            hold           <= 1'b1;
             inj_en         <= 1'b0;
         end else begin
             case (sequence_state)
@@ -160,7 +159,6 @@ module khoris_ctrl #(
                 end
                 ALIGN: begin
                     sequence_state <= ACQUIRE;
-                    hold           <= 1'b0;
                     inj_en         <= 1'b1;
                 end
                 ACQUIRE, GEAR: begin
@@ -184,16 +182,28 @@ module khoris_ctrl #(
 
     assign state = sequence_state;
 
-    // The ring and the divider are held from reset until ALIGN ends. The
-    // divider is let go at the falling edge inside ALIGN, while the ring
-    // stands still, and both flops change on opposite clock edges, so the
-    // gate cannot glitch.
+    // The ring and the divider are held from reset. The divider is let go at
+    // the falling edge inside ALIGN, while the ring stands still. hold is let
+    // go only at the falling edge after ALIGN: the reference edge that ends
+    // ALIGN reaches the multiplexer about 1 ns after the logic sees it, and a
+    // ring released before then starts from its own standing state instead.
+    logic hold_q;
+    logic div_rst_q;
+
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) released <= 1'b0;
-        else        released <= (sequence_state == ALIGN);
+        if (!rst_n) begin
+            released  <= 1'b0;
+            hold_q    <= 1'b1;
+            div_rst_q <= 1'b1;
+        end else begin
+            released  <= (sequence_state == ALIGN);
+            hold_q    <= (sequence_state == RESET) || (sequence_state == ALIGN);
+            div_rst_q <= (sequence_state == RESET);
+        end
     end
 
-    assign div_rst = hold & ~released;
+    assign hold    = hold_q;
+    assign div_rst = div_rst_q;
 
     // ---- Bang-bang integrator ------------------------------------------------
 
