@@ -33,7 +33,7 @@ XCw2   od_n   vss    cparasitic c=3f
 * while ref is low. Otherwise sel opens while mod is high and the delayed ring
 * edge is low. The pmos closes sel while inj_en is low. mod must come from a
 * divider cell clocked by ph, so its edges fall a quarter period away from the
-* delayed out edges. ph itself is not needed here.
+* delayed out edges. sel does not use ph.
 XMsa   ea     vdd    ts     vss    sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
 XMsb   eb     hold   ts     vss    sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.4p as=6.8p pd=20.7u ps=41.4u
 XQs1   sel_p  mod_n  ea     vss    npn13G2 Nx=1
@@ -49,21 +49,71 @@ XCw3   sel_p  vss    cparasitic c=10f
 XCw4   sel_n  vss    cparasitic c=10f
 * estimated wire capacitance, sel to the multiplexer
 
-* ---- sel level shift for the latch clocks -------------------------------------
-* The base resistors delay the latch clocks by about the multiplexer's own sel
-* path, so a flag marks an edge that the multiplexer clips or misses.
+* The flag latches no longer take their clocks from sel. This RC holds the load
+* that sel had from their clock path, so its window to the multiplexer stays.
 XRw1   sel_p  wb_p   vss    rppd w=0.5u l=4.5u  $ 2.5 kohm
 XRw2   sel_n  wb_n   vss    rppd w=0.5u l=4.5u
-XCd1   wb_p   vss    cap_cmim w=1.8u l=1.8u  $ 5 fF, about 12 ps with the base
+XCd1   wb_p   vss    cap_cmim w=1.8u l=1.8u  $ 5 fF
 XCd2   wb_n   vss    cap_cmim w=1.8u l=1.8u
-XQe1   vcc    wb_p   w_p    vss    npn13G2 Nx=1
-XQe2   vcc    wb_n   w_n    vss    npn13G2 Nx=1
-XMe1   w_p    nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
-XMe2   w_n    nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
-* ---- Early master, open while sel is closed -----------------------------------
-XQa1   aa     w_n    ta     vss    npn13G2 Nx=1
-XQa2   ha     w_p    ta     vss    npn13G2 Nx=1
+* ---- Latch clock levels -------------------------------------------------------
+* Every latch clock pair compares emitter followers of three signals. ph sits
+* highest, mod 0.15 V lower through its buffer, and the late delay 0.27 V
+* lower, so each pair makes an AND of two conditions without a gate delay.
+* ph times the early flag because its rising edge comes a quarter period before
+* the expected edge at every corner. Its falling edge follows the injected edge
+* and times nothing here.
+XRp1   ph_p   pb_p   vss    rppd w=0.5u l=2.2u  $ 1.3 kohm
+XRp2   ph_n   pb_n   vss    rppd w=0.5u l=2.2u
+XCp1   pb_p   vss    cap_cmim w=2.2u l=2.2u  $ 7 fF, moves the early sample 10 ps later
+XCp2   pb_n   vss    cap_cmim w=2.2u l=2.2u
+XQp1   vcc    pb_p   pf_p   vss    npn13G2 Nx=1
+XQp2   vcc    pb_n   pf_n   vss    npn13G2 Nx=1
+XMp1   pf_p   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA, keeps the ring's ph load balanced
+XMp2   pf_n   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+XQg1   mb_n   mod_p  tmb    vss    npn13G2 Nx=1
+XQg2   mb_p   mod_n  tmb    vss    npn13G2 Nx=1
+XRgc   vcc    vmb    vss    rppd w=0.5u l=5.5u  $ 0.15 V common-mode drop
+XRg1   vmb    mb_p   vss    rppd w=0.5u l=15u  $ 0.4 V at 50 uA
+XRg2   vmb    mb_n   vss    rppd w=0.5u l=15u
+XMtg   tmb    nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA, mod edges are far from every sample
+XQm1   vcc    mb_p   mf_p   vss    npn13G2 Nx=1
+XQm2   vcc    mb_n   mf_n   vss    npn13G2 Nx=1
+XMm1   mf_p   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
+XMm2   mf_n   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ---- Late delay ---------------------------------------------------------------
+* Two stages from out with RC loads put the late sample about 70 ps after the
+* expected edge. They hang on out, not on the ring edge delay, whose high-ohmic
+* nodes would slow sel.
+XQl1   dl_n   out_p  tdl    vss    npn13G2 Nx=1
+XQl2   dl_p   out_n  tdl    vss    npn13G2 Nx=1
+XRl1   vcc    dl_p   vss    rhigh w=0.5u l=0.65u  $ 0.22 V at 0.1 mA
+XRl2   vcc    dl_n   vss    rhigh w=0.5u l=0.65u
+XCl1   dl_p   vss    cap_cmim w=3.45u l=3.45u  $ 18 fF
+XCl2   dl_n   vss    cap_cmim w=3.45u l=3.45u
+XMtl   tdl    nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
+XQl3   dm_n   dl_p   tdm    vss    npn13G2 Nx=1
+XQl4   dm_p   dl_n   tdm    vss    npn13G2 Nx=1
+XRlc   vcc    vdm    vss    rppd w=0.5u l=5u  $ 0.27 V common-mode drop
+XRl3   vdm    dm_p   vss    rhigh w=0.5u l=0.65u
+XRl4   vdm    dm_n   vss    rhigh w=0.5u l=0.65u
+XCl3   dm_p   vss    cap_cmim w=3.45u l=3.45u
+XCl4   dm_n   vss    cap_cmim w=3.45u l=3.45u
+XMtm   tdm    nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
+XQf1   vcc    dm_p   lf_p   vss    npn13G2 Nx=1
+XQf2   vcc    dm_n   lf_n   vss    npn13G2 Nx=1
+XMf1   lf_p   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
+XMf2   lf_n   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCw5   dm_p   vss    cparasitic c=2f
+XCw6   dm_n   vss    cparasitic c=2f
+* estimated wire capacitance
+
+* ---- Early master, holds while mod and ph are high ---------------------------
+XQa1   aa     pf_n   ta     vss    npn13G2 Nx=1
+XQa7   aa     mf_n   ta     vss    npn13G2 Nx=1
+XQa2   ha     mf_p   ta     vss    npn13G2 Nx=1
 XQa3   em_n   ref_p  aa     vss    npn13G2 Nx=1
 XQa4   em_p   ref_n  aa     vss    npn13G2 Nx=1
 XQa5   em_n   em_p   ha     vss    npn13G2 Nx=1
@@ -72,24 +122,30 @@ XRa1   vcc    em_p   vss    rppd w=0.5u l=3u  $ 0.34 V at 0.2 mA
 XRa2   vcc    em_n   vss    rppd w=0.5u l=3u
 XMta   ta     nbias  vss    vss    sg13_hv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u  $ 0.2 mA, for a short setup time
 
-* ---- Early slave, open while sel is open --------------------------------------
-XQb1   ab     w_p    tb     vss    npn13G2 Nx=1
-XQb2   hb     w_n    tb     vss    npn13G2 Nx=1
-XQb3   e_n    em_p   ab     vss    npn13G2 Nx=1
-XQb4   e_p    em_n   ab     vss    npn13G2 Nx=1
-XQb5   e_n    e_p    hb     vss    npn13G2 Nx=1
-XQb6   e_p    e_n    hb     vss    npn13G2 Nx=1
-XRb1   vcc    e_p    vss    rppd w=0.5u l=6u
-XRb2   vcc    e_n    vss    rppd w=0.5u l=6u
-XMtb   tb     nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
+* ---- Early slave, open while mod and ph are high -----------------------------
+* The pmos holds the slave and the late latch while inj_en is low, so the
+* flags keep their last values outside injection.
+XQb3   ab     mf_p   tb     vss    npn13G2 Nx=1
+XQb4   hb     pf_n   tb     vss    npn13G2 Nx=1
+XQb5   hb     mf_n   tb     vss    npn13G2 Nx=1
+XQb6   e_n    em_p   ab     vss    npn13G2 Nx=1
+XQb7   e_p    em_n   ab     vss    npn13G2 Nx=1
+XQb8   e_n    e_p    hb     vss    npn13G2 Nx=1
+XQb9   e_p    e_n    hb     vss    npn13G2 Nx=1
+XMib   tb     inj_en hb     vcc    sg13_hv_pmos w=24u l=0.4u ng=2 ad=4.08p as=8.16p pd=24.7u ps=49.4u  $ below 0.1 V at 0.1 mA, under the 0.15 V step to mf_p
+XRe1   vcc    e_p    vss    rppd w=0.5u l=6u
+XRe2   vcc    e_n    vss    rppd w=0.5u l=6u
+XMte   tb     nbias  vss    vss    sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ 0.1 mA
 
-* ---- Late latch, open while sel is open ---------------------------------------
-XQc1   ac     w_p    tc     vss    npn13G2 Nx=1
-XQc2   hc     w_n    tc     vss    npn13G2 Nx=1
+* ---- Late latch, open while mod is high and the late delay low ---------------
+XQc1   ac     lf_n   tc     vss    npn13G2 Nx=1
+XQc2   hc     lf_p   tc     vss    npn13G2 Nx=1
+XQc7   hc     mf_n   tc     vss    npn13G2 Nx=1
 XQc3   l_p    ref_p  ac     vss    npn13G2 Nx=1
 XQc4   l_n    ref_n  ac     vss    npn13G2 Nx=1
 XQc5   l_p    l_n    hc     vss    npn13G2 Nx=1
 XQc6   l_n    l_p    hc     vss    npn13G2 Nx=1
+XMic   tc     inj_en hc     vcc    sg13_hv_pmos w=24u l=0.4u ng=2 ad=4.08p as=8.16p pd=24.7u ps=49.4u
 XRc1   vcc    l_p    vss    rppd w=0.5u l=3u
 XRc2   vcc    l_n    vss    rppd w=0.5u l=3u
 XMtc   tc     nbias  vss    vss    sg13_hv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u  $ 0.2 mA
