@@ -9,10 +9,10 @@
 * Two stages with rhigh loads, whose negative temperature coefficient offsets
 * the slower transistors at the hot corner. The smaller n-side loads open sel
 * sooner after out falls than they close it after out rises, so the window is
-* about 30 ps wider than half a period. That keeps +-62 ps inside it at the slow
-* and fast corners, where the delay moves by about a fifth. The second stage
-* sits 0.12 V below vcc, so mod_n, with its larger swing, can be compared
-* against it directly.
+* 17 to 36 ps wider than half a period. sel opens 86 to 114 ps before the
+* expected edge and closes 59 to 110 ps after it over the corners. The second
+* stage sits 0.12 V below vcc, so mod_n, with its larger swing, can be
+* compared against it directly.
 XQd1   d1_n   out_p  td1    vss    npn13G2 Nx=1
 XQd2   d1_p   out_n  td1    vss    npn13G2 Nx=1
 XRd1   vcc    d1_p   vss    rhigh w=0.5u l=1.3u  $ 0.19 V at 50 uA
@@ -49,8 +49,8 @@ XCw3   sel_p  vss    cparasitic c=10f
 XCw4   sel_n  vss    cparasitic c=10f
 * estimated wire capacitance, sel to the multiplexer
 
-* The flag latches no longer take their clocks from sel. This RC holds the load
-* that sel had from their clock path, so its window to the multiplexer stays.
+* ---- sel edge load -----------------------------------------------------------
+* The RC sets sel's edge rate, and with it the open and close times above.
 XRw1   sel_p  wb_p   vss    rppd w=0.5u l=4.5u  $ 2.5 kohm
 XRw2   sel_n  wb_n   vss    rppd w=0.5u l=4.5u
 XCd1   wb_p   vss    cap_cmim w=1.8u l=1.8u  $ 5 fF
@@ -82,6 +82,10 @@ XQm1   vcc    mb_p   mf_p   vss    npn13G2 Nx=1
 XQm2   vcc    mb_n   mf_n   vss    npn13G2 Nx=1
 XMm1   mf_p   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
 XMm2   mf_n   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCw7   pf_n   vss    cparasitic c=3f
+XCw8   mf_p   vss    cparasitic c=3f
+XCw9   mf_n   vss    cparasitic c=3f
+* estimated wire capacitance, clock lines to the latches
 
 * ---- Late delay ---------------------------------------------------------------
 * Two stages from out with RC loads put the late sample about 70 ps after the
@@ -106,9 +110,9 @@ XQf1   vcc    dm_p   lf_p   vss    npn13G2 Nx=1
 XQf2   vcc    dm_n   lf_n   vss    npn13G2 Nx=1
 XMf1   lf_p   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
 XMf2   lf_n   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCw5   dm_p   vss    cparasitic c=2f
-XCw6   dm_n   vss    cparasitic c=2f
-* estimated wire capacitance
+XCw5   lf_p   vss    cparasitic c=2f
+XCw6   lf_n   vss    cparasitic c=2f
+* estimated wire capacitance, clock lines to the late latch
 
 * ---- Early master, holds while mod and ph are high ---------------------------
 XQa1   aa     pf_n   ta     vss    npn13G2 Nx=1

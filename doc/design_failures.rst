@@ -64,6 +64,53 @@ Pulser flags slower than the multiplexer
    a flagged edge could still be injected. The latch clocks are delayed with
    a resistor and a 5 fF MIM capacitor.
 
+Pulser miss flags rode on the ring edge delay
+   The early latch sampled the reference when sel opened and the late latch
+   when sel closed. Both instants come from the pulser's own ring edge delay,
+   whose opening point moved from 113 ps before the expected edge at fast to
+   86 ps at slow, and sel closes 17 to 36 ps later than half a period after
+   it opens. At slow the late flag missed an edge 100 ps late, and at fast the
+   early flag missed one 100 ps early (pulser bench with the earlier circuit,
+   schematic). The early flag now samples on the rising edge of ph, which
+   the ring itself places a quarter period before the expected edge, and the
+   late flag on a two-stage RC delay taken from out. mod gates both inside
+   the latch clock pairs, so no gate delay is added. A sweep of the reference
+   edge in 5 ps steps, run outside the configuration, put the early threshold
+   at -72, -63 and -76 ps and the late one at +69, +83 and +55 ps at tt, slow
+   and fast (schematic).
+
+Late delay on the ring edge delay slowed sel
+   The late delay first hung on the first stage of the ring edge delay. Its
+   rhigh loads are high-ohmic, and the two extra bases moved sel's closing
+   from 83 to 113 ps after the expected edge at tt. The late delay now takes
+   out directly.
+
+One late stage sampled too early
+   A single stage with 18 fF loads clocked the late latch 39 ps after the
+   expected edge, and the flag fired at +36 ps. A second stage moved the
+   clock to 78 ps and the threshold to +69 ps at tt.
+
+Early latch clocked from ph alone sampled too early
+   The latch needs about 10 ps of setup, so a clock on the bare ph edge put
+   the early threshold at -90 ps at tt. A 2.5 kohm and 7 fF RC before the
+   ph follower moved it to about -51 ps at slow, 11 ps from the quiet case. A
+   1.3 kohm resistor leaves it between -63 and -76 ps over the corners.
+
+Late flag lost with injection off
+   A 4 um pmos was to hold the late latch while inj_en is low. It could not
+   carry the 0.2 mA tail with less than the 0.27 V drop that keeps the
+   latch's track transistor off, so the track pair took part of the current
+   and the flag cleared in the window with inj_en low. The holding pmos of the late latch
+   and of the early slave are 24 um wide. The early master needs none,
+   because its state does not matter while the slave holds.
+
+Pulser bench over its CPU time
+   With a 2 ps step limit the bench spent 242 s at tt, set by the limit
+   rather than by the edges. A 4 ps limit, still 78 steps a ring period,
+   gives the same figures within 0.1 ps in 138 s. ngspice restarts its
+   analysis time at each reset, so cpu_s adds the time of the calibration
+   run and of the main run.
+
 cml2cmos without headroom for a tail
    A tail mirrored from nbias needs about 0.4 V, which a 1.14 V supply cannot
    give. The pair has no tail and is biased by an nmos-diode level shift that
