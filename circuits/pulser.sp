@@ -63,14 +63,14 @@ XCd2   wb_n   vss    cap_cmim w=1.8u l=1.8u
 * ph times the early flag because its rising edge comes a quarter period before
 * the expected edge at every corner. Its falling edge follows the injected edge
 * and times nothing here.
-XRp1   ph_p   pb_p   vss    rppd w=0.5u l=2.2u  $ 1.3 kohm
-XRp2   ph_n   pb_n   vss    rppd w=0.5u l=2.2u
-XCp1   pb_p   vss    cap_cmim w=2.2u l=2.2u  $ 7 fF, moves the early sample 10 ps later
+XRp1   ph_p   pb_p   vss    rppd w=0.5u l=5u  $ 2.8 kohm
+XRp2   ph_n   pb_n   vss    rppd w=0.5u l=5u
+XCp1   pb_p   vss    cap_cmim w=2.2u l=2.2u  $ 7 fF, sets the early sample
 XCp2   pb_n   vss    cap_cmim w=2.2u l=2.2u
 XQp1   vcc    pb_p   pf_p   vss    npn13G2 Nx=1
 XQp2   vcc    pb_n   pf_n   vss    npn13G2 Nx=1
-XMp1   pf_p   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA, keeps the ring's ph load balanced
-XMp2   pf_n   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMp1   pf_p   nbias  vss    vss    sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 12 uA, a dummy that balances the ring's ph load
+XMp2   pf_n   nbias  vss    vss    sg13_hv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=12.7u ps=25.4u  $ 0.15 mA, so the falling edge that samples is not slew-bound
 
 XQg1   mb_n   mod_p  tmb    vss    npn13G2 Nx=1
 XQg2   mb_p   mod_n  tmb    vss    npn13G2 Nx=1

@@ -76,8 +76,8 @@ Pulser miss flags rode on the ring edge delay
    late flag on a two-stage RC delay taken from out. mod gates both inside
    the latch clock pairs, so no gate delay is added. A sweep of the reference
    edge in 5 ps steps, run outside the configuration, put the early threshold
-   at -72, -63 and -76 ps and the late one at +69, +83 and +55 ps at tt, slow
-   and fast (schematic).
+   at -72, -68 and -76 ps and the late one at +69, +78 and +55 ps at tt, slow
+   and fast, each within 2.5 ps (schematic).
 
 Late delay on the ring edge delay slowed sel
    The late delay first hung on the first stage of the ring edge delay. Its
@@ -93,8 +93,16 @@ One late stage sampled too early
 Early latch clocked from ph alone sampled too early
    The latch needs about 10 ps of setup, so a clock on the bare ph edge put
    the early threshold at -90 ps at tt. A 2.5 kohm and 7 fF RC before the
-   ph follower moved it to about -51 ps at slow, 11 ps from the quiet case. A
-   1.3 kohm resistor leaves it between -63 and -76 ps over the corners.
+   ph follower moved it to about -51 ps at slow, 11 ps from the quiet case,
+   and a 1.3 kohm resistor to between -63 and -76 ps over the corners.
+
+Slew-bound ph follower moved the early sample
+   The early master samples as the ph follower's output falls, which a 50 uA
+   tail discharges. Adding 3 fF of estimated wire to that line moved the
+   early threshold 7 to 9 ps later, to about -49 ps at slow. That follower
+   now runs at 0.15 mA and its partner on ph_p, a load dummy, at 12 uA, and a
+   2.8 kohm resistor before it sets the sample. The threshold then moves only
+   from -68 to -76 ps over the corners.
 
 Late flag lost with injection off
    A 4 um pmos was to hold the late latch while inj_en is low. It could not
