@@ -50,7 +50,7 @@ XCw4   ph_n   0 cparasitic c=5f
 
 * ---- mod as from the first divider cell ---------------------------------------
 * High for one ring period around each window, through the cell's 0.4 V load.
-* The edges sit at the latest rise (-170 ps) and earliest fall (+110 ps) that
+* The edges sit near the latest rise (-170 ps) and earliest fall (+109 ps) that
 * the cell showed against the expected edge over the corners.
 Vm1    sm1    0  pulse({vcc-0.4} {vcc} {e1-190p} 40p 40p {240p} {32*T})
 Vm2    sm2    0  pulse({vcc} {vcc-0.4} {e1-190p} 40p 40p {240p} {32*T})
