@@ -79,6 +79,17 @@ module tb_khoris_cosim;
         #42298;
         reset_n = 1'b1;
 
+        // The restart edge finds the ring still held and the divider free.
+        // hold lets go at the falling edge after it, which also tells hold
+        // and div_rst apart in the control bits.
+        wait (edge_count == ALIGN_EDGE + 1);
+        #1000;
+        expect_field("inj_en after the restart edge",  control[6], 1);
+        expect_field("hold after the restart edge",    control[5], 1);
+        expect_field("div_rst after the restart edge", control[4], 0);
+        #(PERIOD / 2);
+        expect_field("hold after the next falling edge", control[5], 0);
+
         // The window hits about edges 16 to 18 are the first three in a row,
         // so GEAR_HITS = 3 with GAIN_SHIFT = 0 enters LOCKED at edge 19.
         wait (edge_count == LOCK_EDGE - 1);

@@ -315,7 +315,7 @@ module tb_khoris_ctrl;
             expect_equal({at, " band"},       band,      band_preset, !$isunknown(band));
             expect_equal({at, " state"},      state,     model_state, !$isunknown(state));
             expect_equal({at, " gain shift"}, dut.shift, model_shift, !$isunknown(dut.shift));
-            expect_equal({at, " hold"},       hold,      n <= align_edge, !$isunknown(hold));
+            expect_equal({at, " hold"},       hold,      n <= align_edge + 1, !$isunknown(hold));
             expect_equal({at, " div_rst"},    div_rst,   n <= align_edge, !$isunknown(div_rst));
             expect_equal({at, " inj_en"},     inj_en,    n > align_edge,  !$isunknown(inj_en));
             expect_equal({at, " capture m1"}, dut.capture_m1, n >= align_edge + 2, !$isunknown(dut.capture_m1));
@@ -340,14 +340,15 @@ module tb_khoris_ctrl;
 
     // ---- Timing rules --------------------------------------------------------
 
-    // Codes toward the ring change only at rising edges, delay-line codes
-    // only at falling edges, except when the reset is asserted. The reset
-    // raises hold and div_rst asynchronously.
+    // Codes toward the ring and inj_en change only at rising edges, and
+    // delay-line codes only at falling edges, except when the reset is
+    // asserted. hold and div_rst rise only on the reset's assertion, which
+    // is asynchronous, and fall only at falling edges.
     logic monitor_on = 1'b0;
 
-    always @(fine, band, inj_en, hold, state) begin
+    always @(fine, band, inj_en, state) begin
         if (monitor_on && $time != reset_time && $time % PERIOD != HALF)
-            fail("fine, band, inj_en, hold or state changed away from a rising edge");
+            fail("fine, band, inj_en or state changed away from a rising edge");
     end
 
     always @(coarse, dtc_b, dtc_u) begin
@@ -355,13 +356,23 @@ module tb_khoris_ctrl;
             fail("a delay-line code changed away from a falling edge");
     end
 
+    always @(posedge hold) begin
+        if (monitor_on && $time != reset_time)
+            fail("hold rose away from a reset assertion");
+    end
+
+    always @(negedge hold) begin
+        if (monitor_on && $time % PERIOD != 0)
+            fail("hold fell away from a falling edge");
+    end
+
     always @(posedge div_rst) begin
-        if (monitor_on && $time != reset_time && $time % PERIOD != HALF)
-            fail("div_rst rose away from a rising edge");
+        if (monitor_on && $time != reset_time)
+            fail("div_rst rose away from a reset assertion");
     end
 
     always @(negedge div_rst) begin
-        if (monitor_on && $time != reset_time && $time % PERIOD != 0)
+        if (monitor_on && $time % PERIOD != 0)
             fail("div_rst fell away from a falling edge");
     end
 
@@ -451,11 +462,33 @@ module tb_khoris_ctrl;
         // a sample of the held ring taken as a decision shows in fine.
         plan_run(release_edge, align_edge + 2 - release_edge, 1'b0);
         plan_run(align_edge + 2, 60, 1'b1);
+
+        // The first m = 1 sample is that of edge align_edge + 2, applied at
+        // the edge after it, and nothing before it may move the integrator.
+        // The restart edge reaches the multiplexer after the logic sees it,
+        // so hold must still be high at that edge and let go half a period
+        // later.
+        for (int n = align_edge; n <= align_edge + 3; n++) begin
+            wait_edge(n);
+            expect_equal($sformatf("integrator at edge %0d", n), dut.integ,
+                         (n <= align_edge + 2) ? 200 * 64 : 199 * 64, !$isunknown(dut.integ));
+            expect_equal($sformatf("m = 1 flag after edge %0d", n), dut.capture_m1,
+                         n >= align_edge + 2, !$isunknown(dut.capture_m1));
+            if (n == align_edge + 1) begin
+                expect_equal("state at the restart edge", state, S_ACQUIRE, !$isunknown(state));
+                expect_equal("inj_en at the restart edge", inj_en, 1, !$isunknown(inj_en));
+                expect_equal("hold at the restart edge", hold, 1, !$isunknown(hold));
+                #(HALF - 3);
+                expect_equal("hold just before the falling edge", hold, 1, !$isunknown(hold));
+                #2;
+                expect_equal("hold just after the falling edge", hold, 0, !$isunknown(hold));
+            end
+        end
         wait_edge(align_edge + 60);
 
         expect_equal("hold rises after the reset", hold_rises, 0, 1'b1);
         expect_equal("div_rst rises after the reset", div_rises, 0, 1'b1);
-        expect_once("hold fall",    hold_falls, hold_fall_time, edge_time[align_edge + 1]);
+        expect_once("hold fall",    hold_falls, hold_fall_time, edge_time[align_edge + 1] + HALF);
         expect_once("div_rst fall", div_falls,  div_fall_time,  edge_time[align_edge] + HALF);
         expect_once("inj_en rise",  inj_rises,  inj_rise_time,  edge_time[align_edge + 1]);
         expect_equal("inj_en falls", inj_falls, 0, 1'b1);
