@@ -37,7 +37,10 @@ XM3 e vinj vcc vcc sg13_hv_pmos w=40u l=1u ng=4      $ returns the latch current
 * Injection multiplexer
 * -----------------------------------------------------------------------------
 * sel arrives at CML levels, so emitter followers drop it one Vbe to drive the
-* steering pair under the input pairs.
+* steering pair under the input pairs. A deselected ring pair loads the ring
+* output with less base charge than a selected one, which would make the tap
+* delay depend on sel. The dummy pair, a copy of the ring pair on the same
+* inputs, takes a second tail current whenever the ring pair is deselected.
 
 .subckt mring_mux op on ip in rp rn selp seln nbias vcc vss
 
@@ -57,12 +60,24 @@ XQ6 e2 spl t vss npn13G2 Nx=2
 XQ7 vcc selp spl vss npn13G2 Nx=1
 XQ8 vcc seln snl vss npn13G2 Nx=1
 
+* dummy pair
+XQ9  dp ip e3 vss npn13G2 Nx=2                       $ copy of the ring pair
+XQ10 dn in e3 vss npn13G2 Nx=2
+
+* dummy steering, in phase with the reference side
+XQ11 e3  spl t2 vss npn13G2 Nx=2
+XQ12 vcc snl t2 vss npn13G2 Nx=2
+
 * loads
 XR1 vcc op vss rppd w=2u l=4.44u                     $ 610 ohm, as in the delay stage
 XR2 vcc on vss rppd w=2u l=4.44u
+XR3 vcc dp vss rppd w=2u l=4.44u                     $ dummy collectors swing as the ring pair's
+XR4 vcc dn vss rppd w=2u l=4.44u
 
 * tails
 XM1 t nbias vss vss sg13_hv_nmos w=60u l=1u ng=6     $ 0.75 mA
++   ad=11.4p as=14.4p pd=62.28u ps=82.88u
+XM4 t2 nbias vss vss sg13_hv_nmos w=60u l=1u ng=6    $ 0.75 mA, equal to the ring pair's
 +   ad=11.4p as=14.4p pd=62.28u ps=82.88u
 XM2 spl nbias vss vss sg13_hv_nmos w=8u l=1u         $ 0.1 mA follower
 +   ad=2.72p as=2.72p pd=16.68u ps=16.68u

@@ -4,29 +4,46 @@
 
 import math
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
 
+from .loopdeck import STDCELLS
 from .spice import SimulationError, prepare, run, values
-from .waveform import WaveformError, crossings
+from .waveform import WaveformError, crossings, mean_power, read_table
 
 BANDS           = 16
 FINE_CODES      = 512
 FINE_BITS       = 9
 STEPS_PER_CYCLE = 50
-SEL_CLOSE       = 50e-12       # sel closes here and the ring starts from rest
-SKIP_TIME       = 0.15e-9
-SKIP_CYCLES     = 2
-MEASURE_CYCLES  = 3
+SEL_CLOSE       = 0.1e-9       # hold falls here, sel closes and the ring starts from rest
+SKIP_TIME       = 0.25e-9
+SKIP_CYCLES     = 1
+MEASURE_CYCLES  = 2
 LOCK_CYCLES     = (4, 12)      # the lock search resolves one LSB, near 0.05 % of f
-STEP_MARGIN     = 1.08
-STOP_MARGIN     = 0.92
+FIT_CYCLES      = (1, 5)
+FIT_SPAN        = 24           # lock_fit's runs lie this far either side of the estimate
+STOP_EXTRA      = 1.1          # a window of N + 1.1 periods holds N whole ones at any phase
+STEP_MARGIN     = 1.04
+SEL_HELD        = 0.8
+COLUMNS         = ["out", "feed", "sel", "outp", "iring", "icore"]
+STOP_MARGIN     = 0.95
 LOCK_RUNS       = 10
 GAIN_SPAN       = 16           # least code span for the gain, above the run-to-run scatter
-SWING           = 0.35         # CML swing of the bench's ref and sel sources
 REF_START       = 0.1e-9
 REF_EDGE        = 30e-12
+HOLD_EDGE       = 0.1e-9       # as level_up drives hold
+BIT_EDGE        = 20e-12
+SOURCE_OHM      = 300          # logic and level_up outputs
+# rshunt puts 100 Mohm from every node to ground, a numerical aid without which
+# the operating point of the ring with its loads does not converge. Direct
+# iteration always fails there, so the operating point goes straight to gmin
+# stepping.
+OPTIONS         = "rshunt=1e8 noopiter"
+SWITCH_SETTLE   = 60e-12       # band bits and the bank switch inverters
+SWEEP_GROUP     = 4            # bands stepped through in one run
+SWITCH_CYCLES   = 0.5          # periods skipped after a band step
 
 # Period of the typical corner against band and fine code, used only to size
 # time steps and run lengths: a quadratic in the bands below the top, each
@@ -78,24 +95,60 @@ def rising_crossings(time, value, level=0.0):
         raise MeasurementError(str(error)) from None
 
 
-def frequency(time, value, skip=0.0, min_periods=4):
-    """Mean frequency over the whole periods between rising crossings after skip."""
+def frequency(time, value, skip=0.0, min_periods=4, stop=math.inf):
+    """Mean frequency over the whole periods between rising crossings from skip to stop."""
     edges = rising_crossings(time, value)
-    edges = edges[edges >= skip]
+    edges = edges[(edges >= skip) & (edges <= stop)]
     if edges.size < min_periods + 1:
-        raise MeasurementError(f"{edges.size} rising crossings after {skip * 1e9:.3g} ns, "
+        raise MeasurementError(f"{edges.size} rising crossings from {skip * 1e9:.3g} ns, "
                                f"{min_periods + 1} needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def delays(start_time, start_value, end_time, end_value, skip=0.0):
-    """Time from each rising crossing of one waveform to the next rising crossing of another."""
+def edge_pairs(start_time, start_value, end_time, end_value, skip=0.0):
+    """Each rising crossing of one waveform after skip, with the next rising crossing of another."""
     starts = rising_crossings(start_time, start_value)
     ends = rising_crossings(end_time, end_value)
-    result = [ends[ends > start][0] - start for start in starts[starts >= skip] if np.any(ends > start)]
-    if not result:
+    starts = np.array([start for start in starts[starts >= skip] if np.any(ends > start)])
+    if not starts.size:
         raise MeasurementError("no pair of rising crossings for a delay")
-    return np.array(result)
+    return starts, np.array([ends[ends > start][0] for start in starts])
+
+
+def delays(start_time, start_value, end_time, end_value, skip=0.0):
+    """Time from each rising crossing of one waveform to the next rising crossing of another."""
+    starts, ends = edge_pairs(start_time, start_value, end_time, end_value, skip)
+    return ends - starts
+
+
+def sel_held(time, sel, instants, opened):
+    """Least share of its extreme level that sel keeps at the instants, on the open or closed side.
+
+    sel is sel_p - sel_n, positive while the multiplexer passes ref. Raises if
+    sel stands on the wrong side, or comes nearer than SEL_HELD to switching.
+    """
+    time, sel, instants = (np.asarray(array, float) for array in (time, sel, instants))
+    if time.shape != sel.shape or time.size < 2 or instants.size == 0:
+        raise MeasurementError("sel waveform or instants missing")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("an instant lies outside the sel waveform")
+    sign = 1.0 if opened else -1.0
+    extreme = np.max(sign * sel)
+    state = "open" if opened else "closed"
+    if not extreme > 0:
+        raise MeasurementError(f"sel never {state}")
+    share = float(np.min(sign * np.interp(instants, time, sel)) / extreme)
+    if share < SEL_HELD:
+        raise MeasurementError(f"sel not held {state}: {share:.2f} of its level at worst")
+    return share
+
+
+def read_run(path):
+    """Time and the named columns of one run."""
+    try:
+        return read_table(path, COLUMNS)
+    except WaveformError as error:
+        raise MeasurementError(str(error)) from None
 
 
 # ---- Band table --------------------------------------------------------------
@@ -163,39 +216,118 @@ def elapsed_seconds(text):
     return float(match[1])
 
 
-def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=None):
-    """Bias, tune_dac and mring with their loads, one transient for each (code, stop, step).
+def child_cpu():
+    """CPU seconds of the finished child processes, parse and set-up included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    The band is strapped to the rails. The fine code comes from DC sources that
-    each run sets again, so one ngspice process serves every code of a band.
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def injector_source(vdd, clock):
+    """The injector's CMOS input: low, or (period, high time, count) pulses from REF_START."""
+    if clock is None:
+        return f"Vinj injs 0 0"
+    period, high, count = clock
+    points = [(0.0, 0.0)]
+    for cycle in range(count):
+        rise = REF_START + cycle * period
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + high, vdd), (rise + high + REF_EDGE, 0.0)]
+    return "Vinj injs 0 " + pwl(points)
+
+
+def band_sources(schedule, vcc):
+    """Band bit sources from a list of (time, band), each step taking BIT_EDGE."""
+    if not schedule or schedule[0][0] != 0.0 or any(not 0 <= band < BANDS for _, band in schedule):
+        raise ValueError(f"band schedule {schedule} must start at time 0 with bands 0 to {BANDS - 1}")
+    lines = []
+    for bit in range(4):
+        levels = [(time, vcc if band >> bit & 1 else 0.0) for time, band in schedule]
+        points = [(0.0, levels[0][1])]
+        for time, level in levels[1:]:
+            if level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + BIT_EDGE, level)]
+        source = pwl(points) if len(points) > 1 else f"{points[0][1]:g}"
+        lines.append(f"Vb{bit}     b{bit}      0       {source}")
+    return lines
+
+
+LOADS = """\
+* ---- Injector into ref --------------------------------------------------------
+Rinj    injs    inj     {source_ohm}
+Xc2c    inj     ref_p   ref_n   nbias   vdd     vload   0       cmos2cml
+XCw_rp  ref_p   0       cparasitic c=8f
+XCw_rn  ref_n   0       cparasitic c=8f
+
+* ---- Pulser, sel to the multiplexer ------------------------------------------
+Rinj_en inj_ens inj_h   {source_ohm}
+Rhold   holds   hold_h  {source_ohm}
+Xpulser sel_p   sel_n   early   late    mod_p   mod_n   ph_p    ph_n    out_p   out_n   ref_p   ref_n
++       inj_h   hold_h  nbias   vdd     vload   0       pulser
+Xearly  l_early early   vdd     0       sg13g2_inv_1
+Xlate   l_late  late    vdd     0       sg13g2_inv_1
+
+* ---- First divider cell on ph, its modin held low ----------------------------
+Rmodin  modins  mi0     {source_ohm}
+Xcell0  ph_p    ph_n    f0_p    f0_n    mod_p   mod_n   mi0     0       0       nbias   vdd     vload   0   div23_cml
+XQb1    b0_n    f0_p    eb      0       npn13G2 Nx=1
+XQb2    b0_p    f0_n    eb      0       npn13G2 Nx=1
+XRb1    vload   b0_p    0       rppd    w=0.5u  l=3.2u
+XRb2    vload   b0_n    0       rppd    w=0.5u  l=3.2u
+XMb0    eb      nbias   0       0       sg13_hv_nmos w=16u l=1u ng=2 ad=3.040p as=5.440p pd=16.76u ps=33.36u
+XCw_b1  b0_p    0       cparasitic c=3f
+XCw_b2  b0_n    0       cparasitic c=3f
+
+* ---- Tap converter into the detector -----------------------------------------
+Rclk    clks    det_clk {source_ohm}
+Xc2m_t  out_p   out_n   tap     nbias   vdd     vload   0       cml2cmos
+Xbbpd   det_clk tap     q       vdd     0       bbpd
+Xqin    l_q     q       vdd     0       sg13g2_inv_1
+XCw_tap tap     0       cparasitic c=4f
+XCw_clk det_clk 0       cparasitic c=4f
+
+* ---- Output buffer into the serializer clock input ---------------------------
+* 60 fF a side behind 200 um of wire, 0.2 fF/um estimated, 30 ohm
+Xout    out_p   out_n   so_p    so_n    nbias   vload   0       outbuf
+XCwire1 so_p    0       cparasitic c=20f
+XCwire2 so_n    0       cparasitic c=20f
+XRwire1 so_p    far_p   0       rsil    w=1u    l=3u
+XRwire2 so_n    far_n   0       rsil    w=1u    l=3u
+XCwire3 far_p   0       cparasitic c=20f
+XCwire4 far_n   0       cparasitic c=20f
+XCload1 far_p   0       cap_cmim w=6.3u l=6.3u
+XCload2 far_n   0       cap_cmim w=6.3u l=6.3u
+
+* ---- Top-level wires, estimated ----------------------------------------------
+XCw_op  out_p   0       cparasitic c=10f
+XCw_on  out_n   0       cparasitic c=10f
+XCw_pp  ph_p    0       cparasitic c=6f
+XCw_pn  ph_n    0       cparasitic c=6f
+XCw_bia nbias   0       cparasitic c=20f
+"""
+
+
+def ring_deck(where, band, runs, vcc=None, temp=None, clock=None):
+    """Bias, tune_dac and mring with the top level's next stages, one transient for each (code, stop, step).
+
+    band is one band, or a list of (time, band) that steps the band bits
+    during each run. The fine code comes from DC sources that each run sets
+    again, so one ngspice process serves several codes.
+    Without a clock the pulser holds sel open until SEL_CLOSE and then closes
+    it for good, so the ring starts from rest and runs free. With a clock
+    (period, high time, count) the pulser stays in hold, where sel is open
+    while ref is low, and the injector drives the ring through the multiplexer.
     """
     vcc = where["vcc"] if vcc is None else vcc
-    high, low = vcc, vcc - SWING
-    bits = " ".join("vring" if band >> bit & 1 else "0" for bit in range(4))
+    vdd = where["vdd"]
+    schedule = [(0.0, band)] if isinstance(band, int) else list(band)
     first = runs[0][0]
-    if sel_open:
-        sel = [f"Vselp selp 0 {high:g}", f"Vseln seln 0 {low:g}"]
+    if clock is None:
+        hold = pwl([(0.0, vcc), (SEL_CLOSE, vcc), (SEL_CLOSE + HOLD_EDGE, 0.0)])
     else:
-        close = SEL_CLOSE + 20e-12
-        sel = [f"Vselp selp 0 pwl(0 {high:g} {SEL_CLOSE:g} {high:g} {close:g} {low:g})",
-               f"Vseln seln 0 pwl(0 {low:g} {SEL_CLOSE:g} {low:g} {close:g} {high:g})"]
-    if ref_clock:
-        period, count = ref_clock
-        points = [(0.0, 0.0)]
-        for cycle in range(count):
-            rise = REF_START + cycle * period
-            points += [(rise, 0.0), (rise + REF_EDGE, 1.0), (rise + period / 2, 1.0), (rise + period / 2 + REF_EDGE, 0.0)]
-        ref = [f"Vref{side} ref{side} 0 pwl(" + " ".join(f"{time:.6g} {start + (end - start) * level:g}"
-                                                          for time, level in points) + ")"
-               for side, start, end in (("p", low, high), ("n", high, low))]
-    else:
-        ref = [f"Vrefp refp 0 {low:g}", f"Vrefn refn 0 {high:g}"]
-    loads = []
-    for index in range(3):
-        loads += [f"XQL{index}p vload out_p tl{index} 0 npn13G2 Nx=3",
-                  f"XQL{index}n vload out_n tl{index} 0 npn13G2 Nx=3",
-                  f"XML{index} tl{index} nbias 0 0 sg13_hv_nmos w=80u l=1u ng=8 "
-                  "ad=15.2p as=18.2p pd=83.04u ps=103.6u"]
+        hold = f"{vcc:g}"
     control = []
     for index, (code, stop, step) in enumerate(runs):
         if index:
@@ -204,8 +336,11 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             "let out = v(out_p) - v(out_n)",
             "let feed = v(xring.q_p) - v(xring.q_n)",
-            f"wrdata out{index}.txt out",
-            f"wrdata feed{index}.txt feed",
+            "let sel = v(sel_p) - v(sel_n)",
+            "let outp = v(out_p)",
+            "let iring = i(vring)",
+            "let icore = i(vcc)",
+            f"wrdata wave{index}.txt out feed sel outp iring icore",
             f"meas tran iring{index} avg i(vring) from={SKIP_TIME:g} to={stop:.6g}",
             f"meas tran icore{index} avg i(vcc) from={SKIP_TIME:g} to={stop:.6g}",
             f"meas tran swing{index} pp v(out_p) from={SKIP_TIME:g} to={stop:.6g}",
@@ -214,35 +349,34 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
         f"* ring band {band}",
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
+        f'.include "{STDCELLS}"',
         *([f".temp {temp:g}"] if temp is not None else []),
         ".param " + " ".join(f"c{bit}={first >> bit & 1}" for bit in range(FINE_BITS)),
         "",
-        "* supplies",
-        f"Vcc vcc 0 {vcc:g}",
-        f"Vring vring 0 {vcc:g}",
-        f"Vload vload 0 {vcc:g}",
+        "* ---- Supplies ----------------------------------------------------------------",
+        "* The ring core, the loads and the 1.2 V side each have their own source.",
+        f"Vcc     vcc     0       {vcc:g}",
+        f"Vring   vring   0       {vcc:g}",
+        f"Vload   vload   0       {vcc:g}",
+        f"Vdd     vdd     0       {vdd:g}",
         "",
-        "* bias and fine code",
-        "Xbias nbias vcc 0 bias",
-        *[f"Vf{bit} f{bit} 0 {{{vcc:g}*c{bit}}}" for bit in range(FINE_BITS)],
-        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(FINE_BITS)) + " nbias vcc 0 tune_dac",
+        "* ---- Bias and fine code ------------------------------------------------------",
+        "Xbias   nbias   vcc     0       bias",
+        *[f"Vf{bit}     f{bit}      0       {{{vcc:g}*c{bit}}}" for bit in range(FINE_BITS)],
+        "Xdac    vtune " + " ".join(f"f{bit}" for bit in range(FINE_BITS)) + " nbias vcc 0 tune_dac",
         "",
-        "* reference and sel, CML sources through 300 ohm",
-        *ref, *sel,
-        "Rrefp refp ref_p 300",
-        "Rrefn refn ref_n 300",
-        "Rselp selp sel_p 300",
-        "Rseln seln sel_n 300",
+        "* ---- Control levels, as level_up and the logic drive them -------------------",
+        injector_source(vdd, clock),
+        f"Vhold   holds   0       {hold}",
+        f"Vinj_en inj_ens 0       {vcc:g}",
+        "Vmodin  modins  0       0",
+        "Vclk    clks    0       0",
+        *band_sources(schedule, vcc),
         "",
-        f"Xring out_p out_n ph_p ph_n ref_p ref_n sel_p sel_n {bits} vtune nbias vring 0 mring",
+        "Xring   out_p out_n ph_p ph_n ref_p ref_n sel_p sel_n b0 b1 b2 b3 vtune nbias vring 0 mring",
         "",
-        "* div23_cml, outbuf and tap cml2cmos inputs on out, pulser input on ph",
-        *loads,
-        "XQPp vload ph_p tp 0 npn13G2 Nx=2",
-        "XQPn vload ph_n tp 0 npn13G2 Nx=2",
-        "XMP tp nbias 0 0 sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u",
-        "",
-        ".options method=trap noopiter",
+        LOADS.format(source_ohm=SOURCE_OHM),
+        f".options method=trap {OPTIONS}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -258,7 +392,7 @@ def timing(estimate, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
     """Time step, start of the measurement and stop time for a ring of roughly this frequency."""
     step = 1 / (STEPS_PER_CYCLE * estimate * STEP_MARGIN)
     skip = SKIP_TIME + cycles[0] / estimate
-    stop = skip + (cycles[1] + 1.2) / (STOP_MARGIN * estimate)
+    stop = skip + (cycles[1] + STOP_EXTRA) / (STOP_MARGIN * estimate)
     return step, skip, stop
 
 
@@ -293,7 +427,8 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
         cpu += elapsed_seconds(text)
         for slot, index in enumerate(pending):
             step, skip, _ = timing(estimates[index], cycles)
-            time, out = read_waveform(folder / f"out{slot}.txt")
+            time, wave = read_run(folder / f"wave{slot}.txt")
+            out = wave["out"]
             try:
                 hz = frequency(time, out, skip, cycles[1])
             except MeasurementError:
@@ -306,13 +441,13 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
                 estimates[index] = hz
                 continue
             figures = values(text, [f"iring{slot}", f"icore{slot}", f"swing{slot}"])
-            feed_time, feed = read_waveform(folder / f"feed{slot}.txt")
+            sel_held(time, wave["sel"], time[time >= skip], opened=False)
             results[index] = {
                 "code": codes[index],
                 "frequency": hz,
                 "power": -(figures[f"iring{slot}"] + figures[f"icore{slot}"]) * supply,
                 "swing": figures[f"swing{slot}"],
-                "stage_delay": float(np.mean(delays(feed_time, feed, time, out, skip))),
+                "stage_delay": float(np.mean(delays(time, wave["feed"], time, out, skip))),
             }
     failed = [codes[index] for index, result in enumerate(results) if result is None]
     if failed:
@@ -330,27 +465,103 @@ def measure(where, band, code, folder, estimate=None, vcc=None, temp=None, cycle
                          cycles=cycles)[0]
 
 
-def open_run(where, band, code, folder, period, step, count=6, hold=3):
-    """Ring held open at the multiplexer and driven from ref at the ring's own period.
+def sweep_plan(estimates, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
+    """(start, skip, end) of each band's window in a run that steps through bands of these frequencies.
 
-    Returns the mean delay of the last stage (its input to out, rising) while
-    ref toggles, and the rising out edges counted while ref then stays low for
-    hold periods, which must be none.
+    Each band after the first is switched in at its start, and its periods are
+    measured from skip to end.
+    """
+    windows = []
+    start = 0.0
+    for index, hz in enumerate(estimates):
+        skip = start + (SKIP_TIME + cycles[0] / hz if index == 0 else SWITCH_SETTLE + SWITCH_CYCLES / hz)
+        end = skip + (cycles[1] + STOP_EXTRA) / (STOP_MARGIN * hz)
+        windows.append((start, skip, end))
+        start = end
+    return windows
+
+
+def measure_sweep(where, code, bands, folder, attempts=3, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
+    """Free-running ring at one fine code over several bands, stepped through in one run.
+
+    Returns {band: dict} with the frequency, the power of the ring core (mring,
+    bias and tune_dac), and the peak-to-peak swing of out_p. A band with too
+    few periods, or with fewer than 50 steps a cycle, is run again from its
+    measured frequency.
+    """
+    if not 0 <= code < FINE_CODES or not bands or not all(0 <= band < BANDS for band in bands):
+        raise ValueError(f"fine code {code} or bands {bands} out of range")
+    folder = prepare(folder)
+    estimates = {band: guess(band, code, where.get("name", "")) for band in bands}
+    results = {}
+    for _ in range(attempts):
+        pending = [band for band in bands if band not in results]
+        if not pending:
+            break
+        windows = sweep_plan([estimates[band] for band in pending], cycles)
+        step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * max(estimates[band] for band in pending))
+        schedule = [(start, band) for band, (start, _, _) in zip(pending, windows)]
+        text = run(ring_deck(where, schedule, [(code, windows[-1][2], step)]), folder, "sweep")
+        time, wave = read_run(folder / "wave0.txt")
+        edges = rising_crossings(time, wave["out"])
+        for band, (start, skip, end) in zip(pending, windows):
+            end = min(end, time[-1])
+            try:
+                hz = frequency(time, wave["out"], skip, cycles[1], end)
+            except MeasurementError:
+                seen = edges[(edges > start + SWITCH_SETTLE) & (edges <= end)]
+                if seen.size < 2:
+                    raise
+                estimates[band] = (seen.size - 1) / (seen[-1] - seen[0])
+                continue
+            if hz * step * STEPS_PER_CYCLE > 1.0:
+                estimates[band] = hz
+                continue
+            inside = (time >= skip) & (time <= end)
+            sel_held(time, wave["sel"], time[inside], opened=False)
+            try:
+                power = (mean_power(time, wave["iring"], where["vcc"], skip, end)
+                         + mean_power(time, wave["icore"], where["vcc"], skip, end))
+            except WaveformError as error:
+                raise MeasurementError(str(error)) from None
+            results[band] = {
+                "frequency": hz,
+                "power": power,
+                "swing": float(np.ptp(wave["outp"][inside])),
+            }
+    failed = [band for band in bands if band not in results]
+    if failed:
+        raise SimulationError(f"fine code {code}, bands {failed}: no run with {cycles[1]} whole "
+                              f"periods at {STEPS_PER_CYCLE} steps a cycle after {attempts} tries")
+    return results
+
+
+def open_run(where, band, code, folder, period, step, count=5, hold=2):
+    """Ring driven from ref through the multiplexer, with the pulser in hold.
+
+    ref is high for half a ring period in every two, so sel is open from half
+    a period before each rising out edge until a period after it, and the
+    rising edges of out keep the spacing that they have in the free ring.
+    Returns the mean delay of the last stage (its input to out, rising) with
+    sel checked open at both ends of every delay, and the rising out edges
+    counted while ref then stays low for hold periods, which must be none.
     """
     folder = prepare(folder)
-    quiet = REF_START + count * period
+    quiet = REF_START + count * 2 * period
     stop = quiet + hold * period
-    text = run(ring_deck(where, band, [(code, stop, step)], sel_open=True, ref_clock=(period, count)), folder, "open")
-    time, out = read_waveform(folder / "out0.txt")
-    feed_time, feed = read_waveform(folder / "feed0.txt")
-    skip = REF_START + 2 * period
-    lag = delays(feed_time, feed, time, out, skip)
-    lag = lag[lag < period / 2]
-    if not lag.size:
+    deck = ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count))
+    text = run(deck, folder, "open")
+    time, wave = read_run(folder / "wave0.txt")
+    starts, ends = edge_pairs(time, wave["feed"], time, wave["out"], REF_START + 4 * period)
+    keep = (ends - starts < period / 2) & (ends < quiet)
+    if not np.any(keep):
         raise MeasurementError("no tap-to-out delay while ref toggles")
-    edges = rising_crossings(time, out)
+    starts, ends = starts[keep], ends[keep]
+    sel_held(time, wave["sel"], np.concatenate([starts, ends]), opened=True)
+    edges = rising_crossings(time, wave["out"])
     return {
-        "stage_delay": float(np.mean(lag)),
+        "stage_delay": float(np.mean(ends - starts)),
+        "delays": int(starts.size),
         "edges_held": int(np.count_nonzero(edges > quiet + period)),
         "cpu": elapsed_seconds(text),
     }
@@ -432,3 +643,38 @@ def lock_point(band, target_hz, where, folder, runs=LOCK_RUNS):
         at(other)
         lower, upper = sorted((best, other))
     return best, (points[upper] - points[lower]) / (upper - lower)
+
+
+def nearest_band(table, target_hz):
+    """The band of {band: {code: Hz}} whose mid fine code runs nearest the target, as pick_band takes it."""
+    middle = FINE_CODES // 2
+    bands = [band for band in table if middle in table[band]]
+    if not bands:
+        raise MeasurementError(f"no band holds the mid fine code {middle}")
+    return min(bands, key=lambda band: abs(math.log(table[band][middle] / target_hz)))
+
+
+def fine_estimate(codes, target_hz):
+    """Fine code where a curve through {code: Hz} comes nearest the target.
+
+    Three codes give a parabola and two a line. The result only places the
+    runs that lock_fit takes, so it need not be exact.
+    """
+    if len(codes) < 2 or not all(value > 0 and math.isfinite(value) for value in codes.values()):
+        raise MeasurementError(f"fine codes {sorted(codes)} do not give a curve")
+    order = sorted(codes)
+    curve = np.polyfit(order, [codes[code] for code in order], min(2, len(order) - 1))
+    every = np.arange(FINE_CODES)
+    return int(every[np.argmin(np.abs(np.polyval(curve, every) - target_hz))])
+
+
+def lock_fit(points, target_hz):
+    """Fine code nearest the target and the ring gain in Hz per LSB, from a line through {code: Hz}."""
+    if len(points) < 2 or not all(value > 0 and math.isfinite(value) for value in points.values()):
+        raise MeasurementError(f"lock runs {sorted(points)} do not give a line")
+    order = sorted(points)
+    gain, offset = np.polyfit(order, [points[code] for code in order], 1)
+    if not gain > 0:
+        raise MeasurementError(f"fine code does not raise the frequency over codes {order}")
+    code = int(min(max(round((target_hz - offset) / gain), 0), FINE_CODES - 1))
+    return code, float(gain)
