@@ -10,9 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from khoris.ring import (BANDS, FINE_CODES, FIT_CYCLES, FIT_SPAN, SWEEP_GROUP, band_figures,   # noqa: E402
-                         child_cpu, fine_estimate, lock_fit, lsb_max_pct, measure_codes,
-                         measure_sweep, nearest_band, open_run, timing)
+from khoris.ring import (BANDS, FINE_CODES, FIT_SPAN, SWEEP_GROUP, band_figures, child_cpu,   # noqa: E402
+                         fine_estimate, lock_runs, lsb_max_pct, measure_sweep, nearest_band, open_run,
+                         timing)
 from khoris.spice import corner                                                                   # noqa: E402
 
 TARGET      = 3.2e9            # N = 32
@@ -39,35 +39,34 @@ def main():
     table = {band: {code: row["frequency"] for code, row in codes.items()} for band, codes in rows.items()}
     (folder / "table.json").write_text(json.dumps({"corner": where["name"], "table": table}, indent=1))
 
-    # lock point for N = 32 from three runs about the table's estimate
+    # lock point for N = 32 about the table's estimate
     band = nearest_band(table, TARGET)
     guess = min(max(fine_estimate(table[band], TARGET), FIT_SPAN), FINE_CODES - 1 - FIT_SPAN)
-    fit_codes = [guess - FIT_SPAN, guess, guess + FIT_SPAN]
-    fit = measure_codes(where, band, fit_codes, folder / "lock", cycles=FIT_CYCLES)
-    code, gain = lock_fit({row["code"]: row["frequency"] for row in fit}, TARGET)
-    nearest = fit[1]
+    lock = lock_runs(where, band, guess, TARGET, folder / "lock")
 
     # tap stage driven with sel open
-    held = open_run(where, band, guess, folder / "open", 1 / nearest["frequency"], timing(nearest["frequency"])[0])
+    held = open_run(where, band, guess, folder / "open", 1 / lock["frequency"], timing(lock["frequency"])[0])
 
     swings = [row["swing"] for codes in rows.values() for row in codes.values()]
     figures = band_figures(table)
     figures.update({
         "lsb_max_pct":           lsb_max_pct(table),
         "lock_band":             band,
-        "lock_fine":             code,
-        "lock_gain_mhz_per_lsb": gain / 1e6,
-        "power_mw":              nearest["power"] * 1e3,
-        "power_ghz":             nearest["frequency"] / 1e9,
+        "lock_fine":             lock["code"],
+        "lock_gain_mhz_per_lsb": lock["gain"] / 1e6,
+        "power_mw":              lock["power"] * 1e3,
+        "power_ghz":             lock["frequency"] / 1e9,
         "power_band":            band,
         "power_fine":            guess,
+        "table_fine":            guess,
         "swing_min_mv":          min(swings) * 1e3,
         "swing_max_mv":          max(swings) * 1e3,
-        "tap_delay_closed_ps":   nearest["stage_delay"] * 1e12,
+        "tap_delay_closed_ps":   lock["stage_delay"] * 1e12,
         "tap_delay_open_ps":     held["stage_delay"] * 1e12,
-        "tap_delay_diff_ps":     abs(held["stage_delay"] - nearest["stage_delay"]) * 1e12,
-        "open_held_edges":       held["edges_held"],
+        "tap_delay_diff_ps":     abs(held["stage_delay"] - lock["stage_delay"]) * 1e12,
+        "closed_delays":         lock["delays"],
         "open_delays":           held["delays"],
+        "open_held_edges":       held["edges_held"],
     })
     figures["cpu_s"] = child_cpu() - start
     for name, value in figures.items():

@@ -22,8 +22,11 @@ SKIP_TIME       = 0.25e-9
 SKIP_CYCLES     = 1
 MEASURE_CYCLES  = 2
 LOCK_CYCLES     = (4, 12)      # the lock search resolves one LSB, near 0.05 % of f
-FIT_CYCLES      = (1, 5)
+FIT_CYCLES      = (1, 4)
+SETTLE_CYCLES   = (14, 5)      # self-heating moves f by 0.5 % over the first 14 periods
+AGE_WINDOW      = (4, 10)      # periods after start over which both tap delays are taken
 FIT_SPAN        = 24           # lock_fit's runs lie this far either side of the estimate
+FIT_MARGIN      = 1.02         # the run at guess + FIT_SPAN is the fastest
 STOP_EXTRA      = 1.1          # a window of N + 1.1 periods holds N whole ones at any phase
 STEP_MARGIN     = 1.04
 SEL_HELD        = 0.8
@@ -43,14 +46,15 @@ SOURCE_OHM      = 300          # logic and level_up outputs
 OPTIONS         = "rshunt=1e8 noopiter"
 SWITCH_SETTLE   = 60e-12       # band bits and the bank switch inverters
 SWEEP_GROUP     = 4            # bands stepped through in one run
-SWITCH_CYCLES   = 0.5          # periods skipped after a band step
+SWITCH_CYCLES   = 1.0          # periods skipped after a band step
+SWEEP_CYCLES    = (1, 1)
 
 # Period of the typical corner against band and fine code, used only to size
 # time steps and run lengths: a quadratic in the bands below the top, each
 # term with a part that grows toward fine code 0. Each measurement is checked
 # against the step that it ran with.
-PERIOD_TERMS    = ((0.176e-9, 0.047e-9), (28.5e-12, 12.8e-12), (0.33e-12, 0.14e-12))
-CORNER_SPEED    = {"tt": 1.01, "slow": 0.80, "fast": 1.23}
+PERIOD_TERMS    = ((169.4e-12, 43.6e-12), (28.07e-12, 12.73e-12), (0.374e-12, 0.126e-12))
+CORNER_SPEED    = {"tt": 1.0, "slow": 0.79, "fast": 1.22}
 
 
 class MeasurementError(ValueError):
@@ -222,6 +226,23 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def library_cell(path, name):
+    """One subcircuit of a SPICE library, .subckt to .ends, so a deck need not parse the whole file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no cell library {path}")
+    lines, inside = [], False
+    for line in path.read_text().split("\n"):
+        fields = line.split()
+        if fields[:2] and fields[0].lower() == ".subckt" and fields[1:2] == [name]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if fields and fields[0].lower() == ".ends":
+                return lines
+    raise SimulationError(f"{path}: no complete subcircuit {name}")
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
 
@@ -349,7 +370,7 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None):
         f"* ring band {band}",
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
-        f'.include "{STDCELLS}"',
+        *library_cell(STDCELLS, "sg13g2_inv_1"),
         *([f".temp {temp:g}"] if temp is not None else []),
         ".param " + " ".join(f"c{bit}={first >> bit & 1}" for bit in range(FINE_BITS)),
         "",
@@ -377,6 +398,9 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None):
         "",
         LOADS.format(source_ohm=SOURCE_OHM),
         f".options method=trap {OPTIONS}",
+        "* The bias also has a zero-current solution, so the operating point is",
+        "* pointed at its working one.",
+        ".nodeset v(nbias)=1.105 v(xbias.d)=1.32 v(xbias.g)=0.745",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -481,8 +505,18 @@ def sweep_plan(estimates, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
     return windows
 
 
-def measure_sweep(where, code, bands, folder, attempts=3, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
+def gray_order(bands):
+    """The bands in the order of a Gray count, so that a run of them steps one band bit at a time."""
+    def position(band):
+        return band ^ band >> 1 ^ band >> 2 ^ band >> 3
+    return sorted(bands, key=position)
+
+
+def measure_sweep(where, code, bands, folder, attempts=3, cycles=SWEEP_CYCLES):
     """Free-running ring at one fine code over several bands, stepped through in one run.
+
+    The bands run in the order of gray_order, because a step of two band bits
+    takes several periods to settle where a step of one takes one.
 
     Returns {band: dict} with the frequency, the power of the ring core (mring,
     bias and tune_dac), and the peak-to-peak swing of out_p. A band with too
@@ -495,7 +529,7 @@ def measure_sweep(where, code, bands, folder, attempts=3, cycles=(SKIP_CYCLES, M
     estimates = {band: guess(band, code, where.get("name", "")) for band in bands}
     results = {}
     for _ in range(attempts):
-        pending = [band for band in bands if band not in results]
+        pending = gray_order([band for band in bands if band not in results])
         if not pending:
             break
         windows = sweep_plan([estimates[band] for band in pending], cycles)
@@ -552,8 +586,8 @@ def open_run(where, band, code, folder, period, step, count=5, hold=2):
     deck = ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count))
     text = run(deck, folder, "open")
     time, wave = read_run(folder / "wave0.txt")
-    starts, ends = edge_pairs(time, wave["feed"], time, wave["out"], REF_START + 4 * period)
-    keep = (ends - starts < period / 2) & (ends < quiet)
+    starts, ends = edge_pairs(time, wave["feed"], time, wave["out"], REF_START + AGE_WINDOW[0] * period)
+    keep = (ends - starts < period / 2) & (ends < min(quiet, REF_START + AGE_WINDOW[1] * period))
     if not np.any(keep):
         raise MeasurementError("no tap-to-out delay while ref toggles")
     starts, ends = starts[keep], ends[keep]
@@ -668,13 +702,75 @@ def fine_estimate(codes, target_hz):
     return int(every[np.argmin(np.abs(np.polyval(curve, every) - target_hz))])
 
 
-def lock_fit(points, target_hz):
-    """Fine code nearest the target and the ring gain in Hz per LSB, from a line through {code: Hz}."""
+def lock_fit(points, target_hz, anchor=None):
+    """Fine code nearest the target and the ring gain in Hz per LSB, from a line through {code: Hz}.
+
+    With an anchor (code, Hz) the line takes its slope from the points and
+    passes through the anchor.
+    """
     if len(points) < 2 or not all(value > 0 and math.isfinite(value) for value in points.values()):
         raise MeasurementError(f"lock runs {sorted(points)} do not give a line")
     order = sorted(points)
     gain, offset = np.polyfit(order, [points[code] for code in order], 1)
     if not gain > 0:
         raise MeasurementError(f"fine code does not raise the frequency over codes {order}")
+    if anchor is not None:
+        code, hz = anchor
+        if not (hz > 0 and math.isfinite(hz)):
+            raise MeasurementError(f"anchor frequency {hz} is not a positive number")
+        offset = hz - gain * code
     code = int(min(max(round((target_hz - offset) / gain), 0), FINE_CODES - 1))
     return code, float(gain)
+
+
+def lock_runs(where, band, guess, target_hz, folder, span=FIT_SPAN, attempts=3):
+    """Three runs about a fine code estimate, in one process.
+
+    Short runs at guess - span and guess + span give the gain. A long run at
+    guess gives the settled frequency, through which the line passes, and the
+    power, swing and tap delay there. The tap delay is taken over AGE_WINDOW,
+    as in open_run, because self-heating still moves the delays then.
+    """
+    if not span <= guess < FINE_CODES - span:
+        raise ValueError(f"fine code {guess} lies within {span} of an end")
+    folder = prepare(folder)
+    plans = [(guess - span, FIT_CYCLES), (guess + span, FIT_CYCLES), (guess, SETTLE_CYCLES)]
+    hz = target_hz
+    for _ in range(attempts):
+        step = timing(hz * FIT_MARGIN)[0]
+        text = run(ring_deck(where, band, [(code, timing(hz, cycles)[2], step) for code, cycles in plans]),
+                   folder, "lock")
+        found = []
+        for slot, (code, cycles) in enumerate(plans):
+            time, wave = read_run(folder / f"wave{slot}.txt")
+            skip = timing(hz, cycles)[1]
+            found.append((time, wave, frequency(time, wave["out"], skip, cycles[1]), skip))
+        fastest = max(measured for _, _, measured, _ in found)
+        if fastest * step * STEPS_PER_CYCLE <= 1.0:
+            break
+        hz = fastest
+    else:
+        raise SimulationError(f"band {band}: lock runs below {STEPS_PER_CYCLE} steps a cycle after {attempts} tries")
+    time, wave, settled, skip = found[2]
+    sel_held(time, wave["sel"], time[time >= SKIP_TIME + 1 / settled], opened=False)
+    period = 1 / settled
+    starts, ends = edge_pairs(time, wave["feed"], time, wave["out"], REF_START + AGE_WINDOW[0] * period)
+    keep = ends < REF_START + AGE_WINDOW[1] * period
+    if not np.any(keep):
+        raise MeasurementError("no tap delay in the age window")
+    stop = min(time[-1], skip + SETTLE_CYCLES[1] * period)
+    try:
+        power = (mean_power(time, wave["iring"], where["vcc"], skip, stop)
+                 + mean_power(time, wave["icore"], where["vcc"], skip, stop))
+    except WaveformError as error:
+        raise MeasurementError(str(error)) from None
+    code, gain = lock_fit({guess - span: found[0][2], guess + span: found[1][2]}, target_hz, anchor=(guess, settled))
+    return {
+        "code": code,
+        "gain": gain,
+        "frequency": settled,
+        "power": power,
+        "swing": float(np.ptp(wave["outp"][time >= skip])),
+        "stage_delay": float(np.mean((ends - starts)[keep])),
+        "delays": int(np.count_nonzero(keep)),
+    }

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from khoris import ring
-from khoris.ring import (MeasurementError, band_figures, delays, frequency, lock_point, lsb_max_pct,
-                         pick_band, read_waveform, rising_crossings)
+from khoris.ring import (MeasurementError, band_figures, band_sources, delays, edge_pairs, fine_estimate,
+                         frequency, gray_order, lock_fit, lock_point, lsb_max_pct, nearest_band, pick_band,
+                         read_run, read_waveform, rising_crossings, sel_held, sweep_plan)
 
 CASES = Path(__file__).resolve().parent / "cases" / "ring"
 
@@ -213,3 +214,263 @@ def test_pick_band_takes_the_nearest_mid_code(monkeypatch, target, expected):
     calls = fake_ring(monkeypatch, lambda band, code: 1.0e9 * 1.1 ** band * (1 + 0.1 * code / 511))
     assert pick_band(target, {}, "unused") == expected
     assert len(calls) <= 6
+
+
+# ---- Edge pairs and frequency windows ------------------------------------------
+
+def test_edge_pairs_give_start_and_end_times():
+    time, first = sine(2.5e9)
+    _, second = sine(2.5e9, phase=-2 * np.pi * 2.5e9 * 40e-12)
+    starts, ends = edge_pairs(time, first, time, second, skip=0.5e-9)
+    assert starts[0] == pytest.approx(0.8e-9, abs=0.2e-12)
+    assert np.all(ends - starts == pytest.approx(40e-12, abs=0.2e-12))
+    _, ends = edge_pairs(time, second, time, first, skip=0.5e-9)
+    assert np.all(np.diff(ends) > 0)
+
+
+def test_frequency_stops_at_its_window():
+    slow_time, slow = sine(1e9, stop=4e-9)
+    fast_time, fast = sine(2e9, stop=4e-9)
+    time = np.concatenate([slow_time, fast_time[fast_time > 0] + 4e-9])
+    value = np.concatenate([slow, fast[fast_time > 0]])
+    assert frequency(time, value, 0.5e-9, 2, stop=3.9e-9) == pytest.approx(1e9, rel=1e-3)
+    assert frequency(time, value, 4.2e-9, 2) == pytest.approx(2e9, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        frequency(time, value, 0.5e-9, 4, stop=3.9e-9)
+
+
+# ---- sel state ---------------------------------------------------------------
+
+def sel_wave(open_level=0.35, closed_level=-0.3):
+    """sel open for the first half of each nanosecond, closed for the second, 20 ps edges."""
+    time = np.arange(0, 4e-9, 1e-12)
+    phase = (time * 1e9) % 1.0
+    ramp = np.clip((0.5 - np.abs(phase - 0.25) * 2) / 0.04, -1, 1)
+    return time, np.where(ramp > 0, ramp * open_level, -ramp * closed_level)
+
+
+def test_sel_held_open_and_closed():
+    time, sel = sel_wave()
+    assert sel_held(time, sel, [0.2e-9, 1.25e-9, 2.3e-9], opened=True) == pytest.approx(1.0)
+    assert sel_held(time, sel, [0.7e-9, 1.8e-9], opened=False) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        sel_held(time, sel, [0.2e-9, 0.7e-9], opened=True)
+    with pytest.raises(MeasurementError):
+        sel_held(time, sel, [0.2e-9], opened=False)
+
+
+def test_sel_held_refuses_an_instant_near_the_edge():
+    time, sel = sel_wave()
+    near = 0.485e-9
+    assert np.interp(near, time, sel) / 0.35 == pytest.approx(0.75)
+    with pytest.raises(MeasurementError):
+        sel_held(time, sel, [0.25e-9, near], opened=True)
+    assert sel_held(time, sel, [0.25e-9, 0.482e-9], opened=True) == pytest.approx(0.9)
+
+
+def test_sel_that_never_opens_or_has_no_samples_raises():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        sel_held(time, np.full_like(time, -0.3), [0.5e-9], opened=True)
+    with pytest.raises(MeasurementError):
+        sel_held(time, np.full_like(time, -0.3), [], opened=False)
+    with pytest.raises(MeasurementError):
+        sel_held(time, np.full_like(time, -0.3), [2e-9], opened=False)
+    with pytest.raises(MeasurementError):
+        sel_held(time[:-1], np.full_like(time, -0.3), [0.5e-9], opened=False)
+
+
+# ---- Run files ---------------------------------------------------------------
+
+def write_run(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_run_file_reads_every_column(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    columns = {name: np.full_like(time, index) for index, name in enumerate(ring.COLUMNS)}
+    read_time, read = read_run(write_run(tmp_path / "wave0.txt", time, columns))
+    assert np.allclose(read_time, time)
+    assert [read[name][0] for name in ring.COLUMNS] == list(range(len(ring.COLUMNS)))
+
+
+def test_run_file_without_a_column_or_garbled_raises(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    columns = {name: np.zeros_like(time) for name in ring.COLUMNS if name != "sel"}
+    with pytest.raises(MeasurementError):
+        read_run(write_run(tmp_path / "short.txt", time, columns))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time " + " ".join(ring.COLUMNS) + "\n0 1 2 x 4 5 6\n")
+    with pytest.raises(MeasurementError):
+        read_run(garbled)
+    with pytest.raises(MeasurementError):
+        read_run(tmp_path / "none.txt")
+
+
+# ---- Band sweep --------------------------------------------------------------
+
+def test_gray_order_steps_one_bit():
+    order = gray_order(range(16))
+    assert sorted(order) == list(range(16))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+    assert gray_order([15, 14, 13, 12]) == [12, 13, 15, 14]
+
+
+def test_sweep_plan_windows_hold_their_periods():
+    estimates = [1e9, 2e9, 4e9]
+    windows = sweep_plan(estimates, cycles=(1, 2))
+    assert windows[0][0] == 0.0
+    for (start, skip, end), following, hz in zip(windows, windows[1:] + [(None,)], estimates):
+        assert start < skip < end
+        assert end - skip >= 3 / hz
+        if following[0] is not None:
+            assert following[0] == end
+    assert windows[0][1] == pytest.approx(ring.SKIP_TIME + 1e-9)
+    assert windows[1][1] - windows[1][0] == pytest.approx(ring.SWITCH_SETTLE + ring.SWITCH_CYCLES / 2e9)
+
+
+def test_band_sources_step_only_the_changed_bits():
+    lines = band_sources([(0.0, 12), (1e-9, 13), (2e-9, 15)], 2.5)
+    assert lines[0].endswith("pwl(0 0 1e-09 0 1.02e-09 2.5)")
+    assert lines[1].endswith("pwl(0 0 2e-09 0 2.02e-09 2.5)")
+    assert lines[2].endswith(" 2.5") and lines[3].endswith(" 2.5")
+    with pytest.raises(ValueError):
+        band_sources([(1e-9, 3)], 2.5)
+    with pytest.raises(ValueError):
+        band_sources([(0.0, 16)], 2.5)
+
+
+def fake_sweep(monkeypatch, hz_of_band, sel_level=-0.3, steps=60):
+    """ngspice stand-in that writes a run whose ring follows the deck's band bits."""
+    calls = []
+
+    def run(deck, folder, name):
+        stop = float(next(line for line in deck.split("\n") if line.startswith("tran ")).split()[2])
+        sources = {line.split()[0]: line.split(None, 3)[3] for line in deck.split("\n") if line.startswith("Vb")}
+        switches = sorted({0.0} | {float(number) for source in sources.values() if source.startswith("pwl(")
+                                   for number in source[4:-1].split()[2::4]})
+        time = np.arange(0, stop, 1 / (steps * max(hz_of_band(band) for band in range(16))))
+
+        def band_at(moment):
+            return sum(1 << bit for bit in range(4) if level(sources[f"Vb{bit}"], moment) > 1.0)
+
+        def level(source, moment):
+            if not source.startswith("pwl("):
+                return float(source)
+            numbers = [float(number) for number in source[4:-1].split()]
+            return np.interp(moment, numbers[0::2], numbers[1::2])
+
+        phase = np.zeros_like(time)
+        for index in range(1, time.size):
+            phase[index] = phase[index - 1] + hz_of_band(band_at(time[index])) * (time[index] - time[index - 1])
+        calls.append([band_at(moment + ring.BIT_EDGE + 1e-12) for moment in switches])
+        columns = {"out": np.sin(2 * np.pi * phase), "feed": np.sin(2 * np.pi * phase - 1), "sel": np.full_like(time, sel_level),
+                   "outp": 2.3 + 0.15 * np.sin(2 * np.pi * phase), "iring": np.full_like(time, -4e-3),
+                   "icore": np.full_like(time, -1e-3)}
+        write_run(Path(folder) / "wave0.txt", time, columns)
+        return "Total elapsed time (seconds) = 1.0\n"
+
+    monkeypatch.setattr(ring, "run", run)
+    return calls
+
+
+def test_sweep_measures_each_band_in_gray_order(monkeypatch, tmp_path):
+    calls = fake_sweep(monkeypatch, lambda band: 2e9 * 1.08 ** band)
+    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+    found = ring.measure_sweep(where, 256, [4, 5, 6, 7], tmp_path)
+    assert calls[0] == [6, 7, 5, 4]
+    for band in (4, 5, 6, 7):
+        assert found[band]["frequency"] == pytest.approx(2e9 * 1.08 ** band, rel=2e-3)
+        assert found[band]["power"] == pytest.approx(5e-3 * 2.5, rel=1e-3)
+        assert found[band]["swing"] == pytest.approx(0.3, rel=0.02)
+
+
+def test_sweep_runs_again_when_the_guess_is_low(monkeypatch, tmp_path):
+    calls = fake_sweep(monkeypatch, lambda band: 1.25 * ring.guess(band, 0, "tt"))
+    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+    found = ring.measure_sweep(where, 0, [8, 9], tmp_path)
+    assert len(calls) >= 2
+    assert found[9]["frequency"] == pytest.approx(1.25 * ring.guess(9, 0, "tt"), rel=2e-3)
+
+
+def test_sweep_with_sel_open_fails(monkeypatch, tmp_path):
+    fake_sweep(monkeypatch, lambda band: 2e9, sel_level=0.3)
+    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+    with pytest.raises(MeasurementError):
+        ring.measure_sweep(where, 0, [3], tmp_path)
+
+
+# ---- Lock estimate -----------------------------------------------------------
+
+@pytest.mark.parametrize("mids, expected", [((3.0, 3.25, 3.5), 1), ((3.5, 3.25, 3.0), 1), ((3.0, 3.41), 1)],
+                         ids=["rising", "reversed", "nearest in ratio"])
+def test_nearest_band_takes_the_mid_code_nearest_the_target(mids, expected):
+    table = {band: {0: mid * 0.9e9, 256: mid * 1e9, 511: mid * 1.1e9} for band, mid in enumerate(mids)}
+    assert nearest_band(table, 3.2e9) == expected
+
+
+def test_nearest_band_without_mid_codes_raises():
+    with pytest.raises(MeasurementError):
+        nearest_band({0: {0: 3e9, 511: 3.4e9}}, 3.2e9)
+
+
+def test_fine_estimate_solves_the_curve():
+    def curve(code):
+        return 3.0e9 + 0.8e6 * code + 600 * code ** 2
+    codes = {code: curve(code) for code in (0, 256, 511)}
+    exact = min(range(512), key=lambda code: abs(curve(code) - 3.2e9))
+    assert fine_estimate(codes, 3.2e9) == exact
+    line = {0: 3.0e9, 511: 3.0e9 + 511 * 1e6}
+    assert fine_estimate(line, 3.2e9) == 200
+    assert fine_estimate(line, 9e9) == 511
+
+
+def test_fine_estimate_refuses_garbled_input():
+    for codes in ({0: 3e9}, {0: 3e9, 511: float("nan")}, {0: 3e9, 511: -1.0}):
+        with pytest.raises(MeasurementError):
+            fine_estimate(codes, 3.2e9)
+
+
+def test_lock_fit_known_answer_and_ends():
+    points = {300: 3.2e9 - 24 * 1.6e6, 324: 3.2e9, 348: 3.2e9 + 24 * 1.6e6}
+    assert lock_fit(points, 3.2e9) == (324, pytest.approx(1.6e6))
+    assert lock_fit(points, 3.2e9 + 10 * 1.6e6)[0] == 334
+    assert lock_fit({0: 3.3e9, 24: 3.3e9 + 24e6}, 3.2e9)[0] == 0
+    assert lock_fit({487: 3.0e9, 511: 3.0e9 + 24e6}, 3.2e9)[0] == 511
+
+
+def test_lock_fit_refuses_a_falling_line_or_one_point():
+    with pytest.raises(MeasurementError):
+        lock_fit({300: 3.3e9, 348: 3.2e9}, 3.25e9)
+    with pytest.raises(MeasurementError):
+        lock_fit({300: 3.2e9}, 3.2e9)
+    with pytest.raises(MeasurementError):
+        lock_fit({300: 3.2e9, 348: float("inf")}, 3.2e9)
+
+
+def test_lock_fit_anchor_moves_the_line_not_its_slope():
+    points = {300: 3.2e9 - 24 * 1.6e6, 348: 3.2e9 + 24 * 1.6e6}
+    assert lock_fit(points, 3.2e9, anchor=(324, 3.2e9 + 8 * 1.6e6)) == (316, pytest.approx(1.6e6))
+    assert lock_fit(points, 3.2e9, anchor=(324, 3.2e9 - 8 * 1.6e6)) == (332, pytest.approx(1.6e6))
+    with pytest.raises(MeasurementError):
+        lock_fit(points, 3.2e9, anchor=(324, float("nan")))
+
+
+# ---- Deck parts --------------------------------------------------------------
+
+def test_library_cell_takes_one_subcircuit(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt inv_2 Y A VDD VSS\nXN0 Y A VSS VSS n\n.ends\n"
+                       ".subckt inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\nXP0 Y A VDD VDD p\n.ends\n")
+    assert ring.library_cell(library, "inv_1") == [".subckt inv_1 Y A VDD VSS", "XN0 Y A VSS VSS n",
+                                                   "XP0 Y A VDD VDD p", ".ends"]
+    with pytest.raises(ring.SimulationError):
+        ring.library_cell(library, "inv_4")
+    with pytest.raises(ring.SimulationError):
+        ring.library_cell(tmp_path / "none.spice", "inv_1")
+    library.write_text(".subckt inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n")
+    with pytest.raises(ring.SimulationError):
+        ring.library_cell(library, "inv_1")
