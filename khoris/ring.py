@@ -29,7 +29,7 @@ FIT_SPAN        = 24           # lock_fit's runs lie this far either side of the
 FIT_MARGIN      = 1.02         # the run at guess + FIT_SPAN is the fastest
 STOP_EXTRA      = 1.1          # a window of N + 1.1 periods holds N whole ones at any phase
 STEP_MARGIN     = 1.04
-SEL_HELD        = 0.8
+SEL_HELD        = 0.5          # a steering pair at half its swing passes over 95 % of its tail
 COLUMNS         = ["out", "feed", "sel", "outp", "iring", "icore"]
 STOP_MARGIN     = 0.95
 LOCK_RUNS       = 10
@@ -44,6 +44,10 @@ SOURCE_OHM      = 300          # logic and level_up outputs
 # iteration always fails there, so the operating point goes straight to gmin
 # stepping.
 OPTIONS         = "rshunt=1e8 noopiter"
+# Levels below vcc at which the divider cell's clock followers are held for
+# the operating point, tried in turn where gmin stepping fails.
+CLOCK_HOLDS     = ((0.7904, 1.1385), (0.75, 1.10), (0.83, 1.18), (0.77, 1.16))
+FIRST_STEP      = 1e-12        # the held clock followers let go at the first time point
 SWITCH_SETTLE   = 60e-12       # band bits and the bank switch inverters
 SWEEP_GROUP     = 4            # bands stepped through in one run
 SWITCH_CYCLES   = 1.0          # periods skipped after a band step
@@ -330,7 +334,7 @@ XCw_bia nbias   0       cparasitic c=20f
 """
 
 
-def ring_deck(where, band, runs, vcc=None, temp=None, clock=None):
+def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, hold_levels=CLOCK_HOLDS[0]):
     """Bias, tune_dac and mring with the top level's next stages, one transient for each (code, stop, step).
 
     band is one band, or a list of (time, band) that steps the band bits
@@ -354,7 +358,7 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None):
         if index:
             control += [f"alterparam c{bit}={code >> bit & 1}" for bit in range(FINE_BITS)] + ["reset"]
         control += [
-            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            f"tran {FIRST_STEP:.4g} {stop:.6g} 0 {step:.4g}",
             "let out = v(out_p) - v(out_n)",
             "let feed = v(xring.q_p) - v(xring.q_n)",
             "let sel = v(sel_p) - v(sel_n)",
@@ -401,6 +405,10 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None):
         "* The bias also has a zero-current solution, so the operating point is",
         "* pointed at its working one.",
         ".nodeset v(nbias)=1.105 v(xbias.d)=1.32 v(xbias.g)=0.745",
+        "* With ph standing at its full swing, gmin stepping fails in the first",
+        "* divider cell at the slow corner. Its clock followers are held at the",
+        "* levels of a 0.35 V clock for the operating point only.",
+        f".ic v(xcell0.ck_p)={vcc - hold_levels[0]:.4g} v(xcell0.ck_n)={vcc - hold_levels[1]:.4g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -410,6 +418,18 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def run_ring(make_deck, folder, name, holds=CLOCK_HOLDS):
+    """Run a ring deck, built again with the next clock hold levels where its operating point fails."""
+    for hold in holds:
+        try:
+            return run(make_deck(hold), folder, name)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or "operating point could not be simulated" not in log.read_text(errors="replace"):
+                raise
+    raise SimulationError(f"{name}: no operating point with any of {len(holds)} clock hold levels; see {log}")
 
 
 def timing(estimate, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
@@ -447,7 +467,7 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
         for index in pending:
             step, _, stop = timing(estimates[index], cycles)
             runs.append((codes[index], stop, step))
-        text = run(ring_deck(where, band, runs, vcc, temp), folder, "ring")
+        text = run_ring(lambda hold: ring_deck(where, band, runs, vcc, temp, hold_levels=hold), folder, "ring")
         cpu += elapsed_seconds(text)
         for slot, index in enumerate(pending):
             step, skip, _ = timing(estimates[index], cycles)
@@ -535,7 +555,8 @@ def measure_sweep(where, code, bands, folder, attempts=3, cycles=SWEEP_CYCLES):
         windows = sweep_plan([estimates[band] for band in pending], cycles)
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * max(estimates[band] for band in pending))
         schedule = [(start, band) for band, (start, _, _) in zip(pending, windows)]
-        text = run(ring_deck(where, schedule, [(code, windows[-1][2], step)]), folder, "sweep")
+        text = run_ring(lambda hold: ring_deck(where, schedule, [(code, windows[-1][2], step)], hold_levels=hold),
+                        folder, "sweep")
         time, wave = read_run(folder / "wave0.txt")
         edges = rising_crossings(time, wave["out"])
         for band, (start, skip, end) in zip(pending, windows):
@@ -583,8 +604,8 @@ def open_run(where, band, code, folder, period, step, count=5, hold=2):
     folder = prepare(folder)
     quiet = REF_START + count * 2 * period
     stop = quiet + hold * period
-    deck = ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count))
-    text = run(deck, folder, "open")
+    text = run_ring(lambda hold: ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count),
+                                           hold_levels=hold), folder, "open")
     time, wave = read_run(folder / "wave0.txt")
     starts, ends = edge_pairs(time, wave["feed"], time, wave["out"], REF_START + AGE_WINDOW[0] * period)
     keep = (ends - starts < period / 2) & (ends < min(quiet, REF_START + AGE_WINDOW[1] * period))
@@ -738,8 +759,8 @@ def lock_runs(where, band, guess, target_hz, folder, span=FIT_SPAN, attempts=3):
     hz = target_hz
     for _ in range(attempts):
         step = timing(hz * FIT_MARGIN)[0]
-        text = run(ring_deck(where, band, [(code, timing(hz, cycles)[2], step) for code, cycles in plans]),
-                   folder, "lock")
+        runs = [(code, timing(hz, cycles)[2], step) for code, cycles in plans]
+        text = run_ring(lambda hold: ring_deck(where, band, runs, hold_levels=hold), folder, "lock")
         found = []
         for slot, (code, cycles) in enumerate(plans):
             time, wave = read_run(folder / f"wave{slot}.txt")

@@ -261,11 +261,11 @@ def test_sel_held_open_and_closed():
 
 def test_sel_held_refuses_an_instant_near_the_edge():
     time, sel = sel_wave()
-    near = 0.485e-9
-    assert np.interp(near, time, sel) / 0.35 == pytest.approx(0.75)
+    near = 0.491e-9
+    assert np.interp(near, time, sel) / 0.35 == pytest.approx(0.45)
     with pytest.raises(MeasurementError):
         sel_held(time, sel, [0.25e-9, near], opened=True)
-    assert sel_held(time, sel, [0.25e-9, 0.482e-9], opened=True) == pytest.approx(0.9)
+    assert sel_held(time, sel, [0.25e-9, 0.489e-9], opened=True) == pytest.approx(0.55)
 
 
 def test_sel_that_never_opens_or_has_no_samples_raises():
@@ -474,3 +474,122 @@ def test_library_cell_takes_one_subcircuit(tmp_path):
     library.write_text(".subckt inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n")
     with pytest.raises(ring.SimulationError):
         ring.library_cell(library, "inv_1")
+
+
+# ---- Lock and open runs through an ngspice stand-in ----------------------------
+
+def fake_runs(monkeypatch, wave_of_run):
+    """ngspice stand-in: each tran of the deck writes the waves that wave_of_run gives for its code."""
+    def run(deck, folder, name):
+        lines = deck.split("\n")
+        code = sum(int(field.split("=")[1]) << int(field.split("=")[0][1:])
+                   for field in next(line for line in lines if line.startswith(".param c0=")).split()[1:])
+        slot = 0
+        for line in lines:
+            if line.startswith("alterparam c"):
+                bit, value = line.split()[1].split("=")
+                bit = int(bit[1:])
+                code = code & ~(1 << bit) | int(value) << bit
+            if line.startswith("tran "):
+                step, stop = float(line.split()[1]), float(line.split()[2])
+                time = np.arange(0, stop + step / 2, step)
+                write_run(Path(folder) / f"wave{slot}.txt", time, wave_of_run(code, time))
+                slot += 1
+        return "Total elapsed time (seconds) = 1.0\n"
+
+    monkeypatch.setattr(ring, "run", run)
+
+
+def ring_wave(hz, lag=40e-12, sel=-0.3, creep=0.0):
+    def wave(code, time):
+        rate = hz(code) * (1 + creep * (1 - np.exp(-time / 1.5e-9)))
+        phase = np.cumsum(np.concatenate([[0.0], np.diff(time) * rate[1:]]))
+        return {"out": np.sin(2 * np.pi * phase), "feed": np.sin(2 * np.pi * (phase + lag * rate)),
+                "sel": np.full_like(time, sel), "outp": 2.3 + 0.15 * np.sin(2 * np.pi * phase),
+                "iring": np.full_like(time, -4e-3), "icore": np.full_like(time, -0.8e-3)}
+    return wave
+
+
+WHERE = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+
+
+def test_lock_runs_known_answer(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ring_wave(lambda code: 3.0e9 + 1.6e6 * code))
+    lock = ring.lock_runs(WHERE, 11, 130, 3.2e9, tmp_path)
+    assert lock["code"] == 125
+    assert lock["gain"] == pytest.approx(1.6e6, rel=0.01)
+    assert lock["frequency"] == pytest.approx(3.0e9 + 1.6e6 * 130, rel=1e-4)
+    assert lock["stage_delay"] == pytest.approx(40e-12, abs=0.3e-12)
+    assert lock["power"] == pytest.approx(4.8e-3 * 2.5, rel=1e-3)
+
+
+def test_lock_runs_take_the_settled_frequency(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ring_wave(lambda code: 3.0e9 + 1.6e6 * code, creep=0.005))
+    lock = ring.lock_runs(WHERE, 11, 130, 3.2e9, tmp_path)
+    settled = (3.0e9 + 1.6e6 * 130) * 1.005
+    assert lock["frequency"] == pytest.approx(settled, rel=5e-4)
+    assert lock["code"] == pytest.approx(130 + (3.2e9 - settled) / (1.6e6 * 1.005), abs=1.5)
+
+
+def test_lock_runs_refuse_open_sel_and_a_code_at_the_end(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ring_wave(lambda code: 3.0e9 + 1.6e6 * code, sel=0.3))
+    with pytest.raises(MeasurementError):
+        ring.lock_runs(WHERE, 11, 130, 3.2e9, tmp_path)
+    with pytest.raises(ValueError):
+        ring.lock_runs(WHERE, 11, 500, 3.2e9, tmp_path)
+
+
+def open_wave(period, lag=45e-12, sel_close=None):
+    """The ring as a delay line of ref: rising out edges every two periods, a lag after feed."""
+    def wave(code, time):
+        out = np.sin(2 * np.pi * time / (2 * period))
+        feed = np.sin(2 * np.pi * (time + lag) / (2 * period))
+        quiet = ring.REF_START + 10 * period
+        out[time > quiet], feed[time > quiet] = -1.0, -1.0
+        sel = np.full_like(time, 0.3)
+        if sel_close is not None:
+            sel[np.abs(time - sel_close) < 20e-12] = -0.3
+        return {"out": out, "feed": feed, "sel": sel, "outp": out, "iring": -np.ones_like(time),
+                "icore": -np.ones_like(time)}
+    return wave
+
+
+def test_open_run_known_answer(monkeypatch, tmp_path):
+    period = 1 / 3.2e9
+    fake_runs(monkeypatch, open_wave(period))
+    held = ring.open_run(WHERE, 11, 130, tmp_path, period, ring.timing(3.2e9)[0])
+    assert held["stage_delay"] == pytest.approx(45e-12, abs=0.3e-12)
+    assert held["delays"] == 3
+    assert held["edges_held"] == 0
+
+
+def test_open_run_with_sel_closing_at_an_edge_fails(monkeypatch, tmp_path):
+    period = 1 / 3.2e9
+    edge = 8 * period
+    fake_runs(monkeypatch, open_wave(period, sel_close=edge))
+    with pytest.raises(MeasurementError):
+        ring.open_run(WHERE, 11, 130, tmp_path, period, ring.timing(3.2e9)[0])
+
+
+def test_run_ring_tries_the_next_hold_levels_only_on_an_operating_point_failure(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, folder, name):
+        tried.append(deck)
+        (Path(folder) / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n"
+                                                  if len(tried) < 3 else "Total elapsed time (seconds) = 1.0\n")
+        if len(tried) < 3:
+            raise ring.SimulationError("op")
+        return "done"
+
+    monkeypatch.setattr(ring, "run", run)
+    assert ring.run_ring(lambda hold: f"deck {hold}", tmp_path, "ring") == "done"
+    assert tried == [f"deck {hold}" for hold in ring.CLOCK_HOLDS[:3]]
+
+    def crash(deck, folder, name):
+        (Path(folder) / f"{name}.log").write_text("Error: no such command\n")
+        raise ring.SimulationError("crash")
+
+    monkeypatch.setattr(ring, "run", crash)
+    with pytest.raises(ring.SimulationError, match="crash"):
+        ring.run_ring(lambda hold: "deck", tmp_path, "ring")
