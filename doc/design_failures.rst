@@ -83,6 +83,55 @@ Divider modulus handshake
    tt mod pulses twice after a reset. This is open: the CML cell's modin
    input must release faster or sample on the other phase.
 
+Tap delay moved with sel
+   A deselected ring pair in the multiplexer carries no current, so it loads
+   the ring output with less base charge than a selected one, and the tap
+   delay with sel open differed from that with sel closed by 0.75 ps at tt
+   (bench ring with dummy input pairs as loads). The multiplexer now has a
+   dummy pair on the ring output, with its own 0.75 mA tail steered in phase
+   with the reference pair, so the ring output carries one active pair in
+   either sel state. This is open at slow, where the bench with the real
+   loads still measures 1.15 ps.
+
+The ring with its real loads had no operating point
+   With the pulser and the first divider cell on the ring, direct iteration
+   ended with NaN in an npn13G2 thermal node and gmin stepping failed, at tt
+   without 100 Mohm shunts and at slow even with them. The cause was the
+   divider cell's clock followers with ph standing at its full static swing:
+   the same deck converged with that cell clocked from a 0.35 V source. The
+   ring bench now holds the two follower outputs at the levels of a 0.35 V
+   clock during the operating point only, starts the transient with a 1 ps
+   step, points the bias at its working solution, and tries three other
+   hold levels where gmin stepping still fails. Convergence stays sensitive
+   to these levels at slow: a change of 1.5 mV turned a converging deck into
+   a failing one.
+
+Time steps collapsed at the release of hold
+   With hold falling at 50 ps over 20 ps, trapezoidal and gear integration
+   both stopped near 50 ps at the npn of the pulser's early flag stage, which
+   stands saturated in the held state. The bench now lets hold fall at 100 ps
+   over 100 ps, as level_up drives it.
+
+Two-bit band steps settled slowly
+   Stepping the band bits during one run, so that one operating point serves
+   four bands, gave a first period 15% off and a second 1.4% off where two
+   bits changed at once. The bands now run in Gray order, so each step
+   changes one bit, and the second period after a step is within 0.1% of the
+   settled one.
+
+Self-heating moved the ring frequency after start
+   From the held state the ring ran 0.6% slower in its first period than
+   after about 14 periods (about 4.5 ns at 3.2 GHz, tt), which is up to 12 LSB
+   of fine code. The lock-point estimate now passes a line, with the slope of
+   two short runs, through a long run that measures after 14 periods. Both
+   tap delays are taken over the same periods after start.
+
+A measuring window of N + 0.3 periods held N periods only at some phases
+   The band sweep first sized each band's window for its periods plus a small
+   margin, and whenever the first edge came late the window held one period
+   too few, which cost a second run. A window of N + 1.1 periods holds N
+   whole periods at any phase.
+
 2. Whole loop
 ===============================================================================
 
@@ -115,7 +164,9 @@ The ring bench's loads put the lock point 45 LSB off
    ring inside the loop, so the fine code from the ring bench was about
    45 LSB (227 ps of N times the period) from lock. The loop bench now takes
    the band from the ring bench and the lock point from the whole circuit
-   running free.
+   running free. The ring bench now loads the ring with the
+   top level's next stages and wires, and prints its own lock-point estimate
+   for N = 32.
 
 The operating point fails away from the ring bench's lock point
    With the bias pointed at its working solution and 100 Mohm shunts, the

@@ -44,9 +44,15 @@ SOURCE_OHM      = 300          # logic and level_up outputs
 # iteration always fails there, so the operating point goes straight to gmin
 # stepping.
 OPTIONS         = "rshunt=1e8 noopiter"
-# Levels below vcc at which the divider cell's clock followers are held for
-# the operating point, tried in turn where gmin stepping fails.
-CLOCK_HOLDS     = ((0.7904, 1.1385), (0.75, 1.10), (0.83, 1.18), (0.77, 1.16))
+# Where gmin stepping fails, the divider cell's clock followers are held for
+# the operating point at the levels of a clock 0.0752 and 0.4233 V below vcc,
+# one follower Vbe lower, and then at those levels moved by each shift in
+# turn. The Vbe is 0.8005 V at 27 C and falls 0.87 mV/K. A shift of None
+# holds nothing. The shift that last worked is tried first.
+CLOCK_LEVELS    = (0.0752, 0.4233)
+FOLLOWER_VBE    = (0.8005, 0.87e-3)
+HOLD_SHIFTS     = (None, 0.0, 0.03, -0.03)
+_worked         = [None]
 FIRST_STEP      = 1e-12        # the held clock followers let go at the first time point
 SWITCH_SETTLE   = 60e-12       # band bits and the bank switch inverters
 SWEEP_GROUP     = 4            # bands stepped through in one run
@@ -334,7 +340,13 @@ XCw_bia nbias   0       cparasitic c=20f
 """
 
 
-def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, hold_levels=CLOCK_HOLDS[0]):
+def hold_levels(vcc, temp, shift=0.0):
+    """The divider cell's clock follower outputs, ck_p and ck_n, held for the operating point."""
+    vbe = FOLLOWER_VBE[0] - FOLLOWER_VBE[1] * (temp - 27) + shift
+    return tuple(vcc - level - vbe for level in CLOCK_LEVELS)
+
+
+def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, shift=None):
     """Bias, tune_dac and mring with the top level's next stages, one transient for each (code, stop, step).
 
     band is one band, or a list of (time, band) that steps the band bits
@@ -405,10 +417,12 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, hold_levels=CL
         "* The bias also has a zero-current solution, so the operating point is",
         "* pointed at its working one.",
         ".nodeset v(nbias)=1.105 v(xbias.d)=1.32 v(xbias.g)=0.745",
-        "* With ph standing at its full swing, gmin stepping fails in the first",
-        "* divider cell at the slow corner. Its clock followers are held at the",
-        "* levels of a 0.35 V clock for the operating point only.",
-        f".ic v(xcell0.ck_p)={vcc - hold_levels[0]:.4g} v(xcell0.ck_n)={vcc - hold_levels[1]:.4g}",
+        "* With ph standing at its full swing, gmin stepping can fail in the first",
+        "* divider cell. Its clock followers may be held at the levels of a 0.35 V",
+        "* clock for the operating point only.",
+        *([] if shift is None else [".ic " + " ".join(
+            f"v(xcell0.{node})={level:.4g}" for node, level in
+            zip(("ck_p", "ck_n"), hold_levels(vcc, where["temp"] if temp is None else temp, shift)))]),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -420,16 +434,19 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, hold_levels=CL
     return "\n".join(lines) + "\n"
 
 
-def run_ring(make_deck, folder, name, holds=CLOCK_HOLDS):
-    """Run a ring deck, built again with the next clock hold levels where its operating point fails."""
-    for hold in holds:
+def run_ring(make_deck, folder, name, shifts=HOLD_SHIFTS):
+    """Run a ring deck, built again with the next shift of the clock hold levels where its operating point fails."""
+    order = sorted(shifts, key=lambda shift: shift != _worked[0])
+    for shift in order:
         try:
-            return run(make_deck(hold), folder, name)
+            text = run(make_deck(shift), folder, name)
+            _worked[0] = shift
+            return text
         except SimulationError:
             log = Path(folder) / f"{name}.log"
             if not log.is_file() or "operating point could not be simulated" not in log.read_text(errors="replace"):
                 raise
-    raise SimulationError(f"{name}: no operating point with any of {len(holds)} clock hold levels; see {log}")
+    raise SimulationError(f"{name}: no operating point with any of {len(shifts)} clock hold levels; see {log}")
 
 
 def timing(estimate, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
@@ -467,7 +484,7 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
         for index in pending:
             step, _, stop = timing(estimates[index], cycles)
             runs.append((codes[index], stop, step))
-        text = run_ring(lambda hold: ring_deck(where, band, runs, vcc, temp, hold_levels=hold), folder, "ring")
+        text = run_ring(lambda shift: ring_deck(where, band, runs, vcc, temp, shift=shift), folder, "ring")
         cpu += elapsed_seconds(text)
         for slot, index in enumerate(pending):
             step, skip, _ = timing(estimates[index], cycles)
@@ -555,7 +572,7 @@ def measure_sweep(where, code, bands, folder, attempts=3, cycles=SWEEP_CYCLES):
         windows = sweep_plan([estimates[band] for band in pending], cycles)
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * max(estimates[band] for band in pending))
         schedule = [(start, band) for band, (start, _, _) in zip(pending, windows)]
-        text = run_ring(lambda hold: ring_deck(where, schedule, [(code, windows[-1][2], step)], hold_levels=hold),
+        text = run_ring(lambda shift: ring_deck(where, schedule, [(code, windows[-1][2], step)], shift=shift),
                         folder, "sweep")
         time, wave = read_run(folder / "wave0.txt")
         edges = rising_crossings(time, wave["out"])
@@ -604,8 +621,8 @@ def open_run(where, band, code, folder, period, step, count=5, hold=2):
     folder = prepare(folder)
     quiet = REF_START + count * 2 * period
     stop = quiet + hold * period
-    text = run_ring(lambda hold: ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count),
-                                           hold_levels=hold), folder, "open")
+    text = run_ring(lambda shift: ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count),
+                                            shift=shift), folder, "open")
     time, wave = read_run(folder / "wave0.txt")
     starts, ends = edge_pairs(time, wave["feed"], time, wave["out"], REF_START + AGE_WINDOW[0] * period)
     keep = (ends - starts < period / 2) & (ends < min(quiet, REF_START + AGE_WINDOW[1] * period))
@@ -760,7 +777,7 @@ def lock_runs(where, band, guess, target_hz, folder, span=FIT_SPAN, attempts=3):
     for _ in range(attempts):
         step = timing(hz * FIT_MARGIN)[0]
         runs = [(code, timing(hz, cycles)[2], step) for code, cycles in plans]
-        text = run_ring(lambda hold: ring_deck(where, band, runs, hold_levels=hold), folder, "lock")
+        text = run_ring(lambda shift: ring_deck(where, band, runs, shift=shift), folder, "lock")
         found = []
         for slot, (code, cycles) in enumerate(plans):
             time, wave = read_run(folder / f"wave{slot}.txt")

@@ -379,7 +379,7 @@ def fake_sweep(monkeypatch, hz_of_band, sel_level=-0.3, steps=60):
 
 def test_sweep_measures_each_band_in_gray_order(monkeypatch, tmp_path):
     calls = fake_sweep(monkeypatch, lambda band: 2e9 * 1.08 ** band)
-    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "temp": 27.0, "header": "h", "netlist": "n"}
     found = ring.measure_sweep(where, 256, [4, 5, 6, 7], tmp_path)
     assert calls[0] == [6, 7, 5, 4]
     for band in (4, 5, 6, 7):
@@ -390,7 +390,7 @@ def test_sweep_measures_each_band_in_gray_order(monkeypatch, tmp_path):
 
 def test_sweep_runs_again_when_the_guess_is_low(monkeypatch, tmp_path):
     calls = fake_sweep(monkeypatch, lambda band: 1.25 * ring.guess(band, 0, "tt"))
-    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "temp": 27.0, "header": "h", "netlist": "n"}
     found = ring.measure_sweep(where, 0, [8, 9], tmp_path)
     assert len(calls) >= 2
     assert found[9]["frequency"] == pytest.approx(1.25 * ring.guess(9, 0, "tt"), rel=2e-3)
@@ -398,7 +398,7 @@ def test_sweep_runs_again_when_the_guess_is_low(monkeypatch, tmp_path):
 
 def test_sweep_with_sel_open_fails(monkeypatch, tmp_path):
     fake_sweep(monkeypatch, lambda band: 2e9, sel_level=0.3)
-    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+    where = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "temp": 27.0, "header": "h", "netlist": "n"}
     with pytest.raises(MeasurementError):
         ring.measure_sweep(where, 0, [3], tmp_path)
 
@@ -510,7 +510,7 @@ def ring_wave(hz, lag=40e-12, sel=-0.3, creep=0.0):
     return wave
 
 
-WHERE = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "header": "h", "netlist": "n"}
+WHERE = {"name": "tt", "vcc": 2.5, "vdd": 1.2, "temp": 27.0, "header": "h", "netlist": "n"}
 
 
 def test_lock_runs_known_answer(monkeypatch, tmp_path):
@@ -583,8 +583,13 @@ def test_run_ring_tries_the_next_hold_levels_only_on_an_operating_point_failure(
         return "done"
 
     monkeypatch.setattr(ring, "run", run)
+    monkeypatch.setattr(ring, "_worked", [None])
     assert ring.run_ring(lambda hold: f"deck {hold}", tmp_path, "ring") == "done"
-    assert tried == [f"deck {hold}" for hold in ring.CLOCK_HOLDS[:3]]
+    assert tried == [f"deck {shift}" for shift in ring.HOLD_SHIFTS[:3]]
+    assert ring._worked == [ring.HOLD_SHIFTS[2]]
+    tried.clear()
+    assert ring.run_ring(lambda hold: f"deck {hold}", tmp_path, "ring") == "done"
+    assert tried[0] == f"deck {ring.HOLD_SHIFTS[2]}"
 
     def crash(deck, folder, name):
         (Path(folder) / f"{name}.log").write_text("Error: no such command\n")
@@ -593,3 +598,11 @@ def test_run_ring_tries_the_next_hold_levels_only_on_an_operating_point_failure(
     monkeypatch.setattr(ring, "run", crash)
     with pytest.raises(ring.SimulationError, match="crash"):
         ring.run_ring(lambda hold: "deck", tmp_path, "ring")
+
+
+def test_hold_levels_follow_vcc_and_temperature():
+    assert ring.hold_levels(2.375, 125) == pytest.approx((1.5846, 1.2365), abs=2e-4)
+    assert ring.hold_levels(2.5, 27) == pytest.approx((2.5 - 0.0752 - 0.8005, 2.5 - 0.4233 - 0.8005))
+    cold, hot = ring.hold_levels(2.5, -40), ring.hold_levels(2.5, 125)
+    assert cold[0] < hot[0] and cold[1] < hot[1]
+    assert ring.hold_levels(2.5, 27, 0.03)[0] == pytest.approx(ring.hold_levels(2.5, 27)[0] - 0.03)
