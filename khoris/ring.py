@@ -39,20 +39,19 @@ REF_EDGE        = 30e-12
 HOLD_EDGE       = 0.1e-9       # as level_up drives hold
 BIT_EDGE        = 20e-12
 SOURCE_OHM      = 300          # logic and level_up outputs
-# rshunt puts 100 Mohm from every node to ground, a numerical aid without which
-# the operating point of the ring with its loads does not converge. Direct
-# iteration always fails there, so the operating point goes straight to gmin
-# stepping.
-OPTIONS         = "rshunt=1e8 noopiter"
-# Where gmin stepping fails, the divider cell's clock followers are held for
-# the operating point at the levels of a clock 0.0752 and 0.4233 V below vcc,
-# one follower Vbe lower, and then at those levels moved by each shift in
-# turn. The Vbe is 0.8005 V at 27 C and falls 0.87 mV/K. A shift of None
-# holds nothing. The shift that last worked is tried first.
+# Direct iteration always fails on the ring with its loads, so the operating
+# point goes straight to gmin stepping.
+OPTIONS         = "noopiter"
+# Numerical aids for the operating point, tried in turn where gmin stepping
+# fails: the shunt from every node to ground, and the levels at which the
+# divider cell's clock followers are held, those of a clock 0.0752 and
+# 0.4233 V below vcc, one follower Vbe lower, moved by a shift. The Vbe is
+# 0.8005 V at 27 C and falls 0.87 mV/K. A shift of None holds nothing. The
+# aid that last worked is tried first.
 CLOCK_LEVELS    = (0.0752, 0.4233)
 FOLLOWER_VBE    = (0.8005, 0.87e-3)
-HOLD_SHIFTS     = (None, 0.0, 0.03, -0.03)
-_worked         = [None]
+AIDS            = tuple((shunt, shift) for shift in (None, 0.0, 0.03, -0.03) for shunt in (1e8, 1e7))
+_worked         = [AIDS[0]]
 FIRST_STEP      = 1e-12        # the held clock followers let go at the first time point
 SWITCH_SETTLE   = 60e-12       # band bits and the bank switch inverters
 SWEEP_GROUP     = 4            # bands stepped through in one run
@@ -346,7 +345,7 @@ def hold_levels(vcc, temp, shift=0.0):
     return tuple(vcc - level - vbe for level in CLOCK_LEVELS)
 
 
-def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, shift=None):
+def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
     """Bias, tune_dac and mring with the top level's next stages, one transient for each (code, stop, step).
 
     band is one band, or a list of (time, band) that steps the band bits
@@ -413,16 +412,16 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, shift=None):
         "Xring   out_p out_n ph_p ph_n ref_p ref_n sel_p sel_n b0 b1 b2 b3 vtune nbias vring 0 mring",
         "",
         LOADS.format(source_ohm=SOURCE_OHM),
-        f".options method=trap {OPTIONS}",
+        f".options method=trap rshunt={aid[0]:g} {OPTIONS}",
         "* The bias also has a zero-current solution, so the operating point is",
         "* pointed at its working one.",
         ".nodeset v(nbias)=1.105 v(xbias.d)=1.32 v(xbias.g)=0.745",
         "* With ph standing at its full swing, gmin stepping can fail in the first",
         "* divider cell. Its clock followers may be held at the levels of a 0.35 V",
         "* clock for the operating point only.",
-        *([] if shift is None else [".ic " + " ".join(
+        *([] if aid[1] is None else [".ic " + " ".join(
             f"v(xcell0.{node})={level:.4g}" for node, level in
-            zip(("ck_p", "ck_n"), hold_levels(vcc, where["temp"] if temp is None else temp, shift)))]),
+            zip(("ck_p", "ck_n"), hold_levels(vcc, where["temp"] if temp is None else temp, aid[1])))]),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -434,19 +433,19 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, shift=None):
     return "\n".join(lines) + "\n"
 
 
-def run_ring(make_deck, folder, name, shifts=HOLD_SHIFTS):
-    """Run a ring deck, built again with the next shift of the clock hold levels where its operating point fails."""
-    order = sorted(shifts, key=lambda shift: shift != _worked[0])
-    for shift in order:
+def run_ring(make_deck, folder, name, aids=AIDS):
+    """Run a ring deck, built again with the next numerical aid where its operating point fails."""
+    order = sorted(aids, key=lambda aid: aid != _worked[0])
+    for aid in order:
         try:
-            text = run(make_deck(shift), folder, name)
-            _worked[0] = shift
+            text = run(make_deck(aid), folder, name)
+            _worked[0] = aid
             return text
         except SimulationError:
             log = Path(folder) / f"{name}.log"
             if not log.is_file() or "operating point could not be simulated" not in log.read_text(errors="replace"):
                 raise
-    raise SimulationError(f"{name}: no operating point with any of {len(shifts)} clock hold levels; see {log}")
+    raise SimulationError(f"{name}: no operating point with any of {len(aids)} numerical aids; see {log}")
 
 
 def timing(estimate, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
@@ -484,7 +483,7 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
         for index in pending:
             step, _, stop = timing(estimates[index], cycles)
             runs.append((codes[index], stop, step))
-        text = run_ring(lambda shift: ring_deck(where, band, runs, vcc, temp, shift=shift), folder, "ring")
+        text = run_ring(lambda aid: ring_deck(where, band, runs, vcc, temp, aid=aid), folder, "ring")
         cpu += elapsed_seconds(text)
         for slot, index in enumerate(pending):
             step, skip, _ = timing(estimates[index], cycles)
@@ -572,7 +571,7 @@ def measure_sweep(where, code, bands, folder, attempts=3, cycles=SWEEP_CYCLES):
         windows = sweep_plan([estimates[band] for band in pending], cycles)
         step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * max(estimates[band] for band in pending))
         schedule = [(start, band) for band, (start, _, _) in zip(pending, windows)]
-        text = run_ring(lambda shift: ring_deck(where, schedule, [(code, windows[-1][2], step)], shift=shift),
+        text = run_ring(lambda aid: ring_deck(where, schedule, [(code, windows[-1][2], step)], aid=aid),
                         folder, "sweep")
         time, wave = read_run(folder / "wave0.txt")
         edges = rising_crossings(time, wave["out"])
@@ -621,8 +620,8 @@ def open_run(where, band, code, folder, period, step, count=5, hold=2):
     folder = prepare(folder)
     quiet = REF_START + count * 2 * period
     stop = quiet + hold * period
-    text = run_ring(lambda shift: ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count),
-                                            shift=shift), folder, "open")
+    text = run_ring(lambda aid: ring_deck(where, band, [(code, stop, step)], clock=(2 * period, period / 2, count),
+                                          aid=aid), folder, "open")
     time, wave = read_run(folder / "wave0.txt")
     starts, ends = edge_pairs(time, wave["feed"], time, wave["out"], REF_START + AGE_WINDOW[0] * period)
     keep = (ends - starts < period / 2) & (ends < min(quiet, REF_START + AGE_WINDOW[1] * period))
@@ -777,7 +776,7 @@ def lock_runs(where, band, guess, target_hz, folder, span=FIT_SPAN, attempts=3):
     for _ in range(attempts):
         step = timing(hz * FIT_MARGIN)[0]
         runs = [(code, timing(hz, cycles)[2], step) for code, cycles in plans]
-        text = run_ring(lambda shift: ring_deck(where, band, runs, shift=shift), folder, "lock")
+        text = run_ring(lambda aid: ring_deck(where, band, runs, aid=aid), folder, "lock")
         found = []
         for slot, (code, cycles) in enumerate(plans):
             time, wave = read_run(folder / f"wave{slot}.txt")

@@ -583,13 +583,13 @@ def test_run_ring_tries_the_next_hold_levels_only_on_an_operating_point_failure(
         return "done"
 
     monkeypatch.setattr(ring, "run", run)
-    monkeypatch.setattr(ring, "_worked", [None])
-    assert ring.run_ring(lambda hold: f"deck {hold}", tmp_path, "ring") == "done"
-    assert tried == [f"deck {shift}" for shift in ring.HOLD_SHIFTS[:3]]
-    assert ring._worked == [ring.HOLD_SHIFTS[2]]
+    monkeypatch.setattr(ring, "_worked", [ring.AIDS[0]])
+    assert ring.run_ring(lambda aid: f"deck {aid}", tmp_path, "ring") == "done"
+    assert tried == [f"deck {aid}" for aid in ring.AIDS[:3]]
+    assert ring._worked == [ring.AIDS[2]]
     tried.clear()
-    assert ring.run_ring(lambda hold: f"deck {hold}", tmp_path, "ring") == "done"
-    assert tried[0] == f"deck {ring.HOLD_SHIFTS[2]}"
+    assert ring.run_ring(lambda aid: f"deck {aid}", tmp_path, "ring") == "done"
+    assert tried[0] == f"deck {ring.AIDS[2]}"
 
     def crash(deck, folder, name):
         (Path(folder) / f"{name}.log").write_text("Error: no such command\n")
