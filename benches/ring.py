@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# ring.py    ring coverage, lock point, tap delays and drift at one corner
+# ring.py    ring coverage, lock point and tap delays at one corner
 # -----------------------------------------------------------------------------
 
 import json
@@ -58,7 +58,6 @@ def main():
         "power_ghz":             lock["frequency"] / 1e9,
         "power_band":            band,
         "power_fine":            guess,
-        "table_fine":            guess,
         "swing_min_mv":          min(swings) * 1e3,
         "swing_max_mv":          max(swings) * 1e3,
         "tap_delay_closed_ps":   lock["stage_delay"] * 1e12,

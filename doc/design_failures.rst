@@ -95,16 +95,18 @@ Tap delay moved with sel
 
 The ring with its real loads had no operating point
    With the pulser and the first divider cell on the ring, direct iteration
-   ended with NaN in an npn13G2 thermal node and gmin stepping failed, at tt
-   without 100 Mohm shunts and at slow even with them. The cause was the
-   divider cell's clock followers with ph standing at its full static swing:
-   the same deck converged with that cell clocked from a 0.35 V source. The
-   ring bench now holds the two follower outputs at the levels of a 0.35 V
-   clock during the operating point only, starts the transient with a 1 ps
-   step, points the bias at its working solution, and tries three other
-   hold levels where gmin stepping still fails. Convergence stays sensitive
-   to these levels at slow: a change of 1.5 mV turned a converging deck into
-   a failing one.
+   ended with NaN in an npn13G2 thermal node, and gmin stepping failed at tt
+   without 100 Mohm shunts, and at slow and fast at some codes even with
+   them. At slow the same deck converged with the divider cell clocked from a
+   0.35 V source instead of ph at its full static swing. The ring bench now
+   points the bias at its working solution and steps through numerical aids
+   where gmin stepping fails: shunts of 100 or 10 Mohm from every node, and
+   the divider cell's clock followers held at the levels of a 0.35 V clock
+   for the operating point only, with the transient starting at a 1 ps step.
+   The aid that worked last is tried first. Convergence stays erratic: at
+   slow a change of 1.5 mV in a held level turned a converging deck into a
+   failing one, and the failed attempts took most of the bench's CPU at fast.
+   This is open.
 
 Time steps collapsed at the release of hold
    With hold falling at 50 ps over 20 ps, trapezoidal and gear integration

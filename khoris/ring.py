@@ -16,32 +16,47 @@ from .waveform import WaveformError, crossings, mean_power, read_table
 BANDS           = 16
 FINE_CODES      = 512
 FINE_BITS       = 9
+COLUMNS         = ["out", "feed", "sel", "outp", "iring", "icore"]
+
+# run lengths and steps
 STEPS_PER_CYCLE = 50
-SEL_CLOSE       = 0.1e-9       # hold falls here, sel closes and the ring starts from rest
+STEP_MARGIN     = 1.04
+STOP_MARGIN     = 0.95
+STOP_EXTRA      = 1.1          # a window of N + 1.1 periods holds N whole ones at any phase
+FIRST_STEP      = 1e-12        # held clock followers let go at the first time point
 SKIP_TIME       = 0.25e-9
 SKIP_CYCLES     = 1
 MEASURE_CYCLES  = 2
+
+# band sweep
+SWEEP_GROUP     = 4            # bands stepped through in one run
+SWEEP_CYCLES    = (1, 1)
+SWITCH_SETTLE   = 60e-12       # band bits and the bank switch inverters
+SWITCH_CYCLES   = 1.0          # periods skipped after a band step
+
+# lock point and tap delays
 LOCK_CYCLES     = (4, 12)      # the lock search resolves one LSB, near 0.05 % of f
-FIT_CYCLES      = (1, 4)
-SETTLE_CYCLES   = (14, 5)      # self-heating moves f by 0.5 % over the first 14 periods
-AGE_WINDOW      = (4, 10)      # periods after start over which both tap delays are taken
-FIT_SPAN        = 24           # lock_fit's runs lie this far either side of the estimate
-FIT_MARGIN      = 1.02         # the run at guess + FIT_SPAN is the fastest
-STOP_EXTRA      = 1.1          # a window of N + 1.1 periods holds N whole ones at any phase
-STEP_MARGIN     = 1.04
-SEL_HELD        = 0.5          # a steering pair at half its swing passes over 95 % of its tail
-COLUMNS         = ["out", "feed", "sel", "outp", "iring", "icore"]
-STOP_MARGIN     = 0.95
 LOCK_RUNS       = 10
 GAIN_SPAN       = 16           # least code span for the gain, above the run-to-run scatter
-REF_START       = 0.1e-9
-REF_EDGE        = 30e-12
+FIT_CYCLES      = (1, 4)
+FIT_SPAN        = 24           # lock_fit's runs lie this far either side of the estimate
+FIT_MARGIN      = 1.02         # the run at guess + FIT_SPAN is the fastest
+SETTLE_CYCLES   = (14, 5)      # self-heating moves f by 0.6 % over the first 14 periods
+AGE_WINDOW      = (4, 10)      # periods after start over which both tap delays are taken
+SEL_HELD        = 0.5          # a steering pair at half its swing passes over 95 % of its tail
+
+# sources
+SEL_CLOSE       = 0.1e-9       # hold falls here, sel closes and the ring starts from rest
 HOLD_EDGE       = 0.1e-9       # as level_up drives hold
 BIT_EDGE        = 20e-12
+REF_START       = 0.1e-9
+REF_EDGE        = 30e-12
 SOURCE_OHM      = 300          # logic and level_up outputs
+
 # Direct iteration always fails on the ring with its loads, so the operating
 # point goes straight to gmin stepping.
 OPTIONS         = "noopiter"
+
 # Numerical aids for the operating point, tried in turn where gmin stepping
 # fails: the shunt from every node to ground, and the levels at which the
 # divider cell's clock followers are held, those of a clock 0.0752 and
@@ -52,11 +67,6 @@ CLOCK_LEVELS    = (0.0752, 0.4233)
 FOLLOWER_VBE    = (0.8005, 0.87e-3)
 AIDS            = tuple((shunt, shift) for shift in (None, 0.0, 0.03, -0.03) for shunt in (1e8, 1e7))
 _worked         = [AIDS[0]]
-FIRST_STEP      = 1e-12        # the held clock followers let go at the first time point
-SWITCH_SETTLE   = 60e-12       # band bits and the bank switch inverters
-SWEEP_GROUP     = 4            # bands stepped through in one run
-SWITCH_CYCLES   = 1.0          # periods skipped after a band step
-SWEEP_CYCLES    = (1, 1)
 
 # Period of the typical corner against band and fine code, used only to size
 # time steps and run lengths: a quadratic in the bands below the top, each
