@@ -90,8 +90,9 @@ Tap delay moved with sel
    (bench ring with dummy input pairs as loads). The multiplexer now has a
    dummy pair on the ring output, with its own 0.75 mA tail steered in phase
    with the reference pair, so the ring output carries one active pair in
-   either sel state. This is open at slow, where the bench with the real
-   loads still measures 1.15 ps.
+   either sel state. With the real loads (bench ring), t_o - t_c went from
+   -1.48 ps without the dummy pair to +0.09 ps with it at tt, and is -0.48 ps
+   at fast. This is open at slow, where it is +1.15 ps.
 
 The ring with its real loads had no operating point
    With the pulser and the first divider cell on the ring, direct iteration
