@@ -92,7 +92,9 @@ Tap delay moved with sel
    with the reference pair, so the ring output carries one active pair in
    either sel state. With the real loads (bench ring), t_o - t_c went from
    -1.48 ps without the dummy pair to +0.09 ps with it at tt, and is -0.48 ps
-   at fast. This is open at slow, where it is +1.15 ps.
+   at fast. This is open at slow, where it went from -0.79 ps to +1.15 ps:
+   the dummy pair, whose collectors swing on their own loads, adds more
+   delay there than the deselected ring pair takes away.
 
 The ring with its real loads had no operating point
    With the pulser and the first divider cell on the ring, direct iteration
