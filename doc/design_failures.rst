@@ -182,6 +182,60 @@ The bias started after more than 100 ns
    rppd part of the resistor is longer, which puts the corners at 469 and
    538 uA.
 
+Tap delay moved with sel
+   A deselected ring pair in the multiplexer carries no current, so it loads
+   the ring output with less base charge than a selected one, and the tap
+   delay with sel open differed from that with sel closed by 0.75 ps at tt
+   (bench ring with dummy input pairs as loads). The multiplexer now has a
+   dummy pair on the ring output, with its own 0.75 mA tail steered in phase
+   with the reference pair, so the ring output carries one active pair in
+   either sel state. With the real loads (bench ring), t_o - t_c went from
+   -1.48 ps without the dummy pair to +0.09 ps with it at tt, and is -0.48 ps
+   at fast. This is open at slow, where it went from -0.79 ps to +1.15 ps:
+   the dummy pair, whose collectors swing on their own loads, adds more
+   delay there than the deselected ring pair takes away.
+
+The ring with its real loads had no operating point
+   With the pulser and the first divider cell on the ring, direct iteration
+   ended with NaN in an npn13G2 thermal node, and gmin stepping failed at tt
+   without 100 Mohm shunts, and at slow and fast at some codes even with
+   them. At slow the same deck converged with the divider cell clocked from a
+   0.35 V source instead of ph at its full static swing. The ring bench now
+   points the bias at its working solution and steps through numerical aids
+   where gmin stepping fails: shunts of 100 or 10 Mohm from every node, and
+   the divider cell's clock followers held at the levels of a 0.35 V clock
+   for the operating point only, with the transient starting at a 1 ps step.
+   The aid that worked last is tried first. Convergence stays erratic: at
+   slow a change of 1.5 mV in a held level turned a converging deck into a
+   failing one, and the failed attempts took most of the bench's CPU at fast.
+   This is open.
+
+Time steps collapsed at the release of hold
+   With hold falling at 50 ps over 20 ps, trapezoidal and gear integration
+   both stopped near 50 ps at the npn of the pulser's early flag stage, which
+   stands saturated in the held state. The bench now lets hold fall at 100 ps
+   over 100 ps, as level_up drives it.
+
+Two-bit band steps settled slowly
+   Stepping the band bits during one run, so that one operating point serves
+   four bands, gave a first period 15% off and a second 1.4% off where two
+   bits changed at once. The bands now run in Gray order, so each step
+   changes one bit, and the second period after a step is within 0.1% of the
+   settled one.
+
+Self-heating moved the ring frequency after start
+   From the held state the ring ran 0.6% slower in its first period than
+   after about 14 periods (about 4.5 ns at 3.2 GHz, tt), which is up to 12 LSB
+   of fine code. The lock-point estimate now passes a line, with the slope of
+   two short runs, through a long run that measures after 14 periods. Both
+   tap delays are taken over the same periods after start.
+
+A measuring window of N + 0.3 periods held N periods only at some phases
+   The band sweep first sized each band's window for its periods plus a small
+   margin, and whenever the first edge came late the window held one period
+   too few, which cost a second run. A window of N + 1.1 periods holds N
+   whole periods at any phase.
+
 2. Whole loop
 ===============================================================================
 
@@ -214,7 +268,9 @@ The ring bench's loads put the lock point 45 LSB off
    ring inside the loop, so the fine code from the ring bench was about
    45 LSB (227 ps of N times the period) from lock. The loop bench now takes
    the band from the ring bench and the lock point from the whole circuit
-   running free.
+   running free. The ring bench now loads the ring with the
+   top level's next stages and wires, and prints its own lock-point estimate
+   for N = 32.
 
 The operating point fails away from the ring bench's lock point
    With the bias pointed at its working solution and 100 Mohm shunts, the
