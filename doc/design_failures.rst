@@ -302,6 +302,23 @@ The band switches started open at power-up
    bottom plate, gated with its switch, holds the plates at vss while a bit
    is on. The same run then gave 3.27 GHz.
 
+The ring restarted before the reference edge after ALIGN
+   hold fell at the rising edge that ends ALIGN, and reached the pulser about
+   0.6 ns after the logic saw the edge, while the same edge reached the
+   multiplexer through the delay lines about 1 ns after it. sel closed on the
+   ring's own standing state, and the ring started 0.39 ns before the
+   reference edge (schematic, whole loop at tt). hold now falls at the next
+   falling edge, so the reference edge restarts the ring under hold, and the
+   same run shows the first ring edge 0.34 ns after the reference edge at the
+   multiplexer, the delay of the multiplexer and three stages.
+
+The divider's first period after ALIGN was 9 ring periods
+   After the divider reset was let go with the ring standing, the first mod
+   rising edge came about 9.4 ring periods after the restart instead of just
+   before period 32, so the first window opened while the reference was high
+   and every later window kept that wrong phase (schematic, whole loop at
+   tt, N = 32).
+
 3. Logic
 ===============================================================================
 

@@ -47,8 +47,10 @@ covers each fix, or says which part of the work will cover it.
      - major
      - ALIGN holds the divider in reset and sel open until a reference rising
        edge, and GEAR steps on window hits.
-     - Loop bench starts the ring 4 ns off the reference phase, on
-       transistors at tt. The model cold start sweep is pending (model bench).
+     - Loop bench on transistors at tt: the ring and the divider are held
+       from power-up, ALIGN releases the divider while the ring stands, and
+       the reference edge that ends ALIGN restarts the ring. The model cold
+       start sweep is pending (model bench).
    * - R5
      - The offset loop is stable only when slower than the integrator.
      - major
@@ -96,9 +98,9 @@ covers each fix, or says which part of the work will cover it.
    * - R12
      - The transistor loop bench did not fit the CPU budget.
      - major
-     - At most 16 cycles from preset codes near lock, one run for lock,
-       power and the phase step.
-     - Loop bench prints the CPU seconds per reference cycle.
+     - A short run from power-up with preset codes near lock, one run for
+       lock, power and the phase step.
+     - Loop bench prints the CPU seconds per reference cycle and in all.
    * - R13
      - A 100-decision lock check misses 40 to 60% by chance 3.6% of the
        time.
