@@ -15,9 +15,10 @@ XCw2   ck_n   vss    cparasitic c=6f
 
 * ---- L1, prescaler master, open while in is low -------------------------------
 * Data is NOR(f, s and p). The s input wins over f because f sits 0.2 V
-* below vcc. The pmos cuts s when p is low. rst clears m here and sets mod in
-* L3, the state of the half period after a window, so the count restarts from
-* the reference edge that ends the stop, as after an injection.
+* below vcc. The pmos cuts s when p is low. The ring stands with in high while
+* rst is high, and then rst clears m here and sets mod in L3, the state just
+* before the edge that ends a chain period, so the falling restart edge starts
+* a whole period as an injected edge does.
 XQ1a   a1     ck_n   t1     vss    npn13G2 Nx=1
 XQ1b   h1     ck_p   t1     vss    npn13G2 Nx=1
 XQ1c   m_p    out_p  a1     vss    npn13G2 Nx=1
@@ -35,12 +36,16 @@ XCw4   m_n    vss    cparasitic c=3f
 * estimated wire capacitance
 
 * ---- L2, prescaler slave, open while in is high -------------------------------
+* Should in stand low instead, with a rising restart edge, rst sets f here
+* through the hold pair. That is the state half a period before the edge that
+* ends a chain period, and mod then follows modin, which the next cell sets.
 XQ2a   a2     ck_p   t2     vss    npn13G2 Nx=1
 XQ2b   h2     ck_n   t2     vss    npn13G2 Nx=1
 XQ2c   out_n  m_p    a2     vss    npn13G2 Nx=1
 XQ2d   out_p  m_n    a2     vss    npn13G2 Nx=1
 XQ2e   out_n  out_p  h2     vss    npn13G2 Nx=1
 XQ2f   out_p  out_n  h2     vss    npn13G2 Nx=1
+XMr2   out_n  rst    h2     vss    sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ sets f while in stands low, 1 V gate drive at fast
 XRcm   vcc    vf     vss    rppd w=1u l=3.6u  $ 0.2 V common-mode drop
 XR2a   vf     out_p  vss    rppd w=0.5u l=3u
 XR2b   vf     out_n  vss    rppd w=0.5u l=3u

@@ -13,6 +13,14 @@
 * modin of cell 0 must settle within two input periods less 20%. The converter
 * therefore drives the clock of cell 1 without an inverter, and mo1 reaches
 * the npn switch of cell 0 without a buffer.
+*
+* rst puts the chain in the state that it holds just before the edge that ends
+* a chain period, so the restart edge starts a whole period of N input periods.
+* The ring stands with in high, and the restart edge falls. Cell 0 then holds
+* m low and mod high, every out after it is low, and s is high in cells 1 to
+* 4, whose clocks stand low. Should in stand low, with a rising restart edge,
+* cell 0 holds f high, and cell 1, whose clock then stands high, holds out low
+* and modout high.
 Xcell0 in_p  in_n  f0_p  f0_n  mod_p mod_n mo1 p0 rst_hv nbias vdd vcc vss div23_cml
 Xconv  b0_p  b0_n  ck1   nbias vdd   vcc   vss                             cml2cmos
 Xcell1 ck1   f1    mo2   mo1   n1    rst   vdd vss                         div23_cmos
