@@ -92,6 +92,22 @@ Divider modulus handshake
    360 and 204 ps at tt, slow and fast, and every ratio from 16 to 32 divides
    with one mod pulse a period (divider bench, schematic).
 
+The divider's first period after a restart was short
+   After a reset with the clock standing low and a restart on a rising
+   edge, mod first rose before input edge 15, or 31 at N = 32, where every
+   later period lasted N (scratch run of the chain at 3.2 GHz, tt). The
+   reset cleared m and set mod through the hold pairs of the CML cell, which
+   carry current only while the clock stands high, and it cleared s in every
+   CMOS cell. A cycle model of the chain shows that just before the edge
+   that ends a chain period, s is high in cells 1 to 3, whose clocks then
+   stand low, and with the clock standing low the CML cell holds f high and
+   cell 1, whose clock then stands high, holds out low and modout high. The
+   reset now sets s, sets f in the CML cell, and in a CMOS cell whose clock
+   stands high clears x1 and x3 through a clocked foot, sets y1 and sets
+   modout. With the clock standing high, as the ring stands in its stop, the
+   CML cell still clears m and sets mod. The divider bench restarts every
+   ratio from both clock levels.
+
 A stale cell netlist hid a change
    The chain deck includes the cell files after the netlist that sign-off
    gives, and ngspice keeps the first definition of a subcircuit, so a

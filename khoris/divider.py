@@ -168,6 +168,42 @@ def allowance(input_edges, share=0.8):
     return 2 * share * float(np.median(periods))
 
 
+# ---- First period after a restart --------------------------------------------
+
+def first_period(restart_edges, falling_edges, mod_edges):
+    """Restart edges before the first mod edge that follows the first restart
+    edge, counting that restart edge, and the time from the latest falling
+    input edge to that mod edge.
+
+    The run must go on past the mod edge by one restart edge, so that a mod
+    edge cut off by the end of the run is an error and not a short period."""
+    arrays = [np.asarray(edges, dtype=float) for edges in (restart_edges, falling_edges, mod_edges)]
+    for edges in arrays:
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise WaveformError("edge times must be finite and increase")
+    restarts, falls, mods = arrays
+    if not len(restarts):
+        raise WaveformError("no restart edge")
+    later = mods[mods > restarts[0]]
+    if not len(later):
+        raise WaveformError("no mod edge after the restart edge")
+    first = later[0]
+    if restarts[-1] <= first:
+        raise WaveformError("the input stops before the first mod edge")
+    earlier = falls[falls < first]
+    if not len(earlier):
+        raise WaveformError("no falling input edge before the first mod edge")
+    return int(np.count_nonzero(restarts < first)), float(first - earlier[-1])
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign."""
+    offsets = [float(offset) for offset in offsets]
+    if not offsets or not all(math.isfinite(offset) for offset in offsets):
+        raise ValueError("no offsets, or one that is not finite")
+    return max(offsets, key=abs)
+
+
 # ---- Supply current ----------------------------------------------------------
 
 def worst_current(currents):

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from khoris.divider import (WaveformError, allowance, check_ratio, counts_between, delay_after,
-                            handshake_settling, read_wrdata, rising_edges, worst_current)
+                            first_period, handshake_settling, read_wrdata, rising_edges,
+                            worst_current, worst_offset)
 
 PERIOD = 250e-12
 
@@ -217,6 +218,88 @@ def test_allowance_garbled_input_raises():
         allowance([0.0, 250e-12])
     with pytest.raises(WaveformError):
         allowance([0.0, 500e-12, 250e-12, 750e-12])
+
+
+# ---- First period after a restart --------------------------------------------
+
+RESTART = 312.5e-12
+
+
+def restarted(stand, ratio, lead=55e-12, start=6e-9):
+    """Rising and falling edges of a clock standing high or low until start,
+    and a mod edge lead after the falling edge that ends the chain period."""
+    time = np.arange(0.0, start + (2 * ratio + 2) * RESTART, 1e-12)
+    clock = square(time, RESTART, RESTART / 2, start=start)
+    if stand == "high":
+        clock = 1.2 - clock
+    rises = rising_edges(time, clock, 0.36, 0.84)
+    falls = rising_edges(time, 1.2 - clock, 0.36, 0.84)
+    restarts = falls if stand == "high" else rises
+    before = falls[falls < restarts[ratio]][-1]
+    return rises, falls, np.array([before + lead])
+
+
+@pytest.mark.parametrize("stand", ["high", "low"])
+@pytest.mark.parametrize("ratio", [16, 25, 32])
+def test_first_period_known_answer(stand, ratio):
+    rises, falls, mods = restarted(stand, ratio)
+    restarts = falls if stand == "high" else rises
+    count, delay = first_period(restarts, falls, mods)
+    assert count == ratio
+    assert delay == pytest.approx(55e-12, abs=0.5e-12)
+
+
+def test_first_period_swapped_edges_move_the_place():
+    rises, falls, mods = restarted("low", 24)
+    assert first_period(rises, falls, mods)[1] == pytest.approx(55e-12, abs=0.5e-12)
+    # a rising edge read as a falling one lies half a period earlier
+    assert first_period(rises, rises, mods)[1] == pytest.approx(55e-12 + RESTART / 2, abs=0.5e-12)
+    # with the clock standing high, rising edges read as restart edges miss one
+    rises, falls, mods = restarted("high", 24)
+    assert first_period(falls, falls, mods)[0] == 24
+    assert first_period(rises, falls, mods)[0] == 23
+
+
+def test_first_period_short_and_long_count():
+    rises, falls, mods = restarted("high", 24)
+    assert first_period(falls, falls, mods - 2 * RESTART)[0] == 22
+    assert first_period(falls, falls, mods + 24 * RESTART)[0] == 48
+
+
+def test_first_period_ignores_mod_edges_before_the_restart():
+    rises, falls, mods = restarted("low", 20)
+    early = np.concatenate([[rises[0] - 1e-9], mods])
+    assert first_period(rises, falls, early)[0] == 20
+
+
+def test_first_period_missing_or_garbled_input_raises():
+    rises, falls, mods = restarted("low", 20)
+    with pytest.raises(WaveformError):
+        first_period(rises, falls, [])
+    with pytest.raises(WaveformError):
+        first_period(rises, falls, [rises[0] - 1e-9])
+    with pytest.raises(WaveformError):
+        first_period([], falls, mods)
+    with pytest.raises(WaveformError):
+        first_period(rises[rises < mods[0]], falls, mods)
+    with pytest.raises(WaveformError):
+        first_period(rises, falls[falls > mods[0]], mods)
+    with pytest.raises(WaveformError):
+        first_period(rises[::-1], falls, mods)
+    with pytest.raises(WaveformError):
+        first_period(rises, np.append(falls, np.nan), mods)
+
+
+@pytest.mark.parametrize("offsets", [[-30e-12, 10e-12], [10e-12, -30e-12]])
+def test_worst_offset_in_both_orders(offsets):
+    assert worst_offset(offsets) == pytest.approx(-30e-12)
+
+
+def test_worst_offset_of_nothing_raises():
+    with pytest.raises(ValueError):
+        worst_offset([])
+    with pytest.raises(ValueError):
+        worst_offset([1e-12, float("nan")])
 
 
 # ---- Worst supply current ----------------------------------------------------
