@@ -62,8 +62,9 @@ print all
 
 def first_edges(ratio):
     """Input periods from reset to the first div edge, with three to spare.
-    The fifth cell joins at 32 and puts the first edge 16 periods later."""
-    return 8 if ratio < 32 else 24
+    Reset leaves the chain as it stands before the edge that ends a chain
+    period, and div rises about ten input periods before that edge."""
+    return ratio - 7
 
 
 def ratio_sources():
@@ -144,11 +145,12 @@ XMl2   dl     div    0     0    sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p
 XQl    vccb   mod_n  el    0  npn13G2 Nx=1
 XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* 100 Mohm from every node to ground lets the operating point converge with
-* the reset devices of both clock levels on. It moves a node that floats for
-* the 5 ns before a restart by about 3% of its level.
+* With the reset devices of both clock levels in the cells, the operating
+* point failed for some ratios, with NaN in the bias core. 100 Mohm from every
+* node to ground and a gmin of 1e-10 S bring every ratio in. They move a node
+* that floats for the 5 ns before a restart by about 3% of its level.
 .nodeset {nodeset}
-.options method=trap rshunt=1e8
+.options method=trap rshunt=1e8 gmin=1e-10
 .tran 1p {stop:.6g} 0 {step:.6g}
 
 .control
