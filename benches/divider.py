@@ -197,8 +197,11 @@ def judge(ratio, folder, text, where):
         result["first_div"] = int((inputs < divs[0]).sum() - (inputs < RESET).sum())
         result["first_mod"] = int((inputs < mods[0]).sum() - (inputs < RESET).sum())
 
-    # modin of cell 0 swings 0.4 V below vcc
-    after = time > RESET
+    # modin of cell 0 swings 0.4 V below vcc. Release moves modin before any
+    # clock edge, so the transitions are judged from the first div edge on.
+    if not len(divs):
+        raise WaveformError(f"N = {ratio}: no div edge")
+    after = time > divs[0]
     launches = rising_edges(time[after], -waves["f0"][after], -0.1, 0.1)
     clocks = rising_edges(time[after], -waves["ck1"][after], -0.7 * vdd, -0.3 * vdd)
     falls = rising_edges(time[after], waves["mi_n"][after], vcc - 0.3, vcc - 0.1)
