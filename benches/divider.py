@@ -95,17 +95,18 @@ def ratio_deck(ratio, where, nodeset):
     start = RESET + first_edges(ratio) * INPUT_PERIOD
     currents = (f"meas tran ivdd avg i(vdd) from={start:.6g} to={stop:.6g}\n"
                 f"meas tran ivcc avg i(vcc) from={start:.6g} to={stop:.6g}")
-    return deck(ratio, where, nodeset, ratio_sources(), stop, STEP, currents)
+    return deck(ratio, where, nodeset, ratio_sources(), stop, STEP, currents, "trap")
 
 
 def restart_deck(ratio, where, nodeset, stand):
     """The first chain period after a restart from a standing clock."""
     stop = RESTART_HOLD + RESTART_GAP + (ratio + 1.5) * RESTART_PERIOD
-    return deck(ratio, where, nodeset, restart_sources(stand), stop, RESTART_STEP, "")
+    return deck(ratio, where, nodeset, restart_sources(stand), stop, RESTART_STEP, "", "gear")
 
 
-def deck(ratio, where, nodeset, sources, stop, step, measures):
-    """One chain with its ratio bits tied to the rails."""
+def deck(ratio, where, nodeset, sources, stop, step, measures, method):
+    """One chain with its ratio bits tied to the rails. The restart decks use
+    gear, since trapezoidal steps collapsed in one of them at slow."""
     b = bits(ratio)
     p0 = "vcc" if b[0] else "0"
     n = ["vdd" if bit else "0" for bit in b[1:]]
@@ -150,7 +151,7 @@ XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u 
 * node to ground and a gmin of 1e-10 S bring every ratio in. They move a node
 * that floats for the 5 ns before a restart by about 3% of its level.
 .nodeset {nodeset}
-.options method=trap rshunt=1e8 gmin=1e-10
+.options method={method} rshunt=1e8 gmin=1e-10
 .tran 1p {stop:.6g} 0 {step:.6g}
 
 .control
