@@ -106,7 +106,25 @@ The divider's first period after a restart was short
    stands high clears x1 and x3 through a clocked foot, sets y1 and sets
    modout. With the clock standing high, as the ring stands in its stop, the
    CML cell still clears m and sets mod. The divider bench restarts every
-   ratio from both clock levels.
+   ratio from both clock levels. At tt every ratio from 16 to 32 then starts
+   with a first period of exactly N from either level, with mod 0.7 ps or
+   less from its steady-state place (divider bench, schematic).
+
+The divider decks' operating point failed with the new reset
+   With the reset devices for both clock levels in the cells, the operating
+   point of some chain decks failed with NaN in the bias core, N = 21 and 23
+   at first and N = 19 with shunts alone. The decks now put 100 Mohm from
+   every node to ground and raise gmin to 1e-10 S, and every ratio at both
+   clock levels converges at tt. At slow the first restart deck, N = 16 with
+   the clock standing high, still stopped with a time step too small, with
+   trapezoidal and with gear integration. That case is open.
+
+The divider bench grew to about 13 CPU minutes a corner
+   The ratio deck now runs until the first div edge after the new reset,
+   about ten input periods before the end of the first chain period, and 34
+   restart decks at 3.2 GHz hold the clock for 5.5 ns before the restart.
+   The bench took 758 CPU s at tt on a machine busy with other runs, against
+   the target of about 3 minutes.
 
 A stale cell netlist hid a change
    The chain deck includes the cell files after the netlist that sign-off
