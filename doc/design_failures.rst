@@ -117,7 +117,9 @@ The divider decks' operating point failed with the new reset
    every node to ground and raise gmin to 1e-10 S, and every ratio at both
    clock levels converges at tt. At slow the first restart deck, N = 16 with
    the clock standing high, still stopped with a time step too small, with
-   trapezoidal and with gear integration. That case is open.
+   trapezoidal and with gear integration. At fast the ratio deck at N = 21
+   stopped with an ngspice error whose log the next run overwrote. Both
+   corners are open, so the bench gives no figures there yet.
 
 The divider bench grew to about 13 CPU minutes a corner
    The ratio deck now runs until the first div edge after the new reset,
