@@ -116,17 +116,21 @@ The divider decks' operating point failed with the new reset
    at first and N = 19 with shunts alone. The decks now put 100 Mohm from
    every node to ground and raise gmin to 1e-10 S, and every ratio at both
    clock levels converges at tt. At slow the first restart deck, N = 16 with
-   the clock standing high, still stopped with a time step too small, with
-   trapezoidal and with gear integration. At fast the ratio deck at N = 21
+   the clock standing high, still stopped with a time step too small 14 ps
+   into the restart edge, with trapezoidal and with gear integration, at the
+   npn of the bench's bias cell, and at the bench's clock source pair once
+   4 pF was put on nbias. At fast the ratio deck at N = 21
    stopped with an ngspice error whose log the next run overwrote. Both
    corners are open, so the bench gives no figures there yet.
 
-The divider bench grew to about 13 CPU minutes a corner
+The divider bench grew to about 15 CPU minutes a corner
    The ratio deck now runs until the first div edge after the new reset,
    about ten input periods before the end of the first chain period, and 34
    restart decks at 3.2 GHz hold the clock for 5.5 ns before the restart.
-   The bench took 758 CPU s at tt on a machine busy with other runs, against
-   the target of about 3 minutes.
+   The bench took 881 CPU s at tt on a machine busy with other runs, against
+   the target of about 3 minutes. At tt every ratio divides, the handshake
+   margin is 134.7 ps and the first periods are all N (divider bench,
+   schematic).
 
 A stale cell netlist hid a change
    The chain deck includes the cell files after the netlist that sign-off
