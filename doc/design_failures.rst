@@ -107,8 +107,8 @@ The divider's first period after a restart was short
    modout. With the clock standing high, as the ring stands in its stop, the
    CML cell still clears m and sets mod. The divider bench restarts every
    ratio from both clock levels. At tt every ratio from 16 to 32 then starts
-   with a first period of exactly N from either level, with mod 0.7 ps or
-   less from its steady-state place (divider bench, schematic).
+   with a first period of exactly N from either level, with mod within
+   1 ps of its steady-state place (divider bench, schematic).
 
 The divider decks' operating point failed with the new reset
    With the reset devices for both clock levels in the cells, the operating
