@@ -62,8 +62,9 @@ print all
 
 def first_edges(ratio):
     """Input periods from reset to the first div edge, with three to spare.
-    The fifth cell joins at 32 and puts the first edge 16 periods later."""
-    return 8 if ratio < 32 else 24
+    Reset leaves the chain as it stands before the edge that ends a chain
+    period, and div rises about ten input periods before that edge."""
+    return ratio - 7
 
 
 def ratio_sources():
@@ -94,17 +95,18 @@ def ratio_deck(ratio, where, nodeset):
     start = RESET + first_edges(ratio) * INPUT_PERIOD
     currents = (f"meas tran ivdd avg i(vdd) from={start:.6g} to={stop:.6g}\n"
                 f"meas tran ivcc avg i(vcc) from={start:.6g} to={stop:.6g}")
-    return deck(ratio, where, nodeset, ratio_sources(), stop, STEP, currents)
+    return deck(ratio, where, nodeset, ratio_sources(), stop, STEP, currents, "trap")
 
 
 def restart_deck(ratio, where, nodeset, stand):
     """The first chain period after a restart from a standing clock."""
     stop = RESTART_HOLD + RESTART_GAP + (ratio + 1.5) * RESTART_PERIOD
-    return deck(ratio, where, nodeset, restart_sources(stand), stop, RESTART_STEP, "")
+    return deck(ratio, where, nodeset, restart_sources(stand), stop, RESTART_STEP, "", "gear")
 
 
-def deck(ratio, where, nodeset, sources, stop, step, measures):
-    """One chain with its ratio bits tied to the rails."""
+def deck(ratio, where, nodeset, sources, stop, step, measures, method):
+    """One chain with its ratio bits tied to the rails. The restart decks use
+    gear, since trapezoidal steps collapsed in one of them at slow."""
     b = bits(ratio)
     p0 = "vcc" if b[0] else "0"
     n = ["vdd" if bit else "0" for bit in b[1:]]
@@ -144,11 +146,12 @@ XMl2   dl     div    0     0    sg13_lv_nmos w=0.74u l=0.13u ad=0.252p as=0.252p
 XQl    vccb   mod_n  el    0  npn13G2 Nx=1
 XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* 100 Mohm from every node to ground lets the operating point converge with
-* the reset devices of both clock levels on. It moves a node that floats for
-* the 5 ns before a restart by about 3% of its level.
+* With the reset devices of both clock levels in the cells, the operating
+* point failed for some ratios, with NaN in the bias core. 100 Mohm from every
+* node to ground and a gmin of 1e-10 S bring every ratio in. They move a node
+* that floats for the 5 ns before a restart by about 3% of its level.
 .nodeset {nodeset}
-.options method=trap rshunt=1e8
+.options method={method} rshunt=1e8 gmin=1e-10
 .tran 1p {stop:.6g} 0 {step:.6g}
 
 .control
@@ -195,8 +198,11 @@ def judge(ratio, folder, text, where):
         result["first_div"] = int((inputs < divs[0]).sum() - (inputs < RESET).sum())
         result["first_mod"] = int((inputs < mods[0]).sum() - (inputs < RESET).sum())
 
-    # modin of cell 0 swings 0.4 V below vcc
-    after = time > RESET
+    # modin of cell 0 swings 0.4 V below vcc. Release moves modin before any
+    # clock edge, so the transitions are judged from the first div edge on.
+    if not len(divs):
+        raise WaveformError(f"N = {ratio}: no div edge")
+    after = time > divs[0]
     launches = rising_edges(time[after], -waves["f0"][after], -0.1, 0.1)
     clocks = rising_edges(time[after], -waves["ck1"][after], -0.7 * vdd, -0.3 * vdd)
     falls = rising_edges(time[after], waves["mi_n"][after], vcc - 0.3, vcc - 0.1)
