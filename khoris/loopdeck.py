@@ -19,7 +19,7 @@ STEP_CYCLE   = CYCLES - 8   # the phase step lands on this edge, which opens the
 WINDOW       = 8
 PHASE_STEP   = 50e-12
 MAX_STEP     = 5e-12        # 60 steps a ring cycle; edges get finer steps from the error control
-GEAR_HITS    = 2
+GEAR_HITS    = 4
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -182,24 +182,29 @@ module khoris_ctrl #(
 
     assign state = sequence_state;
 
-    // The ring and the divider are held from reset. The divider is let go at
-    // the falling edge inside ALIGN, while the ring stands still. hold is let
-    // go only at the falling edge after ALIGN: the reference edge that ends
-    // ALIGN reaches the multiplexer about 1 ns after the logic sees it, and a
-    // ring released before then starts from its own standing state instead.
+    // The ring and the divider are held from reset. The reference reaches
+    // the multiplexer about 1 ns after the logic sees it, and the ring runs
+    // under hold while the reference there is high. The divider is therefore
+    // let go at the rising edge that ends ALIGN, when the ring has stood for
+    // half a period and the restart edge is still on its way. hold is let go
+    // at the next falling edge, once that edge has restarted the ring: a ring
+    // released earlier starts from its own standing state.
     logic hold_q;
     logic div_rst_q;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            released  <= 1'b0;
-            hold_q    <= 1'b1;
-            div_rst_q <= 1'b1;
+            released <= 1'b0;
+            hold_q   <= 1'b1;
         end else begin
-            released  <= (sequence_state == ALIGN);
-            hold_q    <= (sequence_state == RESET) || (sequence_state == ALIGN);
-            div_rst_q <= (sequence_state == RESET);
+            released <= (sequence_state == ALIGN);
+            hold_q   <= (sequence_state == RESET) || (sequence_state == ALIGN);
         end
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) div_rst_q <= 1'b1;
+        else        div_rst_q <= (sequence_state == RESET);
     end
 
     assign hold    = hold_q;
