@@ -35,7 +35,7 @@ def main():
     cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
     top = loopdeck.top_level(folder)
     setup = loopdeck.Setup(where["vdd"], where["vcc"], guess, band, gain_shift=TRACKING_SHIFT)
-    code, gain, seen = loop_lock_point(setup, cells, guess, TARGET, folder / "free", top)
+    code, gain, seen, offset = loop_lock_point(setup, cells, guess, folder / "free", top)
     delta_per_lsb = loopdeck.RATIO * gain / TARGET ** 2
 
     # whole loop, from a fine code off the lock point
@@ -49,6 +49,7 @@ def main():
         "free_running_low_ghz":       min(seen.values()) / 1e9,
         "free_running_high_ghz":      max(seen.values()) / 1e9,
         "ring_gain_mhz_per_lsb":      gain / 1e6,
+        "free_running_offset_ps":     offset * 1e12,
         "delta_per_lsb_ps":           delta_per_lsb * 1e12,
         "cpu_s_loop_run":             child_cpu() - before,
     }

@@ -84,34 +84,45 @@ def presets(setup, cells, folder):
 # ---- Lock point with the loop's own loads ------------------------------------
 
 def free_frequency(setup, cells, code, folder, top):
-    """Free-running ring frequency of the whole circuit at one fine code, from power-up."""
+    """Free-running ring frequency of the whole circuit at one fine code, from
+    power-up, with the path offset of the same run in seconds."""
     trial = dataclasses.replace(setup, fine_start=code)
     sources = presets(trial, cells, folder / "preset")
     run(loopdeck.free_running_deck(trial, cells, sources, f"free-running ring at fine {code}", top), folder, "free")
-    time, columns = read_table(folder / "ring.txt", ["ring"])
+    time, columns = read_table(folder / "ring.txt", loopdeck.FREE_COLUMNS)
     edges = crossings(time, columns["ring"])
-    return 1 / mean_period(edges[edges > loopdeck.FREE_SKIP])
+    terms = offset_terms(time, columns, setup.vdd, crossings(time, columns["ref"]), edges,
+                         (loopdeck.FREE_RELEASE, loopdeck.FREE_STOP))
+    return 1 / mean_period(edges[edges > loopdeck.FREE_SKIP]), terms["offset_paths_ps"] * 1e-12
 
 
-def loop_lock_point(setup, cells, guess, target, folder, top, span=16):
-    """Fine code whose free-running frequency is nearest the target, with the
-    ring gain in Hz per LSB, from the whole circuit: the ring with every block
-    that loads it in the loop. Two runs span the guess, side by side. Where the
-    line through them points farther than span from both, one more run at
-    that code replaces the farther of the two."""
-    seen = {}
+def loop_lock_point(setup, cells, guess, folder, top, span=16):
+    """Fine code at which the whole circuit locks, with the ring gain in Hz
+    per LSB and the runs made, from the ring running free with every block
+    that loads it in the loop.
+
+    In lock the detector sees the ring's edge through the tap converter and
+    the reference through the replica branch, so the injected edge leads or
+    trails the free-running ring edge by the path offset, and N times the
+    ring period equals the reference period plus that offset. Two runs span
+    the guess, side by side. Where the line through them points farther than
+    span from both, one more run at that code replaces the farther of the two.
+    """
+    seen, offsets = {}, {}
 
     def measure(codes):
         codes = [min(max(code, 0), 511) for code in codes if code not in seen]
         with ThreadPoolExecutor(max(1, len(codes))) as pool:
-            found = pool.map(lambda code: free_frequency(setup, cells, code, folder / f"fine{code}", top), codes)
-            seen.update(zip(codes, found))
+            found = list(pool.map(lambda code: free_frequency(setup, cells, code, folder / f"fine{code}", top), codes))
+        for code, (frequency, offset) in zip(codes, found):
+            seen[code], offsets[code] = frequency, offset
 
     def line(low, high):
         gain = (seen[high] - seen[low]) / (high - low)
         if gain <= 0:
             raise SimulationError(f"the ring does not speed up with the fine code ({low}: {seen[low]:.6g} Hz, "
                                   f"{high}: {seen[high]:.6g} Hz)")
+        target = loopdeck.RATIO / (loopdeck.REF_PERIOD + float(np.mean(list(offsets.values()))))
         return round(low + (target - seen[low]) / gain), gain
 
     measure([guess - span, guess + span])
@@ -124,7 +135,7 @@ def loop_lock_point(setup, cells, guess, target, folder, top, span=16):
             code, gain = line(*sorted(nearest))
     if not 0 <= code <= 511:
         raise SimulationError(f"the lock point, fine code {code}, lies outside the fine range")
-    return code, gain, seen
+    return code, gain, seen, float(np.mean(list(offsets.values())))
 
 
 # ---- Figures -----------------------------------------------------------------

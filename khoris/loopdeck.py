@@ -180,6 +180,7 @@ def preset_sources(values):
 # gear, because trapezoidal steps collapsed where the pulser's flag stage switches
 OPTIONS = ".options method=gear reltol=1e-3"
 
+FREE_COLUMNS = ["ring", "ref", "det_clk", "tap"]
 FREE_RELEASE = 12e-9
 FREE_STOP    = 24e-9
 FREE_SKIP    = 18e-9        # npn self-heating settles over a few ns after the ring starts
@@ -204,7 +205,9 @@ def free_running_deck(setup, cells, presets, title, top):
         OPTIONS,
         ".control",
         f"tran {MAX_STEP:.3g} {FREE_STOP:.3g} 0 {MAX_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
-        "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "wrdata ring.txt ring", "rusage all", ".endc", ".end", ""])
+        "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "let ref = v(xtop.ref_p) - v(xtop.ref_n)",
+        "let det_clk = v(xtop.det_clk)", "let tap = v(xtop.tap)",
+        "wrdata ring.txt " + " ".join(FREE_COLUMNS), "rusage all", ".endc", ".end", ""])
 
 
 def deck(setup, cells, logic, presets, title, top):
