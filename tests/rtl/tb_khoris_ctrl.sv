@@ -328,7 +328,7 @@ module tb_khoris_ctrl;
         if (release_edge != 0 && n >= release_edge + 2) begin
             at = $sformatf("falling edge after edge %0d", n);
             expect_equal({at, " hold"},    hold,    n <= align_edge, !$isunknown(hold));
-            expect_equal({at, " div_rst"}, div_rst, n < align_edge,  !$isunknown(div_rst));
+            expect_equal({at, " div_rst"}, div_rst, n <= align_edge, !$isunknown(div_rst));
             expect_equal({at, " coarse"},  coarse,  coarse_preset, !$isunknown(coarse));
             expect_equal({at, " dtc_b"},   dtc_b,   trim_fine_preset[2:0], !$isunknown(dtc_b));
             expect_equal({at, " dtc_u"},   dtc_u,   thermometer(trim_fine_preset[5:3]), !$isunknown(dtc_u));
@@ -343,7 +343,8 @@ module tb_khoris_ctrl;
     // Codes toward the ring and inj_en change only at rising edges, and
     // delay-line codes only at falling edges, except when the reset is
     // asserted. hold and div_rst rise only on the reset's assertion, which
-    // is asynchronous, and fall only at falling edges.
+    // is asynchronous. div_rst falls only at rising edges and hold only at
+    // falling edges.
     logic monitor_on = 1'b0;
 
     always @(fine, band, inj_en, state) begin
@@ -372,8 +373,8 @@ module tb_khoris_ctrl;
     end
 
     always @(negedge div_rst) begin
-        if (monitor_on && $time % PERIOD != 0)
-            fail("div_rst fell away from a falling edge");
+        if (monitor_on && $time % PERIOD != HALF)
+            fail("div_rst fell away from a rising edge");
     end
 
     always @(all_outputs) begin
@@ -466,17 +467,27 @@ module tb_khoris_ctrl;
         // The first m = 1 sample is that of edge align_edge + 2, applied at
         // the edge after it, and nothing before it may move the integrator.
         // The restart edge reaches the multiplexer after the logic sees it,
-        // so hold must still be high at that edge and let go half a period
-        // later.
+        // so div_rst must hold through the falling edge inside ALIGN and let
+        // go at the restart edge itself, and hold must still be high at that
+        // edge and let go half a period later.
         for (int n = align_edge; n <= align_edge + 3; n++) begin
             wait_edge(n);
             expect_equal($sformatf("integrator at edge %0d", n), dut.integ,
                          (n <= align_edge + 2) ? 200 * 64 : 199 * 64, !$isunknown(dut.integ));
             expect_equal($sformatf("m = 1 flag after edge %0d", n), dut.capture_m1,
                          n >= align_edge + 2, !$isunknown(dut.capture_m1));
+            if (n == align_edge) begin
+                expect_equal("div_rst at the edge that starts ALIGN", div_rst, 1, !$isunknown(div_rst));
+                #(HALF);
+                expect_equal("div_rst after the falling edge inside ALIGN", div_rst, 1, !$isunknown(div_rst));
+                #(HALF - 3);
+                expect_equal("div_rst just before the restart edge", div_rst, 1, !$isunknown(div_rst));
+                expect_equal("inj_en just before the restart edge", inj_en, 0, !$isunknown(inj_en));
+            end
             if (n == align_edge + 1) begin
                 expect_equal("state at the restart edge", state, S_ACQUIRE, !$isunknown(state));
                 expect_equal("inj_en at the restart edge", inj_en, 1, !$isunknown(inj_en));
+                expect_equal("div_rst at the restart edge", div_rst, 0, !$isunknown(div_rst));
                 expect_equal("hold at the restart edge", hold, 1, !$isunknown(hold));
                 #(HALF - 3);
                 expect_equal("hold just before the falling edge", hold, 1, !$isunknown(hold));
@@ -489,8 +500,9 @@ module tb_khoris_ctrl;
         expect_equal("hold rises after the reset", hold_rises, 0, 1'b1);
         expect_equal("div_rst rises after the reset", div_rises, 0, 1'b1);
         expect_once("hold fall",    hold_falls, hold_fall_time, edge_time[align_edge + 1] + HALF);
-        expect_once("div_rst fall", div_falls,  div_fall_time,  edge_time[align_edge] + HALF);
+        expect_once("div_rst fall", div_falls,  div_fall_time,  edge_time[align_edge + 1]);
         expect_once("inj_en rise",  inj_rises,  inj_rise_time,  edge_time[align_edge + 1]);
+        expect_equal("div_rst fall against the inj_en rise", div_fall_time, inj_rise_time, 1'b1);
         expect_equal("inj_en falls", inj_falls, 0, 1'b1);
         expect_equal("ALIGN edge counted from the release", align_edge,
                      release_edge + 1 + RESET_CYCLES, 1'b1);
