@@ -103,28 +103,28 @@ def test_codes_appear(smoke):
 def test_held_from_reset(smoke):
     _, text = smoke
     v = spice.values(text, ["hold_start", "div_start", "hold_reset", "hold_count", "div_reset", "div_count",
-                            "inj_en_reset", "hold_restart", "hold_low_min", "div_low_min"])
+                            "inj_en_reset", "hold_restart", "div_restart", "hold_low_min", "div_low_min"])
 
     # The bridges drive 0 until the logic's first event, 100 ps in.
     assert 0 < v["hold_start"] < 200e-12
     assert 0 < v["div_start"] < 200e-12
-    # hold stays high through the restart edge, up to the falling edge after it
-    for name in ["hold_reset", "hold_count", "div_reset", "div_count", "hold_restart", "hold_low_min",
-                 "div_low_min"]:
+    # div_rst stays high up to the restart edge, hold up to the falling edge after it
+    for name in ["hold_reset", "hold_count", "div_reset", "div_count", "hold_restart", "div_restart",
+                 "hold_low_min", "div_low_min"]:
         assert v[name] > 0.95 * VDD, name
     assert v["inj_en_reset"] < 0.05 * VDD
 
 
 def test_start_timing(smoke):
     _, text = smoke
-    t = spice.values(text, ["ref_edge11", "ref_fall10", "ref_fall11", "hold_fall", "div_rst_fall",
+    t = spice.values(text, ["ref_edge11", "ref_fall11", "hold_fall", "div_rst_fall",
                             "inj_en_rise"])
-    assert 0 < t["div_rst_fall"] - t["ref_fall10"] < 0.5e-9
+    assert 0 < t["div_rst_fall"] - t["ref_edge11"] < 0.5e-9
     assert 0 < t["hold_fall"] - t["ref_fall11"] < 0.5e-9
 
     # inj_en passes the kit buffer, div_rst and hold only the bridge
-    assert 10e-12 < (t["inj_en_rise"] - t["ref_edge11"]) - (t["div_rst_fall"] - t["ref_fall10"]) < 300e-12
-    assert abs((t["hold_fall"] - t["ref_fall11"]) - (t["div_rst_fall"] - t["ref_fall10"])) < 25e-12
+    assert 10e-12 < t["inj_en_rise"] - t["div_rst_fall"] < 300e-12
+    assert abs((t["hold_fall"] - t["ref_fall11"]) - (t["div_rst_fall"] - t["ref_edge11"])) < 25e-12
 
 
 def test_edge_log(smoke):

@@ -100,16 +100,16 @@ meas tran inj_en_reset find v(inj_en_buffered) at=30n
 meas tran inj_en_end   find v(inj_en_buffered) at=249n
 meas tran ref_edge10   when v(ref)=0.6 rise=10
 meas tran ref_edge11   when v(ref)=0.6 rise=11
-meas tran ref_fall10   when v(ref)=0.6 fall=10
 meas tran ref_fall11   when v(ref)=0.6 fall=11
 meas tran hold_restart find v(hold)     when v(ref)=0.6 rise=11
+meas tran div_restart  find v(div_rst)  when v(ref)=0.6 rise=11
 meas tran hold_fall    when v(hold)=0.6 fall=1
 meas tran div_rst_fall when v(div_rst)=0.6 fall=1
 meas tran inj_en_rise  when v(inj_en_buffered)=0.6 rise=1
 meas tran hold_start   when v(hold)=0.6 rise=1
 meas tran div_start    when v(div_rst)=0.6 rise=1
 meas tran hold_low_min min v(hold)      from=1n to=110n
-meas tran div_low_min  min v(div_rst)   from=1n to=95n
+meas tran div_low_min  min v(div_rst)   from=1n to=105n
 .endc
 
 .end

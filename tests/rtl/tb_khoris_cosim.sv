@@ -79,9 +79,13 @@ module tb_khoris_cosim;
         #42298;
         reset_n = 1'b1;
 
-        // The restart edge finds the ring still held and the divider free.
-        // hold lets go at the falling edge after it, which also tells hold
-        // and div_rst apart in the control bits.
+        // The divider is held through the falling edge inside ALIGN and let
+        // go at the restart edge, which finds the ring still held. hold lets
+        // go at the falling edge after it, which also tells hold and div_rst
+        // apart in the control bits.
+        wait (edge_count == ALIGN_EDGE);
+        #(PERIOD / 2 + 1000);
+        expect_field("div_rst after the falling edge inside ALIGN", control[4], 1);
         wait (edge_count == ALIGN_EDGE + 1);
         #1000;
         expect_field("inj_en after the restart edge",  control[6], 1);
