@@ -70,7 +70,7 @@ def preset_values(text):
             found[name.lower()] = float(value)
         except ValueError:
             raise SimulationError(f"preset {name} reads {value!r}") from None
-    missing = [name for name in loopdeck.PRESET_NODES.values() if name not in found]
+    missing = [name for name in loopdeck.PRESET_NODES if name not in found]
     if missing:
         raise SimulationError(f"the bias and DAC deck gave no value for {', '.join(missing)}")
     return found

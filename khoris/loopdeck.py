@@ -128,25 +128,16 @@ def preset_levels(setup):
 
 # ---- Preset voltages ---------------------------------------------------------
 
-# Nodes preset at power-up, as top-level names and as names in the bias and
-# DAC deck below. Only the bias line and the DAC's large gate and filter
-# capacitances are preset, because they take microseconds to charge from
-# their own currents.
-PRESET_NODES = {
-    "xtop.nbias":      "nbias",
-    "xtop.xbias.d":    "xbias.d",
-    "xtop.xbias.g":    "xbias.g",
-    "xtop.xdac.pr":    "xdac.pr",
-    "xtop.xdac.nr":    "xdac.nr",
-    "xtop.xdac.vraw":  "xdac.vraw",
-    "xtop.vtune":      "vtune",
-}
+# Nodes preset at power-up, named as in the bias and DAC deck below. Only the
+# bias line and the DAC's large gate and filter capacitances are preset,
+# because they take microseconds to charge from their own currents.
+PRESET_NODES = ("nbias", "xbias.d", "xbias.g", "xdac.pr", "xdac.nr", "xdac.vraw", "vtune")
 
 
 def preset_deck(setup, cells, title):
     """Operating point of the bias and the DAC alone at the preset fine code."""
     codes = " ".join(f"{setup.vcc:g}" if setup.fine_start >> bit & 1 else "0" for bit in range(9))
-    prints = " ".join(f"v({node})" for node in PRESET_NODES.values())
+    prints = " ".join(f"v({node})" for node in PRESET_NODES)
     return "\n".join([
         f"* {title}", *cells,
         f"Vvcc vcc 0 {setup.vcc}",
@@ -159,21 +150,22 @@ def preset_deck(setup, cells, title):
 PRESET_RELEASE = 6e-9
 
 
-def preset_sources(values):
+def preset_sources(values, prefix="xtop.", release=PRESET_RELEASE):
     """Bench sources that hold the preset nodes through the supply ramp and let
-    go at PRESET_RELEASE. values maps the bias and DAC deck's node names to
-    volts.
+    go at release. values maps the bias and DAC deck's node names to volts, or
+    to a parameter name in braces, and prefix places those nodes in the deck.
 
     The run starts from the solution at zero supply with these nodes held,
     not from uic. Under uic the kit's compiled MOS models start their internal
     bulk and gate nodes from zero, and the large DAC mirror gates then relax
     over about 100 ns, moving the fine code's frequency by tens of LSB.
     """
-    lines = [f"Vpreset_release preset_release 0 PWL(0 1 {PRESET_RELEASE:.3e} 1 {PRESET_RELEASE + 50e-12:.3e} 0)",
+    lines = [f"Vpreset_release preset_release 0 PWL(0 1 {release:.3e} 1 {release + 50e-12:.3e} 0)",
              ".model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)"]
-    for index, (node, name) in enumerate(PRESET_NODES.items()):
-        lines += [f"Vpreset{index} preset{index} 0 {values[name]:.6g}",
-                  f"Spreset{index} {node} preset{index} preset_release 0 preset_switch"]
+    for index, name in enumerate(PRESET_NODES):
+        level = values[name] if isinstance(values[name], str) else f"{values[name]:.6g}"
+        lines += [f"Vpreset{index} preset{index} 0 {level}",
+                  f"Spreset{index} {prefix}{name} preset{index} preset_release 0 preset_switch"]
     return lines
 
 

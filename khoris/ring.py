@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import loopdeck
 from .loopdeck import STDCELLS
 from .spice import SimulationError, prepare, run, values
 from .waveform import WaveformError, crossings, mean_power, read_table
@@ -66,6 +67,12 @@ OPTIONS         = "noopiter"
 CLOCK_LEVELS    = (0.0752, 0.4233)
 FOLLOWER_VBE    = (0.8005, 0.87e-3)
 AIDS            = tuple((shunt, shift) for shift in (None, 0.0, 0.03, -0.03) for shunt in (1e8, 1e7))
+# Last resort: no operating point at full supply. The run starts from the
+# solution at zero supply, with the bias and DAC nodes preset until
+# POWER_RELEASE, and the supplies step up over POWER_RAMP.
+POWER_UP        = (1e8, "power-up")
+POWER_RAMP      = 20e-12
+POWER_RELEASE   = 0.25e-9
 _worked         = [AIDS[0]]
 
 # Period of the typical corner against band and fine code, used only to size
@@ -370,6 +377,9 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
     vdd = where["vdd"]
     schedule = [(0.0, band)] if isinstance(band, int) else list(band)
     first = runs[0][0]
+    power_up = aid[1] == POWER_UP[1]
+    supply = (lambda volts: f"PWL(0 0 {POWER_RAMP:.3g} {volts:g})") if power_up else (lambda volts: f"{volts:g}")
+    presets = [preset_values(where, code, vcc) for code, _, _ in runs] if power_up else []
     if clock is None:
         hold = pwl([(0.0, vcc), (SEL_CLOSE, vcc), (SEL_CLOSE + HOLD_EDGE, 0.0)])
     else:
@@ -377,7 +387,9 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
     control = []
     for index, (code, stop, step) in enumerate(runs):
         if index:
-            control += [f"alterparam c{bit}={code >> bit & 1}" for bit in range(FINE_BITS)] + ["reset"]
+            control += [f"alterparam c{bit}={code >> bit & 1}" for bit in range(FINE_BITS)]
+            control += [f"alterparam pv{node}={level:.6g}" for node, level in enumerate(presets[index])]
+            control += ["reset"]
         control += [
             f"tran {FIRST_STEP:.4g} {stop:.6g} 0 {step:.4g}",
             "let out = v(out_p) - v(out_n)",
@@ -398,13 +410,14 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
         *library_cell(STDCELLS, "sg13g2_inv_1"),
         *([f".temp {temp:g}"] if temp is not None else []),
         ".param " + " ".join(f"c{bit}={first >> bit & 1}" for bit in range(FINE_BITS)),
+        *([".param " + " ".join(f"pv{node}={level:.6g}" for node, level in enumerate(presets[0]))] if power_up else []),
         "",
         "* ---- Supplies ----------------------------------------------------------------",
         "* The ring core, the loads and the 1.2 V side each have their own source.",
-        f"Vcc     vcc     0       {vcc:g}",
-        f"Vring   vring   0       {vcc:g}",
-        f"Vload   vload   0       {vcc:g}",
-        f"Vdd     vdd     0       {vdd:g}",
+        f"Vcc     vcc     0       {supply(vcc)}",
+        f"Vring   vring   0       {supply(vcc)}",
+        f"Vload   vload   0       {supply(vcc)}",
+        f"Vdd     vdd     0       {supply(vdd)}",
         "",
         "* ---- Bias and fine code ------------------------------------------------------",
         "Xbias   nbias   vcc     0       bias",
@@ -423,15 +436,7 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
         "",
         LOADS.format(source_ohm=SOURCE_OHM),
         f".options method=trap rshunt={aid[0]:g} {OPTIONS}",
-        "* The bias also has a zero-current solution, so the operating point is",
-        "* pointed at its working one.",
-        ".nodeset v(nbias)=1.105 v(xbias.d)=1.32 v(xbias.g)=0.745",
-        "* With ph standing at its full swing, gmin stepping can fail in the first",
-        "* divider cell. Its clock followers may be held at the levels of a 0.35 V",
-        "* clock for the operating point only.",
-        *([] if aid[1] is None else [".ic " + " ".join(
-            f"v(xcell0.{node})={level:.4g}" for node, level in
-            zip(("ck_p", "ck_n"), hold_levels(vcc, where["temp"] if temp is None else temp, aid[1])))]),
+        *(power_up_lines() if power_up else operating_point_lines(where, vcc, temp, aid)),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -443,7 +448,44 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
     return "\n".join(lines) + "\n"
 
 
-def run_ring(make_deck, folder, name, aids=AIDS):
+def operating_point_lines(where, vcc, temp, aid):
+    return [
+        "* The bias also has a zero-current solution, so the operating point is",
+        "* pointed at its working one.",
+        ".nodeset v(nbias)=1.105 v(xbias.d)=1.32 v(xbias.g)=0.745",
+        "* With ph standing at its full swing, gmin stepping can fail in the first",
+        "* divider cell. Its clock followers may be held at the levels of a 0.35 V",
+        "* clock for the operating point only.",
+        *([] if aid[1] is None else [".ic " + " ".join(
+            f"v(xcell0.{node})={level:.4g}" for node, level in
+            zip(("ck_p", "ck_n"), hold_levels(vcc, where["temp"] if temp is None else temp, aid[1])))]),
+    ]
+
+
+def power_up_lines():
+    levels = {name: f"{{pv{node}}}" for node, name in enumerate(loopdeck.PRESET_NODES)}
+    return ["* bias and DAC preset from zero supply", *loopdeck.preset_sources(levels, "", POWER_RELEASE)]
+
+
+_presets = {}
+
+
+def preset_values(where, code, vcc):
+    """Bias and DAC node voltages at one fine code, from their own operating point."""
+    from .loopbench import preset_values as read_presets
+
+    key = (str(where["folder"]), code, vcc)
+    if key not in _presets:
+        setup = loopdeck.Setup(where["vdd"], vcc, code, 0)
+        cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+        text = run(loopdeck.preset_deck(setup, cells, f"bias and DAC at fine {code}"),
+                   Path(where["folder"]) / "presets" / f"fine{code}_vcc{vcc:g}", "preset", minutes=5)
+        found = read_presets(text)
+        _presets[key] = [found[name] for name in loopdeck.PRESET_NODES]
+    return _presets[key]
+
+
+def run_ring(make_deck, folder, name, aids=AIDS + (POWER_UP,)):
     """Run a ring deck, built again with the next numerical aid where its operating point fails."""
     order = sorted(aids, key=lambda aid: aid != _worked[0])
     for aid in order:
