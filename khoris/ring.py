@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loopdeck
+from .loopbench import preset_values as read_presets
 from .loopdeck import STDCELLS
 from .spice import SimulationError, prepare, run, values
 from .waveform import WaveformError, crossings, mean_power, read_table
@@ -472,8 +473,6 @@ _presets = {}
 
 def preset_values(where, code, vcc):
     """Bias and DAC node voltages at one fine code, from their own operating point."""
-    from .loopbench import preset_values as read_presets
-
     key = (str(where["folder"]), code, vcc)
     if key not in _presets:
         setup = loopdeck.Setup(where["vdd"], vcc, code, 0)
