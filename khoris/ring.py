@@ -389,7 +389,8 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
     for index, (code, stop, step) in enumerate(runs):
         if index:
             control += [f"alterparam c{bit}={code >> bit & 1}" for bit in range(FINE_BITS)]
-            control += [f"alterparam pv{node}={level:.6g}" for node, level in enumerate(presets[index])]
+            if power_up:
+                control += [f"alterparam pv{node}={level:.6g}" for node, level in enumerate(presets[index])]
             control += ["reset"]
         control += [
             f"tran {FIRST_STEP:.4g} {stop:.6g} 0 {step:.4g}",
