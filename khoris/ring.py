@@ -70,9 +70,11 @@ FOLLOWER_VBE    = (0.8005, 0.87e-3)
 AIDS            = tuple((shunt, shift) for shift in (None, 0.0, 0.03, -0.03) for shunt in (1e8, 1e7))
 # Last resort: no operating point at full supply. The run starts from the
 # solution at zero supply, with the bias and DAC nodes preset until
-# POWER_RELEASE, and the supplies step up over POWER_RAMP.
+# POWER_RELEASE, and the supplies ramp up over POWER_RAMP with gear
+# integration. A 20 ps or 100 ps ramp collapsed the time step in the
+# multiplexer's npn at slow.
 POWER_UP        = (1e8, "power-up")
-POWER_RAMP      = 20e-12
+POWER_RAMP      = 0.2e-9
 POWER_RELEASE   = 0.25e-9
 _worked         = [AIDS[0]]
 
@@ -437,7 +439,7 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
         "Xring   out_p out_n ph_p ph_n ref_p ref_n sel_p sel_n b0 b1 b2 b3 vtune nbias vring 0 mring",
         "",
         LOADS.format(source_ohm=SOURCE_OHM),
-        f".options method=trap rshunt={aid[0]:g} {OPTIONS}",
+        f".options method={'gear' if power_up else 'trap'} rshunt={aid[0]:g} {OPTIONS}",
         *(power_up_lines() if power_up else operating_point_lines(where, vcc, temp, aid)),
         ".control",
         "set wr_singlescale",
