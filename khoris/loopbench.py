@@ -91,8 +91,9 @@ def free_frequency(setup, cells, code, folder, top):
     run(loopdeck.free_running_deck(trial, cells, sources, f"free-running ring at fine {code}", top), folder, "free")
     time, columns = read_table(folder / "ring.txt", loopdeck.FREE_COLUMNS)
     edges = crossings(time, columns["ring"])
+    # the window ends a nanosecond early, so every ring edge in it has its tap edge
     terms = offset_terms(time, columns, setup.vdd, crossings(time, columns["ref"]), edges,
-                         (loopdeck.FREE_RELEASE, loopdeck.FREE_STOP))
+                         (loopdeck.FREE_RELEASE, loopdeck.FREE_STOP - 1e-9))
     return 1 / mean_period(edges[edges > loopdeck.FREE_SKIP]), terms["offset_paths_ps"] * 1e-12
 
 
