@@ -29,19 +29,30 @@ run from VDD = 1.2 V.
 2. Operation
 ===============================================================================
 
-After reset the logic loads its preset band, fine and trim codes. In ALIGN it
-holds sel open, so the ring stands still while the reference is low, and
-pulses the divider reset. The next rising reference edge starts the ring and
-the divider together, and injection runs at full rate from then on. Each
-m = 1 decision moves the integrator by its gain, which is 1 LSB in the loop
-bench. The pulser opens sel about 100 ps before the expected ring edge, from
-the first divider cell's modulus output retimed by the ring phase, and closes
-it once the reference edge has passed. Its early and late latches flag a
-reference edge outside that window.
+From power-up the logic holds the ring and the divider. While hold is
+asserted the pulser keeps sel open whenever the reference at the multiplexer
+is low, so the ring stands still in the low half of each reference period.
+After reset the logic loads its preset band, fine and trim codes and enters
+ALIGN for one reference period. The divider reset is let go at the rising edge
+that ends ALIGN, while the ring still stands at the multiplexer, and hold is
+let go at the following falling edge. The reference edge that ends ALIGN
+therefore restarts the ring and the divider together, and the divider's
+reset state makes its first period exactly N ring periods, so the first
+window lands on the next reference edge.
 
-The band search, fine search, gear shifting, lock detection, offset
-calibration, self-test and register block are later work. The logic holds
-their states' place in its state codes.
+Injection then runs at full rate. In ACQUIRE each m = 1 decision moves the
+integrator by 1 LSB. After a programmable number of window hits in a row the
+logic enters GEAR, which halves the gain after each further run of hits,
+and LOCKED once the tracking gain is reached. A window miss restarts the
+count. The pulser opens sel about 100 ps before the expected ring edge, from
+the first divider cell's modulus output retimed by the ring phase, and closes
+it once the reference edge has passed. Its early flag samples the reference
+on the rising edge of ph, a quarter period before the expected edge, and its
+late flag at the end of a delay taken from the ring output.
+
+The band search, fine search, lock detection, offset calibration, self-test
+and register block are later work. The logic holds their states' place in
+its state codes.
 
 3. Blocks
 ===============================================================================
@@ -53,21 +64,26 @@ figures come from the block benches named, at tt unless a corner is given.
 ==========  ==================  ======================================  =========
 block       MOS, HBT, R, C      figure at tt (bench)                    budget
 ==========  ==================  ======================================  =========
-bias        7, 2, 2, 1          501 uA, 464 slow, 545 fast (bias)       met
-mring       38, 20, 8, 32       fine range 27%, bands up to 15.3%        partly
-                                apart, 11.3 mW with bias and DAC
+bias        8, 2, 2, 2          501 uA, 467 to 472 slow, 535 to 541     met
+                                fast, start 6.0 ns (bias)
+mring       71, 24, 10, 32      fine range 32%, bands up to 17.1%       partly
+                                apart, 12.8 mW at 3.21 GHz with bias
+                                and DAC, tap delays 0.48 ps apart
                                 (ring)
 tune_dac    42, 0, 1, 1         monotonic, step 0.066% of f_out,        partly
                                 filter 7.0 MHz (dac, ring)
 level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met
                                 (levelup)
-pulser      23, 33, 15, 2       window -88 to +90 ps, 5.8 mW with       met
-                                div23_cml (pulser)
+pulser      32, 46, 25, 8       flags at -72 and +69 ps, quiet at       met
+                                ±40 ps, 4.2 mW (pulser)
 cmos2cml    7, 2, 4, 1          28.1 ps edge, 2.8 mW a copy (injector)  partly
-cml2cmos    10, 2, 0, 0         no report yet                           open
-div23_cml   12, 29, 10, 0       divides by 2 and 3 at 4.0 GHz, all      met
+cml2cmos    10, 2, 0, 0         100% swing at 4.0 GHz, divider copy     met
+                                duty 48.7 to 49.8% (converter)
+div23_cml   13, 29, 10, 0       divides by 2 and 3 at 4.0 GHz, all      met
                                 corners (divcml)
-div23_cmos  30, 0, 0, 0         no report yet                           open
+div23_cmos  36, 0, 0, 0         chain divides 16 to 32 at 4.0 GHz,      met
+                                first period N after a restart
+                                (divider)
 refbuf      8, 0, 0, 0          20 ps edge, 50.0% duty (refbuf),        partly
                                 noise not estimated
 dcdl        40, 0, 0, 0         steps 27.4 to 28.4 ps, span 416 ps      met

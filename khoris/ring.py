@@ -75,6 +75,7 @@ AIDS            = tuple((shunt, shift) for shift in (None, 0.0, 0.03, -0.03) for
 # multiplexer's npn at slow.
 POWER_UP        = (1e8, "power-up")
 POWER_RAMP      = 0.2e-9
+POWER_SEL_CLOSE = 0.5e-9       # sel closes once the supplies stand, or the step collapses at slow
 POWER_RELEASE   = 0.25e-9
 _worked         = [AIDS[0]]
 
@@ -384,7 +385,8 @@ def ring_deck(where, band, runs, vcc=None, temp=None, clock=None, aid=AIDS[0]):
     supply = (lambda volts: f"PWL(0 0 {POWER_RAMP:.3g} {volts:g})") if power_up else (lambda volts: f"{volts:g}")
     presets = [preset_values(where, code, vcc) for code, _, _ in runs] if power_up else []
     if clock is None:
-        hold = pwl([(0.0, vcc), (SEL_CLOSE, vcc), (SEL_CLOSE + HOLD_EDGE, 0.0)])
+        close = POWER_SEL_CLOSE if power_up else SEL_CLOSE
+        hold = pwl([(0.0, vcc), (close, vcc), (close + HOLD_EDGE, 0.0)])
     else:
         hold = f"{vcc:g}"
     control = []

@@ -29,31 +29,40 @@ in the reference path.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and
-names the bench that made it. The corners are those of the specification: tt
-(1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C) and fast (ff, 1.26 V,
-2.625 V, -40 C). Rows not yet met or not yet built are listed, with their
-reasons, in `signoff/pending`.
+names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
+--corner C`. The corners are those of the specification: tt (1.2 V, 2.5 V,
+27 C), slow (ss, 1.14 V, 2.375 V, 125 C) and fast (ff, 1.26 V, 2.625 V,
+-40 C). Rows not yet met or not yet built are listed, with their reasons, in
+`signoff/pending`.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 | at most 1.6 GHz | 1.056 | 0.877 | 1.233 | ring |
-| highest frequency, band 15 | at least 3.2 GHz | 5.667 | 4.369 | 7.169 | ring |
-| smallest band overlap | at least 2% | 10.64 | 9.98 | 15.54 | ring |
+| whole loop locked at tt | 1 | @LOCKED@ | | | loop |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | @POWER@ | | | loop |
+| lowest frequency, band 0 | at most 1.6 GHz | 1.038 | @RLS@ | 1.252 | ring |
+| highest frequency, band 15 | at least 3.2 GHz | 5.769 | @RHS@ | 7.097 | ring |
+| smallest band overlap | at least 2% | 13.44 | @ROS@ | 13.85 | ring |
 | largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay |
-| largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | | | delay |
+| largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | 1.032 | 0.556 | delay |
 | fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay |
 | trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay |
 | trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay |
-| whole loop locked at tt | 1 | not measured | | | loop |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | not measured | | | loop |
 
-The whole-loop run at tt does not complete yet. Its deck (about 600 MOS
-devices, 96 npn13G2, 48 kit resistors and 60 MIM capacitors) converges to an
-operating point at the ring bench's lock point, but not at the fine codes that
-the lock-point search and the preset state need, so the bench stops before
-the closed-loop transient. A partial transient of the same deck at fine code
-347, run outside sign-off, drew 29.9 mW from both supplies between 36 and
-52 ns (schematic).
+The project's own rows hold the block budgets that the loop rests on.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| bias within 1% of final after the supplies reach 95% | at most 20 ns | 6.0 | 11.3 | 8.3 | bias |
+| bias current, supply ±5% | 450 to 550 uA | 498 to 504 | 467 to 472 | 535 to 541 | bias |
+| early flag at -100 ps, late flag at +100 ps | both set | 1, 1 | 1, 1 | 1, 1 | pulser |
+| flags at -40 ps, +40 ps and on time | none set | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | pulser |
+| tap delay, sel open less closed | at most 0.5 ps | 0.48 | @TDS@ | 0.70 | ring |
+@DIVROWS@
+The whole-loop run (bench loop, tt) starts at power-up from zero supply with
+the bias line and the DAC's gate and filter nodes preset, holds the ring and
+the divider from the logic's reset, and runs the logic's ALIGN, ACQUIRE and
+GEAR through d_cosim, with a 50 ps step in the reference phase before the
+last eight reference cycles, which are judged. @LOOPTEXT@
 
 The phase-domain model, the logic bench, the flow and the drawn ring are
 later work, so the rows that rest on them are not measured yet.
