@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# ring.py    ring coverage, lock point and tap delays at one corner
+# ring.py    ring coverage, power, tap delay and drift at one corner
 # -----------------------------------------------------------------------------
 
 import json
@@ -10,64 +10,59 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from khoris.ring import (BANDS, FINE_CODES, FIT_SPAN, SWEEP_GROUP, band_figures, child_cpu,   # noqa: E402
-                         fine_estimate, lock_runs, lsb_max_pct, measure_sweep, nearest_band, open_run,
-                         timing)
-from khoris.spice import corner                                                                   # noqa: E402
+from khoris.ring import (BANDS, FINE_CODES, band_figures, lsb_max_pct,   # noqa: E402
+                         measure, measure_codes, open_run, timing)
+from khoris.spice import corner                                            # noqa: E402
 
-TARGET      = 3.2e9            # N = 32
+TARGET      = 3.2e9
 CODES       = (0, FINE_CODES // 2, FINE_CODES - 1)
+NOMINAL_VCC = 2.5
+DRIFT       = [(temp, NOMINAL_VCC * scale) for temp in (-40, 125) for scale in (0.95, 1.05)]
 WORKERS     = 2
 
 
 def main():
     where = corner()
     folder = where["folder"] / "ring"
-    start = child_cpu()
 
-    # every band at three fine codes, bands stepped in groups
-    groups = [(code, list(range(first, min(first + SWEEP_GROUP, BANDS))))
-              for code in CODES for first in range(0, BANDS, SWEEP_GROUP)]
+    # every band at three fine codes
     with ThreadPoolExecutor(WORKERS) as pool:
-        sweeps = list(pool.map(lambda job: (job[0], measure_sweep(where, job[0], job[1],
-                                                                  folder / f"fine{job[0]}_band{job[1][0]}")),
-                               groups))
-    rows = {band: {} for band in range(BANDS)}
-    for code, found in sweeps:
-        for band, row in found.items():
-            rows[band][code] = row
-    table = {band: {code: row["frequency"] for code, row in codes.items()} for band, codes in rows.items()}
+        sweeps = list(pool.map(lambda band: measure_codes(where, band, CODES, folder / f"band{band}"),
+                               range(BANDS)))
+    table = {band: {row["code"]: row["frequency"] for row in rows} for band, rows in enumerate(sweeps)}
     (folder / "table.json").write_text(json.dumps({"corner": where["name"], "table": table}, indent=1))
+    runs = [(band, row) for band, rows in enumerate(sweeps) for row in rows]
+    band, nearest = min(runs, key=lambda pair: abs(pair[1]["frequency"] - TARGET))
+    code = nearest["code"]
 
-    # lock point for N = 32 about the table's estimate
-    band = nearest_band(table, TARGET)
-    guess = min(max(fine_estimate(table[band], TARGET), FIT_SPAN), FINE_CODES - 1 - FIT_SPAN)
-    lock = lock_runs(where, band, guess, TARGET, folder / "lock")
+    # tap stage held open; drift over temperature and supply at typical devices only
+    step = timing(nearest["frequency"])[0]
+    points = DRIFT if where["name"] == "tt" else []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        held = pool.submit(open_run, where, band, code, folder / "open", 1 / nearest["frequency"], step)
+        drift = list(pool.map(lambda point: measure(where, band, code, folder / f"drift{point[0]}_{point[1]:g}",
+                                                    nearest["frequency"], vcc=point[1], temp=point[0]), points))
+        held = held.result()
 
-    # tap stage driven with sel open
-    held = open_run(where, band, guess, folder / "open", 1 / lock["frequency"], timing(lock["frequency"])[0])
-
-    swings = [row["swing"] for codes in rows.values() for row in codes.values()]
     figures = band_figures(table)
     figures.update({
-        "lsb_max_pct":           lsb_max_pct(table),
-        "lock_band":             band,
-        "lock_fine":             lock["code"],
-        "lock_gain_mhz_per_lsb": lock["gain"] / 1e6,
-        "power_mw":              lock["power"] * 1e3,
-        "power_ghz":             lock["frequency"] / 1e9,
-        "power_band":            band,
-        "power_fine":            guess,
-        "swing_min_mv":          min(swings) * 1e3,
-        "swing_max_mv":          max(swings) * 1e3,
-        "tap_delay_closed_ps":   lock["stage_delay"] * 1e12,
-        "tap_delay_open_ps":     held["stage_delay"] * 1e12,
-        "tap_delay_diff_ps":     abs(held["stage_delay"] - lock["stage_delay"]) * 1e12,
-        "closed_delays":         lock["delays"],
-        "open_delays":           held["delays"],
-        "open_held_edges":       held["edges_held"],
+        "lsb_max_pct":          lsb_max_pct(table),
+        "power_mw":             nearest["power"] * 1e3,
+        "power_ghz":            nearest["frequency"] / 1e9,
+        "power_band":           band,
+        "power_fine":           code,
+        "swing_min_mv":         min(row["swing"] for _, row in runs) * 1e3,
+        "swing_max_mv":         max(row["swing"] for _, row in runs) * 1e3,
+        "tap_delay_closed_ps":  nearest["stage_delay"] * 1e12,
+        "tap_delay_open_ps":    held["stage_delay"] * 1e12,
+        "open_held_edges":      held["edges_held"],
+        "ring_processes":       sum(rows[0]["processes"] for rows in sweeps) + len(drift) + 1,
+        "ngspice_elapsed_s":    sum(row["cpu"] for _, row in runs) + held["cpu"] + sum(row["cpu"] for row in drift),
     })
-    figures["cpu_s"] = child_cpu() - start
+    if drift:
+        drifted = [row["frequency"] for row in drift] + [nearest["frequency"]]
+        figures["drift_pct"] = (max(drifted) - min(drifted)) / nearest["frequency"] * 100
+        figures["drift_band_fine_pct"] = (table[band][FINE_CODES - 1] / table[band][0] - 1) * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -276,6 +276,17 @@ A measuring window of N + 0.3 periods held N periods only at some phases
    too few, which cost a second run. A window of N + 1.1 periods holds N
    whole periods at any phase.
 
+The loaded ring bench lost its operating point at slow
+   With the top level's next stages as loads, the ring bench's operating
+   point needed numerical aids at every corner, and once the pulser's flag
+   stages and the divider's reset devices were in, no aid converged at slow
+   (NaN in the bias core's npn thermal node). A start from zero supply with
+   preset bias and DAC voltages ran, but closing sel before the supplies
+   stood collapsed the time step, and closing it later left the band sweep's
+   windows too short. The configuration runs the ring bench with dummy npn
+   loads again, and the loop bench takes its lock point from the whole
+   circuit. The loaded bench and its tap-delay row are open.
+
 2. Whole loop
 ===============================================================================
 
