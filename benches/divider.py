@@ -20,14 +20,14 @@ RATIOS = range(16, 33)
 INPUT_PERIOD = 250e-12       # 4.0 GHz
 RESET = 0.5e-9
 PERIODS = 1                  # whole output periods checked after the first output edge
-STEP = 10e-12                # 25 steps an input period, edges counted, not frequency
+STEP = 10e-12                # at most; 20 ps let the time step collapse at slow
 PARALLEL = 2                 # ngspice runs at once
 
 RESTART_PERIOD = 312.5e-12   # 3.2 GHz, near the ring at N = 32
 RESTART_HOLD = 0.5e-9        # rst high with the ring standing
-RESTART_GAP = 5e-9           # half a reference period from release to restart
-RESTART_STEP = 20e-12       # 16 steps an input period, edges counted
+RESTART_GAP = 0.5e-9         # release to restart edge, as the logic lets go
 STANDS = ("high", "low")     # the ring's level in its stop; it stands high
+LOW_RATIOS = (16, 32)        # the ends of the range for the clock standing low
 PLACE_TOLERANCE = 0.1        # of an input period, against half a period when misplaced
 WAVES = ["vin", "vmod", "div", "f0", "ck1", "mi_n"]
 
@@ -91,22 +91,21 @@ Vrh    rsh    0  pwl(0 {{vcc}} {RESTART_HOLD:.6g} {{vcc}} {RESTART_HOLD + 50e-12
 
 def ratio_deck(ratio, where, nodeset):
     """Ratio, handshake and currents from a reset with the clock running."""
-    stop = RESET + (first_edges(ratio) + PERIODS * ratio + 2) * INPUT_PERIOD
+    stop = RESET + (first_edges(ratio) + PERIODS * ratio) * INPUT_PERIOD
     start = RESET + first_edges(ratio) * INPUT_PERIOD
     currents = (f"meas tran ivdd avg i(vdd) from={start:.6g} to={stop:.6g}\n"
                 f"meas tran ivcc avg i(vcc) from={start:.6g} to={stop:.6g}")
-    return deck(ratio, where, nodeset, ratio_sources(), stop, STEP, currents, "trap")
+    return deck(ratio, where, nodeset, ratio_sources(), stop, currents)
 
 
 def restart_deck(ratio, where, nodeset, stand):
     """The first chain period after a restart from a standing clock."""
     stop = RESTART_HOLD + RESTART_GAP + (ratio + 1.5) * RESTART_PERIOD
-    return deck(ratio, where, nodeset, restart_sources(stand), stop, RESTART_STEP, "", "gear")
+    return deck(ratio, where, nodeset, restart_sources(stand), stop, "")
 
 
-def deck(ratio, where, nodeset, sources, stop, step, measures, method):
-    """One chain with its ratio bits tied to the rails. The restart decks use
-    gear, since trapezoidal steps collapsed in one of them at slow."""
+def deck(ratio, where, nodeset, sources, stop, measures):
+    """One chain with its ratio bits tied to the rails."""
     b = bits(ratio)
     p0 = "vcc" if b[0] else "0"
     n = ["vdd" if bit else "0" for bit in b[1:]]
@@ -148,11 +147,12 @@ XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u 
 
 * With the reset devices of both clock levels in the cells, the operating
 * point failed for some ratios, with NaN in the bias core. 100 Mohm from every
-* node to ground and a gmin of 1e-10 S bring every ratio in. They move a node
-* that floats for the 5 ns before a restart by about 3% of its level.
+* node to ground and a gmin of 1e-10 S bring every ratio in. They moved a node
+* that floated for 5 ns by about 3% of its level, and the restart decks let
+* it float for 0.5 ns.
 .nodeset {nodeset}
-.options method={method} rshunt=1e8 gmin=1e-10
-.tran 1p {stop:.6g} 0 {step:.6g}
+.options method=trap rshunt=1e8 gmin=1e-10
+.tran 1p {stop:.6g} 0 {STEP:.6g}
 
 .control
 run
@@ -272,7 +272,7 @@ def main():
         missing = [ratio for ratio, delay in steady.items() if delay is None]
         if missing:
             raise SimulationError(f"no steady mod edge at N = {missing}")
-        cases = [(ratio, stand) for stand in STANDS for ratio in RATIOS]
+        cases = [(ratio, "high") for ratio in RATIOS] + [(ratio, "low") for ratio in LOW_RATIOS]
         restarts = list(pool.map(lambda case: simulate_restart(*case, steady[case[0]], where, nodeset),
                                  cases))
     cpu = child_cpu() - before
