@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# divider.py    divider chain, ratios at 4.0 GHz, restarts at 3.2 GHz
+# divider.py    divider chain, restarts at 3.2 GHz, ratios at 4.0 GHz
 # -----------------------------------------------------------------------------
 
 import re
@@ -11,23 +11,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from khoris.divider import (WaveformError, allowance, check_ratio, counts_between,  # noqa: E402
-                            delay_after, first_period, handshake_settling, read_wrdata,
-                            rising_edges, worst_current, worst_offset)
+from khoris.divider import (WaveformError, allowance, check_ratio, clock_edges,  # noqa: E402
+                            counts_between, delay_after, first_period, handshake_settling,
+                            read_wrdata, rising_edges, worst_current, worst_offset)
 from khoris.spice import ROOT, SimulationError, corner, run, values  # noqa: E402
 
 RATIOS = range(16, 33)
 INPUT_PERIOD = 250e-12       # 4.0 GHz
-RESET = 0.5e-9
-PERIODS = 1                  # whole output periods checked after the first output edge
+RESTART_PERIOD = 312.5e-12   # 3.2 GHz, near the ring at N = 32
+HOLD = 0.5e-9                # rst high with the ring standing
+GAP = 0.5e-9                 # release to restart edge, as the logic lets go
+RESTART = HOLD + GAP
+EDGE = 30e-12
 STEP = 10e-12                # at most; 20 ps let the time step collapse at slow
 PARALLEL = 2                 # ngspice runs at once
-
-RESTART_PERIOD = 312.5e-12   # 3.2 GHz, near the ring at N = 32
-RESTART_HOLD = 0.5e-9        # rst high with the ring standing
-RESTART_GAP = 0.5e-9         # release to restart edge, as the logic lets go
-STANDS = ("high", "low")     # the ring's level in its stop; it stands high
-LOW_RATIOS = (16, 32)        # the ends of the range for the clock standing low
+LOW_RATIOS = (16, 32)        # the ends of the range, restarted with the clock standing low
 PLACE_TOLERANCE = 0.1        # of an input period, against half a period when misplaced
 WAVES = ["vin", "vmod", "div", "f0", "ck1", "mi_n"]
 
@@ -60,48 +58,48 @@ print all
     return " ".join(f"v({name})={float(value):.6g}" for name, value in found)
 
 
-def first_edges(ratio):
-    """Input periods from reset to the first div edge, with three to spare.
-    Reset leaves the chain as it stands before the edge that ends a chain
-    period, and div rises about ten input periods before that edge."""
-    return ratio - 7
+def switch_time(ratio):
+    """The restart edge that ends the first chain period, after which the
+    clock runs at 4.0 GHz."""
+    return RESTART + ratio * RESTART_PERIOD
 
 
-def ratio_sources():
-    """A clock running through reset, which is released between input edges."""
-    half = INPUT_PERIOD / 2
-    return f"""Vsp    sp     0  pulse({{vcc-0.5}} {{vcc-0.05}} {half} 30p 30p {half - 30e-12:.6g} {INPUT_PERIOD:.6g})
-Vsn    sn     0  pulse({{vcc-0.05}} {{vcc-0.5}} {half} 30p 30p {half - 30e-12:.6g} {INPUT_PERIOD:.6g})
-Vr     rs     0  pwl(0 {{vdd}} {RESET:.6g} {{vdd}} {RESET + 50e-12:.6g} 0)
-Vrh    rsh    0  pwl(0 {{vcc}} {RESET:.6g} {{vcc}} {RESET + 50e-12:.6g} 0)"""
+def clock_sources(edges, stand):
+    """A CML clock pair standing at one level until the first edge, with
+    30 ps ramps."""
+    levels = ["{vcc-0.5}", "{vcc-0.05}"]
+    level = int(stand == "high")
+    points = [(0.0, level)]
+    for edge in edges:
+        points += [(edge, level), (edge + EDGE, 1 - level)]
+        level = 1 - level
+
+    def pwl(name, node, invert):
+        pairs = [f"{time:.6g} {levels[value ^ invert]}" for time, value in points]
+        lines = "\n".join(f"+ {' '.join(pairs[index:index + 6])}" for index in range(0, len(pairs), 6))
+        return f"{name:<6} {node:<6} 0  pwl(\n{lines})"
+
+    return "\n".join([pwl("Vsp", "sp", 0), pwl("Vsn", "sn", 1),
+                      f"Vr     rs     0  pwl(0 {{vdd}} {HOLD:.6g} {{vdd}} {HOLD + 50e-12:.6g} 0)",
+                      f"Vrh    rsh    0  pwl(0 {{vcc}} {HOLD:.6g} {{vcc}} {HOLD + 50e-12:.6g} 0)"])
 
 
-def restart_sources(stand):
-    """A clock standing at one level through reset and release, which then
-    runs from an edge of the other direction."""
-    half = RESTART_PERIOD / 2
-    start = RESTART_HOLD + RESTART_GAP
-    low, high = "{vcc-0.5}", "{vcc-0.05}"
-    first, second = (high, low) if stand == "high" else (low, high)
-    return f"""Vsp    sp     0  pulse({first} {second} {start:.6g} 30p 30p {half - 30e-12:.6g} {RESTART_PERIOD:.6g})
-Vsn    sn     0  pulse({second} {first} {start:.6g} 30p 30p {half - 30e-12:.6g} {RESTART_PERIOD:.6g})
-Vr     rs     0  pwl(0 {{vdd}} {RESTART_HOLD:.6g} {{vdd}} {RESTART_HOLD + 50e-12:.6g} 0)
-Vrh    rsh    0  pwl(0 {{vcc}} {RESTART_HOLD:.6g} {{vcc}} {RESTART_HOLD + 50e-12:.6g} 0)"""
+def chain_deck(ratio, where, nodeset):
+    """A restart from the clock standing high, one chain period at 3.2 GHz,
+    then two div edges and a mod edge at 4.0 GHz."""
+    switch = switch_time(ratio)
+    stop = switch + (ratio + 2) * INPUT_PERIOD
+    edges = clock_edges(RESTART, RESTART_PERIOD, ratio, INPUT_PERIOD, stop)
+    currents = (f"meas tran ivdd avg i(vdd) from={switch:.6g} to={stop:.6g}\n"
+                f"meas tran ivcc avg i(vcc) from={switch:.6g} to={stop:.6g}")
+    return deck(ratio, where, nodeset, clock_sources(edges, "high"), stop, currents)
 
 
-def ratio_deck(ratio, where, nodeset):
-    """Ratio, handshake and currents from a reset with the clock running."""
-    stop = RESET + (first_edges(ratio) + PERIODS * ratio) * INPUT_PERIOD
-    start = RESET + first_edges(ratio) * INPUT_PERIOD
-    currents = (f"meas tran ivdd avg i(vdd) from={start:.6g} to={stop:.6g}\n"
-                f"meas tran ivcc avg i(vcc) from={start:.6g} to={stop:.6g}")
-    return deck(ratio, where, nodeset, ratio_sources(), stop, currents)
-
-
-def restart_deck(ratio, where, nodeset, stand):
-    """The first chain period after a restart from a standing clock."""
-    stop = RESTART_HOLD + RESTART_GAP + (ratio + 1.5) * RESTART_PERIOD
-    return deck(ratio, where, nodeset, restart_sources(stand), stop, "")
+def low_deck(ratio, where, nodeset):
+    """The first chain period after a restart from the clock standing low."""
+    stop = RESTART + (ratio + 1.5) * RESTART_PERIOD
+    edges = clock_edges(RESTART, RESTART_PERIOD, ratio, RESTART_PERIOD, stop)
+    return deck(ratio, where, nodeset, clock_sources(edges, "low"), stop, "")
 
 
 def deck(ratio, where, nodeset, sources, stop, measures):
@@ -148,8 +146,8 @@ XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u 
 * With the reset devices of both clock levels in the cells, the operating
 * point failed for some ratios, with NaN in the bias core. 100 Mohm from every
 * node to ground and a gmin of 1e-10 S bring every ratio in. They moved a node
-* that floated for 5 ns by about 3% of its level, and the restart decks let
-* it float for 0.5 ns.
+* that floated for 5 ns by about 3% of its level, and the decks let it float
+* for 0.5 ns.
 .nodeset {nodeset}
 .options method=trap rshunt=1e8 gmin=1e-10
 .tran 1p {stop:.6g} 0 {STEP:.6g}
@@ -169,70 +167,27 @@ rusage all
 
 # ---- Judgement ---------------------------------------------------------------
 
-def judge(ratio, folder, text, where):
-    """Ratio check of div, one mod pulse in each div period, handshake
-    settling and supply currents."""
-    waves = read_wrdata(folder / "wave.txt", WAVES)
+def edges(waves, where):
     time = waves["time"]
-    vdd, vcc = where["vdd"], where["vcc"]
-    inputs = rising_edges(time, waves["vin"], -0.1, 0.1)
-    mods = rising_edges(time, waves["vmod"], -0.1, 0.1)
-    divs = rising_edges(time, waves["div"], 0.3 * vdd, 0.7 * vdd)
-    result = {"ratio": ratio, "notes": []}
+    vdd = where["vdd"]
+    return {
+        "rises": rising_edges(time, waves["vin"], -0.1, 0.1),
+        "falls": rising_edges(time, -waves["vin"], -0.1, 0.1),
+        "mods": rising_edges(time, waves["vmod"], -0.1, 0.1),
+        "divs": rising_edges(time, waves["div"], 0.3 * vdd, 0.7 * vdd),
+    }
+
+
+def place(ratio, stand, found, steady, result):
+    """First chain period and the place of its mod edge against steady state."""
+    restarts = found["falls"] if stand == "high" else found["rises"]
+    restarts = restarts[restarts > HOLD]
     try:
-        check = check_ratio(inputs, divs, ratio, PERIODS, skip=0)
-        pulses = counts_between(mods, divs)[:PERIODS]
-    except WaveformError as error:
-        result["notes"].append(f"N = {ratio}: {error}")
-        check, pulses = None, []
-    result["correct"] = bool(check and check.correct and pulses == [1] * PERIODS)
-    if check and not check.correct:
-        result["notes"].append(f"N = {ratio}: div counted {check.counts}")
-    if check and pulses != [1] * PERIODS:
-        result["notes"].append(f"N = {ratio}: mod pulsed {pulses} times in each div period")
-    falls = rising_edges(time, -waves["vin"], -0.1, 0.1)
-    result["steady"] = delay_after(falls, mods[-1]) if len(mods) else None
-    if len(divs) and len(mods):
-        result["delay_div"] = delay_after(inputs, divs[-1])
-        result["delay_mod"] = delay_after(inputs, mods[-1])
-        result["first_div"] = int((inputs < divs[0]).sum() - (inputs < RESET).sum())
-        result["first_mod"] = int((inputs < mods[0]).sum() - (inputs < RESET).sum())
-
-    # modin of cell 0 swings 0.4 V below vcc. Release moves modin before any
-    # clock edge, so the transitions are judged from the first div edge on.
-    if not len(divs):
-        raise WaveformError(f"N = {ratio}: no div edge")
-    after = time > divs[0]
-    launches = rising_edges(time[after], -waves["f0"][after], -0.1, 0.1)
-    clocks = rising_edges(time[after], -waves["ck1"][after], -0.7 * vdd, -0.3 * vdd)
-    falls = rising_edges(time[after], waves["mi_n"][after], vcc - 0.3, vcc - 0.1)
-    rises = rising_edges(time[after], -waves["mi_n"][after], 0.1 - vcc, 0.3 - vcc)
-    result["settling"] = max(handshake_settling(inputs, launches, clocks, rises, falls))
-    result["allowance"] = allowance(inputs)
-
-    current = values(text, ["ivdd", "ivcc"])
-    result["ivdd"], result["ivcc"] = current["ivdd"], current["ivcc"]
-    result["power"] = abs(current["ivdd"]) * vdd + abs(current["ivcc"]) * vcc
-    return result
-
-
-def judge_restart(ratio, stand, folder, steady):
-    """Restart edges up to the first mod edge, and where in its input period
-    that edge falls against the steady state."""
-    waves = read_wrdata(folder / "wave.txt", WAVES)
-    time = waves["time"]
-    after = time > RESTART_HOLD
-    rises = rising_edges(time[after], waves["vin"][after], -0.1, 0.1)
-    falls = rising_edges(time[after], -waves["vin"][after], -0.1, 0.1)
-    mods = rising_edges(time[after], waves["vmod"][after], -0.1, 0.1)
-    restarts = falls if stand == "high" else rises
-    result = {"ratio": ratio, "stand": stand, "notes": []}
-    try:
-        count, delay = first_period(restarts, falls, mods)
+        count, delay = first_period(restarts, found["falls"], found["mods"])
     except WaveformError as error:
         result["notes"].append(f"N = {ratio}, ring standing {stand}: {error}")
         result.update(count=None, offset=None, wrong=True)
-        return result
+        return
     offset = delay - steady
     result.update(count=count, offset=offset,
                   wrong=count != ratio or abs(offset) > PLACE_TOLERANCE * RESTART_PERIOD)
@@ -240,19 +195,83 @@ def judge_restart(ratio, stand, folder, steady):
         result["notes"].append(f"N = {ratio}, ring standing {stand}: mod first rose before restart "
                                f"edge {count}, {delay * 1e12:.0f} ps after a falling input edge "
                                f"against {steady * 1e12:.0f} ps in steady state")
+
+
+def judge(ratio, folder, text, where):
+    """Ratio of div and of the chain period at 4.0 GHz, one mod pulse in the
+    div period, handshake settling, supply currents, and the first chain
+    period after the restart."""
+    waves = read_wrdata(folder / "wave.txt", WAVES)
+    time = waves["time"]
+    vdd, vcc = where["vdd"], where["vcc"]
+    switch = switch_time(ratio)
+    found = edges(waves, where)
+    inputs, mods = found["rises"], found["mods"]
+    divs = found["divs"][found["divs"] > RESTART]
+    result = {"ratio": ratio, "stand": "high", "notes": []}
+
+    # The div period starts in the first chain period at 3.2 GHz, and the
+    # chain period between the first two mod edges runs wholly at 4.0 GHz.
+    try:
+        check = check_ratio(inputs, divs, ratio, 1, skip=0)
+        pulses = counts_between(mods, divs)[:1]
+        chain = counts_between(found["falls"], mods[mods > RESTART])[:1]
+    except WaveformError as error:
+        result["notes"].append(f"N = {ratio}: {error}")
+        check, pulses, chain = None, [], []
+    result["correct"] = bool(check and check.correct and pulses == [1] and chain == [ratio])
+    if check and not check.correct:
+        result["notes"].append(f"N = {ratio}: div counted {check.counts}")
+    if check and pulses != [1]:
+        result["notes"].append(f"N = {ratio}: mod pulsed {pulses} times in the div period")
+    if check and chain != [ratio]:
+        result["notes"].append(f"N = {ratio}: the chain period at 4.0 GHz counted {chain}")
+
+    late = mods[mods > switch]
+    if not len(late):
+        raise WaveformError(f"N = {ratio}: no mod edge at 4.0 GHz")
+    result["steady"] = delay_after(found["falls"], late[0])
+    result["delay_div"] = delay_after(inputs, divs[-1])
+    result["delay_mod"] = delay_after(inputs, late[0])
+    result["first_div"] = int(((inputs > RESTART) & (inputs < divs[0])).sum())
+    place(ratio, "high", found, result["steady"], result)
+
+    # modin of cell 0 swings 0.4 V below vcc. The transitions are judged from
+    # the first div edge at 4.0 GHz on.
+    if len(divs) < 2:
+        raise WaveformError(f"N = {ratio}: {len(divs)} div edges, 2 needed")
+    after = time > divs[1]
+    launches = rising_edges(time[after], -waves["f0"][after], -0.1, 0.1)
+    clocks = rising_edges(time[after], -waves["ck1"][after], -0.7 * vdd, -0.3 * vdd)
+    falls = rising_edges(time[after], waves["mi_n"][after], vcc - 0.3, vcc - 0.1)
+    rises = rising_edges(time[after], -waves["mi_n"][after], 0.1 - vcc, 0.3 - vcc)
+    starts = inputs[inputs > divs[1]]
+    result["settling"] = max(handshake_settling(starts, launches, clocks, rises, falls))
+    result["allowance"] = allowance(inputs[inputs > switch])
+
+    current = values(text, ["ivdd", "ivcc"])
+    result["ivdd"], result["ivcc"] = current["ivdd"], current["ivcc"]
+    result["power"] = abs(current["ivdd"]) * vdd + abs(current["ivcc"]) * vcc
+    return result
+
+
+def judge_low(ratio, folder, where, steady):
+    waves = read_wrdata(folder / "wave.txt", WAVES)
+    result = {"ratio": ratio, "stand": "low", "notes": []}
+    place(ratio, "low", edges(waves, where), steady, result)
     return result
 
 
 def simulate(ratio, where, nodeset):
     folder = where["folder"] / "divider" / f"n{ratio}"
-    text = run(ratio_deck(ratio, where, nodeset), folder, "chain", minutes=20)
+    text = run(chain_deck(ratio, where, nodeset), folder, "chain", minutes=20)
     return judge(ratio, folder, text, where)
 
 
-def simulate_restart(ratio, stand, steady, where, nodeset):
-    folder = where["folder"] / "divider" / f"n{ratio}_{stand}"
-    run(restart_deck(ratio, where, nodeset, stand), folder, "chain", minutes=20)
-    return judge_restart(ratio, stand, folder, steady)
+def simulate_low(ratio, steady, where, nodeset):
+    folder = where["folder"] / "divider" / f"n{ratio}_low"
+    run(low_deck(ratio, where, nodeset), folder, "chain", minutes=20)
+    return judge_low(ratio, folder, where, steady)
 
 
 # ---- Main --------------------------------------------------------------------
@@ -269,18 +288,14 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lambda ratio: simulate(ratio, where, nodeset), RATIOS))
         steady = {result["ratio"]: result["steady"] for result in results}
-        missing = [ratio for ratio, delay in steady.items() if delay is None]
-        if missing:
-            raise SimulationError(f"no steady mod edge at N = {missing}")
-        cases = [(ratio, "high") for ratio in RATIOS] + [(ratio, "low") for ratio in LOW_RATIOS]
-        restarts = list(pool.map(lambda case: simulate_restart(*case, steady[case[0]], where, nodeset),
-                                 cases))
+        lows = list(pool.map(lambda ratio: simulate_low(ratio, steady[ratio], where, nodeset), LOW_RATIOS))
     cpu = child_cpu() - before
 
-    for result in results + restarts:
+    restarts = results + lows
+    for result in restarts:
         for note in result["notes"]:
             print(f"# {note}")
-    for stand in STANDS:
+    for stand in ("high", "low"):
         counts = [f"{r['ratio']}:{r['count']}" for r in restarts if r["stand"] == stand]
         print(f"# first period after a restart, ring standing {stand}, N:periods = {' '.join(counts)}")
     slowest = max(results, key=lambda result: result["settling"])
@@ -300,10 +315,9 @@ def main():
     print(f"power_worst_mw = {max(r['power'] for r in results) * 1e3:.4g}")
 
     top = results[-1]
-    for name in ("div", "mod"):
-        if f"delay_{name}" in top:
-            print(f"delay_{name}_ps = {top[f'delay_{name}'] * 1e12:.4g}")
-            print(f"first_{name}_edges = {top[f'first_{name}']}")
+    print(f"delay_div_ps = {top['delay_div'] * 1e12:.4g}")
+    print(f"delay_mod_ps = {top['delay_mod'] * 1e12:.4g}")
+    print(f"first_div_edges = {top['first_div']}")
     print(f"cpu_s = {cpu:.4g}")
 
 

@@ -168,6 +168,23 @@ def allowance(input_edges, share=0.8):
     return 2 * share * float(np.median(periods))
 
 
+# ---- Restart clock -----------------------------------------------------------
+
+def clock_edges(start, first, count, second, stop):
+    """Edge times of a clock that leaves its standing level at start, runs
+    count periods of first, and then periods of second until stop. The edge
+    that ends the count periods is the last one at the first period."""
+    if first <= 0 or second <= 0 or count < 1 or not start < stop:
+        raise ValueError("periods must be positive, count at least 1 and start before stop")
+    edges = [start + index * first / 2 for index in range(2 * count + 1)]
+    switch = edges[-1]
+    index = 1
+    while switch + index * second / 2 < stop:
+        edges.append(switch + index * second / 2)
+        index += 1
+    return edges
+
+
 # ---- First period after a restart --------------------------------------------
 
 def first_period(restart_edges, falling_edges, mod_edges):

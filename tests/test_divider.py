@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from khoris.divider import (WaveformError, allowance, check_ratio, counts_between, delay_after,
-                            first_period, handshake_settling, read_wrdata, rising_edges,
+from khoris.divider import (WaveformError, allowance, check_ratio, clock_edges, counts_between,
+                            delay_after, first_period, handshake_settling, read_wrdata, rising_edges,
                             worst_current, worst_offset)
 
 PERIOD = 250e-12
@@ -218,6 +218,28 @@ def test_allowance_garbled_input_raises():
         allowance([0.0, 250e-12])
     with pytest.raises(WaveformError):
         allowance([0.0, 500e-12, 250e-12, 750e-12])
+
+
+# ---- Restart clock -----------------------------------------------------------
+
+def test_clock_edges_known_answer():
+    edges = clock_edges(1e-9, 312.5e-12, 2, 250e-12, 2.5e-9)
+    expected = [1e-9, 1.15625e-9, 1.3125e-9, 1.46875e-9, 1.625e-9,
+                1.75e-9, 1.875e-9, 2e-9, 2.125e-9, 2.25e-9, 2.375e-9]
+    assert np.allclose(edges, expected, rtol=0, atol=1e-15)
+
+
+def test_clock_edges_swapped_periods_differ():
+    # the first periods at 250 ps would put the switch 125 ps early
+    assert clock_edges(0.0, 250e-12, 2, 312.5e-12, 2e-9)[4] == pytest.approx(500e-12)
+    assert clock_edges(0.0, 312.5e-12, 2, 250e-12, 2e-9)[4] == pytest.approx(625e-12)
+
+
+@pytest.mark.parametrize("args", [(0.0, 0.0, 2, 250e-12, 1e-9), (0.0, 312.5e-12, 0, 250e-12, 1e-9),
+                                  (0.0, 312.5e-12, 2, -250e-12, 1e-9), (1e-9, 312.5e-12, 2, 250e-12, 1e-9)])
+def test_clock_edges_garbled_input_raises(args):
+    with pytest.raises(ValueError):
+        clock_edges(*args)
 
 
 # ---- First period after a restart --------------------------------------------
