@@ -23,7 +23,7 @@ HOLD = 0.5e-9                # rst high with the ring standing
 GAP = 0.5e-9                 # release to restart edge, as the logic lets go
 RESTART = HOLD + GAP
 EDGE = 30e-12
-STEP = 10e-12                # at most; 20 ps let the time step collapse at slow
+STEP = 10e-12                # at most; 12.5 ps let the time step collapse at slow
 PARALLEL = 2                 # ngspice runs at once
 LOW_RATIOS = (16, 32)        # the ends of the range, restarted with the clock standing low
 PLACE_TOLERANCE = 0.1        # of an input period, against half a period when misplaced
@@ -86,9 +86,9 @@ def clock_sources(edges, stand):
 
 def chain_deck(ratio, where, nodeset):
     """A restart from the clock standing high, one chain period at 3.2 GHz,
-    then two div edges and a mod edge at 4.0 GHz."""
+    then a chain period at 4.0 GHz and the modin transitions after it."""
     switch = switch_time(ratio)
-    stop = switch + (ratio + 2) * INPUT_PERIOD
+    stop = switch + (ratio + 3) * INPUT_PERIOD
     edges = clock_edges(RESTART, RESTART_PERIOD, ratio, INPUT_PERIOD, stop)
     currents = (f"meas tran ivdd avg i(vdd) from={switch:.6g} to={stop:.6g}\n"
                 f"meas tran ivcc avg i(vcc) from={switch:.6g} to={stop:.6g}")
@@ -210,22 +210,26 @@ def judge(ratio, folder, text, where):
     divs = found["divs"][found["divs"] > RESTART]
     result = {"ratio": ratio, "stand": "high", "notes": []}
 
-    # The div period starts in the first chain period at 3.2 GHz, and the
-    # chain period between the first two mod edges runs wholly at 4.0 GHz.
+    # The chain period between the first two mod edges runs wholly at 4.0 GHz,
+    # and is counted in the falling input edges that launch mod. The div
+    # period starts at 3.2 GHz, and its delay after a rising edge can pass
+    # the next edge at 4.0 GHz only, so it is not counted in input edges, but
+    # div and mod must alternate.
+    mods = mods[mods > RESTART]
     try:
-        check = check_ratio(inputs, divs, ratio, 1, skip=0)
+        chain = check_ratio(found["falls"], mods, ratio, 1, skip=0).counts
         pulses = counts_between(mods, divs)[:1]
-        chain = counts_between(found["falls"], mods[mods > RESTART])[:1]
+        outputs = counts_between(divs, mods)[:1]
     except WaveformError as error:
         result["notes"].append(f"N = {ratio}: {error}")
-        check, pulses, chain = None, [], []
-    result["correct"] = bool(check and check.correct and pulses == [1] and chain == [ratio])
-    if check and not check.correct:
-        result["notes"].append(f"N = {ratio}: div counted {check.counts}")
-    if check and pulses != [1]:
-        result["notes"].append(f"N = {ratio}: mod pulsed {pulses} times in the div period")
-    if check and chain != [ratio]:
+        chain, pulses, outputs = [], [], []
+    result["correct"] = chain == [ratio] and pulses == [1] and outputs == [1]
+    if chain != [ratio]:
         result["notes"].append(f"N = {ratio}: the chain period at 4.0 GHz counted {chain}")
+    if pulses != [1]:
+        result["notes"].append(f"N = {ratio}: mod pulsed {pulses} times in the first div period")
+    if outputs != [1]:
+        result["notes"].append(f"N = {ratio}: div rose {outputs} times in the chain period at 4.0 GHz")
 
     late = mods[mods > switch]
     if not len(late):
