@@ -276,6 +276,14 @@ A measuring window of N + 0.3 periods held N periods only at some phases
    too few, which cost a second run. A window of N + 1.1 periods holds N
    whole periods at any phase.
 
+The divider decks' time step collapsed at slow
+   On the first clock edge after the clock stood still, the step grew into
+   the edge and then collapsed at the bench bias cell's npn, with trapezoidal
+   and gear integration alike. The decks cap the step at 10 ps, which runs at
+   every corner. The decks also start with the clock standing high, as the
+   ring stands, because a deck with the clock standing low at -40 C found no
+   operating point (divider bench, schematic).
+
 The loaded ring bench lost its operating point at slow
    With the top level's next stages as loads, the ring bench's operating
    point needed numerical aids at every corner, and once the pulser's flag
