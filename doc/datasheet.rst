@@ -66,10 +66,10 @@ block       MOS, HBT, R, C      figure at tt (bench)                    budget
 ==========  ==================  ======================================  =========
 bias        8, 2, 2, 2          501 uA, 467 to 472 slow, 535 to 541     met
                                 fast, start 6.0 ns (bias)
-mring       71, 24, 10, 32      fine range 32%, bands up to 17.1%       partly
-                                apart, 12.8 mW at 3.21 GHz with bias
-                                and DAC, tap delays 0.48 ps apart
-                                (ring)
+mring       71, 24, 10, 32      fine range 27.5%, bands up to 14.7%     partly
+                                apart, 13.1 mW at 3.22 GHz with bias
+                                and DAC, tap delays 53.76 and 54.26 ps
+                                with sel closed and open (ring)
 tune_dac    42, 0, 1, 1         monotonic, step 0.066% of f_out,        partly
                                 filter 7.0 MHz (dac, ring)
 level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met

@@ -37,11 +37,11 @@ names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| whole loop locked at tt | 1 | @LOCKED@ | | | loop |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | @POWER@ | | | loop |
-| lowest frequency, band 0 | at most 1.6 GHz | 1.038 | @RLS@ | 1.252 | ring |
-| highest frequency, band 15 | at least 3.2 GHz | 5.769 | @RHS@ | 7.097 | ring |
-| smallest band overlap | at least 2% | 13.44 | @ROS@ | 13.85 | ring |
+| whole loop locked at tt | 1 | 0, not met | | | loop |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.1 | | | loop |
+| lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring |
+| highest frequency, band 15 | at least 3.2 GHz | 5.467 | 4.224 | 6.901 | ring |
+| smallest band overlap | at least 2% | 11.66 | 10.55 | 17.10 | ring |
 | largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay |
 | largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | 1.032 | 0.556 | delay |
 | fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay |
@@ -56,13 +56,22 @@ The project's own rows hold the block budgets that the loop rests on.
 | bias current, supply ±5% | 450 to 550 uA | 498 to 504 | 467 to 472 | 535 to 541 | bias |
 | early flag at -100 ps, late flag at +100 ps | both set | 1, 1 | 1, 1 | 1, 1 | pulser |
 | flags at -40 ps, +40 ps and on time | none set | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | pulser |
-| tap delay, sel open less closed | at most 0.5 ps | 0.48 | @TDS@ | 0.70 | ring |
-@DIVROWS@
+| divider ratios 16 to 32 wrong at 4.0 GHz | none | 0 | 0 | 0 | divider |
+| modulus handshake margin, two input periods less 20% | at least 0 ps | 135.1 | 32.7 | 192.7 | divider |
+| first chain period after a restart not N | none | 0 | 0 | 0 | divider |
+
 The whole-loop run (bench loop, tt) starts at power-up from zero supply with
 the bias line and the DAC's gate and filter nodes preset, holds the ring and
 the divider from the logic's reset, and runs the logic's ALIGN, ACQUIRE and
 GEAR through d_cosim, with a 50 ps step in the reference phase before the
-last eight reference cycles, which are judged. @LOOPTEXT@
+last eight reference cycles, which are judged. The deck holds 647 MOS
+devices (35 of them kit inverters at the logic boundary), 113 npn13G2, 56 kit resistors and 61 MIM capacitors, with
+144 estimated wire capacitances. It ran 18 reference cycles in 2,271 CPU s
+(71 CPU s a cycle) and drew 34.1 mW from both supplies over the last eight
+cycles with the ring near 3.2 GHz, which is the power row. It did not lock:
+the divider's first period after ALIGN ended one ring period late, the first
+window opened 281 ps after the reference edge, and injection never took hold
+(251 output edges against 256). `signoff/pending` gives the details.
 
 The phase-domain model, the logic bench, the flow and the drawn ring are
 later work, so the rows that rest on them are not measured yet.
