@@ -36,9 +36,12 @@ After reset the logic loads its preset band, fine and trim codes and enters
 ALIGN for one reference period. The divider reset is let go at the rising edge
 that ends ALIGN, while the ring still stands at the multiplexer, and hold is
 let go at the following falling edge. The reference edge that ends ALIGN
-therefore restarts the ring and the divider together, and the divider's
-reset state makes its first period exactly N ring periods, so the first
-window lands on the next reference edge.
+therefore restarts the ring and the divider together. The divider's reset
+state is the one it holds just before the edge that ends a chain period, so
+that its first period is N ring periods and the first window lands on the
+next reference edge. The divider bench shows this for every N. In the whole
+loop at tt the first period still ends one ring period late, and the loop
+does not lock yet.
 
 Injection then runs at full rate. In ACQUIRE each m = 1 decision moves the
 integrator by 1 LSB. After a programmable number of window hits in a row the

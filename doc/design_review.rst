@@ -207,11 +207,12 @@ Each finding below names the test or run that covers it.
      - The whole deck's operating point at ideal pin levels converged only
        at some fine codes, so the loop never ran.
      - blocker
-     - Every loop deck starts at power-up from zero, with no operating point
-       at ideal pin levels and no ``.nodeset``. Only the bias line and the
-       DAC's gate and filter nodes are preset, by bench sources that let go
-       at 6 ns.
-     - Loop bench at tt. The other corners are pending with the split run.
+     - Every loop deck starts at power-up from zero supply, with no
+       operating point at ideal pin levels and no ``.nodeset``. Only the bias
+       line and the DAC's gate and filter nodes are preset, by bench sources
+       that let go at 6 ns.
+     - Loop bench at tt, which now runs the whole deck to its end. The other
+       corners are pending with the split run.
    * - V2
      - The bias came within 1% of its final value only 35 ns after the
        start, and at slow had not started by 40 ns.
@@ -231,8 +232,10 @@ Each finding below names the test or run that covers it.
      - The ring bench's loads left its lock point 45 LSB from the loop's.
      - major
      - The ring bench loads the ring with the top level's next stages.
-     - Ring bench prints its lock-point estimate, and the loop bench prints
-       it beside the whole circuit's.
+     - Pending. A ring bench with the real loads found no operating point at
+       slow, so the configuration keeps the dummy loads, and the loop bench
+       takes its lock point from the whole circuit running free, corrected by
+       the path offset of the same runs.
    * - V5
      - A start 4 LSB off proves little about the correction's sign.
      - major
@@ -302,4 +305,5 @@ Each finding below names the test or run that covers it.
        cannot see.
      - major
      - A dummy pair keeps the tapped node's load equal in both sel states.
-     - Ring bench row on the difference at every corner.
+     - Pending. The dummy pair is in the ring, and its row waits for the
+       ring bench with the real loads.
