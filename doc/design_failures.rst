@@ -376,7 +376,15 @@ The divider's first period after ALIGN was 9 ring periods
    rising edge came about 9.4 ring periods after the restart instead of just
    before period 32, so the first window opened while the reference was high
    and every later window kept that wrong phase (schematic, whole loop at
-   tt, N = 32).
+   tt, N = 32). Two causes were found. The reset state of the chain was not
+   the state before the edge that ends a chain period, and the logic let go
+   of the divider reset at the falling edge inside ALIGN, about 1 ns before
+   the reference fell at the multiplexer, so the divider counted edges of the
+   still running ring. The chain now resets to the state before the end of a
+   period, and the logic lets go at the rising edge that ends ALIGN, while
+   the ring stands. In the next whole-loop run the first period ended one
+   ring period late instead, with mod 201 ps after the reference edge. This
+   is open.
 
 3. Logic
 ===============================================================================
