@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris.divider import (WaveformError, allowance, check_ratio, clock_edges,  # noqa: E402
@@ -25,7 +27,10 @@ RESTART = HOLD + GAP
 EDGE = 30e-12
 STEP = 10e-12                # at most; 12.5 ps let the time step collapse at slow
 PARALLEL = 2                 # ngspice runs at once
-LOW_RATIOS = (16, 32)        # the ends of the range, restarted with the clock standing low
+RAN_RATIOS = (16, 32)        # the ends of the range, restarted after the clock ran under reset
+RUN_START = 0.3e-9
+RUN_PERIODS = 16             # the ring runs under reset for half of each reference period of ALIGN
+RAN_HOLD = RUN_START + RUN_PERIODS * RESTART_PERIOD + 1.0e-9
 PLACE_TOLERANCE = 0.1        # of an input period, against half a period when misplaced
 WAVES = ["vin", "vmod", "div", "f0", "ck1", "mi_n"]
 
@@ -64,9 +69,9 @@ def switch_time(ratio):
     return RESTART + ratio * RESTART_PERIOD
 
 
-def clock_sources(edges, stand):
+def clock_sources(edges, stand, hold=HOLD):
     """A CML clock pair standing at one level until the first edge, with
-    30 ps ramps."""
+    30 ps ramps, and rst falling at hold."""
     levels = ["{vcc-0.5}", "{vcc-0.05}"]
     level = int(stand == "high")
     points = [(0.0, level)]
@@ -80,8 +85,8 @@ def clock_sources(edges, stand):
         return f"{name:<6} {node:<6} 0  pwl(\n{lines})"
 
     return "\n".join([pwl("Vsp", "sp", 0), pwl("Vsn", "sn", 1),
-                      f"Vr     rs     0  pwl(0 {{vdd}} {HOLD:.6g} {{vdd}} {HOLD + 50e-12:.6g} 0)",
-                      f"Vrh    rsh    0  pwl(0 {{vcc}} {HOLD:.6g} {{vcc}} {HOLD + 50e-12:.6g} 0)"])
+                      f"Vr     rs     0  pwl(0 {{vdd}} {hold:.6g} {{vdd}} {hold + 50e-12:.6g} 0)",
+                      f"Vrh    rsh    0  pwl(0 {{vcc}} {hold:.6g} {{vcc}} {hold + 50e-12:.6g} 0)"])
 
 
 def chain_deck(ratio, where, nodeset):
@@ -95,11 +100,14 @@ def chain_deck(ratio, where, nodeset):
     return deck(ratio, where, nodeset, clock_sources(edges, "high"), stop, currents)
 
 
-def low_deck(ratio, where, nodeset):
-    """The first chain period after a restart from the clock standing low."""
-    stop = RESTART + (ratio + 1.5) * RESTART_PERIOD
-    edges = clock_edges(RESTART, RESTART_PERIOD, ratio, RESTART_PERIOD, stop)
-    return deck(ratio, where, nodeset, clock_sources(edges, "low"), stop, "")
+def ran_deck(ratio, stand, where, nodeset):
+    """The first chain period after the clock ran at 3.2 GHz under reset, as
+    the ring does in ALIGN, and then stood at one level until the restart."""
+    restart = RAN_HOLD + GAP
+    stop = restart + (ratio + 1.5) * RESTART_PERIOD
+    running = [RUN_START + index * RESTART_PERIOD / 2 for index in range(2 * RUN_PERIODS)]
+    edges = running + clock_edges(restart, RESTART_PERIOD, ratio, RESTART_PERIOD, stop)
+    return deck(ratio, where, nodeset, clock_sources(edges, stand, RAN_HOLD), stop, "")
 
 
 def deck(ratio, where, nodeset, sources, stop, measures):
@@ -178,10 +186,10 @@ def edges(waves, where):
     }
 
 
-def place(ratio, stand, found, steady, result):
+def place(ratio, stand, found, steady, result, hold=HOLD):
     """First chain period and the place of its mod edge against steady state."""
     restarts = found["falls"] if stand == "high" else found["rises"]
-    restarts = restarts[restarts > HOLD]
+    restarts = restarts[restarts > hold]
     try:
         count, delay = first_period(restarts, found["falls"], found["mods"])
     except WaveformError as error:
@@ -208,7 +216,7 @@ def judge(ratio, folder, text, where):
     found = edges(waves, where)
     inputs, mods = found["rises"], found["mods"]
     divs = found["divs"][found["divs"] > RESTART]
-    result = {"ratio": ratio, "stand": "high", "notes": []}
+    result = {"ratio": ratio, "stand": "high", "case": "standing high", "notes": []}
 
     # The chain period between the first two mod edges runs wholly at 4.0 GHz,
     # and is counted in the falling input edges that launch mod. The div
@@ -259,10 +267,16 @@ def judge(ratio, folder, text, where):
     return result
 
 
-def judge_low(ratio, folder, where, steady):
+def judge_ran(ratio, stand, folder, where, steady):
     waves = read_wrdata(folder / "wave.txt", WAVES)
-    result = {"ratio": ratio, "stand": "low", "notes": []}
-    place(ratio, "low", edges(waves, where), steady, result)
+    result = {"ratio": ratio, "stand": stand, "case": f"standing {stand} after running under reset", "notes": []}
+    place(ratio, stand, edges(waves, where), steady, result, RAN_HOLD)
+    # Whatever the run did, rst must have set mod by the time that it falls.
+    level = float(np.interp(RAN_HOLD, waves["time"], waves["vmod"]))
+    if level < 0.1:
+        result["wrong"] = True
+        result["notes"].append(f"N = {ratio}, ring standing {stand} after running under reset: "
+                               f"mod reads {level:.3g} V at the release, not set")
     return result
 
 
@@ -272,10 +286,10 @@ def simulate(ratio, where, nodeset):
     return judge(ratio, folder, text, where)
 
 
-def simulate_low(ratio, steady, where, nodeset):
-    folder = where["folder"] / "divider" / f"n{ratio}_low"
-    run(low_deck(ratio, where, nodeset), folder, "chain", minutes=20)
-    return judge_low(ratio, folder, where, steady)
+def simulate_ran(ratio, stand, steady, where, nodeset):
+    folder = where["folder"] / "divider" / f"n{ratio}_ran_{stand}"
+    run(ran_deck(ratio, stand, where, nodeset), folder, "chain", minutes=20)
+    return judge_ran(ratio, stand, folder, where, steady)
 
 
 # ---- Main --------------------------------------------------------------------
@@ -292,16 +306,17 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lambda ratio: simulate(ratio, where, nodeset), RATIOS))
         steady = {result["ratio"]: result["steady"] for result in results}
-        lows = list(pool.map(lambda ratio: simulate_low(ratio, steady[ratio], where, nodeset), LOW_RATIOS))
+        cases = [(ratio, stand) for stand in ("high", "low") for ratio in RAN_RATIOS]
+        ran = list(pool.map(lambda case: simulate_ran(*case, steady[case[0]], where, nodeset), cases))
     cpu = child_cpu() - before
 
-    restarts = results + lows
+    restarts = results + ran
     for result in restarts:
         for note in result["notes"]:
             print(f"# {note}")
-    for stand in ("high", "low"):
-        counts = [f"{r['ratio']}:{r['count']}" for r in restarts if r["stand"] == stand]
-        print(f"# first period after a restart, ring standing {stand}, N:periods = {' '.join(counts)}")
+    for case in dict.fromkeys(result["case"] for result in restarts):
+        counts = [f"{r['ratio']}:{r['count']}" for r in restarts if r["case"] == case]
+        print(f"# first period after a restart, ring {case}, N:periods = {' '.join(counts)}")
     slowest = max(results, key=lambda result: result["settling"])
     settling = slowest["settling"]
     limit = min(result["allowance"] for result in results)

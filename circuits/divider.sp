@@ -16,9 +16,10 @@
 *
 * rst puts the chain in the state that it holds just before the edge that ends
 * a chain period, so the restart edge starts a whole period of N input periods.
-* The ring stands with in high, and the restart edge falls. Cell 0 then holds
-* m low and mod high, every out after it is low, and s is high in cells 1 to
-* 4, whose clocks stand low. Should in stand low, with a rising restart edge,
+* It does so even while in runs, as the ring does under reset in ALIGN. The
+* ring stands with in high, and the restart edge falls. Once rst falls, cell 0
+* holds m low and mod high, every out after it is low, and s is high in cells
+* 1 to 4, whose clocks stand low. Should in stand low, with a rising restart edge,
 * cell 0 holds f high, and cell 1, whose clock then stands high, holds out low
 * and modout high.
 Xcell0 in_p  in_n  f0_p  f0_n  mod_p mod_n mo1 p0 rst_hv nbias vdd vcc vss div23_cml

@@ -383,8 +383,23 @@ The divider's first period after ALIGN was 9 ring periods
    still running ring. The chain now resets to the state before the end of a
    period, and the logic lets go at the rising edge that ends ALIGN, while
    the ring stands. In the next whole-loop run the first period ended one
-   ring period late instead, with mod 201 ps after the reference edge. This
-   is open.
+   ring period late instead, with mod 201 ps after the reference edge.
+
+The divider's reset did not hold a latch that was already holding
+   The one-period slip came from the CML cell. Its reset devices sat beside
+   the hold pairs of L1 and L3 and only leaned on a latch that already held.
+   In ALIGN the ring runs under reset for half of every reference period, so
+   when it stopped the cell held m high and mod low (0.33 V and -0.39 V,
+   schematic, whole loop at tt), and the restart edge ended a chain period
+   at once. The divider bench had not seen it, because its decks start from
+   an operating point, which put the latches straight into the reset state.
+   Each reset device now takes its latch's whole tail, so rst sets the state
+   whatever the clock does. The divider bench restarts N = 16 and 32 after
+   the clock ran 16 periods under reset, from either level, and requires mod
+   set when rst falls. A scratch run of that deck with the old devices read
+   mod at -0.39 V there. With the new devices the first mod edge of the
+   whole loop at tt came 116 ps before the reference edge at the
+   multiplexer, and the first two windows held it.
 
 3. Logic
 ===============================================================================
