@@ -39,9 +39,12 @@ let go at the following falling edge. The reference edge that ends ALIGN
 therefore restarts the ring and the divider together. The divider's reset
 state is the one it holds just before the edge that ends a chain period, so
 that its first period is N ring periods and the first window lands on the
-next reference edge. The divider bench shows this for every N. In the whole
-loop at tt the first period still ends one ring period late, and the loop
-does not lock yet.
+next reference edge. The reset takes each CML latch's whole tail, so it
+holds even while the ring runs under reset in ALIGN. The divider bench shows
+this for every N, and after a run under reset for N = 16 and 32. In the
+whole loop at tt the first window after ALIGN holds the reference edge, and
+injection takes hold from there (bench loop, schematic). The loop does not
+yet meet its lock criteria within the run's 18 reference cycles.
 
 Injection then runs at full rate. In ACQUIRE each m = 1 decision moves the
 integrator by 1 LSB. After a programmable number of window hits in a row the

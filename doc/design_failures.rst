@@ -401,6 +401,59 @@ The divider's reset did not hold a latch that was already holding
    whole loop at tt came 116 ps before the reference edge at the
    multiplexer, and the first two windows held it.
 
+From the slow side the first injection cut the ring's own edge to a runt
+   With the divider fixed, the whole loop at tt (start at fine 128, 4 LSB
+   below the lock point, on the slow side) held its first two windows, but
+   the first reference edge after ALIGN came about 86 ps before the ring's
+   own edge at the multiplexer. About 70 ps of that is the restart: the
+   ring's first edge from standing lags a running edge, and the rest is the
+   slow start code. The injected edge cut the ring's own ph edge to a runt
+   of 0.13 V, so out never rose and od never closed the window; sel closed
+   only when mod fell, and the ring took its phase from that. At the third
+   window mod did not fall, sel stayed open with the reference high, and the
+   ring stood for 5 ns until the reference fell (schematic, whole loop at
+   tt). The loop bench now starts 8 LSB from its lock point on the fast side,
+   where the first reference edge comes near the ring's own edge and later
+   ones come after it, which widens the ring's pulse instead. A window that
+   closes a fixed time after the reference edge, so that the ring can never
+   stand with sel open, is open work (listed).
+
+The loop settled 4.5 LSB from the free-running lock point
+   Started at fine 136, four codes above the lock point of 132 that the
+   free-running runs gave, the loop held every window, entered LOCKED and
+   stayed at 135 to 137, with the ring's own edge 34 ps before the
+   reference edge at the multiplexer on average (schematic, whole loop at
+   tt). The free-running runs see neither the detector's own offset nor the
+   injected ring's first period. With the path offset of -23 ps the ring's
+   own edge sat 34 ps early, and with the loop's dither it reached 63 ps,
+   where the window closed 23 ps after the reference edge. The loop bench
+   now presets the coarse trim that brings the path offset nearest zero,
+   from one more free-running run a coarse step lower, as the offset
+   calibration will once it is built, and starts 8 LSB off so that the
+   direction check holds against an estimate that is a few codes out. At
+   tt that gave coarse 7, a path offset of +5.1 ps and an estimate of
+   fine 128, and the run showed the detector's own offset at -20.9 ps,
+   which the estimate leaves out.
+
+GEAR geared down while the code was still slewing
+   From fine 136, 8 LSB above the estimate, every window hit from the first
+   injection on, so GEAR halved the gain after four hits and LOCKED came
+   at the tracking gain of 1/4 LSB while the code was still 2 LSB above
+   where the decisions balance. The eight judged cycles then held 87.5%
+   ones, and the code went on down from 133 to 131.75 (schematic, whole
+   loop at tt, 18 cycles). Window hits show that the reference lands in the
+   window, not that the code has arrived. This is open: GEAR should count
+   decisions that change sign, and acquisition from 8 LSB off needs more
+   cycles than the whole transistor run holds, which is what the split run
+   of the specification is for.
+
+The last counted cycle ran past the end of the run
+   The output edges of the last eight cycles were counted up to half a ring
+   period past the closing reference edge at the multiplexer, but the run
+   stopped 0.38 ns before that edge reached the multiplexer, so the count
+   lost two or three edges in every run (254 against 256 in the run above).
+   The run now goes on 2 ns past the last source edge.
+
 3. Logic
 ===============================================================================
 

@@ -227,7 +227,9 @@ Each finding below names the test or run that covers it.
      - Converter straight into cell 1's clock, cell 1's modout straight into
        cell 0's modin.
      - Divider bench in CI at every corner (``divider_ratios``) and its own
-       row ``divider_handshake``.
+       rows ``divider_handshake`` and ``divider_first_period``, which also
+       restarts N = 16 and 32 after the clock ran under reset, as the ring
+       does in ALIGN. The reset now takes each CML latch's whole tail.
    * - V4
      - The ring bench's loads left its lock point 45 LSB from the loop's.
      - major
@@ -241,8 +243,11 @@ Each finding below names the test or run that covers it.
      - major
      - Start at least 8 LSB off and require travel the right way with the
        injected-edge error shrinking.
-     - Pending. The loop bench starts 4 LSB off and checks the direction;
-       the reversed-detector case is in the lock tests.
+     - Pending. The loop bench starts 8 LSB off, on the fast side of its
+       estimate, and checks the direction; the reversed-detector case is in
+       the lock tests. The error's shrinking from its first value is not
+       yet required, and the run of 18 cycles is too short for acquisition
+       from 8 LSB off with gear (split run pending).
    * - V6
      - The window-miss flags failed at the extremes.
      - major

@@ -16,7 +16,11 @@ from .lock import Cycle, judge
 from .spice import ROOT, SimulationError, run
 from .waveform import WaveformError, crossings, mean_period, mean_power, read_table
 
-START_OFFSET_LSB = 4
+# The start lies on the fast side of the lock point. After ALIGN the ring's
+# first edge from standing lags a running edge by about 70 ps at tt, so from
+# the slow side the first reference edge came about 86 ps before the ring's
+# own edge, which it cut to a runt (design failures).
+START_OFFSET_LSB = 8
 TRACKING_SHIFT   = 2            # 1/4 LSB a decision once geared down
 RTL = [ROOT / "rtl/khoris_cosim.sv", ROOT / "rtl/khoris_ctrl.sv"]
 
@@ -137,6 +141,34 @@ def loop_lock_point(setup, cells, guess, folder, top, span=16):
     if not 0 <= code <= 511:
         raise SimulationError(f"the lock point, fine code {code}, lies outside the fine range")
     return code, gain, seen, float(np.mean(list(offsets.values())))
+
+
+def lock_code(seen, gain, offset):
+    """Fine code at which N ring periods equal the reference period plus
+    offset, on the line through the nearest free-running run."""
+    target = loopdeck.RATIO / (loopdeck.REF_PERIOD + offset)
+    known = min(seen, key=lambda code: abs(seen[code] - target))
+    code = round(known + (target - seen[known]) / gain)
+    if not 0 <= code <= 511:
+        raise SimulationError(f"the lock point, fine code {code}, lies outside the fine range")
+    return code
+
+
+def trim_coarse(setup, cells, code, offset, folder, top):
+    """Coarse trim code that brings the path offset nearest zero, with the
+    offset at that code and the change of offset for one coarse step down.
+
+    The offset calibration is not built yet, so the loop starts from a coarse
+    preset instead. One more free-running run, one coarse code lower,
+    measures how much a coarse step shortens the injection path. The
+    detector's own offset stays in the loop, and the run prints it."""
+    lower = dataclasses.replace(setup, coarse=setup.coarse - 1)
+    _, moved = free_frequency(lower, cells, code, folder / f"coarse{lower.coarse}", top)
+    step = moved - offset
+    if step <= 0:
+        raise SimulationError(f"a coarse step down moved the path offset by {step * 1e12:.3g} ps, not up")
+    coarse = min(max(setup.coarse + round(offset / step), 0), 15)
+    return coarse, offset + (setup.coarse - coarse) * step, step
 
 
 # ---- Figures -----------------------------------------------------------------

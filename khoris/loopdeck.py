@@ -48,13 +48,16 @@ class Setup:
 
 def edge_times():
     """Rising reference edges at the source, with the phase step. The edge after
-    the last cycle lets the logic log its decision on the last edge; the run
-    stops before that edge reaches the ring."""
+    the last cycle lets the logic log its decision on the last edge, and
+    closes the last counted cycle."""
     return [FIRST_EDGE + cycle * REF_PERIOD + PHASE_STEP * (cycle >= STEP_CYCLE) for cycle in range(CYCLES + 1)]
 
 
 def stop_time():
-    return FIRST_EDGE + CYCLES * REF_PERIOD + 1e-9
+    """The last cycle is counted up to its closing edge at the multiplexer
+    and half a ring period past it, so the run goes on 2 ns past that edge
+    at the source."""
+    return edge_times()[-1] + 2e-9
 
 
 def reference_source(vdd):

@@ -38,7 +38,7 @@ names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | whole loop locked at tt | 1 | 0, not met | | | loop |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.1 | | | loop |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.2 | | | loop |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring |
 | highest frequency, band 15 | at least 3.2 GHz | 5.467 | 4.224 | 6.901 | ring |
 | smallest band overlap | at least 2% | 11.66 | 10.55 | 17.10 | ring |
@@ -57,21 +57,27 @@ The project's own rows hold the block budgets that the loop rests on.
 | early flag at -100 ps, late flag at +100 ps | both set | 1, 1 | 1, 1 | 1, 1 | pulser |
 | flags at -40 ps, +40 ps and on time | none set | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | pulser |
 | divider ratios 16 to 32 wrong at 4.0 GHz | none | 0 | 0 | 0 | divider |
-| modulus handshake margin, two input periods less 20% | at least 0 ps | 135.1 | 32.7 | 192.7 | divider |
-| first chain period after a restart not N | none | 0 | 0 | 0 | divider |
+| modulus handshake margin, two input periods less 20% | at least 0 ps | 137.4 | 35.7 | 193.9 | divider |
+| first chain period after a restart not N, or mod not set after a run under reset | none | 0 | 0 | 0 | divider |
 
 The whole-loop run (bench loop, tt) starts at power-up from zero supply with
 the bias line and the DAC's gate and filter nodes preset, holds the ring and
 the divider from the logic's reset, and runs the logic's ALIGN, ACQUIRE and
 GEAR through d_cosim, with a 50 ps step in the reference phase before the
-last eight reference cycles, which are judged. The deck holds 647 MOS
-devices (35 of them kit inverters at the logic boundary), 113 npn13G2, 56 kit resistors and 61 MIM capacitors, with
-144 estimated wire capacitances. It ran 18 reference cycles in 2,271 CPU s
-(71 CPU s a cycle) and drew 34.1 mW from both supplies over the last eight
-cycles with the ring near 3.2 GHz, which is the power row. It did not lock:
-the divider's first period after ALIGN ended one ring period late, the first
-window opened 281 ps after the reference edge, and injection never took hold
-(251 output edges against 256). `signoff/pending` gives the details.
+last eight reference cycles, which are judged. It presets the coarse trim
+that brings the path offset nearest zero (coarse 7, +5.1 ps) and starts the
+fine code 8 LSB above its lock point estimate (fine 136 against 128). The
+deck holds 647 MOS devices (35 of them kit inverters at the logic boundary),
+113 npn13G2, 56 kit resistors and 61 MIM capacitors, with 144 estimated wire
+capacitances. The bench took 2,614 CPU s, of which the whole deck took
+1,649 s for 18 reference cycles (92 CPU s a cycle), and the loop drew 34.2 mW
+from both supplies over the last eight cycles with the ring near 3.2 GHz,
+which is the power row. The loop injects at every window from the first
+reference edge after ALIGN, counts 256 output edges in the last eight cycles
+and reaches the logic's LOCKED state, but it is not judged locked: the code
+was still slewing down when the judged cycles began (ones-density 87.5%,
+injected-edge error spread 30.8 ps against 26.8 ps). `signoff/pending` gives
+the details, and doc/design_failures.rst the causes found so far.
 
 The phase-domain model, the logic bench, the flow and the drawn ring are
 later work, so the rows that rest on them are not measured yet.
