@@ -447,6 +447,20 @@ GEAR geared down while the code was still slewing
    cycles than the whole transistor run holds, which is what the split run
    of the specification is for.
 
+Two more starts missed lock on different criteria
+   Two scratch runs of the whole loop at tt took the same lock point
+   estimate (fine 128, coarse 7). From fine 132, 4 LSB off, the code reached
+   128 to 129 and held there, with a ones-density of 50%, 256 output edges,
+   and the right direction, but the ring's own edge alternated between about
+   +25 and -5 ps from the reference edge on successive cycles while the code
+   stood still, so the error spread over the last four cycles was 38.7 ps
+   against 26.8 ps. A likely cause, not yet shown, is that the ring carries
+   the width of each injected pulse into its next period. From fine 136 with eight window hits a step, as the
+   architecture gives, the spread was 10.0 ps, but the code was still
+   coming down (ones-density 62.5%, span 3 LSB). Neither run is judged
+   locked. Both stay as recorded attempts; the period-two swing of the
+   injected-edge error is open.
+
 The last counted cycle ran past the end of the run
    The output edges of the last eight cycles were counted up to half a ring
    period past the closing reference edge at the multiplexer, but the run
