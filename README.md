@@ -77,7 +77,7 @@ reference edge after ALIGN, counts 256 output edges in the last eight cycles
 and reaches the logic's LOCKED state, but it is not judged locked: the code
 was still slewing down when the judged cycles began (ones-density 87.5%,
 injected-edge error spread 30.8 ps against 26.8 ps). `signoff/pending` gives
-the details, and doc/design_failures.rst the causes found so far.
+the details, and the design failures notes in doc/ the causes found so far.
 
 The phase-domain model, the logic bench, the flow and the drawn ring are
 later work, so the rows that rest on them are not measured yet.
