@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
-.PHONY: setup build rtl test lock signoff clean
+.PHONY: setup build rtl test lock loop-full signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
 
@@ -38,6 +38,11 @@ test: build
 
 lock: build
 	signoff sim signoff/khoris.toml loop --corner $(CORNER)
+
+# Whole transistor deck through acquisition, gear, the phase step and the
+# judged cycles, about 70 CPU minutes at tt; the datasheet records its result.
+loop-full: build
+	KHORIS_LOOP_FULL=1 signoff sim signoff/khoris.toml loop --corner $(CORNER) --out $(BUILD)/loop_full
 
 signoff: build
 	signoff run signoff/khoris.toml

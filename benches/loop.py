@@ -1,32 +1,107 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# loop.py    whole transistor loop at N = 32, one corner
+# loop.py    closed loop at N = 32, one corner, as the specification's split
 # -----------------------------------------------------------------------------
 
+# The whole transistor deck takes about 91 CPU s a reference cycle at tt, too
+# long for acquisition, gear and the judged cycles in one run, so the bench
+# makes the specification's split: a settling run with the ring and divider
+# fitted at the corner, and ten transistor cycles started near lock.
+
+import dataclasses
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                      # noqa: E402
-from khoris.loopbench import (START_OFFSET_LSB, TRACKING_SHIFT, child_cpu,   # noqa: E402
-                              lock_code, loop_lock_point, report, run_loop, trim_coarse)
+from khoris.loopbench import (DIVIDER_NOMINAL, RING_NOMINAL, START_OFFSET_LSB, TRACKING_SHIFT,   # noqa: E402
+                              child_cpu, fit_models, free_run, lock_code, loop_lock_point, mean_offset,
+                              report, run_loop, settling_figures, transistor_figures, trim_coarse)
 from khoris.ring import lock_point, pick_band    # noqa: E402
-from khoris.spice import corner                  # noqa: E402
+from khoris.spice import SimulationError, corner   # noqa: E402
+from khoris.waveform import WaveformError        # noqa: E402
 
 TARGET = loopdeck.RATIO / loopdeck.REF_PERIOD
 
-# The whole deck takes about 25 CPU minutes a corner, and the split run for
-# the other corners is not built yet.
-CORNERS = ("tt",)
+
+
+def transistor_run(setup, cells, code, top, folder):
+    """Ten injected cycles of the whole transistor deck from the fast side of
+    the lock point."""
+    trial = dataclasses.replace(setup, fine_start=code + START_OFFSET_LSB, cycles=loopdeck.TRANSISTOR_CYCLES,
+                                step_cycle=None)
+    cpu = run_loop(folder, trial, cells, "KHORIS loop, whole transistor deck", top)
+    return transistor_figures(folder, trial, code, cpu)
+
+
+def settling_run(setup, cells, runs, code, folder):
+    """Fit the behavioural ring and divider, find the fitted circuit's own lock
+    point from its free-running runs, and run the settling run from the fast
+    side of it.
+
+    A first fit takes one run at the nominal parameters, a second the runs of
+    the first fit at the two transistor codes nearest the lock point. The
+    runs of the second fit at those codes give the fit's error and the
+    fitted circuit's lock point."""
+    codes = sorted(sorted(runs, key=lambda known: abs(known - code))[:2])
+    transistor = [runs[known] for known in codes]
+
+    def free_runs(ring, divider, name, at):
+        top = loopdeck.fitted_top(folder / f"khoris_{name}.sp", ring, divider)
+        with ThreadPoolExecutor(len(at)) as pool:
+            found = pool.map(lambda known: free_run(setup, cells, known, folder / name / f"fine{known}", top), at)
+        return dict(zip(at, found)), top
+
+    nominal, _ = free_runs(RING_NOMINAL, DIVIDER_NOMINAL, "nominal", [code])
+    first = fit_models(transistor, list(nominal.values()), RING_NOMINAL, DIVIDER_NOMINAL)
+    tried, _ = free_runs(*first, "first_fit", codes)
+    ring, divider = fit_models(transistor, list(tried.values()), *first)
+    fitted, top = free_runs(ring, divider, "fitted", codes)
+
+    low, high = codes
+    gain = (fitted[high].frequency - fitted[low].frequency) / (high - low)
+    offset = mean_offset(fitted)
+    settled = lock_code(fitted, gain, offset)
+    delta_per_lsb = loopdeck.RATIO * gain / TARGET ** 2
+
+    # A run that stops, or that loses an injected edge in the judged cycles,
+    # has not held lock, so it is judged unlocked with its reason.
+    trial = dataclasses.replace(setup, fine_start=settled + START_OFFSET_LSB)
+    try:
+        cpu = run_loop(folder / "loop", trial, cells, "KHORIS loop, settling run with the fitted ring and divider", top)
+        result, reasons = settling_figures(folder / "loop", trial, settled, delta_per_lsb, cpu)
+    except (SimulationError, WaveformError) as error:
+        result = {"locked": 0, "fine_start": trial.fine_start, "fine_lock_point": settled}
+        reasons = [f"the run did not finish its judged cycles: {error}"]
+    result |= {f"fit_ring_{name}": value for name, value in ring.items()}
+    result |= {
+        "fit_divider_clock_delay_ps":    divider["clock_delay"] * 1e12,
+        "fit_divider_swing":             divider["swing"],
+        "fit_frequency_error_ppm":       max(abs(fitted[known].frequency / runs[known].frequency - 1) for known in codes) * 1e6,
+        "fit_gain_error_pct":            (gain / ((runs[high].frequency - runs[low].frequency) / (high - low)) - 1) * 100,
+        "fit_mod_delay_error_ps":        max(abs(fitted[known].mod_delay - runs[known].mod_delay) for known in codes) * 1e12,
+        "free_running_offset_ps":        offset * 1e12,
+        "delta_per_lsb_ps":              delta_per_lsb * 1e12,
+    }
+    return result, reasons
+
+
+def full_run(setup, cells, code, delta_per_lsb, top, folder):
+    """The whole transistor deck through acquisition, gear, the phase step
+    and the eight judged cycles."""
+    trial = dataclasses.replace(setup, fine_start=code + START_OFFSET_LSB)
+    cpu = run_loop(folder, trial, cells, "KHORIS loop, whole transistor deck through acquisition", top, minutes=150)
+    result, reasons = settling_figures(folder, trial, code, delta_per_lsb, cpu)
+    result["cpu_s"] = child_cpu()
+    report({f"full_{name}": value for name, value in result.items()}, [f"full run: {reason}" for reason in reasons])
 
 
 def main():
     where = corner()
     folder = where["folder"]
-    if where["name"] not in CORNERS:
-        sys.exit(f"the whole-loop run is not set up at corner {where['name']} yet; it runs at {', '.join(CORNERS)}")
-
     # band and first guess from the ring alone
     band = pick_band(TARGET, where, folder / "ring")
     guess, _ = lock_point(band, TARGET, where, folder / "ring")
@@ -35,34 +110,44 @@ def main():
     cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
     top = loopdeck.top_level(folder)
     setup = loopdeck.Setup(where["vdd"], where["vcc"], guess, band, gain_shift=TRACKING_SHIFT)
-    code, gain, seen, offset = loop_lock_point(setup, cells, guess, folder / "free", top)
+    code, gain, runs, offset = loop_lock_point(setup, cells, guess, folder / "free", top)
     delta_per_lsb = loopdeck.RATIO * gain / TARGET ** 2
 
     # coarse trim that brings the path offset nearest zero, and the lock point there
     coarse, trimmed, coarse_step = trim_coarse(setup, cells, code, offset, folder / "free", top)
-    code = lock_code(seen, gain, trimmed)
+    code = lock_code(runs, gain, trimmed)
+    setup = dataclasses.replace(setup, coarse=coarse)
 
-    # whole loop, from a fine code off the lock point on its fast side
-    setup = loopdeck.Setup(where["vdd"], where["vcc"], code + START_OFFSET_LSB, band, coarse=coarse,
-                           gain_shift=TRACKING_SHIFT)
-    before = child_cpu()
-    result, reasons = run_loop(folder / "loop", setup, cells, code, delta_per_lsb,
-                               f"KHORIS loop at {where['name']}", top)
-    result |= {
-        "band":                       band,
-        "fine_lock_point_ring_bench": guess,
-        "free_running_low_ghz":       min(seen.values()) / 1e9,
-        "free_running_high_ghz":      max(seen.values()) / 1e9,
-        "ring_gain_mhz_per_lsb":      gain / 1e6,
-        "free_running_offset_ps":     offset * 1e12,
-        "trim_coarse":                coarse,
-        "trim_coarse_step_ps":        coarse_step * 1e12,
-        "free_running_offset_trimmed_ps": trimmed * 1e12,
-        "delta_per_lsb_ps":           delta_per_lsb * 1e12,
-        "cpu_s_loop_run":             child_cpu() - before,
+    # make loop-full runs the whole deck through instead
+    if os.environ.get("KHORIS_LOOP_FULL") == "1":
+        full_run(setup, cells, code, delta_per_lsb, top, folder / "full")
+        return
+
+    with ThreadPoolExecutor(2) as pool:
+        transistor = pool.submit(transistor_run, setup, cells, code, top, folder / "transistor")
+        settling = pool.submit(settling_run, setup, cells, runs, code, folder / "settling")
+        transistor, transistor_reasons = transistor.result()
+        settling, settling_reasons = settling.result()
+
+    result = {
+        "locked":                          int(settling["locked"] and transistor["right"]),
+        "power_mw":                        transistor["power_mw"],
+        "band":                            band,
+        "fine_lock_point_ring_bench":      guess,
+        "free_running_low_ghz":            min(found.frequency for found in runs.values()) / 1e9,
+        "free_running_high_ghz":           max(found.frequency for found in runs.values()) / 1e9,
+        "ring_gain_mhz_per_lsb":           gain / 1e6,
+        "free_running_offset_ps":          offset * 1e12,
+        "trim_coarse":                     coarse,
+        "trim_coarse_step_ps":             coarse_step * 1e12,
+        "free_running_offset_trimmed_ps":  trimmed * 1e12,
+        "delta_per_lsb_ps":                delta_per_lsb * 1e12,
     }
+    result |= {f"settling_{name}": value for name, value in settling.items()}
+    result |= {f"transistor_{name}": value for name, value in transistor.items()}
     result["cpu_s"] = child_cpu()
-    report(result, reasons)
+    report(result, [f"settling run: {reason}" for reason in settling_reasons]
+           + [f"transistor run: {reason}" for reason in transistor_reasons])
 
 
 if __name__ == "__main__":

@@ -42,14 +42,14 @@ that its first period is N ring periods and the first window lands on the
 next reference edge. The reset takes each CML latch's whole tail, so it
 holds even while the ring runs under reset in ALIGN. The divider bench shows
 this for every N, and after a run under reset for N = 16 and 32. In the
-whole loop at tt the first window after ALIGN holds the reference edge, and
-injection takes hold from there (bench loop, schematic). The loop does not
-yet meet its lock criteria within the run's 18 reference cycles.
+whole transistor deck at every corner the first window after ALIGN holds
+the reference edge, and injection takes hold from there (bench loop,
+transistor run, schematic).
 
 Injection then runs at full rate. In ACQUIRE each m = 1 decision moves the
-integrator by 1 LSB. After a programmable number of window hits in a row the
-logic enters GEAR, which halves the gain after each further run of hits,
-and LOCKED once the tracking gain is reached. A window miss restarts the
+integrator by 1 LSB. After eight window hits in a row (a parameter of the
+logic) the logic enters GEAR, which halves the gain after each further eight
+hits, and LOCKED once the tracking gain of 1/4 LSB is reached. A window miss restarts the
 count. The pulser opens sel about 100 ps before the expected ring edge, from
 the first divider cell's modulus output retimed by the ring phase, and closes
 it once the reference edge has passed. Its early flag samples the reference
@@ -76,8 +76,10 @@ mring       71, 24, 10, 32      fine range 27.5%, bands up to 14.7%     partly
                                 apart, 13.1 mW at 3.22 GHz with bias
                                 and DAC, tap delays 53.76 and 54.26 ps
                                 with sel closed and open (ring)
-tune_dac    42, 0, 1, 1         monotonic, step 0.066% of f_out,        partly
-                                filter 7.0 MHz (dac, ring)
+tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
+                                filter 6.7 MHz (dac), carry glitch
+                                2.27 mV (dacglitch), step 0.066% of
+                                f_out (ring)
 level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met
                                 (levelup)
 pulser      32, 46, 25, 8       flags at -72 and +69 ps, quiet at       met
@@ -106,13 +108,27 @@ The counts leave out estimated wire capacitances. The dtc's 18 lines hold
 63 switch units and its 10 MIM lines 63 capacitor units. The cmos2cml copies
 draw more than their share of the converter power line, and the DAC step
 misses its budget because the fine range was widened to cover the band
-spacing and drift.
+spacing and drift. The DAC steers each sink between the output diode and a
+dump diode behind a cascode, so a carry moves vtune by about 2 mV for a few
+nanoseconds, against 34 to 38 mV when the sinks were switched off, and
+still more than its 1 mV row.
 
 4. Results
 ===============================================================================
 
 The table of results, with the run behind each figure, is in the README. All
 figures come from the schematic: no block is drawn yet.
+
+``make loop-full`` runs the whole transistor deck at tt through acquisition,
+gear, the 50 ps phase step and the eight judged cycles, 30 reference cycles
+in all, with the logic's gear of eight hits. With the steered DAC it took
+4,076 CPU s (99 CPU s a cycle). It counted 256 output edges in the judged
+cycles, held the fine code within 2 LSB and the injected-edge error within
+9.4 ps against 26.8 ps, and moved the code the right way from 141 to 135,
+but the loop is not judged locked, because six of the eight judged
+decisions were ones (75% against 40 to 60%) while the code was still coming
+down in 1/4 LSB steps. Its power over those cycles was 34.3 mW. The run
+before the DAC change failed on the ones-density alone as well (37.5%).
 
 5. Verification
 ===============================================================================

@@ -42,6 +42,24 @@ DAC steps of 2 LSB at the major carries
    left a 2 LSB step at each carry. The DAC uses sinks with drain-side
    switches and 0.5 um fingers in every unit.
 
+DAC carries kicked vtune by 34 mV
+   A sink that was switched off let its drain fall to vss, and switching it
+   back on took up to 20 fC from vraw, a node of a few tens of fF. vraw fell
+   by 0.57 V and vtune by 34 mV for about two reference periods whenever the
+   fine code crossed 127 and 128, and by 38 mV at 255 and 256, while the
+   static step there is about 0.25 mV. In the loop bench's settling runs the ring
+   ran 5% fast for a cycle at tt and the window missed on every later cycle,
+   and at slow the 31 and 32 carry moved it by 2%. The settling run found
+   this because its lock point lay on a carry, which the transistor runs had
+   not crossed. Each sink is now steered between vraw and a dump diode near
+   vraw, cascodes hold every sink drain near 0.3 V, half-size dummies on the
+   complements take back the channel charge of the vraw switches, and
+   0.2 pF on vraw keeps its diode linear through what is left. The carry
+   glitch fell from 34 to 38 mV to between 1.0 and 2.6 mV over the corners
+   (bench dacglitch, the old and the new tune_dac). It still misses the
+   1 mV row, and the carry at 255 and 256, where f8 switches seven vraw
+   switches at once, is the worst.
+
 dcdl steps from 9 to 65 ps
    Shared code inverters starved the loads. The code inverters are scaled
    with their load count and every bit sits on every node.
@@ -445,7 +463,10 @@ GEAR geared down while the code was still slewing
    window, not that the code has arrived. This is open: GEAR should count
    decisions that change sign, and acquisition from 8 LSB off needs more
    cycles than the whole transistor run holds, which is what the split run
-   of the specification is for.
+   of the specification is for. The logic now takes the architecture's
+   eight hits a step. Over 30 cycles of the whole transistor deck at tt the
+   code still came down at the tracking gain through the judged cycles
+   (75% ones, make loop-full), so this stays open.
 
 Two more starts missed lock on different criteria
    Two scratch runs of the whole loop at tt took the same lock point
@@ -467,6 +488,39 @@ The last counted cycle ran past the end of the run
    stopped 0.38 ns before that edge reached the multiplexer, so the count
    lost two or three edges in every run (254 against 256 in the run above).
    The run now goes on 2 ns past the last source edge.
+
+The fitted ring lost its window after the phase step
+   In the settling run at tt, with the steered DAC, the loop reached LOCKED
+   at fine 125 with mixed decisions and the injected-edge error held near
+   +29 ps. At the step the ring's own rising edge reached the output 8.8 ps
+   before the reference edge, although sel had opened 115 ps before it and
+   the behavioural multiplexer follows the low reference while sel is open.
+   That edge had left the multiplexer before the window opened. On the
+   next cycle the ring's own edge came 251 ps early, sel stayed open for
+   10 ns, and ngspice stopped at 274 ns on a time step too small in the
+   pulser's select gate. The settling run at slow lost the window the same
+   way, 20 ns after the step. The behavioural ring's path from the
+   multiplexer to its output is three first-order stages, and the pulser
+   times the window from that output, so the window sits later against the
+   multiplexer than it does in the transistor ring, and a reference that
+   comes 50 ps later leaves too little of it. The whole transistor deck
+   took the same step with no window miss (make loop-full at tt, before the
+   DAC change). The fit does not hold that delay yet, which is open: it
+   should come from the restart edge of the free-running runs.
+
+The transistor run judged the edge that restarts the ring
+   The first injected edge of the ten-cycle transistor run is the one that
+   restarts the ring from standing, so no ring edge lay within half a
+   period of it, and the measurement stopped the bench with an error at
+   every corner. Its injected-edge errors now start at the second edge,
+   while its output count still covers all ten cycles.
+
+The new DAC's cascode line drifted through the free-running runs
+   The cascode gates of the steered DAC hang on a 5.5 uA diode, about 50 ns
+   of charging from zero supply, so the free-running runs at tt read the
+   ring 3% faster at the end of their window than at its start, and the
+   lock point estimate moved by about 45 codes. The cascode line and the
+   dump diode are preset with the other bias and DAC nodes.
 
 3. Logic
 ===============================================================================

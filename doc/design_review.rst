@@ -243,11 +243,12 @@ Each finding below names the test or run that covers it.
      - major
      - Start at least 8 LSB off and require travel the right way with the
        injected-edge error shrinking.
-     - Pending. The loop bench starts 8 LSB off, on the fast side of its
-       estimate, and checks the direction; the reversed-detector case is in
-       the lock tests. The error's shrinking from its first value is not
-       yet required, and the run of 18 cycles is too short for acquisition
-       from 8 LSB off with gear (split run pending).
+     - Both runs of the loop bench start 8 LSB off, on the fast side of
+       their own estimates. The settling run requires the code to travel
+       toward the estimate and the injected-edge error to shrink from its
+       first value, and the transistor run requires a correction of the
+       right sign. The reversed-detector case is in the lock tests. The
+       comparison with the model is pending (model).
    * - V6
      - The window-miss flags failed at the extremes.
      - major
@@ -304,7 +305,10 @@ Each finding below names the test or run that covers it.
      - major
      - The specification's split at every corner, full acquisition at tt as
        a make target.
-     - Pending. The loop bench runs the whole deck at tt only.
+     - The loop bench makes the split at every corner: a settling run with
+       the ring and divider fitted at the corner, and ten cycles of the
+       whole transistor deck. ``make loop-full`` runs the whole deck through
+       acquisition, and the datasheet records its result.
    * - W5
      - The open and closed tap delays leave an offset that calibration
        cannot see.

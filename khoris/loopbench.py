@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from . import loopdeck
-from .lock import Cycle, judge
-from .spice import ROOT, SimulationError, run
-from .waveform import WaveformError, crossings, mean_period, mean_power, read_table
+from .lock import Cycle, judge, judge_start
+from .spice import ROOT, SimulationError, run, run_timed
+from .waveform import WaveformError, crossings, mean_period, mean_power, nearest_offsets, read_table
 
 # The start lies on the fast side of the lock point. After ALIGN the ring's
 # first edge from standing lags a running edge by about 70 ps at tt, so from
@@ -81,30 +81,72 @@ def preset_values(text):
 
 
 def presets(setup, cells, folder):
+    """Preset sources for a run at the setup's fine code, and the node
+    voltages that they hold."""
     text = run(loopdeck.preset_deck(setup, cells, f"bias and DAC at fine {setup.fine_start}"), folder, "preset", minutes=5)
-    return loopdeck.preset_sources(preset_values(text))
+    values = preset_values(text)
+    return loopdeck.preset_sources(values), values
 
 
 # ---- Lock point with the loop's own loads ------------------------------------
 
-def free_frequency(setup, cells, code, folder, top):
-    """Free-running ring frequency of the whole circuit at one fine code, from
-    power-up, with the path offset of the same run in seconds."""
+@dataclasses.dataclass
+class FreeRun:
+    """One free-running run of the whole circuit at one fine code."""
+    code: int
+    frequency: float       # Hz
+    offset: float          # path offset, s
+    vtune: float           # V, from the bias and DAC deck
+    mod_delay: float       # s, from a rising ph crossing to the rising mod crossing it clocks
+    ring_swing: float      # V, peak of the differential ring output
+    mod_swing: float       # V, peak-to-peak of mod_n
+
+
+def free_run(setup, cells, code, folder, top):
+    """The whole circuit running free from power-up at one fine code."""
     trial = dataclasses.replace(setup, fine_start=code)
-    sources = presets(trial, cells, folder / "preset")
+    sources, values = presets(trial, cells, folder / "preset")
     run(loopdeck.free_running_deck(trial, cells, sources, f"free-running ring at fine {code}", top), folder, "free")
     time, columns = read_table(folder / "ring.txt", loopdeck.FREE_COLUMNS)
     edges = crossings(time, columns["ring"])
     # the window ends a nanosecond early, so every ring edge in it has its tap edge
-    terms = offset_terms(time, columns, setup.vdd, crossings(time, columns["ref"]), edges,
+    terms = offset_terms(time, columns, setup, crossings(time, columns["ref"]), edges,
                          (loopdeck.FREE_RELEASE, loopdeck.FREE_STOP - 1e-9))
-    return 1 / mean_period(edges[edges > loopdeck.FREE_SKIP]), terms["offset_paths_ps"] * 1e-12
+    settled = time > loopdeck.FREE_SKIP
+    return FreeRun(code, 1 / mean_period(edges[edges > loopdeck.FREE_SKIP]), terms["offset_paths_ps"] * 1e-12,
+                   values["vtune"], clock_delay(crossings(time, columns["ph"]), crossings(time, columns["mod"]),
+                                                loopdeck.FREE_SKIP),
+                   float(np.max(np.abs(columns["ring"][settled]))),
+                   float(np.ptp(columns["mod_n"][settled])))
 
 
-def loop_lock_point(setup, cells, guess, folder, top, span=16):
+def clock_delay(clock_edges, output_edges, skip):
+    """Mean time from the latest clock edge to each output edge after skip."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    delays = []
+    for edge in np.asarray(output_edges, dtype=float):
+        earlier = clock_edges[clock_edges <= edge]
+        if edge > skip and len(earlier):
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise WaveformError(f"no output edge after {skip * 1e9:g} ns with a clock edge before it")
+    return float(np.mean(delays))
+
+
+def line(points):
+    """Intercept and slope of the straight line through (x, y) points, by
+    least squares. Two distinct x at least."""
+    x, y = (np.array(values, dtype=float) for values in zip(*points))
+    if len(set(x)) < 2:
+        raise SimulationError("a line needs points at two distinct codes or voltages at least")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(intercept), float(slope)
+
+
+def loop_lock_point(setup, cells, guess, folder, top, span=16, runner=None):
     """Fine code at which the whole circuit locks, with the ring gain in Hz
-    per LSB and the runs made, from the ring running free with every block
-    that loads it in the loop.
+    per LSB and the runs made (code to FreeRun), from the ring running free
+    with every block that loads it in the loop.
 
     In lock the detector sees the ring's edge through the tap converter and
     the reference through the replica branch, so the injected edge leads or
@@ -112,49 +154,49 @@ def loop_lock_point(setup, cells, guess, folder, top, span=16):
     ring period equals the reference period plus that offset. Two runs span
     the guess, side by side. Where the line through them points farther than
     span from both, one more run at that code replaces the farther of the two.
+    runner makes one run; free_run by default.
     """
-    seen, offsets = {}, {}
+    runner = runner or free_run
+    runs = {}
 
     def measure(codes):
-        codes = [min(max(code, 0), 511) for code in codes if code not in seen]
+        codes = [min(max(code, 0), 511) for code in codes if code not in runs]
         with ThreadPoolExecutor(max(1, len(codes))) as pool:
-            found = list(pool.map(lambda code: free_frequency(setup, cells, code, folder / f"fine{code}", top), codes))
-        for code, (frequency, offset) in zip(codes, found):
-            seen[code], offsets[code] = frequency, offset
+            found = list(pool.map(lambda code: runner(setup, cells, code, folder / f"fine{code}", top), codes))
+        runs.update(zip(codes, found))
 
-    def line(low, high):
-        gain = (seen[high] - seen[low]) / (high - low)
+    def estimate(low, high):
+        gain = (runs[high].frequency - runs[low].frequency) / (high - low)
         if gain <= 0:
-            raise SimulationError(f"the ring does not speed up with the fine code ({low}: {seen[low]:.6g} Hz, "
-                                  f"{high}: {seen[high]:.6g} Hz)")
-        target = loopdeck.RATIO / (loopdeck.REF_PERIOD + float(np.mean(list(offsets.values()))))
-        return round(low + (target - seen[low]) / gain), gain
+            raise SimulationError(f"the ring does not speed up with the fine code ({low}: {runs[low].frequency:.6g} Hz, "
+                                  f"{high}: {runs[high].frequency:.6g} Hz)")
+        return lock_code({code: runs[code] for code in (low, high)}, gain, mean_offset(runs)), gain
 
     measure([guess - span, guess + span])
-    low, high = sorted(seen)
-    code, gain = line(low, high)
-    if min(abs(code - low), abs(code - high)) > span and 0 <= code <= 511:
-        measure([code])
-        nearest = sorted(seen, key=lambda known: abs(known - code))[:2]
-        if len(nearest) == 2:
-            code, gain = line(*sorted(nearest))
-    if not 0 <= code <= 511:
-        raise SimulationError(f"the lock point, fine code {code}, lies outside the fine range")
-    return code, gain, seen, float(np.mean(list(offsets.values())))
+    low, high = sorted(runs)
+    code, gain = estimate(low, high)
+    if min(abs(code - low), abs(code - high)) > span:
+        measure([min(max(code, 0), 511)])
+        code, gain = estimate(*sorted(sorted(runs, key=lambda known: abs(known - code))[:2]))
+    return code, gain, runs, mean_offset(runs)
 
 
-def lock_code(seen, gain, offset):
+def mean_offset(runs):
+    return float(np.mean([found.offset for found in runs.values()]))
+
+
+def lock_code(runs, gain, offset):
     """Fine code at which N ring periods equal the reference period plus
     offset, on the line through the nearest free-running run."""
     target = loopdeck.RATIO / (loopdeck.REF_PERIOD + offset)
-    known = min(seen, key=lambda code: abs(seen[code] - target))
-    code = round(known + (target - seen[known]) / gain)
+    known = min(runs.values(), key=lambda found: abs(found.frequency - target))
+    code = round(known.code + (target - known.frequency) / gain)
     if not 0 <= code <= 511:
         raise SimulationError(f"the lock point, fine code {code}, lies outside the fine range")
     return code
 
 
-def trim_coarse(setup, cells, code, offset, folder, top):
+def trim_coarse(setup, cells, code, offset, folder, top, runner=None):
     """Coarse trim code that brings the path offset nearest zero, with the
     offset at that code and the change of offset for one coarse step down.
 
@@ -162,8 +204,9 @@ def trim_coarse(setup, cells, code, offset, folder, top):
     preset instead. One more free-running run, one coarse code lower,
     measures how much a coarse step shortens the injection path. The
     detector's own offset stays in the loop, and the run prints it."""
+    runner = runner or free_run
     lower = dataclasses.replace(setup, coarse=setup.coarse - 1)
-    _, moved = free_frequency(lower, cells, code, folder / f"coarse{lower.coarse}", top)
+    moved = runner(lower, cells, code, folder / f"coarse{lower.coarse}", top).offset
     step = moved - offset
     if step <= 0:
         raise SimulationError(f"a coarse step down moved the path offset by {step * 1e12:.3g} ps, not up")
@@ -171,12 +214,62 @@ def trim_coarse(setup, cells, code, offset, folder, top):
     return coarse, offset + (setup.coarse - coarse) * step, step
 
 
+# ---- Fitted ring and divider of the settling run ---------------------------
+
+# Parameters of the fitted models before fitting, as in benches/fit
+RING_NOMINAL    = {"stage_rate": 1.818e10, "fine_gain": -0.5435, "fine_mid": 0.915, "swing": 0.4}
+DIVIDER_NOMINAL = {"clock_delay": 10e-12, "swing": 0.4}
+LEAST_DELAY     = 1e-12
+
+
+def fit_models(transistor, behavioural, ring, divider):
+    """Parameters of the fitted ring and divider.
+
+    transistor holds free-running runs of the whole transistor circuit at two
+    fine codes or more, behavioural runs of the circuit with the behavioural
+    ring and divider at the parameters ring and divider. The behavioural ring
+    runs at K * stage_rate * (1 + fine_gain * (vtune - fine_mid)), where K
+    would be the same at every code if the time steps were, so one run gives
+    K. Runs at two codes or more give the line of the behavioural circuit,
+    a' + b' * vtune, and K apart for its intercept and its slope, which
+    takes out the part of the time-step error that does not scale. The
+    transistor runs give the line a + b * vtune, which sets stage_rate and
+    fine_gain, with fine_mid kept. The swings scale in proportion, and the
+    divider's clock delay moves by the difference of the two delays.
+    """
+    a, b = line([(found.vtune, found.frequency) for found in transistor])
+    rate, gain, mid = ring["stage_rate"], ring["fine_gain"], ring["fine_mid"]
+    if len({found.vtune for found in behavioural}) >= 2:
+        a_fit, b_fit = line([(found.vtune, found.frequency) for found in behavioural])
+        k_intercept, k_slope = a_fit / (rate * (1 - gain * mid)), b_fit / (rate * gain)
+    else:
+        found = behavioural[0]
+        k_intercept = k_slope = found.frequency / (rate * (1 + gain * (found.vtune - mid)))
+    if not k_intercept > 0 or not k_slope > 0:
+        raise SimulationError(f"no ring fit: scales {k_intercept:.4g} and {k_slope:.4g}")
+    rate = a / k_intercept + mid * b / k_slope
+    if not rate > 0:
+        raise SimulationError(f"no ring fit: stage rate {rate:.4g}")
+    fitted_ring = {"stage_rate": rate, "fine_gain": b / k_slope / rate, "fine_mid": mid,
+                   "swing": ring["swing"] * mean(transistor, "ring_swing") / mean(behavioural, "ring_swing")}
+    delay = divider["clock_delay"] + mean(transistor, "mod_delay") - mean(behavioural, "mod_delay")
+    if delay < LEAST_DELAY:
+        raise SimulationError(f"the fitted divider needs a clock delay of {delay * 1e12:.3g} ps")
+    fitted_divider = {"clock_delay": delay,
+                      "swing": divider["swing"] * mean(transistor, "mod_swing") / mean(behavioural, "mod_swing")}
+    return fitted_ring, fitted_divider
+
+
+def mean(runs, name):
+    return float(np.mean([getattr(found, name) for found in runs]))
+
+
 # ---- Figures -----------------------------------------------------------------
 
-def offset_terms(time, columns, vdd, ref_edges, ring_edges, window):
+def offset_terms(time, columns, setup, ref_edges, ring_edges, window):
     """Path delays that make up the untrimmed offset, from one run."""
     start, stop = window
-    source = np.array([edge + loopdeck.REF_EDGE / 2 for edge in loopdeck.edge_times()])
+    source = np.array([edge + loopdeck.REF_EDGE / 2 for edge in loopdeck.edge_times(setup)])
     source = source[(source >= start - 2e-9) & (source < stop - 2e-9)]
 
     def after(edges, anchors):
@@ -184,9 +277,9 @@ def offset_terms(time, columns, vdd, ref_edges, ring_edges, window):
         return np.array([edges[edges > anchor][0] - anchor for anchor in anchors])
 
     injection = after(ref_edges, source)
-    detector = after(crossings(time, columns["det_clk"], vdd / 2), source)
+    detector = after(crossings(time, columns["det_clk"], setup.vdd / 2), source)
     ring_at_mux = [edge for edge in ring_edges if start <= edge < stop]
-    tap = after(crossings(time, columns["tap"], vdd / 2), ring_at_mux)
+    tap = after(crossings(time, columns["tap"], setup.vdd / 2), ring_at_mux)
     paths = detector.mean() - injection.mean() - tap.mean()
     return {
         "offset_injection_path_ps": injection.mean() * 1e12,
@@ -208,48 +301,78 @@ def by_edge(cycles, edges, delay=2e-9):
     return found
 
 
-def figures(folder, setup, lock_point, delta_per_lsb, cpu):
+def run_data(folder, setup, first):
+    """Waveforms and log of a loop run, with the codes in force over the cycles
+    from edge first on, the m = 1 decisions about their edges, which the log
+    gives one edge later, and the injected edges at the multiplexer."""
     time, columns = read_table(folder / "waves.txt", loopdeck.COLUMNS)
-    cycles = read_log(folder / "khoris_ctrl.log")
-    ref_edges = crossings(time, columns["ref"])
-    ring_edges = crossings(time, columns["ring"])
-    out_edges = crossings(time, columns["out"])
-    edges = loopdeck.edge_times()
-    first = loopdeck.CYCLES - loopdeck.WINDOW
-
-    # Codes in force over the window's cycles, and the decisions about its
-    # edges, which the log gives one edge later
-    logged = by_edge(cycles, edges[first:])
+    edges = loopdeck.edge_times(setup)
+    logged = by_edge(read_log(folder / "khoris_ctrl.log"), edges[first:])
     codes = [cycle.fine for cycle in logged[:-1]]
     decisions = [cycle.decision for cycle in logged[1:] if cycle.m1]
+    ref_edges = crossings(time, columns["ref"])
     injected = np.array([edge for edge in ref_edges if edges[first] <= edge < edges[-1]])
-    if len(injected) != loopdeck.WINDOW:
-        raise WaveformError(f"{len(injected)} injected edges in the last {loopdeck.WINDOW} cycles")
-    verdict = judge(decisions, codes, injected, ring_edges, out_edges, loopdeck.RATIO, loopdeck.REF_PERIOD,
-                    setup.fine_start, lock_point, delta_per_lsb)
-    window = (edges[first], edges[-1])
-    result = verdict.figures()
-    result["error_mean_ps"] = float(np.mean(verdict.error_ps))
-    result |= offset_terms(time, columns, setup.vdd, ref_edges, ring_edges, window)
-    result["offset_detector_ps"] = result["error_mean_ps"] - result["offset_paths_ps"]
+    if len(injected) != len(edges) - 1 - first:
+        raise WaveformError(f"{len(injected)} injected edges in the last {len(edges) - 1 - first} cycles")
+    return time, columns, codes, decisions, ref_edges, injected, (edges[first], edges[-1])
+
+
+def common(time, columns, setup, ref_edges, window, cpu):
+    """Offset terms, power and CPU of a run."""
+    result = offset_terms(time, columns, setup, ref_edges, crossings(time, columns["ring"]), window)
     vcc_power = mean_power(time, columns["ivcc"], setup.vcc, *window)
     vdd_power = mean_power(time, columns["ivdd"], setup.vdd, *window)
     result |= {"power_mw": (vcc_power + vdd_power) * 1e3, "power_vcc_mw": vcc_power * 1e3, "power_vdd_mw": vdd_power * 1e3}
-    result["cpu_s_per_cycle"] = cpu / loopdeck.CYCLES
+    result["cpu_s_per_cycle"] = cpu / setup.cycles
     result["cpu_s"] = cpu
+    return result
+
+
+def settling_figures(folder, setup, lock_point, delta_per_lsb, cpu):
+    """Lock over the last WINDOW cycles of the settling run. The first value
+    of the injected-edge error is taken two edges after the one that
+    restarts the ring, because the ring's first period after standing is
+    longer by its restart lag, and that cycle ends one period after the
+    restart."""
+    first = setup.cycles - loopdeck.WINDOW
+    time, columns, codes, decisions, ref_edges, injected, window = run_data(folder, setup, first)
+    ring_edges = crossings(time, columns["ring"])
+    start = loopdeck.edge_times(setup)[loopdeck.FIRST_INJECTED + 2]
+    first_injected = np.array([edge for edge in ref_edges if edge >= start][:1])
+    first_error = nearest_offsets(first_injected, ring_edges, reach=loopdeck.REF_PERIOD / loopdeck.RATIO / 2)[0]
+    verdict = judge(decisions, codes, injected, ring_edges, crossings(time, columns["out"]), loopdeck.RATIO,
+                    loopdeck.REF_PERIOD, setup.fine_start, lock_point, delta_per_lsb, first_error)
+    result = verdict.figures()
+    result["error_mean_ps"] = float(np.mean(verdict.error_ps))
+    result |= common(time, columns, setup, ref_edges, window, cpu)
+    result["offset_detector_ps"] = result["error_mean_ps"] - result["offset_paths_ps"]
+    return result, verdict.reasons
+
+
+def transistor_figures(folder, setup, lock_point, cpu):
+    """Count and sign of the correction over the injected cycles of the
+    transistor run, from the first injected edge to the end."""
+    time, columns, codes, _, ref_edges, injected, window = run_data(folder, setup, loopdeck.FIRST_INJECTED)
+    verdict = judge_start(codes, injected, crossings(time, columns["ring"]), crossings(time, columns["out"]),
+                          loopdeck.RATIO, loopdeck.REF_PERIOD, setup.fine_start, lock_point)
+    result = verdict.figures()
+    result |= common(time, columns, setup, ref_edges, window, cpu)
     return result, verdict.reasons
 
 
 # ---- Run ---------------------------------------------------------------------
 
-def run_loop(folder, setup, cells, lock_point, delta_per_lsb, title, top, minutes=90):
+def run_loop(folder, setup, cells, title, top, minutes=90):
+    """A whole loop run from power-up with the logic in d_cosim. Returns its
+    CPU seconds, the bias and DAC deck's included."""
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(folder, setup)
-    before = child_cpu()
-    sources = presets(setup, cells, folder / "preset")
+    text, preset_cpu = run_timed(loopdeck.preset_deck(setup, cells, f"bias and DAC at fine {setup.fine_start}"),
+                                 folder / "preset", "preset", minutes=5)
+    sources = loopdeck.preset_sources(preset_values(text))
     logic = loopdeck.logic(setup.vdd, image.name, "khoris_ctrl.log")
-    run(loopdeck.deck(setup, cells, logic, sources, title, top), folder, "loop", minutes=minutes)
-    return figures(folder, setup, lock_point, delta_per_lsb, child_cpu() - before)
+    _, cpu = run_timed(loopdeck.deck(setup, cells, logic, sources, title, top), folder, "loop", minutes=minutes)
+    return preset_cpu + cpu
 
 
 def child_cpu():

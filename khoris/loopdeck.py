@@ -14,12 +14,19 @@ RATIO        = 32
 RAMP         = 2e-9         # supplies from zero
 FIRST_EDGE   = 4e-9
 RESET_CYCLES = 1
-CYCLES       = 18           # reference edges after the first
-STEP_CYCLE   = CYCLES - 8   # the phase step lands on this edge, which opens the last eight cycles
-WINDOW       = 8
+WINDOW       = 8            # cycles judged at the end of the settling run
 PHASE_STEP   = 50e-12
 MAX_STEP     = 5e-12        # 60 steps a ring cycle; edges get finer steps from the error control
-GEAR_HITS    = 4
+GEAR_HITS    = 8            # window hits in a row that end ACQUIRE, and that halve the gain in GEAR
+
+# Reference edges after the first. The logic holds RESET for two edges and
+# ALIGN for one, and injects from the fourth edge (index 3). The settling run
+# then needs 8 hits at 1 LSB a decision, 8 at 1/2 and a few to settle before
+# the phase step, which opens the last eight cycles. The transistor run
+# injects over its last ten cycles, with no phase step.
+FIRST_INJECTED  = 3
+SETTLING_CYCLES = 30
+TRANSISTOR_CYCLES = FIRST_INJECTED + 10
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -44,28 +51,32 @@ class Setup:
     coarse: int = 8
     trim_fine: int = 32
     gain_shift: int = 0
+    cycles: int = SETTLING_CYCLES
+    step_cycle: int = SETTLING_CYCLES - WINDOW      # None for no phase step
 
 
-def edge_times():
+def edge_times(setup):
     """Rising reference edges at the source, with the phase step. The edge after
     the last cycle lets the logic log its decision on the last edge, and
     closes the last counted cycle."""
-    return [FIRST_EDGE + cycle * REF_PERIOD + PHASE_STEP * (cycle >= STEP_CYCLE) for cycle in range(CYCLES + 1)]
+    step = setup.step_cycle
+    return [FIRST_EDGE + cycle * REF_PERIOD + PHASE_STEP * (step is not None and cycle >= step)
+            for cycle in range(setup.cycles + 1)]
 
 
-def stop_time():
+def stop_time(setup):
     """The last cycle is counted up to its closing edge at the multiplexer
     and half a ring period past it, so the run goes on 2 ns past that edge
     at the source."""
-    return edge_times()[-1] + 2e-9
+    return edge_times(setup)[-1] + 2e-9
 
 
-def reference_source(vdd):
+def reference_source(setup):
     """Square wave with real edges, as a PWL from the edge list."""
     points = [(0.0, 0.0)]
-    for rise in edge_times():
+    for rise in edge_times(setup):
         fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+        points += [(rise, 0.0), (rise + REF_EDGE, setup.vdd), (fall, setup.vdd), (fall + REF_EDGE, 0.0)]
     return "Vsource source 0 PWL(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
 
 
@@ -76,6 +87,36 @@ def top_level(folder):
     path = Path(folder) / "khoris_top.sp"
     path.write_text(text)
     return path
+
+
+FIT = ROOT / "benches/fit"
+
+
+def fitted_top(path, ring, divider):
+    """Write to path the top level with the fitted behavioural ring and divider
+    chain of the settling run in place of the transistor ones. ring and
+    divider map each model's parameter names to values."""
+    text = strip_includes((ROOT / "circuits/khoris.sp").read_text())
+    text = fit_instance(text, "Xring", "mring", ring)
+    text = fit_instance(text, "Xdiv", "divider", divider)
+    models = "".join((FIT / f"{name}_fit.sp").read_text() for name in ("mring", "divider"))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(models + text)
+    return path
+
+
+def fit_instance(text, instance, cell, values):
+    """text with the one-line instance of cell renamed to the fitted cell, with
+    its parameters. A missing or repeated instance raises."""
+    lines = text.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines)
+             if line.split()[:1] == [instance] and line.split()[-1] == cell]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} one-line instances {instance} of {cell} in the top level")
+    words = lines[found[0]].split()[:-1] + [f"{cell}_fit"] + [f"{name}={value:.6g}" for name, value in values.items()]
+    lines[found[0]] = " ".join(words) + "\n"
+    return "".join(lines)
 
 
 def strip_includes(text):
@@ -96,7 +137,7 @@ def circuit(setup, cells, top):
         f"Vvdd vdd 0 PWL(0 0 {RAMP:.3e} {setup.vdd})",
         "",
         "* reference oscillator, 50 ohm, pad and ESD diodes",
-        reference_source(setup.vdd),
+        reference_source(setup),
         "Rsource source pad 50",
         "XCpad pad 0 cparasitic c=940f",
         "Xesd_up vdd pad 0 diodevdd_2kv",
@@ -134,7 +175,7 @@ def preset_levels(setup):
 # Nodes preset at power-up, named as in the bias and DAC deck below. Only the
 # bias line and the DAC's large gate and filter capacitances are preset,
 # because they take microseconds to charge from their own currents.
-PRESET_NODES = ("nbias", "xbias.d", "xbias.g", "xdac.pr", "xdac.nr", "xdac.vraw", "vtune")
+PRESET_NODES = ("nbias", "xbias.d", "xbias.g", "xdac.pr", "xdac.nr", "xdac.vcas", "xdac.vdump", "xdac.vraw", "vtune")
 
 
 def preset_deck(setup, cells, title):
@@ -175,7 +216,7 @@ def preset_sources(values, prefix="xtop.", release=PRESET_RELEASE):
 # gear, because trapezoidal steps collapsed where the pulser's flag stage switches
 OPTIONS = ".options method=gear reltol=1e-3"
 
-FREE_COLUMNS = ["ring", "ref", "det_clk", "tap"]
+FREE_COLUMNS = ["ring", "ref", "det_clk", "tap", "ph", "mod", "mod_n"]
 FREE_RELEASE = 12e-9
 FREE_STOP    = 24e-9
 FREE_SKIP    = 18e-9        # npn self-heating settles over a few ns after the ring starts
@@ -202,6 +243,7 @@ def free_running_deck(setup, cells, presets, title, top):
         f"tran {MAX_STEP:.3g} {FREE_STOP:.3g} 0 {MAX_STEP:.3g}", "set wr_singlescale", "set wr_vecnames",
         "let ring = v(xtop.ring_p) - v(xtop.ring_n)", "let ref = v(xtop.ref_p) - v(xtop.ref_n)",
         "let det_clk = v(xtop.det_clk)", "let tap = v(xtop.tap)",
+        "let ph = v(xtop.ph_p) - v(xtop.ph_n)", "let mod = v(xtop.mod_p) - v(xtop.mod_n)", "let mod_n = v(xtop.mod_n)",
         "wrdata ring.txt " + " ".join(FREE_COLUMNS), "rusage all", ".endc", ".end", ""])
 
 
@@ -217,7 +259,7 @@ def deck(setup, cells, logic, presets, title, top):
         *presets,
         f".save {saves} i(vvcc) i(vvdd)",
         OPTIONS,
-        f".tran {MAX_STEP:.3g} {stop_time():.6e} 0 {MAX_STEP:.3g}",
+        f".tran {MAX_STEP:.3g} {stop_time(setup):.6e} 0 {MAX_STEP:.3g}",
         ".control",
         "run",
         "set wr_singlescale",

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,21 +59,36 @@ def prepare(folder):
 
 def run(deck, folder, name, minutes=30):
     """Run one deck in its own folder and return the log text. Any error raises."""
+    return run_timed(deck, folder, name, minutes)[0]
+
+
+def run_timed(deck, folder, name, minutes=30):
+    """Run one deck in its own folder and return the log text and the CPU
+    seconds of that ngspice process alone, so that runs side by side in
+    threads each get their own. Any error raises."""
     folder = prepare(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        waited = 0.0
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if waited > minutes * 60:
+                child.kill()
+                os.wait4(child.pid, 0)
+                raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+            time.sleep(0.2)
+            waited += 0.2
+        child.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or ERROR.search(text):
+    if child.returncode != 0 or ERROR.search(text):
         line = ERROR.search(text)
-        raise SimulationError(f"{name}: ngspice failed ({line[0].strip() if line else f'exit {done.returncode}'}); see {log}")
-    return text
+        raise SimulationError(f"{name}: ngspice failed ({line[0].strip() if line else f'exit {child.returncode}'}); see {log}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def values(text, names):

@@ -4,14 +4,13 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                # noqa: E402
-from khoris.loopbench import report, run_loop   # noqa: E402
+from khoris.loopbench import DIVIDER_NOMINAL, RING_NOMINAL, report, run_loop, settling_figures   # noqa: E402
 from khoris.spice import ROOT              # noqa: E402
 
 BLOCKS = ["bias", "mring", "tune_dac", "level_up", "pulser", "cmos2cml", "cml2cmos", "refbuf",
@@ -59,16 +58,25 @@ def main():
     unknown = transistor - set(BLOCKS)
     if unknown:
         parser.error(f"unknown blocks {sorted(unknown)}")
+    # The behavioural ring and divider are the settling run's fitted models,
+    # here at their nominal parameters.
+    fitted = {"mring", "divider"} - transistor
     cells = [f'.include "{folder / "header.spice"}"']
     for block in BLOCKS:
-        source = ROOT / ("circuits" if block in transistor else "tb/behavioural") / f"{block}.sp"
-        cells.append(f'.include "{source}"')
-    top = re.sub(r'(?m)^\.include .*\n', "", (ROOT / "circuits/khoris.sp").read_text())
-    (folder / "khoris_top.sp").write_text(top)
+        if block not in fitted:
+            source = ROOT / ("circuits" if block in transistor else "tb/behavioural") / f"{block}.sp"
+            cells.append(f'.include "{source}"')
+    text = loopdeck.strip_includes((ROOT / "circuits/khoris.sp").read_text())
+    if "mring" in fitted:
+        text = loopdeck.fit_instance(text, "Xring", "mring", RING_NOMINAL)
+    if "divider" in fitted:
+        text = loopdeck.fit_instance(text, "Xdiv", "divider", DIVIDER_NOMINAL)
+    top = folder / "khoris_top.sp"
+    top.write_text("".join((loopdeck.FIT / f"{name}_fit.sp").read_text() for name in sorted(fitted)) + text)
 
     setup = loopdeck.Setup(vdd, vcc, args.fine, args.band)
-    result, reasons = run_loop(folder, setup, cells, args.lock_point, args.delta_per_lsb,
-                               f"KHORIS loop with stand-ins at {args.corner}", folder / "khoris_top.sp")
+    cpu = run_loop(folder, setup, cells, f"KHORIS loop with stand-ins at {args.corner}", top)
+    result, reasons = settling_figures(folder, setup, args.lock_point, args.delta_per_lsb, cpu)
     report(result, reasons)
 
 

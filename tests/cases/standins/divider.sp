@@ -1,9 +1,9 @@
 KHORIS divider stand-in smoke run
 * -----------------------------------------------------------------------------
-* divider.sp    smoke run of the behavioural divider chain
+* divider.sp    smoke run of the fitted behavioural divider chain at its nominal parameters
 * -----------------------------------------------------------------------------
 
-.include ../../../tb/behavioural/divider.sp
+.include ../../../benches/fit/divider_fit.sp
 
 * ---- Supplies and input ------------------------------------------------------
 
@@ -20,11 +20,11 @@ Vrst rst 0 PWL(0 1.2 0.84n 1.2 0.86n 0)
 
 * ---- Dividers at N = 32 and N = 16 -------------------------------------------
 
-Xdivide32 in_p in_n mod32_p mod32_n div32 0 0 0 0 0 vdd rst 0 nbias vdd vcc 0 divider
-Xdivide16 in_p in_n mod16_p mod16_n div16 0 0 0 0 vdd 0 rst 0 nbias vdd vcc 0 divider
+Xdivide32 in_p in_n mod32_p mod32_n div32 0 0 0 0 0 vdd rst 0 nbias vdd vcc 0 divider_fit
+Xdivide16 in_p in_n mod16_p mod16_n div16 0 0 0 0 vdd 0 rst 0 nbias vdd vcc 0 divider_fit
 
 * N = 17 from p0 at the 2.5 V level
-Xdivide17 in_p in_n mod17_p mod17_n div17 vcc 0 0 0 vdd 0 rst 0 nbias vdd vcc 0 divider
+Xdivide17 in_p in_n mod17_p mod17_n div17 vcc 0 0 0 vdd 0 rst 0 nbias vdd vcc 0 divider_fit
 
 .options method=trap
 .tran 1p 45n 0 2p

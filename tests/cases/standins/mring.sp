@@ -1,9 +1,9 @@
 KHORIS mring stand-in smoke run
 * -----------------------------------------------------------------------------
-* mring.sp    smoke run of the behavioural ring
+* mring.sp    smoke run of the fitted behavioural ring at its nominal parameters
 * -----------------------------------------------------------------------------
 
-.include ../../../tb/behavioural/mring.sp
+.include ../../../benches/fit/mring_fit.sp
 
 * ---- Supplies and tuning -----------------------------------------------------
 
@@ -20,15 +20,15 @@ Vsel_n    sel_n     0 2.5
 * ---- Free-running rings ------------------------------------------------------
 
 Xband0  band0_p  band0_n  band0_ph_p  band0_ph_n  ref_p ref_n sel_p sel_n
-+ 0 0 0 0 vtune nbias vcc 0 mring
++ 0 0 0 0 vtune nbias vcc 0 mring_fit
 Xband8  band8_p  band8_n  band8_ph_p  band8_ph_n  ref_p ref_n sel_p sel_n
-+ 0 0 0 vcc vtune nbias vcc 0 mring
++ 0 0 0 vcc vtune nbias vcc 0 mring_fit
 Xband15 band15_p band15_n band15_ph_p band15_ph_n ref_p ref_n sel_p sel_n
-+ vcc vcc vcc vcc vtune nbias vcc 0 mring
++ vcc vcc vcc vcc vtune nbias vcc 0 mring_fit
 Xslow   slow_p   slow_n   slow_ph_p   slow_ph_n   ref_p ref_n sel_p sel_n
-+ 0 0 0 vcc tune_slow nbias vcc 0 mring
++ 0 0 0 vcc tune_slow nbias vcc 0 mring_fit
 Xfast   fast_p   fast_n   fast_ph_p   fast_ph_n   ref_p ref_n sel_p sel_n
-+ 0 0 0 vcc tune_fast nbias vcc 0 mring
++ 0 0 0 vcc tune_fast nbias vcc 0 mring_fit
 
 * ---- Ring held and started by the reference ----------------------------------
 
@@ -38,7 +38,7 @@ Vheld_ref_n held_ref_n 0 PWL(0 2.5 4n 2.5 4.03n 2.1)
 Vheld_sel_p held_sel_p 0 PWL(0 2.5 4.15n 2.5 4.18n 2.1)
 Vheld_sel_n held_sel_n 0 PWL(0 2.1 4.15n 2.1 4.18n 2.5)
 Xheld held_p held_n held_ph_p held_ph_n held_ref_p held_ref_n held_sel_p held_sel_n
-+ 0 0 0 vcc vtune nbias vcc 0 mring
++ 0 0 0 vcc vtune nbias vcc 0 mring_fit
 
 .options method=trap
 .tran 1p 12n 0 2p

@@ -1,10 +1,12 @@
 * -----------------------------------------------------------------------------
-* divider.sp    behavioural divider chain
+* divider_fit.sp    behavioural divider chain, fitted at the corner
 * -----------------------------------------------------------------------------
 
-.subckt divider in_p in_n mod_p mod_n div p0 n1 n2 n3 n4 n5 rst rst_hv nbias
-+ vdd vcc vss
-.param swing = 0.4
+* The loop bench fits clock_delay and swing at its corner, so the defaults
+* only start the fit.
+
+.subckt divider_fit in_p in_n mod_p mod_n div p0 n1 n2 n3 n4 n5 rst rst_hv nbias
++ vdd vcc vss params: swing=0.4 clock_delay=10e-12
 .func high(x) {0.5*(1 + tanh(x))}
 
 * The state is the count plus one. Reset sets it to 1, and it reaches N after
@@ -94,10 +96,10 @@ Bdiv   div   vss V = v(vdd,vss)*v(div_level)
 .model equality    d_xnor(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .model conjunction d_and(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .model disjunction d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
-.model register    d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12
+.model register    d_dff(clk_delay={clock_delay} set_delay=10e-12 reset_delay=10e-12
 + rise_delay=1e-12 fall_delay=1e-12 ic=0 data_load=1e-15 clk_load=1e-15
 + set_load=1e-15 reset_load=1e-15)
-.model toggle      d_jkff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12
+.model toggle      d_jkff(clk_delay={clock_delay} set_delay=10e-12 reset_delay=10e-12
 + rise_delay=1e-12 fall_delay=1e-12 ic=0 jk_load=1e-15 clk_load=1e-15
 + set_load=1e-15 reset_load=1e-15)
-.ends divider
+.ends divider_fit

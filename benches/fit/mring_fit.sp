@@ -1,15 +1,13 @@
 * -----------------------------------------------------------------------------
-* mring.sp    behavioural multiplexed ring
+* mring_fit.sp    behavioural multiplexed ring, fitted at the corner
 * -----------------------------------------------------------------------------
 
-.subckt mring out_p out_n ph_p ph_n ref_p ref_n sel_p sel_n b0 b1 b2 b3 vtune
+* The loop bench fits stage_rate, fine_gain and swing at its corner, so the
+* defaults only start the fit.
+
+.subckt mring_fit out_p out_n ph_p ph_n ref_p ref_n sel_p sel_n b0 b1 b2 b3 vtune
 + nbias vcc vss
-.param stage_rate = 1.818e10
-.param stage_gain = 3
-.param band_step  = 1.09
-.param fine_gain  = -0.5435
-.param fine_mid   = 0.915
-.param swing      = 0.4
++ params: stage_rate=1.818e10 stage_gain=3 band_step=1.09 fine_gain=-0.5435 fine_mid=0.915 swing=0.4
 .func high(x) {0.5*(1 + tanh(x))}
 .func bit(x) {min(1, max(0, 0.5 + 10*(x - 1.25)))}
 
@@ -63,4 +61,4 @@ Bout_p out_p vss V = v(vcc,vss) - v(tail)*(1 - tanh(stage_gain*v(last)))
 Bout_n out_n vss V = v(vcc,vss) - v(tail)*(1 + tanh(stage_gain*v(last)))
 Bph_p  ph_p  vss V = v(vcc,vss) - v(tail)*(1 - tanh(stage_gain*v(first)))
 Bph_n  ph_n  vss V = v(vcc,vss) - v(tail)*(1 + tanh(stage_gain*v(first)))
-.ends mring
+.ends mring_fit

@@ -37,8 +37,8 @@ names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| whole loop locked at tt | 1 | 0, not met | | | loop |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.2 | | | loop |
+| loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 0, not met | loop |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | | | loop, transistor run |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring |
 | highest frequency, band 15 | at least 3.2 GHz | 5.467 | 4.224 | 6.901 | ring |
 | smallest band overlap | at least 2% | 11.66 | 10.55 | 17.10 | ring |
@@ -52,6 +52,7 @@ The project's own rows hold the block budgets that the loop rests on.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
+| vtune glitch at the carries 63, 127 and 255 | at most 1 mV | 2.27, not met | 2.11, not met | 2.59, not met | dacglitch |
 | bias within 1% of final after the supplies reach 95% | at most 20 ns | 6.0 | 11.3 | 8.3 | bias |
 | bias current, supply ±5% | 450 to 550 uA | 498 to 504 | 467 to 472 | 535 to 541 | bias |
 | early flag at -100 ps, late flag at +100 ps | both set | 1, 1 | 1, 1 | 1, 1 | pulser |
@@ -60,24 +61,36 @@ The project's own rows hold the block budgets that the loop rests on.
 | modulus handshake margin, two input periods less 20% | at least 0 ps | 137.4 | 35.7 | 193.9 | divider |
 | first chain period after a restart not N, or mod not set after a run under reset | none | 0 | 0 | 0 | divider |
 
-The whole-loop run (bench loop, tt) starts at power-up from zero supply with
-the bias line and the DAC's gate and filter nodes preset, holds the ring and
-the divider from the logic's reset, and runs the logic's ALIGN, ACQUIRE and
-GEAR through d_cosim, with a 50 ps step in the reference phase before the
-last eight reference cycles, which are judged. It presets the coarse trim
-that brings the path offset nearest zero (coarse 7, +5.1 ps) and starts the
-fine code 8 LSB above its lock point estimate (fine 136 against 128). The
-deck holds 647 MOS devices (35 of them kit inverters at the logic boundary),
-113 npn13G2, 56 kit resistors and 61 MIM capacitors, with 144 estimated wire
-capacitances. The bench took 2,614 CPU s, of which the whole deck took
-1,649 s for 18 reference cycles (92 CPU s a cycle), and the loop drew 34.2 mW
-from both supplies over the last eight cycles with the ring near 3.2 GHz,
-which is the power row. The loop injects at every window from the first
-reference edge after ALIGN, counts 256 output edges in the last eight cycles
-and reaches the logic's LOCKED state, but it is not judged locked: the code
-was still slewing down when the judged cycles began (ones-density 87.5%,
-injected-edge error spread 30.8 ps against 26.8 ps). `signoff/pending` gives
-the details, and the design failures notes in doc/ the causes found so far.
+The loop bench makes the specification's split at every corner, because the
+whole transistor deck takes 90 to 150 CPU s a reference cycle. Both runs
+start at power-up from zero supply with the bias line and the DAC's gate and
+filter nodes preset, hold the ring and the divider from the logic's reset,
+and run the logic's ALIGN, ACQUIRE and GEAR through d_cosim. The bench first
+finds the lock point from free-running runs of the whole circuit and presets
+the coarse trim that brings the path offset nearest zero.
+
+- The transistor run holds the whole transistor deck for ten injected
+  cycles from 8 LSB on the fast side of the lock point estimate. At every
+  corner it counted 320 output edges and moved the code toward the
+  estimate (tt 141 to 136.5 against 133, slow 48 to 41.5 against 40, fast
+  217 to 212.5 against 209). Over those cycles the loop drew 34.3 mW at tt
+  from both supplies, which is the power row, 29.8 mW at slow and 40.1 mW
+  at fast.
+- The settling run replaces the ring and the divider chain with
+  behavioural models fitted at the corner to the free-running runs, within
+  55 to 296 ppm in frequency and 0.19% in gain, and runs 30 cycles with the
+  50 ps reference phase step before the last eight, which are judged. It
+  locked at none of the corners. At tt and slow it lost the window after
+  the phase step and stopped, and at fast it held every other criterion but
+  the ones-density of 37.5% (three of eight decisions).
+
+`signoff/pending` gives the details, and the design failures notes in doc/
+the causes found so far: the DAC's carry glitch, which the bench found and
+which the steered DAC cut from 34 to about 2 mV, and the fitted ring's
+window timing after the phase step, which is open. The deck holds 676 MOS
+devices and 35 kit inverters, 115 npn13G2, 62 kit resistors and 66 MIM
+capacitors, with 146 estimated wire capacitances, counted from the instance
+lines of the top level.
 
 The phase-domain model, the logic bench, the flow and the drawn ring are
 later work, so the rows that rest on them are not measured yet.
@@ -96,12 +109,15 @@ that failed is listed in `signoff/pending`.
 On a fresh machine, each of these commands does all the set-up it needs.
 
 ```
-make lock     # the whole transistor loop at the typical corner
+make lock     # the loop bench at the typical corner: settling run and transistor run
 make test     # the project's own tests
 ```
 
 `make signoff` runs `signoff run signoff/khoris.toml` over every corner, as CI
-does. `CORNER=slow make lock` runs the loop at another corner.
+does. `CORNER=slow make lock` runs the loop at another corner. `make
+loop-full` runs the whole transistor deck through acquisition, gear, the phase
+step and the judged cycles, about 70 CPU minutes at tt, which the loop
+bench splits into its two runs.
 
 ## Layout of the tree
 
@@ -109,9 +125,9 @@ does. `CORNER=slow make lock` runs the loop at another corner.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the divider chain and the top level |
 | rtl/ | khoris_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches |
+| benches/ | ngspice decks and command benches; benches/fit holds the behavioural ring and divider that the loop bench fits for its settling run |
 | khoris/ | bench drivers and measurements |
-| tb/ | behavioural stand-ins, a development model that no signed-off deck uses |
+| tb/ | behavioural stand-ins of the other blocks, a development model that no signed-off deck uses |
 | tests/ | unit tests, test cases and planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | block interfaces, design review and design failures |
