@@ -21,7 +21,7 @@ from khoris.loopbench import (DIVIDER_NOMINAL, RING_NOMINAL, START_OFFSET_LSB, T
                               child_cpu, fit_models, free_run, lock_code, loop_lock_point, mean_offset,
                               report, run_loop, settling_figures, transistor_figures, trim_coarse)
 from khoris.ring import lock_point, pick_band    # noqa: E402
-from khoris.spice import SimulationError, corner   # noqa: E402
+from khoris.spice import corner                  # noqa: E402
 from khoris.waveform import WaveformError        # noqa: E402
 
 TARGET = loopdeck.RATIO / loopdeck.REF_PERIOD
@@ -67,13 +67,13 @@ def settling_run(setup, cells, runs, code, folder):
     settled = lock_code(fitted, gain, offset)
     delta_per_lsb = loopdeck.RATIO * gain / TARGET ** 2
 
-    # A run that stops, or that loses an injected edge in the judged cycles,
-    # has not held lock, so it is judged unlocked with its reason.
+    # A run that loses an injected edge in the judged cycles has not held
+    # lock, so it is judged unlocked with its reason. A run that stops raises.
     trial = dataclasses.replace(setup, fine_start=settled + START_OFFSET_LSB)
+    cpu = run_loop(folder / "loop", trial, cells, "KHORIS loop, settling run with the fitted ring and divider", top)
     try:
-        cpu = run_loop(folder / "loop", trial, cells, "KHORIS loop, settling run with the fitted ring and divider", top)
         result, reasons = settling_figures(folder / "loop", trial, settled, delta_per_lsb, cpu)
-    except (SimulationError, WaveformError) as error:
+    except WaveformError as error:
         result = {"locked": 0, "fine_start": trial.fine_start, "fine_lock_point": settled}
         reasons = [f"the run did not finish its judged cycles: {error}"]
     result |= {f"fit_ring_{name}": value for name, value in ring.items()}

@@ -38,7 +38,7 @@ names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 0, not met | loop |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | | | loop, transistor run |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | no value (34.3 in the transistor run) | | | loop |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring |
 | highest frequency, band 15 | at least 3.2 GHz | 5.467 | 4.224 | 6.901 | ring |
 | smallest band overlap | at least 2% | 11.66 | 10.55 | 17.10 | ring |
@@ -74,8 +74,8 @@ the coarse trim that brings the path offset nearest zero.
   corner it counted 320 output edges and moved the code toward the
   estimate (tt 141 to 136.5 against 133, slow 48 to 41.5 against 40, fast
   217 to 212.5 against 209). Over those cycles the loop drew 34.3 mW at tt
-  from both supplies, which is the power row, 29.8 mW at slow and 40.1 mW
-  at fast.
+  from both supplies, 29.8 mW at slow and 40.1 mW at fast. The power row
+  has no value yet, because the bench at tt stops with its settling run.
 - The settling run replaces the ring and the divider chain with
   behavioural models fitted at the corner to the free-running runs, within
   55 to 296 ppm in frequency and 0.19% in gain, and runs 30 cycles with the
