@@ -78,7 +78,7 @@ mring       71, 24, 10, 32      fine range 27.5%, bands up to 14.7%     partly
                                 with sel closed and open (ring)
 tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
                                 filter 6.7 MHz (dac), carry glitch
-                                2.27 mV (dacglitch), step 0.066% of
+                                2.27 mV (dacglitch), step 0.065% of
                                 f_out (ring)
 level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met
                                 (levelup)

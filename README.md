@@ -40,8 +40,8 @@ names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 0, not met | loop |
 | power, both supplies, 3.2 GHz, tt | at most 40 mW | no value (34.3 in the transistor run) | | | loop |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring |
-| highest frequency, band 15 | at least 3.2 GHz | 5.467 | 4.224 | 6.901 | ring |
-| smallest band overlap | at least 2% | 11.66 | 10.55 | 17.10 | ring |
+| highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring |
+| smallest band overlap | at least 2% | 11.01 | 10.07 | 16.24 | ring |
 | largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay |
 | largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | 1.032 | 0.556 | delay |
 | fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay |
