@@ -22,7 +22,7 @@ from khoris.loopbench import (DIVIDER_NOMINAL, RING_NOMINAL, START_OFFSET_LSB, T
                               report, run_loop, settling_figures, transistor_figures, trim_coarse)
 from khoris.ring import lock_point, pick_band    # noqa: E402
 from khoris.spice import corner                  # noqa: E402
-from khoris.waveform import WaveformError        # noqa: E402
+from khoris.waveform import LostEdgeError        # noqa: E402
 
 TARGET = loopdeck.RATIO / loopdeck.REF_PERIOD
 
@@ -73,9 +73,9 @@ def settling_run(setup, cells, runs, code, folder):
     cpu = run_loop(folder / "loop", trial, cells, "KHORIS loop, settling run with the fitted ring and divider", top)
     try:
         result, reasons = settling_figures(folder / "loop", trial, settled, delta_per_lsb, cpu)
-    except WaveformError as error:
+    except LostEdgeError as error:
         result = {"locked": 0, "fine_start": trial.fine_start, "fine_lock_point": settled}
-        reasons = [f"the run did not finish its judged cycles: {error}"]
+        reasons = [f"the ring lost an injected edge: {error}"]
     result |= {f"fit_ring_{name}": value for name, value in ring.items()}
     result |= {
         "fit_divider_clock_delay_ps":    divider["clock_delay"] * 1e12,

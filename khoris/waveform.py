@@ -12,6 +12,10 @@ class WaveformError(ValueError):
     """A waveform that is missing, garbled or too short for the measurement."""
 
 
+class LostEdgeError(WaveformError):
+    """A reference edge with no edge of the other waveform within reach."""
+
+
 # ---- Reading -----------------------------------------------------------------
 
 def read_table(path, names):
@@ -68,7 +72,7 @@ def nearest_offsets(reference, edges, reach):
         index = int(np.argmin(np.abs(edges - moment)))
         offset = edges[index] - moment
         if abs(offset) > reach:
-            raise WaveformError(f"no edge within {reach * 1e12:.0f} ps of the reference edge at {moment * 1e9:.3f} ns")
+            raise LostEdgeError(f"no edge within {reach * 1e12:.0f} ps of the reference edge at {moment * 1e9:.3f} ns")
         offsets.append(offset)
     return np.array(offsets)
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from khoris.lock import judge, judge_start
-from khoris.waveform import WaveformError
+from khoris.waveform import LostEdgeError, WaveformError
 
 RATIO, REF_PERIOD, LSB = 32, 10e-9, 2.5e-12
 OUT_DELAY = 40e-12
@@ -89,7 +89,7 @@ def test_too_few_decisions_raise():
 
 
 def test_a_ring_edge_out_of_reach_raises():
-    with pytest.raises(WaveformError):
+    with pytest.raises(LostEdgeError):
         verdict([1, 0] * 4, [104] * 8, [0.0] * 7 + [200e-12])
 
 
