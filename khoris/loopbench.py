@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loopdeck
+from .divider import delay_after
 from .lock import Cycle, judge, judge_start
 from .spice import ROOT, SimulationError, run, run_timed
 from .waveform import WaveformError, crossings, mean_period, mean_power, nearest_offsets, read_table
@@ -81,11 +82,12 @@ def preset_values(text):
 
 
 def presets(setup, cells, folder):
-    """Preset sources for a run at the setup's fine code, and the node
-    voltages that they hold."""
-    text = run(loopdeck.preset_deck(setup, cells, f"bias and DAC at fine {setup.fine_start}"), folder, "preset", minutes=5)
+    """Preset sources for a run at the setup's fine code, the node voltages
+    that they hold, and the CPU seconds of the bias and DAC deck."""
+    text, cpu = run_timed(loopdeck.preset_deck(setup, cells, f"bias and DAC at fine {setup.fine_start}"), folder,
+                          "preset", minutes=5)
     values = preset_values(text)
-    return loopdeck.preset_sources(values), values
+    return loopdeck.preset_sources(values), values, cpu
 
 
 # ---- Lock point with the loop's own loads ------------------------------------
@@ -105,7 +107,7 @@ class FreeRun:
 def free_run(setup, cells, code, folder, top):
     """The whole circuit running free from power-up at one fine code."""
     trial = dataclasses.replace(setup, fine_start=code)
-    sources, values = presets(trial, cells, folder / "preset")
+    sources, values, _ = presets(trial, cells, folder / "preset")
     run(loopdeck.free_running_deck(trial, cells, sources, f"free-running ring at fine {code}", top), folder, "free")
     time, columns = read_table(folder / "ring.txt", loopdeck.FREE_COLUMNS)
     edges = crossings(time, columns["ring"])
@@ -123,11 +125,8 @@ def free_run(setup, cells, code, folder, top):
 def clock_delay(clock_edges, output_edges, skip):
     """Mean time from the latest clock edge to each output edge after skip."""
     clock_edges = np.asarray(clock_edges, dtype=float)
-    delays = []
-    for edge in np.asarray(output_edges, dtype=float):
-        earlier = clock_edges[clock_edges <= edge]
-        if edge > skip and len(earlier):
-            delays.append(edge - earlier[-1])
+    delays = [delay_after(clock_edges, edge) for edge in np.asarray(output_edges, dtype=float)
+              if edge > skip and np.any(clock_edges <= edge)]
     if not delays:
         raise WaveformError(f"no output edge after {skip * 1e9:g} ns with a clock edge before it")
     return float(np.mean(delays))
@@ -367,9 +366,7 @@ def run_loop(folder, setup, cells, title, top, minutes=90):
     CPU seconds, the bias and DAC deck's included."""
     folder.mkdir(parents=True, exist_ok=True)
     image = build_logic(folder, setup)
-    text, preset_cpu = run_timed(loopdeck.preset_deck(setup, cells, f"bias and DAC at fine {setup.fine_start}"),
-                                 folder / "preset", "preset", minutes=5)
-    sources = loopdeck.preset_sources(preset_values(text))
+    sources, _, preset_cpu = presets(setup, cells, folder / "preset")
     logic = loopdeck.logic(setup.vdd, image.name, "khoris_ctrl.log")
     _, cpu = run_timed(loopdeck.deck(setup, cells, logic, sources, title, top), folder, "loop", minutes=minutes)
     return preset_cpu + cpu
