@@ -515,6 +515,14 @@ The transistor run judged the edge that restarts the ring
    every corner. Its injected-edge errors now start at the second edge,
    while its output count still covers all ten cycles.
 
+A stopped settling run was reported as unlocked
+   The loop bench first caught an ngspice failure of its settling run and
+   printed it as locked = 0 beside the transistor run's figures. signoff
+   read the failure line and took no value from the bench at tt, power
+   included, which is right: a run that stops is not a measurement. The
+   bench now fails when a run stops, and only a lost injected edge in the
+   judged cycles makes the settling run unlocked.
+
 The new DAC's cascode line drifted through the free-running runs
    The cascode gates of the steered DAC hang on a 5.5 uA diode, about 50 ns
    of charging from zero supply, so the free-running runs at tt read the
