@@ -1,0 +1,1 @@
+"""Phase-domain and noise model of the KHORIS loop."""
