@@ -13,7 +13,6 @@ module khoris_cosim #(
     parameter int COARSE_PRESET    = 8,
     parameter int TRIM_FINE_PRESET = 32,
     parameter int GAIN_SHIFT       = 0,
-    parameter int GEAR_HITS        = 8,
     parameter int RESET_CYCLES     = 4
 ) (
     input  wire [5:0]  sense,
@@ -30,23 +29,49 @@ module khoris_cosim #(
     wire       late    = sense[1];
     wire       div     = sense[0];
 
-    wire [8:0] fine;
-    wire [3:0] band;
-    wire [3:0] coarse;
-    wire [2:0] dtc_b;
-    wire [6:0] dtc_u;
-    wire       inj_en;
-    wire       hold;
-    wire       div_rst;
-    wire [3:0] state;
+    wire [8:0]  fine;
+    wire [3:0]  band;
+    wire [3:0]  coarse;
+    wire [2:0]  dtc_b;
+    wire [6:0]  dtc_u;
+    wire        inj_en;
+    wire        hold;
+    wire        div_rst;
+    wire [3:0]  state;
+    wire [15:0] rdata;
 
     assign codes   = {fine, band, coarse, dtc_b, dtc_u};
     assign control = {inj_en, hold, div_rst, state};
 
+    if (RESET_CYCLES < 1) begin : reset_cycles_check
+        $error("RESET_CYCLES must be at least 1");
+    end
+
+    // ---- Start-up write ------------------------------------------------------
+
+    // CTRL: enable, N = 32, full rate, band and fine forced, tracking gain.
+    // The controller leaves its reset synchroniser after the second edge, so
+    // the write lands on edge RESET_CYCLES + 1 and starts ALIGN at that edge.
+    localparam logic [15:0] START = 16'(1 | (32 << 1) | (1 << 9) | (1 << 10) | ((GAIN_SHIFT & 7) << 12));
+
+    logic [7:0] start_count;
+    logic       start_write;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            start_count <= 8'd0;
+        else if (start_count <= 8'(RESET_CYCLES))
+            start_count <= start_count + 1'b1;
+    end
+
+    assign start_write = (start_count == 8'(RESET_CYCLES + 1));
+
     // The presets are also the reset values, so the codes hold them from the
     // first instant of a run and the DAC filter starts where the bench put it.
+    // SETTLE is passed over because the bench presets the bias and filter.
     khoris_ctrl #(
-        .RESET_CYCLES     (RESET_CYCLES),
+        .FINE_WIDTH       (9),
+        .SETTLE_CYCLES    (0),
         .FINE_RESET       (9'(FINE_PRESET)),
         .BAND_RESET       (4'(BAND_PRESET)),
         .COARSE_RESET     (4'(COARSE_PRESET)),
@@ -58,12 +83,10 @@ module khoris_cosim #(
         .early            (early),
         .late             (late),
         .div              (div),
-        .fine_preset      (9'(FINE_PRESET)),
-        .band_preset      (4'(BAND_PRESET)),
-        .coarse_preset    (4'(COARSE_PRESET)),
-        .trim_fine_preset (6'(TRIM_FINE_PRESET)),
-        .gain_shift       (3'(GAIN_SHIFT)),
-        .gear_hits        (4'(GEAR_HITS)),
+        .addr             (4'd0),
+        .wdata            (START),
+        .we               (start_write),
+        .rdata            (rdata),
         .fine             (fine),
         .band             (band),
         .coarse           (coarse),
@@ -72,7 +95,12 @@ module khoris_cosim #(
         .inj_en           (inj_en),
         .hold             (hold),
         .div_rst          (div_rst),
-        .state            (state)
+        .fast_settle      (),
+        .ratio            (),
+        .state            (state),
+        .locked           (),
+        .loss_of_lock     (),
+        .cal_fail         ()
     );
 
     // ---- Edge log ------------------------------------------------------------

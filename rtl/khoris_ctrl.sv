@@ -1,48 +1,54 @@
 // -----------------------------------------------------------------------------
-// khoris_ctrl.sv    MDLL sequencer and bang-bang integrator
+// khoris_ctrl.sv    MDLL controller, integrator and offset calibration
 // -----------------------------------------------------------------------------
 
 `timescale 1ps / 1ps
 
 module khoris_ctrl #(
-    parameter int unsigned RESET_CYCLES = 4,
-    parameter logic [8:0]  FINE_RESET   = 9'd256,
-    parameter logic [3:0]  BAND_RESET   = 4'd8,
-    parameter logic [3:0]  COARSE_RESET = 4'd8,
-    parameter logic [5:0]  TRIM_RESET   = 6'd32
+    parameter int unsigned           FINE_WIDTH        = 10,
+    parameter int unsigned           SETTLE_CYCLES     = 256,
+    parameter logic [FINE_WIDTH-1:0] FINE_RESET        = 1 << (FINE_WIDTH - 1),
+    parameter logic [3:0]            BAND_RESET        = 4'd8,
+    parameter logic [3:0]            COARSE_RESET      = 4'd8,
+    parameter logic [5:0]            TRIM_RESET        = 6'd32,
+    parameter logic [5:0]            COARSE_STEP_RESET = 6'd32
 ) (
-    input  logic       ref_clk,
-    input  logic       reset_n,
+    input  logic                  ref_clk,
+    input  logic                  reset_n,
 
-    input  logic       bbpd_q,
-    input  logic       early,
-    input  logic       late,
-    input  logic       div,
+    input  logic                  bbpd_q,
+    input  logic                  early,
+    input  logic                  late,
+    input  logic                  div,
 
-    input  logic [8:0] fine_preset,
-    input  logic [3:0] band_preset,
-    input  logic [3:0] coarse_preset,
-    input  logic [5:0] trim_fine_preset,
-    input  logic [2:0] gain_shift,
-    input  logic [3:0] gear_hits,
+    input  logic [3:0]            addr,
+    input  logic [15:0]           wdata,
+    input  logic                  we,
+    output logic [15:0]           rdata,
 
-    output logic [8:0] fine,
-    output logic [3:0] band,
-    output logic [3:0] coarse,
-    output logic [2:0] dtc_b,
-    output logic [6:0] dtc_u,
-    output logic       inj_en,
-    output logic       hold,
-    output logic       div_rst,
-    output logic [3:0] state
+    output logic [FINE_WIDTH-1:0] fine,
+    output logic [3:0]            band,
+    output logic [3:0]            coarse,
+    output logic [2:0]            dtc_b,
+    output logic [6:0]            dtc_u,
+    output logic                  inj_en,
+    output logic                  hold,
+    output logic                  div_rst,
+    output logic                  fast_settle,
+    output logic [5:0]            ratio,
+    output logic [3:0]            state,
+    output logic                  locked,
+    output logic                  loss_of_lock,
+    output logic                  cal_fail
 );
 
     // ---- Constants -----------------------------------------------------------
 
-    // State codes follow the order of the start-up sequence, so that the
-    // states added later (SETTLE, BAND, FINE, GEAR, LOCKED) keep these values.
     typedef enum logic [3:0] {
         RESET   = 4'd0,
+        SETTLE  = 4'd1,
+        BAND    = 4'd2,
+        FINE    = 4'd3,
         ALIGN   = 4'd4,
         ACQUIRE = 4'd5,
         GEAR    = 4'd6,
@@ -50,14 +56,44 @@ module khoris_ctrl #(
     } state_t;
 
     localparam int FRACTION    = 6;
-    localparam int INTEG_WIDTH = 9 + FRACTION;
-    localparam int COUNT_WIDTH = $clog2(RESET_CYCLES + 1);
+    localparam int INTEG_WIDTH = FINE_WIDTH + FRACTION;
+    localparam int TIMER_WIDTH = ($clog2(SETTLE_CYCLES + 1) > 9) ? $clog2(SETTLE_CYCLES + 1) : 9;
+    localparam int COUNT_WIDTH = 12;
 
-    localparam logic [INTEG_WIDTH-1:0] INTEG_MAX  = INTEG_WIDTH'(511) << FRACTION;
+    localparam logic [FINE_WIDTH-1:0]  FINE_MID  = 1 << (FINE_WIDTH - 1);
+    localparam logic [FINE_WIDTH-1:0]  FINE_TOP  = '1;
+    localparam logic [INTEG_WIDTH-1:0] INTEG_MAX = {FINE_TOP, FRACTION'(0)};
 
-    if (RESET_CYCLES < 1) begin : reset_cycles_check
-        $error("RESET_CYCLES must be at least 1");
-    end
+    // band search: 16 settling cycles, then 256 counted
+    localparam int BAND_SETTLE = 16;
+    localparam int BAND_WINDOW = 256;
+
+    // A trim step follows the tracking gain, at 2^-(shift + 2) of a trim
+    // LSB per m = 2 decision. With a trim LSB of at most 1.2 ps and a DAC
+    // LSB of no less than 1.25 ps of N*T_O, that is at most a quarter of the
+    // integrator's step, so the offset loop stays the slower of the pair.
+    localparam int TRIM_FRACTION   = 8;
+    localparam int TRIM_STEP_SHIFT = 2;
+    localparam int TRIM_WIDTH      = 6 + TRIM_FRACTION;
+
+    localparam logic [TRIM_WIDTH-1:0] TRIM_MAX = '1;
+
+    // coarse-step measurement: blocks of 32 m = 2 decisions, signed by the last 16
+    localparam int BLOCK_SKIP   = 16;
+    localparam int BLOCK_LENGTH = 32;
+
+    // calibration converges after 8 reversals of the m = 2 decisions; a lock
+    // declared within 8 density windows of the start counts as no time-out
+    localparam int CAL_REVERSALS = 8;
+    localparam int LOCK_TIMEOUT  = 8 * 64;
+
+    // self-test window
+    localparam int BIST_WINDOW = 1024;
+
+    // ---- Shared state --------------------------------------------------------
+
+    logic [INTEG_WIDTH-1:0] integ;
+    logic                   measuring;
 
     // ---- Reset synchroniser --------------------------------------------------
 
@@ -75,7 +111,7 @@ module khoris_ctrl #(
 
     // The bbpd can take 2.7 ns to resolve, which is too late for a flop on the
     // rising edge, so the detector and window-miss bits are taken on the
-    // falling edge first.
+    // falling edge first. Every reader of them is a rising-edge flop.
     logic capture_q;
     logic capture_early;
     logic capture_late;
@@ -92,95 +128,433 @@ module khoris_ctrl #(
         end
     end
 
-    // At a rising edge the falling-edge captures describe the edge before it,
-    // and they form an m = 1 sample when the edge before that was injected
-    // (bit 1 of the history, read before this edge updates it). The edge that
-    // restarts the ring after ALIGN counts as injected through released. hold
-    // cannot mark it, because hold is also high on every edge of RESET and
-    // ALIGN while the ring stands still.
-    logic [1:0] injected;
-    logic       capture_m1;
+    // At a rising edge the falling-edge captures describe the edge before it.
+    // injected[0] tells whether that edge was injected, injected[1] the edge
+    // before, and so on, read before this edge updates them. The sample is
+    // m = 1 when the edge two back was injected and m = 2 when only the one
+    // three back was. inj_en is launched on the falling edge, so at a rising
+    // edge it already tells whether this edge is injected. The edge that
+    // restarts the ring after ALIGN counts as injected through released.
+    logic [2:0] injected;
     logic       released;
+    logic       capture_m1;
+    logic       capture_m2;
+    logic       window_sample;
+    logic       window_miss;
 
-    assign capture_m1 = injected[1];
+    assign capture_m1    = injected[1];
+    assign capture_m2    = ~injected[1] & injected[2];
+    assign window_sample = injected[0];
+    assign window_miss   = window_sample & (capture_early | capture_late);
 
-    // The integrator takes capture_q itself at the rising edge, so only the
-    // window-miss bits get rising-edge samples here.
-    logic sample_early;
-    logic sample_late;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) injected <= 3'b000;
+        else        injected <= {injected[1:0], inj_en | released};
+    end
+
+    // ---- Register block ------------------------------------------------------
+
+    state_t            sequence_state;
+    state_t            next_state;
+    logic              ctrl_enable;
+    logic [5:0]        ctrl_ratio;
+    logic              ctrl_mode;
+    logic              ctrl_cal_en;
+    logic              ctrl_force_band;
+    logic              ctrl_force_fine;
+    logic [2:0]        ctrl_tracking;
+    logic              write_ctrl;
+    logic              write_band;
+    logic              write_fine;
+    logic              write_trim;
+    logic              start;
+    logic              stop;
+    logic [FINE_WIDTH-1:0] fine_force;
+
+    assign write_ctrl = we && (addr == 4'd0);
+    assign write_band = we && (addr == 4'd2);
+    assign write_fine = we && (addr == 4'd3);
+    assign write_trim = we && (addr == 4'd4);
+
+    // Writing enable starts the sequencer from RESET at the same edge, and
+    // clearing it returns it there from any state.
+    assign start = write_ctrl && wdata[0] && (sequence_state == RESET);
+    assign stop  = write_ctrl && !wdata[0];
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            injected     <= 2'b00;
-            sample_early <= 1'b0;
-            sample_late  <= 1'b0;
+            ctrl_enable     <= 1'b0;
+            ctrl_ratio      <= 6'd32;
+            ctrl_mode       <= 1'b0;
+            ctrl_cal_en     <= 1'b0;
+            ctrl_force_band <= 1'b0;
+            ctrl_force_fine <= 1'b0;
+            ctrl_tracking   <= 3'd5;
+            fine_force      <= FINE_RESET;
         end else begin
-            injected     <= {injected[0], inj_en | released};
-            sample_early <= capture_early;
-            sample_late  <= capture_late;
+            if (write_ctrl) begin
+                ctrl_enable     <= wdata[0];
+                ctrl_ratio      <= wdata[6:1];
+                ctrl_mode       <= wdata[7];
+                ctrl_cal_en     <= wdata[8];
+                ctrl_force_band <= wdata[9];
+                ctrl_force_fine <= wdata[10];
+                ctrl_tracking   <= wdata[14:12];
+            end
+            if (write_fine)
+                fine_force <= wdata[FINE_WIDTH-1:0];
         end
     end
 
+    assign ratio = ctrl_ratio;
+
+    // ---- Divider edge count --------------------------------------------------
+
+    // The count runs in the divider's own domain and crosses in Gray code, so
+    // a sample taken during a change is one of two neighbouring counts.
+    logic [COUNT_WIDTH-1:0] div_binary;
+    logic [COUNT_WIDTH-1:0] div_gray;
+    logic [COUNT_WIDTH-1:0] div_binary_next;
+    logic [COUNT_WIDTH-1:0] gray_meta;
+    logic [COUNT_WIDTH-1:0] gray_sync;
+    logic [COUNT_WIDTH-1:0] div_count;
+
+    assign div_binary_next = div_binary + 1'b1;
+
+    always_ff @(posedge div or negedge rst_n) begin
+        if (!rst_n) begin
+            div_binary <= '0;
+            div_gray   <= '0;
+        end else begin
+            div_binary <= div_binary_next;
+            div_gray   <= div_binary_next ^ (div_binary_next >> 1);
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= div_gray;
+            gray_sync <= gray_meta;
+        end
+    end
+
+    always_comb begin
+        div_count[COUNT_WIDTH-1] = gray_sync[COUNT_WIDTH-1];
+        for (int i = COUNT_WIDTH - 2; i >= 0; i--)
+            div_count[i] = div_count[i + 1] ^ gray_sync[i];
+    end
+
+    // ---- Decisions -----------------------------------------------------------
+
+    // A decision reads bbpd_q = 1 as a fast ring. A reversal is an m = 1
+    // decision of the other sign from the m = 1 decision before it.
+    logic       running;
+    logic       last_valid;
+    logic       last_q;
+    logic       last_miss;
+    logic       reversal;
+    logic       miss_pair;
+
+    assign running   = (sequence_state == ACQUIRE) || (sequence_state == GEAR) || (sequence_state == LOCKED);
+    assign reversal  = capture_m1 && last_valid && (capture_q != last_q);
+    assign miss_pair = window_miss && last_miss;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_valid <= 1'b0;
+            last_q     <= 1'b0;
+            last_miss  <= 1'b0;
+        end else if (!running) begin
+            last_valid <= 1'b0;
+            last_miss  <= 1'b0;
+        end else begin
+            if (capture_m1) begin
+                last_valid <= 1'b1;
+                last_q     <= capture_q;
+            end
+            if (window_sample)
+                last_miss <= window_miss;
+        end
+    end
+
+    // ---- Band search ---------------------------------------------------------
+
+    logic [TIMER_WIDTH-1:0] timer;
+    logic [COUNT_WIDTH-1:0] band_start;
+    logic [COUNT_WIDTH-1:0] band_count;
+    logic [COUNT_WIDTH-1:0] band_previous;
+    logic                   band_sample;
+    logic                   band_end;
+    logic                   band_reached;
+    logic                   band_done;
+    logic [3:0]             band_found;
+
+    assign band_count   = div_count - band_start;
+    assign band_sample  = (sequence_state == BAND) && (timer == TIMER_WIDTH'(BAND_SETTLE - 1));
+    assign band_end     = (sequence_state == BAND) && (timer == TIMER_WIDTH'(BAND_SETTLE + BAND_WINDOW - 1));
+    assign band_reached = band_count >= COUNT_WIDTH'(BAND_WINDOW);
+    assign band_done    = band_end && (band_reached || band == 4'd15);
+
+    // keep the band below when its count lies nearer to the target
+    always_comb begin
+        band_found = band;
+        if (band_reached && band != 4'd0
+                && (COUNT_WIDTH'(BAND_WINDOW) - band_previous) < (band_count - COUNT_WIDTH'(BAND_WINDOW)))
+            band_found = band - 1'b1;
+    end
+
+    // ---- Fine search ---------------------------------------------------------
+
+    // Each trial sets the code, lets the DAC settle in fast mode for a cycle,
+    // aligns the ring (phase 1), lets it run one reference cycle free from
+    // the restart edge (phase 2), injects that edge's window (phase 3) and
+    // decides at the next edge from the capture of that window.
+    logic [1:0]              trial_phase;
+    logic [3:0]              trial_bit;
+    logic [1:0]              band_steps;
+    logic                    range_error;
+    logic                    trial_decide;
+    logic                    trial_down;
+    logic                    search_done;
+    logic [FINE_WIDTH-1:0]   trial_code;
+    logic [FINE_WIDTH-1:0]   search_code;
+    logic                    search_low;
+    logic                    search_high;
+    logic                    band_step;
+    logic                    range_fail;
+
+    assign trial_decide = (sequence_state == FINE) && (trial_phase == 2'd3);
+
+    // A window-miss latch outranks the detector: early means the ring came
+    // late, late means it came early.
+    assign trial_down  = !capture_early && (capture_late || capture_q);
+    assign trial_code  = integ[INTEG_WIDTH-1:FRACTION];
+    assign search_done = trial_decide && (trial_bit == 4'd0);
+
+    always_comb begin
+        search_code = trial_code;
+        if (trial_down)
+            search_code[trial_bit] = 1'b0;
+        if (trial_bit != 4'd0)
+            search_code[trial_bit - 1'b1] = 1'b1;
+    end
+
+    assign search_low  = search_done && (search_code == '0);
+    assign search_high = search_done && (search_code == FINE_TOP);
+    assign range_fail  = (search_low && (band == 4'd0 || band_steps == 2'd2))
+                      || (search_high && (band == 4'd15 || band_steps == 2'd2));
+    assign band_step   = (search_low || search_high) && !range_fail;
+
+    // ---- Acquisition and gear ------------------------------------------------
+
+    logic [2:0] shift;
+    logic [2:0] tracking_shift;
+    logic [2:0] reversal_count;
+    logic       acquire_done;
+    logic       gear_step;
+    logic       gear_done;
+
+    // codes above 6 act as 6, the smallest gain that the fraction holds
+    assign tracking_shift = (ctrl_tracking > 3'd6) ? 3'd6 : ctrl_tracking;
+    assign acquire_done   = (sequence_state == ACQUIRE) && reversal && (reversal_count == 3'd3);
+    assign gear_step      = (sequence_state == GEAR) && reversal && (reversal_count == 3'd1) && !miss_pair;
+    assign gear_done      = gear_step && (shift + 1'b1 >= tracking_shift);
+
+    // ---- Lock and loss of lock -----------------------------------------------
+
+    logic [7:0]             decision_count;
+    logic [6:0]             ones_short;
+    logic [8:0]             ones_long;
+    logic [5:0]             check_timer;
+    logic [COUNT_WIDTH-1:0] check_start;
+    logic [COUNT_WIDTH-1:0] check_count;
+    logic                   short_end;
+    logic                   long_end;
+    logic                   short_ones_next;
+    logic [6:0]             short_total;
+    logic [8:0]             long_total;
+    logic                   lock_pass;
+    logic                   density_fail;
+    logic                   count_fail;
+    logic                   loss;
+    logic                   locked_flag;
+    logic                   loss_flag;
+
+    assign short_ones_next = capture_m1 && capture_q;
+    assign short_total     = ones_short + 7'(short_ones_next);
+    assign long_total      = ones_long + 9'(short_ones_next);
+    assign short_end       = (sequence_state == LOCKED) && capture_m1 && (decision_count[5:0] == 6'd63);
+    assign long_end        = (sequence_state == LOCKED) && capture_m1 && (decision_count == 8'd255);
+
+    // 40 to 60% of 64 is 26 to 38 ones, 25 to 75% of 256 is 64 to 192
+    assign lock_pass    = short_end && (short_total >= 7'd26) && (short_total <= 7'd38);
+    assign density_fail = long_end && ((long_total < 9'd64) || (long_total > 9'd192));
+
+    // A phase-locked divider gives 64 edges in 64 cycles. One edge either way
+    // is allowed, because an edge close to the sampling instant can fall in
+    // either window.
+    assign check_count = div_count - check_start;
+    assign count_fail  = (sequence_state == LOCKED) && (check_timer == 6'd63)
+                      && ((check_count < COUNT_WIDTH'(63)) || (check_count > COUNT_WIDTH'(65)));
+    assign loss        = (sequence_state == LOCKED) && (miss_pair || density_fail || count_fail);
+
     // ---- Sequencer -----------------------------------------------------------
 
-    // A window hit is an m = 1 sample with neither miss latch set. ACQUIRE
-    // ends after gear_hits hits in a row, and GEAR halves the gain after
-    // every further gear_hits hits. The halving that reaches gain_shift
-    // enters LOCKED at once. A miss restarts the count.
-    state_t                 sequence_state;
-    logic [COUNT_WIDTH-1:0] reset_count;
-    logic [3:0]             hit_count;
-    logic [2:0]             shift;
-    logic [2:0]             tracking_shift;
-    logic                   hit;
-    logic                   miss;
-    logic                   hits_done;
+    state_t after_settle;
+    state_t after_start;
 
-    // Codes above 6 act as 6, the smallest gain that the fraction holds.
-    assign tracking_shift = (gain_shift > 3'd6) ? 3'd6 : gain_shift;
-    assign miss           = capture_m1 & (capture_early | capture_late);
-    assign hit            = capture_m1 & ~capture_early & ~capture_late;
-    assign hits_done      = hit & (hit_count + 1'b1 >= gear_hits);
+    // forced codes pass over their searches
+    always_comb begin
+        if (!ctrl_force_band)     after_settle = BAND;
+        else if (!ctrl_force_fine) after_settle = FINE;
+        else                      after_settle = ALIGN;
+
+        if (SETTLE_CYCLES > 0)    after_start = SETTLE;
+        else if (!wdata[9])       after_start = BAND;
+        else if (!wdata[10])      after_start = FINE;
+        else                      after_start = ALIGN;
+    end
+
+    always_comb begin
+        next_state = sequence_state;
+        case (sequence_state)
+            RESET:   if (start) next_state = after_start;
+            SETTLE:  if (timer >= TIMER_WIDTH'(SETTLE_CYCLES - 1)) next_state = after_settle;
+            BAND: begin
+                if (band_done && ctrl_force_fine) next_state = ALIGN;
+                else if (band_done)               next_state = FINE;
+            end
+            FINE: begin
+                if (range_fail)       next_state = RESET;
+                else if (search_done && !band_step) next_state = ALIGN;
+            end
+            ALIGN:   next_state = ACQUIRE;
+            ACQUIRE: begin
+                if (acquire_done && tracking_shift == 3'd0) next_state = LOCKED;
+                else if (acquire_done)                      next_state = GEAR;
+            end
+            GEAR: begin
+                if (miss_pair)        next_state = ACQUIRE;
+                else if (gear_done)   next_state = LOCKED;
+            end
+            LOCKED:  if (loss) next_state = after_settle;
+            default: next_state = RESET;
+        endcase
+        if (stop)
+            next_state = RESET;
+    end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             sequence_state <= RESET;
-            reset_count    <= '0;
-            hit_count      <= '0;
-            shift          <= '0;
-            inj_en         <= 1'b0;
+            timer          <= '0;
+            band           <= BAND_RESET;
+            band_start     <= '0;
+            band_previous  <= '0;
+            trial_phase    <= 2'd0;
+            trial_bit      <= 4'd0;
+            band_steps     <= 2'd0;
+            range_error    <= 1'b0;
+            shift          <= 3'd0;
+            reversal_count <= 3'd0;
+            decision_count <= 8'd0;
+            ones_short     <= 7'd0;
+            ones_long      <= 9'd0;
+            check_timer    <= 6'd0;
+            check_start    <= '0;
+            locked_flag    <= 1'b0;
+            loss_flag      <= 1'b0;
         end else begin
-            case (sequence_state)
-                RESET: begin
-                    if (reset_count == COUNT_WIDTH'(RESET_CYCLES - 1))
-                        sequence_state <= ALIGN;
-                    else
-                        reset_count    <= reset_count + 1'b1;
+            sequence_state <= next_state;
+            timer          <= (next_state != sequence_state) ? '0 : timer + 1'b1;
+
+            // start and its flags
+            if (start) begin
+                range_error <= 1'b0;
+                loss_flag   <= 1'b0;
+            end
+            if (start || (sequence_state == LOCKED && loss))
+                band_steps <= 2'd0;
+
+            // band search
+            if (next_state == BAND && sequence_state != BAND)
+                band <= 4'd0;
+            else if (band_sample)
+                band_start <= div_count;
+            else if (band_end) begin
+                if (band_done)
+                    band <= band_found;
+                else begin
+                    band          <= band + 1'b1;
+                    band_previous <= band_count;
+                    timer         <= '0;
                 end
-                ALIGN: begin
-                    sequence_state <= ACQUIRE;
-                    inj_en         <= 1'b1;
+            end
+
+            // fine search
+            if (next_state == FINE && (sequence_state != FINE || band_step)) begin
+                trial_phase <= 2'd0;
+                trial_bit   <= 4'(FINE_WIDTH - 1);
+            end else if (sequence_state == FINE) begin
+                trial_phase <= trial_phase + 1'b1;
+                if (trial_decide && trial_bit != 4'd0)
+                    trial_bit <= trial_bit - 1'b1;
+            end
+            if (band_step) begin
+                band       <= search_high ? band + 1'b1 : band - 1'b1;
+                band_steps <= band_steps + 1'b1;
+            end
+            if (range_fail)
+                range_error <= 1'b1;
+            if (write_band)
+                band <= wdata[3:0];
+
+            // acquisition and gear
+            if (!running || next_state == ACQUIRE && sequence_state != ACQUIRE) begin
+                shift          <= 3'd0;
+                reversal_count <= 3'd0;
+            end else if (acquire_done || gear_step) begin
+                reversal_count <= 3'd0;
+                if (gear_step && shift < tracking_shift)
+                    shift <= shift + 1'b1;
+            end else if (reversal)
+                reversal_count <= reversal_count + 1'b1;
+
+            // lock and its watch
+            if (sequence_state != LOCKED) begin
+                decision_count <= 8'd0;
+                ones_short     <= 7'd0;
+                ones_long      <= 9'd0;
+                check_timer    <= 6'd0;
+                check_start    <= div_count;
+                locked_flag    <= 1'b0;
+            end else begin
+                if (capture_m1) begin
+                    decision_count <= decision_count + 1'b1;
+                    ones_short     <= short_end ? 7'd0 : short_total;
+                    ones_long      <= long_end ? 9'd0 : long_total;
                 end
-                ACQUIRE, GEAR: begin
-                    if (miss)
-                        hit_count <= '0;
-                    else if (hits_done) begin
-                        hit_count <= '0;
-                        if (shift < tracking_shift)
-                            shift <= shift + 1'b1;
-                        if (shift + 1'b1 >= tracking_shift)
-                            sequence_state <= LOCKED;
-                        else
-                            sequence_state <= GEAR;
-                    end else if (hit)
-                        hit_count <= hit_count + 1'b1;
+                check_timer <= check_timer + 1'b1;
+                if (check_timer == 6'd63)
+                    check_start <= div_count;
+                if (lock_pass)
+                    locked_flag <= 1'b1;
+                if (loss) begin
+                    locked_flag <= 1'b0;
+                    loss_flag   <= 1'b1;
                 end
-                default: ;
-            endcase
+            end
         end
     end
 
-    assign state = sequence_state;
+    assign state        = sequence_state;
+    assign locked       = locked_flag;
+    assign loss_of_lock = loss_flag;
+
+    // ---- Ring, divider and injection -----------------------------------------
 
     // The ring and the divider are held from reset. The reference reaches
     // the multiplexer about 1 ns after the logic sees it, and the ring runs
@@ -188,45 +562,76 @@ module khoris_ctrl #(
     // let go at the rising edge that ends ALIGN, when the ring has stood for
     // half a period and the restart edge is still on its way. hold is let go
     // at the next falling edge, once that edge has restarted the ring: a ring
-    // released earlier starts from its own standing state.
+    // released earlier starts from its own standing state. A fine-search
+    // trial aligns the ring in the same way in its phase 1.
+    logic aligning;
     logic hold_q;
     logic div_rst_q;
+    logic inj_en_q;
+    logic fast_settle_q;
+    logic inject_even;
+    logic half_rate;
+    logic next_aligning;
 
+    assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd1);
+    assign next_aligning = (next_state == ALIGN)
+                        || (next_state == FINE && sequence_state == FINE && !band_step && trial_phase == 2'd0);
+    assign half_rate     = ctrl_mode && (sequence_state == LOCKED);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            div_rst_q     <= 1'b1;
+            fast_settle_q <= 1'b0;
+            inject_even   <= 1'b0;
+        end else begin
+            div_rst_q     <= (next_state == RESET) || (next_state == SETTLE) || next_aligning;
+            fast_settle_q <= (next_state == FINE);
+            inject_even   <= half_rate ? !inject_even : 1'b0;
+        end
+    end
+
+    // In half-rate mode only every other edge is injected. inj_en is launched
+    // on the falling edge, so that turning injection on and turning it off
+    // both act on the window of the next rising edge.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             released <= 1'b0;
             hold_q   <= 1'b1;
+            inj_en_q <= 1'b0;
         end else begin
-            released <= (sequence_state == ALIGN);
-            hold_q   <= (sequence_state == RESET) || (sequence_state == ALIGN);
+            released <= aligning;
+            hold_q   <= (sequence_state == RESET) || (sequence_state == SETTLE) || aligning;
+            inj_en_q <= (running && (!half_rate || inject_even))
+                     || (sequence_state == FINE && trial_phase == 2'd2);
         end
     end
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) div_rst_q <= 1'b1;
-        else        div_rst_q <= (sequence_state == RESET);
-    end
-
-    assign hold    = hold_q;
-    assign div_rst = div_rst_q;
+    assign hold        = hold_q;
+    assign div_rst     = div_rst_q;
+    assign inj_en      = inj_en_q;
+    assign fast_settle = fast_settle_q;
 
     // ---- Bang-bang integrator ------------------------------------------------
 
-    logic [INTEG_WIDTH-1:0] integ;
     logic [INTEG_WIDTH-1:0] integ_next;
     logic [FRACTION-1:0]    sigma;
     logic [FRACTION:0]      sigma_sum;
+    logic [2:0]             gain_shift;
     logic [INTEG_WIDTH:0]   step;
     logic [INTEG_WIDTH:0]   integ_up;
     logic [INTEG_WIDTH:0]   integ_down;
     logic [INTEG_WIDTH-1:0] integ_slow;
     logic [INTEG_WIDTH-1:0] integ_fast;
+    logic                   running_next;
 
-    assign step       = (INTEG_WIDTH + 1)'(1 << FRACTION) >> shift;
+    // LOCKED runs at the tracking gain, except while the coarse step is
+    // measured, when the loop follows each trim move within a few decisions.
+    assign gain_shift = (sequence_state != LOCKED) ? shift : (measuring ? 3'd0 : tracking_shift);
+    assign step       = (INTEG_WIDTH + 1)'(1 << FRACTION) >> gain_shift;
     assign integ_up   = {1'b0, integ} + step;
     assign integ_down = {1'b0, integ} - step;
 
-    // saturate at 0 and 511
+    // saturate at both ends of the fine range
     assign integ_slow = (integ_up > {1'b0, INTEG_MAX}) ? INTEG_MAX : integ_up[INTEG_WIDTH-1:0];
     assign integ_fast = integ_down[INTEG_WIDTH] ? '0 : integ_down[INTEG_WIDTH-1:0];
 
@@ -234,13 +639,20 @@ module khoris_ctrl #(
     // select and the delta-sigma adders into fine has half a reference period.
     always_comb begin
         integ_next = integ;
-        if (sequence_state == RESET)
-            integ_next = {fine_preset, FRACTION'(0)};
-        else if ((sequence_state == ACQUIRE || sequence_state == GEAR || sequence_state == LOCKED) && capture_m1)
+        if (sequence_state == RESET || sequence_state == SETTLE)
+            integ_next = {fine_force, FRACTION'(0)};
+        else if (next_state == BAND || (next_state == FINE && (sequence_state != FINE || band_step)))
+            integ_next = {FINE_MID, FRACTION'(0)};
+        else if (sequence_state == FINE && trial_decide)
+            integ_next = {search_code, FRACTION'(0)};
+        else if (next_state == ALIGN && ctrl_force_fine)
+            integ_next = {fine_force, FRACTION'(0)};
+        else if (running && capture_m1)
             integ_next = capture_q ? integ_fast : integ_slow;
     end
 
     // first-order delta-sigma on the fraction
+    assign running_next = (next_state == ACQUIRE) || (next_state == GEAR) || (next_state == LOCKED);
     assign sigma_sum = {1'b0, sigma} + {1'b0, integ_next[FRACTION-1:0]};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -250,27 +662,262 @@ module khoris_ctrl #(
             fine  <= FINE_RESET;
         end else begin
             integ <= integ_next;
-            sigma <= (sequence_state == RESET) ? '0 : sigma_sum[FRACTION-1:0];
-            fine  <= integ_next[INTEG_WIDTH-1:FRACTION] + sigma_sum[FRACTION];
+            sigma <= running_next ? sigma_sum[FRACTION-1:0] : '0;
+            fine  <= integ_next[INTEG_WIDTH-1:FRACTION] + FINE_WIDTH'(running_next && sigma_sum[FRACTION]);
         end
     end
 
-    // ---- Band and trim codes -------------------------------------------------
+    // ---- Offset calibration --------------------------------------------------
 
-    logic [3:0] trim_coarse;
-    logic [5:0] trim_fine;
+    // One accumulator holds the trim: coarse[3:0] above fine[5:0] and its
+    // fraction. A fine code that leaves its range carries into coarse and
+    // moves back by coarse_step, the coarse step in fine units, so that the
+    // injected edge keeps its place.
+    //
+    // coarse_step is measured once, at the first calibration after reset,
+    // with the integrator at 1 LSB: whole fine steps, one per block of m = 2
+    // decisions, walk to the balance (the first block of the other sign);
+    // coarse then moves one step toward the side with more fine room, and
+    // fine walks back one step a block until the blocks change sign again.
+    // The steps walked are coarse_step. A walk that meets the fine end takes
+    // the steps walked up to it.
+    typedef enum logic [1:0] {
+        CAL_BALANCE = 2'd0,
+        CAL_SETTLE  = 2'd1,
+        CAL_WALK    = 2'd2,
+        CAL_TRACK   = 2'd3
+    } cal_phase_t;
+
+    logic [3:0]            trim_coarse;
+    logic [TRIM_WIDTH-1:0] trim_fine;
+    logic [5:0]            coarse_step;
+    logic [5:0]            trim_code;
+    logic                  step_measured;
+    cal_phase_t            cal_phase;
+    logic                  cal_run;
+    logic                  cal_fail_flag;
+    logic [4:0]            block_count;
+    logic [4:0]            block_ones;
+    logic                  block_end;
+    logic                  block_down;
+    logic                  block_valid;
+    logic                  block_last;
+    logic                  walk_down;
+    logic                  walk_end;
+    logic [5:0]            walk_count;
+    logic                  late_sample;
+    logic [TRIM_WIDTH+1:0] trim_sum;
+    logic [TRIM_WIDTH+1:0] trim_delta;
+    logic                  trim_move;
+    logic                  trim_up;
+    logic                  trim_whole;
+    logic [3:0]            coarse_next;
+    logic [TRIM_WIDTH-1:0] fine_next;
+    logic                  at_top;
+    logic                  at_bottom;
+    logic                  outward;
+    logic [6:0]            outward_count;
+    logic                  end_fail;
+    logic                  attempt_active;
+    logic                  attempt_converged;
+    logic [3:0]            attempt_reversals;
+    logic                  attempt_last_valid;
+    logic                  attempt_last;
+    logic [9:0]            attempt_timer;
+    logic                  attempt_failures;
+    logic                  attempt_fail;
+    logic                  attempt_reversal;
+
+    assign cal_run     = (sequence_state == LOCKED) && ctrl_mode && ctrl_cal_en && !cal_fail_flag;
+    assign measuring   = cal_run && !step_measured;
+    assign late_sample = !capture_q;
+
+    assign trim_code = trim_fine[TRIM_WIDTH-1:TRIM_FRACTION];
+    assign walk_end  = walk_down ? (trim_code == 6'd0) : (trim_code == 6'd63);
+
+    // blocks of m = 2 decisions
+    assign block_end  = cal_run && capture_m2 && (block_count == 5'(BLOCK_LENGTH - 1));
+    assign block_down = (block_ones + 5'(capture_q)) >= 5'd8;
+
+    // one whole fine step a block while measuring, a fraction a decision after
+    always_comb begin
+        trim_move  = 1'b0;
+        trim_up    = 1'b0;
+        trim_whole = 1'b0;
+        if (cal_run && capture_m2) begin
+            case (cal_phase)
+                CAL_BALANCE: if (block_end && !(block_valid && block_down != block_last)) begin
+                    trim_move  = 1'b1;
+                    trim_up    = !block_down;
+                    trim_whole = 1'b1;
+                end
+                CAL_WALK: if (block_end && block_down == walk_down && !walk_end) begin
+                    trim_move  = 1'b1;
+                    trim_up    = !block_down;
+                    trim_whole = 1'b1;
+                end
+                CAL_TRACK: begin
+                    trim_move = 1'b1;
+                    trim_up   = late_sample;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    assign trim_delta = trim_whole ? (TRIM_WIDTH + 2)'(1 << TRIM_FRACTION)
+                                   : (TRIM_WIDTH + 2)'(1 << (TRIM_FRACTION - TRIM_STEP_SHIFT)) >> tracking_shift;
+    assign trim_sum   = trim_up ? {2'b00, trim_fine} + trim_delta : {2'b00, trim_fine} - trim_delta;
+
+    assign at_top    = (trim_coarse == 4'd15) && (trim_fine == TRIM_MAX);
+    assign at_bottom = (trim_coarse == 4'd0) && (trim_fine == '0);
+    assign outward   = trim_move && ((at_top && trim_up) || (at_bottom && !trim_up));
+    assign end_fail  = outward && (outward_count == 7'd63);
+
+    // carry into coarse with the fine move-back, or saturate at the ends
+    always_comb begin
+        coarse_next = trim_coarse;
+        fine_next   = trim_fine;
+        if (trim_move) begin
+            if (trim_sum[TRIM_WIDTH+1]) begin
+                if (trim_coarse != 4'd0) begin
+                    coarse_next = trim_coarse - 1'b1;
+                    fine_next   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
+                end else
+                    fine_next = '0;
+            end else if (trim_sum[TRIM_WIDTH]) begin
+                if (trim_coarse != 4'd15) begin
+                    coarse_next = trim_coarse + 1'b1;
+                    fine_next   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
+                end else
+                    fine_next = TRIM_MAX;
+            end else
+                fine_next = trim_sum[TRIM_WIDTH-1:0];
+        end
+    end
+
+    // An attempt converges after CAL_REVERSALS reversals of the m = 2
+    // decisions. It fails when loss of lock ends it first, or when the lock
+    // flag is not raised within LOCK_TIMEOUT m = 1 decisions of its start.
+    assign attempt_reversal = cal_run && capture_m2 && attempt_last_valid && (capture_q != attempt_last);
+    assign attempt_fail     = attempt_active && !attempt_converged
+                           && ((sequence_state == LOCKED && loss)
+                               || (cal_run && !locked_flag && capture_m1 && attempt_timer == 10'(LOCK_TIMEOUT - 1)));
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            band        <= BAND_RESET;
-            trim_coarse <= COARSE_RESET;
-            trim_fine   <= TRIM_RESET;
-        end else if (sequence_state == RESET) begin
-            band        <= band_preset;
-            trim_coarse <= coarse_preset;
-            trim_fine   <= trim_fine_preset;
+            trim_coarse        <= COARSE_RESET;
+            trim_fine          <= {TRIM_RESET, TRIM_FRACTION'(0)};
+            coarse_step        <= COARSE_STEP_RESET;
+            step_measured      <= 1'b0;
+            cal_phase          <= CAL_BALANCE;
+            cal_fail_flag      <= 1'b0;
+            block_count        <= 5'd0;
+            block_ones         <= 5'd0;
+            block_valid        <= 1'b0;
+            block_last         <= 1'b0;
+            walk_down          <= 1'b0;
+            walk_count         <= 6'd0;
+            outward_count      <= 7'd0;
+            attempt_active     <= 1'b0;
+            attempt_converged  <= 1'b0;
+            attempt_reversals  <= 4'd0;
+            attempt_last_valid <= 1'b0;
+            attempt_last       <= 1'b0;
+            attempt_timer      <= 10'd0;
+            attempt_failures   <= 1'b0;
+        end else begin
+            // trim moves and register writes
+            if (write_trim) begin
+                trim_coarse <= wdata[9:6];
+                trim_fine   <= {wdata[5:0], TRIM_FRACTION'(0)};
+            end else begin
+                trim_coarse <= coarse_next;
+                trim_fine   <= fine_next;
+            end
+
+            // failure at a common end
+            if (!cal_run || (trim_move && !outward))
+                outward_count <= 7'd0;
+            else if (outward)
+                outward_count <= outward_count + 1'b1;
+            if (end_fail)
+                cal_fail_flag <= 1'b1;
+
+            // blocks
+            if (!cal_run) begin
+                block_count <= 5'd0;
+                block_ones  <= 5'd0;
+            end else if (capture_m2) begin
+                block_count <= block_count + 1'b1;
+                if (block_end)
+                    block_ones <= 5'd0;
+                else if (block_count >= 5'(BLOCK_SKIP) && capture_q)
+                    block_ones <= block_ones + 1'b1;
+            end
+
+            // coarse-step measurement
+            if (!cal_run) begin
+                cal_phase   <= cal_phase_t'(step_measured ? CAL_TRACK : CAL_BALANCE);
+                block_valid <= 1'b0;
+            end else if (block_end) begin
+                block_valid <= 1'b1;
+                block_last  <= block_down;
+                case (cal_phase)
+                    CAL_BALANCE: if (block_valid && block_down != block_last) begin
+                        // coarse toward more delay when fine has room to walk down
+                        walk_count <= 6'd0;
+                        cal_phase  <= CAL_SETTLE;
+                        walk_down  <= (trim_fine[TRIM_WIDTH-1] || trim_coarse == 4'd0) && trim_coarse != 4'd15;
+                        trim_coarse <= ((trim_fine[TRIM_WIDTH-1] || trim_coarse == 4'd0) && trim_coarse != 4'd15)
+                                     ? trim_coarse + 1'b1 : trim_coarse - 1'b1;
+                    end
+                    CAL_SETTLE:
+                        cal_phase <= CAL_WALK;
+                    CAL_WALK: begin
+                        if (block_down != walk_down || walk_end) begin
+                            coarse_step   <= (walk_count == 6'd0) ? 6'd1 : walk_count;
+                            step_measured <= 1'b1;
+                            cal_phase     <= CAL_TRACK;
+                        end else
+                            walk_count <= walk_count + 1'b1;
+                    end
+                    default: ;
+                endcase
+            end
+
+            // attempts
+            if (attempt_fail) begin
+                attempt_active   <= 1'b0;
+                attempt_failures <= 1'b1;
+                if (attempt_failures)
+                    cal_fail_flag <= 1'b1;
+            end else if (cal_run && !attempt_active) begin
+                attempt_active     <= 1'b1;
+                attempt_converged  <= 1'b0;
+                attempt_reversals  <= 4'd0;
+                attempt_last_valid <= 1'b0;
+                attempt_timer      <= 10'd0;
+            end else if (cal_run) begin
+                if (capture_m1 && !locked_flag && attempt_timer != 10'(LOCK_TIMEOUT - 1))
+                    attempt_timer <= attempt_timer + 1'b1;
+                if (capture_m2 && cal_phase == CAL_TRACK) begin
+                    attempt_last_valid <= 1'b1;
+                    attempt_last       <= capture_q;
+                end
+                if (attempt_reversal && cal_phase == CAL_TRACK && !attempt_converged) begin
+                    attempt_reversals <= attempt_reversals + 1'b1;
+                    if (attempt_reversals == 4'(CAL_REVERSALS - 1)) begin
+                        attempt_converged <= 1'b1;
+                        attempt_failures  <= 1'b0;
+                    end
+                end
+            end else if (sequence_state != LOCKED && attempt_converged)
+                attempt_active <= 1'b0;
         end
     end
+
+    assign cal_fail = cal_fail_flag;
 
     // delay-line codes on the falling edge
     localparam logic [6:0] THERMOMETER_RESET = 7'((8'd1 << TRIM_RESET[5:3]) - 8'd1);
@@ -278,7 +925,7 @@ module khoris_ctrl #(
     logic [6:0] thermometer;
 
     for (genvar i = 0; i < 7; i++) begin : thermometer_bits
-        assign thermometer[i] = (trim_fine[5:3] > 3'(i));
+        assign thermometer[i] = (trim_code[5:3] > 3'(i));
     end
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -288,8 +935,89 @@ module khoris_ctrl #(
             dtc_u  <= THERMOMETER_RESET;
         end else begin
             coarse <= trim_coarse;
-            dtc_b  <= trim_fine[2:0];
+            dtc_b  <= trim_code[2:0];
             dtc_u  <= thermometer;
+        end
+    end
+
+    // ---- Self-test -----------------------------------------------------------
+
+    // The window counts divider edges and m = 1 decisions over 1,024 cycles.
+    // Beyond 0.2% of 1,024 edges means more than 2 edges off.
+    logic                   bist_running;
+    logic                   bist_done;
+    logic                   bist_freq_error;
+    logic                   bist_phase_error;
+    logic [9:0]             bist_timer;
+    logic [COUNT_WIDTH-1:0] bist_start_count;
+    logic [15:0]            bist_count;
+    logic [10:0]            bist_decisions;
+    logic [10:0]            bist_ones;
+    logic [10:0]            bist_decisions_next;
+    logic [10:0]            bist_ones_next;
+    logic [COUNT_WIDTH-1:0] bist_edges;
+    logic                   bist_end;
+
+    assign bist_decisions_next = bist_decisions + 11'(capture_m1);
+    assign bist_ones_next      = bist_ones + 11'(capture_m1 && capture_q);
+    assign bist_edges          = div_count - bist_start_count;
+    assign bist_end            = bist_running && (bist_timer == 10'(BIST_WINDOW - 1));
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bist_running     <= 1'b0;
+            bist_done        <= 1'b0;
+            bist_freq_error  <= 1'b0;
+            bist_phase_error <= 1'b0;
+            bist_timer       <= 10'd0;
+            bist_start_count <= '0;
+            bist_count       <= 16'd0;
+            bist_decisions   <= 11'd0;
+            bist_ones        <= 11'd0;
+        end else if (write_ctrl && wdata[11] && !bist_running) begin
+            bist_running     <= 1'b1;
+            bist_done        <= 1'b0;
+            bist_freq_error  <= 1'b0;
+            bist_phase_error <= 1'b0;
+            bist_timer       <= 10'd0;
+            bist_start_count <= div_count;
+            bist_decisions   <= 11'd0;
+            bist_ones        <= 11'd0;
+        end else if (bist_running) begin
+            bist_timer     <= bist_timer + 1'b1;
+            bist_decisions <= bist_decisions_next;
+            bist_ones      <= bist_ones_next;
+            if (bist_end) begin
+                bist_running     <= 1'b0;
+                bist_done        <= 1'b1;
+                bist_count       <= 16'(bist_edges);
+                bist_freq_error  <= (bist_edges < COUNT_WIDTH'(BIST_WINDOW - 2))
+                                 || (bist_edges > COUNT_WIDTH'(BIST_WINDOW + 2));
+                bist_phase_error <= (bist_decisions_next == 11'd0)
+                                 || (14'(bist_ones_next) * 14'd5 < 14'(bist_decisions_next) * 14'd2)
+                                 || (14'(bist_ones_next) * 14'd5 > 14'(bist_decisions_next) * 14'd3);
+            end
+        end
+    end
+
+    // ---- Register read -------------------------------------------------------
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            rdata <= 16'd0;
+        else begin
+            case (addr)
+                4'd0:    rdata <= {1'b0, ctrl_tracking, bist_running, ctrl_force_fine, ctrl_force_band,
+                                   ctrl_cal_en, ctrl_mode, ctrl_ratio, ctrl_enable};
+                4'd1:    rdata <= {4'd0, sequence_state, 1'b0, bist_phase_error, bist_freq_error, bist_done,
+                                   range_error, cal_fail_flag, loss_flag, locked_flag};
+                4'd2:    rdata <= {12'd0, band};
+                4'd3:    rdata <= 16'(fine);
+                4'd4:    rdata <= {6'd0, trim_coarse, trim_code};
+                4'd5:    rdata <= bist_count;
+                4'd6:    rdata <= {5'd0, bist_ones};
+                default: rdata <= 16'd0;
+            endcase
         end
     end
 

@@ -22,19 +22,20 @@ BRIDGE  = [Path("/usr/local/lib/ngspice/ivlng.so"), Path("/usr/local/lib/ngspice
 OSDI    = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")
 
 PRESETS = {"FINE_PRESET": 300, "BAND_PRESET": 5, "COARSE_PRESET": 11,
-           "TRIM_FINE_PRESET": 45, "GAIN_SHIFT": 2, "GEAR_HITS": 4, "RESET_CYCLES": 4}
+           "TRIM_FINE_PRESET": 45, "GAIN_SHIFT": 2, "RESET_CYCLES": 4}
 HEADER  = "# time_ps state m1 q fine inj_en early late"
 
-# Reset is released after the fourth rising reference edge, so ALIGN starts
-# at edge 10 and the first decision is applied at edge 13. The detector is
-# held slow with no window miss, so every decision is a hit. Four hits at
-# 1 LSB end ACQUIRE at edge 16, four at 1/2 LSB end GEAR at edge 20, and
-# LOCKED steps by 1/4 LSB with the fraction dithered onto fine.
+# Reset is released after the fourth rising reference edge, so the wrapper's
+# register write starts ALIGN at edge 10 and the first decision is applied
+# at edge 13. The detector alternates, slow at edge 13, so every later
+# decision is a reversal. The fourth ends ACQUIRE at edge 17, two more at
+# 1 LSB halve the gain at edge 19, two at 1/2 LSB reach the tracking gain
+# of 1/4 LSB at edge 21, and LOCKED dithers the fraction onto fine.
 ALIGN_EDGE = 10
-GEAR_EDGE  = 16
-LOCK_EDGE  = 20
+GEAR_EDGE  = 17
+LOCK_EDGE  = 21
 LAST_EDGE  = 25
-FINE       = [300] * 12 + [301, 302, 303, 304, 304, 305, 306, 306, 306, 306, 307, 307, 307]
+FINE       = [300] * 12 + [301, 300, 301, 300, 301, 300, 301, 300, 301, 301, 301, 301, 301]
 VDD        = 1.2
 
 
@@ -122,8 +123,8 @@ def test_start_timing(smoke):
     assert 0 < t["div_rst_fall"] - t["ref_edge11"] < 0.5e-9
     assert 0 < t["hold_fall"] - t["ref_fall11"] < 0.5e-9
 
-    # inj_en passes the kit buffer, div_rst and hold only the bridge
-    assert 10e-12 < t["inj_en_rise"] - t["div_rst_fall"] < 300e-12
+    # inj_en is launched with hold on the falling edge, and passes the kit buffer
+    assert 10e-12 < t["inj_en_rise"] - t["hold_fall"] < 300e-12
     assert abs((t["hold_fall"] - t["ref_fall11"]) - (t["div_rst_fall"] - t["ref_edge11"])) < 25e-12
 
 
@@ -144,6 +145,8 @@ def test_edge_log(smoke):
     for edge, (_, state, m1, q, fine, inj_en, early, late) in enumerate(rows, start=1):
         assert state == state_at(edge), edge
         assert m1 == (edge >= ALIGN_EDGE + 3), edge
-        assert inj_en == (edge > ALIGN_EDGE), edge
-        assert (q, early, late) == (0, 0, 0), edge
+        assert inj_en == (edge > ALIGN_EDGE + 1), edge
+        assert (early, late) == (0, 0), edge
+        # the capture of the falling edge before edge k reads fast for even k
+        assert q == (edge >= 7 and edge % 2 == 0), edge
         assert fine == FINE[edge - 1], edge

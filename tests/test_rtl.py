@@ -37,7 +37,6 @@ GEARS = {
 PATTERN    = "0110111001011000011110100011010011000000"
 HEADER     = "# time_ps state m1 q fine inj_en early late"
 ALIGN_EDGE = 10
-LOCK_EDGE  = 19
 
 
 # ---- Helpers -----------------------------------------------------------------
@@ -151,16 +150,61 @@ def test_reset_cycles_zero_rejected(tmp_path):
 
 # ---- Wrapper and its log -----------------------------------------------------
 
-def pattern(edge):
-    return int(PATTERN[len(PATTERN) - edge])
+def pattern(edge, bits=PATTERN):
+    return int(bits[len(bits) - edge])
 
 
-def wrapper_state(edge):
-    if edge < ALIGN_EDGE:
-        return 0
-    if edge == ALIGN_EDGE:
-        return 4
-    return 5 if edge < LOCK_EDGE else 7
+def window_bits(edge):
+    return edge % 7 == 0, edge % 5 == 0
+
+
+def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2):
+    """Edge by edge, the state, fine code and inj_en that the wrapper bench
+    must log. ALIGN starts at ALIGN_EDGE, the restart edge after it is the
+    first injected edge, and every edge after it is injected."""
+    rows = []
+    state, acc, sigma = 0, fine_preset * 64, 0
+    shift = reversals = 0
+    last_q = last_miss = None
+    for edge in range(1, edges + 1):
+        if edge < ALIGN_EDGE:
+            state = 0
+        elif edge == ALIGN_EDGE:
+            state = 4
+        elif edge == ALIGN_EDGE + 1:
+            state, shift, reversals, last_q, last_miss = 5, 0, 0, None, False
+        else:
+            q = pattern(edge - 1, bits)
+            early, late = window_bits(edge - 1)
+            miss = early or late
+            m1 = edge >= ALIGN_EDGE + 3
+            reversal = m1 and last_q is not None and q != last_q
+            if m1:
+                step = 64 >> (tracking if state == 7 else shift)
+                acc = min(max(acc + (-step if q else step), 0), 511 * 64)
+                last_q = q
+            if state == 5 and reversal:
+                reversals += 1
+                if reversals == 4:
+                    state, reversals = (7 if tracking == 0 else 6), 0
+            elif state == 6:
+                if miss and last_miss:
+                    state, shift, reversals = 5, 0, 0
+                elif reversal:
+                    reversals += 1
+                    if reversals == 2:
+                        shift, reversals = shift + 1, 0
+                        if shift >= tracking:
+                            state = 7
+            elif state == 7 and miss and last_miss:
+                state, acc = 4, fine_preset * 64
+            last_miss = miss
+        running = state in (5, 6, 7)
+        total = sigma + acc % 64
+        fine = acc // 64 + (total // 64 if running else 0)
+        sigma = total % 64 if running else 0
+        rows.append((state, fine, int(edge > ALIGN_EDGE + 1 and running)))
+    return rows
 
 
 def read_log(path):
@@ -187,29 +231,37 @@ def test_wrapper_vectors_and_log(wrapper_image):
     assert verdict(output, "cosim") == ["PASS"], output
 
     rows = read_log(log)
+    model = wrapper_model(len(PATTERN))
     assert len(rows) == len(PATTERN)
-    fine = 300
+    states = set()
     for edge, (time, state, m1, q, code, inj_en, early, late) in enumerate(rows, start=1):
         assert time == 5000 + 10000 * (edge - 1)
-        assert state == wrapper_state(edge), edge
-        assert inj_en == (edge > ALIGN_EDGE), edge
+        assert (state, code, inj_en) == model[edge - 1], edge
+        states.add(state)
 
         # the sample applied at an edge describes the edge before it
         assert m1 == (edge >= ALIGN_EDGE + 3), edge
         if edge >= 7:
             assert q == pattern(edge - 1), edge
-            assert early == ((edge - 1) % 7 == 0), edge
-            assert late == ((edge - 1) % 5 == 0), edge
+            assert (early, late) == window_bits(edge - 1), edge
         else:
             assert (q, early, late) == (0, 0, 0), edge
 
-        if m1:
-            fine += -1 if q else 1
-        assert code == fine, edge
+    # the bench reaches GEAR, falls back to ACQUIRE on a miss pair, and locks
+    assert states == {0, 4, 5, 6, 7}
+    assert [row[0] for row in model].count(6) >= 2
+    state, fine, inj_en = model[-1]
+    assert f"fine {fine} state {state} inj_en {inj_en}" in output
 
-    expected = 300 + sum(-1 if pattern(edge - 1) else 1 for edge in range(ALIGN_EDGE + 3, len(PATTERN) + 1))
-    assert fine == expected
-    assert f"fine {expected}" in output
+
+def test_wrapper_model_knows_the_gear():
+    # With the detector alternating every decision, ACQUIRE ends on the
+    # fourth reversal and each pair of reversals halves the gain.
+    rows = wrapper_model(40, bits="01" * 20, tracking=2)
+    state = {edge: row[0] for edge, row in enumerate(rows, start=1)}
+    first = ALIGN_EDGE + 3
+    assert state[first + 3] == 5 and state[first + 4] == 6
+    assert state[first + 7] == 6 and state[first + 8] == 7
 
 
 def test_wrapper_log_path_plusarg(wrapper_image):

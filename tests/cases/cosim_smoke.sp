@@ -4,8 +4,8 @@
 * -----------------------------------------------------------------------------
 
 * The run folder must hold khoris_cosim.vvp, built with FINE_PRESET=300,
-* BAND_PRESET=5, COARSE_PRESET=11, TRIM_FINE_PRESET=45, GAIN_SHIFT=2,
-* GEAR_HITS=4 and RESET_CYCLES=4.
+* BAND_PRESET=5, COARSE_PRESET=11, TRIM_FINE_PRESET=45, GAIN_SHIFT=2
+* and RESET_CYCLES=4.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -23,9 +23,10 @@ rref   ref_source ref_in 50
 xref   ref ref_in vdd 0 sg13g2_buf_1
 cref   ref 0 5f
 
-* reset released between reference edges, detector held slow, no window miss
+* reset released between reference edges, no window miss, and a detector
+* that reads fast at every falling edge 10 ns + k * 20 ns, slow between
 vreset reset_n 0 pwl(0 0 42.3n 0 42.35n {vdd})
-vbbpd  bbpd_q  0 0
+vbbpd  bbpd_q  0 pulse(0 {vdd} 5.1n 50p 50p 9.9n 20n)
 vearly early   0 0
 vlate  late    0 0
 vdiv   div     0 0
@@ -90,7 +91,7 @@ meas tran dtc_b_end    find dtc_b_code  at=249n
 meas tran dtc_u_end    find dtc_u_code  at=249n
 meas tran state_reset  find state_code  at=30n
 meas tran state_align  find state_code  at=100n
-meas tran state_gear   find state_code  at=160n
+meas tran state_gear   find state_code  at=190n
 meas tran state_end    find state_code  at=249n
 meas tran hold_reset   find v(hold)     at=30n
 meas tran hold_count   find v(hold)     at=90n
