@@ -29,7 +29,7 @@ rtl: $(BUILD)/rtl/khoris_cosim.vvp
 $(BUILD)/rtl/khoris_cosim.vvp: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $(RTL)
-	yosys -q -p "read_slang rtl/khoris_ctrl.sv; synth -top khoris_ctrl; stat" > $(BUILD)/rtl/synth.log
+	yosys -q -p "read_slang rtl/khoris_ctrl.sv; synth -top khoris_ctrl; tee -q -o $(BUILD)/rtl/synth.log stat"
 
 # ---- Tests and runs ----------------------------------------------------------
 

@@ -639,10 +639,10 @@ module khoris_ctrl #(
     // select and the delta-sigma adders into fine has half a reference period.
     always_comb begin
         integ_next = integ;
-        if (sequence_state == RESET || sequence_state == SETTLE)
-            integ_next = {fine_force, FRACTION'(0)};
-        else if (next_state == BAND || (next_state == FINE && (sequence_state != FINE || band_step)))
+        if (next_state == BAND || (next_state == FINE && (sequence_state != FINE || band_step)))
             integ_next = {FINE_MID, FRACTION'(0)};
+        else if (sequence_state == RESET || sequence_state == SETTLE)
+            integ_next = {fine_force, FRACTION'(0)};
         else if (sequence_state == FINE && trial_decide)
             integ_next = {search_code, FRACTION'(0)};
         else if (next_state == ALIGN && ctrl_force_fine)
@@ -679,7 +679,9 @@ module khoris_ctrl #(
     // decisions, walk to the balance (the first block of the other sign);
     // coarse then moves one step toward the side with more fine room, and
     // fine walks back one step a block until the blocks change sign again.
-    // The steps walked are coarse_step. A walk that meets the fine end takes
+    // Both stops lie within a step past the balance, so a walk that runs
+    // against the approach to the balance has gone one step too far, and
+    // one that runs with it has not. A walk that meets the fine end takes
     // the steps walked up to it.
     typedef enum logic [1:0] {
         CAL_BALANCE = 2'd0,
@@ -704,6 +706,7 @@ module khoris_ctrl #(
     logic                  block_last;
     logic                  walk_down;
     logic                  walk_end;
+    logic                  approach_down;
     logic [5:0]            walk_count;
     logic                  late_sample;
     logic [TRIM_WIDTH+1:0] trim_sum;
@@ -769,9 +772,10 @@ module khoris_ctrl #(
                                    : (TRIM_WIDTH + 2)'(1 << (TRIM_FRACTION - TRIM_STEP_SHIFT)) >> tracking_shift;
     assign trim_sum   = trim_up ? {2'b00, trim_fine} + trim_delta : {2'b00, trim_fine} - trim_delta;
 
+    // every m = 2 decision counts at a common end, whole-step phases too
     assign at_top    = (trim_coarse == 4'd15) && (trim_fine == TRIM_MAX);
     assign at_bottom = (trim_coarse == 4'd0) && (trim_fine == '0);
-    assign outward   = trim_move && ((at_top && trim_up) || (at_bottom && !trim_up));
+    assign outward   = cal_run && capture_m2 && ((at_top && late_sample) || (at_bottom && !late_sample));
     assign end_fail  = outward && (outward_count == 7'd63);
 
     // carry into coarse with the fine move-back, or saturate at the ends
@@ -817,6 +821,7 @@ module khoris_ctrl #(
             block_valid        <= 1'b0;
             block_last         <= 1'b0;
             walk_down          <= 1'b0;
+            approach_down      <= 1'b0;
             walk_count         <= 6'd0;
             outward_count      <= 7'd0;
             attempt_active     <= 1'b0;
@@ -837,7 +842,7 @@ module khoris_ctrl #(
             end
 
             // failure at a common end
-            if (!cal_run || (trim_move && !outward))
+            if (!cal_run || (capture_m2 && !outward))
                 outward_count <= 7'd0;
             else if (outward)
                 outward_count <= outward_count + 1'b1;
@@ -866,8 +871,9 @@ module khoris_ctrl #(
                 case (cal_phase)
                     CAL_BALANCE: if (block_valid && block_down != block_last) begin
                         // coarse toward more delay when fine has room to walk down
-                        walk_count <= 6'd0;
-                        cal_phase  <= CAL_SETTLE;
+                        walk_count    <= 6'd0;
+                        approach_down <= block_last;
+                        cal_phase     <= CAL_SETTLE;
                         walk_down  <= (trim_fine[TRIM_WIDTH-1] || trim_coarse == 4'd0) && trim_coarse != 4'd15;
                         trim_coarse <= ((trim_fine[TRIM_WIDTH-1] || trim_coarse == 4'd0) && trim_coarse != 4'd15)
                                      ? trim_coarse + 1'b1 : trim_coarse - 1'b1;
@@ -876,7 +882,10 @@ module khoris_ctrl #(
                         cal_phase <= CAL_WALK;
                     CAL_WALK: begin
                         if (block_down != walk_down || walk_end) begin
-                            coarse_step   <= (walk_count == 6'd0) ? 6'd1 : walk_count;
+                            if (walk_end || walk_down == approach_down || walk_count < 6'd2)
+                                coarse_step <= (walk_count == 6'd0) ? 6'd1 : walk_count;
+                            else
+                                coarse_step <= walk_count - 1'b1;
                             step_measured <= 1'b1;
                             cal_phase     <= CAL_TRACK;
                         end else

@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,24 +15,48 @@ CONTROL = ROOT / "rtl" / "khoris_ctrl.sv"
 WRAPPER = ROOT / "rtl" / "khoris_cosim.sv"
 BENCH   = ROOT / "tests" / "rtl" / "tb_khoris_ctrl.sv"
 COSIM   = ROOT / "tests" / "rtl" / "tb_khoris_cosim.sv"
+RESET   = ROOT / "benches" / "reset_test.py"
+FAULT   = ROOT / "tests" / "faults" / "ctrl_fine_unreset.patch"
 
-TESTS = ["reset", "align", "sign", "gain", "sigma", "saturation", "capture"]
-
-# GEAR and LOCKED edges after ALIGN with a hit on every decision, by
-# gear_hits and gain_shift (None where GEAR is skipped). gear_hits 0 acts
-# as 1, and gain_shift 7 as 6.
-GEARS = {
-    (2, 0):  (None, 4),
-    (2, 1):  (None, 4),
-    (2, 2):  (4,    6),
-    (2, 7):  (4,    14),
-    (8, 0):  (None, 10),
-    (8, 2):  (10,   18),
-    (8, 7):  (10,   50),
-    (0, 2):  (3,    4),
-    (1, 2):  (3,    4),
-    (15, 2): (17,   32),
+# Control-bench cases and their plusargs
+CASES = {
+    "reset":             [],
+    "registers":         [],
+    "sequence":          [],
+    "align":             [],
+    "sign":              [],
+    "saturation":        [],
+    "sigma":             [],
+    "gear_miss":         [],
+    "loss_miss":         [],
+    "loss_count":        [],
+    "half_rate":         [],
+    "trim":              [],
+    "capture":           [],
+    "cal_end_top":       ["+test+cal_end", "+end+top"],
+    "cal_end_bottom":    ["+test+cal_end", "+end+bottom"],
+    "cal_attempts_miss": ["+test+cal_attempts", "+attempt+miss"],
+    "cal_attempts_time": ["+test+cal_attempts", "+attempt+timeout"],
+    "lock_pass":         ["+test+lock", "+lock+pass"],
+    "lock_retry_high":   ["+test+lock", "+lock+high"],
+    "lock_retry_low":    ["+test+lock", "+lock+low"],
+    "bist_locked":       ["+test+bist", "+bist+locked"],
+    "bist_fast":         ["+test+bist", "+bist+fast"],
+    "bist_edge":         ["+test+bist", "+bist+edge"],
+    "bist_phase":        ["+test+bist", "+bist+phase"],
+    "bist_idle":         ["+test+bist", "+bist+idle"],
 }
+
+# Band found by each divider table, and the trials it takes
+BANDS = {"above": (6, 7), "below": (5, 7), "bottom": (0, 1), "top": (15, 16)}
+
+# Band and fine code after FINE, and the searches it runs. A range error
+# stops in RESET, where fine returns to the FINE register (300 in the bench).
+FINES = {"search": (3, 417, 1), "up": (4, 800, 2), "down": (2, 250, 2), "range": (5, 300, 3)}
+
+# Decision after which GEAR and LOCKED start, by tracking shift, from 8 LSB
+# off: eight fast decisions, then a reversal on every one (-1 is never)
+GEARS = {0: (-1, 11), 2: (11, 15), 5: (11, 21), 7: (11, 23)}
 
 # bbpd pattern of the wrapper bench, edge 40 first
 PATTERN    = "0110111001011000011110100011010011000000"
@@ -81,71 +106,92 @@ def verdict(output, name):
 def benches(tmp_path_factory):
     built = {}
 
-    def bench(reset_cycles):
-        if reset_cycles not in built:
-            folder = tmp_path_factory.mktemp(f"ctrl_reset{reset_cycles}")
-            built[reset_cycles] = build(folder, [BENCH, CONTROL],
-                                        [("tb_khoris_ctrl.RESET_CYCLES", reset_cycles)])
-        return built[reset_cycles]
+    def bench(settle_cycles=256):
+        if settle_cycles not in built:
+            folder = tmp_path_factory.mktemp(f"ctrl_settle{settle_cycles}")
+            built[settle_cycles] = build(folder, [BENCH, CONTROL],
+                                         [("tb_khoris_ctrl.SETTLE_CYCLES", settle_cycles)])
+        return built[settle_cycles]
 
     return bench
 
 
-# ---- Control bench -----------------------------------------------------------
-
-@pytest.mark.parametrize("name", TESTS)
-def test_control(benches, name):
-    status, output = simulate(benches(4), f"+test+{name}")
-    assert status == 0, output
+def passes(output, name):
     assert verdict(output, name) == ["PASS"], output[-3000:]
     assert "FAIL" not in output, output[-3000:]
 
 
-@pytest.mark.parametrize("reset_cycles", [1, 9])
-def test_align_reset_cycles(benches, reset_cycles):
-    status, output = simulate(benches(reset_cycles), "+test+align")
+# ---- Control bench -----------------------------------------------------------
+
+@pytest.mark.parametrize("case", list(CASES))
+def test_control(benches, case):
+    arguments = CASES[case] or [f"+test+{case}"]
+    status, output = simulate(benches(), *arguments)
     assert status == 0, output
-    assert verdict(output, "align") == ["PASS"], output[-3000:]
+    passes(output, arguments[0].removeprefix("+test+"))
 
 
-@pytest.mark.parametrize("gear_hits, gain_shift", list(GEARS))
-def test_gear_schedule(benches, gear_hits, gain_shift):
-    status, output = simulate(benches(4), "+test+gear", f"+gear_hits+{gear_hits}", f"+gain_shift+{gain_shift}")
+@pytest.mark.parametrize("settle_cycles", [0, 5])
+@pytest.mark.parametrize("name", ["sequence", "registers", "align"])
+def test_settle_cycles(benches, settle_cycles, name):
+    status, output = simulate(benches(settle_cycles), f"+test+{name}")
     assert status == 0, output
-    assert verdict(output, "gear") == ["PASS"], output[-3000:]
-    found = re.search(r"ALIGN at edge (\d+), GEAR at (\d+), LOCKED at (\d+)", output)
+    passes(output, name)
+
+
+@pytest.mark.parametrize("table", list(BANDS))
+def test_band_search(benches, table):
+    status, output = simulate(benches(), "+test+band", f"+band+{table}")
+    assert status == 0, output
+    passes(output, "band")
+    found = re.search(rf"band case {table}: band (\d+) after (\d+) edges", output)
     assert found, output[-3000:]
-    align, gear, locked = (int(group) for group in found.groups())
-    gear_after, locked_after = GEARS[(gear_hits, gain_shift)]
-    assert gear == (0 if gear_after is None else align + gear_after)
-    assert locked == align + locked_after
+    band, trials = BANDS[table]
+    assert (int(found[1]), int(found[2])) == (band, 272 * trials)
 
 
-@pytest.mark.parametrize("side", ["early", "late"])
-def test_miss_restarts_hits(benches, side):
-    status, output = simulate(benches(4), "+test+miss", f"+miss+{side}")
+@pytest.mark.parametrize("target", list(FINES))
+def test_fine_search(benches, target):
+    status, output = simulate(benches(), "+test+fine", f"+fine+{target}")
     assert status == 0, output
-    assert verdict(output, "miss") == ["PASS"], output[-3000:]
-    assert "FAIL" not in output, output[-3000:]
+    passes(output, "fine")
+    found = re.search(rf"fine case {target}: band (\d+) fine (\d+) after (\d+) edges", output)
+    assert found, output[-3000:]
+    band, code, searches = FINES[target]
+    assert (int(found[1]), int(found[2]), int(found[3])) == (band, code, 40 * searches)
+
+
+@pytest.mark.parametrize("tracking", list(GEARS))
+def test_gear_schedule(benches, tracking):
+    status, output = simulate(benches(), "+test+gear", f"+tracking+{tracking}")
+    assert status == 0, output
+    passes(output, "gear")
+    found = re.search(rf"tracking {tracking}: GEAR after decision (-?\d+), LOCKED after decision (-?\d+)", output)
+    assert found, output[-3000:]
+    assert (int(found[1]), int(found[2])) == GEARS[tracking]
+
+
+@pytest.mark.parametrize("ones", [63, 64, 192, 193])
+def test_loss_density(benches, ones):
+    status, output = simulate(benches(), "+test+loss_density", f"+ones+{ones}")
+    assert status == 0, output
+    passes(output, "loss_density")
 
 
 @pytest.mark.parametrize("name, arguments", [
-    ("missing", ["+test+missing"]),
-    ("none",    []),
-    ("gear",    ["+test+gear", "+gain_shift+2"]),
-    ("miss",    ["+test+miss", "+miss+both"]),
+    ("missing",      ["+test+missing"]),
+    ("none",         []),
+    ("gear",         ["+test+gear"]),
+    ("band",         ["+test+band", "+band+sideways"]),
+    ("fine",         ["+test+fine"]),
+    ("lock",         ["+test+lock", "+lock+maybe"]),
+    ("cal_end",      ["+test+cal_end", "+end+middle"]),
+    ("cal_attempts", ["+test+cal_attempts"]),
+    ("loss_density", ["+test+loss_density"]),
 ])
 def test_bench_rejects_bad_arguments(benches, name, arguments):
-    _, output = simulate(benches(4), *arguments)
+    _, output = simulate(benches(), *arguments)
     assert verdict(output, name) == ["FAIL"], output
-
-
-def test_reset_cycles_zero_rejected(tmp_path):
-    command = [tool("iverilog"), "-g2012", "-o", str(tmp_path / "zero.vvp"),
-               "-Pkhoris_ctrl.RESET_CYCLES=0", str(CONTROL)]
-    done = run(command, tmp_path)
-    assert done.returncode != 0
-    assert "RESET_CYCLES must be at least 1" in done.stdout + done.stderr
 
 
 # ---- Wrapper and its log -----------------------------------------------------
@@ -158,26 +204,26 @@ def window_bits(edge):
     return edge % 7 == 0, edge % 5 == 0
 
 
-def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2):
+def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_EDGE):
     """Edge by edge, the state, fine code and inj_en that the wrapper bench
-    must log. ALIGN starts at ALIGN_EDGE, the restart edge after it is the
+    must log. ALIGN starts at edge align, the restart edge after it is the
     first injected edge, and every edge after it is injected."""
     rows = []
     state, acc, sigma = 0, fine_preset * 64, 0
     shift = reversals = 0
     last_q = last_miss = None
     for edge in range(1, edges + 1):
-        if edge < ALIGN_EDGE:
+        if edge < align:
             state = 0
-        elif edge == ALIGN_EDGE:
+        elif edge == align:
             state = 4
-        elif edge == ALIGN_EDGE + 1:
+        elif edge == align + 1:
             state, shift, reversals, last_q, last_miss = 5, 0, 0, None, False
         else:
             q = pattern(edge - 1, bits)
             early, late = window_bits(edge - 1)
             miss = early or late
-            m1 = edge >= ALIGN_EDGE + 3
+            m1 = edge >= align + 3
             reversal = m1 and last_q is not None and q != last_q
             if m1:
                 step = 64 >> (tracking if state == 7 else shift)
@@ -203,7 +249,7 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2):
         total = sigma + acc % 64
         fine = acc // 64 + (total // 64 if running else 0)
         sigma = total % 64 if running else 0
-        rows.append((state, fine, int(edge > ALIGN_EDGE + 1 and running)))
+        rows.append((state, fine, int(edge > align + 1 and running)))
     return rows
 
 
@@ -219,19 +265,36 @@ def read_log(path):
 
 
 @pytest.fixture(scope="module")
-def wrapper_image(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("cosim"), [COSIM, WRAPPER, CONTROL])
+def wrapper_images(tmp_path_factory):
+    built = {}
+
+    def image(reset_cycles=4):
+        if reset_cycles not in built:
+            folder = tmp_path_factory.mktemp(f"cosim_reset{reset_cycles}")
+            built[reset_cycles] = build(folder, [COSIM, WRAPPER, CONTROL],
+                                        [("tb_khoris_cosim.RESET_CYCLES", reset_cycles)])
+        return built[reset_cycles]
+
+    return image
 
 
-def test_wrapper_vectors_and_log(wrapper_image):
-    log = wrapper_image.parent / "khoris_ctrl.log"
+@pytest.fixture(scope="module")
+def wrapper_image(wrapper_images):
+    return wrapper_images(4)
+
+
+@pytest.mark.parametrize("reset_cycles", [1, 4, 9])
+def test_wrapper_vectors_and_log(wrapper_images, reset_cycles):
+    image = wrapper_images(reset_cycles)
+    align = 6 + reset_cycles
+    log = image.parent / "khoris_ctrl.log"
     log.unlink(missing_ok=True)
-    status, output = simulate(wrapper_image)
+    status, output = simulate(image)
     assert status == 0, output
     assert verdict(output, "cosim") == ["PASS"], output
 
     rows = read_log(log)
-    model = wrapper_model(len(PATTERN))
+    model = wrapper_model(len(PATTERN), align=align)
     assert len(rows) == len(PATTERN)
     states = set()
     for edge, (time, state, m1, q, code, inj_en, early, late) in enumerate(rows, start=1):
@@ -240,18 +303,25 @@ def test_wrapper_vectors_and_log(wrapper_image):
         states.add(state)
 
         # the sample applied at an edge describes the edge before it
-        assert m1 == (edge >= ALIGN_EDGE + 3), edge
+        assert m1 == (edge >= align + 3), edge
         if edge >= 7:
             assert q == pattern(edge - 1), edge
             assert (early, late) == window_bits(edge - 1), edge
         else:
             assert (q, early, late) == (0, 0, 0), edge
 
-    # the bench reaches GEAR, falls back to ACQUIRE on a miss pair, and locks
-    assert states == {0, 4, 5, 6, 7}
-    assert [row[0] for row in model].count(6) >= 2
+    # the bench reaches GEAR and LOCKED
+    assert {0, 4, 5, 6, 7} <= states
     state, fine, inj_en = model[-1]
     assert f"fine {fine} state {state} inj_en {inj_en}" in output
+
+
+def test_wrapper_reset_cycles_zero_rejected(tmp_path):
+    command = [tool("iverilog"), "-g2012", "-o", str(tmp_path / "zero.vvp"),
+               "-Pkhoris_cosim.RESET_CYCLES=0", str(WRAPPER), str(CONTROL)]
+    done = run(command, tmp_path)
+    assert done.returncode != 0
+    assert "RESET_CYCLES must be at least 1" in done.stdout + done.stderr
 
 
 def test_wrapper_model_knows_the_gear():
@@ -286,6 +356,39 @@ def test_log_reader_rejects_garbled_lines(tmp_path):
         read_log(log)
 
 
+# ---- Reset test -------------------------------------------------------------
+
+def reset_test(*arguments, env=None):
+    done = subprocess.run([sys.executable, str(RESET), *arguments], capture_output=True, text=True,
+                          timeout=300, env=env)
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_reset_test_finds_no_unknown_output():
+    status, out, err = reset_test()
+    assert status == 0, err
+    assert re.search(r"^x_outputs = 0$", out, re.M), out
+    assert re.search(r"^cpu_s = \S+$", out, re.M), out
+
+
+def test_reset_test_sees_an_unreset_output(tmp_path):
+    copy = tmp_path / "khoris_ctrl.sv"
+    shutil.copy(CONTROL, copy)
+    done = run([tool("patch"), "-s", str(copy), str(FAULT)], tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    status, out, err = reset_test("--source", str(copy))
+    assert status == 0, err
+    assert re.search(r"^x_outputs = 1$", out, re.M), out
+
+
+def test_reset_test_fails_when_it_cannot_run(tmp_path):
+    status, out, _ = reset_test("--source", str(tmp_path / "missing.sv"))
+    assert status != 0 and "x_outputs" not in out
+    status, out, err = reset_test(env={"PATH": str(tmp_path)})
+    assert status != 0 and "x_outputs" not in out
+    assert "iverilog is not on PATH" in err
+
+
 # ---- Synthesis and lint ------------------------------------------------------
 
 def test_yosys_synthesis(tmp_path):
@@ -296,13 +399,15 @@ def test_yosys_synthesis(tmp_path):
     assert not re.search(r"^ERROR", text, re.M), text[-3000:]
     assert "Found and reported 0 problems" in text
     assert not re.search(r"\$_DLATCH", text), "latch inferred"
-    cells = re.findall(r"^\s+(\d+)\s+cells\s*$", text, re.M)
+    statistics = text[text.rindex("Printing statistics"):]
+    cells = re.findall(r"^\s+(\d+)\s+cells\s*$", statistics, re.M)
+    flops = [int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+\s*$", statistics, re.M)]
     assert cells and int(cells[-1]) > 0, "no cell count in the statistics"
-    print(f"khoris_ctrl: {cells[-1]} cells")
+    assert flops, "no flop in the statistics"
+    print(f"khoris_ctrl: {cells[-1]} cells, {sum(flops)} flops")
 
 
 def test_verilator_lint(tmp_path):
-    # UNUSEDSIGNAL is waived: div and the window-miss samples wait for the
-    # band search and the lock detector, which do not read them yet.
+    # UNUSEDSIGNAL is waived for bit 15 of wdata, the spare bit of CTRL.
     done = run([tool("verilator"), "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", str(CONTROL)], tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -6,9 +6,13 @@
 
 module tb_khoris_cosim;
 
+    parameter int RESET_CYCLES = 4;
+
+    // The reset is released before edge 5, and the register write lands
+    // RESET_CYCLES + 1 edges later.
     localparam longint PERIOD     = 10000;
     localparam int     EDGES      = 40;
-    localparam int     ALIGN_EDGE = 10;
+    localparam int     ALIGN_EDGE = 6 + RESET_CYCLES;
 
     // bbpd pattern, one bit per rising edge from edge 1
     localparam logic [EDGES:1] PATTERN = 40'b0110_1110_0101_1000_0111_1010_0011_0100_1100_0000;
@@ -30,7 +34,7 @@ module tb_khoris_cosim;
         .COARSE_PRESET    (11),
         .TRIM_FINE_PRESET (45),
         .GAIN_SHIFT       (2),
-        .RESET_CYCLES     (4)
+        .RESET_CYCLES     (RESET_CYCLES)
     ) wrapper (
         .sense            ({ref_clk, reset_n, bbpd_q, early, late, div}),
         .codes            (codes),

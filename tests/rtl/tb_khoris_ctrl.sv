@@ -6,7 +6,7 @@
 
 module tb_khoris_ctrl;
 
-    parameter int RESET_CYCLES = 4;
+    parameter int SETTLE_CYCLES = 256;
 
     // ---- Timing --------------------------------------------------------------
 
@@ -16,68 +16,103 @@ module tb_khoris_ctrl;
     localparam longint RESOLVE   = 2000;
     localparam longint GLITCH    = 500;
     localparam longint RELEASE   = 2300;
-    localparam int     MAX_EDGES = 1200;
-
-    localparam logic [8:0] FINE_MID   = 9'd256;
-    localparam logic [3:0] BAND_MID   = 4'd8;
-    localparam logic [3:0] COARSE_MID = 4'd8;
-    localparam logic [5:0] TRIM_MID   = 6'd32;
+    localparam int     MAX_EDGES = 40000;
 
     localparam logic [3:0] S_RESET   = 4'd0;
+    localparam logic [3:0] S_SETTLE  = 4'd1;
+    localparam logic [3:0] S_BAND    = 4'd2;
+    localparam logic [3:0] S_FINE    = 4'd3;
     localparam logic [3:0] S_ALIGN   = 4'd4;
     localparam logic [3:0] S_ACQUIRE = 4'd5;
     localparam logic [3:0] S_GEAR    = 4'd6;
     localparam logic [3:0] S_LOCKED  = 4'd7;
 
+    // reset values of the codes, away from mid scale
+    localparam logic [9:0] FINE_PRESET   = 10'd300;
+    localparam logic [3:0] BAND_PRESET   = 4'd3;
+    localparam logic [3:0] COARSE_PRESET = 4'd11;
+    localparam logic [5:0] TRIM_PRESET   = 6'd45;
+
+    // CTRL bits
+    localparam logic [15:0] ENABLE     = 16'h0001;
+    localparam logic [15:0] HALF_RATE  = 16'h0080;
+    localparam logic [15:0] CAL_EN     = 16'h0100;
+    localparam logic [15:0] FORCE_BAND = 16'h0200;
+    localparam logic [15:0] FORCE_FINE = 16'h0400;
+    localparam logic [15:0] BIST_START = 16'h0800;
+    localparam logic [15:0] FORCED     = ENABLE | FORCE_BAND | FORCE_FINE;
+
+    localparam logic [3:0] A_CTRL    = 4'd0;
+    localparam logic [3:0] A_STATUS  = 4'd1;
+    localparam logic [3:0] A_BAND    = 4'd2;
+    localparam logic [3:0] A_FINE    = 4'd3;
+    localparam logic [3:0] A_TRIM    = 4'd4;
+    localparam logic [3:0] A_COUNT   = 4'd5;
+    localparam logic [3:0] A_DENSITY = 4'd6;
+
+    function automatic logic [15:0] control_word(input logic [15:0] flags, input int tracking);
+        return flags | 16'(32 << 1) | 16'((tracking & 7) << 12);
+    endfunction
+
     // ---- Device under test ---------------------------------------------------
 
-    logic       ref_clk = 1'b0;
-    logic       reset_n;
-    logic       bbpd_q;
-    logic       early;
-    logic       late;
-    logic       div;
-    logic [8:0] fine_preset;
-    logic [3:0] band_preset;
-    logic [3:0] coarse_preset;
-    logic [5:0] trim_fine_preset;
-    logic [2:0] gain_shift;
-    logic [3:0] gear_hits;
+    logic        ref_clk = 1'b0;
+    logic        reset_n;
+    logic        bbpd_q;
+    logic        early;
+    logic        late;
+    logic        div;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic        we;
 
-    wire  [8:0] fine;
-    wire  [3:0] band;
-    wire  [3:0] coarse;
-    wire  [2:0] dtc_b;
-    wire  [6:0] dtc_u;
-    wire        inj_en;
-    wire        hold;
-    wire        div_rst;
-    wire  [3:0] state;
+    wire  [15:0] rdata;
+    wire  [9:0]  fine;
+    wire  [3:0]  band;
+    wire  [3:0]  coarse;
+    wire  [2:0]  dtc_b;
+    wire  [6:0]  dtc_u;
+    wire         inj_en;
+    wire         hold;
+    wire         div_rst;
+    wire         fast_settle;
+    wire  [5:0]  ratio;
+    wire  [3:0]  state;
+    wire         locked;
+    wire         loss_of_lock;
+    wire         cal_fail;
 
     khoris_ctrl #(
-        .RESET_CYCLES     (RESET_CYCLES)
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .FINE_RESET    (FINE_PRESET),
+        .BAND_RESET    (BAND_PRESET),
+        .COARSE_RESET  (COARSE_PRESET),
+        .TRIM_RESET    (TRIM_PRESET)
     ) dut (
-        .ref_clk          (ref_clk),
-        .reset_n          (reset_n),
-        .bbpd_q           (bbpd_q),
-        .early            (early),
-        .late             (late),
-        .div              (div),
-        .fine_preset      (fine_preset),
-        .band_preset      (band_preset),
-        .coarse_preset    (coarse_preset),
-        .trim_fine_preset (trim_fine_preset),
-        .gain_shift       (gain_shift),
-        .gear_hits        (gear_hits),
-        .fine             (fine),
-        .band             (band),
-        .coarse           (coarse),
-        .dtc_b            (dtc_b),
-        .dtc_u            (dtc_u),
-        .inj_en           (inj_en),
-        .hold             (hold),
-        .div_rst          (div_rst),
-        .state            (state)
+        .ref_clk       (ref_clk),
+        .reset_n       (reset_n),
+        .bbpd_q        (bbpd_q),
+        .early         (early),
+        .late          (late),
+        .div           (div),
+        .addr          (addr),
+        .wdata         (wdata),
+        .we            (we),
+        .rdata         (rdata),
+        .fine          (fine),
+        .band          (band),
+        .coarse        (coarse),
+        .dtc_b         (dtc_b),
+        .dtc_u         (dtc_u),
+        .inj_en        (inj_en),
+        .hold          (hold),
+        .div_rst       (div_rst),
+        .fast_settle   (fast_settle),
+        .ratio         (ratio),
+        .state         (state),
+        .locked        (locked),
+        .loss_of_lock  (loss_of_lock),
+        .cal_fail      (cal_fail)
     );
 
     always #(HALF) ref_clk = ~ref_clk;
@@ -85,10 +120,10 @@ module tb_khoris_ctrl;
     // ---- Bookkeeping ---------------------------------------------------------
 
     string  test_name;
-    int     failures    = 0;
-    int     checks      = 0;
-    int     min_checks  = 1;
-    longint reset_time  = -1;
+    int     failures   = 0;
+    int     checks     = 0;
+    int     min_checks = 1;
+    longint reset_time = -1;
 
     task automatic fail(input string message);
         failures = failures + 1;
@@ -104,10 +139,15 @@ module tb_khoris_ctrl;
             fail($sformatf("%s is %0d, expected %0d", what, got, want));
     endtask
 
+    task automatic expect_true(input string what, input logic condition);
+        checks = checks + 1;
+        if (condition !== 1'b1)
+            fail(what);
+    endtask
+
     // Rising edges are numbered from 1. Other processes wait on edge_seen, so
     // they always read the number of the edge that woke them.
     int     edge_count = 0;
-    longint edge_time [0:MAX_EDGES];
     event   edge_seen;
 
     always @(posedge ref_clk) begin
@@ -117,39 +157,106 @@ module tb_khoris_ctrl;
             $display("RESULT %s FAIL", test_name);
             $finish;
         end
-        edge_time[edge_count] = $time;
         -> edge_seen;
+    end
+
+    task automatic wait_edges(input int count);
+        repeat (count) @(edge_seen);
+        #2;
+    endtask
+
+    task automatic wait_state(input logic [3:0] want, input int limit, input string what);
+        int waited = 0;
+        while (state !== want && waited < limit) begin
+            @(edge_seen);
+            #2;
+            waited++;
+        end
+        checks = checks + 1;
+        if (state !== want)
+            fail($sformatf("%s: state %0d after %0d edges, expected %0d", what, state, waited, want));
+    endtask
+
+    // ---- Register port -------------------------------------------------------
+
+    // The port is driven from the falling edge and sampled at the rising one.
+    task automatic write_register(input logic [3:0] where, input logic [15:0] value);
+        @(negedge ref_clk);
+        addr  = where;
+        wdata = value;
+        we    = 1'b1;
+        @(edge_seen);
+        #1;
+        we    = 1'b0;
+        wdata = 16'd0;
+    endtask
+
+    task automatic read_register(input logic [3:0] where, output logic [15:0] value);
+        @(negedge ref_clk);
+        addr = where;
+        we   = 1'b0;
+        @(edge_seen);
+        #1;
+        value = rdata;
+    endtask
+
+    // ---- Divider model -------------------------------------------------------
+
+    // div_rate is in divider edges a reference cycle, 0 for a stopped divider.
+    // band_rates, when set, make the rate follow the band code.
+    real div_rate = 1.0;
+    real band_rates [0:15];
+    logic follow_band = 1'b0;
+
+    initial begin
+        div = 1'b0;
+        #3000;
+        forever begin
+            real rate;
+            rate = follow_band ? band_rates[band] : div_rate;
+            if (rate <= 0.0) begin
+                div = 1'b0;
+                #(PERIOD);
+            end else begin
+                #(PERIOD / (2.0 * rate));
+                div = ~div;
+            end
+        end
     end
 
     // ---- Detector model ------------------------------------------------------
 
-    // plan_q[k] is the bbpd output for reference edge k (1 means the ring is
-    // fast). It appears RESOLVE after the edge. In glitch mode the inputs
-    // carry the opposite value except within GLITCH of the falling edge.
-    logic plan_q     [0:MAX_EDGES];
-    logic plan_early [0:MAX_EDGES];
-    logic plan_late  [0:MAX_EDGES];
-    logic glitch         = 1'b0;
-    logic unknown_inputs = 1'b0;
+    // Every sample is classed from inj_en as the DUT sees it, and only those
+    // that the running loop will apply count. In sequence mode the m = 1
+    // samples take the next bit of m1_bits, or the default
+    // pattern when it is empty, and injected edges take the next window-miss
+    // pair of miss_bits. In ring mode the detector and the window latches
+    // follow the codes against ring_target, and the detector reads the wrong
+    // way wherever a latch is set. cal_model makes the m = 2 samples read the
+    // trim delay (coarse * TRUE_STEP + fine units) against cal_target.
+    typedef enum int {PATTERN_ALTERNATE, PATTERN_RANDOM, PATTERN_SLOW, PATTERN_FAST} pattern_t;
 
-    always @(edge_seen) begin : detector
-        int k;
-        k = edge_count;
-        #(RESOLVE);
-        if (unknown_inputs) begin
-            {bbpd_q, early, late, div} = 4'bxxxx;
-        end else if (!glitch) begin
-            {bbpd_q, early, late, div} = {plan_q[k], plan_early[k], plan_late[k], 1'b0};
-        end else begin
-            {bbpd_q, early, late, div} = {~plan_q[k], ~plan_early[k], ~plan_late[k], 1'b0};
-            #(HALF - RESOLVE - GLITCH);
-            {bbpd_q, early, late} = {plan_q[k], plan_early[k], plan_late[k]};
-            #(2 * GLITCH);
-            {bbpd_q, early, late} = {~plan_q[k], ~plan_early[k], ~plan_late[k]};
-        end
-    end
+    localparam int TRUE_STEP = 23;
 
-    // fixed-seed bit sequence
+    logic     injected_at [0:MAX_EDGES];
+    logic     drove_q     [0:MAX_EDGES];
+    logic     drove_early [0:MAX_EDGES];
+    logic     drove_late  [0:MAX_EDGES];
+    logic     m1_bits [$];
+    logic     m2_bits [$];
+    logic     miss_bits [$];
+    pattern_t pattern        = PATTERN_ALTERNATE;
+    logic     alternate_bit  = 1'b1;
+    logic     ring_mode      = 1'b0;
+    int       ring_target    = 0;
+    int       ring_window    = 40;
+    int       band_weight    = 300;
+    logic     cal_model      = 1'b0;
+    real      cal_target     = 0.0;
+    logic     glitch         = 1'b0;
+    logic     unknown_inputs = 1'b1;
+    int       m1_seen        = 0;
+
     logic [15:0] lfsr = 16'hACE1;
 
     function automatic logic random_bit();
@@ -157,94 +264,173 @@ module tb_khoris_ctrl;
         return lfsr[0];
     endfunction
 
-    task automatic plan_random(input int first, input int last);
-        for (int k = first; k <= last; k++) begin
-            plan_q[k]     = random_bit();
-            plan_early[k] = random_bit();
-            plan_late[k]  = random_bit();
+    function automatic logic pattern_bit();
+        case (pattern)
+            PATTERN_RANDOM: return random_bit();
+            PATTERN_SLOW:   return 1'b0;
+            PATTERN_FAST:   return 1'b1;
+            default: begin
+                alternate_bit = ~alternate_bit;
+                return alternate_bit;
+            end
+        endcase
+    endfunction
+
+    function automatic int units(input logic [6:0] thermometer_code, input logic [2:0] binary);
+        int total = binary;
+        for (int i = 0; i < 7; i++)
+            total += thermometer_code[i] ? 8 : 0;
+        return total;
+    endfunction
+
+    function automatic real trim_delay();
+        return real'(coarse) * TRUE_STEP + units(dtc_u, dtc_b);
+    endfunction
+
+    always @(edge_seen) begin : detector
+        int   k;
+        logic q;
+        logic early_bit;
+        logic late_bit;
+        logic m1;
+        logic m2;
+        logic running;
+        int   speed;
+        k = edge_count;
+        injected_at[k] = inj_en | dut.released;
+        #1;
+        running = (state == S_ACQUIRE) || (state == S_GEAR) || (state == S_LOCKED);
+        m1 = (k >= 2) && injected_at[k - 1] && running;
+        m2 = (k >= 3) && !injected_at[k - 1] && injected_at[k - 2] && running;
+        early_bit = 1'b0;
+        late_bit  = 1'b0;
+        if (ring_mode) begin
+            speed = int'(fine) + band_weight * int'(band);
+            q     = speed > ring_target;
+            if (injected_at[k]) begin
+                early_bit = speed < ring_target - ring_window;
+                late_bit  = speed > ring_target + ring_window;
+            end
+            if (early_bit) q = 1'b1;
+            if (late_bit)  q = 1'b0;
+        end else begin
+            if (m1) begin
+                m1_seen++;
+                q = (m1_bits.size() > 0) ? m1_bits.pop_front() : pattern_bit();
+            end else if (m2 && cal_model)
+                q = trim_delay() > cal_target;
+            else if (m2 && m2_bits.size() > 0)
+                q = m2_bits.pop_front();
+            else
+                q = random_bit();
+            if (injected_at[k] && miss_bits.size() >= 2) begin
+                early_bit = miss_bits.pop_front();
+                late_bit  = miss_bits.pop_front();
+            end
         end
-    endtask
+        drove_q[k]     = q;
+        drove_early[k] = early_bit;
+        drove_late[k]  = late_bit;
 
-    task automatic plan_run(input int first, input int count, input logic q);
-        for (int k = first; k < first + count; k++)
-            plan_q[k] = q;
-    endtask
-
-    task automatic plan_alternate(input int first, input int count, input logic q);
-        for (int k = first; k < first + count; k++)
-            plan_q[k] = q ^ logic'((k - first) % 2);
-    endtask
-
-    task automatic plan_window(input int first, input int count, input logic early_bit, input logic late_bit);
-        for (int k = first; k < first + count && k <= MAX_EDGES; k++) begin
-            plan_early[k] = early_bit;
-            plan_late[k]  = late_bit;
+        #(RESOLVE - 1);
+        if (unknown_inputs) begin
+            {bbpd_q, early, late} = 3'bxxx;
+        end else if (!glitch) begin
+            {bbpd_q, early, late} = {q, early_bit, late_bit};
+        end else begin
+            {bbpd_q, early, late} = {~q, ~early_bit, ~late_bit};
+            #(HALF - RESOLVE - GLITCH);
+            {bbpd_q, early, late} = {q, early_bit, late_bit};
+            #(2 * GLITCH);
+            {bbpd_q, early, late} = {~q, ~early_bit, ~late_bit};
         end
-    endtask
+    end
 
-    // ---- Reset ---------------------------------------------------------------
+    // the falling-edge captures must hold what the detector drove
+    logic capture_watch = 1'b0;
 
-    // release_edge is the first rising edge after reset_n rises, 0 while the
-    // reset is held. The synchroniser releases the logic after the next edge,
-    // RESET then lasts RESET_CYCLES edges, and ALIGN starts at align_edge.
-    int release_edge = 0;
-    int align_edge   = MAX_EDGES;
+    always @(negedge ref_clk) begin
+        if (capture_watch && edge_count > 0) begin
+            #1;
+            expect_equal("capture q",     dut.capture_q,     drove_q[edge_count],     !$isunknown(dut.capture_q));
+            expect_equal("capture early", dut.capture_early, drove_early[edge_count], !$isunknown(dut.capture_early));
+            expect_equal("capture late",  dut.capture_late,  drove_late[edge_count],  !$isunknown(dut.capture_late));
+        end
+    end
+
+    // ---- Timing rules --------------------------------------------------------
+
+    // Codes toward the ring, the state and the port change only at rising
+    // edges, and inj_en, hold and the delay-line codes only at falling edges,
+    // except when the reset is asserted, which is asynchronous.
+    logic monitor_on = 1'b0;
 
     always @(negedge reset_n) reset_time = $time;
 
-    task automatic reset_cycle(input int held_edges);
-        reset_n      = 1'b0;
-        release_edge = 0;
-        align_edge   = MAX_EDGES;
-        repeat (held_edges) @(edge_seen);
+    wire [46:0] rising_outputs  = {fine, band, state, div_rst, fast_settle, ratio, locked, loss_of_lock,
+                                   cal_fail, rdata};
+    wire [12:0] falling_outputs = {coarse, dtc_b, dtc_u, inj_en, hold};
+
+    always @(rising_outputs) begin
+        if (monitor_on && $time != reset_time && $time % PERIOD != HALF)
+            fail("a rising-edge output changed away from a rising edge");
+    end
+
+    always @(falling_outputs) begin
+        if (monitor_on && $time != reset_time && $time % PERIOD != 0)
+            fail("inj_en, hold or a delay-line code changed away from a falling edge");
+    end
+
+    // Icarus reads $isunknown of a concatenation as unknown, so each vector
+    // is tested alone.
+    always @(rising_outputs, falling_outputs) begin
+        if (monitor_on && ($isunknown(rising_outputs) || $isunknown(falling_outputs)))
+            fail($sformatf("an output is unknown: %b %b", rising_outputs, falling_outputs));
+    end
+
+    // ---- Start-up ------------------------------------------------------------
+
+    // Unknown inputs until the reset is asserted, then the reset is released
+    // between edges. The synchroniser lets the logic go after two edges.
+    task automatic power_up();
+        {bbpd_q, early, late} = 3'bxxx;
+        {addr, wdata, we}     = 'x;
+        reset_n               = 1'bx;
+        #1;
+        reset_n = 1'b0;
+        #1;
+        monitor_on = 1'b1;
+        check_reset_values("after reset assertion");
+        expect_equal("rdata after reset assertion", rdata, 0, !$isunknown(rdata));
+        {addr, wdata, we} = '0;
+        repeat (3) @(edge_seen);
         @(negedge ref_clk);
         #(RELEASE);
         reset_n        = 1'b1;
         unknown_inputs = 1'b0;
-        release_edge   = edge_count + 1;
-        align_edge     = release_edge + 1 + RESET_CYCLES;
+        wait_edges(3);
     endtask
 
-    task automatic wait_edge(input int n);
-        while (edge_count < n) @(edge_seen);
-        #2;
+    // forced codes straight to ALIGN at the tracking shift given
+    task automatic start_forced(input int tracking, input logic [15:0] flags);
+        write_register(A_CTRL, control_word(FORCED | flags, tracking));
+        if (SETTLE_CYCLES > 0)
+            wait_state(S_ALIGN, SETTLE_CYCLES + 2, "ALIGN after SETTLE");
+        expect_equal("state after the start", state, S_ALIGN, !$isunknown(state));
     endtask
 
-    // ---- Scoreboard ----------------------------------------------------------
-
-    // Integrator model in units of 1/64 LSB. The sample about edge k is
-    // captured on the falling edge after it and applied at edge k + 1, when
-    // edge k - 1 was injected. ALIGN makes edge align_edge + 1 the first
-    // injected edge, so the first decision lands at edge align_edge + 3.
-    // The gain starts at 1 LSB and halves after every gear_hits window hits
-    // in a row until it reaches the tracking gain.
-    int         model_acc   = 0;
-    int         model_sigma = 0;
-    int         model_fine  = 0;
-    int         model_shift = 0;
-    int         model_hits  = 0;
-    logic [3:0] model_state = S_RESET;
-
-    function automatic int tracking_of(input logic [2:0] shift);
-        return (shift > 3'd6) ? 6 : int'(shift);
-    endfunction
-
-    wire [33:0] all_outputs = {fine, band, coarse, dtc_b, dtc_u, inj_en, hold, div_rst, state};
-
-    task automatic check_reset_values(input string when);
-        expect_equal({when, " fine"},       fine,           FINE_MID,          !$isunknown(fine));
-        expect_equal({when, " band"},       band,           BAND_MID,          !$isunknown(band));
-        expect_equal({when, " coarse"},     coarse,         COARSE_MID,        !$isunknown(coarse));
-        expect_equal({when, " dtc_b"},      dtc_b,          TRIM_MID[2:0],     !$isunknown(dtc_b));
-        expect_equal({when, " dtc_u"},      dtc_u,          7'b000_1111,       !$isunknown(dtc_u));
-        expect_equal({when, " inj_en"},     inj_en,         0,                 !$isunknown(inj_en));
-        expect_equal({when, " hold"},       hold,           1,                 !$isunknown(hold));
-        expect_equal({when, " div_rst"},    div_rst,        1,                 !$isunknown(div_rst));
-        expect_equal({when, " state"},      state,          S_RESET,           !$isunknown(state));
-        expect_equal({when, " capture q"},  dut.capture_q,  0,                 !$isunknown(dut.capture_q));
-        expect_equal({when, " capture m1"}, dut.capture_m1, 0,                 !$isunknown(dut.capture_m1));
-        expect_equal({when, " integrator"}, dut.integ,      {FINE_MID, 6'd0},  !$isunknown(dut.integ));
+    // alternating decisions reverse every time, so LOCKED follows ALIGN at
+    // tracking shift 0 after five decisions
+    task automatic lock_forced(input logic [15:0] flags);
+        pattern = PATTERN_ALTERNATE;
+        start_forced(0, flags);
+        wait_state(S_LOCKED, 12, "LOCKED at tracking shift 0");
     endtask
+
+    // ---- Tests ---------------------------------------------------------------
+
+
+    // ---- Checks and models ---------------------------------------------------
 
     function automatic logic [6:0] thermometer(input logic [2:0] level);
         logic [6:0] code;
@@ -253,145 +439,390 @@ module tb_khoris_ctrl;
         return code;
     endfunction
 
-    task automatic model_reset();
-        model_acc   = int'(fine_preset) * 64;
-        model_sigma = 0;
-        model_shift = 0;
-        model_hits  = 0;
+    task automatic check_reset_values(input string when);
+        expect_equal({when, " fine"},         fine,         FINE_PRESET,              !$isunknown(fine));
+        expect_equal({when, " band"},         band,         BAND_PRESET,              !$isunknown(band));
+        expect_equal({when, " coarse"},       coarse,       COARSE_PRESET,            !$isunknown(coarse));
+        expect_equal({when, " dtc_b"},        dtc_b,        TRIM_PRESET[2:0],         !$isunknown(dtc_b));
+        expect_equal({when, " dtc_u"},        dtc_u,        thermometer(TRIM_PRESET[5:3]), !$isunknown(dtc_u));
+        expect_equal({when, " inj_en"},       inj_en,       0,                        !$isunknown(inj_en));
+        expect_equal({when, " hold"},         hold,         1,                        !$isunknown(hold));
+        expect_equal({when, " div_rst"},      div_rst,      1,                        !$isunknown(div_rst));
+        expect_equal({when, " fast_settle"},  fast_settle,  0,                        !$isunknown(fast_settle));
+        expect_equal({when, " ratio"},        ratio,        32,                       !$isunknown(ratio));
+        expect_equal({when, " state"},        state,        S_RESET,                  !$isunknown(state));
+        expect_equal({when, " locked"},       locked,       0,                        !$isunknown(locked));
+        expect_equal({when, " loss_of_lock"}, loss_of_lock, 0,                        !$isunknown(loss_of_lock));
+        expect_equal({when, " cal_fail"},     cal_fail,     0,                        !$isunknown(cal_fail));
+        expect_equal({when, " rdata known"},  $isunknown(rdata), 0,                   1'b1);
     endtask
 
-    // one decision and its window bits, applied with the gain before the edge
-    task automatic model_decide(input int k);
-        int step;
-        step      = 64 >> model_shift;
-        model_acc = model_acc + (plan_q[k] ? -step : step);
-        if (model_acc < 0)        model_acc = 0;
-        if (model_acc > 511 * 64) model_acc = 511 * 64;
+    // the sample applied at edge n is that of edge n - 1
+    function automatic logic applied_m1(input int n);
+        return (n >= 3) && injected_at[n - 2];
+    endfunction
 
-        if (model_state == S_LOCKED)
-            return;
-        if (plan_early[k] || plan_late[k]) begin
-            model_hits = 0;
-        end else begin
-            model_hits = model_hits + 1;
-            if (model_hits >= gear_hits) begin
-                model_hits = 0;
-                if (model_shift < tracking_of(gain_shift))
-                    model_shift = model_shift + 1;
-                model_state = (model_shift == tracking_of(gain_shift)) ? S_LOCKED : S_GEAR;
-            end
+    function automatic logic applied_m2(input int n);
+        return (n >= 4) && !injected_at[n - 2] && injected_at[n - 3];
+    endfunction
+
+    // The band of the last ALIGN, taken by the scoreboard of the start.
+    int align_edge = 0;
+
+    always @(edge_seen) begin
+        #2;
+        if (state == S_ALIGN)
+            align_edge = edge_count;
+    end
+
+    // ---- Reset and registers -------------------------------------------------
+
+    // Outputs at the parameter values as soon as the reset is asserted with
+    // unknown inputs, held through RESET without a write, and again after an
+    // asynchronous reset in the middle of a locked run.
+    task automatic test_reset();
+        power_up();
+        repeat (300) begin
+            wait_edges(1);
+            expect_equal("state without enable", state, S_RESET, !$isunknown(state));
+            expect_equal("hold without enable",  hold,  1,       !$isunknown(hold));
         end
-    endtask
+        lock_forced(16'd0);
+        wait_edges(20);
 
-    always @(edge_seen) begin : scoreboard
-        int     n;
-        int     total;
-        logic   rst;
-        string  at;
-        n = edge_count;
+        #(3300);
+        unknown_inputs = 1'b1;
+        reset_n        = 1'b0;
         #1;
-        at  = $sformatf("edge %0d", n);
-        rst = (release_edge == 0 || n < release_edge + 2);
+        check_reset_values("after an asynchronous reset");
+        repeat (2) @(edge_seen);
+        @(negedge ref_clk);
+        #(RELEASE);
+        reset_n        = 1'b1;
+        unknown_inputs = 1'b0;
+        wait_edges(3);
+        check_reset_values("after the second release");
+        lock_forced(16'd0);
+        min_checks = 600;
+    endtask
 
-        if (rst) begin
-            model_reset();
-            model_state = S_RESET;
-            check_reset_values(at);
-        end else begin
-            if (n <= align_edge) begin
-                model_reset();
-                model_state = (n < align_edge) ? S_RESET : S_ALIGN;
-            end else if (n == align_edge + 1) begin
-                model_state = S_ACQUIRE;
-            end else if (n >= align_edge + 3) begin
-                model_decide(n - 1);
+    task automatic test_registers();
+        logic [15:0] value;
+        logic [15:0] word;
+        power_up();
+
+        // reset values
+        read_register(A_CTRL, value);
+        expect_equal("CTRL at reset", value, 16'h5040, !$isunknown(value));
+        read_register(A_STATUS, value);
+        expect_equal("STATUS at reset", value, 0, !$isunknown(value));
+        read_register(A_BAND, value);
+        expect_equal("BAND at reset", value, BAND_PRESET, !$isunknown(value));
+        read_register(A_FINE, value);
+        expect_equal("FINE at reset", value, FINE_PRESET, !$isunknown(value));
+        read_register(A_TRIM, value);
+        expect_equal("TRIM at reset", value, {COARSE_PRESET, TRIM_PRESET}, !$isunknown(value));
+        read_register(A_COUNT, value);
+        expect_equal("BIST_COUNT at reset", value, 0, !$isunknown(value));
+        read_register(A_DENSITY, value);
+        expect_equal("BIST_DENSITY at reset", value, 0, !$isunknown(value));
+        for (int where = 7; where < 16; where++) begin
+            read_register(4'(where), value);
+            expect_equal($sformatf("register %0d", where), value, 0, !$isunknown(value));
+        end
+
+        // CTRL fields without enable, bit 15 spare
+        word = 16'h8000 | 16'(21 << 1) | HALF_RATE | CAL_EN | FORCE_BAND | 16'(6 << 12);
+        write_register(A_CTRL, word);
+        read_register(A_CTRL, value);
+        expect_equal("CTRL read back", value, word & 16'h7FFF, !$isunknown(value));
+        expect_equal("ratio from CTRL", ratio, 21, !$isunknown(ratio));
+        expect_equal("state after a write without enable", state, S_RESET, !$isunknown(state));
+
+        // codes
+        write_register(A_BAND, 16'd9);
+        expect_equal("band after its write", band, 9, !$isunknown(band));
+        read_register(A_BAND, value);
+        expect_equal("BAND read back", value, 9, !$isunknown(value));
+        write_register(A_FINE, 16'd777);
+        wait_edges(2);
+        expect_equal("fine in RESET after its write", fine, 777, !$isunknown(fine));
+        read_register(A_FINE, value);
+        expect_equal("FINE read back", value, 777, !$isunknown(value));
+        write_register(A_FINE, 16'hFFFF);
+        wait_edges(2);
+        read_register(A_FINE, value);
+        expect_equal("FINE of all ones", value, 1023, !$isunknown(value));
+        write_register(A_TRIM, {6'd0, 4'd5, 6'd17});
+        read_register(A_TRIM, value);
+        expect_equal("TRIM read back", value, {4'd5, 6'd17}, !$isunknown(value));
+        @(negedge ref_clk);
+        #1;
+        expect_equal("coarse after its write", coarse, 5, !$isunknown(coarse));
+        expect_equal("dtc_b after its write",  dtc_b,  1, !$isunknown(dtc_b));
+        expect_equal("dtc_u after its write",  dtc_u,  7'b000_0011, !$isunknown(dtc_u));
+
+        // read-only registers
+        write_register(A_STATUS, 16'hFFFF);
+        write_register(A_COUNT, 16'hFFFF);
+        write_register(A_DENSITY, 16'hFFFF);
+        read_register(A_STATUS, value);
+        expect_equal("STATUS after a write", value, 0, !$isunknown(value));
+        read_register(A_COUNT, value);
+        expect_equal("BIST_COUNT after a write", value, 0, !$isunknown(value));
+        read_register(A_DENSITY, value);
+        expect_equal("BIST_DENSITY after a write", value, 0, !$isunknown(value));
+
+        // STATUS carries the state
+        write_register(A_CTRL, control_word(FORCED, 0));
+        wait_edges(SETTLE_CYCLES + 2);
+        read_register(A_STATUS, value);
+        expect_equal("STATUS state field in ACQUIRE", value[11:8], S_ACQUIRE, !$isunknown(value));
+        min_checks = 30;
+    endtask
+
+    // ---- Sequencer -----------------------------------------------------------
+
+    task automatic test_sequence();
+        int settle;
+        power_up();
+
+        // the whole search path
+        write_register(A_CTRL, control_word(ENABLE, 5));
+        settle = 0;
+        while (state == S_SETTLE) begin
+            settle++;
+            expect_equal("hold in SETTLE", hold, 1, 1'b1);
+            expect_equal("div_rst in SETTLE", div_rst, 1, 1'b1);
+            expect_equal("inj_en in SETTLE", inj_en, 0, 1'b1);
+            wait_edges(1);
+        end
+        expect_equal("edges in SETTLE", settle, SETTLE_CYCLES, 1'b1);
+        expect_equal("state after SETTLE", state, S_BAND, !$isunknown(state));
+        expect_equal("band at the start of BAND", band, 0, !$isunknown(band));
+        expect_equal("fine in BAND", fine, 512, !$isunknown(fine));
+        expect_equal("div_rst in BAND", div_rst, 0, !$isunknown(div_rst));
+        wait_edges(1);
+        expect_equal("hold in BAND", hold, 0, !$isunknown(hold));
+        expect_equal("inj_en in BAND", inj_en, 0, !$isunknown(inj_en));
+
+        // enable cleared returns to RESET at the write
+        write_register(A_CTRL, control_word(16'd0, 5));
+        expect_equal("state after enable cleared", state, S_RESET, !$isunknown(state));
+        wait_edges(1);
+        expect_equal("hold after enable cleared", hold, 1, !$isunknown(hold));
+
+        // forced band passes over BAND
+        write_register(A_CTRL, control_word(ENABLE | FORCE_BAND, 5));
+        wait_edges(SETTLE_CYCLES);
+        expect_equal("state after SETTLE with the band forced", state, S_FINE, !$isunknown(state));
+        expect_equal("fast_settle in FINE", fast_settle, 1, !$isunknown(fast_settle));
+        write_register(A_CTRL, control_word(16'd0, 5));
+
+        // both forced go straight to ALIGN
+        write_register(A_CTRL, control_word(FORCED, 5));
+        wait_edges(SETTLE_CYCLES);
+        expect_equal("state after SETTLE with both forced", state, S_ALIGN, !$isunknown(state));
+        wait_edges(1);
+        expect_equal("state after ALIGN", state, S_ACQUIRE, !$isunknown(state));
+
+        // a start in any state but RESET is ignored
+        write_register(A_CTRL, control_word(ENABLE, 5));
+        expect_equal("state after a second enable", state, S_ACQUIRE, !$isunknown(state));
+        min_checks = 12 + 3 * SETTLE_CYCLES;
+    endtask
+
+    // ---- Band search ---------------------------------------------------------
+
+    // Divider rates of 0.5 + 0.09 * band edges a cycle put band 6 nearer to
+    // 256 counts than band 5, rates 0.03 higher put band 5 nearer.
+    task automatic test_band();
+        string  name;
+        int     want;
+        int     last_trial;
+        int     edges;
+        int     start;
+        if (!$value$plusargs("band+%s", name)) begin
+            fail("band test needs +band+above, below, bottom or top");
+            return;
+        end
+        for (int b = 0; b < 16; b++) begin
+            if (name == "above")       band_rates[b] = 0.50 + 0.09 * b;
+            else if (name == "below")  band_rates[b] = 0.53 + 0.09 * b;
+            else if (name == "bottom") band_rates[b] = 1.05 + 0.09 * b;
+            else                       band_rates[b] = 0.30 + 0.03 * b;
+        end
+        if (name == "above")       begin want = 6;  last_trial = 6;  end
+        else if (name == "below")  begin want = 5;  last_trial = 6;  end
+        else if (name == "bottom") begin want = 0;  last_trial = 0;  end
+        else if (name == "top")    begin want = 15; last_trial = 15; end
+        else begin
+            fail({"unknown band case ", name});
+            return;
+        end
+        follow_band = 1'b1;
+        power_up();
+        write_register(A_CTRL, control_word(ENABLE | FORCE_FINE, 5));
+        wait_state(S_BAND, SETTLE_CYCLES + 2, "BAND after SETTLE");
+        start = edge_count;
+        edges = 0;
+        while (state == S_BAND) begin
+            expect_equal("band during the search", band, (edge_count - start) / 272, !$isunknown(band));
+            expect_equal("fine during the search", fine, 512, 1'b1);
+            expect_equal("inj_en during the search", inj_en, 0, 1'b1);
+            expect_equal("div_rst during the search", div_rst, 0, 1'b1);
+            edges++;
+            wait_edges(1);
+        end
+        expect_equal("edges in BAND", edges, 272 * (last_trial + 1), 1'b1);
+        expect_equal("band found", band, want, !$isunknown(band));
+        expect_equal("state after BAND with the fine forced", state, S_ALIGN, !$isunknown(state));
+        $display("band case %s: band %0d after %0d edges", name, band, edges);
+        min_checks = 400;
+    endtask
+
+    // ---- Fine search ---------------------------------------------------------
+
+    // The ring model runs at fine + 300 * band against ring_target, and its
+    // detector reads the wrong way outside the +-40 window, so only the
+    // window latches steer the search there.
+    task automatic test_fine();
+        string name;
+        int    want_fine;
+        int    want_band;
+        int    code;
+        int    bit_index;
+        int    fine_edges;
+        int    phase;
+        int    trial_band;
+        int    steps;
+        logic  stop_expected;
+        if (!$value$plusargs("fine+%s", name)) begin
+            fail("fine test needs +fine+search, up, down or range");
+            return;
+        end
+        stop_expected = 1'b0;
+        if (name == "search")     begin ring_target = 3 * 300 + 417; want_band = 3; want_fine = 417; end
+        else if (name == "up")    begin ring_target = 2000;          want_band = 4; want_fine = 800; end
+        else if (name == "down")  begin ring_target = 850;           want_band = 2; want_fine = 250; end
+        else if (name == "range") begin ring_target = 3 * 300 + 3000; want_band = 5; want_fine = 1023;
+                                        stop_expected = 1'b1; end
+        else begin
+            fail({"unknown fine case ", name});
+            return;
+        end
+        ring_mode = 1'b1;
+        power_up();
+        write_register(A_CTRL, control_word(ENABLE | FORCE_BAND, 5));
+        wait_state(S_FINE, SETTLE_CYCLES + 2, "FINE after SETTLE");
+
+        // trial by trial against a model of the search
+        fine_edges = 0;
+        code       = 512;
+        bit_index  = 9;
+        phase      = 0;
+        trial_band = band;
+        steps      = 0;
+        while (state == S_FINE) begin
+            expect_equal($sformatf("trial code at phase %0d", phase), fine, code, !$isunknown(fine));
+            expect_equal("fast_settle in FINE", fast_settle, 1, !$isunknown(fast_settle));
+            expect_equal($sformatf("div_rst at phase %0d", phase), div_rst, phase == 1, !$isunknown(div_rst));
+            @(negedge ref_clk);
+            #1;
+            expect_equal($sformatf("hold at phase %0d", phase), hold, phase == 1, !$isunknown(hold));
+            expect_equal($sformatf("inj_en at phase %0d", phase), inj_en, phase == 2, !$isunknown(inj_en));
+            wait_edges(1);
+            fine_edges++;
+            phase = (phase + 1) % 4;
+            if (phase == 0) begin
+                if (code + 300 * trial_band > ring_target)
+                    code = code & ~(1 << bit_index);
+                if (bit_index > 0) begin
+                    bit_index--;
+                    code = code | (1 << bit_index);
+                end else begin
+                    expect_equal("band after a search at a fine end", band,
+                                 (steps == 2) ? trial_band : (code == 0) ? trial_band - 1
+                                 : (code == 1023) ? trial_band + 1 : trial_band, 1'b1);
+                    if (code == 0 || code == 1023) steps++;
+                    bit_index  = 9;
+                    code       = 512;
+                    trial_band = band;
+                end
             end
-            total       = model_sigma + model_acc % 64;
-            model_fine  = model_acc / 64 + total / 64;
-            model_sigma = (n <= align_edge) ? 0 : total % 64;
-
-            expect_equal({at, " integrator"}, dut.integ, model_acc, !$isunknown(dut.integ));
-            expect_equal({at, " fine"},       fine,      model_fine, !$isunknown(fine));
-            expect_equal({at, " band"},       band,      band_preset, !$isunknown(band));
-            expect_equal({at, " state"},      state,     model_state, !$isunknown(state));
-            expect_equal({at, " gain shift"}, dut.shift, model_shift, !$isunknown(dut.shift));
-            expect_equal({at, " hold"},       hold,      n <= align_edge + 1, !$isunknown(hold));
-            expect_equal({at, " div_rst"},    div_rst,   n <= align_edge, !$isunknown(div_rst));
-            expect_equal({at, " inj_en"},     inj_en,    n > align_edge,  !$isunknown(inj_en));
-            expect_equal({at, " capture m1"}, dut.capture_m1, n >= align_edge + 2, !$isunknown(dut.capture_m1));
-            expect_equal({at, " capture q"},  dut.capture_q,  plan_q[n - 1], !$isunknown(dut.capture_q));
-            expect_equal({at, " sample early"}, dut.sample_early, plan_early[n - 1], !$isunknown(dut.sample_early));
-            expect_equal({at, " sample late"},  dut.sample_late,  plan_late[n - 1],  !$isunknown(dut.sample_late));
         end
-
-        #(HALF);
-        if (release_edge != 0 && n >= release_edge + 2) begin
-            at = $sformatf("falling edge after edge %0d", n);
-            expect_equal({at, " hold"},    hold,    n <= align_edge, !$isunknown(hold));
-            expect_equal({at, " div_rst"}, div_rst, n <= align_edge, !$isunknown(div_rst));
-            expect_equal({at, " coarse"},  coarse,  coarse_preset, !$isunknown(coarse));
-            expect_equal({at, " dtc_b"},   dtc_b,   trim_fine_preset[2:0], !$isunknown(dtc_b));
-            expect_equal({at, " dtc_u"},   dtc_u,   thermometer(trim_fine_preset[5:3]), !$isunknown(dtc_u));
-            expect_equal({at, " capture q"},     dut.capture_q,     plan_q[n],     !$isunknown(dut.capture_q));
-            expect_equal({at, " capture early"}, dut.capture_early, plan_early[n], !$isunknown(dut.capture_early));
-            expect_equal({at, " capture late"},  dut.capture_late,  plan_late[n],  !$isunknown(dut.capture_late));
+        expect_equal("fine after the search", fine, want_fine, !$isunknown(fine));
+        expect_equal("band after the search", band, want_band, !$isunknown(band));
+        expect_equal("edges in FINE", fine_edges, 40 * (1 + (want_band > 3 ? want_band - 3 : 3 - want_band)), 1'b1);
+        expect_equal("fast_settle after FINE", fast_settle, 0, !$isunknown(fast_settle));
+        if (stop_expected) begin
+            logic [15:0] status;
+            expect_equal("state after a range error", state, S_RESET, !$isunknown(state));
+            expect_equal("range_error", dut.range_error, 1, !$isunknown(dut.range_error));
+            read_register(A_STATUS, status);
+            expect_equal("STATUS range_error", status[3], 1, !$isunknown(status));
+            expect_equal("fine back at the FINE register in RESET", fine, FINE_PRESET, !$isunknown(fine));
+            repeat (50) begin
+                wait_edges(1);
+                expect_equal("inj_en after a range error", inj_en, 0, 1'b1);
+                expect_equal("hold after a range error", hold, 1, 1'b1);
+                expect_equal("state after a range error", state, S_RESET, 1'b1);
+            end
+        end else begin
+            expect_equal("state after FINE", state, S_ALIGN, !$isunknown(state));
+            expect_equal("integrator after FINE", dut.integ, want_fine * 64, !$isunknown(dut.integ));
         end
-    end
+        $display("fine case %s: band %0d fine %0d after %0d edges", name, band, fine, fine_edges);
+        min_checks = 200;
+    endtask
 
-    // ---- Timing rules --------------------------------------------------------
+    // ---- ALIGN and the first decisions ---------------------------------------
 
-    // Codes toward the ring and inj_en change only at rising edges, and
-    // delay-line codes only at falling edges, except when the reset is
-    // asserted. hold and div_rst rise only on the reset's assertion, which
-    // is asynchronous. div_rst falls only at rising edges and hold only at
-    // falling edges.
-    logic monitor_on = 1'b0;
-
-    always @(fine, band, inj_en, state) begin
-        if (monitor_on && $time != reset_time && $time % PERIOD != HALF)
-            fail("fine, band, inj_en or state changed away from a rising edge");
-    end
-
-    always @(coarse, dtc_b, dtc_u) begin
-        if (monitor_on && $time != reset_time && $time % PERIOD != 0)
-            fail("a delay-line code changed away from a falling edge");
-    end
-
-    always @(posedge hold) begin
-        if (monitor_on && $time != reset_time)
-            fail("hold rose away from a reset assertion");
-    end
-
-    always @(negedge hold) begin
-        if (monitor_on && $time % PERIOD != 0)
-            fail("hold fell away from a falling edge");
-    end
-
-    always @(posedge div_rst) begin
-        if (monitor_on && $time != reset_time)
-            fail("div_rst rose away from a reset assertion");
-    end
-
-    always @(negedge div_rst) begin
-        if (monitor_on && $time % PERIOD != HALF)
-            fail("div_rst fell away from a rising edge");
-    end
-
-    always @(all_outputs) begin
-        if (monitor_on && $isunknown(all_outputs))
-            fail($sformatf("an output is unknown: %b", all_outputs));
-    end
-
-    // transitions of the start signals, for the ALIGN test
-    int     hold_rises = 0, hold_falls = 0, div_rises = 0, div_falls = 0, inj_rises = 0, inj_falls = 0;
+    int     hold_falls = 0, div_falls = 0, inj_rises = 0;
     longint hold_fall_time, div_fall_time, inj_rise_time;
 
-    always @(posedge hold)    if (monitor_on) hold_rises++;
     always @(negedge hold)    if (monitor_on) begin hold_falls++; hold_fall_time = $time; end
-    always @(posedge div_rst) if (monitor_on) div_rises++;
     always @(negedge div_rst) if (monitor_on) begin div_falls++;  div_fall_time  = $time; end
     always @(posedge inj_en)  if (monitor_on) begin inj_rises++;  inj_rise_time  = $time; end
-    always @(negedge inj_en)  if (monitor_on) inj_falls++;
+
+    task automatic test_align();
+        int a;
+        power_up();
+        m1_bits = '{1, 1, 1, 1, 1, 1, 1, 1};
+        pattern = PATTERN_FAST;
+        start_forced(0, 16'd0);
+        a = edge_count;
+
+        // the divider is held through the falling edge inside ALIGN and let
+        // go at the restart edge, where the ring is still held; hold and
+        // inj_en change at the falling edge after it
+        expect_equal("div_rst at the edge that starts ALIGN", div_rst, 1, !$isunknown(div_rst));
+        #(HALF);
+        expect_equal("div_rst after the falling edge inside ALIGN", div_rst, 1, !$isunknown(div_rst));
+        expect_equal("hold after the falling edge inside ALIGN", hold, 1, !$isunknown(hold));
+        expect_equal("inj_en after the falling edge inside ALIGN", inj_en, 0, !$isunknown(inj_en));
+        wait_edges(1);
+        expect_equal("state at the restart edge", state, S_ACQUIRE, !$isunknown(state));
+        expect_equal("div_rst at the restart edge", div_rst, 0, !$isunknown(div_rst));
+        expect_equal("hold at the restart edge", hold, 1, !$isunknown(hold));
+        expect_equal("inj_en at the restart edge", inj_en, 0, !$isunknown(inj_en));
+        @(negedge ref_clk);
+        #1;
+        expect_equal("hold after the next falling edge", hold, 0, !$isunknown(hold));
+        expect_equal("inj_en after the next falling edge", inj_en, 1, !$isunknown(inj_en));
+
+        // nothing before the sample of edge a + 2 moves the integrator
+        for (int n = a + 2; n <= a + 6; n++) begin
+            wait_edges(1);
+            expect_equal($sformatf("integrator at edge ALIGN + %0d", n - a), dut.integ,
+                         (n <= a + 2) ? FINE_PRESET * 64 : (FINE_PRESET - (n - a - 2)) * 64, !$isunknown(dut.integ));
+            expect_equal($sformatf("m = 1 flag after edge ALIGN + %0d", n - a), dut.capture_m1, n >= a + 2, 1'b1);
+        end
+        expect_once("hold fall",    hold_falls, hold_fall_time, (a + 1) * PERIOD);
+        expect_once("div_rst fall", div_falls,  div_fall_time,  a * PERIOD + HALF);
+        expect_once("inj_en rise",  inj_rises,  inj_rise_time,  (a + 1) * PERIOD);
+        min_checks = 25;
+    endtask
 
     task automatic expect_once(input string what, input int count, input longint got, input longint want);
         checks = checks + 1;
@@ -401,384 +832,642 @@ module tb_khoris_ctrl;
             fail($sformatf("%s at %0d ps, expected %0d ps", what, got, want));
     endtask
 
-    // ---- Tests ---------------------------------------------------------------
+    // ---- Integrator ----------------------------------------------------------
 
-    task automatic set_presets(input int fine_code, input int band_code, input int coarse_code,
-                               input int trim_code, input int shift, input int hits);
-        fine_preset      = 9'(fine_code);
-        band_preset      = 4'(band_code);
-        coarse_preset    = 4'(coarse_code);
-        trim_fine_preset = 6'(trim_code);
-        gain_shift       = 3'(shift);
-        gear_hits        = 4'(hits);
-    endtask
-
-    task automatic start_reset();
-        #1;
-        reset_n = 1'b0;
-        #1;
-        monitor_on = 1'b1;
-    endtask
-
-    task automatic restart_reset();
-        #(3300);
-        reset_n      = 1'b0;
-        release_edge = 0;
-    endtask
-
-    // Outputs known and at mid scale as soon as the reset is asserted, with
-    // unknown detector inputs, and again on an asynchronous reset mid-cycle.
-    task automatic test_reset();
-        set_presets(300, 3, 11, 45, 0, 8);
-        unknown_inputs = 1'b1;
-        plan_random(1, MAX_EDGES);
-        start_reset();
-        check_reset_values("after reset assertion");
-        reset_cycle(3);
-        wait_edge(align_edge + 30);
-
-        #(3300);
-        unknown_inputs = 1'b1;
-        reset_n        = 1'b0;
-        release_edge   = 0;
-        #1;
-        check_reset_values("after asynchronous reset");
-        reset_cycle(2);
-        wait_edge(align_edge + 30);
-        checks = checks + 1;
-        if (state != S_ACQUIRE && state != S_LOCKED)
-            fail($sformatf("state %0d after the second release, expected ACQUIRE or LOCKED", state));
-        min_checks = 500;
-    endtask
-
-    // hold and div_rst against the reference edges, then the first decision
-    // that counts
-    task automatic test_align();
-        set_presets(200, 5, 9, 21, 0, 8);
-        plan_random(1, MAX_EDGES);
-        start_reset();
-        reset_cycle(3);
-
-        // The samples up to the restart edge are slow and the rest fast, so
-        // a sample of the held ring taken as a decision shows in fine.
-        plan_run(release_edge, align_edge + 2 - release_edge, 1'b0);
-        plan_run(align_edge + 2, 60, 1'b1);
-
-        // The first m = 1 sample is that of edge align_edge + 2, applied at
-        // the edge after it, and nothing before it may move the integrator.
-        // The restart edge reaches the multiplexer after the logic sees it,
-        // so div_rst must hold through the falling edge inside ALIGN and let
-        // go at the restart edge itself, and hold must still be high at that
-        // edge and let go half a period later.
-        for (int n = align_edge; n <= align_edge + 3; n++) begin
-            wait_edge(n);
-            expect_equal($sformatf("integrator at edge %0d", n), dut.integ,
-                         (n <= align_edge + 2) ? 200 * 64 : 199 * 64, !$isunknown(dut.integ));
-            expect_equal($sformatf("m = 1 flag after edge %0d", n), dut.capture_m1,
-                         n >= align_edge + 2, !$isunknown(dut.capture_m1));
-            if (n == align_edge) begin
-                expect_equal("div_rst at the edge that starts ALIGN", div_rst, 1, !$isunknown(div_rst));
-                #(HALF);
-                expect_equal("div_rst after the falling edge inside ALIGN", div_rst, 1, !$isunknown(div_rst));
-                #(HALF - 3);
-                expect_equal("div_rst just before the restart edge", div_rst, 1, !$isunknown(div_rst));
-                expect_equal("inj_en just before the restart edge", inj_en, 0, !$isunknown(inj_en));
-            end
-            if (n == align_edge + 1) begin
-                expect_equal("state at the restart edge", state, S_ACQUIRE, !$isunknown(state));
-                expect_equal("inj_en at the restart edge", inj_en, 1, !$isunknown(inj_en));
-                expect_equal("div_rst at the restart edge", div_rst, 0, !$isunknown(div_rst));
-                expect_equal("hold at the restart edge", hold, 1, !$isunknown(hold));
-                #(HALF - 3);
-                expect_equal("hold just before the falling edge", hold, 1, !$isunknown(hold));
-                #2;
-                expect_equal("hold just after the falling edge", hold, 0, !$isunknown(hold));
-            end
-        end
-        wait_edge(align_edge + 60);
-
-        expect_equal("hold rises after the reset", hold_rises, 0, 1'b1);
-        expect_equal("div_rst rises after the reset", div_rises, 0, 1'b1);
-        expect_once("hold fall",    hold_falls, hold_fall_time, edge_time[align_edge + 1] + HALF);
-        expect_once("div_rst fall", div_falls,  div_fall_time,  edge_time[align_edge + 1]);
-        expect_once("inj_en rise",  inj_rises,  inj_rise_time,  edge_time[align_edge + 1]);
-        expect_equal("div_rst fall against the inj_en rise", div_fall_time, inj_rise_time, 1'b1);
-        expect_equal("inj_en falls", inj_falls, 0, 1'b1);
-        expect_equal("ALIGN edge counted from the release", align_edge,
-                     release_edge + 1 + RESET_CYCLES, 1'b1);
-        expect_equal("fine at the end", fine, 200 - 58, !$isunknown(fine));
-        min_checks = 200;
-    endtask
-
-    // a run of slow decisions raises fine by one LSB each, fast ones lower it
+    // slow decisions raise fine one LSB each and fast ones lower it
     task automatic test_sign();
-        set_presets(200, 8, 8, 32, 0, 8);
-        plan_random(1, MAX_EDGES);
-        start_reset();
-        reset_cycle(3);
-        plan_run(align_edge + 2, 20, 1'b0);
-        plan_run(align_edge + 22, 30, 1'b1);
-        wait_edge(align_edge + 22);
-        expect_equal("fine after 20 slow decisions", fine, 220, !$isunknown(fine));
-        wait_edge(align_edge + 52);
-        expect_equal("fine after 30 fast decisions", fine, 190, !$isunknown(fine));
-        wait_edge(align_edge + 80);
-        min_checks = 200;
+        power_up();
+        for (int j = 0; j < 20; j++) m1_bits.push_back(1'b0);
+        for (int j = 0; j < 30; j++) m1_bits.push_back(1'b1);
+        pattern = PATTERN_RANDOM;
+        start_forced(5, 16'd0);
+        wait_edges(2 + 20);
+        expect_equal("fine after 20 slow decisions", fine, FINE_PRESET + 20, !$isunknown(fine));
+        wait_edges(30);
+        expect_equal("fine after 30 fast decisions", fine, FINE_PRESET - 10, !$isunknown(fine));
+        expect_equal("state after a single reversal", state, S_ACQUIRE, !$isunknown(state));
+        min_checks = 5;
     endtask
 
-    // 16 slow decisions in LOCKED at several tracking gains, the code 7
-    // acting as 6
-    task automatic test_gain();
-        int shifts [4] = '{2, 5, 6, 7};
-        int added;
-        start_reset();
-        foreach (shifts[i]) begin
-            set_presets(200, 8, 8, 32, shifts[i], 2);
-            plan_random(1, MAX_EDGES);
-            reset_cycle(2);
-
-            // Alternating decisions in pairs of equal gain leave the
-            // integrator at the preset when LOCKED is reached.
-            plan_window(release_edge, align_edge + 60 - release_edge, 1'b0, 1'b0);
-            plan_alternate(align_edge + 2, 20, 1'b1);
-            plan_run(align_edge + 22, 16, 1'b0);
-            plan_alternate(align_edge + 38, 10, 1'b1);
-            wait_edge(align_edge + 22);
-            expect_equal($sformatf("state at gain_shift %0d", shifts[i]), state, S_LOCKED, !$isunknown(state));
-            expect_equal($sformatf("integrator before the slow run at gain_shift %0d", shifts[i]),
-                         dut.integ, 200 * 64, !$isunknown(dut.integ));
-            wait_edge(align_edge + 38);
-            added = 16 * (64 >> ((shifts[i] > 6) ? 6 : shifts[i]));
-            expect_equal($sformatf("integrator at gain_shift %0d", shifts[i]), dut.integ,
-                         200 * 64 + added, !$isunknown(dut.integ));
-            wait_edge(align_edge + 45);
-            restart_reset();
-        end
-        min_checks = 400;
-    endtask
-
-    // fine averages the integrator over 64 decisions at gain 2^-3
-    task automatic test_sigma();
-        longint fine_sum;
-        longint integ_sum;
-        int     window;
-        set_presets(300, 8, 8, 32, 3, 2);
-        plan_random(1, MAX_EDGES);
-        start_reset();
-        reset_cycle(3);
-
-        // Six hits gear down to 2^-3 with a net +32/64, and one more slow
-        // decision brings the integrator to 300.625.
-        plan_window(release_edge, align_edge + 140 - release_edge, 1'b0, 1'b0);
-        plan_alternate(align_edge + 2, 4, 1'b0);
-        plan_run(align_edge + 6, 3, 1'b0);
-        plan_alternate(align_edge + 9, 64, 1'b1);
-        plan_run(align_edge + 73, 64, 1'b0);
-        wait_edge(align_edge + 9);
-        expect_equal("state before the alternating window", state, S_LOCKED, !$isunknown(state));
-        expect_equal("integrator before the alternating window", dut.integ, 300 * 64 + 40, !$isunknown(dut.integ));
-
-        // alternating decisions hold the integrator at 300.5 and 300.625
-        for (window = 0; window < 2; window++) begin
-            fine_sum  = 0;
-            integ_sum = 0;
-            for (int n = align_edge + 10 + 64 * window; n < align_edge + 74 + 64 * window; n++) begin
-                wait_edge(n);
-                fine_sum  = fine_sum + fine;
-                integ_sum = integ_sum + dut.integ;
-                checks = checks + 1;
-                if (fine != dut.integ / 64 && fine != dut.integ / 64 + 1)
-                    fail($sformatf("fine %0d is not next to the integrator %0d/64", fine, dut.integ));
-            end
-            checks = checks + 1;
-            if (fine_sum * 64 - integ_sum >= 64 || integ_sum - fine_sum * 64 >= 64)
-                fail($sformatf("window %0d: mean fine %0.4f against mean integrator %0.4f", window,
-                               fine_sum / 64.0, integ_sum / 4096.0));
-            if (window == 0)
-                expect_equal("64 x integrator sum over the alternating window", integ_sum,
-                             64 * 64 * 300 + 64 * 36, 1'b1);
-            $display("window %0d: mean fine %0.5f, mean integrator %0.5f", window,
-                     fine_sum / 64.0, integ_sum / 4096.0);
-        end
-        min_checks = 500;
-    endtask
-
-    // no wrap at 511 or 0, and no wind-up past either end
+    // no wrap at either end, and no wind-up past it
     task automatic test_saturation();
         int highest;
         int lowest;
-        start_reset();
-
-        set_presets(505, 8, 8, 32, 0, 8);
-        plan_random(1, MAX_EDGES);
-        reset_cycle(2);
-        plan_run(align_edge + 2, 20, 1'b0);
-        plan_run(align_edge + 22, 1, 1'b1);
-        plan_run(align_edge + 23, 10, 1'b0);
+        power_up();
+        write_register(A_FINE, 16'd1020);
+        for (int j = 0; j < 10; j++) m1_bits.push_back(1'b0);
+        m1_bits.push_back(1'b1);
+        pattern = PATTERN_SLOW;
+        start_forced(5, 16'd0);
         highest = 0;
-        for (int n = align_edge + 3; n <= align_edge + 22; n++) begin
-            wait_edge(n);
+        for (int j = 0; j < 13; j++) begin
+            wait_edges(1);
             if (fine > highest) highest = fine;
-            if (fine < 505) fail($sformatf("fine fell to %0d under slow decisions", fine));
         end
-        expect_equal("highest fine", highest, 511, 1'b1);
-        wait_edge(align_edge + 23);
-        expect_equal("fine one fast decision after saturation", fine, 510, !$isunknown(fine));
-        wait_edge(align_edge + 30);
+        expect_equal("highest fine", highest, 1023, 1'b1);
+        expect_equal("fine one fast decision after saturation", fine, 1022, !$isunknown(fine));
 
-        restart_reset();
-        set_presets(5, 8, 8, 32, 0, 8);
-        reset_cycle(2);
-        plan_run(align_edge + 2, 20, 1'b1);
-        plan_run(align_edge + 22, 1, 1'b0);
-        plan_run(align_edge + 23, 10, 1'b1);
-        lowest = 511;
-        for (int n = align_edge + 3; n <= align_edge + 22; n++) begin
-            wait_edge(n);
+        write_register(A_CTRL, 16'd0);
+        write_register(A_FINE, 16'd3);
+        m1_bits.delete();
+        for (int j = 0; j < 10; j++) m1_bits.push_back(1'b1);
+        m1_bits.push_back(1'b0);
+        pattern = PATTERN_FAST;
+        start_forced(5, 16'd0);
+        lowest = 1023;
+        for (int j = 0; j < 13; j++) begin
+            wait_edges(1);
             if (fine < lowest) lowest = fine;
-            if (fine > 5) fail($sformatf("fine rose to %0d under fast decisions", fine));
         end
         expect_equal("lowest fine", lowest, 0, 1'b1);
-        wait_edge(align_edge + 23);
         expect_equal("fine one slow decision after saturation", fine, 1, !$isunknown(fine));
-        wait_edge(align_edge + 30);
 
-        // the fraction must not carry fine past 511
-        restart_reset();
-        set_presets(510, 8, 8, 32, 3, 2);
-        reset_cycle(2);
-        plan_window(release_edge, align_edge + 45 - release_edge, 1'b0, 1'b0);
-        plan_run(align_edge + 2, 30, 1'b0);
-        plan_run(align_edge + 32, 1, 1'b1);
-        plan_run(align_edge + 33, 10, 1'b0);
-        for (int n = align_edge + 3; n <= align_edge + 40; n++) begin
-            wait_edge(n);
-            if (fine < 510) fail($sformatf("fine %0d after wrapping", fine));
+        // the dither must not carry fine past the top in LOCKED
+        write_register(A_CTRL, 16'd0);
+        write_register(A_FINE, 16'd1022);
+        m1_bits.delete();
+        m1_bits = '{0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0};
+        pattern = PATTERN_SLOW;
+        start_forced(3, 16'd0);
+        wait_state(S_LOCKED, 30, "LOCKED at tracking shift 3");
+        repeat (60) begin
+            wait_edges(1);
+            expect_true($sformatf("fine %0d stays at the top", fine), fine >= 1022);
         end
-        expect_equal("state at the end of the carry run", state, S_LOCKED, !$isunknown(state));
-        min_checks = 600;
+        expect_equal("integrator at the top", dut.integ, 1023 * 64, !$isunknown(dut.integ));
+        min_checks = 60;
     endtask
+
+    // fine averages the integrator: over any run of edges the sums differ by
+    // less than one LSB, and fine takes the code above the integer part
+    task automatic test_sigma();
+        longint fine_sum;
+        longint integ_sum;
+        int     above;
+        power_up();
+        m1_bits = '{0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 0, 0};
+        pattern = PATTERN_ALTERNATE;
+        start_forced(3, 16'd0);
+        wait_state(S_LOCKED, 30, "LOCKED at tracking shift 3");
+        wait_edges(4);
+        fine_sum  = 0;
+        integ_sum = 0;
+        above     = 0;
+        for (int n = 0; n < 128; n++) begin
+            wait_edges(1);
+            fine_sum  += fine;
+            integ_sum += dut.integ;
+            expect_true($sformatf("fine %0d next to the integrator %0d/64", fine, dut.integ),
+                        fine == dut.integ / 64 || fine == dut.integ / 64 + 1);
+            if (fine == dut.integ / 64 + 1) above++;
+            expect_true($sformatf("sums after %0d edges: fine %0d, integrator %0d/64", n + 1, fine_sum, integ_sum),
+                        fine_sum * 64 - integ_sum < 64 && integ_sum - fine_sum * 64 < 64);
+        end
+        expect_true("fine above the integer part on some edges", above > 10);
+        $display("mean fine %0.5f, mean integrator %0.5f", fine_sum / 128.0, integ_sum / 8192.0);
+        min_checks = 250;
+    endtask
+
+    // ---- Acquisition and gear ------------------------------------------------
+
+    // From 8 LSB off: eight fast decisions, then alternating ones, so every
+    // decision from the ninth is a reversal. Decision j is applied at edge
+    // ALIGN + 3 + j with the gain of the step that it falls in.
+    task automatic test_gear();
+        int   tracking;
+        int   shift;
+        int   reversals;
+        int   previous;
+        int   gear_decision;
+        int   lock_decision;
+        logic q;
+        logic last;
+        logic [3:0] want;
+        if (!$value$plusargs("tracking+%d", tracking)) begin
+            fail("gear test needs +tracking+N");
+            return;
+        end
+        power_up();
+        write_register(A_FINE, 16'(FINE_PRESET + 8));
+        for (int j = 0; j < 8; j++) m1_bits.push_back(1'b1);
+        pattern       = PATTERN_ALTERNATE;
+        alternate_bit = 1'b1;
+        start_forced(tracking, 16'd0);
+        wait_edges(2);
+
+        want          = S_ACQUIRE;
+        shift         = 0;
+        reversals     = 0;
+        previous      = dut.integ;
+        gear_decision = -1;
+        lock_decision = -1;
+        last          = 1'b0;
+        for (int j = 0; j < 40; j++) begin
+            wait_edges(1);
+            q = drove_q[edge_count - 1];
+            expect_equal($sformatf("step of decision %0d", j), dut.integ - previous,
+                         q ? -(64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift))
+                           :  (64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift)),
+                         !$isunknown(dut.integ));
+            if (j > 0 && q != last) begin
+                reversals++;
+                if (want == S_ACQUIRE && reversals == 4) begin
+                    reversals = 0;
+                    want = (tracking == 0) ? S_LOCKED : S_GEAR;
+                end else if (want == S_GEAR && reversals == 2) begin
+                    reversals = 0;
+                    shift++;
+                    if (shift >= ((tracking > 6) ? 6 : tracking))
+                        want = S_LOCKED;
+                end
+            end
+            last = q;
+            if (j < 8)
+                expect_equal($sformatf("state before the first reversal, decision %0d", j), state, S_ACQUIRE,
+                             !$isunknown(state));
+            expect_equal($sformatf("state after decision %0d", j), state, want, !$isunknown(state));
+            if (state == S_GEAR && gear_decision < 0)   gear_decision = j;
+            if (state == S_LOCKED && lock_decision < 0) lock_decision = j;
+            previous = dut.integ;
+        end
+        $display("tracking %0d: GEAR after decision %0d, LOCKED after decision %0d (-1 is never)",
+                 tracking, gear_decision, lock_decision);
+        min_checks = 80;
+    endtask
+
+    // Two window misses in a row in GEAR return to ACQUIRE at 1 LSB; one
+    // alone does not. Miss pair i belongs to edge ALIGN + 1 + i and is
+    // applied at edge ALIGN + 2 + i.
+    task automatic test_gear_miss();
+        int a;
+        power_up();
+        for (int i = 0; i < 30; i++) begin
+            miss_bits.push_back(i == 8 || i == 12);
+            miss_bits.push_back(i == 13);
+        end
+        pattern       = PATTERN_ALTERNATE;
+        alternate_bit = 1'b1;
+        start_forced(5, 16'd0);
+        a = edge_count;
+        wait_edges(7);
+        expect_equal("state after four reversals", state, S_GEAR, !$isunknown(state));
+        wait_edges(3);
+        expect_equal("state after a single miss", state, S_GEAR, !$isunknown(state));
+        wait_edges(4);
+        expect_equal("state after the first miss of the pair", state, S_GEAR, !$isunknown(state));
+        expect_equal("gain shift before the pair", dut.shift, 3, !$isunknown(dut.shift));
+        wait_edges(1);
+        expect_equal("state after a miss pair", state, S_ACQUIRE, !$isunknown(state));
+        expect_equal("gain shift after a miss pair", dut.shift, 0, !$isunknown(dut.shift));
+        expect_equal("loss_of_lock outside LOCKED", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        wait_edges(1);
+        expect_equal("step after the return", dut.integ - (dut.integ / 64) * 64, 0, !$isunknown(dut.integ));
+        min_checks = 7;
+    endtask
+
+    // ---- Lock ----------------------------------------------------------------
+
+    // LOCKED starts after decision 4; its windows count from decision 5.
+    task automatic lock_window(input int ones);
+        for (int j = 0; j < 64; j++)
+            m1_bits.push_back(j < ones);
+    endtask
+
+    task automatic test_lock();
+        string       name;
+        int          first;
+        int          second;
+        int          lock_edge;
+        logic [15:0] status;
+        if (!$value$plusargs("lock+%s", name)) begin
+            fail("lock test needs +lock+pass, high or low");
+            return;
+        end
+        if (name == "pass")      begin first = 32; second = 32; end
+        else if (name == "high") begin first = 39; second = 38; end
+        else if (name == "low")  begin first = 25; second = 26; end
+        else begin
+            fail({"unknown lock case ", name});
+            return;
+        end
+        power_up();
+        m1_bits = '{0, 1, 0, 1, 0};
+        lock_window(first);
+        lock_window(second);
+        pattern = PATTERN_ALTERNATE;
+        start_forced(0, 16'd0);
+        wait_edges(7);
+        expect_equal("state after four reversals", state, S_LOCKED, !$isunknown(state));
+        lock_edge = edge_count;
+        wait_edges(63);
+        expect_equal("locked before 64 decisions", locked, 0, !$isunknown(locked));
+        wait_edges(1);
+        expect_equal($sformatf("locked after a window of %0d ones", first), locked, name == "pass",
+                     !$isunknown(locked));
+        if (name != "pass") begin
+            wait_edges(63);
+            expect_equal("locked before the retry ends", locked, 0, !$isunknown(locked));
+            wait_edges(1);
+            expect_equal($sformatf("locked after a retry of %0d ones", second), locked, 1, !$isunknown(locked));
+        end
+        read_register(A_STATUS, status);
+        expect_equal("STATUS locked", status[0], 1, !$isunknown(status));
+        expect_equal("STATUS state", status[11:8], S_LOCKED, !$isunknown(status));
+        min_checks = 6;
+    endtask
+
+    // ---- Loss of lock --------------------------------------------------------
+
+    // misses about edge now + 1 and now + 2, flagged at edge now + 3
+    task automatic miss_pair_next();
+        miss_bits.push_back(1'b1);
+        miss_bits.push_back(1'b0);
+        miss_bits.push_back(1'b0);
+        miss_bits.push_back(1'b1);
+    endtask
+
+    task automatic test_loss_miss();
+        logic [15:0] status;
+        power_up();
+
+        // miss pairs in ACQUIRE raise nothing
+        pattern = PATTERN_SLOW;
+        start_forced(0, 16'd0);
+        wait_edges(5);
+        repeat (3) begin
+            miss_pair_next();
+            wait_edges(4);
+            expect_equal("state after a miss pair in ACQUIRE", state, S_ACQUIRE, !$isunknown(state));
+            expect_equal("loss_of_lock in ACQUIRE", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        end
+
+        // locked, then single misses and a pair
+        pattern = PATTERN_ALTERNATE;
+        wait_state(S_LOCKED, 10, "LOCKED");
+        wait_edges(64);
+        expect_equal("locked", locked, 1, !$isunknown(locked));
+        repeat (3) begin
+            miss_bits.push_back(1'b1);
+            miss_bits.push_back(1'b0);
+            wait_edges(4);
+        end
+        expect_equal("loss_of_lock after single misses", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        expect_equal("state after single misses", state, S_LOCKED, !$isunknown(state));
+        miss_pair_next();
+        wait_edges(2);
+        expect_equal("loss_of_lock after the first miss of a pair", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        wait_edges(1);
+        expect_equal("loss_of_lock after a miss pair", loss_of_lock, 1, !$isunknown(loss_of_lock));
+        expect_equal("locked after a miss pair", locked, 0, !$isunknown(locked));
+        expect_equal("state after a miss pair in LOCKED", state, S_ALIGN, !$isunknown(state));
+        @(negedge ref_clk);
+        #1;
+        expect_equal("inj_en after the loss", inj_en, 0, !$isunknown(inj_en));
+
+        // sticky through the next lock, cleared by the next start
+        wait_state(S_LOCKED, 12, "LOCKED again");
+        wait_edges(70);
+        expect_equal("locked again", locked, 1, !$isunknown(locked));
+        read_register(A_STATUS, status);
+        expect_equal("STATUS loss_of_lock while locked again", status[1], 1, !$isunknown(status));
+        write_register(A_CTRL, control_word(16'd0, 0));
+        expect_equal("loss_of_lock with enable cleared", loss_of_lock, 1, !$isunknown(loss_of_lock));
+        write_register(A_CTRL, control_word(FORCED, 0));
+        expect_equal("loss_of_lock after the next start", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        min_checks = 18;
+    endtask
+
+    // 256 decisions from the LOCKED entry; outside 64 to 192 ones is a loss
+    task automatic test_loss_density();
+        int ones;
+        int l;
+        if (!$value$plusargs("ones+%d", ones)) begin
+            fail("density test needs +ones+N");
+            return;
+        end
+        power_up();
+        m1_bits = '{0, 1, 0, 1, 0};
+        for (int j = 0; j < 256; j++)
+            m1_bits.push_back(j < ones);
+        pattern = PATTERN_ALTERNATE;
+        start_forced(0, 16'd0);
+        wait_edges(7);
+        expect_equal("state after four reversals", state, S_LOCKED, !$isunknown(state));
+        l = edge_count;
+        wait_edges(255);
+        expect_equal("loss_of_lock before 256 decisions", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        wait_edges(1);
+        expect_equal($sformatf("loss_of_lock after %0d ones in 256", ones), loss_of_lock, ones < 64 || ones > 192,
+                     !$isunknown(loss_of_lock));
+        expect_equal("state after the density window", state, (ones < 64 || ones > 192) ? S_ALIGN : S_LOCKED,
+                     !$isunknown(state));
+        min_checks = 4;
+    endtask
+
+    // a divider off by 5% is flagged within two 64-cycle windows
+    task automatic test_loss_count();
+        power_up();
+        lock_forced(16'd0);
+        repeat (200) begin
+            wait_edges(1);
+            expect_equal("loss_of_lock at the reference rate", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        end
+        div_rate = 1.05;
+        wait_edges(128);
+        expect_equal("loss_of_lock with the divider 5% fast", loss_of_lock, 1, !$isunknown(loss_of_lock));
+        min_checks = 201;
+    endtask
+
+    // ---- Half rate -----------------------------------------------------------
+
+    // Every other edge injected, inj_en toggling at falling edges, m = 1
+    // decisions alone moving the integrator and the lock count, while every
+    // m = 2 sample reads fast.
+    int     inj_changes = 0;
+    longint inj_change_time [$];
+
+    always @(inj_en) if (monitor_on) inj_change_time.push_back($time);
+
+    task automatic test_half_rate();
+        int previous;
+        int want;
+        int m1_count;
+        power_up();
+        for (int j = 0; j < 2000; j++) m2_bits.push_back(1'b1);
+        lock_forced(HALF_RATE);
+        wait_edges(2);
+        inj_change_time.delete();
+        previous = dut.integ;
+        m1_count = 0;
+        for (int n = 0; n < 140; n++) begin
+            wait_edges(1);
+            want = previous;
+            if (applied_m1(edge_count)) begin
+                m1_count++;
+                want = previous + (drove_q[edge_count - 1] ? -64 : 64);
+            end
+            expect_equal("integrator moves on m = 1 samples alone", dut.integ, want, !$isunknown(dut.integ));
+            expect_equal("injection alternates", injected_at[edge_count], !injected_at[edge_count - 1], 1'b1);
+            previous = dut.integ;
+        end
+        expect_equal("m = 1 decisions in 140 edges", m1_count, 70, 1'b1);
+        expect_equal("locked on m = 1 decisions alone", locked, 1, !$isunknown(locked));
+        expect_equal("trim without cal_en", {coarse, dtc_b}, {COARSE_PRESET, TRIM_PRESET[2:0]}, 1'b1);
+        expect_equal("inj_en changes in 140 edges", inj_change_time.size(), 140, 1'b1);
+        foreach (inj_change_time[i])
+            expect_equal("inj_en change at a falling edge", inj_change_time[i] % PERIOD, 0, 1'b1);
+        min_checks = 400;
+    endtask
+
+    // ---- Offset calibration --------------------------------------------------
+
+    // The delay model needs 224.5 fine units at a coarse step of 23. From
+    // coarse 8, fine 35 the balance lies at fine 41, coarse 9 moves it to
+    // fine 18, and the walk of 24 blocks against the approach measures 23.
+    task automatic calibrate_to_track();
+        power_up();
+        write_register(A_TRIM, {6'd0, 4'd8, 6'd35});
+        cal_model  = 1'b1;
+        cal_target = 8 * TRUE_STEP + 40.5;
+        lock_forced(HALF_RATE | CAL_EN);
+        while (!dut.step_measured && edge_count < 6000)
+            wait_edges(1);
+        expect_equal("coarse step measured", dut.coarse_step, TRUE_STEP, !$isunknown(dut.coarse_step));
+        expect_equal("coarse after the measurement", dut.trim_coarse, 9, !$isunknown(dut.trim_coarse));
+        expect_equal("fine after the measurement", dut.trim_code, 17, !$isunknown(dut.trim_code));
+        $display("coarse step %0d after %0d edges", dut.coarse_step, edge_count);
+    endtask
+
+    task automatic test_trim();
+        int edges;
+        calibrate_to_track();
+
+        // up: 8 quarter steps from 62 carry into coarse 6 at 64 - 23
+        write_register(A_TRIM, {6'd0, 4'd5, 6'd62});
+        edges = 0;
+        while (dut.trim_coarse == 5 && edges < 40) begin
+            wait_edges(1);
+            edges++;
+        end
+        expect_equal("coarse after an upward carry", dut.trim_coarse, 6, !$isunknown(dut.trim_coarse));
+        expect_equal("trim after an upward carry", dut.trim_fine, 41 * 256, !$isunknown(dut.trim_fine));
+        @(negedge ref_clk);
+        #1;
+        expect_equal("coarse output after an upward carry", coarse, 6, !$isunknown(coarse));
+        expect_equal("fine units after an upward carry", units(dtc_u, dtc_b), 41, 1'b1);
+
+        // down: 5 quarter steps from 1 carry into coarse 11 at -0.25 + 23
+        write_register(A_TRIM, {6'd0, 4'd12, 6'd1});
+        edges = 0;
+        while (dut.trim_coarse == 12 && edges < 40) begin
+            wait_edges(1);
+            edges++;
+        end
+        expect_equal("coarse after a downward carry", dut.trim_coarse, 11, !$isunknown(dut.trim_coarse));
+        expect_equal("trim after a downward carry", dut.trim_fine, 23 * 256 - 64, !$isunknown(dut.trim_fine));
+        @(negedge ref_clk);
+        #1;
+        expect_equal("fine units after a downward carry", units(dtc_u, dtc_b), 22, 1'b1);
+
+        // tracking converges on the balance
+        wait_edges(600);
+        expect_true($sformatf("trim delay %0.2f at the balance", trim_delay()),
+                    trim_delay() >= cal_target - 1.0 && trim_delay() <= cal_target + 1.0);
+        expect_equal("cal_fail while converging", cal_fail, 0, !$isunknown(cal_fail));
+        expect_equal("attempt converged", dut.attempt_converged, 1, !$isunknown(dut.attempt_converged));
+        min_checks = 14;
+    endtask
+
+    // at a common end, the 64th outward m = 2 sample raises cal_fail, and
+    // the trim is held from then on
+    task automatic test_cal_end();
+        string name;
+        int    outward;
+        logic  at_end;
+        logic [15:0] status;
+        if (!$value$plusargs("end+%s", name) || (name != "top" && name != "bottom")) begin
+            fail("cal_end test needs +end+top or +end+bottom");
+            return;
+        end
+        calibrate_to_track();
+        if (name == "top") begin
+            cal_target = 1.0e6;
+            write_register(A_TRIM, {6'd0, 4'd15, 6'd63});
+        end else begin
+            cal_target = -1.0e6;
+            write_register(A_TRIM, {6'd0, 4'd0, 6'd0});
+        end
+        outward = 0;
+        while (outward < 63) begin
+            at_end = (name == "top") ? dut.at_top : dut.at_bottom;
+            wait_edges(1);
+            if (applied_m2(edge_count) && at_end)
+                outward++;
+            if (outward > 0 && !applied_m2(edge_count))
+                expect_equal("cal_fail before 64 outward samples", cal_fail, 0, !$isunknown(cal_fail));
+            if (edge_count > 20000) break;
+        end
+        expect_equal("cal_fail after 63 outward samples", cal_fail, 0, !$isunknown(cal_fail));
+        wait_edges(1);
+        if (!applied_m2(edge_count)) wait_edges(1);
+        expect_equal("cal_fail after 64 outward samples", cal_fail, 1, !$isunknown(cal_fail));
+        read_register(A_STATUS, status);
+        expect_equal("STATUS cal_fail", status[2], 1, !$isunknown(status));
+
+        // held from then on, whatever the samples say
+        cal_target = (name == "top") ? -1.0e6 : 1.0e6;
+        repeat (200) begin
+            wait_edges(1);
+            expect_equal("trim held after cal_fail", {dut.trim_coarse, dut.trim_fine},
+                         (name == "top") ? {4'd15, 14'h3FFF} : 18'd0, 1'b1);
+        end
+        expect_equal("cal_fail held", cal_fail, 1, !$isunknown(cal_fail));
+        min_checks = 200;
+    endtask
+
+    // Two attempts in a row that end in a miss pair before converging, or in
+    // a lock time-out, raise cal_fail and hold the trim.
+    task automatic test_cal_attempts();
+        string name;
+        int    start;
+        logic [17:0] trim_held;
+        if (!$value$plusargs("attempt+%s", name) || (name != "miss" && name != "timeout")) begin
+            fail("cal_attempts test needs +attempt+miss or +attempt+timeout");
+            return;
+        end
+        power_up();
+        cal_model  = 1'b1;
+        cal_target = 1.0e6;
+        if (name == "miss") begin
+            lock_forced(HALF_RATE | CAL_EN);
+            wait_edges(100);
+            miss_pair_next();
+            wait_edges(6);
+            expect_equal("loss_of_lock after the first failed attempt", loss_of_lock, 1, !$isunknown(loss_of_lock));
+            expect_equal("cal_fail after one failed attempt", cal_fail, 0, !$isunknown(cal_fail));
+            wait_state(S_LOCKED, 20, "LOCKED for the second attempt");
+            wait_edges(100);
+            miss_pair_next();
+            wait_edges(6);
+            expect_equal("cal_fail after two failed attempts", cal_fail, 1, !$isunknown(cal_fail));
+        end else begin
+            // 7 ones in 10 fail every lock window but not the 256-decision watch
+            pattern = PATTERN_ALTERNATE;
+            m1_bits = '{0, 1, 0, 1, 0};
+            for (int j = 0; j < 3000; j++)
+                m1_bits.push_back((j % 10) != 3 && (j % 10) != 6 && (j % 10) != 9);
+            start_forced(0, HALF_RATE | CAL_EN);
+            wait_state(S_LOCKED, 12, "LOCKED");
+            start = m1_seen;
+            while (m1_seen - start < 1000) wait_edges(1);
+            expect_equal("cal_fail after 1,000 decisions without lock", cal_fail, 0, !$isunknown(cal_fail));
+            while (m1_seen - start < 1030) wait_edges(1);
+            expect_equal("cal_fail after two lock time-outs", cal_fail, 1, !$isunknown(cal_fail));
+            expect_equal("loss_of_lock in the time-out case", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        end
+        trim_held = {dut.trim_coarse, dut.trim_fine};
+        repeat (300) begin
+            wait_edges(1);
+            expect_equal("trim held after cal_fail", {dut.trim_coarse, dut.trim_fine}, trim_held, 1'b1);
+        end
+        min_checks = 300;
+    endtask
+
+    // ---- Self-test -----------------------------------------------------------
+
+    task automatic test_bist();
+        string       name;
+        logic [15:0] value;
+        int          ones_want;
+        if (!$value$plusargs("bist+%s", name)) begin
+            fail("bist test needs +bist+locked, fast, edge, phase or idle");
+            return;
+        end
+        power_up();
+        if (name == "fast")      div_rate = 1.0031;
+        else if (name == "edge") div_rate = 1.00195;
+        if (name == "phase") begin
+            m1_bits = '{0, 1, 0, 1, 0};
+            for (int j = 0; j < 3000; j++)
+                m1_bits.push_back((j % 10) != 3 && (j % 10) != 6 && (j % 10) != 9);
+        end
+        if (name != "idle") begin
+            lock_forced(16'd0);
+            write_register(A_CTRL, control_word(FORCED | BIST_START, 0));
+        end else
+            write_register(A_CTRL, control_word(BIST_START, 0));
+        read_register(A_CTRL, value);
+        expect_equal("bist_start reads back while running", value[11], 1, !$isunknown(value));
+        wait_edges(1010);
+        expect_equal("bist_done before the window ends", dut.bist_done, 0, !$isunknown(dut.bist_done));
+        wait_edges(20);
+        read_register(A_STATUS, value);
+        expect_equal("bist_done", value[4], 1, !$isunknown(value));
+        expect_equal($sformatf("bist_freq_error in case %s", name), value[5], name == "fast", !$isunknown(value));
+        expect_equal($sformatf("bist_phase_error in case %s", name), value[6], name == "phase" || name == "idle",
+                     !$isunknown(value));
+        read_register(A_COUNT, value);
+        if (name == "fast")
+            expect_true($sformatf("BIST_COUNT %0d at 1.0031", value), value == 1027 || value == 1028);
+        else if (name == "edge")
+            expect_true($sformatf("BIST_COUNT %0d at 1.00195", value), value == 1025 || value == 1026);
+        else
+            expect_equal("BIST_COUNT", value, 1024, !$isunknown(value));
+        read_register(A_DENSITY, value);
+        ones_want = (name == "idle") ? 0 : 512;
+        if (name == "phase")
+            expect_true($sformatf("BIST_DENSITY %0d at 70%%", value), value >= 710 && value <= 722);
+        else
+            expect_equal("BIST_DENSITY", value, ones_want, !$isunknown(value));
+        read_register(A_CTRL, value);
+        expect_equal("bist_start after the window", value[11], 0, !$isunknown(value));
+        min_checks = 8;
+    endtask
+
+    // ---- Capture -------------------------------------------------------------
 
     // Inputs that differ from the falling-edge value before and after it.
-    // Two hits a step gear often, so the window bits steer the state too.
     task automatic test_capture();
-        set_presets(256, 8, 8, 32, 3, 2);
-        plan_random(1, MAX_EDGES);
-        start_reset();
-        glitch = 1'b1;
-        reset_cycle(3);
-        wait_edge(align_edge + 120);
-        min_checks = 1000;
+        power_up();
+        glitch        = 1'b1;
+        capture_watch = 1'b1;
+        pattern       = PATTERN_RANDOM;
+        start_forced(3, 16'd0);
+        wait_edges(400);
+        write_register(A_CTRL, control_word(FORCED | HALF_RATE, 3));
+        wait_edges(400);
+        min_checks = 2000;
     endtask
 
-    // All hits and slow decisions from the first one. Hit j is applied at
-    // edge align_edge + 2 + j, with the gain of the step that it falls in.
-    task automatic test_gear();
-        int         hits_per_step;
-        int         shift;
-        int         tracking;
-        int         lock_hit;
-        int         hits;
-        int         previous;
-        int         gear_edge;
-        int         lock_edge;
-        logic [3:0] want;
-
-        if (!$value$plusargs("gear_hits+%d", hits_per_step) || !$value$plusargs("gain_shift+%d", shift)) begin
-            fail("gear test needs +gear_hits+N and +gain_shift+N");
-            return;
-        end
-        set_presets(100, 8, 8, 32, shift, hits_per_step);
-        plan_random(1, MAX_EDGES);
-        start_reset();
-        reset_cycle(3);
-
-        // gear_hits 0 acts as 1 in the controller
-        if (hits_per_step == 0) hits_per_step = 1;
-        tracking = tracking_of(gain_shift);
-        lock_hit = hits_per_step * ((tracking == 0) ? 1 : tracking);
-        plan_window(release_edge, align_edge + lock_hit + 40 - release_edge, 1'b0, 1'b0);
-        plan_run(release_edge, align_edge + lock_hit + 40 - release_edge, 1'b0);
-
-        previous  = 100 * 64;
-        gear_edge = 0;
-        lock_edge = 0;
-        for (int n = align_edge + 1; n <= align_edge + 2 + lock_hit + 2 * hits_per_step + 2; n++) begin
-            wait_edge(n);
-            hits = (n > align_edge + 2) ? n - align_edge - 2 : 0;
-            if (hits >= lock_hit)           want = S_LOCKED;
-            else if (hits < hits_per_step)  want = S_ACQUIRE;
-            else                            want = S_GEAR;
-            expect_equal($sformatf("state at edge %0d after %0d hits", n, hits), state, want, !$isunknown(state));
-            if (hits > 0)
-                expect_equal($sformatf("step of hit %0d", hits), dut.integ - previous,
-                             64 >> (((hits - 1) / hits_per_step < tracking) ? (hits - 1) / hits_per_step : tracking),
-                             !$isunknown(dut.integ));
-            previous = dut.integ;
-            if (state == S_GEAR && gear_edge == 0)   gear_edge = n;
-            if (state == S_LOCKED && lock_edge == 0) lock_edge = n;
-        end
-        $display("gear_hits %0d gain_shift %0d: ALIGN at edge %0d, GEAR at %0d, LOCKED at %0d (0 is never)",
-                 gear_hits, gain_shift, align_edge, gear_edge, lock_edge);
-        expect_equal("LOCKED edge", lock_edge, align_edge + 2 + lock_hit, 1'b1);
-        expect_equal("GEAR edge", gear_edge, (tracking > 1) ? align_edge + 2 + hits_per_step : 0, 1'b1);
-        min_checks = 300;
-    endtask
-
-    // A window miss after gear_hits - 1 hits restarts the count, in ACQUIRE
-    // and again in GEAR. The missed sample's decision is still applied.
-    task automatic test_miss();
-        string      side;
-        int         misses [2] = '{8, 24};
-        int         hits;
-        logic [3:0] want;
-
-        if (!$value$plusargs("miss+%s", side) || (side != "early" && side != "late")) begin
-            fail("miss test needs +miss+early or +miss+late");
-            return;
-        end
-        set_presets(100, 8, 8, 32, 2, 8);
-        plan_random(1, MAX_EDGES);
-        start_reset();
-        reset_cycle(3);
-
-        // sample j is about edge align_edge + 1 + j and is applied one edge later
-        plan_window(release_edge, align_edge + 80 - release_edge, 1'b0, 1'b0);
-        plan_run(release_edge, align_edge + 80 - release_edge, 1'b0);
-        foreach (misses[i]) begin
-            if (side == "early") plan_early[align_edge + 1 + misses[i]] = 1'b1;
-            else                 plan_late[align_edge + 1 + misses[i]]  = 1'b1;
-        end
-
-        for (int n = align_edge + 3; n <= align_edge + 2 + 40; n++) begin
-            wait_edge(n);
-            hits = n - align_edge - 2;
-            if (hits >= 32)      want = S_LOCKED;
-            else if (hits >= 16) want = S_GEAR;
-            else                 want = S_ACQUIRE;
-            expect_equal($sformatf("state after sample %0d with a %s miss at 8 and 24", hits, side),
-                         state, want, !$isunknown(state));
-        end
-        expect_equal("integrator after 40 slow decisions", dut.integ,
-                     100 * 64 + 16 * 64 + 16 * 32 + 8 * 16, !$isunknown(dut.integ));
-        min_checks = 300;
+    task automatic run_case(input string name);
+        if      (name == "reset")        test_reset();
+        else if (name == "registers")    test_registers();
+        else if (name == "sequence")     test_sequence();
+        else if (name == "band")         test_band();
+        else if (name == "fine")         test_fine();
+        else if (name == "align")        test_align();
+        else if (name == "sign")         test_sign();
+        else if (name == "saturation")   test_saturation();
+        else if (name == "sigma")        test_sigma();
+        else if (name == "gear")         test_gear();
+        else if (name == "gear_miss")    test_gear_miss();
+        else if (name == "lock")         test_lock();
+        else if (name == "loss_miss")    test_loss_miss();
+        else if (name == "loss_density") test_loss_density();
+        else if (name == "loss_count")   test_loss_count();
+        else if (name == "half_rate")    test_half_rate();
+        else if (name == "trim")         test_trim();
+        else if (name == "cal_end")      test_cal_end();
+        else if (name == "cal_attempts") test_cal_attempts();
+        else if (name == "bist")         test_bist();
+        else if (name == "capture")      test_capture();
+        else                             fail({"unknown test ", name});
     endtask
 
     initial begin
-        reset_n = 1'bx;
-        set_presets(256, 8, 8, 32, 0, 8);
         if (!$value$plusargs("test+%s", test_name))
             test_name = "none";
-        if      (test_name == "reset")      test_reset();
-        else if (test_name == "align")      test_align();
-        else if (test_name == "sign")       test_sign();
-        else if (test_name == "gain")       test_gain();
-        else if (test_name == "sigma")      test_sigma();
-        else if (test_name == "saturation") test_saturation();
-        else if (test_name == "capture")    test_capture();
-        else if (test_name == "gear")       test_gear();
-        else if (test_name == "miss")       test_miss();
-        else                                fail({"unknown test ", test_name});
+        run_case(test_name);
         if (checks < min_checks)
             fail($sformatf("only %0d checks ran, at least %0d expected", checks, min_checks));
         $display("checks %0d failures %0d", checks, failures);
