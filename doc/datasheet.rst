@@ -16,8 +16,8 @@ multiplexer's ring input, taken through a CML-to-CMOS converter, with a
 replica of the injected reference edge. The replica branch holds a copy of
 every block of the injection branch (dcdl and dtc at mid codes, cmos2cml and
 a converter equal to the tap's), so converter delays cancel. The decision
-drives a digital integrator of 9 integer and 6 fractional bits with a
-first-order delta-sigma modulator on the fraction. Its code tunes the ring
+drives a digital integrator of 6 fractional bits and as many integer bits as
+the DAC (9 today) with a first-order delta-sigma modulator on the fraction. Its code tunes the ring
 through level shifters, a 9-bit current DAC with a 7 MHz RC filter, and a
 cross-coupled pair in each delay stage whose tail the DAC sets. A 4-bit band
 code switches MIM capacitor banks on the stage outputs.
@@ -32,10 +32,12 @@ run from VDD = 1.2 V.
 From power-up the logic holds the ring and the divider. While hold is
 asserted the pulser keeps sel open whenever the reference at the multiplexer
 is low, so the ring stands still in the low half of each reference period.
-After reset the logic loads its preset band, fine and trim codes and enters
-ALIGN for one reference period. The divider reset is let go at the rising edge
-that ends ALIGN, while the ring still stands at the multiplexer, and hold is
-let go at the following falling edge. The reference edge that ends ALIGN
+From reset the logic holds its preset band, fine and trim codes, which are
+its reset values. A write of CTRL with enable and both codes forced takes it
+to ALIGN for one reference period at the edge of the write, and the loop
+bench's wrapper makes that write. The divider reset is let go at the rising
+edge that ends ALIGN, while the ring still stands at the multiplexer, and
+hold is let go and inj_en launched at the following falling edge. The reference edge that ends ALIGN
 therefore restarts the ring and the divider together. The divider's reset
 state is the one it holds just before the edge that ends a chain period, so
 that its first period is N ring periods and the first window lands on the
@@ -47,18 +49,77 @@ the reference edge, and injection takes hold from there (bench loop,
 transistor run, schematic).
 
 Injection then runs at full rate. In ACQUIRE each m = 1 decision moves the
-integrator by 1 LSB. After eight window hits in a row (a parameter of the
-logic) the logic enters GEAR, which halves the gain after each further eight
-hits, and LOCKED once the tracking gain of 1/4 LSB is reached. A window miss restarts the
-count. The pulser opens sel about 100 ps before the expected ring edge, from
+integrator by 1 LSB. After four sign reversals of the m = 1 decisions the
+logic enters GEAR, which halves the gain after every further two reversals,
+and LOCKED once the tracking gain is reached (2^-5 LSB by default, 1/4 LSB
+in the loop bench). Two window misses in a row in GEAR return to ACQUIRE.
+The pulser opens sel about 100 ps before the expected ring edge, from
 the first divider cell's modulus output retimed by the ring phase, and closes
 it once the reference edge has passed. Its early flag samples the reference
 on the rising edge of ph, a quarter period before the expected edge, and its
 late flag at the end of a delay taken from the ring output.
 
-The band search, fine search, lock detection, offset calibration, self-test
-and register block are later work. The logic holds their states' place in
-its state codes.
+A start from the register block with nothing forced runs SETTLE for 256
+reference cycles with the ring held, then BAND and FINE before ALIGN. BAND
+tries the bands upward from band 0 with the fine code at mid and injection
+off. It counts divider edges over 256 cycles after 16 settling cycles and
+keeps the first band whose count reaches 256, or the band below when that
+count lies nearer. FINE is a successive approximation over the fine code
+from mid scale with the DAC filter bypassed. Each trial sets the code, lets
+it settle for a cycle, aligns the ring as ALIGN does, lets it run one
+reference cycle free and opens that edge's window. The sign comes from the
+early or late latch when either is set and from the detector otherwise, so
+a trial takes 4 cycles and the search 40. A search that ends at a fine end
+steps one band that way and searches again. A third end raises range_error
+and stops in RESET with injection off. Forced band and fine codes pass over
+BAND and FINE, and the forced fine code is loaded at ALIGN.
+
+In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38
+ones, and the next 64 are tried otherwise. Loss of lock is armed in LOCKED
+only. Two window misses in a row, a density of 256 m = 1 decisions outside
+64 to 192 ones, or a divider count more than one edge from 64 in a 64-cycle
+window set loss_of_lock and restart the sequence after SETTLE. The flag
+stays set until the next start from RESET.
+
+In half-rate mode every other edge is injected. The m = 1 samples drive the
+integrator, and with calibration enabled the m = 2 samples drive the trim
+accumulator: coarse[3:0] above fine[5:0] and 8 fractional bits. A late m = 2
+sample adds 2^-(s+2) fine LSB of injection delay at tracking shift s, a
+quarter of the integrator's step or less while the DAC LSB is at least
+1.25 ps of N*T_O. A fine code that leaves its range carries into coarse and
+moves back by the coarse step in fine units. That step is measured once after
+reset, at the start of the first calibration, with the integrator at 1 LSB a
+decision. Whole fine steps, one per 32 m = 2 decisions, walk to the balance,
+coarse moves one step, and fine walks back until the decisions change sign
+again. cal_fail is raised and the trim held until reset after 64 outward
+m = 2 samples with coarse and fine at the same end, or when two calibration
+attempts in a row end in loss of lock, or without a lock flag within 512
+m = 1 decisions, before 8 reversals of the m = 2 decisions.
+
+The self-test counts divider edges and m = 1 decisions over 1,024 reference
+cycles. It flags a frequency error when the count is more than 2 edges
+(0.2%) from 1,024 and a phase error outside 40 to 60% ones.
+
+The state codes are RESET 0, SETTLE 1, BAND 2, FINE 3, ALIGN 4, ACQUIRE 5,
+GEAR 6 and LOCKED 7. The register block has a synchronous port (addr, wdata,
+we, rdata), and its registers are listed below.
+
+=======  ============  =====================================================
+address  register      bits
+=======  ============  =====================================================
+0        CTRL          0 enable, 6:1 N, 7 mode (1 for half rate), 8 cal_en,
+                       9 force_band, 10 force_fine, 11 bist_start (reads 1
+                       while the self-test runs), 14:12 tracking gain shift
+                       (reset 5, code 7 acts as 6)
+1        STATUS        0 locked, 1 loss_of_lock, 2 cal_fail, 3 range_error,
+                       4 bist_done, 5 bist_freq_error, 6 bist_phase_error,
+                       11:8 state
+2        BAND          3:0 band, read and written
+3        FINE          9:0 fine code read, forced fine code written
+4        TRIM          9:6 coarse, 5:0 fine
+5        BIST_COUNT    divider edges in the self-test window
+6        BIST_DENSITY  ones among the window's m = 1 decisions
+=======  ============  =====================================================
 
 3. Blocks
 ===============================================================================
@@ -137,4 +198,7 @@ before the DAC change failed on the ones-density alone as well (37.5%).
 corners. Figures that are not met yet, and parts not built yet, are listed in
 ``signoff/pending`` with their reasons. The project's own tests run with
 ``make test``: the measurement code against known-answer waveforms, the logic
-in Icarus against a scoreboard, and the logic through d_cosim in ngspice.
+in Icarus against directed cases for each state and rule, and the logic
+through d_cosim in ngspice. ``benches/reset_test.py`` is the Icarus reset
+test: it prints ``x_outputs``, the number of outputs that are ever unknown
+from the assertion of the reset with every input unknown.

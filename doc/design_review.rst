@@ -34,13 +34,19 @@ covers each fix, or says which part of the work will cover it.
      - blocker
      - Early and late window-miss latches in the pulser, loss of lock on two
        misses in a row, density over 256 m = 1 decisions.
-     - Pending (logic bench on the model). The latches are in the pulser.
+     - The logic's own testbench flags two misses in a row, a 256-decision
+       density outside 25 to 75% and a divider 5% off, and nothing outside
+       LOCKED (cases loss_miss, loss_density, loss_count). The logic bench on
+       the model is pending. The latches are in the pulser.
    * - R3
      - Band search had no exit at the ends of the range.
      - major
      - Clamp to band 15 or 0, step one band from FINE, range error after two
        steps.
-     - Pending (logic bench with shifted band tables).
+     - The logic's own testbench runs the band search on divider tables that
+       end at band 0, band 15 and either side of the target, and FINE at both
+       fine ends and with no coverage (cases band, fine). The logic bench
+       with shifted band tables is pending.
    * - R4
      - Injection started at a random divider phase, so capture took up to
        85 cycles.
@@ -56,13 +62,16 @@ covers each fix, or says which part of the work will cover it.
      - major
      - Offset step at most a quarter of the integrator step, with at least
        8 fractional trim bits.
-     - Pending (model calibration from ±40 ps, logic bench).
+     - The logic steps the trim by 2^-(s+2) fine LSB at tracking shift s,
+       with 8 fractional bits. Model calibration from ±40 ps and the logic
+       bench are pending.
    * - R6
      - Half-rate bursts tripped the density rules before calibration
        converged.
      - major
      - Only m = 1 decisions feed the density, lock and self-test counts.
-     - Pending (logic bench over 20 seeds).
+     - The logic's own testbench locks in half rate with every m = 2 sample
+       fast (case half_rate). The logic bench over 20 seeds is pending.
    * - R7
      - The first capture flip-flop sampled during the bbpd output transition.
      - major
@@ -73,7 +82,9 @@ covers each fix, or says which part of the work will cover it.
      - Calibration failure was flagged inside the trim range.
      - major
      - One trim accumulator with carry, failure only at a common end.
-     - Pending (logic bench at ±30, ±60 and ±130 ps).
+     - The logic's own testbench raises cal_fail on the 64th outward sample
+       at either common end and holds the trim (case cal_end). The logic
+       bench at ±30, ±60 and ±130 ps is pending.
    * - R9
      - Sixteen 7% bands could not span the corners.
      - blocker
@@ -135,8 +146,9 @@ Figures name their run, and all of them come from the schematic.
      - major
      - On a carry the fine code moves back by the coarse step's equivalent
        in fine LSB, measured at start-up, not to mid scale.
-     - Pending. The trim accumulator is not built yet, and the logic bench
-       will carry in both directions while locked.
+     - The logic's own testbench measures a coarse step of 23 fine units on
+       a delay model and carries both ways with that move-back (case trim).
+       The logic bench while locked is pending.
    * - S2
      - Calibration compares an m = 1 sample taken with sel closed against an
        m = 2 sample taken with sel open, and the tapped stage sees a
@@ -176,7 +188,9 @@ Figures name their run, and all of them come from the schematic.
      - Time from the end of BAND to the locked flag, a binary search on the
        pulser's early and late bits after ALIGN, and a shorter first density
        window.
-     - Pending. The sequencer beyond ALIGN and ACQUIRE is not built yet.
+     - The logic's own testbench runs the search trial by trial and
+       declares lock on 64 decisions with its retry (cases fine, lock). The
+       model's lock time is pending.
    * - S6
      - An offset beyond the trim range causes endless relocking and never
        sets cal_fail.
@@ -184,8 +198,9 @@ Figures name their run, and all of them come from the schematic.
      - cal_fail is also set, the trim held and retries stopped when two
        attempts in a row end in window misses or a lock time-out before
        calibration converges.
-     - Pending. The offset loop is not built yet, and the logic bench will
-       run offsets of 150 and 40 ps.
+     - The logic's own testbench raises cal_fail after two attempts ended
+       by miss pairs or by lock time-outs, and holds the trim (case
+       cal_attempts). The logic bench at 150 and 40 ps is pending.
 
 3. Findings on the first loop
 ===============================================================================
@@ -268,7 +283,8 @@ Each finding below names the test or run that covers it.
      - Lock on 256 decisions cannot fit 3 us from the end of BAND.
      - major
      - 64 decisions declare lock, 256 watch drift.
-     - Pending (logic and model).
+     - The logic's own testbench (cases lock, loss_density). The model's
+       lock time is pending.
 
 4. Findings on the revised sequence
 ===============================================================================
@@ -286,14 +302,17 @@ Each finding below names the test or run that covers it.
      - A divider count cannot steer FINE.
      - blocker
      - FINE as a successive approximation from ALIGN.
-     - Pending (logic and model).
+     - The logic's own testbench, with the window latches outranking a
+       detector that reads the wrong way (case fine). The model and the
+       logic bench are pending.
    * - W2
      - Successive approximation with injection on reads clipped samples.
      - blocker
      - ACQUIRE at 1 LSB a decision after FINE, loss-of-lock rules armed only
        in LOCKED.
-     - ACQUIRE and GEAR are built and run in the loop bench. The logic bench
-       cases are pending.
+     - ACQUIRE and GEAR run in the loop bench, and the logic's own
+       testbench keeps the loss-of-lock rules quiet outside LOCKED (cases
+       loss_miss, gear_miss). The logic bench on the model is pending.
    * - W3
      - The lock budget left out capture latency and the DAC filter.
      - major

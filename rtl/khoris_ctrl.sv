@@ -64,7 +64,7 @@ module khoris_ctrl #(
     localparam logic [FINE_WIDTH-1:0]  FINE_TOP  = '1;
     localparam logic [INTEG_WIDTH-1:0] INTEG_MAX = {FINE_TOP, FRACTION'(0)};
 
-    // band search: 16 settling cycles, then 256 counted
+    // band search cycles
     localparam int BAND_SETTLE = 16;
     localparam int BAND_WINDOW = 256;
 
@@ -78,12 +78,11 @@ module khoris_ctrl #(
 
     localparam logic [TRIM_WIDTH-1:0] TRIM_MAX = '1;
 
-    // coarse-step measurement: blocks of 32 m = 2 decisions, signed by the last 16
+    // coarse-step measurement blocks in m = 2 decisions
     localparam int BLOCK_SKIP   = 16;
     localparam int BLOCK_LENGTH = 32;
 
-    // calibration converges after 8 reversals of the m = 2 decisions; a lock
-    // declared within 8 density windows of the start counts as no time-out
+    // calibration attempts and their lock time-out in m = 1 decisions
     localparam int CAL_REVERSALS = 8;
     localparam int LOCK_TIMEOUT  = 8 * 64;
 
@@ -408,14 +407,14 @@ module khoris_ctrl #(
 
     // forced codes pass over their searches
     always_comb begin
-        if (!ctrl_force_band)     after_settle = BAND;
+        if (!ctrl_force_band)      after_settle = BAND;
         else if (!ctrl_force_fine) after_settle = FINE;
-        else                      after_settle = ALIGN;
+        else                       after_settle = ALIGN;
 
-        if (SETTLE_CYCLES > 0)    after_start = SETTLE;
-        else if (!wdata[9])       after_start = BAND;
-        else if (!wdata[10])      after_start = FINE;
-        else                      after_start = ALIGN;
+        if (SETTLE_CYCLES > 0)     after_start = SETTLE;
+        else if (!wdata[9])        after_start = BAND;
+        else if (!wdata[10])       after_start = FINE;
+        else                       after_start = ALIGN;
     end
 
     always_comb begin
@@ -428,7 +427,7 @@ module khoris_ctrl #(
                 else if (band_done)               next_state = FINE;
             end
             FINE: begin
-                if (range_fail)       next_state = RESET;
+                if (range_fail)                     next_state = RESET;
                 else if (search_done && !band_step) next_state = ALIGN;
             end
             ALIGN:   next_state = ACQUIRE;
@@ -437,8 +436,8 @@ module khoris_ctrl #(
                 else if (acquire_done)                      next_state = GEAR;
             end
             GEAR: begin
-                if (miss_pair)        next_state = ACQUIRE;
-                else if (gear_done)   next_state = LOCKED;
+                if (miss_pair)      next_state = ACQUIRE;
+                else if (gear_done) next_state = LOCKED;
             end
             LOCKED:  if (loss) next_state = after_settle;
             default: next_state = RESET;
@@ -669,20 +668,20 @@ module khoris_ctrl #(
 
     // ---- Offset calibration --------------------------------------------------
 
-    // One accumulator holds the trim: coarse[3:0] above fine[5:0] and its
-    // fraction. A fine code that leaves its range carries into coarse and
+    // One accumulator holds the trim, with coarse[3:0] above fine[5:0] and
+    // its fraction. A fine code that leaves its range carries into coarse and
     // moves back by coarse_step, the coarse step in fine units, so that the
     // injected edge keeps its place.
     //
-    // coarse_step is measured once, at the first calibration after reset,
-    // with the integrator at 1 LSB: whole fine steps, one per block of m = 2
-    // decisions, walk to the balance (the first block of the other sign);
-    // coarse then moves one step toward the side with more fine room, and
-    // fine walks back one step a block until the blocks change sign again.
-    // Both stops lie within a step past the balance, so a walk that runs
-    // against the approach to the balance has gone one step too far, and
-    // one that runs with it has not. A walk that meets the fine end takes
-    // the steps walked up to it.
+    // coarse_step is measured once after reset, at the start of the first
+    // calibration, with the integrator at 1 LSB. Whole fine steps, one per
+    // block of m = 2 decisions, walk to the balance, which the first block
+    // of the other sign marks. Coarse then moves one step toward the side
+    // with more fine room, and fine walks back one step a block until the
+    // blocks change sign again. Both stops lie within a step past the
+    // balance, so a walk that runs against the approach has gone one step
+    // too far, and one that runs with it has not. A walk that meets the fine
+    // end takes the steps walked up to it.
     typedef enum logic [1:0] {
         CAL_BALANCE = 2'd0,
         CAL_SETTLE  = 2'd1,
