@@ -240,10 +240,8 @@ module khoris_ctrl #(
         end
     end
 
-    always_comb begin
-        div_count[COUNT_WIDTH-1] = gray_sync[COUNT_WIDTH-1];
-        for (int i = COUNT_WIDTH - 2; i >= 0; i--)
-            div_count[i] = div_count[i + 1] ^ gray_sync[i];
+    for (genvar i = 0; i < COUNT_WIDTH; i++) begin : gray_to_binary
+        assign div_count[i] = ^gray_sync[COUNT_WIDTH-1:i];
     end
 
     // ---- Decisions -----------------------------------------------------------
@@ -404,17 +402,22 @@ module khoris_ctrl #(
 
     state_t after_settle;
     state_t after_start;
+    logic   start_force_band;
+    logic   start_force_fine;
+
+    assign start_force_band = wdata[9];
+    assign start_force_fine = wdata[10];
 
     // forced codes pass over their searches
     always_comb begin
-        if (!ctrl_force_band)      after_settle = BAND;
-        else if (!ctrl_force_fine) after_settle = FINE;
-        else                       after_settle = ALIGN;
+        if (!ctrl_force_band)       after_settle = BAND;
+        else if (!ctrl_force_fine)  after_settle = FINE;
+        else                        after_settle = ALIGN;
 
-        if (SETTLE_CYCLES > 0)     after_start = SETTLE;
-        else if (!wdata[9])        after_start = BAND;
-        else if (!wdata[10])       after_start = FINE;
-        else                       after_start = ALIGN;
+        if (SETTLE_CYCLES > 0)      after_start = SETTLE;
+        else if (!start_force_band) after_start = BAND;
+        else if (!start_force_fine) after_start = FINE;
+        else                        after_start = ALIGN;
     end
 
     always_comb begin
@@ -470,7 +473,7 @@ module khoris_ctrl #(
             sequence_state <= next_state;
             timer          <= (next_state != sequence_state) ? '0 : timer + 1'b1;
 
-            // start and its flags
+            // loss_of_lock and range_error stay set until the next start
             if (start) begin
                 range_error <= 1'b0;
                 loss_flag   <= 1'b0;
@@ -713,6 +716,10 @@ module khoris_ctrl #(
     logic                  trim_move;
     logic                  trim_up;
     logic                  trim_whole;
+    logic                  trim_borrow;
+    logic                  trim_carry;
+    logic [TRIM_WIDTH-1:0] trim_down;
+    logic [TRIM_WIDTH-1:0] trim_back;
     logic [3:0]            coarse_next;
     logic [TRIM_WIDTH-1:0] fine_next;
     logic                  at_top;
@@ -778,24 +785,29 @@ module khoris_ctrl #(
     assign end_fail  = outward && (outward_count == 7'd63);
 
     // carry into coarse with the fine move-back, or saturate at the ends
+    assign trim_borrow = trim_sum[TRIM_WIDTH+1];
+    assign trim_carry  = trim_sum[TRIM_WIDTH];
+    assign trim_down   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
+    assign trim_back   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
+
     always_comb begin
         coarse_next = trim_coarse;
         fine_next   = trim_fine;
         if (trim_move) begin
-            if (trim_sum[TRIM_WIDTH+1]) begin
+            if (trim_borrow) begin
                 if (trim_coarse != 4'd0) begin
                     coarse_next = trim_coarse - 1'b1;
-                    fine_next   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
+                    fine_next   = trim_down;
                 end else
                     fine_next = '0;
-            end else if (trim_sum[TRIM_WIDTH]) begin
+            end else if (trim_carry) begin
                 if (trim_coarse != 4'd15) begin
                     coarse_next = trim_coarse + 1'b1;
-                    fine_next   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
+                    fine_next   = trim_back;
                 end else
                     fine_next = TRIM_MAX;
             end else
-                fine_next = trim_sum[TRIM_WIDTH-1:0];
+                fine_next = TRIM_WIDTH'(trim_sum);
         end
     end
 
