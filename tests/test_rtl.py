@@ -371,11 +371,24 @@ def test_reset_test_finds_no_unknown_output():
     assert re.search(r"^cpu_s = \S+$", out, re.M), out
 
 
+def apply_patch(text, patch):
+    """The file text with each hunk of a unified diff applied, each of which
+    must match exactly once."""
+    hunks = re.split(r"^@@[^\n]*@@\n", patch, flags=re.M)[1:]
+    assert hunks, "no hunk in the patch"
+    for hunk in hunks:
+        lines = [line for line in hunk.splitlines(keepends=True) if line[:1] in (" ", "-", "+")]
+        old = "".join(line[1:] for line in lines if line[0] in " -")
+        new = "".join(line[1:] for line in lines if line[0] in " +")
+        assert text.count(old) == 1, f"hunk does not match once:\n{old}"
+        text = text.replace(old, new)
+    return text
+
+
 def test_reset_test_sees_an_unreset_output(tmp_path):
     copy = tmp_path / "khoris_ctrl.sv"
-    shutil.copy(CONTROL, copy)
-    done = run([tool("patch"), "-s", str(copy), str(FAULT)], tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
+    copy.write_text(apply_patch(CONTROL.read_text(), FAULT.read_text()))
+    assert copy.read_text() != CONTROL.read_text()
     status, out, err = reset_test("--source", str(copy))
     assert status == 0, err
     assert re.search(r"^x_outputs = 1$", out, re.M), out
@@ -391,8 +404,10 @@ def test_reset_test_fails_when_it_cannot_run(tmp_path):
 
 # ---- Synthesis and lint ------------------------------------------------------
 
-def test_yosys_synthesis(tmp_path):
-    script = f"read_slang {CONTROL}; synth -top khoris_ctrl; stat"
+@pytest.mark.parametrize("fine_width", [10, 9])
+def test_yosys_synthesis(tmp_path, fine_width):
+    # 9 is the width that the cosimulation builds for today's DAC
+    script = f"read_slang -G FINE_WIDTH={fine_width} {CONTROL}; synth -top khoris_ctrl; stat"
     done = run([tool("yosys"), "-p", script], tmp_path)
     text = done.stdout + done.stderr
     assert done.returncode == 0, text[-3000:]
@@ -404,7 +419,7 @@ def test_yosys_synthesis(tmp_path):
     flops = [int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+\s*$", statistics, re.M)]
     assert cells and int(cells[-1]) > 0, "no cell count in the statistics"
     assert flops, "no flop in the statistics"
-    print(f"khoris_ctrl: {cells[-1]} cells, {sum(flops)} flops")
+    print(f"khoris_ctrl at FINE_WIDTH {fine_width}: {cells[-1]} cells, {sum(flops)} flops")
 
 
 def test_verilator_lint(tmp_path):
