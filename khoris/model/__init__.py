@@ -1,1 +1,4 @@
 """Phase-domain and noise model of the KHORIS loop."""
+
+from .parameters import Noise, ParameterError, Parameters
+from .plant import Codes, Plant, Sample

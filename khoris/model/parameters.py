@@ -66,6 +66,7 @@ class Parameters:
 
     ratio: int = 32
     ref_period_s: float = 10e-9
+    note: str = ""             # the runs or typed-in figures behind this set
 
     def __post_init__(self):
         self.ring_codes = tuple(int(code) for code in self.ring_codes)
