@@ -2,3 +2,4 @@
 
 from .parameters import Noise, ParameterError, Parameters
 from .plant import Codes, Plant, Sample
+from .control import Controller, run
