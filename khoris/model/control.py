@@ -27,7 +27,7 @@ COUNT_WINDOW        = 64
 MISSES_IN_A_ROW     = 2
 
 TRIM_FRACTION_BITS  = 8
-OFFSET_SHIFT        = 5         # offset step 2^-5 of a trim LSB a decision
+OFFSET_SHIFT        = 6         # offset step 2^-6 of a trim LSB a decision
 OUTWARD_SAMPLES     = 64
 CAL_REVERSALS       = 8         # m = 2 sign reversals that count as converged
 CAL_ATTEMPTS        = 2
@@ -167,8 +167,9 @@ class Controller:
     def step(self, sample):
         acted, self.captured = self.captured, sample
         m = self.sample_m() if acted else 0
+        # a sample without an open window neither counts as a miss nor breaks a row
         window = bool(acted and len(self.issued) >= 2 and self.issued[-2].inj_en)
-        miss = window and bool(acted.early or acted.late)
+        miss = bool(acted.early or acted.late) if window else None
 
         if acted:
             getattr(self, "on_" + self.state.lower())(acted, m, miss)
@@ -280,7 +281,8 @@ class Controller:
             self.state, self.reversals = "GEAR", 0
 
     def on_gear(self, acted, m, miss):
-        self.misses = self.misses + 1 if miss else 0
+        if miss is not None:
+            self.misses = self.misses + 1 if miss else 0
         if self.misses >= MISSES_IN_A_ROW:
             self.enter("ACQUIRE")
             return
@@ -301,7 +303,8 @@ class Controller:
         elif m == 2 and self.calibrating():
             self.offset(acted.bbpd_q)
 
-        self.misses = self.misses + 1 if miss else 0
+        if miss is not None:
+            self.misses = self.misses + 1 if miss else 0
         if self.misses >= MISSES_IN_A_ROW:
             self.lose()
             return

@@ -81,6 +81,7 @@ class Plant:
         self.since_injection = 3
         self.pending = []
         self.trim_s = 0.0
+        self.ring_frequency_now = self.ring_frequency(min(params.ring_table), self.vtune)
 
     # ---- Ring and trim -------------------------------------------------------
 
@@ -109,6 +110,10 @@ class Plant:
         untrimmed = params.tau_untrimmed_s if self.tau_override_s is None else self.tau_override_s
         tap = 0.0 if sel_open else params.tap_delay_closed_s - params.tap_delay_open_s
         return untrimmed + trim_s + tap
+
+    def shift_reference(self, seconds):
+        """A reference phase step: later edges from the next period on."""
+        self.phase -= seconds * self.ring_frequency_now
 
     # ---- DAC filter ------------------------------------------------------------
 
@@ -151,6 +156,7 @@ class Plant:
         trim_s = self.trim_delay(codes.coarse, codes.trim_fine)
         mean, self.vtune = self.filter(codes.fine, params.fast_tau_s if codes.fast_settle else params.filter_tau_s)
         frequency = self.ring_frequency(codes.band, mean)
+        self.ring_frequency_now = frequency
         ring_period = 1 / frequency
         self.phase -= (trim_s - self.trim_s) / ring_period
         self.trim_s = trim_s
