@@ -376,8 +376,9 @@ def settle_error_pct(model, transistor, tail=8):
 
 
 def model_settling(params, start, seed=1):
-    """The model on the start of a transistor run, its error matched at the first sample."""
-    plant = Plant(params, start.ratio, seed=seed, fine_start=start.fine_start)
+    """The model on the start of a transistor run, its error matched at the
+    first sample. Noise is off, as in a transient run."""
+    plant = Plant(params, start.ratio, seed=seed, noise=False, fine_start=start.fine_start)
     controller = Controller(params, start.ratio, tracking_shift=start.tracking_shift)
     controller.band, controller.fine = start.band, start.fine_start
     if start.coarse is not None:

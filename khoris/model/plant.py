@@ -26,8 +26,8 @@ class Codes:
 class Sample:
     """What the reference edge that ends a period shows the logic."""
     bbpd_q: int                # 1 reads the ring edge early
-    early: int                 # window latch: reference earlier than the early threshold
-    late: int                  # window latch: reference later than the late threshold
+    early: int                 # latch of the last window: reference earlier than the early threshold
+    late: int                  # latch of the last window: reference later than the late bound
     m: int                     # free ring periods since the last injection: 1, 2, or 0
     e_s: float                 # injected-edge timing error, detector noise left out
     injected: int              # the reference replaced the ring edge
@@ -80,6 +80,7 @@ class Plant:
         self.phase = self.ratio * (1.0 - start_phase % 1.0)
         self.since_injection = 3
         self.pending = []
+        self.early = self.late = False
         self.trim_s = 0.0
         self.ring_frequency_now = self.ring_frequency(min(params.ring_table), self.vtune)
 
@@ -187,6 +188,11 @@ class Plant:
             x = own - period
         injected = bool(sampled and sampled.injected)
         sel_open = bool(sampled and sampled.window)
+
+        # each window sets the latches, which hold until the next window
+        windows = [edge for edge in edges if edge.window]
+        if windows:
+            self.early, self.late = windows[-1].early, windows[-1].late
         m = self.since_injection + 1
         self.since_injection = 0 if injected else m
 
@@ -195,8 +201,8 @@ class Plant:
         times = self.divider_times(edges)
         return Sample(
             bbpd_q=self.detect(e, ring_period),
-            early=int(bool(sampled and sampled.early)),
-            late=int(bool(sampled and sampled.late)),
+            early=int(self.early),
+            late=int(self.late),
             m=m if m <= 2 else 0,
             e_s=e,
             injected=int(injected),
@@ -215,7 +221,8 @@ class Plant:
         self.since_injection = 0
         self.pending = []
         tau = self.tau(self.trim_s, True)
-        return Sample(bbpd_q=self.detect(tau, 1 / frequency), early=0, late=0, m=0, e_s=tau, injected=1,
+        return Sample(bbpd_q=self.detect(tau, 1 / frequency), early=int(self.early), late=int(self.late),
+                      m=0, e_s=tau, injected=1,
                       divider_edges=0, edge_times_s=(), delta_s=delta, tau_s=tau,
                       bbpd_delay_s=self.detector_delay(tau), ring_hz=frequency)
 
