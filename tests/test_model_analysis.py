@@ -20,7 +20,7 @@ def params():
     return Parameters.load(TT)
 
 
-# ---- Worst case ---------------------------------------------------------------------
+# ---- Worst case --------------------------------------------------------------
 
 @pytest.mark.parametrize("values", [[2.0, 3.0, 1.0], [3.0, 2.0, 1.0], [1.0, 2.0, 3.0]])
 def test_worst_is_the_largest_in_any_order(values):
@@ -38,7 +38,7 @@ def test_no_cases_fails():
         analysis.worst([], key=lambda value: value)
 
 
-# ---- Density ------------------------------------------------------------------------
+# ---- Density -----------------------------------------------------------------
 
 @pytest.mark.parametrize("side", [3, 5, 9])
 def test_density_of_a_symmetric_limit_cycle(side):
@@ -61,7 +61,7 @@ def test_ones_density_in_lock(params):
     assert 40 < analysis.ones_density(params, 32) < 60
 
 
-# ---- Jitter integration ------------------------------------------------------------
+# ---- Jitter integration ------------------------------------------------------
 
 def test_flat_phase_noise_integrates_to_its_known_jitter():
     level, carrier, band = -140.0, 3.2e9, (10e3, 50e6)
@@ -115,7 +115,7 @@ def test_quantization_scales_with_the_lsb(params):
     assert doubled / base == pytest.approx(2, rel=0.25)
 
 
-# ---- Tracking bandwidth -------------------------------------------------------------
+# ---- Tracking bandwidth ------------------------------------------------------
 
 @pytest.mark.parametrize("gain", [0.01, 0.02])
 def test_bandwidth_of_a_small_loop_gain(gain):
@@ -144,7 +144,7 @@ def test_delta_per_lsb_of_a_linear_table(params):
     assert analysis.delta_per_lsb(linear, 32) == pytest.approx(10e-9 * slope / 3.2e9, rel=1e-6)
 
 
-# ---- Offsets ------------------------------------------------------------------------
+# ---- Offsets -----------------------------------------------------------------
 
 def test_offset_terms_sum_to_the_untrimmed_offset(params):
     terms = analysis.offset_terms(params)
@@ -156,7 +156,7 @@ def test_offset_step_is_a_quarter_or_less(params):
     assert analysis.offset_step_ratio(params, 32) <= 0.25
 
 
-# ---- Lock time ---------------------------------------------------------------------
+# ---- Lock time ---------------------------------------------------------------
 
 def test_lock_time_sweep_picks_the_slowest(params):
     slowest, starts = analysis.lock_time(params, ratios=(32,), phases=4, errors_pct=(-6.0, 6.0))
@@ -165,7 +165,7 @@ def test_lock_time_sweep_picks_the_slowest(params):
     assert slowest.lock_time_s < 3e-6
 
 
-# ---- Settling comparison -----------------------------------------------------------
+# ---- Settling comparison -----------------------------------------------------
 
 def test_identical_settlings_agree():
     curve = [10 * 0.7 ** k for k in range(30)]

@@ -97,7 +97,7 @@ def test_integrator_delta_sigma_averages_the_fraction(params):
     assert sum(codes) / len(codes) == pytest.approx(500.25, abs=0.02)
 
 
-# ---- Offset loop ------------------------------------------------------------------------
+# ---- Offset loop -------------------------------------------------------------
 
 @pytest.mark.parametrize("tau", [-30e-12, 30e-12])
 def test_calibration_converges_to_twice_the_tap_difference(params, tau):

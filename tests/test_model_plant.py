@@ -31,7 +31,7 @@ def settled(params, **knobs):
     return plant
 
 
-# ---- Loop equation -----------------------------------------------------------------
+# ---- Loop equation -----------------------------------------------------------
 
 @pytest.mark.parametrize("delta", [-20e-12, 15e-12])
 def test_full_rate_error_is_tau_plus_delta(delta):
@@ -75,7 +75,7 @@ def test_tau_override():
     assert plant.cycle(Codes(8, 512, inj_en=True)).e_s == pytest.approx(7e-12, abs=1e-15)
 
 
-# ---- Window --------------------------------------------------------------------------
+# ---- Window ------------------------------------------------------------------
 
 def test_slow_ring_sets_early_and_is_still_injected():
     params = flat(90e-12)
@@ -102,7 +102,7 @@ def test_hits_inside_both_thresholds():
         assert (sample.early, sample.late, sample.injected) == (0, 0, 1)
 
 
-# ---- Divider and filter ------------------------------------------------------------
+# ---- Divider and filter ------------------------------------------------------
 
 @pytest.mark.parametrize("ratio_of_rates,periods", [(1.0375, 256), (0.95, 256), (1.0011, 1024)])
 def test_divider_count_follows_the_ring_rate(ratio_of_rates, periods):
@@ -162,7 +162,7 @@ def test_detector_delay_grows_for_small_inputs():
     assert plant.detector_delay(0.1e-12) == pytest.approx(0.4e-9 + 0.1e-9 * math.log(10))
 
 
-# ---- Parameter files ------------------------------------------------------------------
+# ---- Parameter files ---------------------------------------------------------
 
 def test_typed_in_set_loads():
     params = Parameters.load(TT)

@@ -32,7 +32,7 @@ REFERENCE_NOTE   = ("crystal at 100 MHz, -130 dBc/Hz at 1 kHz falling 20 dB a de
                     "to a -160 dBc/Hz floor")
 
 
-# ---- Helpers ---------------------------------------------------------------------
+# ---- Helpers -----------------------------------------------------------------
 
 def worst(cases, key):
     """The case with the largest key; a case that failed counts as infinite."""
@@ -82,7 +82,7 @@ def dac_response(params):
     return np.array([1 - share, (1 - decay) * share - (1 - share) * decay]), np.array([1.0, -decay])
 
 
-# ---- Lock time -----------------------------------------------------------------
+# ---- Lock time ---------------------------------------------------------------
 
 @dataclasses.dataclass
 class Start:
@@ -126,7 +126,7 @@ def lock_time(params, ratios=LOCK_RATIOS, phases=START_PHASES, errors_pct=START_
     return worst(starts, key=lambda start: start.lock_time_s), starts
 
 
-# ---- Density -------------------------------------------------------------------
+# ---- Density -----------------------------------------------------------------
 
 def locked_run(params, ratio=32, seed=1, extra_cycles=0, half_rate=False, cal_en=False, plant_params=None):
     """Cold start to the lock flag, then extra_cycles more with the trace kept."""
@@ -157,7 +157,7 @@ def ones_density(params, ratio=32, count=DENSITY_COUNT, seed=1):
     return density(decisions)
 
 
-# ---- Tracking bandwidth --------------------------------------------------------
+# ---- Tracking bandwidth ------------------------------------------------------
 
 def loop_bandwidth(gain, ref_period_s, filter_tau_s=None):
     """-3 dB frequency of the linearised bang-bang loop with loop gain
@@ -193,7 +193,7 @@ def tracking_bandwidth(params, ratio=32, shift=TRACKING_SHIFT):
     return loop_bandwidth(detector_gain * delta_step, params.ref_period_s, params.filter_tau_s), terms
 
 
-# ---- Offsets ---------------------------------------------------------------------
+# ---- Offsets -----------------------------------------------------------------
 
 def offset_terms(params):
     """Each term of the untrimmed path offset, in seconds, and their sum."""
@@ -258,7 +258,7 @@ def offset_step_ratio(params, ratio=32, offset_shift=OFFSET_SHIFT, shift=TRACKIN
     return fine_step * 2.0 ** -offset_shift / (delta_per_lsb(params, ratio) * 2.0 ** -shift)
 
 
-# ---- Jitter ----------------------------------------------------------------------
+# ---- Jitter ------------------------------------------------------------------
 
 def phase_noise_jitter(frequencies, dbc, carrier_hz, band=JITTER_BAND):
     """rms jitter in seconds from single-sideband phase noise L(f) in dBc/Hz,
@@ -336,7 +336,7 @@ def jitter(params, ratio=32, seed=1):
     return total, sources
 
 
-# ---- Comparison with a transistor run ----------------------------------------------
+# ---- Comparison with a transistor run ----------------------------------------
 
 @dataclasses.dataclass
 class SettlingRun:

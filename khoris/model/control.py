@@ -7,7 +7,7 @@ import math
 
 from .plant import Codes
 
-# ---- Sequence constants ---------------------------------------------------------
+# ---- Sequence constants ------------------------------------------------------
 
 RESET_CYCLES        = 4
 SETTLE_CYCLES       = 256
@@ -105,7 +105,7 @@ class Controller:
         self.captured = None
         self.enter("RESET")
 
-    # ---- State entry -----------------------------------------------------------
+    # ---- State entry ---------------------------------------------------------
 
     def enter(self, state):
         self.state = state
@@ -122,7 +122,7 @@ class Controller:
             self.edges, self.window_cycles = 0, 0
             self.cal_reversals, self.outward, self.last_q2 = 0, 0, None
 
-    # ---- Codes -------------------------------------------------------------------
+    # ---- Codes ---------------------------------------------------------------
 
     def codes(self):
         """Codes for the next period from the present state."""
@@ -162,7 +162,7 @@ class Controller:
             return 2
         return 0
 
-    # ---- One reference cycle -----------------------------------------------------
+    # ---- One reference cycle -------------------------------------------------
 
     def step(self, sample):
         acted, self.captured = self.captured, sample
@@ -258,7 +258,7 @@ class Controller:
         self.sigma = 0
         self.enter("ACQUIRE")
 
-    # ---- Integrator ------------------------------------------------------------------
+    # ---- Integrator ----------------------------------------------------------
 
     def integrate(self, q):
         """Bang-bang step, then the first-order delta-sigma onto the DAC code."""
@@ -293,7 +293,7 @@ class Controller:
             if self.shift >= self.tracking_shift:
                 self.enter("LOCKED")
 
-    # ---- Lock and offset loop --------------------------------------------------------
+    # ---- Lock and offset loop ------------------------------------------------
 
     def on_locked(self, acted, m, miss):
         if m == 1:

@@ -116,7 +116,7 @@ class Plant:
         """A reference phase step: later edges from the next period on."""
         self.phase -= seconds * self.ring_frequency_now
 
-    # ---- DAC filter ------------------------------------------------------------
+    # ---- DAC filter ----------------------------------------------------------
 
     def filter(self, code, tau_s):
         """First-order settling toward code: mean over the period and end value."""
@@ -127,7 +127,7 @@ class Plant:
         mean = code + (start - code) * tau_s / period * (1 - decay)
         return mean, end
 
-    # ---- Pulser window ---------------------------------------------------------
+    # ---- Pulser window -------------------------------------------------------
 
     def window(self, own, inj_en):
         """Judge one divider edge against the latest reference that its window
@@ -145,9 +145,10 @@ class Plant:
         early = reference < own - params.early_threshold_s
         return Edge(own, max(reference, opens), True, early, False, True)
 
-    # ---- One reference period --------------------------------------------------
+    # ---- One reference period ------------------------------------------------
 
     def cycle(self, codes=None, **fields):
+        """Advance one reference period with codes (or Codes fields) in force."""
         codes = codes if codes is not None else Codes(**fields)
         params = self.params
         period = params.ref_period_s
@@ -233,7 +234,7 @@ class Plant:
         self.pending = [time - period for time in times if time >= period]
         return tuple(time for time in times if time < period)
 
-    # ---- Detector ----------------------------------------------------------------
+    # ---- Detector ------------------------------------------------------------
 
     def detect(self, e, ring_period):
         """Sense-amplifier flip-flop on the tap: it reads the ring high when a
