@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris.model import analysis                # noqa: E402
-from khoris.model.parameters import Parameters   # noqa: E402
+from khoris.model.parameters import Noise, Parameters   # noqa: E402
 
 RATIO = 32
 
@@ -108,7 +108,8 @@ def main():
         where = corner()
         folder = where["folder"] / "model"
         params = measure_parameters(where, folder / "blocks")
-        params.noise = measure_noise(where, folder / "noise")
+        params.noise = [term if isinstance(term, Noise) else Noise(**term)
+                        for term in measure_noise(where, folder / "noise")]
         params.check()
         params.save(folder / "parameters.json")
 
