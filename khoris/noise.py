@@ -36,6 +36,8 @@ WARMUP          = 2e-9
 STAGES          = 4            # three delay stages and the multiplexer, taken as a fourth
 PHASES          = 8            # bias points over one ring period for .noise
 HOLD_INDUCTANCE = 100          # H, holds a node at DC and leaves it free in the noise band
+HELD            = 1e-3         # ohm, hold resistor of a held node
+RELEASED        = 1e12         # ohm, hold resistor of a released node
 SPECTRUM        = (1e3, 50e9)  # .noise sweep; its top reads the node capacitance
 FIT             = (10e3, 1e9)  # white and flicker fit of a noise current
 
@@ -531,6 +533,7 @@ CHAIN = {
     "dtc":      ["xdtc_i.a", "xdtc_i.y", "xdtc_i.z", "inj_f"],
     "cmos2cml": ["xc2c_i.x", ("ref_p", "ref_n")],
 }
+RELEASED_NODES = ("ref_p", "ref_n")
 TRIM_PINS = ["c0", "c1", "c2", "c3", "b0", "b1", "b2", "u0", "u1", "u2", "u3", "u4", "u5", "u6"]
 
 
@@ -539,7 +542,7 @@ def chain_nodes():
             for node in (item if isinstance(item, tuple) else (item,))]
 
 
-def injection_circuit(where):
+def injection_circuit(where, nbias=None):
     """refbuf from its pad with the logic clock and the detector line on its
     output, the injection dcdl and dtc at mid codes, and cmos2cml into the
     ring's reference pair."""
@@ -552,7 +555,7 @@ def injection_circuit(where):
         "* supplies and bias",
         f"Vdd vdd 0 {vdd:g}",
         f"Vcc vcc 0 {vcc:g}",
-        "Xbias nbias vcc 0 bias",
+        "Xbias nbias vcc 0 bias" if nbias is None else f"Vnbias nbias 0 {nbias:.6g}",
         *[f"V{pin} {pin} 0 {vdd * level:g}" for pin, level in trim.items()],
         "",
         "* reference pad: 250 ps ramp through 50 ohm, ESD pair and 0.94 pF estimated",
@@ -591,7 +594,7 @@ def chain_edge_deck(where):
              "set wr_singlescale",
              "set wr_vecnames",
              f"tran {CHAIN_STEP:g} {CHAIN_STOP:g} 0 {CHAIN_STEP:g}",
-             "wrdata chain.txt v(pad) " + " ".join(f"v({node})" for node in chain_nodes()),
+             "wrdata chain.txt v(pad) v(nbias) " + " ".join(f"v({node})" for node in chain_nodes()),
              "rusage all",
              ".endc",
              ".end"]
@@ -602,21 +605,29 @@ def chain_noise_deck(where, points):
     """.noise at each node of the chain as the edge crosses it.
 
     Every node of the chain and the pad are held at their voltages of that
-    moment through an inductor, which sets the operating point, and a 1 F
-    capacitor, which holds them in the noise band too. The node under test
-    has its capacitor altered away, so it sees only the devices that drive and
-    load it.
+    moment through a resistor and an inductor, which set the operating point,
+    and all but the node under test also through a 1 F capacitor, which holds
+    them in the noise band too, so that the node under test sees only the
+    devices that drive and load it. The CML output pair is released by raising
+    its hold resistor while another node is under test, because held at its
+    quiet levels it left the operating point without a solution at the slow
+    corner. nbias is an ideal
+    source at its level in the edge run: with the bias cell and its start-up
+    in the deck, some operating points failed at the slow corner.
     """
     nodes = ["pad"] + chain_nodes()
     holds = []
     for index, node in enumerate(nodes):
-        holds += [f"Vh{index} h{index} 0 0", f"Lh{index} h{index} {node} {HOLD_INDUCTANCE}",
+        holds += [f"Vh{index} h{index} 0 0", f"Rh{index} h{index} l{index} {RELEASED:g}",
+                  f"Lh{index} l{index} {node} {HOLD_INDUCTANCE}",
                   f"Ch{index} {node} 0 1", f"Ip{index} 0 {node} dc 0 ac 1"]
     control = []
     for run, (names, levels) in enumerate(points):
         for index, node in enumerate(nodes):
-            control.append(f"alter Vh{index} dc = {levels[node]:.6g}")
-            control.append(f"alter Ch{index} = {1e-21 if node in names else 1:g}")
+            released = node in RELEASED_NODES and node not in names
+            control += [f"alter Vh{index} dc = {levels[node]:.6g}",
+                        f"alter Rh{index} = {RELEASED if released else HELD:g}",
+                        f"alter Ch{index} = {1e-21 if released or node in names else 1:g}"]
         if len(names) == 1:
             output, source = f"v({names[0]})", f"Ip{nodes.index(names[0])}"
         else:
@@ -624,7 +635,7 @@ def chain_noise_deck(where, points):
         control += [f"noise {output} {source} dec 5 {SPECTRUM[0]:g} {SPECTRUM[1]:g}",
                     "setplot previous",
                     f"wrdata node{run}.txt inoise_spectrum onoise_spectrum"]
-    lines = ["* injection branch noise at each crossing", *injection_circuit(where), "",
+    lines = ["* injection branch noise at each crossing", *injection_circuit(where, points[0][1]["nbias"]), "",
              "* holds and noise inputs",
              *holds,
              "Ipair ref_n ref_p dc 0 ac 1",
@@ -738,7 +749,8 @@ def ring_term(isf, spectra, ratio=RATIO, stages=STAGES):
 def chain_crossings(folder_edge, where):
     """Per-edge jitter of each injection block at mid codes."""
     try:
-        time, waves = read_table(folder_edge / "chain.txt", ["v(pad)"] + [f"v({node})" for node in chain_nodes()])
+        time, waves = read_table(folder_edge / "chain.txt",
+                                 ["v(pad)", "v(nbias)"] + [f"v({node})" for node in chain_nodes()])
     except WaveformError as error:
         raise NoiseError(str(error)) from None
     vdd = where["vdd"]
@@ -750,7 +762,8 @@ def chain_crossings(folder_edge, where):
             wave = waves[f"v({names[0]})"] - (waves[f"v({names[1]})"] if len(names) > 1 else 0)
             level = 0.0 if len(names) > 1 else vdd / 2
             slope, when, window = edge_timing(time, wave, level, after)
-            levels = {node: float(np.interp(when, time, waves[f"v({node})"])) for node in ["pad"] + chain_nodes()}
+            levels = {node: float(np.interp(when, time, waves[f"v({node})"]))
+                      for node in ["pad", "nbias"] + chain_nodes()}
             crossings_found.append((block, names, slope, when, window, levels))
             after = when
     return crossings_found
