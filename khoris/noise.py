@@ -55,7 +55,7 @@ class NoiseError(ValueError):
     """A noise measurement whose input is missing, garbled or out of its range."""
 
 
-# ---- Integration -------------------------------------------------------------
+# ---- Integration ------------------------------------------------------------
 
 def integrate(freq, density, low, high):
     """Integral of a one-sided density over low..high, each segment taken as a
@@ -107,7 +107,7 @@ def walk_density(freq, rate_density, ref_period=REF_PERIOD):
     return ref_period ** 2 * np.sinc(freq * ref_period) ** 2 * np.asarray(rate_density, dtype=float)
 
 
-# ---- Flicker and white parts ---------------------------------------------------
+# ---- Flicker and white parts ------------------------------------------------
 
 def split_density(freq, density, band=FIT):
     """White level A and flicker coefficient B of a density A + B/f, fitted by
@@ -125,7 +125,7 @@ def split_density(freq, density, band=FIT):
     return max(white, 0.0), max(flicker, 0.0)
 
 
-# ---- Impulse sensitivity -----------------------------------------------------
+# ---- Impulse sensitivity ----------------------------------------------------
 
 def kick_phases(edges, kick_times):
     """Phase in 0..1 of each kick within the free-running period that holds it,
@@ -229,7 +229,7 @@ def flicker_jitter(rate, band=BAND, ref_period=REF_PERIOD):
     return math.sqrt(integrate(freq, walk_density(freq, rate ** 2 / freq, ref_period), *band))
 
 
-# ---- Edge noise ----------------------------------------------------------------
+# ---- Edge noise -------------------------------------------------------------
 
 def edge_jitter(white, flicker, window, capacitance, slope, band=BAND):
     """Rms timing noise of one edge a reference period at one node.
@@ -287,7 +287,7 @@ def edge_timing(time, value, level, after=0.0, departure=0.1):
     return slope, when, when - left[-1]
 
 
-# ---- Logs ----------------------------------------------------------------------
+# ---- Logs -------------------------------------------------------------------
 
 def read_spectrum(path):
     """Frequency and the two density columns of a wrdata file of a noise run."""
@@ -297,7 +297,8 @@ def read_spectrum(path):
         raise NoiseError(str(error)) from None
     return time, columns["inoise_spectrum"] ** 2, columns["onoise_spectrum"] ** 2
 
-# ---- Ring decks ----------------------------------------------------------------
+
+# ---- Ring decks -------------------------------------------------------------
 
 def band_bits(band):
     return " ".join("vring" if band >> bit & 1 else "0" for bit in range(4))
@@ -472,7 +473,7 @@ def stage_noise_deck(where, band, levels, points):
     return "\n".join(lines) + "\n"
 
 
-# ---- DAC decks -----------------------------------------------------------------
+# ---- DAC decks --------------------------------------------------------------
 
 def dac_deck(where, codes, noise_code=None):
     """bias and tune_dac with the fine code on ideal sources: the operating
@@ -522,7 +523,7 @@ def read_printed(path, name):
     return float(match[1])
 
 
-# ---- Injection branch decks ------------------------------------------------------
+# ---- Injection branch decks -------------------------------------------------
 
 # Nodes that the reference edge passes in each block, in order. A pair is a
 # differential node, crossing at zero.
@@ -650,7 +651,7 @@ def chain_noise_deck(where, points):
     return "\n".join(lines) + "\n"
 
 
-# ---- Lock point ------------------------------------------------------------------
+# ---- Lock point -------------------------------------------------------------
 
 def table_point(params, target=TARGET):
     """Band, fine code, frequency and gain in Hz per LSB nearest the target,
@@ -679,7 +680,7 @@ def search_point(where, folder, target=TARGET):
     return band, code, hz, gain
 
 
-# ---- Measurement -----------------------------------------------------------------
+# ---- Measurement ------------------------------------------------------------
 
 def ring_isf(folder, kicks, period_guess):
     """Sensitivities of the three kicked nodes from the kicked and free runs."""
@@ -713,7 +714,10 @@ def ring_isf(folder, kicks, period_guess):
     for index in range(PHASES):
         moment = last[0] + index / PHASES * (last[1] - last[0])
         points.append({name: float(np.interp(moment, free_time, free[name])) for name in RING_WAVES})
-    return result, period, points
+    differential = free["v(ph_p)"] - free["v(ph_n)"]
+    settled_wave = differential[(free_time > last[0]) & (free_time < last[1])]
+    amplitude = float(np.max(settled_wave) - np.min(settled_wave)) / 2
+    return result, period, points, amplitude
 
 
 def stage_spectra(folder, kind):
@@ -725,6 +729,15 @@ def stage_spectra(folder, kind):
         white.append(a)
         flicker.append(b)
     return np.arange(PHASES) / PHASES, np.array(white), np.array(flicker)
+
+
+def output_capacitance(folder):
+    """Differential capacitance of the kicked node, the mean over the phases."""
+    found = []
+    for index in range(PHASES):
+        freq, current, voltage = read_spectrum(folder / f"output{index}.txt")
+        found.append(node_capacitance(freq, np.sqrt(voltage / current)))
+    return float(np.mean(found))
 
 
 def ring_term(isf, spectra, ratio=RATIO, stages=STAGES):
@@ -846,10 +859,12 @@ def measure(where, folder, params, workers):
 
     # ring stage noise at the cycle's bias points
     printed = values(kick_text, ["vinj", "vbias"])
-    isf, ring_period, points = ring_isf(folder / "kicks", kicks, period)
+    isf, ring_period, points, amplitude = ring_isf(folder / "kicks", kicks, period)
     levels = {"vtune": vtunes[1], "vinj": printed["vinj"], "vbias": printed["vbias"]}
     _, cpu["stage_noise"] = run_timed(stage_noise_deck(where, band, levels, points), folder / "stage", "stage")
     spectra = {kind: stage_spectra(folder / "stage", kind) for kind in KICK_SOURCES}
+    capacitance = output_capacitance(folder / "stage")
+    q_max = capacitance * amplitude
     white, flicker, white_stage, flicker_stage = ring_term(isf, spectra)
     blocks = injection_figures(found, folder / "chain_noise")
     block_rms = {block: math.sqrt(sum(node["jitter_s"] ** 2 for node in nodes)) for block, nodes in blocks.items()}
@@ -870,11 +885,13 @@ def measure(where, folder, params, workers):
         Noise("ring", math.hypot(white, flicker),
               f"{SOURCE}; {run_name}. Ring jitter accumulated over {RATIO} free-running periods, last edge "
               f"before injection: white {white * 1e12:.3g} ps from the output node's sensitivity "
-              f"({OUTPUT_KICKS} kicks of {OUTPUT_CHARGE * 1e15:g} fC into ph, Gamma_rms/q_max "
-              f"{output['gamma_rms_per_c'] * 1e-15:.3g} rad/fC, Gamma_dc/q_max {output['gamma_dc_per_c'] * 1e-15:.3g} rad/fC) "
+              f"({OUTPUT_KICKS} kicks of {KICK_SOURCES['output'][3] * 1e15:g} fC into ph; Gamma_rms "
+              f"{output['gamma_rms_per_c'] * q_max:.3g}, Gamma_dc {output['gamma_dc_per_c'] * q_max:.3g} with q_max "
+              f"{q_max * 1e15:.3g} fC, {capacitance * 1e15:.3g} fF times {amplitude * 1e3:.3g} mV) "
               f"and .noise of the first delay stage at {PHASES} bias points of the cycle; flicker "
               f"{flicker * 1e12:.3g} ps from the output node and both tails ({TAIL_KICKS} kicks of "
-              f"{TAIL_CHARGE * 1e15:g} fC each); {STAGES} stages taken alike, the multiplexer as a delay stage"),
+              f"{KICK_SOURCES['tail'][3] * 1e15:g} fC each); {STAGES} stages taken alike, the multiplexer as a "
+              "delay stage"),
         Noise("injection", injection,
               f"{SOURCE}; {run_name}. Injection branch at mid codes (coarse {COARSE_MID}, fine {FINE_MID}), "
               "per rising reference edge: noise current of each node from .noise at its crossing with "
@@ -892,6 +909,7 @@ def measure(where, folder, params, workers):
         "terms_s": {term.name: term.rms_s for term in terms},
         "ring_white_s": white, "ring_flicker_s": flicker,
         "ring_white_stage_s": white_stage, "ring_flicker_stage_s": flicker_stage,
+        "output_capacitance_f": capacitance, "output_amplitude_v": amplitude, "q_max_c": q_max,
         "isf": {kind: {"phase": value["phase"].tolist(), "h_s_per_c": value["h"].tolist(),
                        "gamma_rms_per_c": value["gamma_rms_per_c"], "gamma_dc_per_c": value["gamma_dc_per_c"]}
                 for kind, value in isf.items()},

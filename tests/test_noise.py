@@ -18,7 +18,7 @@ PERIOD = 312.5e-12
 CHARGE = 2e-15
 
 
-# ---- Integration -------------------------------------------------------------
+# ---- Integration ------------------------------------------------------------
 
 def test_flat_density_integrates_to_its_width():
     freq = np.geomspace(1e3, 1e9, 31)
@@ -69,7 +69,7 @@ def test_split_density_needs_points_in_its_range():
         split_density([1e10, 2e10, 3e10], [1, 1, 1])
 
 
-# ---- Impulse sensitivity -----------------------------------------------------
+# ---- Impulse sensitivity ----------------------------------------------------
 
 def synthetic_ring(response, kicks=20, spacing=2, start=2e-9, stop_periods=4):
     """Free and kicked rising edges of a ring whose kicks each move every later
@@ -135,7 +135,7 @@ def test_kicks_stand_apart_and_spread_over_a_period():
     assert phases[-1] > 0.9 and len(set(np.round(phases, 6))) == len(outputs)
 
 
-# ---- Ring jitter -------------------------------------------------------------
+# ---- Ring jitter ------------------------------------------------------------
 
 def flat_isf(h, count=24):
     phases = np.arange(count) / count
@@ -175,7 +175,7 @@ def test_ring_term_adds_stages_in_power():
     assert flicker == 0
 
 
-# ---- Edge noise --------------------------------------------------------------
+# ---- Edge noise -------------------------------------------------------------
 
 def test_edge_jitter_of_white_current():
     white, window, capacitance, slope = 1e-22, 30e-12, 20e-15, 2e10
@@ -228,7 +228,7 @@ def test_edge_timing_without_crossing_fails():
         edge_timing(time, np.zeros(100), 0.6)
 
 
-# ---- Lock point --------------------------------------------------------------
+# ---- Lock point -------------------------------------------------------------
 
 def table(rows):
     return types.SimpleNamespace(ring_codes=(0, 256, 511), ring_table=rows)
@@ -254,7 +254,7 @@ def test_falling_table_fails():
         table_point(table({12: (3.72e9, 3.31e9, 2.82e9)}))
 
 
-# ---- Logs --------------------------------------------------------------------
+# ---- Logs -------------------------------------------------------------------
 
 def test_missing_spectrum_fails(tmp_path):
     with pytest.raises(NoiseError):
@@ -292,3 +292,50 @@ def test_garbled_printed_value_fails(tmp_path, text):
 def test_missing_printed_value_fails(tmp_path):
     with pytest.raises(NoiseError):
         read_printed(tmp_path / "vtune0.txt", "v(vtune)")
+
+
+def test_missing_kick_waveforms_fail(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.ring_isf(tmp_path, kick_schedule(PERIOD), PERIOD)
+
+
+def test_missing_stage_spectra_fail(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.stage_spectra(tmp_path, "output")
+
+
+def test_missing_chain_edge_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.chain_crossings(tmp_path, {"vdd": 1.2})
+
+
+def test_kick_waveforms_give_the_sensitivity(tmp_path):
+    kicks = kick_schedule(PERIOD)
+    times = np.array([time for _, time in kicks])
+    free_edges = np.arange(0, times[-1] + 4 * PERIOD, PERIOD) + 0.1e-12
+    shift = np.zeros_like(free_edges)
+    for time in times:
+        shift[free_edges > time + PERIOD / 2] += 0.5e-12
+    step = PERIOD / 200
+    time = np.arange(0, free_edges[-1] + PERIOD, step)
+
+    def wave(edges):
+        # each period stretched to its own edges, so that the rising zero crossings fall on them
+        edges = np.concatenate([[edges[0] - PERIOD], edges, [edges[-1] + PERIOD]])
+        index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, edges.size - 2)
+        phase = (time - edges[index]) / (edges[index + 1] - edges[index])
+        return 0.3 * np.sin(2 * np.pi * phase)
+
+    free = wave(free_edges)
+    columns = " ".join(["out"] + noise.RING_WAVES)
+    np.savetxt(tmp_path / "kicked.txt", np.column_stack([time, wave(free_edges + shift)]), header=" time out",
+               comments="")
+    sides = [free if index % 2 == 0 else -free for index in range(len(noise.RING_WAVES))]
+    np.savetxt(tmp_path / "free.txt", np.column_stack([time, free] + sides),
+               header=f" time {columns}", comments="")
+    isf, period, points, amplitude = noise.ring_isf(tmp_path, kicks, PERIOD)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+    assert amplitude == pytest.approx(0.6, rel=1e-3)
+    assert len(points) == noise.PHASES
+    for kind, (_, _, _, charge) in noise.KICK_SOURCES.items():
+        assert np.allclose(isf[kind]["h"], 0.5e-12 / charge, rtol=0.02)
