@@ -700,7 +700,7 @@ def ring_isf(folder, kicks, period_guess):
     stop = min(time[-1], free_time[-1]) - period / 2
     kicked_edges = kicked_edges[kicked_edges < stop]
     free_edges = free_edges[free_edges < stop]
-    times = np.array([time for _, time in kicks])
+    times = np.array([moment for _, moment in kicks])
     shifts = kick_shifts(kicked_edges, free_edges, times, period)
     phases = kick_phases(free_edges, times)
     result = {}
@@ -760,7 +760,8 @@ def ring_term(isf, spectra, ratio=RATIO, stages=STAGES):
 
 
 def chain_crossings(folder_edge, where):
-    """Per-edge jitter of each injection block at mid codes."""
+    """Slope, time and build-up window of each node's crossing in the edge run,
+    following the edge down the chain, with every chain level at that moment."""
     try:
         time, waves = read_table(folder_edge / "chain.txt",
                                  ["v(pad)", "v(nbias)"] + [f"v({node})" for node in chain_nodes()])
@@ -783,6 +784,7 @@ def chain_crossings(folder_edge, where):
 
 
 def injection_figures(crossings_found, folder_noise):
+    """Jitter of each node's crossing from its noise current, by block."""
     blocks = {}
     for run, (block, names, slope, when, window, _) in enumerate(crossings_found):
         freq, current, voltage = read_spectrum(folder_noise / f"node{run}.txt")
