@@ -7,13 +7,14 @@ pulser bench: window-miss flags, sel window and hold against a 3.2 GHz ring, N =
 .param t0   = 1n
 .param dref = 0
 .param tcal = 0.25n
-.param e1   = {t0 + 32*T}
-.param e2   = {t0 + 64*T}
-.param e3   = {t0 + 96*T}
-.param e4   = {t0 + 128*T}
-.param e5   = {t0 + 160*T}
-.param e6   = {t0 + 192*T}
-.param e7   = {t0 + 224*T}
+.param span = 32
+.param e1   = {t0 + span*T}
+.param e2   = {t0 + 2*span*T}
+.param e3   = {t0 + 3*span*T}
+.param e4   = {t0 + 4*span*T}
+.param e5   = {t0 + 5*span*T}
+.param e6   = {t0 + 6*span*T}
+.param e7   = {t0 + 7*span*T}
 .param o1   = -100p
 .param o2   = -40p
 .param o3   = 0
@@ -22,6 +23,9 @@ pulser bench: window-miss flags, sel window and hold against a 3.2 GHz ring, N =
 .param o6   = -100p
 .param o7   = 0
 .param rlo  = {vcc-0.35}
+.param high = 5n
+.param tinj = {e5+2n}
+.param thld = {e6+2n}
 
 * ---- Supplies and bias -------------------------------------------------------
 Vdd    vdd    0  {vdd}
@@ -52,8 +56,8 @@ XCw4   ph_n   0 cparasitic c=5f
 * High for one ring period around each window, through the cell's 0.4 V load.
 * The edges sit near the latest rise (-170 ps) and earliest fall (+109 ps) that
 * the cell showed against the expected edge over the corners.
-Vm1    sm1    0  pulse({vcc-0.4} {vcc} {e1-190p} 40p 40p {240p} {32*T})
-Vm2    sm2    0  pulse({vcc} {vcc-0.4} {e1-190p} 40p 40p {240p} {32*T})
+Vm1    sm1    0  pulse({vcc-0.4} {vcc} {e1-190p} 40p 40p {240p} {span*T})
+Vm2    sm2    0  pulse({vcc} {vcc-0.4} {e1-190p} 40p 40p {240p} {span*T})
 XRm1   sm1    mod_p 0 rppd w=0.5u l=3.6u
 XRm2   sm2    mod_n 0 rppd w=0.5u l=3.6u
 XCw5   mod_p  0 cparasitic c=8f
@@ -64,8 +68,8 @@ XCw6   mod_n  0 cparasitic c=8f
 * inj_en falls after the k = 160 window, so the k = 192 edge, 100 ps early,
 * meets it low. hold rises before the reference falls ahead of k = 224 and
 * drops 1 ns after its rise.
-Vie    sie    0  pulse({vdd} 0 {e5+2n} 50p 50p 1 2)
-Vho    sho    0  pulse(0 {vdd} {e6+2n} 50p 50p {e7-e6-1n} 1)
+Vie    sie    0  pulse({vdd} 0 {tinj} 50p 50p 1 2)
+Vho    sho    0  pulse(0 {vdd} {thld} 50p 50p {e7-e6-1n} 1)
 Xuie   sie    inj_en vdd vcc 0 level_up
 Xuho   sho    hold   vdd vcc 0 level_up
 
@@ -75,22 +79,22 @@ Xuho   sho    hold   vdd vcc 0 level_up
 * between the two source paths that the short run measures.
 Vr1    sr1    0  pwl(0 {rlo}
 + {tcal-15p} {rlo} {tcal+15p} {vcc} {tcal+0.3n} {vcc} {tcal+0.33n} {rlo}
-+ {e1+o1-dref-15p} {rlo} {e1+o1-dref+15p} {vcc} {e1+o1-dref+5n-15p} {vcc} {e1+o1-dref+5n+15p} {rlo}
-+ {e2+o2-dref-15p} {rlo} {e2+o2-dref+15p} {vcc} {e2+o2-dref+5n-15p} {vcc} {e2+o2-dref+5n+15p} {rlo}
-+ {e3+o3-dref-15p} {rlo} {e3+o3-dref+15p} {vcc} {e3+o3-dref+5n-15p} {vcc} {e3+o3-dref+5n+15p} {rlo}
-+ {e4+o4-dref-15p} {rlo} {e4+o4-dref+15p} {vcc} {e4+o4-dref+5n-15p} {vcc} {e4+o4-dref+5n+15p} {rlo}
-+ {e5+o5-dref-15p} {rlo} {e5+o5-dref+15p} {vcc} {e5+o5-dref+5n-15p} {vcc} {e5+o5-dref+5n+15p} {rlo}
-+ {e6+o6-dref-15p} {rlo} {e6+o6-dref+15p} {vcc} {e6+o6-dref+5n-15p} {vcc} {e6+o6-dref+5n+15p} {rlo}
-+ {e7+o7-dref-15p} {rlo} {e7+o7-dref+15p} {vcc} {e7+o7-dref+5n-15p} {vcc} {e7+o7-dref+5n+15p} {rlo})
++ {e1+o1-dref-15p} {rlo} {e1+o1-dref+15p} {vcc} {e1+o1-dref+high-15p} {vcc} {e1+o1-dref+high+15p} {rlo}
++ {e2+o2-dref-15p} {rlo} {e2+o2-dref+15p} {vcc} {e2+o2-dref+high-15p} {vcc} {e2+o2-dref+high+15p} {rlo}
++ {e3+o3-dref-15p} {rlo} {e3+o3-dref+15p} {vcc} {e3+o3-dref+high-15p} {vcc} {e3+o3-dref+high+15p} {rlo}
++ {e4+o4-dref-15p} {rlo} {e4+o4-dref+15p} {vcc} {e4+o4-dref+high-15p} {vcc} {e4+o4-dref+high+15p} {rlo}
++ {e5+o5-dref-15p} {rlo} {e5+o5-dref+15p} {vcc} {e5+o5-dref+high-15p} {vcc} {e5+o5-dref+high+15p} {rlo}
++ {e6+o6-dref-15p} {rlo} {e6+o6-dref+15p} {vcc} {e6+o6-dref+high-15p} {vcc} {e6+o6-dref+high+15p} {rlo}
++ {e7+o7-dref-15p} {rlo} {e7+o7-dref+15p} {vcc} {e7+o7-dref+high-15p} {vcc} {e7+o7-dref+high+15p} {rlo})
 Vr2    sr2    0  pwl(0 {vcc}
 + {tcal-15p} {vcc} {tcal+15p} {rlo} {tcal+0.3n} {rlo} {tcal+0.33n} {vcc}
-+ {e1+o1-dref-15p} {vcc} {e1+o1-dref+15p} {rlo} {e1+o1-dref+5n-15p} {rlo} {e1+o1-dref+5n+15p} {vcc}
-+ {e2+o2-dref-15p} {vcc} {e2+o2-dref+15p} {rlo} {e2+o2-dref+5n-15p} {rlo} {e2+o2-dref+5n+15p} {vcc}
-+ {e3+o3-dref-15p} {vcc} {e3+o3-dref+15p} {rlo} {e3+o3-dref+5n-15p} {rlo} {e3+o3-dref+5n+15p} {vcc}
-+ {e4+o4-dref-15p} {vcc} {e4+o4-dref+15p} {rlo} {e4+o4-dref+5n-15p} {rlo} {e4+o4-dref+5n+15p} {vcc}
-+ {e5+o5-dref-15p} {vcc} {e5+o5-dref+15p} {rlo} {e5+o5-dref+5n-15p} {rlo} {e5+o5-dref+5n+15p} {vcc}
-+ {e6+o6-dref-15p} {vcc} {e6+o6-dref+15p} {rlo} {e6+o6-dref+5n-15p} {rlo} {e6+o6-dref+5n+15p} {vcc}
-+ {e7+o7-dref-15p} {vcc} {e7+o7-dref+15p} {rlo} {e7+o7-dref+5n-15p} {rlo} {e7+o7-dref+5n+15p} {vcc})
++ {e1+o1-dref-15p} {vcc} {e1+o1-dref+15p} {rlo} {e1+o1-dref+high-15p} {rlo} {e1+o1-dref+high+15p} {vcc}
++ {e2+o2-dref-15p} {vcc} {e2+o2-dref+15p} {rlo} {e2+o2-dref+high-15p} {rlo} {e2+o2-dref+high+15p} {vcc}
++ {e3+o3-dref-15p} {vcc} {e3+o3-dref+15p} {rlo} {e3+o3-dref+high-15p} {rlo} {e3+o3-dref+high+15p} {vcc}
++ {e4+o4-dref-15p} {vcc} {e4+o4-dref+15p} {rlo} {e4+o4-dref+high-15p} {rlo} {e4+o4-dref+high+15p} {vcc}
++ {e5+o5-dref-15p} {vcc} {e5+o5-dref+15p} {rlo} {e5+o5-dref+high-15p} {rlo} {e5+o5-dref+high+15p} {vcc}
++ {e6+o6-dref-15p} {vcc} {e6+o6-dref+15p} {rlo} {e6+o6-dref+high-15p} {rlo} {e6+o6-dref+high+15p} {vcc}
++ {e7+o7-dref-15p} {vcc} {e7+o7-dref+15p} {rlo} {e7+o7-dref+high-15p} {rlo} {e7+o7-dref+high+15p} {vcc})
 XRr1   sr1    ref_p 0 rppd w=2u l=2.66u
 XRr2   sr2    ref_n 0 rppd w=2u l=2.66u
 XCw7   ref_p  0 cparasitic c=12f

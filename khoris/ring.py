@@ -204,8 +204,12 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             "let out = v(out_p) - v(out_n)",
             "let feed = v(xring.q_p) - v(xring.q_n)",
+            "let mux = v(xring.m_n) - v(xring.m_p)",
+            "let inject = v(ref_p) - v(ref_n)",
             f"wrdata out{index}.txt out",
             f"wrdata feed{index}.txt feed",
+            f"wrdata mux{index}.txt mux",
+            f"wrdata inject{index}.txt inject",
             f"meas tran iring{index} avg i(vring) from={SKIP_TIME:g} to={stop:.6g}",
             f"meas tran icore{index} avg i(vcc) from={SKIP_TIME:g} to={stop:.6g}",
             f"meas tran swing{index} pp v(out_p) from={SKIP_TIME:g} to={stop:.6g}",
@@ -267,8 +271,9 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
     """Free-running ring at several fine codes of one band, in one ngspice process.
 
     Returns one dict for each code: frequency, power of the ring core (mring,
-    bias and tune_dac), peak-to-peak swing of out_p, and the mean delay of the
-    last stage, which drives out and so the tap. A run with too few periods,
+    bias and tune_dac), peak-to-peak swing of out_p, the mean delay of the
+    last stage, which drives out and so the tap, and the mean delay of the
+    multiplexer from its ring input (out) to its output. A run with too few periods,
     or with fewer than 50 steps a cycle, is run again from its measured
     frequency.
     """
@@ -307,12 +312,14 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
                 continue
             figures = values(text, [f"iring{slot}", f"icore{slot}", f"swing{slot}"])
             feed_time, feed = read_waveform(folder / f"feed{slot}.txt")
+            mux_time, mux = read_waveform(folder / f"mux{slot}.txt")
             results[index] = {
                 "code": codes[index],
                 "frequency": hz,
                 "power": -(figures[f"iring{slot}"] + figures[f"icore{slot}"]) * supply,
                 "swing": figures[f"swing{slot}"],
                 "stage_delay": float(np.mean(delays(feed_time, feed, time, out, skip))),
+                "mux_delay": float(np.mean(delays(time, out, mux_time, mux, skip))),
             }
     failed = [codes[index] for index, result in enumerate(results) if result is None]
     if failed:
@@ -333,9 +340,10 @@ def measure(where, band, code, folder, estimate=None, vcc=None, temp=None, cycle
 def open_run(where, band, code, folder, period, step, count=6, hold=3):
     """Ring held open at the multiplexer and driven from ref at the ring's own period.
 
-    Returns the mean delay of the last stage (its input to out, rising) while
-    ref toggles, and the rising out edges counted while ref then stays low for
-    hold periods, which must be none.
+    Returns the mean delay of the last stage (its input to out, rising) and of
+    the multiplexer from ref to its output while ref toggles, and the rising
+    out edges counted while ref then stays low for hold periods, which must be
+    none.
     """
     folder = prepare(folder)
     quiet = REF_START + count * period
@@ -348,9 +356,16 @@ def open_run(where, band, code, folder, period, step, count=6, hold=3):
     lag = lag[lag < period / 2]
     if not lag.size:
         raise MeasurementError("no tap-to-out delay while ref toggles")
+    inject_time, inject = read_waveform(folder / "inject0.txt")
+    mux_time, mux = read_waveform(folder / "mux0.txt")
+    through = delays(inject_time, inject, mux_time, mux, skip)
+    through = through[through < period / 2]
+    if not through.size:
+        raise MeasurementError("no ref-to-multiplexer delay while ref toggles")
     edges = rising_crossings(time, out)
     return {
         "stage_delay": float(np.mean(lag)),
+        "mux_delay": float(np.mean(through)),
         "edges_held": int(np.count_nonzero(edges > quiet + period)),
         "cpu": elapsed_seconds(text),
     }

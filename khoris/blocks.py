@@ -1,0 +1,566 @@
+# -----------------------------------------------------------------------------
+# blocks.py    block figures of the phase-domain model at one corner
+# -----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import delay, loopdeck, ring
+from .model.parameters import Parameters
+from .spice import ROOT, SimulationError, run_timed, values
+from .waveform import WaveformError, crossings, read_table
+
+TARGETS        = (1.6e9, 2.4e9, 3.2e9)
+TAP_TARGET     = 3.2e9
+RING_CODES     = (0, ring.FINE_CODES // 2, ring.FINE_CODES - 1)
+REF_PERIOD     = 10e-9
+
+# The DAC has no fast-settle switch yet. Its time constant is taken from the
+# architecture's budget: within 1 LSB of a full-scale step in one reference
+# cycle.
+FAST_STEP_LSB  = ring.FINE_CODES - 1
+FAST_SOURCE    = ("budget, not a run: the DAC has no fast-settle switch yet; the architecture asks for "
+                  f"settling within 1 LSB of a full-scale step ({FAST_STEP_LSB} LSB) in one 10 ns reference "
+                  f"cycle, so tau = 10 ns / ln({FAST_STEP_LSB})")
+
+# The detector's noise is not measured here. The field holds the detector's
+# limit from the architecture until a noise run replaces it.
+DETECTOR_NOISE = 0.3e-12
+
+# One reference edge after the operating point. The deck costs about 30 ms a
+# time point, and the delay bench found a second edge within 1 fs of the first.
+BRANCH_EDGES   = (0.3e-9,)             # rising reference edges at the source
+BRANCH_HIGH    = 2e-9
+BRANCH_STOP    = 2.2e-9
+BRANCH_STEP    = 4e-12
+BRANCH_REACH   = 1.8e-9
+BRANCH_COLUMNS = ["ref_buf", "ref", "det_clk"]
+
+PULSER_SPAN    = 12                    # ring periods between windows, 3.75 ns at 3.2 GHz
+PULSER_HIGH    = 1.8e-9                # reference high time
+PULSER_READ    = 3.3e-9                # flags read this long after each expected edge
+PULSER_WINDOWS = 6
+PULSER_PROBES  = 3                     # offsets a flag for each run
+PULSER_STAGES  = 2
+QUIET_END      = 40e-12                # both flags stay quiet 40 ps either side (pulser rows)
+FIRED_END      = 100e-12               # and fire 100 ps out
+
+
+@dataclasses.dataclass
+class Run:
+    """One ngspice process and what it gave."""
+    name: str
+    cpu_s: float
+    gave: str
+
+
+# ---- Decks -------------------------------------------------------------------
+
+def with_corner(where, text, cells=False):
+    """A bench deck with the corner's header and netlist, and the kit's
+    standard cells if asked, included after its title line."""
+    title, _, rest = text.partition("\n")
+    if not title.strip() or not rest.strip():
+        raise SimulationError("bench deck without a title line and a body")
+    includes = [where["header"], where["netlist"]] + ([loopdeck.STDCELLS] if cells else [])
+    return "\n".join([title] + [f'.include "{path}"' for path in includes] + [rest])
+
+
+def bench_text(name):
+    path = ROOT / "benches" / name
+    if not path.is_file():
+        raise SimulationError(f"no bench deck {path}")
+    return path.read_text()
+
+
+def set_params(text, settings):
+    """text with each named .param line set to a new value. A name that the
+    deck does not define once raises."""
+    for name, value in settings.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.M | re.I)
+        if len(pattern.findall(text)) != 1:
+            raise SimulationError(f"the deck does not define .param {name} exactly once")
+        text = pattern.sub(f".param {name} = {value}", text)
+    return text
+
+
+# ---- Ring --------------------------------------------------------------------
+
+def ring_bands(corner_name, targets=TARGETS):
+    """Bands nearest each target at the mid code by the ring's sizing
+    estimate, with one band either side."""
+    middle = ring.FINE_CODES // 2
+    chosen = set()
+    for target in targets:
+        nearest = min(range(ring.BANDS), key=lambda band: abs(math.log(ring.guess(band, middle, corner_name) / target)))
+        chosen.update(band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < ring.BANDS)
+    return sorted(chosen)
+
+
+def nearest_band(table, target, column=1):
+    """The band of the table whose frequency at the given code column lies nearest the target."""
+    if not table:
+        raise SimulationError("empty ring table")
+    return min(table, key=lambda band: abs(math.log(table[band][column] / target)))
+
+
+def missing_neighbours(table, targets=TARGETS):
+    """Bands either side of each target's nearest measured band that the table lacks."""
+    missing = set()
+    for target in targets:
+        band = nearest_band(table, target)
+        missing.update(side for side in (band - 1, band + 1) if 0 <= side < ring.BANDS and side not in table)
+    return sorted(missing)
+
+
+def ring_band(where, band, folder):
+    results = ring.measure_codes(where, band, RING_CODES, Path(folder) / f"band{band}")
+    cpu = sum(result["cpu"] for result in results)
+    return results, Run(f"ring band {band}", cpu, f"ring_table[{band}] at fine codes {RING_CODES}")
+
+
+def tap_runs(where, band, closed, folder):
+    """Ring held open at the multiplexer at the closed run's own period."""
+    step = ring.timing(closed["frequency"])[0]
+    held = ring.open_run(where, band, closed["code"], Path(folder) / "open", 1 / closed["frequency"], step)
+    if held["edges_held"]:
+        raise SimulationError(f"the ring ran on with sel open: {held['edges_held']} out edges with ref held low")
+    return held, Run(f"ring open, band {band}", held["cpu"], "tap_delay_open_s, mux_skew_s")
+
+
+# ---- DAC filter and detector ---------------------------------------------------
+
+def time_constant(corner_hz):
+    """Time constant of a single pole at this corner frequency."""
+    if not corner_hz > 0 or not math.isfinite(corner_hz):
+        raise SimulationError(f"filter corner {corner_hz} Hz is not a positive number")
+    return 1 / (2 * math.pi * corner_hz)
+
+
+def fast_tau(period=REF_PERIOD, step=FAST_STEP_LSB):
+    """Time constant that settles a step of so many LSB within 1 LSB in one period."""
+    return period / math.log(step)
+
+
+def dac_filter(where, folder):
+    text, cpu = run_timed(with_corner(where, bench_text("tune_dac.sp")), folder, "dac", minutes=5)
+    tau = time_constant(values(text, ["filter_mhz"])["filter_mhz"] * 1e6)
+    return tau, Run("tune_dac filter", cpu, "filter_tau_s")
+
+
+def detector_offset(offset_ps):
+    """The bbpd bench's offset is the tap-to-clock skew at which the decision
+    flips. A ring edge that skew late still reads as on time, so as a delay of
+    the ring edge the detector's offset is its negative."""
+    if not math.isfinite(offset_ps):
+        raise SimulationError("detector offset is not a number")
+    return -offset_ps * 1e-12
+
+
+def detector_deck(where):
+    """The bbpd bench's sweep and bisection without its supply current run,
+    which would cost a quarter of the deck."""
+    text = bench_text("bbpd.sp")
+    search, found, _ = text.partition("* supply current over one reference period")
+    if not found:
+        raise SimulationError("the bbpd bench has no supply current run after its search")
+    return with_corner(where, search + "let offset_ps = (pin_lo + pin_hi)/2*1e12\nprint offset_ps\n.endc\n\n.end\n",
+                       cells=True)
+
+
+def detector(where, folder):
+    text, cpu = run_timed(detector_deck(where), folder, "bbpd", minutes=10)
+    return detector_offset(values(text, ["offset_ps"])["offset_ps"]), Run("bbpd offset search", cpu, "detector_offset_s")
+
+
+# ---- Reference branches ------------------------------------------------------
+
+def reference_source(vdd, edges=BRANCH_EDGES, high=BRANCH_HIGH, ramp=loopdeck.REF_EDGE):
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        points += [(rise, 0.0), (rise + ramp, vdd), (rise + high, vdd), (rise + high + ramp, 0.0)]
+    return "Vsource source 0 PWL(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
+
+
+def levels(bits, volts):
+    return " ".join(f"{volts:g}" if bit else "0" for bit in bits)
+
+
+def branch_deck(where, band):
+    """Reference buffer, both branches from it and their loads, as in the top level.
+
+    The injection branch sits at mid trim and drives the ring's multiplexer,
+    which is held open so that the reference pair carries the current as it
+    does while it injects, and the pulser, with its injection enabled and mod
+    low. The replica drives the detector's clock, whose data input is the
+    tap converter on the ring.
+    """
+    vdd, vcc = where["vdd"], where["vcc"]
+    coarse = levels(delay.coarse_code(delay.COARSE_MID), vdd)
+    fine = levels(delay.fine_code(delay.FINE_MID), vdd)
+    tune = " ".join(f"{vcc:g}" if ring.FINE_CODES // 2 >> bit & 1 else "0" for bit in range(ring.FINE_BITS))
+    band_pins = " ".join("vcc" if band >> bit & 1 else "0" for bit in range(4))
+    lines = [
+        "* reference branches from the reference buffer at mid trim",
+        f'.include "{where["header"]}"',
+        f'.include "{where["netlist"]}"',
+        f'.include "{loopdeck.STDCELLS}"',
+        "",
+        "* supplies",
+        f"Vvdd vdd 0 {vdd:g}",
+        f"Vvcc vcc 0 {vcc:g}",
+        "",
+        "* reference oscillator, 50 ohm, pad and ESD diodes",
+        reference_source(vdd),
+        "Rsource source pad 50",
+        "XCpad pad 0 cparasitic c=940f",
+        "Xesd_up vdd pad 0 diodevdd_2kv",
+        "Xesd_down vdd pad 0 diodevss_2kv",
+        "",
+        "* reference buffer and bias",
+        "Xrefbuf pad ref_buf vdd 0 refbuf",
+        "Xclkin l_clk ref_buf vdd 0 sg13g2_inv_1",
+        "XCw_ref ref_buf 0 cparasitic c=12f",
+        "Xbias nbias vcc 0 bias",
+        "XCw_bias nbias 0 cparasitic c=20f",
+        "",
+        "* trim codes as the logic holds them",
+        *[f"V{pin} {pin} 0 {level}" for pin, level in zip(["c0", "c1", "c2", "c3"], coarse.split())],
+        *[f"V{pin} {pin} 0 {level}" for pin, level in zip(["b0", "b1", "b2"] + [f"u{unit}" for unit in range(7)],
+                                                          fine.split())],
+        "",
+        "* injection branch",
+        "Xdcdl_i ref_buf inj_c c0 c1 c2 c3 vdd 0 dcdl",
+        "Xdtc_i inj_c inj_f b0 b1 b2 u0 u1 u2 u3 u4 u5 u6 vdd 0 dtc",
+        "Xc2c_i inj_f ref_p ref_n nbias vdd vcc 0 cmos2cml",
+        "XCw_rp ref_p 0 cparasitic c=8f",
+        "XCw_rn ref_n 0 cparasitic c=8f",
+        "",
+        "* detector branch, the replica at its fixed codes",
+        "Xdcdl_d ref_buf det_c 0 0 0 vdd vdd 0 dcdl",
+        "Xdtc_d det_c det_f 0 0 0 vdd vdd vdd vdd 0 0 0 vdd 0 dtc",
+        "Xc2c_d det_f rep_p rep_n nbias vdd vcc 0 cmos2cml",
+        "XCw_dp rep_p 0 cparasitic c=8f",
+        "XCw_dn rep_n 0 cparasitic c=8f",
+        "Xc2m_d rep_p rep_n det_clk nbias vdd vcc 0 cml2cmos",
+        "",
+        "* ring with sel held open, CML levels through 300 ohm, DAC at mid code",
+        f"Vselp selp 0 {vcc:g}",
+        f"Vseln seln 0 {vcc - ring.SWING:g}",
+        "Rselp selp sel_p 300",
+        "Rseln seln sel_n 300",
+        *[f"Vf{bit} f{bit} 0 {level}" for bit, level in enumerate(tune.split())],
+        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(ring.FINE_BITS)) + " nbias vcc 0 tune_dac",
+        f"Xring ring_p ring_n ph_p ph_n ref_p ref_n sel_p sel_n {band_pins} vtune nbias vcc 0 mring",
+        "XCw_op ring_p 0 cparasitic c=10f",
+        "XCw_on ring_n 0 cparasitic c=10f",
+        "XCw_pp ph_p 0 cparasitic c=6f",
+        "XCw_pn ph_n 0 cparasitic c=6f",
+        "",
+        "* tap converter and detector",
+        "Xc2m_t ring_p ring_n tap nbias vdd vcc 0 cml2cmos",
+        "Xbbpd det_clk tap q vdd 0 bbpd",
+        "Xqin l_q q vdd 0 sg13g2_inv_1",
+        "XCw_tap tap 0 cparasitic c=4f",
+        "XCw_clk det_clk 0 cparasitic c=4f",
+        "",
+        "* pulser on ref, injection enabled, mod low through the divider cell's load",
+        f"Vmodp smodp 0 {vcc - 0.4:g}",
+        f"Vmodn smodn 0 {vcc:g}",
+        "XRmodp smodp mod_p 0 rppd w=0.5u l=3.6u",
+        "XRmodn smodn mod_n 0 rppd w=0.5u l=3.6u",
+        "XCw_mp mod_p 0 cparasitic c=8f",
+        "XCw_mn mod_n 0 cparasitic c=8f",
+        f"Vinj inj_h 0 {vcc:g}",
+        "Vhold hold_h 0 0",
+        "Xpulser psel_p psel_n early late mod_p mod_n ph_p ph_n ring_p ring_n ref_p ref_n inj_h hold_h "
+        "nbias vdd vcc 0 pulser",
+        "Xearlyin l_early early vdd 0 sg13g2_inv_1",
+        "Xlatein l_late late vdd 0 sg13g2_inv_1",
+        "",
+        ".options method=trap",
+        ".control",
+        f"tran 1p {BRANCH_STOP:.4g} 0 {BRANCH_STEP:.3g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let ref = v(ref_p) - v(ref_n)",
+        "let det_clk = v(det_clk)",
+        "let ref_buf = v(ref_buf)",
+        "wrdata branches.txt " + " ".join(BRANCH_COLUMNS),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def following(anchors, edges, reach):
+    """Time from each anchor to the first edge after it. An anchor with none
+    within reach raises."""
+    edges = np.asarray(edges, dtype=float)
+    found = []
+    for anchor in anchors:
+        later = edges[edges > anchor]
+        if not later.size or later[0] - anchor > reach:
+            raise WaveformError(f"no edge within {reach * 1e9:g} ns after {anchor * 1e9:.3f} ns")
+        found.append(later[0] - anchor)
+    return np.array(found)
+
+
+def path_delays(time, columns, vdd, edges=len(BRANCH_EDGES), reach=BRANCH_REACH):
+    """Mean delay from each rising reference buffer edge to the next rising
+    edge of the multiplexer's reference input and of the detector clock."""
+    anchors = crossings(time, columns["ref_buf"], vdd / 2)
+    if len(anchors) != edges:
+        raise WaveformError(f"{len(anchors)} rising reference edges, {edges} expected")
+    injection = following(anchors, crossings(time, columns["ref"]), reach)
+    detector = following(anchors, crossings(time, columns["det_clk"], vdd / 2), reach)
+    return float(injection.mean()), float(detector.mean())
+
+
+def branches(where, band, folder):
+    _, cpu = run_timed(branch_deck(where, band), folder, "branches", minutes=10)
+    time, columns = read_table(Path(folder) / "branches.txt", BRANCH_COLUMNS)
+    injection, detector = path_delays(time, columns, where["vdd"])
+    return (injection, detector), Run("reference branches", cpu, "injection_path_s, detector_path_s")
+
+
+# ---- Trim lines --------------------------------------------------------------
+
+def trim_delays(delays):
+    """Coarse delays, the whole line at fine code 0, and fine delays, the
+    delay that the dtc adds over its code 0 at the coarse mid code, so that
+    coarse[c] + fine[f] is the line's delay at (c, f)."""
+    missing = [code for code in delay.trim_codes()[:-1] if code not in delays]
+    if missing:
+        raise WaveformError(f"no delay for codes {missing[:4]}{' ...' if len(missing) > 4 else ''}")
+    coarse = [delays[(code, 0)] for code in range(delay.COARSE_CODES)]
+    base = delays[(delay.COARSE_MID, 0)]
+    fine = [delays[(delay.COARSE_MID, code)] - base for code in range(delay.FINE_CODES)]
+    if not all(math.isfinite(value) for value in coarse + fine):
+        raise WaveformError("a trim delay is not a finite number")
+    return tuple(coarse), tuple(fine)
+
+
+def trim_share(where, codes, folder, part):
+    found, cpu = delay.run_share(where, codes, Path(folder) / f"delay_{part}", f"delay_{part}")
+    return found, Run(f"trim lines, part {part}", cpu, f"{len(codes)} trim codes")
+
+
+# ---- Pulser window -----------------------------------------------------------
+
+def bench_param(text, name):
+    match = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if not match:
+        raise SimulationError(f"the deck gives no plain value for .param {name}")
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    word = match[1].lower()
+    try:
+        return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+    except ValueError:
+        raise SimulationError(f".param {name} = {match[1]} is not a number") from None
+
+
+def expected_edges(text, span=PULSER_SPAN, windows=PULSER_WINDOWS):
+    """Expected ring edges of the windows, from the deck's start and period."""
+    start, period = bench_param(text, "t0"), bench_param(text, "T")
+    return [start + (window + 1) * span * period for window in range(windows)]
+
+
+def pulser_deck(where, offsets):
+    """The pulser bench's circuit with a window every PULSER_SPAN ring periods,
+    one reference offset for each, injection enabled throughout, and its own
+    short calibration run."""
+    if len(offsets) != PULSER_WINDOWS:
+        raise ValueError(f"{len(offsets)} offsets for {PULSER_WINDOWS} windows")
+    text = bench_text("pulser.sp")
+    circuit, marker, control = text.partition("\n.control\n")
+    calibration, found, _ = control.partition("* ---- Main run")
+    if not marker or not found:
+        raise SimulationError("the pulser bench has no calibration run ahead of its main run")
+    edges = expected_edges(text)
+    period = bench_param(text, "T")
+    settings = {"span": PULSER_SPAN, "high": f"{PULSER_HIGH:.4g}", "tinj": 1, "thld": 1}
+    settings |= {f"o{window + 1}": f"{offset:.6g}" for window, offset in enumerate(offsets)}
+    settings["o7"] = 0
+    lines = [with_corner(where, set_params(circuit, settings), cells=True), ".control", calibration.rstrip(), "",
+             "* ---- Windows", f"tran 1p {edges[-1] + PULSER_READ + 0.1e-9:.6g} 0 4p",
+             "let vout = v(out_p) - v(out_n)", "let vsel = v(sel_p) - v(sel_n)", "let vref = v(ref_p) - v(ref_n)"]
+    for window, edge in enumerate(edges, 1):
+        lines += [f"meas tran te{window} when vout=0 rise=1 from={edge - 0.15e-9:.6g}",
+                  f"meas tran tr{window} when vref=0 rise=1 from={edge - 0.4e-9:.6g}",
+                  f"meas tran tso{window} when vsel=0 rise=1 from={edge - period:.6g}",
+                  f"meas tran ve{window} find v(early) at={edge + PULSER_READ:.6g}",
+                  f"meas tran vl{window} find v(late) at={edge + PULSER_READ:.6g}"]
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulser_windows(text, vdd, windows=PULSER_WINDOWS):
+    """Reference offset, flags and sel lead of each window from the log."""
+    names = [f"{kind}{window}" for window in range(1, windows + 1) for kind in ("te", "tr", "tso", "ve", "vl")]
+    found = values(text, names)
+    result = []
+    for window in range(1, windows + 1):
+        edge = found[f"te{window}"]
+        result.append({"offset": found[f"tr{window}"] - edge,
+                       "early": found[f"ve{window}"] > vdd / 2,
+                       "late": found[f"vl{window}"] > vdd / 2,
+                       "lead": edge - found[f"tso{window}"]})
+    return result
+
+
+def bracket(probes, quiet_end=QUIET_END, fired_end=FIRED_END):
+    """From (distance, fired) probes of one flag, the largest quiet and the
+    smallest firing distance from the expected edge, each with whether a probe
+    showed it. Where no probe did, the design bound stands in. A flag that
+    fires nearer than it stays quiet raises."""
+    quiet = [distance for distance, fired in probes if not fired]
+    fired = [distance for distance, fired in probes if fired]
+    if quiet and fired and max(quiet) >= min(fired):
+        raise SimulationError(f"the flag fires at {min(fired) * 1e12:.1f} ps but not at {max(quiet) * 1e12:.1f} ps")
+    return (max(quiet) if quiet else quiet_end, bool(quiet)), (min(fired) if fired else fired_end, bool(fired))
+
+
+def next_distances(probes, count=PULSER_PROBES):
+    """Distances to try next: evenly inside the bracket, with a design bound
+    that no probe has shown taken as one of them."""
+    (low, low_seen), (high, high_seen) = bracket(probes)
+    if low_seen and high_seen:
+        return list(np.linspace(low, high, count + 2)[1:-1])
+    if not low_seen and not high_seen:
+        return list(np.linspace(low, high, count))
+    if not low_seen:
+        return [low] + list(np.linspace(low, high, count + 1)[1:-1])
+    return list(np.linspace(low, high, count + 1)[1:-1]) + [high]
+
+
+def threshold(probes):
+    """Middle of the final bracket. Both of its ends must have been shown."""
+    (low, low_seen), (high, high_seen) = bracket(probes)
+    if not (low_seen and high_seen):
+        raise SimulationError(f"the flag's threshold is not bracketed by the runs ({low * 1e12:.1f} to "
+                              f"{high * 1e12:.1f} ps, quiet end {'shown' if low_seen else 'not shown'}, "
+                              f"firing end {'shown' if high_seen else 'not shown'})")
+    return (low + high) / 2
+
+
+def pulser_window(where, folder, stages=PULSER_STAGES):
+    """Early and late thresholds as distances from the expected edge, and the
+    sel lead, by narrowing each flag's bracket over a few runs. Distances are
+    the measured offsets of the reference edges, not the asked ones."""
+    early, late, leads, runs = [], [], [], []
+    for stage in range(stages):
+        asked_early = next_distances(early) if early else list(np.linspace(50e-12, 90e-12, PULSER_PROBES))
+        asked_late = next_distances(late) if late else list(np.linspace(50e-12, 90e-12, PULSER_PROBES))
+        offsets = [value for pair in zip([-distance for distance in asked_early], asked_late) for value in pair]
+        text, cpu = run_timed(pulser_deck(where, offsets), Path(folder) / f"stage{stage}", "pulser", minutes=15)
+        windows = pulser_windows(text, where["vdd"])
+        for index, window in enumerate(windows):
+            if index % 2:
+                late.append((window["offset"], window["late"]))
+            else:
+                early.append((-window["offset"], window["early"]))
+            leads.append(window["lead"])
+        runs.append(Run(f"pulser, stage {stage}", cpu, "early_threshold_s, late_threshold_s, window_lead_s"))
+    return (threshold(early), threshold(late), float(np.mean(leads))), runs
+
+
+# ---- All blocks --------------------------------------------------------------
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_parameters(where, folder, workers=3):
+    """Every block figure of the phase-domain model at the corner, from at most
+    workers ngspice processes at once.
+
+    The result carries cpu_s, the CPU seconds of its ngspice processes, runs,
+    one Run for each process, and sources, the run or budget behind each
+    field.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = child_cpu()
+    name = where.get("name", "")
+    bands = ring_bands(name)
+    tap_band = min(bands, key=lambda band: abs(math.log(ring.guess(band, ring.FINE_CODES // 2, name) / TAP_TARGET)))
+    bands.sort(key=lambda band: band != tap_band)
+
+    with ThreadPoolExecutor(workers) as pool:
+        pulser = pool.submit(pulser_window, where, folder / "pulser")
+        sweeps = {band: pool.submit(ring_band, where, band, folder / "ring") for band in bands[:1]}
+        parts = delay.shares(2)
+        trims = [pool.submit(trim_share, where, parts[part], folder / "trim", part) for part in range(2)]
+        sweeps |= {band: pool.submit(ring_band, where, band, folder / "ring") for band in bands[1:]}
+        paths = pool.submit(branches, where, tap_band, folder / "branches")
+        offset = pool.submit(detector, where, folder / "bbpd")
+        dac = pool.submit(dac_filter, where, folder / "dac")
+
+        closed = sweeps[tap_band].result()[0][1]
+        held = pool.submit(tap_runs, where, tap_band, closed, folder / "ring")
+
+        table = {band: [row["frequency"] for row in sweep.result()[0]] for band, sweep in sweeps.items()}
+        extra = missing_neighbours(table)
+        sweeps |= {band: pool.submit(ring_band, where, band, folder / "ring") for band in extra}
+        table = {band: [row["frequency"] for row in sweep.result()[0]] for band, sweep in sweeps.items()}
+
+        found = [trim.result() for trim in trims]
+        coarse, fine = trim_delays(delay.merge([result for result, _ in found]))
+        (early, late, lead), pulser_runs = pulser.result()
+        (injection, detector_path), paths_run = paths.result()
+        detector_offset_s, offset_run = offset.result()
+        filter_tau, dac_run = dac.result()
+        held, held_run = held.result()
+
+    runs = [sweeps[band].result()[1] for band in sorted(sweeps)] + [held_run, paths_run, offset_run, dac_run]
+    runs += [run for _, run in found] + pulser_runs
+    parameters = Parameters(
+        corner=name,
+        ring_codes=RING_CODES,
+        ring_table={band: table[band] for band in sorted(table)},
+        fine_codes=ring.FINE_CODES,
+        filter_tau_s=filter_tau,
+        fast_tau_s=fast_tau(),
+        fast_source=FAST_SOURCE,
+        tap_delay_open_s=held["stage_delay"],
+        tap_delay_closed_s=closed["stage_delay"],
+        mux_skew_s=held["mux_delay"] - closed["mux_delay"],
+        injection_path_s=injection,
+        detector_path_s=detector_path,
+        detector_offset_s=detector_offset_s,
+        detector_noise_s=DETECTOR_NOISE,
+        coarse_delays_s=coarse,
+        fine_delays_s=fine,
+        early_threshold_s=early,
+        late_threshold_s=late,
+        window_lead_s=lead,
+    )
+    parameters.cpu_s = child_cpu() - started
+    parameters.runs = runs
+    parameters.sources = {
+        "ring_table": f"ring decks with their tune_dac, bands {sorted(table)}, fine codes {RING_CODES}",
+        "filter_tau_s": "tune_dac bench, filter corner at mid code, single pole",
+        "fast_tau_s": FAST_SOURCE,
+        "tap_delay_closed_s": f"ring deck, band {tap_band}, fine {closed['code']}, last stage running free",
+        "tap_delay_open_s": f"ring deck, band {tap_band}, fine {closed['code']}, sel held open, ref at the ring's period",
+        "mux_skew_s": f"band {tap_band}: ref to multiplexer output with sel open, less out to it running free",
+        "injection_path_s": "reference branches deck, refbuf output to ref_p - ref_n at mid trim",
+        "detector_path_s": "reference branches deck, refbuf output to det_clk through the replica",
+        "detector_offset_s": "bbpd bench offset search, negated to a delay of the ring edge",
+        "detector_noise_s": "not measured: the architecture's bbpd limit of 0.3 ps rms stands in",
+        "coarse_delays_s": "delay bench deck, dcdl and dtc at each coarse code and fine 0",
+        "fine_delays_s": "delay bench deck, at coarse 8, less its delay at fine 0",
+        "early_threshold_s": f"pulser bench circuit, {PULSER_STAGES} runs of {PULSER_WINDOWS} windows",
+        "late_threshold_s": f"pulser bench circuit, {PULSER_STAGES} runs of {PULSER_WINDOWS} windows",
+        "window_lead_s": "pulser bench circuit, mean sel opening before the expected edge over every window",
+    }
+    return parameters

@@ -1,0 +1,343 @@
+# -----------------------------------------------------------------------------
+# test_blocks.py    known-answer tests of the model's block measurements
+# -----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from khoris import blocks, delay, ring
+from khoris.blocks import Run
+from khoris.spice import SimulationError
+from khoris.waveform import WaveformError, read_table
+
+WHERE = {"name": "tt", "vdd": 1.2, "vcc": 2.5, "temp": 27.0,
+         "header": Path("/corner/header.spice"), "netlist": Path("/corner/cells.spice")}
+
+
+# ---- Ring bands --------------------------------------------------------------
+
+def test_bands_at_tt_are_the_nearest_and_their_neighbours():
+    assert blocks.ring_bands("tt") == [3, 4, 5, 8, 9, 10, 11, 12, 13]
+
+
+def test_bands_stay_inside_the_band_range():
+    bands = blocks.ring_bands("tt", targets=(0.5e9, 9e9))
+    assert bands == [0, 1, 14, 15]
+
+
+@pytest.mark.parametrize("below, above, expected", [(3.0e9, 3.3e9, 7), (3.1e9, 3.5e9, 6)])
+def test_nearest_band_in_either_order(below, above, expected):
+    table = {6: (0, below, 0), 7: (0, above, 0)}
+    assert blocks.nearest_band(table, 3.2e9) == expected
+
+
+def test_missing_neighbour_of_an_edge_band_is_asked_for():
+    table = {band: (0, 2.0e9 * 1.1 ** band, 0) for band in (4, 5, 6)}
+    assert blocks.missing_neighbours(table, targets=(2.0e9 * 1.1 ** 6,)) == [7]
+    assert blocks.missing_neighbours(table, targets=(2.0e9 * 1.1 ** 5,)) == []
+    assert blocks.missing_neighbours(table, targets=(2.0e9 * 1.1 ** 4,)) == [3]
+
+
+def test_empty_table_raises():
+    with pytest.raises(SimulationError):
+        blocks.nearest_band({}, 3.2e9)
+
+
+# ---- DAC filter and detector ---------------------------------------------------
+
+def test_time_constant_of_a_known_corner():
+    assert blocks.time_constant(6.7e6) == pytest.approx(23.754e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("corner", [0.0, -1e6, math.nan, math.inf])
+def test_time_constant_of_a_bad_corner_raises(corner):
+    with pytest.raises(SimulationError):
+        blocks.time_constant(corner)
+
+
+def test_fast_settle_budget_settles_a_full_step_to_one_lsb():
+    tau = blocks.fast_tau()
+    assert tau == pytest.approx(10e-9 / math.log(511), rel=1e-9)
+    assert 511 * math.exp(-10e-9 / tau) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_detector_offset_is_the_negated_flip_skew():
+    assert blocks.detector_offset(2.3) == pytest.approx(-2.3e-12)
+    assert blocks.detector_offset(-1.5) == pytest.approx(1.5e-12)
+
+
+def test_detector_deck_keeps_the_search_and_drops_the_current_run():
+    deck = blocks.detector_deck(WHERE)
+    assert deck.count("tran 2p 2.5n 0 2p") == 2 and "11.5n" not in deck
+    assert deck.rstrip().endswith(".end") and "print offset_ps" in deck
+
+
+def test_detector_offset_that_is_not_a_number_raises():
+    with pytest.raises(SimulationError):
+        blocks.detector_offset(math.nan)
+
+
+# ---- Reference branches ------------------------------------------------------
+
+def ramp(time, at, low, high, edge=20e-12, rising=True):
+    """A step through the middle of low and high at time at."""
+    fraction = np.clip((time - at) / edge + 0.5, 0, 1)
+    fraction = fraction if rising else 1 - fraction
+    return low + (high - low) * fraction
+
+
+def branch_columns(ref_at=1.8e-9, clk_at=1.9e-9, clk_rising=True):
+    time = np.arange(0, 3e-9, 1e-12)
+    return time, {"ref_buf": ramp(time, 1.0e-9, 0, 1.2),
+                  "ref": ramp(time, ref_at, -0.35, 0.35),
+                  "det_clk": ramp(time, clk_at, 0, 1.2, rising=clk_rising)}
+
+
+def test_path_delays_known_answer():
+    time, columns = branch_columns()
+    injection, detector = blocks.path_delays(time, columns, 1.2, edges=1)
+    assert injection == pytest.approx(0.8e-9, abs=0.5e-12)
+    assert detector == pytest.approx(0.9e-9, abs=0.5e-12)
+
+
+def test_path_delays_in_the_other_order():
+    time, columns = branch_columns(ref_at=1.95e-9, clk_at=1.7e-9)
+    injection, detector = blocks.path_delays(time, columns, 1.2, edges=1)
+    assert injection == pytest.approx(0.95e-9, abs=0.5e-12)
+    assert detector == pytest.approx(0.7e-9, abs=0.5e-12)
+
+
+def test_falling_detector_clock_is_no_edge():
+    time, columns = branch_columns(clk_rising=False)
+    with pytest.raises(WaveformError):
+        blocks.path_delays(time, columns, 1.2, edges=1)
+
+
+def test_edge_past_the_reach_raises():
+    time, columns = branch_columns(ref_at=2.9e-9)
+    with pytest.raises(WaveformError):
+        blocks.path_delays(time, columns, 1.2, edges=1, reach=1e-9)
+
+
+def test_wrong_count_of_reference_edges_raises():
+    time, columns = branch_columns()
+    with pytest.raises(WaveformError):
+        blocks.path_delays(time, columns, 1.2, edges=2)
+
+
+def test_branch_file_without_a_column_raises(tmp_path):
+    path = tmp_path / "branches.txt"
+    path.write_text("time ref_buf ref\n0 0 0\n1e-9 1 1\n")
+    with pytest.raises(WaveformError):
+        read_table(path, blocks.BRANCH_COLUMNS)
+
+
+def test_branch_deck_holds_the_mid_trim_and_the_replica_codes():
+    deck = blocks.branch_deck(WHERE, 12)
+    assert '.include "/corner/header.spice"' in deck and '.include "/corner/cells.spice"' in deck
+    assert "Vc3 c3 0 1.2" in deck and "Vc0 c0 0 0" in deck
+    assert "Vu3 u3 0 1.2" in deck and "Vu4 u4 0 0" in deck and "Vb0 b0 0 0" in deck
+    assert "Xdcdl_d ref_buf det_c 0 0 0 vdd vdd 0 dcdl" in deck
+    assert "Vf8 f8 0 2.5" in deck and "Vf7 f7 0 0" in deck
+    assert "sel_p sel_n 0 0 vcc vcc vtune" in deck
+
+
+# ---- Trim lines --------------------------------------------------------------
+
+def line_delays(base=300e-12, coarse_step=28e-12, fine_step=0.6e-12):
+    return {(coarse, fine): base + coarse * coarse_step + fine * fine_step
+            for coarse, fine in delay.trim_codes()}
+
+
+def test_trim_delays_split_into_coarse_and_added_fine():
+    coarse, fine = blocks.trim_delays(line_delays())
+    assert len(coarse) == 16 and len(fine) == 64
+    assert coarse[0] == pytest.approx(300e-12) and coarse[15] == pytest.approx(300e-12 + 15 * 28e-12)
+    assert fine[0] == 0 and fine[63] == pytest.approx(63 * 0.6e-12)
+    assert coarse[8] + fine[32] == pytest.approx(300e-12 + 8 * 28e-12 + 32 * 0.6e-12)
+
+
+def test_trim_delays_missing_a_code_raise():
+    delays = line_delays()
+    del delays[(delay.COARSE_MID, 17)]
+    with pytest.raises(WaveformError):
+        blocks.trim_delays(delays)
+
+
+def test_trim_delays_with_a_nan_raise():
+    delays = line_delays()
+    delays[(3, 0)] = math.nan
+    with pytest.raises(WaveformError):
+        blocks.trim_delays(delays)
+
+
+# ---- Deck text ---------------------------------------------------------------
+
+def test_corner_includes_follow_the_title():
+    text = blocks.with_corner(WHERE, "my bench\nV1 a 0 1\n.end\n")
+    lines = text.splitlines()
+    assert lines[0] == "my bench"
+    assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
+    assert lines[3] == "V1 a 0 1"
+
+
+def test_deck_without_a_body_raises():
+    with pytest.raises(SimulationError):
+        blocks.with_corner(WHERE, "title only")
+
+
+def test_set_params_replaces_and_refuses_unknown_or_doubled_names():
+    text = ".param a = 1\n.param bb = {a*2}\nR1 x 0 1k\n"
+    assert blocks.set_params(text, {"bb": 7}) == ".param a = 1\n.param bb = 7\nR1 x 0 1k\n"
+    with pytest.raises(SimulationError):
+        blocks.set_params(text, {"c": 1})
+    with pytest.raises(SimulationError):
+        blocks.set_params(text + ".param a = 3\n", {"a": 2})
+
+
+def test_bench_param_reads_units_and_refuses_expressions():
+    text = ".param T    = 312.5p\n.param t0   = 1n\n.param e1 = {t0 + T}\n.param x = 1q\n"
+    assert blocks.bench_param(text, "T") == pytest.approx(312.5e-12)
+    assert blocks.bench_param(text, "t0") == pytest.approx(1e-9)
+    for name in ("e1", "x", "missing"):
+        with pytest.raises(SimulationError):
+            blocks.bench_param(text, name)
+
+
+# ---- Pulser window -----------------------------------------------------------
+
+def test_pulser_deck_sets_its_windows():
+    offsets = [-50e-12, 50e-12, -70e-12, 70e-12, -90e-12, 90e-12]
+    deck = blocks.pulser_deck(WHERE, offsets)
+    assert f".param span = {blocks.PULSER_SPAN}" in deck and ".param o1 = -5e-11" in deck and ".param o6 = 9e-11" in deck
+    assert ".param tinj = 1" in deck and f".param high = {blocks.PULSER_HIGH:.4g}" in deck
+    edges = blocks.expected_edges(deck)
+    assert edges[0] == pytest.approx(1e-9 + blocks.PULSER_SPAN * 312.5e-12)
+    assert edges[1] - edges[0] == pytest.approx(blocks.PULSER_SPAN * 312.5e-12)
+    assert f"meas tran ve6 find v(early) at={edges[5] + blocks.PULSER_READ:.6g}" in deck
+    assert deck.count("tran 1p") == 2
+
+
+def test_pulser_deck_with_the_wrong_offset_count_raises():
+    with pytest.raises(ValueError):
+        blocks.pulser_deck(WHERE, [0.0] * 5)
+
+
+def pulser_log(windows):
+    lines = []
+    for index, (edge, offset, lead, early, late) in enumerate(windows, 1):
+        lines += [f"te{index}  =  {edge:.6e}", f"tr{index}  =  {edge + offset:.6e}",
+                  f"tso{index}  =  {edge - lead:.6e}", f"ve{index}  =  {1.2 if early else 1e-5:.6e}",
+                  f"vl{index}  =  {1.2 if late else -6e-5:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_pulser_windows_known_answer():
+    text = pulser_log([(6e-9, -80e-12, 100e-12, True, False), (11e-9, 75e-12, 96e-12, False, True)])
+    first, second = blocks.pulser_windows(text, 1.2, windows=2)
+    assert first["offset"] == pytest.approx(-80e-12, abs=1e-15) and first["early"] and not first["late"]
+    assert second["offset"] == pytest.approx(75e-12, abs=1e-15) and second["late"] and not second["early"]
+    assert first["lead"] == pytest.approx(100e-12, abs=1e-15) and second["lead"] == pytest.approx(96e-12, abs=1e-15)
+
+
+def test_pulser_log_with_a_failed_measure_raises():
+    text = pulser_log([(6e-9, -80e-12, 100e-12, True, False)]).replace("tso1  =  5.900000e-09", "tso1 = failed")
+    with pytest.raises(SimulationError):
+        blocks.pulser_windows(text, 1.2, windows=1)
+
+
+def search(limit, stages=2):
+    """The pulser search on a flag that fires beyond limit."""
+    probes = []
+    asked = list(np.linspace(50e-12, 90e-12, 3))
+    for _ in range(stages):
+        probes += [(distance, distance > limit) for distance in asked]
+        asked = blocks.next_distances(probes)
+    return blocks.threshold(probes)
+
+
+@pytest.mark.parametrize("limit", [52e-12, 67e-12, 71e-12, 88e-12])
+def test_search_finds_a_known_threshold(limit):
+    assert search(limit) == pytest.approx(limit, abs=2.6e-12)
+
+
+def test_search_shows_a_design_bound_before_using_it():
+    probes = [(distance, True) for distance in (50e-12, 70e-12, 90e-12)]
+    asked = blocks.next_distances(probes)
+    assert asked[0] == pytest.approx(40e-12)
+    assert max(asked) < 50e-12
+    with pytest.raises(SimulationError):
+        blocks.threshold(probes)
+    quiet = [(distance, False) for distance in (50e-12, 70e-12, 90e-12)]
+    assert blocks.next_distances(quiet)[-1] == pytest.approx(100e-12)
+
+
+def test_flag_that_fires_beyond_the_design_bound_raises():
+    assert search(45e-12) == pytest.approx(45e-12, abs=2.6e-12)
+    with pytest.raises(SimulationError):
+        search(30e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_in_either_order(order):
+    probes = [(50e-12, False), (60e-12, False), (70e-12, True), (80e-12, True)][::order]
+    assert blocks.bracket(probes) == ((60e-12, True), (70e-12, True))
+
+
+def test_flag_that_is_not_monotonic_raises():
+    with pytest.raises(SimulationError):
+        blocks.bracket([(50e-12, True), (70e-12, False)])
+
+
+# ---- All blocks --------------------------------------------------------------
+
+def fake_blocks(monkeypatch, fail=None):
+    def ring_band(where, band, folder):
+        rows = [{"code": code, "frequency": ring.guess(band, code, "tt"), "stage_delay": 50e-12,
+                 "mux_delay": 31e-12} for code in blocks.RING_CODES]
+        return rows, Run(f"ring band {band}", 20.0, "")
+
+    def tap_runs(where, band, closed, folder):
+        return {"stage_delay": 49e-12, "mux_delay": 29e-12, "edges_held": 0}, Run("open", 10.0, "")
+
+    def pulser_window(where, folder):
+        if fail == "pulser":
+            raise SimulationError("pulser run failed")
+        return (72e-12, 65e-12, 100e-12), [Run("pulser", 40.0, "")]
+
+    def trim_share(where, codes, folder, part):
+        found = {code: value for code, value in line_delays().items() if code in codes}
+        return found, Run(f"trim {part}", 30.0, "")
+
+    monkeypatch.setattr(blocks, "ring_band", ring_band)
+    monkeypatch.setattr(blocks, "tap_runs", tap_runs)
+    monkeypatch.setattr(blocks, "pulser_window", pulser_window)
+    monkeypatch.setattr(blocks, "trim_share", trim_share)
+    monkeypatch.setattr(blocks, "branches", lambda where, band, folder: ((0.99e-9, 1.09e-9), Run("branches", 25.0, "")))
+    monkeypatch.setattr(blocks, "detector", lambda where, folder: (-2.3e-12, Run("bbpd", 8.0, "")))
+    monkeypatch.setattr(blocks, "dac_filter", lambda where, folder: (23.8e-9, Run("dac", 7.0, "")))
+
+
+def test_measure_parameters_assembles_every_field(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    found = blocks.measure_parameters(WHERE, tmp_path)
+    assert sorted(found.ring_table) == [3, 4, 5, 8, 9, 10, 11, 12, 13]
+    assert found.ring_codes == (0, 256, 511)
+    assert found.ring_table[12][1] == pytest.approx(ring.guess(12, 256, "tt"))
+    assert found.tap_delay_closed_s == 50e-12 and found.tap_delay_open_s == 49e-12
+    assert found.mux_skew_s == pytest.approx(-2e-12)
+    assert (found.injection_path_s, found.detector_path_s) == (0.99e-9, 1.09e-9)
+    assert found.detector_offset_s == -2.3e-12 and found.filter_tau_s == 23.8e-9
+    assert (found.early_threshold_s, found.late_threshold_s, found.window_lead_s) == (72e-12, 65e-12, 100e-12)
+    assert found.fine_delays_s[0] == 0 and len(found.coarse_delays_s) == 16
+    assert sum(run.cpu_s for run in found.runs) == pytest.approx(9 * 20 + 10 + 25 + 8 + 7 + 60 + 40)
+    assert "fast-settle switch" in found.fast_source
+
+
+def test_a_failed_block_run_raises(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch, fail="pulser")
+    with pytest.raises(SimulationError):
+        blocks.measure_parameters(WHERE, tmp_path)
