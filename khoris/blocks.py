@@ -33,14 +33,21 @@ FAST_SOURCE    = ("budget, not a run: the DAC has no fast-settle switch yet; the
 # limit from the architecture until a noise run replaces it.
 DETECTOR_NOISE = 0.3e-12
 
-# One reference edge after the operating point. The deck costs about 30 ms a
-# time point, and the delay bench found a second edge within 1 fs of the first.
-BRANCH_EDGES   = (0.3e-9,)             # rising reference edges at the source
-BRANCH_HIGH    = 2e-9
-BRANCH_STOP    = 2.2e-9
+# Two reference edges after the operating point, because the deck costs about
+# 30 ms a time point. The falling one makes the ring's output rise, which
+# times the tap converter on the edge that the detector samples, and the
+# rising one times both branches.
+BRANCH_FALL    = 0.3e-9
+BRANCH_RISE    = 1.0e-9
+BRANCH_STOP    = 2.6e-9
 BRANCH_STEP    = 4e-12
 BRANCH_REACH   = 1.8e-9
-BRANCH_COLUMNS = ["ref_buf", "ref", "det_clk"]
+BRANCH_COLUMNS = ["ref_buf", "ref", "det_clk", "ring", "tap"]
+
+# A 4 ps largest step instead of the delay bench's 2 ps halves the trim runs.
+# Over one share of the codes at tt the delays moved by 0.08 ps at most, and
+# the fine steps by 0.01 ps (scratch runs).
+TRIM_STEP_PS   = 4
 
 PULSER_SPAN    = 12                    # ring periods between windows, 3.75 ns at 3.2 GHz
 PULSER_HIGH    = 1.8e-9                # reference high time
@@ -181,10 +188,8 @@ def detector(where, folder):
 
 # ---- Reference branches ------------------------------------------------------
 
-def reference_source(vdd, edges=BRANCH_EDGES, high=BRANCH_HIGH, ramp=loopdeck.REF_EDGE):
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        points += [(rise, 0.0), (rise + ramp, vdd), (rise + high, vdd), (rise + high + ramp, 0.0)]
+def reference_source(vdd, fall=BRANCH_FALL, rise=BRANCH_RISE, ramp=loopdeck.REF_EDGE):
+    points = [(0.0, vdd), (fall, vdd), (fall + ramp, 0.0), (rise, 0.0), (rise + ramp, vdd)]
     return "Vsource source 0 PWL(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
 
 
@@ -292,6 +297,8 @@ def branch_deck(where, band):
         "let ref = v(ref_p) - v(ref_n)",
         "let det_clk = v(det_clk)",
         "let ref_buf = v(ref_buf)",
+        "let ring = v(ring_p) - v(ring_n)",
+        "let tap = v(tap)",
         "wrdata branches.txt " + " ".join(BRANCH_COLUMNS),
         "rusage all",
         ".endc",
@@ -313,22 +320,28 @@ def following(anchors, edges, reach):
     return np.array(found)
 
 
-def path_delays(time, columns, vdd, edges=len(BRANCH_EDGES), reach=BRANCH_REACH):
-    """Mean delay from each rising reference buffer edge to the next rising
-    edge of the multiplexer's reference input and of the detector clock."""
-    anchors = crossings(time, columns["ref_buf"], vdd / 2)
-    if len(anchors) != edges:
-        raise WaveformError(f"{len(anchors)} rising reference edges, {edges} expected")
-    injection = following(anchors, crossings(time, columns["ref"]), reach)
-    detector = following(anchors, crossings(time, columns["det_clk"], vdd / 2), reach)
-    return float(injection.mean()), float(detector.mean())
+def path_delays(time, columns, vdd, reach=BRANCH_REACH):
+    """Delays from the rising reference buffer edge to the next rising edge
+    of the multiplexer's reference input and of the detector clock, and of
+    the tap converter from the ring's rising output, which the falling
+    reference edge makes, to the detector's data input."""
+    rising = crossings(time, columns["ref_buf"], vdd / 2)
+    falling = crossings(time, columns["ref_buf"], vdd / 2, rising=False)
+    if len(rising) != 1 or len(falling) != 1 or not falling[0] < rising[0]:
+        raise WaveformError(f"{len(falling)} falling and {len(rising)} rising reference edges, "
+                            "one of each, falling first, expected")
+    injection = following(rising, crossings(time, columns["ref"]), reach)[0]
+    detector = following(rising, crossings(time, columns["det_clk"], vdd / 2), reach)[0]
+    ring_edge = falling[0] + following(falling, crossings(time, columns["ring"]), reach)[0]
+    tap = following([ring_edge], crossings(time, columns["tap"], vdd / 2), reach)[0]
+    return {"injection": float(injection), "detector": float(detector), "tap_converter": float(tap)}
 
 
 def branches(where, band, folder):
     _, cpu = run_timed(branch_deck(where, band), folder, "branches", minutes=10)
     time, columns = read_table(Path(folder) / "branches.txt", BRANCH_COLUMNS)
-    injection, detector = path_delays(time, columns, where["vdd"])
-    return (injection, detector), Run("reference branches", cpu, "injection_path_s, detector_path_s")
+    return path_delays(time, columns, where["vdd"]), Run("reference branches", cpu,
+                                                         "injection_path_s, detector_path_s, tap converter")
 
 
 # ---- Trim lines --------------------------------------------------------------
@@ -349,7 +362,7 @@ def trim_delays(delays):
 
 
 def trim_share(where, codes, folder, part):
-    found, cpu = delay.run_share(where, codes, Path(folder) / f"delay_{part}", f"delay_{part}")
+    found, cpu = delay.run_share(where, codes, Path(folder) / f"delay_{part}", f"delay_{part}", TRIM_STEP_PS)
     return found, Run(f"trim lines, part {part}", cpu, f"{len(codes)} trim codes")
 
 
@@ -406,6 +419,9 @@ def pulser_windows(text, vdd, windows=PULSER_WINDOWS):
     """Reference offset, flags and sel lead of each window from the log."""
     names = [f"{kind}{window}" for window in range(1, windows + 1) for kind in ("te", "tr", "tso", "ve", "vl")]
     found = values(text, names)
+    flags = [found[f"{kind}{window}"] for window in range(1, windows + 1) for kind in ("ve", "vl")]
+    if any(0.2 * vdd < level < 0.8 * vdd for level in flags):
+        raise SimulationError("a window flag had not settled to a logic level when it was read")
     result = []
     for window in range(1, windows + 1):
         edge = found[f"te{window}"]
@@ -516,7 +532,7 @@ def measure_parameters(where, folder, workers=3):
         found = [trim.result() for trim in trims]
         coarse, fine = trim_delays(delay.merge([result for result, _ in found]))
         (early, late, lead), pulser_runs = pulser.result()
-        (injection, detector_path), paths_run = paths.result()
+        paths, paths_run = paths.result()
         detector_offset_s, offset_run = offset.result()
         filter_tau, dac_run = dac.result()
         held, held_run = held.result()
@@ -534,8 +550,8 @@ def measure_parameters(where, folder, workers=3):
         tap_delay_open_s=held["stage_delay"],
         tap_delay_closed_s=closed["stage_delay"],
         mux_skew_s=held["mux_delay"] - closed["mux_delay"],
-        injection_path_s=injection,
-        detector_path_s=detector_path,
+        injection_path_s=paths["injection"],
+        detector_path_s=paths["detector"],
         detector_offset_s=detector_offset_s,
         detector_noise_s=DETECTOR_NOISE,
         coarse_delays_s=coarse,
@@ -545,6 +561,7 @@ def measure_parameters(where, folder, workers=3):
         window_lead_s=lead,
     )
     parameters.cpu_s = child_cpu() - started
+    parameters.tap_converter_s = paths["tap_converter"]
     parameters.runs = runs
     parameters.sources = {
         "ring_table": f"ring decks with their tune_dac, bands {sorted(table)}, fine codes {RING_CODES}",
@@ -555,6 +572,7 @@ def measure_parameters(where, folder, workers=3):
         "mux_skew_s": f"band {tap_band}: ref to multiplexer output with sel open, less out to it running free",
         "injection_path_s": "reference branches deck, refbuf output to ref_p - ref_n at mid trim",
         "detector_path_s": "reference branches deck, refbuf output to det_clk through the replica",
+        "tap_converter_s": "reference branches deck, ring output rising to the detector's data input, sel open",
         "detector_offset_s": "bbpd bench offset search, negated to a delay of the ring edge",
         "detector_noise_s": "not measured: the architecture's bbpd limit of 0.3 ps rms stands in",
         "coarse_delays_s": "delay bench deck, dcdl and dtc at each coarse code and fine 0",

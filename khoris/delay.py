@@ -78,7 +78,7 @@ def levels(coarse, fine):
     return dict(zip(CODE_PINS, coarse_code(coarse) + fine_code(fine)))
 
 
-def deck(place, codes, name):
+def deck(place, codes, name, step_ps=STEP_PS):
     sources = "".join(f"V{pin:<5} {pin}_s  0      0\nR{pin:<5} {pin}_s  {pin:<6} 1k\n" for pin in CODE_PINS)
     lines = [f"* {name}: dcdl and dtc at {len(codes)} trim codes",
              f".include {place['header']}",
@@ -96,7 +96,7 @@ def deck(place, codes, name):
         for pin, level in levels(coarse, fine).items():
             lines.append(f"alter V{pin} dc={level * place['vdd']:g}")
         stop = f"{FIRST_NS}n" if index == 0 else "$stop"
-        lines += [f"tran 1p {stop} 0 {STEP_PS}p",
+        lines += [f"tran 1p {stop} 0 {step_ps}p",
                   f"wrdata {wave_name(coarse, fine)} {' '.join(SIGNALS)}"]
         if index == 0:
             lines += [f"meas tran tlast when v(stop)={place['vdd'] / 2:g} rise=1",
@@ -129,13 +129,13 @@ def shares(runs):
     return [[longest] + codes[part::runs] for part in range(runs)]
 
 
-def run_share(place, codes, folder, name):
-    """One ngspice process over some trim codes: the delay at each and the
-    CPU seconds of the process."""
+def run_share(place, codes, folder, name, step_ps=STEP_PS):
+    """One ngspice process over some trim codes, at a largest time step of
+    step_ps: the delay at each and the CPU seconds of the process."""
     folder = spice.prepare(folder)
     for old in folder.glob("code_*.txt"):
         old.unlink()
-    _, cpu = spice.run_timed(deck(place, codes, name), folder, name, minutes=20)
+    _, cpu = spice.run_timed(deck(place, codes, name, step_ps), folder, name, minutes=20)
     return read_delays(folder, codes, place["vdd"]), cpu
 
 

@@ -89,43 +89,56 @@ def ramp(time, at, low, high, edge=20e-12, rising=True):
     return low + (high - low) * fraction
 
 
-def branch_columns(ref_at=1.8e-9, clk_at=1.9e-9, clk_rising=True):
+def branch_columns(ref_at=1.8e-9, clk_at=1.9e-9, clk_rising=True, ring_at=1.7e-9, tap_at=1.83e-9):
+    """A falling reference buffer edge at 0.5 ns that makes the ring rise,
+    then a rising one at 1.0 ns through both branches."""
     time = np.arange(0, 3e-9, 1e-12)
-    return time, {"ref_buf": ramp(time, 1.0e-9, 0, 1.2),
+    return time, {"ref_buf": ramp(time, 0.5e-9, 1.2, 0) + ramp(time, 1.0e-9, 0, 1.2),
                   "ref": ramp(time, ref_at, -0.35, 0.35),
-                  "det_clk": ramp(time, clk_at, 0, 1.2, rising=clk_rising)}
+                  "det_clk": ramp(time, clk_at, 0, 1.2, rising=clk_rising),
+                  "ring": ramp(time, ring_at, -0.4, 0.4),
+                  "tap": ramp(time, tap_at, 0, 1.2)}
 
 
 def test_path_delays_known_answer():
     time, columns = branch_columns()
-    injection, detector = blocks.path_delays(time, columns, 1.2, edges=1)
-    assert injection == pytest.approx(0.8e-9, abs=0.5e-12)
-    assert detector == pytest.approx(0.9e-9, abs=0.5e-12)
+    found = blocks.path_delays(time, columns, 1.2)
+    assert found["injection"] == pytest.approx(0.8e-9, abs=0.5e-12)
+    assert found["detector"] == pytest.approx(0.9e-9, abs=0.5e-12)
+    assert found["tap_converter"] == pytest.approx(0.13e-9, abs=0.5e-12)
 
 
 def test_path_delays_in_the_other_order():
     time, columns = branch_columns(ref_at=1.95e-9, clk_at=1.7e-9)
-    injection, detector = blocks.path_delays(time, columns, 1.2, edges=1)
-    assert injection == pytest.approx(0.95e-9, abs=0.5e-12)
-    assert detector == pytest.approx(0.7e-9, abs=0.5e-12)
+    found = blocks.path_delays(time, columns, 1.2)
+    assert found["injection"] == pytest.approx(0.95e-9, abs=0.5e-12)
+    assert found["detector"] == pytest.approx(0.7e-9, abs=0.5e-12)
 
 
 def test_falling_detector_clock_is_no_edge():
     time, columns = branch_columns(clk_rising=False)
     with pytest.raises(WaveformError):
-        blocks.path_delays(time, columns, 1.2, edges=1)
+        blocks.path_delays(time, columns, 1.2)
+
+
+def test_falling_ring_output_is_no_edge_for_the_tap():
+    time, columns = branch_columns()
+    columns["ring"] = -columns["ring"]
+    with pytest.raises(WaveformError):
+        blocks.path_delays(time, columns, 1.2)
 
 
 def test_edge_past_the_reach_raises():
     time, columns = branch_columns(ref_at=2.9e-9)
     with pytest.raises(WaveformError):
-        blocks.path_delays(time, columns, 1.2, edges=1, reach=1e-9)
+        blocks.path_delays(time, columns, 1.2, reach=1e-9)
 
 
-def test_wrong_count_of_reference_edges_raises():
+def test_reference_edges_in_the_wrong_order_raise():
     time, columns = branch_columns()
+    columns["ref_buf"] = 1.2 - columns["ref_buf"]
     with pytest.raises(WaveformError):
-        blocks.path_delays(time, columns, 1.2, edges=2)
+        blocks.path_delays(time, columns, 1.2)
 
 
 def test_branch_file_without_a_column_raises(tmp_path):
@@ -143,6 +156,7 @@ def test_branch_deck_holds_the_mid_trim_and_the_replica_codes():
     assert "Xdcdl_d ref_buf det_c 0 0 0 vdd vdd 0 dcdl" in deck
     assert "Vf8 f8 0 2.5" in deck and "Vf7 f7 0 0" in deck
     assert "sel_p sel_n 0 0 vcc vcc vtune" in deck
+    assert "Vsource source 0 PWL(0.000000e+00 1.2 3.000000e-10 1.2 5.500000e-10 0 1.000000e-09 0 1.250000e-09 1.2)" in deck
 
 
 # ---- Trim lines --------------------------------------------------------------
@@ -249,6 +263,12 @@ def test_pulser_log_with_a_failed_measure_raises():
         blocks.pulser_windows(text, 1.2, windows=1)
 
 
+def test_pulser_flag_between_levels_raises():
+    text = pulser_log([(6e-9, -80e-12, 100e-12, True, False)]).replace("ve1  =  1.200000e+00", "ve1  =  6.000000e-01")
+    with pytest.raises(SimulationError):
+        blocks.pulser_windows(text, 1.2, windows=1)
+
+
 def search(limit, stages=2):
     """The pulser search on a flag that fires beyond limit."""
     probes = []
@@ -316,7 +336,8 @@ def fake_blocks(monkeypatch, fail=None):
     monkeypatch.setattr(blocks, "tap_runs", tap_runs)
     monkeypatch.setattr(blocks, "pulser_window", pulser_window)
     monkeypatch.setattr(blocks, "trim_share", trim_share)
-    monkeypatch.setattr(blocks, "branches", lambda where, band, folder: ((0.99e-9, 1.09e-9), Run("branches", 25.0, "")))
+    paths = {"injection": 0.99e-9, "detector": 1.09e-9, "tap_converter": 0.13e-9}
+    monkeypatch.setattr(blocks, "branches", lambda where, band, folder: (paths, Run("branches", 25.0, "")))
     monkeypatch.setattr(blocks, "detector", lambda where, folder: (-2.3e-12, Run("bbpd", 8.0, "")))
     monkeypatch.setattr(blocks, "dac_filter", lambda where, folder: (23.8e-9, Run("dac", 7.0, "")))
 
@@ -330,6 +351,7 @@ def test_measure_parameters_assembles_every_field(monkeypatch, tmp_path):
     assert found.tap_delay_closed_s == 50e-12 and found.tap_delay_open_s == 49e-12
     assert found.mux_skew_s == pytest.approx(-2e-12)
     assert (found.injection_path_s, found.detector_path_s) == (0.99e-9, 1.09e-9)
+    assert found.tap_converter_s == 0.13e-9
     assert found.detector_offset_s == -2.3e-12 and found.filter_tau_s == 23.8e-9
     assert (found.early_threshold_s, found.late_threshold_s, found.window_lead_s) == (72e-12, 65e-12, 100e-12)
     assert found.fine_delays_s[0] == 0 and len(found.coarse_delays_s) == 16

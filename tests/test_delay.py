@@ -202,3 +202,30 @@ def test_non_finite_delay_raises():
     table[(3, 0)] = float("nan")
     with pytest.raises(WaveformError):
         delay.figures(table)
+
+
+# ---- Runs --------------------------------------------------------------------
+
+def test_shares_hold_every_code_once_and_the_longest_in_each():
+    parts = delay.shares(2)
+    longest = (delay.COARSE_CODES - 1, delay.FINE_CODES - 1)
+    assert all(part[0] == longest for part in parts)
+    rest = [code for part in parts for code in part[1:]]
+    assert sorted(rest + [longest]) == sorted(delay.trim_codes())
+    assert len(rest) == len(set(rest))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merge_joins_shares_that_agree(order):
+    longest = (delay.COARSE_CODES - 1, delay.FINE_CODES - 1)
+    first = {longest: 900e-12, (0, 0): 300e-12}
+    second = {longest: 900e-12 + 5e-15, (1, 0): 328e-12}
+    merged = delay.merge([first, second][::order])
+    assert merged[(0, 0)] == 300e-12 and merged[(1, 0)] == 328e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merge_refuses_shares_that_differ(order):
+    longest = (delay.COARSE_CODES - 1, delay.FINE_CODES - 1)
+    with pytest.raises(Exception, match="differs"):
+        delay.merge([{longest: 900e-12}, {longest: 900.1e-12}][::order])
