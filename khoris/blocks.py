@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delay, loopdeck, ring
+from . import delay, loopbench, loopdeck, ring
 from .model.parameters import Parameters
 from .spice import ROOT, SimulationError, run_timed, values
 from .waveform import WaveformError, crossings, read_table
@@ -33,15 +33,21 @@ FAST_SOURCE    = ("budget, not a run: the DAC has no fast-settle switch yet; the
 # limit from the architecture until a noise run replaces it.
 DETECTOR_NOISE = 0.3e-12
 
-# Two reference edges after the operating point, because the deck costs about
-# 30 ms a time point. The falling one makes the ring's output rise, which
-# times the tap converter on the edge that the detector samples, and the
-# rising one times both branches.
-BRANCH_FALL    = 0.3e-9
-BRANCH_RISE    = 1.0e-9
-BRANCH_STOP    = 2.6e-9
-BRANCH_STEP    = 4e-12
-BRANCH_REACH   = 1.8e-9
+# The deck starts at power-up from zero, because its operating point at full
+# supply did not converge at slow, with the loop's preset voltages on the bias
+# line and the DAC until PRESET_RELEASE. Then two reference edges: the falling
+# one makes the ring's output rise, which times the tap converter on the edge
+# that the detector samples, and the rising one times both branches.
+BRANCH_FALL    = 8.0e-9
+BRANCH_RISE    = 8.7e-9
+BRANCH_STOP    = 11.23e-9              # off the step grid: a stop on it ended two runs in a 5e-24 s step
+
+# At a 10 ps largest step with the truncation error held to trtol=1, the
+# three delays came within 1.1 ps of a run at 4 ps at tt, at half its CPU
+# (scratch runs).
+BRANCH_OPTIONS = loopdeck.OPTIONS + " trtol=1"
+BRANCH_STEP    = 10e-12
+BRANCH_REACH   = 2.4e-9
 BRANCH_COLUMNS = ["ref_buf", "ref", "det_clk", "ring", "tap"]
 
 # A 4 ps largest step instead of the delay bench's 2 ps halves the trim runs.
@@ -61,13 +67,14 @@ FIRED_END      = 100e-12               # and fire 100 ps out
 
 @dataclasses.dataclass
 class Run:
-    """One ngspice process and what it gave."""
+    """One ngspice process and what it gave. The ring's own functions time
+    their processes by ngspice's elapsed time, every other run by its CPU."""
     name: str
     cpu_s: float
     gave: str
 
 
-# ---- Decks -------------------------------------------------------------------
+# ---- Decks ------------------------------------------------------------------
 
 def with_corner(where, text, cells=False):
     """A bench deck with the corner's header and netlist, and the kit's
@@ -97,7 +104,7 @@ def set_params(text, settings):
     return text
 
 
-# ---- Ring --------------------------------------------------------------------
+# ---- Ring -------------------------------------------------------------------
 
 def ring_bands(corner_name, targets=TARGETS):
     """Bands nearest each target at the mid code by the ring's sizing
@@ -129,7 +136,7 @@ def missing_neighbours(table, targets=TARGETS):
 def ring_band(where, band, folder):
     results = ring.measure_codes(where, band, RING_CODES, Path(folder) / f"band{band}")
     cpu = sum(result["cpu"] for result in results)
-    return results, Run(f"ring band {band}", cpu, f"ring_table[{band}] at fine codes {RING_CODES}")
+    return results, Run(f"ring band {band}", cpu, f"ring_table[{band}] at fine codes {RING_CODES} (elapsed time)")
 
 
 def tap_runs(where, band, closed, folder):
@@ -138,10 +145,10 @@ def tap_runs(where, band, closed, folder):
     held = ring.open_run(where, band, closed["code"], Path(folder) / "open", 1 / closed["frequency"], step)
     if held["edges_held"]:
         raise SimulationError(f"the ring ran on with sel open: {held['edges_held']} out edges with ref held low")
-    return held, Run(f"ring open, band {band}", held["cpu"], "tap_delay_open_s, mux_skew_s")
+    return held, Run(f"ring open, band {band}", held["cpu"], "tap_delay_open_s, mux_skew_s (elapsed time)")
 
 
-# ---- DAC filter and detector ---------------------------------------------------
+# ---- DAC filter and detector ------------------------------------------------
 
 def time_constant(corner_hz):
     """Time constant of a single pole at this corner frequency."""
@@ -186,40 +193,45 @@ def detector(where, folder):
     return detector_offset(values(text, ["offset_ps"])["offset_ps"]), Run("bbpd offset search", cpu, "detector_offset_s")
 
 
-# ---- Reference branches ------------------------------------------------------
+# ---- Reference branches -----------------------------------------------------
+
+def ramp_source(name, node, volts, ramp=loopdeck.RAMP):
+    return f"{name} {node} 0 PWL(0 0 {ramp:.3e} {volts:g})"
+
 
 def reference_source(vdd, fall=BRANCH_FALL, rise=BRANCH_RISE, ramp=loopdeck.REF_EDGE):
-    points = [(0.0, vdd), (fall, vdd), (fall + ramp, 0.0), (rise, 0.0), (rise + ramp, vdd)]
+    points = [(0.0, 0.0), (loopdeck.RAMP, vdd), (fall, vdd), (fall + ramp, 0.0), (rise, 0.0), (rise + ramp, vdd)]
     return "Vsource source 0 PWL(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
 
 
-def levels(bits, volts):
-    return " ".join(f"{volts:g}" if bit else "0" for bit in bits)
+def pins(bits, high):
+    return " ".join(high if bit else "0" for bit in bits)
 
 
-def branch_deck(where, band):
+def branch_deck(where, band, presets):
     """Reference buffer, both branches from it and their loads, as in the top level.
 
     The injection branch sits at mid trim and drives the ring's multiplexer,
     which is held open so that the reference pair carries the current as it
     does while it injects, and the pulser, with its injection enabled and mod
     low. The replica drives the detector's clock, whose data input is the
-    tap converter on the ring.
+    tap converter on the ring. presets holds the preset lines of the bias
+    line and the DAC at the mid fine code.
     """
     vdd, vcc = where["vdd"], where["vcc"]
-    coarse = levels(delay.coarse_code(delay.COARSE_MID), vdd)
-    fine = levels(delay.fine_code(delay.FINE_MID), vdd)
-    tune = " ".join(f"{vcc:g}" if ring.FINE_CODES // 2 >> bit & 1 else "0" for bit in range(ring.FINE_BITS))
-    band_pins = " ".join("vcc" if band >> bit & 1 else "0" for bit in range(4))
+    coarse = pins(delay.coarse_code(delay.COARSE_MID), "vdd")
+    fine = pins(delay.fine_code(delay.FINE_MID), "vdd")
+    tune = pins([ring.FINE_CODES // 2 >> bit & 1 for bit in range(ring.FINE_BITS)], "vcc")
+    band_pins = pins([band >> bit & 1 for bit in range(4)], "vcc")
     lines = [
         "* reference branches from the reference buffer at mid trim",
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
         f'.include "{loopdeck.STDCELLS}"',
         "",
-        "* supplies",
-        f"Vvdd vdd 0 {vdd:g}",
-        f"Vvcc vcc 0 {vcc:g}",
+        "* supplies, ramped from zero",
+        ramp_source("Vvdd", "vdd", vdd),
+        ramp_source("Vvcc", "vcc", vcc),
         "",
         "* reference oscillator, 50 ohm, pad and ESD diodes",
         reference_source(vdd),
@@ -235,14 +247,9 @@ def branch_deck(where, band):
         "Xbias nbias vcc 0 bias",
         "XCw_bias nbias 0 cparasitic c=20f",
         "",
-        "* trim codes as the logic holds them",
-        *[f"V{pin} {pin} 0 {level}" for pin, level in zip(["c0", "c1", "c2", "c3"], coarse.split())],
-        *[f"V{pin} {pin} 0 {level}" for pin, level in zip(["b0", "b1", "b2"] + [f"u{unit}" for unit in range(7)],
-                                                          fine.split())],
-        "",
         "* injection branch",
-        "Xdcdl_i ref_buf inj_c c0 c1 c2 c3 vdd 0 dcdl",
-        "Xdtc_i inj_c inj_f b0 b1 b2 u0 u1 u2 u3 u4 u5 u6 vdd 0 dtc",
+        f"Xdcdl_i ref_buf inj_c {coarse} vdd 0 dcdl",
+        f"Xdtc_i inj_c inj_f {fine} vdd 0 dtc",
         "Xc2c_i inj_f ref_p ref_n nbias vdd vcc 0 cmos2cml",
         "XCw_rp ref_p 0 cparasitic c=8f",
         "XCw_rn ref_n 0 cparasitic c=8f",
@@ -256,12 +263,11 @@ def branch_deck(where, band):
         "Xc2m_d rep_p rep_n det_clk nbias vdd vcc 0 cml2cmos",
         "",
         "* ring with sel held open, CML levels through 300 ohm, DAC at mid code",
-        f"Vselp selp 0 {vcc:g}",
-        f"Vseln seln 0 {vcc - ring.SWING:g}",
+        ramp_source("Vselp", "selp", vcc),
+        ramp_source("Vseln", "seln", vcc - ring.SWING),
         "Rselp selp sel_p 300",
         "Rseln seln sel_n 300",
-        *[f"Vf{bit} f{bit} 0 {level}" for bit, level in enumerate(tune.split())],
-        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(ring.FINE_BITS)) + " nbias vcc 0 tune_dac",
+        f"Xdac vtune {tune} nbias vcc 0 tune_dac",
         f"Xring ring_p ring_n ph_p ph_n ref_p ref_n sel_p sel_n {band_pins} vtune nbias vcc 0 mring",
         "XCw_op ring_p 0 cparasitic c=10f",
         "XCw_on ring_n 0 cparasitic c=10f",
@@ -276,20 +282,21 @@ def branch_deck(where, band):
         "XCw_clk det_clk 0 cparasitic c=4f",
         "",
         "* pulser on ref, injection enabled, mod low through the divider cell's load",
-        f"Vmodp smodp 0 {vcc - 0.4:g}",
-        f"Vmodn smodn 0 {vcc:g}",
+        ramp_source("Vmodp", "smodp", vcc - 0.4),
+        ramp_source("Vmodn", "smodn", vcc),
         "XRmodp smodp mod_p 0 rppd w=0.5u l=3.6u",
         "XRmodn smodn mod_n 0 rppd w=0.5u l=3.6u",
         "XCw_mp mod_p 0 cparasitic c=8f",
         "XCw_mn mod_n 0 cparasitic c=8f",
-        f"Vinj inj_h 0 {vcc:g}",
-        "Vhold hold_h 0 0",
-        "Xpulser psel_p psel_n early late mod_p mod_n ph_p ph_n ring_p ring_n ref_p ref_n inj_h hold_h "
+        "Xpulser psel_p psel_n early late mod_p mod_n ph_p ph_n ring_p ring_n ref_p ref_n vcc 0 "
         "nbias vdd vcc 0 pulser",
         "Xearlyin l_early early vdd 0 sg13g2_inv_1",
         "Xlatein l_late late vdd 0 sg13g2_inv_1",
         "",
-        ".options method=trap",
+        "* preset voltages of the bias line and the DAC",
+        *presets,
+        "",
+        BRANCH_OPTIONS,
         ".control",
         f"tran 1p {BRANCH_STOP:.4g} 0 {BRANCH_STEP:.3g}",
         "set wr_singlescale",
@@ -320,13 +327,15 @@ def following(anchors, edges, reach):
     return np.array(found)
 
 
-def path_delays(time, columns, vdd, reach=BRANCH_REACH):
+def path_delays(time, columns, vdd, reach=BRANCH_REACH, start=BRANCH_FALL - 1e-9):
     """Delays from the rising reference buffer edge to the next rising edge
     of the multiplexer's reference input and of the detector clock, and of
     the tap converter from the ring's rising output, which the falling
-    reference edge makes, to the detector's data input."""
+    reference edge makes, to the detector's data input. Edges before start,
+    those of the power-up, are left out."""
     rising = crossings(time, columns["ref_buf"], vdd / 2)
     falling = crossings(time, columns["ref_buf"], vdd / 2, rising=False)
+    rising, falling = rising[rising > start], falling[falling > start]
     if len(rising) != 1 or len(falling) != 1 or not falling[0] < rising[0]:
         raise WaveformError(f"{len(falling)} falling and {len(rising)} rising reference edges, "
                             "one of each, falling first, expected")
@@ -338,13 +347,19 @@ def path_delays(time, columns, vdd, reach=BRANCH_REACH):
 
 
 def branches(where, band, folder):
-    _, cpu = run_timed(branch_deck(where, band), folder, "branches", minutes=10)
+    """Both reference branches from power-up, after the loop's bias and DAC
+    deck has given the preset voltages."""
+    setup = loopdeck.Setup(where["vdd"], where["vcc"], ring.FINE_CODES // 2, band)
+    cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+    _, voltages, preset_cpu = loopbench.presets(setup, cells, Path(folder) / "preset")
+    _, cpu = run_timed(branch_deck(where, band, loopdeck.preset_sources(voltages, prefix="")), folder,
+                       "branches", minutes=15)
     time, columns = read_table(Path(folder) / "branches.txt", BRANCH_COLUMNS)
-    return path_delays(time, columns, where["vdd"]), Run("reference branches", cpu,
+    return path_delays(time, columns, where["vdd"]), Run("reference branches", preset_cpu + cpu,
                                                          "injection_path_s, detector_path_s, tap converter")
 
 
-# ---- Trim lines --------------------------------------------------------------
+# ---- Trim lines -------------------------------------------------------------
 
 def trim_delays(delays):
     """Coarse delays, the whole line at fine code 0, and fine delays, the
@@ -366,7 +381,7 @@ def trim_share(where, codes, folder, part):
     return found, Run(f"trim lines, part {part}", cpu, f"{len(codes)} trim codes")
 
 
-# ---- Pulser window -----------------------------------------------------------
+# ---- Pulser window ----------------------------------------------------------
 
 def bench_param(text, name):
     match = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
@@ -488,7 +503,7 @@ def pulser_window(where, folder, stages=PULSER_STAGES):
     return (threshold(early), threshold(late), float(np.mean(leads))), runs
 
 
-# ---- All blocks --------------------------------------------------------------
+# ---- All blocks -------------------------------------------------------------
 
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -508,26 +523,26 @@ def measure_parameters(where, folder, workers=3):
     started = child_cpu()
     name = where.get("name", "")
     bands = ring_bands(name)
-    tap_band = min(bands, key=lambda band: abs(math.log(ring.guess(band, ring.FINE_CODES // 2, name) / TAP_TARGET)))
-    bands.sort(key=lambda band: band != tap_band)
+    guessed = min(bands, key=lambda band: abs(math.log(ring.guess(band, ring.FINE_CODES // 2, name) / TAP_TARGET)))
 
     with ThreadPoolExecutor(workers) as pool:
         pulser = pool.submit(pulser_window, where, folder / "pulser")
-        sweeps = {band: pool.submit(ring_band, where, band, folder / "ring") for band in bands[:1]}
+        sweeps = {band: pool.submit(ring_band, where, band, folder / "ring") for band in bands}
         parts = delay.shares(2)
         trims = [pool.submit(trim_share, where, parts[part], folder / "trim", part) for part in range(2)]
-        sweeps |= {band: pool.submit(ring_band, where, band, folder / "ring") for band in bands[1:]}
-        paths = pool.submit(branches, where, tap_band, folder / "branches")
+        paths = pool.submit(branches, where, guessed, folder / "branches")
         offset = pool.submit(detector, where, folder / "bbpd")
         dac = pool.submit(dac_filter, where, folder / "dac")
-
-        closed = sweeps[tap_band].result()[0][1]
-        held = pool.submit(tap_runs, where, tap_band, closed, folder / "ring")
 
         table = {band: [row["frequency"] for row in sweep.result()[0]] for band, sweep in sweeps.items()}
         extra = missing_neighbours(table)
         sweeps |= {band: pool.submit(ring_band, where, band, folder / "ring") for band in extra}
         table = {band: [row["frequency"] for row in sweep.result()[0]] for band, sweep in sweeps.items()}
+
+        # tap and multiplexer at the measured band nearest 3.2 GHz, mid code
+        tap_band = nearest_band(table, TAP_TARGET)
+        closed = sweeps[tap_band].result()[0][1]
+        held = pool.submit(tap_runs, where, tap_band, closed, folder / "ring")
 
         found = [trim.result() for trim in trims]
         coarse, fine = trim_delays(delay.merge([result for result, _ in found]))
@@ -570,7 +585,7 @@ def measure_parameters(where, folder, workers=3):
         "tap_delay_closed_s": f"ring deck, band {tap_band}, fine {closed['code']}, last stage running free",
         "tap_delay_open_s": f"ring deck, band {tap_band}, fine {closed['code']}, sel held open, ref at the ring's period",
         "mux_skew_s": f"band {tap_band}: ref to multiplexer output with sel open, less out to it running free",
-        "injection_path_s": "reference branches deck, refbuf output to ref_p - ref_n at mid trim",
+        "injection_path_s": f"reference branches deck (ring band {guessed} as load), refbuf output to ref_p - ref_n at mid trim",
         "detector_path_s": "reference branches deck, refbuf output to det_clk through the replica",
         "tap_converter_s": "reference branches deck, ring output rising to the detector's data input, sel open",
         "detector_offset_s": "bbpd bench offset search, negated to a delay of the ring edge",

@@ -17,7 +17,7 @@ WHERE = {"name": "tt", "vdd": 1.2, "vcc": 2.5, "temp": 27.0,
          "header": Path("/corner/header.spice"), "netlist": Path("/corner/cells.spice")}
 
 
-# ---- Ring bands --------------------------------------------------------------
+# ---- Ring bands -------------------------------------------------------------
 
 def test_bands_at_tt_are_the_nearest_and_their_neighbours():
     assert blocks.ring_bands("tt") == [3, 4, 5, 8, 9, 10, 11, 12, 13]
@@ -46,7 +46,7 @@ def test_empty_table_raises():
         blocks.nearest_band({}, 3.2e9)
 
 
-# ---- DAC filter and detector ---------------------------------------------------
+# ---- DAC filter and detector ------------------------------------------------
 
 def test_time_constant_of_a_known_corner():
     assert blocks.time_constant(6.7e6) == pytest.approx(23.754e-9, rel=1e-4)
@@ -80,7 +80,7 @@ def test_detector_offset_that_is_not_a_number_raises():
         blocks.detector_offset(math.nan)
 
 
-# ---- Reference branches ------------------------------------------------------
+# ---- Reference branches -----------------------------------------------------
 
 def ramp(time, at, low, high, edge=20e-12, rising=True):
     """A step through the middle of low and high at time at."""
@@ -102,7 +102,7 @@ def branch_columns(ref_at=1.8e-9, clk_at=1.9e-9, clk_rising=True, ring_at=1.7e-9
 
 def test_path_delays_known_answer():
     time, columns = branch_columns()
-    found = blocks.path_delays(time, columns, 1.2)
+    found = blocks.path_delays(time, columns, 1.2, start=0.0)
     assert found["injection"] == pytest.approx(0.8e-9, abs=0.5e-12)
     assert found["detector"] == pytest.approx(0.9e-9, abs=0.5e-12)
     assert found["tap_converter"] == pytest.approx(0.13e-9, abs=0.5e-12)
@@ -110,7 +110,7 @@ def test_path_delays_known_answer():
 
 def test_path_delays_in_the_other_order():
     time, columns = branch_columns(ref_at=1.95e-9, clk_at=1.7e-9)
-    found = blocks.path_delays(time, columns, 1.2)
+    found = blocks.path_delays(time, columns, 1.2, start=0.0)
     assert found["injection"] == pytest.approx(0.95e-9, abs=0.5e-12)
     assert found["detector"] == pytest.approx(0.7e-9, abs=0.5e-12)
 
@@ -118,27 +118,36 @@ def test_path_delays_in_the_other_order():
 def test_falling_detector_clock_is_no_edge():
     time, columns = branch_columns(clk_rising=False)
     with pytest.raises(WaveformError):
-        blocks.path_delays(time, columns, 1.2)
+        blocks.path_delays(time, columns, 1.2, start=0.0)
 
 
 def test_falling_ring_output_is_no_edge_for_the_tap():
     time, columns = branch_columns()
     columns["ring"] = -columns["ring"]
     with pytest.raises(WaveformError):
-        blocks.path_delays(time, columns, 1.2)
+        blocks.path_delays(time, columns, 1.2, start=0.0)
 
 
 def test_edge_past_the_reach_raises():
     time, columns = branch_columns(ref_at=2.9e-9)
     with pytest.raises(WaveformError):
-        blocks.path_delays(time, columns, 1.2, reach=1e-9)
+        blocks.path_delays(time, columns, 1.2, reach=1e-9, start=0.0)
+
+
+def test_power_up_edge_before_the_start_is_left_out():
+    time, columns = branch_columns()
+    columns["ref_buf"] = columns["ref_buf"] + ramp(time, 0.2e-9, 0, 1.2) - 1.2
+    found = blocks.path_delays(time, columns, 1.2, start=0.3e-9)
+    assert found["injection"] == pytest.approx(0.8e-9, abs=0.5e-12)
+    with pytest.raises(WaveformError):
+        blocks.path_delays(time, columns, 1.2, start=0.0)
 
 
 def test_reference_edges_in_the_wrong_order_raise():
     time, columns = branch_columns()
     columns["ref_buf"] = 1.2 - columns["ref_buf"]
     with pytest.raises(WaveformError):
-        blocks.path_delays(time, columns, 1.2)
+        blocks.path_delays(time, columns, 1.2, start=0.0)
 
 
 def test_branch_file_without_a_column_raises(tmp_path):
@@ -149,17 +158,26 @@ def test_branch_file_without_a_column_raises(tmp_path):
 
 
 def test_branch_deck_holds_the_mid_trim_and_the_replica_codes():
-    deck = blocks.branch_deck(WHERE, 12)
+    deck = blocks.branch_deck(WHERE, 12, ["* preset lines"])
     assert '.include "/corner/header.spice"' in deck and '.include "/corner/cells.spice"' in deck
-    assert "Vc3 c3 0 1.2" in deck and "Vc0 c0 0 0" in deck
-    assert "Vu3 u3 0 1.2" in deck and "Vu4 u4 0 0" in deck and "Vb0 b0 0 0" in deck
+    assert "Xdcdl_i ref_buf inj_c 0 0 0 vdd vdd 0 dcdl" in deck
     assert "Xdcdl_d ref_buf det_c 0 0 0 vdd vdd 0 dcdl" in deck
-    assert "Vf8 f8 0 2.5" in deck and "Vf7 f7 0 0" in deck
+    assert "Xdtc_i inj_c inj_f 0 0 0 vdd vdd vdd vdd 0 0 0 vdd 0 dtc" in deck
+    assert "Xdtc_d det_c det_f 0 0 0 vdd vdd vdd vdd 0 0 0 vdd 0 dtc" in deck
+    assert "Xdac vtune 0 0 0 0 0 0 0 0 vcc nbias vcc 0 tune_dac" in deck
     assert "sel_p sel_n 0 0 vcc vcc vtune" in deck
-    assert "Vsource source 0 PWL(0.000000e+00 1.2 3.000000e-10 1.2 5.500000e-10 0 1.000000e-09 0 1.250000e-09 1.2)" in deck
+    assert "* preset lines" in deck
 
 
-# ---- Trim lines --------------------------------------------------------------
+def test_branch_deck_powers_up_from_zero_before_its_edges():
+    deck = blocks.branch_deck(WHERE, 12, [])
+    assert "Vvdd vdd 0 PWL(0 0 2.000e-09 1.2)" in deck and "Vvcc vcc 0 PWL(0 0 2.000e-09 2.5)" in deck
+    source = next(line for line in deck.splitlines() if line.startswith("Vsource"))
+    assert source.startswith("Vsource source 0 PWL(0.000000e+00 0 2.000000e-09 1.2 8.000000e-09 1.2 8.250000e-09 0 ")
+    assert " uic" not in deck
+
+
+# ---- Trim lines -------------------------------------------------------------
 
 def line_delays(base=300e-12, coarse_step=28e-12, fine_step=0.6e-12):
     return {(coarse, fine): base + coarse * coarse_step + fine * fine_step
@@ -188,7 +206,7 @@ def test_trim_delays_with_a_nan_raise():
         blocks.trim_delays(delays)
 
 
-# ---- Deck text ---------------------------------------------------------------
+# ---- Deck text --------------------------------------------------------------
 
 def test_corner_includes_follow_the_title():
     text = blocks.with_corner(WHERE, "my bench\nV1 a 0 1\n.end\n")
@@ -221,7 +239,7 @@ def test_bench_param_reads_units_and_refuses_expressions():
             blocks.bench_param(text, name)
 
 
-# ---- Pulser window -----------------------------------------------------------
+# ---- Pulser window ----------------------------------------------------------
 
 def test_pulser_deck_sets_its_windows():
     offsets = [-50e-12, 50e-12, -70e-12, 70e-12, -90e-12, 90e-12]
@@ -312,11 +330,11 @@ def test_flag_that_is_not_monotonic_raises():
         blocks.bracket([(50e-12, True), (70e-12, False)])
 
 
-# ---- All blocks --------------------------------------------------------------
+# ---- All blocks -------------------------------------------------------------
 
-def fake_blocks(monkeypatch, fail=None):
+def fake_blocks(monkeypatch, fail=None, speed=1.0):
     def ring_band(where, band, folder):
-        rows = [{"code": code, "frequency": ring.guess(band, code, "tt"), "stage_delay": 50e-12,
+        rows = [{"code": code, "frequency": speed * ring.guess(band, code, "tt"), "stage_delay": 38e-12 + band * 1e-12,
                  "mux_delay": 31e-12} for code in blocks.RING_CODES]
         return rows, Run(f"ring band {band}", 20.0, "")
 
@@ -348,7 +366,7 @@ def test_measure_parameters_assembles_every_field(monkeypatch, tmp_path):
     assert sorted(found.ring_table) == [3, 4, 5, 8, 9, 10, 11, 12, 13]
     assert found.ring_codes == (0, 256, 511)
     assert found.ring_table[12][1] == pytest.approx(ring.guess(12, 256, "tt"))
-    assert found.tap_delay_closed_s == 50e-12 and found.tap_delay_open_s == 49e-12
+    assert found.tap_delay_closed_s == pytest.approx(50e-12) and found.tap_delay_open_s == 49e-12
     assert found.mux_skew_s == pytest.approx(-2e-12)
     assert (found.injection_path_s, found.detector_path_s) == (0.99e-9, 1.09e-9)
     assert found.tap_converter_s == 0.13e-9
@@ -357,6 +375,13 @@ def test_measure_parameters_assembles_every_field(monkeypatch, tmp_path):
     assert found.fine_delays_s[0] == 0 and len(found.coarse_delays_s) == 16
     assert sum(run.cpu_s for run in found.runs) == pytest.approx(9 * 20 + 10 + 25 + 8 + 7 + 60 + 40)
     assert "fast-settle switch" in found.fast_source
+
+
+def test_tap_band_is_the_measured_nearest(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch, speed=1.08)
+    found = blocks.measure_parameters(WHERE, tmp_path)
+    assert found.tap_delay_closed_s == pytest.approx(49e-12)
+    assert "band 11" in found.sources["tap_delay_closed_s"]
 
 
 def test_a_failed_block_run_raises(monkeypatch, tmp_path):
