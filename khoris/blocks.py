@@ -41,12 +41,7 @@ DETECTOR_NOISE = 0.3e-12
 BRANCH_FALL    = 8.0e-9
 BRANCH_RISE    = 8.7e-9
 BRANCH_STOP    = 11.23e-9              # off the step grid: a stop on it ended two runs in a 5e-24 s step
-
-# At a 10 ps largest step with the truncation error held to trtol=1, the
-# three delays came within 1.1 ps of a run at 4 ps at tt, at half its CPU
-# (scratch runs).
-BRANCH_OPTIONS = loopdeck.OPTIONS + " trtol=1"
-BRANCH_STEP    = 10e-12
+BRANCH_STEP    = 4e-12
 BRANCH_REACH   = 2.4e-9
 BRANCH_COLUMNS = ["ref_buf", "ref", "det_clk", "ring", "tap"]
 
@@ -296,7 +291,7 @@ def branch_deck(where, band, presets):
         "* preset voltages of the bias line and the DAC",
         *presets,
         "",
-        BRANCH_OPTIONS,
+        loopdeck.OPTIONS,
         ".control",
         f"tran 1p {BRANCH_STOP:.4g} 0 {BRANCH_STEP:.3g}",
         "set wr_singlescale",
@@ -587,7 +582,9 @@ def measure_parameters(where, folder, workers=3):
         "mux_skew_s": f"band {tap_band}: ref to multiplexer output with sel open, less out to it running free",
         "injection_path_s": f"reference branches deck (ring band {guessed} as load), refbuf output to ref_p - ref_n at mid trim",
         "detector_path_s": "reference branches deck, refbuf output to det_clk through the replica",
-        "tap_converter_s": "reference branches deck, ring output rising to the detector's data input, sel open",
+        "tap_converter_s": ("reference branches deck, ring output rising to the detector's data input, sel open; "
+                            "the ring there is not settled in temperature, and at slow this figure moved by 6.5 ps "
+                            "between a 4 ps and a 10 ps largest step, the branch delays by 1.3 ps at most"),
         "detector_offset_s": "bbpd bench offset search, negated to a delay of the ring edge",
         "detector_noise_s": "not measured: the architecture's bbpd limit of 0.3 ps rms stands in",
         "coarse_delays_s": "delay bench deck, dcdl and dtc at each coarse code and fine 0",
