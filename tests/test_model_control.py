@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from khoris.model import Controller, Parameters, Plant, run
-from khoris.model.control import OUTWARD_SAMPLES, TRIM_FRACTION_BITS
+from khoris.model.control import LOCK_TIMEOUT_CYCLES, OUTWARD_SAMPLES, TRIM_FRACTION_BITS
+from khoris.model.plant import Sample
 
 TT = Path(__file__).parent / "cases" / "model" / "tt.json"
 
@@ -108,28 +109,26 @@ def test_calibration_converges_to_twice_the_tap_difference(params, tau):
 
 
 def test_carry_moves_fine_back_by_the_coarse_step(params):
-    controller = Controller(params, 32)
+    controller = Controller(params, 32, half_rate=True, cal_en=True, coarse_step=44)
     controller.coarse = 8
-    top = ((controller.trim_top + 1) << TRIM_FRACTION_BITS) - 1
+    top = controller.trim_max
     controller.trim = top
-    controller.enter("LOCKED")
-    controller.offset(0)
+    controller.calibrate(0)
     assert controller.coarse == 9
-    assert controller.trim == top + controller.offset_step - controller.carry_units
+    assert controller.trim == top + controller.offset_step - (44 << TRIM_FRACTION_BITS)
     controller.trim = 0
-    controller.offset(1)
+    controller.calibrate(1)
     assert controller.coarse == 8
-    assert controller.trim == controller.carry_units - controller.offset_step
+    assert controller.trim == (44 << TRIM_FRACTION_BITS) - controller.offset_step
 
 
 def test_cal_fail_after_pushing_outward_at_the_end(params):
-    controller = Controller(params, 32)
-    controller.enter("LOCKED")
+    controller = Controller(params, 32, half_rate=True, cal_en=True, coarse_step=44)
     controller.coarse = controller.coarse_top
-    controller.trim = ((controller.trim_top + 1) << TRIM_FRACTION_BITS) - 1
+    controller.trim = controller.trim_max
     for count in range(OUTWARD_SAMPLES):
         assert not controller.cal_fail
-        controller.offset(0)
+        controller.calibrate(0)
     assert controller.cal_fail
     assert controller.coarse == controller.coarse_top
 
@@ -143,4 +142,141 @@ def test_short_trim_range_fails_calibration_and_holds_the_trim(params):
     assert controller.trim == 0
     held = (controller.coarse, controller.trim)
     run(plant, controller, 2000)
+    assert (controller.coarse, controller.trim) == held
+
+
+# ---- Window latches and calibration attempts ---------------------------------
+
+def sample(q=0, early=0, late=0, edges=1):
+    return Sample(bbpd_q=q, early=early, late=late, m=1, e_s=0.0, injected=1, divider_edges=edges,
+                  edge_times_s=(), delta_s=0.0, tau_s=0.0, bbpd_delay_s=0.0, ring_hz=3.2e9)
+
+
+def act(controller, given):
+    """The controller acts on a sample one cycle after it is captured."""
+    controller.captured = given
+    return controller.step(sample(q=controller.cycle % 2))
+
+
+def running(params, state="ACQUIRE", **knobs):
+    """A controller past ALIGN, fed by hand."""
+    controller = Controller(params, 32, **knobs)
+    controller.band = 12
+    controller.enter("ALIGN")
+    controller.start()
+    for _ in range(2):
+        act(controller, sample())
+    if state != "ACQUIRE":
+        controller.enter(state)
+        controller.shift = controller.tracking_shift
+    for cycle in range(4):
+        act(controller, sample(q=cycle % 2))
+    return controller
+
+
+@pytest.mark.parametrize("state", ["ACQUIRE", "GEAR", "LOCKED"])
+@pytest.mark.parametrize("latch,q,moves", [("early", 1, +1), ("late", 0, -1)])
+def test_window_latch_outranks_the_detector(params, state, latch, q, moves):
+    controller = running(params, state)
+    before = controller.integrator
+    act(controller, sample(q=q, **{latch: 1}))
+    assert controller.m1 and controller.q == 1 - q
+    assert (controller.integrator - before) * moves > 0
+
+
+def test_two_m1_misses_in_a_row_lose_lock(params):
+    controller = running(params, "LOCKED")
+    act(controller, sample(early=1))
+    assert controller.state == "LOCKED"
+    act(controller, sample(early=1))
+    assert controller.state == "BAND" and controller.loss_of_lock
+
+
+def half_rate_locked(params, converged=False):
+    """Locked in half rate, tracking, the next sample acted on an m = 2 window."""
+    controller = running(params, "LOCKED", half_rate=True, cal_en=True, coarse_step=44)
+    controller.locked = True
+    controller.attempt_active, controller.attempt_converged = True, converged
+    for _ in range(3):
+        act(controller, sample(q=controller.cycle % 2))
+    while not (controller.issued[-2].inj_en and controller.sample_m() == 2):
+        act(controller, sample(q=controller.cycle % 2))
+    return controller
+
+
+def m2_window(controller, given):
+    """Act on given at the next m = 2 window."""
+    while not (controller.issued[-2].inj_en and controller.sample_m() == 2):
+        act(controller, sample(q=controller.cycle % 2))
+    act(controller, given)
+    assert controller.m2
+
+
+def test_m2_misses_steer_the_trim_before_convergence(params):
+    controller = half_rate_locked(params)
+    trim = controller.trim
+    for _ in range(4):
+        m2_window(controller, sample(early=1))
+    assert controller.state == "LOCKED" and not controller.loss_of_lock
+    assert controller.trim == trim + 4 * controller.offset_step
+
+    for _ in range(4):
+        m2_window(controller, sample(q=0, late=1))
+    assert controller.trim == trim
+
+
+def test_m2_misses_count_once_converged(params):
+    controller = half_rate_locked(params, converged=True)
+    m2_window(controller, sample(early=1))
+    assert controller.state == "LOCKED"
+    m2_window(controller, sample(early=1))
+    assert controller.loss_of_lock
+
+
+def test_late_m2_miss_leaves_the_next_sample_out(params):
+    controller = half_rate_locked(params)
+    m2_window(controller, sample(late=1))
+    assert controller.own_edge
+    before = controller.integrator
+    act(controller, sample(q=0))
+    assert not controller.m1 and controller.integrator == before
+
+    controller = half_rate_locked(params)
+    m2_window(controller, sample(early=1))
+    assert not controller.own_edge
+    before = controller.integrator
+    act(controller, sample(q=0))
+    assert controller.m1 and controller.integrator > before
+
+
+def stuck_in_acquire(params, cycles, **knobs):
+    """ALIGN, then a detector that never reverses: no lock flag."""
+    controller = running(params, half_rate=True, cal_en=True, **knobs)
+    for _ in range(cycles):
+        act(controller, sample(q=0))
+    return controller
+
+
+def test_lock_timeout_from_align_fails_an_attempt(params):
+    controller = stuck_in_acquire(params, LOCK_TIMEOUT_CYCLES - 20)
+    assert controller.failed_attempts == 0
+    controller = stuck_in_acquire(params, LOCK_TIMEOUT_CYCLES + 20)
+    assert controller.failed_attempts == 1 and not controller.cal_fail
+    controller = stuck_in_acquire(params, 2 * LOCK_TIMEOUT_CYCLES + 20)
+    assert controller.cal_fail
+
+
+def test_no_timeout_without_cal_en(params):
+    controller = running(params, half_rate=True)
+    for _ in range(3 * LOCK_TIMEOUT_CYCLES):
+        act(controller, sample(q=0))
+    assert controller.failed_attempts == 0 and not controller.cal_fail
+
+
+def test_cal_fail_holds_the_trim_in_full_rate(params):
+    controller = half_rate_locked(params)
+    controller.cal_fail = True
+    held = (controller.coarse, controller.trim)
+    issued = [act(controller, sample(q=cycle % 2, early=cycle % 3 == 0)) for cycle in range(32)]
+    assert all(codes.inj_en for codes in issued[1:])
     assert (controller.coarse, controller.trim) == held

@@ -9,7 +9,8 @@ import math
 import numpy as np
 from scipy import integrate, signal
 
-from .control import FRACTION_BITS, OFFSET_SHIFT, TRACKING_SHIFT, TRIM_FRACTION_BITS, Controller, run
+from .control import (FRACTION_BITS, TRACKING_SHIFT, TRIM_FRACTION_BITS, TRIM_STEP_SHIFT, Controller,
+                      run)
 from .parameters import ParameterError
 from .plant import Plant
 
@@ -21,7 +22,8 @@ START_ERRORS_PCT = tuple(np.linspace(-6.0, 6.0, 7))
 LOCK_LIMIT       = 1000         # cycles from the end of BAND before a start counts as failed
 DENSITY_COUNT    = 1024
 BLOCK_CYCLES     = 1000
-CALIBRATION_BLOCKS = 40
+CALIBRATION_CYCLES = 60000      # cold start to a converged attempt, at most
+STANDING_CYCLES  = 4000         # after convergence, for the trim to stand
 
 # Crystal reference assumed for the jitter figure, printed with it
 REFERENCE_HZ     = 100e6
@@ -39,6 +41,33 @@ def worst(cases, key):
     if not cases:
         raise ParameterError("no cases to pick the worst of")
     return max(cases, key=lambda case: math.inf if key(case) is None else key(case))
+
+
+def completed_table(params, bands=16):
+    """The parameter set with every band code in its ring table, and the
+    bands it added. A missing band takes the geometric mean of its measured
+    neighbours at each code, weighted by distance, and one beyond the
+    measured bands the spacing of the two nearest. The band search passes
+    through such bands, so their frequencies only need to lie on the right
+    side of the target."""
+    table = {band: np.log(row) for band, row in params.ring_table.items()}
+    known = sorted(table)
+    if len(known) < 2:
+        raise ParameterError(f"the ring table holds {len(known)} band, two are needed to fill the others")
+    added = [band for band in range(bands) if band not in table]
+    for band in added:
+        below = [measured for measured in known if measured < band]
+        above = [measured for measured in known if measured > band]
+        if below and above:
+            low, high = below[-1], above[0]
+        elif above:
+            low, high = above[0], above[1]
+        else:
+            low, high = below[-2], below[-1]
+        share = (band - low) / (high - low)
+        table[band] = table[low] + share * (table[high] - table[low])
+    ring_table = {band: tuple(float(value) for value in np.exp(table[band])) for band in sorted(table)}
+    return dataclasses.replace(params, ring_table=ring_table), added
 
 
 def lock_point(params, ratio):
@@ -93,6 +122,7 @@ class Start:
     lock_time_s: float         # None when it did not lock
     band_steps: int
     range_error: bool
+    bands: tuple = ()          # bands the run drove the ring on
 
 
 def end_of_band(params, ratio, error_pct):
@@ -116,7 +146,8 @@ def cold_start(params, ratio, error_pct, phase, seed=1):
     time = None
     if controller.locked:
         time = (controller.lock_cycle - controller.band_end_cycle) * params.ref_period_s
-    return Start(ratio, error_pct, phase, controller.band, time, controller.band_steps, controller.range_error)
+    return Start(ratio, error_pct, phase, controller.band, time, controller.band_steps, controller.range_error,
+                 tuple(sorted(plant.bands_used)))
 
 
 def lock_time(params, ratios=LOCK_RATIOS, phases=START_PHASES, errors_pct=START_ERRORS_PCT, seed=1):
@@ -151,7 +182,7 @@ def density(decisions):
 def ones_density(params, ratio=32, count=DENSITY_COUNT, seed=1):
     """Density of the first count m = 1 decisions after the lock flag."""
     controller, _ = locked_run(params, ratio, seed, extra_cycles=count + 8)
-    decisions = [step.bbpd_q for step in controller.trace if step.m == 1][:count]
+    decisions = [step.decision for step in controller.trace if step.m == 1][:count]
     if len(decisions) < count:
         raise ParameterError(f"{len(decisions)} m = 1 decisions in lock, {count} needed")
     return density(decisions)
@@ -218,44 +249,75 @@ def trim_position(plant, controller):
 
 
 def calibrated_offset(params, ratio=32, seed=1, tau_s=None, full_cycles=1024):
-    """Half-rate calibration from a cold start until the trim stands, then
-    full rate: the offset is the mean |Delta| that full rate leaves, the jump
-    of the injected edge against the ring's own."""
+    """Half-rate calibration from the end of BAND on the lock band at mid
+    trim, with the path offset of the parameters (or tau_s), until an
+    attempt converges and the trim stands, then full rate. The offset is
+    the mean |Delta| that full rate leaves, the jump of the injected edge
+    against the ring's own.
+
+    A loss of lock sends the loop through the band search again, which
+    drives the ring on every band below the lock band; a band that the
+    table lacks then raises ParameterError."""
+    band, _ = lock_point(params, ratio)
     plant = Plant(params, ratio, seed=seed, tau_s=tau_s)
     controller = Controller(params, ratio, half_rate=True, cal_en=True, record=False)
-    run(plant, controller, 20000, until=lambda c: c.locked)
-    if not controller.locked:
-        raise ParameterError("the model did not lock for calibration")
-    fine_step = params.fine_delays_s[1] - params.fine_delays_s[0]
+    controller.band = band
+    controller.end_band()
+    run(plant, controller, CALIBRATION_CYCLES, until=lambda c: c.cal_fail or c.range_error or
+        (c.attempt_converged and c.locked))
+    converged_cycle = controller.cycle if controller.attempt_converged else None
+    if controller.range_error:
+        raise ParameterError("the model flagged a range error in the calibration run")
+
+    # the trim stands when it moves less than a fine step over a block
+    fine_step = abs(params.fine_delays_s[1] - params.fine_delays_s[0])
     before = trim_position(plant, controller)
-    for _ in range(CALIBRATION_BLOCKS):
-        run(plant, controller, BLOCK_CYCLES)
+    for _ in range(CALIBRATION_CYCLES // STANDING_CYCLES):
+        if controller.cal_fail:
+            break
+        run(plant, controller, STANDING_CYCLES)
         now = trim_position(plant, controller)
-        if controller.cal_fail or abs(now - before) < abs(fine_step):
+        if abs(now - before) < fine_step:
             break
         before = now
-    run(plant, controller, BLOCK_CYCLES)
+    trim_s = trim_position(plant, controller)
+
     controller.half_rate = False
+    run(plant, controller, 256, until=lambda c: c.locked)
     controller.record = True
     run(plant, controller, full_cycles)
     deltas = [step.delta_s for step in controller.trace[full_cycles // 4:] if step.locked]
     if not deltas:
         raise ParameterError("no locked full-rate cycles after calibration")
+    untrimmed = params.tau_untrimmed_s if tau_s is None else tau_s
     return {
-        "offset_s":      abs(float(np.mean(deltas))),
-        "tap_term_s":    2 * (params.tap_delay_open_s - params.tap_delay_closed_s),
-        "cal_fail":      int(controller.cal_fail),
-        "loss_of_lock":  int(controller.loss_of_lock),
-        "cycles":        controller.cycle,
-        "coarse":        controller.coarse,
-        "trim_fine":     controller.trim >> TRIM_FRACTION_BITS,
+        "offset_s":          abs(float(np.mean(deltas))),
+        "tap_term_s":        2 * (params.tap_delay_open_s - params.tap_delay_closed_s),
+        "untrimmed_s":       untrimmed,
+        "trim_s":            trim_s,
+        "cal_fail":          int(controller.cal_fail),
+        "loss_of_lock":      int(controller.loss_of_lock),
+        "converged_cycle":   converged_cycle,
+        "cycles":            controller.cycle,
+        "coarse":            controller.coarse,
+        "trim_fine":         controller.trim >> TRIM_FRACTION_BITS,
+        "coarse_step_codes": controller.coarse_step,
+        "coarse_step_true":  coarse_step_codes(params),
+        "bands":             tuple(sorted(plant.bands_used)),
+        "band":              controller.band,
     }
 
 
-def offset_step_ratio(params, ratio=32, offset_shift=OFFSET_SHIFT, shift=TRACKING_SHIFT):
+def coarse_step_codes(params):
+    """Mean coarse step of the trim lines in fine trim codes."""
+    coarse, fine = params.coarse_delays_s, params.fine_delays_s
+    return (coarse[-1] - coarse[0]) / (len(coarse) - 1) / ((fine[-1] - fine[0]) / (len(fine) - 1))
+
+
+def offset_step_ratio(params, ratio=32, shift=TRACKING_SHIFT):
     """Offset step per m = 2 decision over the integrator's Delta step per m = 1 decision."""
     fine_step = (params.fine_delays_s[-1] - params.fine_delays_s[0]) / (len(params.fine_delays_s) - 1)
-    return fine_step * 2.0 ** -offset_shift / (delta_per_lsb(params, ratio) * 2.0 ** -shift)
+    return fine_step * 2.0 ** -(shift + TRIM_STEP_SHIFT) / (delta_per_lsb(params, ratio) * 2.0 ** -shift)
 
 
 # ---- Jitter ------------------------------------------------------------------

@@ -26,12 +26,20 @@ DRIFT_HIGH          = 0.75
 COUNT_WINDOW        = 64
 MISSES_IN_A_ROW     = 2
 
+# ---- Calibration constants ---------------------------------------------------
+
 TRIM_FRACTION_BITS  = 8
-OFFSET_SHIFT        = 6         # offset step 2^-6 of a trim LSB a decision
+TRIM_STEP_SHIFT     = 2         # trim step 2^-(tracking shift + 2) of a trim LSB a decision
+TRIM_CODES          = 64
 OUTWARD_SAMPLES     = 64
-CAL_REVERSALS       = 8         # m = 2 sign reversals that count as converged
-CAL_ATTEMPTS        = 2
-LOCK_TIMEOUT_CYCLES = 1000
+CAL_REVERSALS       = 8         # m = 2 reversals that count as converged
+LOCK_TIMEOUT_CYCLES = 1024      # from ALIGN to the lock flag
+COARSE_STEP_RESET   = 32        # fine codes a coarse step until it is measured
+BLOCK_LENGTH        = 32        # m = 2 decisions a measurement block
+BLOCK_SKIP          = 16        # of which the first are left to settle
+BLOCK_DOWN_ONES     = 8         # ones of the counted decisions that move the trim down
+
+RUNNING = ("ACQUIRE", "GEAR", "LOCKED")
 
 
 @dataclasses.dataclass
@@ -41,8 +49,9 @@ class Step:
     state: str
     fine: int                  # code issued for the next period
     integrator: float          # in fine LSB, before the delta-sigma
-    m: int                     # of the sample acted on
+    m: int                     # decision kind of the sample acted on: 1, 2 or 0
     bbpd_q: int
+    decision: int              # the latch where a window missed, else bbpd_q
     early: int
     late: int
     e_s: float
@@ -60,13 +69,13 @@ class Controller:
     the falling edge and then on the rising edge."""
 
     def __init__(self, params, ratio=None, half_rate=False, cal_en=False, tracking_shift=TRACKING_SHIFT,
-                 offset_shift=OFFSET_SHIFT, record=True):
+                 coarse_step=None, record=True):
         self.params = params
         self.ratio = int(params.ratio if ratio is None else ratio)
         self.half_rate = half_rate
         self.cal_en = cal_en
-        self.tracking_shift = tracking_shift
-        self.offset_step = 1 << (TRIM_FRACTION_BITS - offset_shift)
+        self.tracking_shift = min(tracking_shift, FRACTION_BITS)
+        self.offset_step = (1 << (TRIM_FRACTION_BITS - TRIM_STEP_SHIFT)) >> self.tracking_shift
         self.record = record
         self.trace = []
 
@@ -74,13 +83,15 @@ class Controller:
         self.fine_top = params.fine_codes - 1
         self.coarse_top = len(params.coarse_delays_s) - 1
         self.trim_top = len(params.fine_delays_s) - 1
+        if self.trim_top + 1 != TRIM_CODES:
+            raise ValueError(f"{self.trim_top + 1} fine trim codes, the logic has {TRIM_CODES}")
+        self.trim_max = (TRIM_CODES << TRIM_FRACTION_BITS) - 1
         self.mid = params.fine_codes // 2
 
-        # coarse step in trim units, taken from the parameters where the
-        # logic measures it with the detector at start-up
-        coarse_step = (params.coarse_delays_s[-1] - params.coarse_delays_s[0]) / self.coarse_top
-        fine_step = (params.fine_delays_s[-1] - params.fine_delays_s[0]) / self.trim_top
-        self.carry_units = round(coarse_step / fine_step * (1 << TRIM_FRACTION_BITS))
+        # coarse step in fine trim codes: measured by the first calibration
+        # from its reset value, or preset
+        self.coarse_step = COARSE_STEP_RESET if coarse_step is None else int(coarse_step)
+        self.step_measured = coarse_step is not None
 
         # flags
         self.locked = False
@@ -88,8 +99,6 @@ class Controller:
         self.cal_fail = False
         self.range_error = False
         self.cycle = 0
-        self.failed_attempts = 0
-        self.relock_deadline = None
         self.band_end_cycle = None
         self.lock_cycle = None
 
@@ -99,11 +108,37 @@ class Controller:
         self.sigma = 0
         self.fine = self.mid
         self.coarse = (self.coarse_top + 1) // 2
-        self.trim = ((self.trim_top + 1) // 2) << TRIM_FRACTION_BITS
+        self.trim = (TRIM_CODES // 2) << TRIM_FRACTION_BITS
+
+        # decisions
+        self.own_edge = False
+        self.last_q = None
+        self.last_miss = False
+        self.shift = 0
+        self.reversals = 0
+        self.inject_even = False
+
+        # calibration
+        self.phase = "TRACK" if self.step_measured else "BALANCE"
+        self.block_count, self.block_ones = 0, 0
+        self.block_last = None
+        self.walk_down, self.approach_down, self.walk_count = False, False, 0
+        self.outward = 0
+        self.attempt_active = False
+        self.attempt_converged = False
+        self.attempt_reversals = 0
+        self.attempt_last = None
+        self.attempt_timer = 0
+        self.attempt_failed = False
+        self.failed_attempts = 0
 
         self.issued = []
         self.captured = None
         self.enter("RESET")
+
+    @property
+    def carry_units(self):
+        return self.coarse_step << TRIM_FRACTION_BITS
 
     # ---- State entry ---------------------------------------------------------
 
@@ -116,22 +151,28 @@ class Controller:
         elif state == "FINE":
             self.sar_code, self.sar_bit = 0, self.fine_bits - 1
         elif state == "ACQUIRE":
-            self.shift, self.reversals, self.misses, self.last_q = 0, 0, 0, None
+            self.shift, self.reversals = 0, 0
         elif state == "LOCKED":
-            self.ones, self.decisions, self.misses = 0, 0, 0
+            self.ones_short, self.ones_long, self.decisions = 0, 0, 0
             self.edges, self.window_cycles = 0, 0
-            self.cal_reversals, self.outward, self.last_q2 = 0, 0, None
 
     # ---- Codes ---------------------------------------------------------------
+
+    def half_rate_active(self):
+        return self.half_rate and self.state == "LOCKED" and not self.cal_fail
+
+    def calibrating(self):
+        return self.half_rate_active() and self.cal_en
+
+    def measuring(self):
+        return self.calibrating() and not self.step_measured
 
     def codes(self):
         """Codes for the next period from the present state."""
         state = self.state
         hold = state in ("RESET", "ALIGN") or (state == "FINE" and self.age != 1 and not self.range_error)
-        if state in ("ACQUIRE", "GEAR"):
-            inj_en = True
-        elif state == "LOCKED":
-            inj_en = not self.calibrating() or self.cycle % 2 == 1
+        if state in RUNNING:
+            inj_en = self.inject_even or not self.half_rate_active()
         else:
             inj_en = state == "FINE" and self.age == 1
         fast = state in ("FINE", "ALIGN")
@@ -143,9 +184,6 @@ class Controller:
 
     def start(self):
         return self.issue()
-
-    def calibrating(self):
-        return self.half_rate and self.cal_en and self.locked and not self.cal_fail
 
     # ---- Sample steering -----------------------------------------------------
 
@@ -162,45 +200,71 @@ class Controller:
             return 2
         return 0
 
+    def decide(self, acted):
+        """Decision kind and sign of the captured edge, and the window-miss row.
+
+        A set latch of an open window outranks the detector, which aliases
+        once the error passes half a ring period. A late m = 2 miss leaves
+        the ring on its own edge, so the next sample has run three periods
+        free and is no m = 1 decision. Until calibration converges an m = 2
+        window misses by 2|tau| and is left out of the row."""
+        running = self.state in RUNNING
+        m = self.sample_m()
+        window = len(self.issued) >= 2 and self.issued[-2].inj_en
+        miss = window and bool(acted.early or acted.late)
+        self.q = int(not acted.early) if miss else acted.bbpd_q
+        self.m1 = m == 1 and not self.own_edge
+        self.m2 = m == 2
+        self.own_edge = running and window and self.m2 and bool(acted.late) and not acted.early
+
+        counted = window and not (self.m2 and not self.attempt_converged)
+        self.miss_pair = counted and miss and self.last_miss
+        self.reversal = self.m1 and self.last_q is not None and self.q != self.last_q
+        if not running:
+            self.last_q, self.last_miss = None, False
+            return
+        if self.m1:
+            self.last_q = self.q
+        if counted:
+            self.last_miss = miss
+
     # ---- One reference cycle -------------------------------------------------
 
     def step(self, sample):
         acted, self.captured = self.captured, sample
-        m = self.sample_m() if acted else 0
-        # a sample without an open window neither counts as a miss nor breaks a row
-        window = bool(acted and len(self.issued) >= 2 and self.issued[-2].inj_en)
-        miss = bool(acted.early or acted.late) if window else None
-
+        self.lost = False
         if acted:
-            getattr(self, "on_" + self.state.lower())(acted, m, miss)
-        if self.relock_deadline is not None and self.cycle >= self.relock_deadline:
-            self.relock_deadline = None
-            self.fail_attempt()
+            state, locked, calibrating = self.state, self.locked, self.calibrating()
+            self.decide(acted)
+            getattr(self, "on_" + state.lower())(acted)
+            self.watch_attempt(state, locked, calibrating)
         self.cycle += 1
 
         if self.record and acted:
-            self.trace.append(Step(self.cycle, self.state, self.fine, self.integrator / (1 << FRACTION_BITS), m,
-                                   acted.bbpd_q, acted.early, acted.late, acted.e_s, acted.delta_s,
+            self.trace.append(Step(self.cycle, self.state, self.fine, self.integrator / (1 << FRACTION_BITS),
+                                   1 if self.m1 else 2 if self.m2 else 0, acted.bbpd_q, self.q,
+                                   acted.early, acted.late, acted.e_s, acted.delta_s,
                                    self.coarse, self.trim >> TRIM_FRACTION_BITS, self.locked))
         return self.issue()
 
     def issue(self):
         codes = self.codes()
+        self.inject_even = self.half_rate_active() and not self.inject_even
         self.issued.append(codes)
         if len(self.issued) > 8:
             del self.issued[0]
         self.age += 1
         return codes
 
-    def on_reset(self, acted, m, miss):
+    def on_reset(self, acted):
         if self.age >= RESET_CYCLES:
             self.enter("SETTLE")
 
-    def on_settle(self, acted, m, miss):
+    def on_settle(self, acted):
         if self.age >= SETTLE_CYCLES:
             self.enter("BAND")
 
-    def on_band(self, acted, m, miss):
+    def on_band(self, acted):
         """Count divider edges over 256 cycles after 16, one band at a time
         upward. The count lags the codes by the capture latency."""
         period = self.age - 2
@@ -223,11 +287,12 @@ class Controller:
             self.age = 0
 
     def end_band(self):
-        self.band_end_cycle = self.cycle + 1
+        if self.band_end_cycle is None:
+            self.band_end_cycle = self.cycle + 1
         self.band_steps = 0
         self.enter("FINE")
 
-    def on_fine(self, acted, m, miss):
+    def on_fine(self, acted):
         """Successive approximation: ALIGN, one free cycle, one cycle of
         capture latency, then the trial's sign."""
         if self.range_error or self.age < 3:
@@ -251,7 +316,7 @@ class Controller:
             self.band_steps += 1
             self.enter("FINE")
 
-    def on_align(self, acted, m, miss):
+    def on_align(self, acted):
         if self.age < 1:
             return
         self.integrator = self.fine << FRACTION_BITS
@@ -260,9 +325,9 @@ class Controller:
 
     # ---- Integrator ----------------------------------------------------------
 
-    def integrate(self, q):
+    def integrate(self, q, shift=None):
         """Bang-bang step, then the first-order delta-sigma onto the DAC code."""
-        step = (1 << FRACTION_BITS) >> self.shift
+        step = (1 << FRACTION_BITS) >> (self.shift if shift is None else shift)
         top = self.fine_top << FRACTION_BITS
         self.integrator = min(max(self.integrator + (-step if q else step), 0), top)
         whole, fraction = divmod(self.integrator, 1 << FRACTION_BITS)
@@ -270,106 +335,192 @@ class Controller:
         self.sigma = total % (1 << FRACTION_BITS)
         self.fine = min(whole + total // (1 << FRACTION_BITS), self.fine_top)
 
-    def on_acquire(self, acted, m, miss):
-        if m != 1:
+    def on_acquire(self, acted):
+        if not self.m1:
             return
-        self.integrate(acted.bbpd_q)
-        if self.last_q is not None and acted.bbpd_q != self.last_q:
-            self.reversals += 1
-        self.last_q = acted.bbpd_q
+        self.integrate(self.q)
+        if not self.reversal:
+            return
+        self.reversals += 1
         if self.state == "ACQUIRE" and self.reversals >= ACQUIRE_REVERSALS:
-            self.state, self.reversals = "GEAR", 0
+            self.reversals = 0
+            if self.tracking_shift == 0:
+                self.enter("LOCKED")
+            else:
+                self.state = "GEAR"
 
-    def on_gear(self, acted, m, miss):
-        if miss is not None:
-            self.misses = self.misses + 1 if miss else 0
-        if self.misses >= MISSES_IN_A_ROW:
+    def on_gear(self, acted):
+        if self.miss_pair:
             self.enter("ACQUIRE")
             return
-        self.on_acquire(acted, m, miss)
+        self.on_acquire(acted)
         if self.reversals >= GEAR_REVERSALS:
             self.shift += 1
             self.reversals = 0
             if self.shift >= self.tracking_shift:
                 self.enter("LOCKED")
 
-    # ---- Lock and offset loop ------------------------------------------------
+    # ---- Lock watch ----------------------------------------------------------
 
-    def on_locked(self, acted, m, miss):
-        if m == 1:
-            self.integrate(acted.bbpd_q)
-            self.ones += acted.bbpd_q
+    def on_locked(self, acted):
+        drift = False
+        if self.m1:
+            self.integrate(self.q, 0 if self.measuring() else self.tracking_shift)
+            self.ones_short += self.q
+            self.ones_long += self.q
             self.decisions += 1
-        elif m == 2 and self.calibrating():
-            self.offset(acted.bbpd_q)
 
-        if miss is not None:
-            self.misses = self.misses + 1 if miss else 0
-        if self.misses >= MISSES_IN_A_ROW:
-            self.lose()
-            return
+            # 40 to 60% of every 64 decisions raises the lock flag, and 25 to
+            # 75% of every 256 keeps the loop in LOCKED
+            if self.decisions % LOCK_DECISIONS == 0:
+                if LOCK_LOW <= self.ones_short / LOCK_DECISIONS <= LOCK_HIGH and not self.locked:
+                    self.locked = True
+                    if self.lock_cycle is None:
+                        self.lock_cycle = self.cycle + 1
+                self.ones_short = 0
+            if self.decisions == DRIFT_DECISIONS:
+                drift = not DRIFT_LOW <= self.ones_long / DRIFT_DECISIONS <= DRIFT_HIGH
+                self.ones_long, self.decisions = 0, 0
+        if self.m2 and self.calibrating():
+            self.calibrate(self.q)
 
-        if self.locked:
-            self.edges += acted.divider_edges
-            self.window_cycles += 1
-            if self.window_cycles == COUNT_WINDOW:
-                if abs(self.edges - COUNT_WINDOW) > 1:
-                    self.lose()
-                    return
-                self.edges, self.window_cycles = 0, 0
+        # 64 divider edges in 64 cycles, one either way
+        self.edges += acted.divider_edges
+        self.window_cycles += 1
+        count_off = False
+        if self.window_cycles == COUNT_WINDOW:
+            count_off = abs(self.edges - COUNT_WINDOW) > 1
+            self.edges, self.window_cycles = 0, 0
 
-        window = DRIFT_DECISIONS if self.locked else LOCK_DECISIONS
-        if self.decisions < window:
-            return
-        density = self.ones / self.decisions
-        self.ones, self.decisions = 0, 0
-        if not self.locked:
-            if LOCK_LOW <= density <= LOCK_HIGH:
-                self.locked = True
-                self.relock_deadline = None
-                if self.lock_cycle is None:
-                    self.lock_cycle = self.cycle + 1
-        elif not DRIFT_LOW <= density <= DRIFT_HIGH:
+        if self.miss_pair or drift or count_off:
             self.lose()
 
-    def offset(self, q):
-        """One m = 2 decision into the trim accumulator: a late sample adds
-        injection delay. A carry moves the fine code back by the coarse step."""
-        if self.last_q2 is not None and q != self.last_q2:
-            self.cal_reversals += 1
-            if self.cal_reversals >= CAL_REVERSALS:
-                self.failed_attempts = 0
-        self.last_q2 = q
+    def lose(self):
+        """Loss of lock: flag it and search the band again."""
+        self.locked = False
+        self.loss_of_lock = True
+        self.lost = True
+        self.enter("BAND")
 
-        trim = self.trim + (-self.offset_step if q else self.offset_step)
-        top = ((self.trim_top + 1) << TRIM_FRACTION_BITS) - 1
-        if trim > top and self.coarse < self.coarse_top:
-            self.coarse += 1
-            trim -= self.carry_units
-        elif trim < 0 and self.coarse > 0:
-            self.coarse -= 1
-            trim += self.carry_units
-        at_end = (trim > top and self.coarse == self.coarse_top) or (trim < 0 and self.coarse == 0)
-        self.trim = min(max(trim, 0), top)
-        self.outward = self.outward + 1 if at_end else 0
+    # ---- Offset loop ---------------------------------------------------------
+
+    def move_trim(self, up, whole):
+        """Trim accumulator step. A fine code that leaves its range carries
+        into coarse and moves back by the coarse step, or saturates at the ends."""
+        delta = (1 << TRIM_FRACTION_BITS) if whole else self.offset_step
+        trim = self.trim + (delta if up else -delta)
+        if trim < 0:
+            if self.coarse > 0:
+                self.coarse -= 1
+                trim = (trim + self.carry_units) % (TRIM_CODES << TRIM_FRACTION_BITS)
+            else:
+                trim = 0
+        elif trim > self.trim_max:
+            if self.coarse < self.coarse_top:
+                self.coarse += 1
+                trim = (trim - self.carry_units) % (TRIM_CODES << TRIM_FRACTION_BITS)
+            else:
+                trim = self.trim_max
+        self.trim = trim
+
+    def calibrate(self, q):
+        """One m = 2 decision: q = 0 reads the reference late at the detector,
+        so the injection branch needs more delay. The first calibration after
+        reset measures the coarse step in whole fine steps, one a block of
+        decisions; every one after it moves a fraction a decision."""
+        late = not q
+        code = self.trim >> TRIM_FRACTION_BITS
+        walk_end = code == 0 if self.walk_down else code == TRIM_CODES - 1
+        block_end = self.block_count == BLOCK_LENGTH - 1
+        down = self.block_ones + q >= BLOCK_DOWN_ONES
+        at_top = self.coarse == self.coarse_top and self.trim == self.trim_max
+        at_bottom = self.coarse == 0 and self.trim == 0
+
+        # trim move
+        turned = self.block_last is not None and down != self.block_last
+        if self.phase == "TRACK":
+            self.move_trim(late, whole=False)
+        elif block_end and self.phase == "BALANCE" and not turned:
+            self.move_trim(not down, whole=True)
+        elif block_end and self.phase == "WALK" and down == self.walk_down and not walk_end:
+            self.move_trim(not down, whole=True)
+
+        # pushing outward at a common end
+        outward = (at_top and late) or (at_bottom and not late)
+        self.outward = self.outward + 1 if outward else 0
         if self.outward >= OUTWARD_SAMPLES:
             self.cal_fail = True
 
-    def fail_attempt(self):
-        """A calibration attempt that ended in window misses or a lock time-out."""
-        self.failed_attempts += 1
-        if self.failed_attempts >= CAL_ATTEMPTS:
-            self.cal_fail = True
+        # blocks
+        if block_end:
+            self.block_ones = 0
+        elif self.block_count >= BLOCK_SKIP:
+            self.block_ones += q
+        self.block_count = (self.block_count + 1) % BLOCK_LENGTH
+        if not block_end:
+            return
+        self.block_last = down
 
-    def lose(self):
-        """Loss of lock: flag it and acquire again from ALIGN."""
-        if self.locked:
-            self.loss_of_lock = True
-            if self.calibrating() and self.cal_reversals < CAL_REVERSALS:
-                self.fail_attempt()
-                self.relock_deadline = self.cycle + LOCK_TIMEOUT_CYCLES
-        self.locked = False
-        self.enter("ALIGN")
+        # coarse-step measurement
+        if self.phase == "BALANCE" and turned:
+            self.walk_count, self.approach_down = 0, not down
+            self.walk_down = (code >= TRIM_CODES // 2 or self.coarse == 0) and self.coarse != self.coarse_top
+            self.coarse += 1 if self.walk_down else -1
+            self.phase = "SETTLE"
+        elif self.phase == "SETTLE":
+            self.phase = "WALK"
+        elif self.phase == "WALK":
+            if down != self.walk_down or walk_end:
+                if walk_end or self.walk_down == self.approach_down or self.walk_count < 2:
+                    self.coarse_step = max(self.walk_count, 1)
+                else:
+                    self.coarse_step = self.walk_count - 1
+                self.step_measured = True
+                self.phase = "TRACK"
+            else:
+                self.walk_count += 1
+
+    def watch_attempt(self, state, locked, calibrating):
+        """A calibration attempt runs from ALIGN. It fails when the lock flag
+        has not risen LOCK_TIMEOUT_CYCLES after its start, wherever the
+        sequencer stands, or when loss of lock ends it before it converges.
+        Two failures in a row raise cal_fail, which holds the trim and leaves
+        the loop in full rate."""
+        if not calibrating:
+            self.block_count, self.block_ones, self.block_last = 0, 0, None
+            self.phase = "TRACK" if self.step_measured else "BALANCE"
+            self.outward = 0
+
+        armed = self.half_rate and self.cal_en and not self.cal_fail
+        timed_out = not locked and self.attempt_timer == LOCK_TIMEOUT_CYCLES - 1
+        lost = state == "LOCKED" and self.lost
+        failed = self.attempt_active and not self.attempt_converged and (lost or timed_out)
+        reversal = (calibrating and self.m2 and self.phase == "TRACK" and self.attempt_last is not None
+                    and self.q != self.attempt_last)
+
+        if not armed or state == "RESET":
+            self.attempt_active = False
+        elif state == "ALIGN":
+            self.attempt_active, self.attempt_converged = True, False
+            self.attempt_reversals, self.attempt_last, self.attempt_timer = 0, None, 0
+        elif failed:
+            self.attempt_active = not lost
+            self.attempt_reversals, self.attempt_last, self.attempt_timer = 0, None, 0
+        elif self.attempt_active:
+            if not locked and self.attempt_timer != LOCK_TIMEOUT_CYCLES - 1:
+                self.attempt_timer += 1
+            if calibrating and self.m2 and self.phase == "TRACK":
+                self.attempt_last = self.q
+            if reversal and not self.attempt_converged:
+                self.attempt_reversals += 1
+                if self.attempt_reversals >= CAL_REVERSALS:
+                    self.attempt_converged = True
+                    self.failed_attempts = 0
+
+        if failed:
+            self.failed_attempts += 1
+            if self.failed_attempts >= 2:
+                self.cal_fail = True
 
 
 def run(plant, controller, cycles, until=None):

@@ -82,6 +82,7 @@ class Plant:
         self.pending = []
         self.early = self.late = False
         self.trim_s = 0.0
+        self.bands_used = set()
         self.ring_frequency_now = self.ring_frequency(min(params.ring_table), self.vtune)
 
     # ---- Ring and trim -------------------------------------------------------
@@ -157,6 +158,7 @@ class Plant:
         # a new trim moves the reference against the running ring
         trim_s = self.trim_delay(codes.coarse, codes.trim_fine)
         mean, self.vtune = self.filter(codes.fine, params.fast_tau_s if codes.fast_settle else params.filter_tau_s)
+        self.bands_used.add(codes.band)
         frequency = self.ring_frequency(codes.band, mean)
         self.ring_frequency_now = frequency
         ring_period = 1 / frequency
