@@ -35,6 +35,7 @@ OUTWARD_SAMPLES     = 64
 CAL_REVERSALS       = 8         # m = 2 reversals that count as converged
 LOCK_TIMEOUT_CYCLES = 1024      # from ALIGN to the lock flag
 COARSE_STEP_RESET   = 32        # fine codes a coarse step until it is measured
+STEP_LONGEST        = 48        # longest coarse step in fine codes, from a fine range of 1.3 steps
 BLOCK_LENGTH        = 32        # m = 2 decisions a measurement block
 BLOCK_SKIP          = 16        # of which the first are left to settle
 BLOCK_DOWN_ONES     = 8         # ones of the counted decisions that move the trim down
@@ -91,7 +92,7 @@ class Controller:
         # coarse step in fine trim codes: measured by the first calibration
         # from its reset value, or preset
         self.coarse_step = COARSE_STEP_RESET if coarse_step is None else int(coarse_step)
-        self.step_measured = coarse_step is not None
+        self.step_measured = self.step_exact = coarse_step is not None
 
         # flags
         self.locked = False
@@ -122,7 +123,8 @@ class Controller:
         self.phase = "TRACK" if self.step_measured else "BALANCE"
         self.block_count, self.block_ones = 0, 0
         self.block_last = None
-        self.walk_down, self.approach_down, self.walk_count = False, False, 0
+        self.walk_down, self.approach_down, self.walk_count, self.walk_start = False, False, 0, 0
+        self.carry_walk, self.carry_up, self.walk_first = False, False, False
         self.outward = 0
         self.attempt_active = False
         self.attempt_converged = False
@@ -165,7 +167,7 @@ class Controller:
         return self.half_rate_active() and self.cal_en
 
     def measuring(self):
-        return self.calibrating() and not self.step_measured
+        return self.calibrating() and self.phase != "TRACK" and not self.carry_walk
 
     def codes(self):
         """Codes for the next period from the present state."""
@@ -406,50 +408,76 @@ class Controller:
 
     def move_trim(self, up, whole):
         """Trim accumulator step. A fine code that leaves its range carries
-        into coarse and moves back by the coarse step, or saturates at the ends."""
+        into coarse and moves back by the coarse step, or saturates at the
+        ends. Returns whether it carried."""
         delta = (1 << TRIM_FRACTION_BITS) if whole else self.offset_step
         trim = self.trim + (delta if up else -delta)
+        carried = False
         if trim < 0:
             if self.coarse > 0:
                 self.coarse -= 1
                 trim = (trim + self.carry_units) % (TRIM_CODES << TRIM_FRACTION_BITS)
+                carried = True
             else:
                 trim = 0
         elif trim > self.trim_max:
             if self.coarse < self.coarse_top:
                 self.coarse += 1
                 trim = (trim - self.carry_units) % (TRIM_CODES << TRIM_FRACTION_BITS)
+                carried = True
             else:
                 trim = self.trim_max
         self.trim = trim
+        return carried
 
     def calibrate(self, q):
-        """One m = 2 decision: q = 0 reads the reference late at the detector,
-        so the injection branch needs more delay. The first calibration after
-        reset measures the coarse step in whole fine steps, one a block of
-        decisions; every one after it moves a fraction a decision."""
+        """One m = 2 decision: q = 0 reads the reference late at the
+        detector, so the injection branch needs more delay.
+
+        The first calibration after reset measures the coarse step in whole
+        fine steps, one a block of decisions: a walk to the balance, a coarse
+        move toward the side with more fine room, and a walk back to the
+        balance. The fine range holds only 1.3 to 2 coarse steps, so from a
+        balance near mid fine the walk back can meet the fine end. The trim
+        then returns to the balance with a step guessed halfway between the
+        walk and STEP_LONGEST, and the first carry measures it again, walking
+        over the whole fine range from where the carry left it."""
         late = not q
         code = self.trim >> TRIM_FRACTION_BITS
-        walk_end = code == 0 if self.walk_down else code == TRIM_CODES - 1
         block_end = self.block_count == BLOCK_LENGTH - 1
         down = self.block_ones + q >= BLOCK_DOWN_ONES
+        walk_end = code == 0 if self.walk_down else code == TRIM_CODES - 1
+        first_end = code == 0 if down else code == TRIM_CODES - 1
+        end_met = walk_end and down == self.walk_down
+        turned = self.block_last is not None and down != self.block_last
         at_top = self.coarse == self.coarse_top and self.trim == self.trim_max
         at_bottom = self.coarse == 0 and self.trim == 0
 
         # trim move
-        turned = self.block_last is not None and down != self.block_last
+        coarse_before = self.coarse
+        carried = False
         if self.phase == "TRACK":
-            self.move_trim(late, whole=False)
+            carried = self.move_trim(late, whole=False)
         elif block_end and self.phase == "BALANCE" and not turned:
             self.move_trim(not down, whole=True)
-        elif block_end and self.phase == "WALK" and down == self.walk_down and not walk_end:
+        elif block_end and self.phase == "WALK" and (
+                not first_end if self.walk_first else down == self.walk_down and not walk_end):
             self.move_trim(not down, whole=True)
+        carry_measure = carried and not self.step_exact
 
         # pushing outward at a common end
         outward = (at_top and late) or (at_bottom and not late)
         self.outward = self.outward + 1 if outward else 0
         if self.outward >= OUTWARD_SAMPLES:
             self.cal_fail = True
+
+        # a carry with a guessed step starts its measurement
+        if carry_measure:
+            self.block_count, self.block_ones = 0, 0
+            self.carry_walk, self.carry_up = True, self.coarse > coarse_before
+            self.walk_first, self.walk_count = True, 0
+            self.phase = "SETTLE"
+            return
 
         # blocks
         if block_end:
@@ -463,22 +491,49 @@ class Controller:
 
         # coarse-step measurement
         if self.phase == "BALANCE" and turned:
-            self.walk_count, self.approach_down = 0, not down
+            self.walk_count, self.walk_start = 0, code
+            self.carry_walk, self.walk_first = False, False
+            self.approach_down = not down
             self.walk_down = (code >= TRIM_CODES // 2 or self.coarse == 0) and self.coarse != self.coarse_top
             self.coarse += 1 if self.walk_down else -1
             self.phase = "SETTLE"
         elif self.phase == "SETTLE":
             self.phase = "WALK"
-        elif self.phase == "WALK":
+        elif self.phase == "WALK" and self.walk_first:
+            # the first block after a carry sets the direction
+            self.walk_first, self.walk_down, self.walk_count = False, down, 1
+            if first_end:
+                self.coarse_step = TRIM_CODES - 1 if down == self.carry_up else 1
+                self.step_exact, self.phase = True, "TRACK"
+        elif self.phase == "WALK" and self.carry_walk:
             if down != self.walk_down or walk_end:
-                if walk_end or self.walk_down == self.approach_down or self.walk_count < 2:
-                    self.coarse_step = max(self.walk_count, 1)
+                more = self.walk_down == self.carry_up
+                if end_met:
+                    self.coarse_step = TRIM_CODES - 1 if more else 1
+                elif more:
+                    self.coarse_step = min(self.coarse_step + self.walk_count - 1, TRIM_CODES - 1)
                 else:
-                    self.coarse_step = self.walk_count - 1
-                self.step_measured = True
-                self.phase = "TRACK"
+                    self.coarse_step = max(self.coarse_step - self.walk_count, 1)
+                self.step_exact, self.phase = True, "TRACK"
             else:
                 self.walk_count += 1
+        elif self.phase == "WALK" and end_met:
+            # back to the balance with a guess
+            self.coarse += -1 if self.walk_down else 1
+            self.trim = self.walk_start << TRIM_FRACTION_BITS
+            if self.walk_count >= STEP_LONGEST:
+                self.coarse_step = self.walk_count + 1
+            else:
+                self.coarse_step = (self.walk_count + STEP_LONGEST) >> 1
+            self.step_measured, self.phase = True, "TRACK"
+        elif self.phase == "WALK" and down != self.walk_down:
+            if self.walk_down == self.approach_down or self.walk_count < 2:
+                self.coarse_step = max(self.walk_count, 1)
+            else:
+                self.coarse_step = self.walk_count - 1
+            self.step_measured, self.step_exact, self.phase = True, True, "TRACK"
+        elif self.phase == "WALK":
+            self.walk_count += 1
 
     def watch_attempt(self, state, locked, calibrating):
         """A calibration attempt runs from ALIGN. It fails when the lock flag
