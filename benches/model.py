@@ -194,12 +194,28 @@ def offset_blocks(where, folder, workers=3):
     return params
 
 
+def guessed_bands(params):
+    """The ring table with every other band from the ring's sizing
+    estimate, scaled at each code to the measured band."""
+    from khoris import ring
+
+    (measured, row), = params.ring_table.items()
+    scale = [hz / ring.guess(measured, code, params.corner) for code, hz in zip(params.ring_codes, row)]
+    table = {band: [ring.guess(band, code, params.corner) * factor for code, factor in zip(params.ring_codes, scale)]
+             for band in range(16)}
+    table[measured] = list(row)
+    return Parameters(**{**params.__dict__, "ring_table": table}), measured
+
+
 def sample_figures(params):
-    """Offsets alone: the calibration run starts after the band search on
-    the one measured band, so a loss of lock that sends it back through the
-    search fails the run."""
+    """Offsets alone. The calibration starts after the band search on the
+    measured band; a loss of lock sends it through the search again, over
+    bands taken from the sizing estimate."""
     cpu = {}
+    params, measured = guessed_bands(params)
     result, notes = offset_figures(params, cpu)
+    notes.insert(0, f"ring band {measured} measured; every other band is the ring's sizing estimate scaled to "
+                    "it, which only a band search after a loss of lock drives the ring on")
     for label, seconds in cpu.items():
         result[f"model_cpu_{label}_s"] = seconds
     return result, notes
