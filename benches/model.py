@@ -67,7 +67,8 @@ def offset_figures(params, cpu):
     result["offset_step_ratio"] = analysis.offset_step_ratio(params, RATIO)
     fine_step = (params.fine_delays_s[-1] - params.fine_delays_s[0]) / (len(params.fine_delays_s) - 1)
     notes.append(f"calibration run from the end of BAND on band {calibrated['band']} at mid trim, untrimmed "
-                 f"offset {calibrated['untrimmed_s'] * 1e12:+.2f} ps, ring driven on bands {list(calibrated['bands'])}")
+                 f"offset {calibrated['untrimmed_s'] * 1e12:+.2f} ps, ring driven on bands {list(calibrated['bands'])}; "
+                 "offset_cal_converged_us runs from the end of BAND to the convergence of the attempt that held")
     notes.append("offset_cal_tap_term_ps is 2(t_o - t_c), the offset that a balance of the m = 2 decisions "
                  "leaves in full rate; offset_cal_ps differs from it by the trim's rest on a whole fine code "
                  f"({fine_step * 1e12:.3f} ps a code)")

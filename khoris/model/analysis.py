@@ -265,11 +265,11 @@ def calibrated_offset(params, ratio=32, seed=1, tau_s=None, full_cycles=1024):
     controller.end_band()
     run(plant, controller, CALIBRATION_CYCLES, until=lambda c: c.cal_fail or c.range_error or
         (c.attempt_converged and c.locked))
-    converged_cycle = controller.cycle if controller.attempt_converged else None
     if controller.range_error:
         raise ParameterError("the model flagged a range error in the calibration run")
 
-    # the trim stands when it moves less than a fine step over a block
+    # the trim stands when it moves less than a fine step over a block of
+    # locked cycles after convergence
     fine_step = abs(params.fine_delays_s[1] - params.fine_delays_s[0])
     before = trim_position(plant, controller)
     for _ in range(CALIBRATION_CYCLES // STANDING_CYCLES):
@@ -277,7 +277,8 @@ def calibrated_offset(params, ratio=32, seed=1, tau_s=None, full_cycles=1024):
             break
         run(plant, controller, STANDING_CYCLES)
         now = trim_position(plant, controller)
-        if abs(now - before) < fine_step:
+        settled = controller.locked and controller.attempt_converged and controller.calibrating()
+        if settled and abs(now - before) < fine_step:
             break
         before = now
     trim_s = trim_position(plant, controller)
@@ -297,7 +298,7 @@ def calibrated_offset(params, ratio=32, seed=1, tau_s=None, full_cycles=1024):
         "trim_s":            trim_s,
         "cal_fail":          int(controller.cal_fail),
         "loss_of_lock":      int(controller.loss_of_lock),
-        "converged_cycle":   converged_cycle,
+        "converged_cycle":   controller.converged_cycle if controller.attempt_converged else None,
         "cycles":            controller.cycle,
         "coarse":            controller.coarse,
         "trim_fine":         controller.trim >> TRIM_FRACTION_BITS,

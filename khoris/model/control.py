@@ -133,6 +133,7 @@ class Controller:
         self.attempt_timer = 0
         self.attempt_failed = False
         self.failed_attempts = 0
+        self.converged_cycle = None
 
         self.issued = []
         self.captured = None
@@ -571,6 +572,7 @@ class Controller:
                 if self.attempt_reversals >= CAL_REVERSALS:
                     self.attempt_converged = True
                     self.failed_attempts = 0
+                    self.converged_cycle = self.cycle + 1
 
         if failed:
             self.failed_attempts += 1
