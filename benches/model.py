@@ -186,7 +186,7 @@ def offset_blocks(where, folder, workers=3):
     params = Parameters(
         corner=name, ring_codes=blocks.RING_CODES, ring_table={band: [row["frequency"] for row in rows]},
         fine_codes=ring.FINE_CODES, filter_tau_s=filter_tau, fast_tau_s=blocks.fast_tau(),
-        fast_source=blocks.FAST_SOURCE, tap_delay_open_s=held["stage_delay"],
+        fast_source=blocks.FAST_SOURCE, tap_delay_open_s=held["stage_delay"], tap_converter_s=paths["tap_converter"],
         tap_delay_closed_s=closed["stage_delay"], mux_skew_s=held["mux_delay"] - closed["mux_delay"],
         injection_path_s=paths["injection"], detector_path_s=paths["detector"],
         detector_offset_s=detector_offset_s, detector_noise_s=blocks.DETECTOR_NOISE,

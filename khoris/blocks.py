@@ -560,6 +560,7 @@ def measure_parameters(where, folder, workers=3):
         tap_delay_open_s=held["stage_delay"],
         tap_delay_closed_s=closed["stage_delay"],
         mux_skew_s=held["mux_delay"] - closed["mux_delay"],
+        tap_converter_s=paths["tap_converter"],
         injection_path_s=paths["injection"],
         detector_path_s=paths["detector"],
         detector_offset_s=detector_offset_s,
@@ -571,7 +572,6 @@ def measure_parameters(where, folder, workers=3):
         window_lead_s=lead,
     )
     parameters.cpu_s = child_cpu() - started
-    parameters.tap_converter_s = paths["tap_converter"]
     parameters.runs = runs
     parameters.sources = {
         "ring_table": f"ring decks with their tune_dac, bands {sorted(table)}, fine codes {RING_CODES}",

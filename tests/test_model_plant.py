@@ -39,7 +39,7 @@ def test_full_rate_error_is_tau_plus_delta(delta):
     samples = [plant.cycle(Codes(8, 512, inj_en=True)) for _ in range(4)]
     for sample in samples:
         assert sample.m == 1 and sample.injected == 1
-        assert sample.e_s == pytest.approx(-23e-12 + delta, abs=1e-15)
+        assert sample.e_s == pytest.approx(19.8e-12 + delta, abs=1e-15)
         assert sample.bbpd_q == int(sample.e_s < 0)
 
 
@@ -51,8 +51,8 @@ def test_half_rate_samples_carry_their_own_tap_delay():
     first = plant.cycle(Codes(8, 512, inj_en=False))
     second = plant.cycle(Codes(8, 512, inj_en=True))
     assert (first.m, second.m) == (1, 2)
-    assert first.e_s == pytest.approx(-23e-12 + tap + delta, abs=1e-15)
-    assert second.e_s == pytest.approx(-23e-12 + 2 * delta, abs=1e-15)
+    assert first.e_s == pytest.approx(19.8e-12 + tap + delta, abs=1e-15)
+    assert second.e_s == pytest.approx(19.8e-12 + 2 * delta, abs=1e-15)
 
 
 def test_free_run_without_injection_reports_no_m():
@@ -166,7 +166,7 @@ def test_detector_delay_grows_for_small_inputs():
 
 def test_typed_in_set_loads():
     params = Parameters.load(TT)
-    assert params.tau_untrimmed_s == pytest.approx(-23e-12)
+    assert params.tau_untrimmed_s == pytest.approx(19.8e-12)
     assert "Typed in" in params.note
 
 

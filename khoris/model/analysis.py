@@ -230,7 +230,7 @@ def offset_terms(params):
     """Each term of the untrimmed path offset, in seconds, and their sum."""
     terms = {
         "injection_path":   params.injection_path_s,
-        "tap_delay_open":   params.tap_delay_open_s,
+        "tap_converter":    params.tap_converter_s,
         "detector_path":    -params.detector_path_s,
         "detector_offset":  params.detector_offset_s,
         "mux_skew":         params.mux_skew_s,

@@ -45,6 +45,7 @@ class Parameters:
     tap_delay_open_s: float
     tap_delay_closed_s: float
     mux_skew_s: float
+    tap_converter_s: float     # ring output to the detector's data input, through the tap's cml2cmos
 
     # ---- Untrimmed path offset ----
     injection_path_s: float    # reference buffer output to the multiplexer, mid trim
@@ -93,8 +94,11 @@ class Parameters:
     @property
     def tau_untrimmed_s(self):
         """Path offset before calibration: the injection branch to the
-        multiplexer and through the tap, against the detector's view of it."""
-        return (self.injection_path_s + self.tap_delay_open_s - self.detector_path_s
+        multiplexer plus the tap converter, against the replica branch to the
+        detector clock, with the detector's and the multiplexer's own offsets.
+        The stage delay at the tap enters only as the difference between its
+        sel states, which the plant applies."""
+        return (self.injection_path_s + self.tap_converter_s - self.detector_path_s
                 + self.detector_offset_s + self.mux_skew_s)
 
     def save(self, path):

@@ -35,12 +35,16 @@ def main():
     coarse = [code * 416e-12 / 15 for code in range(16)]
     fine = [code * 1.41 * 28.4e-12 / 63 for code in range(64)]
 
-    # path offset of -23 ps at mid trim (whole loop at tt, free-running runs)
-    # with the bbpd bench's +2.3 ps; the 0.8 ns to the multiplexer is X2's
+    # untrimmed path offset of +22.1 ps at mid trim (whole loop at tt,
+    # free-running runs: the replica reached the detector 22.1 ps before the
+    # injection branch and the tap converter together) and the bbpd bench's
+    # offset of 2.3 ps, negated to a delay of the ring edge; the 0.8 ns to the
+    # multiplexer is X2's, and the tap converter's 123.6 ps is the loop's
     injection = 0.8e-9
+    tap_converter = 123.6e-12
     tap_open, tap_closed = 54.26e-12, 53.76e-12
-    offset = 2.3e-12
-    detector = injection + tap_open + offset + 23e-12
+    offset = -2.3e-12
+    detector = injection + tap_converter - 22.1e-12
 
     params = Parameters(
         corner="tt",
@@ -53,6 +57,7 @@ def main():
         tap_delay_open_s=tap_open,
         tap_delay_closed_s=tap_closed,
         mux_skew_s=0.0,
+        tap_converter_s=tap_converter,
         injection_path_s=injection,
         detector_path_s=detector,
         detector_offset_s=offset,
