@@ -48,9 +48,10 @@ def main():
     results, problems = runner.run_cases(params, params_path, folder / "logic")
     broken = list(problems)
     figures = {"failures": report.failures(results)}
+    # the read error is printed as a size, since a limit with no lower bound would pass any negative error
     for name, prefix in (("lol_cycles", "lol_"), ("freq_read_error_pct", "bist_read_")):
         try:
-            figures[name] = report.worst_of(results, prefix)
+            figures[name] = abs(report.worst_of(results, prefix))
         except MeasurementError as error:
             broken.append(f"{name}: {error}")
     try:

@@ -116,15 +116,20 @@ def divider_rate(edges, ref_period_s):
 def launch_edges(times_s, period_s, rising_s):
     """For each transition time, the clock edge it follows ("rising" or
     "falling") and its delay after that edge. rising_s is the time of one
-    rising edge; falling edges lie half a period from the rising ones."""
+    rising edge; falling edges lie half a period from the rising ones. Times
+    are taken to the picosecond, so that a change at an edge belongs to it."""
     times = _array(times_s, "transition times")
+    period = round(period_s * 1e12)
+    rising = round(rising_s * 1e12)
+    if period <= 0 or period % 2:
+        raise MeasurementError(f"period of {period} ps cannot be split in two halves")
     result = []
     for time in times:
-        phase = (time - rising_s) % period_s
-        if phase < period_s / 2:
-            result.append(("rising", phase))
+        phase = (round(time * 1e12) - rising) % period
+        if phase < period // 2:
+            result.append(("rising", phase * 1e-12))
         else:
-            result.append(("falling", phase - period_s / 2))
+            result.append(("falling", (phase - period // 2) * 1e-12))
     return result
 
 

@@ -19,13 +19,19 @@ WORKERS = 4
 # Every case, by the module that holds it. A job is one simulator run of
 # some cases of a module; the long ones get a job of their own.
 JOBS = [
-    ("lock_loss", ["locked_1ms"]),
-    ("lock_loss", ["lol_n16_up", "lol_n16_down"]),
-    ("lock_loss", ["lol_n32_up", "lol_n32_down"]),
-    ("search",    ["band_shift_down_n32", "band_shift_up_n16", "band_step_up_n32", "band_step_down_n16",
-                   "band_no_coverage", "band_two_steps"]),
-    ("search",    ["cold_start_n16", "cold_start_n24", "cold_start_n32", "gear_after_reversal"]),
-    ("search",    ["acquire_lsb_0p025", "acquire_lsb_0p08"]),
+    ("lock_loss",   ["locked_1ms"]),
+    ("lock_loss",   ["lol_n16_up", "lol_n16_down"]),
+    ("lock_loss",   ["lol_n32_up", "lol_n32_down"]),
+    ("search",      ["band_shift_down_n32", "band_shift_up_n16", "band_step_up_n32", "band_step_down_n16",
+                     "band_no_coverage", "band_two_steps"]),
+    ("search",      ["cold_start_n16", "cold_start_n24", "cold_start_n32", "gear_after_reversal"]),
+    ("search",      ["acquire_lsb_0p025", "acquire_lsb_0p08"]),
+    ("calibration", ["calibrate_plus40", "calibrate_minus40", "calibrate_30ps", "calibrate_60ps"]),
+    ("calibration", ["calibrate_130ps"]),
+    ("calibration", ["cal_fail_150ps", "cal_fail_40ps", "lock_entry_40ps"]),
+    ("calibration", ["trim_carries"]),
+    ("selftest",    ["bist_read_n16", "bist_read_n24", "bist_read_n32", "bist_read_off_lock", "bist_read_slipping",
+                     "lock_declared", "inj_en_launch"]),
 ]
 
 
