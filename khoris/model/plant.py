@@ -26,8 +26,8 @@ class Codes:
 class Sample:
     """What the reference edge that ends a period shows the logic."""
     bbpd_q: int                # 1 reads the ring edge early
-    early: int                 # window latch: reference earlier than the early threshold
-    late: int                  # window latch: reference later than the late threshold
+    early: int                 # latch of the last window: reference earlier than the early threshold
+    late: int                  # latch of the last window: reference later than the late bound
     m: int                     # free ring periods since the last injection: 1, 2, or 0
     e_s: float                 # injected-edge timing error, detector noise left out
     injected: int              # the reference replaced the ring edge
@@ -80,7 +80,9 @@ class Plant:
         self.phase = self.ratio * (1.0 - start_phase % 1.0)
         self.since_injection = 3
         self.pending = []
+        self.early = self.late = False
         self.trim_s = 0.0
+        self.ring_frequency_now = self.ring_frequency(min(params.ring_table), self.vtune)
 
     # ---- Ring and trim -------------------------------------------------------
 
@@ -110,7 +112,11 @@ class Plant:
         tap = 0.0 if sel_open else params.tap_delay_closed_s - params.tap_delay_open_s
         return untrimmed + trim_s + tap
 
-    # ---- DAC filter ------------------------------------------------------------
+    def shift_reference(self, seconds):
+        """A reference phase step: later edges from the next period on."""
+        self.phase -= seconds * self.ring_frequency_now
+
+    # ---- DAC filter ----------------------------------------------------------
 
     def filter(self, code, tau_s):
         """First-order settling toward code: mean over the period and end value."""
@@ -121,7 +127,7 @@ class Plant:
         mean = code + (start - code) * tau_s / period * (1 - decay)
         return mean, end
 
-    # ---- Pulser window ---------------------------------------------------------
+    # ---- Pulser window -------------------------------------------------------
 
     def window(self, own, inj_en):
         """Judge one divider edge against the latest reference that its window
@@ -139,9 +145,10 @@ class Plant:
         early = reference < own - params.early_threshold_s
         return Edge(own, max(reference, opens), True, early, False, True)
 
-    # ---- One reference period --------------------------------------------------
+    # ---- One reference period ------------------------------------------------
 
     def cycle(self, codes=None, **fields):
+        """Advance one reference period with codes (or Codes fields) in force."""
         codes = codes if codes is not None else Codes(**fields)
         params = self.params
         period = params.ref_period_s
@@ -151,6 +158,7 @@ class Plant:
         trim_s = self.trim_delay(codes.coarse, codes.trim_fine)
         mean, self.vtune = self.filter(codes.fine, params.fast_tau_s if codes.fast_settle else params.filter_tau_s)
         frequency = self.ring_frequency(codes.band, mean)
+        self.ring_frequency_now = frequency
         ring_period = 1 / frequency
         self.phase -= (trim_s - self.trim_s) / ring_period
         self.trim_s = trim_s
@@ -181,6 +189,11 @@ class Plant:
             x = own - period
         injected = bool(sampled and sampled.injected)
         sel_open = bool(sampled and sampled.window)
+
+        # each window sets the latches, which hold until the next window
+        windows = [edge for edge in edges if edge.window]
+        if windows:
+            self.early, self.late = windows[-1].early, windows[-1].late
         m = self.since_injection + 1
         self.since_injection = 0 if injected else m
 
@@ -189,8 +202,8 @@ class Plant:
         times = self.divider_times(edges)
         return Sample(
             bbpd_q=self.detect(e, ring_period),
-            early=int(bool(sampled and sampled.early)),
-            late=int(bool(sampled and sampled.late)),
+            early=int(self.early),
+            late=int(self.late),
             m=m if m <= 2 else 0,
             e_s=e,
             injected=int(injected),
@@ -209,7 +222,8 @@ class Plant:
         self.since_injection = 0
         self.pending = []
         tau = self.tau(self.trim_s, True)
-        return Sample(bbpd_q=self.detect(tau, 1 / frequency), early=0, late=0, m=0, e_s=tau, injected=1,
+        return Sample(bbpd_q=self.detect(tau, 1 / frequency), early=int(self.early), late=int(self.late),
+                      m=0, e_s=tau, injected=1,
                       divider_edges=0, edge_times_s=(), delta_s=delta, tau_s=tau,
                       bbpd_delay_s=self.detector_delay(tau), ring_hz=frequency)
 
@@ -220,7 +234,7 @@ class Plant:
         self.pending = [time - period for time in times if time >= period]
         return tuple(time for time in times if time < period)
 
-    # ---- Detector ----------------------------------------------------------------
+    # ---- Detector ------------------------------------------------------------
 
     def detect(self, e, ring_period):
         """Sense-amplifier flip-flop on the tap: it reads the ring high when a
