@@ -31,7 +31,7 @@ def reset_unknowns(folder):
     """Outputs left unknown after reset, from the Icarus reset test."""
     done = subprocess.run([sys.executable, str(RESET_TEST)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     Path(folder, "reset_test.log").write_text(done.stdout + done.stderr)
-    if done.returncode not in (0, 1):
+    if done.returncode != 0:
         raise MeasurementError(f"reset test exited {done.returncode}")
     return report.figure(done.stdout, "x_outputs")
 
@@ -44,6 +44,7 @@ def main():
     params = measure_parameters(where, folder / "blocks")
     params_path = folder / "parameters.json"
     params.save(params_path)
+    blocks_cpu = cpu_seconds()
 
     results, problems = runner.run_cases(params, params_path, folder / "logic")
     broken = list(problems)
@@ -59,6 +60,7 @@ def main():
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         broken.append(f"x_outputs: {error}")
     figures["cpu_s"] = cpu_seconds()
+    figures["blocks_cpu_s"] = blocks_cpu
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -9,8 +9,7 @@ import numpy as np
 
 from . import measure
 from . import registers as reg
-from .bench import (START_CYCLES, CaseError, case, lock_code, nearest_band, parameters, plant, record, start,
-                    wait_locked)
+from .bench import START_CYCLES, CaseError, case, lock_code, nearest_band, parameters, plant, record, start
 from .driver import COLUMNS, Timing
 
 RATIO            = 32
@@ -57,35 +56,46 @@ def ends(offsets):
 INSERTIONS_S = (0.2e-9, 0.5e-9, 0.8e-9)
 
 
-async def from_offset(dut, name, tau):
+async def from_offset(dut, name, taus, insertions=INSERTIONS_S):
     """Calibration with the capture insertion swept and the detector's delay
     growing for small inputs; it must end within 4 ps with no cal_fail."""
     params = parameters()
     results = []
-    for index, insertion in enumerate(INSERTIONS_S):
+    runs = [(tau, insertion) for tau in taus for insertion in insertions]
+    for index, (tau, insertion) in enumerate(runs):
         model = plant(params, RATIO, seed=100 + index, tau_s=tau)
         loop, offsets = await calibrated(dut, model, Timing(insertion_s=insertion))
         final = ends(offsets)
-        results.append((insertion, final, len(offsets), int(loop.now["cal_fail"])))
-    worst = measure.worst([final for _, final, _, _ in results])
-    passed = all(abs(final) <= OFFSET_LIMIT_S and not fail for _, final, _, fail in results)
-    summary = "; ".join(f"insertion {insertion * 1e9:.1f} ns: {final * 1e12:+.2f} ps after {count} cycles"
-                        f"{', cal_fail' if fail else ''}" for insertion, final, count, fail in results)
+        results.append((tau, insertion, final, len(offsets), int(loop.now["cal_fail"])))
+    worst = measure.worst([final for _, _, final, _, _ in results])
+    passed = all(abs(final) <= OFFSET_LIMIT_S and not fail for _, _, final, _, fail in results)
+    summary = "; ".join(f"tau {tau * 1e12:+.0f} ps, insertion {insertion * 1e9:.1f} ns: {final * 1e12:+.2f} ps "
+                        f"after {count} cycles{', cal_fail' if fail else ''}"
+                        for tau, insertion, final, count, fail in results)
     return record(name, abs(worst) * 1e12, passed,
-                  f"N = 32 half rate from tau = {tau * 1e12:+.0f} ps, detector delay 0.4 ns growing to 2.7 ns "
-                  f"at 1 fs input, offset left over the last {HELD_CYCLES} cycles (limit 4 ps): {summary}", unit="ps")
+                  f"N = 32 half rate, detector delay 0.4 ns growing to 2.7 ns at 1 fs input, offset left over "
+                  f"the last {HELD_CYCLES} cycles (limit 4 ps): {summary}", unit="ps")
 
 
 @cocotb.test()
 @case("calibrate_plus40")
 async def calibrate_plus40(dut):
-    return await from_offset(dut, "calibrate_plus40", 40e-12)
+    return await from_offset(dut, "calibrate_plus40", [40e-12])
 
 
 @cocotb.test()
 @case("calibrate_minus40")
 async def calibrate_minus40(dut):
-    return await from_offset(dut, "calibrate_minus40", -40e-12)
+    return await from_offset(dut, "calibrate_minus40", [-40e-12])
+
+
+@cocotb.test()
+@case("capture_insertion_25ps")
+async def capture_insertion_25ps(dut):
+    """The capture sweep again at the untrimmed offset's budget of 25 ps,
+    where the half-rate edges land within the window and the calibration
+    runs to its end."""
+    return await from_offset(dut, "capture_insertion_25ps", [25e-12, -25e-12], [0.2e-9, 0.8e-9])
 
 
 # ---- Convergence and failure by offset (R8) ----------------------------------

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
-import math
 
 import numpy as np
 
@@ -16,11 +15,11 @@ from khoris.model.plant import Codes
 # The detector's clock is the reference where it reaches the detector, this
 # long after the logic's rising edge, and its output settles bbpd_delay_s of
 # the plant later. The window latches set a fixed time after the reference.
-INSERTION_S   = 0.5e-9
-LATCH_S       = 0.3e-9
-DIVIDER_HIGH  = 1.0e-9
+INSERTION_S  = 0.5e-9
+LATCH_S      = 0.3e-9
+DIVIDER_HIGH = 1.0e-9
 
-# ---- Packed outputs of the harness -----------------------------------------------
+# ---- Packed outputs of the harness -------------------------------------------
 
 FIELDS = [
     ("fine", 16), ("band", 4), ("coarse", 4), ("dtc_b", 3), ("dtc_u", 7), ("inj_en", 1),
@@ -77,7 +76,7 @@ class Timing:
     latch_s: float = LATCH_S
 
 
-# ---- Loop ----------------------------------------------------------------------
+# ---- Loop --------------------------------------------------------------------
 
 class Loop:
     """khoris_ctrl in its harness, closed around a Plant.

@@ -87,10 +87,11 @@ async def locked_1ms(dut):
     await loop.run(LOCKED_CYCLES, until=lambda run: run.now["loss_of_lock"] or not run.now["locked"])
     held = len(loop.trace) - 1 - locked_at
     ring = math.sqrt(sum(term.rms_s ** 2 for term in params.noise))
+    terms = ", ".join(f"{term.name} {term.rms_s * 1e12:.2f} ps" for term in params.noise) or "none in the set"
     lost = bool(loop.now["loss_of_lock"] or not loop.now["locked"])
     return record("locked_1ms", held, held >= LOCKED_CYCLES and not lost,
                   f"N = 32 held locked {held} reference cycles of {LOCKED_CYCLES} "
-                  f"({'loss-of-lock flag set' if lost else 'no loss-of-lock flag'}), with the {params.corner} "
-                  f"parameter set's noise: ring and branch terms {ring * 1e12:.2f} ps rms a cycle "
-                  f"({', '.join(term.name for term in params.noise)}) and detector {params.detector_noise_s * 1e12:.2f} ps rms; "
-                  f"the slow corner's own noise is not measured by this bench", unit="cycles")
+                  f"({'loss-of-lock flag set' if lost else 'no loss-of-lock flag'}), with the noise of the "
+                  f"{params.corner or 'unnamed'} parameter set: ring phase noise {ring * 1e12:.2f} ps rms a cycle "
+                  f"({terms}) and detector noise {params.detector_noise_s * 1e12:.2f} ps rms; the slow corner's "
+                  f"own noise is not measured by this bench", unit="cycles")

@@ -28,6 +28,7 @@ JOBS = [
     ("search",      ["acquire_lsb_0p025", "acquire_lsb_0p08"]),
     ("calibration", ["calibrate_plus40", "calibrate_minus40", "calibrate_30ps", "calibrate_60ps"]),
     ("calibration", ["calibrate_130ps"]),
+    ("calibration", ["capture_insertion_25ps"]),
     ("calibration", ["cal_fail_150ps", "cal_fail_40ps", "lock_entry_40ps"]),
     ("calibration", ["trim_carries"]),
     ("selftest",    ["bist_read_n16", "bist_read_n24", "bist_read_n32", "bist_read_off_lock", "bist_read_slipping",
