@@ -64,7 +64,7 @@ module khoris_ctrl #(
     localparam logic [FINE_WIDTH-1:0]  FINE_TOP  = '1;
     localparam logic [INTEG_WIDTH-1:0] INTEG_MAX = {FINE_TOP, FRACTION'(0)};
 
-    // band search: 16 settling cycles, then 256 counted
+    // band search cycles
     localparam int BAND_SETTLE = 16;
     localparam int BAND_WINDOW = 256;
 
@@ -78,12 +78,11 @@ module khoris_ctrl #(
 
     localparam logic [TRIM_WIDTH-1:0] TRIM_MAX = '1;
 
-    // coarse-step measurement: blocks of 32 m = 2 decisions, signed by the last 16
+    // coarse-step measurement blocks in m = 2 decisions
     localparam int BLOCK_SKIP   = 16;
     localparam int BLOCK_LENGTH = 32;
 
-    // calibration converges after 8 reversals of the m = 2 decisions; a lock
-    // declared within 8 density windows of the start counts as no time-out
+    // calibration attempts and their lock time-out in m = 1 decisions
     localparam int CAL_REVERSALS = 8;
     localparam int LOCK_TIMEOUT  = 8 * 64;
 
@@ -241,10 +240,8 @@ module khoris_ctrl #(
         end
     end
 
-    always_comb begin
-        div_count[COUNT_WIDTH-1] = gray_sync[COUNT_WIDTH-1];
-        for (int i = COUNT_WIDTH - 2; i >= 0; i--)
-            div_count[i] = div_count[i + 1] ^ gray_sync[i];
+    for (genvar i = 0; i < COUNT_WIDTH; i++) begin : gray_to_binary
+        assign div_count[i] = ^gray_sync[COUNT_WIDTH-1:i];
     end
 
     // ---- Decisions -----------------------------------------------------------
@@ -405,17 +402,22 @@ module khoris_ctrl #(
 
     state_t after_settle;
     state_t after_start;
+    logic   start_force_band;
+    logic   start_force_fine;
+
+    assign start_force_band = wdata[9];
+    assign start_force_fine = wdata[10];
 
     // forced codes pass over their searches
     always_comb begin
-        if (!ctrl_force_band)     after_settle = BAND;
-        else if (!ctrl_force_fine) after_settle = FINE;
-        else                      after_settle = ALIGN;
+        if (!ctrl_force_band)       after_settle = BAND;
+        else if (!ctrl_force_fine)  after_settle = FINE;
+        else                        after_settle = ALIGN;
 
-        if (SETTLE_CYCLES > 0)    after_start = SETTLE;
-        else if (!wdata[9])       after_start = BAND;
-        else if (!wdata[10])      after_start = FINE;
-        else                      after_start = ALIGN;
+        if (SETTLE_CYCLES > 0)      after_start = SETTLE;
+        else if (!start_force_band) after_start = BAND;
+        else if (!start_force_fine) after_start = FINE;
+        else                        after_start = ALIGN;
     end
 
     always_comb begin
@@ -428,7 +430,7 @@ module khoris_ctrl #(
                 else if (band_done)               next_state = FINE;
             end
             FINE: begin
-                if (range_fail)       next_state = RESET;
+                if (range_fail)                     next_state = RESET;
                 else if (search_done && !band_step) next_state = ALIGN;
             end
             ALIGN:   next_state = ACQUIRE;
@@ -437,8 +439,8 @@ module khoris_ctrl #(
                 else if (acquire_done)                      next_state = GEAR;
             end
             GEAR: begin
-                if (miss_pair)        next_state = ACQUIRE;
-                else if (gear_done)   next_state = LOCKED;
+                if (miss_pair)      next_state = ACQUIRE;
+                else if (gear_done) next_state = LOCKED;
             end
             LOCKED:  if (loss) next_state = after_settle;
             default: next_state = RESET;
@@ -471,7 +473,7 @@ module khoris_ctrl #(
             sequence_state <= next_state;
             timer          <= (next_state != sequence_state) ? '0 : timer + 1'b1;
 
-            // start and its flags
+            // loss_of_lock and range_error stay set until the next start
             if (start) begin
                 range_error <= 1'b0;
                 loss_flag   <= 1'b0;
@@ -669,20 +671,20 @@ module khoris_ctrl #(
 
     // ---- Offset calibration --------------------------------------------------
 
-    // One accumulator holds the trim: coarse[3:0] above fine[5:0] and its
-    // fraction. A fine code that leaves its range carries into coarse and
+    // One accumulator holds the trim, with coarse[3:0] above fine[5:0] and
+    // its fraction. A fine code that leaves its range carries into coarse and
     // moves back by coarse_step, the coarse step in fine units, so that the
     // injected edge keeps its place.
     //
-    // coarse_step is measured once, at the first calibration after reset,
-    // with the integrator at 1 LSB: whole fine steps, one per block of m = 2
-    // decisions, walk to the balance (the first block of the other sign);
-    // coarse then moves one step toward the side with more fine room, and
-    // fine walks back one step a block until the blocks change sign again.
-    // Both stops lie within a step past the balance, so a walk that runs
-    // against the approach to the balance has gone one step too far, and
-    // one that runs with it has not. A walk that meets the fine end takes
-    // the steps walked up to it.
+    // coarse_step is measured once after reset, at the start of the first
+    // calibration, with the integrator at 1 LSB. Whole fine steps, one per
+    // block of m = 2 decisions, walk to the balance, which the first block
+    // of the other sign marks. Coarse then moves one step toward the side
+    // with more fine room, and fine walks back one step a block until the
+    // blocks change sign again. Both stops lie within a step past the
+    // balance, so a walk that runs against the approach has gone one step
+    // too far, and one that runs with it has not. A walk that meets the fine
+    // end takes the steps walked up to it.
     typedef enum logic [1:0] {
         CAL_BALANCE = 2'd0,
         CAL_SETTLE  = 2'd1,
@@ -714,6 +716,10 @@ module khoris_ctrl #(
     logic                  trim_move;
     logic                  trim_up;
     logic                  trim_whole;
+    logic                  trim_borrow;
+    logic                  trim_carry;
+    logic [TRIM_WIDTH-1:0] trim_down;
+    logic [TRIM_WIDTH-1:0] trim_back;
     logic [3:0]            coarse_next;
     logic [TRIM_WIDTH-1:0] fine_next;
     logic                  at_top;
@@ -779,24 +785,29 @@ module khoris_ctrl #(
     assign end_fail  = outward && (outward_count == 7'd63);
 
     // carry into coarse with the fine move-back, or saturate at the ends
+    assign trim_borrow = trim_sum[TRIM_WIDTH+1];
+    assign trim_carry  = trim_sum[TRIM_WIDTH];
+    assign trim_down   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
+    assign trim_back   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
+
     always_comb begin
         coarse_next = trim_coarse;
         fine_next   = trim_fine;
         if (trim_move) begin
-            if (trim_sum[TRIM_WIDTH+1]) begin
+            if (trim_borrow) begin
                 if (trim_coarse != 4'd0) begin
                     coarse_next = trim_coarse - 1'b1;
-                    fine_next   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
+                    fine_next   = trim_down;
                 end else
                     fine_next = '0;
-            end else if (trim_sum[TRIM_WIDTH]) begin
+            end else if (trim_carry) begin
                 if (trim_coarse != 4'd15) begin
                     coarse_next = trim_coarse + 1'b1;
-                    fine_next   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
+                    fine_next   = trim_back;
                 end else
                     fine_next = TRIM_MAX;
             end else
-                fine_next = trim_sum[TRIM_WIDTH-1:0];
+                fine_next = TRIM_WIDTH'(trim_sum);
         end
     end
 
