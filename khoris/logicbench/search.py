@@ -9,8 +9,8 @@ import numpy as np
 
 from . import measure
 from . import registers as reg
-from .bench import (SEARCH_CYCLES, START_CYCLES, CaseError, case, frequency, lock_code, nearest_band, parameters,
-                    plant, record, start, status, target_hz, wait_locked)
+from .bench import (SEARCH_CYCLES, START_CYCLES, CaseError, case, complete_table, frequency, lock_code, lock_hz,
+                    nearest_band, parameters, plant, record, start, status, target_hz, wait_locked)
 
 # Lock within 3 us of the end of the band search, in reference cycles
 LOCK_LIMIT = 300
@@ -32,7 +32,7 @@ async def settle_locked(loop, cycles=256):
 async def shifted_search(dut, name, ratio, shift_pct):
     """Cold start through the band search on a band table shifted by
     shift_pct."""
-    params = parameters()
+    params, added = complete_table(parameters())
     model = plant(params, ratio, seed=20 + ratio, band_shift_pct=shift_pct)
     loop = await start(dut, model, ratio)
     locked_at = await wait_locked(loop, SEARCH_CYCLES)
@@ -45,7 +45,11 @@ async def shifted_search(dut, name, ratio, shift_pct):
     return record(name, cycles, passed,
                   f"N = {ratio}, band table shifted {shift_pct:+g}%: band search chose {bands[fine_at]}, "
                   f"locked in band {bands[-1]} {cycles} cycles after the band search (limit {LOCK_LIMIT}), "
-                  f"{'held 256 cycles' if held else 'lost lock'}, range_error {error}", unit="cycles")
+                  f"{'held 256 cycles' if held else 'lost lock'}, range_error {error}{filled(added)}", unit="cycles")
+
+
+def filled(added):
+    return f"; bands {added} not in the measured table were filled in from their neighbours" if added else ""
 
 
 @cocotb.test()
@@ -65,8 +69,8 @@ async def band_shift_up_n16(dut):
 def uncovered_band(params, ratio, shift_pct, direction):
     """The band next to the covering ones on the side direction points away
     from: its whole fine range lies below (direction +1) or above (-1) the
-    target, and one band step toward it covers the target."""
-    target = target_hz(params, ratio)
+    full-rate lock point, and one band step toward it covers the lock point."""
+    target = lock_hz(params, ratio)
     top = params.fine_codes - 1
     for band in sorted(params.ring_table, reverse=direction > 0):
         low, high = frequency(params, band, 0, shift_pct), frequency(params, band, top, shift_pct)
@@ -78,7 +82,7 @@ def uncovered_band(params, ratio, shift_pct, direction):
 async def band_step(dut, name, ratio, shift_pct, direction):
     """Start FINE in the band next to the target's, so that the fine search
     ends at a fine limit and steps one band toward the target."""
-    params = parameters()
+    params, added = complete_table(parameters())
     band = uncovered_band(params, ratio, shift_pct, direction)
     model = plant(params, ratio, seed=30 + ratio, band_shift_pct=shift_pct)
     loop = await start(dut, model, ratio, band=band)
@@ -90,9 +94,9 @@ async def band_step(dut, name, ratio, shift_pct, direction):
     passed = final == band + direction and cycles <= LOCK_LIMIT and held and not error
     return record(name, cycles, passed,
                   f"N = {ratio}, table shifted {shift_pct:+g}%, FINE started in band {band}, whose fine range "
-                  f"misses the target: locked in band {final} (expected {band + direction}) {cycles} cycles after "
-                  f"FINE began (limit {LOCK_LIMIT}), {'held 256 cycles' if held else 'lost lock'}, range_error {error}",
-                  unit="cycles")
+                  f"misses the lock point: locked in band {final} (expected {band + direction}) {cycles} cycles after "
+                  f"FINE began (limit {LOCK_LIMIT}), {'held 256 cycles' if held else 'lost lock'}, range_error {error}"
+                  f"{filled(added)}", unit="cycles")
 
 
 @cocotb.test()
@@ -123,14 +127,16 @@ async def range_stop(dut, name, model, ratio, band, text):
     bands = sorted(set(loop.trace.column("band")[loop.started:stopped].tolist()))
     return record(name, error, bool(error) and idle,
                   f"{text}: range_error {error}, bands tried {bands}, "
-                  f"{'stopped in RESET with injection off' if idle else 'did not stop'} for {STOP_CYCLES} cycles")
+                  f"{'stopped in RESET with injection off' if idle else 'did not stop'} for {STOP_CYCLES} cycles"
+                  f"{filled(model.added)}")
 
 
 @cocotb.test()
 @case("band_no_coverage")
 async def band_no_coverage(dut):
-    params = parameters()
+    params, added = complete_table(parameters())
     model = plant(params, 32, seed=41, band_shift_pct=-50.0)
+    model.added = added
     return await range_stop(dut, "band_no_coverage", model, 32, None,
                             "N = 32 on a band table shifted -50%, whose band 15 ends below 3.2 GHz")
 
@@ -138,12 +144,13 @@ async def band_no_coverage(dut):
 @cocotb.test()
 @case("band_two_steps")
 async def band_two_steps(dut):
-    params = parameters()
+    params, added = complete_table(parameters())
     band = uncovered_band(params, 32, 0.0, +1) - 2
     model = plant(params, 32, seed=42)
+    model.added = added
     return await range_stop(dut, "band_two_steps", model, 32, band,
                             f"N = 32 with FINE started in band {band}, three bands below the first that covers "
-                            f"the target, so two band steps cannot reach it")
+                            f"the lock point, so two band steps cannot reach it")
 
 
 # ---- Cold start over the start error (W1) ------------------------------------

@@ -11,7 +11,8 @@ from cocotb.utils import get_sim_time
 
 from . import measure
 from . import registers as reg
-from .bench import START_CYCLES, case, frequency, nearest_band, parameters, plant, record, start, target_hz, wait_locked
+from .bench import (START_CYCLES, CaseError, case, frequency, nearest_band, parameters, plant, record, start,
+                    wait_locked)
 
 WINDOW         = 1024
 READ_LIMIT_PCT = 0.2
@@ -81,24 +82,27 @@ async def bist_read_n32(dut):
 
 # ---- Reads of a loop held off lock -------------------------------------------
 
-def short_band(params, ratio, band, short_pct):
+def short_band(params, ratio, band, top_hz):
     """The parameter set with the band's tuning curve scaled so that its
-    fastest code runs short_pct below the target."""
+    fastest code runs at top_hz."""
     top = frequency(params, band, params.fine_codes - 1)
-    scale = target_hz(params, ratio) * (1 - short_pct / 100) / top
     table = dict(params.ring_table)
-    table[band] = tuple(value * scale for value in params.ring_table[band])
+    table[band] = tuple(value * top_hz / top for value in params.ring_table[band])
     return dataclasses.replace(params, ring_table=table)
 
 
-async def held_off(dut, name, short_pct, expect_frequency_flag):
-    """N = 24 in a band whose fastest code is short of the target, entered
-    through ALIGN at a forced code: the integrator runs to its top code and
-    every decision reads late, so the loop stays off lock in ACQUIRE."""
+async def held_off(dut, name, top_delta, text, expect_frequency_flag):
+    """N = 24 in a band whose fastest code leaves the per-cycle error Delta at
+    top_delta(params), short of the full-rate lock point (Delta = -tau),
+    entered through ALIGN at a forced code: the integrator runs to its top
+    code and every decision reads late, so the loop stays off lock."""
     ratio = 24
     base = parameters()
     band = nearest_band(base, ratio)
-    params = short_band(base, ratio, band, short_pct)
+    delta = top_delta(base)
+    if delta <= -base.tau_untrimmed_s:
+        raise CaseError(f"Delta of {delta * 1e12:.1f} ps is not short of the lock point")
+    params = short_band(base, ratio, band, ratio / (base.ref_period_s + delta))
     model = plant(params, ratio, seed=310)
     loop = await start(dut, model, ratio, band=band, fine=params.fine_codes - 8)
     await loop.run(512)
@@ -110,10 +114,11 @@ async def held_off(dut, name, short_pct, expect_frequency_flag):
     passed = (abs(error) <= READ_LIMIT_PCT and phase_ok and flags["bist_freq_error"] == int(expect_frequency_flag)
               and reg.LOCKED not in states)
     return record(name, error, passed,
-                  f"N = 24, band {band} scaled so its top code runs {short_pct:g}% slow, held off lock "
-                  f"(states {sorted(states)}): BIST_COUNT {count} against "
-                  f"{rate * WINDOW * params.ref_period_s:.2f} divider edges of the plant ({error:+.3f}%, limit "
-                  f"{READ_LIMIT_PCT}%), BIST_DENSITY {ones}, phase flag {flags['bist_phase_error']} "
+                  f"N = 24, band {band} scaled so its top code leaves Delta = {delta * 1e12:.1f} ps against the lock "
+                  f"point's {-base.tau_untrimmed_s * 1e12:.1f} ps ({text}), held off lock (states {sorted(states)}): "
+                  f"BIST_COUNT {count} against {rate * WINDOW * params.ref_period_s:.2f} divider edges of the plant "
+                  f"({error:+.3f}%, limit {READ_LIMIT_PCT}%), BIST_DENSITY {ones}, phase flag "
+                  f"{flags['bist_phase_error']} "
                   f"({'not judged: a slipping ring aliases the detector' if expect_frequency_flag else 'must be set'}), "
                   f"frequency flag {flags['bist_freq_error']} (must be {int(expect_frequency_flag)})", unit="%")
 
@@ -121,19 +126,24 @@ async def held_off(dut, name, short_pct, expect_frequency_flag):
 @cocotb.test()
 @case("bist_read_off_lock")
 async def bist_read_off_lock(dut):
-    """0.5% slow: the window still takes every reference edge, so the divider
-    runs at the reference rate while the decisions all read late."""
-    return await held_off(dut, "bist_read_off_lock", 0.5, expect_frequency_flag=False)
+    """Delta midway between the lock point and the window's early bound: the
+    window takes every reference edge, so the divider runs at the reference
+    rate while the decisions all read late."""
+    return await held_off(dut, "bist_read_off_lock",
+                          lambda params: (params.early_threshold_s - params.tau_untrimmed_s) / 2,
+                          "midway to the window's early bound", expect_frequency_flag=False)
 
 
 @cocotb.test()
 @case("bist_read_slipping")
 async def bist_read_slipping(dut):
-    """3% slow: the reference lands before the window opens, so each edge is
-    pulled in by the window's lead only and the divider slips. The detector
-    then reads an aliased phase near 50%, so only the frequency flag is
-    judged."""
-    return await held_off(dut, "bist_read_slipping", 3.0, expect_frequency_flag=True)
+    """Delta 3% of the reference period beyond the lock point: the reference
+    lands before the window opens, so each edge is pulled in by the window's
+    lead only and the divider slips. The detector then reads an aliased
+    phase near 50%, so only the frequency flag is judged."""
+    return await held_off(dut, "bist_read_slipping",
+                          lambda params: 0.03 * params.ref_period_s - params.tau_untrimmed_s,
+                          "3% of the period beyond it", expect_frequency_flag=True)
 
 
 # ---- Lock declaration and density (R13, V9) ----------------------------------
