@@ -82,9 +82,9 @@ module khoris_ctrl #(
     localparam int BLOCK_SKIP   = 16;
     localparam int BLOCK_LENGTH = 32;
 
-    // calibration attempts and their lock time-out in m = 1 decisions
+    // calibration attempts and their lock time-out in cycles from ALIGN
     localparam int CAL_REVERSALS = 8;
-    localparam int LOCK_TIMEOUT  = 8 * 64;
+    localparam int LOCK_TIMEOUT  = 1024;
 
     // self-test window
     localparam int BIST_WINDOW = 1024;
@@ -93,6 +93,9 @@ module khoris_ctrl #(
 
     logic [INTEG_WIDTH-1:0] integ;
     logic                   measuring;
+    logic                   running;
+    logic                   attempt_converged;
+    logic                   cal_fail_flag;
 
     // ---- Reset synchroniser --------------------------------------------------
 
@@ -140,15 +143,34 @@ module khoris_ctrl #(
     logic       capture_m2;
     logic       window_sample;
     logic       window_miss;
+    logic       window_m2;
+    logic       own_edge;
+    logic       decision_m1;
+    logic       decision_q;
 
     assign capture_m1    = injected[1];
     assign capture_m2    = ~injected[1] & injected[2];
     assign window_sample = injected[0];
     assign window_miss   = window_sample & (capture_early | capture_late);
+    assign window_m2     = window_sample & capture_m2;
+
+    // A set latch of an open window outranks the detector, which aliases
+    // once the ring has run on its own edge: early means the ring came late,
+    // late means it came early.
+    assign decision_q = window_miss ? !capture_early : capture_q;
+
+    // A late m = 2 miss leaves the ring on its own edge, so the sample after
+    // it has run three periods free and is no m = 1 decision.
+    assign decision_m1 = capture_m1 & ~own_edge;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) injected <= 3'b000;
-        else        injected <= {injected[1:0], inj_en | released};
+        if (!rst_n) begin
+            injected <= 3'b000;
+            own_edge <= 1'b0;
+        end else begin
+            injected <= {injected[1:0], inj_en | released};
+            own_edge <= running & window_m2 & capture_late & ~capture_early;
+        end
     end
 
     // ---- Register block ------------------------------------------------------
@@ -246,18 +268,23 @@ module khoris_ctrl #(
 
     // ---- Decisions -----------------------------------------------------------
 
-    // A decision reads bbpd_q = 1 as a fast ring. A reversal is an m = 1
-    // decision of the other sign from the m = 1 decision before it.
-    logic       running;
+    // A decision reads 1 as a fast ring. A reversal is an m = 1 decision of
+    // the other sign from the m = 1 decision before it.
     logic       last_valid;
     logic       last_q;
     logic       last_miss;
     logic       reversal;
+    logic       counted_window;
+    logic       counted_miss;
     logic       miss_pair;
 
-    assign running   = (sequence_state == ACQUIRE) || (sequence_state == GEAR) || (sequence_state == LOCKED);
-    assign reversal  = capture_m1 && last_valid && (capture_q != last_q);
-    assign miss_pair = window_miss && last_miss;
+    // An m = 2 window misses by 2|tau| until calibration converges, so it
+    // steers the trim and leaves the loss-of-lock row alone until then.
+    assign running        = (sequence_state == ACQUIRE) || (sequence_state == GEAR) || (sequence_state == LOCKED);
+    assign reversal       = decision_m1 && last_valid && (decision_q != last_q);
+    assign counted_window = window_sample && !(window_m2 && !attempt_converged);
+    assign counted_miss   = counted_window && window_miss;
+    assign miss_pair      = counted_miss && last_miss;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -268,12 +295,12 @@ module khoris_ctrl #(
             last_valid <= 1'b0;
             last_miss  <= 1'b0;
         end else begin
-            if (capture_m1) begin
+            if (decision_m1) begin
                 last_valid <= 1'b1;
-                last_q     <= capture_q;
+                last_q     <= decision_q;
             end
-            if (window_sample)
-                last_miss <= window_miss;
+            if (counted_window)
+                last_miss <= counted_miss;
         end
     end
 
@@ -380,11 +407,11 @@ module khoris_ctrl #(
     logic                   locked_flag;
     logic                   loss_flag;
 
-    assign short_ones_next = capture_m1 && capture_q;
+    assign short_ones_next = decision_m1 && decision_q;
     assign short_total     = ones_short + 7'(short_ones_next);
     assign long_total      = ones_long + 9'(short_ones_next);
-    assign short_end       = (sequence_state == LOCKED) && capture_m1 && (decision_count[5:0] == 6'd63);
-    assign long_end        = (sequence_state == LOCKED) && capture_m1 && (decision_count == 8'd255);
+    assign short_end       = (sequence_state == LOCKED) && decision_m1 && (decision_count[5:0] == 6'd63);
+    assign long_end        = (sequence_state == LOCKED) && decision_m1 && (decision_count == 8'd255);
 
     // 40 to 60% of 64 is 26 to 38 ones, 25 to 75% of 256 is 64 to 192
     assign lock_pass    = short_end && (short_total >= 7'd26) && (short_total <= 7'd38);
@@ -534,7 +561,7 @@ module khoris_ctrl #(
                 check_start    <= div_count;
                 locked_flag    <= 1'b0;
             end else begin
-                if (capture_m1) begin
+                if (decision_m1) begin
                     decision_count <= decision_count + 1'b1;
                     ones_short     <= short_end ? 7'd0 : short_total;
                     ones_long      <= long_end ? 9'd0 : long_total;
@@ -578,7 +605,7 @@ module khoris_ctrl #(
     assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd1);
     assign next_aligning = (next_state == ALIGN)
                         || (next_state == FINE && sequence_state == FINE && !band_step && trial_phase == 2'd0);
-    assign half_rate     = ctrl_mode && (sequence_state == LOCKED);
+    assign half_rate     = ctrl_mode && (sequence_state == LOCKED) && !cal_fail_flag;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -649,8 +676,8 @@ module khoris_ctrl #(
             integ_next = {search_code, FRACTION'(0)};
         else if (next_state == ALIGN && ctrl_force_fine)
             integ_next = {fine_force, FRACTION'(0)};
-        else if (running && capture_m1)
-            integ_next = capture_q ? integ_fast : integ_slow;
+        else if (running && decision_m1)
+            integ_next = decision_q ? integ_fast : integ_slow;
     end
 
     // first-order delta-sigma on the fraction
@@ -699,7 +726,7 @@ module khoris_ctrl #(
     logic                  step_measured;
     cal_phase_t            cal_phase;
     logic                  cal_run;
-    logic                  cal_fail_flag;
+    logic                  cal_armed;
     logic [4:0]            block_count;
     logic [4:0]            block_ones;
     logic                  block_end;
@@ -728,25 +755,25 @@ module khoris_ctrl #(
     logic [6:0]            outward_count;
     logic                  end_fail;
     logic                  attempt_active;
-    logic                  attempt_converged;
     logic [3:0]            attempt_reversals;
     logic                  attempt_last_valid;
     logic                  attempt_last;
     logic [9:0]            attempt_timer;
     logic                  attempt_failures;
+    logic                  attempt_timeout;
     logic                  attempt_fail;
     logic                  attempt_reversal;
 
     assign cal_run     = (sequence_state == LOCKED) && ctrl_mode && ctrl_cal_en && !cal_fail_flag;
     assign measuring   = cal_run && !step_measured;
-    assign late_sample = !capture_q;
+    assign late_sample = !decision_q;
 
     assign trim_code = trim_fine[TRIM_WIDTH-1:TRIM_FRACTION];
     assign walk_end  = walk_down ? (trim_code == 6'd0) : (trim_code == 6'd63);
 
     // blocks of m = 2 decisions
     assign block_end  = cal_run && capture_m2 && (block_count == 5'(BLOCK_LENGTH - 1));
-    assign block_down = (block_ones + 5'(capture_q)) >= 5'd8;
+    assign block_down = (block_ones + 5'(decision_q)) >= 5'd8;
 
     // one whole fine step a block while measuring, a fraction a decision after
     always_comb begin
@@ -811,13 +838,16 @@ module khoris_ctrl #(
         end
     end
 
-    // An attempt converges after CAL_REVERSALS reversals of the m = 2
-    // decisions. It fails when loss of lock ends it first, or when the lock
-    // flag is not raised within LOCK_TIMEOUT m = 1 decisions of its start.
-    assign attempt_reversal = cal_run && capture_m2 && attempt_last_valid && (capture_q != attempt_last);
+    // An attempt starts at ALIGN and converges after CAL_REVERSALS reversals
+    // of the m = 2 decisions. It fails when loss of lock ends it first, or
+    // when the lock flag has not risen LOCK_TIMEOUT cycles after its start,
+    // wherever the sequencer stands then. A loop that never reaches LOCKED
+    // must fail in this way, and the next attempt starts at the time-out.
+    assign cal_armed        = ctrl_mode && ctrl_cal_en && !cal_fail_flag;
+    assign attempt_reversal = cal_run && capture_m2 && attempt_last_valid && (decision_q != attempt_last);
+    assign attempt_timeout  = !locked_flag && attempt_timer == 10'(LOCK_TIMEOUT - 1);
     assign attempt_fail     = attempt_active && !attempt_converged
-                           && ((sequence_state == LOCKED && loss)
-                               || (cal_run && !locked_flag && capture_m1 && attempt_timer == 10'(LOCK_TIMEOUT - 1)));
+                           && ((sequence_state == LOCKED && loss) || attempt_timeout);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -868,7 +898,7 @@ module khoris_ctrl #(
                 block_count <= block_count + 1'b1;
                 if (block_end)
                     block_ones <= 5'd0;
-                else if (block_count >= 5'(BLOCK_SKIP) && capture_q)
+                else if (block_count >= 5'(BLOCK_SKIP) && decision_q)
                     block_ones <= block_ones + 1'b1;
             end
 
@@ -907,23 +937,25 @@ module khoris_ctrl #(
             end
 
             // attempts
-            if (attempt_fail) begin
-                attempt_active   <= 1'b0;
-                attempt_failures <= 1'b1;
-                if (attempt_failures)
-                    cal_fail_flag <= 1'b1;
-            end else if (cal_run && !attempt_active) begin
+            if (!cal_armed || sequence_state == RESET)
+                attempt_active <= 1'b0;
+            else if (sequence_state == ALIGN) begin
                 attempt_active     <= 1'b1;
                 attempt_converged  <= 1'b0;
                 attempt_reversals  <= 4'd0;
                 attempt_last_valid <= 1'b0;
                 attempt_timer      <= 10'd0;
-            end else if (cal_run) begin
-                if (capture_m1 && !locked_flag && attempt_timer != 10'(LOCK_TIMEOUT - 1))
+            end else if (attempt_fail) begin
+                attempt_active     <= !(sequence_state == LOCKED && loss);
+                attempt_reversals  <= 4'd0;
+                attempt_last_valid <= 1'b0;
+                attempt_timer      <= 10'd0;
+            end else if (attempt_active) begin
+                if (!locked_flag && attempt_timer != 10'(LOCK_TIMEOUT - 1))
                     attempt_timer <= attempt_timer + 1'b1;
-                if (capture_m2 && cal_phase == CAL_TRACK) begin
+                if (cal_run && capture_m2 && cal_phase == CAL_TRACK) begin
                     attempt_last_valid <= 1'b1;
-                    attempt_last       <= capture_q;
+                    attempt_last       <= decision_q;
                 end
                 if (attempt_reversal && cal_phase == CAL_TRACK && !attempt_converged) begin
                     attempt_reversals <= attempt_reversals + 1'b1;
@@ -932,8 +964,12 @@ module khoris_ctrl #(
                         attempt_failures  <= 1'b0;
                     end
                 end
-            end else if (sequence_state != LOCKED && attempt_converged)
-                attempt_active <= 1'b0;
+            end
+            if (attempt_fail) begin
+                attempt_failures <= 1'b1;
+                if (attempt_failures)
+                    cal_fail_flag <= 1'b1;
+            end
         end
     end
 
@@ -978,8 +1014,8 @@ module khoris_ctrl #(
     logic [COUNT_WIDTH-1:0] bist_edges;
     logic                   bist_end;
 
-    assign bist_decisions_next = bist_decisions + 11'(capture_m1);
-    assign bist_ones_next      = bist_ones + 11'(capture_m1 && capture_q);
+    assign bist_decisions_next = bist_decisions + 11'(decision_m1);
+    assign bist_ones_next      = bist_ones + 11'(decision_m1 && capture_q);
     assign bist_edges          = div_count - bist_start_count;
     assign bist_end            = bist_running && (bist_timer == 10'(BIST_WINDOW - 1));
 
