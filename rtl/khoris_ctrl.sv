@@ -82,6 +82,9 @@ module khoris_ctrl #(
     localparam int BLOCK_SKIP   = 16;
     localparam int BLOCK_LENGTH = 32;
 
+    // longest coarse step in fine units, from a fine range of 1.3 steps
+    localparam int STEP_LONGEST = 48;
+
     // calibration attempts and their lock time-out in cycles from ALIGN
     localparam int CAL_REVERSALS = 8;
     localparam int LOCK_TIMEOUT  = 1024;
@@ -703,15 +706,24 @@ module khoris_ctrl #(
     // moves back by coarse_step, the coarse step in fine units, so that the
     // injected edge keeps its place.
     //
-    // coarse_step is measured once after reset, at the start of the first
+    // coarse_step is measured after reset, at the start of the first
     // calibration, with the integrator at 1 LSB. Whole fine steps, one per
     // block of m = 2 decisions, walk to the balance, which the first block
     // of the other sign marks. Coarse then moves one step toward the side
     // with more fine room, and fine walks back one step a block until the
     // blocks change sign again. Both stops lie within a step past the
     // balance, so a walk that runs against the approach has gone one step
-    // too far, and one that runs with it has not. A walk that meets the fine
-    // end takes the steps walked up to it.
+    // too far, and one that runs with it has not.
+    //
+    // The fine range holds only 1.3 to 2 coarse steps, so from a balance
+    // near mid fine the walk can meet the fine end first. That shows only
+    // that the step is longer than the walk. The trim then returns to the
+    // balance, the step is taken halfway between the walk and STEP_LONGEST,
+    // and it is measured again at the first carry, where the balance lies
+    // within a fine step of the end. That walk starts from the fine code
+    // that the carry left and runs over the whole fine range. With the
+    // estimate G and k steps walked, a walk that adds to the move-back
+    // finds G + k - 1, and one that takes from it finds G - k.
     typedef enum logic [1:0] {
         CAL_BALANCE = 2'd0,
         CAL_SETTLE  = 2'd1,
@@ -737,6 +749,19 @@ module khoris_ctrl #(
     logic                  walk_end;
     logic                  approach_down;
     logic [5:0]            walk_count;
+    logic [5:0]            walk_start;
+    logic                  step_exact;
+    logic                  carry_walk;
+    logic                  carry_up;
+    logic                  walk_first;
+    logic                  first_end;
+    logic                  end_met;
+    logic                  walk_more;
+    logic [6:0]            step_more;
+    logic [6:0]            step_less;
+    logic [5:0]            step_carry;
+    logic [5:0]            step_guess;
+    logic                  carry_measure;
     logic                  late_sample;
     logic [TRIM_WIDTH+1:0] trim_sum;
     logic [TRIM_WIDTH+1:0] trim_delta;
@@ -765,11 +790,22 @@ module khoris_ctrl #(
     logic                  attempt_reversal;
 
     assign cal_run     = (sequence_state == LOCKED) && ctrl_mode && ctrl_cal_en && !cal_fail_flag;
-    assign measuring   = cal_run && !step_measured;
+    assign measuring   = cal_run && (cal_phase != CAL_TRACK) && !carry_walk;
     assign late_sample = !decision_q;
 
     assign trim_code = trim_fine[TRIM_WIDTH-1:TRIM_FRACTION];
     assign walk_end  = walk_down ? (trim_code == 6'd0) : (trim_code == 6'd63);
+    assign first_end = block_down ? (trim_code == 6'd0) : (trim_code == 6'd63);
+    assign end_met   = walk_end && (block_down == walk_down);
+
+    // the step found by a walk after a carry, and the guess after a short one
+    assign walk_more  = (walk_down == carry_up);
+    assign step_more  = 7'(coarse_step) + 7'(walk_count) - 7'd1;
+    assign step_less  = 7'(coarse_step) - 7'(walk_count);
+    assign step_carry = walk_more ? ((step_more > 7'd63) ? 6'd63 : step_more[5:0])
+                                  : ((step_less[6] || step_less == 7'd0) ? 6'd1 : step_less[5:0]);
+    assign step_guess = (walk_count >= 6'(STEP_LONGEST)) ? walk_count + 1'b1
+                                                        : 6'((7'(walk_count) + 7'(STEP_LONGEST)) >> 1);
 
     // blocks of m = 2 decisions
     assign block_end  = cal_run && capture_m2 && (block_count == 5'(BLOCK_LENGTH - 1));
@@ -787,7 +823,7 @@ module khoris_ctrl #(
                     trim_up    = !block_down;
                     trim_whole = 1'b1;
                 end
-                CAL_WALK: if (block_end && block_down == walk_down && !walk_end) begin
+                CAL_WALK: if (block_end && (walk_first ? !first_end : (block_down == walk_down && !walk_end))) begin
                     trim_move  = 1'b1;
                     trim_up    = !block_down;
                     trim_whole = 1'b1;
@@ -814,6 +850,9 @@ module khoris_ctrl #(
     // carry into coarse with the fine move-back, or saturate at the ends
     assign trim_borrow = trim_sum[TRIM_WIDTH+1];
     assign trim_carry  = trim_sum[TRIM_WIDTH];
+
+    assign carry_measure = cal_phase == CAL_TRACK && !step_exact && trim_move
+                        && ((trim_carry && !trim_borrow && trim_coarse != 4'd15) || (trim_borrow && trim_coarse != 4'd0));
     assign trim_down   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
     assign trim_back   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
 
@@ -864,6 +903,11 @@ module khoris_ctrl #(
             walk_down          <= 1'b0;
             approach_down      <= 1'b0;
             walk_count         <= 6'd0;
+            walk_start         <= 6'd0;
+            step_exact         <= 1'b0;
+            carry_walk         <= 1'b0;
+            carry_up           <= 1'b0;
+            walk_first         <= 1'b0;
             outward_count      <= 7'd0;
             attempt_active     <= 1'b0;
             attempt_converged  <= 1'b0;
@@ -894,6 +938,9 @@ module khoris_ctrl #(
             if (!cal_run) begin
                 block_count <= 5'd0;
                 block_ones  <= 5'd0;
+            end else if (carry_measure) begin
+                block_count <= 5'd0;
+                block_ones  <= 5'd0;
             end else if (capture_m2) begin
                 block_count <= block_count + 1'b1;
                 if (block_end)
@@ -913,6 +960,9 @@ module khoris_ctrl #(
                     CAL_BALANCE: if (block_valid && block_down != block_last) begin
                         // coarse toward more delay when fine has room to walk down
                         walk_count    <= 6'd0;
+                        walk_start    <= trim_code;
+                        carry_walk    <= 1'b0;
+                        walk_first    <= 1'b0;
                         approach_down <= block_last;
                         cal_phase     <= CAL_SETTLE;
                         walk_down  <= (trim_fine[TRIM_WIDTH-1] || trim_coarse == 4'd0) && trim_coarse != 4'd15;
@@ -921,19 +971,51 @@ module khoris_ctrl #(
                     end
                     CAL_SETTLE:
                         cal_phase <= CAL_WALK;
-                    CAL_WALK: begin
+                    CAL_WALK: if (walk_first) begin
+                        // the first block after a carry sets the direction
+                        walk_first <= 1'b0;
+                        walk_down  <= block_down;
+                        walk_count <= 6'd1;
+                        if (first_end) begin
+                            coarse_step <= (block_down == carry_up) ? 6'd63 : 6'd1;
+                            step_exact  <= 1'b1;
+                            cal_phase   <= CAL_TRACK;
+                        end
+                    end else if (carry_walk) begin
                         if (block_down != walk_down || walk_end) begin
-                            if (walk_end || walk_down == approach_down || walk_count < 6'd2)
-                                coarse_step <= (walk_count == 6'd0) ? 6'd1 : walk_count;
-                            else
-                                coarse_step <= walk_count - 1'b1;
-                            step_measured <= 1'b1;
-                            cal_phase     <= CAL_TRACK;
+                            coarse_step <= end_met ? (walk_more ? 6'd63 : 6'd1) : step_carry;
+                            step_exact  <= 1'b1;
+                            cal_phase   <= CAL_TRACK;
                         end else
                             walk_count <= walk_count + 1'b1;
-                    end
+                    end else if (end_met) begin
+                        // back to the balance with a guess
+                        trim_coarse   <= walk_down ? trim_coarse - 1'b1 : trim_coarse + 1'b1;
+                        trim_fine     <= {walk_start, TRIM_FRACTION'(0)};
+                        coarse_step   <= step_guess;
+                        step_measured <= 1'b1;
+                        cal_phase     <= CAL_TRACK;
+                    end else if (block_down != walk_down) begin
+                        if (walk_down == approach_down || walk_count < 6'd2)
+                            coarse_step <= (walk_count == 6'd0) ? 6'd1 : walk_count;
+                        else
+                            coarse_step <= walk_count - 1'b1;
+                        step_measured <= 1'b1;
+                        step_exact    <= 1'b1;
+                        cal_phase     <= CAL_TRACK;
+                    end else
+                        walk_count <= walk_count + 1'b1;
                     default: ;
                 endcase
+            end
+
+            // a carry with a guessed step starts its measurement
+            if (cal_run && carry_measure) begin
+                carry_walk <= 1'b1;
+                carry_up   <= !trim_borrow;
+                walk_first <= 1'b1;
+                walk_count <= 6'd0;
+                cal_phase  <= CAL_SETTLE;
             end
 
             // attempts
