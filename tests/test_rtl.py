@@ -25,6 +25,7 @@ CASES = {
     "sequence":          [],
     "align":             [],
     "sign":              [],
+    "latch_sign":        [],
     "saturation":        [],
     "sigma":             [],
     "gear_miss":         [],
@@ -36,7 +37,14 @@ CASES = {
     "cal_end_top":       ["+test+cal_end", "+end+top"],
     "cal_end_bottom":    ["+test+cal_end", "+end+bottom"],
     "cal_attempts_miss": ["+test+cal_attempts", "+attempt+miss"],
+    "cal_attempts_count": ["+test+cal_attempts", "+attempt+count"],
     "cal_attempts_time": ["+test+cal_attempts", "+attempt+timeout"],
+    "cal_attempts_acquire": ["+test+cal_attempts", "+attempt+acquire"],
+    "m2_miss_short":     ["+test+m2_miss", "+miss+short"],
+    "m2_miss_long":      ["+test+m2_miss", "+miss+long"],
+    "m2_miss_converged": [],
+    "coarse_step_41_up": ["+test+coarse_step", "+step+41", "+dir+up"],
+    "coarse_step_63_down": ["+test+coarse_step", "+step+63", "+dir+down"],
     "lock_pass":         ["+test+lock", "+lock+pass"],
     "lock_retry_high":   ["+test+lock", "+lock+high"],
     "lock_retry_low":    ["+test+lock", "+lock+low"],
@@ -187,6 +195,8 @@ def test_loss_density(benches, ones):
     ("lock",         ["+test+lock", "+lock+maybe"]),
     ("cal_end",      ["+test+cal_end", "+end+middle"]),
     ("cal_attempts", ["+test+cal_attempts"]),
+    ("m2_miss",      ["+test+m2_miss"]),
+    ("coarse_step",  ["+test+coarse_step", "+step+64", "+dir+up"]),
     ("loss_density", ["+test+loss_density"]),
 ])
 def test_bench_rejects_bad_arguments(benches, name, arguments):
@@ -204,10 +214,12 @@ def window_bits(edge):
     return edge % 7 == 0, edge % 5 == 0
 
 
-def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_EDGE):
+def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_EDGE, windows=window_bits):
     """Edge by edge, the state, fine code and inj_en that the wrapper bench
     must log. ALIGN starts at edge align, the restart edge after it is the
-    first injected edge, and every edge after it is injected."""
+    first injected edge, and every edge after it is injected. A set window
+    latch outranks the detector: early reads as a slow ring, late as a fast
+    one."""
     rows = []
     state, acc, sigma = 0, fine_preset * 64, 0
     shift = reversals = 0
@@ -221,8 +233,10 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
             state, shift, reversals, last_q, last_miss = 5, 0, 0, None, False
         else:
             q = pattern(edge - 1, bits)
-            early, late = window_bits(edge - 1)
+            early, late = windows(edge - 1)
             miss = early or late
+            if miss:
+                q = 0 if early else 1
             m1 = edge >= align + 3
             reversal = m1 and last_q is not None and q != last_q
             if m1:
@@ -325,9 +339,10 @@ def test_wrapper_reset_cycles_zero_rejected(tmp_path):
 
 
 def test_wrapper_model_knows_the_gear():
-    # With the detector alternating every decision, ACQUIRE ends on the
-    # fourth reversal and each pair of reversals halves the gain.
-    rows = wrapper_model(40, bits="01" * 20, tracking=2)
+    # With the detector alternating every decision and no window miss,
+    # ACQUIRE ends on the fourth reversal and each pair of reversals halves
+    # the gain.
+    rows = wrapper_model(40, bits="01" * 20, tracking=2, windows=lambda edge: (False, False))
     state = {edge: row[0] for edge, row in enumerate(rows, start=1)}
     first = ALIGN_EDGE + 3
     assert state[first + 3] == 5 and state[first + 4] == 6

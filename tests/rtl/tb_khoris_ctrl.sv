@@ -238,6 +238,8 @@ module tb_khoris_ctrl;
 
     localparam int TRUE_STEP = 23;
 
+    int true_step = TRUE_STEP;
+
     logic     injected_at [0:MAX_EDGES];
     logic     drove_q     [0:MAX_EDGES];
     logic     drove_early [0:MAX_EDGES];
@@ -284,7 +286,7 @@ module tb_khoris_ctrl;
     endfunction
 
     function automatic real trim_delay();
-        return real'(coarse) * TRUE_STEP + units(dtc_u, dtc_b);
+        return real'(coarse) * true_step + units(dtc_u, dtc_b);
     endfunction
 
     always @(edge_seen) begin : detector
@@ -849,6 +851,53 @@ module tb_khoris_ctrl;
         min_checks = 5;
     endtask
 
+    // A set latch of an open window outranks the detector in ACQUIRE, GEAR
+    // and LOCKED: early steps the code up, late steps it down.
+    task automatic test_latch_sign();
+        int         previous;
+        int         step;
+        int         want;
+        int         early_over;
+        int         late_over;
+        logic [3:0] held;
+        logic       q;
+        logic       e;
+        logic       l;
+        logic       slow;
+        power_up();
+        pattern = PATTERN_RANDOM;
+        for (int j = 0; j < 600; j++) begin
+            miss_bits.push_back(random_bit() & random_bit() & random_bit());
+            miss_bits.push_back(random_bit() & random_bit() & random_bit());
+        end
+        start_forced(5, 16'd0);
+        wait_edges(2);
+        early_over = 0;
+        late_over  = 0;
+        for (int n = 0; n < 300; n++) begin
+            previous = dut.integ;
+            held   = state;
+            step     = (held == S_LOCKED) ? 64 >> 5 : 64 >> dut.shift;
+            wait_edges(1);
+            // a loss reloads the forced code on the way to ALIGN
+            if ((held == S_ACQUIRE || held == S_GEAR || held == S_LOCKED) && state != S_ALIGN
+                    && applied_m1(edge_count)) begin
+                q    = drove_q[edge_count - 1];
+                e    = drove_early[edge_count - 1] && injected_at[edge_count - 1];
+                l    = drove_late[edge_count - 1] && injected_at[edge_count - 1];
+                slow = e || (!l && !q);
+                if (e && q)   early_over++;
+                if (l && !e && !q) late_over++;
+                want = previous + (slow ? step : -step);
+                expect_equal($sformatf("integrator at q %0d early %0d late %0d in state %0d", q, e, l, held),
+                             dut.integ, want, !$isunknown(dut.integ));
+            end
+        end
+        expect_true($sformatf("early latches over a fast detector: %0d", early_over), early_over >= 3);
+        expect_true($sformatf("late latches over a slow detector: %0d", late_over), late_over >= 3);
+        min_checks = 200;
+    endtask
+
     // no wrap at either end, and no wind-up past it
     task automatic test_saturation();
         int highest;
@@ -1001,9 +1050,11 @@ module tb_khoris_ctrl;
     task automatic test_gear_miss();
         int a;
         power_up();
+        // each latch agrees with the detector bit it comes with, so that the
+        // decisions keep alternating
         for (int i = 0; i < 30; i++) begin
-            miss_bits.push_back(i == 8 || i == 12);
             miss_bits.push_back(i == 13);
+            miss_bits.push_back(i == 8 || i == 12);
         end
         pattern       = PATTERN_ALTERNATE;
         alternate_bit = 1'b1;
@@ -1086,6 +1137,14 @@ module tb_khoris_ctrl;
         miss_bits.push_back(1'b1);
     endtask
 
+    // early latches agree with a slow ring and leave its decisions alone
+    task automatic early_pair_next();
+        miss_bits.push_back(1'b1);
+        miss_bits.push_back(1'b0);
+        miss_bits.push_back(1'b1);
+        miss_bits.push_back(1'b0);
+    endtask
+
     task automatic test_loss_miss();
         logic [15:0] status;
         power_up();
@@ -1095,7 +1154,7 @@ module tb_khoris_ctrl;
         start_forced(0, 16'd0);
         wait_edges(5);
         repeat (3) begin
-            miss_pair_next();
+            early_pair_next();
             wait_edges(4);
             expect_equal("state after a miss pair in ACQUIRE", state, S_ACQUIRE, !$isunknown(state));
             expect_equal("loss_of_lock in ACQUIRE", loss_of_lock, 0, !$isunknown(loss_of_lock));
@@ -1278,6 +1337,151 @@ module tb_khoris_ctrl;
         min_checks = 14;
     endtask
 
+    // Before calibration converges an m = 2 window miss is an m = 2 decision
+    // of the latch's sign (early adds injection delay, late takes it away),
+    // no miss pair ends the lock, and the m = 1 sample after a late miss
+    // leaves the integrator and the lock count alone. The detector reads a
+    // trim short of the balance (short) or past it (long). Half the windows
+    // miss the way the detector reads, and three miss the other way, too few
+    // reversals for the attempt to converge.
+    task automatic test_m2_miss();
+        string       name;
+        logic        short_trim;
+        int          previous_trim;
+        int          previous_integ;
+        int          previous_count;
+        int          overridden;
+        int          dropped;
+        logic [3:0]  coarse_held;
+        logic        q;
+        logic        e;
+        logic        l;
+        if (!$value$plusargs("miss+%s", name) || (name != "short" && name != "long")) begin
+            fail("m2_miss test needs +miss+short or +miss+long");
+            return;
+        end
+        short_trim = (name == "short");
+        calibrate_to_track();
+        cal_target = short_trim ? 1.0e6 : -1.0e6;
+        for (int j = 0; j < 220; j++) begin
+            logic agree;
+            logic against;
+            agree   = random_bit();
+            against = (j % 70) == 35;
+            miss_bits.push_back(short_trim ? agree && !against : against);
+            miss_bits.push_back(short_trim ? against : agree && !against);
+        end
+        overridden = 0;
+        dropped    = 0;
+        for (int n = 0; n < 400; n++) begin
+            previous_trim  = dut.trim_fine;
+            previous_integ = dut.integ;
+            previous_count = dut.decision_count;
+            coarse_held    = dut.trim_coarse;
+            wait_edges(1);
+            expect_equal("state with m = 2 misses before convergence", state, S_LOCKED, !$isunknown(state));
+            expect_equal("loss_of_lock with m = 2 misses before convergence", loss_of_lock, 0,
+                         !$isunknown(loss_of_lock));
+            if (applied_m2(edge_count) && dut.trim_coarse == coarse_held) begin
+                q = drove_q[edge_count - 1];
+                e = drove_early[edge_count - 1];
+                l = drove_late[edge_count - 1];
+                if ((e && q) || (l && !e && !q))
+                    overridden++;
+                expect_equal($sformatf("trim move at q %0d early %0d late %0d", q, e, l),
+                             dut.trim_fine - previous_trim, (e || (!l && !q)) ? 64 : -64,
+                             !$isunknown(dut.trim_fine));
+            end
+            if (applied_m1(edge_count)) begin
+                if (applied_m2(edge_count - 1) && drove_late[edge_count - 2] && !drove_early[edge_count - 2]) begin
+                    dropped++;
+                    expect_equal("integrator after a late m = 2 miss", dut.integ, previous_integ,
+                                 !$isunknown(dut.integ));
+                    expect_equal("lock count after a late m = 2 miss", dut.decision_count, previous_count,
+                                 !$isunknown(dut.decision_count));
+                end else
+                    expect_equal("integrator on an m = 1 decision", dut.integ,
+                                 previous_integ + (drove_q[edge_count - 1] ? -64 : 64), !$isunknown(dut.integ));
+            end
+        end
+        expect_equal("latches against the detector", overridden, 3, 1'b1);
+        expect_true($sformatf("m = 1 samples dropped after late misses: %0d", dropped),
+                    short_trim ? dropped == 3 : dropped >= 50);
+        expect_equal("attempt converged", dut.attempt_converged, 0, !$isunknown(dut.attempt_converged));
+        min_checks = 1000;
+    endtask
+
+    // Once calibration has converged, a miss pair on the m = 2 windows is a
+    // loss of lock and a failed attempt no more.
+    task automatic test_m2_miss_converged();
+        calibrate_to_track();
+        while (!dut.attempt_converged && edge_count < 8000)
+            wait_edges(1);
+        expect_equal("attempt converged", dut.attempt_converged, 1, !$isunknown(dut.attempt_converged));
+        wait_edges(64);
+        expect_equal("loss_of_lock before the pair", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        miss_bits.push_back(1'b0);
+        miss_bits.push_back(1'b1);
+        miss_bits.push_back(1'b0);
+        miss_bits.push_back(1'b1);
+        wait_edges(5);
+        expect_equal("loss_of_lock after an m = 2 miss pair", loss_of_lock, 1, !$isunknown(loss_of_lock));
+        expect_equal("failed attempts after a converged one", dut.attempt_failures, 0,
+                     !$isunknown(dut.attempt_failures));
+        expect_equal("cal_fail", cal_fail, 0, !$isunknown(cal_fail));
+        min_checks = 5;
+    endtask
+
+    // A coarse step longer than the fine room at the balance. The walk from
+    // the balance at fine 31 meets the fine end after 32 steps, the trim
+    // returns to the balance and the step is guessed at 40. The balance then
+    // drifts up (or down) until the fine trim carries, and stands still from
+    // the carry on. The walk from the fine code that the carry left must
+    // find the true step, up to the whole fine range.
+    task automatic test_coarse_step();
+        string dir;
+        real   rate;
+        int    edges;
+        if (!$value$plusargs("step+%d", true_step) || true_step < 1 || true_step > 63
+                || !$value$plusargs("dir+%s", dir) || (dir != "up" && dir != "down")) begin
+            fail("coarse_step test needs +step+N (1 to 63) and +dir+up or +dir+down");
+            return;
+        end
+        power_up();
+        write_register(A_TRIM, {6'd0, 4'd8, 6'd32});
+        cal_model  = 1'b1;
+        cal_target = 8 * true_step + 31.5;
+        lock_forced(HALF_RATE | CAL_EN);
+        while (!dut.step_measured && edge_count < 8000)
+            wait_edges(1);
+        expect_equal("guessed step", dut.coarse_step, 40, !$isunknown(dut.coarse_step));
+        expect_equal("step exact after the guess", dut.step_exact, 0, !$isunknown(dut.step_exact));
+        expect_equal("coarse back at the balance", dut.trim_coarse, 8, !$isunknown(dut.trim_coarse));
+        expect_equal("fine back at the balance", dut.trim_code, 31, !$isunknown(dut.trim_code));
+
+        rate  = (dir == "up") ? 0.01 : -0.01;
+        edges = 0;
+        while (dut.trim_coarse == 8 && edges < 6000) begin
+            cal_target += rate;
+            wait_edges(1);
+            edges++;
+        end
+        expect_equal("coarse after the carry", dut.trim_coarse, (dir == "up") ? 9 : 7, !$isunknown(dut.trim_coarse));
+        while (!dut.step_exact && edges < 12000) begin
+            wait_edges(1);
+            edges++;
+        end
+        expect_equal($sformatf("step measured at the carry (%s)", dir), dut.coarse_step, true_step,
+                     !$isunknown(dut.coarse_step));
+        $display("coarse step %0d measured at the carry after %0d edges", dut.coarse_step, edges);
+
+        // tracking settles at the balance again
+        wait_edges(600);
+        expect_true($sformatf("trim delay %0.2f at the balance %0.2f", trim_delay(), cal_target),
+                    trim_delay() >= cal_target - 1.0 && trim_delay() <= cal_target + 1.0);
+        min_checks = 8;
+    endtask
+
     // at a common end, the 64th outward m = 2 sample raises cal_fail, and
     // the trim is held from then on
     task automatic test_cal_end();
@@ -1314,25 +1518,37 @@ module tb_khoris_ctrl;
         read_register(A_STATUS, status);
         expect_equal("STATUS cal_fail", status[2], 1, !$isunknown(status));
 
-        // held from then on, whatever the samples say
+        // held from then on, whatever the samples say, at full rate
         cal_target = (name == "top") ? -1.0e6 : 1.0e6;
         repeat (200) begin
             wait_edges(1);
             expect_equal("trim held after cal_fail", {dut.trim_coarse, dut.trim_fine},
                          (name == "top") ? {4'd15, 14'h3FFF} : 18'd0, 1'b1);
+            expect_equal("every edge injected after cal_fail", injected_at[edge_count], 1, 1'b1);
         end
         expect_equal("cal_fail held", cal_fail, 1, !$isunknown(cal_fail));
         min_checks = 200;
     endtask
 
-    // Two attempts in a row that end in a miss pair before converging, or in
-    // a lock time-out, raise cal_fail and hold the trim.
+    // Two attempts in a row that end in a loss of lock before converging, or
+    // in a lock time-out counted from ALIGN, raise cal_fail. The trim is then
+    // held and the loop runs at full rate. Miss pairs on the m = 2 windows
+    // end no attempt before convergence (miss). The losses come from the
+    // divider count (count). The time-outs come with the loop in LOCKED
+    // (timeout) or held in ACQUIRE (acquire).
+    task automatic divider_slip();
+        div_rate = 1.05;
+        wait_edges(130);
+        div_rate = 1.0;
+    endtask
+
     task automatic test_cal_attempts();
-        string name;
-        int    start;
+        string       name;
+        int          aligned;
         logic [17:0] trim_held;
-        if (!$value$plusargs("attempt+%s", name) || (name != "miss" && name != "timeout")) begin
-            fail("cal_attempts test needs +attempt+miss or +attempt+timeout");
+        if (!$value$plusargs("attempt+%s", name)
+                || (name != "miss" && name != "count" && name != "timeout" && name != "acquire")) begin
+            fail("cal_attempts test needs +attempt+miss, count, timeout or acquire");
             return;
         end
         power_up();
@@ -1340,35 +1556,61 @@ module tb_khoris_ctrl;
         cal_target = 1.0e6;
         if (name == "miss") begin
             lock_forced(HALF_RATE | CAL_EN);
+            repeat (2) begin
+                wait_edges(100);
+                miss_pair_next();
+                miss_pair_next();
+                wait_edges(10);
+                expect_equal("loss_of_lock after m = 2 miss pairs", loss_of_lock, 0, !$isunknown(loss_of_lock));
+                expect_equal("failed attempts after m = 2 miss pairs", dut.attempt_failures, 0,
+                             !$isunknown(dut.attempt_failures));
+            end
+            expect_equal("cal_fail after m = 2 miss pairs", cal_fail, 0, !$isunknown(cal_fail));
+            expect_equal("state after m = 2 miss pairs", state, S_LOCKED, !$isunknown(state));
+            min_checks = 6;
+            return;
+        end
+        if (name == "count") begin
+            lock_forced(HALF_RATE | CAL_EN);
             wait_edges(100);
-            miss_pair_next();
-            wait_edges(6);
+            divider_slip();
             expect_equal("loss_of_lock after the first failed attempt", loss_of_lock, 1, !$isunknown(loss_of_lock));
             expect_equal("cal_fail after one failed attempt", cal_fail, 0, !$isunknown(cal_fail));
             wait_state(S_LOCKED, 20, "LOCKED for the second attempt");
             wait_edges(100);
-            miss_pair_next();
-            wait_edges(6);
+            divider_slip();
             expect_equal("cal_fail after two failed attempts", cal_fail, 1, !$isunknown(cal_fail));
+            wait_state(S_LOCKED, 20, "LOCKED after cal_fail");
         end else begin
-            // 7 ones in 10 fail every lock window but not the 256-decision watch
-            pattern = PATTERN_ALTERNATE;
-            m1_bits = '{0, 1, 0, 1, 0};
-            for (int j = 0; j < 3000; j++)
-                m1_bits.push_back((j % 10) != 3 && (j % 10) != 6 && (j % 10) != 9);
+            // 7 ones in 10 fail every lock window but not the 256-decision
+            // watch, and a slow detector never reverses
+            pattern = (name == "acquire") ? PATTERN_SLOW : PATTERN_ALTERNATE;
+            if (name == "timeout") begin
+                m1_bits = '{0, 1, 0, 1, 0};
+                for (int j = 0; j < 3000; j++)
+                    m1_bits.push_back((j % 10) != 3 && (j % 10) != 6 && (j % 10) != 9);
+            end
             start_forced(0, HALF_RATE | CAL_EN);
-            wait_state(S_LOCKED, 12, "LOCKED");
-            start = m1_seen;
-            while (m1_seen - start < 1000) wait_edges(1);
-            expect_equal("cal_fail after 1,000 decisions without lock", cal_fail, 0, !$isunknown(cal_fail));
-            while (m1_seen - start < 1030) wait_edges(1);
+            aligned = edge_count;
+            wait_edges(2 * 1024);
+            expect_equal("cal_fail 2,048 edges after ALIGN", cal_fail, 0, !$isunknown(cal_fail));
+            wait_edges(1);
             expect_equal("cal_fail after two lock time-outs", cal_fail, 1, !$isunknown(cal_fail));
+            expect_equal("state at the second time-out", state, (name == "acquire") ? S_ACQUIRE : S_LOCKED,
+                         !$isunknown(state));
             expect_equal("loss_of_lock in the time-out case", loss_of_lock, 0, !$isunknown(loss_of_lock));
+            if (name == "acquire")
+                expect_equal("trim never moved outside LOCKED", {dut.trim_coarse, dut.trim_code},
+                             {COARSE_PRESET, TRIM_PRESET}, 1'b1);
         end
+
+        // held trim and full rate from then on
         trim_held = {dut.trim_coarse, dut.trim_fine};
         repeat (300) begin
             wait_edges(1);
             expect_equal("trim held after cal_fail", {dut.trim_coarse, dut.trim_fine}, trim_held, 1'b1);
+            if (state == S_LOCKED)
+                expect_equal("every edge injected after cal_fail", injected_at[edge_count], 1, 1'b1);
         end
         min_checks = 300;
     endtask
@@ -1447,6 +1689,7 @@ module tb_khoris_ctrl;
         else if (name == "fine")         test_fine();
         else if (name == "align")        test_align();
         else if (name == "sign")         test_sign();
+        else if (name == "latch_sign")   test_latch_sign();
         else if (name == "saturation")   test_saturation();
         else if (name == "sigma")        test_sigma();
         else if (name == "gear")         test_gear();
@@ -1458,6 +1701,9 @@ module tb_khoris_ctrl;
         else if (name == "half_rate")    test_half_rate();
         else if (name == "trim")         test_trim();
         else if (name == "cal_end")      test_cal_end();
+        else if (name == "m2_miss")      test_m2_miss();
+        else if (name == "coarse_step")  test_coarse_step();
+        else if (name == "m2_miss_converged") test_m2_miss_converged();
         else if (name == "cal_attempts") test_cal_attempts();
         else if (name == "bist")         test_bist();
         else if (name == "capture")      test_capture();
