@@ -53,6 +53,11 @@ integrator by 1 LSB. After four sign reversals of the m = 1 decisions the
 logic enters GEAR, which halves the gain after every further two reversals,
 and LOCKED once the tracking gain is reached (2^-5 LSB by default, 1/4 LSB
 in the loop bench). Two window misses in a row in GEAR return to ACQUIRE.
+When the early or late latch of the decision's window is set, the latch
+gives the decision's sign, as in FINE: early reads as a slow ring and late
+as a fast one. After a miss the ring runs on its own edge and the detector
+can alias, so without this rule a start 80 ps off with tau at +25 ps did not
+lock at an LSB of 0.08% (logic bench, model plant, tt parameters).
 The pulser opens sel about 100 ps before the expected ring edge, from
 the first divider cell's modulus output retimed by the ring phase, and closes
 it once the reference edge has passed. Its early flag samples the reference
@@ -78,23 +83,50 @@ In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38
 ones, and the next 64 are tried otherwise. Loss of lock is armed in LOCKED
 only. Two window misses in a row, a density of 256 m = 1 decisions outside
 64 to 192 ones, or a divider count more than one edge from 64 in a 64-cycle
-window set loss_of_lock and restart the sequence after SETTLE. The flag
-stays set until the next start from RESET.
+window set loss_of_lock and restart the sequence after SETTLE. Misses are
+counted over windows that were open, and an m = 2 window counts only once
+calibration has converged. The flag stays set until the next start from
+RESET.
 
 In half-rate mode every other edge is injected. The m = 1 samples drive the
 integrator, and with calibration enabled the m = 2 samples drive the trim
 accumulator: coarse[3:0] above fine[5:0] and 8 fractional bits. A late m = 2
 sample adds 2^-(s+2) fine LSB of injection delay at tracking shift s, a
 quarter of the integrator's step or less while the DAC LSB is at least
-1.25 ps of N*T_O. A fine code that leaves its range carries into coarse and
-moves back by the coarse step in fine units. That step is measured once after
-reset, at the start of the first calibration, with the integrator at 1 LSB a
-decision. Whole fine steps, one per 32 m = 2 decisions, walk to the balance,
-coarse moves one step, and fine walks back until the decisions change sign
-again. cal_fail is raised and the trim held until reset after 64 outward
-m = 2 samples with coarse and fine at the same end, or when two calibration
-attempts in a row end in loss of lock, or without a lock flag within 512
-m = 1 decisions, before 8 reversals of the m = 2 decisions.
+1.25 ps of N*T_O.
+
+Until calibration converges the half-rate edges land 2|tau| from the ring's
+own edge, so the m = 2 windows can miss. A missed m = 2 window is then an
+m = 2 decision whose sign is the latch's. An early reference reads as a late
+sample and adds injection delay, and a late reference takes it away. Such
+misses do not count toward the two-miss rule. A late miss leaves the ring on
+its own edge, so the m = 1 sample after it has run three periods free. It is
+left out of the integrator, the lock and density counts and the self-test.
+
+A fine code that leaves its range carries into coarse and moves back by the
+coarse step in fine units. That step is measured after reset, at the start
+of the first calibration, with the integrator at 1 LSB a decision. Whole
+fine steps, one per 32 m = 2 decisions, walk to the balance, coarse moves
+one step toward the side with more fine room, and fine walks back until the
+decisions change sign again. The fine range holds 1.3 to 2 coarse steps, so
+from a balance near mid fine this walk can meet the fine end before the
+sign changes. The trim then returns to the balance, the step is taken
+halfway between the steps walked and 48, the longest step that a fine range
+of 1.3 steps allows, and it is measured again at the first carry. That
+carry moves fine back by the guess, and fine then walks one step a block
+from where the carry left it, at the tracking gain, until the decisions
+change sign. With the guess G and k steps walked, a walk that adds to the
+move-back gives G + k - 1 and one that takes from it gives G - k. Because the
+balance lies within a fine step of the end when a carry is due, this finds
+any step up to the whole fine range exactly in the controller testbench.
+
+A calibration attempt starts at each ALIGN and converges after 8 reversals
+of the m = 2 decisions. It fails when loss of lock ends it first, or when
+the lock flag has not risen 1,024 cycles after its start, wherever the
+sequencer stands, and the next attempt then starts at once. cal_fail is
+raised after 64 outward m = 2 samples with coarse and fine at the same end,
+or after two failed attempts in a row. The trim is then held and the loop
+runs at full rate, with no further calibration until reset.
 
 The self-test counts divider edges and m = 1 decisions over 1,024 reference
 cycles. It flags a frequency error when the count is more than 2 edges
@@ -107,7 +139,8 @@ we, rdata), and its registers are listed below.
 =======  ============  =====================================================
 address  register      bits
 =======  ============  =====================================================
-0        CTRL          0 enable, 6:1 N, 7 mode (1 for half rate), 8 cal_en,
+0        CTRL          0 enable, 6:1 N, 7 mode (1 for half rate, full rate
+                       once cal_fail is set), 8 cal_en,
                        9 force_band, 10 force_fine, 11 bist_start (reads 1
                        while the self-test runs), 14:12 tracking gain shift
                        (reset 5, code 7 acts as 6)

@@ -547,3 +547,45 @@ Two edges of detector latency widened the limit cycle
    behavioural run of the loop at 1 LSB a decision showed a limit cycle of 5
    to 6 LSB. The integrator register is now the rising-edge capture, which
    leaves one edge of latency and a limit cycle of about 4 LSB.
+
+ACQUIRE and GEAR steered by an aliased detector
+   After a window miss the ring ran on its own edge and the detector
+   aliased, while ACQUIRE and GEAR took their sign from it alone. With tau at
+   +25 ps a start 80 ps off did not lock at an LSB of 0.08% and took 389
+   cycles at 0.025% (logic bench on the model plant, tt parameters). A set
+   early or late latch now gives the decision's sign in every running state,
+   as it did in FINE, and the two starts lock in 203 and 286 cycles at worst.
+
+Half-rate windows missed before calibration converged
+   Half-rate edges land 2|tau| from the ring's own edge until calibration
+   converges, so with |tau| of 30 to 60 ps the m = 2 windows missed, loss of
+   lock fired 5 to 13 cycles into LOCKED, and every attempt ended in
+   cal_fail (logic bench). Before convergence an m = 2 window miss is now an
+   m = 2 decision with the latch's sign, it does not count toward the
+   two-miss rule, and the m = 1 sample after a late miss is dropped from the
+   integrator and the counts, because the ring ran three periods free before
+   it. Calibration from +-30, +-40 and +-25 ps now ends within 2.1 ps.
+
+Calibration could not fail outside LOCKED
+   Attempts ran only in LOCKED, so offsets of 130 and 150 ps, at which full
+   rate never locks, left the sequencer between ACQUIRE and GEAR without
+   cal_fail (logic bench). An attempt now starts at ALIGN, and a lock
+   time-out of 1,024 cycles from there fails it wherever the sequencer
+   stands. Both offsets now raise cal_fail after 2,341 cycles.
+
+Half rate went on after cal_fail
+   With the trim held, half-rate injection kept missing and the loop went
+   through ALIGN 16 times in 2,048 cycles at 40 ps against a short trim
+   range (logic bench). cal_fail now returns the loop to full rate until
+   reset, and the same case stays locked with no further ALIGN.
+
+Coarse step measured against a fine range too short for it
+   The walk back after the coarse move started from the balance near mid
+   fine and met the fine end after 32 steps, against the lines' 41.6, so each
+   carry moved the injected edge by 8 to 9 ps (logic bench). The fine range
+   holds 1.3 to 2 coarse steps, and a balance near mid fine leaves no second
+   balance a coarse step away. Such a walk now returns to the balance with a
+   guessed step, and the step is measured again at the first carry by a walk
+   from where the carry left fine, which finds steps up to 63 exactly in the
+   controller testbench. The logic bench's carries fell to 3.2, 2.2 and
+   1.4 ps, of which the first comes from the guess.
