@@ -63,28 +63,45 @@ covers each fix, or says which part of the work will cover it.
      - Offset step at most a quarter of the integrator step, with at least
        8 fractional trim bits.
      - The logic steps the trim by 2^-(s+2) fine LSB at tracking shift s,
-       with 8 fractional bits. Model calibration from ±40 ps and the logic
-       bench are pending.
+       with 8 fractional bits. The logic bench on the model plant with tt
+       parameters calibrates from +40 and -40 ps to within 2.10 ps (cases
+       calibrate_plus40, calibrate_minus40). Model calibration at slow and
+       fast is pending.
    * - R6
      - Half-rate bursts tripped the density rules before calibration
        converged.
      - major
      - Only m = 1 decisions feed the density, lock and self-test counts.
      - The logic's own testbench locks in half rate with every m = 2 sample
-       fast (case half_rate). The logic bench over 20 seeds is pending.
+       fast (case half_rate), and keeps the m = 2 window misses before
+       convergence out of the loss-of-lock rule and the m = 1 sample after
+       a late one out of the integrator and the counts (case m2_miss). In
+       the logic bench over 20 seeds at ±40 ps, 17 pass. In three +40 ps
+       seeds the m = 2 windows, 80 ps from the ring's own edge against a
+       late bound of 66 ps, never inject, the ring slips on its own edge,
+       and the density reads 64.5% or too few m = 1 samples come (case
+       lock_entry_40ps).
    * - R7
      - The first capture flip-flop sampled during the bbpd output transition.
      - major
      - Capture first on the falling reference edge.
      - The logic's own testbench checks the capture order. The logic bench
-       with an input-dependent bbpd delay is pending.
+       with the bbpd delay growing to 2.7 ns and the capture insertion at
+       0.2, 0.5 and 0.8 ns calibrates from ±40 and ±25 ps to within 2.10 ps
+       (cases calibrate_plus40, calibrate_minus40, capture_insertion_25ps).
    * - R8
      - Calibration failure was flagged inside the trim range.
      - major
      - One trim accumulator with carry, failure only at a common end.
      - The logic's own testbench raises cal_fail on the 64th outward sample
-       at either common end and holds the trim (case cal_end). The logic
-       bench at ±30, ±60 and ±130 ps is pending.
+       at either common end and holds the trim at full rate (case cal_end).
+       The logic bench converges from ±30 ps (0.64 ps) and -60 ps (1.50 ps).
+       At +60 ps full rate never reaches LOCKED, because its lock point lies
+       6 ps inside the late bound and a 1-LSB ACQUIRE step moves Delta by
+       about 5.6 ps, so GEAR keeps meeting miss pairs, and cal_fail follows
+       two lock time-outs. At ±130 ps cal_fail rises after 2,341 cycles with
+       the trim held, and full rate cannot lock there afterwards (cases
+       calibrate_30ps, calibrate_60ps, calibrate_130ps).
    * - R9
      - Sixteen 7% bands could not span the corners.
      - blocker
@@ -148,7 +165,15 @@ Figures name their run, and all of them come from the schematic.
        in fine LSB, measured at start-up, not to mid scale.
      - The logic's own testbench measures a coarse step of 23 fine units on
        a delay model and carries both ways with that move-back (case trim).
-       The logic bench while locked is pending.
+       Where the walk from the balance meets the fine end, the step is
+       guessed and measured again at the first carry, which finds steps of
+       41 and 63 exactly (case coarse_step). In the logic bench the carries
+       move the injected edge by 3.18, 2.20 and 1.38 ps against a limit of
+       2 ps: the first by the guess of 40 units against about 44. The
+       others come from one measured step serving coarse steps of 27.6 and
+       28.4 ps and both ends of the dtc, whose needs differ by about 1.3
+       units each, and from the offset's drift during the measuring walk
+       (case trim_carries).
    * - S2
      - Calibration compares an m = 1 sample taken with sel closed against an
        m = 2 sample taken with sel open, and the tapped stage sees a
@@ -196,11 +221,16 @@ Figures name their run, and all of them come from the schematic.
        sets cal_fail.
      - major
      - cal_fail is also set, the trim held and retries stopped when two
-       attempts in a row end in window misses or a lock time-out before
-       calibration converges.
+       attempts in a row end in loss of lock or a lock time-out before
+       calibration converges. An attempt starts at ALIGN, its time-out of
+       1,024 cycles counts from there wherever the sequencer stands, and
+       the loop returns to full rate on cal_fail.
      - The logic's own testbench raises cal_fail after two attempts ended
-       by miss pairs or by lock time-outs, and holds the trim (case
-       cal_attempts). The logic bench at 150 and 40 ps is pending.
+       by divider count losses, by lock time-outs in LOCKED or in ACQUIRE,
+       then holds the trim at full rate (case cal_attempts). The logic
+       bench raises cal_fail at 150 ps after 2,341 cycles and at 40 ps
+       against a tenth of the trim range, where the loop then stays locked
+       with no further ALIGN (cases cal_fail_150ps, cal_fail_40ps).
 
 3. Findings on the first loop
 ===============================================================================
@@ -312,7 +342,11 @@ Each finding below names the test or run that covers it.
        in LOCKED.
      - ACQUIRE and GEAR run in the loop bench, and the logic's own
        testbench keeps the loss-of-lock rules quiet outside LOCKED (cases
-       loss_miss, gear_miss). The logic bench on the model is pending.
+       loss_miss, gear_miss). A set window latch gives the sign of the
+       decision in ACQUIRE, GEAR and LOCKED (case latch_sign). The logic
+       bench with the start error over ±80 ps and tau at ±25 ps locks
+       within 203 cycles at an LSB of 0.08% and 286 cycles at 0.025%
+       (cases acquire_lsb_0p08, acquire_lsb_0p025).
    * - W3
      - The lock budget left out capture latency and the DAC filter.
      - major
