@@ -82,9 +82,12 @@ module khoris_ctrl #(
     localparam int BLOCK_SKIP   = 16;
     localparam int BLOCK_LENGTH = 32;
 
-    // calibration attempts and their lock time-out in m = 1 decisions
+    // longest coarse step in fine units, from a fine range of 1.3 steps
+    localparam int STEP_LONGEST = 48;
+
+    // calibration attempts and their lock time-out in cycles from ALIGN
     localparam int CAL_REVERSALS = 8;
-    localparam int LOCK_TIMEOUT  = 8 * 64;
+    localparam int LOCK_TIMEOUT  = 1024;
 
     // self-test window
     localparam int BIST_WINDOW = 1024;
@@ -93,6 +96,9 @@ module khoris_ctrl #(
 
     logic [INTEG_WIDTH-1:0] integ;
     logic                   measuring;
+    logic                   running;
+    logic                   attempt_converged;
+    logic                   cal_fail_flag;
 
     // ---- Reset synchroniser --------------------------------------------------
 
@@ -140,15 +146,34 @@ module khoris_ctrl #(
     logic       capture_m2;
     logic       window_sample;
     logic       window_miss;
+    logic       window_m2;
+    logic       own_edge;
+    logic       decision_m1;
+    logic       decision_q;
 
     assign capture_m1    = injected[1];
     assign capture_m2    = ~injected[1] & injected[2];
     assign window_sample = injected[0];
     assign window_miss   = window_sample & (capture_early | capture_late);
+    assign window_m2     = window_sample & capture_m2;
+
+    // A set latch of an open window outranks the detector, which aliases
+    // once the ring has run on its own edge: early means the ring came late,
+    // late means it came early.
+    assign decision_q = window_miss ? !capture_early : capture_q;
+
+    // A late m = 2 miss leaves the ring on its own edge, so the sample after
+    // it has run three periods free and is no m = 1 decision.
+    assign decision_m1 = capture_m1 & ~own_edge;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) injected <= 3'b000;
-        else        injected <= {injected[1:0], inj_en | released};
+        if (!rst_n) begin
+            injected <= 3'b000;
+            own_edge <= 1'b0;
+        end else begin
+            injected <= {injected[1:0], inj_en | released};
+            own_edge <= running & window_m2 & capture_late & ~capture_early;
+        end
     end
 
     // ---- Register block ------------------------------------------------------
@@ -246,18 +271,23 @@ module khoris_ctrl #(
 
     // ---- Decisions -----------------------------------------------------------
 
-    // A decision reads bbpd_q = 1 as a fast ring. A reversal is an m = 1
-    // decision of the other sign from the m = 1 decision before it.
-    logic       running;
+    // A decision reads 1 as a fast ring. A reversal is an m = 1 decision of
+    // the other sign from the m = 1 decision before it.
     logic       last_valid;
     logic       last_q;
     logic       last_miss;
     logic       reversal;
+    logic       counted_window;
+    logic       counted_miss;
     logic       miss_pair;
 
-    assign running   = (sequence_state == ACQUIRE) || (sequence_state == GEAR) || (sequence_state == LOCKED);
-    assign reversal  = capture_m1 && last_valid && (capture_q != last_q);
-    assign miss_pair = window_miss && last_miss;
+    // An m = 2 window misses by 2|tau| until calibration converges, so it
+    // steers the trim and leaves the loss-of-lock row alone until then.
+    assign running        = (sequence_state == ACQUIRE) || (sequence_state == GEAR) || (sequence_state == LOCKED);
+    assign reversal       = decision_m1 && last_valid && (decision_q != last_q);
+    assign counted_window = window_sample && !(window_m2 && !attempt_converged);
+    assign counted_miss   = counted_window && window_miss;
+    assign miss_pair      = counted_miss && last_miss;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -268,12 +298,12 @@ module khoris_ctrl #(
             last_valid <= 1'b0;
             last_miss  <= 1'b0;
         end else begin
-            if (capture_m1) begin
+            if (decision_m1) begin
                 last_valid <= 1'b1;
-                last_q     <= capture_q;
+                last_q     <= decision_q;
             end
-            if (window_sample)
-                last_miss <= window_miss;
+            if (counted_window)
+                last_miss <= counted_miss;
         end
     end
 
@@ -380,11 +410,11 @@ module khoris_ctrl #(
     logic                   locked_flag;
     logic                   loss_flag;
 
-    assign short_ones_next = capture_m1 && capture_q;
+    assign short_ones_next = decision_m1 && decision_q;
     assign short_total     = ones_short + 7'(short_ones_next);
     assign long_total      = ones_long + 9'(short_ones_next);
-    assign short_end       = (sequence_state == LOCKED) && capture_m1 && (decision_count[5:0] == 6'd63);
-    assign long_end        = (sequence_state == LOCKED) && capture_m1 && (decision_count == 8'd255);
+    assign short_end       = (sequence_state == LOCKED) && decision_m1 && (decision_count[5:0] == 6'd63);
+    assign long_end        = (sequence_state == LOCKED) && decision_m1 && (decision_count == 8'd255);
 
     // 40 to 60% of 64 is 26 to 38 ones, 25 to 75% of 256 is 64 to 192
     assign lock_pass    = short_end && (short_total >= 7'd26) && (short_total <= 7'd38);
@@ -534,7 +564,7 @@ module khoris_ctrl #(
                 check_start    <= div_count;
                 locked_flag    <= 1'b0;
             end else begin
-                if (capture_m1) begin
+                if (decision_m1) begin
                     decision_count <= decision_count + 1'b1;
                     ones_short     <= short_end ? 7'd0 : short_total;
                     ones_long      <= long_end ? 9'd0 : long_total;
@@ -578,7 +608,7 @@ module khoris_ctrl #(
     assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd1);
     assign next_aligning = (next_state == ALIGN)
                         || (next_state == FINE && sequence_state == FINE && !band_step && trial_phase == 2'd0);
-    assign half_rate     = ctrl_mode && (sequence_state == LOCKED);
+    assign half_rate     = ctrl_mode && (sequence_state == LOCKED) && !cal_fail_flag;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -649,8 +679,8 @@ module khoris_ctrl #(
             integ_next = {search_code, FRACTION'(0)};
         else if (next_state == ALIGN && ctrl_force_fine)
             integ_next = {fine_force, FRACTION'(0)};
-        else if (running && capture_m1)
-            integ_next = capture_q ? integ_fast : integ_slow;
+        else if (running && decision_m1)
+            integ_next = decision_q ? integ_fast : integ_slow;
     end
 
     // first-order delta-sigma on the fraction
@@ -676,15 +706,24 @@ module khoris_ctrl #(
     // moves back by coarse_step, the coarse step in fine units, so that the
     // injected edge keeps its place.
     //
-    // coarse_step is measured once after reset, at the start of the first
+    // coarse_step is measured after reset, at the start of the first
     // calibration, with the integrator at 1 LSB. Whole fine steps, one per
     // block of m = 2 decisions, walk to the balance, which the first block
     // of the other sign marks. Coarse then moves one step toward the side
     // with more fine room, and fine walks back one step a block until the
     // blocks change sign again. Both stops lie within a step past the
     // balance, so a walk that runs against the approach has gone one step
-    // too far, and one that runs with it has not. A walk that meets the fine
-    // end takes the steps walked up to it.
+    // too far, and one that runs with it has not.
+    //
+    // The fine range holds only 1.3 to 2 coarse steps, so from a balance
+    // near mid fine the walk can meet the fine end first. That shows only
+    // that the step is longer than the walk. The trim then returns to the
+    // balance, the step is taken halfway between the walk and STEP_LONGEST,
+    // and it is measured again at the first carry, where the balance lies
+    // within a fine step of the end. That walk starts from the fine code
+    // that the carry left and runs over the whole fine range. With the
+    // estimate G and k steps walked, a walk that adds to the move-back
+    // finds G + k - 1, and one that takes from it finds G - k.
     typedef enum logic [1:0] {
         CAL_BALANCE = 2'd0,
         CAL_SETTLE  = 2'd1,
@@ -699,7 +738,7 @@ module khoris_ctrl #(
     logic                  step_measured;
     cal_phase_t            cal_phase;
     logic                  cal_run;
-    logic                  cal_fail_flag;
+    logic                  cal_armed;
     logic [4:0]            block_count;
     logic [4:0]            block_ones;
     logic                  block_end;
@@ -710,6 +749,19 @@ module khoris_ctrl #(
     logic                  walk_end;
     logic                  approach_down;
     logic [5:0]            walk_count;
+    logic [5:0]            walk_start;
+    logic                  step_exact;
+    logic                  carry_walk;
+    logic                  carry_up;
+    logic                  walk_first;
+    logic                  first_end;
+    logic                  end_met;
+    logic                  walk_more;
+    logic [6:0]            step_more;
+    logic [6:0]            step_less;
+    logic [5:0]            step_carry;
+    logic [5:0]            step_guess;
+    logic                  carry_measure;
     logic                  late_sample;
     logic [TRIM_WIDTH+1:0] trim_sum;
     logic [TRIM_WIDTH+1:0] trim_delta;
@@ -728,25 +780,36 @@ module khoris_ctrl #(
     logic [6:0]            outward_count;
     logic                  end_fail;
     logic                  attempt_active;
-    logic                  attempt_converged;
     logic [3:0]            attempt_reversals;
     logic                  attempt_last_valid;
     logic                  attempt_last;
     logic [9:0]            attempt_timer;
     logic                  attempt_failures;
+    logic                  attempt_timeout;
     logic                  attempt_fail;
     logic                  attempt_reversal;
 
     assign cal_run     = (sequence_state == LOCKED) && ctrl_mode && ctrl_cal_en && !cal_fail_flag;
-    assign measuring   = cal_run && !step_measured;
-    assign late_sample = !capture_q;
+    assign measuring   = cal_run && (cal_phase != CAL_TRACK) && !carry_walk;
+    assign late_sample = !decision_q;
 
     assign trim_code = trim_fine[TRIM_WIDTH-1:TRIM_FRACTION];
     assign walk_end  = walk_down ? (trim_code == 6'd0) : (trim_code == 6'd63);
+    assign first_end = block_down ? (trim_code == 6'd0) : (trim_code == 6'd63);
+    assign end_met   = walk_end && (block_down == walk_down);
+
+    // the step found by a walk after a carry, and the guess after a short one
+    assign walk_more  = (walk_down == carry_up);
+    assign step_more  = 7'(coarse_step) + 7'(walk_count) - 7'd1;
+    assign step_less  = 7'(coarse_step) - 7'(walk_count);
+    assign step_carry = walk_more ? ((step_more > 7'd63) ? 6'd63 : step_more[5:0])
+                                  : ((step_less[6] || step_less == 7'd0) ? 6'd1 : step_less[5:0]);
+    assign step_guess = (walk_count >= 6'(STEP_LONGEST)) ? walk_count + 1'b1
+                                                        : 6'((7'(walk_count) + 7'(STEP_LONGEST)) >> 1);
 
     // blocks of m = 2 decisions
     assign block_end  = cal_run && capture_m2 && (block_count == 5'(BLOCK_LENGTH - 1));
-    assign block_down = (block_ones + 5'(capture_q)) >= 5'd8;
+    assign block_down = (block_ones + 5'(decision_q)) >= 5'd8;
 
     // one whole fine step a block while measuring, a fraction a decision after
     always_comb begin
@@ -760,7 +823,7 @@ module khoris_ctrl #(
                     trim_up    = !block_down;
                     trim_whole = 1'b1;
                 end
-                CAL_WALK: if (block_end && block_down == walk_down && !walk_end) begin
+                CAL_WALK: if (block_end && (walk_first ? !first_end : (block_down == walk_down && !walk_end))) begin
                     trim_move  = 1'b1;
                     trim_up    = !block_down;
                     trim_whole = 1'b1;
@@ -787,6 +850,9 @@ module khoris_ctrl #(
     // carry into coarse with the fine move-back, or saturate at the ends
     assign trim_borrow = trim_sum[TRIM_WIDTH+1];
     assign trim_carry  = trim_sum[TRIM_WIDTH];
+
+    assign carry_measure = cal_phase == CAL_TRACK && !step_exact && trim_move
+                        && ((trim_carry && !trim_borrow && trim_coarse != 4'd15) || (trim_borrow && trim_coarse != 4'd0));
     assign trim_down   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
     assign trim_back   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
 
@@ -811,13 +877,16 @@ module khoris_ctrl #(
         end
     end
 
-    // An attempt converges after CAL_REVERSALS reversals of the m = 2
-    // decisions. It fails when loss of lock ends it first, or when the lock
-    // flag is not raised within LOCK_TIMEOUT m = 1 decisions of its start.
-    assign attempt_reversal = cal_run && capture_m2 && attempt_last_valid && (capture_q != attempt_last);
+    // An attempt starts at ALIGN and converges after CAL_REVERSALS reversals
+    // of the m = 2 decisions. It fails when loss of lock ends it first, or
+    // when the lock flag has not risen LOCK_TIMEOUT cycles after its start,
+    // wherever the sequencer stands then. A loop that never reaches LOCKED
+    // must fail in this way, and the next attempt starts at the time-out.
+    assign cal_armed        = ctrl_mode && ctrl_cal_en && !cal_fail_flag;
+    assign attempt_reversal = cal_run && capture_m2 && attempt_last_valid && (decision_q != attempt_last);
+    assign attempt_timeout  = !locked_flag && attempt_timer == 10'(LOCK_TIMEOUT - 1);
     assign attempt_fail     = attempt_active && !attempt_converged
-                           && ((sequence_state == LOCKED && loss)
-                               || (cal_run && !locked_flag && capture_m1 && attempt_timer == 10'(LOCK_TIMEOUT - 1)));
+                           && ((sequence_state == LOCKED && loss) || attempt_timeout);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -834,6 +903,11 @@ module khoris_ctrl #(
             walk_down          <= 1'b0;
             approach_down      <= 1'b0;
             walk_count         <= 6'd0;
+            walk_start         <= 6'd0;
+            step_exact         <= 1'b0;
+            carry_walk         <= 1'b0;
+            carry_up           <= 1'b0;
+            walk_first         <= 1'b0;
             outward_count      <= 7'd0;
             attempt_active     <= 1'b0;
             attempt_converged  <= 1'b0;
@@ -864,11 +938,14 @@ module khoris_ctrl #(
             if (!cal_run) begin
                 block_count <= 5'd0;
                 block_ones  <= 5'd0;
+            end else if (carry_measure) begin
+                block_count <= 5'd0;
+                block_ones  <= 5'd0;
             end else if (capture_m2) begin
                 block_count <= block_count + 1'b1;
                 if (block_end)
                     block_ones <= 5'd0;
-                else if (block_count >= 5'(BLOCK_SKIP) && capture_q)
+                else if (block_count >= 5'(BLOCK_SKIP) && decision_q)
                     block_ones <= block_ones + 1'b1;
             end
 
@@ -883,6 +960,9 @@ module khoris_ctrl #(
                     CAL_BALANCE: if (block_valid && block_down != block_last) begin
                         // coarse toward more delay when fine has room to walk down
                         walk_count    <= 6'd0;
+                        walk_start    <= trim_code;
+                        carry_walk    <= 1'b0;
+                        walk_first    <= 1'b0;
                         approach_down <= block_last;
                         cal_phase     <= CAL_SETTLE;
                         walk_down  <= (trim_fine[TRIM_WIDTH-1] || trim_coarse == 4'd0) && trim_coarse != 4'd15;
@@ -891,39 +971,73 @@ module khoris_ctrl #(
                     end
                     CAL_SETTLE:
                         cal_phase <= CAL_WALK;
-                    CAL_WALK: begin
+                    CAL_WALK: if (walk_first) begin
+                        // the first block after a carry sets the direction
+                        walk_first <= 1'b0;
+                        walk_down  <= block_down;
+                        walk_count <= 6'd1;
+                        if (first_end) begin
+                            coarse_step <= (block_down == carry_up) ? 6'd63 : 6'd1;
+                            step_exact  <= 1'b1;
+                            cal_phase   <= CAL_TRACK;
+                        end
+                    end else if (carry_walk) begin
                         if (block_down != walk_down || walk_end) begin
-                            if (walk_end || walk_down == approach_down || walk_count < 6'd2)
-                                coarse_step <= (walk_count == 6'd0) ? 6'd1 : walk_count;
-                            else
-                                coarse_step <= walk_count - 1'b1;
-                            step_measured <= 1'b1;
-                            cal_phase     <= CAL_TRACK;
+                            coarse_step <= end_met ? (walk_more ? 6'd63 : 6'd1) : step_carry;
+                            step_exact  <= 1'b1;
+                            cal_phase   <= CAL_TRACK;
                         end else
                             walk_count <= walk_count + 1'b1;
-                    end
+                    end else if (end_met) begin
+                        // back to the balance with a guess
+                        trim_coarse   <= walk_down ? trim_coarse - 1'b1 : trim_coarse + 1'b1;
+                        trim_fine     <= {walk_start, TRIM_FRACTION'(0)};
+                        coarse_step   <= step_guess;
+                        step_measured <= 1'b1;
+                        cal_phase     <= CAL_TRACK;
+                    end else if (block_down != walk_down) begin
+                        if (walk_down == approach_down || walk_count < 6'd2)
+                            coarse_step <= (walk_count == 6'd0) ? 6'd1 : walk_count;
+                        else
+                            coarse_step <= walk_count - 1'b1;
+                        step_measured <= 1'b1;
+                        step_exact    <= 1'b1;
+                        cal_phase     <= CAL_TRACK;
+                    end else
+                        walk_count <= walk_count + 1'b1;
                     default: ;
                 endcase
             end
 
+            // a carry with a guessed step starts its measurement
+            if (cal_run && carry_measure) begin
+                carry_walk <= 1'b1;
+                carry_up   <= !trim_borrow;
+                walk_first <= 1'b1;
+                walk_count <= 6'd0;
+                cal_phase  <= CAL_SETTLE;
+            end
+
             // attempts
-            if (attempt_fail) begin
-                attempt_active   <= 1'b0;
-                attempt_failures <= 1'b1;
-                if (attempt_failures)
-                    cal_fail_flag <= 1'b1;
-            end else if (cal_run && !attempt_active) begin
+            if (!cal_armed || sequence_state == RESET)
+                attempt_active <= 1'b0;
+            else if (sequence_state == ALIGN) begin
                 attempt_active     <= 1'b1;
                 attempt_converged  <= 1'b0;
                 attempt_reversals  <= 4'd0;
                 attempt_last_valid <= 1'b0;
                 attempt_timer      <= 10'd0;
-            end else if (cal_run) begin
-                if (capture_m1 && !locked_flag && attempt_timer != 10'(LOCK_TIMEOUT - 1))
+            end else if (attempt_fail) begin
+                attempt_active     <= !(sequence_state == LOCKED && loss);
+                attempt_reversals  <= 4'd0;
+                attempt_last_valid <= 1'b0;
+                attempt_timer      <= 10'd0;
+            end else if (attempt_active) begin
+                if (!locked_flag && attempt_timer != 10'(LOCK_TIMEOUT - 1))
                     attempt_timer <= attempt_timer + 1'b1;
-                if (capture_m2 && cal_phase == CAL_TRACK) begin
+                if (cal_run && capture_m2 && cal_phase == CAL_TRACK) begin
                     attempt_last_valid <= 1'b1;
-                    attempt_last       <= capture_q;
+                    attempt_last       <= decision_q;
                 end
                 if (attempt_reversal && cal_phase == CAL_TRACK && !attempt_converged) begin
                     attempt_reversals <= attempt_reversals + 1'b1;
@@ -932,8 +1046,12 @@ module khoris_ctrl #(
                         attempt_failures  <= 1'b0;
                     end
                 end
-            end else if (sequence_state != LOCKED && attempt_converged)
-                attempt_active <= 1'b0;
+            end
+            if (attempt_fail) begin
+                attempt_failures <= 1'b1;
+                if (attempt_failures)
+                    cal_fail_flag <= 1'b1;
+            end
         end
     end
 
@@ -978,8 +1096,8 @@ module khoris_ctrl #(
     logic [COUNT_WIDTH-1:0] bist_edges;
     logic                   bist_end;
 
-    assign bist_decisions_next = bist_decisions + 11'(capture_m1);
-    assign bist_ones_next      = bist_ones + 11'(capture_m1 && capture_q);
+    assign bist_decisions_next = bist_decisions + 11'(decision_m1);
+    assign bist_ones_next      = bist_ones + 11'(decision_m1 && capture_q);
     assign bist_edges          = div_count - bist_start_count;
     assign bist_end            = bist_running && (bist_timer == 10'(BIST_WINDOW - 1));
 
