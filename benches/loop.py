@@ -11,21 +11,27 @@
 import dataclasses
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris import loopdeck                      # noqa: E402
+from khoris.blocks import measure_parameters     # noqa: E402
 from khoris.loopbench import (DIVIDER_NOMINAL, RING_NOMINAL, START_OFFSET_LSB, TRACKING_SHIFT,   # noqa: E402
-                              child_cpu, fit_models, free_run, lock_code, loop_lock_point, mean_offset,
-                              report, run_loop, settling_figures, transistor_figures, trim_coarse)
+                              child_cpu, compare_with_model, fit_models, free_run, lock_code, loop_lock_point,
+                              mean_offset, report, run_loop, settling_figures, transistor_figures, trim_coarse)
 from khoris.ring import lock_point, pick_band    # noqa: E402
 from khoris.spice import corner                  # noqa: E402
-from khoris.waveform import LostEdgeError        # noqa: E402
+from khoris.model.parameters import ParameterError   # noqa: E402
+from khoris.waveform import LostEdgeError, WaveformError   # noqa: E402
 
 TARGET = loopdeck.RATIO / loopdeck.REF_PERIOD
 
+# The block measurements for the model run beside the ring bench and the
+# free-running runs on one process, so the bench stays within three.
+BLOCK_WORKERS = 1
 
 
 def transistor_run(setup, cells, code, top, folder):
@@ -34,7 +40,8 @@ def transistor_run(setup, cells, code, top, folder):
     trial = dataclasses.replace(setup, fine_start=code + START_OFFSET_LSB, cycles=loopdeck.TRANSISTOR_CYCLES,
                                 step_cycle=None)
     cpu = run_loop(folder, trial, cells, "KHORIS loop, whole transistor deck", top)
-    return transistor_figures(folder, trial, code, cpu)
+    result, reasons, trajectory = transistor_figures(folder, trial, code, cpu)
+    return result, reasons, trajectory, trial
 
 
 def settling_run(setup, cells, runs, code, folder):
@@ -99,9 +106,24 @@ def full_run(setup, cells, code, delta_per_lsb, top, folder):
     report({f"full_{name}": value for name, value in result.items()}, [f"full run: {reason}" for reason in reasons])
 
 
+def block_parameters(where, folder):
+    """The model's parameters from the block benches at the corner, with the
+    CPU seconds of their own runs and the wall seconds they took."""
+    started = time.monotonic()
+    params = measure_parameters(where, folder, workers=BLOCK_WORKERS)
+    return params, sum(run.cpu_s for run in params.runs), time.monotonic() - started
+
+
 def main():
+    started = time.monotonic()
     where = corner()
     folder = where["folder"]
+
+    # make loop-full runs the whole deck through instead, without the model
+    full = os.environ.get("KHORIS_LOOP_FULL") == "1"
+    blocks_pool = ThreadPoolExecutor(1)
+    blocks = None if full else blocks_pool.submit(block_parameters, where, folder / "blocks")
+
     # band and first guess from the ring alone
     band = pick_band(TARGET, where, folder / "ring")
     guess, _ = lock_point(band, TARGET, where, folder / "ring")
@@ -118,15 +140,21 @@ def main():
     code = lock_code(runs, gain, trimmed)
     setup = dataclasses.replace(setup, coarse=coarse)
 
-    # make loop-full runs the whole deck through instead
-    if os.environ.get("KHORIS_LOOP_FULL") == "1":
+    if full:
         full_run(setup, cells, code, delta_per_lsb, top, folder / "full")
         return
+
+    # The block measurements end before the loop runs start, so that no more
+    # than three ngspice processes run at once. A failed measurement or
+    # comparison stops the bench once the loop figures are printed.
+    failure = blocks.exception()
+    params, blocks_cpu, blocks_wall = blocks.result() if failure is None else (None, 0.0, 0.0)
+    blocks_pool.shutdown()
 
     with ThreadPoolExecutor(2) as pool:
         transistor = pool.submit(transistor_run, setup, cells, code, top, folder / "transistor")
         settling = pool.submit(settling_run, setup, cells, runs, code, folder / "settling")
-        transistor, transistor_reasons = transistor.result()
+        transistor, transistor_reasons, (codes, errors), trial = transistor.result()
         settling, settling_reasons = settling.result()
 
     result = {
@@ -145,9 +173,26 @@ def main():
     }
     result |= {f"settling_{name}": value for name, value in settling.items()}
     result |= {f"transistor_{name}": value for name, value in transistor.items()}
+    reasons = ([f"settling run: {reason}" for reason in settling_reasons]
+               + [f"transistor run: {reason}" for reason in transistor_reasons])
+
+    # the model from the transistor run's start, beside its figures
+    if params is not None:
+        model_started = time.process_time()
+        try:
+            agreement, model = compare_with_model(params, trial, codes, errors, code)
+            result |= agreement | model
+        except (ParameterError, WaveformError) as error:
+            failure = error
+        result["model_cpu_s"] = time.process_time() - model_started
+        result |= {"blocks_cpu_s": blocks_cpu, "blocks_wall_s": blocks_wall}
+
+    result["cycles"] = loopdeck.SETTLING_CYCLES + loopdeck.TRANSISTOR_CYCLES
     result["cpu_s"] = child_cpu()
-    report(result, [f"settling run: {reason}" for reason in settling_reasons]
-           + [f"transistor run: {reason}" for reason in transistor_reasons])
+    result["wall_s"] = time.monotonic() - started
+    report(result, reasons)
+    if failure is not None:
+        raise SystemExit(f"no settle_error_pct: {failure}")
 
 
 if __name__ == "__main__":

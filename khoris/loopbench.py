@@ -13,7 +13,10 @@ import numpy as np
 
 from . import loopdeck
 from .divider import delay_after
-from .lock import Cycle, judge, judge_start
+from .lock import SETTLE_CYCLES, Cycle, judge, judge_start, right_way
+from .model.analysis import delta_per_lsb, settle_error_pct
+from .model.control import TRIM_FRACTION_BITS, Controller
+from .model.plant import Plant
 from .spice import ROOT, SimulationError, run, run_timed
 from .waveform import WaveformError, crossings, mean_period, mean_power, nearest_offsets, read_table
 
@@ -28,16 +31,21 @@ RTL = [ROOT / "rtl/khoris_cosim.sv", ROOT / "rtl/khoris_ctrl.sv"]
 
 # ---- Logic image -------------------------------------------------------------
 
+def logic_presets(setup):
+    """Parameters of the cosimulation wrapper for this run."""
+    return {"FINE_PRESET": setup.fine_start, "BAND_PRESET": setup.band, "COARSE_PRESET": setup.coarse,
+            "TRIM_FINE_PRESET": setup.trim_fine, "GAIN_SHIFT": setup.gain_shift,
+            "RESET_CYCLES": loopdeck.RESET_CYCLES}
+
+
 def build_logic(folder, setup):
     """The cosimulation image with this run's presets."""
-    presets = {"FINE_PRESET": setup.fine_start, "BAND_PRESET": setup.band, "COARSE_PRESET": setup.coarse,
-               "TRIM_FINE_PRESET": setup.trim_fine, "GAIN_SHIFT": setup.gain_shift,
-               "GEAR_HITS": loopdeck.GEAR_HITS, "RESET_CYCLES": loopdeck.RESET_CYCLES}
-    image = folder / "khoris_cosim.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image)] + [f"-Pkhoris_cosim.{name}={value}" for name, value in presets.items()]
+    image = Path(folder) / "khoris_cosim.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image)]
+    command += [f"-Pkhoris_cosim.{name}={value}" for name, value in logic_presets(setup).items()]
     done = subprocess.run(command + [str(path) for path in RTL], capture_output=True, text=True)
     if done.returncode != 0 or not image.is_file():
-        raise SimulationError(f"iverilog failed: {done.stderr.strip()[:300]}")
+        raise SimulationError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:300]}")
     return image
 
 
@@ -350,13 +358,84 @@ def settling_figures(folder, setup, lock_point, delta_per_lsb, cpu):
 
 def transistor_figures(folder, setup, lock_point, cpu):
     """Count and sign of the correction over the injected cycles of the
-    transistor run, from the first injected edge to the end."""
+    transistor run, from the first injected edge to the end. Also returns
+    the fine codes in force over those cycles and the injected-edge errors
+    in seconds from the second injected edge on, for the comparison with
+    the model."""
     time, columns, codes, _, ref_edges, injected, window = run_data(folder, setup, loopdeck.FIRST_INJECTED)
     verdict = judge_start(codes, injected, crossings(time, columns["ring"]), crossings(time, columns["out"]),
                           loopdeck.RATIO, loopdeck.REF_PERIOD, setup.fine_start, lock_point)
     result = verdict.figures()
     result |= common(time, columns, setup, ref_edges, window, cpu)
-    return result, verdict.reasons
+    return result, verdict.reasons, (codes, [error * 1e-12 for error in verdict.error_ps])
+
+
+# ---- Comparison with the model -----------------------------------------------
+
+# The first injected edge restarts the ring, and the ring's first period from
+# standing is longer by its restart lag, which the model does not have. The
+# model's path offset is matched to the error at the second edge after the
+# restart instead, where the start code is still in force, and both runs are
+# compared from that edge on. The end of a curve is the mean of its last
+# SETTLE_CYCLES values, the cycles that give fine_final.
+COMPARE_FROM = 2
+
+
+def model_run(params, setup, start_error, cycles):
+    """The phase-domain model from ALIGN at the setup's codes, noise off as in
+    a transient run, with its path offset set so that its first injected-edge
+    error is start_error. Returns the fine code issued at each of the first
+    cycles edges after the restart, and the injected-edge error at each."""
+    plant = Plant(params, loopdeck.RATIO, noise=False, fine_start=setup.fine_start)
+    controller = Controller(params, loopdeck.RATIO, tracking_shift=setup.gain_shift)
+    controller.band, controller.fine, controller.coarse = setup.band, setup.fine_start, setup.coarse
+    controller.trim = setup.trim_fine << TRIM_FRACTION_BITS
+    delta = loopdeck.RATIO / plant.ring_frequency(setup.band, setup.fine_start) - params.ref_period_s
+    plant.tau_override_s = start_error - delta - plant.trim_delay(setup.coarse, setup.trim_fine)
+    controller.enter("ALIGN")
+
+    codes = controller.start()
+    fine, errors = [], []
+    while len(fine) < cycles:
+        held = codes.hold
+        sample = plant.cycle(codes)
+        codes = controller.step(sample)
+        if not held:
+            fine.append(codes.fine)
+            errors.append(sample.e_s)
+    return fine, errors
+
+
+def compare_with_model(params, setup, codes, errors, lock_point):
+    """settle_error_pct of the fine code and of the injected-edge error, the
+    worse of the two, and the model's own figures, for the transistor run's
+    codes (from the first injected edge) and injected-edge errors in seconds
+    (from the second)."""
+    if len(codes) != len(errors) + 1:
+        raise WaveformError(f"{len(codes)} codes and {len(errors)} injected-edge errors do not pair up")
+    if len(errors) <= COMPARE_FROM + SETTLE_CYCLES:
+        raise WaveformError(f"{len(errors)} injected-edge errors are too few to compare")
+    if not all(np.isfinite(errors)):
+        raise WaveformError("an injected-edge error is not a number")
+    start = COMPARE_FROM - 1
+    fine, error = model_run(params, setup, errors[start], len(errors))
+    transistor_fine, transistor_error = codes[COMPARE_FROM:], errors[start:]
+    fine, error = fine[start:], error[start:]
+    parts = {
+        "settle_error_fine_pct": settle_error_pct(fine, transistor_fine, tail=SETTLE_CYCLES),
+        "settle_error_edge_pct": settle_error_pct(error, transistor_error, tail=SETTLE_CYCLES),
+    }
+    final = float(np.mean(fine[-SETTLE_CYCLES:]))
+    model = {
+        "model_fine_start":      setup.fine_start,
+        "model_fine_final":      final,
+        "model_right_sign":      right_way(setup.fine_start, final, lock_point),
+        "model_error_start_ps":  error[0] * 1e12,
+        "model_error_last_ps":   error[-1] * 1e12,
+        "model_delta_per_lsb_ps": delta_per_lsb(params, loopdeck.RATIO, setup.band, setup.fine_start) * 1e12,
+        "model_cycles":          len(error),
+    }
+    return {"settle_error_pct": max(parts.values())} | parts, model
 
 
 # ---- Run ---------------------------------------------------------------------

@@ -13,19 +13,22 @@ REF_EDGE     = 250e-12      # 0 to 100 %, so 200 ps from 10 to 90 %
 RATIO        = 32
 RAMP         = 2e-9         # supplies from zero
 FIRST_EDGE   = 4e-9
-RESET_CYCLES = 1
+RESET_CYCLES = 1            # edges after the reset release before the wrapper's CTRL write
 WINDOW       = 8            # cycles judged at the end of the settling run
 PHASE_STEP   = 50e-12
 MAX_STEP     = 5e-12        # 60 steps a ring cycle; edges get finer steps from the error control
-GEAR_HITS    = 8            # window hits in a row that end ACQUIRE, and that halve the gain in GEAR
 
-# Reference edges after the first. The logic holds RESET for two edges and
-# ALIGN for one, and injects from the fourth edge (index 3). The settling run
-# then needs 8 hits at 1 LSB a decision, 8 at 1/2 and a few to settle before
-# the phase step, which opens the last eight cycles. The transistor run
-# injects over its last ten cycles, with no phase step.
-FIRST_INJECTED  = 3
-SETTLING_CYCLES = 30
+# Reference edges count from 0. The controller's reset synchroniser takes
+# edges 0 and 1, and the wrapper writes CTRL on edge RESET_CYCLES + 1, which
+# starts ALIGN. The next edge ends ALIGN and restarts the ring (index 3), and
+# injection runs from the edge after it. ACQUIRE ends on the fourth reversal
+# of the m = 1 decisions and GEAR halves the gain after every two more, so
+# from 8 LSB off the settling run needs about 8 decisions to arrive and 8
+# reversals to reach the tracking gain before the phase step, which opens
+# the last eight cycles. The transistor run injects over its last ten
+# cycles, with no phase step.
+FIRST_INJECTED    = RESET_CYCLES + 2
+SETTLING_CYCLES   = 30
 TRANSISTOR_CYCLES = FIRST_INJECTED + 10
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

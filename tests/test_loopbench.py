@@ -3,15 +3,19 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from khoris import loopdeck
-from khoris.loopbench import (DIVIDER_NOMINAL, RING_NOMINAL, FreeRun, clock_delay, fit_models, line, lock_code,
-                              loop_lock_point, trim_coarse)
-from khoris.spice import SimulationError
+from khoris import loopbench, loopdeck
+from khoris.loopbench import (DIVIDER_NOMINAL, RING_NOMINAL, RTL, TRACKING_SHIFT, FreeRun, build_logic, clock_delay,
+                              compare_with_model, fit_models, line, lock_code, logic_presets, loop_lock_point,
+                              model_run, read_log, trim_coarse)
+from khoris.model.parameters import Parameters
+from khoris.spice import ROOT, SimulationError
 from khoris.waveform import WaveformError
 
 TARGET = loopdeck.RATIO / loopdeck.REF_PERIOD
@@ -200,3 +204,127 @@ def test_the_fitted_instance_takes_its_parameters():
 def test_a_missing_or_repeated_instance_raises(text):
     with pytest.raises(ValueError):
         loopdeck.fit_instance(text, "Xring", "mring", {})
+
+
+# ---- Logic image and its start -----------------------------------------------
+
+START = ROOT / "tests/cases/loop_start.sv"
+BENCH_SETUP = dataclasses.replace(SETUP, gain_shift=TRACKING_SHIFT)
+ALIGN, ACQUIRE = 4, 5
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def test_the_logic_image_builds_with_the_bench_presets(tmp_path):
+    tool("iverilog")
+    assert build_logic(tmp_path, BENCH_SETUP).is_file()
+
+
+def test_a_wrapper_parameter_that_is_gone_fails_the_build(tmp_path, monkeypatch):
+    tool("iverilog")
+    monkeypatch.setattr(loopbench, "logic_presets", lambda setup: {"GEAR_HITS": 8})
+    with pytest.raises(SimulationError):
+        build_logic(tmp_path, BENCH_SETUP)
+
+
+@pytest.fixture(scope="module")
+def start_log(tmp_path_factory):
+    """Edge log of the wrapper started with the bench's presets."""
+    folder = tmp_path_factory.mktemp("loop_start")
+    image = folder / "loop_start.vvp"
+    command = [tool("iverilog"), "-g2012", "-o", str(image)]
+    command += [f"-Ploop_start.{name}={value}" for name, value in logic_presets(BENCH_SETUP).items()]
+    done = subprocess.run(command + [str(START)] + [str(path) for path in RTL], capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    done = subprocess.run([tool("vvp"), "-n", str(image), "+ctrl_log+start.log"], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+    if done.returncode != 0:
+        pytest.fail(f"vvp failed:\n{done.stdout}{done.stderr}")
+    return read_log(folder / "start.log")
+
+
+def test_align_takes_the_edge_before_the_restart_edge(start_log):
+    states = [cycle.state for cycle in start_log]
+    restart = loopdeck.FIRST_INJECTED
+    assert states[:restart - 1] == [0] * (restart - 1)
+    assert states[restart - 1] == ALIGN
+    assert states[restart] == ACQUIRE
+
+
+def test_the_first_decision_lands_two_edges_after_the_restart_edge(start_log):
+    """The detector reads fast throughout, so the code falls by 1 LSB at each
+    decision from the first, which is about the edge after the restart."""
+    first = loopdeck.FIRST_INJECTED + 2
+    assert [cycle.m1 for cycle in start_log].index(True) == first
+    fine = [cycle.fine for cycle in start_log]
+    assert fine[:first] == [BENCH_SETUP.fine_start] * first
+    assert fine[first:first + 3] == [BENCH_SETUP.fine_start - step for step in (1, 2, 3)]
+
+
+# ---- Comparison with the model -----------------------------------------------
+
+PARAMS      = Parameters.load(ROOT / "tests/cases/model/tt.json")
+MODEL_SETUP = loopdeck.Setup(1.2, 2.5, 417, 12, gain_shift=TRACKING_SHIFT, cycles=loopdeck.TRANSISTOR_CYCLES,
+                             step_cycle=None)
+EARLY       = -40e-12
+
+
+def made_by_model(start_error, lag, cycles=9):
+    """A transistor run that the model made itself: codes from the restart
+    edge, errors from the edge after it, the first late by a restart lag."""
+    fine, errors = model_run(PARAMS, MODEL_SETUP, start_error, cycles)
+    return [MODEL_SETUP.fine_start] + fine, [errors[0] + lag] + errors[1:]
+
+
+@pytest.mark.parametrize("lag", [0.0, 70e-12, -30e-12])
+def test_a_run_that_the_model_made_agrees_whatever_its_restart_lag(lag):
+    codes, errors = made_by_model(EARLY, lag)
+    agreement, model = compare_with_model(PARAMS, MODEL_SETUP, codes, errors, 409)
+    assert agreement == pytest.approx({"settle_error_pct": 0.0, "settle_error_fine_pct": 0.0,
+                                       "settle_error_edge_pct": 0.0}, abs=1e-9)
+    assert model["model_error_start_ps"] == pytest.approx(errors[1] * 1e12)
+    assert model["model_cycles"] == 8
+
+
+@pytest.mark.parametrize("start_error, lock_point", [(EARLY, 409), (-EARLY, 425)])
+def test_the_model_corrects_toward_the_side_its_start_error_gives(start_error, lock_point):
+    codes, errors = made_by_model(start_error, 0.0)
+    _, model = compare_with_model(PARAMS, MODEL_SETUP, codes, errors, lock_point)
+    assert np.sign(model["model_fine_final"] - MODEL_SETUP.fine_start) == np.sign(start_error)
+    assert model["model_right_sign"] == 1
+
+
+def test_a_code_that_stood_for_four_cycles_gives_the_known_fine_error():
+    """The model's code falls 1 LSB a cycle, 416 to 409 over the eight
+    compared edges, so normalised to the mean of its last four it runs
+    (5.5 - i) / 5.5. A transistor code standing at 417 for four edges and at
+    416 for four normalises to 1 then 0, and the worst difference is
+    1 - 2.5 / 5.5 at the fourth edge."""
+    codes, errors = made_by_model(EARLY, 0.0)
+    assert codes[2:] == list(range(416, 408, -1))
+    codes[2:] = [417] * 4 + [416] * 4
+    agreement, _ = compare_with_model(PARAMS, MODEL_SETUP, codes, errors, 409)
+    assert agreement["settle_error_fine_pct"] == pytest.approx(100 * (1 - 2.5 / 5.5))
+    assert agreement["settle_error_edge_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert agreement["settle_error_pct"] == agreement["settle_error_fine_pct"]
+
+
+@pytest.mark.parametrize("change", ["codes", "errors", "short", "nan"])
+def test_a_garbled_transistor_run_raises(change):
+    codes, errors = made_by_model(EARLY, 0.0)
+    if change == "codes":
+        codes = codes[:-1]
+    elif change == "errors":
+        errors = errors + [errors[-1]]
+    elif change == "short":
+        codes, errors = codes[:6], errors[:5]
+    else:
+        errors[4] = float("nan")
+    with pytest.raises(WaveformError):
+        compare_with_model(PARAMS, MODEL_SETUP, codes, errors, 409)
