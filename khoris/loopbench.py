@@ -372,38 +372,50 @@ def transistor_figures(folder, setup, lock_point, cpu):
 
 # ---- Comparison with the model -----------------------------------------------
 
-# The first injected edge restarts the ring, and the ring's first period from
-# standing is longer by its restart lag, which the model does not have. The
-# model's path offset is matched to the error at the second edge after the
-# restart instead, where the start code is still in force, and both runs are
-# compared from that edge on. The end of a curve is the mean of its last
-# SETTLE_CYCLES values, the cycles that give fine_final.
+# The bench's injected-edge error is the ring's own edge against the
+# reference at the multiplexer, the model's x, and the detector adds the path
+# offset to it. The model keeps its own path offset from the block benches,
+# and its ring is scaled so that its first error equals the transistor run's.
+# The first injected edge restarts the ring, whose first period from standing
+# is longer by its restart lag, which the model does not have, so the start
+# is taken at the second edge after the restart, where the start code is
+# still in force, and both runs are compared from that edge on. The end of a
+# curve is the mean of its last SETTLE_CYCLES values, as for fine_final.
 COMPARE_FROM = 2
+
+
+@dataclasses.dataclass
+class ModelRun:
+    fine: list                  # code issued at each edge after the restart
+    error: list                 # x at each of those edges, s
+    ring_shift_pct: float       # scale of the model's ring that gives the start error
+    path_offset: float          # the model's path offset at the first edge, s
 
 
 def model_run(params, setup, start_error, cycles):
     """The phase-domain model from ALIGN at the setup's codes, noise off as in
-    a transient run, with its path offset set so that its first injected-edge
-    error is start_error. Returns the fine code issued at each of the first
-    cycles edges after the restart, and the injected-edge error at each."""
-    plant = Plant(params, loopdeck.RATIO, noise=False, fine_start=setup.fine_start)
+    a transient run, over cycles edges after the restart, with its ring
+    scaled so that the first error is start_error."""
+    table = Plant(params, loopdeck.RATIO).ring_frequency(setup.band, setup.fine_start)
+    shift = (loopdeck.RATIO / (params.ref_period_s + start_error) / table - 1) * 100
+    plant = Plant(params, loopdeck.RATIO, noise=False, fine_start=setup.fine_start, band_shift_pct=shift)
     controller = Controller(params, loopdeck.RATIO, tracking_shift=setup.gain_shift)
     controller.band, controller.fine, controller.coarse = setup.band, setup.fine_start, setup.coarse
     controller.trim = setup.trim_fine << TRIM_FRACTION_BITS
-    delta = loopdeck.RATIO / plant.ring_frequency(setup.band, setup.fine_start) - params.ref_period_s
-    plant.tau_override_s = start_error - delta - plant.trim_delay(setup.coarse, setup.trim_fine)
     controller.enter("ALIGN")
 
     codes = controller.start()
-    fine, errors = [], []
-    while len(fine) < cycles:
+    found = ModelRun([], [], shift, None)
+    while len(found.fine) < cycles:
         held = codes.hold
         sample = plant.cycle(codes)
         codes = controller.step(sample)
         if not held:
-            fine.append(codes.fine)
-            errors.append(sample.e_s)
-    return fine, errors
+            found.fine.append(codes.fine)
+            found.error.append(sample.e_s - sample.tau_s)
+            if found.path_offset is None:
+                found.path_offset = sample.tau_s
+    return found
 
 
 def compare_with_model(params, setup, codes, errors, lock_point):
@@ -418,24 +430,25 @@ def compare_with_model(params, setup, codes, errors, lock_point):
     if not all(np.isfinite(errors)):
         raise WaveformError("an injected-edge error is not a number")
     start = COMPARE_FROM - 1
-    fine, error = model_run(params, setup, errors[start], len(errors))
-    transistor_fine, transistor_error = codes[COMPARE_FROM:], errors[start:]
-    fine, error = fine[start:], error[start:]
+    model = model_run(params, setup, errors[start], len(errors))
+    fine, error = model.fine[start:], model.error[start:]
     parts = {
-        "settle_error_fine_pct": settle_error_pct(fine, transistor_fine, tail=SETTLE_CYCLES),
-        "settle_error_edge_pct": settle_error_pct(error, transistor_error, tail=SETTLE_CYCLES),
+        "settle_error_fine_pct": settle_error_pct(fine, codes[COMPARE_FROM:], tail=SETTLE_CYCLES),
+        "settle_error_edge_pct": settle_error_pct(error, errors[start:], tail=SETTLE_CYCLES),
     }
     final = float(np.mean(fine[-SETTLE_CYCLES:]))
-    model = {
-        "model_fine_start":      setup.fine_start,
-        "model_fine_final":      final,
-        "model_right_sign":      right_way(setup.fine_start, final, lock_point),
-        "model_error_start_ps":  error[0] * 1e12,
-        "model_error_last_ps":   error[-1] * 1e12,
+    figures = {
+        "model_fine_start":       setup.fine_start,
+        "model_fine_final":       final,
+        "model_right_sign":       right_way(setup.fine_start, final, lock_point),
+        "model_error_start_ps":   error[0] * 1e12,
+        "model_error_last_ps":    error[-1] * 1e12,
+        "model_path_offset_ps":   model.path_offset * 1e12,
+        "model_ring_shift_pct":   model.ring_shift_pct,
         "model_delta_per_lsb_ps": delta_per_lsb(params, loopdeck.RATIO, setup.band, setup.fine_start) * 1e12,
-        "model_cycles":          len(error),
+        "model_cycles":           len(error),
     }
-    return {"settle_error_pct": max(parts.values())} | parts, model
+    return {"settle_error_pct": max(parts.values())} | parts, figures
 
 
 # ---- Run ---------------------------------------------------------------------

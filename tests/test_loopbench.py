@@ -278,8 +278,8 @@ EARLY       = -40e-12
 def made_by_model(start_error, lag, cycles=9):
     """A transistor run that the model made itself: codes from the restart
     edge, errors from the edge after it, the first late by a restart lag."""
-    fine, errors = model_run(PARAMS, MODEL_SETUP, start_error, cycles)
-    return [MODEL_SETUP.fine_start] + fine, [errors[0] + lag] + errors[1:]
+    found = model_run(PARAMS, MODEL_SETUP, start_error, cycles)
+    return [MODEL_SETUP.fine_start] + found.fine, [found.error[0] + lag] + found.error[1:]
 
 
 @pytest.mark.parametrize("lag", [0.0, 70e-12, -30e-12])
@@ -290,6 +290,19 @@ def test_a_run_that_the_model_made_agrees_whatever_its_restart_lag(lag):
                                        "settle_error_edge_pct": 0.0}, abs=1e-9)
     assert model["model_error_start_ps"] == pytest.approx(errors[1] * 1e12)
     assert model["model_cycles"] == 8
+
+
+def test_the_model_ring_is_scaled_to_the_start_error_and_keeps_its_own_path_offset():
+    """N ring periods fill T_R + x, so two start errors scale the ring in the
+    ratio of those two spans, the later error to a slower ring."""
+    early, late = (model_run(PARAMS, MODEL_SETUP, error, 3) for error in (EARLY, 30e-12))
+    ratio = (1 + early.ring_shift_pct / 100) / (1 + late.ring_shift_pct / 100)
+    assert ratio == pytest.approx((loopdeck.REF_PERIOD + 30e-12) / (loopdeck.REF_PERIOD + EARLY), rel=1e-9)
+    assert early.error[0] == pytest.approx(EARLY, abs=1e-15) and late.error[0] == pytest.approx(30e-12, abs=1e-15)
+    assert early.path_offset == pytest.approx(PARAMS.tau_untrimmed_s, abs=1e-15)
+    lower = model_run(PARAMS, dataclasses.replace(MODEL_SETUP, coarse=7), EARLY, 3)
+    assert lower.path_offset - early.path_offset == pytest.approx(
+        PARAMS.coarse_delays_s[7] - PARAMS.coarse_delays_s[8], abs=1e-15)
 
 
 @pytest.mark.parametrize("start_error, lock_point", [(EARLY, 409), (-EARLY, 425)])
