@@ -145,21 +145,31 @@ def main():
         return
 
     # The block measurements end before the loop runs start, so that no more
-    # than three ngspice processes run at once. A failed measurement or
-    # comparison stops the bench once the loop figures are printed.
-    failure = blocks.exception()
-    params, blocks_cpu, blocks_wall = blocks.result() if failure is None else (None, 0.0, 0.0)
+    # than three ngspice processes run at once. A settling run that stops, a
+    # failed block measurement or a failed comparison fails the bench, but
+    # only once the figures of the other runs are printed.
+    failures = []
+    params, blocks_cpu, blocks_wall = None, 0.0, 0.0
+    if blocks.exception() is None:
+        params, blocks_cpu, blocks_wall = blocks.result()
+    else:
+        failures.append(f"block measurements: {blocks.exception()}")
     blocks_pool.shutdown()
 
     with ThreadPoolExecutor(2) as pool:
         transistor = pool.submit(transistor_run, setup, cells, code, top, folder / "transistor")
         settling = pool.submit(settling_run, setup, cells, runs, code, folder / "settling")
         transistor, transistor_reasons, (codes, errors), trial = transistor.result()
-        settling, settling_reasons = settling.result()
+        stopped = settling.exception()
+        settling, settling_reasons = ({}, []) if stopped else settling.result()
 
-    result = {
-        "locked":                          int(settling["locked"] and transistor["right"]),
-        "power_mw":                        transistor["power_mw"],
+    result = {}
+    if stopped:
+        failures.append(f"settling run: {stopped}")
+    else:
+        result["locked"] = int(settling["locked"] and transistor["right"])
+        result["power_mw"] = transistor["power_mw"]
+    result |= {
         "band":                            band,
         "fine_lock_point_ring_bench":      guess,
         "free_running_low_ghz":            min(found.frequency for found in runs.values()) / 1e9,
@@ -183,7 +193,7 @@ def main():
             agreement, model = compare_with_model(params, trial, codes, errors, code)
             result |= agreement | model
         except (ParameterError, WaveformError) as error:
-            failure = error
+            failures.append(f"comparison with the model: {error}")
         result["model_cpu_s"] = time.process_time() - model_started
         result |= {"blocks_cpu_s": blocks_cpu, "blocks_wall_s": blocks_wall}
 
@@ -191,8 +201,8 @@ def main():
     result["cpu_s"] = child_cpu()
     result["wall_s"] = time.monotonic() - started
     report(result, reasons)
-    if failure is not None:
-        raise SystemExit(f"no settle_error_pct: {failure}")
+    if failures:
+        raise SystemExit("; ".join(failures))
 
 
 if __name__ == "__main__":
