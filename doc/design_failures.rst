@@ -530,6 +530,31 @@ The new DAC's cascode line drifted through the free-running runs
    lock point estimate moved by about 45 codes. The cascode line and the
    dump diode are preset with the other bias and DAC nodes.
 
+The settling run ends in ACQUIRE with the reversal gear
+   With the whole controller, ACQUIRE ends on the fourth reversal of the
+   m = 1 decisions. In the settling run at tt the code came down from 137
+   at 1 LSB a decision, passed the estimate of 129, and reversed only at
+   123, because the DAC filter and the decision latency hold the ring's
+   response back by two to three cycles. The loop was still in ACQUIRE at
+   the phase step, and two cycles after the step the ring lost an injected
+   edge (bench loop, tt, schematic with the fitted ring and divider). Thirty
+   cycles no longer hold the gear sequence from 8 LSB off, which is open.
+
+The model was matched to a cycle of the restart transient
+   The bench matches the model to the transistor run's injected-edge error
+   at the second edge after the restart, taking the first as the ring's
+   restart lag. At tt that error was -56.6 ps, but the next ones were -15.9,
+   -31.3 and -23.1 ps while the code moved by one LSB (about 6.5 ps) a
+   cycle, so the transient lasts longer than one edge. The model started
+   from -56.6 ps, its error rose with the DAC filter to -27.2 ps, and
+   settle_error_pct came to 98.9% on the injected-edge error with the fine
+   codes in exact agreement (bench loop, tt, model against the transistor
+   run). The model's path offset from the block benches was also -84.0 ps at
+   coarse 7, where the transistor run's path delays give -5.3 ps in the
+   model's sign, because the model leaves out the tap converter's 128.8 ps
+   that the block measurements time (scratch run of the block measurements
+   at tt). Both are open.
+
 3. Logic
 ===============================================================================
 

@@ -38,7 +38,8 @@ names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 0, not met | loop |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | no value (34.3 in the transistor run) | | | loop |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | | | loop |
+| model against transistors, settle_error_pct | at most 20% | 98.9, not met | | | loop |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring |
 | highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring |
 | smallest band overlap | at least 2% | 11.01 | 10.07 | 16.24 | ring |
@@ -65,24 +66,44 @@ The loop bench makes the specification's split at every corner, because the
 whole transistor deck takes 90 to 150 CPU s a reference cycle. Both runs
 start at power-up from zero supply with the bias line and the DAC's gate and
 filter nodes preset, hold the ring and the divider from the logic's reset,
-and run the logic's ALIGN, ACQUIRE and GEAR through d_cosim. The bench first
-finds the lock point from free-running runs of the whole circuit and presets
-the coarse trim that brings the path offset nearest zero.
+and run the whole controller through d_cosim, started through its register
+block with the band and fine code forced and the tracking gain at 1/4 LSB,
+so that it goes through ALIGN, ACQUIRE and GEAR. The bench first finds the
+lock point from free-running runs of the whole circuit and presets the
+coarse trim that brings the path offset nearest zero. The tt figures below
+come from one run of the bench with this controller, which took 5801 CPU s
+and 59 minutes; the slow and fast figures come from runs with the earlier
+controller, which counted window hits instead of reversals.
 
 - The transistor run holds the whole transistor deck for ten injected
   cycles from 8 LSB on the fast side of the lock point estimate. At every
   corner it counted 320 output edges and moved the code toward the
   estimate (tt 141 to 136.5 against 133, slow 48 to 41.5 against 40, fast
   217 to 212.5 against 209). Over those cycles the loop drew 34.3 mW at tt
-  from both supplies, 29.8 mW at slow and 40.1 mW at fast. The power row
-  has no value yet, because the bench at tt stops with its settling run.
+  from both supplies, 29.8 mW at slow and 40.1 mW at fast. At tt it took
+  107 CPU s a reference cycle.
 - The settling run replaces the ring and the divider chain with
   behavioural models fitted at the corner to the free-running runs, within
   55 to 296 ppm in frequency and 0.19% in gain, and runs 30 cycles with the
   50 ps reference phase step before the last eight, which are judged. It
-  locked at none of the corners. At tt and slow it lost the window after
-  the phase step and stopped, and at fast it held every other criterion but
-  the ones-density of 37.5% (three of eight decisions).
+  locked at none of the corners. At tt the code went from 137 past the
+  estimate of 129 to 123 at 1 LSB a decision before the first reversal, so
+  the loop was still in ACQUIRE at the phase step, and two cycles after the
+  step the ring lost an injected edge. At slow it lost the window after the
+  phase step and stopped, and at fast it held every other criterion but the
+  ones-density of 37.5% (three of eight decisions).
+- After the transistor run the bench runs the phase-domain model from the
+  same start, with its parameters from the block benches at the corner,
+  which run beside the free-running runs (443 CPU s at tt). The model's ring
+  is scaled so that its first injected-edge error equals the transistor
+  run's at the second edge after the restart, and it keeps its own path
+  offset. settle_error_pct is the larger of two worst differences between
+  the normalised settling curves of the two runs, one for the fine code and
+  one for the injected-edge error, each curve normalised to its first value
+  and the mean of its last four. At tt the fine codes agreed (0%) but the
+  injected-edge errors did not (98.9%): the transistor run's error swung
+  from -56.6 to -15.9 and -31.3 ps over the first cycles, so the model
+  started from the first of these and stayed near -27 ps.
 
 `signoff/pending` gives the details, and the design failures notes in doc/
 the causes found so far: the DAC's carry glitch, which the bench found and
@@ -92,8 +113,8 @@ devices and 35 kit inverters, 115 npn13G2, 62 kit resistors and 66 MIM
 capacitors, with 146 estimated wire capacitances, counted from the instance
 lines of the top level.
 
-The phase-domain model, the logic bench, the flow and the drawn ring are
-later work, so the rows that rest on them are not measured yet.
+The logic bench, the flow and the drawn ring are later work, so the rows
+that rest on them are not measured yet.
 
 ## Tools
 
