@@ -60,7 +60,7 @@ module khoris_cosim #(
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n)
             start_count <= 8'd0;
-        else if (start_count <= 8'(RESET_CYCLES))
+        else if (start_count <= 8'(RESET_CYCLES + 1))
             start_count <= start_count + 1'b1;
     end
 
