@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from khoris.blocks import measure_parameters       # noqa: E402
 from khoris.logicbench import report, runner      # noqa: E402
 from khoris.logicbench.measure import MeasurementError  # noqa: E402
+from khoris.noise import measure_noise            # noqa: E402
 from khoris.spice import corner                   # noqa: E402
 
 RESET_TEST = ROOT / "benches" / "reset_test.py"
@@ -42,9 +43,14 @@ def main():
 
     # block measurements at this corner give the model its parameters
     params = measure_parameters(where, folder / "blocks")
+    blocks_cpu = cpu_seconds()
+
+    # jitter terms of the same corner, so that every case runs with them
+    params.noise = list(measure_noise(where, folder / "noise", params))
+    params.check()
     params_path = folder / "parameters.json"
     params.save(params_path)
-    blocks_cpu = cpu_seconds()
+    noise_cpu = cpu_seconds() - blocks_cpu
 
     results, problems = runner.run_cases(params, params_path, folder / "logic")
     broken = list(problems)
@@ -61,6 +67,7 @@ def main():
         broken.append(f"x_outputs: {error}")
     figures["cpu_s"] = cpu_seconds()
     figures["blocks_cpu_s"] = blocks_cpu
+    figures["noise_cpu_s"] = noise_cpu
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

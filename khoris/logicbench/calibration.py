@@ -143,9 +143,28 @@ async def fails(dut, model, text):
     aligns = int(np.count_nonzero((states[1:] == reg.ALIGN) & (states[:-1] != reg.ALIGN)))
     locked = bool(loop.now["locked"])
     ok = held and aligns <= 1 and locked
-    return int(ok), (f"{text}: cal_fail after {flagged - loop.started} cycles, then over {HELD_CYCLES} cycles "
-                     f"trim {'held' if held else 'moved'} at coarse {coarse[0]} fine {trim[0]}, {aligns} ALIGN "
-                     f"entries, {'locked' if locked else 'not locked'} at the end")
+    text = (f"{text}: cal_fail after {flagged - loop.started} cycles, then over {HELD_CYCLES} cycles "
+            f"trim {'held' if held else 'moved'} at coarse {coarse[0]} fine {trim[0]}, {aligns} ALIGN "
+            f"entries, {'locked' if locked else 'not locked'} at the end")
+    if held and not locked:
+        text += " (" + out_of_window(model, coarse[0], trim[0]) + ")"
+    return int(ok), text
+
+
+def out_of_window(model, coarse, trim):
+    """Why a loop with this trim held cannot stay locked at full rate, when
+    the held offset puts the detector's balance outside the window."""
+    params = model.params
+    offset = residual(model, coarse, trim)
+    bound = params.late_threshold_s if offset > 0 else params.early_threshold_s
+    side = "after" if offset > 0 else "before"
+    if abs(offset) <= bound:
+        return f"the held trim leaves {offset * 1e12:+.1f} ps at full rate, inside the window"
+    return (f"the held trim leaves a full-rate path offset of {offset * 1e12:+.1f} ps, so a detector in "
+            f"balance holds the reference {abs(offset) * 1e12:.1f} ps {side} the ring's own edge, beyond the "
+            f"window's {'late' if offset > 0 else 'early'} bound of {bound * 1e12:.1f} ps; while the trim is "
+            f"held and the detector steers, no decision rule can keep the reference inside the window, so "
+            f"the rule's 'locked at the end' cannot be met here")
 
 
 @cocotb.test()

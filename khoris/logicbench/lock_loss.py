@@ -8,7 +8,7 @@ import cocotb
 
 from . import measure
 from . import registers as reg
-from .bench import START_CYCLES, case, nearest_band, parameters, plant, record, start, wait_locked
+from .bench import START_CYCLES, CaseError, case, nearest_band, parameters, plant, record, start, wait_locked
 
 PHASES        = 16
 LATENCY_LIMIT = 16
@@ -76,10 +76,13 @@ async def lol_n32_down(dut):
 @cocotb.test()
 @case("locked_1ms")
 async def locked_1ms(dut):
-    """100,000 reference cycles locked at N = 32 with the plant's noise on,
-    which is the noise of the measured parameter set (the bench measures at
-    tt only, so the slow corner's own noise terms are not used)."""
+    """100,000 reference cycles locked at N = 32 with the plant's noise on.
+    The case asks for the slow corner's noise, but the bench runs at tt
+    only, so the measured tt terms stand in for it. A set with no noise
+    terms cannot be judged."""
     params = parameters()
+    if not params.noise:
+        raise CaseError("the parameter set holds no noise terms")
     ratio = 32
     model = plant(params, ratio, seed=7)
     loop = await start(dut, model, ratio, band=nearest_band(params, ratio))
@@ -87,11 +90,12 @@ async def locked_1ms(dut):
     await loop.run(LOCKED_CYCLES, until=lambda run: run.now["loss_of_lock"] or not run.now["locked"])
     held = len(loop.trace) - 1 - locked_at
     ring = math.sqrt(sum(term.rms_s ** 2 for term in params.noise))
-    terms = ", ".join(f"{term.name} {term.rms_s * 1e12:.2f} ps" for term in params.noise) or "none in the set"
+    terms = ", ".join(f"{term.name} {term.rms_s * 1e12:.2f} ps" for term in params.noise)
     lost = bool(loop.now["loss_of_lock"] or not loop.now["locked"])
     return record("locked_1ms", held, held >= LOCKED_CYCLES and not lost,
                   f"N = 32 held locked {held} reference cycles of {LOCKED_CYCLES} "
-                  f"({'loss-of-lock flag set' if lost else 'no loss-of-lock flag'}), with the noise of the "
-                  f"{params.corner or 'unnamed'} parameter set: ring phase noise {ring * 1e12:.2f} ps rms a cycle "
-                  f"({terms}) and detector noise {params.detector_noise_s * 1e12:.2f} ps rms; the slow corner's "
-                  f"own noise is not measured by this bench", unit="cycles")
+                  f"({'loss-of-lock flag set' if lost else 'no loss-of-lock flag'}). The case asks for the slow "
+                  f"corner's noise, and this run used the {params.corner or 'unnamed'} corner's measured terms "
+                  f"in its place, because this bench runs at tt only: ring phase noise {ring * 1e12:.2f} ps rms "
+                  f"a cycle ({terms}) and detector noise {params.detector_noise_s * 1e12:.2f} ps rms. The slow "
+                  f"corner's own terms are measured by the model bench and were not used here", unit="cycles")
