@@ -146,6 +146,31 @@ def test_carry_jumps_mismatched_fails():
         measure.carry_jumps([8, 7], [0.0])
 
 
+def held_trim_text(tau_s, coarse_step=0):
+    from khoris.logicbench.calibration import out_of_window
+    from khoris.model.parameters import Parameters
+    from khoris.model.plant import Plant
+
+    params = Parameters.load(PARAMS)
+    model = Plant(params, tau_s=tau_s)
+    return out_of_window(model, model.coarse_mid + coarse_step, model.trim_mid), params
+
+
+def test_held_offset_beyond_each_bound():
+    late, params = held_trim_text(130e-12)
+    assert "+130.0 ps" in late and "after" in late and f"late bound of {params.late_threshold_s * 1e12:.1f}" in late
+    early, _ = held_trim_text(-130e-12)
+    assert "-130.0 ps" in early and "before" in early and f"early bound of {params.early_threshold_s * 1e12:.1f}" in early
+
+
+def test_held_offset_counts_the_held_codes():
+    text, params = held_trim_text(130e-12, coarse_step=-4)
+    mid = len(params.coarse_delays_s) // 2
+    left = 130e-12 + params.coarse_delays_s[mid - 4] - params.coarse_delays_s[mid]
+    assert f"{left * 1e12:+.1f} ps" in text
+    assert "inside the window" in text
+
+
 # ---- Report ------------------------------------------------------------------
 
 def test_figure_reads_one_line():
