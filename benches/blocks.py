@@ -25,7 +25,7 @@ def main():
     for path in paths:
         found.save(path)
         path.with_suffix(".sources.json").write_text(json.dumps(
-            {"sources": found.sources, "cpu_s": found.cpu_s, "tap_converter_s": found.tap_converter_s,
+            {"sources": found.sources, "cpu_s": found.cpu_s, "tap_first_s": found.tap_first_s,
              "runs": [{"name": run.name, "cpu_s": run.cpu_s, "gave": run.gave} for run in found.runs]}, indent=1))
 
     for run in found.runs:
@@ -40,6 +40,7 @@ def main():
         "detector_path_ps":     found.detector_path_s * 1e12,
         "detector_offset_ps":   found.detector_offset_s * 1e12,
         "tap_converter_ps":     found.tap_converter_s * 1e12,
+        "tap_first_ps":         found.tap_first_s * 1e12,
         "tau_untrimmed_ps":     found.tau_untrimmed_s * 1e12,
         "coarse_span_ps":       (found.coarse_delays_s[-1] - found.coarse_delays_s[0]) * 1e12,
         "fine_span_ps":         (found.fine_delays_s[-1] - found.fine_delays_s[0]) * 1e12,

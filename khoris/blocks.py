@@ -19,7 +19,15 @@ from .waveform import WaveformError, crossings, read_table
 TARGETS        = (1.6e9, 2.4e9, 3.2e9)
 TAP_TARGET     = 3.2e9
 RING_CODES     = (0, ring.FINE_CODES // 2, ring.FINE_CODES - 1)
+END_CODES      = (RING_CODES[0], RING_CODES[-1])
 REF_PERIOD     = 10e-9
+
+# One cycle skipped and two measured, against the ring bench's two and three,
+# moved the frequencies by 0.2 % at most (band 12, tt). A side band runs at the
+# fine ends only and takes its mid code from the shape of the band beside it.
+# Against side bands run at every code, that shape put the mid code within
+# 0.21 % at tt, slow and fast (the blocks bench's first sets).
+RING_CYCLES    = (1, 2)
 
 # The DAC has no fast-settle switch yet. Its time constant is taken from the
 # architecture's budget: within 1 LSB of a full-scale step in one reference
@@ -50,12 +58,28 @@ BRANCH_COLUMNS = ["ref_buf", "ref", "det_clk", "ring", "tap"]
 # the fine steps by 0.01 ps (scratch runs).
 TRIM_STEP_PS   = 4
 
+# The dtc's steps fall smoothly from 0.68 to 0.60 ps over the codes at tt
+# (0.88 to 0.79 at slow, 0.51 to 0.45 at fast), so the fine line runs at
+# every fourth code and the top one, and the codes between are interpolated.
+# Against every code run (the blocks bench's first sets) that moved no delay
+# and no step by more than 0.02 ps at any of the three corners.
+FINE_STRIDE    = 4
+
 PULSER_SPAN    = 12                    # ring periods between windows, 3.75 ns at 3.2 GHz
 PULSER_HIGH    = 1.8e-9                # reference high time
 PULSER_READ    = 3.3e-9                # flags read this long after each expected edge
 PULSER_WINDOWS = 6
 PULSER_PROBES  = 3                     # offsets a flag for each run
-PULSER_STAGES  = 2
+PULSER_STAGES  = 3                     # runs at most
+PULSER_SPACING = 10e-12
+PULSER_WIDTH   = 11e-12                # widest final bracket, so thresholds within 5.5 ps
+
+# The first run probes 10 ps either side of each flag's threshold from the
+# blocks bench's first sets and ends the search when it brackets both, so a
+# threshold is found within 5 ps, against 2.5 ps in two runs from the design
+# range. Any other corner, or a threshold out of reach, goes on from the
+# design bounds.
+PULSER_GUESS   = {"tt": (71.6e-12, 66.0e-12), "slow": (71.9e-12, 81.6e-12), "fast": (80.8e-12, 55.1e-12)}
 QUIET_END      = 40e-12                # both flags stay quiet 40 ps either side (pulser rows)
 FIRED_END      = 100e-12               # and fire 100 ps out
 
@@ -112,11 +136,34 @@ def ring_bands(corner_name, targets=TARGETS):
     return sorted(chosen)
 
 
+def centre_bands(corner_name, targets=TARGETS):
+    """Band nearest each target at the mid code by the ring's sizing estimate."""
+    middle = ring.FINE_CODES // 2
+    return sorted({min(range(ring.BANDS), key=lambda band: abs(math.log(ring.guess(band, middle, corner_name) / target)))
+                   for target in targets})
+
+
 def nearest_band(table, target, column=1):
     """The band of the table whose frequency at the given code column lies nearest the target."""
     if not table:
         raise SimulationError("empty ring table")
     return min(table, key=lambda band: abs(math.log(table[band][column] / target)))
+
+
+def band_rows(sweeps):
+    """Frequencies of each band at RING_CODES, or at END_CODES for a band run
+    at its fine ends only, from every sweep of it. sweeps maps a band to
+    futures of ring_band."""
+    rows = {}
+    for band, futures in sweeps.items():
+        found = {}
+        for future in futures:
+            found |= {row["code"]: row for row in future.result()[0]}
+        codes = RING_CODES if set(RING_CODES) <= set(found) else END_CODES
+        if not set(codes) <= set(found):
+            raise SimulationError(f"band {band} was run at fine codes {sorted(found)}, not at both ends")
+        rows[band] = {code: found[code] for code in codes}
+    return rows
 
 
 def missing_neighbours(table, targets=TARGETS):
@@ -128,10 +175,40 @@ def missing_neighbours(table, targets=TARGETS):
     return sorted(missing)
 
 
-def ring_band(where, band, folder):
-    results = ring.measure_codes(where, band, RING_CODES, Path(folder) / f"band{band}")
+def ring_band(where, band, folder, codes=RING_CODES):
+    results = ring.measure_codes(where, band, codes, Path(folder) / f"band{band}", cycles=RING_CYCLES)
     cpu = sum(result["cpu"] for result in results)
-    return results, Run(f"ring band {band}", cpu, f"ring_table[{band}] at fine codes {RING_CODES} (elapsed time)")
+    return results, Run(f"ring band {band}", cpu, f"ring_table[{band}] at fine codes {tuple(codes)} (elapsed time)")
+
+
+def filled_middle(ends, beside):
+    """A row at RING_CODES from a band's frequencies at the fine ends, its mid
+    code placed between them as in the full row of the band beside it."""
+    low, high = ends
+    if len(beside) != len(RING_CODES) or not beside[0] < beside[1] < beside[2]:
+        raise SimulationError(f"the band beside does not rise over the fine codes: {beside}")
+    if not 0 < low < high:
+        raise SimulationError(f"fine ends {low:.4g} and {high:.4g} Hz do not rise")
+    share = (beside[1] - beside[0]) / (beside[2] - beside[0])
+    return (low, low + share * (high - low), high)
+
+
+def completed_rows(rows):
+    """Rows at RING_CODES for every band, from rows that hold either every
+    code or the fine ends only. An end-only band takes its mid code from the
+    nearer full band beside it."""
+    full = {band: tuple(row) for band, row in rows.items() if len(row) == len(RING_CODES)}
+    table = dict(full)
+    for band, row in rows.items():
+        if band in full:
+            continue
+        if len(row) != len(END_CODES):
+            raise SimulationError(f"band {band} holds {len(row)} frequencies, not {len(RING_CODES)} or {len(END_CODES)}")
+        beside = [other for other in (band - 1, band + 1) if other in full]
+        if not beside:
+            raise SimulationError(f"band {band} was run at its fine ends only and has no full band beside it")
+        table[band] = filled_middle(row, full[beside[0]])
+    return table
 
 
 def tap_runs(where, band, closed, folder):
@@ -172,13 +249,29 @@ def detector_offset(offset_ps):
     return -offset_ps * 1e-12
 
 
+# The bbpd bench sweeps the skew in 5 ps steps and bisects the flip five
+# times. A 10 ps sweep with five bisections takes four runs fewer and finds
+# the offset within 0.16 ps, against 0.08 ps.
+DETECTOR_SEARCH = {
+    "let npoint   = 14": "let npoint   = 10",
+    "foreach s -20p -15p -10p -5p 0 5p 10p 15p 20p": "foreach s -20p -10p 0 10p 20p",
+    "(decision[8] ne 0)": "(decision[4] ne 0)",
+    "let s_lo   = -20p + 5p*lo": "let s_lo   = -20p + 10p*lo",
+    "let s_hi   = -20p + 5p*hi": "let s_hi   = -20p + 10p*hi",
+}
+
+
 def detector_deck(where):
-    """The bbpd bench's sweep and bisection without its supply current run,
-    which would cost a quarter of the deck."""
+    """The bbpd bench's sweep and bisection on a coarser sweep, without its
+    supply current run, which would cost a quarter of the deck."""
     text = bench_text("bbpd.sp")
     search, found, _ = text.partition("* supply current over one reference period")
     if not found:
         raise SimulationError("the bbpd bench has no supply current run after its search")
+    for old, new in DETECTOR_SEARCH.items():
+        if search.count(old) != 1:
+            raise SimulationError(f"the bbpd bench's search does not hold '{old}' exactly once")
+        search = search.replace(old, new)
     return with_corner(where, search + "let offset_ps = (pin_lo + pin_hi)/2*1e12\nprint offset_ps\n.endc\n\n.end\n",
                        cells=True)
 
@@ -341,34 +434,102 @@ def path_delays(time, columns, vdd, reach=BRANCH_REACH, start=BRANCH_FALL - 1e-9
     return {"injection": float(injection), "detector": float(detector), "tap_converter": float(tap)}
 
 
+def guessed_code(band, target, corner_name):
+    """Fine code at which the ring's sizing estimate runs the band at target."""
+    return min(range(ring.FINE_CODES), key=lambda code: abs(math.log(ring.guess(band, code, corner_name) / target)))
+
+
+def converter_point(where, band, code, folder, estimate, attempts=2):
+    """One converter run, run again from the measured frequency when the
+    estimate left too few steps a cycle. Returns the run and its CPU seconds."""
+    cpu = 0.0
+    for attempt in range(attempts):
+        found = ring.converter_run(where, band, code, Path(folder) / f"fine{code}_{attempt}", estimate)
+        cpu += found["cpu"]
+        if found["frequency"] * found["step"] * ring.STEPS_PER_CYCLE <= 1.0:
+            return found, cpu
+        estimate = found["frequency"]
+    raise SimulationError(f"band {band}, fine {code}: the converter run kept too few steps a cycle")
+
+
+def converter(where, band, folder, target=TAP_TARGET):
+    """Tap converter delay with the ring running free at target, and the CPU
+    seconds. A run at the code that the sizing estimate gives is followed by
+    one at the code corrected by its error, and the delay is interpolated
+    between the two in frequency."""
+    name = where.get("name", "")
+    code = guessed_code(band, target, name)
+    first, cpu = converter_point(where, band, code, folder, ring.guess(band, code, name))
+    corrected = guessed_code(band, ring.guess(band, code, name) * target / first["frequency"], name)
+    if corrected == code:
+        return first["converter"], cpu
+    second, more = converter_point(where, band, corrected, folder, ring.guess(band, corrected, name))
+    low, high = sorted((first, second), key=lambda found: found["frequency"])
+    if not low["frequency"] < high["frequency"]:
+        raise SimulationError(f"band {band}: the ring ran no faster at the higher fine code")
+    share = (target - low["frequency"]) / (high["frequency"] - low["frequency"])
+    return low["converter"] + share * (high["converter"] - low["converter"]), cpu + more
+
+
 def branches(where, band, folder):
     """Both reference branches from power-up, after the loop's bias and DAC
-    deck has given the preset voltages."""
+    deck has given the preset voltages, and the tap converter.
+
+    The converter is timed with the ring running free near 3.2 GHz, because
+    the branches deck holds the ring still until its one edge, and a
+    converter that toggles at the ring's rate crosses earlier than on that
+    first edge: at slow its output no longer falls to ground, and its delay
+    moves by 2.4 ps for each percent of ring frequency. The branches deck's
+    own figure is kept as tap_first.
+    """
     setup = loopdeck.Setup(where["vdd"], where["vcc"], ring.FINE_CODES // 2, band)
     cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
     _, voltages, preset_cpu = loopbench.presets(setup, cells, Path(folder) / "preset")
     _, cpu = run_timed(branch_deck(where, band, loopdeck.preset_sources(voltages, prefix="")), folder,
                        "branches", minutes=15)
     time, columns = read_table(Path(folder) / "branches.txt", BRANCH_COLUMNS)
-    return path_delays(time, columns, where["vdd"]), Run("reference branches", preset_cpu + cpu,
-                                                         "injection_path_s, detector_path_s, tap converter")
+    found = path_delays(time, columns, where["vdd"])
+    found["tap_first"] = found["tap_converter"]
+    found["tap_converter"], converter_cpu = converter(where, band, folder)
+    return found, Run("reference branches", preset_cpu + cpu + converter_cpu,
+                      "injection_path_s, detector_path_s, tap_converter_s (ring run elapsed time)")
 
 
 # ---- Trim lines -------------------------------------------------------------
 
-def trim_delays(delays):
+def fine_run_codes(stride=FINE_STRIDE):
+    return sorted(set(range(0, delay.FINE_CODES, stride)) | {delay.FINE_CODES - 1})
+
+
+def trim_run_codes(stride=FINE_STRIDE):
+    """Each coarse code at fine 0 and the fine codes run at the coarse mid code."""
+    codes = [(coarse, 0) for coarse in range(delay.COARSE_CODES)]
+    return codes + [(delay.COARSE_MID, fine) for fine in fine_run_codes(stride) if fine]
+
+
+def trim_shares(runs=2, stride=FINE_STRIDE):
+    """The trim codes split over runs, each led by the longest code, whose
+    stop time serves the others and which every run measures."""
+    longest = (delay.COARSE_CODES - 1, delay.FINE_CODES - 1)
+    codes = trim_run_codes(stride)
+    return [[longest] + codes[part::runs] for part in range(runs)]
+
+
+def trim_delays(delays, stride=FINE_STRIDE):
     """Coarse delays, the whole line at fine code 0, and fine delays, the
     delay that the dtc adds over its code 0 at the coarse mid code, so that
-    coarse[c] + fine[f] is the line's delay at (c, f)."""
-    missing = [code for code in delay.trim_codes()[:-1] if code not in delays]
+    coarse[c] + fine[f] is the line's delay at (c, f). Fine codes that were
+    not run are interpolated between those that were."""
+    missing = [code for code in trim_run_codes(stride) if code not in delays]
     if missing:
         raise WaveformError(f"no delay for codes {missing[:4]}{' ...' if len(missing) > 4 else ''}")
     coarse = [delays[(code, 0)] for code in range(delay.COARSE_CODES)]
-    base = delays[(delay.COARSE_MID, 0)]
-    fine = [delays[(delay.COARSE_MID, code)] - base for code in range(delay.FINE_CODES)]
-    if not all(math.isfinite(value) for value in coarse + fine):
+    run = sorted(fine for coarse_code, fine in delays if coarse_code == delay.COARSE_MID)
+    line = [delays[(delay.COARSE_MID, fine)] for fine in run]
+    if not all(math.isfinite(value) for value in coarse + line):
         raise WaveformError("a trim delay is not a finite number")
-    return tuple(coarse), tuple(fine)
+    fine = np.interp(range(delay.FINE_CODES), run, line) - delays[(delay.COARSE_MID, 0)]
+    return tuple(coarse), tuple(float(value) for value in fine)
 
 
 def trim_share(where, codes, folder, part):
@@ -477,14 +638,32 @@ def threshold(probes):
     return (low + high) / 2
 
 
+def first_distances(guess, count=PULSER_PROBES, spacing=PULSER_SPACING):
+    """Evenly spaced distances centred on a guess."""
+    return [guess + (index - (count - 1) / 2) * spacing for index in range(count)]
+
+
+def narrow(probes, width=PULSER_WIDTH):
+    """Whether both ends of the flag's bracket were shown, no wider than width."""
+    (low, low_seen), (high, high_seen) = bracket(probes)
+    return low_seen and high_seen and high - low <= width
+
+
 def pulser_window(where, folder, stages=PULSER_STAGES):
     """Early and late thresholds as distances from the expected edge, and the
-    sel lead, by narrowing each flag's bracket over a few runs. Distances are
-    the measured offsets of the reference edges, not the asked ones."""
+    sel lead. The first run probes around the corner's guess, or the design
+    range without one, and each further run narrows each flag's bracket until
+    both are narrow. Distances are the measured offsets of the reference
+    edges, not the asked ones."""
+    guess = PULSER_GUESS.get(where.get("name", ""))
     early, late, leads, runs = [], [], [], []
     for stage in range(stages):
-        asked_early = next_distances(early) if early else list(np.linspace(50e-12, 90e-12, PULSER_PROBES))
-        asked_late = next_distances(late) if late else list(np.linspace(50e-12, 90e-12, PULSER_PROBES))
+        if stage:
+            asked_early, asked_late = next_distances(early), next_distances(late)
+        elif guess:
+            asked_early, asked_late = first_distances(guess[0]), first_distances(guess[1])
+        else:
+            asked_early = asked_late = list(np.linspace(50e-12, 90e-12, PULSER_PROBES))
         offsets = [value for pair in zip([-distance for distance in asked_early], asked_late) for value in pair]
         text, cpu = run_timed(pulser_deck(where, offsets), Path(folder) / f"stage{stage}", "pulser", minutes=15)
         windows = pulser_windows(text, where["vdd"])
@@ -495,6 +674,8 @@ def pulser_window(where, folder, stages=PULSER_STAGES):
                 early.append((-window["offset"], window["early"]))
             leads.append(window["lead"])
         runs.append(Run(f"pulser, stage {stage}", cpu, "early_threshold_s, late_threshold_s, window_lead_s"))
+        if narrow(early) and narrow(late):
+            break
     return (threshold(early), threshold(late), float(np.mean(leads))), runs
 
 
@@ -518,25 +699,40 @@ def measure_parameters(where, folder, workers=3):
     started = child_cpu()
     name = where.get("name", "")
     bands = ring_bands(name)
+    centres = centre_bands(name)
     guessed = min(bands, key=lambda band: abs(math.log(ring.guess(band, ring.FINE_CODES // 2, name) / TAP_TARGET)))
 
     with ThreadPoolExecutor(workers) as pool:
         pulser = pool.submit(pulser_window, where, folder / "pulser")
-        sweeps = {band: pool.submit(ring_band, where, band, folder / "ring") for band in bands}
-        parts = delay.shares(2)
+        sweeps = {band: [pool.submit(ring_band, where, band, folder / "ring",
+                                     RING_CODES if band in centres else END_CODES)] for band in bands}
+        parts = trim_shares(2)
         trims = [pool.submit(trim_share, where, parts[part], folder / "trim", part) for part in range(2)]
         paths = pool.submit(branches, where, guessed, folder / "branches")
         offset = pool.submit(detector, where, folder / "bbpd")
         dac = pool.submit(dac_filter, where, folder / "dac")
 
-        table = {band: [row["frequency"] for row in sweep.result()[0]] for band, sweep in sweeps.items()}
-        extra = missing_neighbours(table)
-        sweeps |= {band: pool.submit(ring_band, where, band, folder / "ring") for band in extra}
-        table = {band: [row["frequency"] for row in sweep.result()[0]] for band, sweep in sweeps.items()}
+        # a measured nearest band run at its ends gets its mid code, and its
+        # neighbours that were not run get their ends
+        for _ in range(3):
+            rows = band_rows(sweeps)
+            table = completed_rows({band: [row["frequency"] for row in row_codes.values()]
+                                    for band, row_codes in rows.items()})
+            short = {nearest_band(table, target) for target in TARGETS} - {band for band in rows if len(rows[band]) == len(RING_CODES)}
+            extra = missing_neighbours(table)
+            if not short and not extra:
+                break
+            for band in sorted(short):
+                sweeps[band].append(pool.submit(ring_band, where, band, folder / "ring" / "middle", (RING_CODES[1],)))
+            for band in extra:
+                sweeps[band] = [pool.submit(ring_band, where, band, folder / "ring", END_CODES)]
+        else:
+            raise SimulationError("the ring table did not settle on a nearest band for each target in three passes")
+        filled = sorted(band for band in rows if len(rows[band]) != len(RING_CODES))
 
         # tap and multiplexer at the measured band nearest 3.2 GHz, mid code
         tap_band = nearest_band(table, TAP_TARGET)
-        closed = sweeps[tap_band].result()[0][1]
+        closed = rows[tap_band][RING_CODES[1]]
         held = pool.submit(tap_runs, where, tap_band, closed, folder / "ring")
 
         found = [trim.result() for trim in trims]
@@ -547,7 +743,8 @@ def measure_parameters(where, folder, workers=3):
         filter_tau, dac_run = dac.result()
         held, held_run = held.result()
 
-    runs = [sweeps[band].result()[1] for band in sorted(sweeps)] + [held_run, paths_run, offset_run, dac_run]
+    runs = [future.result()[1] for band in sorted(sweeps) for future in sweeps[band]]
+    runs += [held_run, paths_run, offset_run, dac_run]
     runs += [run for _, run in found] + pulser_runs
     parameters = Parameters(
         corner=name,
@@ -573,8 +770,12 @@ def measure_parameters(where, folder, workers=3):
     )
     parameters.cpu_s = child_cpu() - started
     parameters.runs = runs
+    parameters.tap_first_s = paths["tap_first"]
     parameters.sources = {
-        "ring_table": f"ring decks with their tune_dac, bands {sorted(table)}, fine codes {RING_CODES}",
+        "ring_table": (f"ring decks with their tune_dac, {RING_CYCLES[0]} cycle skipped and {RING_CYCLES[1]} measured "
+                       f"(within 0.2 %); bands {sorted(set(table) - set(filled))} at fine codes {RING_CODES}, "
+                       f"bands {filled} at {END_CODES} with the mid code from the shape of the band beside "
+                       "(within 0.21 %)"),
         "filter_tau_s": "tune_dac bench, filter corner at mid code, single pole",
         "fast_tau_s": FAST_SOURCE,
         "tap_delay_closed_s": f"ring deck, band {tap_band}, fine {closed['code']}, last stage running free",
@@ -582,15 +783,20 @@ def measure_parameters(where, folder, workers=3):
         "mux_skew_s": f"band {tap_band}: ref to multiplexer output with sel open, less out to it running free",
         "injection_path_s": f"reference branches deck (ring band {guessed} as load), refbuf output to ref_p - ref_n at mid trim",
         "detector_path_s": "reference branches deck, refbuf output to det_clk through the replica",
-        "tap_converter_s": ("reference branches deck, ring output rising to the detector's data input, sel open; "
-                            "the ring there is not settled in temperature, and at slow this figure moved by 6.5 ps "
-                            "between a 4 ps and a 10 ps largest step, the branch delays by 1.3 ps at most"),
-        "detector_offset_s": "bbpd bench offset search, negated to a delay of the ring edge",
+        "tap_converter_s": (f"ring deck with the tap's cml2cmos and a bbpd load, band {guessed}, fine "
+                            f"{ring.FINE_CODES // 2}, running free, rising out to the converter output; it moved by "
+                            "0.08 ps at most from 50 to 200 steps a cycle at slow. The branches deck's single edge "
+                            f"after the ring stood still gave {paths['tap_first'] * 1e12:.1f} ps"),
+        "detector_offset_s": ("bbpd bench offset search on a 10 ps sweep with five bisections (within 0.16 ps), "
+                              "negated to a delay of the ring edge"),
         "detector_noise_s": "not measured: the architecture's bbpd limit of 0.3 ps rms stands in",
         "coarse_delays_s": "delay bench deck, dcdl and dtc at each coarse code and fine 0",
-        "fine_delays_s": "delay bench deck, at coarse 8, less its delay at fine 0",
-        "early_threshold_s": f"pulser bench circuit, {PULSER_STAGES} runs of {PULSER_WINDOWS} windows",
-        "late_threshold_s": f"pulser bench circuit, {PULSER_STAGES} runs of {PULSER_WINDOWS} windows",
+        "fine_delays_s": (f"delay bench deck, at coarse 8 less its delay at fine 0, run at every {FINE_STRIDE}th "
+                          "code and the top one, the codes between interpolated (within 0.02 ps)"),
+        "early_threshold_s": f"pulser bench circuit, {len(pulser_runs)} runs of {PULSER_WINDOWS} windows, "
+                             f"bracket {PULSER_WIDTH * 1e12:g} ps or narrower",
+        "late_threshold_s": f"pulser bench circuit, {len(pulser_runs)} runs of {PULSER_WINDOWS} windows, "
+                            f"bracket {PULSER_WIDTH * 1e12:g} ps or narrower",
         "window_lead_s": "pulser bench circuit, mean sel opening before the expected edge over every window",
     }
     return parameters

@@ -163,11 +163,13 @@ def elapsed_seconds(text):
     return float(match[1])
 
 
-def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=None):
+def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=None, converter=False):
     """Bias, tune_dac and mring with their loads, one transient for each (code, stop, step).
 
     The band is strapped to the rails. The fine code comes from DC sources that
     each run sets again, so one ngspice process serves every code of a band.
+    With converter, the tap's cml2cmos itself, loaded by a bbpd data input,
+    stands in place of its input pair on out.
     """
     vcc = where["vcc"] if vcc is None else vcc
     high, low = vcc, vcc - SWING
@@ -191,7 +193,12 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
     else:
         ref = [f"Vrefp refp 0 {low:g}", f"Vrefn refn 0 {high:g}"]
     loads = []
-    for index in range(3):
+    if converter:
+        loads += [f"Vdd vdd 0 {where['vdd']:g}", "Vclk clk 0 0",
+                  "Xtap out_p out_n tap nbias vdd vcc 0 cml2cmos",
+                  "Xdetector clk tap q vdd 0 bbpd",
+                  "XCw_tap tap 0 cparasitic c=4f"]
+    for index in range(2 if converter else 3):
         loads += [f"XQL{index}p vload out_p tl{index} 0 npn13G2 Nx=3",
                   f"XQL{index}n vload out_n tl{index} 0 npn13G2 Nx=3",
                   f"XML{index} tl{index} nbias 0 0 sg13_hv_nmos w=80u l=1u ng=8 "
@@ -210,6 +217,7 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
             f"wrdata feed{index}.txt feed",
             f"wrdata mux{index}.txt mux",
             f"wrdata inject{index}.txt inject",
+            *([f"wrdata tap{index}.txt v(tap)"] if converter else []),
             f"meas tran iring{index} avg i(vring) from={SKIP_TIME:g} to={stop:.6g}",
             f"meas tran icore{index} avg i(vcc) from={SKIP_TIME:g} to={stop:.6g}",
             f"meas tran swing{index} pp v(out_p) from={SKIP_TIME:g} to={stop:.6g}",
@@ -369,6 +377,38 @@ def open_run(where, band, code, folder, period, step, count=6, hold=3):
         "edges_held": int(np.count_nonzero(edges > quiet + period)),
         "cpu": elapsed_seconds(text),
     }
+
+
+def converter_run(where, band, code, folder, estimate, steps=STEPS_PER_CYCLE, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
+    """Ring running free with the tap's cml2cmos on out.
+
+    Returns the frequency, the largest time step and the mean delay from
+    each rising out crossing after the skip to the next rising crossing of
+    the converter's output through half the logic supply. The caller checks
+    the steps a cycle against the frequency.
+    """
+    folder = prepare(folder)
+    step, skip, stop = timing(estimate, cycles)
+    step *= STEPS_PER_CYCLE / steps
+    text = run(ring_deck(where, band, [(code, stop, step)], converter=True), folder, "converter")
+    time, out = read_waveform(folder / "out0.txt")
+    hz = frequency(time, out, skip, cycles[1])
+    tap_time, tap = read_waveform(folder / "tap0.txt")
+    lag = converter_delays(time, out, tap_time, tap, where["vdd"] / 2, skip, 1 / hz, cycles[1])
+    return {"frequency": hz, "step": step, "converter": float(np.mean(lag)), "cpu": elapsed_seconds(text)}
+
+
+def converter_delays(time, out, tap_time, tap, level, skip, period, count):
+    """Delay from each rising out crossing after skip to the next rising tap
+    crossing of level, when that comes within a period. Fewer than count
+    raises."""
+    starts = rising_crossings(time, out)
+    ends = rising_crossings(tap_time, tap, level)
+    lag = [ends[ends > start][0] - start for start in starts[starts >= skip] if np.any(ends > start)]
+    lag = np.array([value for value in lag if value < period])
+    if lag.size < count:
+        raise MeasurementError(f"{lag.size} tap edges within a period of out, {count} needed")
+    return lag
 
 
 # ---- Band and lock point -----------------------------------------------------

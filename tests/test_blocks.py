@@ -46,6 +46,33 @@ def test_empty_table_raises():
         blocks.nearest_band({}, 3.2e9)
 
 
+def test_centre_bands_at_tt():
+    assert blocks.centre_bands("tt") == [4, 9, 12]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_middle_follows_the_shape_of_the_band_beside(order):
+    beside = (2.0e9, 2.6e9, 3.0e9)
+    row = blocks.filled_middle((1.8e9, 2.3e9), beside)
+    assert row[1] == pytest.approx(1.8e9 + 0.5e9 * 0.6)
+    table = blocks.completed_rows(dict([(7, (1.8e9, 2.3e9)), (8, beside)][::order]))
+    assert table[7] == pytest.approx(row) and table[8] == beside
+
+
+def test_middle_from_a_band_that_does_not_rise_raises():
+    with pytest.raises(SimulationError):
+        blocks.filled_middle((1.8e9, 2.3e9), (2.0e9, 3.1e9, 3.0e9))
+    with pytest.raises(SimulationError):
+        blocks.filled_middle((2.3e9, 1.8e9), (2.0e9, 2.6e9, 3.0e9))
+
+
+def test_end_only_band_without_a_full_band_beside_raises():
+    with pytest.raises(SimulationError):
+        blocks.completed_rows({5: (1.8e9, 2.3e9), 7: (2.0e9, 2.6e9, 3.0e9)})
+    with pytest.raises(SimulationError):
+        blocks.completed_rows({6: (1.8e9,), 7: (2.0e9, 2.6e9, 3.0e9)})
+
+
 # ---- DAC filter and detector ------------------------------------------------
 
 def test_time_constant_of_a_known_corner():
@@ -73,6 +100,19 @@ def test_detector_deck_keeps_the_search_and_drops_the_current_run():
     deck = blocks.detector_deck(WHERE)
     assert deck.count("tran 2p 2.5n 0 2p") == 2 and "11.5n" not in deck
     assert deck.rstrip().endswith(".end") and "print offset_ps" in deck
+
+
+def test_detector_deck_sweeps_in_10_ps_and_bisects_five_times():
+    deck = blocks.detector_deck(WHERE)
+    assert "foreach s -20p -10p 0 10p 20p\n" in deck and "let npoint   = 10\n" in deck
+    assert "(decision[4] ne 0)" in deck and deck.count("-20p + 10p*") == 2
+
+
+def test_detector_deck_without_the_expected_search_raises(monkeypatch):
+    text = blocks.bench_text("bbpd.sp").replace("let npoint   = 14", "let npoint   = 12")
+    monkeypatch.setattr(blocks, "bench_text", lambda name: text)
+    with pytest.raises(SimulationError):
+        blocks.detector_deck(WHERE)
 
 
 def test_detector_offset_that_is_not_a_number_raises():
@@ -194,9 +234,32 @@ def test_trim_delays_split_into_coarse_and_added_fine():
 
 def test_trim_delays_missing_a_code_raise():
     delays = line_delays()
-    del delays[(delay.COARSE_MID, 17)]
+    del delays[(delay.COARSE_MID, 16)]
     with pytest.raises(WaveformError):
         blocks.trim_delays(delays)
+    delays = line_delays()
+    del delays[(5, 0)]
+    with pytest.raises(WaveformError):
+        blocks.trim_delays(delays)
+
+
+def test_trim_run_codes_hold_every_coarse_code_and_every_fourth_fine():
+    codes = blocks.trim_run_codes()
+    assert len(codes) == len(set(codes)) == 16 + 16
+    assert blocks.fine_run_codes() == list(range(0, 64, 4)) + [63]
+    parts = blocks.trim_shares(2)
+    assert all(part[0] == (15, 63) for part in parts)
+    assert sorted(parts[0][1:] + parts[1][1:]) == sorted(codes)
+
+
+def test_fine_delays_between_the_run_codes_are_interpolated():
+    full = {code: 300e-12 + code[0] * 28e-12 + 1e-14 * code[1] ** 2 for code in delay.trim_codes()}
+    run = {code: value for code, value in full.items() if code in blocks.trim_run_codes()}
+    coarse, fine = blocks.trim_delays(run)
+    assert fine[16] == pytest.approx(1e-14 * 256) and fine[63] == pytest.approx(1e-14 * 63 ** 2)
+    assert fine[18] == pytest.approx(1e-14 * (256 + 400) / 2)
+    _, exact = blocks.trim_delays(full)
+    assert exact[18] == pytest.approx(1e-14 * 18 ** 2)
 
 
 def test_trim_delays_with_a_nan_raise():
@@ -330,12 +393,95 @@ def test_flag_that_is_not_monotonic_raises():
         blocks.bracket([(50e-12, True), (70e-12, False)])
 
 
+def test_first_distances_centre_on_the_guess():
+    assert blocks.first_distances(70e-12) == pytest.approx([60e-12, 70e-12, 80e-12])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_narrow_needs_both_ends_shown_within_the_width(order):
+    assert blocks.narrow([(60e-12, False), (70e-12, True), (80e-12, True)][::order])
+    assert not blocks.narrow([(58e-12, False), (70e-12, True)][::order])
+    assert not blocks.narrow([(60e-12, False), (70e-12, False), (80e-12, False)][::order])
+
+
+def fake_pulser(monkeypatch, early_limit, late_limit):
+    """Pulser runs whose flags fire beyond the given distances."""
+    asked = []
+
+    def run_timed(deck, folder, name, minutes):
+        asked.append(deck)
+        return deck, 50.0
+
+    def pulser_windows(text, vdd):
+        offsets = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(".param o")][:6]
+        return [{"offset": offset, "early": -offset > early_limit, "late": offset > late_limit, "lead": 100e-12}
+                for offset in offsets]
+
+    monkeypatch.setattr(blocks, "run_timed", run_timed)
+    monkeypatch.setattr(blocks, "pulser_windows", pulser_windows)
+    monkeypatch.setattr(blocks, "pulser_deck", lambda where, offsets: "".join(
+        f".param o{index} = {offset:.6g}\n" for index, offset in enumerate(offsets, 1)))
+    return asked
+
+
+def test_pulser_at_a_known_corner_ends_after_one_run(monkeypatch, tmp_path):
+    asked = fake_pulser(monkeypatch, 73e-12, 64e-12)
+    (early, late, lead), runs = blocks.pulser_window(WHERE, tmp_path)
+    assert len(runs) == 1 and len(asked) == 1
+    assert early == pytest.approx(73e-12, abs=5.5e-12) and late == pytest.approx(64e-12, abs=5.5e-12)
+
+
+def test_pulser_threshold_out_of_the_first_reach_takes_more_runs(monkeypatch, tmp_path):
+    fake_pulser(monkeypatch, 84e-12, 64e-12)
+    (early, late, _), runs = blocks.pulser_window(WHERE, tmp_path)
+    assert len(runs) > 1
+    assert early == pytest.approx(84e-12, abs=5.5e-12) and late == pytest.approx(64e-12, abs=5.5e-12)
+
+
+def test_pulser_at_an_unknown_corner_starts_from_the_design_range(monkeypatch, tmp_path):
+    asked = fake_pulser(monkeypatch, 73e-12, 64e-12)
+    (early, late, _), runs = blocks.pulser_window(dict(WHERE, name="nocorner"), tmp_path)
+    assert ".param o2 = 5e-11" in asked[0] and len(runs) == 2
+    assert early == pytest.approx(73e-12, abs=2.6e-12) and late == pytest.approx(64e-12, abs=2.6e-12)
+
+
+# ---- Tap converter ----------------------------------------------------------
+
+def test_guessed_code_runs_the_estimate_at_the_target():
+    code = blocks.guessed_code(12, 3.2e9, "tt")
+    assert ring.guess(12, code, "tt") == pytest.approx(3.2e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("fast", [1.03, 0.97])
+def test_converter_is_interpolated_to_the_target(monkeypatch, tmp_path, fast):
+    """A ring running fast or slow against its estimate, whose converter
+    delay falls by 2.4 ps a percent of frequency."""
+    def converter_run(where, band, code, folder, estimate):
+        hz = fast * ring.guess(band, code, "tt")
+        return {"frequency": hz, "step": 1e-12, "converter": 130e-12 - 240e-12 * (hz / 3.2e9 - 1), "cpu": 10.0}
+
+    monkeypatch.setattr(ring, "converter_run", converter_run)
+    found, cpu = blocks.converter(WHERE, 12, tmp_path)
+    assert found == pytest.approx(130e-12, abs=0.05e-12) and cpu == 20.0
+
+
+def test_converter_run_with_too_few_steps_is_run_again(monkeypatch, tmp_path):
+    steps = iter([2e-11, 1e-12, 2e-11, 1e-12])
+
+    def converter_run(where, band, code, folder, estimate):
+        return {"frequency": 1.03 * ring.guess(band, code, "tt"), "step": next(steps), "converter": 1e-10, "cpu": 5.0}
+
+    monkeypatch.setattr(ring, "converter_run", converter_run)
+    _, cpu = blocks.converter(WHERE, 12, tmp_path)
+    assert cpu == 20.0
+
+
 # ---- All blocks -------------------------------------------------------------
 
 def fake_blocks(monkeypatch, fail=None, speed=1.0):
-    def ring_band(where, band, folder):
+    def ring_band(where, band, folder, codes=blocks.RING_CODES):
         rows = [{"code": code, "frequency": speed * ring.guess(band, code, "tt"), "stage_delay": 38e-12 + band * 1e-12,
-                 "mux_delay": 31e-12} for code in blocks.RING_CODES]
+                 "mux_delay": 31e-12} for code in codes]
         return rows, Run(f"ring band {band}", 20.0, "")
 
     def tap_runs(where, band, closed, folder):
@@ -354,7 +500,7 @@ def fake_blocks(monkeypatch, fail=None, speed=1.0):
     monkeypatch.setattr(blocks, "tap_runs", tap_runs)
     monkeypatch.setattr(blocks, "pulser_window", pulser_window)
     monkeypatch.setattr(blocks, "trim_share", trim_share)
-    paths = {"injection": 0.99e-9, "detector": 1.09e-9, "tap_converter": 0.13e-9}
+    paths = {"injection": 0.99e-9, "detector": 1.09e-9, "tap_converter": 0.13e-9, "tap_first": 0.14e-9}
     monkeypatch.setattr(blocks, "branches", lambda where, band, folder: (paths, Run("branches", 25.0, "")))
     monkeypatch.setattr(blocks, "detector", lambda where, folder: (-2.3e-12, Run("bbpd", 8.0, "")))
     monkeypatch.setattr(blocks, "dac_filter", lambda where, folder: (23.8e-9, Run("dac", 7.0, "")))
@@ -382,6 +528,26 @@ def test_tap_band_is_the_measured_nearest(monkeypatch, tmp_path):
     found = blocks.measure_parameters(WHERE, tmp_path)
     assert found.tap_delay_closed_s == pytest.approx(49e-12)
     assert "band 11" in found.sources["tap_delay_closed_s"]
+    assert found.ring_table[11][1] == pytest.approx(1.08 * ring.guess(11, 256, "tt"))
+    assert [run.name for run in found.runs].count("ring band 11") == 2
+
+
+def test_side_bands_run_at_their_ends(monkeypatch, tmp_path):
+    asked = {}
+
+    def ring_band(where, band, folder, codes=blocks.RING_CODES):
+        asked[band] = tuple(codes)
+        rows = [{"code": code, "frequency": ring.guess(band, code, "tt"), "stage_delay": 40e-12,
+                 "mux_delay": 31e-12} for code in codes]
+        return rows, Run(f"ring band {band}", 20.0, "")
+
+    fake_blocks(monkeypatch)
+    monkeypatch.setattr(blocks, "ring_band", ring_band)
+    found = blocks.measure_parameters(WHERE, tmp_path)
+    assert {band for band, codes in asked.items() if codes == blocks.RING_CODES} == {4, 9, 12}
+    assert all(codes == blocks.END_CODES for band, codes in asked.items() if band not in (4, 9, 12))
+    assert found.ring_table[13][0] == ring.guess(13, 0, "tt") and found.ring_table[13][2] == ring.guess(13, 511, "tt")
+    assert "bands [3, 5, 8, 10, 11, 13] at (0, 511)" in found.sources["ring_table"]
 
 
 def test_a_failed_block_run_raises(monkeypatch, tmp_path):

@@ -213,3 +213,41 @@ def test_pick_band_takes_the_nearest_mid_code(monkeypatch, target, expected):
     calls = fake_ring(monkeypatch, lambda band, code: 1.0e9 * 1.1 ** band * (1 + 0.1 * code / 511))
     assert pick_band(target, {}, "unused") == expected
     assert len(calls) <= 6
+
+
+# ---- Tap converter -----------------------------------------------------------
+
+def converter_waves(hz=3.2e9, lag=120e-12, stop=4e-9):
+    """Ring output as a sine and the converter output a delayed copy on 0 to 1.2 V."""
+    time, out = sine(hz, stop, steps=400)
+    return time, out, time + lag, 0.6 + 2 * out
+
+
+@pytest.mark.parametrize("lag", [40e-12, 120e-12, 250e-12])
+def test_converter_delay_known_answer(lag):
+    time, out, tap_time, tap = converter_waves(lag=lag)
+    found = ring.converter_delays(time, out, tap_time, tap, 0.6, 1e-9, 1 / 3.2e9, 3)
+    assert found == pytest.approx(lag, abs=0.2e-12)
+
+
+def test_converter_delay_counts_rising_tap_edges_only():
+    time, out, tap_time, tap = converter_waves(lag=120e-12)
+    found = ring.converter_delays(time, out, tap_time, 1.2 - tap, 0.6, 1e-9, 1 / 3.2e9, 3)
+    assert found == pytest.approx(120e-12 + 0.5 / 3.2e9, abs=0.2e-12)
+
+
+def test_converter_that_never_crosses_raises():
+    time, out, tap_time, tap = converter_waves()
+    with pytest.raises(MeasurementError):
+        ring.converter_delays(time, out, tap_time, 0.3 + 0 * tap, 0.6, 1e-9, 1 / 3.2e9, 3)
+    with pytest.raises(MeasurementError):
+        ring.converter_delays(time, out, tap_time, tap, 0.6, 3.9e-9, 1 / 3.2e9, 3)
+
+
+def test_converter_deck_replaces_the_tap_load():
+    where = {"name": "tt", "vdd": 1.2, "vcc": 2.5, "header": Path("/h.spice"), "netlist": Path("/n.spice")}
+    plain = ring.ring_deck(where, 12, [(256, 2e-9, 5e-12)])
+    deck = ring.ring_deck(where, 12, [(256, 2e-9, 5e-12)], converter=True)
+    assert "XQL2p" in plain and "XQL2p" not in deck and "XQL1p" in deck
+    assert "Xtap out_p out_n tap nbias vdd vcc 0 cml2cmos" in deck and "Vdd vdd 0 1.2" in deck
+    assert "wrdata tap0.txt v(tap)" in deck and "tap0" not in plain
