@@ -654,22 +654,34 @@ def chain_noise_deck(where, points):
 # ---- Lock point -------------------------------------------------------------
 
 def table_point(params, target=TARGET):
-    """Band, fine code, frequency and gain in Hz per LSB nearest the target,
-    by linear interpolation of the ring table between its codes."""
+    """Band, fine code, frequency and gain in Hz per LSB where the loop runs.
+
+    The band is the one the band search picks at mid code: the first band
+    upward whose frequency reaches the target, or the band below it where
+    that one lies nearer. Several bands cover the target, and the DAC term
+    scales with the gain at the code, so the nearest table point would pick
+    a band the loop never uses."""
     codes = np.array(params.ring_codes, dtype=float)
-    best = None
-    for band, row in params.ring_table.items():
-        row = np.array(row)
-        for low in range(len(codes) - 1):
-            f_low, f_high = row[low], row[low + 1]
-            gain = (f_high - f_low) / (codes[low + 1] - codes[low])
-            if gain <= 0:
-                raise NoiseError(f"band {band}: frequency does not rise with the fine code")
-            code = int(round(np.clip(codes[low] + (target - f_low) / gain, codes[low], codes[low + 1])))
-            hz = f_low + gain * (code - codes[low])
-            if best is None or abs(hz - target) < abs(best[2] - target):
-                best = (int(band), code, hz, gain)
-    return best
+    rows = {int(band): np.array(row, dtype=float) for band, row in params.ring_table.items()}
+    for band, row in rows.items():
+        if np.any(np.diff(row) <= 0):
+            raise NoiseError(f"band {band}: frequency does not rise with the fine code")
+    middle = (codes[0] + codes[-1]) / 2
+
+    bands = sorted(rows)
+    at_middle = {band: float(np.interp(middle, codes, rows[band])) for band in bands}
+    reaching = [band for band in bands if at_middle[band] >= target]
+    band = reaching[0] if reaching else bands[-1]
+    below = band - 1
+    if reaching and below in rows and target - at_middle[below] < at_middle[band] - target:
+        band = below
+
+    row = rows[band]
+    code = int(round(np.clip(np.interp(target, row, codes), codes[0], codes[-1])))
+    low = min(int(np.searchsorted(codes, code, side="right")) - 1, len(codes) - 2)
+    gain = (row[low + 1] - row[low]) / (codes[low + 1] - codes[low])
+    hz = row[low] + gain * (code - codes[low])
+    return band, code, float(hz), float(gain)
 
 
 def search_point(where, folder, target=TARGET):

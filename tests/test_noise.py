@@ -242,11 +242,25 @@ def test_table_point_interpolates_within_a_band():
 
 
 @pytest.mark.parametrize("rows", [
-    {11: (2.6e9, 2.95e9, 3.19e9), 12: (2.82e9, 3.31e9, 3.72e9)},
-    {12: (2.82e9, 3.31e9, 3.72e9), 11: (2.6e9, 2.95e9, 3.19e9)},
+    {11: (2.6e9, 2.95e9, 3.25e9), 12: (2.82e9, 3.31e9, 3.72e9)},
+    {12: (2.82e9, 3.31e9, 3.72e9), 11: (2.6e9, 2.95e9, 3.25e9)},
 ])
-def test_table_point_takes_the_nearer_band_in_either_order(rows):
-    assert table_point(table(rows))[0] == 12
+def test_table_point_takes_the_band_of_the_search_in_either_order(rows):
+    # band 11 reaches 3.2 GHz near its top code, but the search stops at
+    # band 12, whose mid code lies nearer than band 11's
+    band, code, _, _ = table_point(table(rows))
+    assert (band, code) == (12, 199)
+
+
+@pytest.mark.parametrize("rows", [
+    {11: (2.7e9, 3.15e9, 3.5e9), 12: (2.9e9, 3.4e9, 3.8e9)},
+    {12: (2.9e9, 3.4e9, 3.8e9), 11: (2.7e9, 3.15e9, 3.5e9)},
+])
+def test_table_point_keeps_the_band_below_when_nearer(rows):
+    # 3.15 GHz lies 50 MHz under the target and 3.4 GHz 200 MHz over it
+    band, code, _, _ = table_point(table(rows))
+    assert band == 11
+    assert code == pytest.approx(256 + 0.05e9 / (0.35e9 / 255), abs=1)
 
 
 def test_falling_table_fails():
