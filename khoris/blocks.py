@@ -43,12 +43,15 @@ DETECTOR_NOISE = 0.3e-12
 
 # The deck starts at power-up from zero, because its operating point at full
 # supply did not converge at slow, with the loop's preset voltages on the bias
-# line and the DAC until PRESET_RELEASE. Then two reference edges: the falling
-# one makes the ring's output rise, which times the tap converter on the edge
-# that the detector samples, and the rising one times both branches.
-BRANCH_FALL    = 8.0e-9
-BRANCH_RISE    = 8.7e-9
-BRANCH_STOP    = 11.23e-9              # off the step grid: a stop on it ended two runs in a 5e-24 s step
+# line and the DAC until BRANCH_RELEASE. Then two reference edges: the falling
+# one makes the ring's output rise, which times the tap converter's first
+# edge, and the rising one times both branches. Against a release at 6 ns and
+# edges 2 ns later, the earlier ones moved each branch by 0.3 ps at most and
+# their difference by 0.11 ps at tt and 0.19 ps at slow (scratch runs).
+BRANCH_RELEASE = 4.0e-9
+BRANCH_FALL    = 6.0e-9
+BRANCH_RISE    = 6.7e-9
+BRANCH_STOP    = 9.23e-9               # off the step grid: a stop on it ended two runs in a 5e-24 s step
 BRANCH_STEP    = 4e-12
 BRANCH_REACH   = 2.4e-9
 BRANCH_COLUMNS = ["ref_buf", "ref", "det_clk", "ring", "tap"]
@@ -76,9 +79,10 @@ PULSER_WIDTH   = 11e-12                # widest final bracket, so thresholds wit
 
 # The first run probes 10 ps either side of each flag's threshold from the
 # blocks bench's first sets and ends the search when it brackets both, so a
-# threshold is found within 5 ps, against 2.5 ps in two runs from the design
+# threshold is found within 5.5 ps, against 2.5 ps in two runs from the design
 # range. Any other corner, or a threshold out of reach, goes on from the
-# design bounds.
+# design bounds. Note that the same corner gave thresholds up to 7 ps apart
+# with other probe sequences, more than either bracket.
 PULSER_GUESS   = {"tt": (71.6e-12, 66.0e-12), "slow": (71.9e-12, 81.6e-12), "fast": (80.8e-12, 55.1e-12)}
 QUIET_END      = 40e-12                # both flags stay quiet 40 ps either side (pulser rows)
 FIRED_END      = 100e-12               # and fire 100 ps out
@@ -139,8 +143,10 @@ def ring_bands(corner_name, targets=TARGETS):
 def centre_bands(corner_name, targets=TARGETS):
     """Band nearest each target at the mid code by the ring's sizing estimate."""
     middle = ring.FINE_CODES // 2
-    return sorted({min(range(ring.BANDS), key=lambda band: abs(math.log(ring.guess(band, middle, corner_name) / target)))
-                   for target in targets})
+    def distance(band, target):
+        return abs(math.log(ring.guess(band, middle, corner_name) / target))
+
+    return sorted({min(range(ring.BANDS), key=lambda band: distance(band, target)) for target in targets})
 
 
 def nearest_band(table, target, column=1):
@@ -203,7 +209,8 @@ def completed_rows(rows):
         if band in full:
             continue
         if len(row) != len(END_CODES):
-            raise SimulationError(f"band {band} holds {len(row)} frequencies, not {len(RING_CODES)} or {len(END_CODES)}")
+            raise SimulationError(f"band {band} holds {len(row)} frequencies, "
+                                  f"not {len(RING_CODES)} or {len(END_CODES)}")
         beside = [other for other in (band - 1, band + 1) if other in full]
         if not beside:
             raise SimulationError(f"band {band} was run at its fine ends only and has no full band beside it")
@@ -453,22 +460,24 @@ def converter_point(where, band, code, folder, estimate, attempts=2):
 
 
 def converter(where, band, folder, target=TAP_TARGET):
-    """Tap converter delay with the ring running free at target, and the CPU
-    seconds. A run at the code that the sizing estimate gives is followed by
-    one at the code corrected by its error, and the delay is interpolated
-    between the two in frequency."""
+    """Tap converter delay with the ring running free at target, the CPU
+    seconds and the runs' frequencies in GHz by fine code. A run at the code
+    that the sizing estimate gives is followed by one at the code corrected
+    by its error, and the delay is interpolated between the two in
+    frequency."""
     name = where.get("name", "")
     code = guessed_code(band, target, name)
     first, cpu = converter_point(where, band, code, folder, ring.guess(band, code, name))
     corrected = guessed_code(band, ring.guess(band, code, name) * target / first["frequency"], name)
     if corrected == code:
-        return first["converter"], cpu
+        return first["converter"], cpu, {code: round(first["frequency"] / 1e9, 4)}
     second, more = converter_point(where, band, corrected, folder, ring.guess(band, corrected, name))
     low, high = sorted((first, second), key=lambda found: found["frequency"])
     if not low["frequency"] < high["frequency"]:
         raise SimulationError(f"band {band}: the ring ran no faster at the higher fine code")
     share = (target - low["frequency"]) / (high["frequency"] - low["frequency"])
-    return low["converter"] + share * (high["converter"] - low["converter"]), cpu + more
+    runs = {code: round(first["frequency"] / 1e9, 4), corrected: round(second["frequency"] / 1e9, 4)}
+    return low["converter"] + share * (high["converter"] - low["converter"]), cpu + more, runs
 
 
 def branches(where, band, folder):
@@ -485,12 +494,12 @@ def branches(where, band, folder):
     setup = loopdeck.Setup(where["vdd"], where["vcc"], ring.FINE_CODES // 2, band)
     cells = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
     _, voltages, preset_cpu = loopbench.presets(setup, cells, Path(folder) / "preset")
-    _, cpu = run_timed(branch_deck(where, band, loopdeck.preset_sources(voltages, prefix="")), folder,
-                       "branches", minutes=15)
+    presets = loopdeck.preset_sources(voltages, prefix="", release=BRANCH_RELEASE)
+    _, cpu = run_timed(branch_deck(where, band, presets), folder, "branches", minutes=15)
     time, columns = read_table(Path(folder) / "branches.txt", BRANCH_COLUMNS)
     found = path_delays(time, columns, where["vdd"])
     found["tap_first"] = found["tap_converter"]
-    found["tap_converter"], converter_cpu = converter(where, band, folder)
+    found["tap_converter"], converter_cpu, found["converter_runs"] = converter(where, band, folder)
     return found, Run("reference branches", preset_cpu + cpu + converter_cpu,
                       "injection_path_s, detector_path_s, tap_converter_s (ring run elapsed time)")
 
@@ -718,7 +727,8 @@ def measure_parameters(where, folder, workers=3):
             rows = band_rows(sweeps)
             table = completed_rows({band: [row["frequency"] for row in row_codes.values()]
                                     for band, row_codes in rows.items()})
-            short = {nearest_band(table, target) for target in TARGETS} - {band for band in rows if len(rows[band]) == len(RING_CODES)}
+            full = {band for band in rows if len(rows[band]) == len(RING_CODES)}
+            short = {nearest_band(table, target) for target in TARGETS} - full
             extra = missing_neighbours(table)
             if not short and not extra:
                 break
@@ -771,6 +781,9 @@ def measure_parameters(where, folder, workers=3):
     parameters.cpu_s = child_cpu() - started
     parameters.runs = runs
     parameters.tap_first_s = paths["tap_first"]
+    pulser_source = (f"pulser bench circuit, {len(pulser_runs)} runs of {PULSER_WINDOWS} windows, bracket "
+                     f"{PULSER_WIDTH * 1e12:g} ps or narrower (within {PULSER_WIDTH / 2 * 1e12:g} ps); other probe "
+                     "sequences gave thresholds up to 7 ps apart at tt")
     parameters.sources = {
         "ring_table": (f"ring decks with their tune_dac, {RING_CYCLES[0]} cycle skipped and {RING_CYCLES[1]} measured "
                        f"(within 0.2 %); bands {sorted(set(table) - set(filled))} at fine codes {RING_CODES}, "
@@ -778,25 +791,30 @@ def measure_parameters(where, folder, workers=3):
                        "(within 0.21 %)"),
         "filter_tau_s": "tune_dac bench, filter corner at mid code, single pole",
         "fast_tau_s": FAST_SOURCE,
-        "tap_delay_closed_s": f"ring deck, band {tap_band}, fine {closed['code']}, last stage running free",
+        "tap_delay_closed_s": (f"ring deck, band {tap_band}, fine {closed['code']}, last stage running free over the "
+                               "ring table's cycles (within 0.05 ps of two skipped and three measured)"),
         "tap_delay_open_s": f"ring deck, band {tap_band}, fine {closed['code']}, sel held open, ref at the ring's period",
-        "mux_skew_s": f"band {tap_band}: ref to multiplexer output with sel open, less out to it running free",
-        "injection_path_s": f"reference branches deck (ring band {guessed} as load), refbuf output to ref_p - ref_n at mid trim",
-        "detector_path_s": "reference branches deck, refbuf output to det_clk through the replica",
-        "tap_converter_s": (f"ring deck with the tap's cml2cmos and a bbpd load, band {guessed}, fine "
-                            f"{ring.FINE_CODES // 2}, running free, rising out to the converter output; it moved by "
-                            "0.08 ps at most from 50 to 200 steps a cycle at slow. The branches deck's single edge "
-                            f"after the ring stood still gave {paths['tap_first'] * 1e12:.1f} ps"),
+        "mux_skew_s": (f"band {tap_band}: ref to multiplexer output with sel open, less out to it running free "
+                       "(within 0.04 ps of the closed run at two skipped and three measured cycles)"),
+        "injection_path_s": (f"reference branches deck (ring band {guessed} as load), refbuf output to ref_p - ref_n "
+                             f"at mid trim, presets released at {BRANCH_RELEASE * 1e9:g} ns (within 0.3 ps)"),
+        "detector_path_s": (f"reference branches deck, refbuf output to det_clk through the replica, presets "
+                            f"released at {BRANCH_RELEASE * 1e9:g} ns (within 0.3 ps, and 0.19 ps against the "
+                            "injection path)"),
+        "tap_converter_s": (f"ring deck with the tap's cml2cmos and a bbpd load in place of its input pair, band "
+                            f"{guessed} running free, rising out to the converter output, interpolated to "
+                            f"{TAP_TARGET / 1e9:g} GHz between runs {paths['converter_runs']} (fine code: GHz); it "
+                            "moved by 0.08 ps from 50 to 200 steps a cycle at slow, and by 2.4 ps for each percent "
+                            "of ring frequency there. The branches deck's single edge after the ring stood still "
+                            f"gave {paths['tap_first'] * 1e12:.1f} ps"),
         "detector_offset_s": ("bbpd bench offset search on a 10 ps sweep with five bisections (within 0.16 ps), "
                               "negated to a delay of the ring edge"),
         "detector_noise_s": "not measured: the architecture's bbpd limit of 0.3 ps rms stands in",
         "coarse_delays_s": "delay bench deck, dcdl and dtc at each coarse code and fine 0",
         "fine_delays_s": (f"delay bench deck, at coarse 8 less its delay at fine 0, run at every {FINE_STRIDE}th "
                           "code and the top one, the codes between interpolated (within 0.02 ps)"),
-        "early_threshold_s": f"pulser bench circuit, {len(pulser_runs)} runs of {PULSER_WINDOWS} windows, "
-                             f"bracket {PULSER_WIDTH * 1e12:g} ps or narrower",
-        "late_threshold_s": f"pulser bench circuit, {len(pulser_runs)} runs of {PULSER_WINDOWS} windows, "
-                            f"bracket {PULSER_WIDTH * 1e12:g} ps or narrower",
+        "early_threshold_s": pulser_source,
+        "late_threshold_s": pulser_source,
         "window_lead_s": "pulser bench circuit, mean sel opening before the expected edge over every window",
     }
     return parameters

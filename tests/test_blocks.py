@@ -213,7 +213,7 @@ def test_branch_deck_powers_up_from_zero_before_its_edges():
     deck = blocks.branch_deck(WHERE, 12, [])
     assert "Vvdd vdd 0 PWL(0 0 2.000e-09 1.2)" in deck and "Vvcc vcc 0 PWL(0 0 2.000e-09 2.5)" in deck
     source = next(line for line in deck.splitlines() if line.startswith("Vsource"))
-    assert source.startswith("Vsource source 0 PWL(0.000000e+00 0 2.000000e-09 1.2 8.000000e-09 1.2 8.250000e-09 0 ")
+    assert source.startswith("Vsource source 0 PWL(0.000000e+00 0 2.000000e-09 1.2 6.000000e-09 1.2 6.250000e-09 0 ")
     assert " uic" not in deck
 
 
@@ -461,8 +461,8 @@ def test_converter_is_interpolated_to_the_target(monkeypatch, tmp_path, fast):
         return {"frequency": hz, "step": 1e-12, "converter": 130e-12 - 240e-12 * (hz / 3.2e9 - 1), "cpu": 10.0}
 
     monkeypatch.setattr(ring, "converter_run", converter_run)
-    found, cpu = blocks.converter(WHERE, 12, tmp_path)
-    assert found == pytest.approx(130e-12, abs=0.05e-12) and cpu == 20.0
+    found, cpu, runs = blocks.converter(WHERE, 12, tmp_path)
+    assert found == pytest.approx(130e-12, abs=0.05e-12) and cpu == 20.0 and len(runs) == 2
 
 
 def test_converter_run_with_too_few_steps_is_run_again(monkeypatch, tmp_path):
@@ -472,7 +472,7 @@ def test_converter_run_with_too_few_steps_is_run_again(monkeypatch, tmp_path):
         return {"frequency": 1.03 * ring.guess(band, code, "tt"), "step": next(steps), "converter": 1e-10, "cpu": 5.0}
 
     monkeypatch.setattr(ring, "converter_run", converter_run)
-    _, cpu = blocks.converter(WHERE, 12, tmp_path)
+    _, cpu, _ = blocks.converter(WHERE, 12, tmp_path)
     assert cpu == 20.0
 
 
@@ -500,7 +500,8 @@ def fake_blocks(monkeypatch, fail=None, speed=1.0):
     monkeypatch.setattr(blocks, "tap_runs", tap_runs)
     monkeypatch.setattr(blocks, "pulser_window", pulser_window)
     monkeypatch.setattr(blocks, "trim_share", trim_share)
-    paths = {"injection": 0.99e-9, "detector": 1.09e-9, "tap_converter": 0.13e-9, "tap_first": 0.14e-9}
+    paths = {"injection": 0.99e-9, "detector": 1.09e-9, "tap_converter": 0.13e-9, "tap_first": 0.14e-9,
+             "converter_runs": {209: 3.3, 147: 3.2}}
     monkeypatch.setattr(blocks, "branches", lambda where, band, folder: (paths, Run("branches", 25.0, "")))
     monkeypatch.setattr(blocks, "detector", lambda where, folder: (-2.3e-12, Run("bbpd", 8.0, "")))
     monkeypatch.setattr(blocks, "dac_filter", lambda where, folder: (23.8e-9, Run("dac", 7.0, "")))
