@@ -26,7 +26,8 @@ REF_PERIOD     = 10e-9
 # moved the frequencies by 0.2 % at most (band 12, tt). A side band runs at the
 # fine ends only and takes its mid code from the shape of the band beside it.
 # Against side bands run at every code, that shape put the mid code within
-# 0.21 % at tt, slow and fast (the blocks bench's first sets).
+# 0.21 % at tt, slow and fast (the blocks bench's first sets), and the whole
+# table moved by 0.28 % at most against those sets.
 RING_CYCLES    = (1, 2)
 
 # The DAC has no fast-settle switch yet. Its time constant is taken from the
@@ -82,7 +83,7 @@ PULSER_WIDTH   = 11e-12                # widest final bracket, so thresholds wit
 # threshold is found within 5.5 ps, against 2.5 ps in two runs from the design
 # range. Any other corner, or a threshold out of reach, goes on from the
 # design bounds. Note that the same corner gave thresholds up to 7 ps apart
-# with other probe sequences, more than either bracket.
+# with other probe sequences, more than either bracket (tt and fast).
 PULSER_GUESS   = {"tt": (71.6e-12, 66.0e-12), "slow": (71.9e-12, 81.6e-12), "fast": (80.8e-12, 55.1e-12)}
 QUIET_END      = 40e-12                # both flags stay quiet 40 ps either side (pulser rows)
 FIRED_END      = 100e-12               # and fire 100 ps out
@@ -470,13 +471,13 @@ def converter(where, band, folder, target=TAP_TARGET):
     first, cpu = converter_point(where, band, code, folder, ring.guess(band, code, name))
     corrected = guessed_code(band, ring.guess(band, code, name) * target / first["frequency"], name)
     if corrected == code:
-        return first["converter"], cpu, {code: round(first["frequency"] / 1e9, 4)}
+        return first["converter"], cpu, {code: round(float(first["frequency"]) / 1e9, 4)}
     second, more = converter_point(where, band, corrected, folder, ring.guess(band, corrected, name))
     low, high = sorted((first, second), key=lambda found: found["frequency"])
     if not low["frequency"] < high["frequency"]:
         raise SimulationError(f"band {band}: the ring ran no faster at the higher fine code")
     share = (target - low["frequency"]) / (high["frequency"] - low["frequency"])
-    runs = {code: round(first["frequency"] / 1e9, 4), corrected: round(second["frequency"] / 1e9, 4)}
+    runs = {code: round(float(first["frequency"]) / 1e9, 4), corrected: round(float(second["frequency"]) / 1e9, 4)}
     return low["converter"] + share * (high["converter"] - low["converter"]), cpu + more, runs
 
 
@@ -783,12 +784,12 @@ def measure_parameters(where, folder, workers=3):
     parameters.tap_first_s = paths["tap_first"]
     pulser_source = (f"pulser bench circuit, {len(pulser_runs)} runs of {PULSER_WINDOWS} windows, bracket "
                      f"{PULSER_WIDTH * 1e12:g} ps or narrower (within {PULSER_WIDTH / 2 * 1e12:g} ps); other probe "
-                     "sequences gave thresholds up to 7 ps apart at tt")
+                     "sequences gave thresholds up to 7 ps apart at tt and fast")
     parameters.sources = {
         "ring_table": (f"ring decks with their tune_dac, {RING_CYCLES[0]} cycle skipped and {RING_CYCLES[1]} measured "
-                       f"(within 0.2 %); bands {sorted(set(table) - set(filled))} at fine codes {RING_CODES}, "
-                       f"bands {filled} at {END_CODES} with the mid code from the shape of the band beside "
-                       "(within 0.21 %)"),
+                       f"; bands {sorted(set(table) - set(filled))} at fine codes {RING_CODES}, bands {filled} at "
+                       f"{END_CODES} with the mid code from the shape of the band beside; within 0.28 % of "
+                       "runs at every code over two skipped and three measured cycles"),
         "filter_tau_s": "tune_dac bench, filter corner at mid code, single pole",
         "fast_tau_s": FAST_SOURCE,
         "tap_delay_closed_s": (f"ring deck, band {tap_band}, fine {closed['code']}, last stage running free over the "
