@@ -144,6 +144,7 @@ def ring_bands(corner_name, targets=TARGETS):
 def centre_bands(corner_name, targets=TARGETS):
     """Band nearest each target at the mid code by the ring's sizing estimate."""
     middle = ring.FINE_CODES // 2
+
     def distance(band, target):
         return abs(math.log(ring.guess(band, middle, corner_name) / target))
 
@@ -202,8 +203,8 @@ def filled_middle(ends, beside):
 
 def completed_rows(rows):
     """Rows at RING_CODES for every band, from rows that hold either every
-    code or the fine ends only. An end-only band takes its mid code from the
-    nearer full band beside it."""
+    code or the fine ends only. An end-only band takes its mid code from a
+    full band beside it, the lower one where both are."""
     full = {band: tuple(row) for band, row in rows.items() if len(row) == len(RING_CODES)}
     table = dict(full)
     for band, row in rows.items():
@@ -782,12 +783,13 @@ def measure_parameters(where, folder, workers=3):
     parameters.cpu_s = child_cpu() - started
     parameters.runs = runs
     parameters.tap_first_s = paths["tap_first"]
-    pulser_source = (f"pulser bench circuit, {len(pulser_runs)} runs of {PULSER_WINDOWS} windows, bracket "
+    pulser_source = (f"pulser bench circuit, {len(pulser_runs)} run{'s' if len(pulser_runs) > 1 else ''} of "
+                     f"{PULSER_WINDOWS} windows, bracket "
                      f"{PULSER_WIDTH * 1e12:g} ps or narrower (within {PULSER_WIDTH / 2 * 1e12:g} ps); other probe "
                      "sequences gave thresholds up to 7 ps apart at tt and fast")
     parameters.sources = {
-        "ring_table": (f"ring decks with their tune_dac, {RING_CYCLES[0]} cycle skipped and {RING_CYCLES[1]} measured "
-                       f"; bands {sorted(set(table) - set(filled))} at fine codes {RING_CODES}, bands {filled} at "
+        "ring_table": (f"ring decks with their tune_dac, {RING_CYCLES[0]} cycle skipped and {RING_CYCLES[1]} measured; "
+                       f"bands {sorted(set(table) - set(filled))} at fine codes {RING_CODES}, bands {filled} at "
                        f"{END_CODES} with the mid code from the shape of the band beside; within 0.28 % of "
                        "runs at every code over two skipped and three measured cycles"),
         "filter_tau_s": "tune_dac bench, filter corner at mid code, single pole",
