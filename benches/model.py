@@ -11,7 +11,6 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -155,46 +154,6 @@ def nominal_blocks(where, folder):
     return params, notes
 
 
-def offset_blocks(where, folder, workers=3):
-    """The block figures that the calibrated offset needs: the ring on the
-    band nearest 3.2 GHz with its tap, the reference branches, the detector
-    offset, the trim lines, the pulser window and the DAC filter."""
-    from khoris import blocks, delay, ring
-
-    name = where.get("name", "")
-    band = min(blocks.ring_bands(name), key=lambda band: abs(math.log(
-        ring.guess(band, ring.FINE_CODES // 2, name) / blocks.TAP_TARGET)))
-    with ThreadPoolExecutor(workers) as pool:
-        sweep = pool.submit(blocks.ring_band, where, band, folder / "ring")
-        trims = [pool.submit(blocks.trim_share, where, codes, folder / "trim", part)
-                 for part, codes in enumerate(delay.shares(2))]
-        pulser = pool.submit(blocks.pulser_window, where, folder / "pulser")
-        paths = pool.submit(blocks.branches, where, band, folder / "branches")
-        offset = pool.submit(blocks.detector, where, folder / "bbpd")
-        dac = pool.submit(blocks.dac_filter, where, folder / "dac")
-        rows, _ = sweep.result()
-        closed = rows[1]
-        held = pool.submit(blocks.tap_runs, where, band, closed, folder / "ring")
-
-        coarse, fine = blocks.trim_delays(delay.merge([trim.result()[0] for trim in trims]))
-        (early, late, lead), _ = pulser.result()
-        paths, _ = paths.result()
-        detector_offset_s, _ = offset.result()
-        filter_tau, _ = dac.result()
-        held, _ = held.result()
-
-    params = Parameters(
-        corner=name, ring_codes=blocks.RING_CODES, ring_table={band: [row["frequency"] for row in rows]},
-        fine_codes=ring.FINE_CODES, filter_tau_s=filter_tau, fast_tau_s=blocks.fast_tau(),
-        fast_source=blocks.FAST_SOURCE, tap_delay_open_s=held["stage_delay"], tap_converter_s=paths["tap_converter"],
-        tap_delay_closed_s=closed["stage_delay"], mux_skew_s=held["mux_delay"] - closed["mux_delay"],
-        injection_path_s=paths["injection"], detector_path_s=paths["detector"],
-        detector_offset_s=detector_offset_s, detector_noise_s=blocks.DETECTOR_NOISE,
-        coarse_delays_s=coarse, fine_delays_s=fine, early_threshold_s=early, late_threshold_s=late,
-        window_lead_s=lead, note=f"offset blocks only, ring band {band}")
-    return params
-
-
 def guessed_bands(params):
     """The ring table with every other band from the ring's sizing
     estimate, scaled at each code to the measured band."""
@@ -254,10 +213,11 @@ def main():
             notes.append(f"noise terms from {arguments.noise}")
         result, more = figures(params)
     elif seed:
+        from khoris.blocks import measure_parameters
         from khoris.spice import corner
         where = corner()
         folder = where["folder"] / "model"
-        params = offset_blocks(where, folder)
+        params = measure_parameters(where, folder / "blocks", offsets_only=True)
         params.save(folder / "parameters.json")
         notes = [f"run: mismatch sample, seed {seed}, offsets alone",
                  "left out: the other ring bands, the noise runs, jitter, lock time, density and bandwidth; "

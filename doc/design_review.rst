@@ -369,3 +369,117 @@ Each finding below names the test or run that covers it.
      - A dummy pair keeps the tapped node's load equal in both sel states.
      - Pending. The dummy pair is in the ring, and its row waits for the
        ring bench with the real loads.
+
+5. Findings of the third review
+===============================================================================
+
+The third landing was read as a design review: a clean CI run, the netlists,
+the loop bench and its judgement, and the design failures notes. The table
+gives each finding with the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - Switch charge of the DAC reaches vtune unfiltered, so the
+       delta-sigma dither moves the ring's own edge every cycle.
+     - major
+     - The DAC is specified under toggling, within a quarter LSB in mean
+       and between even and odd cycles.
+     - Pending (tune_dac toggling rows, block repairs). The model's jitter
+       prints the DAC's device-noise term, but not yet the toggling term.
+   * - X2
+     - inj_en acts on the same edge when it falls and on the next when it
+       rises.
+     - major
+     - inj_en is launched on the falling reference edge.
+     - The logic launches inj_en, hold and the delay-line codes on the
+       falling edge, and the logic bench checks every change of inj_en in
+       half-rate mode against the falling edge (case inj_en_launch). The
+       bench of level_up and the pulser is pending (block repairs).
+   * - X3
+     - GEAR stepped on window hits while the code was still slewing.
+     - major
+     - ACQUIRE ends after 4 sign reversals of the m = 1 decisions, GEAR
+       halves the gain after every 2 more.
+     - The logic's own testbench (case gear) and the logic bench from 8 LSB
+       off, where no gear step comes before the fourth reversal (case
+       gear_after_reversal). The model's worst cold start is printed by
+       the model bench.
+   * - X4
+     - The ring can stand with sel open.
+     - major
+     - A window opened from mod closes a fixed delay after the reference
+       edge and at the latest a fixed time after it opened.
+     - Pending (pulser, block repairs).
+   * - X5
+     - A fixed count of judged decisions passes or fails a settled loop by
+       where the run stops.
+     - major
+     - Density over whole limit-cycle periods in the last 32 cycles.
+     - Pending (loop bench).
+   * - X6
+     - The fitted ring of the settling run had no multiplexer-to-output
+       delay.
+     - major
+     - The fit includes that delay from the restart edges.
+     - Pending (loop bench).
+   * - X7
+     - CI grew to 84 minutes.
+     - major
+     - Every bench prints ``cpu_s``, and the loop bench is cut.
+     - Every bench prints ``cpu_s``, and the loop bench also prints its
+       cycles and wall time. The cut of the loop bench is pending.
+
+6. Findings on the third revision
+===============================================================================
+
+The revised sequence, DAC drive, window close and loop judgement were read
+again. The table gives each finding with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - A 280 ps cap on sel would have cut ALIGN's hold.
+     - blocker
+     - The cap and the fixed close apply only to windows opened from mod.
+     - Pending (pulser, block repairs). ALIGN's hold is the logic's and
+       lasts until the reference rises.
+   * - Y2
+     - Four reversals a halving broke the lock budget.
+     - major
+     - GEAR halves after every 2 reversals.
+     - The logic's own testbench (case gear) and the model's lock time over
+       1,344 cold starts a corner.
+   * - Y3
+     - Sixteen judged cycles do not cover a limit cycle of any phase.
+     - major
+     - See X5.
+     - Pending (loop bench).
+   * - Y4
+     - The settling run no longer fits the loop bench's time.
+     - major
+     - The loop bench presets a tracking gain of 1/4 LSB.
+     - The loop bench writes the tracking gain through CTRL and prints its
+       cycles, ``cpu_s`` and wall time. With reversal gear its 30 settling
+       cycles end before GEAR, so the cut of the run is pending.
+   * - Y5
+     - No single close delay serves 1.6 to 3.2 GHz with an early acceptance
+       of 0.2 T_O.
+     - minor
+     - Early acceptance up to the early flag's threshold, D between that
+       threshold plus 10 ps and 130 ps.
+     - Pending (pulser, block repairs).

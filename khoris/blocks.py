@@ -697,9 +697,10 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure_parameters(where, folder, workers=3):
+def measure_parameters(where, folder, workers=3, offsets_only=False):
     """Every block figure of the phase-domain model at the corner, from at most
-    workers ngspice processes at once.
+    workers ngspice processes at once. With offsets_only the ring runs on the
+    band nearest 3.2 GHz alone, which is all that the calibrated offset needs.
 
     The result carries cpu_s, the CPU seconds of its ngspice processes, runs,
     one Run for each process, and sources, the run or budget behind each
@@ -712,6 +713,8 @@ def measure_parameters(where, folder, workers=3):
     bands = ring_bands(name)
     centres = centre_bands(name)
     guessed = min(bands, key=lambda band: abs(math.log(ring.guess(band, ring.FINE_CODES // 2, name) / TAP_TARGET)))
+    if offsets_only:
+        bands, centres = [guessed], {guessed}
 
     with ThreadPoolExecutor(workers) as pool:
         pulser = pool.submit(pulser_window, where, folder / "pulser")
@@ -727,6 +730,9 @@ def measure_parameters(where, folder, workers=3):
         # neighbours that were not run get their ends
         for _ in range(3):
             rows = band_rows(sweeps)
+            if offsets_only:
+                table = {band: [row["frequency"] for row in row_codes.values()] for band, row_codes in rows.items()}
+                break
             table = completed_rows({band: [row["frequency"] for row in row_codes.values()]
                                     for band, row_codes in rows.items()})
             full = {band for band in rows if len(rows[band]) == len(RING_CODES)}
@@ -743,7 +749,7 @@ def measure_parameters(where, folder, workers=3):
         filled = sorted(band for band in rows if len(rows[band]) != len(RING_CODES))
 
         # tap and multiplexer at the measured band nearest 3.2 GHz, mid code
-        tap_band = nearest_band(table, TAP_TARGET)
+        tap_band = guessed if offsets_only else nearest_band(table, TAP_TARGET)
         closed = rows[tap_band][RING_CODES[1]]
         held = pool.submit(tap_runs, where, tap_band, closed, folder / "ring")
 
