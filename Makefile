@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
-.PHONY: setup build rtl test lock loop-full signoff clean
+.PHONY: setup build rtl test lock model logic loop-full signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
 
@@ -38,6 +38,12 @@ test: build
 
 lock: build
 	signoff sim signoff/khoris.toml loop --corner $(CORNER)
+
+model: build
+	signoff sim signoff/khoris.toml model --corner $(CORNER) --samples 0
+
+logic: build
+	signoff sim signoff/khoris.toml logic
 
 # Whole transistor deck through acquisition, gear, the phase step and the
 # judged cycles, about 70 CPU minutes at tt; the datasheet records its result.

@@ -224,7 +224,47 @@ decisions were ones (75% against 40 to 60%) while the code was still coming
 down in 1/4 LSB steps. Its power over those cycles was 34.3 mW. The run
 before the DAC change failed on the ones-density alone as well (37.5%).
 
-5. Verification
+5. Model and logic bench
+===============================================================================
+
+The phase-domain model (khoris/model) steps the loop once per reference
+period. The ring's frequency follows the band and the fine code through the
+DAC filter, Delta = N*T_O - T_R, and the detector reads e = tau + m*Delta
+plus noise. The sel window clips an early reference, lets a late one pass up
+to the late bound, and reports misses past either bound. The model's own
+controller follows the start-up sequence and the calibration rules of the
+logic. Its parameters come from block measurements at the corner (ring
+frequency against band and fine code, DAC filter, tap delays with sel open
+and closed, multiplexer skew, both reference branches, the tap converter,
+detector offset, trim lines and pulser window), and its jitter terms from the
+ring's impulse sensitivity (20 charge kicks in one transient) and ``.noise``
+at the bias points of the cycle. The untrimmed offset is
+
+   tau = injection path + tap converter - detector path + detector offset
+   + multiplexer skew
+
+and the calibrated offset carries 2(t_o - t_c) as a term of its own. The
+fast-settle time constant of the DAC filter is the architecture's budget, not
+a run, because the DAC has no bypass switch yet.
+
+The model bench prints, at each corner, the figures of the results table and
+the terms of each. It took 586, 659 and 664 CPU s at tt, slow and fast, of
+which the model itself takes about 25 s and the rest are the block and noise
+runs (signoff sim, bench model). A mismatch sample measures only the blocks
+that the calibrated offset needs, in 306 to 420 CPU s.
+
+The logic bench runs khoris_ctrl in Icarus under cocotb, closed around the
+model's plant on the parameters and noise measured at tt, in 34 cases that
+cover the band search with shifted and uncovered tables, FINE's band steps,
+cold starts over a start error of ±6% at N = 16, 24 and 32, acquisition and
+gear, loss of lock with the band forced one step either way at 16 phases,
+1 ms locked, calibration from ±25 to ±150 ps with cal_fail, trim carries,
+the self-test at N = 16, 24 and 32 and the inj_en launch edge. Five cases
+fail, and ``signoff/pending`` lists them with their causes. The bench took
+721 CPU s (signoff sim, bench logic), 384 of them in the block measurements
+and 187 in the noise runs.
+
+6. Verification
 ===============================================================================
 
 ``signoff run signoff/khoris.toml`` runs every bench at the tt, slow and fast

@@ -28,26 +28,49 @@ in the reference path.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and
-names the bench that made it, run with `signoff sim signoff/khoris.toml BENCH
---corner C`. The corners are those of the specification: tt (1.2 V, 2.5 V,
-27 C), slow (ss, 1.14 V, 2.375 V, 125 C) and fast (ff, 1.26 V, 2.625 V,
--40 C). Rows not yet met or not yet built are listed, with their reasons, in
-`signoff/pending`.
+Every figure below names the bench that made it, run with `signoff sim
+signoff/khoris.toml BENCH --corner C`, and says whether it comes from the
+schematic or from the phase-domain model. No block is drawn yet. The model's
+parameters come from block measurements that the model bench itself runs at
+the corner on the schematic. The corners are those of the specification: tt
+(1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C) and fast (ff,
+1.26 V, 2.625 V, -40 C). Rows not yet met or not yet built are listed, with
+their reasons, in `signoff/pending`.
 
-| row | limit | tt | slow | fast | bench |
+| row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
-| loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 0, not met | loop |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | | | loop |
-| model against transistors, settle_error_pct | at most 20% | 98.9, not met | | | loop |
-| lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring |
-| highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring |
-| smallest band overlap | at least 2% | 11.01 | 10.07 | 16.24 | ring |
-| largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay |
-| largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | 1.032 | 0.556 | delay |
-| fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay |
-| trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay |
-| trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay |
+| loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 0, not met | loop, schematic |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | | | loop, schematic |
+| model against transistors, settle_error_pct | at most 20% | 98.9, not met | | | loop, model and schematic |
+| injected-edge offset after calibration | at most 4 ps | 1.32 | 0.16 | 1.19 | model, model |
+| untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
+| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 3.06 | 2.81 | 3.29 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 2.87 | 3.41, not met | 2.87 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 49.8 | 49.9 | 50.0 | model, model |
+| tracking bandwidth | at most 2 MHz | 0.98 | 0.91 | 1.12 | model, model |
+| self-test frequency read error | at most 0.2% | 0.019 | | | logic, model |
+| loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
+| logic bench failures | 0 | 5 of 34, not met | | | logic, model |
+| outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+| lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring, schematic |
+| highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring, schematic |
+| smallest band overlap | at least 2% | 11.01 | 10.07 | 16.24 | ring, schematic |
+| largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay, schematic |
+| largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | 1.032 | 0.556 | delay, schematic |
+| fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay, schematic |
+| trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay, schematic |
+| trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay, schematic |
+
+The jitter splits into the ring over one reference period (1.60, 1.67 and
+1.68 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
+0.23 ps), the DAC and bias (2.56, 2.28 and 2.76 ps), tuning quantization,
+the detector through the loop and the reference. The reference is assumed
+to be a 100 MHz crystal with -130 dBc/Hz at 1 kHz and a -160 dBc/Hz floor.
+These terms are estimates from simulated sensitivities and device noise:
+the ring's impulse sensitivity from charge kicks in one transient, and
+`.noise` at the bias points of the cycle. The calibrated offset includes
+2(t_o - t_c), the tap delay difference between the sel states that
+calibration cannot see (0.82, 0.24 and 0.98 ps).
 
 The project's own rows hold the block budgets that the loop rests on.
 
@@ -113,14 +136,16 @@ devices and 35 kit inverters, 115 npn13G2, 62 kit resistors and 66 MIM
 capacitors, with 146 estimated wire capacitances, counted from the instance
 lines of the top level.
 
-The logic bench, the flow and the drawn ring are later work, so the rows
+The logic's OpenROAD flow and the drawn ring are later work, so the rows
 that rest on them are not measured yet.
 
 ## Tools
 
 The project runs on a machine with ngspice 45 (with d_cosim and its Icarus
 bridge), Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 kit under
-`PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine,
+`PDK_ROOT`. The model, the benches and the logic bench run on Python 3 with
+NumPy, SciPy, matplotlib, pytest and cocotb, which `make setup` installs from
+requirements.txt. It also needs `signoff`, the sign-off command of this machine,
 which judges every bench against the locked limits. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`.
@@ -134,7 +159,8 @@ make lock     # the loop bench at the typical corner: settling run and transisto
 make test     # the project's own tests
 ```
 
-`make signoff` runs `signoff run signoff/khoris.toml` over every corner, as CI
+`make model` runs the block measurements and the phase-domain model at one
+corner, and `make logic` the logic bench on the model. `make signoff` runs `signoff run signoff/khoris.toml` over every corner, as CI
 does. `CORNER=slow make lock` runs the loop at another corner. `make
 loop-full` runs the whole transistor deck through acquisition, gear, the phase
 step and the judged cycles, about 70 CPU minutes at tt, which the loop
@@ -147,7 +173,7 @@ bench splits into its two runs.
 | circuits/ | one SPICE subcircuit a block, the divider chain and the top level |
 | rtl/ | khoris_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches; benches/fit holds the behavioural ring and divider that the loop bench fits for its settling run |
-| khoris/ | bench drivers and measurements |
+| khoris/ | bench drivers and measurements; khoris/model holds the phase-domain model, khoris/logicbench the cocotb logic bench |
 | tb/ | behavioural stand-ins of the other blocks, a development model that no signed-off deck uses |
 | tests/ | unit tests, test cases and planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
