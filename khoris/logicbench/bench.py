@@ -2,7 +2,6 @@
 # bench.py    case set-up, start-up and results of the logic bench
 # -----------------------------------------------------------------------------
 
-import dataclasses
 import functools
 import json
 import os
@@ -11,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from khoris.model.parameters import Parameters
+from khoris.model.analysis import completed_table
+from khoris.model.parameters import ParameterError, Parameters
 from khoris.model.plant import Plant
 
 from . import registers as reg
@@ -63,28 +63,12 @@ def lock_hz(params, ratio):
 
 
 def complete_table(params, bands=16):
-    """The parameter set with every band of the band code in its ring
-    table, and the bands it added. A missing band takes the geometric mean
-    of its measured neighbours' frequencies at each code, and a band beyond
-    the measured ones the spacing of the two measured bands nearest it."""
-    table = {band: np.log(row) for band, row in params.ring_table.items()}
-    known = sorted(table)
-    if len(known) < 2:
-        raise CaseError("the ring table holds fewer than two bands")
-    added = [band for band in range(bands) if band not in table]
-    for band in added:
-        below = [known_band for known_band in known if known_band < band]
-        above = [known_band for known_band in known if known_band > band]
-        if below and above:
-            low, high = below[-1], above[0]
-        elif above:
-            low, high = above[0], above[1]
-        else:
-            low, high = below[-2], below[-1]
-        share = (band - low) / (high - low)
-        table[band] = table[low] + share * (table[high] - table[low])
-    ring_table = {band: tuple(float(value) for value in np.exp(table[band])) for band in sorted(table)}
-    return dataclasses.replace(params, ring_table=ring_table), added
+    """The parameter set with every band of the band code in its ring table,
+    filled as the model bench fills it, and the bands it added."""
+    try:
+        return completed_table(params, bands)
+    except ParameterError as error:
+        raise CaseError(str(error)) from error
 
 
 def frequency(params, band, code, shift_pct=0.0):
