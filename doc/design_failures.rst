@@ -614,3 +614,46 @@ Coarse step measured against a fine range too short for it
    from where the carry left fine, which finds steps up to 63 exactly in the
    controller testbench. The logic bench's carries fell to 3.2, 2.2 and
    1.4 ps, of which the first comes from the guess.
+
+The coarse-step walk read one code under noise
+   With the measured noise terms in the plant, the walk's half-rate windows
+   missed late after the coarse move, the sample after each miss was
+   dropped, the integrator froze while the ring ran free, and the walk read
+   the step as 1 fine code against 41.9 (logic bench, trim_carries). Every
+   carry then moved the injected edge by a whole coarse step. A walk with its
+   coarse move in full rate and a lower gain cut the losses of lock in the
+   model but made two logic-bench cases worse, so it was not taken, and the
+   case stays a listed miss.
+
+4. Model
+===============================================================================
+
+The untrimmed offset took the tap stage for the tap converter
+   The first parameter set added the tap stage's delay (49 ps) to the
+   injection path, but the detector sees the ring through the tap's
+   cml2cmos, which the replica branch matches with its own. The offset read
+   -55.5 ps at tt against the whole loop's +22 ps, and half-rate windows
+   landed 111 ps off in the model. The offset now takes the tap converter's
+   delay, timed on a running ring (121.8 ps at tt), and the stage delay enters
+   only through its two sel states. The offset reads +17.0, -12.4 and
+   +19.2 ps at tt, slow and fast (bench model).
+
+The tap converter was timed on a ring started from rest
+   A single edge after the ring stood still crossed the converter 7 to 34 ps
+   later than a running ring's edges (169.3 against 135.7 ps at slow),
+   because the converter's output does not reach ground at 3.2 GHz at slow.
+   It is now timed on a free-running ring between two codes that bracket
+   3.2 GHz.
+
+The DAC noise was taken at a band the loop does not use
+   The noise runs picked the table point nearest 3.2 GHz, which was band 11
+   near its top code, where the ring's gain per LSB is lower than in band 12,
+   where the band search stops. The DAC term read 1.67 ps against 2.56 ps at
+   band 12 (tt). The noise runs now take the band that the band search picks.
+
+A mismatch sample stopped in the pulser
+   At tt sample 2 the pulser window deck of the block measurements stopped
+   with the time step too small in the select-gate npn at 17.9 ns, the device
+   in which the loop's settling run stopped before. The window that waits on
+   a ring edge is the suspect, and its repair belongs to the pulser. The
+   mismatch row stays listed until then.
