@@ -639,7 +639,7 @@ The untrimmed offset took the tap stage for the tap converter
    +19.2 ps at tt, slow and fast (bench model).
 
 The tap converter was timed on a ring started from rest
-   A single edge after the ring stood still crossed the converter 7 to 34 ps
+   A single edge after the ring stood still crossed the converter 2 to 34 ps
    later than a running ring's edges (169.3 against 135.7 ps at slow),
    because the converter's output does not reach ground at 3.2 GHz at slow.
    It is now timed on a free-running ring between two codes that bracket
