@@ -25,9 +25,10 @@ covers each fix, or says which part of the work will cover it.
      - blocker
      - The detector branch replicates the whole injection branch, and
        untrimmed offset is budgeted at 25 ps.
-     - Loop bench at tt prints the offset terms of its run. The model bench
-       at every corner and the pulser and mring sweep of ±100 ps at slow and
-       fast are pending (model bench, pulser bench at the extremes).
+     - Loop bench at tt prints the offset terms of its run, and the model
+       bench prints each term at every corner: untrimmed +17.0, -12.4 and
+       +19.2 ps at tt, slow and fast. The pulser and mring sweep of ±100 ps
+       at slow and fast is pending (pulser bench at the extremes).
    * - R2
      - A 16-decision density cannot flag loss of lock within 16 cycles, and
        raises a false alarm about every 0.3 ms in lock.
@@ -36,8 +37,11 @@ covers each fix, or says which part of the work will cover it.
        misses in a row, density over 256 m = 1 decisions.
      - The logic's own testbench flags two misses in a row, a 256-decision
        density outside 25 to 75% and a divider 5% off, and nothing outside
-       LOCKED (cases loss_miss, loss_density, loss_count). The logic bench on
-       the model is pending. The latches are in the pulser.
+       LOCKED (cases loss_miss, loss_density, loss_count). The logic bench
+       on the model flags the band forced one step up or down at N = 16 and
+       32 within 3 cycles at every one of 16 phases (cases lol_*), and holds
+       lock for 1 ms with no flag at the tt corner's measured noise (case
+       locked_1ms; the bench runs at tt only).
    * - R3
      - Band search had no exit at the ends of the range.
      - major
@@ -55,8 +59,10 @@ covers each fix, or says which part of the work will cover it.
        edge, and GEAR steps on window hits.
      - Loop bench on transistors at tt: the ring and the divider are held
        from power-up, ALIGN releases the divider while the ring stands, and
-       the reference edge that ends ALIGN restarts the ring. The model cold
-       start sweep is pending (model bench).
+       the reference edge that ends ALIGN restarts the ring. The model bench
+       sweeps the start phase in 64 steps and the start error over ±6% at
+       N = 16, 24 and 32: worst 2.87, 3.41 and 2.87 us at tt, slow and fast,
+       the slow figure over its 3 us row.
    * - R5
      - The offset loop is stable only when slower than the integrator.
      - major
@@ -65,8 +71,9 @@ covers each fix, or says which part of the work will cover it.
      - The logic steps the trim by 2^-(s+2) fine LSB at tracking shift s,
        with 8 fractional bits. The logic bench on the model plant with tt
        parameters calibrates from +40 and -40 ps to within 2.10 ps (cases
-       calibrate_plus40, calibrate_minus40). Model calibration at slow and
-       fast is pending.
+       calibrate_plus40, calibrate_minus40). The model bench calibrates
+       from the measured untrimmed offset at every corner to 1.32, 0.16 and
+       1.19 ps.
    * - R6
      - Half-rate bursts tripped the density rules before calibration
        converged.
@@ -134,7 +141,8 @@ covers each fix, or says which part of the work will cover it.
        time.
      - minor
      - Lock over 256 m = 1 decisions, the model's density over 1,024.
-     - Pending (model bench).
+     - Model bench at every corner: 49.8, 49.9 and 50.0% over 1,024
+       decisions.
 
 2. Findings of the second review
 ===============================================================================
@@ -184,7 +192,9 @@ Figures name their run, and all of them come from the schematic.
      - major
      - The model applies each tap delay to its own samples, and the
        multiplexer's input loading is balanced if the offset row needs it.
-     - Measurement done. The model part is pending (model bench).
+     - The model's plant applies the closed tap delay to samples taken with
+       sel closed, and the model bench prints 2(t_o - t_c) as a term of the
+       calibrated offset: 0.82, 0.24 and 0.98 ps at tt, slow and fast.
    * - S3
      - The loop bench passed with the detector's sign reversed, since an
        injected edge realigns the ring after a phase step in one cycle.
@@ -193,8 +203,9 @@ Figures name their run, and all of them come from the schematic.
        a decision from a fine code 4 LSB off the ring's own lock point. Lock
        needs the code to have moved toward that point and to stay within
        2 LSB over the last eight cycles, which a reversed loop cannot do.
-     - Loop bench, and the lock tests of the measurement code. The
-       comparison with the model is pending (model bench).
+     - Loop bench, and the lock tests of the measurement code. The model
+       runs on the transistor run's start in the loop bench; its agreement
+       is not met yet (98.9% at tt).
    * - S4
      - Bands 9% apart and a fine range of 12.5% leave 1.75% for drift after
        lock.
@@ -215,7 +226,7 @@ Figures name their run, and all of them come from the schematic.
        window.
      - The logic's own testbench runs the search trial by trial and
        declares lock on 64 decisions with its retry (cases fine, lock). The
-       model's lock time is pending.
+       model bench's lock time runs from the end of BAND (see R4).
    * - S6
      - An offset beyond the trim range causes endless relocking and never
        sets cal_fail.
@@ -293,7 +304,8 @@ Each finding below names the test or run that covers it.
        toward the estimate and the injected-edge error to shrink from its
        first value, and the transistor run requires a correction of the
        right sign. The reversed-detector case is in the lock tests. The
-       comparison with the model is pending (model).
+       model runs on the transistor run's start, and its agreement is not
+       met yet (98.9% at tt).
    * - V6
      - The window-miss flags failed at the extremes.
      - major
@@ -313,8 +325,9 @@ Each finding below names the test or run that covers it.
      - Lock on 256 decisions cannot fit 3 us from the end of BAND.
      - major
      - 64 decisions declare lock, 256 watch drift.
-     - The logic's own testbench (cases lock, loss_density). The model's
-       lock time is pending.
+     - The logic's own testbench (cases lock, loss_density), the logic
+       bench (case lock_declared, lock after 64 decisions) and the model's
+       lock time (see R4).
 
 4. Findings on the revised sequence
 ===============================================================================
@@ -333,8 +346,10 @@ Each finding below names the test or run that covers it.
      - blocker
      - FINE as a successive approximation from ALIGN.
      - The logic's own testbench, with the window latches outranking a
-       detector that reads the wrong way (case fine). The model and the
-       logic bench are pending.
+       detector that reads the wrong way (case fine). The logic bench locks
+       from a start error of ±6% at N = 16, 24 and 32 within 224 cycles
+       (cases cold_start_*), and the model bench sweeps the same starts at
+       every corner (see R4).
    * - W2
      - Successive approximation with injection on reads clipped samples.
      - blocker
@@ -345,14 +360,18 @@ Each finding below names the test or run that covers it.
        loss_miss, gear_miss). A set window latch gives the sign of the
        decision in ACQUIRE, GEAR and LOCKED (case latch_sign). The logic
        bench with the start error over ±80 ps and tau at ±25 ps locks
-       within 203 cycles at an LSB of 0.08% and 286 cycles at 0.025%
-       (cases acquire_lsb_0p08, acquire_lsb_0p025).
+       within 194 cycles at an LSB of 0.08% (case acquire_lsb_0p08), and
+       within 319 cycles against 300 at 0.025% (case acquire_lsb_0p025,
+       listed as a miss).
    * - W3
      - The lock budget left out capture latency and the DAC filter.
      - major
      - Filter bypass during FINE, every trial budgeted with latency and
        settling.
-     - Pending (DAC and model).
+     - The model's lock time counts the capture latency and the DAC filter
+       in every trial. The filter's fast-settle time constant is the
+       architecture's budget, because the DAC has no bypass switch yet
+       (DAC pending).
    * - W4
      - Full transistor acquisition does not fit 30 minutes a corner.
      - major
@@ -367,8 +386,9 @@ Each finding below names the test or run that covers it.
        cannot see.
      - major
      - A dummy pair keeps the tapped node's load equal in both sel states.
-     - Pending. The dummy pair is in the ring, and its row waits for the
-       ring bench with the real loads.
+     - The dummy pair is in the ring, and the model bench prints
+       2(t_o - t_c) at every corner (see S2). The ring bench row with the
+       real loads is pending.
 
 5. Findings of the third review
 ===============================================================================
