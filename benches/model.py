@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -164,7 +165,7 @@ def guessed_bands(params):
     table = {band: [ring.guess(band, code, params.corner) * factor for code, factor in zip(params.ring_codes, scale)]
              for band in range(16)}
     table[measured] = list(row)
-    return Parameters(**{**params.__dict__, "ring_table": table}), measured
+    return dataclasses.replace(params, ring_table=table), measured
 
 
 def sample_figures(params):
