@@ -39,9 +39,9 @@ their reasons, in `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
-| loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 0, not met | loop, schematic |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | | | loop, schematic |
-| model against transistors, settle_error_pct | at most 20% | 98.9, not met | | | loop, model and schematic |
+| loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | 29.8 | 40.1 | loop, schematic |
+| model against transistors, settle_error_pct | at most 20% | 98.9, not met | 34.0, not met | 99.5, not met | loop, model and schematic |
 | injected-edge offset after calibration | at most 4 ps | 1.32 | 0.16 | 1.19 | model, model |
 | untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
 | integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 3.06 | 2.81 | 3.29 | model, model |
@@ -93,40 +93,40 @@ and run the whole controller through d_cosim, started through its register
 block with the band and fine code forced and the tracking gain at 1/4 LSB,
 so that it goes through ALIGN, ACQUIRE and GEAR. The bench first finds the
 lock point from free-running runs of the whole circuit and presets the
-coarse trim that brings the path offset nearest zero. The tt figures below
-come from one run of the bench with this controller, which took 5801 CPU s
-and 59 minutes; the slow and fast figures come from runs with the earlier
-controller, which counted window hits instead of reversals.
+coarse trim that brings the path offset nearest zero. The figures below
+come from the CI run of this configuration, in which the bench took 5,675,
+5,581 and 7,515 CPU s and 62, 60 and 76 minutes at tt, slow and fast.
 
 - The transistor run holds the whole transistor deck for ten injected
   cycles from 8 LSB on the fast side of the lock point estimate. At every
   corner it counted 320 output edges and moved the code toward the
   estimate (tt 141 to 136.5 against 133, slow 48 to 41.5 against 40, fast
   217 to 212.5 against 209). Over those cycles the loop drew 34.3 mW at tt
-  from both supplies, 29.8 mW at slow and 40.1 mW at fast. At tt it took
-  107 CPU s a reference cycle.
+  from both supplies, 29.8 mW at slow and 40.1 mW at fast. It took 111,
+  107 and 164 CPU s a reference cycle.
 - The settling run replaces the ring and the divider chain with
-  behavioural models fitted at the corner to the free-running runs, within
-  55 to 296 ppm in frequency and 0.19% in gain, and runs 30 cycles with the
-  50 ps reference phase step before the last eight, which are judged. It
-  locked at none of the corners. At tt the code went from 137 past the
-  estimate of 129 to 123 at 1 LSB a decision before the first reversal, so
-  the loop was still in ACQUIRE at the phase step, and two cycles after the
-  step the ring lost an injected edge. At slow it lost the window after the
-  phase step and stopped, and at fast it held every other criterion but the
-  ones-density of 37.5% (three of eight decisions).
+  behavioural models fitted at the corner to the free-running runs, and
+  runs 30 cycles with the 50 ps reference phase step before the last
+  eight, which are judged. At fast it locked: over the judged cycles the
+  ones-density was 50%, the fine code stayed within 1 LSB, 256 of 256
+  output edges were counted, and the injected-edge error settled to a
+  spread of 20.6 ps against 29.1 ps. At tt and slow the code went past its
+  estimate at 1 LSB a decision before the first reversal, so the loop was
+  still in ACQUIRE at the phase step, and two cycles after the step the
+  ring lost an injected edge.
 - After the transistor run the bench runs the phase-domain model from the
   same start, with its parameters from the block benches at the corner,
-  which run beside the free-running runs (443 CPU s at tt). The model's ring
+  which run beside the free-running runs (453, 525 and 564 CPU s). The model's ring
   is scaled so that its first injected-edge error equals the transistor
   run's at the second edge after the restart, and it keeps its own path
   offset. settle_error_pct is the larger of two worst differences between
   the normalised settling curves of the two runs, one for the fine code and
   one for the injected-edge error, each curve normalised to its first value
-  and the mean of its last four. At tt the fine codes agreed (0%) but the
-  injected-edge errors did not (98.9%): the transistor run's error swung
-  from -56.6 to -15.9 and -31.3 ps over the first cycles, so the model
-  started from the first of these and stayed near -27 ps.
+  and the mean of its last four. The fine codes agreed at every corner (0%)
+  but the injected-edge errors did not (98.9, 34.0 and 99.5% at tt, slow
+  and fast): at tt the transistor run's error swung from -56.6 to -15.9 and
+  -31.3 ps over the first cycles, so the model started from the first of
+  these and stayed near -27 ps.
 
 `signoff/pending` gives the details, and the design failures notes in doc/
 the causes found so far: the DAC's carry glitch, which the bench found and
