@@ -52,7 +52,8 @@ module khoris_ctrl #(
         ALIGN   = 4'd4,
         ACQUIRE = 4'd5,
         GEAR    = 4'd6,
-        LOCKED  = 4'd7
+        LOCKED  = 4'd7,
+        OFFSET  = 4'd8
     } state_t;
 
     localparam int FRACTION    = 6;
@@ -99,6 +100,9 @@ module khoris_ctrl #(
     logic                   running;
     logic                   attempt_converged;
     logic                   cal_fail_flag;
+    logic                   offset_found;
+    logic                   offset_pending;
+    logic                   offset_done;
 
     // ---- Reset synchroniser --------------------------------------------------
 
@@ -473,8 +477,13 @@ module khoris_ctrl #(
                 else if (gear_done) next_state = LOCKED;
             end
             LOCKED:  if (loss) next_state = after_settle;
+            OFFSET:  if (offset_done) next_state = ALIGN;
             default: next_state = RESET;
         endcase
+
+        // the first ALIGN of a calibration is preceded by the offset search
+        if (next_state == ALIGN && sequence_state != OFFSET && offset_pending)
+            next_state = OFFSET;
         if (stop)
             next_state = RESET;
     end
@@ -605,8 +614,9 @@ module khoris_ctrl #(
     logic half_rate;
     logic next_aligning;
 
-    assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd1);
-    assign next_aligning = (next_state == ALIGN)
+    assign aligning      = (sequence_state == ALIGN) || (sequence_state == OFFSET)
+                        || (sequence_state == FINE && trial_phase == 2'd1);
+    assign next_aligning = (next_state == ALIGN) || (next_state == OFFSET)
                         || (next_state == FINE && sequence_state == FINE && !band_step && trial_phase == 2'd0);
     assign half_rate     = ctrl_mode && (sequence_state == LOCKED) && !cal_fail_flag;
 
@@ -877,6 +887,62 @@ module khoris_ctrl #(
         end
     end
 
+    // ---- Offset search -------------------------------------------------------
+
+    // Before the first calibration the trim is set by successive
+    // approximation on restart edges. The ring stands under hold, so every
+    // reference edge restarts it and the detector reads the path offset
+    // alone, whatever the ring's frequency. A trial code is set at one
+    // edge, restarts the ring at the next and is decided at the one after.
+    // Trials 0 to 3 find coarse with fine at mid, 4 to 9 find fine, and 10
+    // to 15 find fine again a coarse step toward more fine room; the two
+    // balances give the coarse step in fine codes. Half-rate windows then
+    // open within a few fine steps of the balance instead of 2|tau| off.
+    logic [3:0]  offset_trial;
+    logic        offset_decide;
+    logic        offset_keep;
+    logic [2:0]  offset_bit;
+    logic [3:0]  offset_coarse;
+    logic [5:0]  offset_fine;
+    logic [5:0]  offset_balance;
+    logic        offset_up;
+    logic [5:0]  offset_lower;
+    logic [6:0]  offset_span;
+    logic        offset_exact;
+    logic [5:0]  offset_guess;
+
+    assign offset_pending = ctrl_mode && ctrl_cal_en && !cal_fail_flag && !offset_found;
+    assign offset_trial   = timer[4:1];
+    assign offset_decide  = (sequence_state == OFFSET) && timer[0];
+    assign offset_done    = offset_decide && (offset_trial == 4'd15);
+
+    // an early reference at the restart edge needs more delay
+    assign offset_keep = capture_q;
+    assign offset_bit  = (offset_trial < 4'd10) ? 3'(4'd9 - offset_trial) : 3'(4'd15 - offset_trial);
+
+    always_comb begin
+        offset_coarse = trim_coarse;
+        offset_fine   = trim_code;
+        if (!offset_keep) begin
+            offset_coarse[2'(4'd3 - offset_trial)] = 1'b0;
+            offset_fine[offset_bit]                = 1'b0;
+        end
+        if (offset_trial < 4'd3)
+            offset_coarse[2'(4'd2 - offset_trial)] = 1'b1;
+        if (offset_bit != 3'd0)
+            offset_fine[offset_bit - 1'b1] = 1'b1;
+    end
+
+    // A second balance at fine 0 or 63 lies beyond the fine range, which
+    // bounds the step from below only. The step is then guessed as a short
+    // walk's is and measured again at the first carry.
+    assign offset_lower = offset_up ? offset_balance : 6'd63 - offset_balance;
+    assign offset_exact = offset_up ? (offset_fine != 6'd0) : (offset_fine != 6'd63);
+    assign offset_span  = offset_up ? 7'(offset_balance) - 7'(offset_fine) : 7'(offset_fine) - 7'(offset_balance);
+    assign offset_guess = (offset_lower == 6'd63)                ? 6'd63
+                        : (offset_lower >= 6'(STEP_LONGEST)) ? offset_lower + 1'b1
+                        :                                      6'((7'(offset_lower) + 7'(STEP_LONGEST)) >> 1);
+
     // An attempt starts at ALIGN and converges after CAL_REVERSALS reversals
     // of the m = 2 decisions. It fails when loss of lock ends it first, or
     // when the lock flag has not risen LOCK_TIMEOUT cycles after its start,
@@ -916,11 +982,31 @@ module khoris_ctrl #(
             attempt_last       <= 1'b0;
             attempt_timer      <= 10'd0;
             attempt_failures   <= 1'b0;
+            offset_found       <= 1'b0;
+            offset_balance     <= 6'd0;
+            offset_up          <= 1'b0;
         end else begin
-            // trim moves and register writes
+            // trim moves, the offset search and register writes
             if (write_trim) begin
-                trim_coarse <= wdata[9:6];
-                trim_fine   <= {wdata[5:0], TRIM_FRACTION'(0)};
+                trim_coarse  <= wdata[9:6];
+                trim_fine    <= {wdata[5:0], TRIM_FRACTION'(0)};
+                offset_found <= 1'b1;
+            end else if (next_state == OFFSET && sequence_state != OFFSET) begin
+                trim_coarse <= 4'b1000;
+                trim_fine   <= {6'd32, TRIM_FRACTION'(0)};
+            end else if (offset_decide && offset_trial < 4'd4) begin
+                trim_coarse <= offset_coarse;
+            end else if (offset_decide && offset_trial == 4'd9) begin
+                offset_balance <= offset_fine;
+                offset_up      <= trim_coarse != 4'd15;
+                trim_coarse    <= (trim_coarse != 4'd15) ? trim_coarse + 1'b1 : trim_coarse - 1'b1;
+                trim_fine      <= {6'd32, TRIM_FRACTION'(0)};
+            end else if (offset_done) begin
+                trim_coarse  <= offset_up ? trim_coarse - 1'b1 : trim_coarse + 1'b1;
+                trim_fine    <= {offset_balance, TRIM_FRACTION'(0)};
+                offset_found <= 1'b1;
+            end else if (offset_decide) begin
+                trim_fine <= {offset_fine, TRIM_FRACTION'(0)};
             end else begin
                 trim_coarse <= coarse_next;
                 trim_fine   <= fine_next;
@@ -1007,6 +1093,18 @@ module khoris_ctrl #(
                         walk_count <= walk_count + 1'b1;
                     default: ;
                 endcase
+            end
+
+            // the coarse step from the two balances of the offset search
+            if (offset_done) begin
+                step_measured <= 1'b1;
+                step_exact    <= offset_exact;
+                if (!offset_exact)
+                    coarse_step <= offset_guess;
+                else if (offset_span[6] || offset_span == 7'd0)
+                    coarse_step <= 6'd1;
+                else
+                    coarse_step <= offset_span[5:0];
             end
 
             // a carry with a guessed step starts its measurement

@@ -101,15 +101,7 @@ def test_integrator_delta_sigma_averages_the_fraction(params):
 
 # ---- Offset loop -------------------------------------------------------------
 
-# Listed miss: from -30 ps the coarse-step walk moves coarse by 27.8 ps with
-# the integrator at 1 LSB, whose overshoot puts the m = 2 window past the
-# late bound. The ring then runs on its own edge with no m = 1 decision until
-# its phase walks round, the walk stops after two blocks with a step of 1,
-# and the carries that follow push the trim out until cal_fail.
-@pytest.mark.parametrize("tau", [
-    pytest.param(-30e-12, marks=pytest.mark.xfail(reason="coarse-step walk ends early on a late m = 2 miss",
-                                                  strict=True)),
-    30e-12])
+@pytest.mark.parametrize("tau", [-30e-12, 30e-12])
 def test_calibration_converges_to_twice_the_tap_difference(params, tau):
     from khoris.model.analysis import calibrated_offset
     result = calibrated_offset(params, 32, seed=3, tau_s=tau)
@@ -168,7 +160,9 @@ def act(controller, given):
 
 
 def running(params, state="ACQUIRE", **knobs):
-    """A controller past ALIGN, fed by hand."""
+    """A controller past ALIGN, fed by hand, its trim written so that no
+    offset search comes first."""
+    knobs.setdefault("trim", (8, 32))
     controller = Controller(params, 32, **knobs)
     controller.band = 12
     controller.enter("ALIGN")
@@ -334,3 +328,45 @@ def test_first_carry_measures_the_step_again(params, step, drift):
     controller = comparator(params, step, 10 * step + 31, drift, decisions=80000)
     assert controller.step_exact
     assert abs(controller.coarse_step - step) <= 1
+
+
+# ---- Offset search -----------------------------------------------------------
+
+def searched(params, tau):
+    """Cold start in half rate with calibration on, up to the ALIGN that
+    follows the offset search."""
+    plant = Plant(params, 32, seed=6, tau_s=tau)
+    controller = Controller(params, 32, half_rate=True, cal_en=True)
+    run(plant, controller, 8000, until=lambda c: c.offset_found or c.range_error)
+    return controller, plant
+
+
+@pytest.mark.parametrize("tau", [-130e-12, -41e-12, 17e-12, 95e-12])
+def test_offset_search_cancels_the_path_offset(params, tau):
+    controller, plant = searched(params, tau)
+    assert controller.state == "ALIGN" and controller.offset_found
+    fine_step = params.fine_delays_s[1] - params.fine_delays_s[0]
+    residual = plant.tau(plant.trim_delay(controller.coarse, controller.trim >> TRIM_FRACTION_BITS), True)
+    assert abs(residual) < 2 * fine_step
+
+
+@pytest.mark.parametrize("tau", [-130e-12, -41e-12, 17e-12, 95e-12])
+def test_offset_search_measures_or_bounds_the_step(params, tau):
+    from khoris.model.analysis import coarse_step_codes
+    controller, _ = searched(params, tau)
+    balance = controller.trim >> TRIM_FRACTION_BITS
+    true_step = coarse_step_codes(params)
+    assert controller.step_measured
+    if controller.step_exact:
+        assert abs(controller.coarse_step - true_step) <= 2
+    else:
+        assert balance < true_step + 2
+        assert controller.coarse_step == (balance + STEP_LONGEST) // 2
+
+
+def test_written_trim_skips_the_search(params):
+    plant = Plant(params, 32, seed=6, tau_s=40e-12)
+    controller = Controller(params, 32, half_rate=True, cal_en=True, trim=(8, 32))
+    run(plant, controller, 2000, until=lambda c: c.state == "ALIGN")
+    assert "OFFSET" not in [step.state for step in controller.trace]
+    assert (controller.coarse, controller.trim >> TRIM_FRACTION_BITS) == (8, 32)

@@ -40,6 +40,8 @@ BLOCK_LENGTH        = 32        # m = 2 decisions a measurement block
 BLOCK_SKIP          = 16        # of which the first are left to settle
 BLOCK_DOWN_ONES     = 8         # ones of the counted decisions that move the trim down
 
+OFFSET_TRIALS       = 16        # restart-edge trials of the offset search
+
 RUNNING = ("ACQUIRE", "GEAR", "LOCKED")
 
 
@@ -70,7 +72,7 @@ class Controller:
     the falling edge and then on the rising edge."""
 
     def __init__(self, params, ratio=None, half_rate=False, cal_en=False, tracking_shift=TRACKING_SHIFT,
-                 coarse_step=None, record=True):
+                 coarse_step=None, trim=None, record=True):
         self.params = params
         self.ratio = int(params.ratio if ratio is None else ratio)
         self.half_rate = half_rate
@@ -111,6 +113,13 @@ class Controller:
         self.coarse = (self.coarse_top + 1) // 2
         self.trim = (TRIM_CODES // 2) << TRIM_FRACTION_BITS
 
+        # a trim written as the register block would is kept, and no offset
+        # search runs over it
+        self.offset_found = trim is not None
+        if trim is not None:
+            self.coarse, self.trim = int(trim[0]), int(trim[1]) << TRIM_FRACTION_BITS
+        self.offset_balance, self.offset_up = 0, False
+
         # decisions
         self.own_edge = False
         self.last_q = None
@@ -146,6 +155,9 @@ class Controller:
     # ---- State entry ---------------------------------------------------------
 
     def enter(self, state):
+        if state == "ALIGN" and self.offset_pending():
+            state = "OFFSET"
+            self.coarse, self.trim = 0b1000, (TRIM_CODES // 2) << TRIM_FRACTION_BITS
         self.state = state
         self.age = 0
         if state == "BAND":
@@ -173,7 +185,7 @@ class Controller:
     def codes(self):
         """Codes for the next period from the present state."""
         state = self.state
-        hold = state in ("RESET", "ALIGN") or (state == "FINE" and self.age != 1 and not self.range_error)
+        hold = state in ("RESET", "ALIGN", "OFFSET") or (state == "FINE" and self.age != 1 and not self.range_error)
         if state in RUNNING:
             inj_en = self.inject_even or not self.half_rate_active()
         else:
@@ -318,6 +330,59 @@ class Controller:
             self.band += step
             self.band_steps += 1
             self.enter("FINE")
+
+    # ---- Offset search -------------------------------------------------------
+
+    def offset_pending(self):
+        return self.half_rate and self.cal_en and not self.cal_fail and not self.offset_found
+
+    def on_offset(self, acted):
+        """Successive approximation of the trim on restart edges, where the
+        detector reads the path offset alone: coarse with fine at mid, then
+        fine, then fine again a coarse step toward more fine room. A trial
+        set in one cycle is decided two cycles later."""
+        if self.age < 2 or self.age % 2:
+            return
+        trial = self.age // 2 - 1
+        keep = acted.bbpd_q
+        if trial < 4:
+            bit = 3 - trial
+            if not keep:
+                self.coarse &= ~(1 << bit)
+            if bit:
+                self.coarse |= 1 << (bit - 1)
+            return
+
+        bit = 9 - trial if trial < 10 else 15 - trial
+        code = self.trim >> TRIM_FRACTION_BITS
+        if not keep:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+        if trial == 9:
+            self.offset_balance, self.offset_up = code, self.coarse != self.coarse_top
+            self.coarse += 1 if self.offset_up else -1
+            code = TRIM_CODES // 2
+        elif trial == OFFSET_TRIALS - 1:
+            self.end_offset(code)
+            return
+        self.trim = code << TRIM_FRACTION_BITS
+
+    def end_offset(self, second):
+        """The coarse step from the two balances, or a guess from the first
+        when the second lies beyond the fine range, and back to the first."""
+        balance, up = self.offset_balance, self.offset_up
+        lower = balance if up else self.trim_top - balance
+        exact = second != (0 if up else self.trim_top)
+        if not exact:
+            step = min(lower + 1, self.trim_top) if lower >= STEP_LONGEST else (lower + STEP_LONGEST) >> 1
+        else:
+            step = max(balance - second if up else second - balance, 1)
+        self.coarse += -1 if up else 1
+        self.trim = balance << TRIM_FRACTION_BITS
+        self.coarse_step, self.step_measured, self.step_exact = step, True, exact
+        self.offset_found = True
+        self.enter("ALIGN")
 
     def on_align(self, acted):
         if self.age < 1:

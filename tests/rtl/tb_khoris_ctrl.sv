@@ -1552,6 +1552,8 @@ module tb_khoris_ctrl;
             return;
         end
         power_up();
+        // a written trim passes over the offset search
+        write_register(A_TRIM, {6'd0, COARSE_PRESET, TRIM_PRESET});
         cal_model  = 1'b1;
         cal_target = 1.0e6;
         if (name == "miss") begin
