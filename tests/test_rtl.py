@@ -53,6 +53,8 @@ CASES = {
     "bist_edge":         ["+test+bist", "+bist+edge"],
     "bist_phase":        ["+test+bist", "+bist+phase"],
     "bist_idle":         ["+test+bist", "+bist+idle"],
+    "offset_exact":      ["+test+offset", "+offset+exact"],
+    "offset_guess":      ["+test+offset", "+offset+guess"],
 }
 
 # Band found by each divider table, and the trials it takes

@@ -26,6 +26,7 @@ module tb_khoris_ctrl;
     localparam logic [3:0] S_ACQUIRE = 4'd5;
     localparam logic [3:0] S_GEAR    = 4'd6;
     localparam logic [3:0] S_LOCKED  = 4'd7;
+    localparam logic [3:0] S_OFFSET  = 4'd8;
 
     // reset values of the codes, away from mid scale
     localparam logic [9:0] FINE_PRESET   = 10'd300;
@@ -321,6 +322,8 @@ module tb_khoris_ctrl;
                 q = (m1_bits.size() > 0) ? m1_bits.pop_front() : pattern_bit();
             end else if (m2 && cal_model)
                 q = trim_delay() > cal_target;
+            else if (state == S_OFFSET && cal_model)
+                q = trim_delay() < cal_target;
             else if (m2 && m2_bits.size() > 0)
                 q = m2_bits.pop_front();
             else
@@ -1617,6 +1620,54 @@ module tb_khoris_ctrl;
         min_checks = 300;
     endtask
 
+    // ---- Offset search -------------------------------------------------------
+
+    // Restart edges read the trim delay against cal_target with the sign of
+    // tau. With a step of 23 the balance at coarse 5, fine 40 has a second
+    // at coarse 6, fine 17. With a step of 41 the balance at coarse 8, fine
+    // 35 has none, and the step is guessed from the 35 codes as 41.
+    task automatic test_offset();
+        string name;
+        int    want_coarse;
+        int    want_fine;
+        int    want_step;
+        logic  want_exact;
+        if (!$value$plusargs("offset+%s", name) || (name != "exact" && name != "guess")) begin
+            fail("offset test needs +offset+exact or +offset+guess");
+            return;
+        end
+        power_up();
+        cal_model = 1'b1;
+        if (name == "exact") begin
+            true_step  = 23;
+            cal_target = 5 * 23 + 40.5;
+            {want_coarse, want_fine, want_step, want_exact} = {32'd5, 32'd40, 32'd23, 1'b1};
+        end else begin
+            true_step  = 41;
+            cal_target = 8 * 41 + 35.5;
+            {want_coarse, want_fine, want_step, want_exact} = {32'd8, 32'd35, 32'd41, 1'b0};
+        end
+        write_register(A_CTRL, control_word(FORCED | HALF_RATE | CAL_EN, 0));
+        wait_state(S_OFFSET, SETTLE_CYCLES + 2, "OFFSET after SETTLE");
+        while (state == S_OFFSET) begin
+            expect_equal("hold through the offset search", hold, 1, !$isunknown(hold));
+            wait_edges(1);
+        end
+        expect_equal("state after the offset search", state, S_ALIGN, !$isunknown(state));
+        expect_equal("coarse at the balance", dut.trim_coarse, want_coarse, !$isunknown(dut.trim_coarse));
+        expect_equal("fine at the balance", dut.trim_code, want_fine, !$isunknown(dut.trim_code));
+        expect_equal("coarse step", dut.coarse_step, want_step, !$isunknown(dut.coarse_step));
+        expect_equal("step exact", dut.step_exact, want_exact, !$isunknown(dut.step_exact));
+        expect_equal("step measured", dut.step_measured, 1, !$isunknown(dut.step_measured));
+
+        // no second search after a loss of lock
+        wait_state(S_LOCKED, 40, "LOCKED after the search");
+        divider_slip();
+        wait_state(S_ALIGN, 40, "ALIGN after the loss");
+        expect_equal("coarse kept after the loss", dut.trim_coarse, want_coarse, !$isunknown(dut.trim_coarse));
+        min_checks = 20;
+    endtask
+
     // ---- Self-test -----------------------------------------------------------
 
     task automatic test_bist();
@@ -1709,6 +1760,7 @@ module tb_khoris_ctrl;
         else if (name == "cal_attempts") test_cal_attempts();
         else if (name == "bist")         test_bist();
         else if (name == "capture")      test_capture();
+        else if (name == "offset")       test_offset();
         else                             fail({"unknown test ", name});
     endtask
 
