@@ -625,6 +625,21 @@ The coarse-step walk read one code under noise
    model but made two logic-bench cases worse, so it was not taken, and the
    case stays a listed miss.
 
+Half-rate windows lost the ring at +40 ps
+   With tau at +40 ps the first m = 2 window after LOCKED landed 80 ps late,
+   past the 73 ps late bound, and the ring ran on its own edge with Delta at
+   -tau. No later window caught it until its phase had walked round, and 7
+   of 20 starts lost lock 811 to 1,008 cycles into LOCKED (logic bench,
+   lock_entry_40ps). The first calibration after reset now starts with an
+   offset search. The ring stands under hold, every reference edge restarts
+   it, and the detector reads the path offset alone, so sixteen trials of
+   two cycles each set coarse and fine by successive approximation and take
+   the coarse step from a second balance a coarse step away. All 20 starts
+   now pass, calibration from +-25 to +-60 ps ends within 0.71 ps after
+   about 2,450 cycles, and the coarse step reads 40 in trim_carries, where
+   the carries move the injected edge by 3.19, 2.2 and 1.38 ps. Offsets of
+   130 and 150 ps now calibrate too, since the trim lines reach them.
+
 4. Model
 ===============================================================================
 
