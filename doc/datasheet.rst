@@ -103,9 +103,22 @@ misses do not count toward the two-miss rule. A late miss leaves the ring on
 its own edge, so the m = 1 sample after it has run three periods free. It is
 left out of the integrator, the lock and density counts and the self-test.
 
+The first calibration after reset starts with an offset search, in place
+of the first ALIGN, unless the trim was written through the TRIM register.
+The ring stands under hold, each reference edge restarts it, and the
+detector reads the path offset alone, whatever the ring's frequency.
+Sixteen trials of two cycles set coarse with fine at mid, then fine, by
+successive approximation, and then find fine again a coarse step toward
+more fine room. The trim returns to the first balance, and the two balances
+give the coarse step in fine units. Half-rate windows then open within a
+few fine steps of the balance rather than 2|tau| off.
+
 A fine code that leaves its range carries into coarse and moves back by the
-coarse step in fine units. That step is measured after reset, at the start
-of the first calibration, with the integrator at 1 LSB a decision. Whole
+coarse step in fine units. The offset search measures that step where the
+second balance lies within the fine range. Otherwise the step is guessed
+from the first balance as below and measured again at the first carry. A
+calibration switched on after LOCKED has no search, and its step is
+measured with the integrator at 1 LSB a decision. Whole
 fine steps, one per 32 m = 2 decisions, walk to the balance, coarse moves
 one step toward the side with more fine room, and fine walks back until the
 decisions change sign again. The fine range holds 1.3 to 2 coarse steps, so
@@ -133,7 +146,7 @@ cycles. It flags a frequency error when the count is more than 2 edges
 (0.2%) from 1,024 and a phase error outside 40 to 60% ones.
 
 The state codes are RESET 0, SETTLE 1, BAND 2, FINE 3, ALIGN 4, ACQUIRE 5,
-GEAR 6 and LOCKED 7. The register block has a synchronous port (addr, wdata,
+GEAR 6, LOCKED 7 and OFFSET 8. The register block has a synchronous port (addr, wdata,
 we, rdata), and its registers are listed below.
 
 =======  ============  =====================================================
