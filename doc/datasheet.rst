@@ -117,8 +117,9 @@ A fine code that leaves its range carries into coarse and moves back by the
 coarse step in fine units. The offset search measures that step where the
 second balance lies within the fine range. Otherwise the step is guessed
 from the first balance as below and measured again at the first carry. A
-calibration switched on after LOCKED has no search, and its step is
-measured with the integrator at 1 LSB a decision. Whole
+calibration switched on in LOCKED starts without a search, which waits for
+the next ALIGN, and its step is measured with the integrator at 1 LSB a
+decision. Whole
 fine steps, one per 32 m = 2 decisions, walk to the balance, coarse moves
 one step toward the side with more fine room, and fine walks back until the
 decisions change sign again. The fine range holds 1.3 to 2 coarse steps, so
