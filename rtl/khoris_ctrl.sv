@@ -906,6 +906,8 @@ module khoris_ctrl #(
     logic [5:0]  offset_fine;
     logic [5:0]  offset_balance;
     logic        offset_up;
+    logic        offset_first;
+    logic        offset_second;
     logic [5:0]  offset_lower;
     logic [6:0]  offset_span;
     logic        offset_exact;
@@ -933,11 +935,16 @@ module khoris_ctrl #(
             offset_fine[offset_bit - 1'b1] = 1'b1;
     end
 
-    // A second balance at fine 0 or 63 lies beyond the fine range, which
+    // A balance at fine 0 or 63 may lie beyond the fine range, and then
     // bounds the step from below only. The step is then guessed as a short
-    // walk's is and measured again at the first carry.
-    assign offset_lower = offset_up ? offset_balance : 6'd63 - offset_balance;
-    assign offset_exact = offset_up ? (offset_fine != 6'd0) : (offset_fine != 6'd63);
+    // walk's is and measured again at the first carry. Coarse is found with
+    // fine at mid, so the first balance can lie up to a step above it, and
+    // the second then takes its place.
+    assign offset_first  = !offset_up || (offset_balance != 6'd63);
+    assign offset_second = offset_up ? (offset_fine != 6'd0) : (offset_fine != 6'd63);
+    assign offset_exact  = offset_first && offset_second;
+    assign offset_lower  = !offset_first ? 6'd63 - offset_fine
+                         : offset_up     ? offset_balance : 6'd63 - offset_balance;
     assign offset_span  = offset_up ? 7'(offset_balance) - 7'(offset_fine) : 7'(offset_fine) - 7'(offset_balance);
     assign offset_guess = (offset_lower == 6'd63)                ? 6'd63
                         : (offset_lower >= 6'(STEP_LONGEST)) ? offset_lower + 1'b1
@@ -1001,6 +1008,9 @@ module khoris_ctrl #(
                 offset_up      <= trim_coarse != 4'd15;
                 trim_coarse    <= (trim_coarse != 4'd15) ? trim_coarse + 1'b1 : trim_coarse - 1'b1;
                 trim_fine      <= {6'd32, TRIM_FRACTION'(0)};
+            end else if (offset_done && !offset_first && offset_second) begin
+                trim_fine    <= {offset_fine, TRIM_FRACTION'(0)};
+                offset_found <= 1'b1;
             end else if (offset_done) begin
                 trim_coarse  <= offset_up ? trim_coarse - 1'b1 : trim_coarse + 1'b1;
                 trim_fine    <= {offset_balance, TRIM_FRACTION'(0)};

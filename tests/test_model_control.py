@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from khoris.model import Controller, Parameters, Plant, run
-from khoris.model.control import LOCK_TIMEOUT_CYCLES, OUTWARD_SAMPLES, STEP_LONGEST, TRIM_FRACTION_BITS
+from khoris.model.control import LOCK_TIMEOUT_CYCLES, OUTWARD_SAMPLES, STEP_LONGEST, TRIM_CODES, TRIM_FRACTION_BITS
 from khoris.model.plant import Sample
 
 TT = Path(__file__).parent / "cases" / "model" / "tt.json"
@@ -341,7 +341,7 @@ def searched(params, tau):
     return controller, plant
 
 
-@pytest.mark.parametrize("tau", [-130e-12, -41e-12, 17e-12, 95e-12])
+@pytest.mark.parametrize("tau", [-130e-12, -110e-12, -41e-12, 0.0, 17e-12, 30e-12, 95e-12])
 def test_offset_search_cancels_the_path_offset(params, tau):
     controller, plant = searched(params, tau)
     assert controller.state == "ALIGN" and controller.offset_found
@@ -350,7 +350,7 @@ def test_offset_search_cancels_the_path_offset(params, tau):
     assert abs(residual) < 2 * fine_step
 
 
-@pytest.mark.parametrize("tau", [-130e-12, -41e-12, 17e-12, 95e-12])
+@pytest.mark.parametrize("tau", [-130e-12, -110e-12, -41e-12, 0.0, 17e-12, 30e-12, 95e-12])
 def test_offset_search_measures_or_bounds_the_step(params, tau):
     from khoris.model.analysis import coarse_step_codes
     controller, _ = searched(params, tau)
@@ -360,8 +360,9 @@ def test_offset_search_measures_or_bounds_the_step(params, tau):
     if controller.step_exact:
         assert abs(controller.coarse_step - true_step) <= 2
     else:
-        assert balance < true_step + 2
-        assert controller.coarse_step == (balance + STEP_LONGEST) // 2
+        bounds = [code for code in (balance, TRIM_CODES - 1 - balance) if code < true_step + 2]
+        assert bounds
+        assert controller.coarse_step in [(code + STEP_LONGEST) // 2 for code in bounds]
 
 
 def test_written_trim_skips_the_search(params):

@@ -55,6 +55,7 @@ CASES = {
     "bist_idle":         ["+test+bist", "+bist+idle"],
     "offset_exact":      ["+test+offset", "+offset+exact"],
     "offset_guess":      ["+test+offset", "+offset+guess"],
+    "offset_above":      ["+test+offset", "+offset+above"],
 }
 
 # Band found by each divider table, and the trials it takes

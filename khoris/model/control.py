@@ -369,17 +369,27 @@ class Controller:
         self.trim = code << TRIM_FRACTION_BITS
 
     def end_offset(self, second):
-        """The coarse step from the two balances, or a guess from the first
-        when the second lies beyond the fine range, and back to the first."""
+        """The coarse step from the two balances, or a guess when one lies
+        beyond the fine range, and the trim to the balance within it. Coarse
+        was found with fine at mid, so the first balance can lie up to a
+        step above it, and the second then takes its place."""
         balance, up = self.offset_balance, self.offset_up
-        lower = balance if up else self.trim_top - balance
-        exact = second != (0 if up else self.trim_top)
+        first_inside = not up or balance != self.trim_top
+        second_inside = second != (0 if up else self.trim_top)
+        exact = first_inside and second_inside
+        if not first_inside:
+            lower = self.trim_top - second
+        else:
+            lower = balance if up else self.trim_top - balance
         if not exact:
             step = min(lower + 1, self.trim_top) if lower >= STEP_LONGEST else (lower + STEP_LONGEST) >> 1
         else:
             step = max(balance - second if up else second - balance, 1)
-        self.coarse += -1 if up else 1
-        self.trim = balance << TRIM_FRACTION_BITS
+        if not first_inside and second_inside:
+            self.trim = second << TRIM_FRACTION_BITS
+        else:
+            self.coarse += -1 if up else 1
+            self.trim = balance << TRIM_FRACTION_BITS
         self.coarse_step, self.step_measured, self.step_exact = step, True, exact
         self.offset_found = True
         self.enter("ALIGN")

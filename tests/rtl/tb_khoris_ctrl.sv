@@ -1625,15 +1625,17 @@ module tb_khoris_ctrl;
     // Restart edges read the trim delay against cal_target with the sign of
     // tau. With a step of 23 the balance at coarse 5, fine 40 has a second
     // at coarse 6, fine 17. With a step of 41 the balance at coarse 8, fine
-    // 35 has none, and the step is guessed from the 35 codes as 41.
+    // 35 has none, and the step is guessed from the 35 codes as 41. With the
+    // same step a balance at coarse 8, fine 70 lies beyond the fine range,
+    // so the one at coarse 9, fine 29 is kept and the step guessed from 34.
     task automatic test_offset();
         string name;
         int    want_coarse;
         int    want_fine;
         int    want_step;
         logic  want_exact;
-        if (!$value$plusargs("offset+%s", name) || (name != "exact" && name != "guess")) begin
-            fail("offset test needs +offset+exact or +offset+guess");
+        if (!$value$plusargs("offset+%s", name) || (name != "exact" && name != "guess" && name != "above")) begin
+            fail("offset test needs +offset+exact, guess or above");
             return;
         end
         power_up();
@@ -1642,10 +1644,14 @@ module tb_khoris_ctrl;
             true_step  = 23;
             cal_target = 5 * 23 + 40.5;
             {want_coarse, want_fine, want_step, want_exact} = {32'd5, 32'd40, 32'd23, 1'b1};
-        end else begin
+        end else if (name == "guess") begin
             true_step  = 41;
             cal_target = 8 * 41 + 35.5;
             {want_coarse, want_fine, want_step, want_exact} = {32'd8, 32'd35, 32'd41, 1'b0};
+        end else begin
+            true_step  = 41;
+            cal_target = 8 * 41 + 70.5;
+            {want_coarse, want_fine, want_step, want_exact} = {32'd9, 32'd29, 32'd41, 1'b0};
         end
         write_register(A_CTRL, control_word(FORCED | HALF_RATE | CAL_EN, 0));
         wait_state(S_OFFSET, SETTLE_CYCLES + 2, "OFFSET after SETTLE");
