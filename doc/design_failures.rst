@@ -635,10 +635,19 @@ Half-rate windows lost the ring at +40 ps
    it, and the detector reads the path offset alone, so sixteen trials of
    two cycles each set coarse and fine by successive approximation and take
    the coarse step from a second balance a coarse step away. All 20 starts
-   now pass, calibration from +-25 to +-60 ps ends within 0.71 ps after
+   now pass, calibration from +-25 to +-60 ps ends within 0.45 ps after
    about 2,450 cycles, and the coarse step reads 40 in trim_carries, where
    the carries move the injected edge by 3.19, 2.2 and 1.38 ps. Offsets of
    130 and 150 ps now calibrate too, since the trim lines reach them.
+
+First offset balance beyond the fine range
+   Coarse is searched with fine at mid, so the balance at the coarse code
+   found can lie up to a coarse step above mid, past fine 63. The first
+   search then stopped at fine 63, left up to 9.2 ps at tt and 14.1 ps at
+   slow, and took a wrong step from the two codes (model, 25 offsets from
+   -150 to +150 ps at each corner's parameters). The balance a coarse step
+   up is kept in that case, and its step is guessed. The same sweep now
+   leaves at most 1.01, 1.11 and 0.74 ps at tt, slow and fast.
 
 4. Model
 ===============================================================================
