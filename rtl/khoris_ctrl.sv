@@ -716,8 +716,9 @@ module khoris_ctrl #(
     // moves back by coarse_step, the coarse step in fine units, so that the
     // injected edge keeps its place.
     //
-    // coarse_step is measured after reset, at the start of the first
-    // calibration, with the integrator at 1 LSB. Whole fine steps, one per
+    // coarse_step normally comes from the offset search below. A calibration
+    // with a written trim, or one switched on in LOCKED, measures it at its
+    // start with the integrator at 1 LSB instead. Whole fine steps, one per
     // block of m = 2 decisions, walk to the balance, which the first block
     // of the other sign marks. Coarse then moves one step toward the side
     // with more fine room, and fine walks back one step a block until the
@@ -895,7 +896,7 @@ module khoris_ctrl #(
     // alone, whatever the ring's frequency. A trial code is set at one
     // edge, restarts the ring at the next and is decided at the one after.
     // Trials 0 to 3 find coarse with fine at mid, 4 to 9 find fine, and 10
-    // to 15 find fine again a coarse step toward more fine room; the two
+    // to 15 find fine again a coarse step toward more fine room. The two
     // balances give the coarse step in fine codes. Half-rate windows then
     // open within a few fine steps of the balance instead of 2|tau| off.
     logic [3:0]  offset_trial;
@@ -945,10 +946,10 @@ module khoris_ctrl #(
     assign offset_exact  = offset_first && offset_second;
     assign offset_lower  = !offset_first ? 6'd63 - offset_fine
                          : offset_up     ? offset_balance : 6'd63 - offset_balance;
-    assign offset_span  = offset_up ? 7'(offset_balance) - 7'(offset_fine) : 7'(offset_fine) - 7'(offset_balance);
-    assign offset_guess = (offset_lower == 6'd63)                ? 6'd63
-                        : (offset_lower >= 6'(STEP_LONGEST)) ? offset_lower + 1'b1
-                        :                                      6'((7'(offset_lower) + 7'(STEP_LONGEST)) >> 1);
+    assign offset_span   = offset_up ? 7'(offset_balance) - 7'(offset_fine) : 7'(offset_fine) - 7'(offset_balance);
+    assign offset_guess  = (offset_lower == 6'd63)              ? 6'd63
+                         : (offset_lower >= 6'(STEP_LONGEST)) ? offset_lower + 1'b1
+                         :                                      6'((7'(offset_lower) + 7'(STEP_LONGEST)) >> 1);
 
     // An attempt starts at ALIGN and converges after CAL_REVERSALS reversals
     // of the m = 2 decisions. It fails when loss of lock ends it first, or

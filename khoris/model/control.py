@@ -91,8 +91,8 @@ class Controller:
         self.trim_max = (TRIM_CODES << TRIM_FRACTION_BITS) - 1
         self.mid = params.fine_codes // 2
 
-        # coarse step in fine trim codes: measured by the first calibration
-        # from its reset value, or preset
+        # coarse step in fine trim codes: measured by the offset search or
+        # the first calibration from its reset value, or preset
         self.coarse_step = COARSE_STEP_RESET if coarse_step is None else int(coarse_step)
         self.step_measured = self.step_exact = coarse_step is not None
 
@@ -510,7 +510,8 @@ class Controller:
         """One m = 2 decision: q = 0 reads the reference late at the
         detector, so the injection branch needs more delay.
 
-        The first calibration after reset measures the coarse step in whole
+        Without the offset search (a written trim, or calibration switched
+        on in LOCKED) the first calibration measures the coarse step in whole
         fine steps, one a block of decisions: a walk to the balance, a coarse
         move toward the side with more fine room, and a walk back to the
         balance. The fine range holds only 1.3 to 2 coarse steps, so from a
