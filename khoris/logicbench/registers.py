@@ -20,6 +20,7 @@ ALIGN   = 4
 ACQUIRE = 5
 GEAR    = 6
 LOCKED  = 7
+OFFSET  = 8
 
 # ---- CTRL fields: bit and width ----------------------------------------------
 
