@@ -72,8 +72,15 @@ XQp2   vcc    pb_n   pf_n   vss    npn13G2 Nx=1
 XMp1   pf_p   nbias  vss    vss    sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 12 uA, a dummy that balances the ring's ph load
 XMp2   pf_n   nbias  vss    vss    sg13_hv_nmos w=12u l=1u ng=2 ad=2.04p as=4.08p pd=12.7u ps=25.4u  $ 0.15 mA, so the falling edge that samples is not slew-bound
 
-XQg1   mb_n   mod_p  tmb    vss    npn13G2 Nx=1
-XQg2   mb_p   mod_n  tmb    vss    npn13G2 Nx=1
+* mod is high at vcc and mb low at vcc - 0.55 V, so a pair on mod itself
+* would sit with its collector junction 0.6 V forward, outside the kit
+* model's range of vce. Followers lower the bases by a vbe first.
+XQg3   vcc    mod_p  gm_p   vss    npn13G2 Nx=1
+XQg4   vcc    mod_n  gm_n   vss    npn13G2 Nx=1
+XMg1   gm_p   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
+XMg2   gm_n   nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQg1   mb_n   gm_p   tmb    vss    npn13G2 Nx=1
+XQg2   mb_p   gm_n   tmb    vss    npn13G2 Nx=1
 XRgc   vcc    vmb    vss    rppd w=0.5u l=5.5u  $ 0.15 V common-mode drop
 XRg1   vmb    mb_p   vss    rppd w=0.5u l=15u  $ 0.4 V at 50 uA
 XRg2   vmb    mb_n   vss    rppd w=0.5u l=15u
@@ -157,18 +164,27 @@ XMtc   tc     nbias  vss    vss    sg13_hv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44
 * ---- Flags to 1.2 V ----------------------------------------------------------
 * The mirrored current lifts xe or xl to vcc against a small sink. An hv
 * inverter on vdd takes the full 2.5 V swing at its gate and drives the 1.2 V
-* flag.
-XQo1   ce     e_n    to1    vss    npn13G2 Nx=1
-XQo2   vcc    e_p    to1    vss    npn13G2 Nx=1
+* flag. The pmos diode holds ce a vgs below vcc, which leaves no room for a
+* pair on the latch outputs themselves, so followers lower them by a vbe.
+XQo13  vcc    e_n    fe_n   vss    npn13G2 Nx=1
+XQo14  vcc    e_p    fe_p   vss    npn13G2 Nx=1
+XMo13  fe_n   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA
+XMo14  fe_p   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XQo1   ce     fe_n   to1    vss    npn13G2 Nx=1
+XQo2   vcc    fe_p   to1    vss    npn13G2 Nx=1
 XMo1   to1    nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
-XMo2   ce     ce     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u  $ wide, so ce stays above the npn emitters
+XMo2   ce     ce     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u  $ wide, for a small vgs
 XMo3   xe     ce     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
 XMo4   xe     nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA sink, flag settles within 2 ns
 XMo5   early  xe     vss    vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMo6   early  xe     vdd    vdd    sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-XQo3   cl     l_n    to2    vss    npn13G2 Nx=1
-XQo4   vcc    l_p    to2    vss    npn13G2 Nx=1
+XQo15  vcc    l_n    fl_n   vss    npn13G2 Nx=1
+XQo16  vcc    l_p    fl_p   vss    npn13G2 Nx=1
+XMo15  fl_n   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA
+XMo16  fl_p   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XQo3   cl     fl_n   to2    vss    npn13G2 Nx=1
+XQo4   vcc    fl_p   to2    vss    npn13G2 Nx=1
 XMo7   to2    nbias  vss    vss    sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 50 uA
 XMo8   cl     cl     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
 XMo9   xl     cl     vcc    vcc    sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
