@@ -313,6 +313,23 @@ The loaded ring bench lost its operating point at slow
    loads again, and the loop bench takes its lock point from the whole
    circuit. The loaded bench and its tap-delay row are open.
 
+Saturated npn in the pulser stopped the time step
+   At tt the pulser window deck of mismatch sample 2 stopped at 17.94 ns
+   with the time step too small at xqg2. A time point had landed 1.1 fs
+   before a corner of the ph source, and the 1.1 fs step that followed
+   failed at every shorter step. The mod buffer pair sat with its collector
+   junction 0.6 V forward (mb at vcc - 0.55 V, mod high at vcc, vce
+   0.15 V), and the flag pairs at a vce of 0.02 V under the pmos diode, both
+   well below the 0.4 V at which the kit's npn13G2 model starts to hold.
+   With xqg2's base lowered by an ideal source the same deck stopped at the
+   same time point at xqo1, and with both lowered it passed. A breakpoint
+   placed 1.1 fs after a time point stopped the deck at xqg2 wherever mod
+   was low, with the nominal models too (10.5, 14.0 and 17.0 ns, scratch
+   runs of the same deck). Emitter followers now lower mod ahead of the
+   buffer pair (50 uA each) and the latch outputs ahead of both flag pairs
+   (25 uA each). The same forced steps then pass, as does the deck, and
+   the pulser draws 1.88 mA from vcc against 1.66 mA (bench pulser, tt).
+
 2. Whole loop
 ===============================================================================
 
