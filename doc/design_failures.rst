@@ -316,19 +316,22 @@ The loaded ring bench lost its operating point at slow
 Saturated npn in the pulser stopped the time step
    At tt the pulser window deck of mismatch sample 2 stopped at 17.94 ns
    with the time step too small at xqg2. A time point had landed 1.1 fs
-   before a corner of the ph source, and the 1.1 fs step that followed
-   failed at every shorter step. The mod buffer pair sat with its collector
-   junction 0.6 V forward (mb at vcc - 0.55 V, mod high at vcc, vce
-   0.15 V), and the flag pairs at a vce of 0.02 V under the pmos diode, both
-   well below the 0.4 V at which the kit's npn13G2 model starts to hold.
-   With xqg2's base lowered by an ideal source the same deck stopped at the
-   same time point at xqo1, and with both lowered it passed. A breakpoint
-   placed 1.1 fs after a time point stopped the deck at xqg2 wherever mod
-   was low, with the nominal models too (10.5, 14.0 and 17.0 ns, scratch
-   runs of the same deck). Emitter followers now lower mod ahead of the
-   buffer pair (50 uA each) and the latch outputs ahead of both flag pairs
-   (25 uA each). The same forced steps then pass, as does the deck, and
-   the pulser draws 1.88 mA from vcc against 1.66 mA (bench pulser, tt).
+   before a corner of the ph source, and the 1.1 fs step that followed was
+   refused at every shorter step. mod was low and sel closed, so the window
+   that waits on a ring edge was not the cause. The mod buffer
+   pair ran with mod high at vcc and mb low at vcc - 0.55 V, a collector
+   junction 0.6 V forward and a vce of 0.15 V, and the flag pairs ran at a
+   vce of 0.02 V under their pmos diodes. Both lie well outside the kit's
+   stated range for npn13G2 (vce 0.4 to 2.0 V). With xqg2's base lowered by
+   an ideal source the same deck stopped at the same time point at xqo1,
+   and with both lowered it passed. A breakpoint placed 1.1 fs after a time
+   point stopped the deck at xqg2 wherever mod was low, with the nominal
+   models too (10.5, 14.0 and 17.0 ns, scratch runs of the same deck).
+   Emitter followers now lower mod ahead of the buffer pair (50 uA each)
+   and the latch outputs ahead of both flag pairs (25 uA each). The same
+   forced steps then pass, the deck runs to its end, and the pulser draws
+   1.88 mA from vcc against 1.66 mA (bench pulser, tt). The loop's settling
+   run once stopped at the same device, and it has not been rerun since.
 
 2. Whole loop
 ===============================================================================
@@ -667,10 +670,3 @@ The DAC noise was taken at a band the loop does not use
    near its top code, where the ring's gain per LSB is lower than in band 12,
    where the band search stops. The DAC term read 1.67 ps against 2.56 ps at
    band 12 (tt). The noise runs now take the band that the band search picks.
-
-A mismatch sample stopped in the pulser
-   At tt sample 2 the pulser window deck of the block measurements stopped
-   with the time step too small in the select-gate npn at 17.9 ns, the device
-   in which the loop's settling run stopped before. The window that waits on
-   a ring edge is the suspect, and its repair belongs to the pulser. The
-   mismatch row stays listed until then.
