@@ -166,8 +166,8 @@ XMtc   tc     nbias  vss    vss    sg13_hv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44
 * inverter on vdd takes the full 2.5 V swing at its gate and drives the 1.2 V
 * flag. The pmos diode holds ce a vgs below vcc, which leaves no room for a
 * pair on the latch outputs themselves, so followers lower them by a vbe.
-XQo13  vcc    e_n    fe_n   vss    npn13G2 Nx=1
-XQo14  vcc    e_p    fe_p   vss    npn13G2 Nx=1
+XQo5   vcc    e_n    fe_n   vss    npn13G2 Nx=1
+XQo6   vcc    e_p    fe_p   vss    npn13G2 Nx=1
 XMo13  fe_n   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA
 XMo14  fe_p   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XQo1   ce     fe_n   to1    vss    npn13G2 Nx=1
@@ -179,8 +179,8 @@ XMo4   xe     nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p
 XMo5   early  xe     vss    vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMo6   early  xe     vdd    vdd    sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-XQo15  vcc    l_n    fl_n   vss    npn13G2 Nx=1
-XQo16  vcc    l_p    fl_p   vss    npn13G2 Nx=1
+XQo7   vcc    l_n    fl_n   vss    npn13G2 Nx=1
+XQo8   vcc    l_p    fl_p   vss    npn13G2 Nx=1
 XMo15  fl_n   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA
 XMo16  fl_p   nbias  vss    vss    sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XQo3   cl     fl_n   to2    vss    npn13G2 Nx=1
