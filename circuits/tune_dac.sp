@@ -27,7 +27,7 @@ XMR4 nr nr vss vss sg13_hv_nmos w=100u l=10u ng=200  $ 200 units of 0.5 um
 +    ad=19p as=19.15p pd=176u ps=177.6u
 
 * XCP rises with the supply and would otherwise be discharged by the 5.5 uA of
-* XMR1 alone, about 1 us at slow. The clamp dumps that charge into the sink
+* XMR1 alone, about 0.7 us at slow. The clamp dumps that charge into the sink
 * diode while pr stands more than a threshold above nr, and then leaks only a
 * few nA (0.2 LSB at slow, code 0).
 XMST pr pr nr vss sg13_hv_nmos w=1u l=1u             $ start-up clamp, off at pr - nr of 0.5 to 0.65 V

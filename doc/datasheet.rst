@@ -170,7 +170,7 @@ mring       71, 24, 10, 32      fine range 27.5%, bands up to 14.7%     partly
                                 apart, 13.1 mW at 3.22 GHz with bias
                                 and DAC, tap delays 53.76 and 54.26 ps
                                 with sel closed and open (ring)
-tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
+tune_dac    110, 0, 2, 3        monotonic, least carry step 0.90 LSB,   partly
                                 filter 6.7 MHz (dac), carry glitch
                                 2.27 mV (dacglitch), step 0.065% of
                                 f_out (ring)
