@@ -70,25 +70,26 @@ DAC noise at vtune four times its jitter budget
    scratch runs of the noise deck). A longer XMR1 at the same W/L was tried
    first: at 4 um it gave 7%, 20% and 37% less current at slow, tt and fast
    than the 1 um device, whose length matches the bias diode's, a spread that
-   no width trim removes and that would void every ring table. A wider XMR1 costs current
-   that the bias and DAC power budget does not have (1.50 mW at tt before this
-   change). The mirror gates now hang on 12.5 kohm and 2.5 pF from the diode
-   node, about 1 MHz, so the white noise of XMR1, XMR2 and the bias line no
-   longer reaches the sources in the band above it. The capacitor rises with
-   the supply, and XMR1's 5.5 uA alone would take about 0.7 us to discharge
-   it, so an nmos clamp from the gates to the sink diode carries that charge
-   at power-up and then leaks a few nA. The DAC settles within half an LSB
-   0.65 to 0.92 us after a 2 ns supply ramp, against 1.36 and 1.67 us at tt
-   and slow before (scratch runs of bias and DAC). The currents moved by at
-   most 0.2 LSB (code 0, slow), the filter corner by 0.4% and the carry glitch
-   by 0.002 mV (benches dac and dacglitch, slow). The term fell to 2.05, 1.78
-   and 2.27 ps (noise runs on the block measurements of the last CI run), and
-   lock_time at slow from 3.41 to 3.18 us (model alone on the same
-   measurements). A filter corner much below 1 MHz would not settle within the
-   256 cycles of SETTLE. What remains is the flicker of XMR1 and of the bias
-   core below that corner, and the noise of the output diode and filter
-   resistor, which the 5 to 10 MHz filter passes, so the term stays above its
-   budget.
+   no width trim removes and that would void every ring table. A wider XMR1
+   costs current that the bias and DAC power budget does not have (1.50 mW at
+   tt before this change). The mirror gates now hang on 12.5 kohm and 2.5 pF
+   from the diode node, about 1 MHz, so the white noise of XMR1, XMR2 and the
+   bias line no longer reaches the sources in the band above it. The capacitor
+   rises with the supply, and XMR1's 5.5 uA alone would take about 0.7 us to
+   discharge it, so an nmos clamp from the gates to the sink diode carries
+   that charge at power-up and then leaks a few nA. The DAC settles within
+   half an LSB 0.65 to 0.92 us after a 2 ns supply ramp, against 1.36 and 1.67
+   us at tt and slow before (scratch runs of bias and DAC). The currents moved
+   by at most 0.2 LSB (code 0, slow), the filter corner by 0.4% and the carry
+   glitch by 0.002 mV (benches dac and dacglitch, slow). The term fell to
+   2.05, 1.78 and 2.27 ps at tt, slow and fast (noise runs on the block
+   measurements of the last CI run), and the whole model bench at slow on the
+   new DAC read 1.78 ps for it, 2.48 ps of jitter and 3.18 us of lock time
+   against 3.41 us before (bench model, signoff sim, slow). A filter corner
+   much below 1 MHz would not settle within the 256 cycles of SETTLE. What
+   remains is the flicker of XMR1 and of the bias core below that corner, and
+   the noise of the output diode and filter resistor, which the 5 to 10 MHz
+   filter passes, so the term stays above its budget.
 
 dcdl steps from 9 to 65 ps
    Shared code inverters starved the loads. The code inverters are scaled
