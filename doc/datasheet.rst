@@ -58,6 +58,13 @@ gives the decision's sign, as in FINE: early reads as a slow ring and late
 as a fast one. After a miss the ring runs on its own edge and the detector
 can alias, so without this rule a start 80 ps off with tau at +25 ps did not
 lock at an LSB of 0.08% (logic bench, model plant, tt parameters).
+A late miss in ACQUIRE also holds the ring for the next cycle, as ALIGN
+does, and the sample of the restart edge is no decision. Left on its own
+edge the ring's phase error grows by Delta every cycle, and the code has to
+run past the lock point to wind it back. From 80 ps late with tau at +25 ps
+and an LSB of 0.025%, the code ran 59 LSB past the lock point and the start
+took 319 cycles from ALIGN to the lock flag; with the realignment it takes
+144 (logic bench, model plant, tt parameters of the CI run).
 The pulser opens sel about 100 ps before the expected ring edge, from
 the first divider cell's modulus output retimed by the ring phase, and closes
 it once the reference edge has passed. Its early flag samples the reference

@@ -139,9 +139,11 @@ module khoris_ctrl #(
     // m = 1 when the edge two back was injected and m = 2 when only the one
     // three back was. inj_en is launched on the falling edge, so at a rising
     // edge it already tells whether this edge is injected. The edge that
-    // restarts the ring after ALIGN counts as injected through released.
+    // restarts the ring after ALIGN counts as injected through released,
+    // and restart marks its own sample, which no decision takes.
     logic [2:0] injected;
     logic       released;
+    logic       restart;
     logic       capture_m1;
     logic       capture_m2;
     logic       window_sample;
@@ -153,7 +155,7 @@ module khoris_ctrl #(
 
     assign capture_m1    = injected[1];
     assign capture_m2    = ~injected[1] & injected[2];
-    assign window_sample = injected[0];
+    assign window_sample = injected[0] & ~restart;
     assign window_miss   = window_sample & (capture_early | capture_late);
     assign window_m2     = window_sample & capture_m2;
 
@@ -164,14 +166,16 @@ module khoris_ctrl #(
 
     // A late m = 2 miss leaves the ring on its own edge, so the sample after
     // it has run three periods free and is no m = 1 decision.
-    assign decision_m1 = capture_m1 & ~own_edge;
+    assign decision_m1 = capture_m1 & ~own_edge & ~restart;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             injected <= 3'b000;
+            restart  <= 1'b0;
             own_edge <= 1'b0;
         end else begin
             injected <= {injected[1:0], inj_en | released};
+            restart  <= released;
             own_edge <= running & window_m2 & capture_late & ~capture_early;
         end
     end
@@ -383,12 +387,21 @@ module khoris_ctrl #(
     logic       acquire_done;
     logic       gear_step;
     logic       gear_done;
+    logic       realign;
+    logic       realign_next;
 
     // codes above 6 act as 6, the smallest gain that the fraction holds
     assign tracking_shift = (ctrl_tracking > 3'd6) ? 3'd6 : ctrl_tracking;
     assign acquire_done   = (sequence_state == ACQUIRE) && reversal && (reversal_count == 3'd3);
     assign gear_step      = (sequence_state == GEAR) && reversal && (reversal_count == 3'd1) && !miss_pair;
     assign gear_done      = gear_step && (shift + 1'b1 >= tracking_shift);
+
+    // A late miss leaves the ring on its own edge, so its phase error grows
+    // by Delta every cycle and the code would have to overshoot to wind it
+    // back. ACQUIRE aligns the ring again for one cycle instead, once per
+    // miss seen after the last alignment.
+    assign realign_next = (sequence_state == ACQUIRE) && (next_state == ACQUIRE) && !realign
+                       && decision_m1 && window_sample && capture_late && !capture_early;
 
     // ---- Lock and loss of lock -----------------------------------------------
 
@@ -492,6 +505,7 @@ module khoris_ctrl #(
             range_error    <= 1'b0;
             shift          <= 3'd0;
             reversal_count <= 3'd0;
+            realign        <= 1'b0;
             decision_count <= 8'd0;
             ones_short     <= 7'd0;
             ones_long      <= 9'd0;
@@ -545,6 +559,7 @@ module khoris_ctrl #(
                 band <= wdata[3:0];
 
             // acquisition and gear
+            realign <= realign_next;
             if (!running || next_state == ACQUIRE && sequence_state != ACQUIRE) begin
                 shift          <= 3'd0;
                 reversal_count <= 3'd0;
@@ -605,8 +620,8 @@ module khoris_ctrl #(
     logic half_rate;
     logic next_aligning;
 
-    assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd1);
-    assign next_aligning = (next_state == ALIGN)
+    assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd1) || realign;
+    assign next_aligning = (next_state == ALIGN) || realign_next
                         || (next_state == FINE && sequence_state == FINE && !band_step && trial_phase == 2'd0);
     assign half_rate     = ctrl_mode && (sequence_state == LOCKED) && !cal_fail_flag;
 
@@ -633,7 +648,7 @@ module khoris_ctrl #(
         end else begin
             released <= aligning;
             hold_q   <= (sequence_state == RESET) || (sequence_state == SETTLE) || aligning;
-            inj_en_q <= (running && (!half_rate || inject_even))
+            inj_en_q <= (running && (!half_rate || inject_even) && !realign)
                      || (sequence_state == FINE && trial_phase == 2'd2);
         end
     end

@@ -5,6 +5,7 @@
 import dataclasses
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from khoris.model import Controller, Parameters, Plant, run
@@ -191,6 +192,60 @@ def test_window_latch_outranks_the_detector(params, state, latch, q, moves):
     act(controller, sample(q=q, **{latch: 1}))
     assert controller.m1 and controller.q == 1 - q
     assert (controller.integrator - before) * moves > 0
+
+
+def test_late_miss_in_acquire_aligns_the_ring_again(params):
+    controller = running(params)
+    act(controller, sample(q=1, late=1))
+    assert controller.issued[-1].hold and not controller.issued[-1].inj_en
+
+    # the cycle in flight is decided but aligns nothing more
+    before = controller.integrator
+    act(controller, sample(q=1, late=1))
+    assert controller.m1 and controller.integrator < before
+    assert not controller.issued[-1].hold and controller.issued[-1].inj_en
+
+    # the restart edge is no decision, the free cycle after it is
+    before = controller.integrator
+    act(controller, sample(q=1, late=1))
+    assert not controller.m1 and controller.integrator == before
+    act(controller, sample(q=0))
+    assert controller.m1 and controller.integrator > before
+    assert controller.state == "ACQUIRE"
+
+
+def code_at(params, band, delta_s, ratio=32):
+    """Fine code at which N * T_O - T_R equals delta_s."""
+    table = np.interp(np.arange(params.fine_codes), params.ring_codes, params.ring_table[band])
+    return float(np.interp(ratio / (params.ref_period_s + delta_s), table, np.arange(params.fine_codes)))
+
+
+@pytest.mark.parametrize("error", [-80e-12, -120e-12])
+def test_acquire_from_a_late_start_does_not_overshoot(params, error):
+    """Started past the window's late bound, ACQUIRE must not drive the code
+    far beyond the lock point to wind the ring's phase back."""
+    tau, band = 25e-12, 12
+    lock = code_at(params, band, delta_s=-tau)
+    code = round(code_at(params, band, delta_s=error - tau))
+    plant = Plant(params, 32, seed=7, tau_s=tau, fine_start=code)
+    controller = Controller(params, 32)
+    controller.band, controller.fine, controller.integrator = band, code, code << 6
+    controller.enter("ALIGN")
+    run(plant, controller, 1500, until=lambda c: c.locked)
+    acquire = [step.fine for step in controller.trace if step.state == "ACQUIRE"]
+    assert controller.locked
+    assert lock - 8 < min(acquire) and max(acquire) == code
+
+
+@pytest.mark.parametrize("state", ["GEAR", "LOCKED"])
+@pytest.mark.parametrize("latch", ["early", "late"])
+def test_only_a_late_miss_in_acquire_aligns(params, state, latch):
+    controller = running(params, state)
+    act(controller, sample(q=1, **{latch: 1}))
+    assert not controller.issued[-1].hold
+    controller = running(params)
+    act(controller, sample(q=0, early=1))
+    assert not controller.issued[-1].hold
 
 
 def test_two_m1_misses_in_a_row_lose_lock(params):

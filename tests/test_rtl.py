@@ -219,11 +219,14 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
     must log. ALIGN starts at edge align, the restart edge after it is the
     first injected edge, and every edge after it is injected. A set window
     latch outranks the detector: early reads as a slow ring, late as a fast
-    one."""
+    one. A late miss in ACQUIRE holds the ring for the cycle after it, whose
+    edge is not injected, and the sample of the restart edge is no
+    decision."""
     rows = []
     state, acc, sigma = 0, fine_preset * 64, 0
     shift = reversals = 0
     last_q = last_miss = None
+    realigned = None
     for edge in range(1, edges + 1):
         if edge < align:
             state = 0
@@ -231,7 +234,10 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
             state = 4
         elif edge == align + 1:
             state, shift, reversals, last_q, last_miss = 5, 0, 0, None, False
+        elif realigned is not None and edge == realigned + 2:
+            pass
         else:
+            before = state
             q = pattern(edge - 1, bits)
             early, late = windows(edge - 1)
             miss = early or late
@@ -259,11 +265,14 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
             elif state == 7 and miss and last_miss:
                 state, acc = 4, fine_preset * 64
             last_miss = miss
+            if before == state == 5 and m1 and late and not early and realigned != edge - 1:
+                realigned = edge
         running = state in (5, 6, 7)
         total = sigma + acc % 64
         fine = acc // 64 + (total // 64 if running else 0)
         sigma = total % 64 if running else 0
-        rows.append((state, fine, int(edge > align + 1 and running)))
+        held = realigned is not None and edge == realigned + 1
+        rows.append((state, fine, int(edge > align + 1 and running and not held)))
     return rows
 
 

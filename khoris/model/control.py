@@ -117,6 +117,7 @@ class Controller:
         self.last_miss = False
         self.shift = 0
         self.reversals = 0
+        self.realign = False
         self.inject_even = False
 
         # calibration
@@ -174,8 +175,9 @@ class Controller:
         """Codes for the next period from the present state."""
         state = self.state
         hold = state in ("RESET", "ALIGN") or (state == "FINE" and self.age != 1 and not self.range_error)
+        hold = hold or self.realign
         if state in RUNNING:
-            inj_en = self.inject_even or not self.half_rate_active()
+            inj_en = (self.inject_even or not self.half_rate_active()) and not self.realign
         else:
             inj_en = state == "FINE" and self.age == 1
         fast = state in ("FINE", "ALIGN")
@@ -252,6 +254,7 @@ class Controller:
 
     def issue(self):
         codes = self.codes()
+        self.realign = False
         self.inject_even = self.half_rate_active() and not self.inject_even
         self.issued.append(codes)
         if len(self.issued) > 8:
@@ -342,15 +345,22 @@ class Controller:
         if not self.m1:
             return
         self.integrate(self.q)
-        if not self.reversal:
-            return
-        self.reversals += 1
-        if self.state == "ACQUIRE" and self.reversals >= ACQUIRE_REVERSALS:
-            self.reversals = 0
-            if self.tracking_shift == 0:
-                self.enter("LOCKED")
-            else:
-                self.state = "GEAR"
+        if self.reversal:
+            self.reversals += 1
+            if self.state == "ACQUIRE" and self.reversals >= ACQUIRE_REVERSALS:
+                self.reversals = 0
+                if self.tracking_shift == 0:
+                    self.enter("LOCKED")
+                else:
+                    self.state = "GEAR"
+
+        # A late miss leaves the ring on its own edge, so its phase error
+        # grows by Delta every cycle and the code must overshoot to wind it
+        # back. ACQUIRE aligns the ring again instead, once per miss seen
+        # after the last alignment.
+        late = self.issued[-2].inj_en and acted.late and not acted.early
+        if self.state == "ACQUIRE" and late and not self.issued[-1].hold:
+            self.realign = True
 
     def on_gear(self, acted):
         if self.miss_pair:

@@ -241,6 +241,7 @@ module tb_khoris_ctrl;
     int true_step = TRUE_STEP;
 
     logic     injected_at [0:MAX_EDGES];
+    logic     restart_at  [0:MAX_EDGES];
     logic     drove_q     [0:MAX_EDGES];
     logic     drove_early [0:MAX_EDGES];
     logic     drove_late  [0:MAX_EDGES];
@@ -300,9 +301,10 @@ module tb_khoris_ctrl;
         int   speed;
         k = edge_count;
         injected_at[k] = inj_en | dut.released;
+        restart_at[k]  = dut.released;
         #1;
         running = (state == S_ACQUIRE) || (state == S_GEAR) || (state == S_LOCKED);
-        m1 = (k >= 2) && injected_at[k - 1] && running;
+        m1 = (k >= 2) && injected_at[k - 1] && !restart_at[k] && running;
         m2 = (k >= 3) && !injected_at[k - 1] && injected_at[k - 2] && running;
         early_bit = 1'b0;
         late_bit  = 1'b0;
@@ -461,7 +463,7 @@ module tb_khoris_ctrl;
 
     // the sample applied at edge n is that of edge n - 1
     function automatic logic applied_m1(input int n);
-        return (n >= 3) && injected_at[n - 2];
+        return (n >= 3) && injected_at[n - 2] && !restart_at[n - 1];
     endfunction
 
     function automatic logic applied_m2(input int n);
@@ -883,8 +885,8 @@ module tb_khoris_ctrl;
             if ((held == S_ACQUIRE || held == S_GEAR || held == S_LOCKED) && state != S_ALIGN
                     && applied_m1(edge_count)) begin
                 q    = drove_q[edge_count - 1];
-                e    = drove_early[edge_count - 1] && injected_at[edge_count - 1];
-                l    = drove_late[edge_count - 1] && injected_at[edge_count - 1];
+                e    = drove_early[edge_count - 1] && injected_at[edge_count - 1] && !restart_at[edge_count - 1];
+                l    = drove_late[edge_count - 1] && injected_at[edge_count - 1] && !restart_at[edge_count - 1];
                 slow = e || (!l && !q);
                 if (e && q)   early_over++;
                 if (l && !e && !q) late_over++;
