@@ -77,11 +77,12 @@ tries the bands upward from band 0 with the fine code at mid and injection
 off. It counts divider edges over 256 cycles after 16 settling cycles and
 keeps the first band whose count reaches 256, or the band below when that
 count lies nearer. FINE is a successive approximation over the fine code
-from mid scale with the DAC filter bypassed. Each trial sets the code, lets
-it settle for a cycle, aligns the ring as ALIGN does, lets it run one
-reference cycle free and opens that edge's window. The sign comes from the
-early or late latch when either is set and from the detector otherwise, so
-a trial takes 4 cycles and the search 40. A search that ends at a fine end
+from mid scale with the DAC filter bypassed. Each trial sets the code and
+aligns the ring as ALIGN does in the same cycle, so the DAC settles while the
+ring stands. The ring then runs one reference cycle free, and that edge's
+window is opened. The sign comes from the early or late latch when either
+is set and from the detector otherwise. With one cycle of capture latency a
+trial takes 3 cycles and the search 30. A search that ends at a fine end
 steps one band that way and searches again. A third end raises range_error
 and stops in RESET with injection off. Forced band and fine codes pass over
 BAND and FINE, and the forced fine code is loaded at ALIGN.

@@ -339,10 +339,11 @@ module khoris_ctrl #(
 
     // ---- Fine search ---------------------------------------------------------
 
-    // Each trial sets the code, lets the DAC settle in fast mode for a cycle,
-    // aligns the ring (phase 1), lets it run one reference cycle free from
-    // the restart edge (phase 2), injects that edge's window (phase 3) and
-    // decides at the next edge from the capture of that window.
+    // Each trial sets the code and aligns the ring in the same cycle (phase
+    // 0), so the DAC settles in fast mode while the ring stands. The ring then
+    // runs one reference cycle free from the restart edge (phase 1), that
+    // edge's window is injected, and the trial decides at the end of phase 2
+    // from the capture of that window.
     logic [1:0]              trial_phase;
     logic [3:0]              trial_bit;
     logic [1:0]              band_steps;
@@ -357,7 +358,7 @@ module khoris_ctrl #(
     logic                    band_step;
     logic                    range_fail;
 
-    assign trial_decide = (sequence_state == FINE) && (trial_phase == 2'd3);
+    assign trial_decide = (sequence_state == FINE) && (trial_phase == 2'd2);
 
     // A window-miss latch outranks the detector: early means the ring came
     // late, late means it came early.
@@ -545,7 +546,7 @@ module khoris_ctrl #(
                 trial_phase <= 2'd0;
                 trial_bit   <= 4'(FINE_WIDTH - 1);
             end else if (sequence_state == FINE) begin
-                trial_phase <= trial_phase + 1'b1;
+                trial_phase <= trial_decide ? 2'd0 : trial_phase + 1'b1;
                 if (trial_decide && trial_bit != 4'd0)
                     trial_bit <= trial_bit - 1'b1;
             end
@@ -610,7 +611,7 @@ module khoris_ctrl #(
     // half a period and the restart edge is still on its way. hold is let go
     // at the next falling edge, once that edge has restarted the ring: a ring
     // released earlier starts from its own standing state. A fine-search
-    // trial aligns the ring in the same way in its phase 1.
+    // trial aligns the ring in the same way in its phase 0.
     logic aligning;
     logic hold_q;
     logic div_rst_q;
@@ -620,9 +621,9 @@ module khoris_ctrl #(
     logic half_rate;
     logic next_aligning;
 
-    assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd1) || realign;
+    assign aligning      = (sequence_state == ALIGN) || (sequence_state == FINE && trial_phase == 2'd0) || realign;
     assign next_aligning = (next_state == ALIGN) || realign_next
-                        || (next_state == FINE && sequence_state == FINE && !band_step && trial_phase == 2'd0);
+                        || (next_state == FINE && (sequence_state != FINE || band_step || trial_decide));
     assign half_rate     = ctrl_mode && (sequence_state == LOCKED) && !cal_fail_flag;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -649,7 +650,7 @@ module khoris_ctrl #(
             released <= aligning;
             hold_q   <= (sequence_state == RESET) || (sequence_state == SETTLE) || aligning;
             inj_en_q <= (running && (!half_rate || inject_even) && !realign)
-                     || (sequence_state == FINE && trial_phase == 2'd2);
+                     || (sequence_state == FINE && trial_phase == 2'd1);
         end
     end
 

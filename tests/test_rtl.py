@@ -166,7 +166,7 @@ def test_fine_search(benches, target):
     found = re.search(rf"fine case {target}: band (\d+) fine (\d+) after (\d+) edges", output)
     assert found, output[-3000:]
     band, code, searches = FINES[target]
-    assert (int(found[1]), int(found[2]), int(found[3])) == (band, code, 40 * searches)
+    assert (int(found[1]), int(found[2]), int(found[3])) == (band, code, 30 * searches)
 
 
 @pytest.mark.parametrize("tracking", list(GEARS))

@@ -730,14 +730,14 @@ module tb_khoris_ctrl;
         while (state == S_FINE) begin
             expect_equal($sformatf("trial code at phase %0d", phase), fine, code, !$isunknown(fine));
             expect_equal("fast_settle in FINE", fast_settle, 1, !$isunknown(fast_settle));
-            expect_equal($sformatf("div_rst at phase %0d", phase), div_rst, phase == 1, !$isunknown(div_rst));
+            expect_equal($sformatf("div_rst at phase %0d", phase), div_rst, phase == 0, !$isunknown(div_rst));
             @(negedge ref_clk);
             #1;
-            expect_equal($sformatf("hold at phase %0d", phase), hold, phase == 1, !$isunknown(hold));
-            expect_equal($sformatf("inj_en at phase %0d", phase), inj_en, phase == 2, !$isunknown(inj_en));
+            expect_equal($sformatf("hold at phase %0d", phase), hold, phase == 0, !$isunknown(hold));
+            expect_equal($sformatf("inj_en at phase %0d", phase), inj_en, phase == 1, !$isunknown(inj_en));
             wait_edges(1);
             fine_edges++;
-            phase = (phase + 1) % 4;
+            phase = (phase + 1) % 3;
             if (phase == 0) begin
                 if (code + 300 * trial_band > ring_target)
                     code = code & ~(1 << bit_index);
@@ -757,7 +757,7 @@ module tb_khoris_ctrl;
         end
         expect_equal("fine after the search", fine, want_fine, !$isunknown(fine));
         expect_equal("band after the search", band, want_band, !$isunknown(band));
-        expect_equal("edges in FINE", fine_edges, 40 * (1 + (want_band > 3 ? want_band - 3 : 3 - want_band)), 1'b1);
+        expect_equal("edges in FINE", fine_edges, 30 * (1 + (want_band > 3 ? want_band - 3 : 3 - want_band)), 1'b1);
         expect_equal("fast_settle after FINE", fast_settle, 0, !$isunknown(fast_settle));
         if (stop_expected) begin
             logic [15:0] status;
@@ -777,7 +777,7 @@ module tb_khoris_ctrl;
             expect_equal("integrator after FINE", dut.integ, want_fine * 64, !$isunknown(dut.integ));
         end
         $display("fine case %s: band %0d fine %0d after %0d edges", name, band, fine, fine_edges);
-        min_checks = 200;
+        min_checks = 150;
     endtask
 
     // ---- ALIGN and the first decisions ---------------------------------------
