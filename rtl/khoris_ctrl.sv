@@ -633,7 +633,9 @@ module khoris_ctrl #(
             inject_even   <= 1'b0;
         end else begin
             div_rst_q     <= (next_state == RESET) || (next_state == SETTLE) || next_aligning;
-            fast_settle_q <= (next_state == FINE);
+            // the filter stays bypassed through ALIGN, so that the code
+            // FINE ends on has settled when ACQUIRE starts
+            fast_settle_q <= (next_state == FINE) || (next_state == ALIGN);
             inject_even   <= half_rate ? !inject_even : 1'b0;
         end
     end

@@ -758,7 +758,7 @@ module tb_khoris_ctrl;
         expect_equal("fine after the search", fine, want_fine, !$isunknown(fine));
         expect_equal("band after the search", band, want_band, !$isunknown(band));
         expect_equal("edges in FINE", fine_edges, 30 * (1 + (want_band > 3 ? want_band - 3 : 3 - want_band)), 1'b1);
-        expect_equal("fast_settle after FINE", fast_settle, 0, !$isunknown(fast_settle));
+        expect_equal("fast_settle after FINE", fast_settle, !stop_expected, !$isunknown(fast_settle));
         if (stop_expected) begin
             logic [15:0] status;
             expect_equal("state after a range error", state, S_RESET, !$isunknown(state));
@@ -775,6 +775,9 @@ module tb_khoris_ctrl;
         end else begin
             expect_equal("state after FINE", state, S_ALIGN, !$isunknown(state));
             expect_equal("integrator after FINE", dut.integ, want_fine * 64, !$isunknown(dut.integ));
+            wait_edges(1);
+            expect_equal("state after ALIGN", state, S_ACQUIRE, !$isunknown(state));
+            expect_equal("fast_settle in ACQUIRE", fast_settle, 0, !$isunknown(fast_settle));
         end
         $display("fine case %s: band %0d fine %0d after %0d edges", name, band, fine, fine_edges);
         min_checks = 150;
