@@ -82,9 +82,10 @@ aligns the ring as ALIGN does in the same cycle, so the DAC settles while the
 ring stands. The ring then runs one reference cycle free, and that edge's
 window is opened. The sign comes from the early or late latch when either
 is set and from the detector otherwise. With one cycle of capture latency a
-trial takes 3 cycles and the search 30. A search that ends at a fine end
-steps one band that way and searches again. A third end raises range_error
-and stops in RESET with injection off. Forced band and fine codes pass over
+trial takes 3 cycles and the search 30. The filter stays bypassed through
+ALIGN, so the code that FINE ends on has settled when ACQUIRE starts. A
+search that ends at a fine end steps one band that way and searches again.
+A third end raises range_error and stops in RESET with injection off. Forced band and fine codes pass over
 BAND and FINE, and the forced fine code is loaded at ALIGN.
 
 In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38
