@@ -26,6 +26,7 @@ CASES = {
     "align":             [],
     "sign":              [],
     "latch_sign":        [],
+    "realign":           [],
     "saturation":        [],
     "sigma":             [],
     "gear_miss":         [],

@@ -831,6 +831,39 @@ module tb_khoris_ctrl;
         min_checks = 25;
     endtask
 
+    // A late miss in ACQUIRE holds the ring for the cycle after its decision,
+    // as ALIGN does, once: the late window in flight aligns nothing more, and
+    // the sample of the restart edge moves nothing.
+    task automatic test_realign();
+        int a;
+        int want;
+        int steps [0:9];
+        power_up();
+        pattern = PATTERN_SLOW;
+        for (int j = 0; j < 40; j++) begin
+            miss_bits.push_back(1'b0);
+            miss_bits.push_back(j >= 3 && j <= 5);
+        end
+        start_forced(5, 16'd0);
+        a = edge_count;
+
+        // integrator moves at edges a + 1 to a + 10, in LSB
+        steps = '{0, 0, 1, 1, -1, -1, 0, 1, 1, 1};
+        want  = FINE_PRESET * 64;
+        for (int n = a + 1; n <= a + 10; n++) begin
+            wait_edges(1);
+            want += 64 * steps[n - a - 1];
+            expect_equal($sformatf("integrator at edge ALIGN + %0d", n - a), dut.integ, want, !$isunknown(dut.integ));
+            expect_equal($sformatf("div_rst at edge ALIGN + %0d", n - a), div_rst, n == a + 5, !$isunknown(div_rst));
+            expect_equal($sformatf("state at edge ALIGN + %0d", n - a), state, S_ACQUIRE, !$isunknown(state));
+            @(negedge ref_clk);
+            #1;
+            expect_equal($sformatf("hold after edge ALIGN + %0d", n - a), hold, n == a + 5, !$isunknown(hold));
+            expect_equal($sformatf("inj_en after edge ALIGN + %0d", n - a), inj_en, n != a + 5, !$isunknown(inj_en));
+        end
+        min_checks = 50;
+    endtask
+
     task automatic expect_once(input string what, input int count, input longint got, input longint want);
         checks = checks + 1;
         if (count != 1)
@@ -1695,6 +1728,7 @@ module tb_khoris_ctrl;
         else if (name == "align")        test_align();
         else if (name == "sign")         test_sign();
         else if (name == "latch_sign")   test_latch_sign();
+        else if (name == "realign")      test_realign();
         else if (name == "saturation")   test_saturation();
         else if (name == "sigma")        test_sigma();
         else if (name == "gear")         test_gear();
