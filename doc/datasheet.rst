@@ -53,6 +53,13 @@ integrator by 1 LSB. After four sign reversals of the m = 1 decisions the
 logic enters GEAR, which halves the gain after every further two reversals,
 and LOCKED once the tracking gain is reached (2^-5 LSB by default, 1/4 LSB
 in the loop bench). Two window misses in a row in GEAR return to ACQUIRE.
+At each halving the integrator moves to the middle of its last swing,
+between its values at the last two reversals, and the DAC filter is
+bypassed for one cycle. The DAC filter's lag otherwise leaves the loop a
+swing of several LSB that the smaller steps take many decisions to work
+off. Over the model's 1,344 cold starts this cut the mean time in GEAR from
+43 to 35 cycles and the longest from 102 to 72 at slow (model, slow block
+measurements of the CI run).
 When the early or late latch of the decision's window is set, the latch
 gives the decision's sign, as in FINE: early reads as a slow ring and late
 as a fast one. After a miss the ring runs on its own edge and the detector

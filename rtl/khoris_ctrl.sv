@@ -390,6 +390,9 @@ module khoris_ctrl #(
     logic       gear_done;
     logic       realign;
     logic       realign_next;
+    logic [INTEG_WIDTH-1:0] turn;
+    logic [INTEG_WIDTH:0]   swing;
+    logic [INTEG_WIDTH-1:0] centre;
 
     // codes above 6 act as 6, the smallest gain that the fraction holds
     assign tracking_shift = (ctrl_tracking > 3'd6) ? 3'd6 : ctrl_tracking;
@@ -403,6 +406,20 @@ module khoris_ctrl #(
     // miss seen after the last alignment.
     assign realign_next = (sequence_state == ACQUIRE) && (next_state == ACQUIRE) && !realign
                        && decision_m1 && window_sample && capture_late && !capture_early;
+
+    // A halving moves the integrator to the middle of its last swing, from
+    // the value at the reversal before to the present one, and bypasses the
+    // DAC filter for a cycle. The smaller steps then do not have to work off
+    // the overshoot that the filter's lag left.
+    assign swing  = {1'b0, integ} + {1'b0, turn};
+    assign centre = swing[INTEG_WIDTH:1];
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            turn <= {FINE_RESET, FRACTION'(0)};
+        else if (reversal && (sequence_state == ACQUIRE || sequence_state == GEAR))
+            turn <= integ;
+    end
 
     // ---- Lock and loss of lock -----------------------------------------------
 
@@ -634,8 +651,9 @@ module khoris_ctrl #(
         end else begin
             div_rst_q     <= (next_state == RESET) || (next_state == SETTLE) || next_aligning;
             // the filter stays bypassed through ALIGN, so that the code
-            // FINE ends on has settled when ACQUIRE starts
-            fast_settle_q <= (next_state == FINE) || (next_state == ALIGN);
+            // FINE ends on has settled when ACQUIRE starts, and for the
+            // cycle after a halving
+            fast_settle_q <= (next_state == FINE) || (next_state == ALIGN) || gear_step;
             inject_even   <= half_rate ? !inject_even : 1'b0;
         end
     end
@@ -697,6 +715,8 @@ module khoris_ctrl #(
             integ_next = {search_code, FRACTION'(0)};
         else if (next_state == ALIGN && ctrl_force_fine)
             integ_next = {fine_force, FRACTION'(0)};
+        else if (gear_step)
+            integ_next = centre;
         else if (running && decision_m1)
             integ_next = decision_q ? integ_fast : integ_slow;
     end

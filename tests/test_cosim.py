@@ -30,12 +30,13 @@ HEADER  = "# time_ps state m1 q fine inj_en early late"
 # at edge 13. The detector alternates, slow at edge 13, so every later
 # decision is a reversal. The fourth ends ACQUIRE at edge 17, two more at
 # 1 LSB halve the gain at edge 19, two at 1/2 LSB reach the tracking gain
-# of 1/4 LSB at edge 21, and LOCKED dithers the fraction onto fine.
+# of 1/4 LSB at edge 21, each halving taking the middle of the last swing
+# (300.5, then 300.25), and LOCKED dithers the fraction onto fine.
 ALIGN_EDGE = 10
 GEAR_EDGE  = 17
 LOCK_EDGE  = 21
 LAST_EDGE  = 25
-FINE       = [300] * 12 + [301, 300, 301, 300, 301, 300, 301, 300, 301, 301, 301, 301, 301]
+FINE       = [300] * 12 + [301, 300, 301, 300, 301, 300, 300, 300, 300, 300, 301, 300, 300]
 VDD        = 1.2
 
 

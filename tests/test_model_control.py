@@ -88,6 +88,29 @@ def test_gear_waits_for_reversals(params):
     assert flips >= 3
 
 
+def test_halving_takes_the_middle_of_the_swing(params):
+    controller = running(params)
+    controller.state, controller.shift, controller.reversals = "GEAR", 1, 0
+    last = controller.last_q
+    for _ in range(3):
+        act(controller, sample(q=last))
+    first = controller.integrator
+    act(controller, sample(q=1 - last))
+    assert controller.reversals == 1 and not controller.issued[-1].fast_settle
+    for _ in range(2):
+        act(controller, sample(q=1 - last))
+    second = controller.integrator
+    act(controller, sample(q=last))
+    assert controller.shift == 2 and controller.reversals == 0
+    assert controller.integrator == (first + second) >> 1 != second
+    assert controller.issued[-1].fast_settle
+
+    # the next decision steps at the halved gain with the filter back
+    act(controller, sample(q=last))
+    assert not controller.issued[-1].fast_settle
+    assert abs(controller.integrator - ((first + second) >> 1)) == 64 >> 2
+
+
 def test_integrator_delta_sigma_averages_the_fraction(params):
     controller = Controller(params, 32)
     controller.shift = 2
@@ -102,15 +125,7 @@ def test_integrator_delta_sigma_averages_the_fraction(params):
 
 # ---- Offset loop -------------------------------------------------------------
 
-# Listed miss: from -30 ps the coarse-step walk moves coarse by 27.8 ps with
-# the integrator at 1 LSB, whose overshoot puts the m = 2 window past the
-# late bound. The ring then runs on its own edge with no m = 1 decision until
-# its phase walks round, the walk stops after two blocks with a step of 1,
-# and the carries that follow push the trim out until cal_fail.
-@pytest.mark.parametrize("tau", [
-    pytest.param(-30e-12, marks=pytest.mark.xfail(reason="coarse-step walk ends early on a late m = 2 miss",
-                                                  strict=True)),
-    30e-12])
+@pytest.mark.parametrize("tau", [-30e-12, 30e-12])
 def test_calibration_converges_to_twice_the_tap_difference(params, tau):
     from khoris.model.analysis import calibrated_offset
     result = calibrated_offset(params, 32, seed=3, tau_s=tau)

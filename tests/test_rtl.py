@@ -222,12 +222,14 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
     latch outranks the detector: early reads as a slow ring, late as a fast
     one. A late miss in ACQUIRE holds the ring for the cycle after it, whose
     edge is not injected, and the sample of the restart edge is no
-    decision."""
+    decision. A halving in GEAR moves the integrator to the middle of its
+    last swing."""
     rows = []
     state, acc, sigma = 0, fine_preset * 64, 0
     shift = reversals = 0
     last_q = last_miss = None
     realigned = None
+    turn = acc
     for edge in range(1, edges + 1):
         if edge < align:
             state = 0
@@ -246,9 +248,13 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
                 q = 0 if early else 1
             m1 = edge >= align + 3
             reversal = m1 and last_q is not None and q != last_q
+            halving = reversal and state == 6 and reversals == 1 and not (miss and last_miss)
             if m1:
                 step = 64 >> (tracking if state == 7 else shift)
-                acc = min(max(acc + (-step if q else step), 0), 511 * 64)
+                moved = (acc + turn) >> 1 if halving else min(max(acc + (-step if q else step), 0), 511 * 64)
+                if reversal and state in (5, 6):
+                    turn = acc
+                acc = moved
                 last_q = q
             if state == 5 and reversal:
                 reversals += 1

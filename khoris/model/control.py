@@ -117,7 +117,9 @@ class Controller:
         self.last_miss = False
         self.shift = 0
         self.reversals = 0
+        self.turn = self.integrator
         self.realign = False
+        self.settle = False
         self.inject_even = False
 
         # calibration
@@ -180,7 +182,7 @@ class Controller:
             inj_en = (self.inject_even or not self.half_rate_active()) and not self.realign
         else:
             inj_en = state == "FINE" and self.age == 1
-        fast = state in ("FINE", "ALIGN")
+        fast = state in ("FINE", "ALIGN") or self.settle
         fine = self.fine
         if state == "FINE":
             fine = self.sar_code | (1 << self.sar_bit)
@@ -255,6 +257,7 @@ class Controller:
     def issue(self):
         codes = self.codes()
         self.realign = False
+        self.settle = False
         self.inject_even = self.half_rate_active() and not self.inject_even
         self.issued.append(codes)
         if len(self.issued) > 8:
@@ -336,6 +339,9 @@ class Controller:
         step = (1 << FRACTION_BITS) >> (self.shift if shift is None else shift)
         top = self.fine_top << FRACTION_BITS
         self.integrator = min(max(self.integrator + (-step if q else step), 0), top)
+        self.dither()
+
+    def dither(self):
         whole, fraction = divmod(self.integrator, 1 << FRACTION_BITS)
         total = self.sigma + fraction
         self.sigma = total % (1 << FRACTION_BITS)
@@ -344,8 +350,21 @@ class Controller:
     def on_acquire(self, acted):
         if not self.m1:
             return
-        self.integrate(self.q)
+
+        # A halving moves the integrator to the middle of its last swing and
+        # bypasses the DAC filter for a cycle, so that the smaller steps do
+        # not have to work off the overshoot that the filter's lag left.
+        before = self.integrator
+        halving = self.reversal and self.state == "GEAR" and self.reversals + 1 >= GEAR_REVERSALS
+        if halving:
+            self.integrator = (self.integrator + self.turn) >> 1
+            self.dither()
+            self.settle = True
+        else:
+            self.integrate(self.q)
+
         if self.reversal:
+            self.turn = before
             self.reversals += 1
             if self.state == "ACQUIRE" and self.reversals >= ACQUIRE_REVERSALS:
                 self.reversals = 0

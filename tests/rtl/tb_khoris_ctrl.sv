@@ -890,14 +890,17 @@ module tb_khoris_ctrl;
     endtask
 
     // A set latch of an open window outranks the detector in ACQUIRE, GEAR
-    // and LOCKED: early steps the code up, late steps it down.
+    // and LOCKED: early steps the code up, late steps it down. A halving
+    // takes the middle of the swing instead, which test_gear checks.
     task automatic test_latch_sign();
         int         previous;
         int         step;
         int         want;
         int         early_over;
         int         late_over;
+        int         turn;
         logic [3:0] held;
+        logic       halving;
         logic       q;
         logic       e;
         logic       l;
@@ -914,8 +917,12 @@ module tb_khoris_ctrl;
         late_over  = 0;
         for (int n = 0; n < 300; n++) begin
             previous = dut.integ;
-            held   = state;
+            held     = state;
             step     = (held == S_LOCKED) ? 64 >> 5 : 64 >> dut.shift;
+            @(negedge ref_clk);
+            #1;
+            halving  = dut.gear_step;
+            turn     = dut.turn;
             wait_edges(1);
             // a loss reloads the forced code on the way to ALIGN
             if ((held == S_ACQUIRE || held == S_GEAR || held == S_LOCKED) && state != S_ALIGN
@@ -926,7 +933,7 @@ module tb_khoris_ctrl;
                 slow = e || (!l && !q);
                 if (e && q)   early_over++;
                 if (l && !e && !q) late_over++;
-                want = previous + (slow ? step : -step);
+                want = halving ? (previous + turn) >> 1 : previous + (slow ? step : -step);
                 expect_equal($sformatf("integrator at q %0d early %0d late %0d in state %0d", q, e, l, held),
                              dut.integ, want, !$isunknown(dut.integ));
             end
@@ -1027,8 +1034,12 @@ module tb_khoris_ctrl;
         int   previous;
         int   gear_decision;
         int   lock_decision;
+        int   turn;
+        int   gain;
         logic q;
         logic last;
+        logic reversal;
+        logic halving;
         logic [3:0] want;
         if (!$value$plusargs("tracking+%d", tracking)) begin
             fail("gear test needs +tracking+N");
@@ -1049,14 +1060,23 @@ module tb_khoris_ctrl;
         gear_decision = -1;
         lock_decision = -1;
         last          = 1'b0;
+        turn          = previous;
         for (int j = 0; j < 40; j++) begin
             wait_edges(1);
-            q = drove_q[edge_count - 1];
+            q        = drove_q[edge_count - 1];
+            reversal = j > 0 && q != last;
+            halving  = reversal && want == S_GEAR && reversals == 1;
+            gain     = 64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift);
+
+            // a halving moves the integrator to the middle of its last swing
+            // and bypasses the DAC filter for the next cycle
             expect_equal($sformatf("step of decision %0d", j), dut.integ - previous,
-                         q ? -(64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift))
-                           :  (64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift)),
-                         !$isunknown(dut.integ));
-            if (j > 0 && q != last) begin
+                         halving ? ((previous + turn) >> 1) - previous : q ? -gain : gain, !$isunknown(dut.integ));
+            expect_equal($sformatf("fast_settle after decision %0d", j), fast_settle, halving,
+                         !$isunknown(fast_settle));
+            if (reversal) begin
+                if (want != S_LOCKED)
+                    turn = previous;
                 reversals++;
                 if (want == S_ACQUIRE && reversals == 4) begin
                     reversals = 0;
@@ -1087,6 +1107,7 @@ module tb_khoris_ctrl;
     // applied at edge ALIGN + 2 + i.
     task automatic test_gear_miss();
         int a;
+        int returned;
         power_up();
         // each latch agrees with the detector bit it comes with, so that the
         // decisions keep alternating
@@ -1109,8 +1130,10 @@ module tb_khoris_ctrl;
         expect_equal("state after a miss pair", state, S_ACQUIRE, !$isunknown(state));
         expect_equal("gain shift after a miss pair", dut.shift, 0, !$isunknown(dut.shift));
         expect_equal("loss_of_lock outside LOCKED", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        returned = dut.integ;
         wait_edges(1);
-        expect_equal("step after the return", dut.integ - (dut.integ / 64) * 64, 0, !$isunknown(dut.integ));
+        expect_equal("step after the return", (dut.integ > returned) ? dut.integ - returned : returned - dut.integ, 64,
+                     !$isunknown(dut.integ));
         min_checks = 7;
     endtask
 
