@@ -57,9 +57,9 @@ At each halving the integrator moves to the middle of its last swing,
 between its values at the last two reversals, and the DAC filter is
 bypassed for one cycle. The DAC filter's lag otherwise leaves the loop a
 swing of several LSB that the smaller steps take many decisions to work
-off. Over the model's 1,344 cold starts this cut the mean time in GEAR from
-43 to 35 cycles and the longest from 102 to 72 at slow (model, slow block
-measurements of the CI run).
+off. On the slow block measurements of the CI run, the slowest of the
+model's 1,344 cold starts went from 3.41 to 2.93 us (bench model, model
+alone on those measurements).
 When the early or late latch of the decision's window is set, the latch
 gives the decision's sign, as in FINE: early reads as a slow ring and late
 as a fast one. After a miss the ring runs on its own edge and the detector
@@ -70,8 +70,9 @@ does, and the sample of the restart edge is no decision. Left on its own
 edge the ring's phase error grows by Delta every cycle, and the code has to
 run past the lock point to wind it back. From 80 ps late with tau at +25 ps
 and an LSB of 0.025%, the code ran 59 LSB past the lock point and the start
-took 319 cycles from ALIGN to the lock flag; with the realignment it takes
-144 (logic bench, model plant, tt parameters of the CI run).
+took 319 cycles from ALIGN to the lock flag; with the realignment and the
+halving below it takes 149 (logic bench, model plant, tt parameters of the
+CI run).
 The pulser opens sel about 100 ps before the expected ring edge, from
 the first divider cell's modulus output retimed by the ring phase, and closes
 it once the reference edge has passed. Its early flag samples the reference
