@@ -71,8 +71,8 @@ edge the ring's phase error grows by Delta every cycle, and the code has to
 run past the lock point to wind it back. From 80 ps late with tau at +25 ps
 and an LSB of 0.025%, the code ran 59 LSB past the lock point and the start
 took 319 cycles from ALIGN to the lock flag; with the realignment and the
-halving below it takes 149 (logic bench, model plant, tt parameters of the
-CI run).
+centring at each halving it takes 149 (logic bench, model plant, tt
+parameters of the CI run).
 The pulser opens sel about 100 ps before the expected ring edge, from
 the first divider cell's modulus output retimed by the ring phase, and closes
 it once the reference edge has passed. Its early flag samples the reference
