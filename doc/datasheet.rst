@@ -53,11 +53,26 @@ integrator by 1 LSB. After four sign reversals of the m = 1 decisions the
 logic enters GEAR, which halves the gain after every further two reversals,
 and LOCKED once the tracking gain is reached (2^-5 LSB by default, 1/4 LSB
 in the loop bench). Two window misses in a row in GEAR return to ACQUIRE.
+At each halving the integrator moves to the middle of its last swing,
+between its values at the last two reversals, and the DAC filter is
+bypassed for one cycle. The DAC filter's lag otherwise leaves the loop a
+swing of several LSB that the smaller steps take many decisions to work
+off. On the slow block measurements of the CI run, the slowest of the
+model's 1,344 cold starts went from 3.41 to 2.93 us (bench model, model
+alone on those measurements).
 When the early or late latch of the decision's window is set, the latch
 gives the decision's sign, as in FINE: early reads as a slow ring and late
 as a fast one. After a miss the ring runs on its own edge and the detector
 can alias, so without this rule a start 80 ps off with tau at +25 ps did not
 lock at an LSB of 0.08% (logic bench, model plant, tt parameters).
+A late miss in ACQUIRE also holds the ring for the next cycle, as ALIGN
+does, and the sample of the restart edge is no decision. Left on its own
+edge the ring's phase error grows by Delta every cycle, and the code has to
+run past the lock point to wind it back. From 80 ps late with tau at +25 ps
+and an LSB of 0.025%, the code ran 59 LSB past the lock point and the start
+took 319 cycles from ALIGN to the lock flag; with the realignment and the
+centring at each halving it takes 149 (logic bench, model plant, tt
+parameters of the CI run).
 The pulser opens sel about 100 ps before the expected ring edge, from
 the first divider cell's modulus output retimed by the ring phase, and closes
 it once the reference edge has passed. Its early flag samples the reference
@@ -70,13 +85,15 @@ tries the bands upward from band 0 with the fine code at mid and injection
 off. It counts divider edges over 256 cycles after 16 settling cycles and
 keeps the first band whose count reaches 256, or the band below when that
 count lies nearer. FINE is a successive approximation over the fine code
-from mid scale with the DAC filter bypassed. Each trial sets the code, lets
-it settle for a cycle, aligns the ring as ALIGN does, lets it run one
-reference cycle free and opens that edge's window. The sign comes from the
-early or late latch when either is set and from the detector otherwise, so
-a trial takes 4 cycles and the search 40. A search that ends at a fine end
-steps one band that way and searches again. A third end raises range_error
-and stops in RESET with injection off. Forced band and fine codes pass over
+from mid scale with the DAC filter bypassed. Each trial sets the code and
+aligns the ring as ALIGN does in the same cycle, so the DAC settles while the
+ring stands. The ring then runs one reference cycle free, and that edge's
+window is opened. The sign comes from the early or late latch when either
+is set and from the detector otherwise. With one cycle of capture latency a
+trial takes 3 cycles and the search 30. The filter stays bypassed through
+ALIGN, so the code that FINE ends on has settled when ACQUIRE starts. A
+search that ends at a fine end steps one band that way and searches again.
+A third end raises range_error and stops in RESET with injection off. Forced band and fine codes pass over
 BAND and FINE, and the forced fine code is loaded at ALIGN.
 
 In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38

@@ -143,9 +143,11 @@ module khoris_ctrl #(
     // m = 1 when the edge two back was injected and m = 2 when only the one
     // three back was. inj_en is launched on the falling edge, so at a rising
     // edge it already tells whether this edge is injected. The edge that
-    // restarts the ring after ALIGN counts as injected through released.
+    // restarts the ring after ALIGN counts as injected through released,
+    // and restart marks its own sample, which no decision takes.
     logic [2:0] injected;
     logic       released;
+    logic       restart;
     logic       capture_m1;
     logic       capture_m2;
     logic       window_sample;
@@ -157,7 +159,7 @@ module khoris_ctrl #(
 
     assign capture_m1    = injected[1];
     assign capture_m2    = ~injected[1] & injected[2];
-    assign window_sample = injected[0];
+    assign window_sample = injected[0] & ~restart;
     assign window_miss   = window_sample & (capture_early | capture_late);
     assign window_m2     = window_sample & capture_m2;
 
@@ -168,14 +170,16 @@ module khoris_ctrl #(
 
     // A late m = 2 miss leaves the ring on its own edge, so the sample after
     // it has run three periods free and is no m = 1 decision.
-    assign decision_m1 = capture_m1 & ~own_edge;
+    assign decision_m1 = capture_m1 & ~own_edge & ~restart;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             injected <= 3'b000;
+            restart  <= 1'b0;
             own_edge <= 1'b0;
         end else begin
             injected <= {injected[1:0], inj_en | released};
+            restart  <= released;
             own_edge <= running & window_m2 & capture_late & ~capture_early;
         end
     end
@@ -339,10 +343,11 @@ module khoris_ctrl #(
 
     // ---- Fine search ---------------------------------------------------------
 
-    // Each trial sets the code, lets the DAC settle in fast mode for a cycle,
-    // aligns the ring (phase 1), lets it run one reference cycle free from
-    // the restart edge (phase 2), injects that edge's window (phase 3) and
-    // decides at the next edge from the capture of that window.
+    // Each trial sets the code and aligns the ring in the same cycle (phase
+    // 0), so the DAC settles in fast mode while the ring stands. The ring then
+    // runs one reference cycle free from the restart edge (phase 1), that
+    // edge's window is injected, and the trial decides at the end of phase 2
+    // from the capture of that window.
     logic [1:0]              trial_phase;
     logic [3:0]              trial_bit;
     logic [1:0]              band_steps;
@@ -357,7 +362,7 @@ module khoris_ctrl #(
     logic                    band_step;
     logic                    range_fail;
 
-    assign trial_decide = (sequence_state == FINE) && (trial_phase == 2'd3);
+    assign trial_decide = (sequence_state == FINE) && (trial_phase == 2'd2);
 
     // A window-miss latch outranks the detector: early means the ring came
     // late, late means it came early.
@@ -387,12 +392,38 @@ module khoris_ctrl #(
     logic       acquire_done;
     logic       gear_step;
     logic       gear_done;
+    logic       realign;
+    logic       realign_next;
+    logic [INTEG_WIDTH-1:0] turn;
+    logic [INTEG_WIDTH:0]   swing;
+    logic [INTEG_WIDTH-1:0] centre;
 
     // codes above 6 act as 6, the smallest gain that the fraction holds
     assign tracking_shift = (ctrl_tracking > 3'd6) ? 3'd6 : ctrl_tracking;
     assign acquire_done   = (sequence_state == ACQUIRE) && reversal && (reversal_count == 3'd3);
     assign gear_step      = (sequence_state == GEAR) && reversal && (reversal_count == 3'd1) && !miss_pair;
     assign gear_done      = gear_step && (shift + 1'b1 >= tracking_shift);
+
+    // A late miss leaves the ring on its own edge, so its phase error grows
+    // by Delta every cycle and the code would have to overshoot to wind it
+    // back. ACQUIRE aligns the ring again for one cycle instead, once per
+    // miss seen after the last alignment.
+    assign realign_next = (sequence_state == ACQUIRE) && (next_state == ACQUIRE) && !realign
+                       && decision_m1 && window_sample && capture_late && !capture_early;
+
+    // A halving moves the integrator to the middle of its last swing, from
+    // the value at the reversal before to the present one, and bypasses the
+    // DAC filter for a cycle. The smaller steps then do not have to work off
+    // the overshoot that the filter's lag left.
+    assign swing  = {1'b0, integ} + {1'b0, turn};
+    assign centre = swing[INTEG_WIDTH:1];
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            turn <= {FINE_RESET, FRACTION'(0)};
+        else if (reversal && (sequence_state == ACQUIRE || sequence_state == GEAR))
+            turn <= integ;
+    end
 
     // ---- Lock and loss of lock -----------------------------------------------
 
@@ -501,6 +532,7 @@ module khoris_ctrl #(
             range_error    <= 1'b0;
             shift          <= 3'd0;
             reversal_count <= 3'd0;
+            realign        <= 1'b0;
             decision_count <= 8'd0;
             ones_short     <= 7'd0;
             ones_long      <= 9'd0;
@@ -540,7 +572,7 @@ module khoris_ctrl #(
                 trial_phase <= 2'd0;
                 trial_bit   <= 4'(FINE_WIDTH - 1);
             end else if (sequence_state == FINE) begin
-                trial_phase <= trial_phase + 1'b1;
+                trial_phase <= trial_decide ? 2'd0 : trial_phase + 1'b1;
                 if (trial_decide && trial_bit != 4'd0)
                     trial_bit <= trial_bit - 1'b1;
             end
@@ -554,6 +586,7 @@ module khoris_ctrl #(
                 band <= wdata[3:0];
 
             // acquisition and gear
+            realign <= realign_next;
             if (!running || next_state == ACQUIRE && sequence_state != ACQUIRE) begin
                 shift          <= 3'd0;
                 reversal_count <= 3'd0;
@@ -604,7 +637,7 @@ module khoris_ctrl #(
     // half a period and the restart edge is still on its way. hold is let go
     // at the next falling edge, once that edge has restarted the ring: a ring
     // released earlier starts from its own standing state. A fine-search
-    // trial aligns the ring in the same way in its phase 1.
+    // trial aligns the ring in the same way in its phase 0.
     logic aligning;
     logic hold_q;
     logic div_rst_q;
@@ -615,9 +648,9 @@ module khoris_ctrl #(
     logic next_aligning;
 
     assign aligning      = (sequence_state == ALIGN) || (sequence_state == OFFSET)
-                        || (sequence_state == FINE && trial_phase == 2'd1);
-    assign next_aligning = (next_state == ALIGN) || (next_state == OFFSET)
-                        || (next_state == FINE && sequence_state == FINE && !band_step && trial_phase == 2'd0);
+                        || (sequence_state == FINE && trial_phase == 2'd0) || realign;
+    assign next_aligning = (next_state == ALIGN) || (next_state == OFFSET) || realign_next
+                        || (next_state == FINE && (sequence_state != FINE || band_step || trial_decide));
     assign half_rate     = ctrl_mode && (sequence_state == LOCKED) && !cal_fail_flag;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -627,7 +660,10 @@ module khoris_ctrl #(
             inject_even   <= 1'b0;
         end else begin
             div_rst_q     <= (next_state == RESET) || (next_state == SETTLE) || next_aligning;
-            fast_settle_q <= (next_state == FINE);
+            // the filter stays bypassed through ALIGN, so that the code
+            // FINE ends on has settled when ACQUIRE starts, and for the
+            // cycle after a halving
+            fast_settle_q <= (next_state == FINE) || (next_state == ALIGN) || gear_step;
             inject_even   <= half_rate ? !inject_even : 1'b0;
         end
     end
@@ -643,8 +679,8 @@ module khoris_ctrl #(
         end else begin
             released <= aligning;
             hold_q   <= (sequence_state == RESET) || (sequence_state == SETTLE) || aligning;
-            inj_en_q <= (running && (!half_rate || inject_even))
-                     || (sequence_state == FINE && trial_phase == 2'd2);
+            inj_en_q <= (running && (!half_rate || inject_even) && !realign)
+                     || (sequence_state == FINE && trial_phase == 2'd1);
         end
     end
 
@@ -689,6 +725,8 @@ module khoris_ctrl #(
             integ_next = {search_code, FRACTION'(0)};
         else if (next_state == ALIGN && ctrl_force_fine)
             integ_next = {fine_force, FRACTION'(0)};
+        else if (gear_step)
+            integ_next = centre;
         else if (running && decision_m1)
             integ_next = decision_q ? integ_fast : integ_slow;
     end

@@ -26,6 +26,7 @@ CASES = {
     "align":             [],
     "sign":              [],
     "latch_sign":        [],
+    "realign":           [],
     "saturation":        [],
     "sigma":             [],
     "gear_miss":         [],
@@ -169,7 +170,7 @@ def test_fine_search(benches, target):
     found = re.search(rf"fine case {target}: band (\d+) fine (\d+) after (\d+) edges", output)
     assert found, output[-3000:]
     band, code, searches = FINES[target]
-    assert (int(found[1]), int(found[2]), int(found[3])) == (band, code, 40 * searches)
+    assert (int(found[1]), int(found[2]), int(found[3])) == (band, code, 30 * searches)
 
 
 @pytest.mark.parametrize("tracking", list(GEARS))
@@ -222,11 +223,16 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
     must log. ALIGN starts at edge align, the restart edge after it is the
     first injected edge, and every edge after it is injected. A set window
     latch outranks the detector: early reads as a slow ring, late as a fast
-    one."""
+    one. A late miss in ACQUIRE holds the ring for the cycle after it, whose
+    edge is not injected, and the sample of the restart edge is no
+    decision. A halving in GEAR moves the integrator to the middle of its
+    last swing."""
     rows = []
     state, acc, sigma = 0, fine_preset * 64, 0
     shift = reversals = 0
     last_q = last_miss = None
+    realigned = None
+    turn = acc
     for edge in range(1, edges + 1):
         if edge < align:
             state = 0
@@ -234,7 +240,10 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
             state = 4
         elif edge == align + 1:
             state, shift, reversals, last_q, last_miss = 5, 0, 0, None, False
+        elif realigned is not None and edge == realigned + 2:
+            pass
         else:
+            before = state
             q = pattern(edge - 1, bits)
             early, late = windows(edge - 1)
             miss = early or late
@@ -242,9 +251,13 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
                 q = 0 if early else 1
             m1 = edge >= align + 3
             reversal = m1 and last_q is not None and q != last_q
+            halving = reversal and state == 6 and reversals == 1 and not (miss and last_miss)
             if m1:
                 step = 64 >> (tracking if state == 7 else shift)
-                acc = min(max(acc + (-step if q else step), 0), 511 * 64)
+                moved = (acc + turn) >> 1 if halving else min(max(acc + (-step if q else step), 0), 511 * 64)
+                if reversal and state in (5, 6):
+                    turn = acc
+                acc = moved
                 last_q = q
             if state == 5 and reversal:
                 reversals += 1
@@ -262,11 +275,14 @@ def wrapper_model(edges, bits=PATTERN, fine_preset=300, tracking=2, align=ALIGN_
             elif state == 7 and miss and last_miss:
                 state, acc = 4, fine_preset * 64
             last_miss = miss
+            if before == state == 5 and m1 and late and not early and realigned != edge - 1:
+                realigned = edge
         running = state in (5, 6, 7)
         total = sigma + acc % 64
         fine = acc // 64 + (total // 64 if running else 0)
         sigma = total % 64 if running else 0
-        rows.append((state, fine, int(edge > align + 1 and running)))
+        held = realigned is not None and edge == realigned + 1
+        rows.append((state, fine, int(edge > align + 1 and running and not held)))
     return rows
 
 

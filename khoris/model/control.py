@@ -126,6 +126,9 @@ class Controller:
         self.last_miss = False
         self.shift = 0
         self.reversals = 0
+        self.turn = self.integrator
+        self.realign = False
+        self.settle = False
         self.inject_even = False
 
         # calibration
@@ -186,11 +189,12 @@ class Controller:
         """Codes for the next period from the present state."""
         state = self.state
         hold = state in ("RESET", "ALIGN", "OFFSET") or (state == "FINE" and self.age != 1 and not self.range_error)
+        hold = hold or self.realign
         if state in RUNNING:
-            inj_en = self.inject_even or not self.half_rate_active()
+            inj_en = (self.inject_even or not self.half_rate_active()) and not self.realign
         else:
             inj_en = state == "FINE" and self.age == 1
-        fast = state in ("FINE", "ALIGN")
+        fast = state in ("FINE", "ALIGN") or self.settle
         fine = self.fine
         if state == "FINE":
             fine = self.sar_code | (1 << self.sar_bit)
@@ -264,6 +268,8 @@ class Controller:
 
     def issue(self):
         codes = self.codes()
+        self.realign = False
+        self.settle = False
         self.inject_even = self.half_rate_active() and not self.inject_even
         self.issued.append(codes)
         if len(self.issued) > 8:
@@ -408,6 +414,9 @@ class Controller:
         step = (1 << FRACTION_BITS) >> (self.shift if shift is None else shift)
         top = self.fine_top << FRACTION_BITS
         self.integrator = min(max(self.integrator + (-step if q else step), 0), top)
+        self.dither()
+
+    def dither(self):
         whole, fraction = divmod(self.integrator, 1 << FRACTION_BITS)
         total = self.sigma + fraction
         self.sigma = total % (1 << FRACTION_BITS)
@@ -416,16 +425,36 @@ class Controller:
     def on_acquire(self, acted):
         if not self.m1:
             return
-        self.integrate(self.q)
-        if not self.reversal:
-            return
-        self.reversals += 1
-        if self.state == "ACQUIRE" and self.reversals >= ACQUIRE_REVERSALS:
-            self.reversals = 0
-            if self.tracking_shift == 0:
-                self.enter("LOCKED")
-            else:
-                self.state = "GEAR"
+
+        # A halving moves the integrator to the middle of its last swing and
+        # bypasses the DAC filter for a cycle, so that the smaller steps do
+        # not have to work off the overshoot that the filter's lag left.
+        before = self.integrator
+        halving = self.reversal and self.state == "GEAR" and self.reversals + 1 >= GEAR_REVERSALS
+        if halving:
+            self.integrator = (self.integrator + self.turn) >> 1
+            self.dither()
+            self.settle = True
+        else:
+            self.integrate(self.q)
+
+        if self.reversal:
+            self.turn = before
+            self.reversals += 1
+            if self.state == "ACQUIRE" and self.reversals >= ACQUIRE_REVERSALS:
+                self.reversals = 0
+                if self.tracking_shift == 0:
+                    self.enter("LOCKED")
+                else:
+                    self.state = "GEAR"
+
+        # A late miss leaves the ring on its own edge, so its phase error
+        # grows by Delta every cycle and the code must overshoot to wind it
+        # back. ACQUIRE aligns the ring again instead, once per miss seen
+        # after the last alignment.
+        late = self.issued[-2].inj_en and acted.late and not acted.early
+        if self.state == "ACQUIRE" and late and not self.issued[-1].hold:
+            self.realign = True
 
     def on_gear(self, acted):
         if self.miss_pair:

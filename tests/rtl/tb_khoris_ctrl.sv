@@ -242,6 +242,7 @@ module tb_khoris_ctrl;
     int true_step = TRUE_STEP;
 
     logic     injected_at [0:MAX_EDGES];
+    logic     restart_at  [0:MAX_EDGES];
     logic     drove_q     [0:MAX_EDGES];
     logic     drove_early [0:MAX_EDGES];
     logic     drove_late  [0:MAX_EDGES];
@@ -301,9 +302,10 @@ module tb_khoris_ctrl;
         int   speed;
         k = edge_count;
         injected_at[k] = inj_en | dut.released;
+        restart_at[k]  = dut.released;
         #1;
         running = (state == S_ACQUIRE) || (state == S_GEAR) || (state == S_LOCKED);
-        m1 = (k >= 2) && injected_at[k - 1] && running;
+        m1 = (k >= 2) && injected_at[k - 1] && !restart_at[k] && running;
         m2 = (k >= 3) && !injected_at[k - 1] && injected_at[k - 2] && running;
         early_bit = 1'b0;
         late_bit  = 1'b0;
@@ -464,7 +466,7 @@ module tb_khoris_ctrl;
 
     // the sample applied at edge n is that of edge n - 1
     function automatic logic applied_m1(input int n);
-        return (n >= 3) && injected_at[n - 2];
+        return (n >= 3) && injected_at[n - 2] && !restart_at[n - 1];
     endfunction
 
     function automatic logic applied_m2(input int n);
@@ -731,14 +733,14 @@ module tb_khoris_ctrl;
         while (state == S_FINE) begin
             expect_equal($sformatf("trial code at phase %0d", phase), fine, code, !$isunknown(fine));
             expect_equal("fast_settle in FINE", fast_settle, 1, !$isunknown(fast_settle));
-            expect_equal($sformatf("div_rst at phase %0d", phase), div_rst, phase == 1, !$isunknown(div_rst));
+            expect_equal($sformatf("div_rst at phase %0d", phase), div_rst, phase == 0, !$isunknown(div_rst));
             @(negedge ref_clk);
             #1;
-            expect_equal($sformatf("hold at phase %0d", phase), hold, phase == 1, !$isunknown(hold));
-            expect_equal($sformatf("inj_en at phase %0d", phase), inj_en, phase == 2, !$isunknown(inj_en));
+            expect_equal($sformatf("hold at phase %0d", phase), hold, phase == 0, !$isunknown(hold));
+            expect_equal($sformatf("inj_en at phase %0d", phase), inj_en, phase == 1, !$isunknown(inj_en));
             wait_edges(1);
             fine_edges++;
-            phase = (phase + 1) % 4;
+            phase = (phase + 1) % 3;
             if (phase == 0) begin
                 if (code + 300 * trial_band > ring_target)
                     code = code & ~(1 << bit_index);
@@ -758,8 +760,8 @@ module tb_khoris_ctrl;
         end
         expect_equal("fine after the search", fine, want_fine, !$isunknown(fine));
         expect_equal("band after the search", band, want_band, !$isunknown(band));
-        expect_equal("edges in FINE", fine_edges, 40 * (1 + (want_band > 3 ? want_band - 3 : 3 - want_band)), 1'b1);
-        expect_equal("fast_settle after FINE", fast_settle, 0, !$isunknown(fast_settle));
+        expect_equal("edges in FINE", fine_edges, 30 * (1 + (want_band > 3 ? want_band - 3 : 3 - want_band)), 1'b1);
+        expect_equal("fast_settle after FINE", fast_settle, !stop_expected, !$isunknown(fast_settle));
         if (stop_expected) begin
             logic [15:0] status;
             expect_equal("state after a range error", state, S_RESET, !$isunknown(state));
@@ -776,9 +778,12 @@ module tb_khoris_ctrl;
         end else begin
             expect_equal("state after FINE", state, S_ALIGN, !$isunknown(state));
             expect_equal("integrator after FINE", dut.integ, want_fine * 64, !$isunknown(dut.integ));
+            wait_edges(1);
+            expect_equal("state after ALIGN", state, S_ACQUIRE, !$isunknown(state));
+            expect_equal("fast_settle in ACQUIRE", fast_settle, 0, !$isunknown(fast_settle));
         end
         $display("fine case %s: band %0d fine %0d after %0d edges", name, band, fine, fine_edges);
-        min_checks = 200;
+        min_checks = 150;
     endtask
 
     // ---- ALIGN and the first decisions ---------------------------------------
@@ -829,6 +834,39 @@ module tb_khoris_ctrl;
         min_checks = 25;
     endtask
 
+    // A late miss in ACQUIRE holds the ring for the cycle after its decision,
+    // as ALIGN does, once: the late window in flight aligns nothing more, and
+    // the sample of the restart edge moves nothing.
+    task automatic test_realign();
+        int a;
+        int want;
+        int steps [0:9];
+        power_up();
+        pattern = PATTERN_SLOW;
+        for (int j = 0; j < 40; j++) begin
+            miss_bits.push_back(1'b0);
+            miss_bits.push_back(j >= 3 && j <= 5);
+        end
+        start_forced(5, 16'd0);
+        a = edge_count;
+
+        // integrator moves at edges a + 1 to a + 10, in LSB
+        steps = '{0, 0, 1, 1, -1, -1, 0, 1, 1, 1};
+        want  = FINE_PRESET * 64;
+        for (int n = a + 1; n <= a + 10; n++) begin
+            wait_edges(1);
+            want += 64 * steps[n - a - 1];
+            expect_equal($sformatf("integrator at edge ALIGN + %0d", n - a), dut.integ, want, !$isunknown(dut.integ));
+            expect_equal($sformatf("div_rst at edge ALIGN + %0d", n - a), div_rst, n == a + 5, !$isunknown(div_rst));
+            expect_equal($sformatf("state at edge ALIGN + %0d", n - a), state, S_ACQUIRE, !$isunknown(state));
+            @(negedge ref_clk);
+            #1;
+            expect_equal($sformatf("hold after edge ALIGN + %0d", n - a), hold, n == a + 5, !$isunknown(hold));
+            expect_equal($sformatf("inj_en after edge ALIGN + %0d", n - a), inj_en, n != a + 5, !$isunknown(inj_en));
+        end
+        min_checks = 50;
+    endtask
+
     task automatic expect_once(input string what, input int count, input longint got, input longint want);
         checks = checks + 1;
         if (count != 1)
@@ -855,14 +893,17 @@ module tb_khoris_ctrl;
     endtask
 
     // A set latch of an open window outranks the detector in ACQUIRE, GEAR
-    // and LOCKED: early steps the code up, late steps it down.
+    // and LOCKED: early steps the code up, late steps it down. A halving
+    // takes the middle of the swing instead, which test_gear checks.
     task automatic test_latch_sign();
         int         previous;
         int         step;
         int         want;
         int         early_over;
         int         late_over;
+        int         turn;
         logic [3:0] held;
+        logic       halving;
         logic       q;
         logic       e;
         logic       l;
@@ -879,19 +920,23 @@ module tb_khoris_ctrl;
         late_over  = 0;
         for (int n = 0; n < 300; n++) begin
             previous = dut.integ;
-            held   = state;
+            held     = state;
             step     = (held == S_LOCKED) ? 64 >> 5 : 64 >> dut.shift;
+            @(negedge ref_clk);
+            #1;
+            halving  = dut.gear_step;
+            turn     = dut.turn;
             wait_edges(1);
             // a loss reloads the forced code on the way to ALIGN
             if ((held == S_ACQUIRE || held == S_GEAR || held == S_LOCKED) && state != S_ALIGN
                     && applied_m1(edge_count)) begin
                 q    = drove_q[edge_count - 1];
-                e    = drove_early[edge_count - 1] && injected_at[edge_count - 1];
-                l    = drove_late[edge_count - 1] && injected_at[edge_count - 1];
+                e    = drove_early[edge_count - 1] && injected_at[edge_count - 1] && !restart_at[edge_count - 1];
+                l    = drove_late[edge_count - 1] && injected_at[edge_count - 1] && !restart_at[edge_count - 1];
                 slow = e || (!l && !q);
                 if (e && q)   early_over++;
                 if (l && !e && !q) late_over++;
-                want = previous + (slow ? step : -step);
+                want = halving ? (previous + turn) >> 1 : previous + (slow ? step : -step);
                 expect_equal($sformatf("integrator at q %0d early %0d late %0d in state %0d", q, e, l, held),
                              dut.integ, want, !$isunknown(dut.integ));
             end
@@ -992,8 +1037,12 @@ module tb_khoris_ctrl;
         int   previous;
         int   gear_decision;
         int   lock_decision;
+        int   turn;
+        int   gain;
         logic q;
         logic last;
+        logic reversal;
+        logic halving;
         logic [3:0] want;
         if (!$value$plusargs("tracking+%d", tracking)) begin
             fail("gear test needs +tracking+N");
@@ -1014,14 +1063,23 @@ module tb_khoris_ctrl;
         gear_decision = -1;
         lock_decision = -1;
         last          = 1'b0;
+        turn          = previous;
         for (int j = 0; j < 40; j++) begin
             wait_edges(1);
-            q = drove_q[edge_count - 1];
+            q        = drove_q[edge_count - 1];
+            reversal = j > 0 && q != last;
+            halving  = reversal && want == S_GEAR && reversals == 1;
+            gain     = 64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift);
+
+            // a halving moves the integrator to the middle of its last swing
+            // and bypasses the DAC filter for the next cycle
             expect_equal($sformatf("step of decision %0d", j), dut.integ - previous,
-                         q ? -(64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift))
-                           :  (64 >> ((want == S_LOCKED) ? ((tracking > 6) ? 6 : tracking) : shift)),
-                         !$isunknown(dut.integ));
-            if (j > 0 && q != last) begin
+                         halving ? ((previous + turn) >> 1) - previous : q ? -gain : gain, !$isunknown(dut.integ));
+            expect_equal($sformatf("fast_settle after decision %0d", j), fast_settle, halving,
+                         !$isunknown(fast_settle));
+            if (reversal) begin
+                if (want != S_LOCKED)
+                    turn = previous;
                 reversals++;
                 if (want == S_ACQUIRE && reversals == 4) begin
                     reversals = 0;
@@ -1052,6 +1110,7 @@ module tb_khoris_ctrl;
     // applied at edge ALIGN + 2 + i.
     task automatic test_gear_miss();
         int a;
+        int returned;
         power_up();
         // each latch agrees with the detector bit it comes with, so that the
         // decisions keep alternating
@@ -1074,8 +1133,10 @@ module tb_khoris_ctrl;
         expect_equal("state after a miss pair", state, S_ACQUIRE, !$isunknown(state));
         expect_equal("gain shift after a miss pair", dut.shift, 0, !$isunknown(dut.shift));
         expect_equal("loss_of_lock outside LOCKED", loss_of_lock, 0, !$isunknown(loss_of_lock));
+        returned = dut.integ;
         wait_edges(1);
-        expect_equal("step after the return", dut.integ - (dut.integ / 64) * 64, 0, !$isunknown(dut.integ));
+        expect_equal("step after the return", (dut.integ > returned) ? dut.integ - returned : returned - dut.integ, 64,
+                     !$isunknown(dut.integ));
         min_checks = 7;
     endtask
 
@@ -1749,6 +1810,7 @@ module tb_khoris_ctrl;
         else if (name == "align")        test_align();
         else if (name == "sign")         test_sign();
         else if (name == "latch_sign")   test_latch_sign();
+        else if (name == "realign")      test_realign();
         else if (name == "saturation")   test_saturation();
         else if (name == "sigma")        test_sigma();
         else if (name == "gear")         test_gear();
