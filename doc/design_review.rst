@@ -61,8 +61,10 @@ covers each fix, or says which part of the work will cover it.
        from power-up, ALIGN releases the divider while the ring stands, and
        the reference edge that ends ALIGN restarts the ring. The model bench
        sweeps the start phase in 64 steps and the start error over ±6% at
-       N = 16, 24 and 32: worst 2.87, 3.41 and 2.87 us at tt, slow and fast,
-       the slow figure over its 3 us row.
+       N = 16, 24 and 32: worst 3.00, 2.93 and 2.78 us at tt, slow and fast
+       (signoff sim of the model bench at each corner), with the
+       realignment after a late miss in ACQUIRE and the centring at each
+       halving of GEAR.
    * - R5
      - The offset loop is stable only when slower than the integrator.
      - major
@@ -70,10 +72,10 @@ covers each fix, or says which part of the work will cover it.
        8 fractional trim bits.
      - The logic steps the trim by 2^-(s+2) fine LSB at tracking shift s,
        with 8 fractional bits. The logic bench on the model plant with tt
-       parameters calibrates from +40 and -40 ps to within 2.10 ps (cases
+       parameters calibrates from +40 and -40 ps to within 0.33 ps (cases
        calibrate_plus40, calibrate_minus40). The model bench calibrates
-       from the measured untrimmed offset at every corner to 1.32, 0.16 and
-       1.19 ps.
+       from the measured untrimmed offset at every corner to 1.23, 0.82 and
+       1.25 ps.
    * - R6
      - Half-rate bursts tripped the density rules before calibration
        converged.
@@ -83,11 +85,11 @@ covers each fix, or says which part of the work will cover it.
        fast (case half_rate), and keeps the m = 2 window misses before
        convergence out of the loss-of-lock rule and the m = 1 sample after
        a late one out of the integrator and the counts (case m2_miss). In
-       the logic bench over 20 seeds at ±40 ps, 17 pass. In three +40 ps
-       seeds the m = 2 windows, 80 ps from the ring's own edge against a
-       late bound of 66 ps, never inject, the ring slips on its own edge,
-       and the density reads 64.5% or too few m = 1 samples come (case
-       lock_entry_40ps).
+       the logic bench all 20 seeds at ±40 ps enter LOCKED with no flag,
+       the density farthest from 50% at 53.5% (case lock_entry_40ps). The
+       offset search before the first ALIGN puts the trim at the balance,
+       so the m = 2 windows no longer open 2|tau| from the ring's own edge,
+       which had made 7 of 20 seeds fail.
    * - R7
      - The first capture flip-flop sampled during the bbpd output transition.
      - major
@@ -102,13 +104,15 @@ covers each fix, or says which part of the work will cover it.
      - One trim accumulator with carry, failure only at a common end.
      - The logic's own testbench raises cal_fail on the 64th outward sample
        at either common end and holds the trim at full rate (case cal_end).
-       The logic bench converges from ±30 ps (0.64 ps) and -60 ps (1.50 ps).
-       At +60 ps full rate never reaches LOCKED, because its lock point lies
-       6 ps inside the late bound and a 1-LSB ACQUIRE step moves Delta by
-       about 5.6 ps, so GEAR keeps meeting miss pairs, and cal_fail follows
-       two lock time-outs. At ±130 ps cal_fail rises after 2,341 cycles with
-       the trim held, and full rate cannot lock there afterwards (cases
-       calibrate_30ps, calibrate_60ps, calibrate_130ps).
+       The logic bench converges from ±30 ps (0.63 ps) and ±60 ps
+       (0.26 ps), and with trim lines of a tenth of their steps it raises
+       cal_fail at +40 ps and holds the trim (cases calibrate_30ps,
+       calibrate_60ps, cal_fail_40ps). The trim lines reach 212 ps late and
+       244 ps early at tt, so the offset search finds the balance at
+       ±130 and +150 ps and calibration converges with no flag. The cases
+       that ask for cal_fail there (calibrate_130ps, cal_fail_150ps) are
+       listed as misses: a flag with the trim near mid would leave 130 to
+       150 ps at full rate, beyond the window's late bound.
    * - R9
      - Sixteen 7% bands could not span the corners.
      - blocker
@@ -173,15 +177,16 @@ Figures name their run, and all of them come from the schematic.
        in fine LSB, measured at start-up, not to mid scale.
      - The logic's own testbench measures a coarse step of 23 fine units on
        a delay model and carries both ways with that move-back (case trim).
-       Where the walk from the balance meets the fine end, the step is
-       guessed and measured again at the first carry, which finds steps of
-       41 and 63 exactly (case coarse_step). In the logic bench the carries
-       move the injected edge by 3.18, 2.20 and 1.38 ps against a limit of
-       2 ps: the first by the guess of 40 units against about 44. The
-       others come from one measured step serving coarse steps of 27.6 and
-       28.4 ps and both ends of the dtc, whose needs differ by about 1.3
-       units each, and from the offset's drift during the measuring walk
-       (case trim_carries).
+       The offset search before the first ALIGN finds the balance on two
+       coarse codes and takes the step from them (cases offset_exact,
+       offset_above). A balance between fine 22 and 42 has no second one
+       within the 64 fine codes, so the step is guessed and measured again
+       at the first carry (cases offset_guess, coarse_step). In the logic
+       bench the carries move the injected edge by 3.19, 4.12 and 3.31 ps
+       against a limit of 2 ps (case trim_carries, listed as a miss): the
+       first by the guess of 40 units against 41.9, the others because one
+       measured step serves coarse steps of 27.5 to 28.4 ps and a fine line
+       whose step falls from 0.67 to 0.61 ps across its range.
    * - S2
      - Calibration compares an m = 1 sample taken with sel closed against an
        m = 2 sample taken with sel open, and the tapped stage sees a
@@ -360,9 +365,11 @@ Each finding below names the test or run that covers it.
        loss_miss, gear_miss). A set window latch gives the sign of the
        decision in ACQUIRE, GEAR and LOCKED (case latch_sign). The logic
        bench with the start error over ±80 ps and tau at ±25 ps locks
-       within 194 cycles at an LSB of 0.08% (case acquire_lsb_0p08), and
-       within 319 cycles against 300 at 0.025% (case acquire_lsb_0p025,
-       listed as a miss).
+       within 199 cycles at an LSB of 0.08% (case acquire_lsb_0p08) and
+       within 210 cycles at 0.025% (case acquire_lsb_0p025). A late miss in
+       ACQUIRE holds the ring for one cycle, as ALIGN does, so the code no
+       longer runs past the lock point while the ring's phase winds back
+       (the logic's own testbench, case realign).
    * - W3
      - The lock budget left out capture latency and the DAC filter.
      - major

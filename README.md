@@ -42,15 +42,15 @@ their reasons, in `signoff/pending`.
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
 | power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | 29.8 | 40.1 | loop, schematic |
 | model against transistors, settle_error_pct | at most 20% | 98.9, not met | 34.0, not met | 99.5, not met | loop, model and schematic |
-| injected-edge offset after calibration | at most 4 ps | 1.32 | 0.16 | 1.19 | model, model |
+| injected-edge offset after calibration | at most 4 ps | 1.23 | 0.82 | 1.25 | model, model |
 | untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
-| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 3.06 | 2.81 | 3.29 | model, model |
-| lock time after band search, worst of 1,344 starts | at most 3 us | 2.87 | 3.41, not met | 2.87 | model, model |
-| ones-density over 1,024 decisions | 40 to 60% | 49.8 | 49.9 | 50.0 | model, model |
-| tracking bandwidth | at most 2 MHz | 0.98 | 0.91 | 1.12 | model, model |
-| self-test frequency read error | at most 0.2% | 0.019 | | | logic, model |
+| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.65 | 2.48 | 2.78 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 3.00 | 2.93 | 2.78 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 49.8 | 50.5 | 49.9 | model, model |
+| tracking bandwidth | at most 2 MHz | 1.17 | 1.06 | 1.39 | model, model |
+| self-test frequency read error | at most 0.2% | 0.013 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
-| logic bench failures | 0 | 5 of 34, not met | | | logic, model |
+| logic bench failures | 0 | 3 of 34, not met | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring, schematic |
 | highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring, schematic |
@@ -61,16 +61,17 @@ their reasons, in `signoff/pending`.
 | trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay, schematic |
 | trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay, schematic |
 
-The jitter splits into the ring over one reference period (1.60, 1.67 and
-1.68 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
-0.23 ps), the DAC and bias (2.56, 2.28 and 2.76 ps), tuning quantization,
+The jitter splits into the ring over one reference period (1.60, 1.61 and
+1.54 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
+0.23 ps), the DAC and bias (2.05, 1.78 and 2.27 ps), tuning quantization,
 the detector through the loop and the reference. The reference is assumed
 to be a 100 MHz crystal with -130 dBc/Hz at 1 kHz and a -160 dBc/Hz floor.
 These terms are estimates from simulated sensitivities and device noise:
 the ring's impulse sensitivity from charge kicks in one transient, and
 `.noise` at the bias points of the cycle. The calibrated offset includes
 2(t_o - t_c), the tap delay difference between the sel states that
-calibration cannot see (0.82, 0.24 and 0.98 ps).
+calibration cannot see (0.82, 0.24 and 0.98 ps). Three mismatch samples at
+tt are run for the calibrated offset, on the blocks that the offset needs.
 
 The project's own rows hold the block budgets that the loop rests on.
 
