@@ -59,7 +59,9 @@ bypassed for one cycle. The DAC filter's lag otherwise leaves the loop a
 swing of several LSB that the smaller steps take many decisions to work
 off. On the slow block measurements of the CI run, the slowest of the
 model's 1,344 cold starts went from 3.41 to 2.93 us (bench model, model
-alone on those measurements).
+alone on those measurements), and on the block measurements of this design
+it takes 3.00, 2.93 and 2.78 us at tt, slow and fast (signoff sim, bench
+model).
 When the early or late latch of the decision's window is set, the latch
 gives the decision's sign, as in FINE: early reads as a slow ring and late
 as a fast one. After a miss the ring runs on its own edge and the detector
@@ -279,10 +281,12 @@ fast-settle time constant of the DAC filter is the architecture's budget, not
 a run, because the DAC has no bypass switch yet.
 
 The model bench prints, at each corner, the figures of the results table and
-the terms of each. It took 586, 659 and 664 CPU s at tt, slow and fast, of
+the terms of each. It took 523, 588 and 592 CPU s at tt, slow and fast, of
 which the model itself takes about 25 s and the rest are the block and noise
 runs (signoff sim, bench model). A mismatch sample measures only the blocks
-that the calibrated offset needs, in 306 to 420 CPU s.
+that the calibrated offset needs, in 210 to 215 CPU s, and the three samples
+at tt calibrate to 0.17, 3.04 and 0.09 ps (signoff sim, bench model, three
+samples).
 
 The logic bench runs khoris_ctrl in Icarus under cocotb, closed around the
 model's plant on the parameters and noise measured at tt, in 34 cases that
@@ -290,10 +294,10 @@ cover the band search with shifted and uncovered tables, FINE's band steps,
 cold starts over a start error of ±6% at N = 16, 24 and 32, acquisition and
 gear, loss of lock with the band forced one step either way at 16 phases,
 1 ms locked, calibration from ±25 to ±150 ps with cal_fail, trim carries,
-the self-test at N = 16, 24 and 32 and the inj_en launch edge. Five cases
+the self-test at N = 16, 24 and 32 and the inj_en launch edge. Three cases
 fail, and ``signoff/pending`` lists them with their causes. The bench took
-721 CPU s (signoff sim, bench logic), 384 of them in the block measurements
-and 187 in the noise runs.
+633 CPU s (signoff sim, bench logic), 340 of them in the block measurements
+and 173 in the noise runs.
 
 6. Verification
 ===============================================================================

@@ -700,6 +700,26 @@ First offset balance beyond the fine range
    up is kept in that case, and its step is guessed. The same sweep now
    leaves at most 1.01, 1.11 and 0.74 ps at tt, slow and fast.
 
+ACQUIRE wound the code past the lock point after a late miss
+   From 80 ps late with tau at +25 ps and an LSB of 0.025%, the ring ran on
+   its own edge after the late miss, its phase error grew by Delta every
+   cycle, and the code ran 59 LSB past the lock point before the phase wound
+   back. The start took 319 cycles from ALIGN to the lock flag against 300
+   (logic bench, case acquire_lsb_0p025). A late miss in ACQUIRE now holds
+   the ring for one cycle, as ALIGN does, and the sample of the restart edge
+   is no decision. The case takes 210 cycles.
+
+Density windows failed after GEAR at slow
+   The worst of the model's 1,344 cold starts took 3.41 us at slow against
+   3 us, because it failed two 64-decision density windows before the lock
+   flag. The DAC filter's lag left the loop a swing of 3 to 4 LSB at each
+   halving, which the smaller steps took 10 to 14 decisions a half-swing to
+   work off, so the integrator entered LOCKED away from its balance. At each
+   halving the integrator now moves to the middle of its values at the last
+   two reversals, with the DAC filter bypassed for one cycle. Together with
+   the DAC's mirror-gate filter the worst start takes 3.00, 2.93 and 2.78 us
+   at tt, slow and fast (bench model, signoff sim at each corner).
+
 4. Model
 ===============================================================================
 

@@ -43,6 +43,7 @@ their reasons, in `signoff/pending`.
 | power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | 29.8 | 40.1 | loop, schematic |
 | model against transistors, settle_error_pct | at most 20% | 98.9, not met | 34.0, not met | 99.5, not met | loop, model and schematic |
 | injected-edge offset after calibration | at most 4 ps | 1.23 | 0.82 | 1.25 | model, model |
+| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 3.04 | | | model, model |
 | untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
 | integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.65 | 2.48 | 2.78 | model, model |
 | lock time after band search, worst of 1,344 starts | at most 3 us | 3.00 | 2.93 | 2.78 | model, model |
