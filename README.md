@@ -40,8 +40,8 @@ their reasons, in `signoff/pending`.
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.3 | 29.8 | 40.1 | loop, schematic |
-| model against transistors, settle_error_pct | at most 20% | 98.9, not met | 34.0, not met | 99.5, not met | loop, model and schematic |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.8 | 29.8 | 40.1 | loop, schematic |
+| model against transistors, settle_error_pct | at most 20% | 99.9, not met | 34.0, not met | 99.5, not met | loop, model and schematic |
 | injected-edge offset after calibration | at most 4 ps | 1.23 | 0.82 | 1.25 | model, model |
 | injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 3.04 | | | model, model |
 | untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
@@ -74,6 +74,9 @@ the ring's impulse sensitivity from charge kicks in one transient, and
 calibration cannot see (0.82, 0.24 and 0.98 ps). Three mismatch samples at
 tt are run for the calibrated offset, on the blocks that the offset needs.
 
+The loop rows at tt come from a rerun of the loop bench on this design, and
+those at slow and fast from the CI run before it (see below).
+
 The project's own rows hold the block budgets that the loop rests on.
 
 | row | limit | tt | slow | fast | bench |
@@ -96,8 +99,15 @@ block with the band and fine code forced and the tracking gain at 1/4 LSB,
 so that it goes through ALIGN, ACQUIRE and GEAR. The bench first finds the
 lock point from free-running runs of the whole circuit and presets the
 coarse trim that brings the path offset nearest zero. The figures below
-come from the CI run of this configuration, in which the bench took 5,675,
-5,581 and 7,515 CPU s and 62, 60 and 76 minutes at tt, slow and fast.
+come from the CI run of this configuration before the pulser's followers,
+the DAC's mirror-gate filter and the realignment and centring in ACQUIRE
+and GEAR, in which the bench took 5,675, 5,581 and 7,515 CPU s and 62, 60
+and 76 minutes at tt, slow and fast. A rerun at tt with them (signoff sim,
+bench loop, tt) failed as before: the settling run was still in ACQUIRE at
+the phase step and lost an injected edge at 245.35 ns. Its transistor run
+counted 320 output edges, moved the code from 141 to 136.5 against 133,
+drew 34.8 mW and took 102 CPU s a cycle, and the bench took 5,394 CPU s and
+59 minutes.
 
 - The transistor run holds the whole transistor deck for ten injected
   cycles from 8 LSB on the fast side of the lock point estimate. At every
@@ -133,8 +143,8 @@ come from the CI run of this configuration, in which the bench took 5,675,
 `signoff/pending` gives the details, and the design failures notes in doc/
 the causes found so far: the DAC's carry glitch, which the bench found and
 which the steered DAC cut from 34 to about 2 mV, and the fitted ring's
-window timing after the phase step, which is open. The deck holds 676 MOS
-devices and 35 kit inverters, 115 npn13G2, 62 kit resistors and 66 MIM
+window timing after the phase step, which is open. The deck holds 683 MOS
+devices and 35 kit inverters, 121 npn13G2, 63 kit resistors and 67 MIM
 capacitors, with 146 estimated wire capacitances, counted from the instance
 lines of the top level.
 
