@@ -10,28 +10,15 @@
 .subckt tune_dac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 nbias vcc vss
 
 * ---- Reference --------------------------------------------------------------
-* The mirror gates pr hang on an RC from the diode node pd, so the flicker and
-* channel noise of XMR1, XMR2 and the bias line reach the DAC's sources only
-* below about 1 MHz. The sizes of XMR1 and XMR2 stay as they were, because
-* their drain voltages set the reference current to a fraction of an LSB.
 
-XMR1 pd nbias vss vss sg13_hv_nmos w=0.44u l=1u      $ 5.5 uA from nbias
+XMR1 pr nbias vss vss sg13_hv_nmos w=0.44u l=1u      $ 5.5 uA from nbias
 +    ad=0.1496p as=0.1496p pd=1.56u ps=1.56u
-XMR2 pd pd vcc vcc sg13_hv_pmos w=5.5u l=4u
+XMR2 pr pr vcc vcc sg13_hv_pmos w=5.5u l=4u
 +    ad=1.87p as=1.87p pd=11.68u ps=11.68u
-XRP pd pr vss rppd w=0.5u l=24u                      $ 12.5 kohm, 1 MHz with XCP and the 1/gm of XMR2
-XCP pr vcc cap_cmim w=40u l=40u                      $ 2.5 pF, to vcc so that pr follows the supply
 XMR3 nr pr vcc vcc sg13_hv_pmos w=5.5u l=4u          $ 5.5 uA into the sink diode
 +    ad=1.87p as=1.87p pd=11.68u ps=11.68u
 XMR4 nr nr vss vss sg13_hv_nmos w=100u l=10u ng=200  $ 200 units of 0.5 um
 +    ad=19p as=19.15p pd=176u ps=177.6u
-
-* XCP rises with the supply and would otherwise be discharged by the 5.5 uA of
-* XMR1 alone, about 0.7 us at slow. The clamp dumps that charge into the sink
-* diode while pr stands more than a threshold above nr, and then leaks only a
-* few nA (0.2 LSB at slow, code 0).
-XMST pr pr nr vss sg13_hv_nmos w=1u l=1u             $ start-up clamp, off at pr - nr of 0.5 to 0.65 V
-+    ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---- Output source ----------------------------------------------------------
 * 511 units plus a floor of 4 uA. The floor keeps the output diode conducting
