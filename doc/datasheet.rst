@@ -60,7 +60,7 @@ swing of several LSB that the smaller steps take many decisions to work
 off. On the slow block measurements of the CI run, the slowest of the
 model's 1,344 cold starts went from 3.41 to 2.93 us (bench model, model
 alone on those measurements), and on the block measurements of this design
-it takes 3.00, 2.93 and 2.78 us at tt, slow and fast (signoff sim, bench
+it takes 2.90, 2.93 and 2.87 us at tt, slow and fast (signoff sim, bench
 model).
 When the early or late latch of the decision's window is set, the latch
 gives the decision's sign, as in FINE: early reads as a slow ring and late
@@ -203,7 +203,7 @@ mring       71, 24, 10, 32      fine range 27.5%, bands up to 14.7%     partly
                                 apart, 13.1 mW at 3.22 GHz with bias
                                 and DAC, tap delays 53.76 and 54.26 ps
                                 with sel closed and open (ring)
-tune_dac    110, 0, 2, 3        monotonic, least carry step 0.90 LSB,   partly
+tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
                                 filter 6.7 MHz (dac), carry glitch
                                 2.27 mV (dacglitch), step 0.065% of
                                 f_out (ring)
@@ -281,11 +281,11 @@ fast-settle time constant of the DAC filter is the architecture's budget, not
 a run, because the DAC has no bypass switch yet.
 
 The model bench prints, at each corner, the figures of the results table and
-the terms of each. It took 523, 588 and 592 CPU s at tt, slow and fast, of
+the terms of each. It took 448, 498 and 510 CPU s at tt, slow and fast, of
 which the model itself takes about 25 s and the rest are the block and noise
 runs (signoff sim, bench model). A mismatch sample measures only the blocks
-that the calibrated offset needs, in 210 to 215 CPU s, and the three samples
-at tt calibrate to 0.17, 3.04 and 0.09 ps (signoff sim, bench model, three
+that the calibrated offset needs, in 183 to 191 CPU s, and the three samples
+at tt calibrate to 0.29, 1.80 and 1.15 ps (signoff sim, bench model, three
 samples).
 
 The logic bench runs khoris_ctrl in Icarus under cocotb, closed around the
@@ -296,8 +296,8 @@ gear, loss of lock with the band forced one step either way at 16 phases,
 1 ms locked, calibration from ±25 to ±150 ps with cal_fail, trim carries,
 the self-test at N = 16, 24 and 32 and the inj_en launch edge. Three cases
 fail, and ``signoff/pending`` lists them with their causes. The bench took
-633 CPU s (signoff sim, bench logic), 340 of them in the block measurements
-and 173 in the noise runs.
+552 CPU s (signoff sim, bench logic), 292 of them in the block measurements
+and 140 in the noise runs.
 
 6. Verification
 ===============================================================================

@@ -72,8 +72,8 @@ DAC noise at vtune four times its jitter budget
    than the 1 um device, whose length matches the bias diode's, a spread that
    no width trim removes and that would void every ring table. A wider XMR1
    costs current that the bias and DAC power budget does not have (1.50 mW at
-   tt before this change). The mirror gates now hang on 12.5 kohm and 2.5 pF
-   from the diode node, about 1 MHz, so the white noise of XMR1, XMR2 and the
+   tt before this change). The mirror gates were then hung on 12.5 kohm and
+   2.5 pF from the diode node, about 1 MHz, so the white noise of XMR1, XMR2 and the
    bias line no longer reaches the sources in the band above it. The capacitor
    rises with the supply, and XMR1's 5.5 uA alone would take about 0.7 us to
    discharge it, so an nmos clamp from the gates to the sink diode carries
@@ -89,7 +89,15 @@ DAC noise at vtune four times its jitter budget
    much below 1 MHz would not settle within the 256 cycles of SETTLE. What
    remains is the flicker of XMR1 and of the bias core below that corner, and
    the noise of the output diode and filter resistor, which the 5 to 10 MHz
-   filter passes, so the term stays above its budget.
+   filter passes, so the term stayed above its budget. The filter was taken
+   out again: in the CI run of the configuration with it, the ring bench's
+   drift run at -40 C and 2.625 V at tt found no operating point (gmin and
+   source stepping failed on the bias core's npn), while the same run passes
+   with the plain reference. The cause was not isolated: the clamp, which
+   joins the mirror gates to the sink diode, is the suspect, because the
+   filter's resistor carries no DC current without it. The term is back at
+   2.56, 2.21 and 2.87 ps. A filter that needs no DC clamp, precharged from
+   the logic's SETTLE, is the next design.
 
 dcdl steps from 9 to 65 ps
    Shared code inverters starved the loads. The code inverters are scaled
@@ -716,9 +724,9 @@ Density windows failed after GEAR at slow
    halving, which the smaller steps took 10 to 14 decisions a half-swing to
    work off, so the integrator entered LOCKED away from its balance. At each
    halving the integrator now moves to the middle of its values at the last
-   two reversals, with the DAC filter bypassed for one cycle. Together with
-   the DAC's mirror-gate filter the worst start takes 3.00, 2.93 and 2.78 us
-   at tt, slow and fast (bench model, signoff sim at each corner).
+   two reversals, with the DAC filter bypassed for one cycle. The worst
+   start takes 2.90, 2.93 and 2.87 us at tt, slow and fast (bench model,
+   signoff sim at each corner).
 
 4. Model
 ===============================================================================

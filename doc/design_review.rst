@@ -61,7 +61,7 @@ covers each fix, or says which part of the work will cover it.
        from power-up, ALIGN releases the divider while the ring stands, and
        the reference edge that ends ALIGN restarts the ring. The model bench
        sweeps the start phase in 64 steps and the start error over ±6% at
-       N = 16, 24 and 32: worst 3.00, 2.93 and 2.78 us at tt, slow and fast
+       N = 16, 24 and 32: worst 2.90, 2.93 and 2.87 us at tt, slow and fast
        (signoff sim of the model bench at each corner), with the
        realignment after a late miss in ACQUIRE and the centring at each
        halving of GEAR.
@@ -74,8 +74,8 @@ covers each fix, or says which part of the work will cover it.
        with 8 fractional bits. The logic bench on the model plant with tt
        parameters calibrates from +40 and -40 ps to within 0.33 ps (cases
        calibrate_plus40, calibrate_minus40). The model bench calibrates
-       from the measured untrimmed offset at every corner to 1.23, 0.82 and
-       1.25 ps.
+       from the measured untrimmed offset at every corner to 1.24, 0.85 and
+       1.30 ps.
    * - R6
      - Half-rate bursts tripped the density rules before calibration
        converged.
@@ -182,7 +182,7 @@ Figures name their run, and all of them come from the schematic.
        offset_above). A balance between fine 22 and 42 has no second one
        within the 64 fine codes, so the step is guessed and measured again
        at the first carry (cases offset_guess, coarse_step). In the logic
-       bench the carries move the injected edge by 3.19, 4.12 and 3.31 ps
+       bench the carries move the injected edge by 3.19, 3.48 and 2.66 ps
        against a limit of 2 ps (case trim_carries, listed as a miss): the
        first by the guess of 40 units against 41.9, the others because one
        measured step serves coarse steps of 27.5 to 28.4 ps and a fine line

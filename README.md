@@ -40,15 +40,15 @@ their reasons, in `signoff/pending`.
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
-| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.8 | 29.8 | 40.1 | loop, schematic |
-| model against transistors, settle_error_pct | at most 20% | 99.9, not met | 34.0, not met | 99.5, not met | loop, model and schematic |
-| injected-edge offset after calibration | at most 4 ps | 1.23 | 0.82 | 1.25 | model, model |
-| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 3.04 | | | model, model |
+| power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.8 | 30.3 | 40.7 | loop, schematic |
+| model against transistors, settle_error_pct | at most 20% | 99.9, not met | 58.4, not met | 138.2, not met | loop, model and schematic |
+| injected-edge offset after calibration | at most 4 ps | 1.24 | 0.85 | 1.30 | model, model |
+| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.80 | | | model, model |
 | untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
-| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.65 | 2.48 | 2.78 | model, model |
-| lock time after band search, worst of 1,344 starts | at most 3 us | 3.00 | 2.93 | 2.78 | model, model |
-| ones-density over 1,024 decisions | 40 to 60% | 49.8 | 50.5 | 49.9 | model, model |
-| tracking bandwidth | at most 2 MHz | 1.17 | 1.06 | 1.39 | model, model |
+| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 3.06 | 2.81 | 3.29 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 2.90 | 2.93 | 2.87 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 49.9 | 50.4 | 49.9 | model, model |
+| tracking bandwidth | at most 2 MHz | 0.98 | 0.91 | 1.12 | model, model |
 | self-test frequency read error | at most 0.2% | 0.013 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
 | logic bench failures | 0 | 3 of 34, not met | | | logic, model |
@@ -64,7 +64,7 @@ their reasons, in `signoff/pending`.
 
 The jitter splits into the ring over one reference period (1.60, 1.61 and
 1.54 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
-0.23 ps), the DAC and bias (2.05, 1.78 and 2.27 ps), tuning quantization,
+0.23 ps), the DAC and bias (2.56, 2.21 and 2.87 ps), tuning quantization,
 the detector through the loop and the reference. The reference is assumed
 to be a 100 MHz crystal with -130 dBc/Hz at 1 kHz and a -160 dBc/Hz floor.
 These terms are estimates from simulated sensitivities and device noise:
@@ -74,8 +74,7 @@ the ring's impulse sensitivity from charge kicks in one transient, and
 calibration cannot see (0.82, 0.24 and 0.98 ps). Three mismatch samples at
 tt are run for the calibrated offset, on the blocks that the offset needs.
 
-The loop rows at tt come from a rerun of the loop bench on this design, and
-those at slow and fast from the CI run before it (see below).
+The loop rows come from the CI run described below.
 
 The project's own rows hold the block budgets that the loop rests on.
 
@@ -99,52 +98,50 @@ block with the band and fine code forced and the tracking gain at 1/4 LSB,
 so that it goes through ALIGN, ACQUIRE and GEAR. The bench first finds the
 lock point from free-running runs of the whole circuit and presets the
 coarse trim that brings the path offset nearest zero. The figures below
-come from the CI run of this configuration before the pulser's followers,
-the DAC's mirror-gate filter and the realignment and centring in ACQUIRE
-and GEAR, in which the bench took 5,675, 5,581 and 7,515 CPU s and 62, 60
-and 76 minutes at tt, slow and fast. A rerun at tt with them (signoff sim,
-bench loop, tt) failed as before: the settling run was still in ACQUIRE at
-the phase step and lost an injected edge at 245.35 ns. Its transistor run
-counted 320 output edges, moved the code from 141 to 136.5 against 133,
-drew 34.8 mW and took 102 CPU s a cycle, and the bench took 5,394 CPU s and
-59 minutes.
+come from the CI run of this configuration with the pulser's followers and
+the realignment and centring in ACQUIRE and GEAR, in which the bench took
+4,875, 4,878 and 6,539 CPU s and 51, 50 and 64 minutes at tt, slow and
+fast. That run also had an RC filter on the DAC's mirror gates, which was
+taken out afterwards (see the design failures), so the loop has not been
+run on the DAC as it stands.
 
 - The transistor run holds the whole transistor deck for ten injected
   cycles from 8 LSB on the fast side of the lock point estimate. At every
   corner it counted 320 output edges and moved the code toward the
-  estimate (tt 141 to 136.5 against 133, slow 48 to 41.5 against 40, fast
-  217 to 212.5 against 209). Over those cycles the loop drew 34.3 mW at tt
-  from both supplies, 29.8 mW at slow and 40.1 mW at fast. It took 111,
-  107 and 164 CPU s a reference cycle.
+  estimate (tt 141 to 136.5 against 133, slow 49 to 42.5 against 41, fast
+  217 to 214.5 against 209). Over those cycles the loop drew 34.8 mW at tt
+  from both supplies, 30.3 mW at slow and 40.7 mW at fast. It took 94, 94
+  and 144 CPU s a reference cycle.
 - The settling run replaces the ring and the divider chain with
   behavioural models fitted at the corner to the free-running runs, and
   runs 30 cycles with the 50 ps reference phase step before the last
   eight, which are judged. At fast it locked: over the judged cycles the
   ones-density was 50%, the fine code stayed within 1 LSB, 256 of 256
   output edges were counted, and the injected-edge error settled to a
-  spread of 20.6 ps against 29.1 ps. At tt and slow the code went past its
+  spread of 17.2 ps against 29.1 ps. At tt and slow the code went past its
   estimate at 1 LSB a decision before the first reversal, so the loop was
   still in ACQUIRE at the phase step, and two cycles after the step the
   ring lost an injected edge.
 - After the transistor run the bench runs the phase-domain model from the
   same start, with its parameters from the block benches at the corner,
-  which run beside the free-running runs (453, 525 and 564 CPU s). The model's ring
+  which run beside the free-running runs (392, 441 and 484 CPU s). The model's ring
   is scaled so that its first injected-edge error equals the transistor
   run's at the second edge after the restart, and it keeps its own path
   offset. settle_error_pct is the larger of two worst differences between
   the normalised settling curves of the two runs, one for the fine code and
   one for the injected-edge error, each curve normalised to its first value
-  and the mean of its last four. The fine codes agreed at every corner (0%)
-  but the injected-edge errors did not (98.9, 34.0 and 99.5% at tt, slow
-  and fast): at tt the transistor run's error swung from -56.6 to -15.9 and
-  -31.3 ps over the first cycles, so the model started from the first of
-  these and stayed near -27 ps.
+  and the mean of its last four. The fine codes agreed at tt and slow (0%)
+  and differed by 36.4% at fast, and the injected-edge errors did not agree
+  (99.9, 58.4 and 138.2% at tt, slow and fast): the model starts from one
+  point of the transistor run's swing over the first cycles after the
+  restart (-52.6 ps at tt against the transistor run's first error of
+  +21.8 ps).
 
 `signoff/pending` gives the details, and the design failures notes in doc/
 the causes found so far: the DAC's carry glitch, which the bench found and
 which the steered DAC cut from 34 to about 2 mV, and the fitted ring's
-window timing after the phase step, which is open. The deck holds 683 MOS
-devices and 35 kit inverters, 121 npn13G2, 63 kit resistors and 67 MIM
+window timing after the phase step, which is open. The deck holds 682 MOS
+devices and 35 kit inverters, 121 npn13G2, 62 kit resistors and 66 MIM
 capacitors, with 146 estimated wire capacitances, counted from the instance
 lines of the top level.
 
