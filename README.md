@@ -102,8 +102,9 @@ come from the CI run of this configuration with the pulser's followers and
 the realignment and centring in ACQUIRE and GEAR, in which the bench took
 4,875, 4,878 and 6,539 CPU s and 51, 50 and 64 minutes at tt, slow and
 fast. That run also had an RC filter on the DAC's mirror gates, which was
-taken out afterwards (see the design failures), so the loop has not been
-run on the DAC as it stands.
+taken out afterwards (see the design failures). A rerun at tt on the DAC
+as it stands (signoff sim, bench loop, tt) failed in the same way, lost an
+injected edge at 245.35 ns and drew 34.8 mW.
 
 - The transistor run holds the whole transistor deck for ten injected
   cycles from 8 LSB on the fast side of the lock point estimate. At every
