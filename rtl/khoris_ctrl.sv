@@ -853,8 +853,11 @@ module khoris_ctrl #(
     assign step_less  = 7'(coarse_step) - 7'(walk_count);
     assign step_carry = walk_more ? ((step_more > 7'd63) ? 6'd63 : step_more[5:0])
                                   : ((step_less[6] || step_less == 7'd0) ? 6'd1 : step_less[5:0]);
-    assign step_guess = (walk_count >= 6'(STEP_LONGEST)) ? walk_count + 1'b1
-                                                        : 6'((7'(walk_count) + 7'(STEP_LONGEST)) >> 1);
+    function automatic logic [5:0] guessed_step(input logic [5:0] lower);
+        guessed_step = (lower >= 6'(STEP_LONGEST)) ? lower + 1'b1 : 6'((7'(lower) + 7'(STEP_LONGEST)) >> 1);
+    endfunction
+
+    assign step_guess = guessed_step(walk_count);
 
     // blocks of m = 2 decisions
     assign block_end  = cal_run && capture_m2 && (block_count == 5'(BLOCK_LENGTH - 1));
@@ -985,9 +988,7 @@ module khoris_ctrl #(
     assign offset_lower  = !offset_first ? 6'd63 - offset_fine
                          : offset_up     ? offset_balance : 6'd63 - offset_balance;
     assign offset_span   = offset_up ? 7'(offset_balance) - 7'(offset_fine) : 7'(offset_fine) - 7'(offset_balance);
-    assign offset_guess  = (offset_lower == 6'd63)              ? 6'd63
-                         : (offset_lower >= 6'(STEP_LONGEST)) ? offset_lower + 1'b1
-                         :                                      6'((7'(offset_lower) + 7'(STEP_LONGEST)) >> 1);
+    assign offset_guess  = (offset_lower == 6'd63) ? 6'd63 : guessed_step(offset_lower);
 
     // An attempt starts at ALIGN and converges after CAL_REVERSALS reversals
     // of the m = 2 decisions. It fails when loss of lock ends it first, or

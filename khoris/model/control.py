@@ -45,6 +45,11 @@ OFFSET_TRIALS       = 16        # restart-edge trials of the offset search
 RUNNING = ("ACQUIRE", "GEAR", "LOCKED")
 
 
+def guessed_step(lower):
+    """Coarse step in fine codes when only one balance lies in the fine range."""
+    return lower + 1 if lower >= STEP_LONGEST else (lower + STEP_LONGEST) >> 1
+
+
 @dataclasses.dataclass
 class Step:
     """One reference cycle as the controller saw it, for the analyses."""
@@ -388,7 +393,7 @@ class Controller:
         else:
             lower = balance if up else self.trim_top - balance
         if not exact:
-            step = min(lower + 1, self.trim_top) if lower >= STEP_LONGEST else (lower + STEP_LONGEST) >> 1
+            step = min(guessed_step(lower), self.trim_top)
         else:
             step = max(balance - second if up else second - balance, 1)
         if not first_inside and second_inside:
@@ -627,10 +632,7 @@ class Controller:
             # back to the balance with a guess
             self.coarse += -1 if self.walk_down else 1
             self.trim = self.walk_start << TRIM_FRACTION_BITS
-            if self.walk_count >= STEP_LONGEST:
-                self.coarse_step = self.walk_count + 1
-            else:
-                self.coarse_step = (self.walk_count + STEP_LONGEST) >> 1
+            self.coarse_step = guessed_step(self.walk_count)
             self.step_measured, self.phase = True, "TRACK"
         elif self.phase == "WALK" and down != self.walk_down:
             if self.walk_down == self.approach_down or self.walk_count < 2:
