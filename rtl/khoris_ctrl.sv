@@ -11,7 +11,8 @@ module khoris_ctrl #(
     parameter logic [3:0]            BAND_RESET        = 4'd8,
     parameter logic [3:0]            COARSE_RESET      = 4'd8,
     parameter logic [5:0]            TRIM_RESET        = 6'd32,
-    parameter logic [5:0]            COARSE_STEP_RESET = 6'd32
+    parameter logic [5:0]            STEP_DOWN_RESET   = 6'd46,
+    parameter logic [5:0]            STEP_UP_RESET     = 6'd47
 ) (
     input  logic                  ref_clk,
     input  logic                  reset_n,
@@ -82,9 +83,6 @@ module khoris_ctrl #(
     // coarse-step measurement blocks in m = 2 decisions
     localparam int BLOCK_SKIP   = 16;
     localparam int BLOCK_LENGTH = 32;
-
-    // longest coarse step in fine units, from a fine range of 1.3 steps
-    localparam int STEP_LONGEST = 48;
 
     // calibration attempts and their lock time-out in cycles from ALIGN
     localparam int CAL_REVERSALS = 8;
@@ -751,12 +749,18 @@ module khoris_ctrl #(
 
     // One accumulator holds the trim, with coarse[3:0] above fine[5:0] and
     // its fraction. A fine code that leaves its range carries into coarse and
-    // moves back by coarse_step, the coarse step in fine units, so that the
-    // injected edge keeps its place.
+    // moves back by the coarse step in fine units, so that the injected edge
+    // keeps its place. Downward and upward carries keep a move-back each,
+    // step_down and step_up, because the fine step falls along the fine
+    // range by a tenth, and a downward carry moves over its bottom and an
+    // upward one over its top. Across the middle, where the offset search
+    // measures, a step reads up to a code longer than step_down needs and
+    // up to two codes shorter than step_up needs.
     //
-    // coarse_step normally comes from the offset search below. A calibration
-    // with a written trim, or one switched on in LOCKED, measures it at its
-    // start with the integrator at 1 LSB instead. Whole fine steps, one per
+    // The offset search below bounds both move-backs and leaves them to be
+    // measured. A calibration with a written trim, or one switched on in
+    // LOCKED, measures one step at its start with the integrator at 1 LSB
+    // instead, and both move-backs take it. Whole fine steps, one per
     // block of m = 2 decisions, walk to the balance, which the first block
     // of the other sign marks. Coarse then moves one step toward the side
     // with more fine room, and fine walks back one step a block until the
@@ -767,12 +771,16 @@ module khoris_ctrl #(
     // The fine range holds only 1.3 to 2 coarse steps, so from a balance
     // near mid fine the walk can meet the fine end first. That shows only
     // that the step is longer than the walk. The trim then returns to the
-    // balance, the step is taken halfway between the walk and STEP_LONGEST,
-    // and it is measured again at the first carry, where the balance lies
-    // within a fine step of the end. That walk starts from the fine code
-    // that the carry left and runs over the whole fine range. With the
-    // estimate G and k steps walked, a walk that adds to the move-back
-    // finds G + k - 1, and one that takes from it finds G - k.
+    // balance with the reset move-backs, or the walk plus one where that is
+    // longer. The reset values come from the trim lines' ratio at the three
+    // corners (44 to 47 codes down, 45 to 49 up).
+    //
+    // A move-back not yet measured is measured at the first carry of its
+    // direction, where the balance lies within a fine step of the end. That
+    // walk starts from the fine code that the carry left and runs over the
+    // whole fine range. With the estimate G and k steps walked, a walk that
+    // adds to the move-back finds G + k - 1, and one that takes from it
+    // finds G - k.
     typedef enum logic [1:0] {
         CAL_BALANCE = 2'd0,
         CAL_SETTLE  = 2'd1,
@@ -782,7 +790,12 @@ module khoris_ctrl #(
 
     logic [3:0]            trim_coarse;
     logic [TRIM_WIDTH-1:0] trim_fine;
+    logic [5:0]            step_down;
+    logic [5:0]            step_up;
+    logic                  down_exact;
+    logic                  up_exact;
     logic [5:0]            coarse_step;
+    logic [5:0]            carry_step;
     logic [5:0]            trim_code;
     logic                  step_measured;
     cal_phase_t            cal_phase;
@@ -806,10 +819,25 @@ module khoris_ctrl #(
     logic                  first_end;
     logic                  end_met;
     logic                  walk_more;
-    logic [6:0]            step_more;
-    logic [6:0]            step_less;
+    logic signed [11:0]    step_walked;
+    logic signed [11:0]    step_fixed;
+    logic [TRIM_WIDTH-1:0] drift_mark;
+    logic                  mark_valid;
+    logic [3:0]            mark_blocks;
+    logic signed [TRIM_WIDTH+1:0] drift_block;
+    logic                  drift_valid;
+    logic signed [TRIM_WIDTH+1:0] drift_rate;
+    logic signed [TRIM_WIDTH+5:0] drift_sum;
+    logic signed [TRIM_WIDTH+5:0] drift_total;
+    logic signed [TRIM_WIDTH+5:0] block_wide;
+    logic signed [TRIM_WIDTH+5:0] rate_wide;
+    logic signed [TRIM_WIDTH+5:0] drift_lead;
+    logic signed [TRIM_WIDTH+5:0] drift_round;
+    logic signed [11:0]    drift_codes;
     logic [5:0]            step_carry;
-    logic [5:0]            step_guess;
+    logic [5:0]            walk_down_guess;
+    logic [5:0]            walk_up_guess;
+    logic [5:0]            walk_step;
     logic                  carry_measure;
     logic                  late_sample;
     logic [TRIM_WIDTH+1:0] trim_sum;
@@ -847,17 +875,49 @@ module khoris_ctrl #(
     assign first_end = block_down ? (trim_code == 6'd0) : (trim_code == 6'd63);
     assign end_met   = walk_end && (block_down == walk_down);
 
-    // the step found by a walk after a carry, and the guess after a short one
+    // report view and both measured
+    assign coarse_step = step_down;
+    assign step_exact  = down_exact && up_exact;
+
+    // the step found by a walk after a carry
+    assign carry_step = carry_up ? step_up : step_down;
     assign walk_more  = (walk_down == carry_up);
-    assign step_more  = 7'(coarse_step) + 7'(walk_count) - 7'd1;
-    assign step_less  = 7'(coarse_step) - 7'(walk_count);
-    assign step_carry = walk_more ? ((step_more > 7'd63) ? 6'd63 : step_more[5:0])
-                                  : ((step_less[6] || step_less == 7'd0) ? 6'd1 : step_less[5:0]);
-    function automatic logic [5:0] guessed_step(input logic [5:0] lower);
-        guessed_step = (lower >= 6'(STEP_LONGEST)) ? lower + 1'b1 : 6'((7'(lower) + 7'(STEP_LONGEST)) >> 1);
+    assign step_walked = walk_more ? 12'(carry_step) + 12'(walk_count) - 12'sd1 : 12'(carry_step) - 12'(walk_count);
+
+    // The balance goes on drifting while the walk runs, so the walk finds
+    // it where the drift has taken it. The trim's move over the last whole
+    // 16 blocks of tracking with no carry gives the drift a block, and the
+    // walk's result is corrected by it for every block from the carry to
+    // the middle of the last block's counted decisions. A shorter window
+    // reads the drift in whole fine steps, as the trim dithers across them.
+    assign block_wide  = {{4{drift_block[TRIM_WIDTH+1]}}, drift_block};
+    assign rate_wide   = {{4{drift_rate[TRIM_WIDTH+1]}}, drift_rate};
+    assign drift_lead  = -(block_wide >>> 2);
+    assign drift_total = drift_sum + rate_wide;
+    assign drift_round = (drift_total + (TRIM_WIDTH + 6)'(1 << (TRIM_FRACTION - 1))) >>> TRIM_FRACTION;
+    assign drift_codes = drift_round[11:0];
+    assign step_fixed  = carry_up ? step_walked + drift_codes : step_walked - drift_codes;
+    assign step_carry  = (step_fixed < 12'sd1) ? 6'd1 : (step_fixed > 12'sd63) ? 6'd63 : step_fixed[5:0];
+
+    // move-back past a lower bound: the reset value or the bound plus one
+    function automatic logic [5:0] guessed_step(input logic [5:0] lower, input logic [5:0] reset_value);
+        guessed_step = (lower >= reset_value) ? ((lower == 6'd63) ? 6'd63 : lower + 1'b1) : reset_value;
     endfunction
 
-    assign step_guess = guessed_step(walk_count);
+    // move-back from a step measured across the middle, within [low, high]
+    function automatic logic [5:0] bounded_step(input logic [6:0] low, input logic [6:0] high,
+                                                input logic [5:0] reset_value);
+        logic [6:0] value;
+        value = (7'(reset_value) < low) ? low : (7'(reset_value) > high) ? high : 7'(reset_value);
+        bounded_step = (value == 7'd0) ? 6'd1 : (value > 7'd63) ? 6'd63 : value[5:0];
+    endfunction
+
+    // the step of a walk from the balance, which overshoots by one against
+    // the approach, and the guesses after one that met the fine end
+    assign walk_step       = (walk_down == approach_down || walk_count < 6'd2)
+                           ? ((walk_count == 6'd0) ? 6'd1 : walk_count) : walk_count - 1'b1;
+    assign walk_down_guess = guessed_step(walk_count, STEP_DOWN_RESET);
+    assign walk_up_guess   = guessed_step(walk_count, STEP_UP_RESET);
 
     // blocks of m = 2 decisions
     assign block_end  = cal_run && capture_m2 && (block_count == 5'(BLOCK_LENGTH - 1));
@@ -903,10 +963,11 @@ module khoris_ctrl #(
     assign trim_borrow = trim_sum[TRIM_WIDTH+1];
     assign trim_carry  = trim_sum[TRIM_WIDTH];
 
-    assign carry_measure = cal_phase == CAL_TRACK && !step_exact && trim_move
-                        && ((trim_carry && !trim_borrow && trim_coarse != 4'd15) || (trim_borrow && trim_coarse != 4'd0));
-    assign trim_down   = TRIM_WIDTH'(trim_sum + {coarse_step, TRIM_FRACTION'(0)});
-    assign trim_back   = TRIM_WIDTH'(trim_sum - {coarse_step, TRIM_FRACTION'(0)});
+    assign carry_measure = cal_phase == CAL_TRACK && trim_move
+                        && ((trim_carry && !trim_borrow && trim_coarse != 4'd15 && !up_exact)
+                         || (trim_borrow && trim_coarse != 4'd0 && !down_exact));
+    assign trim_down   = TRIM_WIDTH'(trim_sum + {step_down, TRIM_FRACTION'(0)});
+    assign trim_back   = TRIM_WIDTH'(trim_sum - {step_up, TRIM_FRACTION'(0)});
 
     always_comb begin
         coarse_next = trim_coarse;
@@ -952,8 +1013,10 @@ module khoris_ctrl #(
     logic        offset_second;
     logic [5:0]  offset_lower;
     logic [6:0]  offset_span;
+    logic [6:0]  offset_step;
     logic        offset_exact;
-    logic [5:0]  offset_guess;
+    logic [5:0]  offset_down;
+    logic [5:0]  offset_up_step;
 
     assign offset_pending = ctrl_mode && ctrl_cal_en && !cal_fail_flag && !offset_found;
     assign offset_trial   = timer[4:1];
@@ -978,17 +1041,21 @@ module khoris_ctrl #(
     end
 
     // A balance at fine 0 or 63 may lie beyond the fine range, and then
-    // bounds the step from below only. The step is then guessed as a short
-    // walk's is and measured again at the first carry. Coarse is found with
-    // fine at mid, so the first balance can lie up to a step above it, and
-    // the second then takes its place.
+    // bounds the step from below only. The move-backs are then guessed as
+    // after a short walk. Coarse is found with fine at mid, so the first
+    // balance can lie up to a step above it, and the second then takes its
+    // place.
     assign offset_first  = !offset_up || (offset_balance != 6'd63);
     assign offset_second = offset_up ? (offset_fine != 6'd0) : (offset_fine != 6'd63);
     assign offset_exact  = offset_first && offset_second;
     assign offset_lower  = !offset_first ? 6'd63 - offset_fine
                          : offset_up     ? offset_balance : 6'd63 - offset_balance;
     assign offset_span   = offset_up ? 7'(offset_balance) - 7'(offset_fine) : 7'(offset_fine) - 7'(offset_balance);
-    assign offset_guess  = (offset_lower == 6'd63) ? 6'd63 : guessed_step(offset_lower);
+    assign offset_step    = (offset_span[6] || offset_span == 7'd0) ? 7'd1 : offset_span;
+    assign offset_down    = offset_exact ? bounded_step(offset_step - 7'd1, offset_step + 7'd1, STEP_DOWN_RESET)
+                                         : guessed_step(offset_lower, STEP_DOWN_RESET);
+    assign offset_up_step = offset_exact ? bounded_step(offset_step, offset_step + 7'd2, STEP_UP_RESET)
+                                         : guessed_step(offset_lower, STEP_UP_RESET);
 
     // An attempt starts at ALIGN and converges after CAL_REVERSALS reversals
     // of the m = 2 decisions. It fails when loss of lock ends it first, or
@@ -1005,7 +1072,8 @@ module khoris_ctrl #(
         if (!rst_n) begin
             trim_coarse        <= COARSE_RESET;
             trim_fine          <= {TRIM_RESET, TRIM_FRACTION'(0)};
-            coarse_step        <= COARSE_STEP_RESET;
+            step_down          <= STEP_DOWN_RESET;
+            step_up            <= STEP_UP_RESET;
             step_measured      <= 1'b0;
             cal_phase          <= CAL_BALANCE;
             cal_fail_flag      <= 1'b0;
@@ -1017,9 +1085,17 @@ module khoris_ctrl #(
             approach_down      <= 1'b0;
             walk_count         <= 6'd0;
             walk_start         <= 6'd0;
-            step_exact         <= 1'b0;
+            down_exact         <= 1'b0;
+            up_exact           <= 1'b0;
             carry_walk         <= 1'b0;
             carry_up           <= 1'b0;
+            drift_mark         <= '0;
+            mark_valid         <= 1'b0;
+            mark_blocks        <= 4'd0;
+            drift_block        <= '0;
+            drift_valid        <= 1'b0;
+            drift_rate         <= '0;
+            drift_sum          <= '0;
             walk_first         <= 1'b0;
             outward_count      <= 7'd0;
             attempt_active     <= 1'b0;
@@ -1113,31 +1189,41 @@ module khoris_ctrl #(
                         walk_down  <= block_down;
                         walk_count <= 6'd1;
                         if (first_end) begin
-                            coarse_step <= (block_down == carry_up) ? 6'd63 : 6'd1;
-                            step_exact  <= 1'b1;
-                            cal_phase   <= CAL_TRACK;
+                            if (carry_up) begin
+                                step_up  <= (block_down == carry_up) ? 6'd63 : 6'd1;
+                                up_exact <= 1'b1;
+                            end else begin
+                                step_down  <= (block_down == carry_up) ? 6'd63 : 6'd1;
+                                down_exact <= 1'b1;
+                            end
+                            cal_phase <= CAL_TRACK;
                         end
                     end else if (carry_walk) begin
                         if (block_down != walk_down || walk_end) begin
-                            coarse_step <= end_met ? (walk_more ? 6'd63 : 6'd1) : step_carry;
-                            step_exact  <= 1'b1;
-                            cal_phase   <= CAL_TRACK;
+                            if (carry_up) begin
+                                step_up  <= end_met ? (walk_more ? 6'd63 : 6'd1) : step_carry;
+                                up_exact <= 1'b1;
+                            end else begin
+                                step_down  <= end_met ? (walk_more ? 6'd63 : 6'd1) : step_carry;
+                                down_exact <= 1'b1;
+                            end
+                            cal_phase <= CAL_TRACK;
                         end else
                             walk_count <= walk_count + 1'b1;
                     end else if (end_met) begin
                         // back to the balance with a guess
                         trim_coarse   <= walk_down ? trim_coarse - 1'b1 : trim_coarse + 1'b1;
                         trim_fine     <= {walk_start, TRIM_FRACTION'(0)};
-                        coarse_step   <= step_guess;
+                        step_down     <= walk_down_guess;
+                        step_up       <= walk_up_guess;
                         step_measured <= 1'b1;
                         cal_phase     <= CAL_TRACK;
                     end else if (block_down != walk_down) begin
-                        if (walk_down == approach_down || walk_count < 6'd2)
-                            coarse_step <= (walk_count == 6'd0) ? 6'd1 : walk_count;
-                        else
-                            coarse_step <= walk_count - 1'b1;
+                        step_down     <= walk_step;
+                        step_up       <= walk_step;
+                        down_exact    <= 1'b1;
+                        up_exact      <= 1'b1;
                         step_measured <= 1'b1;
-                        step_exact    <= 1'b1;
                         cal_phase     <= CAL_TRACK;
                     end else
                         walk_count <= walk_count + 1'b1;
@@ -1145,17 +1231,34 @@ module khoris_ctrl #(
                 endcase
             end
 
-            // the coarse step from the two balances of the offset search
+            // move-backs bounded by the two balances of the offset search
             if (offset_done) begin
                 step_measured <= 1'b1;
-                step_exact    <= offset_exact;
-                if (!offset_exact)
-                    coarse_step <= offset_guess;
-                else if (offset_span[6] || offset_span == 7'd0)
-                    coarse_step <= 6'd1;
-                else
-                    coarse_step <= offset_span[5:0];
+                down_exact    <= 1'b0;
+                up_exact      <= 1'b0;
+                step_down     <= offset_down;
+                step_up       <= offset_up_step;
             end
+
+            // drift a block while tracking, and its sum over a carry walk
+            if (!cal_run || (trim_move && coarse_next != trim_coarse)) begin
+                mark_valid  <= 1'b0;
+                drift_valid <= drift_valid && cal_run;
+            end else if (block_end && cal_phase == CAL_TRACK) begin
+                mark_blocks <= mark_valid ? mark_blocks + 1'b1 : 4'd0;
+                mark_valid  <= 1'b1;
+                if (!mark_valid || mark_blocks == 4'd15)
+                    drift_mark <= trim_fine;
+                if (mark_valid && mark_blocks == 4'd15) begin
+                    drift_block <= $signed((TRIM_WIDTH + 2)'(trim_fine) - (TRIM_WIDTH + 2)'(drift_mark)) >>> 4;
+                    drift_valid <= 1'b1;
+                end
+            end
+            if (cal_run && carry_measure) begin
+                drift_rate <= drift_valid ? drift_block : '0;
+                drift_sum  <= drift_valid ? drift_lead : '0;
+            end else if (block_end && carry_walk)
+                drift_sum <= drift_total;
 
             // a carry with a guessed step starts its measurement
             if (cal_run && carry_measure) begin

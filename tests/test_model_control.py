@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from khoris.model import Controller, Parameters, Plant, run
-from khoris.model.control import LOCK_TIMEOUT_CYCLES, OUTWARD_SAMPLES, STEP_LONGEST, TRIM_CODES, TRIM_FRACTION_BITS
+from khoris.model.control import (LOCK_TIMEOUT_CYCLES, OUTWARD_SAMPLES, STEP_DOWN_RESET, STEP_UP_RESET, TRIM_CODES,
+                                  TRIM_FRACTION_BITS, bounded_steps, guessed_steps)
 from khoris.model.plant import Sample
 
 TT = Path(__file__).parent / "cases" / "model" / "tt.json"
@@ -394,9 +395,9 @@ def test_walk_with_room_measures_the_step(params, step, coarse, fine):
 
 @pytest.mark.parametrize("coarse,fine,walked", [(10, 33, 34), (8, 20, 43)])
 def test_walk_that_meets_the_fine_end_guesses_and_returns(params, coarse, fine, walked):
-    controller = comparator(params, 44, coarse * 44 + fine)
+    controller = comparator(params, 44, coarse * 44 + fine, decisions=8000)
     assert controller.step_measured and not controller.step_exact
-    assert controller.coarse_step == (walked + STEP_LONGEST) // 2
+    assert (controller.step_down, controller.step_up) == guessed_steps(walked)
     assert (controller.coarse, controller.trim >> TRIM_FRACTION_BITS) == (coarse, fine)
 
 
@@ -404,8 +405,46 @@ def test_walk_that_meets_the_fine_end_guesses_and_returns(params, coarse, fine, 
 @pytest.mark.parametrize("drift", [0.0005, -0.0005])
 def test_first_carry_measures_the_step_again(params, step, drift):
     controller = comparator(params, step, 10 * step + 31, drift, decisions=80000)
-    assert controller.step_exact
-    assert abs(controller.coarse_step - step) <= 1
+    measured = controller.step_up if drift > 0 else controller.step_down
+    assert (controller.down_exact, controller.up_exact) == (drift < 0, drift > 0)
+    assert abs(measured - step) <= 1
+
+
+def test_each_direction_measures_its_own_move_back(params):
+    """A balance drifting down and then up carries both ways: each move-back
+    is measured at its own first carry and the other is left alone until
+    then."""
+    controller = comparator(params, 44, 10 * 44 + 31, -0.0005, decisions=80000)
+    assert controller.down_exact and not controller.up_exact
+    assert controller.step_up == STEP_UP_RESET
+    balance = 10 * 44 + 31 - 0.0005 * 80000
+    for count in range(120000):
+        position = controller.coarse * 44 + controller.trim / (1 << TRIM_FRACTION_BITS)
+        controller.calibrate(int(position > balance + 0.0005 * count))
+    assert controller.down_exact and controller.up_exact
+    assert abs(controller.step_up - 44) <= 1 and abs(controller.step_down - 44) <= 1
+
+
+@pytest.mark.parametrize("step, down, up", [(44, 45, 46), (47, 46, 47), (48, 47, 48), (40, 41, 42), (23, 24, 25)])
+def test_bounded_move_backs(step, down, up):
+    assert bounded_steps(step) == (down, up)
+
+
+@pytest.mark.parametrize("lower, down, up", [(20, STEP_DOWN_RESET, STEP_UP_RESET), (46, 47, 47), (55, 56, 56),
+                                             (63, 63, 63)])
+def test_guessed_move_backs(lower, down, up):
+    assert guessed_steps(lower) == (down, up)
+
+
+def test_carries_use_the_move_back_of_their_direction(params):
+    controller = Controller(params, 32, half_rate=True, cal_en=True, coarse_step=44)
+    controller.step_down, controller.step_up = 43, 46
+    controller.coarse, controller.trim = 8, 0
+    assert controller.move_trim(up=False, whole=True)
+    assert (controller.coarse, controller.trim >> TRIM_FRACTION_BITS) == (7, 42)
+    controller.trim = (TRIM_CODES << TRIM_FRACTION_BITS) - 1
+    assert controller.move_trim(up=True, whole=True)
+    assert (controller.coarse, controller.trim >> TRIM_FRACTION_BITS) == (8, TRIM_CODES - 46)
 
 
 # ---- Offset search -----------------------------------------------------------
@@ -435,12 +474,11 @@ def test_offset_search_measures_or_bounds_the_step(params, tau):
     balance = controller.trim >> TRIM_FRACTION_BITS
     true_step = coarse_step_codes(params)
     assert controller.step_measured
-    if controller.step_exact:
-        assert abs(controller.coarse_step - true_step) <= 2
-    else:
-        bounds = [code for code in (balance, TRIM_CODES - 1 - balance) if code < true_step + 2]
-        assert bounds
-        assert controller.coarse_step in [(code + STEP_LONGEST) // 2 for code in bounds]
+    assert not controller.step_exact
+    steps = (controller.step_down, controller.step_up)
+    bounds = [code for code in (balance, TRIM_CODES - 1 - balance) if code < true_step + 2]
+    guessed = [guessed_steps(code) for code in bounds]
+    assert steps in guessed or abs(controller.step_down - true_step) <= 2 <= controller.step_up - true_step + 4
 
 
 def test_written_trim_skips_the_search(params):

@@ -46,6 +46,7 @@ CASES = {
     "m2_miss_converged": [],
     "coarse_step_41_up": ["+test+coarse_step", "+step+41", "+dir+up"],
     "coarse_step_63_down": ["+test+coarse_step", "+step+63", "+dir+down"],
+    "coarse_step_41_down": ["+test+coarse_step", "+step+41", "+dir+down"],
     "lock_pass":         ["+test+lock", "+lock+pass"],
     "lock_retry_high":   ["+test+lock", "+lock+high"],
     "lock_retry_low":    ["+test+lock", "+lock+low"],

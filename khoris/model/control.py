@@ -34,8 +34,8 @@ TRIM_CODES          = 64
 OUTWARD_SAMPLES     = 64
 CAL_REVERSALS       = 8         # m = 2 reversals that count as converged
 LOCK_TIMEOUT_CYCLES = 1024      # from ALIGN to the lock flag
-COARSE_STEP_RESET   = 32        # fine codes a coarse step until it is measured
-STEP_LONGEST        = 48        # longest coarse step in fine codes, from a fine range of 1.3 steps
+STEP_DOWN_RESET     = 46        # move-back of a downward carry until it is measured, in fine codes
+STEP_UP_RESET       = 47        # and of an upward one
 BLOCK_LENGTH        = 32        # m = 2 decisions a measurement block
 BLOCK_SKIP          = 16        # of which the first are left to settle
 BLOCK_DOWN_ONES     = 8         # ones of the counted decisions that move the trim down
@@ -45,9 +45,22 @@ OFFSET_TRIALS       = 16        # restart-edge trials of the offset search
 RUNNING = ("ACQUIRE", "GEAR", "LOCKED")
 
 
-def guessed_step(lower):
-    """Coarse step in fine codes when only one balance lies in the fine range."""
-    return lower + 1 if lower >= STEP_LONGEST else (lower + STEP_LONGEST) >> 1
+def guessed_steps(lower):
+    """Move-backs down and up when one balance lies in the fine range and
+    the step is known only to pass lower."""
+    return tuple(min(max(lower + 1, reset), TRIM_CODES - 1) for reset in (STEP_DOWN_RESET, STEP_UP_RESET))
+
+
+def bounded_steps(step):
+    """Move-backs down and up from a step measured between two balances.
+
+    The fine line's step falls along its range, so a downward carry, which
+    moves over the bottom of the fine range, needs up to a code less than a
+    step measured across the middle, and an upward one up to two codes more.
+    The reset values are kept where they lie within those bounds."""
+    down = min(max(STEP_DOWN_RESET, step - 1), step + 1)
+    up = min(max(STEP_UP_RESET, step), step + 2)
+    return tuple(min(max(value, 1), TRIM_CODES - 1) for value in (down, up))
 
 
 @dataclasses.dataclass
@@ -96,10 +109,13 @@ class Controller:
         self.trim_max = (TRIM_CODES << TRIM_FRACTION_BITS) - 1
         self.mid = params.fine_codes // 2
 
-        # coarse step in fine trim codes: measured by the offset search or
-        # the first calibration from its reset value, or preset
-        self.coarse_step = COARSE_STEP_RESET if coarse_step is None else int(coarse_step)
-        self.step_measured = self.step_exact = coarse_step is not None
+        # move-backs of downward and upward carries in fine trim codes:
+        # bounded by the offset search or the first calibration, measured at
+        # the first carry of each direction, or preset
+        preset = coarse_step is not None
+        self.step_down = STEP_DOWN_RESET if not preset else int(coarse_step)
+        self.step_up = STEP_UP_RESET if not preset else int(coarse_step)
+        self.step_measured = self.down_exact = self.up_exact = preset
 
         # flags
         self.locked = False
@@ -142,6 +158,9 @@ class Controller:
         self.block_last = None
         self.walk_down, self.approach_down, self.walk_count, self.walk_start = False, False, 0, 0
         self.carry_walk, self.carry_up, self.walk_first = False, False, False
+        self.drift_mark, self.mark_valid, self.mark_blocks = 0, False, 0
+        self.drift_block, self.drift_valid = 0, False
+        self.drift_rate, self.drift_sum = 0, 0
         self.outward = 0
         self.attempt_active = False
         self.attempt_converged = False
@@ -157,8 +176,25 @@ class Controller:
         self.enter("RESET")
 
     @property
-    def carry_units(self):
-        return self.coarse_step << TRIM_FRACTION_BITS
+    def coarse_step(self):
+        """The downward move-back, which the reports print as the coarse step."""
+        return self.step_down
+
+    @property
+    def step_exact(self):
+        return self.down_exact and self.up_exact
+
+    def set_steps(self, down, up, exact):
+        self.step_down, self.step_up = down, up
+        self.down_exact = self.up_exact = exact
+
+    def measured(self, step):
+        """End of the walk after a carry: the move-back of its direction."""
+        if self.carry_up:
+            self.step_up, self.up_exact = step, True
+        else:
+            self.step_down, self.down_exact = step, True
+        self.phase = "TRACK"
 
     # ---- State entry ---------------------------------------------------------
 
@@ -380,10 +416,11 @@ class Controller:
         self.trim = code << TRIM_FRACTION_BITS
 
     def end_offset(self, second):
-        """The coarse step from the two balances, or a guess when one lies
-        beyond the fine range, and the trim to the balance within it. Coarse
-        was found with fine at mid, so the first balance can lie up to a
-        step above it, and the second then takes its place."""
+        """Move-backs bounded by the step between the two balances, or the
+        reset ones when a balance lies beyond the fine range, and the trim to
+        the balance within it. Either way each is measured again at its first
+        carry. Coarse was found with fine at mid, so the first balance can lie
+        up to a step above it, and the second then takes its place."""
         balance, up = self.offset_balance, self.offset_up
         first_inside = not up or balance != self.trim_top
         second_inside = second != (0 if up else self.trim_top)
@@ -393,15 +430,16 @@ class Controller:
         else:
             lower = balance if up else self.trim_top - balance
         if not exact:
-            step = min(guessed_step(lower), self.trim_top)
+            steps = guessed_steps(lower)
         else:
-            step = max(balance - second if up else second - balance, 1)
+            steps = bounded_steps(max(balance - second if up else second - balance, 1))
         if not first_inside and second_inside:
             self.trim = second << TRIM_FRACTION_BITS
         else:
             self.coarse += -1 if up else 1
             self.trim = balance << TRIM_FRACTION_BITS
-        self.coarse_step, self.step_measured, self.step_exact = step, True, exact
+        self.set_steps(*steps, exact=False)
+        self.step_measured = True
         self.offset_found = True
         self.enter("ALIGN")
 
@@ -526,14 +564,14 @@ class Controller:
         if trim < 0:
             if self.coarse > 0:
                 self.coarse -= 1
-                trim = (trim + self.carry_units) % (TRIM_CODES << TRIM_FRACTION_BITS)
+                trim = (trim + (self.step_down << TRIM_FRACTION_BITS)) % (TRIM_CODES << TRIM_FRACTION_BITS)
                 carried = True
             else:
                 trim = 0
         elif trim > self.trim_max:
             if self.coarse < self.coarse_top:
                 self.coarse += 1
-                trim = (trim - self.carry_units) % (TRIM_CODES << TRIM_FRACTION_BITS)
+                trim = (trim - (self.step_up << TRIM_FRACTION_BITS)) % (TRIM_CODES << TRIM_FRACTION_BITS)
                 carried = True
             else:
                 trim = self.trim_max
@@ -548,11 +586,19 @@ class Controller:
         on in LOCKED) the first calibration measures the coarse step in whole
         fine steps, one a block of decisions: a walk to the balance, a coarse
         move toward the side with more fine room, and a walk back to the
-        balance. The fine range holds only 1.3 to 2 coarse steps, so from a
-        balance near mid fine the walk back can meet the fine end. The trim
-        then returns to the balance with a step guessed halfway between the
-        walk and STEP_LONGEST, and the first carry measures it again, walking
-        over the whole fine range from where the carry left it."""
+        balance. Both move-backs take the step found. The fine range holds
+        only 1.3 to 2 coarse steps, so from a balance near mid fine the walk
+        back can meet the fine end. The trim then returns to the balance with
+        the reset move-backs, or the walk plus one where that is longer.
+
+        A move-back not yet measured is measured at the first carry of its
+        direction, by a walk over the whole fine range from where the carry
+        left it. Each direction keeps its own, because the fine step falls
+        along the fine range and a downward carry moves over its bottom, an
+        upward one over its top. The balance drifts on while the walk runs,
+        so the walk's result is corrected by the trim's move a block over the
+        last 16 blocks of tracking with no carry, once for every block from
+        the carry to the middle of the last block's counted decisions."""
         late = not q
         code = self.trim >> TRIM_FRACTION_BITS
         block_end = self.block_count == BLOCK_LENGTH - 1
@@ -563,6 +609,7 @@ class Controller:
         turned = self.block_last is not None and down != self.block_last
         at_top = self.coarse == self.coarse_top and self.trim == self.trim_max
         at_bottom = self.coarse == 0 and self.trim == 0
+        trim_before, drift_valid = self.trim, self.drift_valid
 
         # trim move
         coarse_before = self.coarse
@@ -574,7 +621,19 @@ class Controller:
         elif block_end and self.phase == "WALK" and (
                 not first_end if self.walk_first else down == self.walk_down and not walk_end):
             self.move_trim(not down, whole=True)
-        carry_measure = carried and not self.step_exact
+        carried_up = self.coarse > coarse_before
+        carry_measure = carried and not (self.up_exact if carried_up else self.down_exact)
+
+        # drift a block while tracking, over 16 blocks with no carry
+        if self.coarse != coarse_before:
+            self.mark_valid = False
+        elif block_end and self.phase == "TRACK":
+            if self.mark_valid and self.mark_blocks == 15:
+                self.drift_block, self.drift_valid = (trim_before - self.drift_mark) >> 4, True
+            if not self.mark_valid or self.mark_blocks == 15:
+                self.drift_mark = trim_before
+            self.mark_blocks = (self.mark_blocks + 1) % 16 if self.mark_valid else 0
+            self.mark_valid = True
 
         # pushing outward at a common end
         outward = (at_top and late) or (at_bottom and not late)
@@ -584,8 +643,10 @@ class Controller:
 
         # a carry with a guessed step starts its measurement
         if carry_measure:
+            self.drift_rate = self.drift_block if drift_valid else 0
+            self.drift_sum = -(self.drift_rate >> 2)
             self.block_count, self.block_ones = 0, 0
-            self.carry_walk, self.carry_up = True, self.coarse > coarse_before
+            self.carry_walk, self.carry_up = True, carried_up
             self.walk_first, self.walk_count = True, 0
             self.phase = "SETTLE"
             return
@@ -599,6 +660,9 @@ class Controller:
         if not block_end:
             return
         self.block_last = down
+        drift_total = self.drift_sum + self.drift_rate
+        if self.carry_walk:
+            self.drift_sum = drift_total
 
         # coarse-step measurement
         if self.phase == "BALANCE" and turned:
@@ -614,32 +678,33 @@ class Controller:
             # the first block after a carry sets the direction
             self.walk_first, self.walk_down, self.walk_count = False, down, 1
             if first_end:
-                self.coarse_step = TRIM_CODES - 1 if down == self.carry_up else 1
-                self.step_exact, self.phase = True, "TRACK"
+                self.measured(TRIM_CODES - 1 if down == self.carry_up else 1)
         elif self.phase == "WALK" and self.carry_walk:
             if down != self.walk_down or walk_end:
                 more = self.walk_down == self.carry_up
+                step = self.step_up if self.carry_up else self.step_down
+                walked = step + self.walk_count - 1 if more else step - self.walk_count
+                drift = (drift_total + (1 << (TRIM_FRACTION_BITS - 1))) >> TRIM_FRACTION_BITS
+                fixed = walked + drift if self.carry_up else walked - drift
                 if end_met:
-                    self.coarse_step = TRIM_CODES - 1 if more else 1
-                elif more:
-                    self.coarse_step = min(self.coarse_step + self.walk_count - 1, TRIM_CODES - 1)
+                    self.measured(TRIM_CODES - 1 if more else 1)
                 else:
-                    self.coarse_step = max(self.coarse_step - self.walk_count, 1)
-                self.step_exact, self.phase = True, "TRACK"
+                    self.measured(min(max(fixed, 1), TRIM_CODES - 1))
             else:
                 self.walk_count += 1
         elif self.phase == "WALK" and end_met:
             # back to the balance with a guess
             self.coarse += -1 if self.walk_down else 1
             self.trim = self.walk_start << TRIM_FRACTION_BITS
-            self.coarse_step = guessed_step(self.walk_count)
+            self.set_steps(*guessed_steps(self.walk_count), exact=False)
             self.step_measured, self.phase = True, "TRACK"
         elif self.phase == "WALK" and down != self.walk_down:
             if self.walk_down == self.approach_down or self.walk_count < 2:
-                self.coarse_step = max(self.walk_count, 1)
+                step = max(self.walk_count, 1)
             else:
-                self.coarse_step = self.walk_count - 1
-            self.step_measured, self.step_exact, self.phase = True, True, "TRACK"
+                step = self.walk_count - 1
+            self.set_steps(step, step, exact=True)
+            self.step_measured, self.phase = True, "TRACK"
         elif self.phase == "WALK":
             self.walk_count += 1
 
@@ -651,6 +716,7 @@ class Controller:
         the loop in full rate."""
         if not calibrating:
             self.block_count, self.block_ones, self.block_last = 0, 0, None
+            self.mark_valid, self.drift_valid = False, False
             self.phase = "TRACK" if self.step_measured else "BALANCE"
             self.outward = 0
 

@@ -1498,14 +1498,17 @@ module tb_khoris_ctrl;
 
     // A coarse step longer than the fine room at the balance. The walk from
     // the balance at fine 31 meets the fine end after 32 steps, the trim
-    // returns to the balance and the step is guessed at 40. The balance then
-    // drifts up (or down) until the fine trim carries, and stands still from
-    // the carry on. The walk from the fine code that the carry left must
-    // find the true step, up to the whole fine range.
+    // returns to the balance with the reset move-backs, 46 down and 47 up.
+    // The balance then drifts up (or down) until the fine trim carries, and
+    // on at the same rate until the carry's direction has its move-back.
+    // The walk from the fine code that the carry left, corrected for the
+    // drift, must find the true step within a code, up to the whole fine
+    // range, and leave the other direction's move-back alone.
     task automatic test_coarse_step();
         string dir;
         real   rate;
         int    edges;
+        int    measured;
         if (!$value$plusargs("step+%d", true_step) || true_step < 1 || true_step > 63
                 || !$value$plusargs("dir+%s", dir) || (dir != "up" && dir != "down")) begin
             fail("coarse_step test needs +step+N (1 to 63) and +dir+up or +dir+down");
@@ -1518,7 +1521,8 @@ module tb_khoris_ctrl;
         lock_forced(HALF_RATE | CAL_EN);
         while (!dut.step_measured && edge_count < 8000)
             wait_edges(1);
-        expect_equal("guessed step", dut.coarse_step, 40, !$isunknown(dut.coarse_step));
+        expect_equal("guessed step down", dut.step_down, 46, !$isunknown(dut.step_down));
+        expect_equal("guessed step up", dut.step_up, 47, !$isunknown(dut.step_up));
         expect_equal("step exact after the guess", dut.step_exact, 0, !$isunknown(dut.step_exact));
         expect_equal("coarse back at the balance", dut.trim_coarse, 8, !$isunknown(dut.trim_coarse));
         expect_equal("fine back at the balance", dut.trim_code, 31, !$isunknown(dut.trim_code));
@@ -1531,13 +1535,18 @@ module tb_khoris_ctrl;
             edges++;
         end
         expect_equal("coarse after the carry", dut.trim_coarse, (dir == "up") ? 9 : 7, !$isunknown(dut.trim_coarse));
-        while (!dut.step_exact && edges < 12000) begin
+        while (!((dir == "up") ? dut.up_exact : dut.down_exact) && edges < 12000) begin
+            cal_target += rate;
             wait_edges(1);
             edges++;
         end
-        expect_equal($sformatf("step measured at the carry (%s)", dir), dut.coarse_step, true_step,
-                     !$isunknown(dut.coarse_step));
-        $display("coarse step %0d measured at the carry after %0d edges", dut.coarse_step, edges);
+        measured = (dir == "up") ? dut.step_up : dut.step_down;
+        expect_true($sformatf("step %0d measured at the carry (%s) against %0d", measured, dir, true_step),
+                    measured >= true_step - 1 && measured <= true_step + 1);
+        expect_equal("the other direction's move-back", (dir == "up") ? dut.step_down : dut.step_up,
+                     (dir == "up") ? 46 : 47, 1'b1);
+        expect_equal("the other direction not measured", (dir == "up") ? dut.down_exact : dut.up_exact, 0, 1'b1);
+        $display("coarse step %0d measured at the carry after %0d edges", measured, edges);
 
         // tracking settles at the balance again
         wait_edges(600);
@@ -1685,16 +1694,17 @@ module tb_khoris_ctrl;
 
     // Restart edges read the trim delay against cal_target with the sign of
     // tau. With a step of 23 the balance at coarse 5, fine 40 has a second
-    // at coarse 6, fine 17. With a step of 41 the balance at coarse 8, fine
-    // 35 has none, and the step is guessed from the 35 codes as 41. With the
-    // same step a balance at coarse 8, fine 70 lies beyond the fine range,
-    // so the one at coarse 9, fine 29 is kept and the step guessed from 34.
+    // at coarse 6, fine 17, which bounds the move-backs to 24 down and 25
+    // up. With a step of 41 the balance at coarse 8, fine 35 has none, and
+    // the 35 codes leave the reset move-backs. With the same step a balance
+    // at coarse 8, fine 70 lies beyond the fine range, so the one at coarse
+    // 9, fine 29 is kept, and 34 codes leave the reset move-backs too.
     task automatic test_offset();
         string name;
         int    want_coarse;
         int    want_fine;
-        int    want_step;
-        logic  want_exact;
+        int    want_down;
+        int    want_up;
         if (!$value$plusargs("offset+%s", name) || (name != "exact" && name != "guess" && name != "above")) begin
             fail("offset test needs +offset+exact, guess or above");
             return;
@@ -1704,15 +1714,15 @@ module tb_khoris_ctrl;
         if (name == "exact") begin
             true_step  = 23;
             cal_target = 5 * 23 + 40.5;
-            {want_coarse, want_fine, want_step, want_exact} = {32'd5, 32'd40, 32'd23, 1'b1};
+            {want_coarse, want_fine, want_down, want_up} = {32'd5, 32'd40, 32'd24, 32'd25};
         end else if (name == "guess") begin
             true_step  = 41;
             cal_target = 8 * 41 + 35.5;
-            {want_coarse, want_fine, want_step, want_exact} = {32'd8, 32'd35, 32'd41, 1'b0};
+            {want_coarse, want_fine, want_down, want_up} = {32'd8, 32'd35, 32'd46, 32'd47};
         end else begin
             true_step  = 41;
             cal_target = 8 * 41 + 70.5;
-            {want_coarse, want_fine, want_step, want_exact} = {32'd9, 32'd29, 32'd41, 1'b0};
+            {want_coarse, want_fine, want_down, want_up} = {32'd9, 32'd29, 32'd46, 32'd47};
         end
         write_register(A_CTRL, control_word(FORCED | HALF_RATE | CAL_EN, 0));
         wait_state(S_OFFSET, SETTLE_CYCLES + 2, "OFFSET after SETTLE");
@@ -1723,8 +1733,9 @@ module tb_khoris_ctrl;
         expect_equal("state after the offset search", state, S_ALIGN, !$isunknown(state));
         expect_equal("coarse at the balance", dut.trim_coarse, want_coarse, !$isunknown(dut.trim_coarse));
         expect_equal("fine at the balance", dut.trim_code, want_fine, !$isunknown(dut.trim_code));
-        expect_equal("coarse step", dut.coarse_step, want_step, !$isunknown(dut.coarse_step));
-        expect_equal("step exact", dut.step_exact, want_exact, !$isunknown(dut.step_exact));
+        expect_equal("move-back down", dut.step_down, want_down, !$isunknown(dut.step_down));
+        expect_equal("move-back up", dut.step_up, want_up, !$isunknown(dut.step_up));
+        expect_equal("step exact", dut.step_exact, 0, !$isunknown(dut.step_exact));
         expect_equal("step measured", dut.step_measured, 1, !$isunknown(dut.step_measured));
 
         // no second search after a loss of lock
