@@ -128,30 +128,43 @@ The ring stands under hold, each reference edge restarts it, and the
 detector reads the path offset alone, whatever the ring's frequency.
 Sixteen trials of two cycles set coarse with fine at mid, then fine, by
 successive approximation, and then find fine again a coarse step toward
-more fine room. The trim returns to the first balance, and the two balances
-give the coarse step in fine units. Half-rate windows then open within a
-few fine steps of the balance rather than 2|tau| off.
+more fine room. The trim returns to the balance that lies within the fine
+range. Half-rate windows then open within a few fine steps of the balance
+rather than 2|tau| off.
 
-A fine code that leaves its range carries into coarse and moves back by the
-coarse step in fine units. The offset search measures that step where the
-second balance lies within the fine range. Otherwise the step is guessed
-from the first balance as below and measured again at the first carry. A
-calibration switched on in LOCKED starts without a search, which waits for
+A fine code that leaves its range carries into coarse and moves fine back by
+the coarse step in fine units. Downward and upward carries keep a move-back
+each, because the fine step falls by about a tenth along the fine range, and
+a downward carry moves over the bottom of the range and an upward one over
+its top. The trim lines need 44 to 47 codes down and 45 to 49 up at the
+three corners, and the move-backs reset to 46 and 47, which leave at most
+1.6 ps at any coarse code of the lines measured by the model bench's CI
+run at each corner (model). Where the
+offset search finds a second balance, the step s between the two balances
+bounds the move-backs to s - 1 to s + 1 down and s to s + 2 up, and the
+reset values are kept where they lie inside those bounds. Otherwise the
+reset values stand, or the first balance's room plus one where that is
+longer.
+
+Each move-back is measured at the first carry of its direction. That carry
+moves fine back by the estimate, and fine then walks one step a block of 32
+m = 2 decisions from where the carry left it, at the tracking gain, until
+the decisions change sign. With the estimate G and k steps walked, a walk
+that adds to the move-back gives G + k - 1 and one that takes from it gives
+G - k. The balance drifts on while fine walks, so the result is corrected by
+the drift that the trim followed over the last 16 blocks of tracking without
+a carry, for every block from the carry to the middle of the last block's
+counted decisions. Later carries of that direction use the measured value.
+
+A calibration switched on in LOCKED starts without a search, which waits for
 the next ALIGN, and its step is measured with the integrator at 1 LSB a
-decision. Whole
-fine steps, one per 32 m = 2 decisions, walk to the balance, coarse moves
+decision. Whole fine steps, one a block, walk to the balance, coarse moves
 one step toward the side with more fine room, and fine walks back until the
-decisions change sign again. The fine range holds 1.3 to 2 coarse steps, so
-from a balance near mid fine this walk can meet the fine end before the
-sign changes. The trim then returns to the balance, the step is taken
-halfway between the steps walked and 48, the longest step that a fine range
-of 1.3 steps allows, and it is measured again at the first carry. That
-carry moves fine back by the guess, and fine then walks one step a block
-from where the carry left it, at the tracking gain, until the decisions
-change sign. With the guess G and k steps walked, a walk that adds to the
-move-back gives G + k - 1 and one that takes from it gives G - k. Because the
-balance lies within a fine step of the end when a carry is due, this finds
-any step up to the whole fine range exactly in the controller testbench.
+decisions change sign again. Both move-backs take the step found, and no
+carry measures them again. From a balance near mid fine this walk can meet
+the fine end before the sign changes. The trim then returns to the balance
+with the reset move-backs, or the steps walked plus one where that is
+longer, and each is measured at its first carry as above.
 
 A calibration attempt starts at each ALIGN and converges after 8 reversals
 of the m = 2 decisions. It fails when loss of lock ends it first, or when

@@ -708,6 +708,24 @@ First offset balance beyond the fine range
    up is kept in that case, and its step is guessed. The same sweep now
    leaves at most 1.01, 1.11 and 0.74 ps at tt, slow and fast.
 
+One coarse step could not serve both carry directions
+   The coarse steps run 27.5 to 28.4 ps at tt and the fine step falls from
+   0.67 to 0.61 ps along the fine range, so a downward carry needs 44 or 45
+   codes of move-back and an upward one 45 or 46 (46 to 47 and 47 to 49 at
+   slow and fast). A balance near mid fine gave the first carry a guess of
+   40, and the step measured again at that downward carry served the upward
+   ones, so trim_carries moved the injected edge by -3.19, 4.12 and 3.31 ps
+   (logic bench on the tt parameter set of CI run 6138058, model plant).
+   Each direction now keeps its own move-back, reset to 46 and 47, which
+   leave at most 1.6 ps at any coarse code of the three corners' lines, and
+   measured at its own first carry. With only the registers split, the
+   second upward carry still moved 3.95 ps, because the balance drifted on
+   during the walk and the walk read it 6 codes short. The walk's result is
+   now corrected by the drift that the trim followed over the last 16
+   blocks of tracking. The carries move the edge by 0.56, -0.39 and 0.09 ps
+   and the case passes, with the other 33 cases as before (same run). The
+   written-trim path still serves both directions with one walked step.
+
 ACQUIRE wound the code past the lock point after a late miss
    From 80 ps late with tau at +25 ps and an LSB of 0.025%, the ring ran on
    its own edge after the late miss, its phase error grew by Delta every
