@@ -177,16 +177,14 @@ Figures name their run, and all of them come from the schematic.
        in fine LSB, measured at start-up, not to mid scale.
      - The logic's own testbench measures a coarse step of 23 fine units on
        a delay model and carries both ways with that move-back (case trim).
-       The offset search before the first ALIGN finds the balance on two
-       coarse codes and takes the step from them (cases offset_exact,
-       offset_above). A balance between fine 22 and 42 has no second one
-       within the 64 fine codes, so the step is guessed and measured again
-       at the first carry (cases offset_guess, coarse_step). In the logic
-       bench the carries move the injected edge by 3.19, 3.48 and 2.66 ps
-       against a limit of 2 ps (case trim_carries, listed as a miss): the
-       first by the guess of 40 units against 41.9, the others because one
-       measured step serves coarse steps of 27.5 to 28.4 ps and a fine line
-       whose step falls from 0.67 to 0.61 ps across its range.
+       Downward and upward carries keep a move-back each, reset to 46 and 47
+       fine codes, bounded by the offset search where it finds two balances
+       a coarse step apart (cases offset_exact, offset_above, offset_guess),
+       and measured at the first carry of each direction by a walk with the
+       drift taken out (cases coarse_step, coarse_step_41_down). In the logic
+       bench the carries move the injected edge by 0.56, -0.39 and 0.73 ps
+       against a limit of 2 ps (case trim_carries; signoff sim of the logic
+       bench at tt, model).
    * - S2
      - Calibration compares an m = 1 sample taken with sel closed against an
        m = 2 sample taken with sel open, and the tapped stage sees a

@@ -51,7 +51,7 @@ their reasons, in `signoff/pending`.
 | tracking bandwidth | at most 2 MHz | 0.98 | 0.91 | 1.12 | model, model |
 | self-test frequency read error | at most 0.2% | 0.013 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
-| logic bench failures | 0 | 3 of 34, not met | | | logic, model |
+| logic bench failures | 0 | 2 of 34, not met | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring, schematic |
 | highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring, schematic |
