@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
-.PHONY: setup build rtl test lock model logic loop-full signoff clean
+.PHONY: setup build rtl test lock model logic loop-full layout signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
 
@@ -49,6 +49,15 @@ logic: build
 # judged cycles, about 70 CPU minutes at tt; the datasheet records its result.
 loop-full: build
 	KHORIS_LOOP_FULL=1 signoff sim signoff/khoris.toml loop --corner $(CORNER) --out $(BUILD)/loop_full
+
+# ---- Layout ------------------------------------------------------------------
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: $(BUILD)/layout/mring.gds
+
+$(BUILD)/layout/mring.gds: layout/mring.py
+	$(PYTHON_EXE) layout/mring.py --out $@
 
 signoff: build
 	signoff run signoff/khoris.toml

@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# mring.py    layout of the multiplexed CML ring
+# -----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.path[:0] = [str(PDK / "libs.tech/klayout/python"),
+                str(PDK / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
+
+import klayout.db as db                                  # noqa: E402
+import sg13g2_pycell_lib                                 # noqa: E402,F401  registers SG13_dev
+
+KIT_CELLS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+OUTPUT    = Path("build/layout/mring.gds")
+
+# ---- Layers ------------------------------------------------------------------
+
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+PSD     = (14, 0)
+NWELL   = (31, 0)
+METAL   = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+PIN     = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
+VIA     = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+
+# ---- Rules -------------------------------------------------------------------
+# Pads are sized for the minimum metal area (0.144 um2 on Metal2 and up), so a
+# via stack can end on any level without a separate area fix.
+
+VIA_SIZE  = 0.19
+CONT_SIZE = 0.16
+PAD       = 0.40                     # square via pad
+SLIM_PAD  = (0.76, 0.20)             # via pad along a 0.24 um npn terminal strip
+WIRE      = 0.30                     # Metal2 and Metal3 signal width
+RAIL      = 0.80                     # supply rails
+
+# ---- Devices -----------------------------------------------------------------
+# npn13G2 frame: terminal strips about the first emitter at the origin; the
+# Nx = 2 device adds its second emitter 1.85 um to the right.
+
+NPN_PITCH    = 1.85
+NPN_BODY     = {1: (-3.35, -3.33, 3.35, 3.78), 2: (-3.35, -3.33, 5.20, 3.78)}
+NPN_BASE_Y   = -1.14
+NPN_COLL_Y   = {1: 1.13, 2: 1.24}
+NPN_EMIT     = (-0.785, 0.77)        # emitter Metal2, bottom and top
+NPN_HALF     = {1: 0.925, 2: 1.85}   # half width of the terminal strips
+
+
+class Canvas:
+    """One cell, drawn in micrometres."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hwire(self, level, x1, x2, y, width=WIRE):
+        self.box(METAL[level], x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, level, x, y1, y2, width=WIRE):
+        self.box(METAL[level], x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, x, y, bottom, top, pads=None):
+        """Stacked vias from Metal bottom to Metal top, with a pad on every
+        level; pads maps a level to its own (width, height)."""
+        pads = pads or {}
+        for level in range(bottom, top):
+            self.box(VIA[level], x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+        for level in range(bottom, top + 1):
+            width, height = pads.get(level, (PAD, PAD))
+            self.box(METAL[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def pin(self, level, name, x1, y1, x2, y2):
+        self.box(METAL[level], x1, y1, x2, y2)
+        self.box(PIN[level], x1, y1, x2, y2)
+        index = self.layout.layer(*PIN[level])
+        self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+    def place(self, child, x, y, mirror=False):
+        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+
+
+class Kit:
+    """Device cells, each drawn once and shared by every instance."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cells = {}
+        self.library = db.Layout()
+        self.library.read(str(KIT_CELLS))
+
+    def _pcell(self, key, name, parameters):
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", parameters)
+        return self.cells[key]
+
+    def npn(self, nx):
+        # The kit's fixed Nx = 1 cell; the generator draws the wider device.
+        if nx == 1:
+            if "npn1" not in self.cells:
+                cell = self.layout.create_cell("npn13G2")
+                cell.copy_tree(self.library.cell("npn13G2"))
+                self.cells["npn1"] = cell
+            return self.cells["npn1"]
+        return self._pcell(f"npn{nx}", "npn13G2", {"Nx": nx})
+
+    def nmos(self, w, l, ng):
+        return self._pcell(("nmos", w, l, ng), "nmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+
+    def pmos(self, w, l, ng):
+        return self._pcell(("pmos", w, l, ng), "pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+
+    def rppd(self, w, l):
+        return self._pcell(("rppd", w, l), "rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+
+    def ptap(self, w, l):
+        return self._pcell(("ptap", w, l), "ptap1", {"w": f"{w}u", "l": f"{l}u"})
+
+    def ntap(self, w, l):
+        return self._pcell(("ntap", w, l), "ntap1", {"w": f"{w}u", "l": f"{l}u"})
+
+
+# ---- Device placement ----------------------------------------------------------
+
+class Npn:
+    """An npn13G2 placed by the centre of its emitter row."""
+
+    def __init__(self, canvas, kit, nx, x, y, mirror=False):
+        offset = (nx - 1) * NPN_PITCH / 2
+        origin = x + offset if mirror else x - offset
+        canvas.place(kit.npn(nx), origin, y, mirror)
+        self.nx, self.x, self.y = nx, x, y
+        self.base_y = y + NPN_BASE_Y
+        self.collector_y = y + NPN_COLL_Y[nx]
+        self.half = NPN_HALF[nx]
+        left, bottom, right, top = NPN_BODY[nx]
+        width = right - left
+        self.left, self.right = x - width / 2, x + width / 2
+        self.bottom, self.top = y + bottom, y + top
+
+
+class Mos:
+    """A multi-finger HV MOS placed by the lower left corner of its Activ, with
+    its gate fingers joined by a poly strap along the top."""
+
+    STRAP = (0.18, 0.62)             # strap above the Activ, bottom and top
+
+    def __init__(self, canvas, cell, x, y, finger_width):
+        canvas.place(cell, x, y)
+        layout = canvas.layout
+        metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL[1]))).merged()
+        poly = db.Region(cell.begin_shapes_rec(layout.layer(*GATPOLY))).merged()
+        self.strips = sorted(x + box.bbox().center().x * layout.dbu for box in metal.each())
+        self.gates = sorted((x + box.bbox().left * layout.dbu, x + box.bbox().right * layout.dbu)
+                            for box in poly.each())
+        self.x, self.y, self.height = x, y, finger_width
+        self.left = x
+        self.right = x + (self.strips[-1] - self.strips[0]) + 2 * (self.strips[0] - x)
+        self.sources = self.strips[0::2]
+        self.drains = self.strips[1::2]
+
+        # gate strap and its contact over the last finger
+        bottom, top = y + finger_width + self.STRAP[0], y + finger_width + self.STRAP[1]
+        canvas.box(GATPOLY, self.gates[0][0], bottom, self.gates[-1][1], top)
+        self.gate_x = (self.gates[-1][0] + self.gates[-1][1]) / 2
+        self.gate_y = (bottom + top) / 2 + 0.04
+        canvas.box(CONT, self.gate_x - CONT_SIZE / 2, self.gate_y - CONT_SIZE / 2,
+                   self.gate_x + CONT_SIZE / 2, self.gate_y + CONT_SIZE / 2)
+        canvas.box(METAL[1], self.gate_x - 0.2, self.gate_y - 0.145, self.gate_x + 0.2, self.gate_y + 0.145)
+
+    def join_sources(self, canvas, y_bottom, y_top):
+        """Source strips carried down in Metal1 to a bar below the device."""
+        for x in self.sources:
+            canvas.box(METAL[1], x - 0.08, y_top, x + 0.08, self.y + 0.5)
+        canvas.box(METAL[1], self.sources[0] - 0.08, y_bottom, self.sources[-1] + 0.08, y_top)
+
+    def join_drains(self, canvas, y):
+        """Drain strips tied by a Metal2 bar across the fingers at height y."""
+        for x in self.drains:
+            canvas.via(x, y, 1, 2, {1: (0.29, 0.40)})
+        canvas.hwire(2, self.drains[0] - 0.2, self.drains[-1] + 0.2, y, 0.40)
+
+
+# ---- Delay stage ---------------------------------------------------------------
+# Mirror image about x = 0: the op half on the left, the on half on the right.
+# Tails sit in one row below the pairs, the loads above them.
+
+PAIR_X       = 4.775                 # npn centres, and the op and on trunks
+SWITCH_Y     = 15.9                  # switching pair
+LATCH_Y      = 24.01                 # regenerative pair
+LOAD_Y       = 29.01                 # bottom of the rppd loads
+TAIL_Y       = 0.0                   # bottom of the tail Activ
+FINGER       = 10.0                  # every tail finger
+TAIL_NBIAS_X = -4.29                 # M1, switching tail
+TAIL_VTUNE_X = -8.85                 # M2, latch tail
+TAIL_VINJ_X  = 5.80                  # M3, latch current return
+DRAIN_E_Y    = 8.5                   # Metal2 drain bars
+DRAIN_F_Y    = 7.5
+SOURCE_BAR   = (-0.9, -0.5)
+PTAP_Y       = -2.0
+VSS_Y        = -1.5
+VTUNE_LANE   = 11.2
+VINJ_LANE    = 11.2
+NBIAS_LANE   = 11.8
+E_DROP_X     = 1.5                   # the two e risers, either side of f
+CROSS_A_Y    = -2.0                  # latch base wires, below the latch row
+CROSS_B_Y    = -2.6
+LATCH_BASE_X = 4.2                   # latch base vias, clear of the trunks
+NTAP_X       = 12.6
+VCC_RISER_X  = 13.1
+LEFT_EDGE    = -9.6
+RIGHT_EDGE   = 14.2
+BOTTOM_EDGE  = -2.6
+SLIM         = {1: SLIM_PAD, 2: SLIM_PAD}
+THICK_OX     = (44, 0)
+
+
+def draw_stage(layout, kit):
+    canvas = Canvas(layout, "mring_stage")
+
+    # switching and regenerative pairs
+    q2 = Npn(canvas, kit, 2, -PAIR_X, SWITCH_Y, mirror=True)
+    q1 = Npn(canvas, kit, 2, PAIR_X, SWITCH_Y)
+    q4 = Npn(canvas, kit, 1, -PAIR_X, LATCH_Y, mirror=True)
+    q3 = Npn(canvas, kit, 1, PAIR_X, LATCH_Y)
+
+    # loads
+    r1_x, r2_x = -PAIR_X - 1.0, PAIR_X + 1.0
+    canvas.place(kit.rppd(2, 4.44), r1_x, LOAD_Y)
+    canvas.place(kit.rppd(2, 4.44), r2_x, LOAD_Y, mirror=True)
+    load_bottom, load_top = LOAD_Y - 0.28, LOAD_Y + 4.72
+
+    # tails
+    m1 = Mos(canvas, kit.nmos(60, 1, 6), TAIL_NBIAS_X, TAIL_Y, FINGER)
+    m2 = Mos(canvas, kit.nmos(20, 1, 2), TAIL_VTUNE_X, TAIL_Y, FINGER)
+    m3 = Mos(canvas, kit.pmos(40, 1, 4), TAIL_VINJ_X, TAIL_Y, FINGER)
+    # One thick-oxide region over the row: the gaps between the devices' own
+    # regions are under the 0.86 um TGO.e space.
+    canvas.box(THICK_OX, m2.left - 0.27, TAIL_Y - 0.62, m3.right + 0.62, TAIL_Y + FINGER + 0.62)
+
+    # well and taps
+    canvas.place(kit.ntap(1, 1), NTAP_X, TAIL_Y + FINGER / 2 - 0.5)
+    canvas.box(NWELL, m3.left - 0.62, TAIL_Y - 0.62, NTAP_X + 1.24, TAIL_Y + FINGER + 0.62)
+    tap_width = round(m1.right - m2.left, 2)
+    canvas.place(kit.ptap(tap_width, 1), m2.left, PTAP_Y)
+
+    # sources
+    m1.join_sources(canvas, *SOURCE_BAR)
+    m2.join_sources(canvas, *SOURCE_BAR)
+    canvas.box(METAL[1], m2.sources[-1], SOURCE_BAR[0], m1.sources[0], SOURCE_BAR[1])
+    canvas.box(METAL[1], m2.left + 0.08, PTAP_Y + 0.9, m1.right - 0.08, SOURCE_BAR[0] + 0.01)
+    m3.join_sources(canvas, *SOURCE_BAR)
+    canvas.box(METAL[1], m3.sources[-1], SOURCE_BAR[0], VCC_RISER_X + 0.2, SOURCE_BAR[1])
+    canvas.box(METAL[1], VCC_RISER_X - 0.2, SOURCE_BAR[0], VCC_RISER_X + 0.2, TAIL_Y + FINGER / 2)
+
+    # drains
+    m1.join_drains(canvas, DRAIN_E_Y)
+    m3.join_drains(canvas, DRAIN_E_Y)
+    canvas.hwire(2, m1.drains[-1], m3.drains[0], DRAIN_E_Y, 0.40)
+    m2.join_drains(canvas, DRAIN_F_Y)
+    canvas.hwire(2, m2.drains[0], 0.0, DRAIN_F_Y, 0.40)
+
+    # emitters
+    canvas.box(METAL[2], q2.x - q2.half, SWITCH_Y - 0.5, q1.x + q1.half, SWITCH_Y + 0.5)
+    canvas.box(METAL[2], q4.x - q4.half, LATCH_Y - 0.5, q3.x + q3.half, LATCH_Y + 0.5)
+    for x in (-E_DROP_X, E_DROP_X):
+        canvas.via(x, SWITCH_Y, 2, 3)
+        canvas.via(x, DRAIN_E_Y, 2, 3)
+        canvas.vwire(3, x, DRAIN_E_Y, SWITCH_Y)
+    canvas.via(0.0, LATCH_Y, 2, 3)
+    canvas.via(0.0, DRAIN_F_Y, 2, 3)
+    canvas.vwire(3, 0.0, DRAIN_F_Y, LATCH_Y)
+
+    # output trunks: load, latch collector, switching collector
+    for sign, switch, latch in ((-1, q2, q4), (1, q1, q3)):
+        x = sign * PAIR_X
+        canvas.via(x, switch.collector_y, 1, 3)
+        canvas.via(x, latch.collector_y, 1, 3, SLIM)
+        canvas.via(x, load_bottom, 1, 3)
+        canvas.vwire(3, x, switch.collector_y, load_bottom)
+        canvas.via(x, load_top, 1, 2)
+
+    # latch cross-coupling
+    # Wire A lies 0.6 um above wire B, so A's riser runs on 0.6 um past its
+    # crossing: both output nets then carry the same length of wire.
+    a_start, b_start = q4.x + (PAIR_X - LATCH_BASE_X), q3.x - (PAIR_X - LATCH_BASE_X)
+    a_y, b_y = LATCH_Y + CROSS_A_Y, LATCH_Y + CROSS_B_Y
+    canvas.via(a_start, q4.base_y, 1, 3, SLIM)
+    canvas.vwire(3, a_start, b_y, q4.base_y)
+    canvas.via(a_start, a_y, 2, 3)
+    canvas.hwire(2, a_start, PAIR_X, a_y)
+    canvas.via(PAIR_X, a_y, 2, 3)
+    canvas.via(b_start, q3.base_y, 1, 3, SLIM)
+    canvas.vwire(3, b_start, b_y, q3.base_y)
+    canvas.via(b_start, b_y, 2, 3)
+    canvas.hwire(2, b_start, -PAIR_X, b_y)
+    canvas.via(-PAIR_X, b_y, 2, 3)
+
+    # inputs, straight down to the bottom edge
+    for name, device in (("in", q2), ("ip", q1)):
+        canvas.via(device.x, device.base_y, 1, 3, SLIM)
+        canvas.vwire(3, device.x, BOTTOM_EDGE, device.base_y)
+        canvas.pin(3, name, device.x - WIRE / 2, BOTTOM_EDGE, device.x + WIRE / 2, BOTTOM_EDGE + 0.6)
+
+    # gates
+    canvas.via(m2.gate_x, m2.gate_y, 1, 2)
+    canvas.vwire(2, m2.gate_x, m2.gate_y, VTUNE_LANE)
+    canvas.hwire(2, LEFT_EDGE, m2.gate_x + WIRE / 2, VTUNE_LANE)
+    canvas.pin(2, "vtune", LEFT_EDGE, VTUNE_LANE - WIRE / 2, LEFT_EDGE + 0.6, VTUNE_LANE + WIRE / 2)
+    canvas.via(m1.gate_x, m1.gate_y, 1, 2)
+    canvas.vwire(2, m1.gate_x, m1.gate_y, NBIAS_LANE)
+    canvas.hwire(2, m1.gate_x - WIRE / 2, RIGHT_EDGE, NBIAS_LANE)
+    canvas.pin(2, "nbias", RIGHT_EDGE - 0.6, NBIAS_LANE - WIRE / 2, RIGHT_EDGE, NBIAS_LANE + WIRE / 2)
+    canvas.via(m3.gate_x, m3.gate_y, 1, 2)
+    canvas.vwire(2, m3.gate_x, m3.gate_y, VINJ_LANE)
+    canvas.hwire(2, m3.gate_x - WIRE / 2, RIGHT_EDGE, VINJ_LANE)
+    canvas.pin(2, "vinj", RIGHT_EDGE - 0.6, VINJ_LANE - WIRE / 2, RIGHT_EDGE, VINJ_LANE + WIRE / 2)
+
+    # supplies
+    canvas.hwire(2, LEFT_EDGE, RIGHT_EDGE, load_top, RAIL)
+    canvas.via(VCC_RISER_X, SOURCE_BAR[0] + 0.2, 1, 3)
+    canvas.vwire(3, VCC_RISER_X, SOURCE_BAR[0], load_top)
+    canvas.via(VCC_RISER_X, load_top, 2, 3)
+    canvas.pin(2, "vcc", LEFT_EDGE, load_top - RAIL / 2, LEFT_EDGE + 0.6, load_top + RAIL / 2)
+    canvas.hwire(2, m2.left, m1.right, VSS_Y, RAIL)
+    for index in range(int((m1.right - m2.left) // 2)):
+        canvas.via(m2.left + 1.0 + 2.0 * index, VSS_Y, 1, 2)
+    canvas.pin(2, "vss", m2.left, VSS_Y - RAIL / 2, m2.left + 0.6, VSS_Y + RAIL / 2)
+
+    # outputs, on the trunks above the latch row
+    pin_y = LATCH_Y + 4.0
+    canvas.pin(3, "op", -PAIR_X - WIRE / 2, pin_y, -PAIR_X + WIRE / 2, pin_y + 0.6)
+    canvas.pin(3, "on", PAIR_X - WIRE / 2, pin_y, PAIR_X + WIRE / 2, pin_y + 0.6)
+    return canvas.cell
+
+
+# ---- Main ----------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=OUTPUT)
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    draw_stage(layout, kit)
+
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.out))
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
