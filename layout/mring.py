@@ -344,6 +344,199 @@ def draw_stage(layout, kit):
     return canvas.cell
 
 
+# ---- Injection multiplexer -----------------------------------------------------
+# Six rows of mirrored npn pairs over one row of tails. The p side of every
+# pair is on the left. Nets shared by the two halves run as Metal3 buses in
+# the channel between them; each left device reaches a bus at x < 0 and each
+# right device one at x > 0, so no two Metal2 stubs of a row meet.
+
+MUX_X        = 6.0                   # npn centres
+MUX_ROW      = 8.11                  # row pitch
+MUX_ROWS     = {"follow": 15.4}      # bottom row, the sel followers
+MUX_LOAD_GAP = 5.0
+BASE_STUB    = 0.20                  # Metal2 stubs along the npn terminal strips
+COLL_STUB    = {1: 0.20, 2: 0.30}
+DUMMY_X      = 1.6                   # dp and dn risers, outside the op and on trunks
+DUMMY_LOAD_X = 2.9                   # dummy loads beside the ring loads
+INPUT_X      = 4.9                   # ip and in columns
+REF_X        = 5.6                   # rp and rn columns
+VCC_X        = 6.3                   # vcc riser, right side
+BUS_X        = {"spl": -2.4, "e2": -1.6, "e3": -0.8, "t": 0.0,
+                "t2": 0.8, "e1": 1.6, "snl": 2.4}
+MUX_TAIL_X   = {"spl": -12.18, "t": -9.0, "t2": 0.42, "snl": 10.5}
+MUX_LANE     = 11.2
+
+
+def mux_rows():
+    names = ("follow", "dummy_steer", "steer", "dummy", "input", "ref")
+    return {name: MUX_ROWS["follow"] + index * MUX_ROW for index, name in enumerate(names)}
+
+
+def stub(canvas, device, terminal, x_to, nx=None):
+    """Metal2 from an npn terminal strip across to x_to, with the strip's via."""
+    if terminal == "base":
+        y, width = device.base_y, BASE_STUB
+        canvas.via(device.x, y, 1, 2, SLIM)
+    elif terminal == "collector":
+        y, width = device.collector_y, COLL_STUB[device.nx]
+        canvas.via(device.x, y, 1, 2, SLIM if device.nx == 1 else {})
+    else:
+        y, width = device.y, 1.0
+    canvas.hwire(2, min(device.x, x_to) - 0.1, max(device.x, x_to) + 0.1, y, width)
+    return y
+
+
+def riser(canvas, x, y_from, y_to):
+    """A Metal3 bus from one Metal2 landing to another."""
+    canvas.via(x, y_from, 2, 3)
+    canvas.via(x, y_to, 2, 3)
+    canvas.vwire(3, x, min(y_from, y_to), max(y_from, y_to))
+
+
+def draw_mux(layout, kit):
+    canvas = Canvas(layout, "mring_mux")
+    rows = mux_rows()
+
+    # pairs, left then right
+    pairs = {
+        "ref":         (Npn(canvas, kit, 2, -MUX_X, rows["ref"], True),         # Q3
+                        Npn(canvas, kit, 2, MUX_X, rows["ref"])),               # Q4
+        "input":       (Npn(canvas, kit, 2, -MUX_X, rows["input"], True),       # Q1
+                        Npn(canvas, kit, 2, MUX_X, rows["input"])),             # Q2
+        "dummy":       (Npn(canvas, kit, 2, -MUX_X, rows["dummy"], True),       # Q9
+                        Npn(canvas, kit, 2, MUX_X, rows["dummy"])),             # Q10
+        "steer":       (Npn(canvas, kit, 2, -MUX_X, rows["steer"], True),       # Q6
+                        Npn(canvas, kit, 2, MUX_X, rows["steer"])),             # Q5
+        "dummy_steer": (Npn(canvas, kit, 2, -MUX_X, rows["dummy_steer"], True), # Q11
+                        Npn(canvas, kit, 2, MUX_X, rows["dummy_steer"])),       # Q12
+        "follow":      (Npn(canvas, kit, 1, -MUX_X, rows["follow"], True),      # Q7
+                        Npn(canvas, kit, 1, MUX_X, rows["follow"])),            # Q8
+    }
+
+    # loads: ring pair inside, dummy pair outside
+    load_y = rows["ref"] + MUX_LOAD_GAP
+    load_bottom, load_top = load_y - 0.28, load_y + 4.72
+    for sign in (-1, 1):
+        canvas.place(kit.rppd(2, 4.44), sign * (MUX_X + 1.0), load_y, sign > 0)
+        canvas.place(kit.rppd(2, 4.44), sign * (MUX_X + DUMMY_LOAD_X + 1.0), load_y, sign > 0)
+
+    # tails
+    tails = {name: Mos(canvas, cell, MUX_TAIL_X[name], TAIL_Y, height)
+             for name, cell, height in (("spl", kit.nmos(8, 1, 1), 8.0), ("t", kit.nmos(60, 1, 6), FINGER),
+                                        ("t2", kit.nmos(60, 1, 6), FINGER), ("snl", kit.nmos(8, 1, 1), 8.0))}
+    left, right = tails["spl"].left, tails["snl"].right
+    canvas.box(THICK_OX, left - 0.27, TAIL_Y - 0.52, right + 0.27, TAIL_Y + FINGER + 0.52)
+    canvas.place(kit.ptap(round(right - left, 2), 1), left, PTAP_Y)
+    for tail in tails.values():
+        tail.join_sources(canvas, *SOURCE_BAR)
+    canvas.box(METAL[1], left + 0.07, SOURCE_BAR[0], right - 0.07, SOURCE_BAR[1])
+    canvas.box(METAL[1], left + 0.08, PTAP_Y + 0.9, right - 0.08, SOURCE_BAR[0] + 0.01)
+    tails["t"].join_drains(canvas, DRAIN_E_Y)
+    canvas.hwire(2, tails["t"].drains[0], BUS_X["t"] + 0.2, DRAIN_E_Y, 0.40)
+    tails["t2"].join_drains(canvas, DRAIN_E_Y)
+    canvas.hwire(2, BUS_X["t2"] - 0.2, tails["t2"].drains[-1], DRAIN_E_Y, 0.40)
+    tails["spl"].join_drains(canvas, DRAIN_F_Y)
+    canvas.hwire(2, tails["spl"].drains[0], BUS_X["spl"] + 0.2, DRAIN_F_Y, 0.40)
+    tails["snl"].join_drains(canvas, DRAIN_F_Y)
+    canvas.hwire(2, BUS_X["snl"] - 0.2, tails["snl"].drains[0], DRAIN_F_Y, 0.40)
+    for tail in tails.values():
+        canvas.via(tail.gate_x, tail.gate_y, 1, 2)
+        canvas.vwire(2, tail.gate_x, tail.gate_y, MUX_LANE)
+    edge_left, edge_right = left - 0.6, MUX_X + VCC_X + 0.6
+    canvas.hwire(2, edge_left, edge_right, MUX_LANE)
+    canvas.pin(2, "nbias", edge_left, MUX_LANE - WIRE / 2, edge_left + 0.6, MUX_LANE + WIRE / 2)
+
+    # ring, reference and dummy pairs
+    for name, bus in (("ref", "e2"), ("input", "e1"), ("dummy", "e3")):
+        q_left, q_right = pairs[name]
+        canvas.box(METAL[2], q_left.x - q_left.half, q_left.y - 0.5, q_right.x + q_right.half, q_left.y + 0.5)
+    q3, q4 = pairs["ref"]
+    q1, q2 = pairs["input"]
+    q9, q10 = pairs["dummy"]
+    q6, q5 = pairs["steer"]
+    q11, q12 = pairs["dummy_steer"]
+    q7, q8 = pairs["follow"]
+
+    # emitter buses down to the steering collectors
+    riser(canvas, BUS_X["e2"], q3.y, stub(canvas, q6, "collector", BUS_X["e2"]))
+    riser(canvas, BUS_X["e1"], q1.y, stub(canvas, q5, "collector", BUS_X["e1"]))
+    riser(canvas, BUS_X["e3"], q9.y, stub(canvas, q11, "collector", BUS_X["e3"]))
+
+    # steering tails
+    for pair, bus in ((pairs["steer"], "t"), (pairs["dummy_steer"], "t2")):
+        q_left, q_right = pair
+        canvas.box(METAL[2], q_left.x - q_left.half, q_left.y - 0.5, q_right.x + q_right.half, q_left.y + 0.5)
+        riser(canvas, BUS_X[bus], q_left.y, DRAIN_E_Y)
+
+    # sel levels: follower emitters, steering bases, follower tails
+    for net, devices, follower in (("spl", (q6, q11), q7), ("snl", (q5, q12), q8)):
+        x = BUS_X[net]
+        top = max(stub(canvas, device, "base", x) for device in devices)
+        for device in devices:
+            canvas.via(x, device.base_y, 2, 3)
+        stub(canvas, follower, "emitter", x)
+        canvas.via(x, follower.y, 2, 3)
+        canvas.via(x, DRAIN_F_Y, 2, 3)
+        canvas.vwire(3, x, DRAIN_F_Y, top)
+
+    # vcc: loads, dummy steering collector, follower collectors
+    canvas.hwire(2, edge_left, edge_right, load_top, RAIL)
+    for sign in (-1, 1):
+        canvas.via(sign * MUX_X, load_top, 1, 2)
+        canvas.via(sign * (MUX_X + DUMMY_LOAD_X), load_top, 1, 2)
+    vcc_x = MUX_X + VCC_X
+    low = stub(canvas, q7, "collector", vcc_x)
+    stub(canvas, q8, "collector", vcc_x)
+    stub(canvas, q12, "collector", vcc_x)
+    canvas.via(vcc_x, low, 2, 3)
+    canvas.via(vcc_x, q12.collector_y, 2, 3)
+    canvas.via(vcc_x, load_top, 2, 3)
+    canvas.vwire(3, vcc_x, low, load_top)
+    canvas.pin(2, "vcc", edge_left, load_top - RAIL / 2, edge_left + 0.6, load_top + RAIL / 2)
+
+    # output trunks and dummy collectors
+    for sign, name, dummy_name in ((-1, "op", "dp"), (1, "on", "dn")):
+        x = sign * MUX_X
+        ref, ring, dummy = (q3, q1, q9) if sign < 0 else (q4, q2, q10)
+        for device in (ref, ring):
+            canvas.via(x, device.collector_y, 1, 3)
+        canvas.via(x, load_bottom, 1, 3)
+        canvas.vwire(3, x, ring.collector_y, load_bottom)
+        canvas.pin(3, name, x - WIRE / 2, load_bottom - 1.4, x + WIRE / 2, load_bottom - 0.8)
+        x_dummy = sign * (MUX_X + DUMMY_X)
+        x_load = sign * (MUX_X + DUMMY_LOAD_X - 0.7)
+        canvas.via(x_dummy, dummy.collector_y, 1, 3)
+        canvas.via(x_dummy, load_bottom, 2, 3)
+        canvas.vwire(3, x_dummy, dummy.collector_y, load_bottom)
+        canvas.hwire(2, min(x_dummy, x_load) - 0.2, max(x_dummy, x_load) + 0.2, load_bottom, PAD)
+        canvas.via(x_load, load_bottom, 1, 2)
+
+    # inputs: ring inputs to both pairs on them, reference, sel
+    for sign, ring_name, ref_name, sel_name in ((-1, "ip", "rp", "selp"), (1, "in", "rn", "seln")):
+        ring, dummy, ref, follower = (q1, q9, q3, q7) if sign < 0 else (q2, q10, q4, q8)
+        x = sign * (MUX_X + INPUT_X)
+        for device in (ring, dummy):
+            stub(canvas, device, "base", x)
+            canvas.via(x, device.base_y, 2, 3)
+        canvas.vwire(3, x, dummy.base_y, ring.base_y)
+        canvas.pin(3, ring_name, x - WIRE / 2, dummy.base_y + 1.0, x + WIRE / 2, dummy.base_y + 1.6)
+        x = sign * (MUX_X + REF_X)
+        stub(canvas, ref, "base", x)
+        canvas.via(x, ref.base_y, 2, 3)
+        canvas.pin(3, ref_name, x - WIRE / 2, ref.base_y - 0.8, x + WIRE / 2, ref.base_y + 0.2)
+        x = sign * (MUX_X + INPUT_X)
+        stub(canvas, follower, "base", x)
+        canvas.via(x, follower.base_y, 2, 3)
+        canvas.pin(3, sel_name, x - WIRE / 2, follower.base_y - 0.8, x + WIRE / 2, follower.base_y + 0.2)
+
+    # vss
+    canvas.hwire(2, left, right, VSS_Y, RAIL)
+    for index in range(int((right - left) // 2)):
+        canvas.via(left + 1.0 + 2.0 * index, VSS_Y, 1, 2)
+    canvas.pin(2, "vss", left, VSS_Y - RAIL / 2, left + 0.6, VSS_Y + RAIL / 2)
+    return canvas.cell
+
+
 # ---- Main ----------------------------------------------------------------------
 
 def main():
@@ -355,6 +548,7 @@ def main():
     layout.dbu = 0.001
     kit = Kit(layout)
     draw_stage(layout, kit)
+    draw_mux(layout, kit)
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.out))
