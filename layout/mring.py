@@ -210,17 +210,19 @@ SOURCE_BAR   = (-0.9, -0.5)
 PTAP_Y       = -2.0
 VSS_Y        = -1.5
 VTUNE_LANE   = 11.2
-VINJ_LANE    = 11.2
-NBIAS_LANE   = 11.8
+VINJ_LANE    = 11.8
+NBIAS_LANE   = 12.4
 E_DROP_X     = 1.5                   # the two e risers, either side of f
 CROSS_A_Y    = -2.0                  # latch base wires, below the latch row
 CROSS_B_Y    = -2.6
 LATCH_BASE_X = 4.2                   # latch base vias, clear of the trunks
 NTAP_X       = 12.6
 VCC_RISER_X  = 13.1
+VCC_RISER_Y  = 2.0
 LEFT_EDGE    = -9.6
 RIGHT_EDGE   = 14.2
 BOTTOM_EDGE  = -2.6
+STAGE_TOP    = 34.6
 SLIM         = {1: SLIM_PAD, 2: SLIM_PAD}
 THICK_OX     = (44, 0)
 
@@ -287,7 +289,7 @@ def draw_stage(layout, kit):
         canvas.via(x, switch.collector_y, 1, 3)
         canvas.via(x, latch.collector_y, 1, 3, SLIM)
         canvas.via(x, load_bottom, 1, 3)
-        canvas.vwire(3, x, switch.collector_y, load_bottom)
+        canvas.vwire(3, x, switch.collector_y, STAGE_TOP)
         canvas.via(x, load_top, 1, 2)
 
     # latch cross-coupling
@@ -312,35 +314,30 @@ def draw_stage(layout, kit):
         canvas.vwire(3, device.x, BOTTOM_EDGE, device.base_y)
         canvas.pin(3, name, device.x - WIRE / 2, BOTTOM_EDGE, device.x + WIRE / 2, BOTTOM_EDGE + 0.6)
 
-    # gates
-    canvas.via(m2.gate_x, m2.gate_y, 1, 2)
-    canvas.vwire(2, m2.gate_x, m2.gate_y, VTUNE_LANE)
-    canvas.hwire(2, LEFT_EDGE, m2.gate_x + WIRE / 2, VTUNE_LANE)
-    canvas.pin(2, "vtune", LEFT_EDGE, VTUNE_LANE - WIRE / 2, LEFT_EDGE + 0.6, VTUNE_LANE + WIRE / 2)
-    canvas.via(m1.gate_x, m1.gate_y, 1, 2)
-    canvas.vwire(2, m1.gate_x, m1.gate_y, NBIAS_LANE)
-    canvas.hwire(2, m1.gate_x - WIRE / 2, RIGHT_EDGE, NBIAS_LANE)
-    canvas.pin(2, "nbias", RIGHT_EDGE - 0.6, NBIAS_LANE - WIRE / 2, RIGHT_EDGE, NBIAS_LANE + WIRE / 2)
-    canvas.via(m3.gate_x, m3.gate_y, 1, 2)
-    canvas.vwire(2, m3.gate_x, m3.gate_y, VINJ_LANE)
-    canvas.hwire(2, m3.gate_x - WIRE / 2, RIGHT_EDGE, VINJ_LANE)
-    canvas.pin(2, "vinj", RIGHT_EDGE - 0.6, VINJ_LANE - WIRE / 2, RIGHT_EDGE, VINJ_LANE + WIRE / 2)
+    # gates: Metal3 risers to lanes across the whole cell, so that a
+    # mirrored stage reaches the same buses
+    for device, lane, name in ((m2, VTUNE_LANE, "vtune"), (m3, VINJ_LANE, "vinj"), (m1, NBIAS_LANE, "nbias")):
+        canvas.via(device.gate_x, device.gate_y, 1, 3)
+        canvas.via(device.gate_x, lane, 2, 3)
+        canvas.vwire(3, device.gate_x, device.gate_y, lane)
+        canvas.hwire(2, LEFT_EDGE, RIGHT_EDGE, lane)
+        canvas.pin(2, name, LEFT_EDGE, lane - WIRE / 2, LEFT_EDGE + 0.6, lane + WIRE / 2)
 
     # supplies
     canvas.hwire(2, LEFT_EDGE, RIGHT_EDGE, load_top, RAIL)
-    canvas.via(VCC_RISER_X, SOURCE_BAR[0] + 0.2, 1, 3)
-    canvas.vwire(3, VCC_RISER_X, SOURCE_BAR[0], load_top)
+    canvas.via(VCC_RISER_X, VCC_RISER_Y, 1, 3)
+    canvas.vwire(3, VCC_RISER_X, VCC_RISER_Y, load_top)
     canvas.via(VCC_RISER_X, load_top, 2, 3)
     canvas.pin(2, "vcc", LEFT_EDGE, load_top - RAIL / 2, LEFT_EDGE + 0.6, load_top + RAIL / 2)
-    canvas.hwire(2, m2.left, m1.right, VSS_Y, RAIL)
+    canvas.hwire(2, LEFT_EDGE, RIGHT_EDGE, VSS_Y, RAIL)
     for index in range(int((m1.right - m2.left) // 2)):
         canvas.via(m2.left + 1.0 + 2.0 * index, VSS_Y, 1, 2)
-    canvas.pin(2, "vss", m2.left, VSS_Y - RAIL / 2, m2.left + 0.6, VSS_Y + RAIL / 2)
+    canvas.pin(2, "vss", LEFT_EDGE, VSS_Y - RAIL / 2, LEFT_EDGE + 0.6, VSS_Y + RAIL / 2)
 
-    # outputs, on the trunks above the latch row
-    pin_y = LATCH_Y + 4.0
-    canvas.pin(3, "op", -PAIR_X - WIRE / 2, pin_y, -PAIR_X + WIRE / 2, pin_y + 0.6)
-    canvas.pin(3, "on", PAIR_X - WIRE / 2, pin_y, PAIR_X + WIRE / 2, pin_y + 0.6)
+    # outputs, where the trunks leave the top edge
+    for sign, name in ((-1, "op"), (1, "on")):
+        x = sign * PAIR_X
+        canvas.pin(3, name, x - WIRE / 2, STAGE_TOP - 0.6, x + WIRE / 2, STAGE_TOP)
     return canvas.cell
 
 
@@ -416,6 +413,7 @@ def draw_mux(layout, kit):
     # loads: ring pair inside, dummy pair outside
     load_y = rows["ref"] + MUX_LOAD_GAP
     load_bottom, load_top = load_y - 0.28, load_y + 4.72
+    mux_top = load_top + RAIL / 2 + 0.5
     for sign in (-1, 1):
         canvas.place(kit.rppd(2, 4.44), sign * (MUX_X + 1.0), load_y, sign > 0)
         canvas.place(kit.rppd(2, 4.44), sign * (MUX_X + DUMMY_LOAD_X + 1.0), load_y, sign > 0)
@@ -501,8 +499,8 @@ def draw_mux(layout, kit):
         for device in (ref, ring):
             canvas.via(x, device.collector_y, 1, 3)
         canvas.via(x, load_bottom, 1, 3)
-        canvas.vwire(3, x, ring.collector_y, load_bottom)
-        canvas.pin(3, name, x - WIRE / 2, load_bottom - 1.4, x + WIRE / 2, load_bottom - 0.8)
+        canvas.vwire(3, x, ring.collector_y, mux_top)
+        canvas.pin(3, name, x - WIRE / 2, mux_top - 0.6, x + WIRE / 2, mux_top)
         x_dummy = sign * (MUX_X + DUMMY_X)
         x_load = sign * (MUX_X + DUMMY_LOAD_X - 0.7)
         canvas.via(x_dummy, dummy.collector_y, 1, 3)
