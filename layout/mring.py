@@ -155,7 +155,7 @@ class Mos:
 
     STRAP = (0.18, 0.62)             # strap above the Activ, bottom and top
 
-    def __init__(self, canvas, cell, x, y, finger_width):
+    def __init__(self, canvas, cell, x, y, finger_width, strap=True):
         canvas.place(cell, x, y)
         layout = canvas.layout
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL[1]))).merged()
@@ -169,6 +169,9 @@ class Mos:
         self.sources = self.strips[0::2]
         self.drains = self.strips[1::2]
 
+        if not strap:
+            return
+
         # gate strap and its contact over the last finger
         bottom, top = y + finger_width + self.STRAP[0], y + finger_width + self.STRAP[1]
         canvas.box(GATPOLY, self.gates[0][0], bottom, self.gates[-1][1], top)
@@ -179,9 +182,10 @@ class Mos:
         canvas.box(METAL[1], self.gate_x - 0.2, self.gate_y - 0.145, self.gate_x + 0.2, self.gate_y + 0.145)
 
     def join_sources(self, canvas, y_bottom, y_top):
-        """Source strips carried down in Metal1 to a bar below the device."""
+        """Source strips carried in Metal1 to a bar below or above the device."""
+        middle = self.y + self.height / 2
         for x in self.sources:
-            canvas.box(METAL[1], x - 0.08, y_top, x + 0.08, self.y + 0.5)
+            canvas.box(METAL[1], x - 0.08, min(y_top, middle), x + 0.08, max(y_bottom, middle))
         canvas.box(METAL[1], self.sources[0] - 0.08, y_bottom, self.sources[-1] + 0.08, y_top)
 
     def join_drains(self, canvas, y):
@@ -535,6 +539,145 @@ def draw_mux(layout, kit):
     return canvas.cell
 
 
+# ---- Latch current return -------------------------------------------------------
+# MG copies one latch tail from vtune and MGP mirrors it into vinj, in the
+# same row arrangement as the stage tails.
+
+VINJ_MG_X    = 0.0
+VINJ_MGP_X   = 4.5
+VINJ_NTAP_X  = 11.3
+VINJ_RISER_X = 3.7
+VINJ_VCC_Y   = 13.0
+VINJ_EDGES   = (-1.0, 13.0)
+
+
+def draw_vinj(layout, kit):
+    canvas = Canvas(layout, "mring_vinj")
+    left_edge, right_edge = VINJ_EDGES
+    mg = Mos(canvas, kit.nmos(20, 1, 2), VINJ_MG_X, TAIL_Y, FINGER)
+    mgp = Mos(canvas, kit.pmos(40, 1, 4), VINJ_MGP_X, TAIL_Y, FINGER)
+    canvas.box(THICK_OX, mg.left - 0.27, TAIL_Y - 0.62, mgp.right + 0.62, TAIL_Y + FINGER + 0.62)
+
+    # well and taps
+    canvas.place(kit.ntap(1, 1), VINJ_NTAP_X, TAIL_Y + FINGER / 2 - 0.5)
+    canvas.box(NWELL, mgp.left - 0.62, TAIL_Y - 0.62, VINJ_NTAP_X + 1.24, TAIL_Y + FINGER + 0.62)
+    canvas.place(kit.ptap(round(mg.right - mg.left, 2), 1), mg.left, PTAP_Y)
+
+    # sources
+    mg.join_sources(canvas, *SOURCE_BAR)
+    canvas.box(METAL[1], mg.left + 0.08, PTAP_Y + 0.9, mg.right - 0.08, SOURCE_BAR[0] + 0.01)
+    mgp.join_sources(canvas, *SOURCE_BAR)
+    tap_x = VINJ_NTAP_X + 0.5
+    canvas.box(METAL[1], mgp.sources[-1], SOURCE_BAR[0], tap_x + 0.2, SOURCE_BAR[1])
+    canvas.box(METAL[1], tap_x - 0.2, SOURCE_BAR[0], tap_x + 0.2, TAIL_Y + FINGER / 2)
+
+    # vinj: both drains and the MGP gate
+    mg.join_drains(canvas, DRAIN_E_Y)
+    mgp.join_drains(canvas, DRAIN_E_Y)
+    canvas.hwire(2, mg.drains[0], mgp.gate_x + 0.2, DRAIN_E_Y, 0.40)
+    canvas.via(mgp.gate_x, mgp.gate_y, 1, 2)
+    canvas.vwire(2, mgp.gate_x, DRAIN_E_Y, mgp.gate_y)
+    canvas.via(VINJ_RISER_X, DRAIN_E_Y, 2, 3)
+    canvas.via(VINJ_RISER_X, VINJ_LANE, 2, 3)
+    canvas.vwire(3, VINJ_RISER_X, DRAIN_E_Y, VINJ_LANE)
+    canvas.hwire(2, left_edge, VINJ_RISER_X + 0.2, VINJ_LANE)
+    canvas.pin(2, "vinj", left_edge, VINJ_LANE - WIRE / 2, left_edge + 0.6, VINJ_LANE + WIRE / 2)
+
+    # vtune
+    canvas.via(mg.gate_x, mg.gate_y, 1, 2)
+    canvas.vwire(2, mg.gate_x, mg.gate_y, VTUNE_LANE)
+    canvas.hwire(2, left_edge, mg.gate_x + WIRE / 2, VTUNE_LANE)
+    canvas.pin(2, "vtune", left_edge, VTUNE_LANE - WIRE / 2, left_edge + 0.6, VTUNE_LANE + WIRE / 2)
+
+    # supplies
+    canvas.via(tap_x, VCC_RISER_Y, 1, 3)
+    canvas.via(tap_x, VINJ_VCC_Y, 2, 3)
+    canvas.vwire(3, tap_x, VCC_RISER_Y, VINJ_VCC_Y)
+    canvas.hwire(2, left_edge, right_edge, VINJ_VCC_Y, RAIL)
+    canvas.pin(2, "vcc", right_edge - 0.6, VINJ_VCC_Y - RAIL / 2, right_edge, VINJ_VCC_Y + RAIL / 2)
+    canvas.hwire(2, left_edge, mg.right, VSS_Y, RAIL)
+    canvas.via(mg.left + 0.8, VSS_Y, 1, 2)
+    canvas.via(mg.right - 0.8, VSS_Y, 1, 2)
+    canvas.pin(2, "vss", left_edge, VSS_Y - RAIL / 2, left_edge + 0.6, VSS_Y + RAIL / 2)
+    return canvas.cell
+
+
+# ---- Band code inverters --------------------------------------------------------
+# Four inverters in a row, each pmos above its nmos on one poly gate. The
+# outputs leave to the left on their own Metal2 tracks.
+
+BAND_PITCH   = 2.6
+BAND_PMOS_Y  = 2.6
+BAND_GATE_Y  = 1.8                   # input contact, between the two devices
+BAND_ARM_X   = -0.5                  # left end of the input arm
+BAND_INPUT_X = -0.3
+BAND_OUT_Y   = (2.8, 3.4, 4.0, 4.6)  # s0 to s3 tracks
+BAND_VCC_BAR = (5.1, 5.5)
+BAND_NTAP_Y  = 5.8
+BAND_NTAP_X  = 3.5
+BAND_VCC_Y   = 6.3
+BAND_EDGES   = (-1.4, 10.6)
+BAND_BOTTOM  = -2.6
+
+
+def draw_band(layout, kit):
+    canvas = Canvas(layout, "mring_band")
+    left_edge, right_edge = BAND_EDGES
+    nmos, pmos = [], []
+    for bit in range(4):
+        x = bit * BAND_PITCH
+        nmos.append(Mos(canvas, kit.nmos(1, 0.45, 1), x, TAIL_Y, 1.0, strap=False))
+        pmos.append(Mos(canvas, kit.pmos(2, 0.45, 1), x, BAND_PMOS_Y, 2.0, strap=False))
+    first, last = nmos[0], pmos[-1]
+    canvas.box(THICK_OX, first.left - 0.62, TAIL_Y - 0.52, last.right + 0.62, BAND_PMOS_Y + 2.62)
+    # The NWell reaches 1.24 um past the tap on every side, so that the tap's
+    # nBuLay lies inside the one the deck derives from the well (NBL.a).
+    canvas.box(NWELL, first.left - 0.62, BAND_PMOS_Y - 0.62, last.right + 0.62, BAND_NTAP_Y + 2.3)
+    canvas.place(kit.ntap(1, 1), BAND_NTAP_X, BAND_NTAP_Y)
+    canvas.place(kit.ptap(round(last.right - first.left, 2), 1), first.left, PTAP_Y)
+
+    for bit, (n, p) in enumerate(zip(nmos, pmos)):
+        gate_left, gate_right = n.gates[0]
+        gate_x = (gate_left + gate_right) / 2
+
+        # shared gate and its input arm
+        canvas.box(GATPOLY, gate_left, TAIL_Y + 1.18, gate_right, BAND_PMOS_Y - 0.18)
+        canvas.box(CONT, gate_x - CONT_SIZE / 2, BAND_GATE_Y - CONT_SIZE / 2,
+                   gate_x + CONT_SIZE / 2, BAND_GATE_Y + CONT_SIZE / 2)
+        arm_left = n.left + BAND_ARM_X
+        canvas.box(METAL[1], arm_left, BAND_GATE_Y - 0.2, gate_x + CONT_SIZE / 2, BAND_GATE_Y + 0.2)
+        input_x = n.left + BAND_INPUT_X
+        canvas.via(input_x, BAND_GATE_Y, 1, 3, {1: (0.29, 0.40)})
+        canvas.vwire(3, input_x, BAND_BOTTOM, BAND_GATE_Y)
+        canvas.pin(3, f"b{bit}", input_x - WIRE / 2, BAND_BOTTOM, input_x + WIRE / 2, BAND_BOTTOM + 0.6)
+
+        # output
+        drain_x = n.drains[0]
+        canvas.box(METAL[1], drain_x - 0.08, TAIL_Y, drain_x + 0.08, BAND_PMOS_Y + 2.0)
+        out_y = BAND_OUT_Y[bit]
+        canvas.via(drain_x, out_y, 1, 2, {1: (0.29, 0.40)})
+        canvas.hwire(2, left_edge, drain_x + 0.2, out_y)
+        canvas.pin(2, f"s{bit}", left_edge, out_y - WIRE / 2, left_edge + 0.6, out_y + WIRE / 2)
+
+    # supplies
+    for device in nmos:
+        device.join_sources(canvas, *SOURCE_BAR)
+    canvas.box(METAL[1], first.left + 0.07, SOURCE_BAR[0], nmos[-1].right - 0.07, SOURCE_BAR[1])
+    canvas.box(METAL[1], first.left + 0.08, PTAP_Y + 0.9, last.right - 0.08, SOURCE_BAR[0] + 0.01)
+    for device in pmos:
+        device.join_sources(canvas, *BAND_VCC_BAR)
+    canvas.box(METAL[1], first.left + 0.07, BAND_VCC_BAR[0], last.right - 0.07, BAND_VCC_BAR[1])
+    canvas.box(METAL[1], BAND_NTAP_X + 0.08, BAND_VCC_BAR[0], BAND_NTAP_X + 0.92, BAND_NTAP_Y + 0.5)
+    canvas.via(BAND_NTAP_X + 0.5, BAND_VCC_Y, 1, 2)
+    canvas.hwire(2, first.left, right_edge, BAND_VCC_Y, RAIL)
+    canvas.pin(2, "vcc", right_edge - 0.6, BAND_VCC_Y - RAIL / 2, right_edge, BAND_VCC_Y + RAIL / 2)
+    canvas.hwire(2, left_edge, last.right, VSS_Y, RAIL)
+    for index in range(int((last.right - first.left) // 2)):
+        canvas.via(first.left + 1.0 + 2.0 * index, VSS_Y, 1, 2)
+    canvas.pin(2, "vss", left_edge, VSS_Y - RAIL / 2, left_edge + 0.6, VSS_Y + RAIL / 2)
+    return canvas.cell
+
+
 # ---- Main ----------------------------------------------------------------------
 
 def main():
@@ -547,6 +690,8 @@ def main():
     kit = Kit(layout)
     draw_stage(layout, kit)
     draw_mux(layout, kit)
+    draw_vinj(layout, kit)
+    draw_band(layout, kit)
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.out))
