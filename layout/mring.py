@@ -368,6 +368,10 @@ MUX_TAIL_X   = {"spl": -12.18, "t": -9.0, "t2": 0.42, "snl": 10.5}
 MUX_LANE     = 11.2
 
 
+def mux_top():
+    return mux_rows()["ref"] + MUX_LOAD_GAP + 4.72 + RAIL / 2 + 0.5
+
+
 def mux_rows():
     names = ("follow", "dummy_steer", "steer", "dummy", "input", "ref")
     return {name: MUX_ROWS["follow"] + index * MUX_ROW for index, name in enumerate(names)}
@@ -417,7 +421,6 @@ def draw_mux(layout, kit):
     # loads: ring pair inside, dummy pair outside
     load_y = rows["ref"] + MUX_LOAD_GAP
     load_bottom, load_top = load_y - 0.28, load_y + 4.72
-    mux_top = load_top + RAIL / 2 + 0.5
     for sign in (-1, 1):
         canvas.place(kit.rppd(2, 4.44), sign * (MUX_X + 1.0), load_y, sign > 0)
         canvas.place(kit.rppd(2, 4.44), sign * (MUX_X + DUMMY_LOAD_X + 1.0), load_y, sign > 0)
@@ -503,8 +506,8 @@ def draw_mux(layout, kit):
         for device in (ref, ring):
             canvas.via(x, device.collector_y, 1, 3)
         canvas.via(x, load_bottom, 1, 3)
-        canvas.vwire(3, x, ring.collector_y, mux_top)
-        canvas.pin(3, name, x - WIRE / 2, mux_top - 0.6, x + WIRE / 2, mux_top)
+        canvas.vwire(3, x, ring.collector_y, mux_top())
+        canvas.pin(3, name, x - WIRE / 2, mux_top() - 0.6, x + WIRE / 2, mux_top())
         x_dummy = sign * (MUX_X + DUMMY_X)
         x_load = sign * (MUX_X + DUMMY_LOAD_X - 0.7)
         canvas.via(x_dummy, dummy.collector_y, 1, 3)
@@ -678,6 +681,138 @@ def draw_band(layout, kit):
     return canvas.cell
 
 
+# ---- Ring ------------------------------------------------------------------------
+# One column on the axis x = 0: the multiplexer at the bottom, then the three
+# stages, with a slot above each cell for the band bank of the net that
+# leaves it (m, ph, q, out). The middle stage is mirrored, so every hop from
+# stage to stage is a straight pair of Metal3 lines at x = -+PAIR_X. The
+# multiplexer output crosses once on the way into the first stage. out
+# returns to the multiplexer inputs on Metal5 at x = -+FEEDBACK_X. Supplies,
+# bias and the band bits run as Metal3 buses beside the column; the latch
+# current return and the band inverters sit below the multiplexer.
+
+BANK_SLOT   = 24.0                   # height kept for each mring_bank
+CROSS_GAP   = 3.0                    # under the m bank, for the crossover
+CROSS_Y     = (1.0, 2.0)             # m_p and m_n Metal4 tracks above the multiplexer
+FEEDBACK_X  = MUX_X + INPUT_X
+FEEDBACK_Y  = 1.0                    # above the out slot
+BUS         = {"vss": -15.2, "vtune": -16.2, "vinj": -17.0, "nbias": -17.8,
+               "s0": -18.6, "s1": -19.4, "s2": -20.2, "s3": -21.0, "vcc": 15.4}
+BUS_WIDTH   = {"vss": RAIL, "vcc": RAIL}
+VINJ_AT     = (-12.0, -16.5)
+BAND_AT     = (-12.0, -27.6)
+STAGE_LANES = {"vtune": VTUNE_LANE, "vinj": VINJ_LANE, "nbias": NBIAS_LANE, "vss": VSS_Y}
+
+
+def stage_origins():
+    first = mux_top() + CROSS_GAP + BANK_SLOT - BOTTOM_EDGE
+    pitch = STAGE_TOP - BOTTOM_EDGE + BANK_SLOT
+    return [first + index * pitch for index in range(3)]
+
+
+def bank_slots():
+    """Lower edge of each bank's slot, by the net that passes through it."""
+    tops = [mux_top() + CROSS_GAP] + [y + STAGE_TOP for y in stage_origins()]
+    return dict(zip(("m", "ph", "q", "out"), tops))
+
+
+def tap(canvas, level, x, y, x_bus, width=WIRE):
+    """A Metal2 run from a cell edge at (x, y) to a bus, with the bus via."""
+    canvas.hwire(level, min(x, x_bus) - 0.2, max(x, x_bus) + 0.2, y, width)
+    canvas.via(x_bus, y, level, 3)
+
+
+def draw_ring(layout, kit, cells):
+    canvas = Canvas(layout, "mring")
+    canvas.place(cells["mring_mux"], 0.0, 0.0)
+    origins = stage_origins()
+    for index, y in enumerate(origins):
+        canvas.place(cells["mring_stage"], 0.0, y, mirror=(index == 1))
+    canvas.place(cells["mring_vinj"], *VINJ_AT)
+    canvas.place(cells["mring_band"], *BAND_AT)
+    slots = bank_slots()
+
+    # m: multiplexer outputs cross into the first stage
+    top = mux_top()
+    first_input = origins[0] + BOTTOM_EDGE
+    for sign, lift in ((-1, CROSS_Y[0]), (1, CROSS_Y[1])):
+        y = top + lift
+        canvas.vwire(3, sign * MUX_X, top - 0.3, y)
+        canvas.via(sign * MUX_X, y, 3, 4)
+        canvas.hwire(4, sign * MUX_X, -sign * PAIR_X, y)
+        canvas.via(-sign * PAIR_X, y, 3, 4)
+        canvas.vwire(3, -sign * PAIR_X, y, first_input + 0.3)
+
+    # ph and q: straight hops
+    for lower, upper in zip(origins[:-1], origins[1:]):
+        for sign in (-1, 1):
+            canvas.vwire(3, sign * PAIR_X, lower + STAGE_TOP - 0.3, upper + BOTTOM_EDGE + 0.3)
+
+    # out: up through its slot, across, and down to the multiplexer inputs
+    turn = slots["out"] + BANK_SLOT + FEEDBACK_Y
+    ring_base = mux_rows()["input"] + NPN_BASE_Y
+    for sign in (-1, 1):
+        canvas.vwire(3, sign * PAIR_X, origins[-1] + STAGE_TOP - 0.3, turn)
+        canvas.via(sign * PAIR_X, turn, 3, 4)
+        canvas.hwire(4, sign * PAIR_X, sign * FEEDBACK_X, turn)
+        canvas.via(sign * FEEDBACK_X, turn, 4, 5)
+        canvas.vwire(5, sign * FEEDBACK_X, ring_base, turn)
+        canvas.via(sign * FEEDBACK_X, ring_base, 3, 5)
+
+    # buses
+    bottom = BAND_AT[1] + VSS_Y - RAIL
+    tops = {"vss": origins[-1] + VSS_Y, "vtune": origins[-1] + VTUNE_LANE, "vinj": origins[-1] + VINJ_LANE,
+            "nbias": origins[-1] + NBIAS_LANE, "vcc": origins[-1] + LOAD_Y + 4.72}
+    for name, x in BUS.items():
+        canvas.vwire(3, x, bottom, tops.get(name, slots["out"] + BANK_SLOT), BUS_WIDTH.get(name, WIRE))
+
+    # stages onto the buses
+    load_top = LOAD_Y + 4.72
+    for index, y in enumerate(origins):
+        left, right = (-RIGHT_EDGE, -LEFT_EDGE) if index == 1 else (LEFT_EDGE, RIGHT_EDGE)
+        for name, lane in STAGE_LANES.items():
+            tap(canvas, 2, left, y + lane, BUS[name], RAIL if name == "vss" else WIRE)
+        tap(canvas, 2, right, y + load_top, BUS["vcc"], RAIL)
+
+    # multiplexer onto the buses
+    mux_left = MUX_TAIL_X["spl"] - 0.6
+    tap(canvas, 2, mux_left, MUX_LANE, BUS["nbias"])
+    tap(canvas, 2, MUX_TAIL_X["spl"], VSS_Y, BUS["vss"], RAIL)
+    mux_load_top = mux_rows()["ref"] + MUX_LOAD_GAP + 4.72
+    tap(canvas, 2, MUX_X + VCC_X + 0.6, mux_load_top, BUS["vcc"], RAIL)
+
+    # latch current return and band inverters onto the buses
+    x, y = VINJ_AT
+    tap(canvas, 2, x + VINJ_EDGES[0], y + VINJ_LANE, BUS["vinj"])
+    tap(canvas, 2, x + VINJ_EDGES[0], y + VTUNE_LANE, BUS["vtune"])
+    tap(canvas, 2, x + VINJ_EDGES[0], y + VSS_Y, BUS["vss"], RAIL)
+    tap(canvas, 2, x + VINJ_EDGES[1], y + VINJ_VCC_Y, BUS["vcc"], RAIL)
+    x, y = BAND_AT
+    for bit in range(4):
+        tap(canvas, 2, x + BAND_EDGES[0], y + BAND_OUT_Y[bit], BUS[f"s{bit}"])
+    tap(canvas, 2, x + BAND_EDGES[0], y + VSS_Y, BUS["vss"], RAIL)
+    tap(canvas, 2, x + BAND_EDGES[1], y + BAND_VCC_Y, BUS["vcc"], RAIL)
+
+    # ports
+    for name in ("vss", "vtune", "nbias", "vcc"):
+        width = BUS_WIDTH.get(name, WIRE)
+        canvas.pin(3, name, BUS[name] - width / 2, bottom, BUS[name] + width / 2, bottom + 0.6)
+    for bit in range(4):
+        input_x = x + bit * BAND_PITCH + BAND_INPUT_X
+        canvas.pin(3, f"b{bit}", input_x - WIRE / 2, y + BAND_BOTTOM, input_x + WIRE / 2, y + BAND_BOTTOM + 0.6)
+    rows = mux_rows()
+    for sign, ref, sel in ((-1, "ref_p", "sel_p"), (1, "ref_n", "sel_n")):
+        ref_x, ref_y = sign * (MUX_X + REF_X), rows["ref"] + NPN_BASE_Y
+        canvas.pin(3, ref, ref_x - WIRE / 2, ref_y - 0.8, ref_x + WIRE / 2, ref_y + 0.2)
+        sel_x, sel_y = sign * (MUX_X + INPUT_X), rows["follow"] + NPN_BASE_Y
+        canvas.pin(3, sel, sel_x - WIRE / 2, sel_y - 0.8, sel_x + WIRE / 2, sel_y + 0.2)
+    for net in ("ph", "out"):
+        y = slots[net] + BANK_SLOT / 2
+        for sign, suffix in ((-1, "_p"), (1, "_n")):
+            canvas.pin(3, net + suffix, sign * PAIR_X - WIRE / 2, y, sign * PAIR_X + WIRE / 2, y + 0.6)
+    return canvas.cell
+
+
 # ---- Main ----------------------------------------------------------------------
 
 def main():
@@ -688,10 +823,9 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    draw_stage(layout, kit)
-    draw_mux(layout, kit)
-    draw_vinj(layout, kit)
-    draw_band(layout, kit)
+    cells = {cell.name: cell for cell in (draw_stage(layout, kit), draw_mux(layout, kit),
+                                          draw_vinj(layout, kit), draw_band(layout, kit))}
+    draw_ring(layout, kit, cells)
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.out))
