@@ -18,18 +18,18 @@ import sg13g2_pycell_lib                                 # noqa: E402,F401  regi
 KIT_CELLS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 OUTPUT    = Path("build/layout/mring.gds")
 
-# ---- Layers ------------------------------------------------------------------
+# ---- Layers -----------------------------------------------------------------
 
 ACTIV   = (1, 0)
 GATPOLY = (5, 0)
 CONT    = (6, 0)
-PSD     = (14, 0)
 NWELL   = (31, 0)
+THICK_OX = (44, 0)
 METAL   = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 PIN     = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
 VIA     = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
-# ---- Rules -------------------------------------------------------------------
+# ---- Rules ------------------------------------------------------------------
 # Pads are sized for the minimum metal area (0.144 um2 on Metal2 and up), so a
 # via stack can end on any level without a separate area fix.
 
@@ -40,15 +40,13 @@ SLIM_PAD  = (0.76, 0.20)             # via pad along a 0.24 um npn terminal stri
 WIRE      = 0.30                     # Metal2 and Metal3 signal width
 RAIL      = 0.80                     # supply rails
 
-# ---- Devices -----------------------------------------------------------------
+# ---- Devices ----------------------------------------------------------------
 # npn13G2 frame: terminal strips about the first emitter at the origin; the
 # Nx = 2 device adds its second emitter 1.85 um to the right.
 
 NPN_PITCH    = 1.85
-NPN_BODY     = {1: (-3.35, -3.33, 3.35, 3.78), 2: (-3.35, -3.33, 5.20, 3.78)}
 NPN_BASE_Y   = -1.14
 NPN_COLL_Y   = {1: 1.13, 2: 1.24}
-NPN_EMIT     = (-0.785, 0.77)        # emitter Metal2, bottom and top
 NPN_HALF     = {1: 0.925, 2: 1.85}   # half width of the terminal strips
 
 
@@ -130,7 +128,7 @@ class Kit:
         return self._pcell(("ntap", w, l), "ntap1", {"w": f"{w}u", "l": f"{l}u"})
 
 
-# ---- Device placement ----------------------------------------------------------
+# ---- Device placement -------------------------------------------------------
 
 class Npn:
     """An npn13G2 placed by the centre of its emitter row."""
@@ -143,15 +141,12 @@ class Npn:
         self.base_y = y + NPN_BASE_Y
         self.collector_y = y + NPN_COLL_Y[nx]
         self.half = NPN_HALF[nx]
-        left, bottom, right, top = NPN_BODY[nx]
-        width = right - left
-        self.left, self.right = x - width / 2, x + width / 2
-        self.bottom, self.top = y + bottom, y + top
 
 
 class Mos:
-    """A multi-finger HV MOS placed by the lower left corner of its Activ, with
-    its gate fingers joined by a poly strap along the top."""
+    """A multi-finger HV MOS placed by the lower left corner of its Activ,
+    with its fingers joined by a poly strap along the top unless strap is
+    False. Strips alternate source and drain from the left."""
 
     STRAP = (0.18, 0.62)             # strap above the Activ, bottom and top
 
@@ -160,12 +155,12 @@ class Mos:
         layout = canvas.layout
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL[1]))).merged()
         poly = db.Region(cell.begin_shapes_rec(layout.layer(*GATPOLY))).merged()
+        activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox()
         self.strips = sorted(x + box.bbox().center().x * layout.dbu for box in metal.each())
         self.gates = sorted((x + box.bbox().left * layout.dbu, x + box.bbox().right * layout.dbu)
                             for box in poly.each())
-        self.x, self.y, self.height = x, y, finger_width
-        self.left = x
-        self.right = x + (self.strips[-1] - self.strips[0]) + 2 * (self.strips[0] - x)
+        self.y, self.height = y, finger_width
+        self.left, self.right = x + activ.left * layout.dbu, x + activ.right * layout.dbu
         self.sources = self.strips[0::2]
         self.drains = self.strips[1::2]
 
@@ -176,7 +171,7 @@ class Mos:
         bottom, top = y + finger_width + self.STRAP[0], y + finger_width + self.STRAP[1]
         canvas.box(GATPOLY, self.gates[0][0], bottom, self.gates[-1][1], top)
         self.gate_x = (self.gates[-1][0] + self.gates[-1][1]) / 2
-        self.gate_y = (bottom + top) / 2 + 0.04
+        self.gate_y = (bottom + top) / 2
         canvas.box(CONT, self.gate_x - CONT_SIZE / 2, self.gate_y - CONT_SIZE / 2,
                    self.gate_x + CONT_SIZE / 2, self.gate_y + CONT_SIZE / 2)
         canvas.box(METAL[1], self.gate_x - 0.2, self.gate_y - 0.145, self.gate_x + 0.2, self.gate_y + 0.145)
@@ -195,7 +190,7 @@ class Mos:
         canvas.hwire(2, self.drains[0] - 0.2, self.drains[-1] + 0.2, y, 0.40)
 
 
-# ---- Delay stage ---------------------------------------------------------------
+# ---- Delay stage ------------------------------------------------------------
 # Mirror image about x = 0: the op half on the left, the on half on the right.
 # Tails sit in one row below the pairs, the loads above them.
 
@@ -228,7 +223,6 @@ RIGHT_EDGE   = 14.2
 BOTTOM_EDGE  = -2.6
 STAGE_TOP    = 34.6
 SLIM         = {1: SLIM_PAD, 2: SLIM_PAD}
-THICK_OX     = (44, 0)
 
 
 def draw_stage(layout, kit):
@@ -345,7 +339,7 @@ def draw_stage(layout, kit):
     return canvas.cell
 
 
-# ---- Injection multiplexer -----------------------------------------------------
+# ---- Injection multiplexer --------------------------------------------------
 # Six rows of mirrored npn pairs over one row of tails. The p side of every
 # pair is on the left. Nets shared by the two halves run as Metal3 buses in
 # the channel between them; each left device reaches a bus at x < 0 and each
@@ -542,7 +536,7 @@ def draw_mux(layout, kit):
     return canvas.cell
 
 
-# ---- Latch current return -------------------------------------------------------
+# ---- Latch current return ---------------------------------------------------
 # MG copies one latch tail from vtune and MGP mirrors it into vinj, in the
 # same row arrangement as the stage tails.
 
@@ -605,7 +599,7 @@ def draw_vinj(layout, kit):
     return canvas.cell
 
 
-# ---- Band code inverters --------------------------------------------------------
+# ---- Band code inverters ----------------------------------------------------
 # Four inverters in a row, each pmos above its nmos on one poly gate. The
 # outputs leave to the left on their own Metal2 tracks.
 
@@ -681,7 +675,7 @@ def draw_band(layout, kit):
     return canvas.cell
 
 
-# ---- Ring ------------------------------------------------------------------------
+# ---- Ring -------------------------------------------------------------------
 # One column on the axis x = 0: the multiplexer at the bottom, then the three
 # stages, with a slot above each cell for the band bank of the net that
 # leaves it (m, ph, q, out). The middle stage is mirrored, so every hop from
@@ -813,10 +807,10 @@ def draw_ring(layout, kit, cells):
     return canvas.cell
 
 
-# ---- Main ----------------------------------------------------------------------
+# ---- Main -------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the layout of the multiplexed ring as GDS.")
     parser.add_argument("--out", type=Path, default=OUTPUT)
     args = parser.parse_args()
 
