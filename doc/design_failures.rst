@@ -753,3 +753,39 @@ The DAC noise was taken at a band the loop does not use
    near its top code, where the ring's gain per LSB is lower than in band 12,
    where the band search stops. The DAC term read 1.67 ps against 2.56 ps at
    band 12 (tt). The noise runs now take the band that the band search picks.
+
+5. Layout
+===============================================================================
+
+The runs named here are signoff's drc and lvs checks on the drawn ring
+(layout/mring.py), each cell matched against its subcircuit.
+
+A tap placed over an npn stopped the extraction
+   A substrate tap meant to sit 6 um beside an npn13G2 was drawn over its
+   emitter, and Magic's netlist writer then ran past the three-minute limit
+   on a cell of two devices. KLayout read the placement ``DTrans(x, y)``
+   with two plain numbers as a rotation and mirror code, not as a shift.
+   Every placement now gives its rotation and a ``DVector``.
+
+Gate strap over the Activ edge
+   The first poly strap joining the tail fingers started at the Activ edge,
+   which broke Gat.d and Cnt.f on every finger. The strap now starts where
+   the PCell's fingers end, 0.18 um beyond the Activ.
+
+Collector pads of the Nx = 1 npn too close to the emitter
+   A 0.4 um square via pad on the kit cell's collector strip came within
+   0.16 um of the emitter's Metal1 and Metal2 (M1.b, M2.b). Vias on the
+   0.24 um terminal strips of that cell take 0.76 by 0.20 um pads along the
+   strip.
+
+Derived nBuLay broke NBL.a at the inverters' tap
+   The deck derives an nBuLay from every NWell, 1 um inside its edge, and
+   adds the tap's own. Where the well ended 0.24 um past the ntap the two
+   left a piece under 1 um wide. The inverters' NWell now reaches 1.24 um
+   past the tap on every side, so that the tap's nBuLay lies inside the
+   derived one.
+
+Band output shorted to vcc
+   The s3 output track ran at 5.0 um, where its via pad on the drain strip
+   overlapped the pmos source bar, and lvs reported s3 and vcc shorted. The
+   four output tracks now lie on the pmos, between 2.8 and 4.6 um.
