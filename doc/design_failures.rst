@@ -778,6 +778,12 @@ Collector pads of the Nx = 1 npn too close to the emitter
    0.24 um terminal strips of that cell take 0.76 by 0.20 um pads along the
    strip.
 
+Multiplexer loads beside their trunks
+   The multiplexer's loads were first placed by their near edge, not their
+   centre, so each trunk via missed its resistor's terminal and the dummy
+   loads' via pads came within 0.18 um of it (M1.b). They are now placed by
+   their centre, as in the delay stage.
+
 Derived nBuLay broke NBL.a at the inverters' tap
    The deck derives an nBuLay from every NWell, 1 um inside its edge, and
    adds the tap's own. Where the well ended 0.24 um past the ntap the two

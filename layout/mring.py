@@ -41,8 +41,8 @@ WIRE      = 0.30                     # Metal2 and Metal3 signal width
 RAIL      = 0.80                     # supply rails
 
 # ---- Devices ----------------------------------------------------------------
-# npn13G2 frame: terminal strips about the first emitter at the origin; the
-# Nx = 2 device adds its second emitter 1.85 um to the right.
+# In the npn13G2 frame the terminal strips are centred on the first emitter,
+# and the Nx = 2 device adds its second emitter 1.85 um to the right.
 
 NPN_PITCH    = 1.85
 NPN_BASE_Y   = -1.14
@@ -68,8 +68,8 @@ class Canvas:
         self.box(METAL[level], x - width / 2, y1, x + width / 2, y2)
 
     def via(self, x, y, bottom, top, pads=None):
-        """Stacked vias from Metal bottom to Metal top, with a pad on every
-        level; pads maps a level to its own (width, height)."""
+        """Stacked vias from Metal bottom to Metal top with a pad on every
+        level. pads gives a level its own (width, height)."""
         pads = pads or {}
         for level in range(bottom, top):
             self.box(VIA[level], x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
@@ -103,7 +103,7 @@ class Kit:
         return self.cells[key]
 
     def npn(self, nx):
-        # The kit's fixed Nx = 1 cell; the generator draws the wider device.
+        # The kit's fixed cell for Nx = 1, the generator for the wider device.
         if nx == 1:
             if "npn1" not in self.cells:
                 cell = self.layout.create_cell("npn13G2")
@@ -191,8 +191,8 @@ class Mos:
 
 
 # ---- Delay stage ------------------------------------------------------------
-# Mirror image about x = 0: the op half on the left, the on half on the right.
-# Tails sit in one row below the pairs, the loads above them.
+# The stage is a mirror image about x = 0, with the op half on the left. The
+# tails sit in one row below the pairs and the loads above them.
 
 PAIR_X       = 4.775                 # npn centres, and the op and on trunks
 SWITCH_Y     = 15.9                  # switching pair
@@ -244,8 +244,8 @@ def draw_stage(layout, kit):
     m1 = Mos(canvas, kit.nmos(60, 1, 6), TAIL_NBIAS_X, TAIL_Y, FINGER)
     m2 = Mos(canvas, kit.nmos(20, 1, 2), TAIL_VTUNE_X, TAIL_Y, FINGER)
     m3 = Mos(canvas, kit.pmos(40, 1, 4), TAIL_VINJ_X, TAIL_Y, FINGER)
-    # One thick-oxide region over the row: the gaps between the devices' own
-    # regions are under the 0.86 um TGO.e space.
+    # One thick-oxide region covers the row, because the gaps between the
+    # devices' own regions are under the 0.86 um TGO.e space.
     canvas.box(THICK_OX, m2.left - 0.27, TAIL_Y - 0.62, m3.right + 0.62, TAIL_Y + FINGER + 0.62)
 
     # well and taps
@@ -281,7 +281,7 @@ def draw_stage(layout, kit):
     canvas.via(0.0, DRAIN_F_Y, 2, 3)
     canvas.vwire(3, 0.0, DRAIN_F_Y, LATCH_Y)
 
-    # output trunks: load, latch collector, switching collector
+    # output trunks
     for sign, switch, latch in ((-1, q2, q4), (1, q1, q3)):
         x = sign * PAIR_X
         canvas.via(x, switch.collector_y, 1, 3)
@@ -292,7 +292,7 @@ def draw_stage(layout, kit):
 
     # latch cross-coupling
     # Wire A lies 0.6 um above wire B, so A's riser runs on 0.6 um past its
-    # crossing: both output nets then carry the same length of wire.
+    # crossing and both output nets carry the same length of wire.
     a_start, b_start = q4.x + (PAIR_X - LATCH_BASE_X), q3.x - (PAIR_X - LATCH_BASE_X)
     a_y, b_y = LATCH_Y + CROSS_A_Y, LATCH_Y + CROSS_B_Y
     canvas.via(a_start, q4.base_y, 1, 3, SLIM)
@@ -312,8 +312,9 @@ def draw_stage(layout, kit):
         canvas.vwire(3, device.x, BOTTOM_EDGE, device.base_y)
         canvas.pin(3, name, device.x - WIRE / 2, BOTTOM_EDGE, device.x + WIRE / 2, BOTTOM_EDGE + 0.6)
 
-    # gates: Metal3 risers to lanes across the whole cell, so that a
-    # mirrored stage reaches the same buses
+    # gates
+    # The lanes cross the whole cell, so that a mirrored stage reaches the
+    # same buses.
     for device, lane, name in ((m2, VTUNE_LANE, "vtune"), (m3, VINJ_LANE, "vinj"), (m1, NBIAS_LANE, "nbias")):
         canvas.via(device.gate_x, device.gate_y, 1, 3)
         canvas.via(device.gate_x, lane, 2, 3)
@@ -340,14 +341,14 @@ def draw_stage(layout, kit):
 
 
 # ---- Injection multiplexer --------------------------------------------------
-# Six rows of mirrored npn pairs over one row of tails. The p side of every
-# pair is on the left. Nets shared by the two halves run as Metal3 buses in
-# the channel between them; each left device reaches a bus at x < 0 and each
-# right device one at x > 0, so no two Metal2 stubs of a row meet.
+# Six rows of mirrored npn pairs stand over one row of tails, with the p side
+# of every pair on the left. Nets shared by the two halves run as Metal3
+# buses in the channel between them. Each left device reaches a bus at x < 0
+# and each right device one at x > 0, so no two Metal2 stubs of a row meet.
 
 MUX_X        = 6.0                   # npn centres
 MUX_ROW      = 8.11                  # row pitch
-MUX_ROWS     = {"follow": 15.4}      # bottom row, the sel followers
+MUX_FIRST    = 15.4                  # bottom row, the sel followers
 MUX_LOAD_GAP = 5.0
 BASE_STUB    = 0.20                  # Metal2 stubs along the npn terminal strips
 COLL_STUB    = {1: 0.20, 2: 0.30}
@@ -368,10 +369,10 @@ def mux_top():
 
 def mux_rows():
     names = ("follow", "dummy_steer", "steer", "dummy", "input", "ref")
-    return {name: MUX_ROWS["follow"] + index * MUX_ROW for index, name in enumerate(names)}
+    return {name: MUX_FIRST + index * MUX_ROW for index, name in enumerate(names)}
 
 
-def stub(canvas, device, terminal, x_to, nx=None):
+def stub(canvas, device, terminal, x_to):
     """Metal2 from an npn terminal strip across to x_to, with the strip's via."""
     if terminal == "base":
         y, width = device.base_y, BASE_STUB
@@ -412,7 +413,7 @@ def draw_mux(layout, kit):
                         Npn(canvas, kit, 1, MUX_X, rows["follow"])),            # Q8
     }
 
-    # loads: ring pair inside, dummy pair outside
+    # loads, the dummy pair's outside
     load_y = rows["ref"] + MUX_LOAD_GAP
     load_bottom, load_top = load_y - 0.28, load_y + 4.72
     for sign in (-1, 1):
@@ -467,7 +468,7 @@ def draw_mux(layout, kit):
         canvas.box(METAL[2], q_left.x - q_left.half, q_left.y - 0.5, q_right.x + q_right.half, q_left.y + 0.5)
         riser(canvas, BUS_X[bus], q_left.y, DRAIN_E_Y)
 
-    # sel levels: follower emitters, steering bases, follower tails
+    # sel levels
     for net, devices, follower in (("spl", (q6, q11), q7), ("snl", (q5, q12), q8)):
         x = BUS_X[net]
         top = max(stub(canvas, device, "base", x) for device in devices)
@@ -478,7 +479,7 @@ def draw_mux(layout, kit):
         canvas.via(x, DRAIN_F_Y, 2, 3)
         canvas.vwire(3, x, DRAIN_F_Y, top)
 
-    # vcc: loads, dummy steering collector, follower collectors
+    # vcc
     canvas.hwire(2, edge_left, edge_right, load_top, RAIL)
     for sign in (-1, 1):
         canvas.via(sign * MUX_X, load_top, 1, 2)
@@ -510,7 +511,7 @@ def draw_mux(layout, kit):
         canvas.hwire(2, min(x_dummy, x_load) - 0.2, max(x_dummy, x_load) + 0.2, load_bottom, PAD)
         canvas.via(x_load, load_bottom, 1, 2)
 
-    # inputs: ring inputs to both pairs on them, reference, sel
+    # ring, reference and sel inputs
     for sign, ring_name, ref_name, sel_name in ((-1, "ip", "rp", "selp"), (1, "in", "rn", "seln")):
         ring, dummy, ref, follower = (q1, q9, q3, q7) if sign < 0 else (q2, q10, q4, q8)
         x = sign * (MUX_X + INPUT_X)
@@ -568,7 +569,7 @@ def draw_vinj(layout, kit):
     canvas.box(METAL[1], mgp.sources[-1], SOURCE_BAR[0], tap_x + 0.2, SOURCE_BAR[1])
     canvas.box(METAL[1], tap_x - 0.2, SOURCE_BAR[0], tap_x + 0.2, TAIL_Y + FINGER / 2)
 
-    # vinj: both drains and the MGP gate
+    # vinj
     mg.join_drains(canvas, DRAIN_E_Y)
     mgp.join_drains(canvas, DRAIN_E_Y)
     canvas.hwire(2, mg.drains[0], mgp.gate_x + 0.2, DRAIN_E_Y, 0.40)
@@ -676,15 +677,20 @@ def draw_band(layout, kit):
 
 
 # ---- Ring -------------------------------------------------------------------
-# One column on the axis x = 0: the multiplexer at the bottom, then the three
-# stages, with a slot above each cell for the band bank of the net that
-# leaves it (m, ph, q, out). The middle stage is mirrored, so every hop from
-# stage to stage is a straight pair of Metal3 lines at x = -+PAIR_X. The
-# multiplexer output crosses once on the way into the first stage. out
-# returns to the multiplexer inputs on Metal5 at x = -+FEEDBACK_X. Supplies,
-# bias and the band bits run as Metal3 buses beside the column; the latch
-# current return and the band inverters sit below the multiplexer.
+# The cells form one column on the axis x = 0, the multiplexer at the bottom
+# and the three stages above it. A slot above each cell is kept for the band
+# bank of the net that leaves it (m, ph, q, out). The middle stage is
+# mirrored, so every hop from stage to stage is a straight pair of Metal3
+# lines at x = -+PAIR_X, and only the multiplexer output crosses over on its
+# way into the first stage. out returns to the multiplexer inputs on Metal5
+# at x = -+FEEDBACK_X. Supplies, bias and band bits run as Metal3 buses
+# beside the column, and the latch current return and the band inverters
+# sit below the multiplexer.
 
+# A bank lands on its net's two Metal3 lines at x = -+PAIR_X, which cross
+# its slot, and on the s and vss buses to the left. The out lines pass every
+# slot on Metal5 at x = -+FEEDBACK_X, so a bank must keep its MIM bottom
+# plates clear of them.
 BANK_SLOT   = 24.0                   # height kept for each mring_bank
 CROSS_GAP   = 3.0                    # under the m bank, for the crossover
 CROSS_Y     = (1.0, 2.0)             # m_p and m_n Metal4 tracks above the multiplexer
@@ -711,7 +717,7 @@ def bank_slots():
 
 
 def tap(canvas, level, x, y, x_bus, width=WIRE):
-    """A Metal2 run from a cell edge at (x, y) to a bus, with the bus via."""
+    """A run from a cell edge at (x, y) to a bus, with the via up to it."""
     canvas.hwire(level, min(x, x_bus) - 0.2, max(x, x_bus) + 0.2, y, width)
     canvas.via(x_bus, y, level, 3)
 
@@ -726,7 +732,7 @@ def draw_ring(layout, kit, cells):
     canvas.place(cells["mring_band"], *BAND_AT)
     slots = bank_slots()
 
-    # m: multiplexer outputs cross into the first stage
+    # m, crossed into the first stage
     top = mux_top()
     first_input = origins[0] + BOTTOM_EDGE
     for sign, lift in ((-1, CROSS_Y[0]), (1, CROSS_Y[1])):
@@ -737,12 +743,12 @@ def draw_ring(layout, kit, cells):
         canvas.via(-sign * PAIR_X, y, 3, 4)
         canvas.vwire(3, -sign * PAIR_X, y, first_input + 0.3)
 
-    # ph and q: straight hops
+    # ph and q
     for lower, upper in zip(origins[:-1], origins[1:]):
         for sign in (-1, 1):
             canvas.vwire(3, sign * PAIR_X, lower + STAGE_TOP - 0.3, upper + BOTTOM_EDGE + 0.3)
 
-    # out: up through its slot, across, and down to the multiplexer inputs
+    # out, back down to the multiplexer inputs
     turn = slots["out"] + BANK_SLOT + FEEDBACK_Y
     ring_base = mux_rows()["input"] + NPN_BASE_Y
     for sign in (-1, 1):
