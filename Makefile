@@ -22,7 +22,7 @@ $(BUILD)/.setup: requirements.txt
 
 # ---- Build -------------------------------------------------------------------
 
-build: setup rtl
+build: setup rtl layout
 
 rtl: $(BUILD)/rtl/khoris_cosim.vvp
 

@@ -124,8 +124,10 @@ XMD3n xn2 s2 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1
 * bit 3
 XC7 p xp3 cap_cmim w=11.4u l=5.7u
 XC8 n xn3 cap_cmim w=11.4u l=5.7u
-XM4 xp3 s3 xn3 vss sg13_hv_nmos w=16u l=0.45u ng=2
-+   ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XM4a xp3 s3 xn3 vss sg13_hv_nmos w=8u l=0.45u       $ two single fingers, so p and n see equal diffusion
++    ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM4b xp3 s3 xn3 vss sg13_hv_nmos w=8u l=0.45u
++    ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMD4p xp3 s3 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMD4n xn3 s3 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -168,15 +170,5 @@ Xbm   m_p   m_n   s0 s1 s2 s3 vss mring_bank
 Xbph  ph_p  ph_n  s0 s1 s2 s3 vss mring_bank
 Xbq   q_p   q_n   s0 s1 s2 s3 vss mring_bank
 Xbout out_p out_n s0 s1 s2 s3 vss mring_bank
-
-* wiring
-XCwmp   m_p   vss cparasitic c=5f                     $ estimated wire capacitance
-XCwmn   m_n   vss cparasitic c=5f                     $ estimated wire capacitance
-XCwphp  ph_p  vss cparasitic c=5f                     $ estimated wire capacitance
-XCwphn  ph_n  vss cparasitic c=5f                     $ estimated wire capacitance
-XCwqp   q_p   vss cparasitic c=5f                     $ estimated wire capacitance
-XCwqn   q_n   vss cparasitic c=5f                     $ estimated wire capacitance
-XCwoutp out_p vss cparasitic c=15f                    $ estimated wire capacitance, three loads
-XCwoutn out_n vss cparasitic c=15f                    $ estimated wire capacitance, three loads
 
 .ends mring

@@ -24,9 +24,10 @@ ACTIV   = (1, 0)
 GATPOLY = (5, 0)
 CONT    = (6, 0)
 NWELL   = (31, 0)
+MIM     = (36, 0)
 THICK_OX = (44, 0)
-METAL   = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-PIN     = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
+METAL   = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}   # 6 is TopMetal1
+PIN     = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
 VIA     = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
 # ---- Rules ------------------------------------------------------------------
@@ -126,6 +127,13 @@ class Kit:
 
     def ntap(self, w, l):
         return self._pcell(("ntap", w, l), "ntap1", {"w": f"{w}u", "l": f"{l}u"})
+
+    def cmim(self, w, l):
+        return self._pcell(("cmim", w, l), "cmim", {"w": f"{w}u", "l": f"{l}u"})
+
+    def via_stack(self, bottom, top):
+        return self._pcell(("via_stack", bottom, top), "via_stack",
+                           {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2})
 
 
 # ---- Device placement -------------------------------------------------------
@@ -676,25 +684,192 @@ def draw_band(layout, kit):
     return canvas.cell
 
 
+# ---- Band capacitor bank ----------------------------------------------------
+# The switches stand in one column on the axis, their gates on x = 0, with
+# the p half of the bank on the left and the n half its mirror image. Each
+# half carries its bottom-plate pull-downs, a substrate tie rail, the MIM
+# column and a TopMetal1 strip over the top plates. The s lines cross the
+# whole cell on Metal3 beside the axis.
+
+BANK_GATE_L    = 0.45
+BANK_ACTIV     = 1.13                # single-finger HV device, source to drain
+BANK_STRIP     = (0.335, 0.495)      # drain strip, inner and outer edge from the device centre
+BANK_TGO       = (0.27, 0.52)        # ThickGateOx beyond Activ, side and end
+BANK_ROW_GAP   = 1.0                 # room for the gate contact
+BANK_FIRST_ROW = 2.0
+VIA_PITCH      = 0.41
+VIA_ENDCAP     = 0.05
+PLATE_MARGIN   = 0.6                 # Metal5 bottom plate beyond the MIM
+PLATE_GAP      = 0.6
+TOP_STRIP      = 2.3
+PULL_DOWN      = 0.5
+PULL_X         = 1.53                # pull-down centre, beside the switch
+TIE_INNER      = 2.865               # substrate tie rail, clear of the pull-down ThickGateOx
+TIE_WIDTH      = 0.78
+PLATE_STACK_X  = 4.2
+MIM_INNER      = 4.55
+SELECT_X       = (-1.5, -0.5, 0.5, 1.5)   # s0 to s3
+
+# Bit 3's capacitor is drawn with w and l exchanged, which keeps its area and
+# perimeter. Its switch is two single fingers, each with its gate on the
+# axis, because a two-finger device puts one side's diffusion in the middle
+# and breaks the mirror between p and n.
+BANK_BITS = (
+    {"cap": (2.85, 2.85), "fingers": 1, "width": 2.0},
+    {"cap": (5.70, 2.85), "fingers": 1, "width": 4.0},
+    {"cap": (5.70, 5.70), "fingers": 1, "width": 8.0},
+    {"cap": (5.70, 11.4), "fingers": 2, "width": 8.0},
+)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def switch_rows():
+    """Bit, Activ bottom and top, and whether it is the bit's last finger."""
+    rows, y = [], BANK_FIRST_ROW
+    for bit, spec in enumerate(BANK_BITS):
+        for finger in range(spec["fingers"]):
+            rows.append((bit, y, y + spec["width"], finger == spec["fingers"] - 1))
+            y += spec["width"] + BANK_ROW_GAP
+    return rows
+
+
+def plate_rows():
+    """Bottom and top of each bit's Metal5 bottom plate."""
+    plates, y = [], BANK_FIRST_ROW - 1.0
+    for spec in BANK_BITS:
+        height = spec["cap"][1] + 2 * PLATE_MARGIN
+        plates.append((y, y + height))
+        y += height + PLATE_GAP
+    return plates
+
+
+def bank_height():
+    return snap(switch_rows()[-1][2] + 1.2)
+
+
+def draw_bank(layout, kit):
+    canvas = Canvas(layout, "mring_bank")
+    rows, height = switch_rows(), bank_height()
+
+    # switches
+    for bit, bottom, top, last in rows:
+        canvas.place(kit.nmos(BANK_BITS[bit]["width"], BANK_GATE_L, 1), -BANK_ACTIV / 2, bottom)
+
+        # gate bar, contact on the axis, jog to the s line
+        # The jog runs the same length to both sides, so that xp and xn see
+        # the same Metal2.
+        reach = PULL_X + BANK_GATE_L / 2 if last else BANK_GATE_L / 2
+        canvas.box(GATPOLY, -reach, top + 0.1, reach, top + 0.5)
+        gate_y = top + 0.3
+        canvas.box(CONT, -CONT_SIZE / 2, gate_y - CONT_SIZE / 2, CONT_SIZE / 2, gate_y + CONT_SIZE / 2)
+        canvas.box(METAL[1], -0.13, gate_y - 0.18, 0.13, gate_y + 0.18)
+        canvas.box(VIA[1], -VIA_SIZE / 2, gate_y - VIA_SIZE / 2, VIA_SIZE / 2, gate_y + VIA_SIZE / 2)
+        select = SELECT_X[bit]
+        canvas.hwire(2, -abs(select) - 0.15, abs(select) + 0.15, gate_y)
+        canvas.box(VIA[2], select - VIA_SIZE / 2, gate_y - VIA_SIZE / 2, select + VIA_SIZE / 2, gate_y + VIA_SIZE / 2)
+
+    edge = PULL_X + BANK_ACTIV / 2 + BANK_TGO[0]
+    canvas.box(THICK_OX, -edge, rows[0][1] - BANK_TGO[1], edge, rows[-1][2] + BANK_TGO[1])
+
+    # s lines over the whole height
+    for bit, select in enumerate(SELECT_X):
+        canvas.vwire(3, select, 0.0, height)
+        canvas.pin(3, f"s{bit}", select - WIRE / 2, 0.0, select + WIRE / 2, 0.6)
+
+    # substrate tie along the bottom, joining the two rails
+    canvas.place(kit.ptap(round(2 * TIE_INNER, 3), TIE_WIDTH), -TIE_INNER, 0.0)
+
+    for side, name in ((1, "p"), (-1, "n")):
+        draw_bank_half(canvas, kit, side, name, rows, height)
+
+    canvas.pin(1, "vss", -TIE_INNER - TIE_WIDTH + 0.14, 0.14, -TIE_INNER - 0.14, 0.64)
+    return canvas.cell
+
+
+def draw_bank_half(canvas, kit, side, name, rows, height):
+    """The p half as drawn at negative x, or with side = -1 its mirror image."""
+    def box(layer, x1, y1, x2, y2):
+        canvas.box(layer, side * x1, y1, side * x2, y2)
+
+    def place(cell, x, y):
+        canvas.place(cell, side * x, y, mirror=side < 0)
+
+    # tie rail
+    place(kit.ptap(TIE_WIDTH, height), -TIE_INNER - TIE_WIDTH, 0.0)
+    box(METAL[1], -TIE_INNER - 0.5, 0.14, -TIE_INNER + 0.5, 0.64)
+
+    # bottom-plate pull-downs beside each bit's last finger
+    left = -PULL_X - BANK_ACTIV / 2
+    for bit, bottom, top, last in rows:
+        if last:
+            place(kit.nmos(PULL_DOWN, BANK_GATE_L, 1), left, top - PULL_DOWN)
+            box(METAL[1], left + 0.9, top - 0.45, -BANK_STRIP[0] + 0.025, top - 0.05)
+            box(METAL[1], -TIE_INNER - 0.3, top - 0.45, left + 0.23, top - 0.05)
+
+    # capacitors on the inner MIM edge, each bottom plate down to its fingers
+    # Metal2 meets the drain strip only under the bar, because a strip
+    # doubled in Metal2 along the finger couples xp to xn and to s.
+    drain = -sum(BANK_STRIP) / 2
+    for bit, (low, high) in enumerate(plate_rows()):
+        width, length = BANK_BITS[bit]["cap"]
+        place(kit.cmim(width, length), -MIM_INNER - width, low + PLATE_MARGIN)
+        for row_bit, bottom, top, last in rows:
+            if row_bit != bit:
+                continue
+            floor, ceiling = max(low + 0.5, bottom + 0.4), min(high - 0.5, top - 1.0)
+            if ceiling - floor < 0.6:
+                raise RuntimeError(f"bit {bit}: plate and switch finger do not overlap")
+            y = snap((floor + ceiling) / 2)
+            place(kit.via_stack("Metal2", "Metal5"), -PLATE_STACK_X, y)
+            box(METAL[2], -PLATE_STACK_X - 0.35, y - 0.5, drain + 0.105, y + 0.5)
+            box(METAL[1], drain - 0.105, y - 0.5, drain + 0.105, y + 0.5)
+            bottom_via, top_via = y - 0.5 + VIA_ENDCAP, y + 0.5 - VIA_ENDCAP
+            count = int((top_via - bottom_via - VIA_SIZE) / VIA_PITCH) + 1
+            start = (bottom_via + top_via) / 2 - (count - 1) * VIA_PITCH / 2
+            for index in range(count):
+                via_y = snap(start + index * VIA_PITCH)
+                box(VIA[1], drain - VIA_SIZE / 2, via_y - VIA_SIZE / 2, drain + VIA_SIZE / 2, via_y + VIA_SIZE / 2)
+
+    # top plates joined on TopMetal1
+    plates = plate_rows()
+    low, high = plates[0][0] + PLATE_MARGIN + 0.4, plates[-1][1] - PLATE_MARGIN - 0.1
+    x1, x2 = -MIM_INNER - 0.35 - TOP_STRIP, -MIM_INNER - 0.35
+    box(METAL[6], x1, low, x2, high)
+    x1, x2 = sorted((side * x1, side * x2))
+    canvas.pin(6, name, x1, high - 2.0, x2, high)
+
+
 # ---- Ring -------------------------------------------------------------------
 # The cells form one column on the axis x = 0, the multiplexer at the bottom
-# and the three stages above it. A slot above each cell is kept for the band
-# bank of the net that leaves it (m, ph, q, out). The middle stage is
-# mirrored, so every hop from stage to stage is a straight pair of Metal3
-# lines at x = -+PAIR_X, and only the multiplexer output crosses over on its
-# way into the first stage. out returns to the multiplexer inputs on Metal5
-# at x = -+FEEDBACK_X. Supplies, bias and band bits run as Metal3 buses
-# beside the column, and the latch current return and the band inverters
-# sit below the multiplexer.
+# and the three stages above it. Above each cell sits the band bank of the
+# net that leaves it (m, ph, q, out). The middle stage is mirrored, so every
+# hop from stage to stage runs on a straight pair of Metal3 lines at
+# x = -+PAIR_X, and only the multiplexer output crosses over on its way into
+# the first stage. out returns to the multiplexer inputs on Metal5 at
+# x = -+RETURN_X. Supplies, bias and band bits run as Metal3 buses beside the
+# column, and the latch current return and the band inverters sit below the
+# multiplexer.
 
-# A bank lands on its net's two Metal3 lines at x = -+PAIR_X, which cross
-# its slot, and on the s and vss buses to the left. The out lines pass every
-# slot on Metal5 at x = -+FEEDBACK_X, so a bank must keep its MIM bottom
-# plates clear of them.
-BANK_SLOT   = 24.0                   # height kept for each mring_bank
+# The Metal3 lines of a net cannot pass through its bank, whose plate stacks
+# lie 0.08 um from them. Each line climbs a stack to the bank's TopMetal1
+# strip below the bank and leaves it by a second stack above the plates, so
+# the strip carries the net across the slot. Each bank is mirrored where its
+# net's p line is on the right. The s lines and vss leave the bank for the
+# buses on Metal2 tracks below it.
+BANK_SLOT   = 40.6                   # height of each slot, bank included
+BANK_Y      = 3.0                    # bank origin above the slot's lower edge
+STACK_Y     = (2.5, 34.6)            # Metal3 to TopMetal1 stacks, from the slot's lower edge
+STACK_PAD   = 0.82                   # half the stack's TopMetal1 pad
+STRIP_OUTER = MIM_INNER + 0.35 + TOP_STRIP
+SELECT_Y    = (0.6, 1.2, 1.8, 2.4)   # s0 to s3 tracks
+BANK_VSS_Y  = 1.0                    # vss via on the tie rail, above the bank origin
 CROSS_GAP   = 3.0                    # under the m bank, for the crossover
 CROSS_Y     = (1.0, 2.0)             # m_p and m_n Metal4 tracks above the multiplexer
 FEEDBACK_X  = MUX_X + INPUT_X
+RETURN_X    = 11.5                   # 0.5 um outside the banks' bottom plates
 FEEDBACK_Y  = 1.0                    # above the out slot
 BUS         = {"vss": -15.2, "vtune": -16.2, "vinj": -17.0, "nbias": -17.8,
                "s0": -18.6, "s1": -19.4, "s2": -20.2, "s3": -21.0, "vcc": 15.4}
@@ -702,6 +877,7 @@ BUS_WIDTH   = {"vss": RAIL, "vcc": RAIL}
 VINJ_AT     = (-12.0, -16.5)
 BAND_AT     = (-12.0, -27.6)
 STAGE_LANES = {"vtune": VTUNE_LANE, "vinj": VINJ_LANE, "nbias": NBIAS_LANE, "vss": VSS_Y}
+BANK_MIRROR = {"m": True, "ph": False, "q": True, "out": False}
 
 
 def stage_origins():
@@ -722,6 +898,34 @@ def tap(canvas, level, x, y, x_bus, width=WIRE):
     canvas.via(x_bus, y, level, 3)
 
 
+def place_bank(canvas, kit, bank, slot, mirror):
+    """A bank in its slot, joined to its net's two lines and to the buses."""
+    canvas.place(bank, 0.0, slot + BANK_Y, mirror)
+
+    # p and n, through matched stacks onto the TopMetal1 strips
+    low, high = slot + STACK_Y[0], slot + STACK_Y[1]
+    plate_bottom = slot + BANK_Y + plate_rows()[0][0] + PLATE_MARGIN
+    plate_top = slot + BANK_Y + plate_rows()[-1][1] - PLATE_MARGIN
+    for sign in (-1, 1):
+        for y in (low, high):
+            canvas.place(kit.via_stack("Metal3", "TopMetal1"), sign * PAIR_X, y)
+        canvas.box(METAL[6], sign * (PAIR_X - STACK_PAD), low - STACK_PAD, sign * STRIP_OUTER, plate_bottom + 1.0)
+        canvas.box(METAL[6], sign * (PAIR_X - STACK_PAD), plate_top - 1.0, sign * STRIP_OUTER, high + STACK_PAD)
+
+    # s lines down to their tracks, then out to the buses
+    flip = -1 if mirror else 1
+    for bit, y in enumerate(SELECT_Y):
+        x = flip * SELECT_X[bit]
+        canvas.vwire(3, x, slot + y - 0.2, slot + BANK_Y + 0.3)
+        canvas.via(x, slot + y, 2, 3)
+        tap(canvas, 2, x, slot + y, BUS[f"s{bit}"])
+
+    # vss from the left tie rail
+    x, y = -(TIE_INNER + TIE_WIDTH / 2), slot + BANK_Y + BANK_VSS_Y
+    canvas.via(x, y, 1, 2)
+    tap(canvas, 2, x, y, BUS["vss"])
+
+
 def draw_ring(layout, kit, cells):
     canvas = Canvas(layout, "mring")
     canvas.place(cells["mring_mux"], 0.0, 0.0)
@@ -732,36 +936,44 @@ def draw_ring(layout, kit, cells):
     canvas.place(cells["mring_band"], *BAND_AT)
     slots = bank_slots()
 
+    # banks
+    for net, slot in slots.items():
+        place_bank(canvas, kit, cells["mring_bank"], slot, BANK_MIRROR[net])
+
     # m, crossed into the first stage
     top = mux_top()
-    first_input = origins[0] + BOTTOM_EDGE
     for sign, lift in ((-1, CROSS_Y[0]), (1, CROSS_Y[1])):
         y = top + lift
         canvas.vwire(3, sign * MUX_X, top - 0.3, y)
         canvas.via(sign * MUX_X, y, 3, 4)
         canvas.hwire(4, sign * MUX_X, -sign * PAIR_X, y)
         canvas.via(-sign * PAIR_X, y, 3, 4)
-        canvas.vwire(3, -sign * PAIR_X, y, first_input + 0.3)
+        canvas.vwire(3, -sign * PAIR_X, y, slots["m"] + STACK_Y[0])
 
-    # ph and q
-    for lower, upper in zip(origins[:-1], origins[1:]):
+    # each net into its bank and out above it
+    ends = [y + BOTTOM_EDGE + 0.3 for y in origins]
+    turn = slots["out"] + BANK_SLOT + FEEDBACK_Y
+    for index, net in enumerate(("ph", "q", "out")):
         for sign in (-1, 1):
-            canvas.vwire(3, sign * PAIR_X, lower + STAGE_TOP - 0.3, upper + BOTTOM_EDGE + 0.3)
+            canvas.vwire(3, sign * PAIR_X, origins[index] + STAGE_TOP - 0.3, slots[net] + STACK_Y[0])
+    for net, end in zip(("m", "ph", "q", "out"), ends + [turn]):
+        for sign in (-1, 1):
+            canvas.vwire(3, sign * PAIR_X, slots[net] + STACK_Y[1], end)
 
     # out, back down to the multiplexer inputs
-    turn = slots["out"] + BANK_SLOT + FEEDBACK_Y
     ring_base = mux_rows()["input"] + NPN_BASE_Y
     for sign in (-1, 1):
-        canvas.vwire(3, sign * PAIR_X, origins[-1] + STAGE_TOP - 0.3, turn)
         canvas.via(sign * PAIR_X, turn, 3, 4)
-        canvas.hwire(4, sign * PAIR_X, sign * FEEDBACK_X, turn)
-        canvas.via(sign * FEEDBACK_X, turn, 4, 5)
-        canvas.vwire(5, sign * FEEDBACK_X, ring_base, turn)
-        canvas.via(sign * FEEDBACK_X, ring_base, 3, 5)
+        canvas.hwire(4, sign * PAIR_X, sign * RETURN_X, turn)
+        canvas.via(sign * RETURN_X, turn, 4, 5)
+        canvas.vwire(5, sign * RETURN_X, ring_base, turn)
+        canvas.via(sign * RETURN_X, ring_base, 4, 5)
+        canvas.hwire(4, sign * FEEDBACK_X, sign * RETURN_X, ring_base, PAD)
+        canvas.via(sign * FEEDBACK_X, ring_base, 3, 4)
 
     # buses
     bottom = BAND_AT[1] + VSS_Y - RAIL
-    tops = {"vss": origins[-1] + VSS_Y, "vtune": origins[-1] + VTUNE_LANE, "vinj": origins[-1] + VINJ_LANE,
+    tops = {"vtune": origins[-1] + VTUNE_LANE, "vinj": origins[-1] + VINJ_LANE,
             "nbias": origins[-1] + NBIAS_LANE, "vcc": origins[-1] + LOAD_Y + 4.72}
     for name, x in BUS.items():
         canvas.vwire(3, x, bottom, tops.get(name, slots["out"] + BANK_SLOT), BUS_WIDTH.get(name, WIRE))
@@ -807,7 +1019,7 @@ def draw_ring(layout, kit, cells):
         sel_x, sel_y = sign * (MUX_X + INPUT_X), rows["follow"] + NPN_BASE_Y
         canvas.pin(3, sel, sel_x - WIRE / 2, sel_y - 0.8, sel_x + WIRE / 2, sel_y + 0.2)
     for net in ("ph", "out"):
-        y = slots[net] + BANK_SLOT / 2
+        y = slots[net] + 0.9
         for sign, suffix in ((-1, "_p"), (1, "_n")):
             canvas.pin(3, net + suffix, sign * PAIR_X - WIRE / 2, y, sign * PAIR_X + WIRE / 2, y + 0.6)
     return canvas.cell
@@ -823,8 +1035,8 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    cells = {cell.name: cell for cell in (draw_stage(layout, kit), draw_mux(layout, kit),
-                                          draw_vinj(layout, kit), draw_band(layout, kit))}
+    cells = {cell.name: cell for cell in (draw_stage(layout, kit), draw_mux(layout, kit), draw_vinj(layout, kit),
+                                          draw_band(layout, kit), draw_bank(layout, kit))}
     draw_ring(layout, kit, cells)
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
