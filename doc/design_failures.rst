@@ -795,3 +795,10 @@ Band output shorted to vcc
    The s3 output track ran at 5.0 um, where its via pad on the drain strip
    overlapped the pmos source bar, and lvs reported s3 and vcc shorted. The
    four output tracks now lie on the pmos, between 2.8 and 4.6 um.
+
+Return jog too close to its own via pads
+   The out return lines were moved from x = -+10.9 to -+11.5 um, clear of
+   the banks' bottom plates, and a 0.3 um Metal4 jog took each one back to
+   its multiplexer input. The jog's two via pads stood 0.6 um apart, which
+   left a 0.2 um notch between them, and drc reported M4.b at both ends.
+   The jog is now drawn as wide as the pads.

@@ -866,6 +866,7 @@ STACK_PAD   = 0.82                   # half the stack's TopMetal1 pad
 STRIP_OUTER = MIM_INNER + 0.35 + TOP_STRIP
 SELECT_Y    = (0.6, 1.2, 1.8, 2.4)   # s0 to s3 tracks
 BANK_VSS_Y  = 1.0                    # vss via on the tie rail, above the bank origin
+TRACK_END   = PAIR_X + 0.6           # right end of the s and vss tracks
 CROSS_GAP   = 3.0                    # under the m bank, for the crossover
 CROSS_Y     = (1.0, 2.0)             # m_p and m_n Metal4 tracks above the multiplexer
 FEEDBACK_X  = MUX_X + INPUT_X
@@ -913,17 +914,19 @@ def place_bank(canvas, kit, bank, slot, mirror):
         canvas.box(METAL[6], sign * (PAIR_X - STACK_PAD), plate_top - 1.0, sign * STRIP_OUTER, high + STACK_PAD)
 
     # s lines down to their tracks, then out to the buses
+    # Every track runs on past the right line, so that it crosses the p and
+    # n lines alike.
     flip = -1 if mirror else 1
     for bit, y in enumerate(SELECT_Y):
         x = flip * SELECT_X[bit]
         canvas.vwire(3, x, slot + y - 0.2, slot + BANK_Y + 0.3)
         canvas.via(x, slot + y, 2, 3)
-        tap(canvas, 2, x, slot + y, BUS[f"s{bit}"])
+        tap(canvas, 2, TRACK_END, slot + y, BUS[f"s{bit}"])
 
-    # vss from the left tie rail
-    x, y = -(TIE_INNER + TIE_WIDTH / 2), slot + BANK_Y + BANK_VSS_Y
-    canvas.via(x, y, 1, 2)
-    tap(canvas, 2, x, y, BUS["vss"])
+    # vss from the tie rail
+    y = slot + BANK_Y + BANK_VSS_Y
+    canvas.via(-(TIE_INNER + TIE_WIDTH / 2), y, 1, 2)
+    tap(canvas, 2, TRACK_END, y, BUS["vss"])
 
 
 def draw_ring(layout, kit, cells):
