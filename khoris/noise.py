@@ -48,7 +48,8 @@ CHAIN_STOP      = 2.8e-9
 CHAIN_STEP      = 1e-12
 CODE_SPAN       = 16           # fine codes either side of the lock point for the vtune gain
 
-SOURCE          = "estimate from simulated sensitivities and device noise, schematic"
+SOURCE          = "estimate from simulated sensitivities and device noise"
+SCHEMATIC_RING  = Path(__file__).resolve().parent.parent / "circuits" / "mring.sp"
 
 
 class NoiseError(ValueError):
@@ -318,10 +319,46 @@ def kick_schedule(period, start=WARMUP):
 
 
 KICK_SOURCES = {
-    "output": ("Ikout",   "ph_n", "ph_p",        OUTPUT_CHARGE),   # into ph_p, out of ph_n
-    "tail":   ("Iktail",  "0",    "xring.xd1.e", TAIL_CHARGE),     # into the switching pair's tail
-    "latch":  ("Iklatch", "0",    "xring.xd1.f", TAIL_CHARGE),     # into the latch pair's tail
+    "output": ("Ikout",   "ph_n", "ph_p",  OUTPUT_CHARGE),   # into ph_p, out of ph_n
+    "tail":   ("Iktail",  "0",    "xd1.e", TAIL_CHARGE),     # into the switching pair's tail
+    "latch":  ("Iklatch", "0",    "xd1.f", TAIL_CHARGE),     # into the latch pair's tail
 }
+
+
+# ---- Drawn ring -------------------------------------------------------------
+# An extracted mring is one flat subcircuit, in which the stage's tail xd1/e
+# is the net xd1_e, and which holds no mring_stage or mring_bank of its own.
+
+def ring_is_flat(where):
+    text = Path(where["netlist"]).read_text().lower()
+    return ".subckt mring " in text and ".subckt mring_stage " not in text
+
+
+def ring_node(where, node):
+    """An inner node of the ring instance xring, as the netlist names it."""
+    return "xring." + (node.replace(".", "_") if ring_is_flat(where) else node)
+
+
+def ring_source(where):
+    return "extracted ring" if ring_is_flat(where) else "schematic"
+
+
+def schematic_stage():
+    """mring_stage and mring_bank from the schematic, for the stage noise deck
+    of an extracted ring, which has neither."""
+    lines, keep = [], False
+    for line in SCHEMATIC_RING.read_text().splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and words[1:2] in (["mring_stage"], ["mring_bank"]):
+            keep = True
+        if keep:
+            lines.append(line)
+        if keep and words[:1] == [".ends"]:
+            keep = False
+    if sum(line.lower().startswith(".subckt") for line in lines) != 2:
+        raise NoiseError(f"{SCHEMATIC_RING} lacks mring_stage or mring_bank")
+    return lines
+
 
 RING_WAVES = ["v(xring.m_p)", "v(xring.m_n)", "v(ph_p)", "v(ph_n)", "v(xring.q_p)", "v(xring.q_n)"]
 
@@ -351,6 +388,7 @@ def ring_kick_deck(where, band, vtune, kicks, stop, step):
     pulses = []
     for group, (name, plus, minus, charge) in KICK_SOURCES.items():
         times = [time for kind, time in kicks if kind == group]
+        minus = minus if group == "output" else ring_node(where, minus)
         pulses += kick_pulse(name, plus, minus, charge, times)
     loads = []
     for index in range(3):
@@ -405,7 +443,7 @@ def ring_kick_deck(where, band, vtune, kicks, stop, step):
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         "let out = v(out_p) - v(out_n)",
         "wrdata free.txt out " + " ".join(RING_WAVES),
-        f"meas tran vinj avg v(xring.vinj) {settled}",
+        f"meas tran vinj avg v({ring_node(where, 'vinj')}) {settled}",
         f"meas tran vbias avg v(nbias) {settled}",
         "rusage all",
         ".endc",
@@ -441,6 +479,8 @@ def stage_noise_deck(where, band, levels, points):
         f"* ring stage noise at {len(points)} bias points, band {band}",
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
+        *(["", "* stage and bank of the schematic, with the estimated wire load below"] + schematic_stage()
+          if ring_is_flat(where) else []),
         "",
         f"Vcc   vcc   0 {vcc:g}",
         f"Vbias nbias 0 {levels['vbias']:.6g}",
@@ -897,7 +937,7 @@ def measure(where, folder, params, workers):
     output = isf["output"]
     terms = NoiseTerms([
         Noise("ring", math.hypot(white, flicker),
-              f"{SOURCE}; {run_name}. Ring jitter accumulated over {RATIO} free-running periods, last edge "
+              f"{SOURCE}, {ring_source(where)}; {run_name}. Ring jitter accumulated over {RATIO} free-running periods, last edge "
               f"before injection: white {white * 1e12:.3g} ps from the output node's sensitivity "
               f"({OUTPUT_KICKS} kicks of {KICK_SOURCES['output'][3] * 1e15:g} fC into ph; Gamma_rms "
               f"{output['gamma_rms_per_c'] * q_max:.3g}, Gamma_dc {output['gamma_dc_per_c'] * q_max:.3g} with q_max "
@@ -907,12 +947,12 @@ def measure(where, folder, params, workers):
               f"{KICK_SOURCES['tail'][3] * 1e15:g} fC each); {STAGES} stages taken alike, the multiplexer as a "
               "delay stage"),
         Noise("injection", injection,
-              f"{SOURCE}; {run_name}. Injection branch at mid codes (coarse {COARSE_MID}, fine {FINE_MID}), "
+              f"{SOURCE}, schematic; {run_name}. Injection branch at mid codes (coarse {COARSE_MID}, fine {FINE_MID}), "
               "per rising reference edge: noise current of each node from .noise at its crossing with "
               "the chain held at that moment, integrated over the edge's build-up and divided by C dV/dt; "
               + ", ".join(f"{block} {value * 1e12:.3g} ps" for block, value in block_rms.items())),
         Noise("dac", dac,
-              f"{SOURCE}; {run_name}. .noise at vtune of tune_dac with its filter, fed by bias, at fine {code}, "
+              f"{SOURCE}, schematic DAC into the {ring_source(where)}; {run_name}. .noise at vtune of tune_dac with its filter, fed by bias, at fine {code}, "
               f"times the ring's {abs(hz_per_volt) / 1e9:.3g} GHz/V ({gain / 1e6:.3g} MHz per LSB over "
               f"{volts_per_lsb * 1e3:.3g} mV per LSB), as a phase walk over one reference period"),
     ])

@@ -18,7 +18,7 @@ from .waveform import crossings, read_table     # noqa: E402
 STAMP = "made by khoris/plots.py from run {}"
 
 
-def tuning(tables, path):
+def tuning(tables, path, source="schematic"):
     """Frequency against band at the fine ends and mid code, one line set a corner."""
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for source in tables:
@@ -32,7 +32,7 @@ def tuning(tables, path):
     axes.axhline(1.6, color="grey", lw=0.5)
     axes.set_xlabel("band")
     axes.set_ylabel("GHz")
-    axes.set_title("mring tuning, schematic", fontsize=10)
+    axes.set_title(f"mring tuning, {source}", fontsize=10)
     axes.legend(fontsize=6, ncol=3)
     figure.text(0.01, 0.01, STAMP.format(", ".join(str(Path(source).parent) for source in tables)), fontsize=5)
     figure.tight_layout()
@@ -67,11 +67,12 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("--tuning", nargs="*", default=[], help="ring bench table.json files")
     parser.add_argument("--lock", help="loop run folder")
+    parser.add_argument("--source", default="schematic", help="schematic or extracted, for the tuning plot's title")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     if args.tuning:
-        tuning(args.tuning, args.out / "tuning.png")
+        tuning(args.tuning, args.out / "tuning.png", args.source)
     if args.lock:
         lock(args.lock, args.out / "lock.png")
 
