@@ -820,3 +820,18 @@ Return jog too close to its own via pads
    its multiplexer input. The jog's two via pads stood 0.6 um apart, which
    left a 0.2 um notch between them, and drc reported M4.b at both ends.
    The jog is now drawn as wide as the pads.
+
+Via1 column ended on the edge of its Metal2
+   The Via1 column along the bit 0 switch drain of the band bank was centred
+   in its strip and left 0.01 um of Metal2 beyond the last via, where M2.c1
+   asks 0.05 um at an endcap (drc of mring_bank). Every via column now keeps
+   0.05 um of metal past its end vias.
+
+Metal2 along the bank's switch drains coupled xp to xn
+   Each switch drain strip of the band bank was doubled in Metal2 with vias
+   over its whole length, under the s lines in Metal3. The extracted bank
+   showed 2.11 fF between xp3 and xn3, and 33.3 fF a side in differential
+   mode with every switch off, against 18.0 fF (p) and 20.0 fF (n) in the
+   schematic (extracted bank and schematic, AC at 1 GHz, tt). The drain
+   strips now meet Metal2 only under the bar from the bottom plate, which
+   brought xp3 to xn3 to 1.10 fF and the off capacitance to 29.6 fF a side.
