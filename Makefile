@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
-.PHONY: setup build rtl test lock model logic loop-full layout signoff clean
+.PHONY: setup build rtl test lock model logic loop-full layout layout-plot signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
 
@@ -58,6 +58,10 @@ layout: $(BUILD)/layout/mring.gds
 
 $(BUILD)/layout/mring.gds: layout/mring.py
 	$(PYTHON_EXE) layout/mring.py --out $@
+
+# The committed picture of the layout, remade from the script
+layout-plot:
+	$(PYTHON_EXE) layout/mring.py --out $(BUILD)/layout/mring.gds --png doc/plots/mring_layout.png
 
 signoff: build
 	signoff run signoff/khoris.toml

@@ -1033,6 +1033,7 @@ def draw_ring(layout, kit, cells):
 def main():
     parser = argparse.ArgumentParser(description="Write the layout of the multiplexed ring as GDS.")
     parser.add_argument("--out", type=Path, default=OUTPUT)
+    parser.add_argument("--png", type=Path, help="also draw the cell, turned on its side, into this picture")
     args = parser.parse_args()
 
     layout = db.Layout()
@@ -1045,6 +1046,30 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.out))
     print(f"wrote {args.out}")
+    if args.png:
+        picture(layout, layout.cell("mring"), args.png)
+        print(f"wrote {args.png}")
+
+
+def picture(layout, ring, path, width=1400, height=220):
+    """The ring turned a quarter so that its column runs across the picture."""
+    import klayout.lay as lay
+
+    turned = layout.create_cell("mring_picture")
+    turned.insert(db.CellInstArray(ring.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.show_layout(layout, False)
+    view.active_cellview().cell = turned
+    view.load_layer_props(str(PDK / "libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(path), width, height)
+    layout.delete_cell(turned.cell_index())
+    del index
 
 
 if __name__ == "__main__":
