@@ -18,7 +18,7 @@ from .waveform import crossings, read_table     # noqa: E402
 STAMP = "made by khoris/plots.py from run {}"
 
 
-def tuning(tables, path, source="schematic"):
+def tuning(tables, path, label="schematic"):
     """Frequency against band at the fine ends and mid code, one line set a corner."""
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for source in tables:
@@ -32,9 +32,10 @@ def tuning(tables, path, source="schematic"):
     axes.axhline(1.6, color="grey", lw=0.5)
     axes.set_xlabel("band")
     axes.set_ylabel("GHz")
-    axes.set_title(f"mring tuning, {source}", fontsize=10)
+    axes.set_title(f"mring tuning, {label}", fontsize=10)
     axes.legend(fontsize=6, ncol=3)
-    figure.text(0.01, 0.01, STAMP.format(", ".join(str(Path(source).parent) for source in tables)), fontsize=5)
+    runs = ", ".join(str(Path(*Path(source).parts[-5:-1])) for source in tables)
+    figure.text(0.01, 0.01, STAMP.format(runs), fontsize=5)
     figure.tight_layout()
     figure.savefig(path)
 
