@@ -168,6 +168,20 @@ def kick_shifts(kicked, free, kick_times, period):
     return np.diff(levels)
 
 
+def paired_edges(kicked, free, stop, period):
+    """Edges of the kicked and free runs before stop, one kicked edge for each
+    free one. A kicked edge lags its free edge by less than a quarter period,
+    so free edges within that of stop are left out, and the kicked run keeps
+    as many edges as the free one."""
+    kicked = np.asarray(kicked, dtype=float)
+    free = np.asarray(free, dtype=float)
+    free = free[free < stop - period / 4]
+    kicked = kicked[kicked < stop]
+    if kicked.size < free.size:
+        raise NoiseError(f"{kicked.size} kicked edges against {free.size} free-running ones")
+    return kicked[:free.size], free
+
+
 def sensitivity(phases, shifts, charge, period):
     """Edge shift per unit charge, h = dt/dq in s/C, ordered by phase, with its
     normalised form Gamma / q_max = -2 pi h / T in rad/C and their averages."""
@@ -750,8 +764,7 @@ def ring_isf(folder, kicks, period_guess):
     if abs(period / period_guess - 1) > 0.1:
         raise NoiseError(f"ring ran at {1 / period / 1e9:.4g} GHz, not near {1 / period_guess / 1e9:.4g} GHz")
     stop = min(time[-1], free_time[-1]) - period / 2
-    kicked_edges = kicked_edges[kicked_edges < stop]
-    free_edges = free_edges[free_edges < stop]
+    kicked_edges, free_edges = paired_edges(kicked_edges, free_edges, stop, period)
     times = np.array([moment for _, moment in kicks])
     shifts = kick_shifts(kicked_edges, free_edges, times, period)
     phases = kick_phases(free_edges, times)

@@ -10,7 +10,7 @@ import pytest
 
 from khoris import noise
 from khoris.noise import (BAND, NoiseError, edge_jitter, edge_timing, flicker_jitter, flicker_rate,
-                          integrate, kick_phases, kick_schedule, kick_shifts, node_capacitance,
+                          integrate, kick_phases, kick_schedule, kick_shifts, node_capacitance, paired_edges,
                           read_printed, read_spectrum, ring_term, sampled_variance, sensitivity,
                           split_density, table_point, walk_density, white_jitter)
 
@@ -118,6 +118,27 @@ def test_lost_edge_fails():
     free, kicked, times = synthetic_ring(lambda phase: 1e-12)
     with pytest.raises(NoiseError):
         kick_shifts(kicked[:-1], free, times, PERIOD)
+
+
+def test_kicked_edge_past_the_stop_keeps_the_pairs():
+    free, kicked, times = synthetic_ring(lambda phase: 0.01 * PERIOD)   # 0.2 periods after 20 kicks
+    stop = free[-1] + 0.1 * PERIOD
+    pairs = paired_edges(kicked, free, stop, PERIOD)
+    assert pairs[0].size == pairs[1].size == free.size - 1
+    assert np.all(kick_shifts(*pairs, times, PERIOD) > 0)
+
+
+def test_early_kicked_edge_before_the_stop_keeps_the_pairs():
+    free, kicked, times = synthetic_ring(lambda phase: -0.01 * PERIOD)
+    pairs = paired_edges(kicked, free, free[-1] + 0.1 * PERIOD, PERIOD)
+    assert np.all(kick_shifts(*pairs, times, PERIOD) < 0)
+
+
+def test_edge_lost_before_the_stop_fails():
+    free, kicked, times = synthetic_ring(lambda phase: 1e-12)
+    kicked = np.delete(kicked, kicked.size // 2)
+    with pytest.raises(NoiseError):
+        kick_shifts(*paired_edges(kicked, free, free[-1] + PERIOD, PERIOD), times, PERIOD)
 
 
 def test_kick_too_large_fails():
