@@ -84,8 +84,9 @@ class Canvas:
         index = self.layout.layer(*PIN[level])
         self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
-    def place(self, child, x, y, mirror=False):
-        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
+    def place(self, child, x, y, mirror=False, upside_down=False):
+        rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                    (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[mirror, upside_down]
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
 
@@ -843,15 +844,17 @@ def draw_bank_half(canvas, kit, side, name, rows, height):
 
 
 # ---- Ring -------------------------------------------------------------------
-# The cells form one column on the axis x = 0, the multiplexer at the bottom
-# and the three stages above it. Above each cell sits the band bank of the
-# net that leaves it (m, ph, q, out). The middle stage is mirrored, so every
-# hop from stage to stage runs on a straight pair of Metal3 lines at
-# x = -+PAIR_X, and only the multiplexer output crosses over on its way into
-# the first stage. out returns to the multiplexer inputs on Metal5 at
-# x = -+RETURN_X. Supplies, bias and band bits run as Metal3 buses beside the
-# column, and the latch current return and the band inverters sit below the
-# multiplexer.
+# The ring is folded into two columns. The first, on the axis x = 0, holds the
+# multiplexer at the bottom and the first stage above it. The second, at
+# x = COLUMN_X, holds the other two stages upside down, so that the third
+# stage's output reaches the multiplexer beside it. A band bank sits on each
+# net between its two cells (m, ph, q, out). The first stage and the second
+# column's lower stage stand upright or turned as a pair, so q runs on a
+# straight pair of Metal3 lines at COLUMN_X -+ PAIR_X. m crosses over on its
+# way into the first stage and ph crosses over in its turn at the top.
+# Supplies, bias and band bits run as Metal3 buses outside each column, joined
+# on Metal2 below the cells, and the latch current return and the band
+# inverters sit below the multiplexer.
 
 # The Metal3 lines of a net cannot pass through its bank, whose plate stacks
 # lie 0.08 um from them. Each line climbs a stack to the bank's TopMetal1
@@ -866,31 +869,39 @@ STACK_PAD   = 0.82                   # half the stack's TopMetal1 pad
 STRIP_OUTER = MIM_INNER + 0.35 + TOP_STRIP
 SELECT_Y    = (0.6, 1.2, 1.8, 2.4)   # s0 to s3 tracks
 BANK_VSS_Y  = 1.0                    # vss via on the tie rail, above the bank origin
-TRACK_END   = PAIR_X + 0.6           # right end of the s and vss tracks
+TRACK_END   = PAIR_X + 0.6           # far end of the s and vss tracks
 CROSS_GAP   = 3.0                    # under the m bank, for the crossover
 CROSS_Y     = (1.0, 2.0)             # m_p and m_n Metal4 tracks above the multiplexer
+COLUMN_X    = 31.0                   # second column, clear of the first column's vcc bus
+TURN_Y      = (1.0, 3.0)             # ph tracks above the columns, apart to keep ph_p off ph_n
+RUN_LEVEL   = 5                      # ph and out across the columns, Metal5 over the cells' Metal3
+TWIST_X     = 0.0                    # ph_p step between the two tracks
 FEEDBACK_X  = MUX_X + INPUT_X
-RETURN_X    = 11.5                   # 0.5 um outside the banks' bottom plates
-FEEDBACK_Y  = 1.0                    # above the out slot
+RETURN_GAP  = 0.6                    # out_p track below the out slot
 BUS         = {"vss": -15.2, "vtune": -16.2, "vinj": -17.0, "nbias": -17.8,
                "s0": -18.6, "s1": -19.4, "s2": -20.2, "s3": -21.0, "vcc": 15.4}
+OUTER_BUS   = {"vcc": 15.4, "vss": 16.6, "vtune": 17.6, "vinj": 18.4, "nbias": 19.2,
+               "s0": 20.0, "s1": 20.8, "s2": 21.6, "s3": 22.4}     # from COLUMN_X
 BUS_WIDTH   = {"vss": RAIL, "vcc": RAIL}
+JOIN_Y      = -31.0                  # first Metal2 track joining the two bus groups
+JOIN_PITCH  = 1.2
 VINJ_AT     = (-12.0, -16.5)
 BAND_AT     = (-12.0, -27.6)
 STAGE_LANES = {"vtune": VTUNE_LANE, "vinj": VINJ_LANE, "nbias": NBIAS_LANE, "vss": VSS_Y}
 BANK_MIRROR = {"m": True, "ph": False, "q": True, "out": False}
 
 
-def stage_origins():
-    first = mux_top() + CROSS_GAP + BANK_SLOT - BOTTOM_EDGE
-    pitch = STAGE_TOP - BOTTOM_EDGE + BANK_SLOT
-    return [first + index * pitch for index in range(3)]
-
-
-def bank_slots():
-    """Lower edge of each bank's slot, by the net that passes through it."""
-    tops = [mux_top() + CROSS_GAP] + [y + STAGE_TOP for y in stage_origins()]
-    return dict(zip(("m", "ph", "q", "out"), tops))
+def ring_plan():
+    """Stage origins and the lower edge of each bank's slot. The stages of
+    the second column are placed upside down, so their inputs face up."""
+    slots = {"m": mux_top() + CROSS_GAP}
+    first = slots["m"] + BANK_SLOT - BOTTOM_EDGE
+    slots["ph"] = first + STAGE_TOP
+    second = slots["ph"] + BANK_SLOT + BOTTOM_EDGE
+    slots["q"] = second - STAGE_TOP - BANK_SLOT
+    third = slots["q"] + BOTTOM_EDGE
+    slots["out"] = third - STAGE_TOP - BANK_SLOT
+    return [first, second, third], slots
 
 
 def tap(canvas, level, x, y, x_bus, width=WIRE):
@@ -899,9 +910,9 @@ def tap(canvas, level, x, y, x_bus, width=WIRE):
     canvas.via(x_bus, y, level, 3)
 
 
-def place_bank(canvas, kit, bank, slot, mirror):
+def place_bank(canvas, kit, bank, column, slot, mirror, buses, reach):
     """A bank in its slot, joined to its net's two lines and to the buses."""
-    canvas.place(bank, 0.0, slot + BANK_Y, mirror)
+    canvas.place(bank, column, slot + BANK_Y, mirror)
 
     # p and n, through matched stacks onto the TopMetal1 strips
     low, high = slot + STACK_Y[0], slot + STACK_Y[1]
@@ -909,39 +920,52 @@ def place_bank(canvas, kit, bank, slot, mirror):
     plate_top = slot + BANK_Y + plate_rows()[-1][1] - PLATE_MARGIN
     for sign in (-1, 1):
         for y in (low, high):
-            canvas.place(kit.via_stack("Metal3", "TopMetal1"), sign * PAIR_X, y)
-        canvas.box(METAL[6], sign * (PAIR_X - STACK_PAD), low - STACK_PAD, sign * STRIP_OUTER, plate_bottom + 1.0)
-        canvas.box(METAL[6], sign * (PAIR_X - STACK_PAD), plate_top - 1.0, sign * STRIP_OUTER, high + STACK_PAD)
+            canvas.place(kit.via_stack("Metal3", "TopMetal1"), column + sign * PAIR_X, y)
+        canvas.box(METAL[6], column + sign * (PAIR_X - STACK_PAD), low - STACK_PAD,
+                   column + sign * STRIP_OUTER, plate_bottom + 1.0)
+        canvas.box(METAL[6], column + sign * (PAIR_X - STACK_PAD), plate_top - 1.0,
+                   column + sign * STRIP_OUTER, high + STACK_PAD)
 
     # s lines down to their tracks, then out to the buses
-    # Every track runs on past the right line, so that it crosses the p and
+    # Every track runs on past the far line, so that it crosses the p and
     # n lines alike.
     flip = -1 if mirror else 1
+    end = column - TRACK_END if buses["vss"] > column else column + TRACK_END
     for bit, y in enumerate(SELECT_Y):
-        x = flip * SELECT_X[bit]
+        x = column + flip * SELECT_X[bit]
         canvas.vwire(3, x, slot + y - 0.2, slot + BANK_Y + 0.3)
         canvas.via(x, slot + y, 2, 3)
-        tap(canvas, 2, TRACK_END, slot + y, BUS[f"s{bit}"])
+        reach(2, end, slot + y, buses[f"s{bit}"])
 
     # vss from the tie rail
     y = slot + BANK_Y + BANK_VSS_Y
-    canvas.via(-(TIE_INNER + TIE_WIDTH / 2), y, 1, 2)
-    tap(canvas, 2, TRACK_END, y, BUS["vss"])
+    canvas.via(column - (TIE_INNER + TIE_WIDTH / 2), y, 1, 2)
+    reach(2, end, y, buses["vss"], RAIL)
 
 
 def draw_ring(layout, kit, cells):
     canvas = Canvas(layout, "mring")
+    origins, slots = ring_plan()
+    outer = {name: COLUMN_X + x for name, x in OUTER_BUS.items()}
+    columns = {"m": 0.0, "ph": 0.0, "q": COLUMN_X, "out": COLUMN_X}
+    highest = {}
+
+    def reach(level, x, y, x_bus, width=WIRE):
+        tap(canvas, level, x, y, x_bus, width)
+        highest[x_bus] = max(highest.get(x_bus, y), y)
+
+    # cells
     canvas.place(cells["mring_mux"], 0.0, 0.0)
-    origins = stage_origins()
-    for index, y in enumerate(origins):
-        canvas.place(cells["mring_stage"], 0.0, y, mirror=(index == 1))
+    canvas.place(cells["mring_stage"], 0.0, origins[0])
+    canvas.place(cells["mring_stage"], COLUMN_X, origins[1], mirror=True, upside_down=True)
+    canvas.place(cells["mring_stage"], COLUMN_X, origins[2], upside_down=True)
     canvas.place(cells["mring_vinj"], *VINJ_AT)
     canvas.place(cells["mring_band"], *BAND_AT)
-    slots = bank_slots()
 
     # banks
     for net, slot in slots.items():
-        place_bank(canvas, kit, cells["mring_bank"], slot, BANK_MIRROR[net])
+        buses = BUS if columns[net] == 0.0 else outer
+        place_bank(canvas, kit, cells["mring_bank"], columns[net], slot, BANK_MIRROR[net], buses, reach)
 
     # m, crossed into the first stage
     top = mux_top()
@@ -952,66 +976,101 @@ def draw_ring(layout, kit, cells):
         canvas.hwire(4, sign * MUX_X, -sign * PAIR_X, y)
         canvas.via(-sign * PAIR_X, y, 3, 4)
         canvas.vwire(3, -sign * PAIR_X, y, slots["m"] + STACK_Y[0])
-
-    # each net into its bank and out above it
-    ends = [y + BOTTOM_EDGE + 0.3 for y in origins]
-    turn = slots["out"] + BANK_SLOT + FEEDBACK_Y
-    for index, net in enumerate(("ph", "q", "out")):
-        for sign in (-1, 1):
-            canvas.vwire(3, sign * PAIR_X, origins[index] + STAGE_TOP - 0.3, slots[net] + STACK_Y[0])
-    for net, end in zip(("m", "ph", "q", "out"), ends + [turn]):
-        for sign in (-1, 1):
-            canvas.vwire(3, sign * PAIR_X, slots[net] + STACK_Y[1], end)
-
-    # out, back down to the multiplexer inputs
-    ring_base = mux_rows()["input"] + NPN_BASE_Y
     for sign in (-1, 1):
-        canvas.via(sign * PAIR_X, turn, 3, 4)
-        canvas.hwire(4, sign * PAIR_X, sign * RETURN_X, turn)
-        canvas.via(sign * RETURN_X, turn, 4, 5)
-        canvas.vwire(5, sign * RETURN_X, ring_base, turn)
-        canvas.via(sign * RETURN_X, ring_base, 4, 5)
-        canvas.hwire(4, sign * FEEDBACK_X, sign * RETURN_X, ring_base, PAD)
-        canvas.via(sign * FEEDBACK_X, ring_base, 3, 4)
+        canvas.vwire(3, sign * PAIR_X, slots["m"] + STACK_Y[1], origins[0] + BOTTOM_EDGE + 0.3)
 
-    # buses
-    bottom = BAND_AT[1] + VSS_Y - RAIL
-    tops = {"vtune": origins[-1] + VTUNE_LANE, "vinj": origins[-1] + VINJ_LANE,
-            "nbias": origins[-1] + NBIAS_LANE, "vcc": origins[-1] + LOAD_Y + 4.72}
-    for name, x in BUS.items():
-        canvas.vwire(3, x, bottom, tops.get(name, slots["out"] + BANK_SLOT), BUS_WIDTH.get(name, WIRE))
+    # ph, up into its bank
+    for sign in (-1, 1):
+        canvas.vwire(3, sign * PAIR_X, origins[0] + STAGE_TOP - 0.3, slots["ph"] + STACK_Y[0])
+
+    # ph, over the top into the second column
+    # ph_n keeps the upper track and ph_p steps down to the lower one at
+    # TWIST_X, which gives the two lines the same length of Metal3.
+    summit = slots["ph"] + BANK_SLOT
+    lower, upper = summit + TURN_Y[0], summit + TURN_Y[1]
+    leave = slots["ph"] + STACK_Y[1]
+    canvas.vwire(3, -PAIR_X, leave, upper)
+    canvas.via(-PAIR_X, upper, 3, RUN_LEVEL)
+    canvas.hwire(RUN_LEVEL, -PAIR_X, TWIST_X, upper)
+    canvas.via(TWIST_X, upper, 3, RUN_LEVEL)
+    canvas.vwire(3, TWIST_X, lower, upper)
+    canvas.via(TWIST_X, lower, 3, RUN_LEVEL)
+    canvas.hwire(RUN_LEVEL, TWIST_X, COLUMN_X - PAIR_X, lower)
+    canvas.via(COLUMN_X - PAIR_X, lower, 3, RUN_LEVEL)
+    canvas.vwire(3, COLUMN_X - PAIR_X, summit - 0.3, lower)
+    canvas.vwire(3, PAIR_X, leave, upper)
+    canvas.via(PAIR_X, upper, 3, RUN_LEVEL)
+    canvas.hwire(RUN_LEVEL, PAIR_X, COLUMN_X + PAIR_X, upper)
+    canvas.via(COLUMN_X + PAIR_X, upper, 3, RUN_LEVEL)
+    canvas.vwire(3, COLUMN_X + PAIR_X, summit - 0.3, upper)
+
+    # q and out, down the second column
+    for sign in (-1, 1):
+        x = COLUMN_X + sign * PAIR_X
+        canvas.vwire(3, x, slots["q"] + STACK_Y[1], origins[1] - STAGE_TOP + 0.3)
+        canvas.vwire(3, x, slots["q"] - 0.3, slots["q"] + STACK_Y[0])
+        canvas.vwire(3, x, slots["out"] + STACK_Y[1], origins[2] - STAGE_TOP + 0.3)
+
+    # out, across to the multiplexer inputs
+    # out_n lands on the near input, so its Metal5 run is shorter by twice
+    # FEEDBACK_X - PAIR_X. Its track lies that far below out_p's, and its
+    # two Metal3 legs make up the difference.
+    landing = mux_rows()["dummy"] + NPN_BASE_Y
+    track = slots["out"] - RETURN_GAP
+    for sign, y in ((-1, track), (1, track - (FEEDBACK_X - PAIR_X))):
+        x = COLUMN_X + sign * PAIR_X
+        canvas.vwire(3, x, y, slots["out"] + STACK_Y[0])
+        canvas.via(x, y, 3, RUN_LEVEL)
+        canvas.hwire(RUN_LEVEL, sign * FEEDBACK_X, x, y)
+        canvas.via(sign * FEEDBACK_X, y, 3, RUN_LEVEL)
+        canvas.vwire(3, sign * FEEDBACK_X, y, landing)
 
     # stages onto the buses
     load_top = LOAD_Y + 4.72
-    for index, y in enumerate(origins):
-        left, right = (-RIGHT_EDGE, -LEFT_EDGE) if index == 1 else (LEFT_EDGE, RIGHT_EDGE)
-        for name, lane in STAGE_LANES.items():
-            tap(canvas, 2, left, y + lane, BUS[name], RAIL if name == "vss" else WIRE)
-        tap(canvas, 2, right, y + load_top, BUS["vcc"], RAIL)
+    reach(2, RIGHT_EDGE, origins[0] + load_top, BUS["vcc"], RAIL)
+    for name, lane in STAGE_LANES.items():
+        width = RAIL if name == "vss" else WIRE
+        reach(2, LEFT_EDGE, origins[0] + lane, BUS[name], width)
+        reach(2, COLUMN_X - LEFT_EDGE, origins[1] - lane, outer[name], width)
+        reach(2, COLUMN_X + RIGHT_EDGE, origins[2] - lane, outer[name], width)
+    reach(2, COLUMN_X - LEFT_EDGE, origins[1] - load_top, outer["vcc"], RAIL)
+    reach(2, COLUMN_X + RIGHT_EDGE, origins[2] - load_top, outer["vcc"], RAIL)
 
     # multiplexer onto the buses
     mux_left = MUX_TAIL_X["spl"] - 0.6
-    tap(canvas, 2, mux_left, MUX_LANE, BUS["nbias"])
-    tap(canvas, 2, MUX_TAIL_X["spl"], VSS_Y, BUS["vss"], RAIL)
+    reach(2, mux_left, MUX_LANE, BUS["nbias"])
+    reach(2, MUX_TAIL_X["spl"], VSS_Y, BUS["vss"], RAIL)
     mux_load_top = mux_rows()["ref"] + MUX_LOAD_GAP + 4.72
-    tap(canvas, 2, MUX_X + VCC_X + 0.6, mux_load_top, BUS["vcc"], RAIL)
+    reach(2, MUX_X + VCC_X + 0.6, mux_load_top, BUS["vcc"], RAIL)
 
     # latch current return and band inverters onto the buses
     x, y = VINJ_AT
-    tap(canvas, 2, x + VINJ_EDGES[0], y + VINJ_LANE, BUS["vinj"])
-    tap(canvas, 2, x + VINJ_EDGES[0], y + VTUNE_LANE, BUS["vtune"])
-    tap(canvas, 2, x + VINJ_EDGES[0], y + VSS_Y, BUS["vss"], RAIL)
-    tap(canvas, 2, x + VINJ_EDGES[1], y + VINJ_VCC_Y, BUS["vcc"], RAIL)
+    reach(2, x + VINJ_EDGES[0], y + VINJ_LANE, BUS["vinj"])
+    reach(2, x + VINJ_EDGES[0], y + VTUNE_LANE, BUS["vtune"])
+    reach(2, x + VINJ_EDGES[0], y + VSS_Y, BUS["vss"], RAIL)
+    reach(2, x + VINJ_EDGES[1], y + VINJ_VCC_Y, BUS["vcc"], RAIL)
     x, y = BAND_AT
     for bit in range(4):
-        tap(canvas, 2, x + BAND_EDGES[0], y + BAND_OUT_Y[bit], BUS[f"s{bit}"])
-    tap(canvas, 2, x + BAND_EDGES[0], y + VSS_Y, BUS["vss"], RAIL)
-    tap(canvas, 2, x + BAND_EDGES[1], y + BAND_VCC_Y, BUS["vcc"], RAIL)
+        reach(2, x + BAND_EDGES[0], y + BAND_OUT_Y[bit], BUS[f"s{bit}"])
+    reach(2, x + BAND_EDGES[0], y + VSS_Y, BUS["vss"], RAIL)
+    reach(2, x + BAND_EDGES[1], y + BAND_VCC_Y, BUS["vcc"], RAIL)
+
+    # buses, and the Metal2 tracks that join the two groups below the cells
+    bottom = JOIN_Y - JOIN_PITCH * (len(BUS) - 1)
+    for index, name in enumerate(BUS):
+        width = BUS_WIDTH.get(name, WIRE)
+        y = JOIN_Y - JOIN_PITCH * index
+        canvas.hwire(2, BUS[name] - 0.2, outer[name] + 0.2, y, width)
+        canvas.via(BUS[name], y, 2, 3)
+        canvas.via(outer[name], y, 2, 3)
+        canvas.vwire(3, BUS[name], bottom, highest[BUS[name]] + RAIL / 2, width)
+        canvas.vwire(3, outer[name], y - RAIL / 2, highest[outer[name]] + RAIL / 2, width)
 
     # ports
     for name in ("vss", "vtune", "nbias", "vcc"):
         width = BUS_WIDTH.get(name, WIRE)
         canvas.pin(3, name, BUS[name] - width / 2, bottom, BUS[name] + width / 2, bottom + 0.6)
+    x, y = BAND_AT
     for bit in range(4):
         input_x = x + bit * BAND_PITCH + BAND_INPUT_X
         canvas.pin(3, f"b{bit}", input_x - WIRE / 2, y + BAND_BOTTOM, input_x + WIRE / 2, y + BAND_BOTTOM + 0.6)
@@ -1024,7 +1083,8 @@ def draw_ring(layout, kit, cells):
     for net in ("ph", "out"):
         y = slots[net] + 0.9
         for sign, suffix in ((-1, "_p"), (1, "_n")):
-            canvas.pin(3, net + suffix, sign * PAIR_X - WIRE / 2, y, sign * PAIR_X + WIRE / 2, y + 0.6)
+            x = columns[net] + sign * PAIR_X
+            canvas.pin(3, net + suffix, x - WIRE / 2, y, x + WIRE / 2, y + 0.6)
     return canvas.cell
 
 
@@ -1051,8 +1111,8 @@ def main():
         print(f"wrote {args.png}")
 
 
-def picture(layout, ring, path, width=1400, height=220):
-    """The ring turned a quarter so that its column runs across the picture."""
+def picture(layout, ring, path, width=1400, height=460):
+    """The ring turned a quarter so that its columns run across the picture."""
     import klayout.lay as lay
 
     turned = layout.create_cell("mring_picture")
