@@ -835,3 +835,20 @@ Metal2 along the bank's switch drains coupled xp to xn
    schematic (extracted bank and schematic, AC at 1 GHz, tt). The drain
    strips now meet Metal2 only under the bar from the bottom plate, which
    brought xp3 to xn3 to 1.10 fF and the off capacitance to 29.6 fF a side.
+
+Long out return in the one-column ring
+   The first ring layout stood the multiplexer and the three stages in one
+   column, so out came back from the top of the last stage to the
+   multiplexer inputs over about 260 um of Metal5. The extracted ring put
+   41.6 fF a side on out against 13.8 fF on m and 15.0 fF on ph and q, and
+   the highest band reached 4.258, 3.359 and 5.267 GHz at tt, slow and fast
+   (ring bench of ``signoff run signoff/mring.toml`` on the extracted ring).
+   The ring is now folded into two columns, with the second and third stages
+   upside down beside the first, so that the out bank ends beside the
+   multiplexer. ph turns over the top of the two columns, and ph_p steps
+   between two tracks there to keep the same length as ph_n. out_n lands on
+   the near multiplexer input and dips lower than out_p by as much as its
+   Metal5 run is shorter. The extracted ring now carries 18.2 fF (p) and
+   18.7 fF (n) on out and 17.3 fF a side on ph, and the highest band reaches
+   4.462, 3.504 and 5.543 GHz (same run, extracted). The cell grew from
+   13874 to 16554 um2.
