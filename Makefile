@@ -64,6 +64,7 @@ layout-plot:
 	$(PYTHON_EXE) layout/mring.py --out $(BUILD)/layout/mring.gds --png doc/plots/mring_layout.png
 
 signoff: build
+	signoff run signoff/mring.toml
 	signoff run signoff/khoris.toml
 
 clean:

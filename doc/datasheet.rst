@@ -212,10 +212,11 @@ block       MOS, HBT, R, C      figure at tt (bench)                    budget
 ==========  ==================  ======================================  =========
 bias        8, 2, 2, 2          501 uA, 467 to 472 slow, 535 to 541     met
                                 fast, start 6.0 ns (bias)
-mring       71, 24, 10, 32      fine range 27.5%, bands up to 14.7%     partly
-                                apart, 13.1 mW at 3.22 GHz with bias
-                                and DAC, tap delays 53.76 and 54.26 ps
-                                with sel closed and open (ring)
+mring       75, 24, 10, 32      fine range 26.2%, bands up to 13.1%     partly
+                                apart, 12.4 mW at 3.19 GHz with bias
+                                and DAC, tap delays 48.36 and 48.53 ps
+                                with sel closed and open (ring,
+                                extracted)
 tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
                                 filter 6.7 MHz (dac), carry glitch
                                 2.27 mV (dacglitch), step 0.065% of
@@ -244,7 +245,8 @@ outbuf      1, 2, 2, 0          606 mV p-p, 50.18% duty, 5.1 mW         met
                                 (outbuf)
 ==========  ==================  ======================================  =========
 
-The counts leave out estimated wire capacitances. The dtc's 18 lines hold
+The counts leave out estimated wire capacitances. The ring's figures come
+from its extracted layout, the others from the schematic. The dtc's 18 lines hold
 63 switch units and its 10 MIM lines 63 capacitor units. The cmos2cml copies
 draw more than their share of the converter power line, and the DAC step
 misses its budget because the fine range was widened to cover the band
@@ -253,11 +255,66 @@ dump diode behind a cascode, so a carry moves vtune by about 2 mV for a few
 nanoseconds, against 34 to 38 mV when the sinks were switched off, and
 still more than its 1 mV row.
 
-4. Results
+4. Layout of the ring
 ===============================================================================
 
-The table of results, with the run behind each figure, is in the README. All
-figures come from the schematic: no block is drawn yet.
+The multiplexed ring is the one drawn block. layout/mring.py places the
+kit's devices (npn13G2, sg13_hv MOS, rppd and cap_cmim) and draws every wire
+by coordinates. It stands in two columns: the multiplexer, the first stage
+and its band bank up the first, and the second and third stages with their
+banks down the second, so that out returns to the multiplexer beside the
+last stage. Each stage and the multiplexer are mirror images about their
+own axis, the two lines of every hop are equally long by the script's
+coordinates, and each ring node
+carries one band bank, the banks mirrored in turn like the stages.
+
+The cell measures 16,554 um2 and carries 921.7 fF of extracted wiring in
+all (signoff run of the ring's own configuration, extracted). The table
+gives the capacitance of each ring net.
+
+=====  =============  =============
+net    p (fF)         n (fF)
+=====  =============  =============
+m      13.68          13.66
+ph     17.26          17.17
+q      14.88          14.82
+out    18.17          18.68
+=====  =============  =============
+
+The single column drawn first returned out over 260 um, which left 41.6 fF
+on out and put the highest band at 3.36 GHz at the slow corner. Folding the
+ring raised it to 3.50 GHz. The extracted ring runs at 0.82, 0.83 and
+0.81 of the schematic's frequency in its highest band at tt, slow and fast,
+and at 0.96, 0.97 and 0.95 in its lowest, where the bank capacitors
+dominate. The top band is set by the fixed capacitance of the ring nodes
+(devices, wiring and the banks with every switch off), so smaller bank
+capacitors would raise the lower bands and not the top one, and the bank
+was therefore not resized. Between 1.6 and 3.2 GHz the bands still cover
+every corner, with the top band at slow 9.5% above 3.2 GHz.
+
+The fine step is 0.065, 0.059 and 0.079% of the frequency at tt, slow and
+fast on the extracted ring, against 0.065% on the schematic at tt, and
+adjacent bands lie up to 13.1% apart at tt against 14.7% (bench ring), so
+the loop's acquisition and tracking gains per LSB, which the model and the
+logic bench take from the ring bench's measurements, stay as they were.
+
+The ring's own configuration (signoff/mring.toml) runs the kit's KLayout
+DRC deck, LVS with Magic and netgen against circuits/mring.sp, the
+extraction, and the highest band at fine code 511 on the extracted ring
+alone, with the bias and DAC from their schematics. Every bench of the
+whole design that holds the ring simulates the same extraction.
+
+The plots in doc/plots show the drawn cell (mring_layout.png, made by
+``make layout-plot``) and the extracted ring's frequency against band at
+fine codes 0, 256 and 511 at the three corners (tuning.png, made by
+khoris/plots.py from the ring bench's band tables).
+
+5. Results
+===============================================================================
+
+The table of results, with the run behind each figure, is in the README.
+The ring's figures come from its extracted layout, and the other blocks
+are simulated from their schematics.
 
 ``make loop-full`` runs the whole transistor deck at tt through acquisition,
 gear, the 50 ps phase step and the eight judged cycles, 30 reference cycles
@@ -270,7 +327,7 @@ decisions were ones (75% against 40 to 60%) while the code was still coming
 down in 1/4 LSB steps. Its power over those cycles was 34.3 mW. The run
 before the DAC change failed on the ones-density alone as well (37.5%).
 
-5. Model and logic bench
+6. Model and logic bench
 ===============================================================================
 
 The phase-domain model (khoris/model) steps the loop once per reference
@@ -307,16 +364,18 @@ cover the band search with shifted and uncovered tables, FINE's band steps,
 cold starts over a start error of ±6% at N = 16, 24 and 32, acquisition and
 gear, loss of lock with the band forced one step either way at 16 phases,
 1 ms locked, calibration from ±25 to ±150 ps with cal_fail, trim carries,
-the self-test at N = 16, 24 and 32 and the inj_en launch edge. Three cases
+the self-test at N = 16, 24 and 32 and the inj_en launch edge. Four cases
 fail, and ``signoff/pending`` lists them with their causes. The bench took
 552 CPU s (signoff sim, bench logic), 292 of them in the block measurements
 and 140 in the noise runs.
 
-6. Verification
+7. Verification
 ===============================================================================
 
 ``signoff run signoff/khoris.toml`` runs every bench at the tt, slow and fast
-corners. Figures that are not met yet, and parts not built yet, are listed in
+corners, and ``signoff run signoff/mring.toml`` checks the drawn ring alone.
+Its planted fault draws one load via of each stage on the wrong side, which
+leaves the on output without its load resistor, and lvs catches it. Figures that are not met yet, and parts not built yet, are listed in
 ``signoff/pending`` with their reasons. The project's own tests run with
 ``make test``: the measurement code against known-answer waveforms, the logic
 in Icarus against directed cases for each state and rule, and the logic

@@ -746,6 +746,20 @@ Density windows failed after GEAR at slow
    start takes 2.90, 2.93 and 2.87 us at tt, slow and fast (bench model,
    signoff sim at each corner).
 
+The carries and the range flag on the extracted ring's plant
+   With the ring drawn, the logic bench's own tt measurements gave the plant
+   the extracted ring, and two cases that passed on the schematic's failed
+   (signoff sim, bench logic, tt, model). trim_carries moved the injected
+   edge by -2.51 ps at the second upward carry against 0.73 ps before: the
+   upward move-back, measured at the first upward carry by a walk with the
+   drift taken out, came out short. band_no_coverage, a table shifted by
+   -50%, raised no range_error: band 15 ran at 2.25 GHz against 3.2 GHz,
+   32 ring periods took 14 ns against the 10 ns reference, FINE's decisions
+   aliased and its search settled at fine 25, so it never met an end. The
+   schematic's band 15 at 2.72 GHz had given consistent decisions and the
+   flag. The band search needs a bound on the error that its last band
+   leaves. Both stay open with the row's attempts.
+
 4. Model
 ===============================================================================
 
@@ -771,6 +785,15 @@ The DAC noise was taken at a band the loop does not use
    near its top code, where the ring's gain per LSB is lower than in band 12,
    where the band search stops. The DAC term read 1.67 ps against 2.56 ps at
    band 12 (tt). The noise runs now take the band that the band search picks.
+
+The kick run lost its last edge pair on the extracted ring
+   The model bench at slow stopped on the extracted ring with "80 kicked
+   edges against 81 free-running ones" (signoff sim, bench model, slow).
+   The kicks had moved the kicked run's edges late, and its last edge fell
+   past the stop that both runs were cut at, so the two edge lists no
+   longer paired. Free-running edges within a quarter period of the stop
+   are now left out, and the kicked run keeps as many edges as the free
+   one; an edge lost in between still fails on the quarter-period check.
 
 5. Layout
 ===============================================================================

@@ -30,48 +30,51 @@ in the reference path.
 
 Every figure below names the bench that made it, run with `signoff sim
 signoff/khoris.toml BENCH --corner C`, and says whether it comes from the
-schematic or from the phase-domain model. No block is drawn yet. The model's
-parameters come from block measurements that the model bench itself runs at
-the corner on the schematic. The corners are those of the specification: tt
-(1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C) and fast (ff,
-1.26 V, 2.625 V, -40 C). Rows not yet met or not yet built are listed, with
-their reasons, in `signoff/pending`.
+schematic, the extracted layout or the phase-domain model. The multiplexed
+ring is drawn (layout/mring.py), and every bench that holds it simulates its
+extraction; the other blocks are simulated from their schematics. The
+model's parameters come from block measurements that the model bench itself
+runs at the corner, on the extracted ring and the other schematics. The
+corners are those of the specification: tt (1.2 V, 2.5 V, 27 C), slow (ss,
+1.14 V, 2.375 V, 125 C) and fast (ff, 1.26 V, 2.625 V, -40 C). Rows not yet
+met or not yet built are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
 | power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.8 | 30.3 | 40.7 | loop, schematic |
 | model against transistors, settle_error_pct | at most 20% | 99.9, not met | 58.4, not met | 138.2, not met | loop, model and schematic |
-| injected-edge offset after calibration | at most 4 ps | 1.24 | 0.85 | 1.30 | model, model |
-| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.80 | | | model, model |
-| untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
-| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 3.06 | 2.81 | 3.29 | model, model |
-| lock time after band search, worst of 1,344 starts | at most 3 us | 2.90 | 2.93 | 2.87 | model, model |
-| ones-density over 1,024 decisions | 40 to 60% | 49.9 | 50.4 | 49.9 | model, model |
-| tracking bandwidth | at most 2 MHz | 0.98 | 0.91 | 1.12 | model, model |
+| injected-edge offset after calibration | at most 4 ps | 0.52 | 0.96 | 0.44 | model, model |
+| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.96 | | | model, model |
+| untrimmed offset, printed | | 18.10 | 10.51 | 20.38 | model, model |
+| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.46 | 2.26 | 2.65 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 2.89 | 2.93 | 2.75 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 50.5 | 49.9 | 50.0 | model, model |
+| tracking bandwidth | at most 2 MHz | 1.19 | 1.01 | 1.38 | model, model |
 | self-test frequency read error | at most 0.2% | 0.013 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
-| logic bench failures | 0 | 2 of 34, not met | | | logic, model |
+| logic bench failures | 0 | 4 of 34, not met | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring, schematic |
-| highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring, schematic |
-| smallest band overlap | at least 2% | 11.01 | 10.07 | 16.24 | ring, schematic |
+| lowest frequency, band 0 | at most 1.6 GHz | 0.999 | 0.838 | 1.152 | ring, extracted |
+| highest frequency, band 15 | at least 3.2 GHz | 4.462 | 3.504 | 5.543 | ring, extracted |
+| smallest band overlap | at least 2% | 13.03 | 11.81 | 18.67 | ring, extracted |
 | largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay, schematic |
 | largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | 1.032 | 0.556 | delay, schematic |
 | fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay, schematic |
 | trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay, schematic |
 | trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay, schematic |
 
-The jitter splits into the ring over one reference period (1.60, 1.61 and
-1.54 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
-0.23 ps), the DAC and bias (2.56, 2.21 and 2.87 ps), tuning quantization,
+The jitter splits into the ring over one reference period (1.62, 1.51 and
+1.52 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
+0.23 ps), the DAC and bias (1.79, 1.55 and 2.11 ps), tuning quantization,
 the detector through the loop and the reference. The reference is assumed
 to be a 100 MHz crystal with -130 dBc/Hz at 1 kHz and a -160 dBc/Hz floor.
 These terms are estimates from simulated sensitivities and device noise:
-the ring's impulse sensitivity from charge kicks in one transient, and
-`.noise` at the bias points of the cycle. The calibrated offset includes
-2(t_o - t_c), the tap delay difference between the sel states that
-calibration cannot see (0.82, 0.24 and 0.98 ps). Three mismatch samples at
+the ring's impulse sensitivity from charge kicks in one transient of the
+extracted ring, and `.noise` at the bias points of the cycle of a schematic
+stage. The calibrated offset includes 2(t_o - t_c), the tap delay
+difference between the sel states that calibration cannot see (0.30, 0.32
+and 0.49 ps). Three mismatch samples at
 tt are run for the calibrated offset, on the blocks that the offset needs.
 
 The loop rows come from the CI run described below.
@@ -146,14 +149,35 @@ devices and 35 kit inverters, 121 npn13G2, 62 kit resistors and 66 MIM
 capacitors, with 146 estimated wire capacitances, counted from the instance
 lines of the top level.
 
-The logic's OpenROAD flow and the drawn ring are later work, so the rows
-that rest on them are not measured yet.
+The logic's OpenROAD flow is later work, so the rows that rest on it are
+not measured yet.
+
+## Drawn ring
+
+The multiplexed ring is drawn by layout/mring.py, a klayout.db script that
+places the kit's devices and draws every wire by coordinates, and `make
+layout` writes build/layout/mring.gds. The ring's own configuration,
+`signoff run signoff/mring.toml`, checks it alone, and its figures follow
+(signoff run, extracted).
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| DRC errors in the kit's KLayout deck | 0 | 0 | | |
+| LVS against circuits/mring.sp | match | 141 devices, 16 ports | | |
+| highest frequency, band 15, ring alone | at least 3.2 GHz | 4.462 | 3.504 | 5.543 |
+| area | | 16,554 um2 | | |
+| extracted wiring capacitance | | 921.7 fF | | |
+
+Its planted fault draws one load via of each stage on the wrong side, and
+LVS catches it. doc/plots holds a picture of the layout and the extracted
+ring's tuning curves.
 
 ## Tools
 
 The project runs on a machine with ngspice 45 (with d_cosim and its Icarus
-bridge), Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 kit under
-`PDK_ROOT`. The model, the benches and the logic bench run on Python 3 with
+bridge), Icarus Verilog, Yosys with read_slang, KLayout's Python module
+(taken from `PYTHON_EXE`, /opt/eda/bin/python3 by default), Magic and
+netgen, and the IHP SG13G2 kit under `PDK_ROOT`. The model, the benches and the logic bench run on Python 3 with
 NumPy, SciPy, matplotlib, pytest and cocotb, which `make setup` installs from
 requirements.txt. It also needs `signoff`, the sign-off command of this machine,
 which judges every bench against the locked limits. Only a run whose last
@@ -170,8 +194,9 @@ make test     # the project's own tests
 ```
 
 `make model` runs the block measurements and the phase-domain model at one
-corner, and `make logic` the logic bench on the model. `make signoff` runs `signoff run signoff/khoris.toml` over every corner, as CI
-does. `CORNER=slow make lock` runs the loop at another corner. `make
+corner, and `make logic` the logic bench on the model. `make layout`
+draws the ring. `make signoff` runs `signoff run signoff/mring.toml` and
+`signoff run signoff/khoris.toml` over every corner, as CI does. `CORNER=slow make lock` runs the loop at another corner. `make
 loop-full` runs the whole transistor deck through acquisition, gear, the phase
 step and the judged cycles, about 70 CPU minutes at tt, which the loop
 bench splits into its two runs.
@@ -187,4 +212,5 @@ bench splits into its two runs.
 | tb/ | behavioural stand-ins of the other blocks, a development model that no signed-off deck uses |
 | tests/ | unit tests, test cases and planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | block interfaces, design review and design failures |
+| layout/ | the layout script of the drawn ring |
+| doc/ | block interfaces, design review, design failures and plots |
