@@ -118,8 +118,11 @@ covers each fix, or says which part of the work will cover it.
      - blocker
      - At least 4:1 at one corner with 16 bands of about 9% and a fine range
        of at least 12.5%.
-     - Ring bench at each corner. The run with the top band's capacitance
-       raised 25% and the extracted ring bench are pending (layout).
+     - Ring bench on the extracted ring at each corner: 1.00 to 4.46 GHz
+       at tt, range_high 3.50 GHz at slow and range_low 1.15 GHz at fast
+       (signoff sim, bench ring, extracted). Its top band runs at 0.81 to
+       0.83 of the bare schematic's, and this run takes the place of the
+       one with the top band's capacitance raised 25%, which was not made.
    * - R10
      - The tap converter carries the full ring clock.
      - major
