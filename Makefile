@@ -54,10 +54,15 @@ loop-full: build
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: $(BUILD)/layout/mring.gds
+layout: $(BUILD)/layout/mring.gds $(BUILD)/layout/mring_lvs.sp
 
 $(BUILD)/layout/mring.gds: layout/mring.py
 	$(PYTHON_EXE) layout/mring.py --out $@
+
+# The ring's schematic less the wire loads that the drawn cell carries itself
+$(BUILD)/layout/mring_lvs.sp: circuits/mring.sp
+	mkdir -p $(@D)
+	sed '/^XCw/d' $< > $@
 
 # The committed picture of the layout, remade from the script
 layout-plot:

@@ -171,4 +171,15 @@ Xbph  ph_p  ph_n  s0 s1 s2 s3 vss mring_bank
 Xbq   q_p   q_n   s0 s1 s2 s3 vss mring_bank
 Xbout out_p out_n s0 s1 s2 s3 vss mring_bank
 
+* wire loads of the whole design's schematic; the drawn cell carries its own,
+* and the LVS netlist leaves these out
+XCwmp   m_p   vss cparasitic c=5f                     $ estimated wire capacitance
+XCwmn   m_n   vss cparasitic c=5f                     $ estimated wire capacitance
+XCwphp  ph_p  vss cparasitic c=5f                     $ estimated wire capacitance
+XCwphn  ph_n  vss cparasitic c=5f                     $ estimated wire capacitance
+XCwqp   q_p   vss cparasitic c=5f                     $ estimated wire capacitance
+XCwqn   q_n   vss cparasitic c=5f                     $ estimated wire capacitance
+XCwoutp out_p vss cparasitic c=15f                    $ estimated wire capacitance, three loads
+XCwoutn out_n vss cparasitic c=15f                    $ estimated wire capacitance, three loads
+
 .ends mring

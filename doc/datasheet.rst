@@ -216,7 +216,7 @@ mring       75, 24, 10, 32      fine range 26.2%, bands up to 13.1%     partly
                                 apart, 12.4 mW at 3.19 GHz with bias
                                 and DAC, tap delays 48.36 and 48.53 ps
                                 with sel closed and open (ring,
-                                extracted)
+                                extracted, signoff sim at bce63d9)
 tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
                                 filter 6.7 MHz (dac), carry glitch
                                 2.27 mV (dacglitch), step 0.065% of
@@ -301,8 +301,12 @@ logic bench take from the ring bench's measurements, stay as they were.
 The ring's own configuration (signoff/mring.toml) runs the kit's KLayout
 DRC deck, LVS with Magic and netgen against circuits/mring.sp, the
 extraction, and the highest band at fine code 511 on the extracted ring
-alone, with the bias and DAC from their schematics. Every bench of the
-whole design that holds the ring simulates the same extraction.
+alone, with the bias and DAC from their schematics. The whole design's
+configuration still simulates the ring's schematic with its estimated wire
+loads, because the extraction doubles the cost of every ring-only run and
+CI would come too close to its time limit. The extracted figures in this
+section come from runs of the ring bench and the model bench with the
+ring's layout key in that configuration (signoff sim at bce63d9).
 
 The plots in doc/plots show the drawn cell (mring_layout.png, made by
 ``make layout-plot``) and the extracted ring's frequency against band at
@@ -313,8 +317,8 @@ khoris/plots.py from the ring bench's band tables).
 ===============================================================================
 
 The table of results, with the run behind each figure, is in the README.
-The ring's figures come from its extracted layout, and the other blocks
-are simulated from their schematics.
+The drawn ring's own configuration simulates its extracted layout, and the
+whole design simulates every block from its schematic.
 
 ``make loop-full`` runs the whole transistor deck at tt through acquisition,
 gear, the 50 ps phase step and the eight judged cycles, 30 reference cycles
@@ -364,7 +368,7 @@ cover the band search with shifted and uncovered tables, FINE's band steps,
 cold starts over a start error of ±6% at N = 16, 24 and 32, acquisition and
 gear, loss of lock with the band forced one step either way at 16 phases,
 1 ms locked, calibration from ±25 to ±150 ps with cal_fail, trim carries,
-the self-test at N = 16, 24 and 32 and the inj_en launch edge. Four cases
+the self-test at N = 16, 24 and 32 and the inj_en launch edge. Two cases
 fail, and ``signoff/pending`` lists them with their causes. The bench took
 552 CPU s (signoff sim, bench logic), 292 of them in the block measurements
 and 140 in the noise runs.

@@ -31,50 +31,51 @@ in the reference path.
 Every figure below names the bench that made it, run with `signoff sim
 signoff/khoris.toml BENCH --corner C`, and says whether it comes from the
 schematic, the extracted layout or the phase-domain model. The multiplexed
-ring is drawn (layout/mring.py), and every bench that holds it simulates its
-extraction; the other blocks are simulated from their schematics. The
-model's parameters come from block measurements that the model bench itself
-runs at the corner, on the extracted ring and the other schematics. The
-corners are those of the specification: tt (1.2 V, 2.5 V, 27 C), slow (ss,
-1.14 V, 2.375 V, 125 C) and fast (ff, 1.26 V, 2.625 V, -40 C). Rows not yet
-met or not yet built are listed, with their reasons, in `signoff/pending`.
+ring is drawn (layout/mring.py) and signed off alone (section Drawn ring
+below), but the whole design still simulates every block from its
+schematic, the ring with its estimated wire loads: with the extracted ring
+in every bench, CI ran too close to its time limit (see `signoff/pending`).
+The model's parameters come from block measurements that the model bench
+itself runs at the corner on the schematic. The corners are those of the
+specification: tt (1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C)
+and fast (ff, 1.26 V, 2.625 V, -40 C). Rows not yet met or not yet built
+are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | slow | fast | bench, source |
 |---|---|---|---|---|---|
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
 | power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.8 | 30.3 | 40.7 | loop, schematic |
 | model against transistors, settle_error_pct | at most 20% | 99.9, not met | 58.4, not met | 138.2, not met | loop, model and schematic |
-| injected-edge offset after calibration | at most 4 ps | 0.52 | 0.96 | 0.44 | model, model |
-| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.96 | | | model, model |
-| untrimmed offset, printed | | 18.10 | 10.51 | 20.38 | model, model |
-| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.46 | 2.26 | 2.65 | model, model |
-| lock time after band search, worst of 1,344 starts | at most 3 us | 2.89 | 2.93 | 2.75 | model, model |
-| ones-density over 1,024 decisions | 40 to 60% | 50.5 | 49.9 | 50.0 | model, model |
-| tracking bandwidth | at most 2 MHz | 1.19 | 1.01 | 1.38 | model, model |
+| injected-edge offset after calibration | at most 4 ps | 1.24 | 0.85 | 1.30 | model, model |
+| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.80 | | | model, model |
+| untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
+| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 3.06 | 2.81 | 3.29 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 2.90 | 2.93 | 2.87 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 49.9 | 50.4 | 49.9 | model, model |
+| tracking bandwidth | at most 2 MHz | 0.98 | 0.91 | 1.12 | model, model |
 | self-test frequency read error | at most 0.2% | 0.013 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
-| logic bench failures | 0 | 4 of 34, not met | | | logic, model |
+| logic bench failures | 0 | 2 of 34, not met | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| lowest frequency, band 0 | at most 1.6 GHz | 0.999 | 0.838 | 1.152 | ring, extracted |
-| highest frequency, band 15 | at least 3.2 GHz | 4.462 | 3.504 | 5.543 | ring, extracted |
-| smallest band overlap | at least 2% | 13.03 | 11.81 | 18.67 | ring, extracted |
+| lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring, schematic |
+| highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring, schematic |
+| smallest band overlap | at least 2% | 11.01 | 10.07 | 16.24 | ring, schematic |
 | largest fine delay step | at most 2 ps | 0.676 | 0.911 | 0.506 | delay, schematic |
 | largest fine step, 5 mismatch samples | at most 2 ps | 0.774 | 1.032 | 0.556 | delay, schematic |
 | fine range over largest coarse step | at least 1 | 1.41 | 1.33 | 1.35 | delay, schematic |
 | trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay, schematic |
 | trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay, schematic |
 
-The jitter splits into the ring over one reference period (1.62, 1.51 and
-1.52 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
-0.23 ps), the DAC and bias (1.79, 1.55 and 2.11 ps), tuning quantization,
+The jitter splits into the ring over one reference period (1.60, 1.61 and
+1.54 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
+0.23 ps), the DAC and bias (2.56, 2.21 and 2.87 ps), tuning quantization,
 the detector through the loop and the reference. The reference is assumed
 to be a 100 MHz crystal with -130 dBc/Hz at 1 kHz and a -160 dBc/Hz floor.
 These terms are estimates from simulated sensitivities and device noise:
-the ring's impulse sensitivity from charge kicks in one transient of the
-extracted ring, and `.noise` at the bias points of the cycle of a schematic
-stage. The calibrated offset includes 2(t_o - t_c), the tap delay
-difference between the sel states that calibration cannot see (0.30, 0.32
-and 0.49 ps). Three mismatch samples at
+the ring's impulse sensitivity from charge kicks in one transient, and
+`.noise` at the bias points of the cycle. The calibrated offset includes
+2(t_o - t_c), the tap delay difference between the sel states that
+calibration cannot see (0.82, 0.24 and 0.98 ps). Three mismatch samples at
 tt are run for the calibrated offset, on the blocks that the offset needs.
 
 The loop rows come from the CI run described below.
