@@ -304,7 +304,7 @@ extraction, and the highest band at fine code 511 on the extracted ring
 alone, with the bias and DAC from their schematics. The whole design's
 configuration still simulates the ring's schematic with its estimated wire
 loads, because the extraction doubles the cost of every ring-only run and
-CI would come too close to its time limit. The extracted figures in this
+CI ran past its time limit with it. The extracted figures in this
 section come from runs of the ring bench and the model bench with the
 ring's layout key in that configuration (signoff sim at bce63d9).
 

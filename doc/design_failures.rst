@@ -875,3 +875,18 @@ Long out return in the one-column ring
    18.7 fF (n) on out and 17.3 fF a side on ph, and the highest band reaches
    4.462, 3.504 and 5.543 GHz (same run, extracted). The cell grew from
    13874 to 16554 um2.
+
+The extracted ring in every bench overran CI's time
+   With the ring's layout key in the whole design's configuration, every
+   deck that holds the ring simulated Magic's extraction, whose 116 MOS
+   fingers and 667 coupling capacitors cost about twice the schematic's in
+   ring-only decks. The ring bench took 13 to 16 minutes a corner against 7
+   to 8, the model bench 797 to 896 CPU s against 448 to 510, and the loop
+   bench 6,474 CPU s at tt against 4,875, so the loops started 8 minutes
+   later and the whole design's spec checks took 6,365 s, and the whole run
+   2 h 01 min, past the 120 minutes that CI allows (CI run of bce63d9 on a
+   clean clone). The whole design again simulates the ring's
+   schematic with its estimated wire loads, which LVS leaves out, and the
+   ring's own configuration signs off the drawn cell. The key waits for the
+   loop bench's cut. In that run the settling run at slow also stopped on an
+   empty array ("index 0 is out of bounds") after its first fitting run.

@@ -34,7 +34,9 @@ schematic, the extracted layout or the phase-domain model. The multiplexed
 ring is drawn (layout/mring.py) and signed off alone (section Drawn ring
 below), but the whole design still simulates every block from its
 schematic, the ring with its estimated wire loads: with the extracted ring
-in every bench, CI ran too close to its time limit (see `signoff/pending`).
+in every bench, CI ran past its time limit (see `signoff/pending`). The
+model rows at tt and fast come from runs of this design, and those at slow
+from the run before the last change to the trim carries.
 The model's parameters come from block measurements that the model bench
 itself runs at the corner on the schematic. The corners are those of the
 specification: tt (1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C)
@@ -46,13 +48,13 @@ are listed, with their reasons, in `signoff/pending`.
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
 | power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.8 | 30.3 | 40.7 | loop, schematic |
 | model against transistors, settle_error_pct | at most 20% | 99.9, not met | 58.4, not met | 138.2, not met | loop, model and schematic |
-| injected-edge offset after calibration | at most 4 ps | 1.24 | 0.85 | 1.30 | model, model |
-| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.80 | | | model, model |
-| untrimmed offset, printed | | 16.98 | 12.38 | 19.22 | model, model |
-| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 3.06 | 2.81 | 3.29 | model, model |
-| lock time after band search, worst of 1,344 starts | at most 3 us | 2.90 | 2.93 | 2.87 | model, model |
-| ones-density over 1,024 decisions | 40 to 60% | 49.9 | 50.4 | 49.9 | model, model |
-| tracking bandwidth | at most 2 MHz | 0.98 | 0.91 | 1.12 | model, model |
+| injected-edge offset after calibration | at most 4 ps | 0.34 | 0.85 | 1.04 | model, model |
+| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.95 | | | model, model |
+| untrimmed offset, printed | | 17.43 | 12.38 | 19.58 | model, model |
+| integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.97 | 2.81 | 2.86 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 2.87 | 2.93 | 2.93 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 50.0 | 50.4 | 49.9 | model, model |
+| tracking bandwidth | at most 2 MHz | 0.99 | 0.91 | 1.29 | model, model |
 | self-test frequency read error | at most 0.2% | 0.013 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
 | logic bench failures | 0 | 2 of 34, not met | | | logic, model |
