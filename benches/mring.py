@@ -7,12 +7,11 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from khoris.ring import BANDS, FINE_CODES, measure   # noqa: E402
 from khoris.spice import corner                      # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def main():
