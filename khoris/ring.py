@@ -25,6 +25,9 @@ STOP_MARGIN     = 0.92
 LOCK_RUNS       = 10
 GAIN_SPAN       = 16           # least code span for the gain, above the run-to-run scatter
 SWING           = 0.35         # CML swing of the bench's ref and sel sources
+TIGHT_RELTOL    = 1e-4         # second try of a failed operating point
+
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 REF_START       = 0.1e-9
 REF_EDGE        = 30e-12
 
@@ -163,7 +166,8 @@ def elapsed_seconds(text):
     return float(match[1])
 
 
-def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=None, converter=False):
+def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=None, converter=False,
+              reltol=None):
     """Bias, tune_dac and mring with their loads, one transient for each (code, stop, step).
 
     The band is strapped to the rails. The fine code comes from DC sources that
@@ -254,7 +258,7 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
         "XQPn vload ph_n tp 0 npn13G2 Nx=2",
         "XMP tp nbias 0 0 sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u",
         "",
-        ".options method=trap noopiter",
+        ".options method=trap noopiter" + (f" reltol={reltol:g}" if reltol else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -264,6 +268,20 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def run_settled(deck, folder, name):
+    """Run deck(None), and once more at a tighter reltol when its operating
+    point failed. Some codes and temperatures end gmin and source stepping with
+    NaN in the npn13G2 thermal node, and the tighter tolerance reaches the
+    point there; every other error raises as it is."""
+    try:
+        return run(deck(None), folder, name)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or OPERATING_POINT_FAILED not in log.read_text(errors="replace"):
+            raise
+    return run(deck(TIGHT_RELTOL), folder, name)
 
 
 def timing(estimate, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
@@ -302,7 +320,7 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
         for index in pending:
             step, _, stop = timing(estimates[index], cycles)
             runs.append((codes[index], stop, step))
-        text = run(ring_deck(where, band, runs, vcc, temp), folder, "ring")
+        text = run_settled(lambda reltol: ring_deck(where, band, runs, vcc, temp, reltol=reltol), folder, "ring")
         cpu += elapsed_seconds(text)
         for slot, index in enumerate(pending):
             step, skip, _ = timing(estimates[index], cycles)
