@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
-.PHONY: setup build rtl test lock model logic loop-full layout layout-plot signoff clean
+.PHONY: setup build rtl test lock model logic loop-full layout layout-plot plots signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
 
@@ -67,6 +67,21 @@ $(BUILD)/layout/mring_lvs.sp: circuits/mring.sp
 # The committed picture of the layout, remade from the script
 layout-plot:
 	$(PYTHON_EXE) layout/mring.py --out $(BUILD)/layout/mring.gds --png doc/plots/mring_layout.png
+
+# ---- Datasheet plots ---------------------------------------------------------
+
+# The lock transient from the loop bench's transistor run folder and the phase
+# noise by source from a model parameter set with its noise terms. Each stamp
+# names its run, so LOOP_LABEL (commit, corner, ring source) and
+# PARAMETERS_LABEL must be given.
+LOOP_RUN         ?= $(BUILD)/signoff/khoris/spec/loop/$(CORNER)/transistor
+PARAMETERS       ?= $(BUILD)/signoff/khoris/spec/model/$(CORNER)/model/parameters.json
+LOOP_LABEL       ?=
+PARAMETERS_LABEL ?=
+
+plots:
+	$(PYTHON) -m khoris.plots --lock $(LOOP_RUN) --lock-run "$(LOOP_LABEL)" \
+	    --phase-noise $(PARAMETERS) --phase-noise-run "$(PARAMETERS_LABEL)"
 
 signoff: build
 	signoff run signoff/mring.toml

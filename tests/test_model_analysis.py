@@ -67,7 +67,7 @@ def test_flat_phase_noise_integrates_to_its_known_jitter():
     level, carrier, band = -140.0, 3.2e9, (10e3, 50e6)
     expected = math.sqrt(2 * 10 ** (level / 10) * (band[1] - band[0])) / (2 * math.pi * carrier)
     result = analysis.phase_noise_jitter([1e3, 1e9], [level, level], carrier, band)
-    assert result == pytest.approx(expected, rel=0.005)
+    assert result == pytest.approx(expected, rel=0.005, abs=0)
 
 
 def test_sloped_phase_noise_integrates_to_its_known_jitter():
@@ -75,7 +75,7 @@ def test_sloped_phase_noise_integrates_to_its_known_jitter():
     carrier, band = 1e8, (1e4, 1e6)
     expected = math.sqrt(2 * 1e-13 * 1e6 * (1 / band[0] - 1 / band[1])) / (2 * math.pi * carrier)
     result = analysis.phase_noise_jitter([1e3, 1e7], [-130, -210], carrier, band)
-    assert result == pytest.approx(expected, rel=0.01)
+    assert result == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_reference_assumption():
@@ -83,7 +83,7 @@ def test_reference_assumption():
     corner = 1e3 * 10 ** 1.5
     slope = math.sqrt(2 * 1e-13 * 1e6 * (1 / 10e3 - 1 / corner))
     expected = math.hypot(floor, slope) / (2 * math.pi * 100e6)
-    assert analysis.reference_jitter() == pytest.approx(expected, rel=0.03)
+    assert analysis.reference_jitter() == pytest.approx(expected, rel=0.03, abs=0)
 
 
 def test_phase_noise_needs_rising_frequencies():
@@ -99,12 +99,12 @@ def test_sigma_delta_on_a_half_alternates():
 
 def test_delta_jitter_of_a_known_alternation(params):
     deltas = [1e-12, -1e-12] * 100
-    assert analysis.delta_jitter(params, 32, deltas) == pytest.approx(1e-12 * 31 / 64)
+    assert analysis.delta_jitter(params, 32, deltas) == pytest.approx(1e-12 * 31 / 64, abs=0)
 
 
 def test_jitter_sums_every_source(params):
     total, sources = analysis.jitter(params, 32)
-    assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in sources.values())))
+    assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in sources.values())), abs=0)
     assert {"ring", "tuning quantization", "bbpd through the loop", "reference"} <= set(sources)
 
 
@@ -113,6 +113,92 @@ def test_quantization_scales_with_the_lsb(params):
     base = analysis.quantization_jitter(params, 32)
     doubled = analysis.quantization_jitter(dataclasses.replace(params, ring_table=wide), 32)
     assert doubled / base == pytest.approx(2, rel=0.25)
+
+
+# ---- Phase noise -------------------------------------------------------------
+
+TERMS = [Noise("ring", 1.6e-12, "test"), Noise("injection", 0.35e-12, "test"), Noise("dac", 2.5e-12, "test")]
+
+
+@pytest.fixture(scope="module")
+def noisy(params):
+    return dataclasses.replace(params, noise=TERMS)
+
+
+def test_each_curve_integrates_to_its_jitter(noisy):
+    total, sources = analysis.jitter(noisy, 32)
+    curves = analysis.phase_noise(noisy, 32)
+    assert set(curves) == set(sources)
+    for name, (frequencies, levels) in curves.items():
+        integral = analysis.phase_noise_jitter(frequencies, levels, analysis.OUTPUT_HZ)
+        assert integral / sources[name] == pytest.approx(1, rel=0.03), name
+    grid, summed = analysis.total_phase_noise(curves)
+    assert analysis.phase_noise_jitter(grid, summed, analysis.OUTPUT_HZ) / total == pytest.approx(1, rel=0.03)
+
+
+def test_a_white_sequence_gives_its_flat_level(params):
+    sigma = 1e-12
+    deltas = np.random.default_rng(3).normal(0.0, sigma, 16384)
+    frequencies, levels = analysis.sequence_phase_noise(params, 32, deltas)
+    edge = sigma * 31 / 64
+    expected = (2 * math.pi * analysis.OUTPUT_HZ * edge) ** 2 / (1 / params.ref_period_s)
+    wide = frequencies > 1e6
+    assert np.mean(10 ** (levels[wide] / 10)) / expected == pytest.approx(1, rel=0.1)
+
+
+def test_a_tone_keeps_its_power_in_its_band(params):
+    cycles = np.arange(4096)
+    deltas = 2e-12 * np.sin(2 * math.pi * cycles / 64)
+    frequencies, levels = analysis.sequence_phase_noise(params, 32, deltas)
+    expected = 2e-12 / math.sqrt(2) * 31 / 64
+    assert analysis.phase_noise_jitter(frequencies, levels, analysis.OUTPUT_HZ) / expected == pytest.approx(1, rel=0.03)
+    peak = frequencies[np.argmax(levels)]
+    assert peak <= 1 / params.ref_period_s / 64 < peak * 10 ** 0.1
+
+
+def test_a_flat_term_has_its_known_level(params):
+    low, high = analysis.JITTER_BAND
+    for name, rms in (("ring", 1e-12), ("injection", 0.5e-12)):
+        _, levels = analysis.shaped_phase_noise(params, 32, Noise(name, rms, "test"))
+        expected = 10 * math.log10((2 * math.pi * analysis.OUTPUT_HZ * rms) ** 2 / (2 * (high - low)))
+        assert levels == pytest.approx(expected, abs=0.05)
+
+
+def test_the_loop_cancels_slow_dac_noise(params):
+    # well below the tracking bandwidth |1 / (1 + L)| = 2 pi f T / gain
+    detector_gain, delta_step = analysis.tracking_terms(params, 32)
+    shape = analysis.dac_shape(params, 32, np.array([1e3, 2e3]))
+    expected = (2 * math.pi * 1e3 * params.ref_period_s / (detector_gain * delta_step)) ** 2
+    assert shape[0] == pytest.approx(expected, rel=0.05)
+    assert shape[1] / shape[0] == pytest.approx(4, rel=0.05)
+    assert analysis.dac_shape(params, 32, np.array([45e6]))[0] < 1
+
+
+@pytest.mark.parametrize("noise", [[], TERMS[:2], TERMS[1:], TERMS[:1] + TERMS[2:]])
+def test_a_missing_source_fails(params, noise):
+    with pytest.raises(ParameterError):
+        analysis.phase_noise(dataclasses.replace(params, noise=noise), 32)
+
+
+@pytest.mark.parametrize("term", [Noise("ring", 0.0, "test"), Noise("dac", math.nan, "test"),
+                                  Noise("injection branch", 1e-12, "test")])
+def test_an_empty_or_unknown_term_fails(params, term):
+    with pytest.raises(ParameterError):
+        analysis.shaped_phase_noise(params, 32, term)
+
+
+@pytest.mark.parametrize("deltas", [[], [1e-12] * 100, [1e-12, math.nan] * 50, [1e-12, -1e-12] * 4])
+def test_an_empty_or_garbled_sequence_fails(params, deltas):
+    with pytest.raises(ParameterError):
+        analysis.sequence_phase_noise(params, 32, deltas)
+
+
+def test_total_of_two_equal_curves():
+    flat = (np.array([1e3, 1e9]), np.array([-120.0, -120.0]))
+    _, summed = analysis.total_phase_noise({"a": flat, "b": flat})
+    assert summed == pytest.approx(-120 + 10 * math.log10(2), abs=1e-6)
+    with pytest.raises(ParameterError):
+        analysis.total_phase_noise({})
 
 
 # ---- Tracking bandwidth ------------------------------------------------------
@@ -141,15 +227,15 @@ def test_delta_per_lsb_of_a_linear_table(params):
     table = {band: [3.0e9, 3.2e9, 3.4e9] for band in params.ring_table}
     linear = dataclasses.replace(params, ring_table=table)
     slope = 0.2e9 / 512
-    assert analysis.delta_per_lsb(linear, 32) == pytest.approx(10e-9 * slope / 3.2e9, rel=1e-6)
+    assert analysis.delta_per_lsb(linear, 32) == pytest.approx(10e-9 * slope / 3.2e9, rel=1e-6, abs=0)
 
 
 # ---- Offsets -----------------------------------------------------------------
 
 def test_offset_terms_sum_to_the_untrimmed_offset(params):
     terms = analysis.offset_terms(params)
-    assert terms["total"] == pytest.approx(params.tau_untrimmed_s)
-    assert sum(value for name, value in terms.items() if name != "total") == pytest.approx(terms["total"])
+    assert terms["total"] == pytest.approx(params.tau_untrimmed_s, abs=0)
+    assert sum(value for name, value in terms.items() if name != "total") == pytest.approx(terms["total"], abs=0)
 
 
 def test_offset_step_is_a_quarter_or_less(params):

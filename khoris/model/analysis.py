@@ -190,10 +190,9 @@ def ones_density(params, ratio=32, count=DENSITY_COUNT, seed=1):
 
 # ---- Tracking bandwidth ------------------------------------------------------
 
-def loop_bandwidth(gain, ref_period_s, filter_tau_s=None):
-    """-3 dB frequency of the linearised bang-bang loop with loop gain
-    'gain' a cycle: L(z) = gain z^-2 F(z) / (1 - z^-1), one cycle of capture
-    latency, one of the period's own, and F the DAC filter's period mean."""
+def loop_polynomials(gain, ref_period_s, filter_tau_s=None):
+    """Open-loop numerator and denominator of loop_bandwidth's L(z), and
+    their sum, the closed-loop denominator, as coefficients of z^-1."""
     if filter_tau_s:
         decay = math.exp(-ref_period_s / filter_tau_s)
         share = filter_tau_s / ref_period_s * (1 - decay)
@@ -206,6 +205,14 @@ def loop_bandwidth(gain, ref_period_s, filter_tau_s=None):
     closed_a = np.zeros(max(len(open_a), len(open_b)))
     closed_a[:len(open_a)] += open_a
     closed_a[:len(open_b)] += open_b
+    return open_b, open_a, closed_a
+
+
+def loop_bandwidth(gain, ref_period_s, filter_tau_s=None):
+    """-3 dB frequency of the linearised bang-bang loop with loop gain
+    'gain' a cycle: L(z) = gain z^-2 F(z) / (1 - z^-1), one cycle of capture
+    latency, one of the period's own, and F the DAC filter's period mean."""
+    open_b, _, closed_a = loop_polynomials(gain, ref_period_s, filter_tau_s)
     frequencies = np.logspace(3, math.log10(0.5 / ref_period_s), 4000)
     _, response = signal.freqz(open_b, closed_a, worN=frequencies, fs=1 / ref_period_s)
     below = np.nonzero(np.abs(response) < 1 / math.sqrt(2))[0]
@@ -214,11 +221,15 @@ def loop_bandwidth(gain, ref_period_s, filter_tau_s=None):
     return float(frequencies[below[0]])
 
 
+def tracking_terms(params, ratio=32, shift=TRACKING_SHIFT):
+    """Detector gain a second of Delta, and the Delta step a decision."""
+    return math.sqrt(2 / math.pi) / detector_sigma(params), delta_per_lsb(params, ratio) * 2.0 ** -shift
+
+
 def tracking_bandwidth(params, ratio=32, shift=TRACKING_SHIFT):
     """Bandwidth from the detector gain of the total jitter at the detector,
     the Delta step per decision at the tracking gain and the DAC filter."""
-    detector_gain = math.sqrt(2 / math.pi) / detector_sigma(params)
-    delta_step = delta_per_lsb(params, ratio) * 2.0 ** -shift
+    detector_gain, delta_step = tracking_terms(params, ratio, shift)
     terms = {"detector_gain_per_ps": detector_gain * 1e-12, "delta_step_ps": delta_step * 1e12,
              "detector_sigma_ps": detector_sigma(params) * 1e12}
     return loop_bandwidth(detector_gain * delta_step, params.ref_period_s, params.filter_tau_s), terms
@@ -336,13 +347,18 @@ def phase_noise_jitter(frequencies, dbc, carrier_hz, band=JITTER_BAND):
     return math.sqrt(power) / (2 * math.pi * carrier_hz)
 
 
-def reference_jitter(band=JITTER_BAND):
-    """Reference crystal as assumed, at its own carrier: the MDLL passes its
-    phase in time units unchanged to the output within the band."""
+def reference_mask(band=JITTER_BAND):
+    """Offsets and L(f) of the assumed crystal at its own carrier."""
     corner = REFERENCE_CLOSE[0] * 10 ** ((REFERENCE_FLOOR - REFERENCE_CLOSE[1]) / REFERENCE_SLOPE)
     frequencies = [REFERENCE_CLOSE[0] / 10, REFERENCE_CLOSE[0], corner, max(band[1], corner) * 10]
     levels = [REFERENCE_CLOSE[1] - REFERENCE_SLOPE, REFERENCE_CLOSE[1], REFERENCE_FLOOR, REFERENCE_FLOOR]
-    return phase_noise_jitter(frequencies, levels, REFERENCE_HZ, band)
+    return np.array(frequencies), np.array(levels)
+
+
+def reference_jitter(band=JITTER_BAND):
+    """Reference crystal as assumed, at its own carrier: the MDLL passes its
+    phase in time units unchanged to the output within the band."""
+    return phase_noise_jitter(*reference_mask(band), REFERENCE_HZ, band)
 
 
 def delta_jitter(params, ratio, deltas):
@@ -366,27 +382,38 @@ def sigma_delta_error(fraction, cycles=4096):
     return np.array(error)
 
 
-def quantization_jitter(params, ratio=32):
-    """Tuning quantization after the DAC filter, at the worst fraction."""
+def quantization_deltas(params, ratio=32):
+    """Delta deviations in seconds from the tuning quantization after the
+    DAC filter, at the fraction that gives the most jitter."""
     filter_b, filter_a = dac_response(params)
     step = delta_per_lsb(params, ratio)
-    worst_s = 0.0
+    sequences = []
     for value in range(1, 1 << FRACTION_BITS):
         filtered = signal.lfilter(filter_b, filter_a, sigma_delta_error(value / (1 << FRACTION_BITS)))
-        worst_s = max(worst_s, delta_jitter(params, ratio, filtered[256:] * step))
-    return worst_s
+        sequences.append(filtered[256:] * step)
+    return max(sequences, key=lambda deltas: delta_jitter(params, ratio, deltas))
 
 
-def bbpd_jitter(params, ratio=32, seed=1, cycles=2048):
-    """Wander of the integrator in lock with the detector noise alone, through
-    the DAC filter, from a model run. The delta-sigma is left out here,
-    because quantization_jitter carries it."""
+def quantization_jitter(params, ratio=32):
+    """Tuning quantization after the DAC filter, at the worst fraction."""
+    return delta_jitter(params, ratio, quantization_deltas(params, ratio))
+
+
+def bbpd_deltas(params, ratio=32, seed=1, cycles=2048):
+    """Delta deviations in seconds from the wander of the integrator in lock
+    with the detector noise alone, through the DAC filter, from a model run.
+    The delta-sigma is left out here, because the quantization carries it."""
     quiet = dataclasses.replace(params, noise=[])
     controller, _ = locked_run(params, ratio, seed, extra_cycles=cycles, plant_params=quiet)
     codes = np.array([step.integrator for step in controller.trace])
     filter_b, filter_a = dac_response(params)
     filtered = signal.lfilter(filter_b, filter_a, codes - codes.mean())
-    return delta_jitter(params, ratio, filtered[128:] * delta_per_lsb(params, ratio))
+    return filtered[128:] * delta_per_lsb(params, ratio)
+
+
+def bbpd_jitter(params, ratio=32, seed=1, cycles=2048):
+    """Wander of the integrator in lock through the DAC filter."""
+    return delta_jitter(params, ratio, bbpd_deltas(params, ratio, seed, cycles))
 
 
 def jitter(params, ratio=32, seed=1):
@@ -397,6 +424,116 @@ def jitter(params, ratio=32, seed=1):
     sources["reference"] = reference_jitter()
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
     return total, sources
+
+
+# ---- Phase noise -------------------------------------------------------------
+# Each source as single-sideband L(f) at the output over the jitter band, so
+# that phase_noise_jitter of a curve gives that source's figure in jitter().
+
+BANDS_PER_DECADE = 10
+SHAPE_POINTS     = 200
+STEP_GAP         = 1e-9         # relative gap between the two points of a step
+
+
+def level_dbc(density_s2, carrier_hz=OUTPUT_HZ):
+    """L(f) in dBc/Hz of a one-sided edge-error density in s^2/Hz."""
+    return 10 * np.log10((2 * math.pi * carrier_hz) ** 2 * np.asarray(density_s2, float) / 2)
+
+
+def sequence_phase_noise(params, ratio, deltas, band=JITTER_BAND, per_decade=BANDS_PER_DECADE):
+    """L(f) of a sequence of Delta deviations, one a reference period.
+
+    The periodogram of the slow part of the edge error, as delta_jitter takes
+    it, is summed over bands a tenth of a decade wide, and each band is drawn
+    flat. The bands hold the whole variance in the band, and a tone keeps its
+    power spread over its band. A band without a periodogram bin joins the
+    band above it."""
+    deltas = np.asarray(deltas, float)
+    if deltas.size < 16 or not np.all(np.isfinite(deltas)) or np.ptp(deltas) == 0:
+        raise ParameterError(f"a sequence of {deltas.size} Delta values with no spread has no phase noise")
+    edge_error = (deltas - deltas.mean()) * (ratio - 1) / (2 * ratio)
+    bins, density = signal.periodogram(edge_error, fs=1 / params.ref_period_s, window="boxcar",
+                                       detrend="constant", scaling="density")
+    low, high = band
+    inside = (bins >= low) & (bins <= high * (1 + STEP_GAP))
+    bins, power = bins[inside], density[inside] * (bins[1] - bins[0])
+    if bins.size == 0:
+        raise ParameterError("no periodogram bin lies in the band: the sequence is too short")
+
+    edges = np.geomspace(low, high, round(math.log10(high / low) * per_decade) + 1)
+    kept = [low]
+    for edge in edges[1:-1]:
+        if np.any((bins >= kept[-1]) & (bins < edge)):
+            kept.append(edge)
+    if not np.any(bins >= kept[-1]):
+        kept.pop()
+    kept = np.array(kept + [high])
+    index = np.clip(np.searchsorted(kept, bins, side="right") - 1, 0, kept.size - 2)
+    level = np.bincount(index, power, kept.size - 1) / np.diff(kept)
+    level = np.maximum(level, np.max(level) * 1e-20)
+
+    frequencies = np.column_stack([kept[:-1], kept[1:] * (1 - STEP_GAP)]).ravel()
+    return frequencies, level_dbc(np.repeat(level, 2))
+
+
+def flat_shape(params, ratio, frequencies):
+    """An edge error drawn afresh every reference period: the ring's walk
+    restarts at each injection, and the injected edge is its own. The
+    sequence is white, so its density is flat up to f_ref/2."""
+    return np.ones_like(frequencies)
+
+
+def dac_shape(params, ratio, frequencies):
+    """White device noise behind the DAC filter moves the ring's frequency,
+    which the integrator follows and cancels below the tracking bandwidth:
+    |F|^2 of the filter's period mean times |1 / (1 + L)|^2 of the
+    linearised loop of tracking_bandwidth."""
+    rate = 1 / params.ref_period_s
+    detector_gain, delta_step = tracking_terms(params, ratio)
+    _, open_a, closed_a = loop_polynomials(detector_gain * delta_step, params.ref_period_s, params.filter_tau_s)
+    _, error = signal.freqz(open_a, closed_a, worN=frequencies, fs=rate)
+    _, dac = signal.freqz(*dac_response(params), worN=frequencies, fs=rate)
+    return np.abs(dac) ** 2 * np.abs(error) ** 2
+
+
+SHAPES = {"ring": flat_shape, "injection": flat_shape, "dac": dac_shape}
+
+
+def shaped_phase_noise(params, ratio, term, band=JITTER_BAND):
+    """L(f) of a noise term that carries only its rms, in its shape from
+    SHAPES, scaled so that its jitter over the band is that rms."""
+    if term.name not in SHAPES:
+        raise ParameterError(f"noise term {term.name!r} has no phase noise shape; known: {', '.join(SHAPES)}")
+    if not (term.rms_s > 0 and math.isfinite(term.rms_s)):
+        raise ParameterError(f"noise term {term.name!r} has no rms ({term.rms_s})")
+    frequencies = np.geomspace(band[0], band[1], SHAPE_POINTS)
+    shape = level_dbc(SHAPES[term.name](params, ratio, frequencies))
+    scale = 20 * math.log10(term.rms_s / phase_noise_jitter(frequencies, shape, OUTPUT_HZ, band))
+    return frequencies, shape + scale
+
+
+def phase_noise(params, ratio=32, seed=1, band=JITTER_BAND):
+    """L(f) at the output by source, as (offsets, dBc/Hz), the same sources
+    as jitter(). The ring, injection and DAC terms must all be present."""
+    missing = set(SHAPES) - {term.name for term in params.noise}
+    if missing:
+        raise ParameterError(f"the parameter set lacks the noise terms {', '.join(sorted(missing))}")
+    curves = {term.name: shaped_phase_noise(params, ratio, term, band) for term in params.noise}
+    curves["tuning quantization"] = sequence_phase_noise(params, ratio, quantization_deltas(params, ratio), band)
+    curves["bbpd through the loop"] = sequence_phase_noise(params, ratio, bbpd_deltas(params, ratio, seed), band)
+    frequencies, levels = reference_mask(band)
+    curves["reference"] = frequencies, levels + 20 * math.log10(OUTPUT_HZ / REFERENCE_HZ)
+    return curves
+
+
+def total_phase_noise(curves, band=JITTER_BAND, points=2000):
+    """Power sum of the curves on one grid, each read as phase_noise_jitter reads it."""
+    if not curves:
+        raise ParameterError("no phase noise curves to add")
+    grid = np.geomspace(band[0], band[1], points)
+    power = sum(10 ** (np.interp(np.log10(grid), np.log10(frequencies), levels) / 10)
+                for frequencies, levels in curves.values())
+    return grid, 10 * np.log10(power)
 
 
 # ---- Comparison with a transistor run ----------------------------------------
