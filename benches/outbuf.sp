@@ -1,55 +1,112 @@
-outbuf swing, duty and power into the serializer load
+outbuf swing and duty into the serializer load at 1.6, 2.4 and 3.2 GHz
 * -----------------------------------------------------------------------------
-* outbuf.sp    output buffer bench at 3.2 GHz
+* outbuf.sp    output buffer into the serializer load
 * -----------------------------------------------------------------------------
+* The ring's CML output at each frequency is a trapezoid behind 200 ohm, about
+* the ring's load resistance. Its swing and edges are the smallest swing and
+* slowest 20 to 80% edge that the ring bench's runs within 3% of that
+* frequency show over the three corners, with the ramp taken as that edge
+* over 0.6.
+*
+* frequency   differential swing   20 to 80%   ramp
+* 1.6 GHz     600 mV               139 ps      230 ps
+* 2.4 GHz     560 mV                95 ps      160 ps
+* 3.2 GHz     530 mV                71 ps      120 ps
 
-.param tring = 312.5p
-.param ramp  = 50p
-.param swing = 0.35
+.param period = 312.5p
+.param ramp   = 120p
+.param swing  = 0.265
+.param start  = 1n
 
 * ---- Supplies and bias -------------------------------------------------------
-* The bias block's output device, fed with its 0.5 mA.
-Vcc   vcc      0  {vcc}
-Vdut  vcc_dut  0  {vcc}
-Ibias vcc   nbias  0.5m
-XMb   nbias nbias 0 0 sg13_hv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Vcc    vcc      0  {vcc}
+Vdut   vcc_dut  0  {vcc}
+Xbias  nbias    vcc 0 bias
 
-* ---- Ring clock, 3.2 GHz CML -------------------------------------------------
-* 350 mV below vcc behind 200 ohm, about the ring's load resistance.
-Vp    ring_p  0  pulse({vcc} {vcc-swing} 1n {ramp} {ramp} {tring/2-ramp} {tring})
-Vn    ring_n  0  pulse({vcc-swing} {vcc} 1n {ramp} {ramp} {tring/2-ramp} {tring})
+* ---- Ring clock --------------------------------------------------------------
+Vp    ring_p  0  pulse({vcc} {vcc-swing} {start} {ramp} {ramp} {period/2-ramp} {period})
+Vn    ring_n  0  pulse({vcc-swing} {vcc} {start} {ramp} {ramp} {period/2-ramp} {period})
 Rp    ring_p  in_p  200
 Rn    ring_n  in_n  200
 
-* ---- Buffer ------------------------------------------------------------------
-Xdut  in_p in_n out_p out_n nbias vcc_dut 0 outbuf
-
-* ---- Load: 200 um of wire and the serializer clock input ---------------------
-* The wire is a pi of 2 x 20 fF (0.2 fF/um, estimated wire capacitance) around
-* 30 ohm of rsil for its resistance. The serializer input is 60 fF of MIM.
-XCw1  out_p  0  cparasitic c=20f
-XCw2  out_n  0  cparasitic c=20f
-XRw1  out_p  far_p  0  rsil w=1u l=3u
-XRw2  out_n  far_n  0  rsil w=1u l=3u
-XCw3  far_p  0  cparasitic c=20f
-XCw4  far_n  0  cparasitic c=20f
-XCl1  far_p  0  cap_cmim w=6.3u l=6.3u
-XCl2  far_n  0  cap_cmim w=6.3u l=6.3u
+* ---- Buffer and load ---------------------------------------------------------
+Xdut   in_p in_n out_p out_n nbias vcc_dut 0 outbuf
+Xload  out_p out_n clk_p clk_n 0 serializer_load
 
 * ---- Analysis ----------------------------------------------------------------
-* The first crossing falls, so a high phase runs from rise k to fall k+1.
+* The pair starts from an operating point with one side carrying the whole
+* tail, and self-heating then skews its duty by 0.7% at 3.2 GHz over the first
+* 2 ns, settling with a time constant of a few ns. Each frequency therefore
+* runs 30 ns before its four judged periods. The first crossing falls, so
+* rise k opens the high phase that fall k + 1 closes.
 .options method=trap
-.tran 2p 6n 0 2p
 
-.meas tran diff_max  max  par('v(far_p)-v(far_n)') from=3.5n to=6n
-.meas tran diff_min  min  par('v(far_p)-v(far_n)') from=3.5n to=6n
-.meas tran high_from when par('v(far_p)-v(far_n)')=0 rise=8
-.meas tran high_to   when par('v(far_p)-v(far_n)')=0 fall=9
-.meas tran next_from when par('v(far_p)-v(far_n)')=0 rise=9
-.meas tran i_dut     avg  i(vdut) from=3.5n to=6n
+.control
+compose periods values 625p 416.667p 312.5p
+compose ramps   values 230p 160p 120p
+compose swings  values 0.300 0.280 0.265
+compose labels  values 1600 2400 3200
+let swing_min = 1e3
+let duty_error_max = 0
+let index = 0
 
-.meas tran swing_mv  param='(diff_max - diff_min)*1000'
-.meas tran duty_pct  param='(high_to - high_from)/(next_from - high_from)*100'
-.meas tran power_mw  param='-i_dut*vcc*1000'
+while index < 3
+  let this_period = periods[index]
+  let this_ramp = ramps[index]
+  let this_swing = swings[index]
+  let label = labels[index]
+  alterparam period = $&this_period
+  alterparam ramp = $&this_ramp
+  alterparam swing = $&this_swing
+  reset
+  let count = floor(30n / this_period + 0.5) + 4
+  let t_stop = 1n + count * this_period
+  let t_from = 1n + (count - 4) * this_period
+  let t_step = this_period / 200
+  tran $&t_step $&t_stop 0 $&t_step
+  rusage all
+
+  let clk = v(clk_p) - v(clk_n)
+  let first = count - 4
+  let second = count - 3
+  let third = count - 2
+  let fourth = count - 1
+  meas tran high max clk from=$&t_from to=$&t_stop
+  meas tran low min clk from=$&t_from to=$&t_stop
+  meas tran rise_a when clk=0 rise=$&first
+  meas tran rise_b when clk=0 rise=$&second
+  meas tran rise_c when clk=0 rise=$&third
+  meas tran rise_d when clk=0 rise=$&fourth
+  meas tran rise_e when clk=0 rise=$&count
+  meas tran fall_b when clk=0 fall=$&second
+  meas tran fall_c when clk=0 fall=$&third
+  meas tran fall_d when clk=0 fall=$&fourth
+  meas tran fall_e when clk=0 fall=$&count
+  let swing_mv = (high - low) * 1e3
+  let high_time = fall_b + fall_c + fall_d + fall_e - rise_a - rise_b - rise_c - rise_d
+  let duty = high_time / (rise_e - rise_a) * 100
+  let duty_error = abs(duty - 50)
+  echo "swing_mv_$&label = $&swing_mv"
+  echo "duty_pct_$&label = $&duty"
+  echo "duty_error_pct_$&label = $&duty_error"
+  if swing_mv < swing_min
+    let swing_min = swing_mv
+  end
+  if duty_error > duty_error_max
+    let duty_error_max = duty_error
+  end
+
+  if index = 2
+    meas tran i_dut avg i(vdut) from=$&t_from to=$&t_stop
+    meas tran v_dut avg v(vcc_dut) from=$&t_from to=$&t_stop
+    let power = -i_dut * v_dut * 1e3
+    echo "power_mw = $&power"
+  end
+  let index = index + 1
+end
+
+echo "swing_min_mv = $&swing_min"
+echo "duty_error_max_pct = $&duty_error_max"
+.endc
 
 .end
