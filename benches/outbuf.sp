@@ -38,7 +38,8 @@ Xload  out_p out_n clk_p clk_n 0 serializer_load
 * tail, and self-heating then skews its duty by 0.7% at 3.2 GHz over the first
 * 2 ns, settling with a time constant of a few ns. Each frequency therefore
 * runs 30 ns before its four judged periods. The first crossing falls, so
-* rise k opens the high phase that fall k + 1 closes.
+* rise k opens the high phase that fall k + 1 closes. A measure that fails
+* leaves a swing and a duty of zero, which fail both rows.
 .options method=trap
 
 .control
@@ -67,6 +68,8 @@ while index < 3
   rusage all
 
   let clk = v(clk_p) - v(clk_n)
+  let swing_mv = 0
+  let duty = 0
   let first = count - 4
   let second = count - 3
   let third = count - 2

@@ -126,6 +126,10 @@ def strip_includes(text):
     return "".join(line for line in text.splitlines(keepends=True) if not line.lower().startswith(".include"))
 
 
+# The output buffer's bench drives the same cell.
+LOAD = "Xload out_p out_n clk_p clk_n 0 serializer_load"
+
+
 def circuit(setup, cells, top):
     """Models, blocks, supplies ramped from zero, the reference source, the top level and its load."""
     ratio_pins = "0 0 0 0 0 vdd"   # N = 32: p0 and n1..n4 low, n5 high
@@ -148,15 +152,8 @@ def circuit(setup, cells, top):
         "",
         f"Xtop pad out_p out_n {pins} {ratio_pins} vdd vcc 0 khoris",
         "",
-        "* serializer clock input, 60 fF a side, behind 200 um of wire (0.2 fF/um estimated, 30 ohm)",
-        "XCwire1 out_p 0 cparasitic c=20f",
-        "XCwire2 out_n 0 cparasitic c=20f",
-        "XRwire1 out_p far_p 0 rsil w=1u l=3u",
-        "XRwire2 out_n far_n 0 rsil w=1u l=3u",
-        "XCwire3 far_p 0 cparasitic c=20f",
-        "XCwire4 far_n 0 cparasitic c=20f",
-        "XCload1 far_p 0 cap_cmim w=6.3u l=6.3u",
-        "XCload2 far_n 0 cap_cmim w=6.3u l=6.3u",
+        "* serializer clock input behind 200 um of wire",
+        LOAD,
         "",
     ]
 

@@ -66,6 +66,7 @@ def main():
         if block not in fitted:
             source = ROOT / ("circuits" if block in transistor else "tb/behavioural") / f"{block}.sp"
             cells.append(f'.include "{source}"')
+    cells.append(f'.include "{ROOT / "circuits/serializer_load.sp"}"')
     text = loopdeck.strip_includes((ROOT / "circuits/khoris.sp").read_text())
     if "mring" in fitted:
         text = loopdeck.fit_instance(text, "Xring", "mring", RING_NOMINAL)
