@@ -46,6 +46,10 @@ outbuf        in_p in_n out_p out_n nbias vcc vss
 ``div23_cml``, ``div23_cmos``, the chain ``divider`` and ``pulser`` are
 described with the divider in section 3.
 
+``serializer_load`` (``near_p near_n far_p far_n vss``) is no product block.
+It holds the serializer's clock input, 60 fF a side behind 200 um of wire,
+and both the output buffer's bench and the whole loop place it on ``out``.
+
 Signals of ``mring``:
 
 - ``out_p``/``out_n`` is the ring edge that arrives at the multiplexer's ring
