@@ -3,18 +3,18 @@ outbuf swing and duty into the serializer load at 1.6, 2.4 and 3.2 GHz
 * outbuf.sp    output buffer into the serializer load
 * -----------------------------------------------------------------------------
 * The ring's CML output at each frequency is a trapezoid behind 200 ohm, about
-* the ring's load resistance. Its swing and edges are the smallest swing and
-* slowest 20 to 80% edge that the ring bench's runs within 3% of that
-* frequency show over the three corners, with the ramp taken as that edge
-* over 0.6.
+* the ring's load resistance. Its swing and edge are the smallest swing and
+* the slowest 20 to 80% edge of the ring bench's runs within 4% of that
+* frequency over the three corners (schematic, CI run of ef87210), rounded
+* down and up. The ramp is that edge over 0.6.
 *
 * frequency   differential swing   20 to 80%   ramp
-* 1.6 GHz     600 mV               139 ps      230 ps
-* 2.4 GHz     560 mV                95 ps      160 ps
-* 3.2 GHz     530 mV                71 ps      120 ps
+* 1.6 GHz     600 mV               139 ps      235 ps
+* 2.4 GHz     560 mV                96 ps      160 ps
+* 3.2 GHz     530 mV                73 ps      125 ps
 
 .param period = 312.5p
-.param ramp   = 120p
+.param ramp   = 125p
 .param swing  = 0.265
 .param start  = 1n
 
@@ -35,16 +35,17 @@ Xload  out_p out_n clk_p clk_n 0 serializer_load
 
 * ---- Analysis ----------------------------------------------------------------
 * The pair starts from an operating point with one side carrying the whole
-* tail, and self-heating then skews its duty by 0.7% at 3.2 GHz over the first
-* 2 ns, settling with a time constant of a few ns. Each frequency therefore
-* runs 30 ns before its four judged periods. The first crossing falls, so
-* rise k opens the high phase that fall k + 1 closes. A measure that fails
-* leaves a swing and a duty of zero, which fail both rows.
+* tail, and self-heating then skews its duty (by about 0.7% over the fifth to
+* eighth periods at 3.2 GHz, tt) until the two devices share the heat, over
+* a few ns. Each frequency therefore runs 30 ns before its four judged
+* periods. The first crossing falls, so rise k opens the high phase that fall
+* k + 1 closes. A measure that fails leaves its swing or duty at zero, which
+* fails the row.
 .options method=trap
 
 .control
 compose periods values 625p 416.667p 312.5p
-compose ramps   values 230p 160p 120p
+compose ramps   values 235p 160p 125p
 compose swings  values 0.300 0.280 0.265
 compose labels  values 1600 2400 3200
 let swing_min = 1e3

@@ -241,8 +241,8 @@ dtc         18, 0, 1, 10        step at most 0.68 ps, 0.91 at slow,     met
                                 1.41 coarse steps (delay)
 bbpd        23, 0, 0, 0         resolves in 0.55 ns, offset +2.3 ps     partly
                                 (bbpd), noise not estimated
-outbuf      1, 2, 2, 0          598 mV p-p at 3.2 GHz, 616 at 1.6       met
-                                GHz, duty 50.006%, 5.0 mW (outbuf)
+outbuf      1, 2, 2, 0          599 mV p-p at 3.2 GHz, 617 at 1.6       met
+                                GHz, duty 50.007%, 5.0 mW (outbuf)
 ==========  ==================  ======================================  =========
 
 The counts leave out estimated wire capacitances. The ring's figures come

@@ -94,8 +94,8 @@ The project's own rows hold the block budgets that the loop rests on.
 | divider ratios 16 to 32 wrong at 4.0 GHz | none | 0 | 0 | 0 | divider |
 | modulus handshake margin, two input periods less 20% | at least 0 ps | 137.4 | 35.7 | 193.9 | divider |
 | first chain period after a restart not N, or mod not set after a run under reset | none | 0 | 0 | 0 | divider |
-| differential swing at the serializer clock input, 1.6 to 3.2 GHz | at least 400 mV | 598 | 597 | 596 | outbuf |
-| duty-cycle error at the serializer clock input, 1.6 to 3.2 GHz | at most 3% | 0.006 | 0.006 | 0.008 | outbuf |
+| differential swing at the serializer clock input, 1.6 to 3.2 GHz | at least 400 mV | 598.5 | 595.8 | 597.8 | outbuf |
+| duty-cycle error at the serializer clock input, 1.6 to 3.2 GHz | at most 3% | 0.007 | 0.005 | 0.010 | outbuf |
 
 The loop bench makes the specification's split at every corner, because the
 whole transistor deck takes 90 to 150 CPU s a reference cycle. Both runs
