@@ -373,12 +373,13 @@ Saturated npn in the pulser stopped the time step
    run once stopped at the same device, and it has not been rerun since.
 
 The output buffer bench read its own start as duty error
-   The bench judged the buffer within 2.5 ns of its first input edge, and
-   read 50.18% duty at 3.2 GHz. Its operating point has one side of the pair
+   The bench judged the ninth period after its first input edge, and read
+   50.18% duty at 3.2 GHz. Its operating point has one side of the pair
    carrying the whole tail, so that device starts hot, and the duty settles
-   toward 50% as the pair shares the heat over a few ns. Held for 30 ns
-   before its judged periods, the bench reads within 0.01% of 50% at 1.6,
-   2.4 and 3.2 GHz at every corner (bench outbuf).
+   toward 50% as the pair shares the heat over a few ns. The same deck
+   judged 37 ns after the first edge read 50.00% (scratch run, tt). The
+   bench now runs 30 ns before its judged periods and reads within 0.01%
+   of 50% at 1.6, 2.4 and 3.2 GHz at every corner (bench outbuf).
 
 2. Whole loop
 ===============================================================================
