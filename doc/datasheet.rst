@@ -44,7 +44,7 @@ The signal flow is shown below.
 
 The main figures are listed below. Each names the bench that made it and
 whether it comes from the schematic, the extracted layout or the
-phase-domain model, and section 6 gives them at every corner.
+phase-domain model. Sections 6 and 11 give them in full.
 
 ==========================================  ===================  ==================================
 figure                                      value                bench, source
@@ -54,7 +54,7 @@ power, both supplies, 3.2 GHz, tt           34.8 mW              loop, schematic
 integrated jitter, 10 kHz to 50 MHz, slow   2.81 ps rms          model, model
 lock time after band search, worst start    2.93 us              model, model
 injected-edge offset after calibration      0.34 to 1.04 ps      model, model
-area of the drawn ring                      16,554 um2           mring, extracted
+area of the drawn ring                      16,554 um2           ring's own sign-off, extracted
 ==========================================  ===================  ==================================
 
 2. Pins and supplies
@@ -98,8 +98,8 @@ vss                            ground             0 V
 
 khoris_ctrl (rtl/khoris_ctrl.sv) runs from VDD on the reference clock. Its
 ports are listed below. In the loop bench the fine output is 9 bits wide,
-fast_settle is left open because the DAC has no bypass switch yet, and the
-ratio pins are tied to N = 32.
+fast_settle and ratio are left open because the DAC has no bypass switch yet
+and the top level's ratio pins are tied to N = 32.
 
 ==================  =========  ====================================================
 port                direction  function
@@ -133,7 +133,8 @@ cal_fail            out        calibration failure flag
 -------------------------------------------------------------------------------
 
 Both supplies are specified 5% either way from -40 to 125 C. The table
-lists the blocks on each. Blocks that convert between the domains take both.
+lists the blocks on each. cmos2cml, cml2cmos and level_up convert between
+the two and take both, as do pulser, for its flag outputs, and div23_cml.
 
 ======  =======  ==============================================================
 supply  nominal  blocks

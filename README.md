@@ -26,6 +26,9 @@ in the reference path.
                                   level_up --> tune_dac (+ RC) --> mring tails;  bias feeds every 2.5 V block
 ```
 
+The datasheet (doc/datasheet.rst) gives the pins and supplies, the
+operation, the register map, the power by block and the jitter by source.
+
 ## Results
 
 Every figure below names the bench that made it, run with `signoff sim
@@ -218,4 +221,4 @@ bench splits into its two runs.
 | tests/ | unit tests, test cases and planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | the layout script of the drawn ring |
-| doc/ | block interfaces, design review, design failures and plots |
+| doc/ | datasheet, block interfaces, design review, design failures and plots |
