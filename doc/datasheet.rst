@@ -633,7 +633,8 @@ cmos2cml, two copies                                  5.6           injector, sc
 divider chain (div23_cml, cml2cmos, four div23_cmos)  4.95          divider, schematic, CI run of bce63d9, at
                                                                     4.0 GHz input, worst ratio
 cml2cmos, tap and replica copies                      not measured  no power printed by the converter bench
-refbuf, dcdl, dtc, bbpd                               not measured  not in the runs named here
+refbuf, bbpd                                          not measured  printed by their benches, not in the CI run
+dcdl, dtc, both branches                              not measured  no power printed by the delay bench
 level_up, kit inverters                               not measured  no power printed by their benches
 sum of the measured blocks                            32.7
 loop, both supplies                                   34.8          loop, transistor run, schematic
