@@ -381,6 +381,18 @@ The output buffer bench read its own start as duty error
    bench now runs 30 ns before its judged periods and reads within 0.01%
    of 50% at 1.6, 2.4 and 3.2 GHz at every corner (bench outbuf).
 
+The ring bench lost a drift run to its operating point
+   In the CI run of the ring's schematic with its estimated wire loads, the
+   drift run at -40 C and 2.625 V (typical devices, band 12, fine 256) ended
+   gmin and source stepping without an operating point, the last failure
+   in the bias block's npn13G2. The bias alone, the deck without its load
+   pairs and the deck with an ideal vtune each converged, and a .nodeset of
+   the bias nodes and vtune did not help, so no one element is at fault.
+   The same deck at reltol 1e-4 converged and ran to its end. A ring run
+   whose operating point fails now runs once more at that reltol, and any
+   other error still stops the bench (bench ring, tt: the retried drift run
+   read within the drift row, and no other run changed).
+
 2. Whole loop
 ===============================================================================
 
