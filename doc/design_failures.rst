@@ -390,8 +390,8 @@ The ring bench lost a drift run to its operating point
    the bias nodes and vtune did not help, so no one element is at fault.
    The same deck at reltol 1e-4 converged and ran to its end. A ring run
    whose operating point fails now runs once more at that reltol, and any
-   other error still stops the bench (bench ring, tt: the retried drift run
-   read within the drift row, and no other run changed).
+   other error still stops the bench. At tt the retried run was the only
+   one, and the bench read a drift of 4.92% (signoff sim, bench ring, tt).
 
 2. Whole loop
 ===============================================================================
