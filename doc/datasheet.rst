@@ -219,7 +219,7 @@ cycle. The DAC filter's lag otherwise leaves the loop a swing of several LSB
 that the smaller steps take many decisions to work off. On the slow block
 measurements of the CI run, the slowest of the model's 1,344 cold starts went
 from 3.41 to 2.93 us (bench model, model alone on those measurements), and on
-the block measurements of this design it takes 2.90, 2.93 and 2.87 us at tt,
+the block measurements of this design it takes 2.87, 2.93 and 2.93 us at tt,
 slow and fast (signoff sim, bench model).
 
 In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38 ones,
@@ -399,7 +399,7 @@ tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
 level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met
                                 (levelup)
 pulser      32, 46, 25, 8       flags at -72 and +69 ps, quiet at       met
-                                ±40 ps, 4.2 mW (pulser)
+                                ±40 ps, 4.69 mW (pulser)
 cmos2cml    7, 2, 4, 1          28.1 ps edge, 2.8 mW a copy (injector)  partly
 cml2cmos    10, 2, 0, 0         100% swing at 4.0 GHz, divider copy     met
                                 duty 48.7 to 49.8% (converter)
@@ -590,18 +590,19 @@ root sum of squares of its terms.
 ==============================  ====  ====  ====  ==============
 source (ps rms)                 tt    slow  fast  plot's set, tt
 ==============================  ====  ====  ====  ==============
-ring over one reference period  1.60  1.61  1.54  1.600
+ring over one reference period  1.62  1.61  1.52  1.600
 injection branch                0.35  0.60  0.23  0.350
-DAC and bias                    2.56  2.21  2.87  2.560
-tuning quantization                               0.258
-bbpd through the loop                             0.151
-reference                                         0.159
+DAC and bias                    2.45  2.21  2.38  2.560
+tuning quantization             0.25        0.37  0.258
+bbpd through the loop           0.11        0.16  0.151
+reference                       0.16  0.16  0.16  0.159
 total                           2.97  2.81  2.86  3.058
 ==============================  ====  ====  ====  ==============
 
-The tt, slow and fast columns come from the model bench (model, on the
-schematic's block measurements) and carry the three terms recorded with its
-rows. The other three are given for the plot's set only. The DAC and bias term
+The tt and fast columns come from the model bench on the schematic's block
+measurements (signoff sim, bench model, on the circuits of this design). The
+slow column comes from the model bench's slow run before the last change to
+the trim carries, whose quantization and detector terms were not recorded. The DAC and bias term
 is the largest, in the flicker noise of the DAC's reference, the bias core,
 the filter resistor, the output diode and the pmos mirror.
 
@@ -778,7 +779,7 @@ the terms of each. It took 448, 498 and 510 CPU s at tt, slow and fast, of
 which the model itself takes about 25 s and the rest are the block and noise
 runs (signoff sim, bench model). A mismatch sample measures only the blocks
 that the calibrated offset needs, in 183 to 191 CPU s, and the three samples
-at tt calibrate to 0.29, 1.80 and 1.15 ps (signoff sim, bench model, three
+at tt calibrate to 0.41 to 1.95 ps (signoff sim, bench model, three
 samples).
 
 The logic bench runs khoris_ctrl in Icarus under cocotb, closed around the

@@ -71,9 +71,9 @@ are listed, with their reasons, in `signoff/pending`.
 | trim range below mid codes | at least 100 ps | 244.5 | 335 | 193.5 | delay, schematic |
 | trim range above mid codes | at least 100 ps | 212 | 290.7 | 166.6 | delay, schematic |
 
-The jitter splits into the ring over one reference period (1.60, 1.61 and
-1.54 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
-0.23 ps), the DAC and bias (2.56, 2.21 and 2.87 ps), tuning quantization,
+The jitter splits into the ring over one reference period (1.62, 1.61 and
+1.52 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
+0.23 ps), the DAC and bias (2.45, 2.21 and 2.38 ps), tuning quantization,
 the detector through the loop and the reference. The reference is assumed
 to be a 100 MHz crystal with -130 dBc/Hz at 1 kHz and a -160 dBc/Hz floor.
 These terms are estimates from simulated sensitivities and device noise:
