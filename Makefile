@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
-.PHONY: setup build rtl test lock model logic loop-full layout layout-plot signoff clean
+.PHONY: setup build rtl test lock model logic loop-full crossings crossings-doc layout layout-plot signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
 
@@ -49,6 +49,20 @@ logic: build
 # judged cycles, about 70 CPU minutes at tt; the datasheet records its result.
 loop-full: build
 	KHORIS_LOOP_FULL=1 signoff sim signoff/khoris.toml loop --corner $(CORNER) --out $(BUILD)/loop_full
+
+# ---- Corner crossings --------------------------------------------------------
+
+CROSSINGS_OUT ?= $(BUILD)/crossings
+
+# Every block bench once at each crossing of the locked corners, three ngspice
+# runs at a time, about two hours of wall time; doc/crossings.rst is remade
+# from what the runs printed.
+crossings: setup
+	$(PYTHON) crossings/run.py --out $(CROSSINGS_OUT)
+	$(MAKE) crossings-doc
+
+crossings-doc:
+	$(PYTHON) crossings/report.py --runs $(CROSSINGS_OUT) --out doc/crossings.rst
 
 # ---- Layout ------------------------------------------------------------------
 
