@@ -55,7 +55,7 @@ loop-full: build
 CROSSINGS_OUT ?= $(BUILD)/crossings
 
 # Every block bench once at each crossing of the locked corners, three ngspice
-# runs at a time, about two hours of wall time; doc/crossings.rst is remade
+# runs at a time, about an hour of wall time; doc/crossings.rst is remade
 # from what the runs printed.
 crossings: setup
 	$(PYTHON) crossings/run.py --out $(CROSSINGS_OUT)

@@ -98,21 +98,31 @@ def load_runs(folder):
         logs = [log.read_text(errors="replace") for log in sorted(place.glob("*.log"))]
         run["figures"], run["rows"], run["faults"] = parse_output(text, run["bench"], run["crossing"], logs)
         run["tail"] = [line for line in text.splitlines() if line.strip()][-6:]
+        run["errors"] = [line.strip() for log in logs for line in log.splitlines()
+                         if re.match(r"\s*error\b", line, re.IGNORECASE)][:6]
         runs.append(run)
     if not runs:
         raise ReportError(f"no runs under {folder}")
-    return json.loads(started.read_text()), runs
+    first = json.loads(started.read_text())
+    first["wall_s"] = max(record.stat().st_mtime for record in folder.glob("*/*.json")) - started.stat().st_mtime
+    return first, runs
 
 
 def outcome(run):
-    missed = [row for row in run["rows"] if not row["status"].startswith("met")]
+    missed = [row["name"] for row in run["rows"] if not row["status"].startswith("met")]
     if not run["figures"]:
         return "crashed"
-    if missed:
-        return "missed " + ", ".join(row["name"] for row in missed)
-    if run["exit"] != 0:
-        return f"exit {run['exit']} with every row met"
-    return "ran" if not run["rows"] else "every row met"
+    words = ["missed " + ", ".join(missed)] if missed else []
+    if run.get("faults"):
+        words.append("a simulation failed")
+    if run["exit"] != 0 and not words:
+        words.append(f"exit {run['exit']} with every row met")
+    return "; ".join(words) or ("ran" if not run["rows"] else "every row met")
+
+
+def plain(line):
+    """A log line without the paths of the run folders, which are not kept."""
+    return re.sub(r";? see /\S+", "", line)
 
 
 # ---- Tables ----------------------------------------------------------------------
@@ -165,7 +175,10 @@ def write(started, runs, corners):
                       "cold and a high supply. Every block bench is also run once at the four crossings below, "
                       "where device speed, passives, supply and temperature no longer move together. Every "
                       f"figure in this document comes from {source}, on the schematic, by signoff sim on "
-                      f"{CONFIG} at the crossing named. The loop, model and logic benches are not run here.")
+                      f"{CONFIG} at the crossing named. The loop, model and logic benches are not run here."
+                      + (" A row with mismatch samples ran its samples at each crossing as well, and their "
+                         "figures are marked mismatch." if any("(mismatch)" in name for run in runs
+                                                                for name in run["figures"]) else ""))
     text += paragraph("The crossings are listed below. vdd is the 1.2 V supply and vcc the 2.5 V supply of "
                       "the CML blocks.")
     text += table(["crossing", "MOS", "res", "cap", "hbt", "vdd (V)", "vcc (V)", "temp (C)"],
@@ -178,8 +191,10 @@ def write(started, runs, corners):
     judged = {}
     for run in runs:
         for row in run["rows"]:
-            judged.setdefault(row["name"], {"limit": row["limit"], "unit": row["unit"], "bench": run["bench"]})
-            judged[row["name"]][run["crossing"]] = row
+            entry = judged.setdefault(row["name"], {"limit": "", "unit": "", "bench": run["bench"]})
+            if row["limit"] and not entry["limit"]:
+                entry["limit"], entry["unit"] = row["limit"], row["unit"]
+            entry[run["crossing"]] = row
     misses = sum(1 for row in judged.values() for name in names
                  if name in row and not row[name]["status"].startswith("met"))
     text += paragraph("The table gives every row of the sign-off configuration that a block bench feeds, with "
@@ -189,7 +204,9 @@ def write(started, runs, corners):
     for name, row in judged.items():
         cells = []
         for crossing in names:
-            if crossing in row:
+            if crossing in row and row[crossing]["status"] == "not measured":
+                cells.append("not measured")
+            elif crossing in row:
                 held = "met" if row[crossing]["status"].startswith("met") else "missed"
                 cells.append(f"{row[crossing]['value']} {held}")
             else:
@@ -201,7 +218,7 @@ def write(started, runs, corners):
     if missed:
         text += paragraph("The rows are missed at these crossings: " + "; ".join(
             f"{name} at {crossing}, {found['value']} {found['unit']} against {found['limit']} {found['unit']}".replace(" ,", ",")
-            if found["value"] != "not measured" else f"{name} at {crossing}, not measured ({found['fault']})"
+            if found["value"] != "not measured" else f"{name} at {crossing}, not measured (section 4)"
             for name, crossing, found in missed) + ".")
 
     # block figures
@@ -216,7 +233,7 @@ def write(started, runs, corners):
         if not figures:
             text += paragraph(f"The {bench} bench has no run with figures (section 4).")
             continue
-        text += paragraph(f"The {bench} bench printed the figures below.")
+        text += paragraph(f"The {bench} bench printed the figures below ({source}, schematic).")
         text += table(["figure", *names],
                       [[figure, *[by[(bench, crossing)]["figures"].get(figure, "-")
                                   if (bench, crossing) in by else "not run" for crossing in names]]
@@ -225,20 +242,23 @@ def write(started, runs, corners):
     # runs
     text += section(4, "Runs")
     text += paragraph("Each run's outcome is listed below with the CPU time of its signoff sim process and "
-                      "every simulation under it, and its wall time. Three ngspice processes ran at once.")
+                      "every simulation under it, and its wall time. At most three ngspice processes ran at once.")
     lines = [[run["bench"], run["crossing"], run["exit"], f"{run['cpu_s']:.0f}", f"{run['wall_s']:.0f}", outcome(run)]
              for bench in benches for crossing in names if (run := by.get((bench, crossing)))]
     text += table(["bench", "crossing", "exit", "CPU (s)", "wall (s)", "outcome"], lines)
     total = sum(run["cpu_s"] for run in runs)
-    text += paragraph(f"The runs took {total:.0f} CPU s in all.")
+    text += paragraph(f"The runs took {total:,.0f} CPU s in all, over {started['wall_s'] / 60:.0f} minutes "
+                      "of wall time.")
     missing = [f"{bench} at {crossing}" for bench in benches for crossing in names if (bench, crossing) not in by]
     if missing:
         text += paragraph("These runs have no record: " + ", ".join(missing) + ".")
-    crashed = [run for run in runs if not run["figures"]]
+    crashed = [run for run in runs if not run["figures"] or run.get("faults")]
     if crashed:
-        text += paragraph("The runs that printed no figures ended as follows.")
+        text += paragraph("The runs that crashed or had a simulation fail ended as follows, with the "
+                          "error lines of their logs.")
         for run in crashed:
-            text += [f"{run['bench']} at {run['crossing']}::", ""] + [f"    {line}" for line in run["tail"]] + [""]
+            text += [f"{run['bench']} at {run['crossing']}::", ""]
+            text += [f"    {plain(line)}" for line in run["faults"] + run["errors"] or run["tail"]] + [""]
     return "\n".join(text).rstrip() + "\n", misses, crashed, missing
 
 

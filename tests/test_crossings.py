@@ -72,3 +72,10 @@ def test_missing_runs_fail(tmp_path):
     (tmp_path / "slow_cold" / "bias.json").write_text(json.dumps({"bench": "bias", "crossing": "slow_cold"}))
     with pytest.raises(report.ReportError, match="no output"):
         report.load_runs(tmp_path)
+
+
+def test_failed_simulation_is_an_outcome():
+    text = "delay slow_cold: fine_step_max_ps=0.91\ndelay slow_cold mismatch: 1 of 5 runs failed: ngspice failed\n"
+    figures, rows, faults = report.parse_output(text, "delay", "slow_cold")
+    assert faults == ["delay slow_cold mismatch: 1 of 5 runs failed: ngspice failed"]
+    assert report.outcome({"figures": figures, "rows": rows, "faults": faults, "exit": 1}) == "a simulation failed"

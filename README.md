@@ -202,7 +202,9 @@ draws the ring. `make signoff` runs `signoff run signoff/mring.toml` and
 `signoff run signoff/khoris.toml` over every corner, as CI does. `CORNER=slow make lock` runs the loop at another corner. `make
 loop-full` runs the whole transistor deck through acquisition, gear, the phase
 step and the judged cycles, about 70 CPU minutes at tt, which the loop
-bench splits into its two runs.
+bench splits into its two runs. `make crossings` runs every block bench once
+at each of the four crossings of the locked corners, from a configuration
+that CI does not run, and writes doc/crossings.rst from what the runs printed.
 
 ## Layout of the tree
 
@@ -210,6 +212,7 @@ bench splits into its two runs.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the divider chain and the top level |
 | rtl/ | khoris_ctrl and its d_cosim wrapper |
+| crossings/ | configuration, runner and report of the block benches at the corner crossings |
 | benches/ | ngspice decks and command benches; benches/fit holds the behavioural ring and divider that the loop bench fits for its settling run |
 | khoris/ | bench drivers and measurements; khoris/model holds the phase-domain model, khoris/logicbench the cocotb logic bench |
 | tb/ | behavioural stand-ins of the other blocks, a development model that no signed-off deck uses |
