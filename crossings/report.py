@@ -198,8 +198,8 @@ def write(started, runs, corners):
     misses = sum(1 for row in judged.values() for name in names
                  if name in row and not row[name]["status"].startswith("met"))
     text += paragraph("The table gives every row of the sign-off configuration that a block bench feeds, with "
-                      "its figure at each crossing and whether it holds there. A row whose bench printed no "
-                      f"figure is marked not run.")
+                      "its figure at each crossing and whether it holds there. A row is marked not measured "
+                      "where its bench ran and gave no figure for it, and not run where the bench has no run.")
     lines = []
     for name, row in judged.items():
         cells = []
