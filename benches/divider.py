@@ -26,6 +26,7 @@ GAP = 0.5e-9                 # release to restart edge, as the logic lets go
 RESTART = HOLD + GAP
 EDGE = 30e-12
 STEP = 10e-12                # at most; 12.5 ps let the time step collapse at slow
+SHORT_STEP = 5e-12           # second try where the first clock ramp stops the time step
 PARALLEL = 2                 # ngspice runs at once
 RAN_RATIOS = (16, 32)        # the ends of the range, restarted after the clock ran under reset
 RUN_START = 0.3e-9
@@ -89,7 +90,7 @@ def clock_sources(edges, stand, hold=HOLD):
                       f"Vrh    rsh    0  pwl(0 {{vcc}} {hold:.6g} {{vcc}} {hold + 50e-12:.6g} 0)"])
 
 
-def chain_deck(ratio, where, nodeset):
+def chain_deck(ratio, where, nodeset, step=STEP):
     """A restart from the clock standing high, one chain period at 3.2 GHz,
     then a chain period at 4.0 GHz and the modin transitions after it."""
     switch = switch_time(ratio)
@@ -97,20 +98,20 @@ def chain_deck(ratio, where, nodeset):
     edges = clock_edges(RESTART, RESTART_PERIOD, ratio, INPUT_PERIOD, stop)
     currents = (f"meas tran ivdd avg i(vdd) from={switch:.6g} to={stop:.6g}\n"
                 f"meas tran ivcc avg i(vcc) from={switch:.6g} to={stop:.6g}")
-    return deck(ratio, where, nodeset, clock_sources(edges, "high"), stop, currents)
+    return deck(ratio, where, nodeset, clock_sources(edges, "high"), stop, currents, step)
 
 
-def ran_deck(ratio, stand, where, nodeset):
+def ran_deck(ratio, stand, where, nodeset, step=STEP):
     """The first chain period after the clock ran at 3.2 GHz under reset, as
     the ring does in ALIGN, and then stood at one level until the restart."""
     restart = RAN_HOLD + GAP
     stop = restart + (ratio + 1.5) * RESTART_PERIOD
     running = [RUN_START + index * RESTART_PERIOD / 2 for index in range(2 * RUN_PERIODS)]
     edges = running + clock_edges(restart, RESTART_PERIOD, ratio, RESTART_PERIOD, stop)
-    return deck(ratio, where, nodeset, clock_sources(edges, stand, RAN_HOLD), stop, "")
+    return deck(ratio, where, nodeset, clock_sources(edges, stand, RAN_HOLD), stop, "", step)
 
 
-def deck(ratio, where, nodeset, sources, stop, measures):
+def deck(ratio, where, nodeset, sources, stop, measures, step=STEP):
     """One chain with its ratio bits tied to the rails."""
     b = bits(ratio)
     p0 = "vcc" if b[0] else "0"
@@ -158,7 +159,7 @@ XMl3   el     nbias  0     0  sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u 
 * for 0.5 ns.
 .nodeset {nodeset}
 .options method=trap rshunt=1e8 gmin=1e-10
-.tran 1p {stop:.6g} 0 {STEP:.6g}
+.tran 1p {stop:.6g} 0 {step:.6g}
 
 .control
 run
@@ -280,15 +281,28 @@ def judge_ran(ratio, stand, folder, where, steady):
     return result
 
 
+def run_stepped(deck, folder):
+    """Run deck(STEP), and once more at SHORT_STEP when the time step
+    collapsed. At fast and 125 C every ratio stopped on the first clock ramp
+    in an npn13G2 at 10 ps and ran through at 5 ps; every other error raises."""
+    try:
+        return run(deck(STEP), folder, "chain", minutes=20)
+    except SimulationError:
+        log = Path(folder) / "chain.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+    return run(deck(SHORT_STEP), folder, "chain", minutes=20)
+
+
 def simulate(ratio, where, nodeset):
     folder = where["folder"] / "divider" / f"n{ratio}"
-    text = run(chain_deck(ratio, where, nodeset), folder, "chain", minutes=20)
+    text = run_stepped(lambda step: chain_deck(ratio, where, nodeset, step), folder)
     return judge(ratio, folder, text, where)
 
 
 def simulate_ran(ratio, stand, steady, where, nodeset):
     folder = where["folder"] / "divider" / f"n{ratio}_ran_{stand}"
-    run(ran_deck(ratio, stand, where, nodeset), folder, "chain", minutes=20)
+    run_stepped(lambda step: ran_deck(ratio, stand, where, nodeset, step), folder)
     return judge_ran(ratio, stand, folder, where, steady)
 
 

@@ -369,3 +369,48 @@ def test_read_wrdata_garbled_raises(tmp_path, text):
     path.write_text(text)
     with pytest.raises(WaveformError):
         read_wrdata(path, ["a", "b"])
+
+
+# ---- Second try at a shorter step ----------------------------------------------
+
+def divider_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "divider.py"
+    spec = importlib.util.spec_from_file_location("divider_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fake_chain_runs(monkeypatch, bench, logs):
+    decks = []
+
+    def fake(deck, folder, name, minutes=30):
+        decks.append(deck)
+        text = logs[len(decks) - 1]
+        (folder / f"{name}.log").write_text(text)
+        if "ok" not in text:
+            raise bench.SimulationError(f"{name}: ngspice failed")
+        return text
+
+    monkeypatch.setattr(bench, "run", fake)
+    return decks
+
+
+def test_collapsed_time_step_runs_again_at_the_short_step(tmp_path, monkeypatch):
+    bench = divider_bench()
+    decks = fake_chain_runs(monkeypatch, bench, ["doAnalyses: TRAN:  Timestep too small", "ok"])
+    assert bench.run_stepped(lambda step: step, tmp_path) == "ok"
+    assert decks == [bench.STEP, bench.SHORT_STEP] and bench.SHORT_STEP < bench.STEP
+
+
+def test_other_errors_and_a_second_collapse_raise(tmp_path, monkeypatch):
+    bench = divider_bench()
+    decks = fake_chain_runs(monkeypatch, bench, ["Error: measure ivdd failed", "ok"])
+    with pytest.raises(bench.SimulationError):
+        bench.run_stepped(lambda step: step, tmp_path)
+    assert decks == [bench.STEP]
+    fake_chain_runs(monkeypatch, bench, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(bench.SimulationError):
+        bench.run_stepped(lambda step: step, tmp_path)
