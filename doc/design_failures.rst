@@ -393,6 +393,17 @@ The ring bench lost a drift run to its operating point
    other error still stops the bench. At tt the retried run was the only
    one, and the bench read a drift of 4.92% (signoff sim, bench ring, tt).
 
+The divider bench's time step collapsed at fast devices and 125 C
+   At the fast_hot crossing every ratio stopped with "timestep too small"
+   at 1.015 ns, on the first clock ramp, in an npn13G2 of the bias or the
+   clock source, at the bench's 10 ps step (make crossings, schematic). At
+   8, 5 or 2 ps the same decks ran through, and gear integration alone did
+   not help. A chain run whose time step collapses now runs once more at
+   5 ps. At fast_hot the bench then met every row: no wrong ratio, a
+   handshake margin of 159.5 ps and no first-period error, in 1,118 CPU s
+   with the failed first tries (signoff sim on the crossings configuration,
+   bench divider, fast_hot). The locked corners run at 10 ps as before.
+
 2. Whole loop
 ===============================================================================
 
