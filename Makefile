@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
-.PHONY: setup build rtl test lock model logic loop-full layout layout-plot signoff clean
+.PHONY: setup build rtl test lock model logic flow loop-full layout layout-plot signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
 
@@ -44,6 +44,10 @@ model: build
 
 logic: build
 	signoff sim signoff/khoris.toml logic
+
+# The logic through the OpenROAD flow on two threads, in build/flow
+flow: setup
+	$(PYTHON) benches/flow.py
 
 # Whole transistor deck through acquisition, gear, the phase step and the
 # judged cycles, about 70 CPU minutes at tt; the datasheet records its result.
