@@ -22,8 +22,8 @@ REPORT  = ROOT / "flow" / "report.tcl"
 THREADS = 2
 TARGET  = ("slow", "fast")
 
-# the whole flow takes about a quarter of this on two threads
-FLOW_TIMEOUT_S   = 40 * 60
+# kept inside the bench's own 39 minutes in the sign-off configuration
+FLOW_TIMEOUT_S   = 37 * 60
 REPORT_TIMEOUT_S = 10 * 60
 
 

@@ -15,6 +15,10 @@ export VERILOG_FILES      = $(ROOT_DIR)/rtl/khoris_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/khoris_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The SDC names its periods by variable, which the platform cannot read, and
+# the half-cycle paths from the falling-edge captures set the target.
+export ABC_CLOCK_PERIOD_IN_PS = 5000
+
 # ---- Corners -----------------------------------------------------------------
 
 # The stock flow repairs one corner unless both are named.
@@ -24,8 +28,12 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # ---- Floorplan and placement -------------------------------------------------
 
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# Cells are spread near the utilisation, which leaves the detailed router
+# fewer crowded tiles to clean. The wider margin keeps the outer power ring
+# clear of the Metal3 pins on the die edge.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.50
+export CORE_MARGIN      = 20
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 

@@ -38,9 +38,12 @@ puts "==== end"
 
 # ---- Power ---------------------------------------------------------------------
 
-# Clocks run at their constraint rates. Every other input toggles in one
-# clock cycle of ten, and inner nets follow by propagation.
+# In lock the divider runs at the reference rate, so its clock is taken at
+# 100 MHz here, after the slack above. Every other input toggles once in ten
+# clock cycles, and inner nets follow by propagation.
 puts "==== power typ"
+create_clock -name div -period 10.0 [get_ports div]
+set_propagated_clock [get_clocks div]
 set_power_activity -input -activity 0.1
 report_power -scene typ
 puts "==== end"
