@@ -20,10 +20,9 @@ CONFIG  = ROOT / "flow" / "config.mk"
 SDC     = ROOT / "flow" / "khoris_ctrl.sdc"
 REPORT  = ROOT / "flow" / "report.tcl"
 THREADS = 2
-TARGET  = ("slow", "fast")
 
 # kept inside the bench's own 39 minutes in the sign-off configuration
-FLOW_TIMEOUT_S   = 37 * 60
+FLOW_TIMEOUT_S   = 38 * 60
 REPORT_TIMEOUT_S = 10 * 60
 
 
@@ -118,8 +117,8 @@ def main():
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"# worst setup at {setup_corner}, worst hold at {hold_corner}, of {' and '.join(TARGET)}")
-    print("# power at typical: clocks at their constraint rates, other inputs at activity 0.1")
+    print(f"# worst setup at {setup_corner}, worst hold at {hold_corner}, of {' and '.join(flow.TIMED_CORNERS)}")
+    print("# power at typical: both clocks at 100 MHz, other inputs toggling once in ten cycles")
     return 0
 
 

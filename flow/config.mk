@@ -28,12 +28,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # ---- Floorplan and placement -------------------------------------------------
 
-# Cells are spread near the utilisation, which leaves the detailed router
-# fewer crowded tiles to clean. The wider margin keeps the outer power ring
-# clear of the Metal3 pins on the die edge.
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.50
-export CORE_MARGIN      = 20
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 
