@@ -15,10 +15,6 @@ export VERILOG_FILES      = $(ROOT_DIR)/rtl/khoris_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/khoris_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The SDC names its periods by variable, which the platform cannot read, and
-# the half-cycle paths from the falling-edge captures set the target.
-export ABC_CLOCK_PERIOD_IN_PS = 5000
-
 # ---- Corners -----------------------------------------------------------------
 
 # The stock flow repairs one corner unless both are named.

@@ -11,8 +11,7 @@ set div_period 3.0
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# The divider clock is timed above its highest rate, 3.2 GHz over 16 less
-# the divider's own jitter.
+# The divider clock is timed above its highest rate.
 create_clock -name div -period $div_period [get_ports div]
 
 set_clock_uncertainty -setup 0.20 [all_clocks]
@@ -26,16 +25,13 @@ set_timing_derate -early 0.95
 # ---- Domain crossings ----------------------------------------------------------
 
 # The divider count crosses into the reference domain in Gray code through a
-# two-flip-flop synchroniser. The clocks have no fixed phase, so the crossing
-# has no hold check and is held to one divider period, which keeps the skew
-# of the Gray bits under one count.
+# two-flip-flop synchroniser, and the reset reaches the counter from the
+# reference domain. The clocks have no fixed phase, so neither crossing has a
+# hold check, and each is held to one divider period, which keeps the skew of
+# the Gray bits under one count.
 set_max_delay $div_period -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref_clk]
+set_max_delay $div_period -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
-
-# The reset release reaches the counter at no fixed phase of the divider, so
-# the first count may come one divider cycle late. Every reader takes count
-# differences, so the release is held to one reference period only.
-set_max_delay $ref_period -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div]
 
 # ---- Ports ---------------------------------------------------------------------
