@@ -29,8 +29,7 @@ export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 
-# Decaps are left out of the fill, which stays clean when placed before
-# detailed routing.
+# fillers without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ---- Clock tree and repair ---------------------------------------------------
