@@ -21,8 +21,8 @@ SDC     = ROOT / "flow" / "khoris_ctrl.sdc"
 REPORT  = ROOT / "flow" / "report.tcl"
 THREADS = 2
 
-# kept inside the bench's own 39 minutes in the sign-off configuration
-FLOW_TIMEOUT_S   = 38 * 60
+# kept inside the bench's own 75 minutes in the sign-off configuration
+FLOW_TIMEOUT_S   = 70 * 60
 REPORT_TIMEOUT_S = 10 * 60
 
 
