@@ -4,10 +4,16 @@ KHORIS cml2cmos at 2.0, 3.2 and 4.0 GHz, tap copy into the detector, divider cop
 * -----------------------------------------------------------------------------
 
 .param fin = 4e9
+.param ramp = 2n
 
 * ---- Supplies and bias -------------------------------------------------------
-Vdd    vdd    0  {vdd}
-Vcc    vcc    0  {vcc}
+* Each run powers up from zero, because the operating point of the converter's
+* poly-resistor divider does not converge at -40 C. The tap copy has supplies
+* of its own so that its power can be read.
+Vdd    vdd    0  pwl(0 0 {ramp} {vdd})
+Vcc    vcc    0  pwl(0 0 {ramp} {vcc})
+Vddt   vddt   0  pwl(0 0 {ramp} {vdd})
+Vcct   vcct   0  pwl(0 0 {ramp} {vcc})
 Xbias  nbias  vcc  0  bias
 
 * ---- Stimulus ----------------------------------------------------------------
@@ -35,7 +41,7 @@ XMb    eb     nbias  0  0  sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.
 
 * ---- Converters and their loads ---------------------------------------------
 * The detector's clock stands low, so its data input shows its tracking load.
-Xtap   in_p   in_n   tap  nbias vdd vcc 0 cml2cmos
+Xtap   in_p   in_n   tap  nbias vddt vcct 0 cml2cmos
 Xpd    0      tap    q    vdd   0   bbpd
 Xdivc  dv_p   dv_n   dck  nbias vdd vcc 0 cml2cmos
 Xcell  dck    f1     vdd  mo    0   0   vdd 0 div23_cmos
@@ -50,14 +56,19 @@ let freqs[2] = 4e9
 let index = 0
 set failures = 0
 
+* nbias is within 1% by the first measured period at the slowest crossing (bias bench, 14.3 ns)
+let settle = 15e-9
+let tap_swing_min = 200
+let div_swing_min = 200
+
 foreach tag 2g0 3g2 4g0
   let f = freqs[index]
   let index = index + 1
   alterparam fin = $&f
   reset
   let period = 1/f
-  let stop = 20*period
-  tran 1p $&stop 0 2p
+  let stop = settle + 20*period
+  tran 1p $&stop 0 2p uic
   let start = stop - 6*period
   let vin = v(in_p) - v(in_n)
   let vdiv = v(dv_p) - v(dv_n)
@@ -65,7 +76,7 @@ foreach tag 2g0 3g2 4g0
   meas tran supply avg v(vdd) from=$&start to=$&stop
   let half = supply/2
 
-  * swing of the tap copy, clipped at the rails
+  * swing of both copies, clipped at the rails
   let top = -1
   let bottom = 2
   meas tran top max v(tap) from=$&start to=$&stop
@@ -73,6 +84,22 @@ foreach tag 2g0 3g2 4g0
   let high = top - (top - supply)*(top gt supply)
   let low = bottom*(bottom gt 0)
   let swing = 100*(high - low)/supply
+  let div_top = -1
+  let div_bottom = 2
+  meas tran div_top max v(dck) from=$&start to=$&stop
+  meas tran div_bottom min v(dck) from=$&start to=$&stop
+  let div_high = div_top - (div_top - supply)*(div_top gt supply)
+  let div_low = div_bottom*(div_bottom gt 0)
+  let div_swing = 100*(div_high - div_low)/supply
+
+  * power of the tap copy
+  let tap_vdd_current = 1
+  let tap_vcc_current = 1
+  let vcc_level = -1
+  meas tran tap_vdd_current avg i(Vddt) from=$&start to=$&stop
+  meas tran tap_vcc_current avg i(Vcct) from=$&start to=$&stop
+  meas tran vcc_level avg v(vcct) from=$&start to=$&stop
+  let power = -1e6*(tap_vdd_current*supply + tap_vcc_current*vcc_level)
 
   * delay from the input crossing to the tap rising through half supply
   let in_rise = -1
@@ -124,6 +151,25 @@ foreach tag 2g0 3g2 4g0
     echo "swing_pct_$tag = $&swing"
     echo "delay_ps_$tag = $&delay"
   end
+  if div_top lt 0 or div_bottom gt 1.5
+    echo "error: divider copy swing measures failed at $tag"
+    set failures = 1
+  else
+    echo "swing_div_pct_$tag = $&div_swing"
+  end
+  if tap_vdd_current gt 0 or tap_vcc_current gt 0 or vcc_level lt 0
+    echo "error: tap copy supply measures failed at $tag"
+    set failures = 1
+  else
+    echo "power_uw_$tag = $&power"
+  end
+  let tap_swing_min = tap_swing_min - (tap_swing_min - swing)*(swing lt tap_swing_min)
+  let div_swing_min = div_swing_min - (div_swing_min - div_swing)*(div_swing lt div_swing_min)
+end
+
+if $failures = 0
+  echo "tap_swing_min_pct = $&tap_swing_min"
+  echo "div_swing_min_pct = $&div_swing_min"
 end
 
 rusage all

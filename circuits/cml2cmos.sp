@@ -12,9 +12,9 @@
 * their wiring.
 XQ1    vcc     in_p    e_p     vss  npn13G2       Nx=1 $ smallest load on the ring
 XQ2    vcc     in_n    e_n     vss  npn13G2       Nx=1
-XR1    e_p     a_p     vss     rppd  w=0.5u  l=12.5u  $ 6.5 kohm, 0.1 mA with the lower leg
+XR1    e_p     a_p     vss     rppd  w=0.5u  l=12.5u  $ 6.5 kohm, 0.1 mA in the divider at tt
 XR2    e_n     a_n     vss     rppd  w=0.5u  l=12.5u
-XR3    a_p     vss     vss     rppd  w=0.5u  l=15.4u  $ 8 kohm, a_p near 0.55 of e_p
+XR3    a_p     vss     vss     rppd  w=0.5u  l=15.4u  $ 8 kohm, a_p at 0.55 of e_p
 XR4    a_n     vss     vss     rppd  w=0.5u  l=15.4u
 XC1    e_p     a_p     cap_cmim  w=5u  l=5u           $ 37 fF, about 4x the pair gate
 XC2    e_n     a_n     cap_cmim  w=5u  l=5u
@@ -23,9 +23,9 @@ XC2    e_n     a_n     cap_cmim  w=5u  l=5u
 * The pair has no tail because a tail from nbias needs 0.4 V that a 1.14 V
 * supply cannot spare under the mirror. Its current follows the gate level, so
 * the level shift keeps that level within a narrow band.
-XM5    o1      a_p     vss     vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u  $ 0.1 to 0.3 mA a side at balance
+XM5    o1      a_p     vss     vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u  $ 0.08 to 0.43 mA a side at balance over the corners
 XM6    d1      a_n     vss     vss  sg13_lv_nmos  w=3u    l=0.13u  ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
-XM7    d1      d1      vdd     vdd  sg13_lv_pmos  w=4.5u  l=0.13u  ng=1 ad=1.530p as=1.530p pd=9.68u ps=9.68u  $ d1 near 0.43 V at slow, pair saturated
+XM7    d1      d1      vdd     vdd  sg13_lv_pmos  w=4.5u  l=0.13u  ng=1 ad=1.530p as=1.530p pd=9.68u ps=9.68u  $ d1 0.32 to 0.42 V at balance at the slow corners
 XM8    o1      d1      vdd     vdd  sg13_lv_pmos  w=4.5u  l=0.13u  ng=1 ad=1.530p as=1.530p pd=9.68u ps=9.68u
 
 * ---- Output -------------------------------------------------------------------

@@ -181,6 +181,33 @@ cml2cmos without headroom for a tail
    give. The pair has no tail and is biased by an nmos-diode level shift that
    tracks its threshold.
 
+cml2cmos stopped switching at the cold slow crossing
+   At ss, 1.14 V, vcc 2.375 V and -40 C the tap copy fell only to 0.593 V at
+   3.2 GHz and to 0.775 V at 4.0 GHz, so it never crossed vdd/2, and the
+   divider copy failed the same way (converter bench, make crossings at
+   dd172a6, slow_cold). The pair's gates sat at vcc less the follower's Vbe
+   and the nmos diode's Vgs. Both drops grow at cold while the tailless pair
+   needs more gate voltage there, so the gates swung only between 0.35 and
+   0.70 V (scratch run of the bench circuit at slow_cold). The slow corner
+   runs at 125 C and hid it, and a bias current raised to its nominal value
+   did not mend it.
+
+   The diode and its nbias sinks were replaced by a divider of 6.5 and
+   8 kohm from each follower to vss, with 37 fF across the upper leg to pass
+   the edges. The gates now sit at 0.55 of the follower level, 0.71 V at
+   balance at slow_cold, 0.81 V at tt and 0.84 V at fast (operating point,
+   scratch runs), where the diode spread them by about 0.3 V. Four other
+   fixes were run in scratch decks with both copies and failed: a diode four
+   times wider, a resistor shift fed by the nbias sinks, a tail from a local
+   mirror, and a current-mode input. The first three left the divider copy
+   short of swing or far from 50% duty at 4.0 GHz at tt, fast or slow_cold,
+   and the last did not switch at slow_cold.
+
+   The poly resistors made gmin stepping fail at -40 C, and one run at tt
+   lost its operating point, so the converter bench puts a 1 Tohm shunt on
+   every node. The row converter_tap_swing holds the tap copy's swing at
+   -40, 27 and 125 C at each corner.
+
 Charge sharing in div23_cmos
    With the clocked pmos at the supply end, cell 3 lost its swallow and
    N = 20 to 23 divided as 16 to 19. The clocked devices sit next to the held
