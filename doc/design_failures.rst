@@ -190,7 +190,7 @@ cml2cmos stopped switching at the cold slow crossing
    needs more gate voltage there, so the gates swung only between 0.35 and
    0.70 V (scratch run of the bench circuit at slow_cold). The slow corner
    runs at 125 C and hid it, and a bias current raised to its nominal value
-   did not mend it.
+   did not mend it (scratch run at slow_cold).
 
    The diode and its nbias sinks were replaced by a divider of 6.5 and
    8 kohm from each follower to vss, with 37 fF across the upper leg to pass
@@ -203,10 +203,29 @@ cml2cmos stopped switching at the cold slow crossing
    short of swing or far from 50% duty at 4.0 GHz at tt, fast or slow_cold,
    and the last did not switch at slow_cold.
 
-   The poly resistors made gmin stepping fail at -40 C, and one run at tt
-   lost its operating point, so the converter bench puts a 1 Tohm shunt on
-   every node. The row converter_tap_swing holds the tap copy's swing at
-   -40, 27 and 125 C at each corner.
+   With the divider the operating point of the converter bench failed at tt
+   and at slow with -40 C, where gmin and source stepping both failed on the
+   kit's poly resistors (with an ideal lower leg they did not). A 1 Tohm
+   shunt on every node still left the run at tt and -40 C without an
+   operating point, so the bench now powers up from zero with uic and
+   measures after the bias has settled.
+
+   The tap copy now swings rail to rail at 2.0, 3.2 and 4.0 GHz at tt, slow,
+   fast and the four crossings, each at -40 and 125 C (converter bench,
+   signoff sim at cf41f72). At tt and 3.2 GHz its delay fell from 87.1 to
+   53.8 ps and its duty rose from 51.1 to 53.4% (converter bench at tt,
+   signoff sim at bc8919e and at cf41f72). Its power at 3.2 GHz is
+   1.22 mW, against 1.02 mW for the old converter in a scratch run of the
+   same circuit. The divider copy keeps its duty within 45 to 55% at 2.0 GHz
+   at the locked corners, but at 4.0 GHz its swing falls to 65% of vdd at
+   slow and 125 C. The divider bench at the new converter gave no wrong
+   ratio and no first-period error at tt, slow, fast and slow_cold, with
+   handshake margins of 159, 63.5, 214.1 and 81.1 ps (signoff sim at
+   edef5fd), against 137.4, 35.7 and 193.9 ps at tt, slow and fast in the
+   CI run of bce63d9.
+
+   The row converter_tap_swing holds the tap copy's swing at -40 and 125 C
+   at each corner.
 
 Charge sharing in div23_cmos
    With the clocked pmos at the supply end, cell 3 lost its swallow and
