@@ -17,7 +17,7 @@ from run import BENCHES, CROSSINGS  # noqa: E402
 CONFIG = Path("crossings/khoris_crossings.toml")
 RULE   = "=" * 79
 
-FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:=]+): (?P<pairs>\S+=.*)$")
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+?): (?P<pairs>\S+=.*)$")
 ROW     = re.compile(r"^row (?P<name>[\w-]+), (?P<status>[^:]+): (?P<rest>.*)$")
 JUDGED  = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]*?))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)"
                      r"(?:; (?P<spread>.+))?$")
@@ -36,6 +36,9 @@ def parse_output(text, bench, crossing, logs=()):
 
     signoff lists at most 30 figures of a run and counts the rest. The rest
     are then taken from the bench's own logs, and their count must agree.
+    logs is a list, or a dict from run folder name to that folder's logs for
+    rows with `at`, whose runs print as "slow_cold temp=-40" into folders
+    such as slow_cold_temp_-40.
     """
     figures, rows, faults = {}, [], []
     for line in text.splitlines():
@@ -55,7 +58,10 @@ def parse_output(text, bench, crossing, logs=()):
                 figures[name + suffix] = value
             if more:
                 printed = {}
-                for log in logs:
+                chosen = logs
+                if isinstance(logs, dict):
+                    chosen = logs.get(re.sub(r"[ =]", "_", where), [])
+                for log in chosen:
                     for match in PRINTED.finditer(log):
                         if match["after"].strip() != "bytes.":
                             printed[match["name"].lower()] = f"{float(match['value']):.5g}"
@@ -94,11 +100,12 @@ def load_runs(folder):
         if not output.is_file():
             raise ReportError(f"no output beside {record}")
         text = output.read_text()
-        place = folder / run["crossing"] / run["bench"] / "spec" / run["bench"] / run["crossing"]
-        logs = [log.read_text(errors="replace") for log in sorted(place.glob("*.log"))]
+        place = folder / run["crossing"] / run["bench"] / "spec" / run["bench"]
+        logs = {where.name: [log.read_text(errors="replace") for log in sorted(where.glob("*.log"))]
+                for where in sorted(place.glob(run["crossing"] + "*")) if where.is_dir()}
         run["figures"], run["rows"], run["faults"] = parse_output(text, run["bench"], run["crossing"], logs)
         run["tail"] = [line for line in text.splitlines() if line.strip()][-6:]
-        run["errors"] = [line.strip() for log in logs for line in log.splitlines()
+        run["errors"] = [line.strip() for texts in logs.values() for log in texts for line in log.splitlines()
                          if re.match(r"\s*error\b", line, re.IGNORECASE)][:6]
         runs.append(run)
     if not runs:

@@ -41,6 +41,19 @@ def test_other_bench_and_samples():
     assert figures == {"fine_step_max_ps (sample 2)": "0.77", "fine_step_max_ps": "0.91"}
 
 
+def test_runs_at_other_temperatures():
+    text = ("converter slow_cold temp=-40: swing_pct_2g0=100 and 1 more\n"
+            "converter slow_cold temp=125: swing_pct_2g0=98 and 1 more\n")
+    logs = {"slow_cold_temp_-40": ["tap_swing_min_pct = 100\n"],
+            "slow_cold_temp_125": ["tap_swing_min_pct = 64.5\n"]}
+    figures, _, faults = report.parse_output(text, "converter", "slow_cold", logs)
+    assert faults == []
+    assert figures == {"swing_pct_2g0 (temp=-40)": "100", "tap_swing_min_pct (temp=-40)": "100",
+                       "swing_pct_2g0 (temp=125)": "98", "tap_swing_min_pct (temp=125)": "64.5"}
+    with pytest.raises(report.ReportError):
+        report.parse_output(text, "converter", "slow_cold", {"slow_cold_temp_-40": logs["slow_cold_temp_-40"]})
+
+
 @pytest.mark.parametrize("line", [
     "row bias_start, met on the schematic: 14.3 ns at slow_cold",
     "row bias_start met",
