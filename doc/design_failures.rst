@@ -181,6 +181,52 @@ cml2cmos without headroom for a tail
    give. The pair has no tail and is biased by an nmos-diode level shift that
    tracks its threshold.
 
+cml2cmos stopped switching at the cold slow crossing
+   At ss, 1.14 V, vcc 2.375 V and -40 C the tap copy fell only to 0.593 V at
+   3.2 GHz and to 0.775 V at 4.0 GHz, so it never crossed vdd/2, and the
+   divider copy failed the same way (converter bench, make crossings at
+   dd172a6, slow_cold). The pair's gates sat at vcc less the follower's Vbe
+   and the nmos diode's Vgs. Both drops grow at cold while the tailless pair
+   needs more gate voltage there, so the gates swung only between 0.35 and
+   0.70 V (scratch run of the bench circuit at slow_cold). The slow corner
+   runs at 125 C and hid it, and a bias current raised to its nominal value
+   did not mend it (scratch run at slow_cold).
+
+   The diode and its nbias sinks were replaced by a divider of 6.5 and
+   8 kohm from each follower to vss, with 37 fF across the upper leg to pass
+   the edges. The gates now sit at 0.55 of the follower level, 0.71 V at
+   balance at slow_cold, 0.81 V at tt and 0.84 V at fast (operating point,
+   scratch runs), where the diode spread them by about 0.3 V. Four other
+   fixes were run in scratch decks with both copies and failed: a diode four
+   times wider, a resistor shift fed by the nbias sinks, a tail from a local
+   mirror, and a current-mode input. The first three left the divider copy
+   short of swing or far from 50% duty at 4.0 GHz at tt, fast or slow_cold,
+   and the last did not switch at slow_cold.
+
+   With the divider the operating point of the converter bench failed at tt
+   and at slow with -40 C, where gmin and source stepping both failed on the
+   kit's poly resistors (with an ideal lower leg they did not). A 1 Tohm
+   shunt on every node still left the run at tt and -40 C without an
+   operating point, so the bench now powers up from zero with uic and
+   measures after the bias has settled.
+
+   The tap copy now swings rail to rail at 2.0, 3.2 and 4.0 GHz at tt, slow,
+   fast and the four crossings, each at -40 and 125 C (converter bench,
+   signoff sim at cf41f72). At tt and 3.2 GHz its delay fell from 87.1 to
+   53.8 ps and its duty rose from 51.1 to 53.4% (converter bench at tt,
+   signoff sim at bc8919e and at cf41f72). Its power at 3.2 GHz is
+   1.22 mW, against 1.02 mW for the old converter in a scratch run of the
+   same circuit. The divider copy keeps its duty within 45 to 55% at 2.0 GHz
+   at the locked corners, but at 4.0 GHz its swing falls to 65% of vdd at
+   slow and 125 C. The divider bench at the new converter gave no wrong
+   ratio and no first-period error at tt, slow, fast and slow_cold, with
+   handshake margins of 159, 63.5, 214.1 and 81.1 ps (signoff sim at
+   edef5fd), against 137.4, 35.7 and 193.9 ps at tt, slow and fast in the
+   CI run of bce63d9.
+
+   The row converter_tap_swing holds the tap copy's swing at -40 and 125 C
+   at each corner.
+
 Charge sharing in div23_cmos
    With the clocked pmos at the supply end, cell 3 lost its swallow and
    N = 20 to 23 divided as 16 to 19. The clocked devices sit next to the held
