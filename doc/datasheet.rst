@@ -51,9 +51,9 @@ figure                                      value                bench, source
 ==========================================  ===================  ==================================
 output frequency                            1.6 to 3.2 GHz       N = 16 to 32 at 100 MHz
 power, both supplies, 3.2 GHz, tt           34.8 mW              loop, schematic
-integrated jitter, 10 kHz to 50 MHz, slow   2.81 ps rms          model, model
-lock time after band search, worst start    2.93 us              model, model
-injected-edge offset after calibration      0.34 to 1.04 ps      model, model
+integrated jitter, 10 kHz to 50 MHz, slow   2.72 ps rms          model, model
+lock time after band search, worst start    2.90 us              model, model
+injected-edge offset after calibration      0.19 to 0.84 ps      model, model
 area of the drawn ring                      16,554 um2           ring's own sign-off, extracted
 ==========================================  ===================  ==================================
 
@@ -219,8 +219,8 @@ cycle. The DAC filter's lag otherwise leaves the loop a swing of several LSB
 that the smaller steps take many decisions to work off. On the slow block
 measurements of the CI run, the slowest of the model's 1,344 cold starts went
 from 3.41 to 2.93 us (bench model, model alone on those measurements), and on
-the block measurements of this design it takes 2.87, 2.93 and 2.93 us at tt,
-slow and fast (signoff sim, bench model).
+the block measurements of this design it takes 2.85, 2.90 and 2.87 us at tt,
+slow and fast (signoff sim at 31f9738, bench model).
 
 In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38 ones,
 and the next 64 are tried otherwise.
@@ -511,24 +511,25 @@ failed on the ones-density alone as well (37.5%).
 
 The model rows come from the model bench, which measures the blocks at the
 corner on the schematic and then runs the phase-domain model on them. The
-rows at tt and fast come from runs of this design, and those at slow from the
-run before the last change to the trim carries.
+rows come from runs of this design at each corner (signoff sim at 31f9738),
+and the mismatch row from the run before the converter's level shift was
+changed (signoff sim at a9e5a0b).
 
 =======================================================  =========  =====  =====  =====  =============
 row                                                      limit      tt     slow   fast   bench, source
 =======================================================  =========  =====  =====  =====  =============
-injected-edge offset after calibration (ps)              at most 4  0.34   0.85   1.04   model, model
+injected-edge offset after calibration (ps)              at most 4  0.84   0.19   0.72   model, model
 same, worst of 3 mismatch samples (ps)                   at most 4  1.95                 model, model
-untrimmed offset, printed (ps)                                      17.43  12.38  19.58  model, model
-integrated jitter, 10 kHz to 50 MHz, 3.2 GHz (ps rms)    at most 5  2.97   2.81   2.86   model, model
+untrimmed offset, printed (ps)                                      14.25  15.45  14.47  model, model
+integrated jitter, 10 kHz to 50 MHz, 3.2 GHz (ps rms)    at most 5  2.97   2.72   2.86   model, model
                                                          (slow)
-lock time after band search, worst of 1,344 starts (us)  at most 3  2.87   2.93   2.93   model, model
-ones-density over 1,024 decisions (%)                    40 to 60   50.0   50.4   49.9   model, model
-tracking bandwidth (MHz)                                 at most 2  0.99   0.91   1.29   model, model
+lock time after band search, worst of 1,344 starts (us)  at most 3  2.85   2.90   2.87   model, model
+ones-density over 1,024 decisions (%)                    40 to 60   50.0   50.1   50.0   model, model
+tracking bandwidth (MHz)                                 at most 2  0.99   0.92   1.29   model, model
 =======================================================  =========  =====  =====  =====  =============
 
 The calibrated offset includes 2(t_o - t_c), the tap delay difference between
-the sel states that calibration cannot see (0.82, 0.24 and 0.98 ps at tt,
+the sel states that calibration cannot see (0.44, 0.05 and 0.72 ps at tt,
 slow and fast). The mismatch samples run at tt on the blocks that the offset
 needs.
 
@@ -592,19 +593,17 @@ root sum of squares of its terms.
 ==============================  ====  ====  ====  ==============
 source (ps rms)                 tt    slow  fast  plot's set, tt
 ==============================  ====  ====  ====  ==============
-ring over one reference period  1.62  1.61  1.52  1.600
+ring over one reference period  1.62  1.62  1.52  1.600
 injection branch                0.35  0.60  0.23  0.350
-DAC and bias                    2.45  2.21  2.38  2.560
-tuning quantization             0.25        0.37  0.258
-bbpd through the loop           0.11        0.16  0.151
+DAC and bias                    2.45  2.09  2.38  2.560
+tuning quantization             0.25  0.17  0.37  0.258
+bbpd through the loop           0.11  0.10  0.14  0.151
 reference                       0.16  0.16  0.16  0.159
-total                           2.97  2.81  2.86  3.058
+total                           2.97  2.72  2.86  3.058
 ==============================  ====  ====  ====  ==============
 
-The tt and fast columns come from the model bench on the schematic's block
-measurements (signoff sim, bench model, on the circuits of this design). The
-slow column comes from the model bench's slow run before the last change to
-the trim carries, whose quantization and detector terms were not recorded. The DAC and bias term
+The tt, slow and fast columns come from the model bench on the schematic's
+block measurements (signoff sim at 31f9738, bench model). The DAC and bias term
 is the largest, in the flicker noise of the DAC's reference, the bias core,
 the filter resistor, the output diode and the pmos mirror.
 
