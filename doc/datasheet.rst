@@ -632,21 +632,24 @@ mring with bias and tune_dac                          12.4          ring, extrac
 pulser                                                4.69          pulser, schematic, CI run of bce63d9
 outbuf into the serializer load                       5.03          outbuf, schematic, signoff sim at f74b949
 cmos2cml, two copies                                  5.6           injector, schematic, 2.8 a copy
-divider chain (div23_cml, cml2cmos, four div23_cmos)  4.95          divider, schematic, CI run of bce63d9, at
+divider chain (div23_cml, cml2cmos, four div23_cmos)  5.18          divider, schematic, signoff sim at edef5fd,
                                                                     4.0 GHz input, worst ratio
-cml2cmos, tap and replica copies                      not measured  no power printed by the converter bench
+cml2cmos, tap and replica copies                      2.44          converter, schematic, signoff sim at
+                                                                    cf41f72, 1.22 a copy at 3.2 GHz
 refbuf, bbpd                                          not measured  printed by their benches, not in the CI run
 dcdl, dtc, both branches                              not measured  no power printed by the delay bench
 level_up, kit inverters                               not measured  no power printed by their benches
-sum of the measured blocks                            32.7
+sum of the measured blocks                            35.3
 loop, both supplies                                   34.8          loop, transistor run, schematic
-khoris_ctrl (logic)                                                 from the flow bench
+khoris_ctrl (logic)                                   6.68          flow, typical Liberty, signoff sim at a05080b
 goal, analog and logic                                at most 40
 ====================================================  ============  ===========================================
 
-The 2.1 mW between the sum and the loop's total holds the blocks not measured.
-Note that the divider's figure is taken at 4.0 GHz rather than 3.2 GHz, and
-that the sum and the total come from different runs. In the CI run of bce63d9
+The sum lies above the loop's total, because the divider's figure is taken at
+4.0 GHz rather than 3.2 GHz and the loop's total predates the converter's new
+level shift, and it leaves out the blocks not measured. The sum and the total
+come from different runs. With the logic the total reads 41.5 mW against the
+40 mW goal. In the CI run of bce63d9
 the loop's transistor run drew 34.65 mW at tt, 32.67 mW of it from VCC and
 1.98 mW from VDD.
 
@@ -671,9 +674,32 @@ lock was flagged 3 cycles after the band was forced one step either way at
 10. Logic implementation
 ===============================================================================
 
-The logic goes through the kit's stock OpenROAD flow by benches/flow.py, and
-its figures follow. No LVS of the logic is run, because the flow's ``make
-lvs`` fails as installed.
+The logic goes through the kit's stock OpenROAD flow by benches/flow.py
+(``make flow``), from rtl/ to a routed layout, and is timed with OpenSTA on
+the extracted parasitics at the slow and fast Liberty with a 5% derate. The
+reference clock runs at 100 MHz, and the divider's counter domain is timed
+at 3.0 ns. The divider count crosses into the reference domain in Gray code
+through two flip-flops, and both crossings are held to one divider period
+with no hold check. The figures below come from signoff sim at a05080b.
+
+===============================================  =========  ==============================
+figure                                           limit      value
+===============================================  =========  ==============================
+routing, DRC, antenna and electrical violations  0          0
+worst setup slack (ns)                           at least 0 -0.542 at slow, +1.832 at fast
+worst hold slack (ns)                            at least 0 0.061 at fast, 0.219 at slow
+power at the typical corner (mW)                            6.68
+cells                                                       6,221, with 491 flip-flops
+core area (um2)                                             165,020, 51% used
+===============================================  =========  ==============================
+
+The setup miss lies on the half-cycle paths that start at the falling-edge
+captures of the detector and the window latches and end in the trim and the
+integrator, which the flow's repair does not close at the slow Liberty. The
+power assumes both clocks at 100 MHz and other inputs toggling once in ten
+cycles. The flow took 41.5 minutes of wall time on two threads and 4,364
+CPU s. No LVS of the logic is run, because the flow's ``make lvs`` fails as
+installed.
 
 11. Layout of the ring
 ===============================================================================

@@ -159,8 +159,30 @@ devices and 35 kit inverters, 121 npn13G2, 62 kit resistors and 66 MIM
 capacitors, with 146 estimated wire capacitances, counted from the instance
 lines of the top level.
 
-The logic's OpenROAD flow is later work, so the rows that rest on it are
-not measured yet.
+## Logic flow
+
+`make flow` (bench flow) takes khoris_ctrl from rtl/ through the kit's stock
+OpenROAD flow (flow/config.mk and flow/khoris_ctrl.sdc) to a routed layout,
+and times it with OpenSTA on the extracted parasitics at the slow and fast
+Liberty with a 5% derate. The reference clock runs at 100 MHz and the
+divider's counter domain is timed at 3.0 ns. The figures below come from
+signoff sim at a05080b, on two threads in 41.5 minutes of wall time and
+4,364 CPU s.
+
+| row | limit | figure |
+|---|---|---|
+| routing, DRC, antenna and electrical violations | 0 | 0 |
+| worst setup slack, slow and fast | at least 0 ns | -0.542 at slow, not met; +1.832 at fast |
+| worst hold slack, slow and fast | at least 0 ns | 0.061 at fast; 0.219 at slow |
+| logic power at the typical corner | | 6.68 mW |
+| cells, core area | | 6,221 cells, 165,020 um2 (51% used) |
+
+The setup miss lies on the half-cycle paths from the falling-edge captures
+of the detector and the window latches into the trim and the integrator.
+The power assumes both clocks at 100 MHz and other inputs toggling once in
+ten cycles, so the analog and logic power together read 41.5 mW against the
+40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
+lvs` fails as installed on this machine.
 
 ## Drawn ring
 
