@@ -401,7 +401,7 @@ level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met
 pulser      32, 46, 25, 8       flags at -72 and +69 ps, quiet at       met
                                 ±40 ps, 4.69 mW (pulser)
 cmos2cml    7, 2, 4, 1          28.1 ps edge, 2.8 mW a copy (injector)  partly
-cml2cmos    6, 2, 4, 2          tap copy 100% swing at 4.0 GHz,        met
+cml2cmos    6, 2, 4, 2          tap copy 100% swing at 4.0 GHz,         met
                                 divider copy duty 51.4 to 54.2%, 53.8
                                 ps and 1.22 mW at 3.2 GHz (converter,
                                 signoff sim at cf41f72)
