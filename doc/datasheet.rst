@@ -682,16 +682,16 @@ at 3.0 ns. The divider count crosses into the reference domain in Gray code
 through two flip-flops, and both crossings are held to one divider period
 with no hold check. The figures below come from signoff sim at a05080b.
 
-===============================================  =========  ==============================
-figure                                           limit      value
-===============================================  =========  ==============================
-routing, DRC, antenna and electrical violations  0          0
-worst setup slack (ns)                           at least 0 -0.542 at slow, +1.832 at fast
-worst hold slack (ns)                            at least 0 0.061 at fast, 0.219 at slow
-power at the typical corner (mW)                            6.68
-cells                                                       6,221, with 491 flip-flops
-core area (um2)                                             165,020, 51% used
-===============================================  =========  ==============================
+===============================================  ==========  ==============================
+figure                                           limit       value
+===============================================  ==========  ==============================
+routing, DRC, antenna and electrical violations  0           0
+worst setup slack (ns)                           at least 0  -0.542 at slow, +1.832 at fast
+worst hold slack (ns)                            at least 0  0.061 at fast, 0.219 at slow
+power at the typical corner (mW)                             6.68
+cells                                                        6,221, with 491 flip-flops
+core area (um2)                                              165,020, 51% used
+===============================================  ==========  ==============================
 
 The setup miss lies on the half-cycle paths that start at the falling-edge
 captures of the detector and the window latches and end in the trim and the

@@ -719,8 +719,8 @@ ACQUIRE and GEAR steered by an aliased detector
    as it did in FINE, and the two starts lock in 203 and 286 cycles at worst.
 
 Half-rate windows missed before calibration converged
-   Half-rate edges land 2|tau| from the ring's own edge until calibration
-   converges, so with |tau| of 30 to 60 ps the m = 2 windows missed, loss of
+   Half-rate edges land 2 abs(tau) from the ring's own edge until calibration
+   converges, so with abs(tau) of 30 to 60 ps the m = 2 windows missed, loss of
    lock fired 5 to 13 cycles into LOCKED, and every attempt ended in
    cal_fail (logic bench). Before convergence an m = 2 window miss is now an
    m = 2 decision with the latch's sign, it does not count toward the
