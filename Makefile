@@ -46,8 +46,10 @@ logic: build
 	signoff sim signoff/khoris.toml logic
 
 # The logic through the OpenROAD flow on two threads, in build/flow
+FLOW_HOME ?= /opt/orfs/flow
+
 flow: setup
-	$(PYTHON) benches/flow.py
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) benches/flow.py
 
 # Whole transistor deck through acquisition, gear, the phase step and the
 # judged cycles, about 70 CPU minutes at tt; the datasheet records its result.

@@ -207,7 +207,8 @@ ring's tuning curves.
 ## Tools
 
 The project runs on a machine with ngspice 45 (with d_cosim and its Icarus
-bridge), Icarus Verilog, Yosys with read_slang, KLayout's Python module
+bridge), Icarus Verilog, Yosys with read_slang, OpenROAD with its flow scripts
+(taken from `FLOW_HOME`, /opt/orfs/flow by default), KLayout's Python module
 (taken from `PYTHON_EXE`, /opt/eda/bin/python3 by default), Magic and
 netgen, and the IHP SG13G2 kit under `PDK_ROOT`. The model, the benches and the logic bench run on Python 3 with
 NumPy, SciPy, matplotlib, pytest and cocotb, which `make setup` installs from
