@@ -7,6 +7,8 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/khoris_ctrl.sv rtl/khoris_cosim.sv
 
+export FLOW_HOME ?= /opt/orfs/flow
+
 .PHONY: setup build rtl test lock model logic flow loop-full crossings crossings-doc layout layout-plot plots signoff clean
 
 # ---- Set-up ------------------------------------------------------------------
@@ -46,10 +48,8 @@ logic: build
 	signoff sim signoff/khoris.toml logic
 
 # The logic through the OpenROAD flow on two threads, in build/flow
-FLOW_HOME ?= /opt/orfs/flow
-
 flow: setup
-	FLOW_HOME=$(FLOW_HOME) $(PYTHON) benches/flow.py
+	$(PYTHON) benches/flow.py
 
 # Whole transistor deck through acquisition, gear, the phase step and the
 # judged cycles, about 70 CPU minutes at tt; the datasheet records its result.
