@@ -542,7 +542,7 @@ bench's own block measurements, and from the Icarus reset test.
 =======================================================  ===========  ================  =============
 row                                                      limit        tt                bench, source
 =======================================================  ===========  ================  =============
-self-test frequency read error (%)                       at most 0.2  0.013             logic, model
+self-test frequency read error (%)                       at most 0.2  0.019             logic, model
 loss of lock after the band is forced one step (cycles)  at most 16   3                 logic, model
 logic bench failures                                     0            2 of 34, not met  logic, model
 outputs unknown after reset                              0            0                 logic, Icarus
@@ -667,7 +667,7 @@ decision at all. A further bist_start while it runs is ignored.
 The logic bench reads the self-test of a locked loop at N = 16, 24 and 32,
 of a loop held off lock whose divider still runs at the reference rate, which
 must set the phase flag, and of a ring that slips, which must set the
-frequency flag. Its worst read error was 0.013% against 0.2%, and loss of
+frequency flag. Its worst read error was 0.019% against 0.2%, and loss of
 lock was flagged 3 cycles after the band was forced one step either way at
 16 phases, against 16 cycles (bench logic, model plant, tt).
 

@@ -59,7 +59,7 @@ are listed, with their reasons, in `signoff/pending`.
 | lock time after band search, worst of 1,344 starts | at most 3 us | 2.85 | 2.90 | 2.87 | model, model |
 | ones-density over 1,024 decisions | 40 to 60% | 50.0 | 50.1 | 50.0 | model, model |
 | tracking bandwidth | at most 2 MHz | 0.99 | 0.92 | 1.29 | model, model |
-| self-test frequency read error | at most 0.2% | 0.013 | | | logic, model |
+| self-test frequency read error | at most 0.2% | 0.019 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
 | logic bench failures | 0 | 2 of 34, not met | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
