@@ -691,7 +691,11 @@ module khoris_ctrl #(
 
     logic [INTEG_WIDTH-1:0] integ_next;
     logic [FRACTION-1:0]    sigma;
-    logic [FRACTION:0]      sigma_sum;
+    logic [INTEG_WIDTH-1:0] dither_next;
+    logic [INTEG_WIDTH-1:0] dither_hold;
+    logic [INTEG_WIDTH-1:0] dither_centre;
+    logic [INTEG_WIDTH-1:0] dither_fast;
+    logic [INTEG_WIDTH-1:0] dither_slow;
     logic [2:0]             gain_shift;
     logic [INTEG_WIDTH:0]   step;
     logic [INTEG_WIDTH:0]   integ_up;
@@ -711,27 +715,47 @@ module khoris_ctrl #(
     assign integ_slow = (integ_up > {1'b0, INTEG_MAX}) ? INTEG_MAX : integ_up[INTEG_WIDTH-1:0];
     assign integ_fast = integ_down[INTEG_WIDTH] ? '0 : integ_down[INTEG_WIDTH-1:0];
 
-    // capture_q is launched on the falling edge, so the path through this
-    // select and the delta-sigma adders into fine has half a reference period.
+    // first-order delta-sigma on the fraction, as {fine, sigma}
+    function automatic logic [INTEG_WIDTH-1:0] dithered(input logic [INTEG_WIDTH-1:0] value,
+                                                         input logic [FRACTION-1:0]    residue);
+        logic [FRACTION:0] total;
+        total    = {1'b0, residue} + {1'b0, value[FRACTION-1:0]};
+        dithered = {value[INTEG_WIDTH-1:FRACTION] + FINE_WIDTH'(total[FRACTION]), total[FRACTION-1:0]};
+    endfunction
+
+    assign dither_hold   = dithered(integ, sigma);
+    assign dither_centre = dithered(centre, sigma);
+    assign dither_fast   = dithered(integ_fast, sigma);
+    assign dither_slow   = dithered(integ_slow, sigma);
+
+    // The detector captures and next_state are launched on the falling edge
+    // and leave half a reference period. Each candidate is therefore dithered
+    // from registered state, and those late bits only select among results.
     always_comb begin
-        integ_next = integ;
-        if (next_state == BAND || (next_state == FINE && (sequence_state != FINE || band_step)))
-            integ_next = {FINE_MID, FRACTION'(0)};
-        else if (sequence_state == RESET || sequence_state == SETTLE)
-            integ_next = {fine_force, FRACTION'(0)};
-        else if (sequence_state == FINE && trial_decide)
-            integ_next = {search_code, FRACTION'(0)};
-        else if (next_state == ALIGN && ctrl_force_fine)
-            integ_next = {fine_force, FRACTION'(0)};
-        else if (gear_step)
-            integ_next = centre;
-        else if (running && decision_m1)
-            integ_next = decision_q ? integ_fast : integ_slow;
+        integ_next  = integ;
+        dither_next = dither_hold;
+        if (next_state == BAND || (next_state == FINE && (sequence_state != FINE || band_step))) begin
+            integ_next  = {FINE_MID, FRACTION'(0)};
+            dither_next = {FINE_MID, sigma};
+        end else if (sequence_state == RESET || sequence_state == SETTLE) begin
+            integ_next  = {fine_force, FRACTION'(0)};
+            dither_next = {fine_force, sigma};
+        end else if (sequence_state == FINE && trial_decide) begin
+            integ_next  = {search_code, FRACTION'(0)};
+            dither_next = {search_code, sigma};
+        end else if (next_state == ALIGN && ctrl_force_fine) begin
+            integ_next  = {fine_force, FRACTION'(0)};
+            dither_next = {fine_force, sigma};
+        end else if (gear_step) begin
+            integ_next  = centre;
+            dither_next = dither_centre;
+        end else if (running && decision_m1) begin
+            integ_next  = decision_q ? integ_fast : integ_slow;
+            dither_next = decision_q ? dither_fast : dither_slow;
+        end
     end
 
-    // first-order delta-sigma on the fraction
     assign running_next = (next_state == ACQUIRE) || (next_state == GEAR) || (next_state == LOCKED);
-    assign sigma_sum = {1'b0, sigma} + {1'b0, integ_next[FRACTION-1:0]};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -740,8 +764,8 @@ module khoris_ctrl #(
             fine  <= FINE_RESET;
         end else begin
             integ <= integ_next;
-            sigma <= running_next ? sigma_sum[FRACTION-1:0] : '0;
-            fine  <= integ_next[INTEG_WIDTH-1:FRACTION] + FINE_WIDTH'(running_next && sigma_sum[FRACTION]);
+            sigma <= running_next ? dither_next[FRACTION-1:0] : '0;
+            fine  <= running_next ? dither_next[FINE_WIDTH+FRACTION-1:FRACTION] : integ_next[INTEG_WIDTH-1:FRACTION];
         end
     end
 
@@ -842,13 +866,15 @@ module khoris_ctrl #(
     logic                  late_sample;
     logic [TRIM_WIDTH+1:0] trim_sum;
     logic [TRIM_WIDTH+1:0] trim_delta;
+    logic [TRIM_WIDTH+1:0] sum_up;
+    logic [TRIM_WIDTH+1:0] sum_down;
+    logic [TRIM_WIDTH+3:0] moved_up;
+    logic [TRIM_WIDTH+3:0] moved_down;
     logic                  trim_move;
     logic                  trim_up;
-    logic                  trim_whole;
     logic                  trim_borrow;
     logic                  trim_carry;
-    logic [TRIM_WIDTH-1:0] trim_down;
-    logic [TRIM_WIDTH-1:0] trim_back;
+    logic [4:0]            ones_counted;
     logic [3:0]            coarse_next;
     logic [TRIM_WIDTH-1:0] fine_next;
     logic                  at_top;
@@ -921,24 +947,22 @@ module khoris_ctrl #(
 
     // blocks of m = 2 decisions
     assign block_end  = cal_run && capture_m2 && (block_count == 5'(BLOCK_LENGTH - 1));
-    assign block_down = (block_ones + 5'(decision_q)) >= 5'd8;
+    assign ones_counted = block_ones + 5'd1;
+    assign block_down   = decision_q ? (ones_counted >= 5'd8) : (block_ones >= 5'd8);
 
     // one whole fine step a block while measuring, a fraction a decision after
     always_comb begin
-        trim_move  = 1'b0;
-        trim_up    = 1'b0;
-        trim_whole = 1'b0;
+        trim_move = 1'b0;
+        trim_up   = 1'b0;
         if (cal_run && capture_m2) begin
             case (cal_phase)
                 CAL_BALANCE: if (block_end && !(block_valid && block_down != block_last)) begin
-                    trim_move  = 1'b1;
-                    trim_up    = !block_down;
-                    trim_whole = 1'b1;
+                    trim_move = 1'b1;
+                    trim_up   = !block_down;
                 end
                 CAL_WALK: if (block_end && (walk_first ? !first_end : (block_down == walk_down && !walk_end))) begin
-                    trim_move  = 1'b1;
-                    trim_up    = !block_down;
-                    trim_whole = 1'b1;
+                    trim_move = 1'b1;
+                    trim_up   = !block_down;
                 end
                 CAL_TRACK: begin
                     trim_move = 1'b1;
@@ -949,9 +973,14 @@ module khoris_ctrl #(
         end
     end
 
-    assign trim_delta = trim_whole ? (TRIM_WIDTH + 2)'(1 << TRIM_FRACTION)
-                                   : (TRIM_WIDTH + 2)'(1 << (TRIM_FRACTION - TRIM_STEP_SHIFT)) >> tracking_shift;
-    assign trim_sum   = trim_up ? {2'b00, trim_fine} + trim_delta : {2'b00, trim_fine} - trim_delta;
+    // Both moves are formed from registered state alone. The decision comes
+    // from the falling edge and leaves half a reference period, so it only
+    // selects between finished results.
+    assign trim_delta = (cal_phase != CAL_TRACK) ? (TRIM_WIDTH + 2)'(1 << TRIM_FRACTION)
+                      : (TRIM_WIDTH + 2)'(1 << (TRIM_FRACTION - TRIM_STEP_SHIFT)) >> tracking_shift;
+    assign sum_up     = {2'b00, trim_fine} + trim_delta;
+    assign sum_down   = {2'b00, trim_fine} - trim_delta;
+    assign trim_sum   = trim_up ? sum_up : sum_down;
 
     // every m = 2 decision counts at a common end, whole-step phases too
     assign at_top    = (trim_coarse == 4'd15) && (trim_fine == TRIM_MAX);
@@ -966,28 +995,30 @@ module khoris_ctrl #(
     assign carry_measure = cal_phase == CAL_TRACK && trim_move
                         && ((trim_carry && !trim_borrow && trim_coarse != 4'd15 && !up_exact)
                          || (trim_borrow && trim_coarse != 4'd0 && !down_exact));
-    assign trim_down   = TRIM_WIDTH'(trim_sum + {step_down, TRIM_FRACTION'(0)});
-    assign trim_back   = TRIM_WIDTH'(trim_sum - {step_up, TRIM_FRACTION'(0)});
+
+    // {coarse, fine} after a move to sum
+    function automatic logic [TRIM_WIDTH+3:0] moved(input logic [TRIM_WIDTH+1:0] sum,
+                                                    input logic [3:0]            level,
+                                                    input logic [5:0]            down,
+                                                    input logic [5:0]            up);
+        if (sum[TRIM_WIDTH+1])
+            moved = (level != 4'd0) ? {level - 1'b1, TRIM_WIDTH'(sum + {down, TRIM_FRACTION'(0)})}
+                                    : {level, TRIM_WIDTH'(0)};
+        else if (sum[TRIM_WIDTH])
+            moved = (level != 4'd15) ? {level + 1'b1, TRIM_WIDTH'(sum - {up, TRIM_FRACTION'(0)})}
+                                     : {level, TRIM_MAX};
+        else
+            moved = {level, TRIM_WIDTH'(sum)};
+    endfunction
+
+    assign moved_up   = moved(sum_up, trim_coarse, step_down, step_up);
+    assign moved_down = moved(sum_down, trim_coarse, step_down, step_up);
 
     always_comb begin
         coarse_next = trim_coarse;
         fine_next   = trim_fine;
-        if (trim_move) begin
-            if (trim_borrow) begin
-                if (trim_coarse != 4'd0) begin
-                    coarse_next = trim_coarse - 1'b1;
-                    fine_next   = trim_down;
-                end else
-                    fine_next = '0;
-            end else if (trim_carry) begin
-                if (trim_coarse != 4'd15) begin
-                    coarse_next = trim_coarse + 1'b1;
-                    fine_next   = trim_back;
-                end else
-                    fine_next = TRIM_MAX;
-            end else
-                fine_next = TRIM_WIDTH'(trim_sum);
-        end
+        if (trim_move)
+            {coarse_next, fine_next} = trim_up ? moved_up : moved_down;
     end
 
     // ---- Offset search -------------------------------------------------------
@@ -1344,11 +1375,23 @@ module khoris_ctrl #(
     logic [10:0]            bist_ones;
     logic [10:0]            bist_decisions_next;
     logic [10:0]            bist_ones_next;
+    logic                   bist_counted;
+    logic                   bist_share_error;
     logic [COUNT_WIDTH-1:0] bist_edges;
     logic                   bist_end;
 
     assign bist_decisions_next = bist_decisions + 11'(decision_m1);
-    assign bist_ones_next      = bist_ones + 11'(decision_m1 && capture_q);
+    // capture_q comes from the falling edge, so it selects between finished
+    // counts and checks.
+    function automatic logic share_error(input logic [10:0] ones, input logic [10:0] decisions);
+        share_error = (14'(ones) * 14'd5 < 14'(decisions) * 14'd2)
+                   || (14'(ones) * 14'd5 > 14'(decisions) * 14'd3);
+    endfunction
+
+    assign bist_counted        = decision_m1 && capture_q;
+    assign bist_ones_next      = bist_counted ? bist_ones + 11'd1 : bist_ones;
+    assign bist_share_error    = bist_counted ? share_error(bist_ones + 11'd1, bist_decisions_next)
+                                              : share_error(bist_ones, bist_decisions_next);
     assign bist_edges          = div_count - bist_start_count;
     assign bist_end            = bist_running && (bist_timer == 10'(BIST_WINDOW - 1));
 
@@ -1382,9 +1425,7 @@ module khoris_ctrl #(
                 bist_count       <= 16'(bist_edges);
                 bist_freq_error  <= (bist_edges < COUNT_WIDTH'(BIST_WINDOW - 2))
                                  || (bist_edges > COUNT_WIDTH'(BIST_WINDOW + 2));
-                bist_phase_error <= (bist_decisions_next == 11'd0)
-                                 || (14'(bist_ones_next) * 14'd5 < 14'(bist_decisions_next) * 14'd2)
-                                 || (14'(bist_ones_next) * 14'd5 > 14'(bist_decisions_next) * 14'd3);
+                bist_phase_error <= (bist_decisions_next == 11'd0) || bist_share_error;
             end
         end
     end
