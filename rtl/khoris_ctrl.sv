@@ -355,6 +355,8 @@ module khoris_ctrl #(
     logic                    search_done;
     logic [FINE_WIDTH-1:0]   trial_code;
     logic [FINE_WIDTH-1:0]   search_code;
+    logic [FINE_WIDTH-1:0]   code_kept;
+    logic [FINE_WIDTH-1:0]   code_cleared;
     logic                    search_low;
     logic                    search_high;
     logic                    band_step;
@@ -369,15 +371,18 @@ module khoris_ctrl #(
     assign search_done = trial_decide && (trial_bit == 4'd0);
 
     always_comb begin
-        search_code = trial_code;
-        if (trial_down)
-            search_code[trial_bit] = 1'b0;
+        code_kept = trial_code;
         if (trial_bit != 4'd0)
-            search_code[trial_bit - 1'b1] = 1'b1;
+            code_kept[trial_bit - 1'b1] = 1'b1;
+        code_cleared            = code_kept;
+        code_cleared[trial_bit] = 1'b0;
     end
 
-    assign search_low  = search_done && (search_code == '0);
-    assign search_high = search_done && (search_code == FINE_TOP);
+    // The captures come from the falling edge, so both outcomes are compared
+    // ahead of them and trial_down only selects.
+    assign search_code = trial_down ? code_cleared : code_kept;
+    assign search_low  = search_done && (trial_down ? (code_cleared == '0) : (code_kept == '0));
+    assign search_high = search_done && (trial_down ? (code_cleared == FINE_TOP) : (code_kept == FINE_TOP));
     assign range_fail  = (search_low && (band == 4'd0 || band_steps == 2'd2))
                       || (search_high && (band == 4'd15 || band_steps == 2'd2));
     assign band_step   = (search_low || search_high) && !range_fail;
@@ -436,6 +441,8 @@ module khoris_ctrl #(
     logic                   short_ones_next;
     logic [6:0]             short_total;
     logic [8:0]             long_total;
+    logic [6:0]             short_more;
+    logic [8:0]             long_more;
     logic                   lock_pass;
     logic                   density_fail;
     logic                   count_fail;
@@ -444,14 +451,20 @@ module khoris_ctrl #(
     logic                   loss_flag;
 
     assign short_ones_next = decision_m1 && decision_q;
-    assign short_total     = ones_short + 7'(short_ones_next);
-    assign long_total      = ones_long + 9'(short_ones_next);
+    assign short_more      = ones_short + 7'd1;
+    assign long_more       = ones_long + 9'd1;
+    assign short_total     = short_ones_next ? short_more : ones_short;
+    assign long_total      = short_ones_next ? long_more : ones_long;
     assign short_end       = (sequence_state == LOCKED) && decision_m1 && (decision_count[5:0] == 6'd63);
     assign long_end        = (sequence_state == LOCKED) && decision_m1 && (decision_count == 8'd255);
 
-    // 40 to 60% of 64 is 26 to 38 ones, 25 to 75% of 256 is 64 to 192
-    assign lock_pass    = short_end && (short_total >= 7'd26) && (short_total <= 7'd38);
-    assign density_fail = long_end && ((long_total < 9'd64) || (long_total > 9'd192));
+    // 40 to 60% of 64 is 26 to 38 ones, 25 to 75% of 256 is 64 to 192. The
+    // decision comes from the falling edge, so it selects between the checks
+    // of both totals.
+    assign lock_pass    = short_end && (short_ones_next ? (short_more >= 7'd26 && short_more <= 7'd38)
+                                                        : (ones_short >= 7'd26 && ones_short <= 7'd38));
+    assign density_fail = long_end && (short_ones_next ? (long_more < 9'd64 || long_more > 9'd192)
+                                                       : (ones_long < 9'd64 || ones_long > 9'd192));
 
     // A phase-locked divider gives 64 edges in 64 cycles. One edge either way
     // is allowed, because an edge close to the sampling instant can fall in
