@@ -1051,14 +1051,12 @@ module khoris_ctrl #(
     logic [2:0]  offset_bit;
     logic [3:0]  offset_coarse;
     logic [5:0]  offset_fine;
+    logic [5:0]  fine_kept;
+    logic [5:0]  fine_cleared;
     logic [5:0]  offset_balance;
     logic        offset_up;
     logic        offset_first;
     logic        offset_second;
-    logic [5:0]  offset_lower;
-    logic [6:0]  offset_span;
-    logic [6:0]  offset_step;
-    logic        offset_exact;
     logic [5:0]  offset_down;
     logic [5:0]  offset_up_step;
 
@@ -1073,33 +1071,53 @@ module khoris_ctrl #(
 
     always_comb begin
         offset_coarse = trim_coarse;
-        offset_fine   = trim_code;
-        if (!offset_keep) begin
+        if (!offset_keep)
             offset_coarse[2'(4'd3 - offset_trial)] = 1'b0;
-            offset_fine[offset_bit]                = 1'b0;
-        end
         if (offset_trial < 4'd3)
             offset_coarse[2'(4'd2 - offset_trial)] = 1'b1;
-        if (offset_bit != 3'd0)
-            offset_fine[offset_bit - 1'b1] = 1'b1;
     end
+
+    always_comb begin
+        fine_kept = trim_code;
+        if (offset_bit != 3'd0)
+            fine_kept[offset_bit - 1'b1] = 1'b1;
+        fine_cleared             = fine_kept;
+        fine_cleared[offset_bit] = 1'b0;
+    end
+
+    assign offset_fine = offset_keep ? fine_kept : fine_cleared;
 
     // A balance at fine 0 or 63 may lie beyond the fine range, and then
     // bounds the step from below only. The move-backs are then guessed as
     // after a short walk. Coarse is found with fine at mid, so the first
     // balance can lie up to a step above it, and the second then takes its
     // place.
+    function automatic logic [11:0] offset_steps(input logic [5:0] fine_code,
+                                                 input logic [5:0] balance,
+                                                 input logic       up_side);
+        logic       first;
+        logic       exact;
+        logic [5:0] lower;
+        logic [6:0] span;
+        logic [6:0] length;
+        first  = !up_side || (balance != 6'd63);
+        exact  = first && (up_side ? (fine_code != 6'd0) : (fine_code != 6'd63));
+        lower  = !first  ? 6'd63 - fine_code
+               : up_side ? balance : 6'd63 - balance;
+        span   = up_side ? 7'(balance) - 7'(fine_code) : 7'(fine_code) - 7'(balance);
+        length = (span[6] || span == 7'd0) ? 7'd1 : span;
+        offset_steps = exact ? {bounded_step(length - 7'd1, length + 7'd1, STEP_DOWN_RESET),
+                                bounded_step(length, length + 7'd2, STEP_UP_RESET)}
+                             : {guessed_step(lower, STEP_DOWN_RESET), guessed_step(lower, STEP_UP_RESET)};
+    endfunction
+
     assign offset_first  = !offset_up || (offset_balance != 6'd63);
     assign offset_second = offset_up ? (offset_fine != 6'd0) : (offset_fine != 6'd63);
-    assign offset_exact  = offset_first && offset_second;
-    assign offset_lower  = !offset_first ? 6'd63 - offset_fine
-                         : offset_up     ? offset_balance : 6'd63 - offset_balance;
-    assign offset_span   = offset_up ? 7'(offset_balance) - 7'(offset_fine) : 7'(offset_fine) - 7'(offset_balance);
-    assign offset_step    = (offset_span[6] || offset_span == 7'd0) ? 7'd1 : offset_span;
-    assign offset_down    = offset_exact ? bounded_step(offset_step - 7'd1, offset_step + 7'd1, STEP_DOWN_RESET)
-                                         : guessed_step(offset_lower, STEP_DOWN_RESET);
-    assign offset_up_step = offset_exact ? bounded_step(offset_step, offset_step + 7'd2, STEP_UP_RESET)
-                                         : guessed_step(offset_lower, STEP_UP_RESET);
+
+    // The detector bit comes from the falling edge, so the move-backs of
+    // both outcomes are formed ahead of it.
+    assign {offset_down, offset_up_step} = offset_keep ? offset_steps(fine_kept, offset_balance, offset_up)
+                                                       : offset_steps(fine_cleared, offset_balance, offset_up);
 
     // An attempt starts at ALIGN and converges after CAL_REVERSALS reversals
     // of the m = 2 decisions. It fails when loss of lock ends it first, or
