@@ -741,9 +741,10 @@ module khoris_ctrl #(
     assign dither_fast   = dithered(integ_fast, sigma);
     assign dither_slow   = dithered(integ_slow, sigma);
 
-    // The detector captures and next_state are launched on the falling edge
-    // and leave half a reference period. Each candidate is therefore dithered
-    // from registered state, and those late bits only select among results.
+    // The detector captures are launched on the falling edge, and next_state
+    // follows from them, so both leave half a reference period. Each
+    // candidate is dithered from registered state, and the late bits only
+    // select among the results.
     always_comb begin
         integ_next  = integ;
         dither_next = dither_hold;
