@@ -641,14 +641,14 @@ dcdl, dtc, both branches                              not measured  no power pri
 level_up, kit inverters                               not measured  no power printed by their benches
 sum of the measured blocks                            35.3
 loop, both supplies                                   34.8          loop, transistor run, schematic
-khoris_ctrl (logic)                                   6.68          flow, typical Liberty, signoff sim at a05080b
+khoris_ctrl (logic)                                   6.99          flow, typical Liberty, signoff sim at 62014b7
 goal, analog and logic                                at most 40
 ====================================================  ============  ===========================================
 
 The sum lies above the loop's total, because the divider's figure is taken at
 4.0 GHz rather than 3.2 GHz and the loop's total predates the converter's new
 level shift, and it leaves out the blocks not measured. The sum and the total
-come from different runs. With the logic the total reads 41.5 mW against the
+come from different runs. With the logic the total reads 41.8 mW against the
 40 mW goal. In the CI run of bce63d9
 the loop's transistor run drew 34.65 mW at tt, 32.67 mW of it from VCC and
 1.98 mW from VDD.
@@ -680,26 +680,30 @@ the extracted parasitics at the slow and fast Liberty with a 5% derate. The
 reference clock runs at 100 MHz, and the divider's counter domain is timed
 at 3.0 ns. The divider count crosses into the reference domain in Gray code
 through two flip-flops, and both crossings are held to one divider period
-with no hold check. The figures below come from signoff sim at a05080b.
+with no hold check. The figures below come from signoff sim at 62014b7.
 
 ===============================================  ==========  ==============================
 figure                                           limit       value
 ===============================================  ==========  ==============================
 routing, DRC, antenna and electrical violations  0           0
-worst setup slack (ns)                           at least 0  -0.542 at slow, +1.832 at fast
-worst hold slack (ns)                            at least 0  0.061 at fast, 0.219 at slow
-power at the typical corner (mW)                             6.68
-cells                                                        6,221, with 491 flip-flops
-core area (um2)                                              165,020, 51% used
+worst setup slack (ns)                           at least 0  -0.031 at slow, +1.852 at fast
+worst hold slack (ns)                            at least 0  0.063 at fast, 0.21 at slow
+power at the typical corner (mW)                             6.99
+cells                                                        6,267, with 491 flip-flops
+core area (um2)                                              173,640
 ===============================================  ==========  ==============================
 
-The setup miss lies on the half-cycle paths that start at the falling-edge
-captures of the detector and the window latches and end in the trim and the
-integrator, which the flow's repair does not close at the slow Liberty. The
-power assumes both clocks at 100 MHz and other inputs toggling once in ten
-cycles. The flow took 41.5 minutes of wall time on two threads and 4,364
-CPU s. No LVS of the logic is run, because the flow's ``make lvs`` fails as
-installed.
+The detector and window latches are captured on the falling reference edge,
+which leaves half a period to the rising-edge registers. Their captures
+therefore only select among trim, integrator, search, lock and self-test
+results formed from registered state, and a yosys equivalence proof of this
+form against the plain one showed every register and output unchanged. The
+slack at slow went from -0.542 to -0.031 ns (signoff sim at a05080b and
+62014b7). What is left lies on the reset's recovery into the falling-edge
+delay-code flops and on the sequencer's next state. The power assumes both
+clocks at 100 MHz and other inputs toggling once in ten cycles. The flow
+took 34 minutes of wall time on two threads and 3,623 CPU s. No LVS of the
+logic is run, because the flow's ``make lvs`` fails as installed.
 
 11. Layout of the ring
 ===============================================================================

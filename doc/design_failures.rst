@@ -838,6 +838,19 @@ The carries and the range flag on the extracted ring's plant
    flag. The band search needs a bound on the error that its last band
    leaves. Both stay open with the row's attempts.
 
+Half-cycle paths from the falling-edge captures missed setup
+   The detector and window latches are captured on the falling reference
+   edge. Through the decision, the trim adder with its sign select, the carry
+   and move-back adders and the fine select into the trim, 22 cells took
+   4.92 ns of the 5 ns half period, and the flow closed at -0.542 ns at the
+   slow Liberty (bench flow, signoff sim at a05080b). A spread floorplan
+   reached -1.03 ns and then failed global routing. The captures now only
+   select among results formed from registered state for both outcomes,
+   in the trim, the integrator with its delta-sigma, the fine search, the
+   lock checks, the offset search and the self-test, and a yosys
+   equivalence proof showed every register and output unchanged. The slack
+   is -0.031 ns (signoff sim at 62014b7), still short of zero.
+
 4. Model
 ===============================================================================
 

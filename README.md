@@ -166,22 +166,25 @@ OpenROAD flow (flow/config.mk and flow/khoris_ctrl.sdc) to a routed layout,
 and times it with OpenSTA on the extracted parasitics at the slow and fast
 Liberty with a 5% derate. The reference clock runs at 100 MHz and the
 divider's counter domain is timed at 3.0 ns. The figures below come from
-signoff sim at a05080b, on two threads in 41.5 minutes of wall time and
-4,364 CPU s.
+signoff sim at 62014b7, on two threads in 34 minutes of wall time and
+3,623 CPU s.
 
 | row | limit | figure |
 |---|---|---|
 | routing, DRC, antenna and electrical violations | 0 | 0 |
-| worst setup slack, slow and fast | at least 0 ns | -0.542 at slow, not met; +1.832 at fast |
-| worst hold slack, slow and fast | at least 0 ns | 0.061 at fast; 0.219 at slow |
-| logic power at the typical corner | | 6.68 mW |
-| cells, core area | | 6,221 cells, 165,020 um2 (51% used) |
+| worst setup slack, slow and fast | at least 0 ns | -0.031 at slow, not met; +1.852 at fast |
+| worst hold slack, slow and fast | at least 0 ns | 0.063 at fast; 0.21 at slow |
+| logic power at the typical corner | | 6.99 mW |
+| cells, core area | | 6,267 cells, 173,640 um2 |
 
-The setup miss lies on the half-cycle paths from the falling-edge captures
-of the detector and the window latches into the trim and the integrator.
-The power assumes both clocks at 100 MHz and other inputs toggling once in
-ten cycles, so the analog and logic power together read 41.5 mW against the
-40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
+The falling-edge captures of the detector and the window latches only
+select among results formed from registered state, and a yosys equivalence
+proof of that form against the plain one showed every register and output
+unchanged. Before it the slack read -0.542 ns (signoff sim at a05080b). What
+is left lies on the reset's recovery into the falling-edge delay-code flops
+and on the sequencer's next state. The power assumes both clocks at 100 MHz
+and other inputs toggling once in ten cycles, so the analog and logic power
+together read 41.8 mW against the 40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
 lvs` fails as installed on this machine.
 
 ## Drawn ring
