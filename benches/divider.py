@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from khoris.divider import (WaveformError, allowance, check_ratio, clock_edges,  # noqa: E402
                             counts_between, delay_after, first_period, handshake_settling,
                             read_wrdata, rising_edges, worst_current, worst_offset)
-from khoris.spice import ROOT, SimulationError, corner, run, values  # noqa: E402
+from khoris.spice import ROOT, SimulationError, corner, run, run_retried, values  # noqa: E402
 
 RATIOS = range(16, 33)
 INPUT_PERIOD = 250e-12       # 4.0 GHz
@@ -27,6 +27,7 @@ RESTART = HOLD + GAP
 EDGE = 30e-12
 STEP = 10e-12                # at most; 12.5 ps let the time step collapse at slow
 SHORT_STEP = 5e-12           # second try where the first clock ramp stops the time step
+COLLAPSED = "timestep too small"   # at fast and 125 C in an npn13G2, at 10 ps and not at 5 ps
 PARALLEL = 2                 # ngspice runs at once
 RAN_RATIOS = (16, 32)        # the ends of the range, restarted after the clock ran under reset
 RUN_START = 0.3e-9
@@ -281,28 +282,17 @@ def judge_ran(ratio, stand, folder, where, steady):
     return result
 
 
-def run_stepped(deck, folder):
-    """Run deck(STEP), and once more at SHORT_STEP when the time step
-    collapsed. At fast and 125 C every ratio stopped on the first clock ramp
-    in an npn13G2 at 10 ps and ran through at 5 ps; every other error raises."""
-    try:
-        return run(deck(STEP), folder, "chain", minutes=20)
-    except SimulationError:
-        log = Path(folder) / "chain.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-    return run(deck(SHORT_STEP), folder, "chain", minutes=20)
-
-
 def simulate(ratio, where, nodeset):
     folder = where["folder"] / "divider" / f"n{ratio}"
-    text = run_stepped(lambda step: chain_deck(ratio, where, nodeset, step), folder)
+    text = run_retried(lambda step: chain_deck(ratio, where, nodeset, step), folder, "chain",
+                       STEP, SHORT_STEP, COLLAPSED, minutes=20)
     return judge(ratio, folder, text, where)
 
 
 def simulate_ran(ratio, stand, steady, where, nodeset):
     folder = where["folder"] / "divider" / f"n{ratio}_ran_{stand}"
-    run_stepped(lambda step: ran_deck(ratio, stand, where, nodeset, step), folder)
+    run_retried(lambda step: ran_deck(ratio, stand, where, nodeset, step), folder, "chain",
+                STEP, SHORT_STEP, COLLAPSED, minutes=20)
     return judge_ran(ratio, stand, folder, where, steady)
 
 

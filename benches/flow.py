@@ -4,7 +4,6 @@
 # -----------------------------------------------------------------------------
 
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from khoris import flow  # noqa: E402
+from khoris.spice import process_cpu_seconds  # noqa: E402
 
 CONFIG  = ROOT / "flow" / "config.mk"
 SDC     = ROOT / "flow" / "khoris_ctrl.sdc"
@@ -24,14 +24,6 @@ THREADS = 2
 # kept inside the bench's own 75 minutes in the sign-off configuration
 FLOW_TIMEOUT_S   = 70 * 60
 REPORT_TIMEOUT_S = 10 * 60
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def build_folder():
@@ -113,7 +105,7 @@ def main():
         "cell_area_um2": size["cell_um2"],
         "flow_wall_s":   flow_s,
         "wall_s":        time.monotonic() - start,
-        "cpu_s":         cpu_seconds(),
+        "cpu_s":         process_cpu_seconds(),
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,7 +3,6 @@
 # logic.py    khoris_ctrl closed around the model, and its reset test
 # -----------------------------------------------------------------------------
 
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,17 +14,9 @@ from khoris.blocks import measure_parameters       # noqa: E402
 from khoris.logicbench import report, runner      # noqa: E402
 from khoris.logicbench.measure import MeasurementError  # noqa: E402
 from khoris.noise import measure_noise            # noqa: E402
-from khoris.spice import corner                   # noqa: E402
+from khoris.spice import corner, process_cpu_seconds  # noqa: E402
 
 RESET_TEST = ROOT / "benches" / "reset_test.py"
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def reset_unknowns(folder):
@@ -43,14 +34,14 @@ def main():
 
     # block measurements at this corner give the model its parameters
     params = measure_parameters(where, folder / "blocks")
-    blocks_cpu = cpu_seconds()
+    blocks_cpu = process_cpu_seconds()
 
     # jitter terms of the same corner, so that every case runs with them
     params.noise = list(measure_noise(where, folder / "noise", params))
     params.check()
     params_path = folder / "parameters.json"
     params.save(params_path)
-    noise_cpu = cpu_seconds() - blocks_cpu
+    noise_cpu = process_cpu_seconds() - blocks_cpu
 
     results, problems = runner.run_cases(params, params_path, folder / "logic")
     broken = list(problems)
@@ -65,7 +56,7 @@ def main():
         figures["x_outputs"] = reset_unknowns(folder)
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         broken.append(f"x_outputs: {error}")
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = process_cpu_seconds()
     figures["blocks_cpu_s"] = blocks_cpu
     figures["noise_cpu_s"] = noise_cpu
 

@@ -9,7 +9,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -18,15 +17,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khoris.model import analysis                        # noqa: E402
 from khoris.model.parameters import Noise, ParameterError, Parameters   # noqa: E402
+from khoris.spice import process_cpu_seconds               # noqa: E402
 
 RATIO = 32
-
-
-def cpu_seconds():
-    """This process and every finished child, ngspice runs included."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def name_of(text):
@@ -233,7 +226,7 @@ def main():
         notes.insert(0, "run: nominal, every block and noise run")
         result, more = figures(params)
 
-    result["cpu_s"] = cpu_seconds()
+    result["cpu_s"] = process_cpu_seconds()
     report(result, notes + more)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import SimulationError, prepare, run, values
+from .spice import SimulationError, prepare, run, run_retried, values
 from .waveform import WaveformError, crossings
 
 BANDS           = 16
@@ -270,20 +270,6 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
     return "\n".join(lines) + "\n"
 
 
-def run_settled(deck, folder, name):
-    """Run deck(None), and once more at a tighter reltol when its operating
-    point failed. Some codes and temperatures end gmin and source stepping with
-    NaN in the npn13G2 thermal node, and the tighter tolerance reaches the
-    point there; every other error raises as it is."""
-    try:
-        return run(deck(None), folder, name)
-    except SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or OPERATING_POINT_FAILED not in log.read_text(errors="replace"):
-            raise
-    return run(deck(TIGHT_RELTOL), folder, name)
-
-
 def timing(estimate, cycles=(SKIP_CYCLES, MEASURE_CYCLES)):
     """Time step, start of the measurement and stop time for a ring of roughly this frequency."""
     step = 1 / (STEPS_PER_CYCLE * estimate * STEP_MARGIN)
@@ -320,7 +306,10 @@ def measure_codes(where, band, codes, folder, estimates=None, vcc=None, temp=Non
         for index in pending:
             step, _, stop = timing(estimates[index], cycles)
             runs.append((codes[index], stop, step))
-        text = run_settled(lambda reltol: ring_deck(where, band, runs, vcc, temp, reltol=reltol), folder, "ring")
+        # Some codes and temperatures end gmin and source stepping with NaN in
+        # the npn13G2 thermal node, and a tighter reltol reaches the point there.
+        text = run_retried(lambda reltol: ring_deck(where, band, runs, vcc, temp, reltol=reltol), folder, "ring",
+                           None, TIGHT_RELTOL, OPERATING_POINT_FAILED)
         cpu += elapsed_seconds(text)
         for slot, index in enumerate(pending):
             step, skip, _ = timing(estimates[index], cycles)

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -55,6 +56,25 @@ def prepare(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {path}" for path in models]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
+
+
+def process_cpu_seconds():
+    """This process and every finished child, ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_retried(deck, folder, name, first, second, sign, minutes=30):
+    """Run deck(first), and once more as deck(second) when the failed run's
+    log holds sign (any case). Every other error raises as it is."""
+    try:
+        return run(deck(first), folder, name, minutes)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or sign.lower() not in log.read_text(errors="replace").lower():
+            raise
+    return run(deck(second), folder, name, minutes)
 
 
 def run(deck, folder, name, minutes=30):

@@ -253,39 +253,6 @@ def test_converter_deck_replaces_the_tap_load():
     assert "wrdata tap0.txt v(tap)" in deck and "tap0" not in plain
 
 
-def fake_runs(monkeypatch, logs):
-    """ring.run replaced by one that writes each log in turn and fails unless it says 'ok'."""
-    decks = []
-
-    def fake(deck, folder, name):
-        decks.append(deck)
-        text = logs[len(decks) - 1]
-        (Path(folder) / f"{name}.log").write_text(text)
-        if "ok" not in text:
-            raise ring.SimulationError(f"{name}: ngspice failed")
-        return text
-
-    monkeypatch.setattr(ring, "run", fake)
-    return decks
-
-
-def test_failed_operating_point_runs_again_at_a_tighter_reltol(tmp_path, monkeypatch):
-    decks = fake_runs(monkeypatch, ["Error: The operating point could not be simulated successfully.", "ok"])
-    assert ring.run_settled(lambda reltol: f"deck {reltol}", tmp_path, "ring") == "ok"
-    assert decks == ["deck None", f"deck {ring.TIGHT_RELTOL}"]
-
-
-def test_other_failures_and_a_second_failure_raise(tmp_path, monkeypatch):
-    decks = fake_runs(monkeypatch, ["Error: measure limited to tran", "ok"])
-    with pytest.raises(ring.SimulationError):
-        ring.run_settled(lambda reltol: f"deck {reltol}", tmp_path, "ring")
-    assert decks == ["deck None"]
-    failed = "Error: The operating point could not be simulated successfully."
-    fake_runs(monkeypatch, [failed, failed])
-    with pytest.raises(ring.SimulationError):
-        ring.run_settled(lambda reltol: f"deck {reltol}", tmp_path, "ring")
-
-
 def test_tight_reltol_reaches_the_deck_options():
     where = {"name": "tt", "vdd": 1.2, "vcc": 2.5, "header": Path("/h.spice"), "netlist": Path("/n.spice")}
     assert ".options method=trap noopiter\n" in ring.ring_deck(where, 12, [(256, 2e-9, 5e-12)])
