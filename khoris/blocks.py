@@ -30,14 +30,6 @@ REF_PERIOD     = 10e-9
 # table moved by 0.28 % at most against those sets.
 RING_CYCLES    = (1, 2)
 
-# The DAC has no fast-settle switch yet. Its time constant is taken from the
-# architecture's budget: within 1 LSB of a full-scale step in one reference
-# cycle.
-FAST_STEP_LSB  = ring.FINE_CODES - 1
-FAST_SOURCE    = ("budget, not a run: the DAC has no fast-settle switch yet; the architecture asks for "
-                  f"settling within 1 LSB of a full-scale step ({FAST_STEP_LSB} LSB) in one 10 ns reference "
-                  f"cycle, so tau = 10 ns / ln({FAST_STEP_LSB})")
-
 # The detector's noise is not measured here. The field holds the detector's
 # limit from the architecture until a noise run replaces it.
 DETECTOR_NOISE = 0.3e-12
@@ -238,9 +230,96 @@ def time_constant(corner_hz):
     return 1 / (2 * math.pi * corner_hz)
 
 
-def fast_tau(period=REF_PERIOD, step=FAST_STEP_LSB):
-    """Time constant that settles a step of so many LSB within 1 LSB in one period."""
-    return period / math.log(step)
+# ---- Fast-settle wiring ------------------------------------------------------
+
+TOP       = ROOT / "circuits" / "khoris.sp"
+FAST_PORT = "fast"
+FAST_PIN  = "l_fast"
+
+
+def netlist_lines(text):
+    """Statements of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ", 1)[0].split("\t$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SimulationError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(lines, name):
+    """Ports and body statements of one .subckt."""
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            body = []
+            for statement in lines[index + 1:]:
+                first = statement.split()
+                if first[0].lower() == ".ends" and first[1:2] in ([], [name]):
+                    return ports, body
+                if first[0].lower() in (".ends", ".subckt"):
+                    break
+                body.append(statement)
+            raise SimulationError(f"subcircuit {name} has no .ends")
+    raise SimulationError(f"no subcircuit {name}")
+
+
+def instances(body, cell):
+    """Node lists of every instance of cell in a subcircuit body."""
+    found = []
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0] in "xX" and words[-1] == cell:
+            found.append(words[1:-1])
+    return found
+
+
+def fast_settle_wiring(netlist, top=None, cosim=None):
+    """Whether the controller's fast_settle reaches a switch port of the DAC:
+    the tune_dac of the run's netlist has a fast port, the top level drives
+    it from a level_up whose input is the kit inverter on the l_fast pin,
+    and the loop deck connects the controller's output to that pin. Returns
+    the answer and the reason."""
+    cells = netlist_lines(netlist)
+    dac_ports, _ = subcircuit(cells, "tune_dac")
+    if FAST_PORT not in dac_ports:
+        return False, f"tune_dac has no {FAST_PORT} port"
+
+    top_ports, body = subcircuit(netlist_lines(TOP.read_text() if top is None else top), "khoris")
+    dacs = instances(body, "tune_dac")
+    if len(dacs) != 1 or len(dacs[0]) != len(dac_ports):
+        raise SimulationError(f"the top level holds {len(dacs)} tune_dac instances, or one with the wrong node count")
+    net = dacs[0][dac_ports.index(FAST_PORT)]
+
+    shifter_ports, _ = subcircuit(cells, "level_up")
+    shifters = [nodes for nodes in instances(body, "level_up") if nodes[shifter_ports.index("out")] == net]
+    if len(shifters) != 1:
+        return False, f"the DAC's {FAST_PORT} net {net} is not driven by one level_up"
+    low = shifters[0][shifter_ports.index("in")]
+    drivers = [nodes for nodes in instances(body, "sg13g2_inv_1") if nodes[0] == low]
+    if len(drivers) != 1 or drivers[0][1] != FAST_PIN or FAST_PIN not in top_ports:
+        return False, f"the level_up into {net} is not driven from the top-level pin {FAST_PIN}"
+
+    mapped = (loopdeck.COSIM_TO_PIN if cosim is None else cosim).get("fast_settle")
+    if mapped != FAST_PIN:
+        return False, f"the loop deck drives {FAST_PIN} from {mapped or 'nothing'}, not from the controller's fast_settle"
+    return True, f"fast_settle drives the DAC's {FAST_PORT} port through {FAST_PIN} and level_up"
+
+
+def fast_settle(where, filter_tau):
+    """DAC filter time constant in fast-settle mode as the top level wires it."""
+    wired, wiring = fast_settle_wiring(Path(where["netlist"]).read_text())
+    if wired:
+        raise SimulationError(f"{wiring}, and no run measures the switch's settling")
+    return filter_tau, (f"no fast-settle switch as wired ({wiring}), so the DAC filter stays in circuit in "
+                        "fast-settle mode: fast_tau_s is filter_tau_s")
 
 
 def dac_filter(where, folder):
@@ -761,6 +840,8 @@ def measure_parameters(where, folder, workers=3, offsets_only=False):
         filter_tau, dac_run = dac.result()
         held, held_run = held.result()
 
+    fast_tau_s, fast_source = fast_settle(where, filter_tau)
+
     runs = [future.result()[1] for band in sorted(sweeps) for future in sweeps[band]]
     runs += [held_run, paths_run, offset_run, dac_run]
     runs += [run for _, run in found] + pulser_runs
@@ -770,8 +851,8 @@ def measure_parameters(where, folder, workers=3, offsets_only=False):
         ring_table={band: table[band] for band in sorted(table)},
         fine_codes=ring.FINE_CODES,
         filter_tau_s=filter_tau,
-        fast_tau_s=fast_tau(),
-        fast_source=FAST_SOURCE,
+        fast_tau_s=fast_tau_s,
+        fast_source=fast_source,
         tap_delay_open_s=held["stage_delay"],
         tap_delay_closed_s=closed["stage_delay"],
         mux_skew_s=held["mux_delay"] - closed["mux_delay"],
@@ -799,7 +880,7 @@ def measure_parameters(where, folder, workers=3, offsets_only=False):
                        f"{END_CODES} with the mid code from the shape of the band beside; within 0.28 % of "
                        "runs at every code over two skipped and three measured cycles"),
         "filter_tau_s": "tune_dac bench, filter corner at mid code, single pole",
-        "fast_tau_s": FAST_SOURCE,
+        "fast_tau_s": fast_source,
         "tap_delay_closed_s": (f"ring deck, band {tap_band}, fine {closed['code']}, last stage running free over the "
                                "ring table's cycles (within 0.05 ps of two skipped and three measured)"),
         "tap_delay_open_s": f"ring deck, band {tap_band}, fine {closed['code']}, sel held open, ref at the ring's period",

@@ -13,6 +13,7 @@ from khoris.blocks import Run
 from khoris.spice import SimulationError
 from khoris.waveform import WaveformError, read_table
 
+ROOT  = Path(__file__).resolve().parent.parent
 WHERE = {"name": "tt", "vdd": 1.2, "vcc": 2.5, "temp": 27.0,
          "header": Path("/corner/header.spice"), "netlist": Path("/corner/cells.spice")}
 
@@ -85,10 +86,71 @@ def test_time_constant_of_a_bad_corner_raises(corner):
         blocks.time_constant(corner)
 
 
-def test_fast_settle_budget_settles_a_full_step_to_one_lsb():
-    tau = blocks.fast_tau()
-    assert tau == pytest.approx(10e-9 / math.log(511), rel=1e-9)
-    assert 511 * math.exp(-10e-9 / tau) == pytest.approx(1.0, rel=1e-9)
+# ---- Fast-settle wiring ----------------------------------------------------------
+
+CELLS_WIRED = """
+.subckt tune_dac vtune f0 f1 fast nbias vcc vss
+XMO vraw vraw vss vss sg13_hv_nmos w=2u l=1u $ output diode
+.ends tune_dac
+.subckt level_up in out vdd vcc vss
+.ends level_up
+"""
+
+TOP_WIRED = """
+.subckt khoris ref_in l_fine0 l_fine1 l_fast
++ vdd vcc vss
+Xdac     vtune fine0_h fine1_h fast_h nbias vcc vss tune_dac
+Xdf0     fine0_l l_fine0 vdd vss sg13g2_inv_1
+Xdfast   fast_l l_fast vdd vss sg13g2_inv_1
+Xuf0     fine0_l fine0_h vdd vcc vss level_up
+Xufast   fast_l fast_h vdd vcc vss level_up
+.ends khoris
+"""
+
+COSIM_WIRED = {"fine0": "l_fine0", "fast_settle": "l_fast"}
+
+
+def test_fast_settle_wired_through_level_up_from_its_pin():
+    wired, reason = blocks.fast_settle_wiring(CELLS_WIRED, TOP_WIRED, COSIM_WIRED)
+    assert wired and "l_fast" in reason
+
+
+def test_the_product_netlist_wires_no_fast_settle_switch():
+    cells = (ROOT / "circuits" / "tune_dac.sp").read_text() + (ROOT / "circuits" / "level_up.sp").read_text()
+    assert blocks.fast_settle_wiring(cells) == (False, "tune_dac has no fast port")
+
+
+@pytest.mark.parametrize("cells, top, cosim, reason", [
+    (CELLS_WIRED.replace(" fast nbias", " nbias").replace("f1", "f1 f2"), TOP_WIRED, COSIM_WIRED, "no fast port"),
+    (CELLS_WIRED, TOP_WIRED.replace("Xufast   fast_l fast_h", "Xufast   fast_l other_h"), COSIM_WIRED,
+     "not driven by one level_up"),
+    (CELLS_WIRED, TOP_WIRED.replace("Xdfast   fast_l l_fast", "Xdfast   fast_l l_fine1"), COSIM_WIRED,
+     "not driven from the top-level pin"),
+    (CELLS_WIRED, TOP_WIRED, {"fine0": "l_fine0"}, "from nothing"),
+    (CELLS_WIRED, TOP_WIRED, {"fast_settle": "l_fine1"}, "from l_fine1"),
+])
+def test_fast_settle_broken_anywhere_is_not_wired(cells, top, cosim, reason):
+    wired, found = blocks.fast_settle_wiring(cells, top, cosim)
+    assert not wired and reason in found
+
+
+@pytest.mark.parametrize("cells, top", [
+    (CELLS_WIRED, TOP_WIRED.replace("fast_h nbias", "nbias")),
+    (CELLS_WIRED, TOP_WIRED.replace("Xdac ", "Xdac1 vtune2 a b c n vcc vss tune_dac\nXdac ")),
+    (CELLS_WIRED.replace(".ends tune_dac", ""), TOP_WIRED),
+    (CELLS_WIRED, TOP_WIRED.replace(".subckt khoris", ".subckt khoris_top")),
+    ("+ dangling\n" + CELLS_WIRED, TOP_WIRED),
+])
+def test_fast_settle_wiring_of_a_garbled_netlist_raises(cells, top):
+    with pytest.raises(SimulationError):
+        blocks.fast_settle_wiring(cells, top, COSIM_WIRED)
+
+
+def test_unwired_switch_leaves_the_filter_in_fast_settle(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS_WIRED.replace(" fast nbias", " nbias"))
+    tau, source = blocks.fast_settle({"netlist": netlist}, 23.8e-9)
+    assert tau == 23.8e-9 and "no fast-settle switch" in source
 
 
 def test_detector_offset_is_the_negated_flip_skew():
@@ -478,6 +540,9 @@ def test_converter_run_with_too_few_steps_is_run_again(monkeypatch, tmp_path):
 
 # ---- All blocks -------------------------------------------------------------
 
+UNWIRED = ROOT / "tests" / "cases" / "wiring" / "unwired_cells.spice"
+
+
 def fake_blocks(monkeypatch, fail=None, speed=1.0):
     def ring_band(where, band, folder, codes=blocks.RING_CODES):
         rows = [{"code": code, "frequency": speed * ring.guess(band, code, "tt"), "stage_delay": 38e-12 + band * 1e-12,
@@ -505,6 +570,8 @@ def fake_blocks(monkeypatch, fail=None, speed=1.0):
     monkeypatch.setattr(blocks, "branches", lambda where, band, folder: (paths, Run("branches", 25.0, "")))
     monkeypatch.setattr(blocks, "detector", lambda where, folder: (-2.3e-12, Run("bbpd", 8.0, "")))
     monkeypatch.setattr(blocks, "dac_filter", lambda where, folder: (23.8e-9, Run("dac", 7.0, "")))
+    unwired = blocks.fast_settle
+    monkeypatch.setattr(blocks, "fast_settle", lambda where, tau: unwired({"netlist": UNWIRED}, tau))
 
 
 def test_measure_parameters_assembles_every_field(monkeypatch, tmp_path):
@@ -521,7 +588,7 @@ def test_measure_parameters_assembles_every_field(monkeypatch, tmp_path):
     assert (found.early_threshold_s, found.late_threshold_s, found.window_lead_s) == (72e-12, 65e-12, 100e-12)
     assert found.fine_delays_s[0] == 0 and len(found.coarse_delays_s) == 16
     assert sum(run.cpu_s for run in found.runs) == pytest.approx(9 * 20 + 10 + 25 + 8 + 7 + 60 + 40)
-    assert "fast-settle switch" in found.fast_source
+    assert found.fast_tau_s == found.filter_tau_s and "no fast-settle switch" in found.fast_source
 
 
 def test_tap_band_is_the_measured_nearest(monkeypatch, tmp_path):
