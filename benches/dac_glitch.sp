@@ -38,7 +38,7 @@ Vf7 f7 0 PWL(0 {vcc*bit(7,code_a)} 40n {vcc*bit(7,code_a)} {40n + edge(bit(7,cod
 Vf8 f8 0 PWL(0 {vcc*bit(8,code_a)} 40n {vcc*bit(8,code_a)} {40n + edge(bit(8,code_a), bit(8,code_b))} {vcc*bit(8,code_b)}
 + 100n {vcc*bit(8,code_b)} {100n + edge(bit(8,code_b), bit(8,code_a))} {vcc*bit(8,code_a)})
 
-Xdac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 nbias vcc 0 tune_dac
+Xdac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 0 nbias vcc 0 tune_dac
 
 * ---- Ring load ---------------------------------------------------------------
 

@@ -144,8 +144,17 @@ def nominal_blocks(where, folder):
     terms = measure_noise(where, folder / "noise", params)
     params.noise = noise_terms(terms)
     params.check()
-    notes = [f"block runs: {params.cpu_s:.1f} CPU s, noise runs: {terms.cpu_s:.1f} CPU s"]
+    notes = [f"block runs: {params.cpu_s:.1f} CPU s, noise runs: {terms.cpu_s:.1f} CPU s",
+             f"fast_tau_s: {params.sources['fast_tau_s']}"]
     return params, notes
+
+
+def dac_figures(params):
+    """The DAC filter's time constants, and the bypass's opening kick where one is wired."""
+    result = {"dac_filter_tau_ns": params.filter_tau_s * 1e9, "dac_fast_tau_ns": params.fast_tau_s * 1e9}
+    if getattr(params, "fast_kick_lsb", None) is not None:
+        result["dac_fast_kick_lsb"] = params.fast_kick_lsb
+    return result
 
 
 def guessed_bands(params):
@@ -225,6 +234,7 @@ def main():
         params.save(folder / "parameters.json")
         notes.insert(0, "run: nominal, every block and noise run")
         result, more = figures(params)
+        result |= dac_figures(params)
 
     result["cpu_s"] = process_cpu_seconds()
     report(result, notes + more)

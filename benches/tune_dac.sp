@@ -32,7 +32,7 @@ Rf6 g6 f6 1k
 Rf7 g7 f7 1k
 Rf8 g8 f8 1k
 
-Xdac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 nbias vcc 0 tune_dac
+Xdac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 0 nbias vcc 0 tune_dac
 
 * ---- Ring load ---------------------------------------------------------------
 

@@ -25,7 +25,7 @@
 + l_band0 l_band1 l_band2 l_band3
 + l_coarse0 l_coarse1 l_coarse2 l_coarse3
 + l_b0 l_b1 l_b2 l_u0 l_u1 l_u2 l_u3 l_u4 l_u5 l_u6
-+ l_inj l_hold l_rst
++ l_inj l_hold l_rst l_fast
 + p0 n1 n2 n3 n4 n5 vdd vcc vss
 
 * ---- Reference and bias ------------------------------------------------------
@@ -60,7 +60,7 @@ Xc2m_d   rep_p rep_n det_clk nbias vdd vcc vss cml2cmos
 * ---- Ring, tuning and output -------------------------------------------------
 
 Xring    ring_p ring_n ph_p ph_n ref_p ref_n sel_p sel_n band0_h band1_h band2_h band3_h vtune nbias vcc vss mring
-Xdac     vtune fine0_h fine1_h fine2_h fine3_h fine4_h fine5_h fine6_h fine7_h fine8_h nbias vcc vss tune_dac
+Xdac     vtune fine0_h fine1_h fine2_h fine3_h fine4_h fine5_h fine6_h fine7_h fine8_h fast_h nbias vcc vss tune_dac
 Xout     ring_p ring_n out_p out_n nbias vcc vss outbuf
 XCw_op   ring_p vss cparasitic c=10f
 XCw_on   ring_n vss cparasitic c=10f
@@ -123,6 +123,7 @@ Xdband2  band2_l l_band2 vdd vss sg13g2_inv_1
 Xdband3  band3_l l_band3 vdd vss sg13g2_inv_1
 Xdinj    inj_l l_inj vdd vss sg13g2_inv_1
 Xdhold   hold_l l_hold vdd vss sg13g2_inv_1
+Xdfast   fast_l l_fast vdd vss sg13g2_inv_1
 
 Xuf0     fine0_l fine0_h vdd vcc vss level_up
 Xuf1     fine1_l fine1_h vdd vcc vss level_up
@@ -139,5 +140,6 @@ Xub2     band2_l band2_h vdd vcc vss level_up
 Xub3     band3_l band3_h vdd vcc vss level_up
 Xuinj    inj_l inj_h vdd vcc vss level_up
 Xuhold   hold_l hold_h vdd vcc vss level_up
+Xufast   fast_l fast_h vdd vcc vss level_up
 Xurst    rst rst_h vdd vcc vss level_up
 .ends khoris

@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* tune_dac.sp    9-bit segmented current DAC with RC filter
+* tune_dac.sp    9-bit segmented current DAC with bypassed RC filter
 * -----------------------------------------------------------------------------
 * The DAC sinks current away from a fixed source that feeds the output diode,
 * so the diode current falls as the code rises and the ring runs faster. The
@@ -7,7 +7,7 @@
 * does not degenerate the cell current, and steer each sink to vraw or to a
 * dump diode.
 
-.subckt tune_dac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 nbias vcc vss
+.subckt tune_dac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 fast nbias vcc vss
 
 * ---- Reference --------------------------------------------------------------
 
@@ -212,5 +212,19 @@ XMO vraw vraw vss vss sg13_hv_nmos w=2u l=1u         $ 1:10 to each ring latch t
 XCR vraw vss cap_cmim w=11.5u l=11.5u                $ 0.2 pF keeps the diode linear through switch charge
 XRF vraw vtune vss rppd w=0.5u l=48u                 $ 25 kohm
 XCF vtune vss cap_cmim w=14u l=14u                   $ 0.3 pF, plus 0.4 pF of ring gates
+
+* ---- Fast-settle bypass ------------------------------------------------------
+* The switch shorts the filter resistor while fast is high. vtune then settles
+* with the output diode's 13 kohm against every capacitor on both nodes, about
+* half the normal time constant, so the diode and not the switch sets it. Each
+* dummy, half the switch and driven by the complement, takes back the channel
+* charge that the switch leaves on its side when it opens.
+
+XMFN fastb fast vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMFP fastb fast vcc vcc sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSW vraw fast vtune vss sg13_hv_nmos w=2u l=0.45u    $ about 2 kohm at 0.9 V, well under the diode's 13 kohm
++    ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSA vraw fastb vraw vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSB vtune fastb vtune vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .ends tune_dac

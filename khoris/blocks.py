@@ -313,13 +313,96 @@ def fast_settle_wiring(netlist, top=None, cosim=None):
     return True, f"fast_settle drives the DAC's {FAST_PORT} port through {FAST_PIN} and level_up"
 
 
-def fast_settle(where, filter_tau):
-    """DAC filter time constant in fast-settle mode as the top level wires it."""
+# The settle deck steps the code by half scale around mid code each way with
+# the bypass closed, then opens it with the code held.
+SETTLE_STEPS  = ((30e-9, 130e-9), (130e-9, 230e-9))  # step time and the end of its window
+SETTLE_OPEN   = 230e-9
+SETTLE_STOP   = 260e-9
+SETTLE_CODES  = 256                                   # codes between the two levels
+SETTLE_LEVEL  = 5e-9                                  # levels are means over the window's last 5 ns
+SETTLE_FLAT   = 0.01                                  # of the step, across that last stretch
+SETTLE_KICK   = REF_PERIOD                            # the ring averages the opening over a period
+
+
+def level(time, value, start, stop):
+    inside = (time >= start) & (time < stop)
+    if not inside.any():
+        raise WaveformError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return float(value[inside].mean())
+
+
+def settled_at(time, error, bound):
+    """Time after which |error| stays within bound, interpolated."""
+    outside = np.flatnonzero(np.abs(error) > bound)
+    if not len(outside):
+        return float(time[0])
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise WaveformError(f"the error never stays within {bound:.3g}")
+    high, low = abs(error[last]), abs(error[last + 1])
+    return float(time[last] + (time[last + 1] - time[last]) * (high - bound) / (high - low))
+
+
+def step_tau(time, value, start, stop, settle=SETTLE_LEVEL):
+    """First-order time constant of a step at start that has settled by stop:
+    half the time from 1/e to 1/e^3 of its error."""
+    before, after = level(time, value, start - settle, start), level(time, value, stop - settle, stop)
+    if not abs(before - after) > 0:
+        raise WaveformError("the step does not move the output")
+    drift = np.interp(stop, time, value) - np.interp(stop - settle, time, value)
+    if abs(drift) > SETTLE_FLAT * abs(before - after):
+        raise WaveformError(f"the step at {start:.3g} s has not settled by {stop:.3g} s")
+    window = (time >= start) & (time < stop - settle)
+    error = (value[window] - after) / (before - after)
+    first, third = settled_at(time[window], error, math.exp(-1)), settled_at(time[window], error, math.exp(-3))
+    if not third > first:
+        raise WaveformError("the step settles out of order")
+    return (third - first) / 2
+
+
+def settle_figures(time, value):
+    """Slower of the two step time constants, each step's, and the move of
+    the output's mean over the period after the bypass opens, in LSB of the
+    steps. The switch's own spike lasts a fraction of a nanosecond, so the
+    period's mean is what moves the ring."""
+    (rise, rise_end), (fall, fall_end) = SETTLE_STEPS
+    lsb = abs(level(time, value, rise - SETTLE_LEVEL, rise) - level(time, value, rise_end - SETTLE_LEVEL, rise_end))
+    lsb /= SETTLE_CODES
+    if not lsb > 0:
+        raise WaveformError("the code steps do not move the output")
+    taus = (step_tau(time, value, rise, rise_end), step_tau(time, value, fall, fall_end))
+    held = level(time, value, SETTLE_OPEN - SETTLE_LEVEL, SETTLE_OPEN)
+    opened = (time >= SETTLE_OPEN) & (time < SETTLE_OPEN + SETTLE_KICK)
+    if not opened.any() or time[-1] < SETTLE_OPEN + SETTLE_KICK:
+        raise WaveformError("the run ends inside the period after the bypass opens")
+    span, levels = time[opened], value[opened]
+    mean = np.sum(np.diff(span) * (levels[1:] + levels[:-1]) / 2) / (span[-1] - span[0])
+    return max(taus), taus, abs(float(mean) - held) / lsb
+
+
+def dac_settle(where, folder):
+    """The settle deck at the corner and its figures."""
+    text, cpu = run_timed(with_corner(where, bench_text("dac_settle.sp")), folder, "settle", minutes=5)
+    time, columns = read_table(Path(folder) / "settle.txt", ["vtune"])
+    if time[-1] < SETTLE_STOP * 0.999:
+        raise WaveformError(f"the settle run stopped at {time[-1]:.3g} s")
+    tau, taus, kick = settle_figures(time, columns["vtune"])
+    return tau, taus, kick, Run("tune_dac settle, bypass closed", cpu, "fast_tau_s")
+
+
+def fast_settle(where, filter_tau, folder):
+    """DAC filter time constant in fast-settle mode as the top level wires it,
+    the source of that figure, the opening kick in LSB (None unwired) and the
+    run (None unwired)."""
     wired, wiring = fast_settle_wiring(Path(where["netlist"]).read_text())
-    if wired:
-        raise SimulationError(f"{wiring}, and no run measures the switch's settling")
-    return filter_tau, (f"no fast-settle switch as wired ({wiring}), so the DAC filter stays in circuit in "
-                        "fast-settle mode: fast_tau_s is filter_tau_s")
+    if not wired:
+        return filter_tau, (f"no fast-settle switch as wired ({wiring}), so the DAC filter stays in circuit in "
+                            "fast-settle mode: fast_tau_s is filter_tau_s"), None, None
+    tau, (rising, falling), kick, run = dac_settle(where, folder)
+    source = (f"settle deck on the schematic, {wiring}: codes 128 to 384 and back with the bypass closed, "
+              f"half the time from 1/e to 1/e^3 of each step, the slower of {rising * 1e9:.2f} and "
+              f"{falling * 1e9:.2f} ns; the mean over the period after the bypass opens moves by {kick:.2f} LSB")
+    return tau, source, kick, run
 
 
 def dac_filter(where, folder):
@@ -443,7 +526,7 @@ def branch_deck(where, band, presets):
         ramp_source("Vseln", "seln", vcc - ring.SWING),
         "Rselp selp sel_p 300",
         "Rseln seln sel_n 300",
-        f"Xdac vtune {tune} nbias vcc 0 tune_dac",
+        f"Xdac vtune {tune} 0 nbias vcc 0 tune_dac",
         f"Xring ring_p ring_n ph_p ph_n ref_p ref_n sel_p sel_n {band_pins} vtune nbias vcc 0 mring",
         "XCw_op ring_p 0 cparasitic c=10f",
         "XCw_on ring_n 0 cparasitic c=10f",
@@ -840,10 +923,10 @@ def measure_parameters(where, folder, workers=3, offsets_only=False):
         filter_tau, dac_run = dac.result()
         held, held_run = held.result()
 
-    fast_tau_s, fast_source = fast_settle(where, filter_tau)
+    fast_tau_s, fast_source, fast_kick, settle_run = fast_settle(where, filter_tau, folder / "dac")
 
     runs = [future.result()[1] for band in sorted(sweeps) for future in sweeps[band]]
-    runs += [held_run, paths_run, offset_run, dac_run]
+    runs += [held_run, paths_run, offset_run, dac_run] + ([settle_run] if settle_run else [])
     runs += [run for _, run in found] + pulser_runs
     parameters = Parameters(
         corner=name,
@@ -870,6 +953,7 @@ def measure_parameters(where, folder, workers=3, offsets_only=False):
     parameters.cpu_s = child_cpu() - started
     parameters.runs = runs
     parameters.tap_first_s = paths["tap_first"]
+    parameters.fast_kick_lsb = fast_kick
     pulser_source = (f"pulser bench circuit, {len(pulser_runs)} run{'s' if len(pulser_runs) > 1 else ''} of "
                      f"{PULSER_WINDOWS} windows, bracket "
                      f"{PULSER_WIDTH * 1e12:g} ps or narrower (within {PULSER_WIDTH / 2 * 1e12:g} ps); other probe "

@@ -37,7 +37,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 LOGIC_INPUTS  = ["l_clk", "l_q", "l_early", "l_late", "l_div"]
 LOGIC_OUTPUTS = ([f"l_fine{bit}" for bit in range(9)] + [f"l_band{bit}" for bit in range(4)]
                  + [f"l_coarse{bit}" for bit in range(4)] + [f"l_b{bit}" for bit in range(3)]
-                 + [f"l_u{bit}" for bit in range(7)] + ["l_inj", "l_hold", "l_rst"])
+                 + [f"l_u{bit}" for bit in range(7)] + ["l_inj", "l_hold", "l_rst", "l_fast"])
 
 # Nets that the bench reads back
 PROBES = ["xtop.ref_p", "xtop.ref_n", "xtop.ring_p", "xtop.ring_n", "out_p", "out_n",
@@ -166,7 +166,7 @@ def preset_levels(setup):
     bits = {"fine": (setup.fine_start, 9), "band": (setup.band, 4), "coarse": (setup.coarse, 4),
             "b": (setup.trim_fine & 7, 3), "u": ((1 << (setup.trim_fine >> 3)) - 1, 7)}
     levels = {f"l_{name}{bit}": not value >> bit & 1 for name, (value, width) in bits.items() for bit in range(width)}
-    levels |= {"l_inj": True, "l_hold": False, "l_rst": False}
+    levels |= {"l_inj": True, "l_hold": False, "l_rst": False, "l_fast": True}
     return {pin: setup.vdd * high for pin, high in levels.items()}
 
 
@@ -187,7 +187,7 @@ def preset_deck(setup, cells, title):
         f"Vvcc vcc 0 {setup.vcc}",
         "Xbias nbias vcc 0 bias",
         *[f"Vf{bit} f{bit} 0 {level}" for bit, level in enumerate(codes.split())],
-        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(9)) + " nbias vcc 0 tune_dac",
+        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(9)) + " 0 nbias vcc 0 tune_dac",
         ".control", "op", f"print {prints}", ".endc", ".end", ""])
 
 
@@ -286,11 +286,12 @@ def deck(setup, cells, logic, presets, title, top):
 
 COSIM_OUTPUTS = ([f"fine{bit}" for bit in range(8, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
                  + [f"coarse{bit}" for bit in range(3, -1, -1)] + [f"dtc_b{bit}" for bit in range(2, -1, -1)]
-                 + [f"dtc_u{bit}" for bit in range(6, -1, -1)] + ["inj_en", "hold", "div_rst"]
+                 + [f"dtc_u{bit}" for bit in range(6, -1, -1)] + ["fast_settle", "inj_en", "hold", "div_rst"]
                  + [f"state{bit}" for bit in range(3, -1, -1)])
 COSIM_TO_PIN = ({f"fine{bit}": f"l_fine{bit}" for bit in range(9)} | {f"band{bit}": f"l_band{bit}" for bit in range(4)}
                 | {f"coarse{bit}": f"l_coarse{bit}" for bit in range(4)} | {f"dtc_b{bit}": f"l_b{bit}" for bit in range(3)}
-                | {f"dtc_u{bit}": f"l_u{bit}" for bit in range(7)} | {"inj_en": "l_inj", "hold": "l_hold", "div_rst": "l_rst"})
+                | {f"dtc_u{bit}": f"l_u{bit}" for bit in range(7)} | {"inj_en": "l_inj", "hold": "l_hold", "div_rst": "l_rst",
+                   "fast_settle": "l_fast"})
 SENSE = [("l_clk", "ref"), ("l_q", "bbpd_q"), ("l_early", "early"), ("l_late", "late"), ("l_div", "div")]
 RESET_RELEASE = 1e-9
 

@@ -549,7 +549,7 @@ def dac_deck(where, codes, noise_code=None):
         f"Vcc vcc 0 {vcc:g}",
         "Xbias nbias vcc 0 bias",
         *[f"Vf{bit} f{bit} 0 0" for bit in range(ring.FINE_BITS)],
-        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(ring.FINE_BITS)) + " nbias vcc 0 tune_dac",
+        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(ring.FINE_BITS)) + " 0 nbias vcc 0 tune_dac",
         "* ring tails on vtune",
         *[f"XMt{index} t{index} vtune 0 0 sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u"
           for index in range(4)],

@@ -241,7 +241,7 @@ def ring_deck(where, band, runs, vcc=None, temp=None, sel_open=False, ref_clock=
         "* bias and fine code",
         "Xbias nbias vcc 0 bias",
         *[f"Vf{bit} f{bit} 0 {{{vcc:g}*c{bit}}}" for bit in range(FINE_BITS)],
-        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(FINE_BITS)) + " nbias vcc 0 tune_dac",
+        "Xdac vtune " + " ".join(f"f{bit}" for bit in range(FINE_BITS)) + " 0 nbias vcc 0 tune_dac",
         "",
         "* reference and sel, CML sources through 300 ohm",
         *ref, *sel,

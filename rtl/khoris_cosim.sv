@@ -17,7 +17,7 @@ module khoris_cosim #(
 ) (
     input  wire [5:0]  sense,
     output wire [26:0] codes,
-    output wire [6:0]  control
+    output wire [7:0]  control
 );
 
     // ---- Ports ---------------------------------------------------------------
@@ -37,11 +37,12 @@ module khoris_cosim #(
     wire        inj_en;
     wire        hold;
     wire        div_rst;
+    wire        fast_settle;
     wire [3:0]  state;
     wire [15:0] rdata;
 
     assign codes   = {fine, band, coarse, dtc_b, dtc_u};
-    assign control = {inj_en, hold, div_rst, state};
+    assign control = {fast_settle, inj_en, hold, div_rst, state};
 
     if (RESET_CYCLES < 1) begin : reset_cycles_check
         $error("RESET_CYCLES must be at least 1");
@@ -95,7 +96,7 @@ module khoris_cosim #(
         .inj_en           (inj_en),
         .hold             (hold),
         .div_rst          (div_rst),
-        .fast_settle      (),
+        .fast_settle      (fast_settle),
         .ratio            (),
         .state            (state),
         .locked           (),

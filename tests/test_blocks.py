@@ -115,9 +115,10 @@ def test_fast_settle_wired_through_level_up_from_its_pin():
     assert wired and "l_fast" in reason
 
 
-def test_the_product_netlist_wires_no_fast_settle_switch():
+def test_the_product_netlist_wires_its_fast_settle_switch():
     cells = (ROOT / "circuits" / "tune_dac.sp").read_text() + (ROOT / "circuits" / "level_up.sp").read_text()
-    assert blocks.fast_settle_wiring(cells) == (False, "tune_dac has no fast port")
+    wired, reason = blocks.fast_settle_wiring(cells)
+    assert wired, reason
 
 
 @pytest.mark.parametrize("cells, top, cosim, reason", [
@@ -149,8 +150,79 @@ def test_fast_settle_wiring_of_a_garbled_netlist_raises(cells, top):
 def test_unwired_switch_leaves_the_filter_in_fast_settle(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS_WIRED.replace(" fast nbias", " nbias"))
-    tau, source = blocks.fast_settle({"netlist": netlist}, 23.8e-9)
-    assert tau == 23.8e-9 and "no fast-settle switch" in source
+    tau, source, kick, run = blocks.fast_settle({"netlist": netlist}, 23.8e-9, tmp_path)
+    assert tau == 23.8e-9 and "no fast-settle switch" in source and kick is None and run is None
+
+
+# ---- DAC settling with the bypass closed -------------------------------------------
+
+def settle_wave(rise_tau, fall_tau, kick_lsb=0.0, low=1.008, high=0.900, stop=260e-9):
+    """Output of the settle deck: a step each way, then a shift at the opening."""
+    time = np.arange(0, stop + 1e-12, 20e-12)
+    value = np.full_like(time, low)
+    (rise, rise_end), (fall, _) = blocks.SETTLE_STEPS
+    up = (time >= rise) & (time < fall)
+    value[up] = high + (low - high) * np.exp(-(time[up] - rise) / rise_tau)
+    down = time >= fall
+    at_fall = high + (low - high) * math.exp(-(fall - rise) / rise_tau)
+    value[down] = low + (at_fall - low) * np.exp(-(time[down] - fall) / fall_tau)
+    value[time > blocks.SETTLE_OPEN] += kick_lsb * abs(high - low) / blocks.SETTLE_CODES
+    return time, value
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(12e-9, 6e-9), (6e-9, 12e-9)])
+def test_settle_takes_the_slower_step(rise_tau, fall_tau):
+    tau, taus, kick = blocks.settle_figures(*settle_wave(rise_tau, fall_tau))
+    assert tau == pytest.approx(12e-9, rel=0.02)
+    assert taus[0] == pytest.approx(rise_tau, rel=0.02) and taus[1] == pytest.approx(fall_tau, rel=0.02)
+    assert kick == pytest.approx(0.0, abs=0.1)
+
+
+def test_settle_of_a_rising_output_reads_the_same():
+    time, value = settle_wave(10e-9, 10e-9)
+    tau, _, _ = blocks.settle_figures(time, 2.0 - value)
+    assert tau == pytest.approx(10e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("kick", [3.0, -0.5])
+def test_opening_kick_in_lsb(kick):
+    _, _, found = blocks.settle_figures(*settle_wave(8e-9, 8e-9, kick_lsb=kick))
+    assert found == pytest.approx(abs(kick), rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["flat", "unsettled", "short"])
+def test_settle_of_a_bad_run_raises(change):
+    time, value = settle_wave(10e-9, 10e-9)
+    if change == "flat":
+        value = np.full_like(time, 0.95)
+    elif change == "unsettled":
+        time, value = settle_wave(40e-9, 10e-9)
+    else:
+        keep = time < blocks.SETTLE_OPEN + 5e-9
+        time, value = time[keep], value[keep]
+    with pytest.raises(WaveformError):
+        blocks.settle_figures(time, value)
+
+
+def test_settle_without_its_table_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run_timed", lambda deck, folder, name, minutes: ("", 1.0))
+    with pytest.raises(WaveformError):
+        blocks.dac_settle(WHERE_WIRED(tmp_path), tmp_path)
+
+
+def WHERE_WIRED(folder):
+    netlist = folder / "cells.spice"
+    netlist.write_text(CELLS_WIRED)
+    return dict(WHERE, netlist=netlist)
+
+
+def test_wired_switch_takes_the_measured_settling(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "fast_settle_wiring", lambda netlist: (True, "wired"))
+    monkeypatch.setattr(blocks, "dac_settle",
+                        lambda where, folder: (12.6e-9, (12.6e-9, 10.2e-9), 0.16, Run("settle", 5.0, "")))
+    tau, source, kick, run = blocks.fast_settle(WHERE_WIRED(tmp_path), 23.8e-9, tmp_path)
+    assert tau == 12.6e-9 and kick == 0.16 and run.cpu_s == 5.0
+    assert "12.60 and 10.20 ns" in source
 
 
 def test_detector_offset_is_the_negated_flip_skew():
@@ -266,7 +338,7 @@ def test_branch_deck_holds_the_mid_trim_and_the_replica_codes():
     assert "Xdcdl_d ref_buf det_c 0 0 0 vdd vdd 0 dcdl" in deck
     assert "Xdtc_i inj_c inj_f 0 0 0 vdd vdd vdd vdd 0 0 0 vdd 0 dtc" in deck
     assert "Xdtc_d det_c det_f 0 0 0 vdd vdd vdd vdd 0 0 0 vdd 0 dtc" in deck
-    assert "Xdac vtune 0 0 0 0 0 0 0 0 vcc nbias vcc 0 tune_dac" in deck
+    assert "Xdac vtune 0 0 0 0 0 0 0 0 vcc 0 nbias vcc 0 tune_dac" in deck
     assert "sel_p sel_n 0 0 vcc vcc vtune" in deck
     assert "* preset lines" in deck
 
@@ -571,7 +643,7 @@ def fake_blocks(monkeypatch, fail=None, speed=1.0):
     monkeypatch.setattr(blocks, "detector", lambda where, folder: (-2.3e-12, Run("bbpd", 8.0, "")))
     monkeypatch.setattr(blocks, "dac_filter", lambda where, folder: (23.8e-9, Run("dac", 7.0, "")))
     unwired = blocks.fast_settle
-    monkeypatch.setattr(blocks, "fast_settle", lambda where, tau: unwired({"netlist": UNWIRED}, tau))
+    monkeypatch.setattr(blocks, "fast_settle", lambda where, tau, folder: unwired({"netlist": UNWIRED}, tau, folder))
 
 
 def test_measure_parameters_assembles_every_field(monkeypatch, tmp_path):

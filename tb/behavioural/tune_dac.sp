@@ -2,7 +2,7 @@
 * tune_dac.sp    behavioural fine tuning DAC with filter
 * -----------------------------------------------------------------------------
 
-.subckt tune_dac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 nbias vcc vss
+.subckt tune_dac vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 fast nbias vcc vss
 .param vtune_zero = 1.03
 .param vtune_full = 0.80
 .param filter_r   = 10k
@@ -23,4 +23,7 @@ Bdac dac vss V = (vtune_zero + (vtune_full - vtune_zero)*v(code)/511)
 + *high((v(nbias,vss) - 0.7)/0.05)
 Rfilter dac   vtune {filter_r}
 Cfilter vtune vss   {filter_c}
+
+* Fast-settle bypass, 2 kohm while fast is high
+Bbypass dac vtune I = v(dac,vtune)/2k*bit(v(fast,vss))
 .ends tune_dac

@@ -41,18 +41,18 @@ actrl  [d_ref d_reset_n d_bbpd_q d_early d_late d_div]
 +       d_band3 d_band2 d_band1 d_band0 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 +       d_dtc_b2 d_dtc_b1 d_dtc_b0
 +       d_dtc_u6 d_dtc_u5 d_dtc_u4 d_dtc_u3 d_dtc_u2 d_dtc_u1 d_dtc_u0
-+       d_inj_en d_hold d_div_rst d_state3 d_state2 d_state1 d_state0] khoris
++       d_fast_settle d_inj_en d_hold d_div_rst d_state3 d_state2 d_state1 d_state0] khoris
 
 aout   [d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +       d_band3 d_band2 d_band1 d_band0 d_coarse3 d_coarse2 d_coarse1 d_coarse0
 +       d_dtc_b2 d_dtc_b1 d_dtc_b0
 +       d_dtc_u6 d_dtc_u5 d_dtc_u4 d_dtc_u3 d_dtc_u2 d_dtc_u1 d_dtc_u0
-+       d_inj_en d_hold d_div_rst d_state3 d_state2 d_state1 d_state0]
++       d_fast_settle d_inj_en d_hold d_div_rst d_state3 d_state2 d_state1 d_state0]
 +      [fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +       band3 band2 band1 band0 coarse3 coarse2 coarse1 coarse0
 +       dtc_b2 dtc_b1 dtc_b0
 +       dtc_u6 dtc_u5 dtc_u4 dtc_u3 dtc_u2 dtc_u1 dtc_u0
-+       inj_en hold div_rst state3 state2 state1 state0] code_bridge
++       fast_settle inj_en hold div_rst state3 state2 state1 state0] code_bridge
 
 * The bridge delays are set here because XSPICE defaults to 1 ns.
 .model sense_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -9,13 +9,13 @@ Vcc   vcc   0 2.5
 Vbias nbias 0 1.1
 
 * Codes 0, 256 and 511
-Xzero   zero   0   0   0   0   0   0   0   0   0   nbias vcc 0 tune_dac
-Xmiddle middle 0   0   0   0   0   0   0   0   vcc nbias vcc 0 tune_dac
-Xfull   full   vcc vcc vcc vcc vcc vcc vcc vcc vcc nbias vcc 0 tune_dac
+Xzero   zero   0   0   0   0   0   0   0   0   0   0 nbias vcc 0 tune_dac
+Xmiddle middle 0   0   0   0   0   0   0   0   vcc 0 nbias vcc 0 tune_dac
+Xfull   full   vcc vcc vcc vcc vcc vcc vcc vcc vcc 0 nbias vcc 0 tune_dac
 
 * Step from code 0 to code 511 at 10 ns
 Vstep step 0 PWL(0 0 10n 0 10.05n 2.5)
-Xstep stepped step step step step step step step step step nbias vcc 0 tune_dac
+Xstep stepped step step step step step step step step step 0 nbias vcc 0 tune_dac
 
 .options method=trap
 .tran 0.1n 200n 0 0.1n
