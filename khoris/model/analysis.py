@@ -16,7 +16,7 @@ from .plant import Plant
 
 OUTPUT_HZ        = 3.2e9
 JITTER_BAND      = (10e3, 50e6)
-LOCK_RATIOS      = tuple(range(16, 33))
+LOCK_RATIOS      = (16, 24, 32)
 START_PHASES     = 64
 START_ERRORS_PCT = tuple(np.linspace(-6.0, 6.0, 7))
 LOCK_LIMIT       = 1000         # cycles from the end of BAND before a start counts as failed
