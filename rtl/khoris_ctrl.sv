@@ -348,6 +348,8 @@ module khoris_ctrl #(
     // from the capture of that window.
     logic [1:0]              trial_phase;
     logic [3:0]              trial_bit;
+    logic [2:0]              trial_wait;
+    logic [2:0]              step_wait;
     logic [1:0]              band_steps;
     logic                    range_error;
     logic                    trial_decide;
@@ -386,6 +388,25 @@ module khoris_ctrl #(
     assign range_fail  = (search_low && (band == 4'd0 || band_steps == 2'd2))
                       || (search_high && (band == 4'd15 || band_steps == 2'd2));
     assign band_step   = (search_low || search_high) && !range_fail;
+
+    // Extra held cycles of phase 0 by trial bit. The ring stays held while
+    // the DAC filter, bypassed, settles toward the trial code, and the waits
+    // bring it within about 2 LSB at the slow corner's fast-settle time
+    // constant.
+    function automatic logic [2:0] settle_wait(input logic [3:0] bit_index);
+        case (bit_index)
+            4'd0, 4'd1, 4'd2: settle_wait = 3'd0;
+            4'd3:             settle_wait = 3'd1;
+            4'd4:             settle_wait = 3'd2;
+            4'd5:             settle_wait = 3'd3;
+            4'd6:             settle_wait = 3'd4;
+            default:          settle_wait = 3'd6;
+        endcase
+    endfunction
+
+    // A decision on bit 0 that steps the band sends the code from an end
+    // to mid, so the next trial waits as long as the largest step.
+    assign step_wait = (trial_bit == 4'd0) ? 3'd6 : settle_wait(trial_bit - 1'b1);
 
     // ---- Acquisition and gear ------------------------------------------------
 
@@ -539,6 +560,7 @@ module khoris_ctrl #(
             band_previous  <= '0;
             trial_phase    <= 2'd0;
             trial_bit      <= 4'd0;
+            trial_wait     <= 3'd0;
             band_steps     <= 2'd0;
             range_error    <= 1'b0;
             shift          <= 3'd0;
@@ -582,11 +604,17 @@ module khoris_ctrl #(
             if (next_state == FINE && (sequence_state != FINE || band_step)) begin
                 trial_phase <= 2'd0;
                 trial_bit   <= 4'(FINE_WIDTH - 1);
-            end else if (sequence_state == FINE) begin
+            end else if (sequence_state == FINE && trial_wait == 3'd0) begin
                 trial_phase <= trial_decide ? 2'd0 : trial_phase + 1'b1;
                 if (trial_decide && trial_bit != 4'd0)
                     trial_bit <= trial_bit - 1'b1;
             end
+            if (sequence_state != FINE)
+                trial_wait <= 3'd0;
+            else if (trial_decide)
+                trial_wait <= step_wait;
+            else if (trial_wait != 3'd0)
+                trial_wait <= trial_wait - 1'b1;
             if (band_step) begin
                 band       <= search_high ? band + 1'b1 : band - 1'b1;
                 band_steps <= band_steps + 1'b1;
@@ -661,7 +689,8 @@ module khoris_ctrl #(
     assign aligning      = (sequence_state == ALIGN) || (sequence_state == OFFSET)
                         || (sequence_state == FINE && trial_phase == 2'd0) || realign;
     assign next_aligning = (next_state == ALIGN) || (next_state == OFFSET) || realign_next
-                        || (next_state == FINE && (sequence_state != FINE || band_step || trial_decide));
+                        || (next_state == FINE && (sequence_state != FINE || band_step || trial_decide
+                                                   || trial_wait != 3'd0));
     assign half_rate     = ctrl_mode && (sequence_state == LOCKED) && !cal_fail_flag;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -23,6 +23,7 @@ CASES = {
     "reset":             [],
     "registers":         [],
     "sequence":          [],
+    "fine_wait":         [],
     "align":             [],
     "sign":              [],
     "latch_sign":        [],
@@ -66,6 +67,11 @@ BANDS = {"above": (6, 7), "below": (5, 7), "bottom": (0, 1), "top": (15, 16)}
 # Band and fine code after FINE, and the searches it runs. A range error
 # stops in RESET, where fine returns to the FINE register (300 in the bench).
 FINES = {"search": (3, 417, 1), "up": (4, 800, 2), "down": (2, 250, 2), "range": (5, 300, 3)}
+
+# Cycles of a search at FINE_WIDTH 10, three a trial and the held waits.
+# A search after a band step starts from an end code and waits longer.
+FIRST_SEARCH_CYCLES = 52
+STEP_SEARCH_CYCLES  = 58
 
 # Decision after which GEAR and LOCKED start, by tracking shift, from 8 LSB
 # off: eight fast decisions, then a reversal on every one (-1 is never)
@@ -171,7 +177,8 @@ def test_fine_search(benches, target):
     found = re.search(rf"fine case {target}: band (\d+) fine (\d+) after (\d+) edges", output)
     assert found, output[-3000:]
     band, code, searches = FINES[target]
-    assert (int(found[1]), int(found[2]), int(found[3])) == (band, code, 30 * searches)
+    cycles = FIRST_SEARCH_CYCLES + STEP_SEARCH_CYCLES * (searches - 1)
+    assert (int(found[1]), int(found[2]), int(found[3])) == (band, code, cycles)
 
 
 @pytest.mark.parametrize("tracking", list(GEARS))

@@ -690,6 +690,18 @@ module tb_khoris_ctrl;
 
     // ---- Fine search ---------------------------------------------------------
 
+    // extra held cycles before a trial's free cycle
+    function automatic int trial_wait(input int bit_index);
+        case (bit_index)
+            0, 1, 2: return 0;
+            3:       return 1;
+            4:       return 2;
+            5:       return 3;
+            6:       return 4;
+            default: return 6;
+        endcase
+    endfunction
+
     // The ring model runs at fine + 300 * band against ring_target, and its
     // detector reads the wrong way outside the +-40 window, so only the
     // window latches steer the search there.
@@ -701,6 +713,7 @@ module tb_khoris_ctrl;
         int    bit_index;
         int    fine_edges;
         int    phase;
+        int    wait_left;
         int    trial_band;
         int    steps;
         logic  stop_expected;
@@ -728,6 +741,7 @@ module tb_khoris_ctrl;
         code       = 512;
         bit_index  = 9;
         phase      = 0;
+        wait_left  = 0;
         trial_band = band;
         steps      = 0;
         while (state == S_FINE) begin
@@ -740,13 +754,18 @@ module tb_khoris_ctrl;
             expect_equal($sformatf("inj_en at phase %0d", phase), inj_en, phase == 1, !$isunknown(inj_en));
             wait_edges(1);
             fine_edges++;
-            phase = (phase + 1) % 3;
-            if (phase == 0) begin
+            if (phase == 0 && wait_left > 0)
+                wait_left--;
+            else if (phase < 2)
+                phase++;
+            else begin
+                phase = 0;
                 if (code + 300 * trial_band > ring_target)
                     code = code & ~(1 << bit_index);
                 if (bit_index > 0) begin
                     bit_index--;
-                    code = code | (1 << bit_index);
+                    code      = code | (1 << bit_index);
+                    wait_left = trial_wait(bit_index);
                 end else begin
                     expect_equal("band after a search at a fine end", band,
                                  (steps == 2) ? trial_band : (code == 0) ? trial_band - 1
@@ -754,13 +773,16 @@ module tb_khoris_ctrl;
                     if (code == 0 || code == 1023) steps++;
                     bit_index  = 9;
                     code       = 512;
+                    wait_left  = trial_wait(bit_index);
                     trial_band = band;
                 end
             end
         end
+
+        // 30 cycles of trials a pass, with 22 held from BAND and 28 after a band step
         expect_equal("fine after the search", fine, want_fine, !$isunknown(fine));
         expect_equal("band after the search", band, want_band, !$isunknown(band));
-        expect_equal("edges in FINE", fine_edges, 30 * (1 + (want_band > 3 ? want_band - 3 : 3 - want_band)), 1'b1);
+        expect_equal("edges in FINE", fine_edges, 52 + 58 * (want_band > 3 ? want_band - 3 : 3 - want_band), 1'b1);
         expect_equal("fast_settle after FINE", fast_settle, !stop_expected, !$isunknown(fast_settle));
         if (stop_expected) begin
             logic [15:0] status;
@@ -784,6 +806,41 @@ module tb_khoris_ctrl;
         end
         $display("fine case %s: band %0d fine %0d after %0d edges", name, band, fine, fine_edges);
         min_checks = 150;
+    endtask
+
+    // Two passes toward a target one band up. The ring stays held, with
+    // inj_en low and div_rst high, through each trial's waits and runs free
+    // in the cycle after them.
+    task automatic test_fine_wait();
+        int held;
+        int trial;
+        int want[20] = '{1, 7, 7, 5, 4, 3, 2, 1, 1, 1,
+                         7, 7, 7, 5, 4, 3, 2, 1, 1, 1};
+        ring_mode   = 1'b1;
+        ring_target = 2000;
+        power_up();
+        write_register(A_CTRL, control_word(ENABLE | FORCE_BAND, 5));
+        wait_state(S_FINE, SETTLE_CYCLES + 2, "FINE after SETTLE");
+
+        held  = 0;
+        trial = 0;
+        while (state == S_FINE && trial < 20) begin
+            @(negedge ref_clk);
+            #1;
+            if (inj_en) begin
+                expect_equal($sformatf("hold in the free cycle of trial %0d", trial), hold, 0, !$isunknown(hold));
+                expect_equal($sformatf("held cycles before trial %0d", trial), held, want[trial], 1'b1);
+                held = 0;
+                trial++;
+            end else if (hold) begin
+                expect_equal("div_rst in a held cycle", div_rst, 1, !$isunknown(div_rst));
+                held++;
+            end
+            wait_edges(1);
+        end
+        expect_equal("trials seen", trial, 20, 1'b1);
+        expect_equal("band of the second pass", band, 4, !$isunknown(band));
+        min_checks = 100;
     endtask
 
     // ---- ALIGN and the first decisions ---------------------------------------
@@ -1818,6 +1875,7 @@ module tb_khoris_ctrl;
         else if (name == "sequence")     test_sequence();
         else if (name == "band")         test_band();
         else if (name == "fine")         test_fine();
+        else if (name == "fine_wait")    test_fine_wait();
         else if (name == "align")        test_align();
         else if (name == "sign")         test_sign();
         else if (name == "latch_sign")   test_latch_sign();
