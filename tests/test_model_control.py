@@ -212,6 +212,40 @@ def test_window_latch_outranks_the_detector(params, state, latch, q, moves):
     assert (controller.integrator - before) * moves > 0
 
 
+def fine_trials(controller, q, trials):
+    """Cycles of each fine trial, from the codes issued, with every sample
+    reading q. A trial ends with the cycle of capture latency after its free
+    cycle, and every other cycle of it holds the ring."""
+    lengths, cycles = [], 0
+    for _ in range(400):
+        codes = controller.step(sample(q=q))
+        assert controller.state == "FINE"
+        cycles += 1
+        if codes.inj_en:
+            assert not codes.hold
+            lengths.append(cycles + 1)
+            cycles = -1
+            if len(lengths) == trials:
+                return lengths
+        else:
+            assert codes.hold
+    raise AssertionError(f"{len(lengths)} fine trials in 400 cycles")
+
+
+def test_fine_trials_wait_for_the_dac(params):
+    """A pass from BAND starts at mid and waits from its second trial on, a
+    pass after a band step starts from an end code and waits from its first."""
+    controller = Controller(params, 32, trim=(8, 32))
+    controller.band = 8
+    controller.start()
+    controller.end_band()
+    lengths = fine_trials(controller, q=1, trials=20)
+    assert lengths[:10] == [3, 9, 9, 7, 6, 5, 4, 3, 3, 3]
+    assert lengths[10:] == [9, 9, 9, 7, 6, 5, 4, 3, 3, 3]
+    assert (sum(lengths[:10]), sum(lengths[10:])) == (52, 58)
+    assert controller.band == 7 and controller.sar_code == 0
+
+
 def test_late_miss_in_acquire_aligns_the_ring_again(params):
     controller = running(params)
     act(controller, sample(q=1, late=1))

@@ -42,6 +42,11 @@ BLOCK_DOWN_ONES     = 8         # ones of the counted decisions that move the tr
 
 OFFSET_TRIALS       = 16        # restart-edge trials of the offset search
 
+# Extra held cycles before a fine trial's free cycle, by the bit the trial
+# sets, with the last entry from bit 7 up. The DAC filter, bypassed, settles
+# toward the trial code meanwhile, to within about 2 LSB at the slow corner.
+FINE_TRIAL_WAITS    = (0, 0, 0, 1, 2, 3, 4, 6)
+
 RUNNING = ("ACQUIRE", "GEAR", "LOCKED")
 
 
@@ -209,6 +214,7 @@ class Controller:
             self.fine = self.mid
         elif state == "FINE":
             self.sar_code, self.sar_bit = 0, self.fine_bits - 1
+            self.trial_wait = 0
         elif state == "ACQUIRE":
             self.shift, self.reversals = 0, 0
         elif state == "LOCKED":
@@ -229,12 +235,13 @@ class Controller:
     def codes(self):
         """Codes for the next period from the present state."""
         state = self.state
-        hold = state in ("RESET", "ALIGN", "OFFSET") or (state == "FINE" and self.age != 1 and not self.range_error)
+        free = state == "FINE" and self.age == self.trial_wait + 1
+        hold = state in ("RESET", "ALIGN", "OFFSET") or (state == "FINE" and not free and not self.range_error)
         hold = hold or self.realign
         if state in RUNNING:
             inj_en = (self.inject_even or not self.half_rate_active()) and not self.realign
         else:
-            inj_en = state == "FINE" and self.age == 1
+            inj_en = free
         fast = state in ("FINE", "ALIGN") or self.settle
         fine = self.fine
         if state == "FINE":
@@ -355,9 +362,11 @@ class Controller:
         self.enter("FINE")
 
     def on_fine(self, acted):
-        """Successive approximation: ALIGN, one free cycle, one cycle of
-        capture latency, then the trial's sign."""
-        if self.range_error or self.age < 3:
+        """Successive approximation: ALIGN, held longer after a large code
+        step, one free cycle, one cycle of capture latency, then the trial's
+        sign. A pass after a band step starts from an end code and waits as
+        for the largest step."""
+        if self.range_error or self.age < self.trial_wait + 3:
             return
         slow = acted.early or (not acted.late and not acted.bbpd_q)
         if slow:
@@ -365,6 +374,7 @@ class Controller:
         self.age = 0
         if self.sar_bit > 0:
             self.sar_bit -= 1
+            self.trial_wait = FINE_TRIAL_WAITS[min(self.sar_bit, len(FINE_TRIAL_WAITS) - 1)]
             return
 
         self.fine = self.sar_code
@@ -377,6 +387,7 @@ class Controller:
             self.band += step
             self.band_steps += 1
             self.enter("FINE")
+            self.trial_wait = FINE_TRIAL_WAITS[-1]
 
     # ---- Offset search -------------------------------------------------------
 
