@@ -179,8 +179,14 @@ DAC filter bypassed. Each trial sets the code and aligns the ring as ALIGN
 does in the same cycle, so the DAC settles while the ring stands. The ring
 then runs one reference cycle free, and that edge's window is opened. The
 sign comes from the early or late latch when either is set and from the
-detector otherwise. With one cycle of capture latency a trial takes 3 cycles
-and the search 30. The filter stays bypassed through ALIGN, so the code that
+detector otherwise. With one cycle of capture latency a trial takes 3 cycles,
+and it holds the ring longer before its free cycle the larger its code step,
+6 more cycles for bit 7 and above, 4, 3, 2 and 1 for bits 6 to 3 and none
+below. That brings the bypassed filter within about 2 LSB of the trial code
+at the slow corner's fast-settle time constant. The first trial from BAND
+makes no step and waits none, and the first after a band step waits 6, so a
+search takes 52 cycles from BAND and 58 after a band step at 10 bits, 43 and
+49 at 9 bits. The filter stays bypassed through ALIGN, so the code that
 FINE ends on has settled when ACQUIRE starts. A search that ends at a fine end
 steps one band that way and searches again. A third end raises range_error
 and stops in RESET with injection off.
