@@ -32,7 +32,7 @@ block         ports
 bias          nbias vcc vss
 mring         out_p out_n ph_p ph_n ref_p ref_n sel_p sel_n b0 b1 b2 b3 vtune
               nbias vcc vss
-tune_dac      vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 nbias vcc vss
+tune_dac      vtune f0 f1 f2 f3 f4 f5 f6 f7 f8 fast nbias vcc vss
 level_up      in out vdd vcc vss
 cmos2cml      in out_p out_n nbias vdd vcc vss
 cml2cmos      in_p in_n out nbias vdd vcc vss

@@ -52,8 +52,8 @@ figure                                      value                bench, source
 output frequency                            1.6 to 3.2 GHz       N = 16 to 32 at 100 MHz
 power, both supplies, 3.2 GHz, tt           34.8 mW              loop, schematic
 integrated jitter, 10 kHz to 50 MHz, slow   2.72 ps rms          model, model
-lock time after band search, worst start    2.90 us              model, model
-injected-edge offset after calibration      0.19 to 0.84 ps      model, model
+lock time after band search, worst start    3.08 us, not met     model, model
+injected-edge offset after calibration      0.77 to 1.07 ps      model, model
 area of the drawn ring                      16,554 um2           ring's own sign-off, extracted
 ==========================================  ===================  ==================================
 
@@ -86,6 +86,8 @@ l_inj                          in         VDD     inj_en, through level_up to th
 l_hold                         in         VDD     hold, through level_up to the pulser
 l_rst                          in         VDD     divider reset (div_rst), to the chain and
                                                   through level_up to div23_cml
+l_fast                         in         VDD     fast_settle, through level_up to the DAC
+                                                  filter's bypass
 p0, n1 to n5                   in         VDD     divider ratio N in binary, p0 the least
                                                   significant bit
 vdd                            supply             1.2 V
@@ -97,9 +99,8 @@ vss                            ground             0 V
 -------------------------------------------------------------------------------
 
 khoris_ctrl (rtl/khoris_ctrl.sv) runs from VDD on the reference clock. Its
-ports are listed below. In the loop bench the fine output is 9 bits wide,
-fast_settle and ratio are left open because the DAC has no bypass switch yet
-and the top level's ratio pins are tied to N = 32.
+ports are listed below. In the loop bench the fine output is 9 bits wide, and
+ratio is left open because the top level's ratio pins are tied to N = 32.
 
 ==================  =========  ====================================================
 port                direction  function
@@ -182,8 +183,8 @@ sign comes from the early or late latch when either is set and from the
 detector otherwise. With one cycle of capture latency a trial takes 3 cycles,
 and it holds the ring longer before its free cycle the larger its code step,
 6 more cycles for bit 7 and above, 4, 3, 2 and 1 for bits 6 to 3 and none
-below. That brings the bypassed filter within about 2 LSB of the trial code
-at the slow corner's fast-settle time constant. The first trial from BAND
+below. That brings the bypassed filter within 2 to 4 LSB of the trial code
+at the slow corner's fast-settle time constant of 20 ns. The first trial from BAND
 makes no step and waits none, and the first after a band step waits 6, so a
 search takes 52 cycles from BAND and 58 after a band step at 10 bits, 43 and
 49 at 9 bits. The filter stays bypassed through ALIGN, so the code that
@@ -222,11 +223,14 @@ the loop bench). Two window misses in a row in GEAR return to ACQUIRE.
 At each halving the integrator moves to the middle of its last swing, between
 its values at the last two reversals, and the DAC filter is bypassed for one
 cycle. The DAC filter's lag otherwise leaves the loop a swing of several LSB
-that the smaller steps take many decisions to work off. On the slow block
-measurements of the CI run, the slowest of the model's 1,344 cold starts went
-from 3.41 to 2.93 us (bench model, model alone on those measurements), and on
-the block measurements of this design it takes 2.85, 2.90 and 2.87 us at tt,
-slow and fast (signoff sim at 31f9738, bench model).
+that the smaller steps take many decisions to work off. The bypass settles
+with 14.6, 20.1 and 10.1 ns at tt, slow and fast, set by the DAC's output
+diode, so one cycle of it takes out about half of the filter's lag. On the
+block measurements of this design the slowest of the model's 1,344 cold
+starts takes 3.06, 3.08 and 2.97 us at tt, slow and fast (signoff sim at
+957af8d, bench model), which misses the specification's 3 us at tt and slow.
+Those starts reach LOCKED after 105 to 116 cycles and then fail two density
+windows before the lock flag.
 
 In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38 ones,
 and the next 64 are tried otherwise.
@@ -398,9 +402,10 @@ mring       75, 24, 10, 32      fine range 26.2%, bands up to 13.1%     partly
                                 and DAC, tap delays 48.36 and 48.53 ps
                                 with sel closed and open (ring,
                                 extracted, signoff sim at bce63d9)
-tune_dac    109, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
-                                filter 6.7 MHz (dac), carry glitch
-                                2.27 mV (dacglitch), step 0.065% of
+tune_dac    114, 0, 1, 2        monotonic, least carry step 0.90 LSB,   partly
+                                filter 6.6 MHz (dac), 14.6 ns with the
+                                bypass closed (model), carry glitch
+                                2.24 mV (dacglitch), step 0.065% of
                                 f_out (ring)
 level_up    6, 0, 0, 0          0.63 ns rise, 1.01 ns at slow           met
                                 (levelup)
@@ -517,25 +522,28 @@ failed on the ones-density alone as well (37.5%).
 
 The model rows come from the model bench, which measures the blocks at the
 corner on the schematic and then runs the phase-domain model on them. The
-rows come from runs of this design at each corner (signoff sim at 31f9738),
-and the mismatch row from the run before the converter's level shift was
-changed (signoff sim at a9e5a0b).
+rows come from runs of this design at each corner, the mismatch row from its
+three samples at tt (signoff sim at 957af8d).
 
 =======================================================  =========  =====  =====  =====  =============
 row                                                      limit      tt     slow   fast   bench, source
 =======================================================  =========  =====  =====  =====  =============
-injected-edge offset after calibration (ps)              at most 4  0.84   0.19   0.72   model, model
-same, worst of 3 mismatch samples (ps)                   at most 4  1.95                 model, model
+injected-edge offset after calibration (ps)              at most 4  1.07   0.85   0.77   model, model
+same, worst of 3 mismatch samples (ps)                   at most 4  0.88                 model, model
 untrimmed offset, printed (ps)                                      14.25  15.45  14.47  model, model
 integrated jitter, 10 kHz to 50 MHz, 3.2 GHz (ps rms)    at most 5  2.97   2.72   2.86   model, model
                                                          (slow)
-lock time after band search, worst of 1,344 starts (us)  at most 3  2.85   2.90   2.87   model, model
-ones-density over 1,024 decisions (%)                    40 to 60   50.0   50.1   50.0   model, model
+lock time after band search, worst of 1,344 starts (us)  at most 3  3.06,  3.08,  2.97   model, model
+                                                                    not    not
+                                                                    met    met
+ones-density over 1,024 decisions (%)                    40 to 60   49.7   50.4   49.9   model, model
 tracking bandwidth (MHz)                                 at most 2  0.99   0.92   1.29   model, model
+DAC filter, normal and bypassed time constants (ns)                 24.0,  31.2,  18.9,  model, schematic
+                                                                    14.6   20.1   10.1
 =======================================================  =========  =====  =====  =====  =============
 
 The calibrated offset includes 2(t_o - t_c), the tap delay difference between
-the sel states that calibration cannot see (0.44, 0.05 and 0.72 ps at tt,
+the sel states that calibration cannot see (0.44, 0.04 and 0.72 ps at tt,
 slow and fast). The mismatch samples run at tt on the blocks that the offset
 needs.
 
@@ -807,9 +815,13 @@ at the bias points of the cycle. The untrimmed offset is
    tau = injection path + tap converter - detector path + detector offset
    + multiplexer skew
 
-and the calibrated offset carries 2(t_o - t_c) as a term of its own. The
-fast-settle time constant of the DAC filter is the architecture's budget, not
-a run, because the DAC has no bypass switch yet.
+and the calibrated offset carries 2(t_o - t_c) as a term of its own. The DAC
+filter's fast-settle time constant is taken as the top level wires it. With
+the bypass driven from fast_settle, the model bench runs a settle deck at the
+corner (codes 128 to 384 and back with the bypass closed, through level_up
+into the ring's gates) and takes the slower step's time constant, half the
+time from 1/e to 1/e^3 of its error. A DAC without a wired bypass keeps its
+normal filter in fast-settle mode.
 
 The model bench prints, at each corner, the figures of the results table and
 the terms of each. It took 448, 498 and 510 CPU s at tt, slow and fast, of

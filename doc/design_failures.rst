@@ -886,6 +886,37 @@ The kick run lost its last edge pair on the extracted ring
    are now left out, and the kicked run keeps as many edges as the free
    one; an edge lost in between still fails on the quarter-period check.
 
+The lock time rested on a DAC bypass that was never built
+   The controller raised fast_settle in FINE, ALIGN and at each GEAR
+   halving, and the model settled the DAC filter with a 1.6 ns time
+   constant taken from the block budget, but tune_dac had no bypass switch
+   and the top level no pin for it, so on the chip the 24, 31 and 19 ns
+   filter (tt, slow and fast) stayed in circuit. A trial judged two cycles
+   after its code change mostly judged the previous code, the search ended
+   tens of codes from the lock point, and ACQUIRE walked the rest at 1 LSB
+   a decision. Taken as wired, the worst of the 1,344 cold starts took 3.50,
+   3.97 and 3.16 us at tt, slow and fast against 3 us (bench model, signoff
+   sim at 28c1e2b at tt, and the model alone on the block measurements of
+   1887314 at slow and fast). The model bench now reads the top level and
+   counts a bypass only where fast_settle reaches a switch port of the DAC
+   through level_up.
+
+   The bypass is now built (an nmos switch across the filter resistor with
+   half-size dummies, driven through level_up from the pin l_fast), and a
+   settle deck measures it at each corner, 14.6, 20.1 and 10.1 ns. The
+   output diode's 13 kohm and the 0.95 pF on vraw and vtune then set the
+   pole, so the switch halves the time constant at best and no switch size
+   reaches the 1.6 ns budget. With the switch alone the worst start took
+   3.11, 4.09 and 2.75 us (bench model at 3541599). Each fine trial now
+   also holds the ring for up to 6 more cycles before its free cycle, by
+   the size of its code step, which took the worst start to 3.06, 3.08 and
+   2.97 us (bench model at 957af8d). The starts that set these figures
+   reach LOCKED after 105 to 116 cycles and then spend two failed density
+   windows of 64 decisions before the lock flag. At tt and slow 13 to 20%
+   of the starts fail one window and 2 to 8 of 1,344 fail two, so the
+   limit is missed by 60 to 80 ns there, as it was nearly missed with the
+   budgeted bypass (2.85 to 2.90 us).
+
 5. Layout
 ===============================================================================
 

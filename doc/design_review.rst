@@ -376,10 +376,10 @@ Each finding below names the test or run that covers it.
      - major
      - Filter bypass during FINE, every trial budgeted with latency and
        settling.
-     - The model's lock time counts the capture latency and the DAC filter
-       in every trial. The filter's fast-settle time constant is the
-       architecture's budget, because the DAC has no bypass switch yet
-       (DAC pending).
+     - The bypass is built and its settling measured at every corner
+       (bench model). Fine trials wait by step size. The model's worst
+       start takes 3.06, 3.08 and 2.97 us at tt, slow and fast, so
+       lock_time is pending.
    * - W4
      - Full transistor acquisition does not fit 30 minutes a corner.
      - major

@@ -38,9 +38,8 @@ ring is drawn (layout/mring.py) and signed off alone (section Drawn ring
 below), but the whole design still simulates every block from its
 schematic, the ring with its estimated wire loads: with the extracted ring
 in every bench, CI ran past its time limit (see `signoff/pending`). The
-model rows come from runs of this design at each corner (signoff sim at
-31f9738, no mismatch samples), and the mismatch row from the run before the
-converter's level shift was changed (signoff sim at a9e5a0b).
+model rows come from runs of this design at each corner, with three mismatch
+samples at tt (signoff sim at 957af8d).
 The model's parameters come from block measurements that the model bench
 itself runs at the corner on the schematic. The corners are those of the
 specification: tt (1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C)
@@ -52,12 +51,12 @@ are listed, with their reasons, in `signoff/pending`.
 | loop locked: settling run and transistor run | 1 | 0, not met | 0, not met | 1 | loop, schematic |
 | power, both supplies, 3.2 GHz, tt | at most 40 mW | 34.8 | 30.3 | 40.7 | loop, schematic |
 | model against transistors, settle_error_pct | at most 20% | 99.9, not met | 58.4, not met | 138.2, not met | loop, model and schematic |
-| injected-edge offset after calibration | at most 4 ps | 0.84 | 0.19 | 0.72 | model, model |
-| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 1.95 | | | model, model |
+| injected-edge offset after calibration | at most 4 ps | 1.07 | 0.85 | 0.77 | model, model |
+| injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 0.88 | | | model, model |
 | untrimmed offset, printed | | 14.25 | 15.45 | 14.47 | model, model |
 | integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.97 | 2.72 | 2.86 | model, model |
-| lock time after band search, worst of 1,344 starts | at most 3 us | 2.85 | 2.90 | 2.87 | model, model |
-| ones-density over 1,024 decisions | 40 to 60% | 50.0 | 50.1 | 50.0 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 3.06, not met | 3.08, not met | 2.97 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 49.7 | 50.4 | 49.9 | model, model |
 | tracking bandwidth | at most 2 MHz | 0.99 | 0.92 | 1.29 | model, model |
 | self-test frequency read error | at most 0.2% | 0.019 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
@@ -74,16 +73,25 @@ are listed, with their reasons, in `signoff/pending`.
 
 The jitter splits into the ring over one reference period (1.62, 1.62 and
 1.52 ps at tt, slow and fast), the injection branch (0.35, 0.60 and
-0.23 ps), the DAC and bias (2.45, 2.09 and 2.38 ps), tuning quantization
-(0.25, 0.17 and 0.37 ps), the detector through the loop (0.11, 0.10 and
-0.14 ps) and the reference (0.16 ps). The reference is assumed
+0.23 ps), the DAC and bias (2.44, 2.08 and 2.37 ps), tuning quantization
+(0.25, 0.17 and 0.37 ps), the detector through the loop (0.10, 0.11 and
+0.10 ps) and the reference (0.16 ps). The reference is assumed
 to be a 100 MHz crystal with -130 dBc/Hz at 1 kHz and a -160 dBc/Hz floor.
 These terms are estimates from simulated sensitivities and device noise:
 the ring's impulse sensitivity from charge kicks in one transient, and
 `.noise` at the bias points of the cycle. The calibrated offset includes
 2(t_o - t_c), the tap delay difference between the sel states that
-calibration cannot see (0.44, 0.05 and 0.72 ps). Three mismatch samples at
+calibration cannot see (0.44, 0.04 and 0.72 ps). Three mismatch samples at
 tt are run for the calibrated offset, on the blocks that the offset needs.
+
+The lock time misses the specification's 3 us at tt and slow. In fast-settle
+mode a switch bypasses the DAC filter's resistor, and the model bench
+measures that mode on the schematic at each corner (14.6, 20.1 and 10.1 ns
+against 24.0, 31.2 and 18.9 ns for the normal filter), because the DAC's
+output diode then sets the pole. The fine search holds the ring while the
+filter settles, by the size of each trial's code step, and the slowest
+starts then reach LOCKED after 105 to 116 cycles and fail two density
+windows of 64 decisions before the lock flag.
 
 The loop rows come from the CI run described below.
 
