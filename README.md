@@ -60,7 +60,7 @@ are listed, with their reasons, in `signoff/pending`.
 | tracking bandwidth | at most 2 MHz | 0.99 | 0.92 | 1.29 | model, model |
 | self-test frequency read error | at most 0.2% | 0.019 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
-| logic bench failures | 0 | 2 of 34, not met | | | logic, model |
+| logic bench failures | 0 | 3 of 34, not met | | | logic, model |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 | lowest frequency, band 0 | at most 1.6 GHz | 1.042 | 0.867 | 1.214 | ring, schematic |
 | highest frequency, band 15 | at least 3.2 GHz | 5.435 | 4.206 | 6.850 | ring, schematic |
@@ -174,25 +174,25 @@ OpenROAD flow (flow/config.mk and flow/khoris_ctrl.sdc) to a routed layout,
 and times it with OpenSTA on the extracted parasitics at the slow and fast
 Liberty with a 5% derate. The reference clock runs at 100 MHz and the
 divider's counter domain is timed at 3.0 ns. The figures below come from
-signoff sim at 62014b7, on two threads in 34 minutes of wall time and
-3,623 CPU s.
+signoff sim at 957af8d, on two threads in 18 minutes of wall time and
+1,706 CPU s.
 
 | row | limit | figure |
 |---|---|---|
 | routing, DRC, antenna and electrical violations | 0 | 0 |
-| worst setup slack, slow and fast | at least 0 ns | -0.031 at slow, not met; +1.852 at fast |
-| worst hold slack, slow and fast | at least 0 ns | 0.063 at fast; 0.21 at slow |
-| logic power at the typical corner | | 6.99 mW |
-| cells, core area | | 6,267 cells, 173,640 um2 |
+| worst setup slack, slow and fast | at least 0 ns | +0.017 at slow; +1.835 at fast |
+| worst hold slack, slow and fast | at least 0 ns | 0.070 at fast; 0.089 at slow |
+| logic power at the typical corner | | 8.21 mW |
+| cells, core area | | 6,711 cells, 183,499 um2 |
 
 The falling-edge captures of the detector and the window latches only
 select among results formed from registered state, and a yosys equivalence
 proof of that form against the plain one showed every register and output
-unchanged. Before it the slack read -0.542 ns (signoff sim at a05080b). What
-is left lies on the reset's recovery into the falling-edge delay-code flops
-and on the sequencer's next state. The power assumes both clocks at 100 MHz
-and other inputs toggling once in ten cycles, so the analog and logic power
-together read 41.8 mW against the 40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
+unchanged. Before it the slack read -0.542 ns (signoff sim at a05080b), and
+-0.031 ns before the fine search's held trials (signoff sim at 62014b7). The
+power assumes both clocks at 100 MHz and other inputs toggling once in ten
+cycles, so the analog and logic power together read 43.7 mW against the
+40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
 lvs` fails as installed on this machine.
 
 ## Drawn ring
