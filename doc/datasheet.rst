@@ -184,10 +184,10 @@ detector otherwise. With one cycle of capture latency a trial takes 3 cycles,
 and it holds the ring longer before its free cycle the larger its code step,
 6 more cycles for bit 7 and above, 4, 3, 2 and 1 for bits 6 to 3 and none
 below. That brings the bypassed filter within 2 to 4 LSB of the trial code
-at the slow corner's fast-settle time constant of 20 ns. The first trial from BAND
-makes no step and waits none, and the first after a band step waits 6, so a
-search takes 52 cycles from BAND and 58 after a band step at 10 bits, 43 and
-49 at 9 bits. The filter stays bypassed through ALIGN, so the code that
+at the slow corner's fast-settle time constant of 20 ns. The first trial
+from BAND makes no step and waits none, and the first after a band step
+waits 6, so a search takes 52 cycles from BAND and 58 after a band step at
+10 bits, 43 and 49 at 9 bits. The filter stays bypassed through ALIGN, so the code that
 FINE ends on has settled when ACQUIRE starts. A search that ends at a fine end
 steps one band that way and searches again. A third end raises range_error
 and stops in RESET with injection off.
@@ -662,7 +662,7 @@ goal, analog and logic                                at most 40
 The sum lies above the loop's total, because the divider's figure is taken at
 4.0 GHz rather than 3.2 GHz and the loop's total predates the converter's new
 level shift, and it leaves out the blocks not measured. The sum and the total
-come from different runs. With the logic the total reads 43.7 mW against the
+come from different runs. With the logic the total reads 43.0 mW against the
 40 mW goal. In the CI run of bce63d9
 the loop's transistor run drew 34.65 mW at tt, 32.67 mW of it from VCC and
 1.98 mW from VDD.

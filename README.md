@@ -191,7 +191,7 @@ proof of that form against the plain one showed every register and output
 unchanged. Before it the slack read -0.542 ns (signoff sim at a05080b), and
 -0.031 ns before the fine search's held trials (signoff sim at 62014b7). The
 power assumes both clocks at 100 MHz and other inputs toggling once in ten
-cycles, so the analog and logic power together read 43.7 mW against the
+cycles, so the analog and logic power together read 43.0 mW against the
 40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
 lvs` fails as installed on this machine.
 
