@@ -857,7 +857,8 @@ copy of the design and expects a check to catch. They are listed below.
 fault                    change                                     caught by
 =======================  =========================================  ============================
 bias_area_ratio          bias core's emitter ratio 4:1, not 8:1     bias_current_low row
-dac_filter_resistor      DAC filter resistor ten times as long      lock_time row
+dac_filter_resistor      DAC filter resistor ten times as long      lock_time row, pending while
+                                                                    that row is not met
 bist_count_running       BIST_COUNT reads the running count         controller's self-test cases
 layout_stage_load_via    one load via of each stage on the wrong    LVS of the drawn ring
                          side, leaving the on output without its
