@@ -391,7 +391,7 @@ module khoris_ctrl #(
 
     // Extra held cycles of phase 0 by trial bit. The ring stays held while
     // the DAC filter, bypassed, settles toward the trial code, and the waits
-    // bring it within about 2 LSB at the slow corner's fast-settle time
+    // bring it within 2 to 4 LSB at the slow corner's 20 ns fast-settle time
     // constant.
     function automatic logic [2:0] settle_wait(input logic [3:0] bit_index);
         case (bit_index)

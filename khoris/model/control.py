@@ -44,7 +44,7 @@ OFFSET_TRIALS       = 16        # restart-edge trials of the offset search
 
 # Extra held cycles before a fine trial's free cycle, by the bit the trial
 # sets, with the last entry from bit 7 up. The DAC filter, bypassed, settles
-# toward the trial code meanwhile, to within about 2 LSB at the slow corner.
+# toward the trial code meanwhile, to within 2 to 4 LSB at the slow corner.
 FINE_TRIAL_WAITS    = (0, 0, 0, 1, 2, 3, 4, 6)
 
 RUNNING = ("ACQUIRE", "GEAR", "LOCKED")
