@@ -184,7 +184,8 @@ detector otherwise. With one cycle of capture latency a trial takes 3 cycles,
 and it holds the ring longer before its free cycle the larger its code step,
 6 more cycles for bit 7 and above, 4, 3, 2 and 1 for bits 6 to 3 and none
 below. That brings the bypassed filter within 2 to 4 LSB of the trial code
-at the slow corner's fast-settle time constant of 20 ns. The first trial
+at the slow corner's fast-settle time constant of 20 ns (bench model,
+schematic, signoff sim at 957af8d). The first trial
 from BAND makes no step and waits none, and the first after a band step
 waits 6, so a search takes 52 cycles from BAND and 58 after a band step at
 10 bits, 43 and 49 at 9 bits. The filter stays bypassed through ALIGN, so the code that
@@ -224,8 +225,9 @@ At each halving the integrator moves to the middle of its last swing, between
 its values at the last two reversals, and the DAC filter is bypassed for one
 cycle. The DAC filter's lag otherwise leaves the loop a swing of several LSB
 that the smaller steps take many decisions to work off. The bypass settles
-with 14.6, 20.1 and 10.1 ns at tt, slow and fast, set by the DAC's output
-diode, so one cycle of it takes out about half of the filter's lag. On the
+with 14.6, 20.1 and 10.1 ns at tt, slow and fast (bench model, schematic,
+signoff sim at 957af8d), set by the DAC's output diode, so one cycle of it
+takes out about half of the filter's lag. On the
 block measurements of this design the slowest of the model's 1,344 cold
 starts takes 3.06, 3.08 and 2.97 us at tt, slow and fast (signoff sim at
 957af8d, bench model), which misses the specification's 3 us at tt and slow.

@@ -85,10 +85,11 @@ calibration cannot see (0.44, 0.04 and 0.72 ps). Three mismatch samples at
 tt are run for the calibrated offset, on the blocks that the offset needs.
 
 The lock time misses the specification's 3 us at tt and slow. In fast-settle
-mode a switch bypasses the DAC filter's resistor, and the model bench
-measures that mode on the schematic at each corner (14.6, 20.1 and 10.1 ns
-against 24.0, 31.2 and 18.9 ns for the normal filter), because the DAC's
-output diode then sets the pole. The fine search holds the ring while the
+mode a switch bypasses the DAC filter's resistor. The bypassed filter settles
+with 14.6, 20.1 and 10.1 ns at tt, slow and fast against 24.0, 31.2 and
+18.9 ns for the normal filter (bench model, settle deck on the schematic,
+signoff sim at 957af8d), because the DAC's output diode then sets the pole.
+The fine search holds the ring while the
 filter settles, by the size of each trial's code step, and the slowest
 starts then reach LOCKED after 105 to 116 cycles and fail two density
 windows of 64 decisions before the lock flag.
