@@ -851,6 +851,15 @@ Half-cycle paths from the falling-edge captures missed setup
    equivalence proof showed every register and output unchanged. The slack
    is -0.031 ns (signoff sim at 62014b7), still short of zero.
 
+The held fine trials brought trim_carries back as a miss
+   With the fine trials held for the DAC filter, the logic bench's
+   trim_carries case starts its offset drift from fine trim 30 instead of
+   32, and its drift of that start plus 4 steps gave one carry up and none
+   down (bench logic at 957af8d). The RTL before the held trials passed the
+   same case on the same block measurements (scratch run of the case alone).
+   The case's 4 steps beyond the carry lie within the calibration loop's
+   lag. It is not mended, and the case stays in as a listed miss.
+
 4. Model
 ===============================================================================
 
@@ -916,6 +925,21 @@ The lock time rested on a DAC bypass that was never built
    of the starts fail one window and 2 to 8 of 1,344 fail two, so the
    limit is missed by 60 to 80 ns there, as it was nearly missed with the
    budgeted bypass (2.85 to 2.90 us).
+
+The lock-time starts at every N locked on bands the bench had not measured
+   Widening the model bench's cold starts from N = 16, 24 and 32 to every N
+   from 16 to 32 stopped the bench at every corner ("lock-time starts locked
+   on bands that the ring table lacks", bench model at 2cbf0e3), because the
+   block runs measure only the bands nearest 1.6, 2.4 and 3.2 GHz and fill
+   the others. The starts are back at the three ratios, and every N waits
+   for a ring table that measures each band it locks on.
+
+The settle deck read the bypass too fast in a short window
+   With 60 ns after each code step, the level taken as settled still held
+   the step's slow tail, and the bypassed time constant read 12.6, 13.7 and
+   9.8 ns at tt, slow and fast (scratch runs of the settle deck). With
+   100 ns a step, and a check that the last 5 ns move by under 1% of the
+   step, it reads 14.6, 20.1 and 10.1 ns (bench model at 3541599).
 
 5. Layout
 ===============================================================================
