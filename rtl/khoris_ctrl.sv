@@ -452,17 +452,20 @@ module khoris_ctrl #(
     // ---- Lock and loss of lock -----------------------------------------------
 
     logic [7:0]             decision_count;
-    logic [6:0]             ones_short;
+    logic [5:0]             ones_half;
+    logic [5:0]             ones_last;
+    logic                   half_seen;
     logic [8:0]             ones_long;
     logic [5:0]             check_timer;
     logic [COUNT_WIDTH-1:0] check_start;
     logic [COUNT_WIDTH-1:0] check_count;
-    logic                   short_end;
+    logic                   half_end;
     logic                   long_end;
     logic                   short_ones_next;
-    logic [6:0]             short_total;
+    logic [5:0]             half_total;
     logic [8:0]             long_total;
-    logic [6:0]             short_more;
+    logic [6:0]             window_ones;
+    logic [6:0]             window_more;
     logic [8:0]             long_more;
     logic                   lock_pass;
     logic                   density_fail;
@@ -472,18 +475,21 @@ module khoris_ctrl #(
     logic                   loss_flag;
 
     assign short_ones_next = decision_m1 && decision_q;
-    assign short_more      = ones_short + 7'd1;
     assign long_more       = ones_long + 9'd1;
-    assign short_total     = short_ones_next ? short_more : ones_short;
+    assign half_total      = short_ones_next ? ones_half + 6'd1 : ones_half;
     assign long_total      = short_ones_next ? long_more : ones_long;
-    assign short_end       = (sequence_state == LOCKED) && decision_m1 && (decision_count[5:0] == 6'd63);
+    assign half_end        = (sequence_state == LOCKED) && decision_m1 && (decision_count[4:0] == 5'd31);
     assign long_end        = (sequence_state == LOCKED) && decision_m1 && (decision_count == 8'd255);
+    assign window_ones     = {1'b0, ones_last} + {1'b0, ones_half};
+    assign window_more     = window_ones + 7'd1;
 
+    // The lock check runs every 32 decisions over the last 64, two halves.
     // 40 to 60% of 64 is 26 to 38 ones, 25 to 75% of 256 is 64 to 192. The
     // decision comes from the falling edge, so it selects between the checks
     // of both totals.
-    assign lock_pass    = short_end && (short_ones_next ? (short_more >= 7'd26 && short_more <= 7'd38)
-                                                        : (ones_short >= 7'd26 && ones_short <= 7'd38));
+    assign lock_pass    = half_end && half_seen
+                       && (short_ones_next ? (window_more >= 7'd26 && window_more <= 7'd38)
+                                           : (window_ones >= 7'd26 && window_ones <= 7'd38));
     assign density_fail = long_end && (short_ones_next ? (long_more < 9'd64 || long_more > 9'd192)
                                                        : (ones_long < 9'd64 || ones_long > 9'd192));
 
@@ -567,7 +573,9 @@ module khoris_ctrl #(
             reversal_count <= 3'd0;
             realign        <= 1'b0;
             decision_count <= 8'd0;
-            ones_short     <= 7'd0;
+            ones_half      <= 6'd0;
+            ones_last      <= 6'd0;
+            half_seen      <= 1'b0;
             ones_long      <= 9'd0;
             check_timer    <= 6'd0;
             check_start    <= '0;
@@ -639,7 +647,8 @@ module khoris_ctrl #(
             // lock and its watch
             if (sequence_state != LOCKED) begin
                 decision_count <= 8'd0;
-                ones_short     <= 7'd0;
+                ones_half      <= 6'd0;
+                half_seen      <= 1'b0;
                 ones_long      <= 9'd0;
                 check_timer    <= 6'd0;
                 check_start    <= div_count;
@@ -647,8 +656,12 @@ module khoris_ctrl #(
             end else begin
                 if (decision_m1) begin
                     decision_count <= decision_count + 1'b1;
-                    ones_short     <= short_end ? 7'd0 : short_total;
+                    ones_half      <= half_end ? 6'd0 : half_total;
                     ones_long      <= long_end ? 9'd0 : long_total;
+                end
+                if (half_end) begin
+                    ones_last  <= half_total;
+                    half_seen  <= 1'b1;
                 end
                 check_timer <= check_timer + 1'b1;
                 if (check_timer == 6'd63)

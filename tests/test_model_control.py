@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from khoris.model import Controller, Parameters, Plant, run
+from khoris.model.analysis import end_of_band
 from khoris.model.control import (LOCK_TIMEOUT_CYCLES, OUTWARD_SAMPLES, STEP_DOWN_RESET, STEP_UP_RESET, TRIM_CODES,
                                   TRIM_FRACTION_BITS, bounded_steps, guessed_steps)
 from khoris.model.plant import Sample
@@ -45,6 +46,26 @@ def test_cold_start_locks_within_the_budget(params, ratio):
     # Delta settles at -tau, so the ring runs N periods in T_R - tau
     target = ratio / (params.ref_period_s - params.tau_untrimmed_s)
     assert plant.ring_frequency(controller.band, controller.fine) == pytest.approx(target, rel=0.0005)
+
+
+def locked_decisions(params, ratio, error_pct, index):
+    """m = 1 decisions of LOCKED up to the lock flag, from a cold start at
+    the end of BAND."""
+    controller, shift_pct = end_of_band(params, ratio, error_pct)
+    controller.record = True
+    plant = Plant(params, ratio, seed=1 + index, band_shift_pct=shift_pct, start_phase=index / 64)
+    run(plant, controller, 1000, until=lambda c: c.locked or c.range_error)
+    assert controller.locked
+    trace = controller.trace
+    return [step.decision for before, step in zip(trace, trace[1:]) if before.state == "LOCKED" and step.m == 1]
+
+
+@pytest.mark.parametrize("ratio, error_pct, index", [(16, -6.0, 28), (32, 6.0, 28)])
+def test_lock_check_reads_the_last_64_decisions_every_32(params, ratio, error_pct, index):
+    decisions = locked_decisions(params, ratio, error_pct, index)
+    assert len(decisions) == 96
+    assert 26 <= sum(decisions[-64:]) <= 38
+    assert not 26 <= sum(decisions[:64]) <= 38
 
 
 def test_states_follow_the_sequence(params):

@@ -19,6 +19,7 @@ GEAR_REVERSALS      = 2
 TRACKING_SHIFT      = 5         # 2^-5 LSB a decision
 FRACTION_BITS       = 6
 LOCK_DECISIONS      = 64
+LOCK_CHECK          = 32        # decisions between lock checks, each over the last 64
 LOCK_LOW, LOCK_HIGH = 0.40, 0.60
 DRIFT_DECISIONS     = 256
 DRIFT_LOW           = 0.25
@@ -218,7 +219,7 @@ class Controller:
         elif state == "ACQUIRE":
             self.shift, self.reversals = 0, 0
         elif state == "LOCKED":
-            self.ones_short, self.ones_long, self.decisions = 0, 0, 0
+            self.ones_half, self.ones_last, self.ones_long, self.decisions = 0, None, 0, 0
             self.edges, self.window_cycles = 0, 0
 
     # ---- Codes ---------------------------------------------------------------
@@ -527,18 +528,20 @@ class Controller:
         drift = False
         if self.m1:
             self.integrate(self.q, 0 if self.measuring() else self.tracking_shift)
-            self.ones_short += self.q
+            self.ones_half += self.q
             self.ones_long += self.q
             self.decisions += 1
 
-            # 40 to 60% of every 64 decisions raises the lock flag, and 25 to
-            # 75% of every 256 keeps the loop in LOCKED
-            if self.decisions % LOCK_DECISIONS == 0:
-                if LOCK_LOW <= self.ones_short / LOCK_DECISIONS <= LOCK_HIGH and not self.locked:
-                    self.locked = True
-                    if self.lock_cycle is None:
-                        self.lock_cycle = self.cycle + 1
-                self.ones_short = 0
+            # 40 to 60% of the last 64 decisions, checked every 32, raises the
+            # lock flag, and 25 to 75% of every 256 keeps the loop in LOCKED
+            if self.decisions % LOCK_CHECK == 0:
+                if self.ones_last is not None and not self.locked:
+                    ones = self.ones_last + self.ones_half
+                    if LOCK_LOW <= ones / LOCK_DECISIONS <= LOCK_HIGH:
+                        self.locked = True
+                        if self.lock_cycle is None:
+                            self.lock_cycle = self.cycle + 1
+                self.ones_last, self.ones_half = self.ones_half, 0
             if self.decisions == DRIFT_DECISIONS:
                 drift = not DRIFT_LOW <= self.ones_long / DRIFT_DECISIONS <= DRIFT_HIGH
                 self.ones_long, self.decisions = 0, 0

@@ -1199,33 +1199,33 @@ module tb_khoris_ctrl;
 
     // ---- Lock ----------------------------------------------------------------
 
-    // LOCKED starts after decision 4; its windows count from decision 5.
-    task automatic lock_window(input int ones);
-        for (int j = 0; j < 64; j++)
+    // LOCKED starts after decision 4; its halves count from decision 5, and
+    // each check from the second half on reads the last two.
+    task automatic lock_half(input int ones);
+        for (int j = 0; j < 32; j++)
             m1_bits.push_back(j < ones);
     endtask
 
     task automatic test_lock();
         string       name;
-        int          first;
-        int          second;
+        int          halves[3];
         int          lock_edge;
         logic [15:0] status;
         if (!$value$plusargs("lock+%s", name)) begin
             fail("lock test needs +lock+pass, high or low");
             return;
         end
-        if (name == "pass")      begin first = 32; second = 32; end
-        else if (name == "high") begin first = 39; second = 38; end
-        else if (name == "low")  begin first = 25; second = 26; end
+        if (name == "pass")      halves = '{16, 16, 16};
+        else if (name == "high") halves = '{20, 19, 19};
+        else if (name == "low")  halves = '{13, 12, 14};
         else begin
             fail({"unknown lock case ", name});
             return;
         end
         power_up();
         m1_bits = '{0, 1, 0, 1, 0};
-        lock_window(first);
-        lock_window(second);
+        foreach (halves[i])
+            lock_half(halves[i]);
         pattern = PATTERN_ALTERNATE;
         start_forced(0, 16'd0);
         wait_edges(7);
@@ -1234,13 +1234,14 @@ module tb_khoris_ctrl;
         wait_edges(63);
         expect_equal("locked before 64 decisions", locked, 0, !$isunknown(locked));
         wait_edges(1);
-        expect_equal($sformatf("locked after a window of %0d ones", first), locked, name == "pass",
-                     !$isunknown(locked));
+        expect_equal($sformatf("locked after halves of %0d and %0d ones", halves[0], halves[1]), locked,
+                     name == "pass", !$isunknown(locked));
         if (name != "pass") begin
-            wait_edges(63);
-            expect_equal("locked before the retry ends", locked, 0, !$isunknown(locked));
+            wait_edges(31);
+            expect_equal("locked before the next half ends", locked, 0, !$isunknown(locked));
             wait_edges(1);
-            expect_equal($sformatf("locked after a retry of %0d ones", second), locked, 1, !$isunknown(locked));
+            expect_equal($sformatf("locked after halves of %0d and %0d ones", halves[1], halves[2]), locked, 1,
+                         !$isunknown(locked));
         end
         read_register(A_STATUS, status);
         expect_equal("STATUS locked", status[0], 1, !$isunknown(status));
