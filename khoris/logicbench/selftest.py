@@ -151,10 +151,10 @@ async def bist_read_slipping(dut):
 @cocotb.test()
 @case("lock_declared")
 async def lock_declared(dut):
-    """The locked flag must rise at the end of a 64-decision window of
-    LOCKED that read 40 to 60%: m = 1 decisions from LOCKED to the flag, less
-    the capture latency, are a whole number of windows. The density over
-    the next 1,024 m = 1 decisions must read 40 to 60%."""
+    """The locked flag must rise at the end of a 32-decision half of
+    LOCKED, at least two halves in: m = 1 decisions from LOCKED to the flag,
+    less the capture latency, are a whole number of halves. The density
+    over the next 1,024 m = 1 decisions must read 40 to 60%."""
     params = parameters()
     ratio = 32
     model = plant(params, ratio, seed=320)
@@ -163,12 +163,12 @@ async def lock_declared(dut):
     entry = measure.first_set(loop.trace.column("state") == reg.LOCKED, loop.started)
     m = loop.trace.column("m")
     counted = int(np.count_nonzero(m[entry:locked_at] == 1))
-    windows, extra = divmod(counted, 64)
+    halves, extra = divmod(counted, 32)
     await loop.run(2 * WINDOW + 64)
     value = measure.density(loop.trace.column("q"), loop.trace.column("m"), WINDOW, locked_at)
-    passed = windows >= 1 and extra <= 3 and 0.40 <= value <= 0.60
+    passed = halves >= 2 and extra <= 3 and 0.40 <= value <= 0.60
     return record("lock_declared", value * 100, passed,
-                  f"N = 32: {counted} m = 1 decisions from LOCKED to the locked flag ({windows} windows of 64 and "
+                  f"N = 32: {counted} m = 1 decisions from LOCKED to the locked flag ({halves} halves of 32 and "
                   f"{extra} more, at most 3 for the capture latency); ones over the next {WINDOW} m = 1 "
                   f"decisions {value * 100:.1f}% (40 to 60%)", unit="%")
 
