@@ -52,7 +52,7 @@ figure                                      value                bench, source
 output frequency                            1.6 to 3.2 GHz       N = 16 to 32 at 100 MHz
 power, both supplies, 3.2 GHz, tt           34.8 mW              loop, schematic
 integrated jitter, 10 kHz to 50 MHz, slow   2.72 ps rms          model, model
-lock time after band search, worst start    3.08 us, not met     model, model
+lock time after band search, worst start    2.53 us              model, model
 injected-edge offset after calibration      0.77 to 1.07 ps      model, model
 area of the drawn ring                      16,554 um2           ring's own sign-off, extracted
 ==========================================  ===================  ==================================
@@ -227,15 +227,16 @@ cycle. The DAC filter's lag otherwise leaves the loop a swing of several LSB
 that the smaller steps take many decisions to work off. The bypass settles
 with 14.6, 20.1 and 10.1 ns at tt, slow and fast (bench model, schematic,
 signoff sim at 957af8d), set by the DAC's output diode, so one cycle of it
-takes out about half of the filter's lag. On the
-block measurements of this design the slowest of the model's 1,344 cold
-starts takes 3.06, 3.08 and 2.97 us at tt, slow and fast (signoff sim at
-957af8d, bench model), which misses the specification's 3 us at tt and slow.
-Those starts reach LOCKED after 105 to 116 cycles and then fail two density
-windows before the lock flag.
+takes out about half of the filter's lag.
 
-In LOCKED the lock flag is raised when 64 m = 1 decisions hold 26 to 38 ones,
-and the next 64 are tried otherwise.
+In LOCKED the lock flag is raised when the last 64 m = 1 decisions hold 26
+to 38 ones. The check runs every 32 decisions from the 64th on, over two
+halves of 32, so a start whose first 64 decisions still hold the tail of its
+last halving is tried again 32 decisions later. On the block measurements of
+this design the slowest of the model's 1,344 cold starts (N = 16, 24 and 32,
+start errors up to 6% either way, 64 start phases) takes 2.45, 2.53 and
+2.45 us at tt, slow and fast from the end of BAND to the lock flag (bench
+model, model, signoff sim at 908b8dd).
 
 The pulser opens sel about 100 ps before the expected ring edge, from the
 first divider cell's modulus output retimed by the ring phase, and closes it
@@ -525,7 +526,7 @@ failed on the ones-density alone as well (37.5%).
 The model rows come from the model bench, which measures the blocks at the
 corner on the schematic and then runs the phase-domain model on them. The
 rows come from runs of this design at each corner, the mismatch row from its
-three samples at tt (signoff sim at 957af8d).
+three samples at tt (signoff sim at 908b8dd).
 
 =======================================================  =========  =====  =====  =====  =============
 row                                                      limit      tt     slow   fast   bench, source
@@ -535,10 +536,8 @@ same, worst of 3 mismatch samples (ps)                   at most 4  0.88        
 untrimmed offset, printed (ps)                                      14.25  15.45  14.47  model, model
 integrated jitter, 10 kHz to 50 MHz, 3.2 GHz (ps rms)    at most 5  2.97   2.72   2.86   model, model
                                                          (slow)
-lock time after band search, worst of 1,344 starts (us)  at most 3  3.06,  3.08,  2.97   model, model
-                                                                    not    not
-                                                                    met    met
-ones-density over 1,024 decisions (%)                    40 to 60   49.7   50.4   49.9   model, model
+lock time after band search, worst of 1,344 starts (us)  at most 3  2.45   2.53   2.45   model, model
+ones-density over 1,024 decisions (%)                    40 to 60   49.7   49.9   49.9   model, model
 tracking bandwidth (MHz)                                 at most 2  0.99   0.92   1.29   model, model
 DAC filter, normal and bypassed time constants (ns)                 24.0,  31.2,  18.9,  model, schematic
                                                                     14.6   20.1   10.1
@@ -859,8 +858,7 @@ copy of the design and expects a check to catch. They are listed below.
 fault                    change                                     caught by
 =======================  =========================================  ============================
 bias_area_ratio          bias core's emitter ratio 4:1, not 8:1     bias_current_low row
-dac_filter_resistor      DAC filter resistor ten times as long      lock_time row, pending while
-                                                                    that row is not met
+dac_filter_resistor      DAC filter resistor ten times as long      lock_time row
 bist_count_running       BIST_COUNT reads the running count         controller's self-test cases
 layout_stage_load_via    one load via of each stage on the wrong    LVS of the drawn ring
                          side, leaving the on output without its

@@ -926,13 +926,27 @@ The lock time rested on a DAC bypass that was never built
    limit is missed by 60 to 80 ns there, as it was nearly missed with the
    budgeted bypass (2.85 to 2.90 us).
 
+   The failed windows came from the lock check, not from the loop. It read
+   disjoint windows of 64 decisions from the entry to LOCKED, so a start
+   whose first window held the tail of its last halving waited a whole
+   window more. The check now runs every 32 decisions over the last 64, two
+   halves of 32, and the trajectory up to the flag is unchanged, so no
+   start can lock later. The worst start takes 2.45, 2.53 and 2.45 us
+   (bench model at 908b8dd). Starting the first window 48 decisions after
+   the entry gave 2.96, 2.93 and 2.84 us in scratch runs, but 24 and 32
+   left single starts above 3.3 us, so that rule was not adopted.
+
 The lock-time starts at every N locked on bands the bench had not measured
    Widening the model bench's cold starts from N = 16, 24 and 32 to every N
    from 16 to 32 stopped the bench at every corner ("lock-time starts locked
    on bands that the ring table lacks", bench model at 2cbf0e3), because the
    block runs measure only the bands nearest 1.6, 2.4 and 3.2 GHz and fill
    the others. The starts are back at the three ratios, and every N waits
-   for a ring table that measures each band it locks on.
+   for a ring table that measures each band it locks on. With the lock
+   check every 32 decisions, a scratch run of the model alone over every N
+   on the filled bands, 448 starts each, read 2.53, 2.57 and 2.45 us at tt,
+   slow and fast, worst at N = 17, 25 and 24 (block measurements of
+   e37abbf).
 
 The settle deck read the bypass too fast in a short window
    With 60 ns after each code step, the level taken as settled still held

@@ -231,8 +231,9 @@ Figures name their run, and all of them come from the schematic.
        pulser's early and late bits after ALIGN, and a shorter first density
        window.
      - The logic's own testbench runs the search trial by trial and
-       declares lock on 64 decisions with its retry (cases fine, lock). The
-       model bench's lock time runs from the end of BAND (see R4).
+       declares lock on the last 64 decisions, checked every 32 (cases
+       fine, lock). The model bench's lock time runs from the end of BAND
+       (see R4).
    * - S6
      - An offset beyond the trim range causes endless relocking and never
        sets cal_fail.
@@ -330,10 +331,11 @@ Each finding below names the test or run that covers it.
    * - V9
      - Lock on 256 decisions cannot fit 3 us from the end of BAND.
      - major
-     - 64 decisions declare lock, 256 watch drift.
+     - The last 64 decisions declare lock, checked every 32, and 256 watch
+       drift.
      - The logic's own testbench (cases lock, loss_density), the logic
-       bench (case lock_declared, lock after 64 decisions) and the model's
-       lock time (see R4).
+       bench (case lock_declared, lock at a check from the 64th decision
+       on) and the model's lock time (see R4).
 
 4. Findings on the revised sequence
 ===============================================================================
@@ -376,10 +378,9 @@ Each finding below names the test or run that covers it.
      - major
      - Filter bypass during FINE, every trial budgeted with latency and
        settling.
-     - The bypass is built and its settling measured at every corner
-       (bench model). Fine trials wait by step size. The model's worst
-       start takes 3.06, 3.08 and 2.97 us at tt, slow and fast, so
-       lock_time is pending.
+     - Bypass built, its settling measured at every corner (bench model).
+       Fine trials wait by step size, and lock is checked every 32
+       decisions over the last 64. Worst model start 2.45 to 2.53 us.
    * - W4
      - Full transistor acquisition does not fit 30 minutes a corner.
      - major

@@ -39,7 +39,7 @@ below), but the whole design still simulates every block from its
 schematic, the ring with its estimated wire loads: with the extracted ring
 in every bench, CI ran past its time limit (see `signoff/pending`). The
 model rows come from runs of this design at each corner, with three mismatch
-samples at tt (signoff sim at 957af8d).
+samples at tt (signoff sim at 908b8dd).
 The model's parameters come from block measurements that the model bench
 itself runs at the corner on the schematic. The corners are those of the
 specification: tt (1.2 V, 2.5 V, 27 C), slow (ss, 1.14 V, 2.375 V, 125 C)
@@ -55,8 +55,8 @@ are listed, with their reasons, in `signoff/pending`.
 | injected-edge offset after calibration, 3 mismatch samples | at most 4 ps | 0.88 | | | model, model |
 | untrimmed offset, printed | | 14.25 | 15.45 | 14.47 | model, model |
 | integrated jitter, 10 kHz to 50 MHz, 3.2 GHz | at most 5 ps (slow) | 2.97 | 2.72 | 2.86 | model, model |
-| lock time after band search, worst of 1,344 starts | at most 3 us | 3.06, not met | 3.08, not met | 2.97 | model, model |
-| ones-density over 1,024 decisions | 40 to 60% | 49.7 | 50.4 | 49.9 | model, model |
+| lock time after band search, worst of 1,344 starts | at most 3 us | 2.45 | 2.53 | 2.45 | model, model |
+| ones-density over 1,024 decisions | 40 to 60% | 49.7 | 49.9 | 49.9 | model, model |
 | tracking bandwidth | at most 2 MHz | 0.99 | 0.92 | 1.29 | model, model |
 | self-test frequency read error | at most 0.2% | 0.019 | | | logic, model |
 | loss of lock after the band is forced one step | at most 16 cycles | 3 | | | logic, model |
@@ -84,15 +84,14 @@ the ring's impulse sensitivity from charge kicks in one transient, and
 calibration cannot see (0.44, 0.04 and 0.72 ps). Three mismatch samples at
 tt are run for the calibrated offset, on the blocks that the offset needs.
 
-The lock time misses the specification's 3 us at tt and slow. In fast-settle
-mode a switch bypasses the DAC filter's resistor. The bypassed filter settles
-with 14.6, 20.1 and 10.1 ns at tt, slow and fast against 24.0, 31.2 and
-18.9 ns for the normal filter (bench model, settle deck on the schematic,
-signoff sim at 957af8d), because the DAC's output diode then sets the pole.
-The fine search holds the ring while the
-filter settles, by the size of each trial's code step, and the slowest
-starts then reach LOCKED after 105 to 116 cycles and fail two density
-windows of 64 decisions before the lock flag.
+The lock time runs from the end of the band search to the lock flag. In
+fast-settle mode a switch bypasses the DAC filter's resistor. The bypassed
+filter settles with 14.6, 20.1 and 10.1 ns at tt, slow and fast against
+24.0, 31.2 and 18.9 ns for the normal filter (bench model, settle deck on
+the schematic, signoff sim at 957af8d), because the DAC's output diode then
+sets the pole. The fine search holds the ring while the filter settles, by
+the size of each trial's code step. In LOCKED the flag is raised when the
+last 64 decisions read 40 to 60%, checked every 32 decisions.
 
 The loop rows come from the CI run described below.
 
