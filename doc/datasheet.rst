@@ -656,14 +656,14 @@ dcdl, dtc, both branches                              not measured  no power pri
 level_up, kit inverters                               not measured  no power printed by their benches
 sum of the measured blocks                            35.3
 loop, both supplies                                   34.8          loop, transistor run, schematic
-khoris_ctrl (logic)                                   8.21          flow, typical Liberty, signoff sim at 957af8d
+khoris_ctrl (logic)                                   8.37          flow, typical Liberty, make flow at 908b8dd
 goal, analog and logic                                at most 40
 ====================================================  ============  ===========================================
 
 The sum lies above the loop's total, because the divider's figure is taken at
 4.0 GHz rather than 3.2 GHz and the loop's total predates the converter's new
 level shift, and it leaves out the blocks not measured. The sum and the total
-come from different runs. With the logic the total reads 43.0 mW against the
+come from different runs. With the logic the total reads 43.2 mW against the
 40 mW goal. In the CI run of bce63d9
 the loop's transistor run drew 34.65 mW at tt, 32.67 mW of it from VCC and
 1.98 mW from VDD.
@@ -695,17 +695,17 @@ the extracted parasitics at the slow and fast Liberty with a 5% derate. The
 reference clock runs at 100 MHz, and the divider's counter domain is timed
 at 3.0 ns. The divider count crosses into the reference domain in Gray code
 through two flip-flops, and both crossings are held to one divider period
-with no hold check. The figures below come from signoff sim at 957af8d.
+with no hold check. The figures below come from ``make flow`` at 908b8dd.
 
 ===============================================  ==========  ==============================
 figure                                           limit       value
 ===============================================  ==========  ==============================
 routing, DRC, antenna and electrical violations  0           0
-worst setup slack (ns)                           at least 0  +0.017 at slow, +1.835 at fast
-worst hold slack (ns)                            at least 0  0.070 at fast, 0.089 at slow
-power at the typical corner (mW)                             8.21
-cells                                                        6,711
-core area (um2)                                              183,499
+worst setup slack (ns)                           at least 0  +0.012 at slow, +1.857 at fast
+worst hold slack (ns)                            at least 0  0.066 at fast, 0.151 at slow
+power at the typical corner (mW)                             8.37
+cells                                                        6,525
+core area (um2)                                              180,250
 ===============================================  ==========  ==============================
 
 The detector and window latches are captured on the falling reference edge,
@@ -714,9 +714,10 @@ therefore only select among trim, integrator, search, lock and self-test
 results formed from registered state, and a yosys equivalence proof of this
 form against the plain one showed every register and output unchanged. The
 slack at slow went from -0.542 to -0.031 ns (signoff sim at a05080b and
-62014b7), and reads +0.017 ns with the fine search's held trials. The power
-assumes both clocks at 100 MHz and other inputs toggling once in ten cycles.
-The flow took 18 minutes of wall time on two threads and 1,706 CPU s. No LVS of the
+62014b7). The worst path now runs from the late latch's falling-edge capture
+into the trim's drift measurement. The power assumes both clocks at 100 MHz
+and other inputs toggling once in ten cycles. The flow took 25 minutes of
+wall time on two threads and 2,416 CPU s, beside other runs. No LVS of the
 logic is run, because the flow's ``make lvs`` fails as installed.
 
 11. Layout of the ring

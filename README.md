@@ -174,25 +174,26 @@ OpenROAD flow (flow/config.mk and flow/khoris_ctrl.sdc) to a routed layout,
 and times it with OpenSTA on the extracted parasitics at the slow and fast
 Liberty with a 5% derate. The reference clock runs at 100 MHz and the
 divider's counter domain is timed at 3.0 ns. The figures below come from
-signoff sim at 957af8d, on two threads in 18 minutes of wall time and
-1,706 CPU s.
+`make flow` at 908b8dd, on two threads in 25 minutes of wall time and
+2,416 CPU s beside other runs.
 
 | row | limit | figure |
 |---|---|---|
 | routing, DRC, antenna and electrical violations | 0 | 0 |
-| worst setup slack, slow and fast | at least 0 ns | +0.017 at slow; +1.835 at fast |
-| worst hold slack, slow and fast | at least 0 ns | 0.070 at fast; 0.089 at slow |
-| logic power at the typical corner | | 8.21 mW |
-| cells, core area | | 6,711 cells, 183,499 um2 |
+| worst setup slack, slow and fast | at least 0 ns | +0.012 at slow; +1.857 at fast |
+| worst hold slack, slow and fast | at least 0 ns | 0.066 at fast; 0.151 at slow |
+| logic power at the typical corner | | 8.37 mW |
+| cells, core area | | 6,525 cells, 180,250 um2 |
 
 The falling-edge captures of the detector and the window latches only
 select among results formed from registered state, and a yosys equivalence
 proof of that form against the plain one showed every register and output
 unchanged. Before it the slack read -0.542 ns (signoff sim at a05080b), and
 -0.031 ns before the fine search's held trials (signoff sim at 62014b7). The
-power assumes both clocks at 100 MHz and other inputs toggling once in ten
-cycles, so the analog and logic power together read 43.0 mW against the
-40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
+worst path runs from the late latch's falling-edge capture into the trim's
+drift measurement. The power assumes both clocks at 100 MHz and other inputs
+toggling once in ten cycles, so the analog and logic power together read
+43.2 mW against the 40 mW goal. No LVS of the logic is run, because the OpenROAD flow's `make
 lvs` fails as installed on this machine.
 
 ## Drawn ring
